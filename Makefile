@@ -1,0 +1,70 @@
+# coctick build, tests and sign-off
+
+SHELL := /bin/bash
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PYTHONDONTWRITEBYTECODE := 1
+
+RTL := $(shell cat rtl/sources.f)
+TOOLS := ngspice iverilog vvp yosys signoff
+
+.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench loop dco signoff clean
+
+all: tools rtl
+
+# Set up a fresh machine
+setup:
+	@echo "setup: Debian packages"
+	@if [ "$$(id -u)" = 0 ]; then apt-get update -qq && apt-get install -y -qq --no-install-recommends make python3-venv >/dev/null; fi
+	@echo "setup: Python environment in $(VENV)"
+	@test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	@$(VENV)/bin/python -m pip install -q --upgrade pip
+	@$(VENV)/bin/python -m pip install -q -r requirements.txt
+	@echo "setup: done"
+
+# Check the tools the flow runs
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f $$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi || { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
+	@echo "tools: $(TOOLS) and the ASAP7 models found"
+
+# Build the logic
+rtl: build/rtl/coctick_ctrl.synth.log
+
+build/rtl/coctick_ctrl.synth.log: $(RTL)
+	@mkdir -p build/rtl
+	@echo "rtl: synthesis check of coctick_ctrl"
+	@yosys -q -l $@.tmp -p "read_slang $(RTL); synth -top coctick_ctrl; check -assert; \
+	    select -assert-none t:$$$$_DLATCH* t:$$$$_SR_* t:$$$$dlatch t:$$$$sr; stat" >/dev/null
+	@mv $@.tmp $@
+	@grep -E "^ +[0-9]+ cells$$" $@ | tail -1 | sed "s/^ */rtl: coctick_ctrl has /"
+
+test: test-python test-rtl test-cosim
+
+test-python:
+	@echo "test: Python measurement and model code"
+	@python3 -m pytest -q tests
+
+test-rtl:
+	@echo "test: logic in Icarus"
+	@bash tests/rtl/run.sh
+
+test-cosim:
+	@echo "test: logic co-simulated in ngspice"
+	@COSIM_TIME_STEP=10p bash tests/cosim/run.sh
+
+logic-bench:
+	@bash tests/rtl/reset_test.sh
+
+loop:
+	signoff sim signoff/coctick.toml loop --corner tt
+
+dco:
+	signoff sim signoff/coctick.toml dco --corner tt
+
+signoff:
+	signoff run signoff/coctick.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,383 @@
+"""DCO bench: band table, integral unit, trim, single-pulse gain and dividers"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from coctick import dco, ngspice  # noqa: E402
+
+LOW, HIGH = 4.0e9, 6.0e9
+DIVIDER_TOP = 6.0e9
+K_TARGET = 0.21
+WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 30e-12)
+PHASES = 6
+OVERLAP = 25e-12
+RAMP = 10e-12
+PROBES = ("v(xdco.n1)", "v(xdco.n2)")
+SETTLE = 0.06e-9
+GROUP_SETTLE = 0.8e-9
+# Release the dividers once the ring runs; the count needs no settled frequency
+DIVIDER_SETTLE = 0.3e-9
+# Start the idle fit of the pulse run once the drive enables have settled
+IDLE_START = 0.9e-9
+DIVIDER_PERIODS = 4
+RATIOS = (16, 24)
+
+
+def group_window(group):
+    """Measuring window of a scan segment: 1.3 periods of each group's slowest band at the slow corner."""
+    return (0.35e-9, 0.5e-9, 0.75e-9, 1.2e-9)[group]
+
+
+def settle_times(plan):
+    """Settling time of each segment: long where the drive group changes, whose enables move slowly."""
+    times, group = [], None
+    for _, point in plan:
+        code = sum(point[f"band{k}"] << k for k in range(8))
+        times.append(GROUP_SETTLE if code // dco.CAPS != group else SETTLE)
+        group = code // dco.CAPS
+    return times
+
+
+def scan(vdd, folder, step):
+    """Ends of each drive group, the range points and the LSB points, in one run."""
+    plan = [(("fmax",), dco.levels(0, 8)), (("lsb", 0), dco.levels(0, 32)), (("lsb", 1), dco.levels(1, 32))]
+    for group in range(dco.GROUPS):
+        for cap in (0, dco.CAPS - 1):
+            for integral in (0, dco.UNITS):
+                plan.append((("group", group, cap, integral), dco.levels(group * dco.CAPS + cap, integral)))
+    plan.append((("fmin",), dco.levels(255, dco.UNITS - 8)))
+    segments = []
+    for (key, point), settle in zip(plan, settle_times(plan)):
+        if key[0] == "group":
+            window = group_window(key[1])
+        elif key[0] == "fmin":
+            window = group_window(dco.GROUPS - 1)
+        else:
+            window = group_window(0)
+        segments.append((point, settle, window))
+    dco.log(f"scan: {len(segments)} segments")
+    return dict(zip([key for key, _ in plan], run_segments(vdd, folder, "scan", segments, step)))
+
+
+def run_segments(vdd, folder, name, segments, step):
+    """[(frequency, power)] of each segment from one run, timed from three ring nodes."""
+    body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", probes=PROBES)
+    ngspice.simulate(body, folder, name)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(PROBES))
+    return dco.window_figures(data, windows, vdd)
+
+
+def band_frequency(scan_result, group, cap, integral):
+    """Frequency of a band, interpolated between the group's ends with 1/f linear in both codes."""
+    ends = []
+    for code in (0, dco.CAPS - 1):
+        low = 1 / scan_result[("group", group, code, 0)][0]
+        high = 1 / scan_result[("group", group, code, dco.UNITS)][0]
+        ends.append(low + integral / dco.UNITS * (high - low))
+    return 1 / (ends[0] + cap / (dco.CAPS - 1) * (ends[1] - ends[0]))
+
+
+def bands_in_range(scan_result):
+    """Band codes whose span from integral 64 to 0 reaches into 4-6 GHz."""
+    codes = []
+    for group in range(dco.GROUPS):
+        for cap in range(dco.CAPS):
+            top = band_frequency(scan_result, group, cap, 0)
+            bottom = band_frequency(scan_result, group, cap, dco.UNITS)
+            if top >= LOW and bottom <= HIGH:
+                codes.append(group * dco.CAPS + cap)
+    return codes
+
+
+def table_run(vdd, folder, codes, scan_result, trim_band, step):
+    """Band table at integral 0 and 64, then idle over ptrim and held steps on trim_band."""
+    plan = []
+    for index, code in enumerate(codes):
+        ends = (0, dco.UNITS) if index % 2 == 0 else (dco.UNITS, 0)
+        for integral in ends:
+            plan.append((("band", code, integral), dco.levels(code, integral)))
+    plan.append((("idle", "unit0"), dco.levels(trim_band, 0)))
+    plan.append((("idle", "unit64"), dco.levels(trim_band, dco.UNITS)))
+    # End the idle points at ptrim 31, so each held step moves one input alone
+    for ptrim in (0, 1, 2, 4, 8, 16, 31):
+        plan.append((("idle", ptrim), dco.levels(trim_band, 32, ptrim)))
+    segments = []
+    for (key, point), settle in zip(plan, settle_times(plan)):
+        code = key[1] if key[0] == "band" else trim_band
+        guess = band_frequency(scan_result, code // dco.CAPS, code % dco.CAPS, 32)
+        # Give the power figure whole periods on the idle points
+        periods = 2.2 if key[0] == "idle" else 1.45
+        segments.append((point, settle, periods / guess))
+    dco.log(f"table: {len(codes)} bands, {len(segments)} segments")
+    return dict(zip([key for key, _ in plan], run_segments(vdd, folder, "table", segments, step)))
+
+
+def held_step_run(vdd, folder, band, period, step):
+    """Idle, held DN and held UP at ptrim 31 on one band, in one run.
+
+    The whole array switching at once fails to converge at the band table's 6 ps step, so the held
+    steps run apart at the finer step.
+    """
+    plan = [("idle", dco.levels(band, 32, 31)), ("dn", dco.levels(band, 32, 31, dn=1)),
+            ("up", dco.levels(band, 32, 31, up=1))]
+    # Widen the held DN window: the ring runs up to half as fast there
+    segments = [(plan[0][1], GROUP_SETTLE, 2.2 * period), (plan[1][1], SETTLE, 2.2 * period / 0.5),
+                (plan[2][1], SETTLE, 2.2 * period)]
+    dco.log(f"held steps on band {band}")
+    return {key: value[0] for (key, _), value in zip(plan, run_segments(vdd, folder, "held", segments, step))}
+
+
+def pulse_plan(period):
+    """[(direction, width, phase, start)] of the pulse train and the idle time before it.
+
+    UP and DN pulses alternate, so the ring's phase stays near its idle train. Pulses lie seven twelfths
+    of a period apart in phase, so the UP pulses take the even twelfths and the DN pulses the odd ones.
+    """
+    spacing = (1.5 + 1.0 / (2 * PHASES)) * period
+    head = IDLE_START + 8 * period
+    plan = []
+    for width in WIDTHS:
+        for phase in range(PHASES):
+            for direction in ("up", "dn"):
+                plan.append((direction, width, phase, head + len(plan) * spacing))
+    return plan, head, spacing
+
+
+def pulse_waves(plan, vdd):
+    """PWL text of upp and dnp as the PFD drives them: the leading input high width + overlap, the other overlap."""
+    waves = {"upp": [(0.0, 0.0)], "dnp": [(0.0, 0.0)]}
+    for direction, width, _, start in plan:
+        lead, lag = ("upp", "dnp") if direction == "up" else ("dnp", "upp")
+        fall = start + width + OVERLAP
+        waves[lead] += [(start, 0.0), (start + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
+        waves[lag] += [(start + width, 0.0), (start + width + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
+    return {key: " ".join(f"{t:.7g} {v:.4f}" for t, v in points) for key, points in waves.items()}
+
+
+def pulse_gain(vdd, folder, band, ptrim, period, step):
+    """{direction: (slope, offset in s, worst linearity in %, mean gain per width)} from one pulse train."""
+    plan, head, spacing = pulse_plan(period)
+    stop = plan[-1][3] + spacing
+    dco.log(f"pulse gain: band {band}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns")
+    body, _ = dco.stepped_body(vdd, [(dco.levels(band, 32, ptrim), 0.0, stop)], step=step,
+                               pulses=pulse_waves(plan, vdd), data="pulse.txt")
+    ngspice.simulate(body, folder, "pulse")
+    data = ngspice.read_wrdata(Path(folder) / "pulse.txt", columns=4)
+    time, ring = data[:, 0], data[:, 1]
+    # Take the idle period from the edges before the first pulse
+    idle = dco.rising_edges(time, ring, vdd / 2)
+    idle = idle[(idle > IDLE_START) & (idle < head - 0.05e-9)]
+    if idle.size < 5:
+        raise dco.DcoError(f"only {idle.size} idle edges before the first pulse")
+    idle_period = float(np.polyfit(np.arange(idle.size), idle, 1)[0])
+    # Keep edges clear of each pulse: the controls lag the inputs by about 30 ps
+    intervals = [(head - 3 * idle_period, head - 0.02e-9)]
+    for index, (_, width, _, start) in enumerate(plan):
+        end = plan[index + 1][3] if index + 1 < len(plan) else stop
+        intervals.append((start + width + OVERLAP + 0.1e-9, end + 0.02e-9))
+    trains = []
+    for edges in (dco.rising_edges(time, ring, vdd / 2), dco.falling_edges(time, ring, vdd / 2)):
+        trains.append((edges, edges[edges > IDLE_START][0]))
+    advance = -np.diff(dco.phase_track(trains, idle_period, intervals))
+    found = {}
+    for direction, sign in (("up", 1.0), ("dn", -1.0)):
+        picked = [(w, p, a) for (d, w, p, _), a in zip(plan, advance) if d == direction]
+        widths = np.array([w for w, _, _ in picked])
+        corrections = sign * np.array([a for _, _, a in picked])
+        slope, offset = dco.width_fit(widths, corrections)
+        spread = 0.0
+        for phase in range(PHASES):
+            keep = [i for i, (_, p, _) in enumerate(picked) if p == phase]
+            spread = max(spread, dco.linearity_spread(widths[keep], corrections[keep] / widths[keep]))
+        means = [float(np.mean(corrections[widths == w] / w)) for w in WIDTHS]
+        # Report the offset as an advance of the ring edges in either direction
+        found[direction] = (slope, sign * offset, spread, means)
+    return found
+
+
+def divider_run(vdd, folder, cases, step):
+    """Divider edges missing or extra for each ratio in each case [(name, levels, period guess)], one run."""
+    segments, releases = [], []
+    now = 0.3e-9
+    for _, point, period in cases:
+        # Cover the first edge, N ring cycles after release, then the counted periods and the divider delay
+        window = (DIVIDER_PERIODS + 1.3) * max(RATIOS) * period
+        releases.append(now + DIVIDER_SETTLE)
+        segments.append((point, DIVIDER_SETTLE, window))
+        now += DIVIDER_SETTLE + window
+    # Hold the dividers in reset while each case starts
+    reset = [f"0 {vdd}"]
+    for index, release in enumerate(releases):
+        reset += [f"{release:.6g} {vdd}", f"{release + 20e-12:.6g} 0"]
+        if index + 1 < len(releases):
+            again = releases[index + 1] - DIVIDER_SETTLE
+            reset += [f"{again:.6g} 0", f"{again + 20e-12:.6g} {vdd}"]
+    lines = ["* Dividers on the ring node as in the loop",
+             "xdiv2 vdd 0 ring div_rst q2 div2",
+             "xdivm16 vdd 0 q2 vdd 0 0 0 div_rst div16 divm",
+             "xdivm24 vdd 0 q2 vdd vdd 0 0 div_rst div24 divm",
+             f"vrst rst_source 0 pwl({' '.join(reset)})",
+             "rrst rst_source div_rst {50*rscale}",
+             "cw_div_rst div_rst 0 {1f*cscale*wscale}",
+             "cw_q2 q2 0 {1f*cscale*wscale}",
+             "* Output buffer input and the logic's clock load",
+             "Nmp_outbuf ring_b ring vdd vdd pmos_rvt l=20n nfin=2",
+             "Nmn_outbuf ring_b ring 0 0 nmos_rvt l=20n nfin=2",
+             "cw_ring_b ring_b 0 {1f*cscale*wscale}"]
+    for ratio in RATIOS:
+        lines += [f"cw_div{ratio} div{ratio} 0 {{1f*cscale*wscale}}",
+                  f"Nmp_logic{ratio} logic{ratio} div{ratio} vdd vdd pmos_rvt l=20n nfin=14",
+                  f"Nmn_logic{ratio} logic{ratio} div{ratio} 0 0 nmos_rvt l=20n nfin=14"]
+    body, windows = dco.stepped_body(vdd, segments, step=step, data="dividers.txt", load=False, extra=lines,
+                                     probes=[f"v(div{ratio})" for ratio in RATIOS])
+    ngspice.simulate(body, folder, "dividers")
+    data = ngspice.read_wrdata(Path(folder) / "dividers.txt", columns=4 + 2 * len(RATIOS))
+    time = data[:, 0]
+    ring = dco.rising_edges(time, data[:, 1], vdd / 2)
+    found = {}
+    for (name, _, _), release, (_, stop) in zip(cases, releases, windows):
+        inside = ring[(ring > release) & (ring < stop)]
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        for index, ratio in enumerate(RATIOS):
+            divided = dco.rising_edges(time, data[:, 5 + 2 * index], vdd / 2)
+            divided = divided[(divided > release) & (divided < stop)]
+            errors = dco.divider_errors(inside, divided, ratio, least=DIVIDER_PERIODS)
+            found[(name, ratio)] = errors
+            dco.log(f"dividers, {name} at {frequency / 1e9:.3f} GHz, N = {ratio}: {divided.size} edges, {errors} errors")
+    return found
+
+
+def integral_for(measured, code, target):
+    """Integral code in 0..64 that puts band code at target, with 1/f linear in the code, or None."""
+    fast = measured[("band", code, 0)][0]
+    slow = measured[("band", code, dco.UNITS)][0]
+    if not slow <= target <= fast:
+        return None
+    return (1 / target - 1 / fast) / (1 / slow - 1 / fast) * dco.UNITS
+
+
+def finer(run, step, *arguments):
+    """run(*arguments, step), then at 3/4 and 1/2 of step if ngspice's time step collapses.
+
+    The whole proportional array switching within a few ps can stall Newton at the coarser step.
+    """
+    attempts = [step, 0.75 * step, 0.5 * step]
+    for index, attempt in enumerate(attempts):
+        try:
+            return run(*arguments, attempt)
+        except ngspice.SimulationError as error:
+            if "too small" not in str(error) or index + 1 == len(attempts):
+                raise
+            dco.log(f"time step collapsed at {attempt * 1e12:.2f} ps; running again at {attempts[index + 1] * 1e12:.2f} ps")
+    raise dco.DcoError("no step left to try")
+
+
+def main():
+    settings = dco.environment()
+    vdd = settings["vdd"]
+    corner = settings["corner"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/dco")) / "dco"
+    step = 3e-12 if corner == "ff" else 4e-12
+    figures = {}
+
+    # Find each group's ends and the range points
+    found = scan(vdd, folder, step)
+    figures["fmax_ghz"] = found[("fmax",)][0] / 1e9
+    figures["fmin_ghz"] = found[("fmin",)][0] / 1e9
+    fast0 = found[("group", 0, 0, 0)][0]
+    fast64 = found[("group", 0, 0, dco.UNITS)][0]
+    unit_fastest = dco.unit_share(fast0, fast64, dco.UNITS)
+    lsb = (found[("lsb", 0)][0] - found[("lsb", 1)][0]) / found[("lsb", 0)][0] * 100
+    figures["lsb_unit_ratio"] = lsb / unit_fastest
+    margins = dco.group_margins([found[("group", g, 0, 0)][0] for g in range(dco.GROUPS)],
+                                [found[("group", g, dco.CAPS - 1, dco.UNITS)][0] for g in range(dco.GROUPS)])
+    dco.log(f"fmax {figures['fmax_ghz']:.3f} GHz, fmin {figures['fmin_ghz']:.3f} GHz, "
+            f"group coverage margins {', '.join(f'{m:.1f}' for m in margins)} %")
+
+    # Measure every band reaching into 4-6 GHz
+    codes = bands_in_range(found)
+    if len(codes) < 2:
+        raise dco.DcoError(f"only {len(codes)} bands reach into 4-6 GHz")
+    near5 = min(codes, key=lambda c: abs(band_frequency(found, c // dco.CAPS, c % dco.CAPS, 32) - 5.0e9))
+    # Time the band table at 6 ps: the coarser step moves neighbouring bands alike, so overlaps hold
+    measured = finer(table_run, 6e-12, vdd, folder, codes, found, near5)
+    fast = [measured[("band", c, 0)][0] for c in codes]
+    slow = [measured[("band", c, dco.UNITS)][0] for c in codes]
+    pairs = dco.overlaps(codes, fast, slow)
+    if not pairs:
+        raise dco.DcoError("no adjacent band pair in range")
+    figures["overlap_min_pct"] = min(pairs.values())
+    worst = min(pairs, key=pairs.get)
+    shares = [dco.unit_share(f, s, dco.UNITS) for f, s in zip(fast, slow)]
+    figures["int_unit_max_pct"] = max(max(shares), unit_fastest)
+    dco.log(f"{len(codes)} bands, least overlap {figures['overlap_min_pct']:.1f} % at {worst}, "
+            f"unit {unit_fastest:.4f} % on the fastest band")
+
+    # Idle shift over ptrim and the held steps on the band nearest 5 GHz
+    unit_hz = (measured[("idle", "unit0")][0] - measured[("idle", "unit64")][0]) / dco.UNITS
+    idle = [measured[("idle", p)][0] for p in (0, 1, 2, 4, 8, 16, 31)]
+    figures["idle_shift_units"] = dco.idle_shift_units(idle, unit_hz)
+    f_idle = measured[("idle", 0)][0]
+    figures["dco_power_mw"] = measured[("idle", 0)][1] * 1e3
+    steps = finer(held_step_run, step, vdd, folder, near5, 1 / f_idle)
+    s_dn = 1 - steps["dn"] / steps["idle"]
+    s_up = steps["up"] / steps["idle"] - 1
+    figures["s_dn31_pct"] = s_dn * 100
+    figures["s_up31_pct"] = s_up * 100
+    # Estimate trim from the held DN step, with the step proportional to the code
+    held_trim = dco.trim_code(31, s_dn, K_TARGET)
+    figures["ptrim_held"] = held_trim
+    figures["band_5ghz"] = near5
+    figures["f_band_5ghz_ghz"] = f_idle / 1e9
+    dco.log(f"band {near5} idle {f_idle / 1e9:.3f} GHz, held DN {s_dn * 100:.1f} % and UP {s_up * 100:.1f} % "
+            f"at ptrim 31, held-step trim {held_trim}")
+
+    # Trim from the single-pulse gain at the typical corner
+    trim = held_trim
+    if corner == "tt":
+        gains = finer(pulse_gain, 2.5e-12, vdd, folder, near5, held_trim, 1 / f_idle)
+        spread = 0.0
+        for direction in ("up", "dn"):
+            slope, offset, worst_spread, means = gains[direction]
+            figures[f"k_{direction}"] = slope
+            figures[f"k_offset_{direction}_ps"] = offset * 1e12
+            for width, value in zip(WIDTHS, means):
+                figures[f"k_{direction}_te{round(width * 1e12)}"] = value
+            spread = max(spread, worst_spread)
+            dco.log(f"{direction}: slope {slope:.3f}, offset {offset * 1e12:.2f} ps, per-width gain "
+                    + ", ".join(f"{v:.3f}" for v in means))
+        figures["k_spread_pct"] = spread
+        figures["k_ptrim"] = held_trim
+        trim = dco.trim_code(held_trim, gains["dn"][0], K_TARGET)
+        figures["ptrim_trim"] = trim
+        dco.log(f"pulse trim {trim} for K = {K_TARGET} from the DN slope at ptrim {held_trim}")
+
+    # Count divider edges at the fastest band and at 6.0 GHz with UP held
+    top = [c for c in codes if integral_for(measured, c, DIVIDER_TOP) is not None]
+    if not top:
+        raise dco.DcoError(f"no measured band reaches {DIVIDER_TOP / 1e9:.1f} GHz")
+    top_band = min(top, key=lambda c: abs(integral_for(measured, c, DIVIDER_TOP) - 32))
+    top_integral = int(round(integral_for(measured, top_band, DIVIDER_TOP)))
+    # Guess the held-UP period short of the held step, so the window holds the ring cycles it needs
+    cases = [("fastest", dco.levels(0, 0), 1 / found[("group", 0, 0, 0)][0]),
+             ("6 GHz with UP held", dco.levels(top_band, top_integral, trim, up=1),
+              1 / (DIVIDER_TOP * (1 + 0.8 * s_up * trim / 31)))]
+    dco.log(f"dividers: band 0 integral 0, and band {top_band} integral {top_integral} with UP held at ptrim {trim}")
+    errors = finer(divider_run, step, vdd, folder, cases)
+    figures["div_errors"] = sum(errors.values())
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, dco.DcoError) as error:
+        print(f"dco: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,433 @@
+"""DCO characterisation decks and figures"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from coctick import ngspice
+
+REPO = Path(__file__).resolve().parents[1]
+DCO_LEVEL = REPO / "spice" / "dco.sp"
+
+BAND_BITS = [f"band{k}" for k in range(7, -1, -1)]
+THERM_BITS = [f"therm{k}" for k in range(63, -1, -1)]
+PTRIM_BITS = [f"ptrim{k}" for k in range(4, -1, -1)]
+INPUTS = BAND_BITS + THERM_BITS + ["dith"] + PTRIM_BITS + ["upp", "dnp"]
+UNITS = 64
+GROUPS = 4
+CAPS = 64
+SETTLE = 0.4e-9
+
+
+class DcoError(ValueError):
+    """A DCO figure cannot be formed from the data given."""
+
+
+def log(message):
+    """Report a step on stderr."""
+    print(f"dco: {message}", file=sys.stderr, flush=True)
+
+
+def levels(band, integral, ptrim=0, up=0, dn=0, dith=0):
+    """{input: 0 or 1} for one operating point of the DCO."""
+    if not 0 <= band < GROUPS * CAPS or not 0 <= integral <= UNITS or not 0 <= ptrim < 32:
+        raise DcoError(f"code out of range: band {band}, integral {integral}, ptrim {ptrim}")
+    bits = {f"band{k}": (band >> k) & 1 for k in range(8)}
+    bits.update({f"therm{k}": int(k < integral) for k in range(UNITS)})
+    bits.update({f"ptrim{k}": (ptrim >> k) & 1 for k in range(5)})
+    bits.update(upp=int(bool(up)), dnp=int(bool(dn)), dith=int(bool(dith)))
+    return bits
+
+
+def circuit(vdd, start, pulses=None, load=True):
+    """Deck lines of the supply, the input drivers, the DCO and its load.
+
+    start gives the static level of every input; pulses maps an input to PWL text that
+    replaces its static source.
+    """
+    pulses = pulses or {}
+    lines = [f".include {DCO_LEVEL}", "vdd vdd 0 {vdd}", "* Input drivers with real edges"]
+    for name in INPUTS:
+        if name in pulses:
+            lines.append(f"v_{name} s_{name} 0 pwl({pulses[name]})")
+        else:
+            lines.append(f"v_{name} s_{name} 0 dc {vdd * start[name]:.4f}")
+        lines += [f"r_{name} s_{name} {name} {{200*rscale}}", f"cw_{name} {name} 0 {{1f*cscale*wscale}}"]
+    lines += ["* Oscillator", "xdco vdd 0 " + " ".join(INPUTS) + " ring dco",
+              "cw_ring ring 0 {1f*cscale*wscale}"]
+    if load:
+        lines += ["* Load of div2 clock and outbuf input",
+                  "Nmp_load ring_b ring vdd vdd pmos_rvt l=20n nfin=6",
+                  "Nmn_load ring_b ring 0 0 nmos_rvt l=20n nfin=6",
+                  "cw_ring_b ring_b 0 {1f*cscale*wscale}"]
+    # Start the ring from an asymmetric state, so no operating point is needed
+    lines += [".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(ring)=0", ".options method=trap klu"]
+    return lines
+
+
+def sweep_body(vdd, points, window=2e-9, step=2e-12):
+    """Deck body measuring frequency and supply current at each point in one process.
+
+    points is a list of level dictionaries. Each point prints ta_i, tb_i, tl_i (first,
+    second and last rising edge after the settling time) and iq_i (mean supply current).
+    """
+    if not points:
+        raise DcoError("no points to measure")
+    lines = circuit(vdd, points[0])
+    lines += [".control"]
+    previous = None
+    stop = SETTLE + window
+    half = vdd / 2
+    for index, point in enumerate(points):
+        # Change only the inputs that differ from the previous point
+        for name in INPUTS:
+            if previous is None or point[name] != previous[name]:
+                if previous is not None:
+                    lines.append(f"alter v_{name} dc = {vdd * point[name]:.4f}")
+        lines += [f"tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
+                  f"meas tran ta_{index} when v(ring)={half:.4f} rise=1 td={SETTLE:.3g}",
+                  f"meas tran tb_{index} when v(ring)={half:.4f} rise=2 td={SETTLE:.3g}",
+                  f"meas tran tl_{index} when v(ring)={half:.4f} rise=last",
+                  f"meas tran iq_{index} avg i(vdd) from={SETTLE:.3g} to={stop:.4g}",
+                  "destroy all"]
+        previous = point
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+def frequency(first, second, last):
+    """Mean frequency from the first, second and last rising edge of a steady ring."""
+    period = second - first
+    span = last - first
+    if not (period > 0 and span >= period) or not all(map(math.isfinite, (first, second, last))):
+        raise DcoError(f"edges out of order: {first}, {second}, {last}")
+    cycles = round(span / period)
+    if abs(span / period - cycles) > 0.25:
+        raise DcoError(f"edge span {span:.4g} s is no whole number of {period:.4g} s periods")
+    return cycles / span
+
+
+def sweep(vdd, points, folder, name, window=2e-9, step=2e-12):
+    """[(frequency in Hz, supply power in W)] for each point, from one ngspice run."""
+    text = ngspice.simulate(sweep_body(vdd, points, window, step), folder, name)
+    values = ngspice.measures(text)
+    results = []
+    for index in range(len(points)):
+        try:
+            edges = [values[f"{key}_{index}"] for key in ("ta", "tb", "tl")]
+            current = values[f"iq_{index}"]
+        except KeyError as missing:
+            raise ngspice.SimulationError(f"{name}: measure {missing} of point {index} is missing") from None
+        results.append((frequency(*edges), -current * vdd))
+    return results
+
+
+def stepped_body(vdd, segments, step=4e-12, edge=15e-12, start=0.3e-9, pulses=None, data="ring.txt", probes=(),
+                 load=True, extra=()):
+    """Deck body of one transient that steps the inputs through segments and writes v(ring) and i(vdd).
+
+    segments is a list of (levels, settle, window) in seconds. Returns (body, [(from, to)]), the
+    measuring windows. Inputs change with `edge` ramps at each segment start; pulses maps an input
+    to PWL text that replaces its stepped source; probes names more vectors to write after i(vdd).
+    load=False leaves the ring node to the blocks in extra, deck lines added after the oscillator.
+    """
+    if not segments:
+        raise DcoError("no segments to measure")
+    times = []
+    now = start
+    waves = {name: [(0.0, segments[0][0][name])] for name in INPUTS}
+    for index, (point, settle, window) in enumerate(segments):
+        if index:
+            for name in INPUTS:
+                old = waves[name][-1][1]
+                if point[name] != old:
+                    waves[name] += [(now, old), (now + edge, point[name])]
+        times.append((now + settle, now + settle + window))
+        now += settle + window
+    stop = now
+    text = dict(pulses or {})
+    for name in INPUTS:
+        if name not in text and len(waves[name]) > 1:
+            text[name] = " ".join(f"{t:.7g} {vdd * v:.4f}" for t, v in waves[name])
+    lines = circuit(vdd, segments[0][0], pulses=text, load=load) + list(extra)
+    written = " ".join(["v(ring)", "i(vdd)", *probes])
+    lines += [".control", f"tran {step:.3g} {stop:.5g} 0 {step:.3g} uic", f"wrdata {data} {written}", "quit", ".endc"]
+    return "\n".join(lines), times
+
+
+def rising_edges(time, value, level):
+    """Rising crossings of level, interpolated linearly between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 2 or value.shape != time.shape:
+        raise DcoError("edges need matching time and value arrays of two samples or more")
+    if np.any(np.diff(time) < 0):
+        raise DcoError("time is not ascending")
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def segment_figures(data, windows, vdd, least=3):
+    """[(frequency in Hz, power in W)] of each window from wrdata columns time, v(ring), time, i(vdd).
+
+    Each window must hold `least` rising edges or more (two give one period).
+    """
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise DcoError("ring data needs four columns: time, v(ring), time, i(vdd)")
+    time, ring, current = data[:, 0], data[:, 1], data[:, 3]
+    edges = rising_edges(time, ring, vdd / 2)
+    found = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < max(2, least):
+            raise DcoError(f"window {start:.4g}-{stop:.4g} s holds {inside.size} rising edges; {max(2, least)} are needed")
+        span = inside[-1] - inside[0]
+        keep = (time >= inside[0]) & (time <= inside[-1])
+        charge = np.trapezoid(current[keep], time[keep])
+        found.append(((inside.size - 1) / span, -charge / span * vdd))
+    return found
+
+
+def falling_edges(time, value, level):
+    """Falling crossings of level, interpolated linearly between samples."""
+    return rising_edges(time, -np.asarray(value, dtype=float), -level)
+
+
+def crossing_frequency(time, waves, start, stop, level):
+    """Mean frequency in a window from the crossings of level on each wave, each direction apart.
+
+    Each wave and direction with two crossings or more in the window gives whole periods; the result
+    is their count over their summed span. With three ring nodes a window of 1.2 periods holds one.
+    """
+    count, span = 0, 0.0
+    for wave in waves:
+        for edges in (rising_edges(time, wave, level), falling_edges(time, wave, level)):
+            inside = edges[(edges >= start) & (edges <= stop)]
+            if inside.size >= 2:
+                count += inside.size - 1
+                span += inside[-1] - inside[0]
+    if count == 0:
+        raise DcoError(f"window {start:.4g}-{stop:.4g} s holds no whole period on any wave")
+    return count / span
+
+
+def window_figures(data, windows, vdd):
+    """[(frequency in Hz, power in W)] of each window from wrdata columns time, v(ring), time, i(vdd), then
+    (time, node) pairs of more ring nodes.
+
+    Frequency comes from every node's rising and falling crossings; power from the supply charge over the
+    longest run of whole periods of one node and direction in the window.
+    """
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] < 4 or data.shape[1] % 2:
+        raise DcoError("ring data needs time, v(ring), time, i(vdd) and then pairs of time and node columns")
+    time, current = data[:, 0], data[:, 3]
+    waves = [data[:, 1]] + [data[:, k] for k in range(5, data.shape[1], 2)]
+    crossings = [edges for wave in waves for edges in (rising_edges(time, wave, vdd / 2),
+                                                        falling_edges(time, wave, vdd / 2))]
+    found = []
+    for start, stop in windows:
+        frequency_hz = crossing_frequency(time, waves, start, stop, vdd / 2)
+        runs = [edges[(edges >= start) & (edges <= stop)] for edges in crossings]
+        longest = max(runs, key=lambda inside: inside[-1] - inside[0] if inside.size >= 2 else -1.0)
+        span = longest[-1] - longest[0]
+        keep = (time >= longest[0]) & (time <= longest[-1])
+        charge = np.trapezoid(current[keep], time[keep])
+        found.append((frequency_hz, -charge / span * vdd))
+    return found
+
+
+def phase_track(trains, period, intervals):
+    """Mean phase in s of the edges inside each (start, stop) interval against idle edge trains.
+
+    trains is a list of (edges, origin): ascending crossing times of one kind and one idle edge of that
+    kind. Every edge of every train inside an interval counts once. Each interval's phase is unwrapped
+    against the previous one, so single steps must stay under half a period.
+    """
+    if not period > 0 or not trains:
+        raise DcoError("phase tracking needs edge trains and a positive period")
+    for edges, _ in trains:
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or np.any(np.diff(edges) <= 0):
+            raise DcoError("phase tracking needs ascending edges")
+    phases, last = [], 0.0
+    for start, stop in intervals:
+        residuals = []
+        for edges, origin in trains:
+            edges = np.asarray(edges, dtype=float)
+            offset = edges[(edges > start) & (edges < stop)] - origin - last
+            residuals.append(offset - np.round(offset / period) * period)
+        residuals = np.concatenate(residuals)
+        if residuals.size == 0:
+            raise DcoError(f"no edge between {start:.4g} and {stop:.4g} s")
+        last = last + float(residuals.mean())
+        phases.append(last)
+    return np.array(phases)
+
+
+def width_fit(widths, shifts):
+    """(slope, offset) of the least-squares line shift = slope * width + offset."""
+    widths = np.asarray(widths, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if widths.ndim != 1 or shifts.shape != widths.shape or np.unique(widths).size < 2:
+        raise DcoError("the width fit needs matching widths and shifts with two distinct widths or more")
+    if not np.all(np.isfinite(shifts)):
+        raise DcoError("shifts are not finite")
+    slope, offset = np.polyfit(widths, shifts, 1)
+    return float(slope), float(offset)
+
+
+def trim_code(ptrim, gain, target=0.21):
+    """ptrim that brings a measured gain at code ptrim to the target, with the gain proportional to the code."""
+    if not 1 <= ptrim <= 31 or not gain > 0:
+        raise DcoError(f"trim needs a code in 1..31 and a positive gain: {ptrim}, {gain}")
+    return int(min(31, max(1, round(ptrim * target / gain))))
+
+
+def divider_errors(ring_edges, divider_edges, ratio, least=4):
+    """Divider output edges missing, extra or out of step against one edge each `ratio` ring cycles.
+
+    Each divider edge is placed in ring cycles by its position among the ring edges. Walking from the
+    first one, an edge within half a cycle of a whole number of periods after the last good edge is good
+    and counts the periods skipped as missing; an edge too early is extra; any other edge is out of step,
+    counts once, and restarts the count. Expected edges after the last good one count as missing. Needs
+    `least` whole divider periods of ring edges after the first divider edge.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if ratio < 2 or ring_edges.ndim != 1 or divider_edges.ndim != 1 or ring_edges.size < 2:
+        raise DcoError("divider check needs edge arrays and a ratio of 2 or more")
+    if np.any(np.diff(ring_edges) <= 0) or np.any(np.diff(divider_edges) <= 0):
+        raise DcoError("edges are not ascending")
+    inside = divider_edges[(divider_edges >= ring_edges[0]) & (divider_edges <= ring_edges[-1])]
+    if inside.size == 0:
+        raise DcoError("no divider edge among the ring edges")
+    position = np.interp(inside, ring_edges, np.arange(ring_edges.size, dtype=float))
+    last = float(ring_edges.size - 1)
+    if (last - position[0]) // ratio < least:
+        raise DcoError(f"fewer than {least} divider periods of ring edges after the first divider edge")
+    errors, good = 0, position[0]
+    for here in position[1:]:
+        periods = (here - good) / ratio
+        whole = round(periods)
+        if whole >= 1 and abs(here - good - whole * ratio) < 0.5:
+            errors += whole - 1
+            good = here
+        elif here - good < ratio - 0.5:
+            errors += 1
+        else:
+            errors += 1
+            good = here
+    errors += max(0, int((last - 0.5 - good) // ratio))
+    return int(errors)
+
+
+def stepped(vdd, segments, folder, name, step=4e-12, least=3):
+    """[(frequency, power)] of each segment, from one ngspice run."""
+    body, windows = stepped_body(vdd, segments, step=step, data=f"{name}.txt")
+    ngspice.simulate(body, folder, name)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4)
+    return segment_figures(data, windows, vdd, least)
+
+
+def band_table(codes, fast, slow):
+    """Check a band table: codes ascending, fast[i] above slow[i] for each band code."""
+    codes = np.asarray(codes)
+    fast = np.asarray(fast, dtype=float)
+    slow = np.asarray(slow, dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or fast.shape != codes.shape or slow.shape != codes.shape:
+        raise DcoError("band table needs matching one-dimensional codes, fast and slow of two bands or more")
+    if not (np.all(np.isfinite(fast)) and np.all(np.isfinite(slow))):
+        raise DcoError("band table holds values that are not finite")
+    if np.any(fast <= slow):
+        raise DcoError("a band's integral code 0 is not faster than its code 64")
+    if np.any(np.diff(codes) <= 0):
+        raise DcoError("band codes are not strictly increasing")
+    return codes, fast, slow
+
+
+def overlaps(codes, fast, slow):
+    """{(code, next code): overlap in % of the smaller span} for code-adjacent bands in one group.
+
+    A band spans slow (integral 64) to fast (integral 0). The next code is slower, so the overlap
+    is its fast end minus this band's slow end. Pairs across a drive group are left out: see
+    group_margins.
+    """
+    codes, fast, slow = band_table(codes, fast, slow)
+    found = {}
+    for i in range(codes.size - 1):
+        a, b = int(codes[i]), int(codes[i + 1])
+        if b != a + 1 or a // CAPS != b // CAPS:
+            continue
+        span = min(fast[i] - slow[i], fast[i + 1] - slow[i + 1])
+        found[(a, b)] = 100.0 * (fast[i + 1] - slow[i]) / span
+    return found
+
+
+def group_margins(fast_top, slow_bottom):
+    """Coverage margin in % at each drive-group step: group d+1's fastest frequency over group d's slowest, less 1.
+
+    A negative margin is a hole in the tuning range between the groups.
+    """
+    fast_top = np.asarray(fast_top, dtype=float)
+    slow_bottom = np.asarray(slow_bottom, dtype=float)
+    if fast_top.ndim != 1 or fast_top.size < 2 or slow_bottom.shape != fast_top.shape:
+        raise DcoError("group margins need the fastest and slowest frequency of two groups or more")
+    if not (np.all(fast_top > 0) and np.all(slow_bottom > 0)):
+        raise DcoError("group frequencies must be positive")
+    return 100.0 * (fast_top[1:] / slow_bottom[:-1] - 1.0)
+
+
+def unit_share(f_low_code, f_high_code, units):
+    """Mean share of one integral unit in % of the mean frequency, from codes `units` apart."""
+    if units <= 0:
+        raise DcoError("unit count must be positive")
+    if not (f_low_code > f_high_code > 0):
+        raise DcoError(f"the lower integral code must run faster: {f_low_code} and {f_high_code}")
+    return 100.0 * (f_low_code - f_high_code) / units / (0.5 * (f_low_code + f_high_code))
+
+
+def idle_shift_units(frequencies, unit_hz):
+    """Largest spread of the idle frequency over ptrim codes, in integral units."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise DcoError("idle shift needs two finite frequencies or more")
+    if not unit_hz > 0:
+        raise DcoError("unit must be positive")
+    return float((frequencies.max() - frequencies.min()) / unit_hz)
+
+
+def pulse_gain(shift, width):
+    """Gain K of one pulse: edge shift over pulse width (UP shifts edges earlier, so pass the advance)."""
+    if not width > 0:
+        raise DcoError("pulse width must be positive")
+    return shift / width
+
+
+def linearity_spread(widths, gains):
+    """Worst deviation in % of the per-width gain from the least-squares slope of shift against width."""
+    widths = np.asarray(widths, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if widths.ndim != 1 or widths.size < 2 or gains.shape != widths.shape:
+        raise DcoError("linearity needs matching widths and gains, two or more")
+    if not (np.all(widths > 0) and np.all(np.isfinite(gains))):
+        raise DcoError("widths must be positive and gains finite")
+    shifts = gains * widths
+    slope = float(np.dot(widths, shifts) / np.dot(widths, widths))
+    if slope == 0:
+        raise DcoError("the shift does not grow with width")
+    return float(np.max(np.abs(gains / slope - 1.0)) * 100.0)
+
+
+def environment():
+    """Corner settings from the signoff environment, with the typical corner as default."""
+    return dict(corner=os.environ.get("SIGNOFF_CORNER", "tt"), vdd=float(os.environ.get("SIGNOFF_VDD", "0.7")),
+                temp=float(os.environ.get("SIGNOFF_TEMP", "25")))

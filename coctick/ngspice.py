@@ -1,0 +1,80 @@
+"""ngspice runs for the command benches"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
+                   r"too (few|many) parameters for subcircuit|cannot open|could not find", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice did not finish, or printed an error."""
+
+
+def header_lines():
+    """The corner's model and parameter lines and the cells, as signoff hands them to a command bench."""
+    lines = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path or not Path(path).is_file():
+            raise SimulationError(f"{name} is not set to a file; run this bench through signoff")
+        lines.append(f'.include "{path}"')
+    return lines
+
+
+def simulate(body, folder, name, minutes=30):
+    """Run one deck body (no title, models or .end) in folder. Returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join([f"* {name}", *header_lines(), body, ".end", ""]))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran longer than {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {done.returncode}; see {log}")
+    if found := ERROR.search(text):
+        raise SimulationError(f"{deck}: {found.group(0).strip()!r}; see {log}")
+    return text
+
+
+def measures(text):
+    """{name: value} of every 'name = number' line. A failed measure, or a value that is not finite, raises."""
+    if failed := [a or b for a, b in FAILED_MEASURE.findall(text)]:
+        raise SimulationError(f"measure {failed[0]} failed")
+    found = {}
+    for name, word in VALUE.findall(text):
+        value = float(word)
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is {word}")
+        found[name.lower()] = value
+    return found
+
+
+def read_wrdata(path, columns=None):
+    """The numbers of an ngspice wrdata file as a 2-D array. Each vector comes as a time and a value column."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is not a table of numbers: {error}") from None
+    if data.size == 0 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} is empty or holds values that are not finite")
+    if columns is not None and data.shape[1] != columns:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, not {columns}")
+    return data

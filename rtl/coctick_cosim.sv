@@ -1,0 +1,103 @@
+// Control logic co-simulation wrapper
+`timescale 1ps/1ps
+module coctick_cosim #(
+  parameter int PRESET_BAND  = 128,
+  parameter int PRESET_PTRIM = 16,
+  parameter int PRESET_INTEG = 32768,
+  parameter int KI           = 4,
+  parameter int NDIV         = 10,
+  parameter int RUN          = 1
+) (
+  // Inputs, MSB first in the ngspice list: ref_clk div_clk rst_n early
+  input  logic [3:0]  sim_in,
+  // Outputs as one list {band, therm, dith, ptrim, pen, fdn, div_rst,
+  // ref_en, div_en, m, status} cut into words, because the Icarus shim
+  // carries at most 32 bits a port
+  output logic [31:0] sim_out_high,
+  output logic [31:0] sim_out_mid,
+  output logic [30:0] sim_out_low
+);
+
+  localparam logic [7:0] ADDR_CTRL = 8'h00;
+
+  logic        ref_clk;
+  logic        div_clk;
+  logic        rst_n;
+  logic        early;
+  logic        psel;
+  logic        penable;
+  logic        pwrite;
+  logic [7:0]  paddr;
+  logic [31:0] pwdata;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic [7:0]  band;
+  logic [63:0] therm;
+  logic        dith;
+  logic [4:0]  ptrim;
+  logic        pen;
+  logic        fdn;
+  logic        div_rst;
+  logic        ref_en;
+  logic        div_en;
+  logic [3:0]  m;
+  logic [7:0]  status;
+
+  assign {ref_clk, div_clk, rst_n, early} = sim_in;
+  assign {sim_out_high, sim_out_mid, sim_out_low} =
+    {band, therm, dith, ptrim, pen, fdn, div_rst, ref_en, div_en, m, status};
+
+  // Start from the presets as reset values, so one write starts the loop
+  coctick_ctrl #(
+    .NDIV_RESET         (4'(NDIV)),
+    .KI_RESET           (4'(KI)),
+    .BAND_PRESET_RESET  (8'(PRESET_BAND)),
+    .PTRIM_PRESET_RESET (5'(PRESET_PTRIM)),
+    .INTEG_PRESET_RESET (17'(PRESET_INTEG))
+  ) ctrl (.*);
+
+  // Write one register in two ref_clk cycles
+  task automatic apb_write(input logic [7:0] addr, input logic [31:0] data);
+    @(posedge ref_clk);
+    psel    <= 1'b1;
+    penable <= 1'b0;
+    pwrite  <= 1'b1;
+    paddr   <= addr;
+    pwdata  <= data;
+    @(posedge ref_clk);
+    penable <= 1'b1;
+    @(posedge ref_clk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  endtask
+
+  // Start the loop after each reset release
+  initial begin
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = 8'h00;
+    pwdata  = 32'h0;
+    forever begin
+      wait (rst_n === 1'b1);
+      begin : write_presets
+        // Wait for the reset synchroniser to release
+        repeat (2) @(posedge ref_clk);
+        apb_write(ADDR_CTRL, 32'h0000_000A | (RUN != 0));
+        $display("coctick_cosim: start written at %0t ps", $time);
+      end
+      wait (rst_n === 1'b0);
+    end
+  end
+
+  // Abandon a write sequence when reset returns
+  always @(negedge rst_n) begin
+    disable write_presets;
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  end
+
+endmodule

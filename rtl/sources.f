@@ -1,0 +1,6 @@
+rtl/coctick_reset_sync.sv
+rtl/coctick_div_counter.sv
+rtl/coctick_integral.sv
+rtl/coctick_regs.sv
+rtl/coctick_sequencer.sv
+rtl/coctick_ctrl.sv

@@ -1,0 +1,379 @@
+// Control logic self-checking test
+`timescale 1ps/1ps
+module coctick_ctrl_tb;
+
+  localparam int REF_HALF = 2000;
+
+  localparam logic [7:0] ADDR_CTRL         = 8'h00;
+  localparam logic [7:0] ADDR_NDIV         = 8'h04;
+  localparam logic [7:0] ADDR_KI           = 8'h08;
+  localparam logic [7:0] ADDR_TRIM_RATIO   = 8'h0C;
+  localparam logic [7:0] ADDR_BAND_PRESET  = 8'h10;
+  localparam logic [7:0] ADDR_PTRIM_PRESET = 8'h14;
+  localparam logic [7:0] ADDR_INTEG_PRESET = 8'h18;
+  localparam logic [7:0] ADDR_STATUS       = 8'h1C;
+  localparam logic [7:0] ADDR_BAND         = 8'h20;
+  localparam logic [7:0] ADDR_PTRIM        = 8'h24;
+  localparam logic [7:0] ADDR_INTEG        = 8'h28;
+  localparam logic [7:0] ADDR_LOCK_CYCLES  = 8'h2C;
+  localparam logic [7:0] ADDR_DIV_COUNT    = 8'h30;
+
+  localparam logic [31:0] CTRL_RUN    = 32'h1;
+  localparam logic [31:0] CTRL_START  = 32'h2;
+  localparam logic [31:0] CTRL_BYPASS = 32'h8;
+
+  logic        ref_clk = 1'b0;
+  logic        div_clk = 1'b0;
+  logic        rst_n;
+  logic        early   = 1'b0;
+  logic        psel    = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite  = 1'b0;
+  logic [7:0]  paddr   = 8'h00;
+  logic [31:0] pwdata  = 32'h0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic [7:0]  band;
+  logic [63:0] therm;
+  logic        dith;
+  logic [4:0]  ptrim;
+  logic        pen;
+  logic        fdn;
+  logic        div_rst;
+  logic        ref_en;
+  logic        div_en;
+  logic [3:0]  m;
+  logic [7:0]  status;
+
+  int passed = 0;
+  int failed = 0;
+
+  coctick_ctrl dut (.*);
+
+  always #(REF_HALF) ref_clk = ~ref_clk;
+
+  // Check one case
+  task automatic check(input string name, input logic ok, input string detail = "");
+    if (ok === 1'b1) begin
+      passed++;
+      $display("PASS %s %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL %s %s", name, detail);
+    end
+  endtask
+
+  // Drive inputs just after a rising edge
+  task automatic next_cycle();
+    @(posedge ref_clk);
+    #100;
+  endtask
+
+  task automatic apb_write(input logic [7:0] addr, input logic [31:0] data, output logic error);
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b1;
+    paddr   = addr;
+    pwdata  = data;
+    next_cycle();
+    penable = 1'b1;
+    #100;
+    error = pslverr;
+    next_cycle();
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] addr, output logic [31:0] data, output logic error);
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = addr;
+    next_cycle();
+    penable = 1'b1;
+    #100;
+    data  = prdata;
+    error = pslverr;
+    next_cycle();
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  task automatic write(input logic [7:0] addr, input logic [31:0] data);
+    logic error;
+    apb_write(addr, data, error);
+    if (error !== 1'b0) begin
+      failed++;
+      $display("FAIL write %02h gave pslverr", addr);
+    end
+  endtask
+
+  task automatic read(input logic [7:0] addr, output logic [31:0] data);
+    logic error;
+    apb_read(addr, data, error);
+    if (error !== 1'b0) begin
+      failed++;
+      $display("FAIL read %02h gave pslverr", addr);
+    end
+  endtask
+
+  // Compare a register with its expected value
+  task automatic check_read(input string name, input logic [7:0] addr, input logic [31:0] expected);
+    logic [31:0] data;
+    read(addr, data);
+    check(name, data === expected, $sformatf("read %08h expected %08h", data, expected));
+  endtask
+
+  function automatic int count_ones(input logic [63:0] value);
+    int total = 0;
+    for (int i = 0; i < 64; i++) total += (value[i] === 1'b1);
+    return total;
+  endfunction
+
+  function automatic logic is_thermometer(input logic [63:0] value, input int units);
+    for (int i = 0; i < 64; i++) begin
+      if (value[i] !== (i < units)) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // Start tracking from the presets
+  task automatic start_from(input logic [16:0] integ_preset, input logic [3:0] gain, input logic run);
+    write(ADDR_INTEG_PRESET, integ_preset);
+    write(ADDR_KI, gain);
+    write(ADDR_CTRL, CTRL_START | CTRL_BYPASS | (run ? CTRL_RUN : 32'h0));
+    repeat (2) next_cycle();
+  endtask
+
+  task automatic run_cycles(input logic sign, input int cycles);
+    early = sign;
+    repeat (cycles) next_cycle();
+  endtask
+
+  // Count dither pulses over a window in hold
+  task automatic dither_average(input logic [16:0] code, output int pulses);
+    start_from(code, 4'd4, 1'b0);
+    pulses = 0;
+    repeat (1024) begin
+      next_cycle();
+      pulses += dith;
+    end
+  endtask
+
+  initial begin
+    logic [31:0] data;
+    logic [31:0] previous;
+    logic        error;
+    int          pulses;
+    int          ones;
+    logic        dith_seen;
+
+    $display("step: reset");
+    rst_n = 1'b0;
+    repeat (5) next_cycle();
+    rst_n = 1'b1;
+    repeat (4) next_cycle();
+
+    $display("step: reset values");
+    check_read("reset_ndiv", ADDR_NDIV, 32'd10);
+    check_read("reset_ki", ADDR_KI, 32'd4);
+    check_read("reset_trim_ratio", ADDR_TRIM_RATIO, {16'd0, 8'd20, 8'd25});
+    check_read("reset_integ_preset", ADDR_INTEG_PRESET, 32'h8000);
+    check_read("reset_integ", ADDR_INTEG, 32'h8000);
+    check_read("reset_status_idle", ADDR_STATUS, 32'h0);
+    check_read("reset_lock_cycles", ADDR_LOCK_CYCLES, 32'h0);
+    check("reset_outputs", div_rst && !pen && !fdn && ref_en && div_en && m == 4'd10
+                           && is_thermometer(therm, 32) && !dith && pready);
+
+    $display("step: register read and write");
+    write(ADDR_NDIV, 32'hFFFF_FFF9);
+    check_read("rw_ndiv", ADDR_NDIV, 32'h9);
+    check("rw_ndiv_drives_m", m == 4'd9);
+    write(ADDR_NDIV, 32'd10);
+    write(ADDR_KI, 32'h7);
+    check_read("rw_ki", ADDR_KI, 32'h7);
+    write(ADDR_TRIM_RATIO, 32'hABCD_1218);
+    check_read("rw_trim_ratio", ADDR_TRIM_RATIO, 32'h1218);
+    write(ADDR_BAND_PRESET, 32'h1234_56A5);
+    check_read("rw_band_preset", ADDR_BAND_PRESET, 32'hA5);
+    write(ADDR_PTRIM_PRESET, 32'hFFFF_FFF7);
+    check_read("rw_ptrim_preset", ADDR_PTRIM_PRESET, 32'h17);
+    write(ADDR_INTEG_PRESET, 32'hFFFE_4321);
+    check_read("rw_integ_preset", ADDR_INTEG_PRESET, 32'h0_4321);
+    write(ADDR_CTRL, 32'h5);
+    check_read("rw_ctrl_start_reads_zero", ADDR_CTRL, 32'h5);
+    check_read("rw_ctrl_no_start", ADDR_STATUS, 32'h0);
+    check("rw_ctrl_divider_held", div_rst);
+    write(ADDR_CTRL, 32'h1);
+    write(ADDR_BAND, 32'hFF);
+    write(ADDR_INTEG, 32'h0);
+    check_read("rw_read_only_band", ADDR_BAND, 32'h80);
+    check_read("rw_read_only_integ", ADDR_INTEG, 32'h8000);
+
+    $display("step: unknown address");
+    apb_read(8'h34, data, error);
+    check("unknown_read_34", error === 1'b1 && data == 32'h0);
+    apb_read(8'hFC, data, error);
+    check("unknown_read_fc", error === 1'b1);
+    apb_read(8'h05, data, error);
+    check("unknown_read_misaligned", error === 1'b1);
+    apb_write(8'h40, 32'hFFFF_FFFF, error);
+    check("unknown_write_40", error === 1'b1);
+    apb_write(8'h06, 32'h3, error);
+    check("unknown_write_misaligned", error === 1'b1);
+    check_read("unknown_write_ignored", ADDR_NDIV, 32'd10);
+    apb_read(ADDR_KI, data, error);
+    check("known_no_error", error === 1'b0 && pready === 1'b1);
+
+    $display("step: start without calibration bypass");
+    write(ADDR_CTRL, CTRL_START | CTRL_RUN);
+    repeat (3) next_cycle();
+    check_read("cal_wait_state", ADDR_STATUS, 32'h3);
+    check("cal_wait_outputs", status == 8'h3 && div_rst && !pen);
+
+    $display("step: start from presets");
+    write(ADDR_BAND_PRESET, 32'h5A);
+    write(ADDR_PTRIM_PRESET, 32'h0B);
+    write(ADDR_INTEG_PRESET, 32'h5400);
+    write(ADDR_KI, 32'd4);
+    early = 1'b0;
+    write(ADDR_CTRL, CTRL_START | CTRL_BYPASS);
+    next_cycle();
+    check("load_state", status == 8'h1 && div_rst && !pen && band == 8'h5A && ptrim == 5'h0B
+                        && dut.integ == 17'h5400 && is_thermometer(therm, 21));
+    next_cycle();
+    check("track_state", status == 8'h2 && !div_rst && pen);
+    check_read("status_register_mirror", ADDR_STATUS, {24'd0, status});
+    check_read("read_back_band", ADDR_BAND, 32'h5A);
+    check_read("read_back_ptrim", ADDR_PTRIM, 32'h0B);
+    check_read("read_back_integ", ADDR_INTEG, 32'h5400);
+
+    $display("step: accumulation sign");
+    start_from(17'h8000, 4'd4, 1'b1);
+    previous = dut.integ;
+    run_cycles(1'b1, 32);
+    data = dut.integ;
+    check("early_lowers_code", data == previous - 32 * 64,
+          $sformatf("integ %05h from %05h", data, previous));
+    run_cycles(1'b0, 64);
+    check("late_raises_code", dut.integ == data + 64 * 64,
+          $sformatf("integ %05h", dut.integ));
+    check("therm_follows_code", is_thermometer(therm, dut.integ[16:10]),
+          $sformatf("ones %0d", count_ones(therm)));
+
+    $display("step: gain");
+    start_from(17'h8000, 4'd10, 1'b1);
+    run_cycles(1'b0, 10);
+    check("gain_10_step", dut.integ == 17'h8000 + 10, $sformatf("integ %05h", dut.integ));
+    start_from(17'h8000, 4'd15, 1'b1);
+    run_cycles(1'b0, 10);
+    check("gain_clamped_to_10", dut.integ == 17'h8000 + 10, $sformatf("integ %05h", dut.integ));
+    start_from(17'h8000, 4'd0, 1'b1);
+    run_cycles(1'b1, 3);
+    check("gain_0_step", dut.integ == 17'h8000 - 3 * 1024, $sformatf("integ %05h", dut.integ));
+
+    $display("step: saturation at 0");
+    start_from(17'h0133, 4'd0, 1'b1);
+    run_cycles(1'b1, 1);
+    check("saturate_low_partial_step", dut.integ == 17'h0, $sformatf("integ %05h", dut.integ));
+    run_cycles(1'b1, 40);
+    check("saturate_low_holds", dut.integ == 17'h0 && therm == 64'h0 && !dith);
+    run_cycles(1'b0, 1);
+    check("leave_low_rail", dut.integ == 17'h0400 && is_thermometer(therm, 1));
+
+    $display("step: saturation at 64");
+    start_from(17'h8000, 4'd0, 1'b1);
+    dith_seen = 1'b0;
+    early = 1'b0;
+    repeat (80) begin
+      next_cycle();
+      if (dut.integ == 17'h10000) dith_seen |= dith;
+    end
+    check("saturate_high", dut.integ == 17'h10000 && therm == {64{1'b1}} && !dith_seen,
+          $sformatf("integ %05h", dut.integ));
+    check_read("saturate_high_reads", ADDR_INTEG, 32'h10000);
+    start_from(17'hFF80, 4'd4, 1'b1);
+    run_cycles(1'b0, 3);
+    check("saturate_high_partial_step", dut.integ == 17'h10000, $sformatf("integ %05h", dut.integ));
+    start_from(17'h1FFFF, 4'd4, 1'b0);
+    check("preset_clamped_to_64", dut.integ == 17'h10000 && therm == {64{1'b1}});
+    run_cycles(1'b1, 20);
+    check("dith_low_at_64", !dith);
+
+    $display("step: hold");
+    start_from(17'h6155, 4'd2, 1'b1);
+    run_cycles(1'b1, 4);
+    write(ADDR_CTRL, CTRL_BYPASS);
+    previous = dut.integ;
+    dith_seen = 1'b0;
+    repeat (50) begin
+      early = ~early;
+      next_cycle();
+      dith_seen |= dith;
+    end
+    check("hold_freezes", dut.integ == previous && status == 8'h2,
+          $sformatf("integ %05h held %05h", dut.integ, previous));
+    check("hold_keeps_dither", dith_seen);
+    write(ADDR_CTRL, CTRL_BYPASS | CTRL_RUN);
+    run_cycles(1'b0, 4);
+    check("run_resumes", dut.integ == previous + 4 * 256, $sformatf("integ %05h", dut.integ));
+
+    $display("step: dither average");
+    for (int k = 0; k < 6; k++) begin
+      int fraction;
+      case (k)
+        0: fraction = 0;
+        1: fraction = 1;
+        2: fraction = 341;
+        3: fraction = 512;
+        4: fraction = 700;
+        default: fraction = 1023;
+      endcase
+      dither_average({7'd20, fraction[9:0]}, pulses);
+      check("dither_average", pulses >= fraction - 1 && pulses <= fraction + 1,
+            $sformatf("fraction %0d pulses %0d", fraction, pulses));
+    end
+
+    $display("step: restart from track");
+    start_from(17'h8000, 4'd4, 1'b1);
+    write(ADDR_CTRL, CTRL_START | CTRL_BYPASS | CTRL_RUN);
+    next_cycle();
+    check("restart_clears_divider", div_rst && !pen && status == 8'h1);
+    next_cycle();
+    check("restart_releases", !div_rst && pen && status == 8'h2);
+
+    $display("step: divider edge counter");
+    // Release the divider clock reset with two edges first
+    for (int i = 0; i < 2; i++) begin
+      #1300 div_clk = 1'b1;
+      #1300 div_clk = 1'b0;
+    end
+    repeat (3) next_cycle();
+    check_read("div_count_after_release", ADDR_DIV_COUNT, 32'd0);
+    read(ADDR_DIV_COUNT, previous);
+    for (int i = 0; i < 37; i++) begin
+      #1300 div_clk = 1'b1;
+      #1300 div_clk = 1'b0;
+    end
+    repeat (3) next_cycle();
+    read(ADDR_DIV_COUNT, data);
+    check("div_count_edges", ((data - previous) & 32'hFF) == 37,
+          $sformatf("count %0d to %0d", previous, data));
+    for (int i = 0; i < 300; i++) begin
+      #1700 div_clk = 1'b1;
+      #1700 div_clk = 1'b0;
+    end
+    repeat (3) next_cycle();
+    previous = data;
+    read(ADDR_DIV_COUNT, data);
+    check("div_count_wraps", ((data - previous) & 32'hFF) == (300 % 256),
+          $sformatf("count %0d to %0d", previous, data));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "control logic test failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+# Logic tests in Icarus
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+mkdir -p build/rtl
+mapfile -t sources < rtl/sources.f
+
+echo "rtl: compile the control test"
+iverilog -g2012 -Wall -o build/rtl/coctick_ctrl_tb.vvp "${sources[@]}" tests/rtl/coctick_ctrl_tb.sv
+
+echo "rtl: run the control test"
+vvp -n build/rtl/coctick_ctrl_tb.vvp | tee build/rtl/coctick_ctrl_tb.log
+grep -q "^[0-9]* passed, 0 failed" build/rtl/coctick_ctrl_tb.log
+
+echo "rtl: reset test"
+bash tests/rtl/reset_test.sh

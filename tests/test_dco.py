@@ -1,0 +1,313 @@
+"""Tests of the DCO measurement helpers"""
+
+import numpy as np
+import pytest
+
+from coctick import dco
+
+
+# Band table with a known worst pair
+def made_up_table():
+    codes = [10, 11, 12, 13]
+    fast = [5.30e9, 5.25e9, 5.22e9, 5.15e9]
+    slow = [5.20e9, 5.15e9, 5.12e9, 5.05e9]
+    return codes, fast, slow
+
+
+def test_overlap_known_answer():
+    codes, fast, slow = made_up_table()
+    found = dco.overlaps(codes, fast, slow)
+    # Check each pair: next fast end minus this slow end over the span
+    assert found[(10, 11)] == pytest.approx(50.0)
+    assert found[(11, 12)] == pytest.approx(70.0)
+    assert found[(12, 13)] == pytest.approx(30.0)
+    assert min(found.values()) == pytest.approx(30.0)
+
+
+def test_overlap_worst_in_either_order():
+    codes, fast, slow = made_up_table()
+    worst_last = min(dco.overlaps(codes, fast, slow).values())
+    # Move the worst pair to the front by mirroring the steps
+    steps = np.diff(fast)[::-1]
+    fast_mirrored = list(np.concatenate([[fast[0]], fast[0] + np.cumsum(steps)]))
+    slow_mirrored = [f - 0.10e9 for f in fast_mirrored]
+    found = dco.overlaps(codes, fast_mirrored, slow_mirrored)
+    assert min(found.values()) == pytest.approx(worst_last)
+    assert min(found, key=found.get) == (10, 11)
+
+
+def test_overlap_gap_is_negative():
+    found = dco.overlaps([0, 1], [5.3e9, 5.1e9], [5.2e9, 5.0e9])
+    assert found[(0, 1)] == pytest.approx(-100.0)
+
+
+def test_overlap_skips_group_step():
+    found = dco.overlaps([63, 64], [5.3e9, 5.9e9], [5.2e9, 5.8e9])
+    assert found == {}
+
+
+@pytest.mark.parametrize("fast, slow", [([5.2e9, 5.1e9], [5.3e9, 5.0e9]), ([5.2e9, np.nan], [5.1e9, 5.0e9]),
+                                        ([5.2e9], [5.1e9])])
+def test_overlap_garbled_table_raises(fast, slow):
+    with pytest.raises(dco.DcoError):
+        dco.overlaps(list(range(len(fast))), fast, slow)
+
+
+def test_overlap_codes_must_ascend():
+    with pytest.raises(dco.DcoError):
+        dco.overlaps([2, 1], [5.3e9, 5.2e9], [5.2e9, 5.1e9])
+
+
+def test_group_margins_known_answer():
+    margins = dco.group_margins([10e9, 6e9, 4e9], [5e9, 3.2e9, 2e9])
+    assert margins == pytest.approx([20.0, 25.0])
+
+
+def test_group_margins_garbled_raises():
+    with pytest.raises(dco.DcoError):
+        dco.group_margins([10e9, -1], [5e9, 3e9])
+
+
+def test_unit_share_known_answer():
+    # 64 units spanning 2 % of 5 GHz
+    share = dco.unit_share(5.05e9, 4.95e9, 64)
+    assert share == pytest.approx(2.0 / 64)
+
+
+def test_unit_share_wrong_order_raises():
+    with pytest.raises(dco.DcoError):
+        dco.unit_share(4.95e9, 5.05e9, 64)
+
+
+def test_idle_shift_known_answer():
+    assert dco.idle_shift_units([5.000e9, 5.001e9, 4.999e9], 1e6) == pytest.approx(2.0)
+
+
+def test_idle_shift_garbled_raises():
+    with pytest.raises(dco.DcoError):
+        dco.idle_shift_units([5e9], 1e6)
+    with pytest.raises(dco.DcoError):
+        dco.idle_shift_units([5e9, 5e9], 0)
+
+
+def test_frequency_from_edges():
+    period = 200e-12
+    assert dco.frequency(1e-9, 1e-9 + period, 1e-9 + 10 * period) == pytest.approx(5e9)
+
+
+def test_frequency_garbled_edges_raise():
+    with pytest.raises(dco.DcoError):
+        dco.frequency(1e-9, 0.9e-9, 2e-9)
+    with pytest.raises(dco.DcoError):
+        dco.frequency(0, 200e-12, 300e-12)
+
+
+def square_wave(freq, vdd, current, stop=3e-9, points=30001):
+    time = np.linspace(0, stop, points)
+    ring = np.where(np.sin(2 * np.pi * freq * time) > 0, vdd, 0.0)
+    return np.column_stack([time, ring, time, np.full_like(time, -current)])
+
+
+def test_segment_figures_known_answer():
+    data = square_wave(5e9, 0.7, 2e-3)
+    (freq, power), = dco.segment_figures(data, [(0.5e-9, 2.5e-9)], 0.7)
+    assert freq == pytest.approx(5e9, rel=1e-3)
+    assert power == pytest.approx(1.4e-3, rel=1e-3)
+
+
+def test_segment_figures_short_window_raises():
+    data = square_wave(5e9, 0.7, 2e-3)
+    with pytest.raises(dco.DcoError):
+        dco.segment_figures(data, [(0.5e-9, 0.75e-9)], 0.7)
+
+
+def test_segment_figures_garbled_data_raises():
+    with pytest.raises(dco.DcoError):
+        dco.segment_figures(np.zeros((10, 3)), [(0, 1e-9)], 0.7)
+
+
+def test_rising_edges_interpolate():
+    edges = dco.rising_edges([0, 1, 2, 3], [0, 1, 0, 1], 0.5)
+    assert edges == pytest.approx([0.5, 2.5])
+
+
+def test_linearity_spread_known_answer():
+    widths = [2e-12, 4e-12]
+    # Shifts 0.4 ps and 1.0 ps: least-squares slope 0.24, gains 0.2 and 0.25
+    spread = dco.linearity_spread(widths, [0.2, 0.25])
+    assert spread == pytest.approx(100 * (0.24 - 0.2) / 0.24)
+
+
+def test_linearity_spread_garbled_raises():
+    with pytest.raises(dco.DcoError):
+        dco.linearity_spread([2e-12, 0.0], [0.2, 0.2])
+
+
+def test_pulse_gain_sign_and_scale():
+    assert dco.pulse_gain(0.42e-12, 2e-12) == pytest.approx(0.21)
+    assert dco.pulse_gain(-0.42e-12, 2e-12) == pytest.approx(-0.21)
+
+
+def test_levels_code_mapping():
+    bits = dco.levels(64 * 2 + 5, 3, ptrim=17, up=1)
+    assert (bits["band7"], bits["band6"], bits["band2"], bits["band0"], bits["band1"]) == (1, 0, 1, 1, 0)
+    assert [bits[f"therm{k}"] for k in range(5)] == [1, 1, 1, 0, 0]
+    assert (bits["ptrim4"], bits["ptrim0"], bits["ptrim1"], bits["upp"], bits["dnp"]) == (1, 1, 0, 1, 0)
+
+
+def test_levels_out_of_range_raises():
+    with pytest.raises(dco.DcoError):
+        dco.levels(256, 0)
+    with pytest.raises(dco.DcoError):
+        dco.levels(0, 65)
+
+
+# Three ring nodes a third of a period apart
+def three_nodes(freq, vdd, current, stop=3e-9, points=30001):
+    time = np.linspace(0, stop, points)
+    nodes = [np.where(np.sin(2 * np.pi * freq * time - k * 2 * np.pi / 3) > 0, vdd, 0.0) for k in range(3)]
+    columns = [time, nodes[0], time, np.full_like(time, -current), time, nodes[1], time, nodes[2]]
+    return np.column_stack(columns)
+
+
+def test_window_figures_known_answer():
+    data = three_nodes(5e9, 0.7, 2e-3)
+    # Check a window of 1.25 periods, too short for two edges of one kind on one node alone
+    (freq, power), = dco.window_figures(data, [(1.0e-9, 1.25e-9)], 0.7)
+    assert freq == pytest.approx(5e9, rel=2e-3)
+    assert power == pytest.approx(1.4e-3, rel=2e-3)
+
+
+def test_window_figures_windows_in_either_order():
+    data = three_nodes(4e9, 0.7, 1e-3)
+    first = dco.window_figures(data, [(0.5e-9, 0.9e-9), (1.5e-9, 1.9e-9)], 0.7)
+    second = dco.window_figures(data, [(1.5e-9, 1.9e-9), (0.5e-9, 0.9e-9)], 0.7)
+    assert first[0][0] == pytest.approx(second[1][0])
+    assert first[0][0] == pytest.approx(4e9, rel=2e-3)
+
+
+def test_window_figures_short_window_raises():
+    data = three_nodes(5e9, 0.7, 2e-3)
+    with pytest.raises(dco.DcoError):
+        dco.window_figures(data, [(1.0e-9, 1.05e-9)], 0.7)
+
+
+def test_window_figures_garbled_data_raises():
+    with pytest.raises(dco.DcoError):
+        dco.window_figures(np.zeros((10, 5)), [(0, 1e-9)], 0.7)
+
+
+def test_falling_edges_interpolate():
+    edges = dco.falling_edges([0, 1, 2, 3], [1, 0, 1, 0], 0.5)
+    assert edges == pytest.approx([0.5, 2.5])
+
+
+def edge_train(period, count, steps, every, start=0.0):
+    """Edges of a ring whose phase steps by steps[i] (advance, s) after edge every * (i + 1)."""
+    edges, shift = [], 0.0
+    for index in range(count):
+        if index and index % every == 0 and index // every - 1 < len(steps):
+            shift -= steps[index // every - 1]
+        edges.append(start + index * period + shift)
+    return np.array(edges)
+
+
+def test_phase_track_known_steps():
+    period = 200e-12
+    steps = [3e-12, -5e-12, 1e-12]
+    edges = edge_train(period, 40, steps, every=10)
+    intervals = [(k * 10 * period + 0.5 * period, (k + 1) * 10 * period - 0.5 * period) for k in range(4)]
+    phases = dco.phase_track([(edges, edges[0])], period, intervals)
+    assert -np.diff(phases) == pytest.approx(steps, abs=1e-15)
+    # Check a second train of falling edges half a period on gives the same steps
+    falling = edges + 0.5 * period
+    both = dco.phase_track([(edges, edges[0]), (falling, falling[0])], period, intervals)
+    assert both == pytest.approx(phases, abs=1e-15)
+
+
+def test_phase_track_unwraps_past_half_period():
+    period = 200e-12
+    steps = [80e-12, 80e-12, 80e-12]
+    edges = edge_train(period, 40, steps, every=10)
+    intervals = [(k * 10 * period - 0.9 * period, (k + 1) * 10 * period - 1.2 * period) for k in range(4)]
+    intervals[0] = (0.5 * period, 8.5 * period)
+    phases = dco.phase_track([(edges, edges[0])], period, intervals)
+    assert phases[-1] == pytest.approx(-240e-12, abs=1e-15)
+
+
+def test_phase_track_empty_interval_raises():
+    edges = np.arange(10) * 200e-12
+    with pytest.raises(dco.DcoError):
+        dco.phase_track([(edges, 0.0)], 200e-12, [(0.05e-9, 0.15e-9)])
+    with pytest.raises(dco.DcoError):
+        dco.phase_track([(edges[::-1], 0.0)], 200e-12, [(0, 1e-9)])
+    with pytest.raises(dco.DcoError):
+        dco.phase_track([], 200e-12, [(0, 1e-9)])
+
+
+def test_width_fit_known_answer():
+    widths = np.array([2, 5, 10, 20, 30]) * 1e-12
+    slope, offset = dco.width_fit(widths, 0.21 * widths + 0.5e-12)
+    assert slope == pytest.approx(0.21)
+    assert offset == pytest.approx(0.5e-12)
+    slope, offset = dco.width_fit(widths[::-1], -0.21 * widths[::-1] - 0.5e-12)
+    assert slope == pytest.approx(-0.21)
+    assert offset == pytest.approx(-0.5e-12)
+
+
+def test_width_fit_garbled_raises():
+    with pytest.raises(dco.DcoError):
+        dco.width_fit([5e-12, 5e-12], [1e-12, 2e-12])
+    with pytest.raises(dco.DcoError):
+        dco.width_fit([2e-12, 5e-12], [1e-12, np.nan])
+
+
+def test_trim_code_known_answer():
+    assert dco.trim_code(14, 0.42) == 7
+    assert dco.trim_code(14, 0.105) == 28
+    assert dco.trim_code(31, 0.05) == 31
+
+
+def test_trim_code_garbled_raises():
+    with pytest.raises(dco.DcoError):
+        dco.trim_code(0, 0.2)
+    with pytest.raises(dco.DcoError):
+        dco.trim_code(14, -0.2)
+
+
+def divided(ring, ratio, delay=30e-12, first=5):
+    return ring[first::ratio] + delay
+
+
+def test_divider_errors_clean_count():
+    ring = np.arange(200) * 100e-12
+    assert dco.divider_errors(ring, divided(ring, 16), 16) == 0
+    assert dco.divider_errors(ring, divided(ring, 24), 24) == 0
+
+
+def test_divider_errors_missing_and_extra():
+    ring = np.arange(200) * 100e-12
+    edges = divided(ring, 16)
+    assert dco.divider_errors(ring, np.delete(edges, 3), 16) == 1
+    assert dco.divider_errors(ring, np.sort(np.append(edges, edges[2] + 800e-12)), 16) == 1
+    # Count a period of 17 once
+    slipped = np.concatenate([edges[:3], edges[3:] + 100e-12])
+    assert dco.divider_errors(ring, slipped, 16) == 1
+    # Count edges lost at the end
+    assert dco.divider_errors(ring, edges[:-2], 16) == 2
+
+
+def test_divider_errors_wrong_ratio_counts():
+    ring = np.arange(200) * 100e-12
+    assert dco.divider_errors(ring, divided(ring, 24), 16) > 0
+    assert dco.divider_errors(ring, divided(ring, 16), 24) > 0
+
+
+def test_divider_errors_garbled_raises():
+    ring = np.arange(60) * 100e-12
+    with pytest.raises(dco.DcoError):
+        dco.divider_errors(ring, divided(ring, 24), 24)
+    with pytest.raises(dco.DcoError):
+        dco.divider_errors(ring[::-1], divided(ring, 16), 16)
+    with pytest.raises(dco.DcoError):
+        dco.divider_errors(ring, np.array([]), 16)

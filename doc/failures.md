@@ -1,0 +1,92 @@
+# Design failures
+
+Each entry is a failure met while designing coctick: what was seen, why, and what changed.
+
+## Ring did not oscillate
+- Symptom: the first DCO netlist gave a flat ring node.
+- Cause: stage 1 took its input from a net named `n3` that did not exist; the third node is the port `ring`.
+- Fix: stage 1 takes its input from `ring`.
+
+## Drive group 1 too slow, drive steps uneven
+- Symptom: group d = 1 ran slower than group 2.
+- Cause: one slice's NMOS enable was wired to a net that nothing drove.
+- Fix: the slice is enabled from the buffered band7 complement.
+
+## Integral unit under half its design value
+- Symptom: the unit measured 0.015 % where 0.035 % was designed.
+- Cause: a 1-fin rvt switch could not hold the 2.3 fF plate (about 25 ps time constant against a 100 ps half period).
+- Fix: a 4-fin slvt switch.
+
+## Transmission gates too resistive
+- Symptom: the proportional array gave half the expected frequency shift.
+- Cause: a 1-fin rvt transmission gate measures about 16 kOhm at mid-rail.
+- Fix: slvt gates of 2 fins per weight (about 5.4 kOhm per fin pair).
+
+## Band and DN windows too short
+- Symptom: the band scan failed with a window holding fewer than 3 rising edges, and the held-DN segment at ss with only 1.
+- Cause: measurement windows sized for the fast bands.
+- Fix: longer windows and a two-edge minimum.
+
+## Wide d_cosim ports hang Icarus
+- Symptom: a d_cosim with a 40-bit output port stalled after the operating point, while 32 bits ran in 0.6 s.
+- Cause: ngspice's Icarus shim keeps one 32-bit value per port.
+- Fix: every port of the co-simulation wrapper is 32 bits or fewer, so its 95 outputs come as three ports.
+
+## Test-bench reset never fired
+- Symptom: divider-domain flops stayed unknown in the logic test.
+- Cause: a reset declared with an initial value sets it before time 0, so its negative edge never happens.
+- Fix: the reset is declared without a value and driven low in the initial block.
+
+## Behavioural divider lost counts in long runs
+- Symptom: after 1 us the behavioural divider edge came 1.94 ns late while the ring phase was exact.
+- Cause: the reset clamp used a tanh switch whose tail leaked about ten counts per microsecond.
+- Fix: a smoothstep of a clipped ramp, exactly zero once reset is released.
+
+## Behavioural divider glitched when reset returned
+- Symptom: a spurious rising edge during a re-asserted reset.
+- Cause: as the clamp pulled the count to zero, the output swept through half-counts.
+- Fix: the output is forced low before the clamp starts.
+
+## Settling run stopped with "timestep too small"
+- Symptom: the closed loop with transistor PFD and sampler stopped at 33 ns, while both PFD outputs fell together; with the sampler replaced by a source it ran.
+- Cause: the sampler's cross-coupled arbiter resolving from both inputs at once met ngspice's default charge and current tolerances.
+- Fix: the loop decks set `abstol=1e-13 chgtol=1e-18`; the default trap method stays.
+
+## PFD bench stopped at the operating point
+- Symptom: "Transient op failed, timestep too small" with nine PFD instances in one deck.
+- Cause: the keepers and set-reset latches have no unique DC state, so gmin and source stepping fail.
+- Fix: the PFD and sampler benches start with `uic`.
+
+## Sampler bench read early inverted
+- Symptom: `early` was 0 with UP leading by 5 ps.
+- Cause: a bench error; the DN source started at the UP time less the skew, so a positive skew made DN lead.
+- Fix: the DN source starts at the UP time plus the skew.
+
+## upp and dnp widths grew with pulse width
+- Symptom: a 0.70 ps width error at 20 ps skew at tt.
+- Cause: weak pen-gating NANDs (1-fin PMOS driving about 9 fins) made their output delay depend on the pulse width.
+- Fix: the NANDs were upsized to 2/3 and 4/8 fins, which brought the error to 0.30 ps at tt.
+
+## PFD reset loaded UP and DN unequally
+- Symptom: the upp and dnp stage added 0.37 ps at zero skew at ss.
+- Cause: the reset NAND put up at the top of its stack and dn at the bottom.
+- Fix: twin stacks with both input orders in parallel.
+
+## upp and dnp rise delays differed
+- Symptom: 0.2 ps between the upp and dnp rise delays at ss.
+- Cause (likely, not isolated): the sampler loads up and dn unequally while it decides.
+- Fix: internal copies of up and dn feed the keeper, reset and pen gates, and the rise delays matched within 0.001 ps.
+
+## Dividers had no operating point at -40 C
+- Symptom: "Transient op failed, timestep too small" with NaN on every node at -40 C whenever rst was high.
+- Cause: many divider nodes are defined only by leakage, and Newton does not converge on them.
+- Fix: every deck that holds the dividers starts from zero volts with reset held (`uic`).
+
+## divm divided by 2M at ss
+- Symptom: with N = 16 at a 12 GHz input, div_clk came every 32 input cycles while q2 was right.
+- Cause: the compare also selected the load, a path of four gate levels with a fanout of five that missed setup at a 167 ps q2 period.
+- Fix: the load comes from the registered terminal count one cycle later (load value 2), with parallel carry gates, which raised the ss limit from 11 to 16 GHz input.
+
+## Divider bench counted false errors
+- Symptom: the bench's loop reported errors where a measure had found no edge and kept its old value.
+- Fix: the bench measures exactly the edges that must exist and checks that each edge time increases, so a missing edge voids the run.
