@@ -68,3 +68,7 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Redraw the documentation plots from the last sign-off run
+plots:
+	python3 -m coctick.plots

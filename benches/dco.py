@@ -313,6 +313,10 @@ def main():
         raise dco.DcoError("no adjacent band pair in range")
     figures["overlap_min_pct"] = min(pairs.values())
     worst = min(pairs, key=pairs.get)
+    # Keep the band table for the tuning-curve plot
+    with open(folder / "band_table.csv", "w") as table_file:
+        table_file.write("band,f_integral0_hz,f_integral64_hz\n")
+        table_file.writelines(f"{c},{f:.6e},{g:.6e}\n" for c, f, g in zip(codes, fast, slow))
     shares = [dco.unit_share(f, s, dco.UNITS) for f, s in zip(fast, slow)]
     figures["int_unit_max_pct"] = max(max(shares), unit_fastest)
     dco.log(f"{len(codes)} bands, least overlap {figures['overlap_min_pct']:.1f} % at {worst}, "

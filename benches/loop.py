@@ -1,4 +1,4 @@
-# Closed-loop bench: fits, settling run and all-transistor run
+"""Closed-loop bench: fits, settling run and all-transistor run"""
 
 import os
 import sys
@@ -20,6 +20,9 @@ WINDOW = 100e-9
 # The logic releases div_rst on this reference edge after rst_n rises at 0.5 ns.
 RELEASE_EDGE = 6
 PROBE_PTRIM = 8
+# The detector's zero may sit anywhere inside the specification's static phase error, so smaller
+# errors measured at the detector's input nodes are not judged for sign.
+SIGN_RESOLUTION = 6e-12
 
 
 def edge_time(index):
@@ -79,7 +82,7 @@ def transistor(fit_result, vdd, folder):
     stop = edge_time(RELEASE_EDGE + TRANSISTOR_CYCLES + 1) + 0.5e-9
     loop.log(f"all-transistor run: band {fit_result.band}, integral {fit_result.lock_code:.2f}, ptrim {fit_result.ptrim}, "
              f"{TRANSISTOR_CYCLES} reference cycles after release")
-    ngspice.simulate(loop.transistor_body(fit_result, compiled, vdd, stop), folder, "transistor", minutes=50)
+    ngspice.simulate(loop.transistor_body(fit_result, compiled, vdd, stop), folder, "transistor", minutes=80)
     names = loop.TRANSISTOR_WAVES + ["supply"]
     waves = loop.read_waves(Path(folder) / "transistor.txt", names)
     half = vdd / 2
@@ -91,12 +94,16 @@ def transistor(fit_result, vdd, folder):
 
     # Judge the cycles after the first divider edge
     ref = ref[ref > release[0] + 0.5 / loop.F_REF]
-    counted = measure.count_errors(ref, ring, N_DIV)
+    # Count DCO cycles between divider edges, because in lock a ring edge can sit on a reference edge
+    counted = measure.count_errors(measure.divider_windows(div[div > ref[0] - 0.5 / loop.F_REF], ring), ring, N_DIV)
     up = measure.pulses(*waves["upp"], half)
     dn = measure.pulses(*waves["dnp"], half)
-    wrong, judged = measure.sign_errors(ref, div, up, dn, *waves["early"], half, 1e-12)
+    wrong, judged = measure.sign_errors(ref, div, up, dn, *waves["early"], half, SIGN_RESOLUTION)
     times, errors = measure.phase_errors(ref, div)
-    spur = measure.reference_spur_dbc(ring[(ring > ref[0]) & (ring < ref[-1])], loop.F_REF)
+    # Take the spur over the last five reference periods, after the restart error has been corrected
+    if ref.size < 6:
+        raise ngspice.SimulationError(f"the run holds {ref.size} reference edges after release; 6 are needed")
+    spur = measure.reference_spur_dbc(ring[(ring >= ref[-6]) & (ring < ref[-1])], loop.F_REF)
     time, current = waves["supply"]
     power = measure.average_power(time, current, vdd, ref[0], ref[-1])
     loop.log(f"all-transistor run: phase errors {', '.join(f'{e * 1e12:.1f}' for e in errors)} ps; "

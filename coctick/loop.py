@@ -85,7 +85,8 @@ def settling_body(fit, compiled, vdd, stop, step_edge, step, data="settle.txt", 
              *wire_lines(["ref_clk", "div_clk", "up", "dn", "upp", "dnp", "early"]),
              *reset_lines(vdd), *cosim.bridge_lines(compiled),
              ".options method=trap abstol=1e-13 chgtol=1e-18 klu",
-             f".tran 1p {stop:.6e} 0 {max_step:.3e}",
+             # Start from zero volts: the latches have no unique operating point at -40 C.
+             f".tran 1p {stop:.6e} 0 {max_step:.3e} uic",
              # Keep the analog time-step tolerance, which XSPICE devices would otherwise cut to 1.
              ".control", "set xtrtol=7", "set numdgt=12", "set wr_singlescale", "run",
              f"wrdata {data} " + " ".join(f"v({name})" for name in WAVES + ["xdco.code", "xdco.phase"]),
@@ -159,7 +160,7 @@ def find_band(vdd, folder, target=5.0e9):
     from coctick import dco
 
     ends = [(group, cap) for group in range(dco.GROUPS) for cap in (0, dco.CAPS - 1)]
-    found = dco.sweep(vdd, [dco.levels(64 * group + cap, 32) for group, cap in ends], folder, "fit_groups", window=1e-9)
+    found = dco.sweep(vdd, [dco.levels(64 * group + cap, 32) for group, cap in ends], folder, "fit_groups", window=2.5e-9)
     periods = {point: 1 / frequency for point, (frequency, _) in zip(ends, found)}
     inside = [group for group in range(dco.GROUPS) if periods[(group, 0)] <= 1 / target <= periods[(group, dco.CAPS - 1)]]
     if not inside:

@@ -300,3 +300,20 @@ def sign_errors(ref_edges, div_edges, up_pulses, dn_pulses, early_time, early_va
     if not judged:
         raise ValueError("no cycle had a phase error large enough to judge")
     return wrong, judged
+
+
+def divider_windows(div_edges, dco_edges):
+    """Window starts for counting DCO edges per divider cycle: each divider edge moved back past the DCO edge that made it.
+
+    A divider edge follows the DCO edge that clocks it by the divider's delay. Moving every divider
+    edge back by that delay plus half a DCO period puts each window boundary midway between two
+    DCO edges, so a window holds exactly the DCO cycles that the divider counted.
+    """
+    div_edges = _series("div_edges", div_edges, 2, increasing=True)
+    dco_edges = _series("dco_edges", dco_edges, 3, increasing=True)
+    before = np.searchsorted(dco_edges, div_edges) - 1
+    if np.any(before < 0):
+        raise ValueError("a divider edge comes before the first DCO edge")
+    delay = float(np.median(div_edges - dco_edges[before]))
+    period = float(np.median(np.diff(dco_edges)))
+    return div_edges - delay - 0.5 * period

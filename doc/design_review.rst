@@ -40,7 +40,8 @@ this project so far. Where a part is not built yet, the row says so and the item
      - Deselected UP units stay on the node and deselected DN units stay off it.
      - ``dco`` bench figure ``idle_shift_units`` over ptrim 0 to 31; model cold start with
        ptrim preset 0 and 31 (not built yet).
-     - See the README results table.
+     - Bench figure 0.37 to 0.77 units at tt, ss and ff 105 C, 1.38 units at ff -40 C (open,
+       listed); model run not built yet.
    * - R4
      - One sign per cycle carries no magnitude, so trim could not resolve K.
      - blocker
@@ -53,14 +54,16 @@ this project so far. Where a part is not built yet, the row says so and the item
      - major
      - Trim holds DN only; the divider row also covers 6.0 GHz with UP held.
      - ``dco`` bench ``div_errors`` at the fastest band and at 6.0 GHz with UP held.
-     - See the README results table.
+     - No divider error at any corner or temperature (fastest band up to 16.1 GHz at ff).
    * - R6
      - A unit switched open keeps its charge and gives it back, cancelling short pulses.
      - major
      - Each unit's plate moves between the ring node and a keeper that follows the node.
      - ``dco`` bench single-pulse gain at tt, UP and DN, 2 to 30 ps, six ring phases; the
        hold-mode phase-step comparison comes with the model.
-     - Gain table measured at tt; other corners and the comparison not built yet.
+     - Gain table measured at tt: not linear (spread over 500 %, a kick of up to 3.5 ps per pulse
+       pair at ptrim codes that use bit 4). Open and listed; other corners and the comparison not
+       built yet.
    * - R7
      - Runs of equal signs are normal in lock and tripped loss of lock.
      - major
@@ -78,7 +81,7 @@ this project so far. Where a part is not built yet, the row says so and the item
      - major
      - A 2-bit drive select with 6 capacitor bits.
      - ``dco`` bench at ss for the fastest band and at ff for the slowest band.
-     - See the README results table.
+     - Met: fmax 6.57 GHz at ss 105 C, fmin 3.23 GHz at ff -40 C.
    * - R10
      - A full band table and the loop fits take about 41 minutes of CI on 8 cores.
      - major
@@ -92,7 +95,8 @@ this project so far. Where a part is not built yet, the row says so and the item
      - Capacitive-divider unit, whose switched-node wire load adds to the large capacitor and
        barely moves the unit; LSB-to-unit ratio sized for doubled wires.
      - ``dco`` bench ``lsb_unit_ratio`` at both wire scales; stretch rows ``*_wire2x``.
-     - See the README results table.
+     - Ratio 33.2 to 35.1 at tt and ff but 39.3 at ss and 40.6 at ss with doubled wires (open,
+       listed); the doubled-wire overlap is still 29.7 %.
 
 A second reading of the plan against the specification, also without simulation, gave five more
 cases. They are kept here with the same columns.
@@ -116,7 +120,7 @@ cases. They are kept here with the same columns.
        bands instead of 4.5x, and the idle UP load is budgeted into the fastest band.
      - ``dco`` bench ``fmax_ghz`` at ss with the idle UP array on the node; held DN at ptrim 31
        on the slowest band at ff.
-     - Built; see the README results table.
+     - Fixed: fmax 6.57 GHz at ss 105 C with every idle UP unit on the node.
    * - S2
      - A supply or temperature drift after lock moves a ring by about 1 %, more than the
        integral's span, and saturates the integral in track.

@@ -409,3 +409,29 @@ def test_sign_errors_garbled():
         measure.sign_errors(ref, div, up[:2], dn, early_time, early_value, 0.35, 1e-12)
     with pytest.raises(ValueError):
         measure.sign_errors(ref[::-1], div, up, dn, early_time, early_value, 0.35, 1e-12)
+
+
+# Divider windows
+
+def test_divider_windows_count_known_divider():
+    dco = 1e-9 + 200e-12 * np.arange(200)
+    div = dco[19::20] + 70e-12
+    starts = measure.divider_windows(div, dco)
+    assert np.allclose(starts, dco[19::20] - 100e-12, atol=1e-15)
+    assert measure.count_errors(starts, dco, 20) == 0
+    assert measure.count_errors(starts, dco, 10) > 0
+
+
+def test_divider_windows_catch_a_missing_count():
+    dco = 1e-9 + 200e-12 * np.arange(200)
+    div = np.concatenate([dco[19:100:20], dco[120::20]]) + 70e-12
+    starts = measure.divider_windows(div, dco)
+    assert measure.count_errors(starts, dco, 20) == 1
+
+
+def test_divider_windows_garbled():
+    dco = 1e-9 + 200e-12 * np.arange(50)
+    with pytest.raises(ValueError):
+        measure.divider_windows(np.array([0.5e-9, 5e-9]), dco)
+    with pytest.raises(ValueError):
+        measure.divider_windows(np.array([5e-9, 4e-9]), dco)

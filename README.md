@@ -47,7 +47,94 @@ band[5:0] the capacitor code. A higher band, integral or ptrim code always means
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row of the specification with its worst value over the corners that the
+row covers. The DCO rows come from the `dco` bench at the three corners and both temperature ends.
+The loop rows come from the `loop` bench: the lock rows from the settling run and the other rows
+from the all-transistor run (see How the loop is checked). Every block was simulated from its
+SPICE netlist; nothing is extracted from a layout. The figures were read from `signoff sim` runs of
+each bench at each corner with the committed netlists and benches, and `signoff run` gives the same
+runs. "Not built" rows stand in `signoff/pending` with their reason.
+
+| row | limit | value | corner | run | source |
+|---|---|---|---|---|---|
+| range_low | at most 4.0 GHz | 3.23 GHz | ff, -40 C | dco bench | transistors |
+| range_high | at least 6.0 GHz | 6.57 GHz | ss, 105 C | dco bench | transistors |
+| band_overlap | at least 20 % | 21.9 % | ff, -40 C | dco bench | transistors |
+| int_unit | at most 0.05 % | 0.0446 % | ss, 105 C | dco bench | transistors |
+| div_fastest | 0 edges | 0 | every corner, both temperatures | dco bench | transistors |
+| bandwidth | 6 to 14 MHz | not built |  | model bench | model |
+| peaking | at most 2 dB | not built |  | model bench | model |
+| jitter | at most 4.0 ps | not built |  | model bench | model estimate |
+| lock_time | at most 3.0 us | not built |  | model bench | model |
+| lock_phase_typ | at most 20 ps | 3.41 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq_typ | at most 100 ppm | 29.7 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_phase | at most 20 ps | 4.59 ps | ss (tt 3.41, ff 3.10) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq | at most 100 ppm | 33.3 ppm | ss (tt 29.7, ff 29.1) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| tr_count | 0 cycles | 0 | every corner | all-transistor run | transistors |
+| tr_sign | 0 cycles | 0 (4, 9 and 7 cycles judged at tt, ss, ff) | every corner | all-transistor run | transistors |
+| ref_spur | at most -35 dBc | -28.7 dBc, missed | ss (tt -45.7, ff -33.4) | all-transistor run | transistors |
+| power | at most 20 mW | 1.78 mW | tt | all-transistor run | transistors |
+| model_phase_step | at most 20 % | not built |  | loop bench | model against transistors |
+| model_int_step | at most 20 % | not built |  | loop bench | model against transistors |
+| static_phase | at most 6 ps | not built |  | spe bench | transistors |
+| logic_bench | 0 cases | not built |  | logic bench | RTL |
+| logic_reset | 0 bits | 0 | none (Icarus) | logic bench | RTL |
+| flow_violations | 0 | not built |  | flow bench | routed logic |
+| flow_setup | at least 0 ns | not built |  | flow bench | routed logic |
+| flow_hold | at least 0 ns | not built |  | flow bench | routed logic |
+| jitter_stretch (stretch) | at most 3.0 ps | not built |  | model bench | model estimate |
+| range_high_wire2x (stretch) | at least 6.0 GHz | 6.38 GHz | ss, wires doubled | dco bench | transistors |
+| range_low_wire2x (stretch) | at most 4.0 GHz | 1.12 GHz | ss, wires doubled | dco bench | transistors |
+| band_overlap_wire2x (stretch) | at least 20 % | 29.7 % | ss, wires doubled | dco bench | transistors |
+
+The loop bench also prints its fits and more figures of its own:
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| band that gives 5.0 GHz near integral 32 | 93 | 23 | 179 | transistors, fit |
+| lock integral code | 35.5 | 24.6 | 36.8 | transistors, fit |
+| ptrim chosen for K = 0.21 | 16 | 11 | 21 | transistors, fit |
+| single-pulse gain K_up and K_dn at that ptrim | 0.44, 0.14 | 0.25, 0.19 | 0.37, 0.19 | transistors, fit |
+| phase advance left by each pulse pair | 0.3 ps | 11.2 ps | 0.3 ps | transistors, fit |
+| PFD reset overlap | 60.5 ps | 89.0 ps | 42.5 ps | transistors, fit |
+| first phase error of the settling run | 259 ps | 324 ps | 250 ps | settling run |
+| time from release to the last error above 20 ps | 35.7 ns | 43.7 ns | 39.7 ns | settling run |
+| first phase error of the all-transistor run | 165 ps | 211 ps | 235 ps | all-transistor run |
+
+The all-transistor run starts from the lock codes, but its dividers restart at the release, so the
+first divider edge comes up to one DCO period plus the restart delay late (165 to 235 ps). Its ten
+cycles therefore show the correction of that error. The sign check judges only cycles whose error
+at the detector's input nodes is larger than the specification's static phase error (6 ps),
+because the detector's zero may lie anywhere inside it; at tt the loop settled about 3.5 ps from
+the 50 % crossings. The spur is taken over the last five reference periods of the run.
+
+The `dco` bench's own figures:
+
+| figure | tt -40 C | tt 105 C | ss 105 C | ff -40 C | source |
+|---|---|---|---|---|---|
+| idle frequency shift over ptrim 0 to 31 (units) | 0.51 | 0.59 | 0.47 | 1.38 | transistors |
+| band LSB in integral units | 33.2 | 33.5 | 39.3 | 34.7 | transistors |
+| band LSB with doubled wires (units) | | | 40.6 | | transistors |
+| DCO power on the 5 GHz band (mW) | 1.66 | 1.51 | 1.25 | 1.79 | transistors |
+| single-pulse gain K_up, K_dn at ptrim 25 and 28 | 0.52, 0.15 | 0.75, 0.13 | | | transistors |
+| kick per pulse pair, UP and DN fits (ps) | 0.45, -2.90 | -0.78, -3.53 | | | transistors |
+| worst deviation of the pulse gain from linear | 503 % | 563 % | | | transistors |
+
+The single-pulse gain is not yet linear in the pulse width, and the array kicks the ring at each
+pulse pair when the ptrim code uses its largest bit. This is the main open fault of the DCO, and
+it sets the reference spur at ss and ff. The proportional design does correct with the right
+sign at every corner.
+
+![Tuning curves at tt](doc/tuning_tt.png)
+
+Tuning curves at tt from the `dco` bench (transistors): each bar is one band, from integral code
+64 to 0, for the bands that reach into 4 to 6 GHz.
+
+![Lock transient at tt](doc/lock_tt.png)
+
+Settling run at tt (behavioural DCO and dividers fitted at tt, transistor refbuf, pfd and bbpd,
+logic co-simulated): phase error at each reference edge and the integral code. `make plots`
+redraws both from the last sign-off run.
 
 ## Set up and run
 
@@ -91,7 +178,29 @@ The closed-loop bench (`loop`) runs at every corner in one script:
    cycle count, the sign of each proportional correction and sampled sign, the reference spur
    and the power.
 
-SIMULATOR_SPEED
+## Simulator speed
+
+The times below were read from runs on this project's 8-core machine, one ngspice thread a run.
+They set the form of the loop check.
+
+| run | simulated | time | rate |
+|---|---|---|---|
+| DCO alone, all banks (about 650 devices), 4 ps steps, KLU | 10 ns | about 50 s | about 12 ns a minute |
+| one band point of the DCO bench | 2 ns | 10 to 16 s | |
+| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 390 ns | 6 to 8 min | about 50 ns a minute |
+| all-transistor loop with the logic co-simulated, 4 ps steps | 3 ns before the divider release | 51 s | 3.5 ns a minute |
+| all-transistor loop, whole run | 10 reference cycles after the release, 69.5 ns | about 33 min | about 2 ns a minute |
+
+An all-transistor settle from 250 ps of phase error needs about 15 cycles to settle and 25 more
+to judge, about 160 ns or 80 minutes at tt, which is more than the 30 minutes a corner that the
+specification allows. The two-run form therefore stands: the settling run gives the lock figures,
+and the all-transistor run gives count, sign, spur and power. XSPICE devices cut ngspice's
+time-step tolerance `trtol` from 7 to 1, which made the co-simulated runs 2.2 times slower; the
+loop decks set `xtrtol=7` to keep the analog tolerance.
+
+A whole `signoff run signoff/coctick.toml` took 48 minutes on 8 cores, most of it in the three
+loop runs (fit 5 minutes, settling run 8, all-transistor run 33 to 40). The seven `dco` runs took 12
+to 22 minutes each beside them.
 
 ## Open items
 

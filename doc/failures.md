@@ -90,3 +90,22 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 ## Divider bench counted false errors
 - Symptom: the bench's loop reported errors where a measure had found no edge and kept its old value.
 - Fix: the bench measures exactly the edges that must exist and checks that each edge time increases, so a missing edge voids the run.
+
+## Band table depended on history
+- Symptom: band overlap of -16 % and -93 % at the step from band 128 to 129, and an idle shift over ptrim of 1.3 to 18.8 units that changed from run to run.
+- Cause: a band capacitor that switched off left its plate floating behind a series capacitor, and the switch to vdd clamped it on every cycle, so the frequency drifted for nanoseconds. Also, the bench measured 60 to 150 ps after a drive-group change, while the weak drive-select enables take about 0.35 ns to settle.
+- Fix: a transmission gate between the node and the plate with the capacitor from the plate to ground, so an open switch leaves the stored charge behind it; the bench waits 0.8 ns after a drive-group change.
+
+## Proportional control too slow for short pulses
+- Symptom: a constant 6.5 ps advance for every UP or DN pulse pair.
+- Cause: each 4-fin input inverter drove about 75 fins of gates, so during a 25 ps pulse the switch controls reached only 0.48 V and both switches of a unit sat half on.
+- Fix: a fanout-4 buffer chain and NOR stages sized for their load.
+
+## Proportional array kicks the ring at changeover
+- Symptom: with no width difference and both inputs high for 25 to 400 ps, the ring still advanced 2.15 ps per pulse pair at ptrim 14, and twice that at ptrim 28; holding both high gives the idle frequency within 0.005 %.
+- Cause: the node-side switches of the UP and DN units change over at the same instant, and while both are part-way open the node briefly loses load. Larger node switches remove the kick but cost 14 to 21 % of fmax.
+- Fix (partial): the array joins plates to the node before it removes others (UP NORs with 2/3-strength pull-ups, DN NORs with 2/3-strength pull-downs). This nulls the kick at ptrim codes of bits 1 to 3 only; codes using bit 4 still leave about 3 ps. Still open.
+
+## DCO runs stopped with "timestep too small"
+- Symptom: held-step, pulse and divider runs of the DCO bench stopped at 2.5 to 6 ps maximum steps at some corners.
+- Fix: the bench reruns a failed point at 3/4 and then 1/2 of the step.
