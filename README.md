@@ -52,8 +52,7 @@ row covers. The DCO rows come from the `dco` bench at the three corners and both
 The loop rows come from the `loop` bench: the lock rows from the settling run and the other rows
 from the all-transistor run (see How the loop is checked). Every block was simulated from its
 SPICE netlist; nothing is extracted from a layout. The figures were read from `signoff sim` runs of
-each bench at each corner with the committed netlists and benches, and `signoff run` gives the same
-runs. "Not built" rows stand in `signoff/pending` with their reason.
+each bench at each corner, and the clean-clone CI run of `signoff run` gave the same figures. "Not built" rows stand in `signoff/pending` with their reason.
 
 | row | limit | value | corner | run | source |
 |---|---|---|---|---|---|
@@ -198,9 +197,11 @@ and the all-transistor run gives count, sign, spur and power. XSPICE devices cut
 time-step tolerance `trtol` from 7 to 1, which made the co-simulated runs 2.2 times slower; the
 loop decks set `xtrtol=7` to keep the analog tolerance.
 
-A whole `signoff run signoff/coctick.toml` took 48 minutes on 8 cores, most of it in the three
-loop runs (fit 5 minutes, settling run 8, all-transistor run 33 to 40). The seven `dco` runs took 12
-to 22 minutes each beside them.
+CI's wall time on a clean clone with an empty HOME was 4161 s (69 minutes) on 8 cores: about a
+minute for set-up and tests, and 68 minutes for `signoff run`, which ended SIGNOFF OPEN. Most of it
+is the three loop runs (fit about 15 minutes while the seven `dco` runs share the cores, settling
+run 8, all-transistor run 38 to 45). That is over the 30-minute aim; the all-transistor run is the
+part to shorten.
 
 ## Open items
 
