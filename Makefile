@@ -55,7 +55,7 @@ test-cosim:
 	@COSIM_TIME_STEP=10p bash tests/cosim/run.sh
 
 logic-bench:
-	@bash tests/rtl/reset_test.sh
+	@python3 tests/cocotb/logic_bench.py
 
 loop:
 	signoff sim signoff/coctick.toml loop --corner tt

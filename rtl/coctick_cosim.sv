@@ -6,7 +6,8 @@ module coctick_cosim #(
   parameter int PRESET_INTEG = 32768,
   parameter int KI           = 4,
   parameter int NDIV         = 10,
-  parameter int RUN          = 1
+  parameter int RUN          = 1,
+  parameter int BOOT_HALF    = 20
 ) (
   // Inputs, MSB first in the ngspice list: ref_clk div_clk rst_n early
   input  logic [3:0]  sim_in,
@@ -24,6 +25,8 @@ module coctick_cosim #(
   logic        div_clk;
   logic        rst_n;
   logic        early;
+  logic        boot_clk;
+  logic        ctrl_clk;
   logic        psel;
   logic        penable;
   logic        pwrite;
@@ -48,6 +51,12 @@ module coctick_cosim #(
   assign {sim_out_high, sim_out_mid, sim_out_low} =
     {band, therm, dith, ptrim, pen, fdn, div_rst, ref_en, div_en, m, status};
 
+  // Boot pulses join the reference while it is low.
+  // They clock the reset synchroniser and the start write in a few tens of
+  // picoseconds, so the run spends no reference cycles on set-up and the
+  // sequencer sees start on the first reference edge.
+  assign ctrl_clk = ref_clk | boot_clk;
+
   // Start from the presets as reset values, so one write starts the loop
   coctick_ctrl #(
     .NDIV_RESET         (4'(NDIV)),
@@ -55,49 +64,56 @@ module coctick_cosim #(
     .BAND_PRESET_RESET  (8'(PRESET_BAND)),
     .PTRIM_PRESET_RESET (5'(PRESET_PTRIM)),
     .INTEG_PRESET_RESET (17'(PRESET_INTEG))
-  ) ctrl (.*);
+  ) ctrl (
+    .ref_clk (ctrl_clk),
+    .*
+  );
 
-  // Write one register in two ref_clk cycles
-  task automatic apb_write(input logic [7:0] addr, input logic [31:0] data);
-    @(posedge ref_clk);
-    psel    <= 1'b1;
-    penable <= 1'b0;
-    pwrite  <= 1'b1;
-    paddr   <= addr;
-    pwdata  <= data;
-    @(posedge ref_clk);
-    penable <= 1'b1;
-    @(posedge ref_clk);
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
+  // Give one boot pulse
+  task automatic boot_pulse();
+    #(BOOT_HALF) boot_clk = 1'b1;
+    #(BOOT_HALF) boot_clk = 1'b0;
   endtask
 
-  // Start the loop after each reset release
+  // Boot after each reset release
   initial begin
-    psel    = 1'b0;
-    penable = 1'b0;
-    pwrite  = 1'b0;
-    paddr   = 8'h00;
-    pwdata  = 32'h0;
+    boot_clk = 1'b0;
+    psel     = 1'b0;
+    penable  = 1'b0;
+    pwrite   = 1'b0;
+    paddr    = 8'h00;
+    pwdata   = 32'h0;
     forever begin
       wait (rst_n === 1'b1);
-      begin : write_presets
-        // Wait for the reset synchroniser to release
-        repeat (2) @(posedge ref_clk);
-        apb_write(ADDR_CTRL, 32'h0000_000A | (RUN != 0));
+      begin : boot
+        wait (ref_clk === 1'b0);
+
+        // Release the reset synchroniser
+        repeat (2) boot_pulse();
+
+        // Write start, bypass and run in one access phase
+        psel    = 1'b1;
+        penable = 1'b1;
+        pwrite  = 1'b1;
+        paddr   = ADDR_CTRL;
+        pwdata  = 32'h0000_000A | 32'(RUN != 0);
+        boot_pulse();
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
         $display("coctick_cosim: start written at %0t ps", $time);
       end
       wait (rst_n === 1'b0);
     end
   end
 
-  // Abandon a write sequence when reset returns
+  // Abandon the boot when reset returns
   always @(negedge rst_n) begin
-    disable write_presets;
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
+    disable boot;
+    boot_clk = 1'b0;
+    psel     = 1'b0;
+    penable  = 1'b0;
+    pwrite   = 1'b0;
   end
 
 endmodule

@@ -42,15 +42,39 @@ module coctick_ctrl #(
   logic [7:0]  trim_wd;
   logic [7:0]  trim_wr;
   logic [7:0]  band_preset;
+  logic        band_override;
   logic [4:0]  ptrim_preset;
+  logic        ptrim_override;
   logic [16:0] integ_preset;
+  logic        integ_override;
+  logic [17:0] entry_slow;
+  logic [6:0]  band_lsb;
+  logic [17:0] entry_fast;
+  logic [3:0]  acquire_gain;
+  logic [7:0]  acquire_dwell;
   logic [16:0] integ;
   logic [3:0]  state;
-  logic        load_integ;
-  logic        track;
-  logic [7:0]  div_count;
+  logic        restart;
+  logic        launch;
+  logic        release_run;
+  logic        stop;
+  logic [7:0]  width_ref;
+  logic [7:0]  width_div;
+  logic        compare_done;
+  logic        compare_slow;
+  logic        integ_load;
+  logic [16:0] integ_load_value;
+  logic        integ_run;
+  logic [3:0]  gain;
+  logic [9:0]  div_total;
+  logic [9:0]  window_edges;
+  logic [23:0] lock_cycles;
+  logic        was_track;
+  logic        track_entry;
+  logic        qualified;
   logic        lock;
   logic        lol;
+  logic        lol_event;
   logic        band_fail;
   logic        trim_fail;
 
@@ -69,49 +93,105 @@ module coctick_ctrl #(
     .PTRIM_PRESET_RESET (PTRIM_PRESET_RESET),
     .INTEG_PRESET_RESET (INTEG_PRESET_RESET)
   ) regs (
-    .clk          (ref_clk),
-    .rst_n        (ref_rst_n),
-    .psel         (psel),
-    .penable      (penable),
-    .pwrite       (pwrite),
-    .paddr        (paddr),
-    .pwdata       (pwdata),
-    .prdata       (prdata),
-    .pready       (pready),
-    .pslverr      (pslverr),
-    .status       (status),
-    .band         (band),
-    .ptrim        (ptrim),
-    .integ        (integ),
-    .div_count    (div_count),
-    .run          (run),
-    .start        (start),
-    .auto_relock  (auto_relock),
-    .cal_bypass   (cal_bypass),
-    .ndiv         (m),
-    .ki           (ki),
-    .trim_wd      (trim_wd),
-    .trim_wr      (trim_wr),
-    .band_preset  (band_preset),
-    .ptrim_preset (ptrim_preset),
-    .integ_preset (integ_preset)
+    .clk            (ref_clk),
+    .rst_n          (ref_rst_n),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pready         (pready),
+    .pslverr        (pslverr),
+    .status         (status),
+    .band           (band),
+    .ptrim          (ptrim),
+    .integ          (integ),
+    .div_count      (window_edges),
+    .lock_cycles    (lock_cycles),
+    .run            (run),
+    .start          (start),
+    .auto_relock    (auto_relock),
+    .cal_bypass     (cal_bypass),
+    .ndiv           (m),
+    .ki             (ki),
+    .trim_wd        (trim_wd),
+    .trim_wr        (trim_wr),
+    .band_preset    (band_preset),
+    .band_override  (band_override),
+    .ptrim_preset   (ptrim_preset),
+    .ptrim_override (ptrim_override),
+    .integ_preset   (integ_preset),
+    .integ_override (integ_override),
+    .entry_slow     (entry_slow),
+    .band_lsb       (band_lsb),
+    .entry_fast     (entry_fast),
+    .acquire_gain   (acquire_gain),
+    .acquire_dwell  (acquire_dwell)
   );
+
+  // Restart on a start write, or after loss of lock when asked to
+  // Hold never restarts the loop by itself.
+  assign restart = start | (lol_event & auto_relock & run);
 
   // Sequencer
   coctick_sequencer sequencer (
-    .clk          (ref_clk),
-    .rst_n        (ref_rst_n),
-    .start        (start),
-    .cal_bypass   (cal_bypass),
-    .band_preset  (band_preset),
-    .ptrim_preset (ptrim_preset),
-    .state        (state),
-    .load_integ   (load_integ),
-    .track        (track),
-    .band         (band),
-    .ptrim        (ptrim),
-    .div_rst      (div_rst),
-    .pen          (pen)
+    .clk              (ref_clk),
+    .rst_n            (ref_rst_n),
+    .start            (restart),
+    .cal_bypass       (cal_bypass),
+    .run              (run),
+    .early            (early),
+    .ki               (ki),
+    .band_preset      (band_preset),
+    .band_override    (band_override),
+    .ptrim_preset     (ptrim_preset),
+    .ptrim_override   (ptrim_override),
+    .integ_preset     (integ_preset),
+    .integ_override   (integ_override),
+    .trim_wr          (trim_wr),
+    .trim_wd          (trim_wd),
+    .entry_slow       (entry_slow),
+    .entry_fast       (entry_fast),
+    .acquire_gain     (acquire_gain),
+    .acquire_dwell    (acquire_dwell),
+    .integ            (integ),
+    .compare_done     (compare_done),
+    .compare_slow     (compare_slow),
+    .launch           (launch),
+    .release_run      (release_run),
+    .stop             (stop),
+    .width_ref        (width_ref),
+    .width_div        (width_div),
+    .integ_load       (integ_load),
+    .integ_load_value (integ_load_value),
+    .integ_run        (integ_run),
+    .gain             (gain),
+    .state            (state),
+    .band             (band),
+    .ptrim            (ptrim),
+    .pen              (pen),
+    .fdn              (fdn),
+    .band_fail        (band_fail),
+    .trim_fail        (trim_fail)
+  );
+
+  // Compare engine and PFD gates
+  coctick_compare compare (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .div_clk     (div_clk),
+    .early       (early),
+    .launch      (launch),
+    .release_run (release_run),
+    .stop        (stop),
+    .width_ref   (width_ref),
+    .width_div   (width_div),
+    .done        (compare_done),
+    .slow        (compare_slow),
+    .div_rst     (div_rst),
+    .ref_en      (ref_en),
+    .div_en      (div_en)
   );
 
   // Integral path
@@ -119,10 +199,10 @@ module coctick_ctrl #(
     .clk        (ref_clk),
     .rst_n      (ref_rst_n),
     .early      (early),
-    .run        (track & run),
-    .load       (load_integ),
-    .load_value (integ_preset),
-    .ki         (ki),
+    .run        (integ_run),
+    .load       (integ_load),
+    .load_value (integ_load_value),
+    .gain       (gain),
     .integ      (integ),
     .therm      (therm),
     .dith       (dith)
@@ -130,25 +210,43 @@ module coctick_ctrl #(
 
   // Divider edge counter
   coctick_div_counter #(
-    .WIDTH (8)
+    .WIDTH (10)
   ) div_counter (
     .div_clk   (div_clk),
     .ref_clk   (ref_clk),
     .rst_n     (rst_n),
     .ref_rst_n (ref_rst_n),
-    .count     (div_count)
+    .count     (div_total)
   );
 
-  // Hold the compare gates open until calibration uses them
-  assign fdn    = 1'b0;
-  assign ref_en = 1'b1;
-  assign div_en = 1'b1;
+  // Mark the first cycle in track
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) was_track <= 1'b0;
+    else            was_track <= (state == 4'd2);
+  end
 
-  // Flags not built yet
-  assign lock      = 1'b0;
-  assign lol       = 1'b0;
-  assign band_fail = 1'b0;
-  assign trim_fail = 1'b0;
+  assign track_entry = (state == 4'd2) & ~was_track;
+
+  // Judge lock only in run mode at a gain of 4 or more
+  assign qualified = (state == 4'd2) & run & (ki >= 4'd4);
+
+  // Lock detector
+  coctick_lock lock_detector (
+    .clk          (ref_clk),
+    .rst_n        (ref_rst_n),
+    .restart      (restart),
+    .clear_lol    (start),
+    .track_entry  (track_entry),
+    .qualified    (qualified),
+    .early        (early),
+    .integ        (integ),
+    .div_total    (div_total),
+    .lock         (lock),
+    .lol          (lol),
+    .lol_event    (lol_event),
+    .window_edges (window_edges),
+    .lock_cycles  (lock_cycles)
+  );
 
   assign status = {trim_fail, band_fail, lol, lock, state};
 

@@ -9,7 +9,7 @@ module coctick_integral #(
   input  logic        run,
   input  logic        load,
   input  logic [16:0] load_value,
-  input  logic [3:0]  ki,
+  input  logic [3:0]  gain,
   output logic [16:0] integ,
   output logic [63:0] therm,
   output logic        dith
@@ -18,7 +18,7 @@ module coctick_integral #(
   // Code 64.0 needs a seventh integer bit, so the accumulator is 7.10
   localparam logic [16:0] TOP = 17'h10000;
 
-  logic [3:0]  gain;
+  logic [3:0]  shift;
   logic [16:0] step;
   logic [16:0] integ_next;
   logic [6:0]  units_next;
@@ -26,8 +26,8 @@ module coctick_integral #(
   logic [10:0] error_sum;
 
   // Limit the gain shift to the fraction width
-  assign gain = (ki > 4'd10) ? 4'd10 : ki;
-  assign step = 17'h00400 >> gain;
+  assign shift = (gain > 4'd10) ? 4'd10 : gain;
+  assign step  = 17'h00400 >> shift;
 
   // Step against the sign of early
   // An early reference edge means a slow ring, and each unit that is on

@@ -21,7 +21,8 @@ module coctick_regs #(
   input  logic [7:0]  band,
   input  logic [4:0]  ptrim,
   input  logic [16:0] integ,
-  input  logic [7:0]  div_count,
+  input  logic [9:0]  div_count,
+  input  logic [23:0] lock_cycles,
   output logic        run,
   output logic        start,
   output logic        auto_relock,
@@ -31,8 +32,16 @@ module coctick_regs #(
   output logic [7:0]  trim_wd,
   output logic [7:0]  trim_wr,
   output logic [7:0]  band_preset,
+  output logic        band_override,
   output logic [4:0]  ptrim_preset,
-  output logic [16:0] integ_preset
+  output logic        ptrim_override,
+  output logic [16:0] integ_preset,
+  output logic        integ_override,
+  output logic [17:0] entry_slow,
+  output logic [6:0]  band_lsb,
+  output logic [17:0] entry_fast,
+  output logic [3:0]  acquire_gain,
+  output logic [7:0]  acquire_dwell
 );
 
   // Word addresses
@@ -49,12 +58,26 @@ module coctick_regs #(
   localparam logic [5:0] ADDR_INTEG        = 6'h0A;
   localparam logic [5:0] ADDR_LOCK_CYCLES  = 6'h0B;
   localparam logic [5:0] ADDR_DIV_COUNT    = 6'h0C;
+  localparam logic [5:0] ADDR_GROUP_ENTRY  = 6'h0D;
+  localparam logic [5:0] ADDR_BAND_LSB     = 6'h0E;
+  localparam logic [5:0] ADDR_GROUP_FAST   = 6'h0F;
+  localparam logic [5:0] ADDR_ACQUIRE      = 6'h10;
+
+  // Group crossings of the nominal DCO, whose four groups are scaled
+  // copies 1.45x apart in drive: code 63 of one group runs as fast as code
+  // 21.4 of the next slower group, and code 0 of a group as code 31.98 of
+  // the next faster one. Each entry is the first code at or past that
+  // frequency in the direction of the step.
+  localparam logic [5:0] ENTRY_SLOW_RESET = 6'd22;
+  localparam logic [5:0] ENTRY_FAST_RESET = 6'd31;
 
   logic [5:0]  index;
   logic        aligned;
   logic        known;
   logic        write;
   logic [31:0] read_data;
+  logic [31:0] entry_slow_word;
+  logic [31:0] entry_fast_word;
 
   assign index   = paddr[7:2];
   assign aligned = (paddr[1:0] == 2'b00);
@@ -64,7 +87,8 @@ module coctick_regs #(
     case (index)
       ADDR_CTRL, ADDR_NDIV, ADDR_KI, ADDR_TRIM_RATIO, ADDR_BAND_PRESET,
       ADDR_PTRIM_PRESET, ADDR_INTEG_PRESET, ADDR_STATUS, ADDR_BAND,
-      ADDR_PTRIM, ADDR_INTEG, ADDR_LOCK_CYCLES, ADDR_DIV_COUNT:
+      ADDR_PTRIM, ADDR_INTEG, ADDR_LOCK_CYCLES, ADDR_DIV_COUNT, ADDR_GROUP_ENTRY,
+      ADDR_BAND_LSB, ADDR_GROUP_FAST, ADDR_ACQUIRE:
         known = aligned;
       default:
         known = 1'b0;
@@ -88,9 +112,17 @@ module coctick_regs #(
       ki           <= KI_RESET;
       trim_wd      <= 8'd20;
       trim_wr      <= 8'd25;
-      band_preset  <= BAND_PRESET_RESET;
-      ptrim_preset <= PTRIM_PRESET_RESET;
-      integ_preset <= INTEG_PRESET_RESET;
+      band_preset    <= BAND_PRESET_RESET;
+      band_override  <= 1'b0;
+      ptrim_preset   <= PTRIM_PRESET_RESET;
+      ptrim_override <= 1'b0;
+      integ_preset   <= INTEG_PRESET_RESET;
+      integ_override <= 1'b0;
+      entry_slow     <= {3{ENTRY_SLOW_RESET}};
+      band_lsb       <= 7'd34;
+      entry_fast     <= {3{ENTRY_FAST_RESET}};
+      acquire_gain   <= 4'd1;
+      acquire_dwell  <= 8'd16;
     end else begin
       start <= write & (index == ADDR_CTRL) & pwdata[1];
       if (write) begin
@@ -103,14 +135,22 @@ module coctick_regs #(
           ADDR_NDIV:         ndiv         <= pwdata[3:0];
           ADDR_KI:           ki           <= pwdata[3:0];
           ADDR_TRIM_RATIO:   {trim_wd, trim_wr} <= pwdata[15:0];
-          ADDR_BAND_PRESET:  band_preset  <= pwdata[7:0];
-          ADDR_PTRIM_PRESET: ptrim_preset <= pwdata[4:0];
-          ADDR_INTEG_PRESET: integ_preset <= pwdata[16:0];
+          ADDR_BAND_PRESET:  {band_override, band_preset}   <= {pwdata[31], pwdata[7:0]};
+          ADDR_PTRIM_PRESET: {ptrim_override, ptrim_preset} <= {pwdata[31], pwdata[4:0]};
+          ADDR_INTEG_PRESET: {integ_override, integ_preset} <= {pwdata[31], pwdata[16:0]};
+          ADDR_GROUP_ENTRY:  entry_slow <= {pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+          ADDR_BAND_LSB:     band_lsb   <= pwdata[6:0];
+          ADDR_GROUP_FAST:   entry_fast <= {pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+          ADDR_ACQUIRE:      {acquire_dwell, acquire_gain} <= {pwdata[15:8], pwdata[3:0]};
           default: ;
         endcase
       end
     end
   end
+
+  // Spread the entry codes over bytes
+  assign entry_slow_word = {10'd0, entry_slow[17:12], 2'd0, entry_slow[11:6], 2'd0, entry_slow[5:0]};
+  assign entry_fast_word = {10'd0, entry_fast[17:12], 2'd0, entry_fast[11:6], 2'd0, entry_fast[5:0]};
 
   // Select the read word
   always_comb begin
@@ -119,15 +159,19 @@ module coctick_regs #(
       ADDR_NDIV:         read_data = {28'd0, ndiv};
       ADDR_KI:           read_data = {28'd0, ki};
       ADDR_TRIM_RATIO:   read_data = {16'd0, trim_wd, trim_wr};
-      ADDR_BAND_PRESET:  read_data = {24'd0, band_preset};
-      ADDR_PTRIM_PRESET: read_data = {27'd0, ptrim_preset};
-      ADDR_INTEG_PRESET: read_data = {15'd0, integ_preset};
+      ADDR_BAND_PRESET:  read_data = {band_override, 23'd0, band_preset};
+      ADDR_PTRIM_PRESET: read_data = {ptrim_override, 26'd0, ptrim_preset};
+      ADDR_INTEG_PRESET: read_data = {integ_override, 14'd0, integ_preset};
       ADDR_STATUS:       read_data = {24'd0, status};
       ADDR_BAND:         read_data = {24'd0, band};
       ADDR_PTRIM:        read_data = {27'd0, ptrim};
       ADDR_INTEG:        read_data = {15'd0, integ};
-      ADDR_LOCK_CYCLES:  read_data = 32'd0;
-      ADDR_DIV_COUNT:    read_data = {24'd0, div_count};
+      ADDR_LOCK_CYCLES:  read_data = {8'd0, lock_cycles};
+      ADDR_DIV_COUNT:    read_data = {22'd0, div_count};
+      ADDR_GROUP_ENTRY:  read_data = entry_slow_word;
+      ADDR_BAND_LSB:     read_data = {25'd0, band_lsb};
+      ADDR_GROUP_FAST:   read_data = entry_fast_word;
+      ADDR_ACQUIRE:      read_data = {16'd0, acquire_dwell, 4'd0, acquire_gain};
       default:           read_data = 32'd0;
     endcase
   end

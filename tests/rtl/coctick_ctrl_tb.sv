@@ -17,6 +17,10 @@ module coctick_ctrl_tb;
   localparam logic [7:0] ADDR_INTEG        = 8'h28;
   localparam logic [7:0] ADDR_LOCK_CYCLES  = 8'h2C;
   localparam logic [7:0] ADDR_DIV_COUNT    = 8'h30;
+  localparam logic [7:0] ADDR_GROUP_ENTRY  = 8'h34;
+  localparam logic [7:0] ADDR_BAND_LSB     = 8'h38;
+  localparam logic [7:0] ADDR_GROUP_FAST   = 8'h3C;
+  localparam logic [7:0] ADDR_ACQUIRE      = 8'h40;
 
   localparam logic [31:0] CTRL_RUN    = 32'h1;
   localparam logic [31:0] CTRL_START  = 32'h2;
@@ -48,6 +52,7 @@ module coctick_ctrl_tb;
 
   int passed = 0;
   int failed = 0;
+  logic [7:0] forced_band = 8'h0;
 
   coctick_ctrl dut (.*);
 
@@ -139,6 +144,17 @@ module coctick_ctrl_tb;
     return 1'b1;
   endfunction
 
+  // Compare the frequency-order neighbours of a band
+  task automatic check_steps(input string name, input logic [7:0] from, input logic [8:0] slower,
+                             input logic [8:0] faster);
+    forced_band = from;
+    force dut.sequencer.band = forced_band;
+    #10;
+    check(name, dut.sequencer.slower_band === slower && dut.sequencer.faster_band === faster,
+          $sformatf("band %0d slower %03h faster %03h", from, dut.sequencer.slower_band, dut.sequencer.faster_band));
+    release dut.sequencer.band;
+  endtask
+
   // Start tracking from the presets
   task automatic start_from(input logic [16:0] integ_preset, input logic [3:0] gain, input logic run);
     write(ADDR_INTEG_PRESET, integ_preset);
@@ -184,6 +200,10 @@ module coctick_ctrl_tb;
     check_read("reset_integ", ADDR_INTEG, 32'h8000);
     check_read("reset_status_idle", ADDR_STATUS, 32'h0);
     check_read("reset_lock_cycles", ADDR_LOCK_CYCLES, 32'h0);
+    check_read("reset_group_entry", ADDR_GROUP_ENTRY, 32'h0016_1616);
+    check_read("reset_band_lsb", ADDR_BAND_LSB, 32'd34);
+    check_read("reset_group_entry_fast", ADDR_GROUP_FAST, 32'h001F_1F1F);
+    check_read("reset_acquire", ADDR_ACQUIRE, 32'h0000_1001);
     check("reset_outputs", div_rst && !pen && !fdn && ref_en && div_en && m == 4'd10
                            && is_thermometer(therm, 32) && !dith && pready);
 
@@ -199,9 +219,28 @@ module coctick_ctrl_tb;
     write(ADDR_BAND_PRESET, 32'h1234_56A5);
     check_read("rw_band_preset", ADDR_BAND_PRESET, 32'hA5);
     write(ADDR_PTRIM_PRESET, 32'hFFFF_FFF7);
-    check_read("rw_ptrim_preset", ADDR_PTRIM_PRESET, 32'h17);
+    check_read("rw_ptrim_preset", ADDR_PTRIM_PRESET, 32'h8000_0017);
     write(ADDR_INTEG_PRESET, 32'hFFFE_4321);
-    check_read("rw_integ_preset", ADDR_INTEG_PRESET, 32'h0_4321);
+    check_read("rw_integ_preset", ADDR_INTEG_PRESET, 32'h8000_4321);
+    write(ADDR_INTEG_PRESET, 32'h7FFE_8000);
+    check_read("rw_integ_preset_no_override", ADDR_INTEG_PRESET, 32'h0_8000);
+    write(ADDR_BAND_PRESET, 32'h8000_0033);
+    check_read("rw_band_override", ADDR_BAND_PRESET, 32'h8000_0033);
+    write(ADDR_BAND_PRESET, 32'h0000_00A5);
+    write(ADDR_PTRIM_PRESET, 32'hC000_0009);
+    check_read("rw_ptrim_override", ADDR_PTRIM_PRESET, 32'h8000_0009);
+    write(ADDR_PTRIM_PRESET, 32'h17);
+    write(ADDR_GROUP_ENTRY, 32'hFFFF_FFFF);
+    check_read("rw_group_entry", ADDR_GROUP_ENTRY, 32'h003F_3F3F);
+    write(ADDR_BAND_LSB, 32'hFFFF_FFA1);
+    check_read("rw_band_lsb", ADDR_BAND_LSB, 32'h21);
+    write(ADDR_GROUP_FAST, 32'h1234_5678);
+    check_read("rw_group_entry_fast", ADDR_GROUP_FAST, 32'h0034_1638);
+    write(ADDR_ACQUIRE, 32'hFFFF_A5F3);
+    check_read("rw_acquire", ADDR_ACQUIRE, 32'h0000_A503);
+    write(ADDR_ACQUIRE, 32'h0000_1001);
+    write(ADDR_GROUP_ENTRY, 32'h0016_1616);
+    write(ADDR_GROUP_FAST, 32'h001F_1F1F);
     write(ADDR_CTRL, 32'h5);
     check_read("rw_ctrl_start_reads_zero", ADDR_CTRL, 32'h5);
     check_read("rw_ctrl_no_start", ADDR_STATUS, 32'h0);
@@ -213,25 +252,52 @@ module coctick_ctrl_tb;
     check_read("rw_read_only_integ", ADDR_INTEG, 32'h8000);
 
     $display("step: unknown address");
-    apb_read(8'h34, data, error);
-    check("unknown_read_34", error === 1'b1 && data == 32'h0);
+    apb_read(8'h44, data, error);
+    check("unknown_read_44", error === 1'b1 && data == 32'h0);
     apb_read(8'hFC, data, error);
     check("unknown_read_fc", error === 1'b1);
     apb_read(8'h05, data, error);
     check("unknown_read_misaligned", error === 1'b1);
-    apb_write(8'h40, 32'hFFFF_FFFF, error);
-    check("unknown_write_40", error === 1'b1);
+    apb_write(8'h48, 32'hFFFF_FFFF, error);
+    check("unknown_write_48", error === 1'b1);
     apb_write(8'h06, 32'h3, error);
     check("unknown_write_misaligned", error === 1'b1);
     check_read("unknown_write_ignored", ADDR_NDIV, 32'd10);
     apb_read(ADDR_KI, data, error);
     check("known_no_error", error === 1'b0 && pready === 1'b1);
 
+    $display("step: band steps in frequency order");
+    check_steps("default_entries", 8'd63, 9'h100 | 9'd86, 9'h100 | 9'd62);
+    check_steps("default_entries", 8'd64, 9'h100 | 9'd65, 9'h100 | 9'd31);
+    check_steps("default_entries", 8'd127, 9'h100 | 9'd150, 9'h100 | 9'd126);
+    check_steps("default_entries", 8'd128, 9'h100 | 9'd129, 9'h100 | 9'd95);
+    check_steps("default_entries", 8'd191, 9'h100 | 9'd214, 9'h100 | 9'd190);
+    check_steps("default_entries", 8'd192, 9'h100 | 9'd193, 9'h100 | 9'd159);
+    check_steps("band_ends", 8'd0, 9'h100 | 9'd1, 9'd0);
+    check_steps("band_ends", 8'd255, 9'd255, 9'h100 | 9'd254);
+    write(ADDR_GROUP_ENTRY, {8'd0, 8'd30, 8'd20, 8'd10});
+    write(ADDR_GROUP_FAST, {8'd0, 8'd40, 8'd45, 8'd50});
+    check_steps("written_entries", 8'd63, 9'h100 | 9'd74, 9'h100 | 9'd62);
+    check_steps("written_entries", 8'd127, 9'h100 | 9'd148, 9'h100 | 9'd126);
+    check_steps("written_entries", 8'd191, 9'h100 | 9'd222, 9'h100 | 9'd190);
+    check_steps("written_entries", 8'd64, 9'h100 | 9'd65, 9'h100 | 9'd50);
+    check_steps("written_entries", 8'd128, 9'h100 | 9'd129, 9'h100 | 9'd109);
+    check_steps("written_entries", 8'd192, 9'h100 | 9'd193, 9'h100 | 9'd168);
+    write(ADDR_GROUP_ENTRY, 32'h0016_1616);
+    write(ADDR_GROUP_FAST, 32'h001F_1F1F);
+
     $display("step: start without calibration bypass");
     write(ADDR_CTRL, CTRL_START | CTRL_RUN);
-    repeat (3) next_cycle();
-    check_read("cal_wait_state", ADDR_STATUS, 32'h3);
-    check("cal_wait_outputs", status == 8'h3 && div_rst && !pen);
+    next_cycle();
+    check("search_starts", status == 8'h3 && div_rst && !pen && !ref_en && band == 8'h80
+                           && dut.integ == 17'h8000, $sformatf("status %02h band %02h", status, band));
+    next_cycle();
+    check("search_releases", status == 8'h3 && !div_rst && !ref_en && !div_en,
+          $sformatf("div_rst %b ref_en %b div_en %b", div_rst, ref_en, div_en));
+    // Without divider edges each compare times out and reads a slow ring
+    repeat (450) next_cycle();
+    check("search_without_divider_fails", status == 8'h47 && div_rst && ref_en && div_en,
+          $sformatf("status %02h band %02h", status, band));
 
     $display("step: start from presets");
     write(ADDR_BAND_PRESET, 32'h5A);
@@ -344,32 +410,26 @@ module coctick_ctrl_tb;
     next_cycle();
     check("restart_releases", !div_rst && pen && status == 8'h2);
 
-    $display("step: divider edge counter");
+    $display("step: divider edges in a window");
     // Release the divider clock reset with two edges first
     for (int i = 0; i < 2; i++) begin
       #1300 div_clk = 1'b1;
       #1300 div_clk = 1'b0;
     end
-    repeat (3) next_cycle();
-    check_read("div_count_after_release", ADDR_DIV_COUNT, 32'd0);
-    read(ADDR_DIV_COUNT, previous);
-    for (int i = 0; i < 37; i++) begin
-      #1300 div_clk = 1'b1;
-      #1300 div_clk = 1'b0;
+    for (int k = 0; k < 2; k++) begin
+      int edges;
+      edges = (k == 0) ? 37 : 300;
+      @(posedge dut.lock_detector.window_end);
+      next_cycle();
+      for (int i = 0; i < edges; i++) begin
+        #1500 div_clk = 1'b1;
+        #1500 div_clk = 1'b0;
+      end
+      @(posedge dut.lock_detector.window_end);
+      repeat (2) next_cycle();
+      read(ADDR_DIV_COUNT, data);
+      check("div_count_window", data == edges, $sformatf("count %0d, edges %0d", data, edges));
     end
-    repeat (3) next_cycle();
-    read(ADDR_DIV_COUNT, data);
-    check("div_count_edges", ((data - previous) & 32'hFF) == 37,
-          $sformatf("count %0d to %0d", previous, data));
-    for (int i = 0; i < 300; i++) begin
-      #1700 div_clk = 1'b1;
-      #1700 div_clk = 1'b0;
-    end
-    repeat (3) next_cycle();
-    previous = data;
-    read(ADDR_DIV_COUNT, data);
-    check("div_count_wraps", ((data - previous) & 32'hFF) == (300 % 256),
-          $sformatf("count %0d to %0d", previous, data));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "control logic test failed");

@@ -127,6 +127,21 @@ module coctick_reset_tb;
     repeat (8) @(posedge ref_clk);
     #100 check_outputs("after_second_release");
 
+    $display("step: band search, then reset between edges");
+    apb_write(8'h00, 32'h0000_0001);
+    apb_write(8'h00, 32'h0000_0003);
+    repeat (30) @(posedge ref_clk);
+    if (status[3:0] !== 4'd3) begin
+      failures++;
+      $display("search not reached: status %02h", status);
+    end
+    #700 rst_n = 1'b0;
+    #10 check_outputs("reset_in_search");
+    repeat (4) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (8) @(posedge ref_clk);
+    #100 check_outputs("after_third_release");
+
     $display("reset_unknowns = %0d", unknowns);
     $display("reset_value_failures = %0d", failures);
     if (unknowns != 0 || failures != 0) $fatal(1, "reset test failed");

@@ -1,0 +1,112 @@
+# RTL cold start around the plant
+import argparse
+import json
+import os
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SIMULATE = ROOT / "tests" / "cocotb" / "simulate.py"
+
+
+def build(build_dir):
+    """Compile the logic for cocotb; raise if Icarus fails."""
+    build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    with open(build_dir / "build.log", "w") as log:
+        process = subprocess.run([sys.executable, str(SIMULATE), "build", str(build_dir)],
+                                 stdout=log, stderr=subprocess.STDOUT)
+    if process.returncode:
+        raise RuntimeError(f"Icarus build failed, see {build_dir / 'build.log'}")
+
+
+def simulate(build_dir, test_dir, module, cases=None, environment=None, echo="case "):
+    """Run one cocotb module; echo its progress lines to stderr and return (passed, failed) names."""
+    test_dir = Path(test_dir)
+    test_dir.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ)
+    env.update(environment or {})
+    command = [sys.executable, str(SIMULATE), "test", str(build_dir), str(test_dir), module] + list(cases or [])
+    with open(test_dir / "sim.log", "w") as log:
+        process = subprocess.Popen(command, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            log.write(line)
+            if line.startswith(echo):
+                print(line.rstrip(), file=sys.stderr, flush=True)
+        process.wait()
+    results = test_dir / "results.xml"
+    if not results.exists():
+        raise RuntimeError(f"cocotb wrote no results (exit {process.returncode}), see {test_dir / 'sim.log'}")
+    return parse_results(results)
+
+
+def parse_results(path):
+    """Names of the passed and the failed cases in a cocotb results file."""
+    passed, failed = [], []
+    for case in ElementTree.parse(path).iter("testcase"):
+        name = case.get("name")
+        if any(case.find(tag) is not None for tag in ("failure", "error", "skipped")):
+            failed.append(name)
+        else:
+            passed.append(name)
+    if not passed and not failed:
+        raise RuntimeError(f"no case in {path}")
+    return passed, failed
+
+
+def run(tables_path, n_values, folder, seed=1, cases=None):
+    """Cold start of the RTL around the plant at each N (or each named case) on one corner's tables.
+
+    A case is a dict with "name", "n" and optionally "seed" and "registers" ({name: value} written
+    before the start, e.g. {"PTRIM_PRESET": 0x8000001f}); results of cases are keyed by name.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = [{"key": str(n), "n": int(n), "seed": seed} for n in n_values]
+    for case in cases or []:
+        runs.append({"key": case["name"], "n": int(case["n"]), "seed": case.get("seed", seed),
+                     "registers": case.get("registers", {})})
+    for entry in runs:
+        if entry["n"] % 2 or not 16 <= entry["n"] <= 24:
+            raise ValueError(f"N = {entry['n']} is not an even number from 16 to 24")
+    config = folder / "coldstart_config.json"
+    output = folder / "coldstart.json"
+    output.unlink(missing_ok=True)
+    config.write_text(json.dumps({"tables": str(Path(tables_path).resolve()), "runs": runs,
+                                  "output": str(output)}, indent=1))
+
+    # Run every cold start in one simulator process
+    build(folder / "sim_build")
+    passed, failed = simulate(folder / "sim_build", folder / "run", "coldstart_bench",
+                              environment={"COCTICK_COLDSTART": str(config)}, echo="coldstart ")
+    if failed or not output.exists():
+        raise RuntimeError(f"cold-start bench did not finish, see {folder / 'run' / 'sim.log'}")
+    results = json.loads(output.read_text())
+    missing = [entry["key"] for entry in runs if entry["key"] not in results]
+    if missing:
+        raise RuntimeError(f"cold start gave no result for {missing}")
+    return {(int(key) if key.isdigit() else key): value for key, value in results.items()}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="RTL cold start around the per-cycle plant")
+    parser.add_argument("tables", help="corner tables (JSON)")
+    parser.add_argument("--n", type=int, nargs="+", default=[16, 18, 20, 22, 24])
+    parser.add_argument("--folder", required=True)
+    parser.add_argument("--seed", type=int, default=1)
+    arguments = parser.parse_args()
+    results = run(arguments.tables, arguments.n, arguments.folder, seed=arguments.seed)
+
+    # Print the figures
+    for n, result in results.items():
+        lock_us = "none" if result["lock_us"] is None else f"{result['lock_us']:.3f}"
+        cycles = " ".join(f"{key}={value}" for key, value in result["cycles"].items())
+        print(f"N = {n}: locked = {int(result['locked'])} lock_us = {lock_us} band = {result['band']} "
+              f"ptrim = {result['ptrim']} integral = {result['integral']:.2f} cycles: {cycles}")
+    print(f"results in {Path(arguments.folder) / 'coldstart.json'}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

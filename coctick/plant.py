@@ -1,0 +1,476 @@
+# Per-cycle loop plant
+import json
+import math
+
+import numpy as np
+
+GROUP_FIELDS = ("t0_s", "cap_step_s", "cap_curve_s", "unit_step_s")
+PULSE_FIELDS = ("n", "band", "ptrim", "width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"corner table: {name} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _numbers(values, name, length=None):
+    if not isinstance(values, list) or (length is not None and len(values) != length):
+        raise ValueError(f"corner table: {name} must be a list of {length or 'some'} numbers")
+    return [_number(value, name) for value in values]
+
+
+class CornerTable:
+    """DCO, divider, PFD and sampler figures of one corner."""
+
+    def __init__(self, data):
+        if not isinstance(data, dict):
+            raise ValueError("corner table: top level is not an object")
+        for key in ("groups", "trim_band", "dn_step_s", "up_step_s", "pulse", "sampler_offset_s",
+                    "div_delay_s", "pfd_overlap_s", "f_ref_hz"):
+            if key not in data:
+                raise ValueError(f"corner table: missing {key}")
+        self.source = str(data.get("source", ""))
+        self.corner = str(data.get("corner", ""))
+        self.f_ref_hz = _number(data["f_ref_hz"], "f_ref_hz")
+
+        # Drive groups in drive order
+        groups = data["groups"]
+        if not isinstance(groups, list) or sorted(g.get("drive") for g in groups) != [0, 1, 2, 3]:
+            raise ValueError("corner table: groups must hold drives 0 to 3 once each")
+        self.groups = {}
+        for group in groups:
+            self.groups[group["drive"]] = {key: _number(group.get(key), key) for key in GROUP_FIELDS}
+
+        # Trim steps, one per ptrim bit
+        self.trim_band = int(_number(data["trim_band"], "trim_band"))
+        if not 0 <= self.trim_band <= 255:
+            raise ValueError("corner table: trim_band outside 0..255")
+        self.dn_step_s = _numbers(data["dn_step_s"], "dn_step_s", 5)
+        self.up_step_s = _numbers(data["up_step_s"], "up_step_s", 5)
+
+        # Pulse responses by N
+        self.pulse = {}
+        for entry in data["pulse"]:
+            missing = [key for key in PULSE_FIELDS if key not in entry]
+            if missing:
+                raise ValueError(f"corner table: pulse entry lacks {missing}")
+            widths = _numbers(entry["width_s"], "width_s")
+            up = _numbers(entry["up_correction_s"], "up_correction_s", len(widths))
+            dn = _numbers(entry["dn_correction_s"], "dn_correction_s", len(widths))
+            if len(widths) < 2 or any(b <= a for a, b in zip(widths, widths[1:])) or widths[0] < 0:
+                raise ValueError("corner table: pulse widths must rise from zero or more")
+            self.pulse[int(entry["n"])] = {
+                "band": int(entry["band"]), "ptrim": int(entry["ptrim"]), "width_s": widths,
+                "up_correction_s": up, "dn_correction_s": dn,
+                "pair_advance_s": _number(entry["pair_advance_s"], "pair_advance_s")}
+        if not self.pulse:
+            raise ValueError("corner table: no pulse entry")
+        self.sampler_offset_s = _number(data["sampler_offset_s"], "sampler_offset_s")
+        self.div_delay_s = _number(data["div_delay_s"], "div_delay_s")
+        self.pfd_overlap_s = _number(data["pfd_overlap_s"], "pfd_overlap_s")
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as handle:
+            return cls(json.load(handle))
+
+    def period(self, band, units):
+        """Idle ring period on a band at an integral code (units may be fractional)."""
+        if not 0 <= band <= 255:
+            raise ValueError(f"band {band} outside 0..255")
+        group = self.groups[band >> 6]
+        capacitor = band & 63
+        period = (group["t0_s"] + group["cap_step_s"] * capacitor
+                  + group["cap_curve_s"] * capacitor ** 2 + group["unit_step_s"] * units)
+        if period <= 0:
+            raise ValueError(f"non-positive period on band {band}")
+        return period
+
+    def unit_ratio(self, band):
+        return self.groups[band >> 6]["unit_step_s"] / self.groups[self.trim_band >> 6]["unit_step_s"]
+
+    def held_step(self, band, ptrim, steps):
+        total = sum(steps[bit] for bit in range(5) if (ptrim >> bit) & 1)
+        return self.unit_ratio(band) * total
+
+    def held_dn_step(self, band, ptrim):
+        """Period increase with DN held."""
+        return self.held_step(band, ptrim, self.dn_step_s)
+
+    def held_up_step(self, band, ptrim):
+        """Period change (negative) with UP held."""
+        return self.held_step(band, ptrim, self.up_step_s)
+
+    def pulse_entry(self, n):
+        nearest = min(self.pulse, key=lambda key: (abs(key - n), key))
+        return self.pulse[nearest]
+
+    def correction(self, width, direction, n, band, ptrim, period):
+        """Phase correction of one exclusive pulse, positive when it reduces the error."""
+        entry = self.pulse_entry(n)
+        widths = entry["width_s"]
+        values = entry[f"{direction}_correction_s"]
+
+        # Scale with the held DN step when ptrim differs
+        measured = sum(self.dn_step_s[bit] for bit in range(5) if (entry["ptrim"] >> bit) & 1)
+        if measured <= 0:
+            raise ValueError("pulse entry at a ptrim with no DN step")
+        scale = sum(self.dn_step_s[bit] for bit in range(5) if (ptrim >> bit) & 1) / measured
+
+        # Interpolate inside the table, from zero below its first width
+        table_widths = ([0.0] if widths[0] > 0 else []) + widths
+        table_values = ([0.0] if widths[0] > 0 else []) + values
+        if width <= table_widths[-1]:
+            return scale * float(np.interp(width, table_widths, table_values))
+
+        # Extend beyond the table with the held step's slope
+        if direction == "dn":
+            step = self.held_dn_step(band, ptrim)
+            slope = step / (period + step)
+        else:
+            step = self.held_up_step(band, ptrim)
+            slope = period / (period + step) - 1.0
+        return scale * table_values[-1] + slope * (width - table_widths[-1])
+
+    def proportional_gain(self, band, units, ptrim):
+        """Held-step gains K_dn and K_up (advance per second of pulse) on a band."""
+        period = self.period(band, units)
+        dn = self.held_dn_step(band, ptrim)
+        up = self.held_up_step(band, ptrim)
+        return dn / (period + dn), period / (period + up) - 1.0
+
+    def scaled(self, period_scale=1.0, proportional_scale=1.0):
+        """Copy with every period (and optionally the proportional steps) scaled."""
+        copy = CornerTable.__new__(CornerTable)
+        copy.__dict__.update({key: value for key, value in self.__dict__.items()})
+        copy.groups = {drive: {key: value * period_scale for key, value in group.items()}
+                       for drive, group in self.groups.items()}
+        copy.dn_step_s = [value * period_scale * proportional_scale for value in self.dn_step_s]
+        copy.up_step_s = [value * period_scale * proportional_scale for value in self.up_step_s]
+        copy.pulse = {}
+        for n, entry in self.pulse.items():
+            copy.pulse[n] = dict(entry)
+            for key in ("up_correction_s", "dn_correction_s"):
+                copy.pulse[n][key] = [value * proportional_scale for value in entry[key]]
+        return copy
+
+
+def units_from_codes(therm, dith):
+    """Integral units switched in: thermometer ones plus the dither unit."""
+    return bin(therm).count("1") + (1 if dith else 0)
+
+
+def period_from_codes(table, band, therm, dith, ptrim, fdn, period_scale=1.0):
+    """Ring period for the codes that the logic drives."""
+    period = table.period(band, units_from_codes(therm, dith))
+    if fdn:
+        period += table.held_dn_step(band, ptrim)
+    return period * period_scale
+
+
+def phase_errors(ref_times, div_times, ref_period):
+    """Div edge minus ref edge for each ref edge, NaN where no div edge lies within half a period."""
+    ref = np.asarray(ref_times, dtype=float)
+    div = np.sort(np.asarray(div_times, dtype=float))
+    if ref.ndim != 1 or div.ndim != 1 or not np.all(np.isfinite(ref)) or not np.all(np.isfinite(div)):
+        raise ValueError("edge times must be finite one-dimensional lists")
+    if not ref_period > 0:
+        raise ValueError("reference period must be positive")
+    errors = np.full(ref.shape, np.nan)
+    if div.size == 0:
+        return errors
+    index = np.clip(np.searchsorted(div, ref), 1, div.size - 1) if div.size > 1 else np.zeros(ref.shape, int)
+    for position, time in enumerate(ref):
+        candidates = [div[index[position]]]
+        if div.size > 1:
+            candidates.append(div[index[position] - 1])
+        nearest = min(candidates, key=lambda edge: abs(edge - time))
+        if abs(nearest - time) < ref_period / 2:
+            errors[position] = nearest - time
+    return errors
+
+
+def lock_time(ref_times, errors, start_time, ref_period, phase_limit=20e-12, ppm_limit=100.0, window=16):
+    """Time from start to the first ref edge after which phase and 16-cycle frequency stay in limits."""
+    ref = np.asarray(ref_times, dtype=float)
+    error = np.asarray(errors, dtype=float)
+    if ref.shape != error.shape or ref.ndim != 1:
+        raise ValueError("ref times and errors differ in shape")
+    if not ref_period > 0 or window < 1:
+        raise ValueError("bad reference period or window")
+    div = ref + error
+
+    # Mark each edge that is good in phase and in its window's mean frequency
+    good_phase = np.isfinite(error) & (np.abs(error) <= phase_limit)
+    good_frequency = np.zeros(ref.shape, bool)
+    if ref.size > window:
+        span = div[window:] - div[:-window]
+        with np.errstate(invalid="ignore"):
+            ppm = (window * ref_period / span - 1.0) * 1e6
+        good_frequency[window:] = np.isfinite(ppm) & (np.abs(ppm) <= ppm_limit)
+
+    # Find the last bad edge of either kind
+    bad_phase = np.flatnonzero(~good_phase)
+    bad_frequency = np.flatnonzero(~good_frequency)
+    first = 0 if bad_phase.size == 0 else bad_phase[-1] + 1
+    if bad_frequency.size:
+        first = max(first, bad_frequency[-1] + 1 - window)
+    if first >= ref.size or ref.size - first <= window:
+        return None
+    return ref[first] - start_time
+
+
+def worst_code(codes, low=8, high=56):
+    """Lock code with the least margin to the ends of its range (negative margin is outside)."""
+    values = [float(code) for code in codes]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("lock codes must be a non-empty list of numbers")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def share_in_range(codes, low=8, high=56):
+    values = [float(code) for code in codes]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("lock codes must be a non-empty list of numbers")
+    return sum(low <= value <= high for value in values) / len(values)
+
+
+class Plant:
+    """Ring, dividers, PFD and sampler advanced edge by edge.
+
+    Times are in seconds. The driver asks for the next edge, moves the simulator there and reports
+    the logic's outputs back through the handlers below. The PFD's reset overlap moves no plate, so
+    only the exclusive width of each pulse enters the correction.
+    """
+
+    def __init__(self, table, seed=1, ref_period=None, ring_noise_s=0.0, ref_noise_s=0.0):
+        self.table = table
+        self.ref_period = ref_period or 1.0 / table.f_ref_hz
+        self.random = np.random.default_rng(seed)
+        self.ring_noise_s = ring_noise_s
+        self.ref_noise_s = ref_noise_s
+
+        # Disturbances set by the bench
+        self.period_scale = 1.0
+        self.ref_offset = 0.0
+
+        # Reference edges
+        self.ref_index = 0
+        self.next_ref_rise = self.ref_period
+        self.next_ref_fall = self.ref_period * 1.5
+
+        # Ring segment: phase in ring periods since the divider origin
+        self.codes = {"band": 0, "therm": 0, "dith": 0, "ptrim": 0, "pen": 0, "fdn": 0,
+                      "div_rst": 1, "m": 10}
+        self.segment_time = 0.0
+        self.segment_phase = 0.0
+        self.period = table.period(0, 0)
+        self.divider_running = False
+        self.released_now = False
+        self.next_crossing = None
+        self.pending_div_rise = []
+        self.pending_div_fall = []
+        self.div_high = False
+        self.now = 0.0
+
+        # PFD and sampler
+        self.pfd_state = "idle"
+        self.pfd_since = 0.0
+        self.up_correction_applied = 0.0
+        self.decision = 0
+        self.early = 0
+
+        # Records for measurement
+        self.ref_times = []
+        self.div_times = []
+        self.pair_errors = []
+        self.skews = []
+
+    # Ring phase
+    def phase_at(self, time):
+        return self.segment_phase + (time - self.segment_time) / self.period
+
+    def move_segment(self, time):
+        self.segment_phase = self.phase_at(time)
+        self.segment_time = time
+
+    def shift_phase(self, time, advance):
+        """Advance the ring by a time (negative retards it)."""
+        self.move_segment(time)
+        self.segment_phase += advance / self.period
+
+    def divide_ratio(self):
+        return 2 * self.codes["m"]
+
+    def crossing_time(self):
+        if not self.divider_running:
+            return None
+        target = self.next_crossing * self.divide_ratio()
+        return self.segment_time + (target - self.segment_phase) * self.period
+
+    # Event order
+    def next_event(self):
+        """Earliest pending event as (time, kind)."""
+        events = [(self.next_ref_rise, "ref_rise"), (self.next_ref_fall, "ref_fall")]
+        crossing = self.crossing_time()
+        if crossing is not None:
+            events.append((crossing, "crossing"))
+        if self.pending_div_rise:
+            events.append((self.pending_div_rise[0], "div_rise"))
+        if self.pending_div_fall:
+            events.append((self.pending_div_fall[0], "div_fall"))
+        time, kind = min(events)
+
+        # Clamp an edge that a phase jump moved into the past
+        self.now = max(time, self.now)
+        return self.now, kind
+
+    def ring_crossing(self, time):
+        """The ring reached a multiple of N periods: the divider edge follows after its delay."""
+        self.next_crossing += 1
+        edge = time + self.table.div_delay_s
+        self.pending_div_rise.append(edge)
+        self.pending_div_fall.append(edge + self.divide_ratio() / 2 * self.period)
+
+    # Reference edges
+    def ref_rise(self, time, ref_enabled, codes):
+        """Reference edge: codes read just after it, PFD sees it if its latched enable is high."""
+        self.ref_times.append(time)
+
+        # Add ring noise once a reference cycle
+        if self.ring_noise_s:
+            self.shift_phase(time, self.random.normal(0.0, self.ring_noise_s))
+
+        # Take the new codes
+        self.apply_codes(time, codes)
+
+        # Feed the PFD unless it is cleared
+        if self.codes["div_rst"] == 0 and ref_enabled and not self.released_now:
+            self.pfd_ref_edge(time)
+
+        # Schedule the next reference edges
+        self.ref_index += 1
+        ideal = (self.ref_index + 1) * self.ref_period + self.ref_offset
+        jitter = self.random.normal(0.0, self.ref_noise_s) if self.ref_noise_s else 0.0
+        self.next_ref_rise = ideal + jitter
+        self.next_ref_fall = time + self.ref_period / 2
+
+    def ref_fall(self, time):
+        """Retime the sampler's decision."""
+        if self.pfd_state == "up" and time - self.pfd_since > self.table.sampler_offset_s:
+            self.early = 1
+        elif self.pfd_state == "dn":
+            self.early = 0
+        else:
+            self.early = self.decision
+        self.next_ref_fall = math.inf
+        return self.early
+
+    def apply_codes(self, time, codes):
+        released_before = self.codes["div_rst"] == 0
+        self.move_segment(time)
+        self.codes = dict(codes)
+        self.period = period_from_codes(self.table, codes["band"], codes["therm"], codes["dith"],
+                                        codes["ptrim"], codes["fdn"], self.period_scale)
+        self.released_now = False
+
+        # Hold the dividers and clear the PFD
+        if codes["div_rst"]:
+            # The divider reset pulls div_clk low at once
+            self.divider_running = False
+            self.next_crossing = None
+            self.pending_div_rise = []
+            self.pending_div_fall = [time] if self.div_high else []
+            self.pfd_state = "idle"
+            return
+
+        # Restart the dividers after a random wait for the next ring edge
+        if not released_before or not self.divider_running:
+            skew = self.random.uniform(0.0, 1.0) * self.period
+            self.skews.append(skew)
+            self.segment_phase = -skew / self.period
+            self.next_crossing = 1
+            self.divider_running = True
+            self.pfd_state = "idle"
+            self.released_now = True
+
+    # Divider edges
+    def div_rise(self, time, div_enabled):
+        self.pending_div_rise.pop(0)
+        self.div_high = True
+        self.div_times.append(time)
+        if div_enabled:
+            self.pfd_div_edge(time)
+
+    def div_fall(self, time):
+        self.pending_div_fall.pop(0)
+        self.div_high = False
+
+    # Tri-state PFD with proportional correction
+    def corrections_on(self):
+        return self.codes["pen"] == 1 and self.codes["fdn"] == 0
+
+    def correction(self, width, direction):
+        return self.table.correction(width, direction, self.divide_ratio(), self.codes["band"],
+                                     self.codes["ptrim"], self.period)
+
+    def pfd_ref_edge(self, time):
+        if self.pfd_state == "idle":
+            self.pfd_state = "up"
+            self.pfd_since = time
+            self.up_correction_applied = 0.0
+            if self.corrections_on():
+                self.advance_up_pulse(time)
+        elif self.pfd_state == "dn":
+            self.finish_pair(time, self.pfd_since - time)
+            if self.corrections_on():
+                self.shift_phase(time, -self.correction(time - self.pfd_since, "dn"))
+        # A second ref edge while UP is high changes nothing
+
+    def advance_up_pulse(self, time):
+        """Move the divider edge that ends this UP pulse by the ring's speed-up during it."""
+        if self.pending_div_rise:
+            return
+        crossing = self.crossing_time()
+        if crossing is None:
+            return
+
+        # Solve elapsed + correction(elapsed) = time the ring still needs
+        needed = crossing - time
+        low, high = 0.0, max(needed, 0.0)
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if middle + self.correction(middle, "up") > needed:
+                high = middle
+            else:
+                low = middle
+        self.up_correction_applied = self.correction(high, "up")
+        self.shift_phase(time, self.up_correction_applied)
+
+    def pfd_div_edge(self, time):
+        if self.pfd_state == "idle":
+            self.pfd_state = "dn"
+            self.pfd_since = time
+        elif self.pfd_state == "up":
+            self.finish_pair(time, time - self.pfd_since)
+            if self.corrections_on():
+                # Add the rest of the pulse, which ran on through the divider delay
+                rest = self.correction(time - self.pfd_since, "up") - self.up_correction_applied
+                self.shift_phase(time, rest)
+
+    def finish_pair(self, time, error):
+        self.pfd_state = "idle"
+        self.pair_errors.append((time, error))
+        self.decision = 1 if error > self.table.sampler_offset_s else 0
+        if self.corrections_on():
+            advance = self.table.pulse_entry(self.divide_ratio())["pair_advance_s"]
+            if advance:
+                self.shift_phase(time, advance)
+
+    # Measurement
+    def true_phase_errors(self):
+        """Ref edge times and their phase errors, leaving out edges whose divider edge is still due."""
+        last = self.div_times[-1] if self.div_times else -math.inf
+        times = [time for time in self.ref_times if time <= last + self.ref_period / 2]
+        return np.array(times), phase_errors(times, self.div_times, self.ref_period)
