@@ -1,4 +1,4 @@
-"""DCO bench: band table, integral unit, trim, single-pulse gain and dividers"""
+"""DCO bench: band table, integral unit, trim, pulse response, PFD overlap and dividers"""
 
 import os
 import sys
@@ -14,16 +14,12 @@ LOW, HIGH = 4.0e9, 6.0e9
 DIVIDER_TOP = 6.0e9
 K_TARGET = 0.21
 WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 30e-12)
-PHASES = 6
-OVERLAP = 25e-12
-RAMP = 10e-12
+PULSE_PHASES = 3
 PROBES = ("v(xdco.n1)", "v(xdco.n2)")
 SETTLE = 0.06e-9
 GROUP_SETTLE = 0.8e-9
 # Release the dividers once the ring runs; the count needs no settled frequency
 DIVIDER_SETTLE = 0.3e-9
-# Start the idle fit of the pulse run once the drive enables have settled
-IDLE_START = 0.9e-9
 DIVIDER_PERIODS = 4
 RATIOS = (16, 24)
 
@@ -34,12 +30,18 @@ def group_window(group):
 
 
 def settle_times(plan):
-    """Settling time of each segment: long where the drive group changes, whose enables move slowly."""
-    times, group = [], None
+    """Settling time of each segment: long where the drive group or a large capacitor bit changes.
+
+    The drive enables move slowly. After the short settle, a band right after a carry into capacitor
+    bit 4 or 5 read a span 20 % short of its neighbours' at ff -40 C and 40 % long at ss 105 C, so
+    those carries wait as long.
+    """
+    times, code = [], None
     for _, point in plan:
-        code = sum(point[f"band{k}"] << k for k in range(8))
-        times.append(GROUP_SETTLE if code // dco.CAPS != group else SETTLE)
-        group = code // dco.CAPS
+        new = sum(point[f"band{k}"] << k for k in range(8))
+        carry = code is not None and ((new ^ code) % dco.CAPS) >= 16
+        times.append(GROUP_SETTLE if code is None or new // dco.CAPS != code // dco.CAPS or carry else SETTLE)
+        code = new
     return times
 
 
@@ -130,74 +132,6 @@ def held_step_run(vdd, folder, band, period, step):
                 (plan[2][1], SETTLE, 2.2 * period)]
     dco.log(f"held steps on band {band}")
     return {key: value[0] for (key, _), value in zip(plan, run_segments(vdd, folder, "held", segments, step))}
-
-
-def pulse_plan(period):
-    """[(direction, width, phase, start)] of the pulse train and the idle time before it.
-
-    UP and DN pulses alternate, so the ring's phase stays near its idle train. Pulses lie seven twelfths
-    of a period apart in phase, so the UP pulses take the even twelfths and the DN pulses the odd ones.
-    """
-    spacing = (1.5 + 1.0 / (2 * PHASES)) * period
-    head = IDLE_START + 8 * period
-    plan = []
-    for width in WIDTHS:
-        for phase in range(PHASES):
-            for direction in ("up", "dn"):
-                plan.append((direction, width, phase, head + len(plan) * spacing))
-    return plan, head, spacing
-
-
-def pulse_waves(plan, vdd):
-    """PWL text of upp and dnp as the PFD drives them: the leading input high width + overlap, the other overlap."""
-    waves = {"upp": [(0.0, 0.0)], "dnp": [(0.0, 0.0)]}
-    for direction, width, _, start in plan:
-        lead, lag = ("upp", "dnp") if direction == "up" else ("dnp", "upp")
-        fall = start + width + OVERLAP
-        waves[lead] += [(start, 0.0), (start + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
-        waves[lag] += [(start + width, 0.0), (start + width + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
-    return {key: " ".join(f"{t:.7g} {v:.4f}" for t, v in points) for key, points in waves.items()}
-
-
-def pulse_gain(vdd, folder, band, ptrim, period, step):
-    """{direction: (slope, offset in s, worst linearity in %, mean gain per width)} from one pulse train."""
-    plan, head, spacing = pulse_plan(period)
-    stop = plan[-1][3] + spacing
-    dco.log(f"pulse gain: band {band}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns")
-    body, _ = dco.stepped_body(vdd, [(dco.levels(band, 32, ptrim), 0.0, stop)], step=step,
-                               pulses=pulse_waves(plan, vdd), data="pulse.txt")
-    ngspice.simulate(body, folder, "pulse")
-    data = ngspice.read_wrdata(Path(folder) / "pulse.txt", columns=4)
-    time, ring = data[:, 0], data[:, 1]
-    # Take the idle period from the edges before the first pulse
-    idle = dco.rising_edges(time, ring, vdd / 2)
-    idle = idle[(idle > IDLE_START) & (idle < head - 0.05e-9)]
-    if idle.size < 5:
-        raise dco.DcoError(f"only {idle.size} idle edges before the first pulse")
-    idle_period = float(np.polyfit(np.arange(idle.size), idle, 1)[0])
-    # Keep edges clear of each pulse: the controls lag the inputs by about 30 ps
-    intervals = [(head - 3 * idle_period, head - 0.02e-9)]
-    for index, (_, width, _, start) in enumerate(plan):
-        end = plan[index + 1][3] if index + 1 < len(plan) else stop
-        intervals.append((start + width + OVERLAP + 0.1e-9, end + 0.02e-9))
-    trains = []
-    for edges in (dco.rising_edges(time, ring, vdd / 2), dco.falling_edges(time, ring, vdd / 2)):
-        trains.append((edges, edges[edges > IDLE_START][0]))
-    advance = -np.diff(dco.phase_track(trains, idle_period, intervals))
-    found = {}
-    for direction, sign in (("up", 1.0), ("dn", -1.0)):
-        picked = [(w, p, a) for (d, w, p, _), a in zip(plan, advance) if d == direction]
-        widths = np.array([w for w, _, _ in picked])
-        corrections = sign * np.array([a for _, _, a in picked])
-        slope, offset = dco.width_fit(widths, corrections)
-        spread = 0.0
-        for phase in range(PHASES):
-            keep = [i for i, (_, p, _) in enumerate(picked) if p == phase]
-            spread = max(spread, dco.linearity_spread(widths[keep], corrections[keep] / widths[keep]))
-        means = [float(np.mean(corrections[widths == w] / w)) for w in WIDTHS]
-        # Report the offset as an advance of the ring edges in either direction
-        found[direction] = (slope, sign * offset, spread, means)
-    return found
 
 
 def divider_run(vdd, folder, cases, step):
@@ -341,32 +275,48 @@ def main():
     dco.log(f"band {near5} idle {f_idle / 1e9:.3f} GHz, held DN {s_dn * 100:.1f} % and UP {s_up * 100:.1f} % "
             f"at ptrim 31, held-step trim {held_trim}")
 
-    # Trim from the single-pulse gain at the typical corner
-    trim = held_trim
-    if corner == "tt":
-        gains = finer(pulse_gain, 2.5e-12, vdd, folder, near5, held_trim, 1 / f_idle)
-        spread = 0.0
-        for direction in ("up", "dn"):
-            slope, offset, worst_spread, means = gains[direction]
-            figures[f"k_{direction}"] = slope
-            figures[f"k_offset_{direction}_ps"] = offset * 1e12
-            for width, value in zip(WIDTHS, means):
-                figures[f"k_{direction}_te{round(width * 1e12)}"] = value
-            spread = max(spread, worst_spread)
-            dco.log(f"{direction}: slope {slope:.3f}, offset {offset * 1e12:.2f} ps, per-width gain "
-                    + ", ".join(f"{v:.3f}" for v in means))
-        figures["k_spread_pct"] = spread
-        figures["k_ptrim"] = held_trim
-        trim = dco.trim_code(held_trim, gains["dn"][0], K_TARGET)
-        figures["ptrim_trim"] = trim
-        dco.log(f"pulse trim {trim} for K = {K_TARGET} from the DN slope at ptrim {held_trim}")
+    # Measure the PFD's reset overlap, which every pulse pair carries
+    overlap = dco.pfd_overlap(vdd, folder)
+    figures["pfd_overlap_ps"] = overlap * 1e12
+
+    # Measure the pulse response at the held-step trim
+    pulses = finer(dco.pulse_response, 2.5e-12, vdd, folder, "pulse", near5, 32, held_trim, overlap, WIDTHS,
+                   PULSE_PHASES)
+    widths = np.array(pulses["width_s"])
+    figures["kick_ps"] = pulses["pair_advance_s"] * 1e12
+    figures["kick_worst_ps"] = pulses["pair_advance_worst_s"] * 1e12
+    for direction, sign in (("up", 1.0), ("dn", -1.0)):
+        corrections = np.array(pulses[f"{direction}_correction_s"])
+        slope, offset = dco.width_fit(widths, corrections)
+        figures[f"k_{direction}"] = slope
+        # Report the offset as an advance of the ring edges in either direction
+        figures[f"k_offset_{direction}_ps"] = sign * offset * 1e12
+        for width, value in zip(widths, corrections):
+            if width > 0:
+                figures[f"k_{direction}_te{round(width * 1e12)}"] = value / width
+                figures[f"corr_{direction}_te{round(width * 1e12)}_ps"] = value * 1e12
+        dco.log(f"{direction}: slope {slope:.3f}, corrections "
+                + ", ".join(f"{v * 1e12:.2f}" for v in corrections) + " ps at widths "
+                + ", ".join(f"{w * 1e12:.0f}" for w in widths) + " ps")
+    figures["k_ratio"] = dco.gain_ratio(figures["k_up"], figures["k_dn"])
+    figures["k_spread_pct"] = pulses["spread_pct"]
+    figures["k_ptrim"] = held_trim
+    trim = dco.trim_code(held_trim, figures["k_dn"], K_TARGET)
+    figures["ptrim_trim"] = trim
+    dco.log(f"K_up/K_dn {figures['k_ratio']:.3f} at ptrim {held_trim}, kick {figures['kick_ps']:.2f} ps a pulse pair; "
+            f"pulse trim {trim} for K = {K_TARGET} from the DN slope")
 
     # Count divider edges at the fastest band and at 6.0 GHz with UP held
     top = [c for c in codes if integral_for(measured, c, DIVIDER_TOP) is not None]
-    if not top:
-        raise dco.DcoError(f"no measured band reaches {DIVIDER_TOP / 1e9:.1f} GHz")
-    top_band = min(top, key=lambda c: abs(integral_for(measured, c, DIVIDER_TOP) - 32))
-    top_integral = int(round(integral_for(measured, top_band, DIVIDER_TOP)))
+    if top:
+        top_band = min(top, key=lambda c: abs(integral_for(measured, c, DIVIDER_TOP) - 32))
+        top_integral = int(round(integral_for(measured, top_band, DIVIDER_TOP)))
+    else:
+        # Take the fastest measured point when the table's first band stops just short of the top
+        top_band = max(codes, key=lambda c: measured[("band", c, 0)][0])
+        top_integral = 0
+        dco.log(f"no measured band reaches {DIVIDER_TOP / 1e9:.1f} GHz; band {top_band} at integral 0 runs at "
+                f"{measured[('band', top_band, 0)][0] / 1e9:.3f} GHz")
     # Guess the held-UP period short of the held step, so the window holds the ring cycles it needs
     cases = [("fastest", dco.levels(0, 0), 1 / found[("group", 0, 0, 0)][0]),
              ("6 GHz with UP held", dco.levels(top_band, top_integral, trim, up=1),

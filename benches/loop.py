@@ -1,28 +1,35 @@
 """Closed-loop bench: fits, settling run and all-transistor run"""
 
+import concurrent.futures
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from coctick import cosim, loop, measure, ngspice  # noqa: E402
+from coctick import cosim, dco, fits, loop, measure, model, ngspice  # noqa: E402
 
 N_DIV = 20
 KI = 2
 OFFSET_UNITS = 10.0
 PHASE_STEP = -250e-12
 SETTLE_CYCLES = 90
-TRANSISTOR_CYCLES = 10
 WINDOW = 100e-9
-# The logic releases div_rst on this reference edge after rst_n rises at 0.5 ns.
-RELEASE_EDGE = 6
-PROBE_PTRIM = 8
+# The wrapper boots the logic before reference edge 0, so the sequencer loads the codes on edge 0
+# and releases div_rst on edge 1.
+RELEASE_EDGE = 1
+RUN_CYCLES = 10
+UNDISTURBED = 5
+# Reference moves (compare index, seconds): later, then earlier, each above the static phase limit
+REFERENCE_STEPS = [(5, 20e-12), (8, -40e-12)]
 # The detector's zero may sit anywhere inside the specification's static phase error, so smaller
 # errors measured at the detector's input nodes are not judged for sign.
 SIGN_RESOLUTION = 6e-12
+# Ring period over this span before the release
+PERIOD_SPAN = 2e-9
 
 
 def edge_time(index):
@@ -35,31 +42,13 @@ def check_release(release):
         raise ngspice.SimulationError(f"div_rst fell at {release} s, not once after reference edge {RELEASE_EDGE}")
 
 
-def fit(vdd, folder):
-    """Block figures at this corner from transistor runs."""
-    loop.log("fit: DCO band, integral slope, PFD overlap, pulse gain and divider delay on transistors")
-    band = loop.find_band(vdd, folder)
-    period0, unit, lock = loop.fit_integral(vdd, folder, band)
-    if not 8 <= lock <= 56:
-        raise ngspice.SimulationError(f"lock code {lock:.2f} on band {band} is outside 8 to 56")
-    overlap = loop.pfd_overlap(vdd, folder)
-
-    # Scale ptrim from a probe to the target gain, then fit at the chosen code
-    _, k_probe, _ = loop.pulse_fit(vdd, folder, band, lock, PROBE_PTRIM, overlap, "fit_pulse_probe", phases=1)
-    if not k_probe > 0:
-        raise ngspice.SimulationError(f"DN pulses at ptrim {PROBE_PTRIM} give gain {k_probe:.3f}")
-    ptrim = int(min(31, max(1, round(PROBE_PTRIM * loop.K_TARGET / k_probe))))
-    k_up, k_dn, offset = loop.pulse_fit(vdd, folder, band, lock, ptrim, overlap, "fit_pulse")
-    delay, count = loop.divider_delay(vdd, folder, loop.PERIOD_TARGET)
-    return loop.Fit(band=band, ptrim=ptrim, lock_code=lock, period0=period0, period_unit=unit, s_up=k_up, s_dn=k_dn,
-                    s_both=offset / overlap, div_delay=delay, ndiv=N_DIV), dict(overlap=overlap, offset=offset, count=count)
-
-
 def settling(fit_result, vdd, folder):
     """The settling run and its lock figures."""
+    began = time.monotonic()
     preset = min(fit_result.lock_code + OFFSET_UNITS, 64.0)
     result = loop.settle(fit_result, folder, vdd, cycles=SETTLE_CYCLES, step=PHASE_STEP, ki=KI,
                          offset=preset - fit_result.lock_code, release_edge=RELEASE_EDGE)
+    wall = time.monotonic() - began
     check_release(result["release"])
     figures = measure.lock_figures(result["ref"], result["div"], result["dco"], N_DIV, loop.F_REF, WINDOW)
     times, errors = measure.phase_errors(result["ref"], result["div"])
@@ -69,22 +58,83 @@ def settling(fit_result, vdd, folder):
     settled = (outside[-1] - result["release"][0]) if outside.size else 0.0
     loop.log(f"settling run: first error {first * 1e12:.1f} ps, last error above 20 ps at {settled * 1e9:.1f} ns "
              f"after release, over the last 100 ns {figures['lock_phase'] * 1e12:.2f} ps and "
-             f"{figures['lock_freq_ppm']:.1f} ppm")
+             f"{figures['lock_freq_ppm']:.1f} ppm, {wall:.0f} s")
     return {"lock_phase_ps": figures["lock_phase"] * 1e12, "lock_freq_ppm": figures["lock_freq_ppm"],
             "settle_first_error_ps": first * 1e12, "settle_time_ns": settled * 1e9,
-            "settle_mean_phase_ps": figures["mean_phase"] * 1e12}, result
+            "settle_mean_phase_ps": figures["mean_phase"] * 1e12, "settle_wall_s": wall}
+
+
+def level_at(wave, moment, vdd):
+    """Logic level of a wave at one moment."""
+    return int(np.interp(moment, *wave) > vdd / 2)
+
+
+def place_reference(fit_result, vdd, folder, compiled, restart):
+    """Run the deck up to the release and return the reference move that puts edge RELEASE_EDGE + 1 on the first
+    divider edge, with the pre-run's figures."""
+    stop = edge_time(RELEASE_EDGE) + 0.6e-9
+    loop.log(f"pre-run: all-transistor deck to {stop * 1e9:.2f} ns")
+    began = time.monotonic()
+    ngspice.simulate(loop.transistor_body(compiled, vdd, stop, data="prerun.txt"), folder, "prerun", minutes=20)
+    wall = time.monotonic() - began
+    waves = loop.read_waves(Path(folder) / "prerun.txt", loop.TRANSISTOR_WAVES + ["supply"])
+    half = vdd / 2
+    release = measure.crossings(*waves["div_rst"], half, rising=False)
+    check_release(release)
+    ring = measure.crossings(*waves["ring"], half)
+    q2 = measure.crossings(*waves["q2"], half)
+
+    # Take the ring period before the release and move it by the dither unit's change at the release
+    steady = ring[(ring > release[0] - PERIOD_SPAN) & (ring < release[0])]
+    period = 1 / measure.mean_frequency(steady)
+    dither = level_at(waves["dith"], release[0] + 0.3e-9, vdd) - level_at(waves["dith"], release[0] - 0.3e-9, vdd)
+    period += dither * fit_result.period_unit
+
+    # Predict the first divider edge from the ring edge that starts the prescaler
+    # The restart bench counts ring periods to the ring edge just before the divider edge, so a fitted
+    # delay of more than one period takes whole periods from that count. The fit drives the prescaler
+    # with sharper edges than the ring's own, so the prescaler's extra lag here is added.
+    restart_delay, restart_edges, restart_lag = restart
+    edges = restart_edges + round((restart_delay - fit_result.div_delay) / period)
+    start = ring[measure.restart_edge(release[0], ring, q2)]
+    lag = q2[q2 > release[0]][0] - start
+    predicted = start + edges * period + fit_result.div_delay + lag - restart_lag
+
+    # Place the reference edge after the release on it, through the buffer's own delay
+    source = measure.crossings(*waves["ref_source"], half)
+    buffer = measure.buffer_delay(source, measure.crossings(*waves["ref_clk"], half))
+    nominal = edge_time(RELEASE_EDGE + 1) + 0.5 * loop.EDGE + buffer
+    move = predicted - nominal
+    loop.log(f"pre-run: release at {release[0] * 1e9:.4f} ns, ring period {period * 1e12:.3f} ps (dither change "
+             f"{dither:+d}), prescaler started by the ring edge at {start * 1e9:.4f} ns and {lag * 1e12:.1f} ps late "
+             f"against {restart_lag * 1e12:.1f} ps in the fit, first divider edge "
+             f"expected at {predicted * 1e9:.4f} ns, reference buffer {buffer * 1e12:.1f} ps, reference moved "
+             f"{move * 1e12:+.1f} ps, {wall:.0f} s")
+    if abs(move) > 0.4 / loop.F_REF:
+        raise ngspice.SimulationError(f"the first divider edge lies {move * 1e12:.0f} ps from reference edge "
+                                      f"{RELEASE_EDGE + 1}")
+    return move, {"tr_prerun_wall_s": wall, "tr_prerun_ns": stop * 1e9, "tr_reference_move_ps": move * 1e12}
 
 
 def transistor(fit_result, vdd, folder):
-    """The all-transistor run, started from the lock codes, and its count, sign, spur and power."""
+    """The all-transistor run, started in lock, and its count, sign, spur and power."""
+    folder = Path(folder)
     compiled = cosim.compile_logic(folder, "logic_transistor", fit_result.band, fit_result.ptrim,
                                    fit_result.lock_code, KI, N_DIV // 2)
-    stop = edge_time(RELEASE_EDGE + TRANSISTOR_CYCLES + 1) + 0.5e-9
-    loop.log(f"all-transistor run: band {fit_result.band}, integral {fit_result.lock_code:.2f}, ptrim {fit_result.ptrim}, "
-             f"{TRANSISTOR_CYCLES} reference cycles after release")
-    ngspice.simulate(loop.transistor_body(fit_result, compiled, vdd, stop), folder, "transistor", minutes=80)
-    names = loop.TRANSISTOR_WAVES + ["supply"]
-    waves = loop.read_waves(Path(folder) / "transistor.txt", names)
+    restart = loop.divider_restart(vdd, folder, loop.PERIOD_TARGET)
+    move, figures = place_reference(fit_result, vdd, folder, compiled, restart)
+
+    # Run ten compares from the placed edge, with the reference steps
+    first = RELEASE_EDGE + 1
+    shifts = [(first, move)] + [(first + index, step) for index, step in REFERENCE_STEPS]
+    stop = edge_time(first + RUN_CYCLES) + move + sum(step for _, step in REFERENCE_STEPS) + 0.3e-9
+    loop.log(f"all-transistor run: band {fit_result.band}, integral {fit_result.lock_code:.2f}, ptrim "
+             f"{fit_result.ptrim}, {RUN_CYCLES} compares to {stop * 1e9:.2f} ns, reference steps "
+             + ", ".join(f"{step * 1e12:+.0f} ps at compare {index}" for index, step in REFERENCE_STEPS))
+    began = time.monotonic()
+    ngspice.simulate(loop.transistor_body(compiled, vdd, stop, shifts=shifts), folder, "transistor", minutes=60)
+    wall = time.monotonic() - began
+    waves = loop.read_waves(folder / "transistor.txt", loop.TRANSISTOR_WAVES + ["supply"])
     half = vdd / 2
     ref = measure.crossings(*waves["ref_clk"], half)
     div = measure.crossings(*waves["div_clk"], half)
@@ -92,39 +142,58 @@ def transistor(fit_result, vdd, folder):
     release = measure.crossings(*waves["div_rst"], half, rising=False)
     check_release(release)
 
-    # Judge the cycles after the first divider edge
-    ref = ref[ref > release[0] + 0.5 / loop.F_REF]
+    # Judge the compares from the placed edge on
+    ref = ref[ref > release[0]]
+    if ref.size < RUN_CYCLES + 1:
+        raise ngspice.SimulationError(f"the run holds {ref.size} reference edges after the release; "
+                                      f"{RUN_CYCLES + 1} are needed")
+    times, errors = measure.phase_errors(ref, div)
+    if times.size < RUN_CYCLES or times[0] != ref[0]:
+        raise ngspice.SimulationError(f"only {times.size} of the {RUN_CYCLES} compares found a divider edge")
+
     # Count DCO cycles between divider edges, because in lock a ring edge can sit on a reference edge
     counted = measure.count_errors(measure.divider_windows(div[div > ref[0] - 0.5 / loop.F_REF], ring), ring, N_DIV)
     up = measure.pulses(*waves["upp"], half)
     dn = measure.pulses(*waves["dnp"], half)
     wrong, judged = measure.sign_errors(ref, div, up, dn, *waves["early"], half, SIGN_RESOLUTION)
-    times, errors = measure.phase_errors(ref, div)
-    # Take the spur over the last five reference periods, after the restart error has been corrected
-    if ref.size < 6:
-        raise ngspice.SimulationError(f"the run holds {ref.size} reference edges after release; 6 are needed")
-    spur = measure.reference_spur_dbc(ring[(ring >= ref[-6]) & (ring < ref[-1])], loop.F_REF)
-    time, current = waves["supply"]
-    power = measure.average_power(time, current, vdd, ref[0], ref[-1])
-    loop.log(f"all-transistor run: phase errors {', '.join(f'{e * 1e12:.1f}' for e in errors)} ps; "
-             f"{counted} count errors, {wrong} sign errors in {judged} judged cycles")
-    return {"tr_count_errors": counted, "tr_sign_errors": wrong, "tr_judged_cycles": judged,
-            "ref_spur_dbc": spur, "power_mw": power * 1e3, "tr_phase_max_ps": float(np.max(np.abs(errors))) * 1e12}
+
+    # Take spur and power over the compares before the first step
+    quiet = (ring >= ref[0]) & (ring < ref[UNDISTURBED])
+    spur = measure.reference_spur_dbc(ring[quiet], loop.F_REF)
+    power = measure.average_power(*waves["supply"], vdd, ref[0], ref[UNDISTURBED])
+    simulated = float(waves["supply"][0][-1])
+    loop.log(f"all-transistor run: phase errors {', '.join(f'{error * 1e12:.1f}' for error in errors)} ps; "
+             f"{counted} count errors, {wrong} sign errors in {judged} judged cycles, {wall:.0f} s for "
+             f"{simulated * 1e9:.1f} ns")
+    figures.update({"tr_count_errors": counted, "tr_sign_errors": wrong, "tr_judged_cycles": judged,
+                    "ref_spur_dbc": spur, "power_mw": power * 1e3, "tr_first_error_ps": errors[0] * 1e12,
+                    "tr_phase_max_ps": float(np.max(np.abs(errors))) * 1e12, "tr_wall_s": wall,
+                    "tr_ns": simulated * 1e9, "tr_ns_per_minute": simulated * 1e9 / (wall / 60)})
+    return figures
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    loop.log(f"corner {corner}, {vdd} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")
-    fitted, extra = fit(vdd, folder)
+    settings = dco.environment()
+    vdd = settings["vdd"]
+    loop.log(f"corner {settings['corner']}, {vdd} V, {settings['temp']} C")
+
+    # Fit the blocks and cold-start the logic as the model bench does
+    began = time.monotonic()
+    tables, coldstart, fitted = model.corner_fits(vdd, folder, settings["corner"], n=N_DIV)
+    loop.log(f"fit: band {fitted.band}, ptrim {fitted.ptrim} from the logic's trim, lock code {fitted.lock_code:.2f}, "
+             f"{(time.monotonic() - began) / 60:.1f} min")
     figures = {"fit_band": fitted.band, "fit_ptrim": fitted.ptrim, "fit_lock_code": fitted.lock_code,
                "fit_unit_ps": fitted.period_unit * 1e12, "fit_k_up": fitted.s_up, "fit_k_dn": fitted.s_dn,
-               "fit_pulse_offset_ps": extra["offset"] * 1e12, "fit_overlap_ps": extra["overlap"] * 1e12,
-               "fit_div_delay_ps": fitted.div_delay * 1e12}
-    settled, _ = settling(fitted, vdd, folder)
-    figures.update(settled)
-    figures.update(transistor(fitted, vdd, folder))
+               "fit_overlap_ps": tables["pfd_overlap_s"] * 1e12, "fit_div_delay_ps": fitted.div_delay * 1e12,
+               "fit_wall_s": time.monotonic() - began}
+
+    # Run the two loop runs side by side; they share only the fit
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settling, fitted, vdd, folder / "settle")
+        transistor_job = pool.submit(transistor, fitted, vdd, folder / "transistor")
+        figures.update(settle_job.result())
+        figures.update(transistor_job.result())
     loop.log("lock_phase_ps and lock_freq_ppm come from the settling run (behavioural DCO and dividers fitted at this "
              "corner, transistor refbuf, pfd and bbpd, logic co-simulated); tr_*, ref_spur_dbc and power_mw from the "
              "all-transistor run started in lock")
@@ -135,6 +204,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, ValueError, KeyError) as error:
+    except (ngspice.SimulationError, fits.FitError, model.ModelError, dco.DcoError, ValueError, KeyError) as error:
         print(f"loop: failed: {error}", file=sys.stderr)
         sys.exit(1)

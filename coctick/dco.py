@@ -412,6 +412,13 @@ def pulse_gain(shift, width):
     return shift / width
 
 
+def gain_ratio(k_up, k_dn):
+    """K_up/K_dn; both gains must be positive (a correction of the wrong sign has no ratio)."""
+    if not (k_up > 0 and k_dn > 0):
+        raise DcoError(f"gains must both be positive: K_up {k_up}, K_dn {k_dn}")
+    return float(k_up / k_dn)
+
+
 def linearity_spread(widths, gains):
     """Worst deviation in % of the per-width gain from the least-squares slope of shift against width."""
     widths = np.asarray(widths, dtype=float)
@@ -425,6 +432,180 @@ def linearity_spread(widths, gains):
     if slope == 0:
         raise DcoError("the shift does not grow with width")
     return float(np.max(np.abs(gains / slope - 1.0)) * 100.0)
+
+
+PULSE_RAMP = 10e-12
+# Start the idle fit of a pulse run once the drive enables have settled
+PULSE_IDLE_START = 0.9e-9
+# Keep edges clear of each pulse: the controls lag the inputs by about 30 ps
+PULSE_CLEAR = 0.1e-9
+
+
+def pulse_plan(widths, phases, period, head):
+    """([(direction, width, phase, start)], spacing) of a pulse train that begins at head.
+
+    UP and DN pulses alternate, so the ring's phase stays near its idle train. A three-stage ring repeats
+    its transitions every third of a period (one rising and one falling edge), so the phases spread over
+    that third: successive pulses lie 2 + 1/(6*phases) periods apart, the UP pulses taking the even and
+    the DN pulses the odd steps.
+    """
+    if phases < 1 or not period > 0 or not len(widths):
+        raise DcoError("pulse plan needs widths, a phase count of 1 or more and a positive period")
+    spacing = (2.0 + 1.0 / (6 * phases)) * period
+    plan = []
+    for width in widths:
+        for phase in range(phases):
+            for direction in ("up", "dn"):
+                plan.append((direction, float(width), phase, head + len(plan) * spacing))
+    return plan, spacing
+
+
+def pulse_waves(plan, vdd, overlap, ramp=PULSE_RAMP):
+    """PWL text of upp and dnp as the PFD drives them: the leading input high width + overlap, the other overlap."""
+    waves = {"upp": [(0.0, 0.0)], "dnp": [(0.0, 0.0)]}
+    for direction, width, _, start in plan:
+        lead, lag = ("upp", "dnp") if direction == "up" else ("dnp", "upp")
+        fall = start + width + overlap
+        waves[lead] += [(start, 0.0), (start + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
+        waves[lag] += [(start + width, 0.0), (start + width + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
+    return {key: " ".join(f"{t:.7g} {v:.4f}" for t, v in points) for key, points in waves.items()}
+
+
+def pulse_advances(time, ring, vdd, plan, overlap, head, stop):
+    """(advance of the ring's edges in s at each pulse of plan, idle period) from one run's v(ring).
+
+    The idle period comes from the rising edges between PULSE_IDLE_START and head; each pulse's advance
+    is the phase change from the interval before it to the interval after it.
+    """
+    half = vdd / 2
+    rising = rising_edges(time, ring, half)
+    idle = rising[(rising > PULSE_IDLE_START) & (rising < head - 0.05e-9)]
+    if idle.size < 5:
+        raise DcoError(f"only {idle.size} idle edges before the first pulse")
+    period = float(np.polyfit(np.arange(idle.size), idle, 1)[0])
+    intervals = [(head - 3 * period, head - 0.02e-9)]
+    for index, (_, width, _, start) in enumerate(plan):
+        end = plan[index + 1][3] if index + 1 < len(plan) else stop
+        intervals.append((start + width + overlap + PULSE_CLEAR, end + 0.02e-9))
+    trains = []
+    for edges in (rising, falling_edges(time, ring, half)):
+        later = edges[edges > PULSE_IDLE_START]
+        if later.size == 0:
+            raise DcoError("no ring edge after the idle start")
+        trains.append((edges, later[0]))
+    return -np.diff(phase_track(trains, period, intervals)), period
+
+
+def pulse_figures(plan, advances):
+    """Pulse response from each pulse's advance: widths, corrections per width (mean over phases), pair advance,
+    slopes and the worst deviation from linear.
+
+    A correction is positive when it reduces the phase error that caused the pulse: an UP pulse's correction
+    is the advance, a DN pulse's the retard. The plan must hold width 0, a pulse pair with no exclusive part,
+    whose mean advance is the pair advance and whose largest advance over phases, in size, is
+    pair_advance_worst_s; each correction holds the pair's own effect too. The deviation is the worst, over
+    phases, directions and nonzero widths, of the gain per width against the slope of a line through the
+    origin, the gain being the correction less that of the pair at the same phase and direction.
+    """
+    advances = np.asarray(advances, dtype=float)
+    if advances.ndim != 1 or advances.size != len(plan) or not np.all(np.isfinite(advances)):
+        raise DcoError(f"{advances.size} finite advances are needed for {len(plan)} pulses")
+    widths = sorted({width for _, width, _, _ in plan})
+    if widths[0] != 0.0 or len(widths) < 3:
+        raise DcoError("the pulse plan needs width 0 and two nonzero widths or more")
+    pairs = [a for (_, w, _, _), a in zip(plan, advances) if w == 0.0]
+    found = {"width_s": widths, "pair_advance_s": float(np.mean(pairs)),
+             "pair_advance_worst_s": float(max(pairs, key=abs))}
+    spread = 0.0
+    for direction, sign in (("up", 1.0), ("dn", -1.0)):
+        picked = [(w, p, sign * a) for (d, w, p, _), a in zip(plan, advances) if d == direction]
+        means = [float(np.mean([c for w, _, c in picked if w == width])) for width in widths]
+        found[f"{direction}_correction_s"] = means
+        found[f"k_{direction}"] = width_fit(widths, means)[0]
+        nonzero = np.array(widths[1:])
+        for phase in sorted({p for _, p, _ in picked}):
+            own = np.mean([c for w, p, c in picked if w == 0.0 and p == phase])
+            gains = [np.mean([c - own for w, p, c in picked if w == width and p == phase]) / width
+                     for width in nonzero]
+            spread = max(spread, linearity_spread(nonzero, np.array(gains)))
+    found["spread_pct"] = spread
+    return found
+
+
+def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12):
+    """Idle ring period in s on one operating point, from a short run."""
+    body, windows = stepped_body(vdd, [(levels(band, integral, ptrim), PULSE_IDLE_START, 1.0e-9)], step=step,
+                                 data=f"{name}.txt")
+    ngspice.simulate(body, folder, name)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4)
+    edges = rising_edges(data[:, 0], data[:, 1], vdd / 2)
+    edges = edges[(edges >= windows[0][0]) & (edges <= windows[0][1])]
+    if edges.size < 3:
+        raise DcoError(f"{name}: only {edges.size} idle edges")
+    return float(np.polyfit(np.arange(edges.size), edges, 1)[0])
+
+
+def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases=3, step=2.5e-12):
+    """Phase correction of PFD-like pulse pairs against exclusive width, on transistors, UP and DN apart.
+
+    Drives upp and dnp as the PFD does: the leading input high for width + overlap, the other for overlap.
+    Width 0 (both inputs high for overlap alone) is always measured and listed first. Returns width_s,
+    up_correction_s and dn_correction_s (means over `phases` ring phases), pair_advance_s (mean) and
+    pair_advance_worst_s (largest in size over phases), k_up and k_dn (least-squares slopes of correction
+    against width) and spread_pct (see pulse_figures).
+    """
+    period = idle_period(vdd, folder, f"{name}_idle", band, int(round(integral)), ptrim, step)
+    head = PULSE_IDLE_START + 8 * period
+    plan, spacing = pulse_plan(sorted({0.0, *map(float, widths)}), phases, period, head)
+    stop = plan[-1][3] + spacing
+    log(f"{name}: band {band}, integral {integral}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns")
+    body, _ = stepped_body(vdd, [(levels(band, int(round(integral)), ptrim), 0.0, stop)], step=step,
+                           pulses=pulse_waves(plan, vdd, overlap), data=f"{name}.txt")
+    ngspice.simulate(body, folder, name)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4)
+    advances, _ = pulse_advances(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)
+    found = pulse_figures(plan, advances)
+    log(f"{name}: K_up {found['k_up']:.3f}, K_dn {found['k_dn']:.3f}, pair advance "
+        f"{found['pair_advance_s'] * 1e12:.2f} ps, spread {found['spread_pct']:.0f} %")
+    return found
+
+
+def pfd_overlap_body(vdd):
+    """Deck body of one PFD with coincident reference and divider edges, loaded as in the loop."""
+    lines = ["* Coincident edges with real ramps", "vdd vdd 0 {vdd}",
+             f"vr rs 0 pulse(0 {vdd} 0.3n 20p 20p 1.98n 4n)", "rr rs ref {50*rscale}",
+             f"vd ds 0 pulse(0 {vdd} 0.3n 20p 20p 1.98n 4n)", "rd ds div {50*rscale}",
+             f"vhi his 0 {vdd}", "rhi his hi {200*rscale}", "vlo los 0 0", "rlo los lo {200*rscale}",
+             "* Detector loaded by the sampler's input pairs and the array's input inverters",
+             "xp vdd 0 ref div lo hi hi hi lo up dn upp dnp pfd",
+             "Nmp_su su up vdd vdd pmos_rvt l=20n nfin=8", "Nmn_su su up 0 0 nmos_rvt l=20n nfin=8",
+             "Nmp_sd sd dn vdd vdd pmos_rvt l=20n nfin=8", "Nmn_sd sd dn 0 0 nmos_rvt l=20n nfin=8",
+             "Nmp_u ub upp vdd vdd pmos_slvt l=20n nfin=4", "Nmn_u ub upp 0 0 nmos_slvt l=20n nfin=4",
+             "Nmp_d db dnp vdd vdd pmos_slvt l=20n nfin=4", "Nmn_d db dnp 0 0 nmos_slvt l=20n nfin=4"]
+    lines += [f"cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in ("ref", "div", "up", "dn", "upp", "dnp")]
+    # Measure the second pair, clear of the flops' start-up state
+    lines += [".options method=trap abstol=1e-13 chgtol=1e-18", ".tran 0.5p 4.7n 0 2p uic",
+              f".meas tran wup trig v(upp) val={vdd / 2:.4f} rise=2 targ v(upp) val={vdd / 2:.4f} fall=2",
+              f".meas tran wdn trig v(dnp) val={vdd / 2:.4f} rise=2 targ v(dnp) val={vdd / 2:.4f} fall=2"]
+    return "\n".join(lines)
+
+
+def overlap_from(values):
+    """Mean width in s of upp and dnp from the measures wup and wdn; both must lie within 10 to 300 ps."""
+    try:
+        widths = [values["wup"], values["wdn"]]
+    except KeyError as missing:
+        raise DcoError(f"PFD overlap measure {missing} is missing") from None
+    if not all(10e-12 <= width <= 300e-12 for width in widths):
+        raise DcoError(f"PFD output widths {widths} lie outside 10 to 300 ps")
+    return 0.5 * (widths[0] + widths[1])
+
+
+def pfd_overlap(vdd, folder, name="pfd_overlap"):
+    """PFD reset overlap in s: the time both upp and dnp stay high for coincident edges, on transistors."""
+    overlap = overlap_from(ngspice.measures(ngspice.simulate(pfd_overlap_body(vdd), folder, name)))
+    log(f"PFD reset overlap {overlap * 1e12:.1f} ps")
+    return overlap
 
 
 def environment():

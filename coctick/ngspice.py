@@ -14,6 +14,13 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interru
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
 
+# Simulator setting of the all-transistor runs and of every fit that feeds them
+# At this setting the ring runs about 400 ppm slower than at a 1 ps step, about one integral unit,
+# so fits and runs must share it. A looser charge tolerance halves the time but stopped the whole
+# loop on a collapsed time step at a PFD compare (1e-15 at tt, 1e-16 at ff with 4 and 3 ps steps).
+LOOP_OPTIONS = ".options method=trap abstol=1e-13 chgtol=1e-18 klu"
+LOOP_MAX_STEP = 4e-12
+
 
 class SimulationError(RuntimeError):
     """ngspice did not finish, or printed an error."""

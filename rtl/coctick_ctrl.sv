@@ -3,7 +3,7 @@
 module coctick_ctrl #(
   // Reset values of the divider, gain and preset registers
   parameter logic [3:0]  NDIV_RESET         = 4'd10,
-  parameter logic [3:0]  KI_RESET           = 4'd4,
+  parameter logic [3:0]  KI_RESET           = 4'd9,
   parameter logic [7:0]  BAND_PRESET_RESET  = 8'h80,
   parameter logic [4:0]  PTRIM_PRESET_RESET = 5'd16,
   parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000

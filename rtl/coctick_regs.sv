@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module coctick_regs #(
   parameter logic [3:0]  NDIV_RESET         = 4'd10,
-  parameter logic [3:0]  KI_RESET           = 4'd4,
+  parameter logic [3:0]  KI_RESET           = 4'd9,
   parameter logic [7:0]  BAND_PRESET_RESET  = 8'h80,
   parameter logic [4:0]  PTRIM_PRESET_RESET = 5'd16,
   parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000

@@ -108,15 +108,12 @@ Nmn_r1a r1 upi r1n vss nmos_rvt l=20n nfin=1 $ stack order swapped in the twin p
 Nmn_r1b r1n dni vss vss nmos_rvt l=20n nfin=1 $ stack order swapped in the twin pair
 Nmn_r1c r1 dni r1m vss nmos_rvt l=20n nfin=1 $ twin stack loads up and dn alike
 Nmn_r1d r1m upi vss vss nmos_rvt l=20n nfin=1 $ twin stack loads up and dn alike
-* Delay reset against dead zone
-Nmp_r2 r2 r1 vdd vdd pmos_rvt l=40n nfin=1 $ long channel sets reset delay
-Nmn_r2 r2 r1 vss vss nmos_rvt l=40n nfin=1 $ long channel sets reset delay
-Nmp_r3 r3 r2 vdd vdd pmos_rvt l=40n nfin=1 $ long channel sets reset delay
-Nmn_r3 r3 r2 vss vss nmos_rvt l=40n nfin=1 $ long channel sets reset delay
 * Merge clear into reset
-Nmp_rsa rst r3 vdd vdd pmos_rvt l=20n nfin=2 $ drives both flops
+* No delay stage: the loop through the flops alone holds both outputs high 29 ps at ff -40 C, above the
+* 25 ps that keeps the dead zone out; a delay stage would add to every corner, twice as much at ss 105 C.
+Nmp_rsa rst r1 vdd vdd pmos_rvt l=20n nfin=2 $ drives both flops
 Nmp_rsb rst clrb vdd vdd pmos_rvt l=20n nfin=2 $ drives both flops
-Nmn_rsa rst r3 rsn vss nmos_rvt l=20n nfin=3 $ series pair, drives both flops
+Nmn_rsa rst r1 rsn vss nmos_rvt l=20n nfin=3 $ series pair, drives both flops
 Nmn_rsb rsn clrb vss vss nmos_rvt l=20n nfin=3 $ series pair, drives both flops
 * Gate up with pen
 Nmp_nua nu upi vdd vdd pmos_rvt l=20n nfin=2 $ fanout 4 into output NAND
@@ -183,8 +180,6 @@ Cw_dq1 dq1 vss {0.15f*cscale*wscale}
 Cw_r1 r1 vss {0.15f*cscale*wscale}
 Cw_r1n r1n vss {0.15f*cscale*wscale}
 Cw_r1m r1m vss {0.15f*cscale*wscale}
-Cw_r2 r2 vss {0.15f*cscale*wscale}
-Cw_r3 r3 vss {0.15f*cscale*wscale}
 Cw_rst rst vss {0.15f*cscale*wscale}
 Cw_rsn rsn vss {0.15f*cscale*wscale}
 Cw_nu nu vss {0.15f*cscale*wscale}

@@ -311,3 +311,151 @@ def test_divider_errors_garbled_raises():
         dco.divider_errors(ring[::-1], divided(ring, 16), 16)
     with pytest.raises(dco.DcoError):
         dco.divider_errors(ring, np.array([]), 16)
+
+
+# Pulse plan with UP and DN gains apart, so a swap shows
+def linear_advances(plan, k_up, k_dn, pair):
+    return np.array([pair + (k_up * w if d == "up" else -k_dn * w) for d, w, _, _ in plan])
+
+
+def test_pulse_plan_alternates_and_spaces():
+    plan, spacing = dco.pulse_plan([0.0, 5e-12], 3, 200e-12, 1e-9)
+    assert spacing == pytest.approx((2 + 1 / 18) * 200e-12)
+    assert [d for d, _, _, _ in plan[:4]] == ["up", "dn", "up", "dn"]
+    assert len(plan) == 12
+    assert plan[5][3] - plan[0][3] == pytest.approx(5 * spacing)
+
+
+def test_pulse_plan_garbled_raises():
+    with pytest.raises(dco.DcoError):
+        dco.pulse_plan([5e-12], 0, 200e-12, 1e-9)
+    with pytest.raises(dco.DcoError):
+        dco.pulse_plan([], 3, 200e-12, 1e-9)
+
+
+def high_time(text, level):
+    """Total time a PWL wave spends above level, crossings interpolated."""
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    time = np.linspace(0, values[-1, 0] + 1e-12, 200001)
+    wave = np.interp(time, values[:, 0], values[:, 1])
+    return float(np.sum(wave > level) * (time[1] - time[0]))
+
+
+def test_pulse_waves_lead_and_lag():
+    vdd, overlap = 0.7, 25e-12
+    plan = [("up", 10e-12, 0, 1e-9)]
+    waves = dco.pulse_waves(plan, vdd, overlap)
+    # Check the leading input stays high width + overlap, the other overlap
+    assert high_time(waves["upp"], vdd / 2) == pytest.approx(35e-12, abs=0.2e-12)
+    assert high_time(waves["dnp"], vdd / 2) == pytest.approx(25e-12, abs=0.2e-12)
+    waves = dco.pulse_waves([("dn", 10e-12, 0, 1e-9)], vdd, overlap)
+    assert high_time(waves["dnp"], vdd / 2) == pytest.approx(35e-12, abs=0.2e-12)
+    assert high_time(waves["upp"], vdd / 2) == pytest.approx(25e-12, abs=0.2e-12)
+
+
+def test_pulse_figures_known_answer():
+    plan, _ = dco.pulse_plan([0.0, 5e-12, 10e-12, 20e-12], 2, 200e-12, 1e-9)
+    found = dco.pulse_figures(plan, linear_advances(plan, 0.3, 0.2, 0.4e-12))
+    assert found["width_s"] == pytest.approx([0.0, 5e-12, 10e-12, 20e-12])
+    assert found["k_up"] == pytest.approx(0.3)
+    assert found["k_dn"] == pytest.approx(0.2)
+    assert found["pair_advance_s"] == pytest.approx(0.4e-12)
+    assert found["pair_advance_worst_s"] == pytest.approx(0.4e-12)
+    # Check the pair's advance counts against DN and for UP
+    assert found["up_correction_s"] == pytest.approx([0.4e-12, 1.9e-12, 3.4e-12, 6.4e-12])
+    assert found["dn_correction_s"] == pytest.approx([-0.4e-12, 0.6e-12, 1.6e-12, 3.6e-12])
+    assert found["spread_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_figures_pair_kick_per_phase():
+    plan, _ = dco.pulse_plan([0.0, 5e-12, 10e-12, 20e-12], 3, 200e-12, 1e-9)
+    # Give each phase its own constant kick, largest in size at phase 2
+    kicks = {0: 0.3e-12, 1: -0.1e-12, 2: -0.6e-12}
+    advances = linear_advances(plan, 0.3, 0.2, 0.0) + np.array([kicks[p] for _, _, p, _ in plan])
+    found = dco.pulse_figures(plan, advances)
+    assert found["pair_advance_s"] == pytest.approx(np.mean(list(kicks.values())))
+    assert found["pair_advance_worst_s"] == pytest.approx(-0.6e-12)
+    # Check a kick that does not grow with width leaves the line straight
+    assert found["spread_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["k_up"] == pytest.approx(0.3)
+    assert found["k_dn"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("direction", ["up", "dn"])
+def test_pulse_figures_spread_worst_in_either_direction_and_order(direction):
+    plan, _ = dco.pulse_plan([0.0, 5e-12, 10e-12, 20e-12], 2, 200e-12, 1e-9)
+    advances = linear_advances(plan, 0.25, 0.25, 0.0)
+    # Swallow the 5 ps pulses of one phase in one direction: a dead zone
+    for index, (d, w, p, _) in enumerate(plan):
+        if d == direction and w == 5e-12 and p == 1:
+            advances[index] = 0.0
+    found = dco.pulse_figures(plan, advances)
+    reversed_found = dco.pulse_figures(plan[::-1], advances[::-1])
+    # Check the swallowed gain is 100 % off the line through the origin
+    assert found["spread_pct"] == pytest.approx(100.0, rel=1e-6)
+    assert reversed_found["spread_pct"] == pytest.approx(found["spread_pct"])
+
+
+def test_pulse_figures_garbled_raises():
+    plan, _ = dco.pulse_plan([0.0, 5e-12, 10e-12], 2, 200e-12, 1e-9)
+    advances = linear_advances(plan, 0.3, 0.2, 0.0)
+    with pytest.raises(dco.DcoError):
+        dco.pulse_figures(plan, advances[:-1])
+    with pytest.raises(dco.DcoError):
+        dco.pulse_figures(plan, np.where(np.arange(advances.size) == 3, np.nan, advances))
+    no_pair, _ = dco.pulse_plan([5e-12, 10e-12, 20e-12], 2, 200e-12, 1e-9)
+    with pytest.raises(dco.DcoError):
+        dco.pulse_figures(no_pair, linear_advances(no_pair, 0.3, 0.2, 0.0))
+
+
+def ring_with_steps(plan, steps, period, overlap, stop, vdd=0.7):
+    """Sine ring whose edges jump earlier by each step in the middle of its pulse."""
+    time = np.linspace(0, stop, int(stop / 0.1e-12) + 1)
+    advance = np.zeros_like(time)
+    for (_, width, _, start), step in zip(plan, steps):
+        advance += np.where(time > start + (width + overlap) / 2, step, 0.0)
+    ring = vdd / 2 * (1 + np.sin(2 * np.pi * (time + advance) / period))
+    return time, ring
+
+
+def test_pulse_advances_known_steps():
+    period, overlap, head = 200e-12, 25e-12, dco.PULSE_IDLE_START + 8 * 200e-12
+    plan, spacing = dco.pulse_plan([0.0, 10e-12], 2, period, head)
+    steps = np.array([0.5e-12, -1.5e-12, 3.0e-12, -2.0e-12, 0.2e-12, 0.0, 1.0e-12, -0.7e-12])
+    stop = plan[-1][3] + spacing
+    time, ring = ring_with_steps(plan, steps, period, overlap, stop)
+    advances, idle = dco.pulse_advances(time, ring, 0.7, plan, overlap, head, stop)
+    assert idle == pytest.approx(period, rel=1e-4)
+    assert advances == pytest.approx(steps, abs=0.05e-12)
+
+
+def test_pulse_advances_too_few_idle_edges_raises():
+    period, overlap = 200e-12, 25e-12
+    head = dco.PULSE_IDLE_START + 0.3e-9
+    plan, spacing = dco.pulse_plan([0.0, 10e-12], 1, period, head)
+    stop = plan[-1][3] + spacing
+    time, ring = ring_with_steps(plan, np.zeros(len(plan)), period, overlap, stop)
+    with pytest.raises(dco.DcoError):
+        dco.pulse_advances(time, ring, 0.7, plan, overlap, head, stop)
+
+
+def test_gain_ratio_known_answer_and_sign():
+    assert dco.gain_ratio(0.25, 0.2) == pytest.approx(1.25)
+    assert dco.gain_ratio(0.2, 0.25) == pytest.approx(0.8)
+    with pytest.raises(dco.DcoError):
+        dco.gain_ratio(-0.2, 0.25)
+    with pytest.raises(dco.DcoError):
+        dco.gain_ratio(0.2, 0.0)
+
+
+def test_overlap_from_known_answer():
+    assert dco.overlap_from({"wup": 30e-12, "wdn": 32e-12}) == pytest.approx(31e-12)
+
+
+def test_overlap_from_garbled_raises():
+    with pytest.raises(dco.DcoError):
+        dco.overlap_from({"wup": 30e-12})
+    with pytest.raises(dco.DcoError):
+        dco.overlap_from({"wup": 30e-12, "wdn": 4e-9})
+    with pytest.raises(dco.DcoError):
+        dco.overlap_from({"wup": -30e-12, "wdn": 30e-12})

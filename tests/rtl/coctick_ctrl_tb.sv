@@ -194,7 +194,7 @@ module coctick_ctrl_tb;
 
     $display("step: reset values");
     check_read("reset_ndiv", ADDR_NDIV, 32'd10);
-    check_read("reset_ki", ADDR_KI, 32'd4);
+    check_read("reset_ki", ADDR_KI, 32'd9);
     check_read("reset_trim_ratio", ADDR_TRIM_RATIO, {16'd0, 8'd20, 8'd25});
     check_read("reset_integ_preset", ADDR_INTEG_PRESET, 32'h8000);
     check_read("reset_integ", ADDR_INTEG, 32'h8000);

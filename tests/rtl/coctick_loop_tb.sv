@@ -439,7 +439,7 @@ module coctick_loop_tb;
     count = lol_count;
     search_seen = 1'b0;
     ring.shift_units = -60.0;
-    repeat (3000) begin
+    repeat (20000) begin
       next_cycle();
     end
     check("lol_on_rail", lol_count == count + 1, $sformatf("lol events %0d", lol_count - count));

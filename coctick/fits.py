@@ -1,0 +1,541 @@
+"""Transistor fits and corner tables"""
+
+import concurrent.futures
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from coctick import dco, measure, ngspice
+
+F_REF = 250e6
+TARGET_HZ = 5.0e9
+N_VALUES = (16, 18, 20, 22, 24)
+PULSE_N = (16, 20, 24)
+PARALLEL = 3
+CAP_POINTS = ((0, 32), (21, 32), (42, 32), (63, 32), (32, 16), (32, 48))
+# Measuring window of a group point: about two and a half periods of the group's slowest band at ss
+GROUP_WINDOW = (0.6e-9, 0.9e-9, 1.3e-9, 2.1e-9)
+GROUP_SETTLE = 0.8e-9
+PROBES = ("v(xdco.n1)", "v(xdco.n2)")
+TRIM_BITS = 5
+# ptrim of the first pulse response, before the logic has trimmed: the middle of the code range
+START_PTRIM = 16
+PULSE_WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
+PULSE_PHASES = 2
+SAMPLER_DELTAS = np.arange(-10e-12, 10.01e-12, 0.5e-12)
+# Sweep the sampler at 1 GHz: each decision settles within a tenth of a period, so only the run is shorter
+SAMPLER_PERIOD = 1e-9
+SAMPLER_START = 0.5e-9
+# The sampler run feeds no period, and under the loop's looser charge tolerance its reference input
+# stalls the time step at ff, so it keeps the tight tolerances of the first loop
+SAMPLER_OPTIONS = ".options method=trap abstol=1e-13 chgtol=1e-18 klu"
+DIVIDER_M = 10
+EDGE = 20e-12
+
+
+class FitError(ValueError):
+    """A fit cannot be formed from the data given."""
+
+
+def log(message):
+    """Report a step on stderr."""
+    print(f"fits: {message}", file=sys.stderr, flush=True)
+
+
+def loop_setting():
+    """(.options line, max step) shared by the fits and the all-transistor run."""
+    return ngspice.LOOP_OPTIONS, ngspice.LOOP_MAX_STEP
+
+
+# Period model
+
+def group_fit(points):
+    """{t0_s, cap_step_s, cap_curve_s, unit_step_s} of T = t0 + cap_step*c + cap_curve*c**2 + unit_step*i.
+
+    points is [(c, i, period)] of one drive group: three capacitor codes or more and two integral codes or more.
+    """
+    table = np.asarray(points, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 4:
+        raise FitError("a group fit needs four (capacitor, integral, period) points or more")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 2] <= 0):
+        raise FitError("group points must be finite with positive periods")
+    caps, integrals, periods = table.T
+    if np.unique(caps).size < 3 or np.unique(integrals).size < 2:
+        raise FitError("a group fit needs three capacitor codes and two integral codes")
+    design = np.column_stack([np.ones_like(caps), caps, caps ** 2, integrals])
+    solution, *_ = np.linalg.lstsq(design, periods, rcond=None)
+    t0, cap_step, cap_curve, unit_step = map(float, solution)
+    if not unit_step > 0:
+        raise FitError(f"a higher integral code does not slow the ring: unit step {unit_step:.3e} s")
+    return dict(t0_s=t0, cap_step_s=cap_step, cap_curve_s=cap_curve, unit_step_s=unit_step)
+
+
+def period(tables, band, integral):
+    """Idle ring period in s on a band at an integral code, from the group fits."""
+    if not 0 <= band < dco.GROUPS * dco.CAPS:
+        raise FitError(f"band {band} is outside 0 to 255")
+    group = tables["groups"][band // dco.CAPS]
+    cap = band % dco.CAPS
+    return group["t0_s"] + group["cap_step_s"] * cap + group["cap_curve_s"] * cap ** 2 + group["unit_step_s"] * integral
+
+
+def nearest_band(groups, target_period, integral=32):
+    """Band whose period at `integral` is nearest the target, preferring the group that holds it nearest its middle."""
+    tables = {"groups": groups}
+    inside = []
+    for group in range(len(groups)):
+        ends = [period(tables, group * dco.CAPS + cap, integral) for cap in (0, dco.CAPS - 1)]
+        if min(ends) <= target_period <= max(ends):
+            inside.append((abs((target_period - ends[0]) / (ends[1] - ends[0]) - 0.5), group))
+    if not inside:
+        raise FitError(f"no drive group reaches a {target_period * 1e12:.1f} ps period at integral {integral}")
+    group = min(inside)[1]
+    codes = [group * dco.CAPS + cap for cap in range(dco.CAPS)]
+    return min(codes, key=lambda code: abs(period(tables, code, integral) - target_period))
+
+
+def lock_code(tables, band, target_period):
+    """Integral code, in units, that puts the band on the target period."""
+    unit = tables["groups"][band // dco.CAPS]["unit_step_s"]
+    return (target_period - period(tables, band, 0.0)) / unit
+
+
+def band_line(tables, band):
+    """(period at code 0, period per unit) of one band: from its measured points where two integral codes or
+    more were measured on it, else from its group's fit."""
+    points = np.array([(integral, value) for code, integral, value in tables.get("points", []) if code == band],
+                      dtype=float).reshape(-1, 2)
+    if np.unique(points[:, 0]).size >= 2:
+        unit, period0 = np.polyfit(points[:, 0], points[:, 1], 1)
+        if not unit > 0:
+            raise FitError(f"band {band}: the measured points do not slow with the integral code")
+        return float(period0), float(unit)
+    return period(tables, band, 0.0), tables["groups"][band // dco.CAPS]["unit_step_s"]
+
+
+def held_steps(idle, held):
+    """Period change of each ptrim bit, held minus idle, each bit measured against its own idle point."""
+    idle = np.asarray(idle, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if idle.shape != (TRIM_BITS,) or held.shape != (TRIM_BITS,):
+        raise FitError(f"held steps need {TRIM_BITS} idle and {TRIM_BITS} held periods")
+    if not (np.all(np.isfinite(idle)) and np.all(np.isfinite(held)) and np.all(idle > 0) and np.all(held > 0)):
+        raise FitError("held-step periods must be finite and positive")
+    return held - idle
+
+
+# Sampler and PFD
+
+def sampler_offset(deltas, early):
+    """Phase error (divider edge minus reference edge) at which early flips from low to high.
+
+    early must be low for every error below the flip and high for every error above it.
+    """
+    deltas = np.asarray(deltas, dtype=float)
+    early = np.asarray(early)
+    if deltas.ndim != 1 or deltas.size < 2 or early.shape != deltas.shape or not np.all(np.isfinite(deltas)):
+        raise FitError("the sampler fit needs matching errors and decisions, two or more")
+    if not np.all(np.isin(early, (0, 1))):
+        raise FitError("sampler decisions must be 0 or 1")
+    order = np.argsort(deltas)
+    decisions = early[order].astype(int)
+    flips = np.flatnonzero(np.diff(decisions))
+    if flips.size != 1 or decisions[0] != 0:
+        raise FitError(f"early does not flip once from low to high as the divider edge moves late: {decisions.tolist()}")
+    below, above = deltas[order][flips[0]], deltas[order][flips[0] + 1]
+    return float(0.5 * (below + above))
+
+
+def reset_overlap(up_widths, dn_widths):
+    """PFD reset overlap: the median width of the trailing output, which is high for the overlap alone."""
+    up_widths = np.asarray(up_widths, dtype=float)
+    dn_widths = np.asarray(dn_widths, dtype=float)
+    if up_widths.ndim != 1 or up_widths.size == 0 or dn_widths.shape != up_widths.shape:
+        raise FitError("the overlap needs matching UP and DN widths, one pair or more")
+    if not (np.all(np.isfinite(up_widths)) and np.all(np.isfinite(dn_widths))):
+        raise FitError("pulse widths must be finite")
+    trailing = np.minimum(up_widths, dn_widths)
+    if np.any(trailing <= 0):
+        raise FitError("a pulse width is not positive")
+    return float(np.median(trailing))
+
+
+def pair_cycles(ref_edges, other_edges, window):
+    """For each reference edge, the first of other_edges within half a window on either side of it, or NaN."""
+    found = []
+    for edge in ref_edges:
+        near = other_edges[(other_edges > edge - window / 2) & (other_edges < edge + window / 2)]
+        found.append(near[0] if near.size else np.nan)
+    return np.array(found)
+
+
+def divider_delay_from_edges(ring_edges, div_edge, period_s):
+    """Delay from the ring edge that makes the divider edge, with the ring edges periodic: (delay, ring cycles)."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if ring_edges.ndim != 1 or ring_edges.size < 2 or not period_s > 0 or not math.isfinite(div_edge):
+        raise FitError("the divider delay needs ring edges, a divider edge and a period")
+    first = ring_edges[0]
+    if div_edge <= first:
+        raise FitError("the divider edge comes before the first ring edge")
+    elapsed = div_edge - first
+    count = int(np.floor(elapsed / period_s))
+    return float(elapsed - count * period_s), count
+
+
+# Decks
+
+def run_points(vdd, folder, name, segments, max_step, options):
+    """[(frequency, power)] of each (levels, settle, window) segment from one transient, timed on three ring nodes."""
+
+    def attempt(step):
+        body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", probes=PROBES, extra=[options])
+        ngspice.simulate(body, folder, name)
+        data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(PROBES))
+        return dco.window_figures(data, windows, vdd)
+
+    try:
+        return attempt(max_step)
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error):
+            raise
+    # Halve the step once where the array switching stalls Newton
+    log(f"{name}: time step collapsed at {max_step * 1e12:.1f} ps; running again at half")
+    return attempt(0.5 * max_step)
+
+
+def finer(function, vdd, folder, setting):
+    """function(vdd, folder, setting), run again once at half the max step if ngspice's time step collapses."""
+    try:
+        return function(vdd, folder, setting)
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error):
+            raise
+    options, max_step = setting
+    log(f"{function.__name__}: time step collapsed at {max_step * 1e12:.1f} ps; running again at half")
+    return function(vdd, folder, (options, 0.5 * max_step))
+
+
+def group_run(vdd, folder, group, setting):
+    """Measured (c, i, period) points of one drive group."""
+    options, max_step = setting
+    window = GROUP_WINDOW[group]
+    segments = []
+    for index, (cap, integral) in enumerate(CAP_POINTS):
+        settle = GROUP_SETTLE if index == 0 else 0.5 * window
+        segments.append((dco.levels(group * dco.CAPS + cap, integral), settle, window))
+    found = run_points(vdd, folder, f"fit_group{group}", segments, max_step, options)
+    points = [(cap, integral, 1 / frequency) for (cap, integral), (frequency, _) in zip(CAP_POINTS, found)]
+    log(f"group {group}: periods " + ", ".join(f"{p * 1e12:.2f}" for _, _, p in points) + " ps")
+    return points
+
+
+def trim_run(vdd, folder, band, guess_period, setting):
+    """Integral codes 16 and 48, then idle, DN held and UP held for each ptrim bit alone, on one band."""
+    options, max_step = setting
+    window = 4 * guess_period
+    long_window = 10 * guess_period
+    plan = [("unit", 16, dco.levels(band, 16), GROUP_SETTLE, long_window),
+            ("unit", 48, dco.levels(band, 48), 0.3e-9, long_window)]
+    for bit in range(TRIM_BITS):
+        ptrim = 1 << bit
+        plan += [("idle", bit, dco.levels(band, 32, ptrim), 0.3e-9, window),
+                 ("dn", bit, dco.levels(band, 32, ptrim, dn=1), 0.3e-9, 1.5 * window),
+                 ("up", bit, dco.levels(band, 32, ptrim, up=1), 0.3e-9, window)]
+    found = run_points(vdd, folder, "fit_trim", [(levels, settle, span) for *_, levels, settle, span in plan],
+                       max_step, options)
+    return {(kind, key): 1 / frequency for (kind, key, *_), (frequency, _) in zip(plan, found)}
+
+
+def band_run(vdd, folder, band, guess_period, setting):
+    """Measured [band, integral, period] points at integral codes 16 and 48 on one band."""
+    options, max_step = setting
+    codes = (16, 48)
+    segments = [(dco.levels(band, code), GROUP_SETTLE if index == 0 else 0.3e-9, 10 * guess_period)
+                for index, code in enumerate(codes)]
+    found = run_points(vdd, folder, f"fit_band{band}", segments, max_step, options)
+    return [[band, code, 1 / frequency] for code, (frequency, _) in zip(codes, found)]
+
+
+def source_lines(name, net, points, resistance):
+    """A PWL source and its source resistance into net."""
+    return [f"v_{name} s_{name} 0 pwl({' '.join(points)})", f"r_{name} s_{name} {net} {{{resistance}*rscale}}"]
+
+
+def wire_lines(nets):
+    return [f"cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in nets]
+
+
+def sampler_body(vdd, deltas, max_step, data):
+    """refbuf, pfd and bbpd with the divider edge placed deltas[k] after the reference edge k.
+
+    The divider edge comes through a copy of the reference buffer, so both inputs carry CMOS edges and the
+    sweep stays centred on the reference edge at every corner.
+    """
+    ref, div = ["0 0"], ["0 0"]
+    for index, delta in enumerate(deltas):
+        rise = SAMPLER_START + index * SAMPLER_PERIOD
+        for points, edge in ((ref, rise), (div, rise + delta)):
+            points += [f"{edge:.7e} 0", f"{edge + EDGE:.7e} {vdd}", f"{edge + SAMPLER_PERIOD / 2:.7e} {vdd}",
+                       f"{edge + SAMPLER_PERIOD / 2 + EDGE:.7e} 0"]
+    stop = SAMPLER_START + len(deltas) * SAMPLER_PERIOD
+    lines = ["vdd vdd 0 {vdd}", "* Reference and divider edges through buffers",
+             *source_lines("ref", "ref_in", ref, 50), "xrefbuf vdd 0 ref_in ref_clk refbuf",
+             *source_lines("div", "div_in", div, 50), "xdivbuf vdd 0 div_in div_clk refbuf",
+             "* Controls held for normal use",
+             f"v_hi s_hi 0 {vdd}", "r_hi s_hi hi {200*rscale}", "v_lo s_lo 0 0", "r_lo s_lo lo {200*rscale}",
+             "xpfd vdd 0 ref_clk div_clk lo hi hi hi lo up dn upp dnp pfd",
+             "xbbpd vdd 0 up dn ref_clk early bbpd",
+             "* Array input inverters on upp and dnp, logic input on early",
+             "Nmp_upp upp_b upp vdd vdd pmos_rvt l=20n nfin=4", "Nmn_upp upp_b upp 0 0 nmos_rvt l=20n nfin=4",
+             "Nmp_dnp dnp_b dnp vdd vdd pmos_rvt l=20n nfin=4", "Nmn_dnp dnp_b dnp 0 0 nmos_rvt l=20n nfin=4",
+             "Nmp_early early_b early vdd vdd pmos_rvt l=20n nfin=2",
+             "Nmn_early early_b early 0 0 nmos_rvt l=20n nfin=2",
+             *wire_lines(["ref_in", "div_in", "ref_clk", "div_clk", "up", "dn", "upp", "dnp", "early", "hi", "lo"]),
+             SAMPLER_OPTIONS,
+             ".control", f"tran 0.5p {stop:.6e} 0 {max_step:.3e} uic",
+             f"wrdata {data} v(ref_clk) v(div_clk) v(early) v(upp) v(dnp)", "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def sampler_run(vdd, folder, setting):
+    """(sampler offset, PFD overlap) from one run with the divider edge swept across the reference edge."""
+    name = "fit_sampler"
+    ngspice.simulate(sampler_body(vdd, SAMPLER_DELTAS, setting[1], f"{name}.txt"), folder, name)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=10)
+    time = data[:, 0]
+    half = vdd / 2
+    ref = measure.crossings(time, data[:, 1], half)
+    div = measure.crossings(time, data[:, 3], half)
+    if ref.size != SAMPLER_DELTAS.size:
+        raise FitError(f"{name}: {ref.size} reference edges, {SAMPLER_DELTAS.size} expected")
+    paired = pair_cycles(ref, div, 0.5 * SAMPLER_PERIOD)
+    if np.any(np.isnan(paired)):
+        raise FitError(f"{name}: a reference edge has no divider edge within a quarter period")
+    errors = paired - ref
+    # Read early just before the next reference edge, after the falling-edge retiming
+    early = np.interp(ref + 0.9 * SAMPLER_PERIOD, time, data[:, 5]) > half
+    offset = sampler_offset(errors, early.astype(int))
+    up = measure.pulses(time, data[:, 7], half)
+    dn = measure.pulses(time, data[:, 9], half)
+    if up.size == 0 or dn.size == 0:
+        raise FitError(f"{name}: upp or dnp never pulsed")
+    up_rise = pair_cycles(ref, up[:, 0], 0.5 * SAMPLER_PERIOD)
+    dn_rise = pair_cycles(ref, dn[:, 0], 0.5 * SAMPLER_PERIOD)
+    keep = ~(np.isnan(up_rise) | np.isnan(dn_rise))
+    up_fall = np.interp(up_rise[keep], up[:, 0], up[:, 1])
+    dn_fall = np.interp(dn_rise[keep], dn[:, 0], dn[:, 1])
+    overlap = reset_overlap(up_fall - up_rise[keep], dn_fall - dn_rise[keep])
+    log(f"sampler offset {offset * 1e12:+.2f} ps, PFD reset overlap {overlap * 1e12:.1f} ps")
+    return offset, overlap
+
+
+def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
+    """Delay from a ring edge to the div_clk edge it makes, at N = 2*DIVIDER_M."""
+    options, max_step = setting
+    name = "fit_divider"
+    bits = [(DIVIDER_M >> k) & 1 for k in (3, 2, 1, 0)]
+    stop = 0.6e-9 + (2 * DIVIDER_M + 4) * period_s
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"v_ring s_ring 0 pulse(0 {vdd} 0.2n 15p 15p {period_s / 2 - 15e-12:.6e} {period_s:.6e})",
+        "r_ring s_ring ring {200*rscale}",
+        f"v_rst s_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)", "r_rst s_rst rst {200*rscale}",
+        *[f"v_m{k} m{k} 0 {vdd * bit}" for k, bit in zip((3, 2, 1, 0), bits)],
+        "x1 vdd 0 ring rst q2 div2", "x2 vdd 0 q2 m3 m2 m1 m0 rst div_clk divm",
+        *wire_lines(["ring", "q2", "div_clk", "rst"]),
+        "* Logic and PFD load on div_clk",
+        "Nmp_l dl div_clk vdd vdd pmos_rvt l=20n nfin=8", "Nmn_l dl div_clk 0 0 nmos_rvt l=20n nfin=8",
+        options, ".control", f"tran 0.5p {stop:.6e} 0 {max_step:.3e} uic",
+        f"wrdata {name}.txt v(ring) v(div_clk) v(rst)", "quit", ".endc"])
+    ngspice.simulate(body, folder, name)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=6)
+    time = data[:, 0]
+    release = measure.crossings(time, data[:, 5], vdd / 2, rising=False)
+    ring = measure.crossings(time, data[:, 1], vdd / 2)
+    div = measure.crossings(time, data[:, 3], vdd / 2)
+    div = div[div > release[0]] if release.size == 1 else div[:0]
+    if div.size == 0:
+        raise FitError(f"{name}: no divider edge after one reset release")
+    delay, count = divider_delay_from_edges(ring[ring < div[0]], float(div[0]), period_s)
+    log(f"divider delay {delay * 1e12:.1f} ps, first edge {count} ring cycles after the first ring edge")
+    return delay
+
+
+def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap):
+    """Measured phase correction against width at one band and ptrim, as a tables "pulse" entry."""
+    integral = min(max(int(round(integral)), 0), dco.UNITS)
+    found = dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS, phases=PULSE_PHASES)
+    entry = {key: found[key] for key in ("width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")}
+    entry = {"n": int(n), "band": int(band), "ptrim": int(ptrim), **entry}
+    check_pulse(entry)
+    return entry
+
+
+def check_pulse(entry):
+    """Fail unless a pulse entry holds matching, finite, ascending widths and corrections."""
+    widths = np.asarray(entry["width_s"], dtype=float)
+    for key in ("up_correction_s", "dn_correction_s"):
+        values = np.asarray(entry[key], dtype=float)
+        if values.shape != widths.shape or not np.all(np.isfinite(values)):
+            raise FitError(f"pulse entry of N = {entry.get('n')}: {key} does not match the widths")
+    if widths.ndim != 1 or widths.size < 2 or np.any(np.diff(widths) <= 0):
+        raise FitError(f"pulse entry of N = {entry.get('n')}: widths must ascend, two or more")
+    if not math.isfinite(float(entry["pair_advance_s"])):
+        raise FitError(f"pulse entry of N = {entry.get('n')}: pair advance is not finite")
+
+
+# Tables
+
+def read_tables(path):
+    """Corner tables from JSON, checked for the fields the model reads."""
+    try:
+        tables = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise FitError(f"{path}: {error}") from None
+    check_tables(tables)
+    return tables
+
+
+def check_tables(tables):
+    """Fail unless the tables hold four groups, five held steps of each sign and one pulse entry or more."""
+    try:
+        groups = tables["groups"]
+        if [group["drive"] for group in groups] != list(range(dco.GROUPS)):
+            raise FitError("tables need one group for each drive 0 to 3")
+        for group in groups:
+            for key in ("t0_s", "cap_step_s", "cap_curve_s", "unit_step_s"):
+                if not math.isfinite(float(group[key])):
+                    raise FitError(f"group {group['drive']}: {key} is not finite")
+        for key in ("dn_step_s", "up_step_s"):
+            if len(tables[key]) != TRIM_BITS or not all(math.isfinite(float(v)) for v in tables[key]):
+                raise FitError(f"{key} needs {TRIM_BITS} finite values")
+        if not tables["pulse"]:
+            raise FitError("tables hold no pulse entry")
+        for entry in tables["pulse"]:
+            check_pulse(entry)
+        for key in ("f_ref_hz", "sampler_offset_s", "div_delay_s", "pfd_overlap_s", "trim_band"):
+            if not math.isfinite(float(tables[key])):
+                raise FitError(f"{key} is not finite")
+    except (KeyError, TypeError) as error:
+        raise FitError(f"tables are missing a field: {error}") from None
+    return tables
+
+
+def write_tables(tables, path):
+    check_tables(tables)
+    Path(path).write_text(json.dumps(tables, indent=1) + "\n")
+    return Path(path)
+
+
+def fractional_dn_step(tables, ptrim, band=None):
+    """Fractional period rise with DN held at ptrim on a band (trim band by default), from the held bit steps."""
+    band = tables["trim_band"] if band is None else band
+    groups = tables["groups"]
+    scale = groups[band // dco.CAPS]["unit_step_s"] / groups[tables["trim_band"] // dco.CAPS]["unit_step_s"]
+    rise = scale * sum(step for bit, step in enumerate(tables["dn_step_s"]) if (ptrim >> bit) & 1)
+    return rise / period(tables, band, 32)
+
+
+# Steps of the characterisation
+
+def parallel(jobs):
+    """Results of the (function, arguments) jobs, at most PARALLEL at once, in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+def block_fits(vdd, folder, corner):
+    """Tables from the group, sampler, divider and trim-band runs, with a first pulse entry at the trim band."""
+    setting = loop_setting()
+    log(f"corner {corner}: group, sampler and divider runs, {PARALLEL} at once ({setting[0]}, max step "
+        f"{setting[1] * 1e12:.1f} ps)")
+    # Start the longest runs first
+    found = parallel([(group_run, (vdd, folder, group, setting)) for group in reversed(range(dco.GROUPS))]
+                     + [(finer, (sampler_run, vdd, folder, setting)), (finer, (divider_run, vdd, folder, setting))])
+    group_points = found[:dco.GROUPS][::-1]
+    (offset, overlap), delay = found[dco.GROUPS], found[dco.GROUPS + 1]
+    groups = [dict(drive=group, **group_fit(points)) for group, points in enumerate(group_points)]
+    band = nearest_band(groups, 1 / TARGET_HZ)
+    guess = period({"groups": groups}, band, 32)
+    log(f"trim band {band} near {1 / guess / 1e9:.3f} GHz; held steps and a first pulse response at ptrim "
+        f"{START_PTRIM}")
+
+    # Hold each ptrim bit and take a first pulse response on the trim band
+    held, first_pulse = parallel([
+        (trim_run, (vdd, folder, band, guess, setting)),
+        (pulse_entry, (vdd, folder, "fit_pulse_start", round(1 / (guess * F_REF)), band, 32, START_PTRIM, overlap))])
+    unit = (held[("unit", 48)] - held[("unit", 16)]) / 32
+    if not unit > 0:
+        raise FitError(f"band {band}: integral code 48 is not slower than 16")
+    groups[band // dco.CAPS]["unit_step_s"] = unit
+    idle = [held[("idle", bit)] for bit in range(TRIM_BITS)]
+    dn = held_steps(idle, [held[("dn", bit)] for bit in range(TRIM_BITS)])
+    up = held_steps(idle, [held[("up", bit)] for bit in range(TRIM_BITS)])
+    log(f"band {band}: unit {unit * 1e15:.1f} fs, held DN steps " + ", ".join(f"{v * 1e12:.2f}" for v in dn)
+        + " ps, UP steps " + ", ".join(f"{v * 1e12:.2f}" for v in up) + " ps")
+    points = [[group * dco.CAPS + cap, integral, value] for group, found_points in enumerate(group_points)
+              for cap, integral, value in found_points]
+    points += [[band, 16, held[("unit", 16)]], [band, 48, held[("unit", 48)]]]
+    return {"source": f"transistors: model-bench fits at {corner}", "corner": corner, "f_ref_hz": F_REF,
+            "groups": groups, "points": points, "trim_band": band, "dn_step_s": dn.tolist(), "up_step_s": up.tolist(),
+            "pulse": [first_pulse], "sampler_offset_s": offset, "div_delay_s": delay, "pfd_overlap_s": overlap}
+
+
+def cold_start(tables_path, n_values, folder):
+    """Cold start of the logic against the plant at each N."""
+    from coctick import coldstart
+
+    try:
+        result = coldstart.run(str(tables_path), list(n_values), str(folder), seed=1)
+    except RuntimeError as error:
+        raise FitError(f"cold start failed: {error}") from None
+    found = {int(n): entry for n, entry in result.items()}
+    missing = [n for n in n_values if n not in found]
+    if missing:
+        raise FitError(f"cold start gave no result for N = {missing}")
+    for n in n_values:
+        entry = found[n]
+        for key in ("locked", "lock_us", "band", "ptrim", "integral", "cycles"):
+            if key not in entry:
+                raise FitError(f"cold start at N = {n} gave no {key}")
+        lock = "no lock" if entry["lock_us"] is None else f"{entry['lock_us']:.3f} us"
+        log(f"cold start N = {n}: locked {entry['locked']}, {lock}, band {entry['band']}, "
+            f"ptrim {entry['ptrim']}, integral {entry['integral']:.2f}, cycles {entry['cycles']}")
+    return found
+
+
+def characterise(vdd, folder, corner, n_values=N_VALUES, pulse_n=PULSE_N):
+    """(tables, cold-start result) at one corner: block fits, cold start, then the pulse responses at the trimmed codes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    setting = loop_setting()
+    tables = block_fits(vdd, folder, corner)
+    start_path = write_tables(tables, folder / "tables_start.json")
+    log(f"cold start at N = {list(n_values)} on {start_path.name}")
+    started = cold_start(start_path, n_values, folder / "coldstart_start")
+
+    # Measure the pulse response and the band's own line at each chosen N
+    jobs = []
+    for n in pulse_n:
+        entry = started[n]
+        jobs.append((pulse_entry, (vdd, folder, f"fit_pulse_n{n}", n, int(entry["band"]), float(entry["integral"]),
+                                   int(entry["ptrim"]), tables["pfd_overlap_s"])))
+    bands = sorted({int(started[n]["band"]) for n in pulse_n} - {tables["trim_band"]})
+    jobs += [(band_run, (vdd, folder, band, period(tables, band, 32), setting)) for band in bands]
+    log(f"pulse responses at N = {list(pulse_n)}, integral lines on bands {bands}")
+    found = parallel(jobs)
+    tables["pulse"] = found[:len(pulse_n)]
+    for points in found[len(pulse_n):]:
+        tables["points"] += points
+    path = write_tables(tables, folder / "tables.json")
+    log(f"cold start again on {path.name} with the measured pulse responses")
+    result = cold_start(path, n_values, folder / "coldstart")
+    for n in n_values:
+        if (result[n]["band"], result[n]["ptrim"]) != (started[n]["band"], started[n]["ptrim"]):
+            log(f"N = {n}: band and ptrim moved from {started[n]['band']}, {started[n]['ptrim']} to "
+                f"{result[n]['band']}, {result[n]['ptrim']} with the measured pulses")
+    return tables, result

@@ -1,0 +1,298 @@
+"""Sampled loop model"""
+
+import dataclasses
+import math
+
+import control
+import numpy as np
+from scipy import optimize
+
+from coctick import dco, fits
+
+F_REF = 250e6
+# Track gain of the integral path: the logic's reset value of KI, a step of 2**-9 units a cycle
+KI_TRACK = 9
+# early is retimed on the falling reference edge and the logic registers it on the next rising edge, so
+# the code moves one cycle after the error it saw; that cycle is already the integrator's own delay.
+LOGIC_LATENCY = 0
+# Widths up to this one set the small-signal slope about the lock point
+SMALL_WIDTH = 10e-12
+SPREAD_CYCLES = 4000
+SPREAD_SKIP = 1000
+FRACTION_BITS = 10
+TOP = 64 << FRACTION_BITS
+# The specification's bandwidth range and peaking limit, used only to say which N is worst and to name
+# the least track gain that would meet the peaking limit
+BANDWIDTH_RANGE = (6e6, 14e6)
+PEAKING_LIMIT_DB = 2.0
+TRACK_GAINS = range(4, 11)
+
+
+class ModelError(ValueError):
+    """The loop model cannot be formed from the data given."""
+
+
+@dataclasses.dataclass
+class Loop:
+    """One N at one corner: the figures that the per-cycle equations use."""
+
+    n: int
+    band: int
+    ptrim: int
+    period0_s: float  # idle period at integral code 0 on the band
+    unit_s: float  # period step of one integral unit
+    width_s: np.ndarray  # pulse widths, 0 first
+    up_correction_s: np.ndarray  # phase correction of an UP pulse pair against exclusive width
+    dn_correction_s: np.ndarray  # phase correction of a DN pulse pair against exclusive width
+    pair_advance_s: float  # advance of a pulse pair with no exclusive width
+    sampler_offset_s: float
+    ki: int = KI_TRACK
+    latency: int = LOGIC_LATENCY
+    f_ref: float = F_REF
+
+    @property
+    def lock_code(self):
+        return (1 / (self.n * self.f_ref) - self.period0_s) / self.unit_s
+
+
+def small_signal(width, correction, advance, sign):
+    """(slope, dead zone) of one direction's correction about zero width, pair advance removed.
+
+    sign is +1 for UP, whose pair advance adds to its correction, and -1 for DN, whose correction loses it.
+    The dead zone is the width at which the fitted line crosses zero correction, or 0 when it crosses below zero.
+    """
+    width = np.asarray(width, dtype=float)
+    own = np.asarray(correction, dtype=float) - sign * advance
+    keep = width <= SMALL_WIDTH
+    if np.count_nonzero(keep) < 2:
+        raise ModelError(f"the small-signal slope needs two widths of {SMALL_WIDTH * 1e12:.0f} ps or less")
+    slope, intercept = np.polyfit(width[keep], own[keep], 1)
+    if not slope > 0:
+        raise ModelError(f"the pulse correction does not grow with width: slope {slope:.3f}")
+    return float(slope), float(max(0.0, -intercept / slope))
+
+
+def gains(loop):
+    """{k_up, k_dn, dead_up_s, dead_dn_s} of fixed-width pulses and the loop's own K_up and K_dn.
+
+    An UP pulse ends at the divider edge that its own correction pulls in, so it closes at k/(1+k).
+    A DN pulse ends at the reference edge, which does not move.
+    """
+    k_up, dead_up = small_signal(loop.width_s, loop.up_correction_s, loop.pair_advance_s, 1.0)
+    k_dn, dead_dn = small_signal(loop.width_s, loop.dn_correction_s, loop.pair_advance_s, -1.0)
+    return dict(k_up=k_up, k_dn=k_dn, dead_up_s=dead_up, dead_dn_s=dead_dn,
+                loop_k_up=k_up / (1 + k_up), loop_k_dn=k_dn)
+
+
+def proportional(loop, error):
+    """Phase-error change of one pulse pair for a phase error (divider edge minus reference edge)."""
+    if error >= 0:
+        # Solve width + correction(width) = error: the divider edge arrives early by the correction
+        width = error
+        for _ in range(20):
+            width = max(0.0, error - np.interp(width, loop.width_s, loop.up_correction_s))
+        return -float(np.interp(width, loop.width_s, loop.up_correction_s))
+    return float(np.interp(-error, loop.width_s, loop.dn_correction_s))
+
+
+def extend(widths, values):
+    """Curve carried on in a straight line beyond its last width, so wide pulses extrapolate."""
+    far = widths[-1] * 20
+    slope = (values[-1] - values[-2]) / (widths[-1] - widths[-2])
+    return np.append(widths, far), np.append(values, values[-1] + slope * (far - widths[-1]))
+
+
+def per_cycle(loop, cycles, error0=0.0, code0=None, step_cycle=None, step_s=0.0):
+    """Phase error at each reference edge and the integral code of each cycle, from the per-cycle equations.
+
+    A reference step of step_s moves the reference edges from edge step_cycle on.
+    """
+    integ = int(round((loop.lock_code if code0 is None else code0) * (1 << FRACTION_BITS)))
+    integ = min(max(integ, 0), TOP)
+    residue = 0
+    code = integ >> FRACTION_BITS
+    step = (1 << FRACTION_BITS) >> loop.ki
+    errors, codes = np.empty(cycles), np.empty(cycles)
+    error = error0
+    pending = []
+    for k in range(cycles):
+        errors[k], codes[k] = error, code
+        early = error > loop.sampler_offset_s
+
+        # Correct the phase in this cycle and run the ring to the next divider edge
+        error = error + proportional(loop, error)
+        error += loop.n * (loop.period0_s + loop.unit_s * code) - 1 / loop.f_ref
+        if step_cycle is not None and k + 1 == step_cycle:
+            error -= step_s
+
+        # Step the accumulator against early and dither its fraction
+        pending.append(early)
+        if len(pending) > loop.latency:
+            seen = pending.pop(0)
+            integ = max(integ - step, 0) if seen else min(integ + step, TOP)
+            total = residue + (integ & ((1 << FRACTION_BITS) - 1))
+            residue = total & ((1 << FRACTION_BITS) - 1)
+            code = (integ >> FRACTION_BITS) + (total >> FRACTION_BITS)
+    return errors, codes
+
+
+def spread(loop):
+    """(mean, rms about the mean) of the phase error in lock, from the per-cycle equations."""
+    errors, _ = per_cycle(loop, SPREAD_CYCLES)
+    steady = errors[SPREAD_SKIP:]
+    if not np.all(np.isfinite(steady)) or np.max(np.abs(steady)) > 0.5 / (loop.n * loop.f_ref):
+        raise ModelError(f"N = {loop.n}: the per-cycle loop does not hold lock")
+    return float(steady.mean()), float(steady.std())
+
+
+def closed_loop(loop, k_loop=None, sigma=None):
+    """Closed-loop transfer from reference phase to divider phase, H = L/(1+L).
+
+    L = (K + N*unit*Ki*z**-latency/(z-1)) / (z-1), with K the mean of the loop's UP and DN gains (the
+    describing function of a two-sided gain for a zero-mean error) and Ki the bang-bang sign
+    linearised at the phase-error spread, sqrt(2/pi)/sigma, times the step of 2**-ki units.
+    """
+    found = gains(loop)
+    if k_loop is None:
+        k_loop = 0.5 * (found["loop_k_up"] + found["loop_k_dn"])
+    if sigma is None:
+        sigma = spread(loop)[1]
+    if not sigma > 0:
+        raise ModelError(f"N = {loop.n}: the phase-error spread is not positive")
+    dt = 1 / loop.f_ref
+    z = control.tf([1, 0], [1], dt)
+    sign_gain = math.sqrt(2 / math.pi) / sigma
+    integral = loop.n * loop.unit_s * 2.0 ** -loop.ki * sign_gain
+    delay = 1 / z ** loop.latency if loop.latency else 1
+    open_loop = (k_loop + integral * delay / (z - 1)) / (z - 1)
+    return control.feedback(open_loop, 1), dict(k_loop=k_loop, sigma=sigma, integral_gain=integral)
+
+
+def response(transfer, f_ref, points=4000):
+    """(bandwidth in Hz, peaking in dB) of a closed-loop z-domain transfer with unity gain at DC."""
+    dt = 1 / f_ref
+
+    def magnitude(frequency):
+        return float(abs(transfer(np.exp(2j * math.pi * frequency * dt))))
+
+    if abs(magnitude(1e-6 * f_ref) - 1) > 1e-3:
+        raise ModelError("the closed loop does not have unity gain at low frequency")
+    grid = np.logspace(math.log10(1e-5 * f_ref), math.log10(0.5 * f_ref), points)
+    values = np.array([magnitude(f) for f in grid])
+    below = np.flatnonzero(values < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ModelError("the closed loop never falls 3 dB below Nyquist")
+    first = below[0]
+    bandwidth = optimize.brentq(lambda f: magnitude(f) - 1 / math.sqrt(2), grid[first - 1], grid[first])
+    peaking = max(0.0, 20 * math.log10(values[:first + 1].max()))
+    return float(bandwidth), float(peaking)
+
+
+def pulse_for(tables, n, band, ptrim):
+    """The tables' pulse entry for N (nearest N when absent), scaled by the held DN step at band and ptrim."""
+    entries = tables["pulse"]
+    if not entries:
+        raise ModelError("tables hold no pulse entry")
+    entry = min(entries, key=lambda item: (abs(item["n"] - n), item["n"]))
+    scale = fits.fractional_dn_step(tables, ptrim, band) / fits.fractional_dn_step(tables, entry["ptrim"], entry["band"])
+    if not (math.isfinite(scale) and scale > 0):
+        raise ModelError(f"N = {n}: the held DN step at ptrim {ptrim} gives no scale")
+    return entry, scale
+
+
+def build(tables, n, band, ptrim, ki=KI_TRACK):
+    """Loop of one N from the corner tables and the band and ptrim that cold start chose."""
+    entry, scale = pulse_for(tables, n, band, ptrim)
+    advance = float(entry["pair_advance_s"])
+    widths = np.asarray(entry["width_s"], dtype=float)
+    up = np.asarray(entry["up_correction_s"], dtype=float) * scale
+    dn = np.asarray(entry["dn_correction_s"], dtype=float) * scale
+    # Start the curves at zero width, where a pulse pair leaves its advance alone
+    if widths.size and widths[0] > 0:
+        widths, up, dn = np.append(0.0, widths), np.append(advance, up), np.append(-advance, dn)
+    if np.any(np.diff(widths) <= 0):
+        raise ModelError(f"pulse widths of N = {entry['n']} do not ascend from zero")
+    wide, up = extend(widths, up)
+    _, dn = extend(widths, dn)
+    period0, unit = fits.band_line(tables, band)
+    loop = Loop(n=n, band=band, ptrim=ptrim, period0_s=period0, unit_s=unit,
+                width_s=wide, up_correction_s=up, dn_correction_s=dn, pair_advance_s=advance,
+                sampler_offset_s=float(tables["sampler_offset_s"]), ki=ki, f_ref=float(tables["f_ref_hz"]))
+    if not 0 <= loop.lock_code <= dco.UNITS:
+        raise ModelError(f"N = {n}: band {band} needs integral code {loop.lock_code:.1f}, outside 0 to {dco.UNITS}")
+    return loop
+
+
+def figures(tables, coldstart_result, n_values):
+    """{n: figures} of the loop at each N after trim."""
+    found = {}
+    for n in n_values:
+        chosen = coldstart_result[n]
+        loop = build(tables, n, int(chosen["band"]), int(chosen["ptrim"]))
+        mean, sigma = spread(loop)
+        transfer, linear = closed_loop(loop, sigma=sigma)
+        bandwidth, peaking = response(transfer, loop.f_ref)
+        found[n] = dict(bw_mhz=bandwidth / 1e6, peaking_db=peaking, lock_code=loop.lock_code, static_ps=mean * 1e12,
+                        spread_ps=sigma * 1e12, **gains(loop), **linear)
+    return found
+
+
+def least_track_gain(tables, coldstart_result, n_values):
+    """Smallest track gain g (step 2**-g units) whose worst peaking over N meets the peaking limit, or None."""
+    for ki in TRACK_GAINS:
+        worst = 0.0
+        for n in n_values:
+            chosen = coldstart_result[n]
+            loop = build(tables, n, int(chosen["band"]), int(chosen["ptrim"]), ki=ki)
+            transfer, _ = closed_loop(loop)
+            worst = max(worst, response(transfer, loop.f_ref)[1])
+        if worst <= PEAKING_LIMIT_DB:
+            return ki
+    return None
+
+
+def worst_bandwidth(bandwidths):
+    """(N, bandwidth) with the least margin to either end of the bandwidth range."""
+    if not bandwidths:
+        raise ModelError("no bandwidth to judge")
+    low, high = BANDWIDTH_RANGE
+
+    def margin(item):
+        value = item[1]
+        if not math.isfinite(value):
+            raise ModelError(f"bandwidth of N = {item[0]} is not finite")
+        return min(value - low, high - value)
+
+    return min(bandwidths.items(), key=margin)
+
+
+def worst_highest(values):
+    """(key, value) with the highest value."""
+    if not values:
+        raise ModelError("no value to judge")
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise ModelError(f"value of {key} is not finite")
+    return max(values.items(), key=lambda item: item[1])
+
+
+def loop_fit(tables, coldstart_result, n=20):
+    """The block figures that the settling and all-transistor runs take, at one N."""
+    from coctick import loop as closed
+
+    chosen = coldstart_result[n]
+    band, ptrim = int(chosen["band"]), int(chosen["ptrim"])
+    model_loop = build(tables, n, band, ptrim)
+    found = gains(model_loop)
+    overlap = float(tables["pfd_overlap_s"])
+    if not overlap > 0:
+        raise ModelError("the PFD overlap is not positive")
+    return closed.Fit(band=band, ptrim=ptrim, lock_code=model_loop.lock_code, period0=model_loop.period0_s,
+                      period_unit=model_loop.unit_s, s_up=found["k_up"], s_dn=found["k_dn"],
+                      s_both=model_loop.pair_advance_s / overlap, div_delay=float(tables["div_delay_s"]), ndiv=n)
+
+
+def corner_fits(vdd, folder, corner, n=20):
+    """(tables, cold-start result, Fit at N = n) of one corner: transistor fits, cold start, pulse responses."""
+    tables, coldstart_result = fits.characterise(vdd, folder, corner)
+    return tables, coldstart_result, loop_fit(tables, coldstart_result, n=n)

@@ -1,0 +1,192 @@
+"""Tests of the transistor fits' measurement code"""
+
+import json
+
+import numpy as np
+import pytest
+
+from coctick import fits
+
+
+def test_group_fit_known_answer():
+    t0, cap_step, cap_curve, unit = 100e-12, 1.2e-12, -3e-15, 0.04e-12
+    points = [(c, i, t0 + cap_step * c + cap_curve * c * c + unit * i) for c, i in fits.CAP_POINTS]
+    found = fits.group_fit(points)
+    assert found["t0_s"] == pytest.approx(t0, rel=1e-9)
+    assert found["cap_step_s"] == pytest.approx(cap_step, rel=1e-9)
+    assert found["cap_curve_s"] == pytest.approx(cap_curve, rel=1e-6)
+    assert found["unit_step_s"] == pytest.approx(unit, rel=1e-6)
+
+
+def test_group_fit_garbled_fails():
+    with pytest.raises(fits.FitError):
+        fits.group_fit([(0, 32, 1e-10), (63, 32, 2e-10)])
+    with pytest.raises(fits.FitError):
+        fits.group_fit([(c, 32, 1e-10 + 1e-12 * c) for c in (0, 21, 42, 63)])
+    # A bank that speeds the ring as its code rises has its sign swapped
+    points = [(c, i, 100e-12 + 1e-12 * c - 0.04e-12 * i) for c, i in fits.CAP_POINTS]
+    with pytest.raises(fits.FitError):
+        fits.group_fit(points)
+    with pytest.raises(fits.FitError):
+        fits.group_fit([(c, i, float("nan")) for c, i in fits.CAP_POINTS])
+
+
+def made_up_groups():
+    return [dict(drive=d, t0_s=t0, cap_step_s=step, cap_curve_s=0.0, unit_step_s=0.05e-12)
+            for d, (t0, step) in enumerate(((100e-12, 1.0e-12), (150e-12, 1.0e-12), (230e-12, 2e-12), (350e-12, 3e-12)))]
+
+
+def test_nearest_band_and_lock_code():
+    groups = made_up_groups()
+    # Group 1 holds 200 ps at cap 48.4 near its middle; group 0 cannot reach it
+    band = fits.nearest_band(groups, 200e-12 + 1.6e-12)
+    assert band == 64 + 50
+    assert fits.lock_code({"groups": groups}, band, 200e-12 + 1.6e-12) == pytest.approx((201.6 - 200) / 0.05)
+
+
+def test_nearest_band_prefers_the_centred_group_in_either_order():
+    groups = made_up_groups()
+    # Both groups 1 and 2 reach 230 ps: group 1 near its end, group 2 nearer its middle
+    groups[1]["cap_step_s"] = 1.5e-12
+    groups[2]["t0_s"] = 190e-12
+    first = fits.nearest_band(groups, 230e-12)
+    swapped = [dict(g) for g in groups]
+    swapped[1]["t0_s"], swapped[2]["t0_s"] = 190e-12, 150e-12
+    swapped[1]["cap_step_s"], swapped[2]["cap_step_s"] = 1.5e-12, 2e-12
+    second = fits.nearest_band(swapped, 230e-12)
+    assert first // 64 == 2
+    assert second // 64 == 1
+
+
+def test_nearest_band_out_of_reach_fails():
+    with pytest.raises(fits.FitError):
+        fits.nearest_band(made_up_groups(), 20e-12)
+
+
+def test_held_steps_known_answer_and_garbled():
+    idle = [200e-12] * 5
+    held = [200e-12 + 1e-12 * 2 ** k for k in range(5)]
+    assert fits.held_steps(idle, held) == pytest.approx([1e-12, 2e-12, 4e-12, 8e-12, 16e-12])
+    with pytest.raises(fits.FitError):
+        fits.held_steps(idle[:4], held[:4])
+    with pytest.raises(fits.FitError):
+        fits.held_steps(idle, held[:4] + [float("nan")])
+
+
+def test_sampler_offset_known_answer_in_both_orders():
+    deltas = np.arange(-5e-12, 5.1e-12, 1e-12)
+    early = (deltas > 1.5e-12).astype(int)
+    assert fits.sampler_offset(deltas, early) == pytest.approx(1.5e-12)
+    assert fits.sampler_offset(deltas[::-1], early[::-1]) == pytest.approx(1.5e-12)
+
+
+def test_sampler_offset_swapped_or_garbled_fails():
+    deltas = np.arange(-5e-12, 5.1e-12, 1e-12)
+    early = (deltas > 0).astype(int)
+    with pytest.raises(fits.FitError):
+        fits.sampler_offset(deltas, 1 - early)
+    flicker = early.copy()
+    flicker[2] = 1
+    with pytest.raises(fits.FitError):
+        fits.sampler_offset(deltas, flicker)
+    with pytest.raises(fits.FitError):
+        fits.sampler_offset(deltas, np.zeros_like(early))
+    with pytest.raises(fits.FitError):
+        fits.sampler_offset(deltas[:3], early)
+
+
+def test_reset_overlap_takes_the_trailing_pulse():
+    up = [70e-12, 60e-12, 62e-12]
+    dn = [60e-12, 75e-12, 61e-12]
+    assert fits.reset_overlap(up, dn) == pytest.approx(60e-12)
+    assert fits.reset_overlap(dn, up) == pytest.approx(60e-12)
+    with pytest.raises(fits.FitError):
+        fits.reset_overlap(up, dn[:2])
+    with pytest.raises(fits.FitError):
+        fits.reset_overlap([], [])
+
+
+def test_divider_delay_known_answer():
+    ring = 0.2e-9 + 200e-12 * np.arange(30)
+    delay, count = fits.divider_delay_from_edges(ring, 0.2e-9 + 22 * 200e-12 + 71.5e-12, 200e-12)
+    assert delay == pytest.approx(71.5e-12)
+    assert count == 22
+    with pytest.raises(fits.FitError):
+        fits.divider_delay_from_edges(ring, 0.1e-9, 200e-12)
+
+
+def test_pair_cycles_pairs_near_edges():
+    ref = np.array([1e-9, 5e-9, 9e-9])
+    other = np.array([1.01e-9, 8.99e-9])
+    found = fits.pair_cycles(ref, other, 2e-9)
+    assert found[0] == pytest.approx(1.01e-9)
+    assert np.isnan(found[1])
+    assert found[2] == pytest.approx(8.99e-9)
+
+
+def made_up_tables():
+    widths = [2e-12, 5e-12, 10e-12]
+    return {"source": "made up", "corner": "tt", "f_ref_hz": 250e6, "groups": made_up_groups(), "points": [],
+            "trim_band": 114, "dn_step_s": [1e-12, 2e-12, 4e-12, 8e-12, 16e-12],
+            "up_step_s": [-1e-12, -2e-12, -4e-12, -8e-12, -15e-12],
+            "pulse": [{"n": 20, "band": 114, "ptrim": 16, "width_s": widths, "up_correction_s": [0.5e-12, 1.2e-12, 2.5e-12],
+                       "dn_correction_s": [0.4e-12, 1e-12, 2e-12], "pair_advance_s": 0.0}],
+            "sampler_offset_s": 0.0, "div_delay_s": 70e-12, "pfd_overlap_s": 60e-12}
+
+
+def test_tables_round_trip_and_garbled(tmp_path):
+    path = fits.write_tables(made_up_tables(), tmp_path / "tables.json")
+    assert fits.read_tables(path)["trim_band"] == 114
+    broken = made_up_tables()
+    del broken["sampler_offset_s"]
+    (tmp_path / "broken.json").write_text(json.dumps(broken))
+    with pytest.raises(fits.FitError):
+        fits.read_tables(tmp_path / "broken.json")
+    (tmp_path / "cut.json").write_text(json.dumps(made_up_tables())[:-20])
+    with pytest.raises(fits.FitError):
+        fits.read_tables(tmp_path / "cut.json")
+    short = made_up_tables()
+    short["dn_step_s"] = short["dn_step_s"][:4]
+    with pytest.raises(fits.FitError):
+        fits.check_tables(short)
+
+
+def test_fractional_dn_step_sums_set_bits():
+    tables = made_up_tables()
+    base = fits.period(tables, 114, 32)
+    assert fits.fractional_dn_step(tables, 16) == pytest.approx(16e-12 / base)
+    assert fits.fractional_dn_step(tables, 5) == pytest.approx(5e-12 / base)
+
+
+def test_cold_start_result_checked(monkeypatch, tmp_path):
+    import sys
+    import types
+
+    result = {n: {"locked": True, "lock_us": 2.0, "band": 114, "ptrim": 16, "integral": 30.0,
+                  "cycles": {"start": 8, "search": 256, "check": 68, "trim": 160, "acquire": 120, "lock_flag": 256}}
+              for n in (16, 20)}
+    stub = types.ModuleType("coctick.coldstart")
+    stub.run = lambda tables_path, n_values, folder, seed=1, cases=None: {str(n): result[n] for n in result}
+    monkeypatch.setitem(sys.modules, "coctick.coldstart", stub)
+    import coctick
+
+    monkeypatch.setattr(coctick, "coldstart", stub, raising=False)
+    found = fits.cold_start(tmp_path / "tables.json", (16, 20), tmp_path)
+    assert found[20]["ptrim"] == 16
+    with pytest.raises(fits.FitError):
+        fits.cold_start(tmp_path / "tables.json", (16, 20, 24), tmp_path)
+    del result[16]["band"]
+    with pytest.raises(fits.FitError):
+        fits.cold_start(tmp_path / "tables.json", (16, 20), tmp_path)
+
+
+def test_band_line_prefers_measured_points():
+    tables = made_up_tables()
+    assert fits.band_line(tables, 114) == pytest.approx((fits.period(tables, 114, 0.0), 0.05e-12))
+    tables["points"] = [[114, 16, 201e-12], [114, 48, 203e-12], [115, 16, 1e-9]]
+    period0, unit = fits.band_line(tables, 114)
+    assert unit == pytest.approx(2e-12 / 32)
+    assert period0 == pytest.approx(201e-12 - 16 * 2e-12 / 32)
+    tables["points"] = [[114, 16, 203e-12], [114, 48, 201e-12]]
+    with pytest.raises(fits.FitError):
+        fits.band_line(tables, 114)
