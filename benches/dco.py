@@ -134,7 +134,7 @@ def held_step_run(vdd, folder, band, period, step):
     return {key: value[0] for (key, _), value in zip(plan, run_segments(vdd, folder, "held", segments, step))}
 
 
-def divider_run(vdd, folder, cases, step):
+def divider_run(vdd, folder, cases, name, step):
     """Divider edges missing or extra for each ratio in each case [(name, levels, period guess)], one run."""
     segments, releases = [], []
     now = 0.3e-9
@@ -167,22 +167,22 @@ def divider_run(vdd, folder, cases, step):
         lines += [f"cw_div{ratio} div{ratio} 0 {{1f*cscale*wscale}}",
                   f"Nmp_logic{ratio} logic{ratio} div{ratio} vdd vdd pmos_rvt l=20n nfin=14",
                   f"Nmn_logic{ratio} logic{ratio} div{ratio} 0 0 nmos_rvt l=20n nfin=14"]
-    body, windows = dco.stepped_body(vdd, segments, step=step, data="dividers.txt", load=False, extra=lines,
+    body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", load=False, extra=lines,
                                      probes=[f"v(div{ratio})" for ratio in RATIOS])
-    ngspice.simulate(body, folder, "dividers")
-    data = ngspice.read_wrdata(Path(folder) / "dividers.txt", columns=4 + 2 * len(RATIOS))
+    ngspice.simulate(body, folder, name)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(RATIOS))
     time = data[:, 0]
     ring = dco.rising_edges(time, data[:, 1], vdd / 2)
     found = {}
-    for (name, _, _), release, (_, stop) in zip(cases, releases, windows):
+    for (case, _, _), release, (_, stop) in zip(cases, releases, windows):
         inside = ring[(ring > release) & (ring < stop)]
         frequency = (inside.size - 1) / (inside[-1] - inside[0])
         for index, ratio in enumerate(RATIOS):
             divided = dco.rising_edges(time, data[:, 5 + 2 * index], vdd / 2)
             divided = divided[(divided > release) & (divided < stop)]
             errors = dco.divider_errors(inside, divided, ratio, least=DIVIDER_PERIODS)
-            found[(name, ratio)] = errors
-            dco.log(f"dividers, {name} at {frequency / 1e9:.3f} GHz, N = {ratio}: {divided.size} edges, {errors} errors")
+            found[(case, ratio)] = errors
+            dco.log(f"dividers, {case} at {frequency / 1e9:.3f} GHz, N = {ratio}: {divided.size} edges, {errors} errors")
     return found
 
 
@@ -322,7 +322,10 @@ def main():
              ("6 GHz with UP held", dco.levels(top_band, top_integral, trim, up=1),
               1 / (DIVIDER_TOP * (1 + 0.8 * s_up * trim / 31)))]
     dco.log(f"dividers: band 0 integral 0, and band {top_band} integral {top_integral} with UP held at ptrim {trim}")
-    errors = finer(divider_run, step, vdd, folder, cases)
+    # Run each case from its own start: a drive-select change between cases stalls the time step at ff
+    errors = {}
+    for index, case in enumerate(cases):
+        errors.update(finer(divider_run, step, vdd, folder, [case], f"dividers{index}"))
     figures["div_errors"] = sum(errors.values())
 
     for name, value in figures.items():

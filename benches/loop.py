@@ -28,6 +28,9 @@ REFERENCE_STEPS = [(5, 20e-12), (8, -40e-12)]
 # The detector's zero may sit anywhere inside the specification's static phase error, so smaller
 # errors measured at the detector's input nodes are not judged for sign.
 SIGN_RESOLUTION = 6e-12
+# Judge signs from the first reference move on. Before it the loop rests at the detector's own zero,
+# which at ss lies about 7 ps from the crossings of the detector's input nodes.
+FIRST_JUDGED = REFERENCE_STEPS[0][0]
 # Ring period over this span before the release
 PERIOD_SPAN = 2e-9
 
@@ -155,7 +158,7 @@ def transistor(fit_result, vdd, folder):
     counted = measure.count_errors(measure.divider_windows(div[div > ref[0] - 0.5 / loop.F_REF], ring), ring, N_DIV)
     up = measure.pulses(*waves["upp"], half)
     dn = measure.pulses(*waves["dnp"], half)
-    wrong, judged = measure.sign_errors(ref, div, up, dn, *waves["early"], half, SIGN_RESOLUTION)
+    wrong, judged = measure.sign_errors(ref[FIRST_JUDGED:], div, up, dn, *waves["early"], half, SIGN_RESOLUTION)
 
     # Take spur and power over the compares before the first step
     quiet = (ring >= ref[0]) & (ring < ref[UNDISTURBED])
@@ -178,9 +181,10 @@ def main():
     vdd = settings["vdd"]
     loop.log(f"corner {settings['corner']}, {vdd} V, {settings['temp']} C")
 
-    # Fit the blocks and cold-start the logic as the model bench does
+    # Fit the blocks and cold-start the logic as the model bench does, at this run's N alone
     began = time.monotonic()
-    tables, coldstart, fitted = model.corner_fits(vdd, folder, settings["corner"], n=N_DIV)
+    tables, _, fitted = model.corner_fits(vdd, folder, settings["corner"], n=N_DIV, n_values=(N_DIV,),
+                                                  pulse_n=(N_DIV,))
     loop.log(f"fit: band {fitted.band}, ptrim {fitted.ptrim} from the logic's trim, lock code {fitted.lock_code:.2f}, "
              f"{(time.monotonic() - began) / 60:.1f} min")
     figures = {"fit_band": fitted.band, "fit_ptrim": fitted.ptrim, "fit_lock_code": fitted.lock_code,

@@ -292,7 +292,7 @@ def loop_fit(tables, coldstart_result, n=20):
                       s_both=model_loop.pair_advance_s / overlap, div_delay=float(tables["div_delay_s"]), ndiv=n)
 
 
-def corner_fits(vdd, folder, corner, n=20):
+def corner_fits(vdd, folder, corner, n=20, n_values=fits.N_VALUES, pulse_n=fits.PULSE_N):
     """(tables, cold-start result, Fit at N = n) of one corner: transistor fits, cold start, pulse responses."""
-    tables, coldstart_result = fits.characterise(vdd, folder, corner)
+    tables, coldstart_result = fits.characterise(vdd, folder, corner, n_values=n_values, pulse_n=pulse_n)
     return tables, coldstart_result, loop_fit(tables, coldstart_result, n=n)

@@ -65,7 +65,7 @@ def main():
         if not path.is_file():
             raise SystemExit(f"plots: {path} is missing; run the dco bench first")
     tuning_curves(tables, out / "tuning_tt.png")
-    settle = Path(args.loop_run or run) / "loop" / "tt" / "loop" / "settle.txt"
+    settle = Path(args.loop_run or run) / "loop" / "tt" / "loop" / "settle" / "settle.txt"
     if not settle.is_file():
         raise SystemExit(f"plots: {settle} is missing; run the loop bench first")
     lock_transient(settle, 0.7, out / "lock_tt.png")

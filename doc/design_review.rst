@@ -25,7 +25,9 @@ this project so far. Where a part is not built yet, the row says so and the item
        W-th edges only.
      - One compare window on transistors at every corner, DCO 0.5, 2 and 4 % off, PFD left in
        UP and in DN beforehand.
-     - Clear path built in ``spice/coctick.sp``; compare logic and run not built yet.
+     - Clear path and compare logic built; the compare window is exercised in the logic bench
+       and Icarus tests. The transistor compare run is not built yet (listed as
+       ``review-case-gating``).
    * - R2
      - A sign-only binary search ends up to one band step from the target, beyond the
        integral's reach, on about one target in three.
@@ -33,22 +35,23 @@ this project so far. Where a part is not built yet, the row says so and the item
      - Nearer-band check 24 units toward the target, ``div2`` with reset, W growing to 64,
        a band step when acquire reaches code 2 or 62.
      - RTL cold start against the model, target swept over one band step, every corner.
-     - ``div2`` reset built; search, check and acquire not built yet.
+     - Built. Logic bench sweeps at the slowest and fastest bands in use lock every target with
+       the integral in 8 to 56 (nominal tables); not yet swept on each corner's fitted tables.
    * - R3
      - Trim changed the idle load, moving the band after the search by up to 37 units.
      - blocker
      - Deselected UP units stay on the node and deselected DN units stay off it.
      - ``dco`` bench figure ``idle_shift_units`` over ptrim 0 to 31; model cold start with
        ptrim preset 0 and 31 (not built yet).
-     - Bench figure 0.37 to 0.77 units at tt, ss and ff 105 C, 1.38 units at ff -40 C (open,
-       listed); model run not built yet.
+     - CI run: 0.49 to 1.01 units over the corners (1.01 at ss -40 C, listed); the model cold
+       start with ptrim presets is not run yet.
    * - R4
      - One sign per cycle carries no magnitude, so trim could not resolve K.
      - blocker
      - Divider-edge counter on ``div_clk``; trim compares W_r reference edges against W_d
        divider edges with DN held.
      - cocotb trim against the model with untrimmed K of 0.10 and 0.45.
-     - Counter and its crossing built in RTL; trim not built yet.
+     - Built. Logic bench: untrimmed K of 0.45 trims to 0.190 and 0.10 to 0.197.
    * - R5
      - With UP held the dividers run near 7.6 GHz at ss and faster still during trim.
      - major
@@ -61,21 +64,21 @@ this project so far. Where a part is not built yet, the row says so and the item
      - Each unit's plate moves between the ring node and a keeper that follows the node.
      - ``dco`` bench single-pulse gain at tt, UP and DN, 2 to 30 ps, six ring phases; the
        hold-mode phase-step comparison comes with the model.
-     - Gain table measured at tt: not linear (spread over 500 %, a kick of up to 3.5 ps per pulse
-       pair at ptrim codes that use bit 4). Open and listed; other corners and the comparison not
-       built yet.
+     - Correction against width measured at every corner in the CI run: no dead zone, but 42 to
+       69 % from a straight line (listed). The hold-mode comparison is not built yet.
    * - R7
      - Runs of equal signs are normal in lock and tripped loss of lock.
      - major
      - Loss of lock only on a saturated integral or a divider-count error, armed in lock.
      - 1 ms model run in lock; logic-bench cases near whole codes.
-     - Not built yet.
+     - Built. Logic bench: 10 000 cycles at codes n + 0, 0.02, 0.05 and 0.5 and a 50 000-cycle
+       run with noise give no lol; the 1 ms run is not made.
    * - R8
      - Range met only with the integral on a rail leaves acquire swinging past the rail.
      - major
      - Range rows measured 8 units short of each end; the band check tests codes 8 and 56.
      - ``dco`` bench ``fmin_ghz`` and ``fmax_ghz``; model cold starts at ss N = 24 and ff N = 16.
-     - Range figures measured; model runs not built yet.
+     - Range figures measured; model cold starts lock at every N and corner in the CI run.
    * - R9
      - Seven band bits cannot span the corners.
      - major
@@ -95,8 +98,8 @@ this project so far. Where a part is not built yet, the row says so and the item
      - Capacitive-divider unit, whose switched-node wire load adds to the large capacitor and
        barely moves the unit; LSB-to-unit ratio sized for doubled wires.
      - ``dco`` bench ``lsb_unit_ratio`` at both wire scales; stretch rows ``*_wire2x``.
-     - Ratio 33.2 to 35.1 at tt and ff but 39.3 at ss and 40.6 at ss with doubled wires (open,
-       listed); the doubled-wire overlap is still 29.7 %.
+     - CI run: ratio 31.9 to 34.9 over the corners, but 39.7 at ss with doubled wires (above 34); the
+       doubled-wire overlap is 30.3 %.
 
 A second reading of the plan against the specification, also without simulation, gave five more
 cases. They are kept here with the same columns.
@@ -145,7 +148,7 @@ cases. They are kept here with the same columns.
      - major
      - Use W = 16 for the first four search steps too.
      - Cold starts swept over start phase and band position.
-     - Not built yet (listed).
+     - Built: W = 16 for the first six steps.
    * - S5
      - With g = 8 the integral can move at most one unit in 256 cycles, so lock is flagged even with
        a 95 ps phase error or a saturated integral.
@@ -153,4 +156,106 @@ cases. They are kept here with the same columns.
      - Set lock only when the net early-late count over the window is small, the integral is off
        its limits and the loop is in run mode.
      - Lock flag tested against the true phase error.
-     - Not built yet (listed).
+     - Built; the logic bench case ``lock_flag_truth`` passes in the CI run.
+
+A review of the first loop, read from its netlists, decks and waveforms, gave eleven more cases.
+Their status comes from the runs of this project named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R12
+     - In every PFD reset overlap both arrays swapped plates, and their unequal charge and timing
+       advanced the ring by 8.5 to 13.6 ps a cycle at ss, which set a -28.7 dBc spur.
+     - blocker
+     - No plate moves in the overlap: the exclusive window is formed at the plate switches
+       (``dco_prop_up``, ``dco_prop_dn``), and both-high leaves every plate idle.
+     - ``dco`` bench ``kick_ps`` and ``kick_worst_ps`` at every corner; ``ref_spur`` at every
+       corner.
+     - No plate moves in the overlap. CI run: kick per pulse pair 0.19 to 0.35 ps mean, 0.71 to
+       0.87 ps at the worst ring phase (above the 0.5 ps aim, listed); ref_spur -45.4 dBc at tt, -42.6 at ss and -51.0 at ff in the CI run (met).
+   * - R13
+     - A gate that decodes up and not dn carries a pulse as wide as the phase error (about 5 ps in
+       lock), which a chain sized for 25 ps pulses swallows: a dead zone.
+     - blocker
+     - Series switches driven by buffered upp and buffered inverted dnp form the window at the
+       plate; every gate ahead of the switches carries the whole pulse.
+     - ``dco`` bench correction against width from 0 to 30 ps, UP and DN, every corner.
+     - No dead zone: a 2 ps pulse corrects 0.2 to 1.1 ps at every corner in the CI run. The gain
+       per width deviates 42 to 69 % from a straight line (listed).
+   * - R14
+     - The all-transistor run restarted its dividers at the release, so its first error was 165 to
+       235 ps and a run truly in lock would have judged no cycle.
+     - major
+     - Release on reference edge 1, place the reference from a pre-run of the same deck and the
+       fitted divider delay, reference steps of +20 and -40 ps, spur and power over the five cycles
+       before the first step.
+     - ``loop`` bench ``tr_first_error_ps`` below 10 ps and the project's row ``tr_judged`` (4
+       cycles or more), every corner.
+     - CI run: first error 2.5 ps at tt, 4.8 ps at ss and 1.4 ps at ff; tr_judged 5 at tt and ss and ff with the committed selection.
+   * - R15
+     - CI took 69 minutes, and the command benches ran the system Python without scipy or control.
+     - major
+     - The venv first on PATH in the CI script; release on edge 1 (5 ns in place of 25 ns before
+       the release); the settling and all-transistor runs side by side.
+     - CI wall time in the README.
+     - Venv on PATH and release on edge 1 built; CI's wall time is 115 minutes, over the 60-minute limit (listed).
+   * - R16
+     - ptrim was scaled linearly from a probe, while K is not linear in ptrim, so K_dn landed at
+       0.14 to 0.19.
+     - major
+     - ptrim comes from the logic's own trim (cold start in the cocotb bench against the corner's
+       fitted DCO); the model takes the measured correction against width, UP and DN apart.
+     - ``model`` bench ``bw_mhz`` and ``peaking_db``, worst over N = 16 to 24, every corner.
+     - CI run: bandwidth 7.0 to 8.5 MHz and peaking 0.9 to 1.7 dB over the corners, with KI = 9.
+   * - R17
+     - Band codes are not monotonic across drive groups, so a single step at a group's end moved
+       the wrong way by 7 %.
+     - major
+     - Single band steps go in frequency order and cross groups at the capacitor code nearest in
+       frequency (GROUP_ENTRY and GROUP_ENTRY_FAST registers).
+     - Logic bench ``group_crossing`` cases at each group end and in the overlaps; Icarus loop
+       test of every group crossing.
+     - Built in the logic; the logic bench's group-crossing cases pass on the nominal tables.
+       Not yet run on each corner's fitted tables.
+   * - R18
+     - A track-mode band step cannot be compensated from the check, which learns no step size.
+     - major
+     - Step's worth from a register, stored per band pair, acquire's gain until settled.
+     - Model case with a supply and temperature ramp across a band step.
+     - Not built yet: BAND_LSB is stored, the track band step is not (listed as
+       ``review-case-drift``).
+   * - R19
+     - Every compare leans toward "ring slow" by up to one DCO period of restart skew, so a check
+       at code 56 passed bands that lock at 57 to 62.
+     - major
+     - The check tests code 43 (13 inside 56) and repeats a compare that would move the band.
+     - Logic bench ``band_step_sweep`` with one-sided skew at the slowest and fastest bands in use.
+     - Both sweeps put every lock code in 8 to 56 (worst 13.5) on the nominal tables.
+   * - R20
+     - At g = 2 the bang-bang limit cycle alone moves the integral 3 to 4.5 units in 256 cycles,
+       so lock would never set.
+     - minor
+     - Lock is evaluated only in track with g of 4 or more.
+     - Logic bench ``lock_flag_truth``; Icarus loop test ``no_lock_at_gain_2``.
+     - Passes in the CI run (flag 3.72 us, worst error while flagged 4.0 ps); no lock at KI = 2.
+   * - R21
+     - The search windows add to 224 cycles, so cold start has less margin than planned.
+     - minor
+     - Search and check leave at most one acquire band step.
+     - ``model`` bench ``lock_us`` worst over N, with each phase's cycle count.
+     - CI run: lock_us 2.34 to 2.46 us worst over N, with each phase's cycles printed.
+   * - R22
+     - ``dco_integral`` repeated one unit 65 times by hand, and ``dco_prop`` its units per node.
+     - minor
+     - One cell a unit: ``dco_int_unit``, ``dco_prop_up``, ``dco_prop_dn`` and ``dco_prop_drive``.
+     - Read; the integral rewrite was compared device by device (975 devices, same connectivity)
+       and gave identical ``dco`` bench figures at tt.
+     - Fixed.

@@ -109,3 +109,73 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 ## DCO runs stopped with "timestep too small"
 - Symptom: held-step, pulse and divider runs of the DCO bench stopped at 2.5 to 6 ps maximum steps at some corners.
 - Fix: the bench reruns a failed point at 3/4 and then 1/2 of the step.
+
+## Series-pair array slowed the ring
+- Symptom: the first array with the window formed at the plate switches ran 10 % slower on band 93 at tt.
+- Cause: a series pair plus its parallel complement doubled the drain fins on each ring node.
+- Fix: node-side devices of one fin a weight.
+
+## Smaller UP plates sped the ring up
+- Symptom: halving the UP plate made the ring about 25 % faster on band 93.
+- Cause: the idle UP plates are a large share of the node load.
+- Fix: a fixed 20 fF pad on each node.
+
+## Short DN pulses advanced the ring
+- Symptom: 2 to 5 ps DN pulses advanced the ring, and every window ran one inverter delay long.
+- Cause: a transmission gate conducts while either gate is on, and the true and inverted controls came one inverter apart.
+- Fix: a pass gate in the inverted path, so both controls cross within 0.7 ps.
+
+## Pass gate wired as source followers
+- Symptom: a 0.2 to 0.5 V swing into the inverted driver, found while reading the netlist before any array run.
+- Fix: gate and source of the pass gate put the right way round.
+
+## Pulse plan missed the phase-dependent kick
+- Symptom: the kick per pulse pair read near zero at every phase.
+- Cause: pulses spaced by sixths of a period land on repeats of a three-stage ring's transitions.
+- Fix: pulse phases spread over a third of a period.
+
+## PFD reset overlap of 42 to 89 ps
+- Cause: two long-channel delay inverters in the reset path.
+- Fix: removed; the overlap is now 28.9 ps at ff -40 C and 56.6 ps at ss 105 C, above the 25 ps floor.
+
+## Bands read short after a capacitor carry
+- Symptom: after a carry into capacitor bit 4 or 5 a band read its span 20 % short (overlap 18.5 % at ff -40 C) or its unit share 40 % high.
+- Cause: the 60 ps settle before the measurement was too short.
+- Fix: 0.8 ns settle after such a carry.
+
+## No measured band reached 6.0 GHz at ff -40 C
+- Symptom: the dco bench stopped because the fastest table band ran at 5.994 GHz at integral 0.
+- Fix: the divider case falls back to the fastest measured band at integral 0.
+
+## Time step collapsed at a PFD compare
+- Symptom: "timestep too small" in the all-transistor run at chgtol 1e-15 (tt) and 1e-16 (ff) while upp and dnp were both high, with the first loop's array.
+- Fix: the loop runs and the fits that feed them keep abstol 1e-13 and chgtol 1e-18 at a 4 ps step.
+
+## Loop deck ring faster than the fit deck
+- Symptom: the ring ran 218 ppm faster in the loop deck than in the DCO fit deck at the same codes.
+- Cause: the dividers and output buffer load the ring differently from the fit's inverter.
+- Fix: the all-transistor run takes the ring's period from its own pre-run, not from the fit.
+
+## Peaking from the bang-bang integral
+- Symptom: the model gave 15 to 52 dB of peaking and 22 to 24 MHz of bandwidth with a track gain of KI = 4.
+- Cause: the noiseless per-cycle loop settles to a 0.3 to 0.9 ps phase spread, at which the linearised sign gain makes the integral path as strong as the proportional one.
+- Fix: KI resets to 9, the least track gain whose peaking meets the limit at every corner in the model.
+
+## Lock flag against a noisy frequency criterion
+- Symptom: with KI = 4 the logic bench case `lock_flag_truth` failed: the flag set at 3.40 us, while the case's true lock (every 16-cycle mean frequency error within 100 ppm) comes at 5.68 us.
+- Cause: with the budgeted noise, 0.13 % of 16-cycle windows exceed 100 ppm even deep in lock; the phase error alone is within 20 ps from 2.24 us and stays within 4.7 ps while flagged.
+- Status: with KI = 9 the case passes in the CI run (true lock 2.27 us, flag 3.72 us, worst error while flagged 4.0 ps); the frequency criterion is unchanged, so a noisier ring can fail it again.
+
+## Slow integral slew at KI = 9
+- Symptom: the logic bench cases `bypass_track` and `frequency_step` fail with KI = 9: the integral moves 1/512 unit a cycle, so a 4-unit preset error is not taken up in the case's run, and a frequency step beyond the integral's reach takes about 16 000 cycles to saturate the integral and set lol.
+- Status: the cases stay in as listed misses.
+
+## Divider case stalls the dco bench at ff -40 C
+- Symptom: the dco bench at ff, -40 C did not finish in the CI run; every DCO row lost that point.
+- Cause: no band of the table reaches 6.0 GHz there (the fastest runs at 5.994 GHz), so the divider case falls back to band 151 at integral 0 with UP held at ptrim 16, and that deck stops the time step at 3 ps ("trouble with node band7", also when run alone) and crawls at 2.25 ps.
+- Status: open. The two divider cases now run as separate simulations; the fastest-band case passes alone in about 3 minutes.
+
+## Sign check judged the detector's own zero
+- Symptom: the CI run counted one wrong sign at ss, at compare 4 with -6.5 ps measured, before any reference move.
+- Cause: at ss the PFD's zero lies about 7 ps from the crossings of its input nodes, and the loop rests near it; the PFD and the sampler agreed with each other.
+- Fix: the sign check judges the compares from the first reference move on (five at every corner in the CI run's waveforms, none wrong).
