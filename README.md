@@ -307,9 +307,10 @@ They set the form of the loop check.
 | one band point of the DCO bench | 2 ns | 10 to 16 s | |
 | settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 13 to 16 min beside other runs | about 25 ns a minute |
 | all-transistor pre-run to 0.6 ns past the release | 5.6 ns | 122 to 150 s | about 2.5 ns a minute |
-| all-transistor run, chgtol 1e-16 (first loop's array, tt and ss) | 49.5 ns | 19 to 23 min | 2.2 to 2.6 ns a minute |
-| `model` bench, one corner (fits, two cold starts, z-domain model) | | 15 to 21 min | |
-| `dco` bench, one corner and temperature | | 17 to 41 min | |
+| all-transistor run, chgtol 1e-16 (design runs with the first loop's array, tt and ss) | 49.5 ns | 19 to 23 min | 2.2 to 2.6 ns a minute |
+| all-transistor run, chgtol 1e-18 (CI run, tt, ss, ff) | 49.5 ns | 28 to 45 min | 1.1 to 1.8 ns a minute |
+| `model` bench, one corner (fits, two cold starts, z-domain model) | | 17 to 35 min in the CI run | |
+| `dco` bench, one corner and temperature | | 17 to 41 min in design runs; ff, -40 C did not finish in the CI run | |
 | `logic` bench, every case | | 75 to 93 s on two processes | |
 
 The all-transistor run simulates about 55 ns with its pre-run, against 95 ns in the first loop,
