@@ -207,6 +207,10 @@ The `loop` bench's own figures (CI run):
 | phase errors of the ten compares (ps) | 2.5, 0.4, -2.1, -4.1, -5.7, -27.0, -23.9, -22.0, 20.2, 15.5, 11.5 | 4.8, 1.0, -2.1, -4.6, -6.5, -29.0, -29.0, -27.9, 12.0, 7.1, 2.9 | 1.4, 0.1, -1.6, -2.6, -3.3, -23.8, -20.5, -17.9, 24.8, 19.9, 15.8 |
 | first error and settling time of the settling run | 298 ps, 99.7 ns | 333 ps, 123.7 ns | 281 ps, 91.7 ns |
 
+Between the reference edges, every ring edge of the five undisturbed compares stays within -0.7 to
++1.0 ps (tt), -1.0 to +2.4 ps (ss) and -0.5 to +0.7 ps (ff) of a straight line through them
+(CI run's waveforms, transistors), so the ring does not saw inside the cycle.
+
 At ss the PFD's own zero lies about 7 ps from the 50 % crossings of its input nodes (over the run,
 the UP width less the DN width is the measured error plus 7.2 ps). Before the first reference move
 the loop rests near that zero, so at compare 4 the measured error was -6.5 ps while the PFD and the
