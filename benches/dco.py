@@ -1,5 +1,6 @@
-"""DCO bench: band table, integral unit, trim, pulse response, PFD overlap and dividers"""
+"""DCO bench: band table, integral unit, dividers, and the pulse sweep"""
 
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -46,29 +47,38 @@ def settle_times(plan):
 
 
 def scan(vdd, folder, step):
-    """Ends of each drive group, the range points and the LSB points, in one run."""
-    plan = [(("fmax",), dco.levels(0, 8)), (("lsb", 0), dco.levels(0, 32)), (("lsb", 1), dco.levels(1, 32))]
+    """Ends of each drive group, the range points and the LSB points, one run a drive group, side by side.
+
+    No run changes the drive select, whose switching stalls ngspice's time step at -40 C.
+    """
+    plans = [[] for _ in range(dco.GROUPS)]
+    plans[0] += [(("fmax",), dco.levels(0, 8)), (("lsb", 0), dco.levels(0, 32)), (("lsb", 1), dco.levels(1, 32))]
     for group in range(dco.GROUPS):
         for cap in (0, dco.CAPS - 1):
             for integral in (0, dco.UNITS):
-                plan.append((("group", group, cap, integral), dco.levels(group * dco.CAPS + cap, integral)))
-    plan.append((("fmin",), dco.levels(255, dco.UNITS - 8)))
-    segments = []
-    for (key, point), settle in zip(plan, settle_times(plan)):
-        if key[0] == "group":
-            window = group_window(key[1])
-        elif key[0] == "fmin":
-            window = group_window(dco.GROUPS - 1)
-        else:
-            window = group_window(0)
-        segments.append((point, settle, window))
-    dco.log(f"scan: {len(segments)} segments")
-    return dict(zip([key for key, _ in plan], run_segments(vdd, folder, "scan", segments, step)))
+                plans[group].append((("group", group, cap, integral), dco.levels(group * dco.CAPS + cap, integral)))
+    plans[-1].append((("fmin",), dco.levels(255, dco.UNITS - 8)))
+    jobs = []
+    for group, plan in enumerate(plans):
+        segments = [(point, settle, group_window(group)) for (_, point), settle in zip(plan, settle_times(plan))]
+        jobs.append((finer, (run_segments, step, vdd, folder, f"scan{group}", segments)))
+    dco.log(f"scan: {sum(len(plan) for plan in plans)} segments in {len(plans)} runs")
+    found = {}
+    for plan, result in zip(plans, side_by_side(jobs)):
+        found.update(zip([key for key, _ in plan], result))
+    return found
 
 
-def run_segments(vdd, folder, name, segments, step):
+def side_by_side(jobs):
+    """Results of the (function, arguments) jobs, run at once, in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+def run_segments(vdd, folder, name, segments, step, method="trap"):
     """[(frequency, power)] of each segment from one run, timed from three ring nodes."""
-    body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", probes=PROBES)
+    body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", probes=PROBES, method=method)
     ngspice.simulate(body, folder, name)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(PROBES))
     return dco.window_figures(data, windows, vdd)
@@ -85,7 +95,7 @@ def band_frequency(scan_result, group, cap, integral):
 
 
 def bands_in_range(scan_result):
-    """Band codes whose span from integral 64 to 0 reaches into 4-6 GHz."""
+    """Band codes whose span from integral 64 to 0 reaches into 4-6 GHz, by the scan's estimate."""
     codes = []
     for group in range(dco.GROUPS):
         for cap in range(dco.CAPS):
@@ -96,30 +106,66 @@ def bands_in_range(scan_result):
     return codes
 
 
+def with_neighbours(codes):
+    """The codes and their neighbours within each drive group, so that every pair with a band in range is measured.
+
+    The scan's estimate may miss the band that reaches 6.0 GHz by one code; its neighbour is the divider case's band.
+    """
+    found = set(codes)
+    for code in codes:
+        for other in (code - 1, code + 1):
+            if 0 <= other < dco.GROUPS * dco.CAPS and other // dco.CAPS == code // dco.CAPS:
+                found.add(other)
+    return sorted(found)
+
+
+def pairs_in_range(pairs, measured):
+    """The overlap pairs with any part in 4-6 GHz, from the measured band ends."""
+    kept = {}
+    for (a, b), value in pairs.items():
+        fast = max(measured[("band", a, 0)][0], measured[("band", b, 0)][0])
+        slow = min(measured[("band", a, dco.UNITS)][0], measured[("band", b, dco.UNITS)][0])
+        if fast >= LOW and slow <= HIGH:
+            kept[(a, b)] = value
+    return kept
+
+
 def table_run(vdd, folder, codes, scan_result, trim_band, step):
-    """Band table at integral 0 and 64, then idle over ptrim and held steps on trim_band."""
-    plan = []
-    for index, code in enumerate(codes):
-        ends = (0, dco.UNITS) if index % 2 == 0 else (dco.UNITS, 0)
+    """Band table at integral 0 and 64, then idle over ptrim and held steps on trim_band.
+
+    Each drive group runs on its own, side by side, with the trim band's points in its group's run.
+    """
+    plans = {}
+    for code in codes:
+        plan = plans.setdefault(code // dco.CAPS, [])
+        ends = (0, dco.UNITS) if len(plan) % 4 == 0 else (dco.UNITS, 0)
         for integral in ends:
             plan.append((("band", code, integral), dco.levels(code, integral)))
+    plan = plans.setdefault(trim_band // dco.CAPS, [])
     plan.append((("idle", "unit0"), dco.levels(trim_band, 0)))
     plan.append((("idle", "unit64"), dco.levels(trim_band, dco.UNITS)))
     # End the idle points at ptrim 31, so each held step moves one input alone
     for ptrim in (0, 1, 2, 4, 8, 16, 31):
         plan.append((("idle", ptrim), dco.levels(trim_band, 32, ptrim)))
-    segments = []
-    for (key, point), settle in zip(plan, settle_times(plan)):
-        code = key[1] if key[0] == "band" else trim_band
-        guess = band_frequency(scan_result, code // dco.CAPS, code % dco.CAPS, 32)
-        # Give the power figure whole periods on the idle points
-        periods = 2.2 if key[0] == "idle" else 1.45
-        segments.append((point, settle, periods / guess))
-    dco.log(f"table: {len(codes)} bands, {len(segments)} segments")
-    return dict(zip([key for key, _ in plan], run_segments(vdd, folder, "table", segments, step)))
+    jobs, keys = [], []
+    for group, plan in sorted(plans.items()):
+        segments = []
+        for (key, point), settle in zip(plan, settle_times(plan)):
+            code = key[1] if key[0] == "band" else trim_band
+            guess = band_frequency(scan_result, code // dco.CAPS, code % dco.CAPS, 32)
+            # Give the power figure whole periods on the idle points
+            periods = 2.2 if key[0] == "idle" else 1.45
+            segments.append((point, settle, periods / guess))
+        jobs.append((finer, (run_segments, step, vdd, folder, f"table{group}", segments)))
+        keys.append([key for key, _ in plan])
+    dco.log(f"table: {len(codes)} bands, {sum(len(k) for k in keys)} segments in {len(jobs)} runs")
+    found = {}
+    for names, result in zip(keys, side_by_side(jobs)):
+        found.update(zip(names, result))
+    return found
 
 
-def held_step_run(vdd, folder, band, period, step):
+def held_step_run(vdd, folder, band, period, step, method="trap"):
     """Idle, held DN and held UP at ptrim 31 on one band, in one run.
 
     The whole array switching at once fails to converge at the band table's 6 ps step, so the held
@@ -131,10 +177,10 @@ def held_step_run(vdd, folder, band, period, step):
     segments = [(plan[0][1], GROUP_SETTLE, 2.2 * period), (plan[1][1], SETTLE, 2.2 * period / 0.5),
                 (plan[2][1], SETTLE, 2.2 * period)]
     dco.log(f"held steps on band {band}")
-    return {key: value[0] for (key, _), value in zip(plan, run_segments(vdd, folder, "held", segments, step))}
+    return {key: value[0] for (key, _), value in zip(plan, run_segments(vdd, folder, "held", segments, step, method))}
 
 
-def divider_run(vdd, folder, cases, name, step):
+def divider_run(vdd, folder, cases, name, step, method="trap"):
     """Divider edges missing or extra for each ratio in each case [(name, levels, period guess)], one run."""
     segments, releases = [], []
     now = 0.3e-9
@@ -168,7 +214,7 @@ def divider_run(vdd, folder, cases, name, step):
                   f"Nmp_logic{ratio} logic{ratio} div{ratio} vdd vdd pmos_rvt l=20n nfin=14",
                   f"Nmn_logic{ratio} logic{ratio} div{ratio} 0 0 nmos_rvt l=20n nfin=14"]
     body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", load=False, extra=lines,
-                                     probes=[f"v(div{ratio})" for ratio in RATIOS])
+                                     probes=[f"v(div{ratio})" for ratio in RATIOS], method=method)
     ngspice.simulate(body, folder, name)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(RATIOS))
     time = data[:, 0]
@@ -195,23 +241,72 @@ def integral_for(measured, code, target):
     return (1 / target - 1 / fast) / (1 / slow - 1 / fast) * dco.UNITS
 
 
-def finer(run, step, *arguments):
-    """run(*arguments, step), then at 3/4 and 1/2 of step if ngspice's time step collapses.
+def finer(run, step, *arguments, gear=False):
+    """run(*arguments, step), then with Gear integration, then with Gear at 3/4 of step, if ngspice's time step collapses.
 
-    The whole proportional array switching within a few ps can stall Newton at the coarser step.
+    gear=True starts with Gear, for runs that count edges and take no period from the ring.
+
+    A static control input, 200 ohm into about 1 fF, is far stiffer than the step. Trapezoidal
+    integration rings on such a node, and at -40 C the ringing can collapse the time step ("trouble
+    with node band7"); a finer trapezoidal step only crawls there. Gear damps it, at the cost of a
+    ring period about 0.5 % long at a 4 ps step (against 0.1 % with trapezoidal steps).
     """
-    attempts = [step, 0.75 * step, 0.5 * step]
-    for index, attempt in enumerate(attempts):
+    attempts = [(step, "trap"), (step, "gear"), (0.75 * step, "gear")][1 if gear else 0:]
+    for index, (attempt, method) in enumerate(attempts):
         try:
-            return run(*arguments, attempt)
+            return run(*arguments, attempt, method=method)
         except ngspice.SimulationError as error:
             if "too small" not in str(error) or index + 1 == len(attempts):
                 raise
-            dco.log(f"time step collapsed at {attempt * 1e12:.2f} ps; running again at {attempts[index + 1] * 1e12:.2f} ps")
-    raise dco.DcoError("no step left to try")
+            following = attempts[index + 1]
+            dco.log(f"time step collapsed at {attempt * 1e12:.2f} ps with {method}; running again at "
+                    f"{following[0] * 1e12:.2f} ps with {following[1]}")
+    raise dco.DcoError("no setting left to try")
 
 
-def main():
+def pulse_sweep(vdd, folder, band, guess, step):
+    """Held steps, PFD overlap and the pulse response at the held-step trim on one band, side by side."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        held_job = pool.submit(finer, held_step_run, step, vdd, folder, band, 1 / guess)
+        overlap_job = pool.submit(dco.pfd_overlap, vdd, folder)
+        steps, overlap = held_job.result(), overlap_job.result()
+    s_dn = 1 - steps["dn"] / steps["idle"]
+    s_up = steps["up"] / steps["idle"] - 1
+    # Estimate trim from the held DN step, with the step proportional to the code
+    held_trim = dco.trim_code(31, s_dn, K_TARGET)
+    dco.log(f"band {band}: held DN {s_dn * 100:.1f} % and UP {s_up * 100:.1f} % at ptrim 31, held-step trim "
+            f"{held_trim}, PFD reset overlap {overlap * 1e12:.1f} ps")
+    pulses = finer(dco.pulse_response, 2.5e-12, vdd, folder, "pulse", band, 32, held_trim, overlap, WIDTHS,
+                   PULSE_PHASES)
+    figures = {"band_5ghz": band, "s_dn31_pct": s_dn * 100, "s_up31_pct": s_up * 100, "ptrim_held": held_trim,
+               "pfd_overlap_ps": overlap * 1e12, "kick_ps": pulses["pair_advance_s"] * 1e12,
+               "kick_worst_ps": pulses["pair_advance_worst_s"] * 1e12}
+    widths = np.array(pulses["width_s"])
+    for direction, sign in (("up", 1.0), ("dn", -1.0)):
+        corrections = np.array(pulses[f"{direction}_correction_s"])
+        slope, offset = dco.width_fit(widths, corrections)
+        figures[f"k_{direction}"] = slope
+        # Report the offset as an advance of the ring edges in either direction
+        figures[f"k_offset_{direction}_ps"] = sign * offset * 1e12
+        for width, value in zip(widths, corrections):
+            if width > 0:
+                figures[f"k_{direction}_te{round(width * 1e12)}"] = value / width
+                figures[f"corr_{direction}_te{round(width * 1e12)}_ps"] = value * 1e12
+        dco.log(f"{direction}: slope {slope:.3f}, corrections "
+                + ", ".join(f"{v * 1e12:.2f}" for v in corrections) + " ps at widths "
+                + ", ".join(f"{w * 1e12:.0f}" for w in widths) + " ps")
+    figures["k_ratio"] = dco.gain_ratio(figures["k_up"], figures["k_dn"])
+    figures["k_spread_pct"] = pulses["spread_pct"]
+    figures["ptrim_trim"] = dco.trim_code(held_trim, figures["k_dn"], K_TARGET)
+    dco.log(f"K_up/K_dn {figures['k_ratio']:.3f} at ptrim {held_trim}, kick {figures['kick_ps']:.2f} ps a pulse pair; "
+            f"pulse trim {figures['ptrim_trim']} for K = {K_TARGET} from the DN slope")
+    return figures
+
+
+def main(pulse_mode=False):
+    """Figures of the DCO rows, or with pulse_mode those of the proportional array's pulse sweep."""
+    # Yield the cores to the fits that feed the loop runs, which start after this bench
+    os.nice(5)
     settings = dco.environment()
     vdd = settings["vdd"]
     corner = settings["corner"]
@@ -233,16 +328,33 @@ def main():
     dco.log(f"fmax {figures['fmax_ghz']:.3f} GHz, fmin {figures['fmin_ghz']:.3f} GHz, "
             f"group coverage margins {', '.join(f'{m:.1f}' for m in margins)} %")
 
-    # Measure every band reaching into 4-6 GHz
-    codes = bands_in_range(found)
-    if len(codes) < 2:
-        raise dco.DcoError(f"only {len(codes)} bands reach into 4-6 GHz")
-    near5 = min(codes, key=lambda c: abs(band_frequency(found, c // dco.CAPS, c % dco.CAPS, 32) - 5.0e9))
-    # Time the band table at 6 ps: the coarser step moves neighbouring bands alike, so overlaps hold
-    measured = finer(table_run, 6e-12, vdd, folder, codes, found, near5)
+    # Measure every band reaching into 4-6 GHz, and its neighbours
+    in_range = bands_in_range(found)
+    if len(in_range) < 2:
+        raise dco.DcoError(f"only {len(in_range)} bands reach into 4-6 GHz")
+    codes = with_neighbours(in_range)
+    near5 = min(in_range, key=lambda c: abs(band_frequency(found, c // dco.CAPS, c % dco.CAPS, 32) - 5.0e9))
+    guess5 = band_frequency(found, near5 // dco.CAPS, near5 % dco.CAPS, 32)
+    fastest = ("fastest", dco.levels(0, 0), 1 / found[("group", 0, 0, 0)][0])
+
+    if pulse_mode:
+        figures.update(pulse_sweep(vdd, folder, near5, guess5, step))
+        return figures
+
+    # Run the band table, the PFD overlap and the fastest divider case side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # Time the band table at 6 ps: the coarser step moves neighbouring bands alike, so overlaps hold
+        table_job = pool.submit(table_run, vdd, folder, codes, found, near5, 6e-12)
+        overlap_job = pool.submit(dco.pfd_overlap, vdd, folder)
+        fastest_job = pool.submit(finer, divider_run, step, vdd, folder, [fastest], "dividers0", gear=True)
+        overlap = overlap_job.result()
+        measured = table_job.result()
+        errors = fastest_job.result()
+    dco.log(f"PFD reset overlap {overlap * 1e12:.1f} ps")
+
     fast = [measured[("band", c, 0)][0] for c in codes]
     slow = [measured[("band", c, dco.UNITS)][0] for c in codes]
-    pairs = dco.overlaps(codes, fast, slow)
+    pairs = pairs_in_range(dco.overlaps(codes, fast, slow), measured)
     if not pairs:
         raise dco.DcoError("no adjacent band pair in range")
     figures["overlap_min_pct"] = min(pairs.values())
@@ -253,88 +365,38 @@ def main():
         table_file.writelines(f"{c},{f:.6e},{g:.6e}\n" for c, f, g in zip(codes, fast, slow))
     shares = [dco.unit_share(f, s, dco.UNITS) for f, s in zip(fast, slow)]
     figures["int_unit_max_pct"] = max(max(shares), unit_fastest)
-    dco.log(f"{len(codes)} bands, least overlap {figures['overlap_min_pct']:.1f} % at {worst}, "
-            f"unit {unit_fastest:.4f} % on the fastest band")
+    dco.log(f"{len(codes)} bands measured, {len(pairs)} pairs in range, least overlap "
+            f"{figures['overlap_min_pct']:.1f} % at {worst}, unit {unit_fastest:.4f} % on the fastest band")
 
-    # Idle shift over ptrim and the held steps on the band nearest 5 GHz
+    # Idle shift over ptrim on the band nearest 5 GHz
     unit_hz = (measured[("idle", "unit0")][0] - measured[("idle", "unit64")][0]) / dco.UNITS
     idle = [measured[("idle", p)][0] for p in (0, 1, 2, 4, 8, 16, 31)]
     figures["idle_shift_units"] = dco.idle_shift_units(idle, unit_hz)
     f_idle = measured[("idle", 0)][0]
     figures["dco_power_mw"] = measured[("idle", 0)][1] * 1e3
-    steps = finer(held_step_run, step, vdd, folder, near5, 1 / f_idle)
-    s_dn = 1 - steps["dn"] / steps["idle"]
-    s_up = steps["up"] / steps["idle"] - 1
-    figures["s_dn31_pct"] = s_dn * 100
-    figures["s_up31_pct"] = s_up * 100
-    # Estimate trim from the held DN step, with the step proportional to the code
-    held_trim = dco.trim_code(31, s_dn, K_TARGET)
-    figures["ptrim_held"] = held_trim
     figures["band_5ghz"] = near5
     figures["f_band_5ghz_ghz"] = f_idle / 1e9
-    dco.log(f"band {near5} idle {f_idle / 1e9:.3f} GHz, held DN {s_dn * 100:.1f} % and UP {s_up * 100:.1f} % "
-            f"at ptrim 31, held-step trim {held_trim}")
-
-    # Measure the PFD's reset overlap, which every pulse pair carries
-    overlap = dco.pfd_overlap(vdd, folder)
     figures["pfd_overlap_ps"] = overlap * 1e12
 
-    # Measure the pulse response at the held-step trim
-    pulses = finer(dco.pulse_response, 2.5e-12, vdd, folder, "pulse", near5, 32, held_trim, overlap, WIDTHS,
-                   PULSE_PHASES)
-    widths = np.array(pulses["width_s"])
-    figures["kick_ps"] = pulses["pair_advance_s"] * 1e12
-    figures["kick_worst_ps"] = pulses["pair_advance_worst_s"] * 1e12
-    for direction, sign in (("up", 1.0), ("dn", -1.0)):
-        corrections = np.array(pulses[f"{direction}_correction_s"])
-        slope, offset = dco.width_fit(widths, corrections)
-        figures[f"k_{direction}"] = slope
-        # Report the offset as an advance of the ring edges in either direction
-        figures[f"k_offset_{direction}_ps"] = sign * offset * 1e12
-        for width, value in zip(widths, corrections):
-            if width > 0:
-                figures[f"k_{direction}_te{round(width * 1e12)}"] = value / width
-                figures[f"corr_{direction}_te{round(width * 1e12)}_ps"] = value * 1e12
-        dco.log(f"{direction}: slope {slope:.3f}, corrections "
-                + ", ".join(f"{v * 1e12:.2f}" for v in corrections) + " ps at widths "
-                + ", ".join(f"{w * 1e12:.0f}" for w in widths) + " ps")
-    figures["k_ratio"] = dco.gain_ratio(figures["k_up"], figures["k_dn"])
-    figures["k_spread_pct"] = pulses["spread_pct"]
-    figures["k_ptrim"] = held_trim
-    trim = dco.trim_code(held_trim, figures["k_dn"], K_TARGET)
-    figures["ptrim_trim"] = trim
-    dco.log(f"K_up/K_dn {figures['k_ratio']:.3f} at ptrim {held_trim}, kick {figures['kick_ps']:.2f} ps a pulse pair; "
-            f"pulse trim {trim} for K = {K_TARGET} from the DN slope")
-
-    # Count divider edges at the fastest band and at 6.0 GHz with UP held
+    # Count divider edges at 6.0 GHz with UP held
     top = [c for c in codes if integral_for(measured, c, DIVIDER_TOP) is not None]
-    if top:
-        top_band = min(top, key=lambda c: abs(integral_for(measured, c, DIVIDER_TOP) - 32))
-        top_integral = int(round(integral_for(measured, top_band, DIVIDER_TOP)))
-    else:
-        # Take the fastest measured point when the table's first band stops just short of the top
-        top_band = max(codes, key=lambda c: measured[("band", c, 0)][0])
-        top_integral = 0
-        dco.log(f"no measured band reaches {DIVIDER_TOP / 1e9:.1f} GHz; band {top_band} at integral 0 runs at "
-                f"{measured[('band', top_band, 0)][0] / 1e9:.3f} GHz")
-    # Guess the held-UP period short of the held step, so the window holds the ring cycles it needs
-    cases = [("fastest", dco.levels(0, 0), 1 / found[("group", 0, 0, 0)][0]),
-             ("6 GHz with UP held", dco.levels(top_band, top_integral, trim, up=1),
-              1 / (DIVIDER_TOP * (1 + 0.8 * s_up * trim / 31)))]
-    dco.log(f"dividers: band 0 integral 0, and band {top_band} integral {top_integral} with UP held at ptrim {trim}")
-    # Run each case from its own start: a drive-select change between cases stalls the time step at ff
-    errors = {}
-    for index, case in enumerate(cases):
-        errors.update(finer(divider_run, step, vdd, folder, [case], f"dividers{index}"))
+    if not top:
+        raise dco.DcoError(f"no measured band reaches {DIVIDER_TOP / 1e9:.1f} GHz")
+    top_band = min(top, key=lambda c: abs(integral_for(measured, c, DIVIDER_TOP) - 32))
+    top_integral = int(round(integral_for(measured, top_band, DIVIDER_TOP)))
+    # Hold UP on the whole array, the fastest any trimmed code can drive the ring. Size the window for
+    # the idle period: the held ring runs faster, so the window holds more cycles than it needs.
+    held_up = ("6 GHz with UP held", dco.levels(top_band, top_integral, 31, up=1), 1 / DIVIDER_TOP)
+    dco.log(f"dividers: band {top_band} integral {top_integral} with UP held at ptrim 31")
+    errors.update(finer(divider_run, step, vdd, folder, [held_up], "dividers1", gear=True))
     figures["div_errors"] = sum(errors.values())
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
     try:
-        main()
+        for name, value in main(pulse_mode="--pulse" in sys.argv[1:]).items():
+            print(f"{name} = {value:.6g}")
     except (ngspice.SimulationError, dco.DcoError) as error:
         print(f"dco: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -42,7 +42,7 @@ def levels(band, integral, ptrim=0, up=0, dn=0, dith=0):
     return bits
 
 
-def circuit(vdd, start, pulses=None, load=True):
+def circuit(vdd, start, pulses=None, load=True, method="trap"):
     """Deck lines of the supply, the input drivers, the DCO and its load.
 
     start gives the static level of every input; pulses maps an input to PWL text that
@@ -64,7 +64,7 @@ def circuit(vdd, start, pulses=None, load=True):
                   "Nmn_load ring_b ring 0 0 nmos_rvt l=20n nfin=6",
                   "cw_ring_b ring_b 0 {1f*cscale*wscale}"]
     # Start the ring from an asymmetric state, so no operating point is needed
-    lines += [".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(ring)=0", ".options method=trap klu"]
+    lines += [".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(ring)=0", f".options method={method} klu"]
     return lines
 
 
@@ -126,12 +126,13 @@ def sweep(vdd, points, folder, name, window=2e-9, step=2e-12):
 
 
 def stepped_body(vdd, segments, step=4e-12, edge=15e-12, start=0.3e-9, pulses=None, data="ring.txt", probes=(),
-                 load=True, extra=()):
+                 load=True, extra=(), method="trap"):
     """Deck body of one transient that steps the inputs through segments and writes v(ring) and i(vdd).
 
     segments is a list of (levels, settle, window) in seconds. Returns (body, [(from, to)]), the
     measuring windows. Inputs change with `edge` ramps at each segment start; pulses maps an input
-    to PWL text that replaces its stepped source; probes names more vectors to write after i(vdd).
+    to PWL text that replaces its stepped source; probes names more vectors to write after i(vdd);
+    method is ngspice's integration method.
     load=False leaves the ring node to the blocks in extra, deck lines added after the oscillator.
     """
     if not segments:
@@ -152,7 +153,7 @@ def stepped_body(vdd, segments, step=4e-12, edge=15e-12, start=0.3e-9, pulses=No
     for name in INPUTS:
         if name not in text and len(waves[name]) > 1:
             text[name] = " ".join(f"{t:.7g} {vdd * v:.4f}" for t, v in waves[name])
-    lines = circuit(vdd, segments[0][0], pulses=text, load=load) + list(extra)
+    lines = circuit(vdd, segments[0][0], pulses=text, load=load, method=method) + list(extra)
     written = " ".join(["v(ring)", "i(vdd)", *probes])
     lines += [".control", f"tran {step:.3g} {stop:.5g} 0 {step:.3g} uic", f"wrdata {data} {written}", "quit", ".endc"]
     return "\n".join(lines), times
@@ -532,11 +533,11 @@ def pulse_figures(plan, advances):
     return found
 
 
-def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12):
+def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12, shared=False, method="trap"):
     """Idle ring period in s on one operating point, from a short run."""
     body, windows = stepped_body(vdd, [(levels(band, integral, ptrim), PULSE_IDLE_START, 1.0e-9)], step=step,
-                                 data=f"{name}.txt")
-    ngspice.simulate(body, folder, name)
+                                 data=f"{name}.txt", method=method)
+    ngspice.simulate(body, folder, name, shared=shared)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4)
     edges = rising_edges(data[:, 0], data[:, 1], vdd / 2)
     edges = edges[(edges >= windows[0][0]) & (edges <= windows[0][1])]
@@ -545,23 +546,24 @@ def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12):
     return float(np.polyfit(np.arange(edges.size), edges, 1)[0])
 
 
-def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases=3, step=2.5e-12):
+def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases=3, step=2.5e-12, shared=False,
+                   method="trap"):
     """Phase correction of PFD-like pulse pairs against exclusive width, on transistors, UP and DN apart.
 
     Drives upp and dnp as the PFD does: the leading input high for width + overlap, the other for overlap.
     Width 0 (both inputs high for overlap alone) is always measured and listed first. Returns width_s,
     up_correction_s and dn_correction_s (means over `phases` ring phases), pair_advance_s (mean) and
     pair_advance_worst_s (largest in size over phases), k_up and k_dn (least-squares slopes of correction
-    against width) and spread_pct (see pulse_figures).
+    against width) and spread_pct (see pulse_figures). shared as in ngspice.simulate.
     """
-    period = idle_period(vdd, folder, f"{name}_idle", band, int(round(integral)), ptrim, step)
+    period = idle_period(vdd, folder, f"{name}_idle", band, int(round(integral)), ptrim, step, shared, method)
     head = PULSE_IDLE_START + 8 * period
     plan, spacing = pulse_plan(sorted({0.0, *map(float, widths)}), phases, period, head)
     stop = plan[-1][3] + spacing
     log(f"{name}: band {band}, integral {integral}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns")
     body, _ = stepped_body(vdd, [(levels(band, int(round(integral)), ptrim), 0.0, stop)], step=step,
-                           pulses=pulse_waves(plan, vdd, overlap), data=f"{name}.txt")
-    ngspice.simulate(body, folder, name)
+                           pulses=pulse_waves(plan, vdd, overlap), data=f"{name}.txt", method=method)
+    ngspice.simulate(body, folder, name, shared=shared)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4)
     advances, _ = pulse_advances(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)
     found = pulse_figures(plan, advances)

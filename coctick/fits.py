@@ -14,7 +14,8 @@ F_REF = 250e6
 TARGET_HZ = 5.0e9
 N_VALUES = (16, 18, 20, 22, 24)
 PULSE_N = (16, 20, 24)
-PARALLEL = 3
+# Runs of one stage at once: the first stage has six, so none waits for another
+PARALLEL = 6
 CAP_POINTS = ((0, 32), (21, 32), (42, 32), (63, 32), (32, 16), (32, 48))
 # Measuring window of a group point: about two and a half periods of the group's slowest band at ss
 GROUP_WINDOW = (0.6e-9, 0.9e-9, 1.3e-9, 2.1e-9)
@@ -192,7 +193,7 @@ def run_points(vdd, folder, name, segments, max_step, options):
 
     def attempt(step):
         body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", probes=PROBES, extra=[options])
-        ngspice.simulate(body, folder, name)
+        ngspice.simulate(body, folder, name, shared=True)
         data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(PROBES))
         return dco.window_figures(data, windows, vdd)
 
@@ -233,20 +234,28 @@ def group_run(vdd, folder, group, setting):
 
 
 def trim_run(vdd, folder, band, guess_period, setting):
-    """Integral codes 16 and 48, then idle, DN held and UP held for each ptrim bit alone, on one band."""
-    options, max_step = setting
+    """Integral codes 16 and 48, then idle, DN held and UP held for each ptrim bit alone, on one band.
+
+    The points run as three decks side by side: the integral codes, the three low bits and the two high bits.
+    """
     window = 4 * guess_period
     long_window = 10 * guess_period
-    plan = [("unit", 16, dco.levels(band, 16), GROUP_SETTLE, long_window),
-            ("unit", 48, dco.levels(band, 48), 0.3e-9, long_window)]
+    parts = [[("unit", 16, dco.levels(band, 16), long_window), ("unit", 48, dco.levels(band, 48), long_window)],
+             [], []]
     for bit in range(TRIM_BITS):
         ptrim = 1 << bit
-        plan += [("idle", bit, dco.levels(band, 32, ptrim), 0.3e-9, window),
-                 ("dn", bit, dco.levels(band, 32, ptrim, dn=1), 0.3e-9, 1.5 * window),
-                 ("up", bit, dco.levels(band, 32, ptrim, up=1), 0.3e-9, window)]
-    found = run_points(vdd, folder, "fit_trim", [(levels, settle, span) for *_, levels, settle, span in plan],
-                       max_step, options)
-    return {(kind, key): 1 / frequency for (kind, key, *_), (frequency, _) in zip(plan, found)}
+        parts[1 if bit < 3 else 2] += [("idle", bit, dco.levels(band, 32, ptrim), window),
+                                       ("dn", bit, dco.levels(band, 32, ptrim, dn=1), 1.5 * window),
+                                       ("up", bit, dco.levels(band, 32, ptrim, up=1), window)]
+    jobs = []
+    for name, plan in zip(("fit_trim_unit", "fit_trim_low", "fit_trim_high"), parts):
+        segments = [(levels, GROUP_SETTLE if index == 0 else 0.3e-9, span)
+                    for index, (*_, levels, span) in enumerate(plan)]
+        jobs.append((run_points, (vdd, folder, name, segments, setting[1], setting[0])))
+    found = {}
+    for plan, result in zip(parts, parallel(jobs)):
+        found.update({(kind, key): 1 / frequency for (kind, key, *_), (frequency, _) in zip(plan, result)})
+    return found
 
 
 def band_run(vdd, folder, band, guess_period, setting):
@@ -303,7 +312,7 @@ def sampler_body(vdd, deltas, max_step, data):
 def sampler_run(vdd, folder, setting):
     """(sampler offset, PFD overlap) from one run with the divider edge swept across the reference edge."""
     name = "fit_sampler"
-    ngspice.simulate(sampler_body(vdd, SAMPLER_DELTAS, setting[1], f"{name}.txt"), folder, name)
+    ngspice.simulate(sampler_body(vdd, SAMPLER_DELTAS, setting[1], f"{name}.txt"), folder, name, shared=True)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=10)
     time = data[:, 0]
     half = vdd / 2
@@ -350,7 +359,7 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
         "Nmp_l dl div_clk vdd vdd pmos_rvt l=20n nfin=8", "Nmn_l dl div_clk 0 0 nmos_rvt l=20n nfin=8",
         options, ".control", f"tran 0.5p {stop:.6e} 0 {max_step:.3e} uic",
         f"wrdata {name}.txt v(ring) v(div_clk) v(rst)", "quit", ".endc"])
-    ngspice.simulate(body, folder, name)
+    ngspice.simulate(body, folder, name, shared=True)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=6)
     time = data[:, 0]
     release = measure.crossings(time, data[:, 5], vdd / 2, rising=False)
@@ -367,7 +376,8 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
 def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap):
     """Measured phase correction against width at one band and ptrim, as a tables "pulse" entry."""
     integral = min(max(int(round(integral)), 0), dco.UNITS)
-    found = dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS, phases=PULSE_PHASES)
+    found = dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS, phases=PULSE_PHASES,
+                               shared=True)
     entry = {key: found[key] for key in ("width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")}
     entry = {"n": int(n), "band": int(band), "ptrim": int(ptrim), **entry}
     check_pulse(entry)

@@ -57,13 +57,16 @@ module coctick_cosim #(
   // sequencer sees start on the first reference edge.
   assign ctrl_clk = ref_clk | boot_clk;
 
-  // Start from the presets as reset values, so one write starts the loop
+  // Start from the presets as reset values, so one write starts the loop.
+  // An acquire gain no finer than KI takes the bypass start straight to
+  // track, so the loop runs started in lock at the track gain.
   coctick_ctrl #(
     .NDIV_RESET         (4'(NDIV)),
     .KI_RESET           (4'(KI)),
     .BAND_PRESET_RESET  (8'(PRESET_BAND)),
     .PTRIM_PRESET_RESET (5'(PRESET_PTRIM)),
-    .INTEG_PRESET_RESET (17'(PRESET_INTEG))
+    .INTEG_PRESET_RESET (17'(PRESET_INTEG)),
+    .ACQUIRE_GAIN_RESET (4'(KI))
   ) ctrl (
     .ref_clk (ctrl_clk),
     .*

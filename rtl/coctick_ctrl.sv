@@ -6,7 +6,8 @@ module coctick_ctrl #(
   parameter logic [3:0]  KI_RESET           = 4'd9,
   parameter logic [7:0]  BAND_PRESET_RESET  = 8'h80,
   parameter logic [4:0]  PTRIM_PRESET_RESET = 5'd16,
-  parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000
+  parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000,
+  parameter logic [3:0]  ACQUIRE_GAIN_RESET = 4'd1
 ) (
   input  logic        ref_clk,
   input  logic        div_clk,
@@ -72,6 +73,8 @@ module coctick_ctrl #(
   logic        was_track;
   logic        track_entry;
   logic        qualified;
+  logic        tracking;
+  logic        slewing;
   logic        lock;
   logic        lol;
   logic        lol_event;
@@ -91,7 +94,8 @@ module coctick_ctrl #(
     .KI_RESET           (KI_RESET),
     .BAND_PRESET_RESET  (BAND_PRESET_RESET),
     .PTRIM_PRESET_RESET (PTRIM_PRESET_RESET),
-    .INTEG_PRESET_RESET (INTEG_PRESET_RESET)
+    .INTEG_PRESET_RESET (INTEG_PRESET_RESET),
+    .ACQUIRE_GAIN_RESET (ACQUIRE_GAIN_RESET)
   ) regs (
     .clk            (ref_clk),
     .rst_n          (ref_rst_n),
@@ -158,6 +162,7 @@ module coctick_ctrl #(
     .integ            (integ),
     .compare_done     (compare_done),
     .compare_slow     (compare_slow),
+    .slewing          (slewing),
     .launch           (launch),
     .release_run      (release_run),
     .stop             (stop),
@@ -230,6 +235,9 @@ module coctick_ctrl #(
   // Judge lock only in run mode at a gain of 4 or more
   assign qualified = (state == 4'd2) & run & (ki >= 4'd4);
 
+  // Watch for a slew only while the integral runs in track
+  assign tracking = (state == 4'd2) & run & ~integ_override;
+
   // Lock detector
   coctick_lock lock_detector (
     .clk          (ref_clk),
@@ -238,12 +246,14 @@ module coctick_ctrl #(
     .clear_lol    (start),
     .track_entry  (track_entry),
     .qualified    (qualified),
+    .tracking     (tracking),
     .early        (early),
     .integ        (integ),
     .div_total    (div_total),
     .lock         (lock),
     .lol          (lol),
     .lol_event    (lol_event),
+    .slewing      (slewing),
     .window_edges (window_edges),
     .lock_cycles  (lock_cycles)
   );

@@ -7,12 +7,14 @@ module coctick_lock (
   input  logic        clear_lol,
   input  logic        track_entry,
   input  logic        qualified,
+  input  logic        tracking,
   input  logic        early,
   input  logic [16:0] integ,
   input  logic [9:0]  div_total,
   output logic        lock,
   output logic        lol,
   output logic        lol_event,
+  output logic        slewing,
   output logic [9:0]  window_edges,
   output logic [23:0] lock_cycles
 );
@@ -23,9 +25,17 @@ module coctick_lock (
   localparam logic [9:0]  EDGES_EXACT = 10'd256;
   localparam logic [16:0] CODE_TOP    = 17'h10000;
 
+  // A net count of 160 or more (208 or more of the 256 signs on one side)
+  // means the loop is slewing, not locked. Lock allows 32; in the per-cycle
+  // plant, lock at code n + 0, 0.02, 0.05 and 0.5 reached 52, and any 256
+  // cycles with twice the budgeted noise reached 116, while a frequency
+  // error past the integral's reach gives 256.
+  localparam logic [9:0]  SLEW_LIMIT  = 10'd160;
+
   logic [7:0]  window_count;
   logic        window_end;
   logic        window_valid;
+  logic        window_tracking;
   logic [16:0] integ_low;
   logic [16:0] integ_high;
   logic signed [9:0] sign_net;
@@ -59,31 +69,37 @@ module coctick_lock (
   assign lock_good  = window_valid & qualified & ~on_rail
                       & (high_now - low_now <= MOVE_LIMIT) & (sign_size <= SIGN_LIMIT);
 
+  // Flag a slewing loop on a window spent tracking in run mode
+  assign slewing    = window_end & window_tracking & tracking & (sign_size >= SLEW_LIMIT);
+
   // Windows of 256 reference cycles, restarted on entry to track
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window_count <= 8'd0;
-      window_valid <= 1'b0;
-      integ_low    <= 17'd0;
-      integ_high   <= 17'd0;
-      sign_net     <= 10'sd0;
-      div_mark     <= 10'd0;
-      window_edges <= 10'd0;
+      window_count    <= 8'd0;
+      window_valid    <= 1'b0;
+      window_tracking <= 1'b0;
+      integ_low       <= 17'd0;
+      integ_high      <= 17'd0;
+      sign_net        <= 10'sd0;
+      div_mark        <= 10'd0;
+      window_edges    <= 10'd0;
     end else if (track_entry || window_end) begin
       // Open a new window
-      window_count <= 8'd0;
-      window_valid <= qualified & ~on_rail;
-      integ_low    <= integ;
-      integ_high   <= integ;
-      sign_net     <= 10'sd0;
-      div_mark     <= div_total;
+      window_count    <= 8'd0;
+      window_valid    <= qualified & ~on_rail;
+      window_tracking <= tracking;
+      integ_low       <= integ;
+      integ_high      <= integ;
+      sign_net        <= 10'sd0;
+      div_mark        <= div_total;
       if (window_end) window_edges <= edges;
     end else begin
-      window_count <= window_count + 8'd1;
-      window_valid <= window_valid & qualified & ~on_rail;
-      integ_low    <= low_now;
-      integ_high   <= high_now;
-      sign_net     <= net_now;
+      window_count    <= window_count + 8'd1;
+      window_valid    <= window_valid & qualified & ~on_rail;
+      window_tracking <= window_tracking & tracking;
+      integ_low       <= low_now;
+      integ_high      <= high_now;
+      sign_net        <= net_now;
     end
   end
 

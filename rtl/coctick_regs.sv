@@ -5,7 +5,8 @@ module coctick_regs #(
   parameter logic [3:0]  KI_RESET           = 4'd9,
   parameter logic [7:0]  BAND_PRESET_RESET  = 8'h80,
   parameter logic [4:0]  PTRIM_PRESET_RESET = 5'd16,
-  parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000
+  parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000,
+  parameter logic [3:0]  ACQUIRE_GAIN_RESET = 4'd1
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -121,7 +122,7 @@ module coctick_regs #(
       entry_slow     <= {3{ENTRY_SLOW_RESET}};
       band_lsb       <= 7'd34;
       entry_fast     <= {3{ENTRY_FAST_RESET}};
-      acquire_gain   <= 4'd1;
+      acquire_gain   <= ACQUIRE_GAIN_RESET;
       acquire_dwell  <= 8'd16;
     end else begin
       start <= write & (index == ADDR_CTRL) & pwdata[1];

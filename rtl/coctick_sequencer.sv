@@ -23,6 +23,7 @@ module coctick_sequencer (
   input  logic [16:0] integ,
   input  logic        compare_done,
   input  logic        compare_slow,
+  input  logic        slewing,
   output logic        launch,
   output logic        release_run,
   output logic        stop,
@@ -42,14 +43,15 @@ module coctick_sequencer (
 );
 
   // State codes as read in STATUS
-  localparam logic [3:0] IDLE    = 4'd0;
-  localparam logic [3:0] LOAD    = 4'd1;
-  localparam logic [3:0] TRACK   = 4'd2;
-  localparam logic [3:0] SEARCH  = 4'd3;
-  localparam logic [3:0] CHECK   = 4'd4;
-  localparam logic [3:0] TRIM    = 4'd5;
-  localparam logic [3:0] ACQUIRE = 4'd6;
-  localparam logic [3:0] STOP    = 4'd7;
+  localparam logic [3:0] IDLE      = 4'd0;
+  localparam logic [3:0] LOAD      = 4'd1;
+  localparam logic [3:0] TRACK     = 4'd2;
+  localparam logic [3:0] SEARCH    = 4'd3;
+  localparam logic [3:0] CHECK     = 4'd4;
+  localparam logic [3:0] TRIM      = 4'd5;
+  localparam logic [3:0] ACQUIRE   = 4'd6;
+  localparam logic [3:0] STOP      = 4'd7;
+  localparam logic [3:0] REACQUIRE = 4'd8;
 
   // Check steps
   localparam logic [2:0] CHECK_SLOW       = 3'd0;
@@ -82,7 +84,6 @@ module coctick_sequencer (
   logic        reversal;
   logic        last_early;
   logic        band_step_used;
-  logic        to_acquire;
 
   logic [3:0]  state_next;
   logic [3:0]  step_next;
@@ -96,7 +97,6 @@ module coctick_sequencer (
   logic [7:0]  dwell_count_next;
   logic        reversal_next;
   logic        band_step_used_next;
-  logic        to_acquire_next;
   logic [7:0]  search_result;
   logic [4:0]  trim_result;
   logic [8:0]  slower_band;
@@ -111,6 +111,7 @@ module coctick_sequencer (
   logic [6:0]  units;
   logic        rail;
   logic        running;
+  logic        acquiring;
 
   // Step one band in frequency order
   // Result bit 8 is set when such a band exists. Crossing a group end
@@ -151,7 +152,9 @@ module coctick_sequencer (
   assign {acquire_exists, acquire_code} = acquire_band;
   assign running      = run & ~integ_override;
 
-  assign integ_run = pen & running & ((state == ACQUIRE) | (state == TRACK));
+  // Recovery from a slew runs acquire's gain ramp inside track
+  assign acquiring = (state == ACQUIRE) | (state == REACQUIRE);
+  assign integ_run = pen & running & (acquiring | (state == TRACK));
   assign gain      = (state == TRACK) ? ki : acquire_step;
 
   always_comb begin
@@ -167,7 +170,6 @@ module coctick_sequencer (
     dwell_count_next    = dwell_count;
     reversal_next       = reversal;
     band_step_used_next = band_step_used;
-    to_acquire_next     = to_acquire;
     launch              = 1'b0;
     release_run         = 1'b0;
     stop                = 1'b0;
@@ -183,9 +185,8 @@ module coctick_sequencer (
       band_step_used_next = 1'b0;
       integ_load          = 1'b1;
       if (cal_bypass) begin
-        // Load the presets and go straight to track
+        // Load the presets and acquire from them
         state_next       = LOAD;
-        to_acquire_next  = 1'b0;
         band_next        = band_preset;
         ptrim_next       = ptrim_preset;
         integ_load_value = integ_preset;
@@ -204,11 +205,10 @@ module coctick_sequencer (
         fdn_next   = 1'b1;
         launch     = 1'b1;
       end else begin
-        state_next      = LOAD;
-        to_acquire_next = 1'b1;
-        band_next       = band_preset;
-        ptrim_next      = ptrim_preset;
-        release_run     = 1'b1;
+        state_next  = LOAD;
+        band_next   = band_preset;
+        ptrim_next  = ptrim_preset;
+        release_run = 1'b1;
       end
     end else begin
       case (state)
@@ -291,12 +291,11 @@ module coctick_sequencer (
               ptrim_next       = 5'h10;
               if (ptrim_override) begin
                 // Skip trim
-                state_next      = LOAD;
-                to_acquire_next = 1'b1;
-                fdn_next        = 1'b0;
-                ptrim_next      = ptrim_preset;
-                launch          = 1'b0;
-                release_run     = 1'b1;
+                state_next  = LOAD;
+                fdn_next    = 1'b0;
+                ptrim_next  = ptrim_preset;
+                launch      = 1'b0;
+                release_run = 1'b1;
               end
             end
           end
@@ -321,11 +320,10 @@ module coctick_sequencer (
               // Flag an end code that still misses and go on with it
               if (step == 4'd5) trim_fail_next = (ptrim == 5'd31) ? ~compare_slow : compare_slow;
               else              ptrim_next     = trim_result;
-              state_next      = LOAD;
-              to_acquire_next = 1'b1;
-              fdn_next        = 1'b0;
-              integ_load      = 1'b1;
-              release_run     = 1'b1;
+              state_next  = LOAD;
+              fdn_next    = 1'b0;
+              integ_load  = 1'b1;
+              release_run = 1'b1;
             end
           end
         end
@@ -333,7 +331,7 @@ module coctick_sequencer (
         LOAD: begin
           // Close the loop on the release
           pen_next = 1'b1;
-          if (to_acquire && acquire_gain < ki && !integ_override) begin
+          if (acquire_gain < ki && !integ_override) begin
             state_next        = ACQUIRE;
             acquire_step_next = acquire_gain;
             dwell_count_next  = 8'd0;
@@ -343,12 +341,22 @@ module coctick_sequencer (
           end
         end
 
-        ACQUIRE: begin
+        TRACK: begin
+          if (slewing && running && acquire_gain < ki) begin
+            // Drop to acquire's gain and ramp back without a band step
+            state_next        = REACQUIRE;
+            acquire_step_next = acquire_gain;
+            dwell_count_next  = 8'd0;
+            reversal_next     = 1'b0;
+          end
+        end
+
+        ACQUIRE, REACQUIRE: begin
           if (integ_override) begin
             // Skip acquisition of a forced integral
             state_next = TRACK;
           end else if (running) begin
-            if (rail && !band_step_used && !band_override && acquire_exists) begin
+            if (state == ACQUIRE && rail && !band_step_used && !band_override && acquire_exists) begin
               // Step the band once toward the target and restart from the middle
               band_next           = acquire_code;
               band_step_used_next = 1'b1;
@@ -376,7 +384,7 @@ module coctick_sequencer (
       endcase
 
       // Apply overrides in the closed loop
-      if ((state == ACQUIRE) || (state == TRACK)) begin
+      if (acquiring || (state == TRACK)) begin
         if (band_override)  band_next  = band_preset;
         if (ptrim_override) ptrim_next = ptrim_preset;
         if (integ_override) begin
@@ -420,7 +428,6 @@ module coctick_sequencer (
       reversal       <= 1'b0;
       last_early     <= 1'b0;
       band_step_used <= 1'b0;
-      to_acquire     <= 1'b0;
     end else begin
       state          <= state_next;
       step           <= step_next;
@@ -435,7 +442,6 @@ module coctick_sequencer (
       reversal       <= reversal_next;
       last_early     <= early;
       band_step_used <= band_step_used_next;
-      to_acquire     <= to_acquire_next;
     end
   end
 

@@ -16,7 +16,7 @@ FOLDER = ROOT / "build" / "logic_bench"
 GROUPS = {
     "starts": ["bypass_track", "cold_start", "band_fail", "trim_fail", "group_crossing", "trim_gain",
                "reset_mid_search", "lock_flag_truth", "band_step_sweep", "hold"],
-    "runs": ["long_lock", "phase_steps", "frequency_step"],
+    "runs": ["long_lock", "phase_steps", "frequency_step", "frequency_step_within_reach"],
 }
 
 

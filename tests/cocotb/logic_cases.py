@@ -7,7 +7,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from bench import CAL_BYPASS, RUN, START, describe, make_bench, say
+from bench import CAL_BYPASS, RUN, START, describe, make_bench, say, state_names
 from coctick.plant import CornerTable, lock_time, share_in_range, worst_code
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -104,6 +104,14 @@ def microseconds(value):
 def flags(record):
     status = record[1]
     return {"lock": (status >> 4) & 1, "lol": (status >> 5) & 1}
+
+
+def reacquire_code():
+    """State code of the slew recovery, read from the sequencer source."""
+    codes = [code for code, name in state_names().items() if name == "REACQUIRE"]
+    if len(codes) != 1:
+        raise AssertionError("no REACQUIRE state code in the sequencer")
+    return codes[0]
 
 
 # Cold start at every N
@@ -259,22 +267,26 @@ async def long_lock(dut, fraction):
     noise = fraction == "noise"
     code = 32.0 if noise else 32.0 + fraction
     noise_options = {"ring_noise_s": BUDGET_RING_NOISE, "ref_noise_s": BUDGET_REF_NOISE} if noise else {}
+    recovery = reacquire_code()
     bench, result = await locked_bench(dut, table.scaled(period_scale=scale_for(table, 93, code, 20)),
                                        seed=11, **noise_options)
     failures = []
-    lost = lol = 0
+    lost = lol = recovering = 0
     length = LONG_NOISE_CYCLES if noise else LONG_CYCLES
     if not result["lock_flag"]:
         failures.append("no lock flag before the long run")
     else:
         for _ in range(length):
-            state = flags(await bench.next_record())
+            record = await bench.next_record()
+            state = flags(record)
             lost += 1 - state["lock"]
             lol += state["lol"]
+            recovering += record[1] & 15 == recovery
     times, errors = bench.plant.true_phase_errors()
     bench.stop()
     check(lost == 0, f"lock flag low for {lost} cycles", failures)
     check(lol == 0, f"lol set for {lol} cycles", failures)
+    check(recovering == 0, f"slew recovery for {recovering} cycles", failures)
     tail = errors[-length:]
 
     # Count 16-cycle windows whose mean frequency error exceeds 100 ppm
@@ -284,7 +296,8 @@ async def long_lock(dut, fraction):
     finish(f"long_lock_{fraction}", failures,
            f"code {code if not noise else 'near 32'}, band {result['band']} lock code {result['integral']:.2f}, "
            f"{length} cycles, worst error {1e12 * np.nanmax(np.abs(tail)):.2f} ps, "
-           f"rms {1e12 * np.sqrt(np.nanmean(tail ** 2)):.2f} ps, 16-cycle windows over 100 ppm {100 * over:.3f} %")
+           f"rms {1e12 * np.sqrt(np.nanmean(tail ** 2)):.2f} ps, 16-cycle windows over 100 ppm {100 * over:.3f} %, "
+           f"cycles in slew recovery {recovering}")
 
 
 # Reference phase steps in lock
@@ -331,6 +344,42 @@ async def frequency_step(dut):
     bench.stop()
     finish("frequency_step", failures, f"step {200 * reach:.2f} % against a reach of {100 * reach:.2f} %, "
                                        f"lol after {fired} cycles")
+
+
+# Frequency step within the integral's reach, taken up by the slew recovery
+@cocotb.test()
+async def frequency_step_within_reach(dut):
+    recovery = reacquire_code()
+    table = nominal()
+    bench, result = await locked_bench(dut, table)
+    failures = []
+    reach = 32 * table.groups[1]["unit_step_s"] / table.period(93, 32)
+    recovered = settle = None
+    lol = lost = 0
+    if not result["lock_flag"]:
+        failures.append("no lock flag before the step")
+    else:
+        # Half the reach moves the lock code by 16 units, 8192 cycles at the track gain alone
+        bench.plant.period_scale = 1.0 + 0.5 * reach
+        first = len(bench.plant.ref_times)
+        for cycle in range(2000):
+            record = await bench.next_record()
+            state = flags(record)
+            lol += state["lol"]
+            lost += 1 - state["lock"]
+            if recovered is None and record[1] & 15 == recovery:
+                recovered = cycle + 1
+        times, errors = bench.plant.true_phase_errors()
+        late = [index for index in range(first, len(errors)) if not abs(errors[index]) <= PHASE_LIMIT]
+        settle = 0 if not late else late[-1] - first + 1
+        check(recovered is not None, "no slew recovery", failures)
+        check(lol == 0, f"lol set for {lol} cycles", failures)
+        check(lost == 0, f"lock flag low for {lost} cycles", failures)
+        check(settle <= 1000, f"phase error within 20 ps only after {settle} cycles", failures)
+    bench.stop()
+    finish("frequency_step_within_reach", failures,
+           f"step {50 * reach:.2f} % against a reach of {100 * reach:.2f} %, recovery after {recovered} cycles, "
+           f"settled within 20 ps after {settle} cycles")
 
 
 # Hold freezes the integral

@@ -25,6 +25,16 @@ module coctick_ctrl_tb;
   localparam logic [31:0] CTRL_RUN    = 32'h1;
   localparam logic [31:0] CTRL_START  = 32'h2;
   localparam logic [31:0] CTRL_BYPASS = 32'h8;
+  localparam logic [31:0] OVERRIDE    = 32'h8000_0000;
+
+  // Acquire register words: dwell 16 at gain 1, and a gain above any KI
+  localparam logic [31:0] ACQUIRE_RESET = 32'h0000_1001;
+  localparam logic [31:0] ACQUIRE_NONE  = 32'h0000_100F;
+
+  // State codes
+  localparam logic [3:0] TRACK     = 4'd2;
+  localparam logic [3:0] ACQUIRE   = 4'd6;
+  localparam logic [3:0] REACQUIRE = 4'd8;
 
   logic        ref_clk = 1'b0;
   logic        div_clk = 1'b0;
@@ -53,10 +63,19 @@ module coctick_ctrl_tb;
   int passed = 0;
   int failed = 0;
   logic [7:0] forced_band = 8'h0;
+  logic       div_running = 1'b0;
 
   coctick_ctrl dut (.*);
 
   always #(REF_HALF) ref_clk = ~ref_clk;
+
+  // Divider clock at the reference rate while a case needs lock
+  always begin
+    wait (div_running);
+    #(REF_HALF / 2) div_clk = 1'b1;
+    #(REF_HALF) div_clk = 1'b0;
+    #(REF_HALF / 2);
+  end
 
   // Check one case
   task automatic check(input string name, input logic ok, input string detail = "");
@@ -156,9 +175,12 @@ module coctick_ctrl_tb;
   endtask
 
   // Start tracking from the presets
+  // An acquire gain above any KI makes the bypass skip acquire, so the
+  // integral steps at the tested gain from the first cycle.
   task automatic start_from(input logic [16:0] integ_preset, input logic [3:0] gain, input logic run);
     write(ADDR_INTEG_PRESET, integ_preset);
     write(ADDR_KI, gain);
+    write(ADDR_ACQUIRE, ACQUIRE_NONE);
     write(ADDR_CTRL, CTRL_START | CTRL_BYPASS | (run ? CTRL_RUN : 32'h0));
     repeat (2) next_cycle();
   endtask
@@ -166,6 +188,22 @@ module coctick_ctrl_tb;
   task automatic run_cycles(input logic sign, input int cycles);
     early = sign;
     repeat (cycles) next_cycle();
+  endtask
+
+  // Turn the sign each cycle until the state changes, watching the gain rise by ones
+  task automatic turn_signs_through(input logic [3:0] from_state, input int limit, output int cycles,
+                                    output logic rising);
+    logic [3:0] last_gain;
+    cycles    = 0;
+    rising    = 1'b1;
+    last_gain = dut.sequencer.gain;
+    while (status[3:0] == from_state && cycles < limit) begin
+      early = ~early;
+      next_cycle();
+      cycles++;
+      if (dut.sequencer.gain != last_gain && dut.sequencer.gain != last_gain + 4'd1) rising = 1'b0;
+      last_gain = dut.sequencer.gain;
+    end
   endtask
 
   // Count dither pulses over a window in hold
@@ -184,6 +222,9 @@ module coctick_ctrl_tb;
     logic        error;
     int          pulses;
     int          ones;
+    int          cycles;
+    logic        rising;
+    logic        lol_on_signs;
     logic        dith_seen;
 
     $display("step: reset");
@@ -310,11 +351,34 @@ module coctick_ctrl_tb;
     check("load_state", status == 8'h1 && div_rst && !pen && band == 8'h5A && ptrim == 5'h0B
                         && dut.integ == 17'h5400 && is_thermometer(therm, 21));
     next_cycle();
-    check("track_state", status == 8'h2 && !div_rst && pen);
+    check("acquire_state", status == 8'h6 && !div_rst && pen && dut.sequencer.gain == 4'd1,
+          $sformatf("status %02h gain %0d", status, dut.sequencer.gain));
     check_read("status_register_mirror", ADDR_STATUS, {24'd0, status});
     check_read("read_back_band", ADDR_BAND, 32'h5A);
     check_read("read_back_ptrim", ADDR_PTRIM, 32'h0B);
     check_read("read_back_integ", ADDR_INTEG, 32'h5400);
+
+    $display("step: bypass acquires from the presets, then tracks");
+    // Hold the sign the acquire saw last, so the first running cycle is no reversal
+    early = 1'b1;
+    repeat (2) next_cycle();
+    write(ADDR_CTRL, CTRL_BYPASS | CTRL_RUN);
+    run_cycles(1'b1, 20);
+    check("bypass_acquire_waits_for_reversal", status == 8'h6 && dut.sequencer.gain == 4'd1
+                                               && band == 8'h5A && dut.integ == 17'h5400 - 20 * 512,
+          $sformatf("status %02h gain %0d band %02h integ %05h", status, dut.sequencer.gain, band, dut.integ));
+    // Three dwells that each see a reversal raise the gain from 1 to 4, and
+    // the first of them has 4 of its 16 cycles behind it
+    turn_signs_through(ACQUIRE, 200, cycles, rising);
+    check("bypass_ramps_to_track", status == 8'h2 && dut.sequencer.gain == 4'd4 && rising
+                                   && cycles >= 42 && cycles <= 46 && band == 8'h5A,
+          $sformatf("status %02h gain %0d after %0d cycles, rising %b", status, dut.sequencer.gain, cycles, rising));
+    write(ADDR_INTEG_PRESET, OVERRIDE | 32'h5400);
+    write(ADDR_CTRL, CTRL_START | CTRL_BYPASS | CTRL_RUN);
+    repeat (2) next_cycle();
+    check("bypass_forced_integral_skips_acquire", status == 8'h2 && dut.integ == 17'h5400,
+          $sformatf("status %02h integ %05h", status, dut.integ));
+    write(ADDR_INTEG_PRESET, 32'h5400);
 
     $display("step: accumulation sign");
     start_from(17'h8000, 4'd4, 1'b1);
@@ -409,6 +473,58 @@ module coctick_ctrl_tb;
     check("restart_clears_divider", div_rst && !pen && status == 8'h1);
     next_cycle();
     check("restart_releases", !div_rst && pen && status == 8'h2);
+
+    $display("step: slew recovery in track");
+    // Lock needs 256 divider edges in each window
+    div_running = 1'b1;
+    start_from(17'h8000, 4'd6, 1'b1);
+    write(ADDR_ACQUIRE, ACQUIRE_RESET);
+    // Turning signs keep the net count at zero, so lock sets and no slew is seen
+    turn_signs_through(TRACK, 600, cycles, rising);
+    check("turning_signs_lock_without_slew", status == 8'h12 && cycles == 600 && dut.sequencer.gain == 4'd6,
+          $sformatf("status %02h after %0d cycles", status, cycles));
+    // One window of equal signs ends the track
+    early = 1'b1;
+    cycles = 0;
+    while (status[3:0] == TRACK && cycles < 600) begin
+      next_cycle();
+      cycles++;
+    end
+    check("slew_drops_gain", status == 8'h18 && dut.sequencer.gain == 4'd1 && cycles <= 512,
+          $sformatf("status %02h gain %0d after %0d cycles, integral %.2f", status, dut.sequencer.gain, cycles,
+                    dut.integ / 1024.0));
+    check_read("slew_reads_reacquire", ADDR_STATUS, 32'h18);
+    // Five reversing dwells of 16 raise the gain from 1 to 6
+    turn_signs_through(REACQUIRE, 200, cycles, rising);
+    check("slew_ramps_back", status == 8'h12 && dut.sequencer.gain == 4'd6 && rising && cycles >= 78 && cycles <= 82,
+          $sformatf("status %02h gain %0d after %0d cycles, rising %b", status, dut.sequencer.gain, cycles, rising));
+    // Equal signs drive the integral to its rail, and only the rail trips lol
+    early = 1'b1;
+    cycles = 0;
+    while (!status[5] && cycles < 2000) begin
+      next_cycle();
+      cycles++;
+    end
+    lol_on_signs = status[5] && dut.integ != 17'h0;
+    // Recovery takes no band step, even on the rail
+    check("slew_to_rail_fires_lol", status[5] && !status[4] && !lol_on_signs && status[3:0] == REACQUIRE
+                                    && cycles <= 700 && band == 8'h5A,
+          $sformatf("status %02h after %0d cycles, integ %05h band %02h", status, cycles, dut.integ, band));
+    start_from(17'h8000, 4'd6, 1'b1);
+    write(ADDR_ACQUIRE, ACQUIRE_RESET);
+    write(ADDR_CTRL, CTRL_BYPASS);
+    previous = dut.integ;
+    run_cycles(1'b1, 600);
+    check("hold_never_slews", status[3:0] == TRACK && dut.integ == previous,
+          $sformatf("status %02h integ %05h held %05h", status, dut.integ, previous));
+    write(ADDR_KI, 32'd1);
+    write(ADDR_CTRL, CTRL_BYPASS | CTRL_RUN);
+    run_cycles(1'b1, 40);
+    run_cycles(1'b0, 560);
+    check("no_slew_recovery_at_acquire_gain", status[3:0] == TRACK, $sformatf("status %02h", status));
+    write(ADDR_ACQUIRE, ACQUIRE_RESET);
+    div_running = 1'b0;
+    #(4 * REF_HALF);
 
     $display("step: divider edges in a window");
     // Release the divider clock reset with two edges first

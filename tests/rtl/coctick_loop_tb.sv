@@ -25,14 +25,15 @@ module coctick_loop_tb;
   localparam logic [31:0] OVERRIDE    = 32'h8000_0000;
 
   // State codes
-  localparam logic [3:0] IDLE    = 4'd0;
-  localparam logic [3:0] LOAD    = 4'd1;
-  localparam logic [3:0] TRACK   = 4'd2;
-  localparam logic [3:0] SEARCH  = 4'd3;
-  localparam logic [3:0] CHECK   = 4'd4;
-  localparam logic [3:0] TRIM    = 4'd5;
-  localparam logic [3:0] ACQUIRE = 4'd6;
-  localparam logic [3:0] STOP    = 4'd7;
+  localparam logic [3:0] IDLE      = 4'd0;
+  localparam logic [3:0] LOAD      = 4'd1;
+  localparam logic [3:0] TRACK     = 4'd2;
+  localparam logic [3:0] SEARCH    = 4'd3;
+  localparam logic [3:0] CHECK     = 4'd4;
+  localparam logic [3:0] TRIM      = 4'd5;
+  localparam logic [3:0] ACQUIRE   = 4'd6;
+  localparam logic [3:0] STOP      = 4'd7;
+  localparam logic [3:0] REACQUIRE = 4'd8;
 
   logic        ref_clk = 1'b0;
   logic        div_clk;
@@ -77,6 +78,8 @@ module coctick_loop_tb;
   logic   trim_seen         = 1'b0;
   real    start_time        = 0.0;
   int     worst_settle      = 0;
+  logic   reacquire_seen    = 1'b0;
+  logic [3:0] lowest_gain   = 4'd15;
 
   coctick_ctrl dut (.*);
 
@@ -111,6 +114,10 @@ module coctick_loop_tb;
     else sign_run = 1;
     last_sign = early;
     if (status[3:0] == TRACK && status[4] && sign_run > longest_run) longest_run = sign_run;
+    if (status[3:0] == REACQUIRE) begin
+      reacquire_seen = 1'b1;
+      if (dut.sequencer.gain < lowest_gain) lowest_gain = dut.sequencer.gain;
+    end
   end
 
   always @(posedge status[5]) lol_count++;
@@ -257,6 +264,7 @@ module coctick_loop_tb;
     logic [16:0] held;
     int          count;
     int          start_band;
+    int          cycles;
     real         code;
 
     $display("step: reset");
@@ -388,6 +396,8 @@ module coctick_loop_tb;
       check($sformatf("lock_held_%0d", k), status[4] === 1'b1 && !status[5] && lol_count == count,
             $sformatf("code %.2f, integral %.3f, longest sign run %0d", 30.0 + fractions[k], dut.integ / 1024.0,
                       longest_run));
+      check($sformatf("no_slew_recovery_in_lock_%0d", k), state_cycles[REACQUIRE] == 0 && status[3:0] == TRACK,
+            $sformatf("cycles in recovery %0d, status %02h", state_cycles[REACQUIRE], status));
     end
     read(ADDR_DIV_COUNT, data);
     // Divider edges land on reference edges in lock, so a window may catch one more or less
@@ -403,6 +413,33 @@ module coctick_loop_tb;
     check("phase_steps_keep_lock", status[4] === 1'b1 && lol_count == count && ring.last_error < 20.0
                                    && ring.last_error > -20.0,
           $sformatf("status %02h error %.2f ps", status, ring.last_error));
+
+    $display("step: slew recovery after a frequency step within the integral's reach");
+    // The integral alone would take 6 units times 512 cycles to follow
+    count = lol_count;
+    code = dut.integ / 1024.0;
+    reacquire_seen = 1'b0;
+    lowest_gain = 4'd15;
+    ring.shift_units = -6.0;
+    cycles = 0;
+    while (!(reacquire_seen && status[3:0] == TRACK) && cycles < 4000) begin
+      next_cycle();
+      cycles++;
+    end
+    check("slew_recovery_ramps_back", reacquire_seen && lowest_gain == 4'd1 && status[3:0] == TRACK
+                                      && dut.sequencer.gain == 4'd9 && cycles <= 1000,
+          $sformatf("back in track after %0d cycles, lowest gain %0d, integral %.2f from %.2f", cycles, lowest_gain,
+                    dut.integ / 1024.0, code));
+    repeat (1000) next_cycle();
+    check("slew_recovery_keeps_lock", status[4] === 1'b1 && !status[5] && lol_count == count
+                                      && dut.integ / 1024.0 > code + 5.5 && dut.integ / 1024.0 < code + 6.5
+                                      && ring.last_error < 20.0 && ring.last_error > -20.0,
+          $sformatf("status %02h integral %.2f, error %.2f ps", status, dut.integ / 1024.0, ring.last_error));
+    ring.shift_units = 0.0;
+    repeat (2000) next_cycle();
+    check("slew_recovery_back", status[4] === 1'b1 && status[3:0] == TRACK && lol_count == count
+                                && dut.integ / 1024.0 > code - 0.5 && dut.integ / 1024.0 < code + 0.5,
+          $sformatf("status %02h integral %.2f", status, dut.integ / 1024.0));
 
     $display("step: hold");
     write(ADDR_CTRL, CTRL_BYPASS);
@@ -439,9 +476,14 @@ module coctick_loop_tb;
     count = lol_count;
     search_seen = 1'b0;
     ring.shift_units = -60.0;
-    repeat (20000) begin
+    reacquire_seen = 1'b0;
+    cycles = 0;
+    while (lol_count == count && cycles < 20000) begin
       next_cycle();
+      cycles++;
     end
+    check("lol_fast_beyond_reach", reacquire_seen && cycles <= 2000, $sformatf("lol after %0d cycles", cycles));
+    repeat (20000 - cycles) next_cycle();
     check("lol_on_rail", lol_count == count + 1, $sformatf("lol events %0d", lol_count - count));
     check("auto_relock_restarts", search_seen && status[4] && status[5] && band != start_band,
           $sformatf("status %02h band %0d from %0d", status, band, start_band));
@@ -459,18 +501,25 @@ module coctick_loop_tb;
     penable = 1'b1;
     next_cycle();
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    foreach (state_cycles[i]) state_cycles[i] = 0;
     check("bypass_start_pulse", dut.start === 1'b1 && div_rst === 1'b0, $sformatf("start %b", dut.start));
     // The sequencer takes the start on the next edge and releases one edge later
     next_cycle();
     check("bypass_load", status[3:0] == LOAD && div_rst && band == 93 && ptrim == 14 && dut.integ == (30 << 10),
           $sformatf("status %02h div_rst %b", status, div_rst));
     next_cycle();
-    check("bypass_release_in_one_cycle", status[3:0] == TRACK && !div_rst && pen && ref_en && div_en,
-          $sformatf("status %02h div_rst %b pen %b", status, div_rst, pen));
+    check("bypass_release_in_one_cycle", status[3:0] == ACQUIRE && dut.sequencer.gain == 4'd1 && !div_rst && pen
+                                         && ref_en && div_en,
+          $sformatf("status %02h div_rst %b pen %b gain %0d", status, div_rst, pen, dut.sequencer.gain));
     lock_seen_at = -1;
     cycles_from_start = 2;
     wait_lock(1000);
-    check("bypass_locks", status[4] === 1'b1 && lock_seen_at <= 300, $sformatf("lock at %0d", lock_seen_at));
+    // Acquire raises the gain from 1 to 4 in three dwells of 16 or more
+    check("bypass_acquires_then_tracks", state_cycles[ACQUIRE] >= 48 && status[3:0] == TRACK
+                                         && state_cycles[REACQUIRE] == 0,
+          $sformatf("acquire cycles %0d, status %02h", state_cycles[ACQUIRE], status));
+    check("bypass_locks", status[4] === 1'b1 && lock_seen_at <= state_cycles[ACQUIRE] + 300,
+          $sformatf("lock at %0d, %0d of them in acquire", lock_seen_at, state_cycles[ACQUIRE]));
 
     $display("step: overrides");
     place_target(93, 30.0, 10);

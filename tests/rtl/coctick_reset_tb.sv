@@ -113,7 +113,8 @@ module coctick_reset_tb;
     $display("step: track, then reset between edges");
     apb_write(8'h00, 32'h0000_000B);
     early = 1'b0;
-    repeat (20) begin
+    // Turn the sign every cycle, so acquire raises the gain from 1 to 9 in 8 dwells of 16
+    repeat (160) begin
       @(posedge ref_clk) #100 early = ~early;
     end
     if (status !== 8'h02) begin

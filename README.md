@@ -72,9 +72,10 @@ A start with calibration enabled goes through these states, which STATUS[3:0] re
 | 3 | SEARCH | binary search on the 8-bit band code with pen low and the integral at 32, W = 16 for six compares, then 64 and 64 |
 | 4 | CHECK | compares at W = 64 with the integral at code 43 (13 inside 56), repeated before a band move; the move goes one band in frequency order |
 | 5 | TRIM | fdn high, five compares of W_r reference edges against W_d divider edges on ptrim, and one more at an end code |
-| 6 | ACQUIRE | pen high, integral gain growing from 2^-1 to 2^-KI units a cycle; one band step in frequency order if the integral reaches code 2 or 62 |
+| 6 | ACQUIRE | pen high, integral gain growing from 2^-ACQUIRE gain (2^-1 after reset) to 2^-KI units a cycle; one band step in frequency order if the integral reaches code 2 or 62 |
 | 2 | TRACK | integral gain 2^-KI; lock and loss of lock judged over 256-cycle windows |
-| 1 | LOAD | calibration bypass: presets loaded, divider released one reference cycle later |
+| 8 | REACQUIRE | slew recovery from TRACK: the gain drops to the first acquire gain and grows back to 2^-KI as in ACQUIRE, with no band step |
+| 1 | LOAD | calibration bypass: presets loaded, divider released one reference cycle later; then ACQUIRE, or TRACK when the integral is overridden or the first acquire gain is KI or finer |
 | 7 | STOP | after band_fail: divider held, pen low |
 
 A compare asserts `div_rst` (which also clears the PFD), releases it on a reference edge, and opens
@@ -85,6 +86,19 @@ of early against late signs is 32 or less. Loss of lock is armed only in lock an
 saturated integral or a divider count off by 2 or more over a window. Runs of equal signs never
 trip it. Hold freezes the integral and never relocks by itself; auto-relock restarts the sequence
 after a loss of lock in run mode.
+
+At KI = 9 the track integral moves 1/512 unit a cycle, so a frequency error that the track gain
+would take thousands of cycles to remove is handed back to acquire's gain. When a whole 256-cycle
+window in TRACK (run mode, integral not overridden) ends with a net count of 160 or more signs one
+way, at least 208 of 256 alike, the loop is slewing rather than locked: the sequencer enters
+REACQUIRE, and the gain grows back to KI by acquire's rule. The largest net count over any 256
+cycles in lock was 52 without noise and 90 with the budgeted noise (116 with twice that), per-cycle
+plant in the logic bench's set-up, so lock never enters it. Lock and loss of lock keep their state
+during the recovery: a frequency step beyond the integral's reach drives the integral to its rail in
+a few hundred cycles and sets lol (314 cycles in the logic bench case `frequency_step`), and a step
+within reach is taken up with lock held (251 cycles to leave REACQUIRE for a step of half the
+reach). During a recovery the lock flag can stay high for a few hundred cycles while the phase error
+is above 20 ps.
 
 | address | register | fields |
 |---|---|---|

@@ -168,14 +168,23 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 
 ## Slow integral slew at KI = 9
 - Symptom: the logic bench cases `bypass_track` and `frequency_step` fail with KI = 9: the integral moves 1/512 unit a cycle, so a 4-unit preset error is not taken up in the case's run, and a frequency step beyond the integral's reach takes about 16 000 cycles to saturate the integral and set lol.
-- Status: the cases stay in as listed misses.
+- Fix: calibration bypass now runs acquire's growing gain before track, and a track window whose net sign count is 160 or more one way hands the integral back to acquire's gain (REACQUIRE) until the signs turn again. Both cases pass without a change to their limits or run lengths: `bypass_track` locks in 0.19 us, and `frequency_step` sets lol after 314 cycles (logic in Icarus around the per-cycle plant).
 
 ## Divider case stalls the dco bench at ff -40 C
-- Symptom: the dco bench at ff, -40 C did not finish in the CI run; every DCO row lost that point.
-- Cause: no band of the table reaches 6.0 GHz there (the fastest runs at 5.994 GHz), so the divider case falls back to band 151 at integral 0 with UP held at ptrim 16, and that deck stops the time step at 3 ps ("trouble with node band7", also when run alone) and crawls at 2.25 ps.
-- Status: open. The two divider cases now run as separate simulations; the fastest-band case passes alone in about 3 minutes.
+- Symptom: the dco bench at ff, -40 C did not finish in the CI run; every DCO row lost that point. In the CI run on record the bench also ran past its 40 minutes at tt, -40 C.
+- Cause: two faults. The band table measured only the bands that the scan's estimate put inside 4-6 GHz, so at ff, -40 C no measured band reached 6.0 GHz and the divider case fell back to band 151 at integral 0. That deck and the band table at tt, -40 C (at the step from code 127 to 128) stopped the time step ("trouble with node band7"). A static control input, 200 ohm into about 1 fF, is far stiffer than the step, and trapezoidal integration rings on it; a finer trapezoidal step only crawls (the band table at 4.5 ps took 9 minutes against 6).
+- Fix: the table measures the neighbours of every band in range, so a band reaching 6.0 GHz is always measured, and judges every pair with a band in range. The scan and the table run one drive group a run, so no run switches the drive select. The divider runs use Gear integration, which damps the stiff nodes: the ff, -40 C case that stalled with trapezoidal steps ran in 429 s with Gear, beside other runs. Other dco runs fall back to Gear when the time step collapses.
+- Tried: trapezoidal integration with xmu = 0.4 also ran the divider case, but it moved the ring period by -0.73 % against a 1 ps step, more than twenty integral units, so it is not used.
 
 ## Sign check judged the detector's own zero
 - Symptom: the CI run counted one wrong sign at ss, at compare 4 with -6.5 ps measured, before any reference move.
 - Cause: at ss the PFD's zero lies about 7 ps from the crossings of its input nodes, and the loop rests near it; the PFD and the sampler agreed with each other.
 - Fix: the sign check judges the compares from the first reference move on (five at every corner in the CI run's waveforms, none wrong).
+
+## Looser charge tolerance stalls the all-transistor run again
+- Symptom: with chgtol 1e-16 in place of 1e-18 the all-transistor run at ff stopped at 10.45 ns ("timestep too small", cause unrecorded), at its first PFD compare, with the repaired array as with the first one.
+- Status: the loop runs and the fits keep chgtol 1e-18.
+
+## Bypass start no longer started the loop runs in lock
+- Symptom: after calibration bypass began to run acquire, the co-simulated loop runs, which boot with a bypass start from the fitted codes, would have started with an integral step of half a unit a cycle.
+- Fix: the co-simulation wrapper sets the first acquire gain's reset value to KI, so its bypass start goes straight to track as the runs intend.
