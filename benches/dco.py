@@ -385,8 +385,9 @@ def main(pulse_mode=False):
     top_band = min(top, key=lambda c: abs(integral_for(measured, c, DIVIDER_TOP) - 32))
     top_integral = int(round(integral_for(measured, top_band, DIVIDER_TOP)))
     # Hold UP on the whole array, the fastest any trimmed code can drive the ring. Size the window for
-    # the idle period: the held ring runs faster, so the window holds more cycles than it needs.
-    held_up = ("6 GHz with UP held", dco.levels(top_band, top_integral, 31, up=1), 1 / DIVIDER_TOP)
+    # a ring 25 % faster than idle: held UP at ptrim 31 ran 41 to 54 % faster in the design runs, and a
+    # window short of ring cycles fails the count rather than passing it.
+    held_up = ("6 GHz with UP held", dco.levels(top_band, top_integral, 31, up=1), 1 / (1.25 * DIVIDER_TOP))
     dco.log(f"dividers: band {top_band} integral {top_integral} with UP held at ptrim 31")
     errors.update(finer(divider_run, step, vdd, folder, [held_up], "dividers1", gear=True))
     figures["div_errors"] = sum(errors.values())

@@ -1,5 +1,6 @@
 """DCO characterisation decks and figures"""
 
+import concurrent.futures
 import math
 import os
 import sys
@@ -547,25 +548,37 @@ def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12, shared=F
 
 
 def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases=3, step=2.5e-12, shared=False,
-                   method="trap"):
+                   method="trap", parts=1):
     """Phase correction of PFD-like pulse pairs against exclusive width, on transistors, UP and DN apart.
 
     Drives upp and dnp as the PFD does: the leading input high for width + overlap, the other for overlap.
     Width 0 (both inputs high for overlap alone) is always measured and listed first. Returns width_s,
     up_correction_s and dn_correction_s (means over `phases` ring phases), pair_advance_s (mean) and
     pair_advance_worst_s (largest in size over phases), k_up and k_dn (least-squares slopes of correction
-    against width) and spread_pct (see pulse_figures). shared as in ngspice.simulate.
+    against width) and spread_pct (see pulse_figures). shared as in ngspice.simulate. parts > 1 runs the
+    widths as that many decks side by side; each deck holds whole widths, so every pulse keeps its ring
+    phase.
     """
     period = idle_period(vdd, folder, f"{name}_idle", band, int(round(integral)), ptrim, step, shared, method)
     head = PULSE_IDLE_START + 8 * period
-    plan, spacing = pulse_plan(sorted({0.0, *map(float, widths)}), phases, period, head)
-    stop = plan[-1][3] + spacing
-    log(f"{name}: band {band}, integral {integral}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns")
-    body, _ = stepped_body(vdd, [(levels(band, int(round(integral)), ptrim), 0.0, stop)], step=step,
-                           pulses=pulse_waves(plan, vdd, overlap), data=f"{name}.txt", method=method)
-    ngspice.simulate(body, folder, name, shared=shared)
-    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4)
-    advances, _ = pulse_advances(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)
+    every = sorted({0.0, *map(float, widths)})
+    groups = [list(group) for group in np.array_split(every, min(max(1, parts), len(every)))]
+    names = [name] if len(groups) == 1 else [f"{name}_{index}" for index in range(len(groups))]
+
+    def one_deck(deck, group):
+        plan, spacing = pulse_plan(group, phases, period, head)
+        stop = plan[-1][3] + spacing
+        log(f"{deck}: band {band}, integral {integral}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns")
+        body, _ = stepped_body(vdd, [(levels(band, int(round(integral)), ptrim), 0.0, stop)], step=step,
+                               pulses=pulse_waves(plan, vdd, overlap), data=f"{deck}.txt", method=method)
+        ngspice.simulate(body, folder, deck, shared=shared)
+        data = ngspice.read_wrdata(Path(folder) / f"{deck}.txt", columns=4)
+        return plan, pulse_advances(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)[0]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        results = list(pool.map(one_deck, names, groups))
+    plan = [pulse for deck_plan, _ in results for pulse in deck_plan]
+    advances = np.concatenate([deck_advances for _, deck_advances in results])
     found = pulse_figures(plan, advances)
     log(f"{name}: K_up {found['k_up']:.3f}, K_dn {found['k_dn']:.3f}, pair advance "
         f"{found['pair_advance_s'] * 1e12:.2f} ps, spread {found['spread_pct']:.0f} %")

@@ -14,8 +14,8 @@ F_REF = 250e6
 TARGET_HZ = 5.0e9
 N_VALUES = (16, 18, 20, 22, 24)
 PULSE_N = (16, 20, 24)
-# Runs of one stage at once: the first stage has six, so none waits for another
-PARALLEL = 6
+# Runs of one stage at once, so no run waits for another
+PARALLEL = 10
 CAP_POINTS = ((0, 32), (21, 32), (42, 32), (63, 32), (32, 16), (32, 48))
 # Measuring window of a group point: about two and a half periods of the group's slowest band at ss
 GROUP_WINDOW = (0.6e-9, 0.9e-9, 1.3e-9, 2.1e-9)
@@ -26,6 +26,8 @@ TRIM_BITS = 5
 START_PTRIM = 16
 PULSE_WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
 PULSE_PHASES = 2
+# Decks of one pulse response, side by side, two widths each
+PULSE_PARTS = 3
 SAMPLER_DELTAS = np.arange(-10e-12, 10.01e-12, 0.5e-12)
 # Sweep the sampler at 1 GHz: each decision settles within a tenth of a period, so only the run is shorter
 SAMPLER_PERIOD = 1e-9
@@ -220,14 +222,16 @@ def finer(function, vdd, folder, setting):
 
 
 def group_run(vdd, folder, group, setting):
-    """Measured (c, i, period) points of one drive group."""
+    """Measured (c, i, period) points of one drive group, as two decks side by side."""
     options, max_step = setting
     window = GROUP_WINDOW[group]
-    segments = []
-    for index, (cap, integral) in enumerate(CAP_POINTS):
-        settle = GROUP_SETTLE if index == 0 else 0.5 * window
-        segments.append((dco.levels(group * dco.CAPS + cap, integral), settle, window))
-    found = run_points(vdd, folder, f"fit_group{group}", segments, max_step, options)
+    halves = (CAP_POINTS[:3], CAP_POINTS[3:])
+    jobs = []
+    for half, points in enumerate(halves):
+        segments = [(dco.levels(group * dco.CAPS + cap, integral), GROUP_SETTLE if index == 0 else 0.5 * window, window)
+                    for index, (cap, integral) in enumerate(points)]
+        jobs.append((run_points, (vdd, folder, f"fit_group{group}_{half}", segments, max_step, options)))
+    found = [result for results in parallel(jobs) for result in results]
     points = [(cap, integral, 1 / frequency) for (cap, integral), (frequency, _) in zip(CAP_POINTS, found)]
     log(f"group {group}: periods " + ", ".join(f"{p * 1e12:.2f}" for _, _, p in points) + " ps")
     return points
@@ -236,19 +240,18 @@ def group_run(vdd, folder, group, setting):
 def trim_run(vdd, folder, band, guess_period, setting):
     """Integral codes 16 and 48, then idle, DN held and UP held for each ptrim bit alone, on one band.
 
-    The points run as three decks side by side: the integral codes, the three low bits and the two high bits.
+    The integral codes and each bit run as decks of their own, side by side.
     """
     window = 4 * guess_period
     long_window = 10 * guess_period
-    parts = [[("unit", 16, dco.levels(band, 16), long_window), ("unit", 48, dco.levels(band, 48), long_window)],
-             [], []]
+    parts = [[("unit", 16, dco.levels(band, 16), long_window), ("unit", 48, dco.levels(band, 48), long_window)]]
     for bit in range(TRIM_BITS):
         ptrim = 1 << bit
-        parts[1 if bit < 3 else 2] += [("idle", bit, dco.levels(band, 32, ptrim), window),
-                                       ("dn", bit, dco.levels(band, 32, ptrim, dn=1), 1.5 * window),
-                                       ("up", bit, dco.levels(band, 32, ptrim, up=1), window)]
+        parts.append([("idle", bit, dco.levels(band, 32, ptrim), window),
+                      ("dn", bit, dco.levels(band, 32, ptrim, dn=1), 1.5 * window),
+                      ("up", bit, dco.levels(band, 32, ptrim, up=1), window)])
     jobs = []
-    for name, plan in zip(("fit_trim_unit", "fit_trim_low", "fit_trim_high"), parts):
+    for name, plan in zip(["fit_trim_unit"] + [f"fit_trim_bit{bit}" for bit in range(TRIM_BITS)], parts):
         segments = [(levels, GROUP_SETTLE if index == 0 else 0.3e-9, span)
                     for index, (*_, levels, span) in enumerate(plan)]
         jobs.append((run_points, (vdd, folder, name, segments, setting[1], setting[0])))
@@ -309,24 +312,21 @@ def sampler_body(vdd, deltas, max_step, data):
     return "\n".join(lines)
 
 
-def sampler_run(vdd, folder, setting):
-    """(sampler offset, PFD overlap) from one run with the divider edge swept across the reference edge."""
-    name = "fit_sampler"
-    ngspice.simulate(sampler_body(vdd, SAMPLER_DELTAS, setting[1], f"{name}.txt"), folder, name, shared=True)
+def sampler_deck(vdd, folder, name, deltas, max_step):
+    """(phase errors, early decisions, UP widths, DN widths) of one sweep deck."""
+    ngspice.simulate(sampler_body(vdd, deltas, max_step, f"{name}.txt"), folder, name, shared=True)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=10)
     time = data[:, 0]
     half = vdd / 2
     ref = measure.crossings(time, data[:, 1], half)
     div = measure.crossings(time, data[:, 3], half)
-    if ref.size != SAMPLER_DELTAS.size:
-        raise FitError(f"{name}: {ref.size} reference edges, {SAMPLER_DELTAS.size} expected")
+    if ref.size != deltas.size:
+        raise FitError(f"{name}: {ref.size} reference edges, {deltas.size} expected")
     paired = pair_cycles(ref, div, 0.5 * SAMPLER_PERIOD)
     if np.any(np.isnan(paired)):
         raise FitError(f"{name}: a reference edge has no divider edge within a quarter period")
-    errors = paired - ref
     # Read early just before the next reference edge, after the falling-edge retiming
     early = np.interp(ref + 0.9 * SAMPLER_PERIOD, time, data[:, 5]) > half
-    offset = sampler_offset(errors, early.astype(int))
     up = measure.pulses(time, data[:, 7], half)
     dn = measure.pulses(time, data[:, 9], half)
     if up.size == 0 or dn.size == 0:
@@ -336,7 +336,20 @@ def sampler_run(vdd, folder, setting):
     keep = ~(np.isnan(up_rise) | np.isnan(dn_rise))
     up_fall = np.interp(up_rise[keep], up[:, 0], up[:, 1])
     dn_fall = np.interp(dn_rise[keep], dn[:, 0], dn[:, 1])
-    overlap = reset_overlap(up_fall - up_rise[keep], dn_fall - dn_rise[keep])
+    return paired - ref, early.astype(int), up_fall - up_rise[keep], dn_fall - dn_rise[keep]
+
+
+def sampler_run(vdd, folder, setting):
+    """(sampler offset, PFD overlap) from the divider edge swept across the reference edge.
+
+    The sweep runs as two interleaved decks side by side, each over the whole range of errors.
+    """
+    names = ("fit_sampler_0", "fit_sampler_1")
+    decks = parallel([(sampler_deck, (vdd, folder, name, SAMPLER_DELTAS[half::2], setting[1]))
+                      for half, name in enumerate(names)])
+    errors, early, up_widths, dn_widths = (np.concatenate(parts) for parts in zip(*decks))
+    offset = sampler_offset(errors, early)
+    overlap = reset_overlap(up_widths, dn_widths)
     log(f"sampler offset {offset * 1e12:+.2f} ps, PFD reset overlap {overlap * 1e12:.1f} ps")
     return offset, overlap
 
@@ -377,7 +390,7 @@ def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap):
     """Measured phase correction against width at one band and ptrim, as a tables "pulse" entry."""
     integral = min(max(int(round(integral)), 0), dco.UNITS)
     found = dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS, phases=PULSE_PHASES,
-                               shared=True)
+                               shared=True, parts=PULSE_PARTS)
     entry = {key: found[key] for key in ("width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")}
     entry = {"n": int(n), "band": int(band), "ptrim": int(ptrim), **entry}
     check_pulse(entry)
@@ -461,8 +474,8 @@ def parallel(jobs):
 def block_fits(vdd, folder, corner):
     """Tables from the group, sampler, divider and trim-band runs, with a first pulse entry at the trim band."""
     setting = loop_setting()
-    log(f"corner {corner}: group, sampler and divider runs, {PARALLEL} at once ({setting[0]}, max step "
-        f"{setting[1] * 1e12:.1f} ps)")
+    log(f"corner {corner}: group runs (two decks a group), sampler and divider runs side by side ({setting[0]}, "
+        f"max step {setting[1] * 1e12:.1f} ps)")
     # Start the longest runs first
     found = parallel([(group_run, (vdd, folder, group, setting)) for group in reversed(range(dco.GROUPS))]
                      + [(finer, (sampler_run, vdd, folder, setting)), (finer, (divider_run, vdd, folder, setting))])

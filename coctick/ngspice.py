@@ -47,9 +47,13 @@ def header_lines():
 
 
 def content_digest(text, digest, seen):
-    """Feed the text to digest without its comment lines, and every file it includes, once each."""
+    """Feed the text to digest without its comment lines, and every file it includes, once each.
+
+    An include line stands for its file's contents, not its path: each bench includes the corner's
+    header and cells from its own run folder.
+    """
     for line in text.splitlines():
-        if not line.lstrip().startswith("*"):
+        if not line.lstrip().startswith("*") and not INCLUDE.match(line):
             digest.update(line.encode() + b"\n")
     for path in INCLUDE.findall(text):
         path = Path(path)

@@ -14,29 +14,34 @@ quit
 .endc"""
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    """A header and a netlist as signoff hands them over, and an empty shared folder."""
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param rvalue=1k\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* The cells of bench one\n")
+def hand_over(folder, bench, rvalue, monkeypatch):
+    """Write a header and a netlist into a bench's run folder and point the environment at them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.param rvalue={rvalue}\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(ngspice, "SHARED_FOLDER", tmp_path / "shared")
     return header, netlist
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    """The first bench's header and netlist as signoff hands them over, and an empty shared folder."""
+    monkeypatch.setattr(ngspice, "SHARED_FOLDER", tmp_path / "shared")
+    return hand_over(tmp_path / "model", "model", "1k", monkeypatch)
 
 
 def final_value(folder):
     return float(ngspice.read_wrdata(folder / "rc.txt")[-1, 1])
 
 
-def test_shared_run_is_taken_by_the_second_bench(corner, tmp_path):
-    _, netlist = corner
+def test_shared_run_is_taken_by_the_second_bench(corner, tmp_path, monkeypatch):
     ngspice.simulate(BODY, tmp_path / "model", "rc", shared=True)
     assert not (tmp_path / "model" / "rc.shared").exists()
-    # Rename the bench in the netlist's title: a comment, so the run is the same
-    netlist.write_text("* The cells of bench two\n")
+    # Hand the second bench equal files in its own folder, titled with its own name
+    hand_over(tmp_path / "loop", "loop", "1k", monkeypatch)
     ngspice.simulate(BODY, tmp_path / "loop", "rc", shared=True)
     assert (tmp_path / "loop" / "rc.shared").is_file()
     # 1 ns at RC = 1 ns charges the output to 1 - 1/e
@@ -44,10 +49,9 @@ def test_shared_run_is_taken_by_the_second_bench(corner, tmp_path):
     assert final_value(tmp_path / "loop") == final_value(tmp_path / "model")
 
 
-def test_changed_header_runs_again(corner, tmp_path):
-    header, _ = corner
+def test_changed_header_runs_again(corner, tmp_path, monkeypatch):
     ngspice.simulate(BODY, tmp_path / "first", "rc", shared=True)
-    header.write_text("* tt\n.param rvalue=2k\n")
+    hand_over(tmp_path / "loop", "loop", "2k", monkeypatch)
     ngspice.simulate(BODY, tmp_path / "second", "rc", shared=True)
     assert not (tmp_path / "second" / "rc.shared").exists()
     # RC = 2 ns charges the output to 1 - exp(-1/2)

@@ -130,12 +130,16 @@ come from the transistor fits of `coctick/fits.py`, made at the bench's own corn
 
 | table entry | how it is measured |
 |---|---|
-| period of each drive group against capacitor code and integral code | six points a group, the four groups side by side |
+| period of each drive group against capacitor code and integral code | six points a group, in two decks a group, all side by side |
 | integral line of the bands in use | integral codes 16 and 48 on each band |
-| held DN and UP steps of each ptrim bit | the band nearest 5 GHz |
-| phase correction against exclusive pulse width, UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of N = 16, 20 and 24 |
-| sampler offset and PFD reset overlap | refbuf, pfd and bbpd with the divider edge swept against the reference |
+| held DN and UP steps of each ptrim bit | the band nearest 5 GHz, one deck a bit |
+| phase correction against exclusive pulse width, UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of N = 16, 20 and 24, in three decks of two widths each |
+| sampler offset and PFD reset overlap | refbuf, pfd and bbpd with the divider edge swept against the reference, in two interleaved decks |
 | divider delay | div2 and divm from reset on a 5 GHz clock |
+
+Every deck of one stage runs at once: the stages are the block runs, then the held steps with a
+first pulse response, the cold start, the pulse responses at the chosen codes with the band lines,
+and the cold start again. The decks are split so that no stage waits on one long run.
 
 The logic itself chooses the band and `ptrim`: the cocotb bench runs `coctick_ctrl` in Icarus around
 the per-cycle plant (`coctick/plant.py`) built on the same tables, from reset through search, check,
@@ -146,6 +150,38 @@ apart) as the proportional gain and the bang-bang sign, linearised at the phase 
 noiseless per-cycle loop, as the integral gain. That spread is a lower bound, since no device noise
 enters it yet, so the integral gain and the peaking are upper bounds. The bandwidth and peaking are
 taken worst over N = 16 to 24.
+
+The `model` and `loop` benches of one corner make the same fit runs. Each fit deck is keyed by its
+text and the contents of every file it includes (the corner's header, the cells, the models). The
+first bench to reach a deck runs it; the other waits for it and copies its written data and log, and
+its run folder holds a `.shared` note beside the log. A changed netlist, corner or deck runs again.
+The runs live in `build/shared_runs` (`coctick/ngspice.py`); co-simulated decks are never shared.
+
+## How the DCO is checked
+
+The `dco` bench runs at every corner at both temperature ends, and at ss with doubled wires:
+
+1. A scan of each drive group's ends and of the range and LSB points, one run a drive group, side
+   by side. No run switches the drive select, whose switching stalls ngspice at -40 C.
+2. The band table: every band that the scan puts into 4 to 6 GHz and its neighbours, at integral
+   codes 0 and 64, one run a drive group at a 6 ps step, with the idle points over `ptrim` on the
+   band nearest 5 GHz. The overlap row takes every adjacent pair with a band inside 4 to 6 GHz.
+3. The PFD's reset overlap, and the dividers at N = 16 and 24 on the fastest band, beside the table.
+4. The dividers at 6.0 GHz, on the measured band whose integral code for 6.0 GHz lies nearest 32,
+   with UP held on the whole array (`ptrim` 31), the fastest any trimmed code can drive the ring.
+
+The divider runs use Gear integration, and any other run falls back to it when the time step
+collapses: a static control input, 200 ohm into about 1 fF, is far stiffer than the step, and
+trapezoidal integration rings on it. Gear lengthens the ring period by about 0.5 % at a 4 ps step
+against 0.1 % for trapezoidal steps (idle ring at tt against a 1 ps step, one design run), which
+only the divider counts see. The bench lowers its own priority (nice 5), so the fits that feed the
+loop runs get the cores first.
+
+The proportional array's pulse sweep (held steps, kick per pulse pair at three ring phases, the
+correction against pulse width for UP and DN, K_up/K_dn) is the `pulse` design bench, which no row
+uses: `make pulse-sweep` runs it at every corner at both temperature ends. Its figures below come
+from the previous CI run, when the sweep was part of the `dco` bench; the circuit has not changed
+since.
 
 ## Results
 
@@ -297,7 +333,8 @@ The closed-loop bench (`loop`) runs at every corner in one script:
 1. The fits of the `model` bench (see Loop model) with the logic's cold start and the pulse
    response at N = 20 alone. They give the band, the lock code and the `ptrim` that the logic's
    own trim chose, the integral unit, the pulse gains and the divider delay. The result at N = 20
-   is the same as in the `model` bench, which runs every N.
+   is the same as in the `model` bench, which runs every N, and the fit runs themselves are shared
+   with it (see Loop model).
 2. The settling run: the behavioural DCO and dividers fitted in step 1, with transistor refbuf, pfd
    and bbpd and the logic co-simulated. It starts from preset codes with the integral 10 units
    slow, and the reference steps 250 ps early at the first compare after the divider is released,
@@ -313,6 +350,11 @@ The closed-loop bench (`loop`) runs at every corner in one script:
    The sign check judges every compare whose error exceeds the static phase limit (6 ps), which
    the moves make sure of: `tr_judged_cycles` is held to 4 or more by the project's own row
    `tr_judged`.
+
+Both co-simulated runs boot the logic with a calibration-bypass start from the fitted codes. The
+co-simulation wrapper sets the first acquire gain's reset value to KI, so that start goes straight to
+track and the runs start as the checks intend; a product start in bypass runs acquire first. The
+settling run yields its core to the all-transistor run beside it (nice 5).
 
 ## Simulator speed
 
