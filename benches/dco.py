@@ -305,8 +305,6 @@ def pulse_sweep(vdd, folder, band, guess, step):
 
 def main(pulse_mode=False):
     """Figures of the DCO rows, or with pulse_mode those of the proportional array's pulse sweep."""
-    # Yield the cores to the fits that feed the loop runs, which start after this bench
-    os.nice(5)
     settings = dco.environment()
     vdd = settings["vdd"]
     corner = settings["corner"]

@@ -174,8 +174,7 @@ The divider runs use Gear integration, and any other run falls back to it when t
 collapses: a static control input, 200 ohm into about 1 fF, is far stiffer than the step, and
 trapezoidal integration rings on it. Gear lengthens the ring period by about 0.5 % at a 4 ps step
 against 0.1 % for trapezoidal steps (idle ring at tt against a 1 ps step, one design run), which
-only the divider counts see. The bench lowers its own priority (nice 5), so the fits that feed the
-loop runs get the cores first.
+only the divider counts see.
 
 The proportional array's pulse sweep (held steps, kick per pulse pair at three ring phases, the
 correction against pulse width for UP and DN, K_up/K_dn) is the `pulse` design bench, which no row

@@ -181,10 +181,16 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Cause: at ss the PFD's zero lies about 7 ps from the crossings of its input nodes, and the loop rests near it; the PFD and the sampler agreed with each other.
 - Fix: the sign check judges the compares from the first reference move on (five at every corner in the CI run's waveforms, none wrong).
 
-## Looser charge tolerance stalls the all-transistor run again
-- Symptom: with chgtol 1e-16 in place of 1e-18 the all-transistor run at ff stopped at 10.45 ns ("timestep too small", cause unrecorded), at its first PFD compare, with the repaired array as with the first one.
-- Status: the loop runs and the fits keep chgtol 1e-18.
+## Looser tolerances stall the all-transistor run again
+- Symptom: with chgtol 1e-16 in place of 1e-18 the all-transistor run at ff stopped at 10.45 ns ("timestep too small", cause unrecorded), at its first PFD compare, with the repaired array as with the first one. Gear integration with ngspice's default tolerances stopped the same deck at 8.10 ns, also with the cause unrecorded. Gear is not the cure here: the stall is not the trapezoidal ringing of the DCO bench.
+- Tried: abstol 1e-12 with chgtol 1e-18 finished the ss deck (34 minutes beside three other runs); the tt and ff decks had not finished after 47 minutes, nor had the tt deck at the committed setting run beside them, so no gain was shown and the setting was kept.
+- Status: the loop runs and the fits keep abstol 1e-13 and chgtol 1e-18, and the all-transistor run stays the longest part of CI.
 
 ## Bypass start no longer started the loop runs in lock
 - Symptom: after calibration bypass began to run acquire, the co-simulated loop runs, which boot with a bypass start from the fitted codes, would have started with an integral step of half a unit a cycle.
 - Fix: the co-simulation wrapper sets the first acquire gain's reset value to KI, so its bypass start goes straight to track as the runs intend.
+
+## Loop bench ran the fits again in the CI run
+- Symptom: in the first CI run with shared fit runs, the loop bench at tt started 18 minutes in and ran every fit deck again, though the model bench had run the same decks.
+- Cause: the key of a shared deck took in the include lines themselves, and each bench includes the corner's header and cells from its own run folder.
+- Fix: an include line enters the key through its file's contents only; the test hands the second bench equal files in its own folder.
