@@ -72,7 +72,8 @@ this project so far. Where a part is not built yet, the row says so and the item
      - Loss of lock only on a saturated integral or a divider-count error, armed in lock.
      - 1 ms model run in lock; logic-bench cases near whole codes.
      - Built. Logic bench: 10 000 cycles at codes n + 0, 0.02, 0.05 and 0.5 and a 50 000-cycle
-       run with noise give no lol; the 1 ms run is not made.
+       run with noise give no lol and no slew recovery; a frequency step beyond the integral's
+       reach sets lol after 314 cycles through slew recovery (CI run). The 1 ms run is not made.
    * - R8
      - Range met only with the integral on a rail leaves acquire swinging past the rail.
      - major
@@ -177,19 +178,22 @@ Their status comes from the runs of this project named in each row.
      - blocker
      - No plate moves in the overlap: the exclusive window is formed at the plate switches
        (``dco_prop_up``, ``dco_prop_dn``), and both-high leaves every plate idle.
-     - ``dco`` bench ``kick_ps`` and ``kick_worst_ps`` at every corner; ``ref_spur`` at every
+     - ``kick_ps`` and ``kick_worst_ps`` of the ``pulse`` design bench (``make pulse-sweep``,
+       until the last change part of the ``dco`` bench) at every corner; ``ref_spur`` at every
        corner.
-     - No plate moves in the overlap. CI run: kick per pulse pair 0.19 to 0.35 ps mean, 0.71 to
-       0.87 ps at the worst ring phase (above the 0.5 ps aim, listed); ref_spur -45.4 dBc at tt, -42.6 at ss and -51.0 at ff in the CI run (met).
+     - No plate moves in the overlap. Previous CI run's ``dco`` bench: kick per pulse pair 0.19 to
+       0.35 ps mean, 0.71 to 0.87 ps at the worst ring phase (above the 0.5 ps aim, listed);
+       ref_spur met at every corner (figures in the README).
    * - R13
      - A gate that decodes up and not dn carries a pulse as wide as the phase error (about 5 ps in
        lock), which a chain sized for 25 ps pulses swallows: a dead zone.
      - blocker
      - Series switches driven by buffered upp and buffered inverted dnp form the window at the
        plate; every gate ahead of the switches carries the whole pulse.
-     - ``dco`` bench correction against width from 0 to 30 ps, UP and DN, every corner.
-     - No dead zone: a 2 ps pulse corrects 0.2 to 1.1 ps at every corner in the CI run. The gain
-       per width deviates 42 to 69 % from a straight line (listed).
+     - Correction against width from 0 to 30 ps, UP and DN, every corner, in the ``pulse`` design
+       bench (until the last change part of the ``dco`` bench).
+     - No dead zone: a 2 ps pulse corrects 0.2 to 1.1 ps at every corner in the previous CI run's
+       ``dco`` bench. The gain per width deviates 42 to 69 % from a straight line (listed).
    * - R14
      - The all-transistor run restarted its dividers at the release, so its first error was 165 to
        235 ps and a run truly in lock would have judged no cycle.
@@ -206,7 +210,9 @@ Their status comes from the runs of this project named in each row.
      - The venv first on PATH in the CI script; release on edge 1 (5 ns in place of 25 ns before
        the release); the settling and all-transistor runs side by side.
      - CI wall time in the README.
-     - Venv on PATH and release on edge 1 built; CI's wall time is 115 minutes, over the 60-minute limit (listed).
+     - Venv on PATH and release on edge 1 built; fit runs shared between the model and loop
+       benches and split to run side by side. CI ran over
+       85 minutes, over the 60-minute limit (listed).
    * - R16
      - ptrim was scaled linearly from a probe, while K is not linear in ptrim, so K_dn landed at
        0.14 to 0.19.
@@ -251,7 +257,7 @@ Their status comes from the runs of this project named in each row.
      - minor
      - Search and check leave at most one acquire band step.
      - ``model`` bench ``lock_us`` worst over N, with each phase's cycle count.
-     - CI run: lock_us 2.34 to 2.46 us worst over N, with each phase's cycles printed.
+     - CI run: lock_us 2.35 to 2.46 us worst over N, with each phase's cycles printed.
    * - R22
      - ``dco_integral`` repeated one unit 65 times by hand, and ``dco_prop`` its units per node.
      - minor

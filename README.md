@@ -92,11 +92,11 @@ would take thousands of cycles to remove is handed back to acquire's gain. When 
 window in TRACK (run mode, integral not overridden) ends with a net count of 160 or more signs one
 way, at least 208 of 256 alike, the loop is slewing rather than locked: the sequencer enters
 REACQUIRE, and the gain grows back to KI by acquire's rule. The largest net count over any 256
-cycles in lock was 52 without noise and 90 with the budgeted noise (116 with twice that), per-cycle
-plant in the logic bench's set-up, so lock never enters it. Lock and loss of lock keep their state
+cycles in lock was 52 without noise and 90 with the budgeted noise (116 with twice that), in design
+runs of the logic around the per-cycle plant in the logic bench's set-up, so lock never enters it. Lock and loss of lock keep their state
 during the recovery: a frequency step beyond the integral's reach drives the integral to its rail in
-a few hundred cycles and sets lol (314 cycles in the logic bench case `frequency_step`), and a step
-within reach is taken up with lock held (251 cycles to leave REACQUIRE for a step of half the
+a few hundred cycles and sets lol (314 cycles in the logic bench case `frequency_step`, CI run), and
+a step within reach is taken up with lock held (251 cycles to leave REACQUIRE for a step of half the
 reach). During a recovery the lock flag can stay high for a few hundred cycles while the phase error
 is above 20 ps.
 
@@ -195,55 +195,54 @@ Rows that are not met or not built stand in `signoff/pending` with their reason.
 
 | row | limit | value | corner | run | source |
 |---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 2.85 GHz | ff, 105 C (ff, -40 C gave no value: the bench timed out) | dco bench | transistors |
+| range_low | at most 4.0 GHz | 3.22 GHz | ff, -40 C | dco bench | transistors |
 | range_high | at least 6.0 GHz | 6.83 GHz | ss, 105 C | dco bench | transistors |
-| band_overlap | at least 20 % | 29.0 % | tt, 105 C | dco bench | transistors |
+| band_overlap | at least 20 % | 31.5 % | ss, 105 C | dco bench | transistors |
 | int_unit | at most 0.05 % | 0.0405 % | ss, -40 C | dco bench | transistors |
-| div_fastest | 0 edges | 0 at five of six points (ff, -40 C timed out) | every corner, both temperatures | dco bench | transistors |
-| bandwidth | 6 to 14 MHz | 7.02 MHz | ss, N = 22 (tt 7.67, ff 8.45) | model bench | model on transistor fits |
-| peaking | at most 2 dB | 1.69 dB | ss, N = 20 (tt 1.16, ff 0.92) | model bench | model on transistor fits |
+| div_fastest | 0 edges | 0 | every corner, both temperatures | dco bench | transistors |
+| bandwidth | 6 to 14 MHz | 7.00 MHz | ss, N = 22 (tt 7.63, ff 8.44) | model bench | model on transistor fits |
+| peaking | at most 2 dB | 1.67 dB | ss, N = 20 (tt 1.18, ff 0.94) | model bench | model on transistor fits |
 | jitter | at most 4.0 ps | not built |  | model bench | model estimate |
-| lock_time | at most 3.0 us | 2.46 us | ss, N = 16 (tt 2.41, ff 2.34) | model bench | logic in Icarus around the plant on transistor fits |
-| lock_phase_typ | at most 20 ps | 3.97 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq_typ | at most 100 ppm | 17.8 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_phase | at most 20 ps | 4.14 ps | ss (tt 3.97, ff 3.12) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq | at most 100 ppm | 33.7 ppm | ss (tt 17.8, ff 23.4) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| tr_count | 0 cycles | 0 | every corner | all-transistor run | transistors |
-| tr_sign | 0 cycles | 0 with the committed selection (the CI run counted 1 at ss, see below) | every corner | all-transistor run | transistors |
-| ref_spur | at most -35 dBc | -42.6 dBc | ss (tt -45.4, ff -51.0) | all-transistor run | transistors |
+| lock_time | at most 3.0 us | 2.46 us | ss, N = 16 (tt 2.41, ff 2.35) | model bench | logic in Icarus around the plant on transistor fits |
+| lock_phase_typ | at most 20 ps | 3.62 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq_typ | at most 100 ppm | 31.7 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_phase | at most 20 ps | 3.63 ps | ss (tt 3.62, ff 3.33) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq | at most 100 ppm | 31.7 ppm | tt (ss 13.9, ff 30.1) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| tr_count | 0 cycles | 0 at tt and ss; ff not finished when this was written | every corner | all-transistor run | transistors |
+| tr_sign | 0 cycles | 0 at tt and ss; ff not finished when this was written | every corner | all-transistor run | transistors |
+| ref_spur | at most -35 dBc | -42.6 dBc | ss (tt -45.4); ff not finished when this was written | all-transistor run | transistors |
 | power | at most 20 mW | 1.77 mW | tt | all-transistor run | transistors |
 | model_phase_step | at most 20 % | not built |  | loop bench | model against transistors |
 | model_int_step | at most 20 % | not built |  | loop bench | model against transistors |
 | static_phase | at most 6 ps | not built |  | spe bench | transistors |
-| logic_bench | 0 cases | 2 cases, missed |  | logic bench | RTL around the plant (nominal tables) |
+| logic_bench | 0 cases | 0 of 34 | none (Icarus) | logic bench | RTL around the plant (nominal tables) |
 | logic_reset | 0 bits | 0 | none (Icarus) | logic bench | RTL |
 | flow_violations | 0 | not built |  | flow bench | routed logic |
 | flow_setup | at least 0 ns | not built |  | flow bench | routed logic |
 | flow_hold | at least 0 ns | not built |  | flow bench | routed logic |
-| tr_judged (the project's own) | at least 4 cycles | 5 | every corner | all-transistor run | transistors |
+| tr_judged (the project's own) | at least 4 cycles | 5 at tt and ss; ff not finished when this was written | every corner | all-transistor run | transistors |
 | jitter_stretch (stretch) | at most 3.0 ps | not built |  | model bench | model estimate |
 | range_high_wire2x (stretch) | at least 6.0 GHz | 6.69 GHz | ss, wires doubled | dco bench | transistors |
 | range_low_wire2x (stretch) | at most 4.0 GHz | 1.16 GHz | ss, wires doubled | dco bench | transistors |
-| band_overlap_wire2x (stretch) | at least 20 % | 30.3 % | ss, wires doubled | dco bench | transistors |
+| band_overlap_wire2x (stretch) | at least 20 % | 18.9 %, not met (listed) | ss, wires doubled | dco bench | transistors |
 
-The two failed logic cases come from the track gain. The model meets the peaking limit at every
-corner only with KI = 9 (a step of 2^-9 units a cycle), which is now the reset value. At that gain
-the integral slews one unit in 512 cycles, so `bypass_track` (a 4-unit preset error) does not
-settle within its run, and `frequency_step` (a step beyond the integral's reach) does not set lol
-within its run, because the integral needs about 16 000 cycles to reach its rail. The model's
-integral gain is an upper bound until the noise estimate enters the phase spread, so a lower KI
-may hold the peaking limit once it does.
+The logic bench runs 34 cases of the logic in Icarus around the per-cycle plant on the nominal
+tables, and every case passes. Calibration bypass now runs acquire's growing gain before track, and
+slew recovery (see Control logic) takes a track loop that is slewing back to acquire's gain, so the
+cases `bypass_track` (a 5-unit preset error, locked in 0.19 us in the CI run) and `frequency_step`
+(lol after 314 cycles) pass at the track gain KI = 9 with their limits and run lengths unchanged.
 
 The `model` bench's own figures (model on transistor fits, CI run):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | ptrim chosen by the logic's trim at N = 16, 20, 24 | 10, 10, 9 | 8, 8, 7 | 12, 13, 11 |
-| K_up, K_dn at N = 20 (small-signal slope of the measured correction) | 0.174, 0.156 | 0.166, 0.091 | 0.159, 0.183 |
-| sampler offset | 0.11 ps | 0.07 ps | 0.13 ps |
+| K_up, K_dn at N = 20 (small-signal slope of the measured correction) | 0.174, 0.155 | 0.166, 0.091 | 0.163, 0.184 |
+| sampler offset | 0.11 ps | 0.07 ps | 0.12 ps |
 | divider delay | 71.5 ps | 102.4 ps | 51.3 ps |
-| PFD reset overlap | 38.9 ps | 55.1 ps | 28.5 ps |
-| cycles of start, search, check, trim, acquire in the longest cold start | 4, 254, 134, 143, 192 | 4, 256, 134, 147, 160 | 4, 249, 134, 141, 176 |
+| PFD reset overlap | 38.9 ps | 55.2 ps | 28.5 ps |
+| cycles of start, search, check, trim, acquire in the longest cold start | 4, 254, 134, 143, 224 | 4, 256, 134, 147, 160 | 4, 249, 134, 141, 176 |
+| least track gain KI whose peaking meets the limit | 9 | 9 | 8 |
 
 The lock flag's own 256-cycle window follows the lock time and is not part of it.
 
@@ -251,29 +250,47 @@ The `loop` bench's own figures (CI run):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, ptrim and lock code at N = 20 | 99, 10, 10.4 | 28, 8, 41.1 | 180, 13, 15.3 |
-| first error of the all-transistor run | 2.5 ps | 4.8 ps | 1.4 ps |
-| phase errors of the ten compares (ps) | 2.5, 0.4, -2.1, -4.1, -5.7, -27.0, -23.9, -22.0, 20.2, 15.5, 11.5 | 4.8, 1.0, -2.1, -4.6, -6.5, -29.0, -29.0, -27.9, 12.0, 7.1, 2.9 | 1.4, 0.1, -1.6, -2.6, -3.3, -23.8, -20.5, -17.9, 24.8, 19.9, 15.8 |
-| first error and settling time of the settling run | 298 ps, 99.7 ns | 333 ps, 123.7 ns | 281 ps, 91.7 ns |
+| band, ptrim and lock code at N = 20 | 99, 10, 10.4 | 28, 8, 41.2 | 180, 13, 15.3 (fit) |
+| first error of the all-transistor run | 2.5 ps | 4.8 ps | not finished |
+| phase errors of the ten compares (ps) | 2.5, 0.4, -2.1, -4.1, -5.7, -27.0, -23.9, -22.0, 20.2, 15.5, 11.5 | 4.8, 1.0, -2.1, -4.6, -6.5, -29.0, -27.9, -28.0, 12.9, 6.8, 2.7 | not finished |
+| first error and settling time of the settling run | 298 ps, 99.7 ns | 333 ps, 123.7 ns | 280 ps, 87.7 ns |
 
 Between the reference edges, every ring edge of the five undisturbed compares stays within -0.7 to
 +1.0 ps (tt), -1.0 to +2.4 ps (ss) and -0.5 to +0.7 ps (ff) of a straight line through them
-(CI run's waveforms, transistors), so the ring does not saw inside the cycle.
+(waveforms of the previous CI run, transistors), so the ring does not saw inside the cycle.
 
-At ss the PFD's own zero lies about 7 ps from the 50 % crossings of its input nodes (over the run,
-the UP width less the DN width is the measured error plus 7.2 ps). Before the first reference move
+At ss the PFD's own zero lies about 7 ps from the 50 % crossings of its input nodes (over the
+previous CI run's all-transistor run, the UP width less the DN width is the measured error plus
+7.2 ps). Before the first reference move
 the loop rests near that zero, so at compare 4 the measured error was -6.5 ps while the PFD and the
 sampler both said "late". The sign check therefore judges the compares from the first reference
-move on, where every error is one that a correct loop must correct; in the CI run it judged the
-five compares before the first move as well and counted that compare at ss as wrong. The figures
-above for tr_sign and tr_judged are those of the committed selection, computed from the CI run's
-waveforms. The offset itself is listed in `signoff/pending`.
+move on, where every error is one that a correct loop must correct; the run before this one judged
+the five compares before the first move as well and counted that compare at ss as wrong. The
+offset itself is listed in `signoff/pending`.
 
 The `dco` bench's own figures (transistors, CI run):
 
 | figure | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C | ss, wires doubled |
 |---|---|---|---|---|---|---|---|
-| PFD reset overlap (ps) | 37.1 | 42.4 | 49.9 | 56.6 | timed out | 33.2 | 71.9 |
+| fastest band, integral 8 (GHz) | 11.47 | 10.61 | 7.27 | 6.83 | 17.35 | 15.90 | 6.69 |
+| slowest band, integral 56 (GHz) | 2.08 | 1.86 | 1.32 | 1.19 | 3.22 | 2.85 | 1.16 |
+| least band overlap (%) | 39.2 | 39.1 | 40.8 | 31.5 | 33.9 | 32.6 | 18.9 |
+| largest integral unit (%) | 0.0371 | 0.0351 | 0.0405 | 0.0384 | 0.0320 | 0.0307 | 0.0334 |
+| divider edges missing or extra | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| PFD reset overlap (ps) | 37.1 | 42.4 | 49.9 | 56.6 | 29.0 | 33.2 | 71.9 |
+| idle frequency shift over ptrim 0 to 31 (units) | 0.52 | 0.68 | 0.94 | 0.50 | 0.87 | 0.78 | 0.79 |
+| band LSB in integral units | 32.5 | 32.6 | 31.9 | 31.9 | 34.1 | 34.9 | 39.7 |
+| DCO power on the 5 GHz band (mW) | 1.63 | 1.51 | 1.37 | 1.24 | 1.87 | 1.73 | 1.26 |
+
+The least band overlap reads 31 to 41 % in this run against 29 % in the run before, whose worst
+pair (bands 120 and 121 at tt, 105 C) reads 42 % here. The table now runs one drive group a run,
+so each band is measured after a different settling history; both runs meet the limit.
+
+The pulse sweep's figures (transistors, the `dco` bench of the previous CI run, before the sweep
+became the `pulse` design bench; ff, -40 C timed out there):
+
+| figure | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C | ss, wires doubled |
+|---|---|---|---|---|---|---|---|
 | kick per pulse pair, mean over phases (ps) | 0.26 | 0.35 | -0.19 | -0.22 | timed out | 0.33 | -1.08 |
 | kick per pulse pair, worst phase (ps) | 0.83 | 0.87 | -0.71 | -0.85 | timed out | 0.74 | -1.47 |
 | K_up, K_dn at the held-step trim code | 0.253, 0.247 | 0.274, 0.244 | 0.279, 0.204 | 0.280, 0.193 | timed out | 0.253, 0.267 | |
@@ -281,9 +298,6 @@ The `dco` bench's own figures (transistors, CI run):
 | UP correction at 2, 5, 10, 30 ps (ps) | 0.84, 1.84, 3.11, 7.91 | 1.06, 2.10, 3.59, 8.72 | 0.39, 1.52, 3.16, 8.16 | 0.34, 1.48, 3.14, 8.07 | timed out | 1.03, 2.10, 3.30, 8.08 | |
 | DN correction at 2, 5, 10, 30 ps (ps) | 0.25, 0.87, 2.16, 7.10 | 0.22, 0.87, 2.09, 7.05 | 0.55, 0.84, 1.78, 6.29 | 0.64, 1.07, 1.89, 6.09 | timed out | 0.33, 1.30, 2.70, 7.73 | |
 | deviation of the gain from a straight line (%) | 50 | 45 | 69 | 42 | timed out | 65 | |
-| idle frequency shift over ptrim 0 to 31 (units) | 0.49 | 0.70 | 1.01 | 0.53 | timed out | 0.53 | |
-| band LSB in integral units | 32.5 | 32.6 | 31.9 | 31.9 | timed out | 34.9 | |
-| DCO power on the 5 GHz band (mW) | 1.64 | 1.48 | 1.37 | 1.24 | timed out | 1.74 | |
 
 The correction has no dead zone: a 2 ps pulse corrects 0.2 to 1.1 ps at every corner, in the right
 direction. The gain per width is not yet constant (UP is compressive at tt and ff, DN expands at
@@ -292,7 +306,7 @@ small widths), and K_up/K_dn is 1.37 to 1.45 at ss; both are listed as open.
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 Tuning curves at tt from the `dco` bench of the CI run (transistors): each bar is one band, from
-integral code 64 to 0, for the bands that reach into 4 to 6 GHz.
+integral code 64 to 0, for the bands that reach into 4 to 6 GHz and their neighbours.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -358,25 +372,21 @@ settling run yields its core to the all-transistor run beside it (nice 5).
 ## Simulator speed
 
 The times below were read from runs on this project's 8-core machine, one ngspice thread a run.
-They set the form of the loop check.
+They set the form of the loop check and of CI.
 
 | run | simulated | time | rate |
 |---|---|---|---|
 | DCO alone, all banks (about 650 devices), 4 ps steps, KLU | 10 ns | about 50 s | about 12 ns a minute |
-| one band point of the DCO bench | 2 ns | 10 to 16 s | |
-| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 13 to 16 min beside other runs | about 25 ns a minute |
-| all-transistor pre-run to 0.6 ns past the release | 5.6 ns | 122 to 150 s | about 2.5 ns a minute |
-| all-transistor run, chgtol 1e-16 (design runs with the first loop's array, tt and ss) | 49.5 ns | 19 to 23 min | 2.2 to 2.6 ns a minute |
-| all-transistor run, chgtol 1e-18 (CI run, tt, ss, ff) | 49.5 ns | 28 to 45 min | 1.1 to 1.8 ns a minute |
-| `model` bench, one corner (fits, two cold starts, z-domain model) | | 17 to 35 min in the CI run | |
-| `dco` bench, one corner and temperature | | 17 to 41 min in design runs; ff, -40 C did not finish in the CI run | |
-| `logic` bench, every case | | 75 to 93 s on two processes | |
+| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 11 to 22 min in the CI run, at lower priority beside the all-transistor run | |
+| all-transistor pre-run to 0.6 ns past the release | 5.6 ns | 250 to 364 s in the CI run | |
+| all-transistor run, chgtol 1e-18 | 49.5 ns | 23 min (ss) and 36 min (tt) in the CI run; ff had run over 40 min and not finished when this was written | 1.4 to 2.1 |
+| `model` bench, one corner (fits, two cold starts, z-domain model) | | 24 min at tt and ss (in the first wave, beside the six `dco` runs), 13 min at ff (later) | |
+| `dco` bench, one corner and temperature | | 23 to 37 min in the CI run, six side by side with two `model` runs (ss with doubled wires: 12 min, later) | |
+| `logic` bench, every case | | 220 s in the CI run, on two processes beside the loop runs | |
 
-The all-transistor run simulates about 55 ns with its pre-run, against 95 ns in the first loop,
-because the logic now releases the dividers on reference edge 1. The time-step setting of the loop
-runs and of the fits that feed them was chosen from a comparison on the all-transistor deck at tt
-over 6 ns, ring free-running, band 128, integral 32, ptrim 16 (wall times are noisy because the
-machine was loaded, the iteration counts are not):
+The time-step setting of the loop runs and of the fits that feed them was chosen from a comparison
+on the all-transistor deck at tt over 6 ns, ring free-running, band 128, integral 32, ptrim 16
+(wall times are noisy because the machine was loaded, the iteration counts are not):
 
 | setting | wall | steps accepted, rejected | iterations | ring period against a 1 ps step |
 |---|---|---|---|---|
@@ -387,26 +397,42 @@ machine was loaded, the iteration counts are not):
 | 4 ps, abstol 1e-12, chgtol 1e-15 | 59 s | 1555, 55 | 5777 | +916 ppm |
 | 6 ps, abstol 1e-12, chgtol 1e-15 | 102 s | 1102, 75 | 4584 | +2100 ppm |
 
-The looser charge tolerances are two to three times faster, but with the first loop's array they
-stopped the run at a PFD compare ("timestep too small", chgtol 1e-15 at tt and 1e-16 at ff), so the
-loop runs keep chgtol 1e-18. XSPICE devices cut ngspice's time-step tolerance `trtol` from 7 to 1,
+The looser settings stop the all-transistor run: chgtol 1e-15 at tt and 1e-16 at ff with the
+first loop's array, chgtol 1e-16 at ff again with the repaired array (10.45 ns, at its first
+compare), and Gear integration with ngspice's default tolerances at ff (8.10 ns). abstol 1e-12
+with chgtol 1e-18 finished at ss, and at tt had not finished after 47 minutes, nor had the chosen
+setting run beside it. So the loop runs and the fits keep
+abstol 1e-13 and chgtol 1e-18. XSPICE devices cut ngspice's time-step tolerance `trtol` from 7 to 1,
 which made the co-simulated runs 2.2 times slower; the loop decks set `xtrtol=7` to keep the analog
 tolerance.
+
+The DCO bench's settings were compared on the DCO alone at tt (band 94, integral 32, ptrim 16,
+idle ring over 3.8 ns), two to five runs side by side, so the wall times are rough:
+
+| setting | wall | ring period against a 1 ps step |
+|---|---|---|
+| trapezoidal, abstol 1e-13, chgtol 1e-18, 1 ps | 115 s | reference (193.50 ps) |
+| trapezoidal, abstol 1e-13, chgtol 1e-18, 4 ps (the loop setting) | 66 s | +578 ppm |
+| trapezoidal, default tolerances, 4 ps | 28 s | +1270 ppm |
+| trapezoidal, default tolerances, 6 ps (band table) | 28 s | +2960 ppm |
+| Gear, default tolerances, 2 ps | 76 s | +1210 ppm |
+| Gear, default tolerances, 3 ps | 54 s | +2750 ppm |
+| Gear, default tolerances, 4 ps (divider runs) | 30 s | +4830 ppm |
+| trapezoidal with xmu = 0.4, loop tolerances, 4 ps | 70 s | -7300 ppm |
 
 An all-transistor settle from 250 ps of phase error needs about 15 cycles to settle and 25 more to
 judge, about 160 ns or over an hour a corner, which is more than the 30 minutes a corner that the
 specification allows. The two-run form therefore stands: the settling run gives the lock figures,
 and the all-transistor run gives count, sign, spur and power.
 
-CI's wall time on a clean clone with an empty HOME was 6896 s (115 minutes) on 8 cores, far
-over the 60-minute limit, and `signoff run` ended SIGNOFF FAIL. The `dco` bench at ff, -40 C did
-not finish: its divider case on band 151 with UP held stops ngspice's time step ("trouble with
-node band7") at a 3 ps step and crawls at 2.25 ps, so every DCO row lost its ff, -40 C value. The
-sign check also counted the ss compare described under Results. The loop benches start only
-after six `dco` runs and two `model` runs have freed their slots, about 30 minutes in, and then
-take 50 to 80 minutes each (fit 18 to 32 minutes, all-transistor run 28 to 45 minutes beside the
-settling run). Both faults are listed in `signoff/pending`, and the run's other figures are those
-of the tables above.
+The CI run on a clean clone with an empty HOME at the end of this change had not ended when this
+was written: 85 minutes in, its last run, the all-transistor run at ff, was still going, over the
+60-minute limit (listed as `ci-time`). Every other run had finished and met its rows. Set-up, build
+and the tests took 2.5 minutes. signoff runs the benches in the order of the specification's rows,
+eight at a time: the six `dco` runs and the `model` runs at tt and ss first (done 23 to 37 minutes
+in), then the `model` run at ff, the three `loop` runs, the logic bench and the `dco` run with
+doubled wires. Each loop run needs a slot and its corner's fits, and its all-transistor run then
+takes 23 to 40 minutes or more at chgtol 1e-18, so the loop run at ff ends last.
 
 ## Open items
 
@@ -415,6 +441,6 @@ parts still to come are the noise estimate (the jitter rows), the hold-mode all-
 its comparison with the model, the mismatch bench, the logic's OpenROAD flow, the track-mode band
 step for drift, the circuit and flow faults, the datasheet and the integration guide. Open in the
 design are the proportional array's linearity, its kick at the worst ring phase and its gain ratio
-at ss, the PFD's zero offset at ss, the slow integral slew that KI = 9 brings, and CI's wall time.
+at ss, the PFD's zero offset at ss, and CI's wall time.
 The review findings and their status are in the design review table in the doc folder, and the
 failures met while designing in the design failures list beside it.

@@ -194,3 +194,8 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: in the first CI run with shared fit runs, the loop bench at tt started 18 minutes in and ran every fit deck again, though the model bench had run the same decks.
 - Cause: the key of a shared deck took in the include lines themselves, and each bench includes the corner's header and cells from its own run folder.
 - Fix: an include line enters the key through its file's contents only; the test hands the second bench equal files in its own folder.
+
+## DCO runs timed out at lower priority
+- Symptom: in a CI run on a clean clone the six `dco` runs were still counting dividers at their 40-minute time-out, and the loop run at ff could not start until they were killed, 40 minutes in.
+- Cause: the DCO bench had lowered its own priority (nice 5) so that the fits would go first. It still held its sign-off slot while it waited for cores.
+- Fix: the DCO bench runs at normal priority, and its time-out is 60 minutes.
