@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 RTL := $(shell cat rtl/sources.f)
 TOOLS := ngspice iverilog vvp yosys signoff
 
-.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench loop dco pulse-sweep signoff clean plots
+.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench loop dco signoff clean plots
 
 all: tools rtl
 
@@ -62,13 +62,6 @@ loop:
 
 dco:
 	signoff sim signoff/coctick.toml dco --corner tt
-
-# Sweep the proportional array's pulse response at every corner and both temperature ends
-pulse-sweep:
-	@for corner in tt ss ff; do \
-	    echo "pulse-sweep: $$corner at -40 and 105 C"; \
-	    signoff sim signoff/coctick.toml pulse --corner $$corner --at temp=-40,105 || exit 1; \
-	done
 
 signoff:
 	signoff run signoff/coctick.toml

@@ -1,4 +1,4 @@
-"""DCO bench: band table, integral unit, dividers, and the pulse sweep"""
+"""DCO bench: band table, integral unit, dividers and pulse sweep"""
 
 import concurrent.futures
 import os
@@ -15,7 +15,9 @@ LOW, HIGH = 4.0e9, 6.0e9
 DIVIDER_TOP = 6.0e9
 K_TARGET = 0.21
 WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 30e-12)
-PULSE_PHASES = 3
+PULSE_PHASES = 2
+# Run the stretch point with doubled wire loads behind every other run of CI: its rows gate nothing
+STRETCH_NICENESS = 10
 PROBES = ("v(xdco.n1)", "v(xdco.n2)")
 SETTLE = 0.06e-9
 GROUP_SETTLE = 0.8e-9
@@ -241,7 +243,7 @@ def integral_for(measured, code, target):
     return (1 / target - 1 / fast) / (1 / slow - 1 / fast) * dco.UNITS
 
 
-def finer(run, step, *arguments, gear=False):
+def finer(run, step, *arguments, gear=False, **keywords):
     """run(*arguments, step), then with Gear integration, then with Gear at 3/4 of step, if ngspice's time step collapses.
 
     gear=True starts with Gear, for runs that count edges and take no period from the ring.
@@ -254,7 +256,7 @@ def finer(run, step, *arguments, gear=False):
     attempts = [(step, "trap"), (step, "gear"), (0.75 * step, "gear")][1 if gear else 0:]
     for index, (attempt, method) in enumerate(attempts):
         try:
-            return run(*arguments, attempt, method=method)
+            return run(*arguments, attempt, method=method, **keywords)
         except ngspice.SimulationError as error:
             if "too small" not in str(error) or index + 1 == len(attempts):
                 raise
@@ -276,8 +278,8 @@ def pulse_sweep(vdd, folder, band, guess, step):
     held_trim = dco.trim_code(31, s_dn, K_TARGET)
     dco.log(f"band {band}: held DN {s_dn * 100:.1f} % and UP {s_up * 100:.1f} % at ptrim 31, held-step trim "
             f"{held_trim}, PFD reset overlap {overlap * 1e12:.1f} ps")
-    pulses = finer(dco.pulse_response, 2.5e-12, vdd, folder, "pulse", band, 32, held_trim, overlap, WIDTHS,
-                   PULSE_PHASES)
+    pulses = finer(dco.pulse_response, step, vdd, folder, "pulse", band, 32, held_trim, overlap, WIDTHS,
+                   PULSE_PHASES, period=1 / guess)
     figures = {"band_5ghz": band, "s_dn31_pct": s_dn * 100, "s_up31_pct": s_up * 100, "ptrim_held": held_trim,
                "pfd_overlap_ps": overlap * 1e12, "kick_ps": pulses["pair_advance_s"] * 1e12,
                "kick_worst_ps": pulses["pair_advance_worst_s"] * 1e12}
@@ -303,13 +305,20 @@ def pulse_sweep(vdd, folder, band, guess, step):
     return figures
 
 
-def main(pulse_mode=False):
-    """Figures of the DCO rows, or with pulse_mode those of the proportional array's pulse sweep."""
+def main():
+    """Figures of the DCO rows and of the proportional array's pulse sweep.
+
+    With wire loads scaled (the stretch rows), only the scan and the band table run.
+    """
     settings = dco.environment()
     vdd = settings["vdd"]
     corner = settings["corner"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/dco")) / "dco"
     step = 3e-12 if corner == "ff" else 4e-12
+    stretch = float(os.environ.get("SIGNOFF_WSCALE", "1")) != 1.0
+    if stretch:
+        os.nice(STRETCH_NICENESS)
+        dco.log(f"wire loads scaled: scan and band table only, at priority {STRETCH_NICENESS}")
     figures = {}
 
     # Find each group's ends and the range points
@@ -335,19 +344,22 @@ def main(pulse_mode=False):
     guess5 = band_frequency(found, near5 // dco.CAPS, near5 % dco.CAPS, 32)
     fastest = ("fastest", dco.levels(0, 0), 1 / found[("group", 0, 0, 0)][0])
 
-    if pulse_mode:
-        figures.update(pulse_sweep(vdd, folder, near5, guess5, step))
-        return figures
-
-    # Run the band table, the PFD overlap and the fastest divider case side by side
+    # Run the band table, the pulse sweep and the fastest divider case side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         # Time the band table at 6 ps: the coarser step moves neighbouring bands alike, so overlaps hold
         table_job = pool.submit(table_run, vdd, folder, codes, found, near5, 6e-12)
-        overlap_job = pool.submit(dco.pfd_overlap, vdd, folder)
-        fastest_job = pool.submit(finer, divider_run, step, vdd, folder, [fastest], "dividers0", gear=True)
-        overlap = overlap_job.result()
+        if stretch:
+            overlap_job = pool.submit(dco.pfd_overlap, vdd, folder)
+        else:
+            pulse_job = pool.submit(pulse_sweep, vdd, folder, near5, guess5, step)
+            fastest_job = pool.submit(finer, divider_run, step, vdd, folder, [fastest], "dividers0", gear=True)
         measured = table_job.result()
-        errors = fastest_job.result()
+        if stretch:
+            overlap = overlap_job.result()
+        else:
+            figures.update(pulse_job.result())
+            overlap = figures["pfd_overlap_ps"] * 1e-12
+            errors = fastest_job.result()
     dco.log(f"PFD reset overlap {overlap * 1e12:.1f} ps")
 
     fast = [measured[("band", c, 0)][0] for c in codes]
@@ -376,6 +388,9 @@ def main(pulse_mode=False):
     figures["f_band_5ghz_ghz"] = f_idle / 1e9
     figures["pfd_overlap_ps"] = overlap * 1e12
 
+    if stretch:
+        return figures
+
     # Count divider edges at 6.0 GHz with UP held
     top = [c for c in codes if integral_for(measured, c, DIVIDER_TOP) is not None]
     if not top:
@@ -394,7 +409,9 @@ def main(pulse_mode=False):
 
 if __name__ == "__main__":
     try:
-        for name, value in main(pulse_mode="--pulse" in sys.argv[1:]).items():
+        figures = main()
+        figures.update(ngspice.usage_figures("ngspice"))
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
     except (ngspice.SimulationError, dco.DcoError) as error:
         print(f"dco: failed: {error}", file=sys.stderr)

@@ -16,32 +16,45 @@ N_DIV = 20
 KI = 2
 OFFSET_UNITS = 10.0
 PHASE_STEP = -250e-12
-SETTLE_CYCLES = 90
+# The settling run ends 100 ns or more after the slowest corner settled (124 ns after the release at ss)
+SETTLE_CYCLES = 72
 WINDOW = 100e-9
 # The wrapper boots the logic before reference edge 0, so the sequencer loads the codes on edge 0
 # and releases div_rst on edge 1.
 RELEASE_EDGE = 1
-RUN_CYCLES = 10
-UNDISTURBED = 5
-# Reference moves (compare index, seconds): later, then earlier, each above the static phase limit
-REFERENCE_STEPS = [(5, 20e-12), (8, -40e-12)]
+# The run-mode compares go as two runs of five, side by side after one pre-run, because one run of
+# ten would be the longest chain of CI (over 40 minutes at ff): the quiet run's four undisturbed
+# cycles give spur and power, the steps run's reference moves give the sign check, and both runs
+# give the count check.
+QUIET_COMPARES = 5
+UNDISTURBED = 4
+STEP_COMPARES = 5
+# Reference moves of the steps run (compare index, seconds): later on the placed edge itself, then
+# earlier, each above the static phase limit, the second large enough to turn the error's sign. The
+# sampled sign of a compare is read before the next reference edge, so the last compare of a run is
+# not judged: compares 0 to 3 are.
+REFERENCE_STEPS = [(0, 20e-12), (1, -50e-12)]
 # The detector's zero may sit anywhere inside the specification's static phase error, so smaller
 # errors measured at the detector's input nodes are not judged for sign.
 SIGN_RESOLUTION = 6e-12
 # Judge signs from the first reference move on. Before it the loop rests at the detector's own zero,
 # which at ss lies about 7 ps from the crossings of the detector's input nodes.
 FIRST_JUDGED = REFERENCE_STEPS[0][0]
-# Ring period over this span before the release
-PERIOD_SPAN = 2e-9
+# The all-transistor runs shorten the reference cycle before the release from 4 ns to 2 ns: the
+# codes load on edge 0, and the ring settles on them within 0.8 ns. The settling run keeps 4 ns.
+FIRST_CYCLE_CUT = 2e-9
+# Ring period over this span before the release, which begins 1 ns after the codes load
+PERIOD_SPAN = 1.0e-9
 
 
-def edge_time(index):
-    return 1e-9 + index / loop.F_REF
+def edge_time(index, cut=0.0):
+    """Time of reference edge index; cut shortens the first cycle."""
+    return 1e-9 + index / loop.F_REF - (cut if index >= 1 else 0.0)
 
 
-def check_release(release):
+def check_release(release, cut=0.0):
     """Fail unless div_rst fell once, between the expected reference edge and the next."""
-    if release.size != 1 or not edge_time(RELEASE_EDGE) < release[0] < edge_time(RELEASE_EDGE + 1):
+    if release.size != 1 or not edge_time(RELEASE_EDGE, cut) < release[0] < edge_time(RELEASE_EDGE + 1, cut):
         raise ngspice.SimulationError(f"div_rst fell at {release} s, not once after reference edge {RELEASE_EDGE}")
 
 
@@ -75,15 +88,16 @@ def level_at(wave, moment, vdd):
 def place_reference(fit_result, vdd, folder, compiled, restart):
     """Run the deck up to the release and return the reference move that puts edge RELEASE_EDGE + 1 on the first
     divider edge, with the pre-run's figures."""
-    stop = edge_time(RELEASE_EDGE) + 0.6e-9
+    stop = edge_time(RELEASE_EDGE, FIRST_CYCLE_CUT) + 0.6e-9
     loop.log(f"pre-run: all-transistor deck to {stop * 1e9:.2f} ns")
     began = time.monotonic()
-    ngspice.simulate(loop.transistor_body(compiled, vdd, stop, data="prerun.txt"), folder, "prerun", minutes=20)
+    ngspice.simulate(loop.transistor_body(compiled, vdd, stop, shifts=[(1, -FIRST_CYCLE_CUT)], data="prerun.txt"),
+                     folder, "prerun", minutes=20)
     wall = time.monotonic() - began
     waves = loop.read_waves(Path(folder) / "prerun.txt", loop.TRANSISTOR_WAVES + ["supply"])
     half = vdd / 2
     release = measure.crossings(*waves["div_rst"], half, rising=False)
-    check_release(release)
+    check_release(release, FIRST_CYCLE_CUT)
     ring = measure.crossings(*waves["ring"], half)
     q2 = measure.crossings(*waves["q2"], half)
 
@@ -106,7 +120,7 @@ def place_reference(fit_result, vdd, folder, compiled, restart):
     # Place the reference edge after the release on it, through the buffer's own delay
     source = measure.crossings(*waves["ref_source"], half)
     buffer = measure.buffer_delay(source, measure.crossings(*waves["ref_clk"], half))
-    nominal = edge_time(RELEASE_EDGE + 1) + 0.5 * loop.EDGE + buffer
+    nominal = edge_time(RELEASE_EDGE + 1, FIRST_CYCLE_CUT) + 0.5 * loop.EDGE + buffer
     move = predicted - nominal
     loop.log(f"pre-run: release at {release[0] * 1e9:.4f} ns, ring period {period * 1e12:.3f} ps (dither change "
              f"{dither:+d}), prescaler started by the ring edge at {start * 1e9:.4f} ns and {lag * 1e12:.1f} ps late "
@@ -119,59 +133,86 @@ def place_reference(fit_result, vdd, folder, compiled, restart):
     return move, {"tr_prerun_wall_s": wall, "tr_prerun_ns": stop * 1e9, "tr_reference_move_ps": move * 1e12}
 
 
-def transistor(fit_result, vdd, folder):
-    """The all-transistor run, started in lock, and its count, sign, spur and power."""
-    folder = Path(folder)
-    compiled = cosim.compile_logic(folder, "logic_transistor", fit_result.band, fit_result.ptrim,
-                                   fit_result.lock_code, KI, N_DIV // 2)
-    restart = loop.divider_restart(vdd, folder, loop.PERIOD_TARGET)
-    move, figures = place_reference(fit_result, vdd, folder, compiled, restart)
-
-    # Run ten compares from the placed edge, with the reference steps
+def transistor_run(compiled, vdd, folder, name, move, steps, compares):
+    """One all-transistor run from the placed edge: its waves after the release, phase errors and count errors."""
     first = RELEASE_EDGE + 1
-    shifts = [(first, move)] + [(first + index, step) for index, step in REFERENCE_STEPS]
-    stop = edge_time(first + RUN_CYCLES) + move + sum(step for _, step in REFERENCE_STEPS) + 0.3e-9
-    loop.log(f"all-transistor run: band {fit_result.band}, integral {fit_result.lock_code:.2f}, ptrim "
-             f"{fit_result.ptrim}, {RUN_CYCLES} compares to {stop * 1e9:.2f} ns, reference steps "
-             + ", ".join(f"{step * 1e12:+.0f} ps at compare {index}" for index, step in REFERENCE_STEPS))
+    shifts = [(1, -FIRST_CYCLE_CUT), (first, move)] + [(first + index, step) for index, step in steps]
+    stop = edge_time(first + compares - 1, FIRST_CYCLE_CUT) + move + sum(step for _, step in steps) + 0.3e-9
+    loop.log(f"{name} run: {compares} compares to {stop * 1e9:.2f} ns"
+             + "".join(f", reference step {step * 1e12:+.0f} ps at compare {index}" for index, step in steps))
     began = time.monotonic()
-    ngspice.simulate(loop.transistor_body(compiled, vdd, stop, shifts=shifts), folder, "transistor", minutes=60)
+    ngspice.simulate(loop.transistor_body(compiled, vdd, stop, shifts=shifts, data=f"{name}.txt"), folder, name,
+                     minutes=60)
     wall = time.monotonic() - began
-    waves = loop.read_waves(folder / "transistor.txt", loop.TRANSISTOR_WAVES + ["supply"])
+    waves = loop.read_waves(Path(folder) / f"{name}.txt", loop.TRANSISTOR_WAVES + ["supply"])
     half = vdd / 2
     ref = measure.crossings(*waves["ref_clk"], half)
     div = measure.crossings(*waves["div_clk"], half)
     ring = measure.crossings(*waves["ring"], half)
     release = measure.crossings(*waves["div_rst"], half, rising=False)
-    check_release(release)
+    check_release(release, FIRST_CYCLE_CUT)
 
     # Judge the compares from the placed edge on
     ref = ref[ref > release[0]]
-    if ref.size < RUN_CYCLES + 1:
-        raise ngspice.SimulationError(f"the run holds {ref.size} reference edges after the release; "
-                                      f"{RUN_CYCLES + 1} are needed")
+    if ref.size < compares:
+        raise ngspice.SimulationError(f"the {name} run holds {ref.size} reference edges after the release; "
+                                      f"{compares} are needed")
     times, errors = measure.phase_errors(ref, div)
-    if times.size < RUN_CYCLES or times[0] != ref[0]:
-        raise ngspice.SimulationError(f"only {times.size} of the {RUN_CYCLES} compares found a divider edge")
+    if times.size < compares or times[0] != ref[0]:
+        raise ngspice.SimulationError(f"only {times.size} of the {compares} compares of the {name} run found a "
+                                      f"divider edge")
 
     # Count DCO cycles between divider edges, because in lock a ring edge can sit on a reference edge
     counted = measure.count_errors(measure.divider_windows(div[div > ref[0] - 0.5 / loop.F_REF], ring), ring, N_DIV)
+    simulated = float(waves["supply"][0][-1])
+    loop.log(f"{name} run: phase errors {', '.join(f'{error * 1e12:.1f}' for error in errors)} ps; {counted} count "
+             f"errors, {wall:.0f} s for {simulated * 1e9:.1f} ns")
+    return dict(waves=waves, ref=ref, div=div, ring=ring, errors=errors, counted=counted, wall=wall,
+                simulated=simulated)
+
+
+def transistor(fit_result, vdd, folder, restart):
+    """The all-transistor runs, started in lock: the quiet run's spur and power, the steps run's sign check and
+    both runs' count check. restart is the divider restart fit."""
+    folder = Path(folder)
+    compiled = cosim.compile_logic(folder, "logic_transistor", fit_result.band, fit_result.ptrim,
+                                   fit_result.lock_code, KI, N_DIV // 2)
+    move, figures = place_reference(fit_result, vdd, folder, compiled, restart)
+    loop.log(f"all-transistor runs: band {fit_result.band}, integral {fit_result.lock_code:.2f}, ptrim "
+             f"{fit_result.ptrim}, quiet and steps runs side by side")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        quiet_job = pool.submit(transistor_run, compiled, vdd, folder, "quiet", move, [], QUIET_COMPARES)
+        steps_job = pool.submit(transistor_run, compiled, vdd, folder, "steps", move, REFERENCE_STEPS, STEP_COMPARES)
+        quiet, steps = quiet_job.result(), steps_job.result()
+
+    # Take spur and power over the quiet run's undisturbed compares
+    ref, ring, waves = quiet["ref"], quiet["ring"], quiet["waves"]
+    # Take the ring edges on both sides of the undisturbed span too, so they span the whole
+    # reference periods that the spur fit trims them to
+    before, past = ring[ring <= ref[0]], ring[ring > ref[UNDISTURBED]]
+    if before.size == 0 or past.size == 0:
+        raise ngspice.SimulationError("the quiet run holds no ring edge before its first or after its last compare")
+    inside = (ring >= before[-1]) & (ring <= past[0])
+    spur = measure.reference_spur_dbc(ring[inside], loop.F_REF)
+    power = measure.average_power(*waves["supply"], vdd, ref[0], ref[UNDISTURBED])
+
+    # Judge signs over the steps run from its first reference move on
+    half = vdd / 2
+    waves = steps["waves"]
     up = measure.pulses(*waves["upp"], half)
     dn = measure.pulses(*waves["dnp"], half)
-    wrong, judged = measure.sign_errors(ref[FIRST_JUDGED:], div, up, dn, *waves["early"], half, SIGN_RESOLUTION)
-
-    # Take spur and power over the compares before the first step
-    quiet = (ring >= ref[0]) & (ring < ref[UNDISTURBED])
-    spur = measure.reference_spur_dbc(ring[quiet], loop.F_REF)
-    power = measure.average_power(*waves["supply"], vdd, ref[0], ref[UNDISTURBED])
-    simulated = float(waves["supply"][0][-1])
-    loop.log(f"all-transistor run: phase errors {', '.join(f'{error * 1e12:.1f}' for error in errors)} ps; "
-             f"{counted} count errors, {wrong} sign errors in {judged} judged cycles, {wall:.0f} s for "
-             f"{simulated * 1e9:.1f} ns")
-    figures.update({"tr_count_errors": counted, "tr_sign_errors": wrong, "tr_judged_cycles": judged,
-                    "ref_spur_dbc": spur, "power_mw": power * 1e3, "tr_first_error_ps": errors[0] * 1e12,
-                    "tr_phase_max_ps": float(np.max(np.abs(errors))) * 1e12, "tr_wall_s": wall,
-                    "tr_ns": simulated * 1e9, "tr_ns_per_minute": simulated * 1e9 / (wall / 60)})
+    wrong, judged = measure.sign_errors(steps["ref"][FIRST_JUDGED:], steps["div"], up, dn, *waves["early"], half,
+                                        SIGN_RESOLUTION)
+    loop.log(f"all-transistor runs: {quiet['counted'] + steps['counted']} count errors, {wrong} sign errors in "
+             f"{judged} judged cycles, spur {spur:.1f} dBc, power {power * 1e3:.2f} mW")
+    errors = np.concatenate([quiet["errors"], steps["errors"]])
+    figures.update({"tr_count_errors": quiet["counted"] + steps["counted"], "tr_sign_errors": wrong,
+                    "tr_judged_cycles": judged, "ref_spur_dbc": spur, "power_mw": power * 1e3,
+                    "tr_first_error_ps": quiet["errors"][0] * 1e12,
+                    "tr_phase_max_ps": float(np.max(np.abs(errors))) * 1e12})
+    for name, run in (("quiet", quiet), ("steps", steps)):
+        figures.update({f"tr_{name}_wall_s": run["wall"], f"tr_{name}_ns": run["simulated"] * 1e9,
+                        f"tr_{name}_ns_per_minute": run["simulated"] * 1e9 / (run["wall"] / 60)})
     return figures
 
 
@@ -181,10 +222,14 @@ def main():
     vdd = settings["vdd"]
     loop.log(f"corner {settings['corner']}, {vdd} V, {settings['temp']} C")
 
-    # Fit the blocks and cold-start the logic as the model bench does, at this run's N alone
+    # Fit the divider restart beside the block fits, which it does not need
     began = time.monotonic()
-    tables, _, fitted = model.corner_fits(vdd, folder, settings["corner"], n=N_DIV, n_values=(N_DIV,),
-                                                  pulse_n=(N_DIV,))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        restart_job = pool.submit(loop.divider_restart, vdd, folder / "transistor", loop.PERIOD_TARGET)
+        # Fit the blocks and cold-start the logic as the model bench does, at this run's N alone
+        tables, _, fitted = model.corner_fits(vdd, folder, settings["corner"], n=N_DIV, n_values=(N_DIV,),
+                                              pulse_n=(N_DIV,))
+        restart = restart_job.result()
     loop.log(f"fit: band {fitted.band}, ptrim {fitted.ptrim} from the logic's trim, lock code {fitted.lock_code:.2f}, "
              f"{(time.monotonic() - began) / 60:.1f} min")
     figures = {"fit_band": fitted.band, "fit_ptrim": fitted.ptrim, "fit_lock_code": fitted.lock_code,
@@ -195,9 +240,10 @@ def main():
     # Run the two loop runs side by side; they share only the fit
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling, fitted, vdd, folder / "settle")
-        transistor_job = pool.submit(transistor, fitted, vdd, folder / "transistor")
+        transistor_job = pool.submit(transistor, fitted, vdd, folder / "transistor", restart)
         figures.update(settle_job.result())
         figures.update(transistor_job.result())
+    figures.update(ngspice.usage_figures("ngspice"))
     loop.log("lock_phase_ps and lock_freq_ppm come from the settling run (behavioural DCO and dividers fitted at this "
              "corner, transistor refbuf, pfd and bbpd, logic co-simulated); tr_*, ref_spur_dbc and power_mw from the "
              "all-transistor run started in lock")

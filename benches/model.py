@@ -71,6 +71,7 @@ def main():
     tables, coldstart, _ = model.corner_fits(settings["vdd"], folder, settings["corner"])
     log(f"tables in {folder / 'tables.json'}; fits and cold start took {(time.monotonic() - begun) / 60:.1f} min")
     figures = loop_figures(tables, coldstart)
+    figures.update(ngspice.usage_figures("ngspice"))
     log("bw_mhz and peaking_db come from the z-domain model on transistor fits at this corner, lock_us from the "
         "logic's cold start against the plant on the same tables")
     for name, value in figures.items():

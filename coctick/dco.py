@@ -534,11 +534,11 @@ def pulse_figures(plan, advances):
     return found
 
 
-def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12, shared=False, method="trap"):
+def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12, shared=False, method="trap", niceness=0):
     """Idle ring period in s on one operating point, from a short run."""
     body, windows = stepped_body(vdd, [(levels(band, integral, ptrim), PULSE_IDLE_START, 1.0e-9)], step=step,
                                  data=f"{name}.txt", method=method)
-    ngspice.simulate(body, folder, name, shared=shared)
+    ngspice.simulate(body, folder, name, shared=shared, niceness=niceness)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4)
     edges = rising_edges(data[:, 0], data[:, 1], vdd / 2)
     edges = edges[(edges >= windows[0][0]) & (edges <= windows[0][1])]
@@ -548,7 +548,7 @@ def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12, shared=F
 
 
 def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases=3, step=2.5e-12, shared=False,
-                   method="trap", parts=1):
+                   method="trap", parts=1, period=None, niceness=0):
     """Phase correction of PFD-like pulse pairs against exclusive width, on transistors, UP and DN apart.
 
     Drives upp and dnp as the PFD does: the leading input high for width + overlap, the other for overlap.
@@ -557,9 +557,12 @@ def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, ph
     pair_advance_worst_s (largest in size over phases), k_up and k_dn (least-squares slopes of correction
     against width) and spread_pct (see pulse_figures). shared as in ngspice.simulate. parts > 1 runs the
     widths as that many decks side by side; each deck holds whole widths, so every pulse keeps its ring
-    phase.
+    phase. period, where given, spaces the pulses in place of a short idle run; the response itself takes the
+    idle period from the deck's head either way. niceness as in ngspice.simulate.
     """
-    period = idle_period(vdd, folder, f"{name}_idle", band, int(round(integral)), ptrim, step, shared, method)
+    if period is None:
+        period = idle_period(vdd, folder, f"{name}_idle", band, int(round(integral)), ptrim, step, shared, method,
+                             niceness)
     head = PULSE_IDLE_START + 8 * period
     every = sorted({0.0, *map(float, widths)})
     groups = [list(group) for group in np.array_split(every, min(max(1, parts), len(every)))]
@@ -571,7 +574,7 @@ def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, ph
         log(f"{deck}: band {band}, integral {integral}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns")
         body, _ = stepped_body(vdd, [(levels(band, int(round(integral)), ptrim), 0.0, stop)], step=step,
                                pulses=pulse_waves(plan, vdd, overlap), data=f"{deck}.txt", method=method)
-        ngspice.simulate(body, folder, deck, shared=shared)
+        ngspice.simulate(body, folder, deck, shared=shared, niceness=niceness)
         data = ngspice.read_wrdata(Path(folder) / f"{deck}.txt", columns=4)
         return plan, pulse_advances(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)[0]
 

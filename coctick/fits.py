@@ -3,6 +3,7 @@
 import concurrent.futures
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -16,18 +17,24 @@ N_VALUES = (16, 18, 20, 22, 24)
 PULSE_N = (16, 20, 24)
 # Runs of one stage at once, so no run waits for another
 PARALLEL = 10
+# Priority of the fit runs: below the all-transistor runs, which are the longest chain of CI
+NICENESS = 5
 CAP_POINTS = ((0, 32), (21, 32), (42, 32), (63, 32), (32, 16), (32, 48))
 # Measuring window of a group point: about two and a half periods of the group's slowest band at ss
 GROUP_WINDOW = (0.6e-9, 0.9e-9, 1.3e-9, 2.1e-9)
 GROUP_SETTLE = 0.8e-9
+# The group runs only steer the logic's band search, whose chosen band is measured again at the loop
+# setting, so they run at the DCO bench's faster setting: trapezoidal steps with ngspice's own tolerances.
+GROUP_OPTIONS = ""
 PROBES = ("v(xdco.n1)", "v(xdco.n2)")
 TRIM_BITS = 5
 # ptrim of the first pulse response, before the logic has trimmed: the middle of the code range
 START_PTRIM = 16
 PULSE_WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
 PULSE_PHASES = 2
-# Decks of one pulse response, side by side, two widths each
-PULSE_PARTS = 3
+# Decks of one pulse response. One deck pays the idle head once; in CI, where every core is busy, that
+# is worth more than the shorter wall time of decks side by side.
+PULSE_PARTS = 1
 SAMPLER_DELTAS = np.arange(-10e-12, 10.01e-12, 0.5e-12)
 # Sweep the sampler at 1 GHz: each decision settles within a tenth of a period, so only the run is shorter
 SAMPLER_PERIOD = 1e-9
@@ -46,6 +53,16 @@ class FitError(ValueError):
 def log(message):
     """Report a step on stderr."""
     print(f"fits: {message}", file=sys.stderr, flush=True)
+
+
+def niceness():
+    """Priority of this corner's fit runs.
+
+    The ff fits run at full priority: signoff starts the ff loop bench last, and its all-transistor
+    runs are the slowest, so its fits gate the end of CI. The other corners' fits yield to the
+    all-transistor runs.
+    """
+    return 0 if os.environ.get("SIGNOFF_CORNER") == "ff" else NICENESS
 
 
 def loop_setting():
@@ -195,7 +212,7 @@ def run_points(vdd, folder, name, segments, max_step, options):
 
     def attempt(step):
         body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", probes=PROBES, extra=[options])
-        ngspice.simulate(body, folder, name, shared=True)
+        ngspice.simulate(body, folder, name, shared=True, niceness=niceness())
         data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(PROBES))
         return dco.window_figures(data, windows, vdd)
 
@@ -219,6 +236,11 @@ def finer(function, vdd, folder, setting):
     options, max_step = setting
     log(f"{function.__name__}: time step collapsed at {max_step * 1e12:.1f} ps; running again at half")
     return function(vdd, folder, (options, 0.5 * max_step))
+
+
+def group_step(corner):
+    """Max step of the group runs: the DCO bench's, finer at ff."""
+    return 3e-12 if corner == "ff" else 4e-12
 
 
 def group_run(vdd, folder, group, setting):
@@ -314,7 +336,7 @@ def sampler_body(vdd, deltas, max_step, data):
 
 def sampler_deck(vdd, folder, name, deltas, max_step):
     """(phase errors, early decisions, UP widths, DN widths) of one sweep deck."""
-    ngspice.simulate(sampler_body(vdd, deltas, max_step, f"{name}.txt"), folder, name, shared=True)
+    ngspice.simulate(sampler_body(vdd, deltas, max_step, f"{name}.txt"), folder, name, shared=True, niceness=niceness())
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=10)
     time = data[:, 0]
     half = vdd / 2
@@ -372,7 +394,7 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
         "Nmp_l dl div_clk vdd vdd pmos_rvt l=20n nfin=8", "Nmn_l dl div_clk 0 0 nmos_rvt l=20n nfin=8",
         options, ".control", f"tran 0.5p {stop:.6e} 0 {max_step:.3e} uic",
         f"wrdata {name}.txt v(ring) v(div_clk) v(rst)", "quit", ".endc"])
-    ngspice.simulate(body, folder, name, shared=True)
+    ngspice.simulate(body, folder, name, shared=True, niceness=niceness())
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=6)
     time = data[:, 0]
     release = measure.crossings(time, data[:, 5], vdd / 2, rising=False)
@@ -386,11 +408,15 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
     return delay
 
 
-def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap):
-    """Measured phase correction against width at one band and ptrim, as a tables "pulse" entry."""
+def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap, period_guess):
+    """Measured phase correction against width at one band and ptrim, as a tables "pulse" entry.
+
+    period_guess spaces the pulses; the response takes the idle period from the deck's own head.
+    """
     integral = min(max(int(round(integral)), 0), dco.UNITS)
     found = dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS, phases=PULSE_PHASES,
-                               shared=True, parts=PULSE_PARTS)
+                               shared=True, parts=PULSE_PARTS, period=period_guess,
+                               niceness=niceness())
     entry = {key: found[key] for key in ("width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")}
     entry = {"n": int(n), "band": int(band), "ptrim": int(ptrim), **entry}
     check_pulse(entry)
@@ -474,10 +500,12 @@ def parallel(jobs):
 def block_fits(vdd, folder, corner):
     """Tables from the group, sampler, divider and trim-band runs, with a first pulse entry at the trim band."""
     setting = loop_setting()
-    log(f"corner {corner}: group runs (two decks a group), sampler and divider runs side by side ({setting[0]}, "
-        f"max step {setting[1] * 1e12:.1f} ps)")
+    log(f"corner {corner}: group runs (two decks a group, trapezoidal with ngspice's tolerances, max step "
+        f"{group_step(corner) * 1e12:.1f} ps), sampler and divider runs ({setting[0]}, max step "
+        f"{setting[1] * 1e12:.1f} ps) side by side, priority {niceness()}")
     # Start the longest runs first
-    found = parallel([(group_run, (vdd, folder, group, setting)) for group in reversed(range(dco.GROUPS))]
+    group_setting = (GROUP_OPTIONS, group_step(corner))
+    found = parallel([(group_run, (vdd, folder, group, group_setting)) for group in reversed(range(dco.GROUPS))]
                      + [(finer, (sampler_run, vdd, folder, setting)), (finer, (divider_run, vdd, folder, setting))])
     group_points = found[:dco.GROUPS][::-1]
     (offset, overlap), delay = found[dco.GROUPS], found[dco.GROUPS + 1]
@@ -490,7 +518,8 @@ def block_fits(vdd, folder, corner):
     # Hold each ptrim bit and take a first pulse response on the trim band
     held, first_pulse = parallel([
         (trim_run, (vdd, folder, band, guess, setting)),
-        (pulse_entry, (vdd, folder, "fit_pulse_start", round(1 / (guess * F_REF)), band, 32, START_PTRIM, overlap))])
+        (pulse_entry, (vdd, folder, "fit_pulse_start", round(1 / (guess * F_REF)), band, 32, START_PTRIM, overlap,
+                       guess))])
     unit = (held[("unit", 48)] - held[("unit", 16)]) / 32
     if not unit > 0:
         raise FitError(f"band {band}: integral code 48 is not slower than 16")
@@ -500,11 +529,13 @@ def block_fits(vdd, folder, corner):
     up = held_steps(idle, [held[("up", bit)] for bit in range(TRIM_BITS)])
     log(f"band {band}: unit {unit * 1e15:.1f} fs, held DN steps " + ", ".join(f"{v * 1e12:.2f}" for v in dn)
         + " ps, UP steps " + ", ".join(f"{v * 1e12:.2f}" for v in up) + " ps")
-    points = [[group * dco.CAPS + cap, integral, value] for group, found_points in enumerate(group_points)
-              for cap, integral, value in found_points]
-    points += [[band, 16, held[("unit", 16)]], [band, 48, held[("unit", 48)]]]
+    # Keep the group points apart: a band's own line takes only points measured at the loop setting
+    group_table = [[group * dco.CAPS + cap, integral, value] for group, found_points in enumerate(group_points)
+                   for cap, integral, value in found_points]
+    points = [[band, 16, held[("unit", 16)]], [band, 48, held[("unit", 48)]]]
     return {"source": f"transistors: model-bench fits at {corner}", "corner": corner, "f_ref_hz": F_REF,
-            "groups": groups, "points": points, "trim_band": band, "dn_step_s": dn.tolist(), "up_step_s": up.tolist(),
+            "groups": groups, "group_points": group_table, "points": points, "trim_band": band,
+            "dn_step_s": dn.tolist(), "up_step_s": up.tolist(),
             "pulse": [first_pulse], "sampler_offset_s": offset, "div_delay_s": delay, "pfd_overlap_s": overlap}
 
 
@@ -546,7 +577,7 @@ def characterise(vdd, folder, corner, n_values=N_VALUES, pulse_n=PULSE_N):
     for n in pulse_n:
         entry = started[n]
         jobs.append((pulse_entry, (vdd, folder, f"fit_pulse_n{n}", n, int(entry["band"]), float(entry["integral"]),
-                                   int(entry["ptrim"]), tables["pfd_overlap_s"])))
+                                   int(entry["ptrim"]), tables["pfd_overlap_s"], 1 / (n * F_REF))))
     bands = sorted({int(started[n]["band"]) for n in pulse_n} - {tables["trim_band"]})
     jobs += [(band_run, (vdd, folder, band, period(tables, band, 32), setting)) for band in bands]
     log(f"pulse responses at N = {list(pulse_n)}, integral lines on bands {bands}")

@@ -44,13 +44,20 @@ def reference_pwl(stop, vdd, start=1e-9, shifts=()):
 
     shifts lists (first_edge, seconds) pairs: every edge from index first_edge on moves by seconds,
     and the moves of several pairs add up. A pulse may end after stop, so a shorter run sees the
-    same edges as a longer one up to its end.
+    same edges as a longer one up to its end. A cycle that a shift shortens below three quarters of a
+    period falls halfway to the next rise.
     """
     period, points, index = 1 / F_REF, ["0 0"], 0
+
+    def rise_of(edge):
+        return start + edge * period + sum(seconds for first, seconds in shifts if edge >= first)
+
     while True:
-        shift = sum(seconds for first, seconds in shifts if index >= first)
-        rise = start + index * period + shift
+        rise = rise_of(index)
         fall = rise + period / 2
+        following = rise_of(index + 1)
+        if following - fall < period / 4:
+            fall = 0.5 * (rise + following)
         if rise >= stop:
             break
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
@@ -115,9 +122,9 @@ def settle(fit, folder, vdd, cycles=100, step=-250e-12, ki=2, offset=10.0, relea
     stop = (cycles + release_edge + 2) / F_REF
     log(f"settling run: {cycles} reference cycles, preset integral {fit.lock_code + offset:.2f} units "
         f"({offset:+.0f} from lock), reference step {step * 1e12:+.0f} ps at edge {release_edge + 1}")
-    # Yield to the all-transistor run beside it, the longer of the two
+    # Yield to the all-transistor runs beside it, the longest chain of CI
     ngspice.simulate(settling_body(fit, compiled, vdd, stop, release_edge + 1, step), folder, "settle", minutes=40,
-                     niceness=5)
+                     niceness=10)
     waves = read_waves(folder / "settle.txt", WAVES + ["code", "phase"])
     half = vdd / 2
     ref = measure.crossings(*waves["ref_clk"], half)

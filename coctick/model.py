@@ -282,6 +282,11 @@ def loop_fit(tables, coldstart_result, n=20):
 
     chosen = coldstart_result[n]
     band, ptrim = int(chosen["band"]), int(chosen["ptrim"])
+    # Refuse a band whose line comes from its group's fit: the group runs use a faster setting, and
+    # the loop runs start from this band's lock code
+    measured = {code for code, *_ in tables.get("points", [])}
+    if band not in measured:
+        raise ModelError(f"N = {n}: band {band} has no line of its own at the loop setting")
     model_loop = build(tables, n, band, ptrim)
     found = gains(model_loop)
     overlap = float(tables["pfd_overlap_s"])

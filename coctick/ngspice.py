@@ -7,6 +7,9 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -80,11 +83,11 @@ def simulate(body, folder, name, minutes=30, shared=False, niceness=0):
     in an included file may be shared. niceness lowers the run's priority against the other runs.
     """
     if shared:
-        return simulate_shared(body, folder, name, minutes)
+        return simulate_shared(body, folder, name, minutes, niceness)
     return run_deck(body, folder, name, minutes, niceness)
 
 
-def simulate_shared(body, folder, name, minutes):
+def simulate_shared(body, folder, name, minutes, niceness=0):
     """simulate() through the shared folder, one bench at a time for each deck."""
     if re.search(r"d_cosim|^\s*osdi\b|^\s*\.lib\b", body, re.I | re.M):
         raise SimulationError(f"{name}: a deck that loads code or libraries by name cannot be shared")
@@ -104,7 +107,7 @@ def simulate_shared(body, folder, name, minutes):
             (folder / f"{name}.log").write_text(text)
             (folder / f"{name}.shared").write_text(f"taken from {store}\n")
             return text
-        text = run_deck(body, folder, name, minutes)
+        text = run_deck(body, folder, name, minutes, niceness)
         # Store the outputs, then mark them complete
         store.mkdir(exist_ok=True)
         for file in written:
@@ -121,18 +124,58 @@ def run_deck(body, folder, name, minutes, niceness=0):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join([f"* {name}", *header_lines(), body, ".end", ""]))
-    try:
-        done = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", deck.name], cwd=folder,
-                              capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran longer than {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {done.returncode}; see {log}")
+    began = time.monotonic()
+    with open(log, "w") as output:
+        process = subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        returncode, cpu = wait_with_usage(process, began + minutes * 60)
+    if returncode is None:
+        raise SimulationError(f"{deck} ran longer than {minutes} minutes")
+    record_usage(name, time.monotonic() - began, cpu)
+    text = log.read_text(errors="replace")
+    if returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {returncode}; see {log}")
     if found := ERROR.search(text):
         raise SimulationError(f"{deck}: {found.group(0).strip()!r}; see {log}")
     return text
+
+
+def wait_with_usage(process, deadline):
+    """(exit code, CPU seconds) of a run, or (None, CPU seconds) after killing it at the deadline.
+
+    os.wait4 gives the CPU time of this run's own process tree, which getrusage cannot separate
+    when several runs of one bench go side by side.
+    """
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            _, _, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, usage.ru_utime + usage.ru_stime
+        time.sleep(0.2)
+
+
+USAGE_LOCK = threading.Lock()
+USAGE = {"runs": 0, "wall_s": 0.0, "cpu_s": 0.0}
+
+
+def record_usage(name, wall, cpu):
+    """Add one run's times to this process's tally and report them."""
+    with USAGE_LOCK:
+        USAGE["runs"] += 1
+        USAGE["wall_s"] += wall
+        USAGE["cpu_s"] += cpu
+    print(f"ngspice: {name}: {wall:.0f} s, {cpu:.0f} s of CPU", file=sys.stderr, flush=True)
+
+
+def usage_figures(prefix):
+    """{name: value} of the runs this process made: count and CPU minutes."""
+    with USAGE_LOCK:
+        return {f"{prefix}_runs": USAGE["runs"], f"{prefix}_cpu_min": USAGE["cpu_s"] / 60}
 
 
 def measures(text):

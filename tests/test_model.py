@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from coctick import model
+from coctick import fits, model
 
 WIDTHS = [2e-12, 5e-12, 10e-12, 20e-12, 40e-12]
 
@@ -125,9 +125,18 @@ def test_loop_out_of_reach_fails():
 
 def test_loop_fit_fields():
     tables = made_up_tables(k=0.2)
+    # Measure band 93's own line on the group fit, as the band run does
+    tables["points"] = [[93, code, fits.period(tables, 93, code)] for code in (16, 48)]
     fit = model.loop_fit(tables, {20: {"band": 93, "ptrim": 16, "integral": 31.0, "lock_us": 2.0}}, n=20)
     assert fit.band == 93 and fit.ptrim == 16 and fit.ndiv == 20
     assert fit.s_dn == pytest.approx(0.2)
     assert fit.s_up == pytest.approx(0.25)
     assert fit.s_both == pytest.approx(0.3e-12 / 60e-12)
     assert fit.period0 + fit.period_unit * fit.lock_code == pytest.approx(200e-12)
+
+
+def test_loop_fit_refuses_band_without_own_line():
+    tables = made_up_tables(k=0.2)
+    tables["points"] = [[94, code, fits.period(tables, 94, code)] for code in (16, 48)]
+    with pytest.raises(model.ModelError):
+        model.loop_fit(tables, {20: {"band": 93, "ptrim": 16, "integral": 31.0, "lock_us": 2.0}}, n=20)

@@ -130,16 +130,27 @@ come from the transistor fits of `coctick/fits.py`, made at the bench's own corn
 
 | table entry | how it is measured |
 |---|---|
-| period of each drive group against capacitor code and integral code | six points a group, in two decks a group, all side by side |
+| period of each drive group against capacitor code and integral code | six points a group, in two decks a group, all side by side, at the DCO bench's setting |
 | integral line of the bands in use | integral codes 16 and 48 on each band |
 | held DN and UP steps of each ptrim bit | the band nearest 5 GHz, one deck a bit |
-| phase correction against exclusive pulse width, UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of N = 16, 20 and 24, in three decks of two widths each |
+| phase correction against exclusive pulse width, UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of N = 16, 20 and 24, one deck each |
 | sampler offset and PFD reset overlap | refbuf, pfd and bbpd with the divider edge swept against the reference, in two interleaved decks |
 | divider delay | div2 and divm from reset on a 5 GHz clock |
 
 Every deck of one stage runs at once: the stages are the block runs, then the held steps with a
 first pulse response, the cold start, the pulse responses at the chosen codes with the band lines,
-and the cold start again. The decks are split so that no stage waits on one long run.
+and the cold start again. A pulse response is one deck, so its idle head is simulated once.
+
+The group runs only steer the logic's band search, so they use the DCO bench's faster setting
+(trapezoidal steps with ngspice's own tolerances, 4 ps, 3 ps at ff); it puts the ring about 600 ppm
+slower than the loop setting near 5 GHz (ff, one design run). Every fit that sets the all-transistor
+runs' codes keeps the loop setting: the chosen band's own line, the trim band's unit and held steps
+and the divider delay. A band's line takes only points measured at the loop setting, and the loop
+bench refuses a chosen band that has none. The pulse responses, which measure phase shifts, not
+periods, use trapezoidal steps of 2.5 ps with ngspice's own tolerances.
+
+The fit runs yield to the all-transistor runs (priority 5 against 0), except at ff: signoff starts
+the ff loop bench last and its all-transistor runs are the slowest, so its fits gate the end of CI.
 
 The logic itself chooses the band and `ptrim`: the cocotb bench runs `coctick_ctrl` in Icarus around
 the per-cycle plant (`coctick/plant.py`) built on the same tables, from reset through search, check,
@@ -166,9 +177,17 @@ The `dco` bench runs at every corner at both temperature ends, and at ss with do
 2. The band table: every band that the scan puts into 4 to 6 GHz and its neighbours, at integral
    codes 0 and 64, one run a drive group at a 6 ps step, with the idle points over `ptrim` on the
    band nearest 5 GHz. The overlap row takes every adjacent pair with a band inside 4 to 6 GHz.
-3. The PFD's reset overlap, and the dividers at N = 16 and 24 on the fastest band, beside the table.
+3. Beside the table: the pulse sweep on the band nearest 5 GHz (held DN and UP steps at `ptrim` 31,
+   the PFD's reset overlap, then the pulse response at the trim that the held DN step gives), and
+   the dividers at N = 16 and 24 on the fastest band.
 4. The dividers at 6.0 GHz, on the measured band whose integral code for 6.0 GHz lies nearest 32,
    with UP held on the whole array (`ptrim` 31), the fastest any trimmed code can drive the ring.
+
+The pulse response drives UP and DN as the PFD does (the leading input high for the exclusive width
+plus the overlap, the other for the overlap alone) at widths 0, 2, 5, 10, 20 and 30 ps, at two ring
+phases, in one deck at the bench's step (4 ps, 3 ps at ff). The bench prints the kick per pulse pair
+(mean and worst phase), the correction at each width for UP and DN, the slopes K_up and K_dn and
+their ratio, and the PFD's reset overlap.
 
 The divider runs use Gear integration, and any other run falls back to it when the time step
 collapses: a static control input, 200 ohm into about 1 fF, is far stiffer than the step, and
@@ -176,11 +195,8 @@ trapezoidal integration rings on it. Gear lengthens the ring period by about 0.5
 against 0.1 % for trapezoidal steps (idle ring at tt against a 1 ps step, one design run), which
 only the divider counts see.
 
-The proportional array's pulse sweep (held steps, kick per pulse pair at three ring phases, the
-correction against pulse width for UP and DN, K_up/K_dn) is the `pulse` design bench, which no row
-uses: `make pulse-sweep` runs it at every corner at both temperature ends. Its figures below come
-from the previous CI run, when the sweep was part of the `dco` bench; the circuit has not changed
-since.
+With wire loads scaled (the stretch point at ss), the bench runs the scan and the band table alone,
+which is all its rows read, at the lowest priority of CI.
 
 ## Results
 
@@ -351,23 +367,32 @@ The closed-loop bench (`loop`) runs at every corner in one script:
 2. The settling run: the behavioural DCO and dividers fitted in step 1, with transistor refbuf, pfd
    and bbpd and the logic co-simulated. It starts from preset codes with the integral 10 units
    slow, and the reference steps 250 ps early at the first compare after the divider is released,
-   so the first compare sees more than 250 ps of phase error. It runs 90 reference cycles and
-   judges the last 100 ns.
-3. The all-transistor run, beside the settling run: every analog block on transistors and the
-   logic co-simulated, started in lock from the codes of step 1. The logic releases the dividers
-   on reference edge 1 (5 ns into the run). A pre-run of the same deck to 0.6 ns past the release
-   gives the ring's period and the ring edge that starts the prescaler, and the reference edge
-   after the release is placed on the predicted first divider edge, so the first compare sees a
-   few picoseconds. Ten compares follow, with the reference moved 20 ps later at compare 5 and
-   40 ps earlier at compare 8. Spur and power come from the five compares before the first move.
-   The sign check judges every compare whose error exceeds the static phase limit (6 ps), which
-   the moves make sure of: `tr_judged_cycles` is held to 4 or more by the project's own row
-   `tr_judged`.
+   so the first compare sees more than 250 ps of phase error. It runs 72 reference cycles and
+   judges the last 100 ns, which begin about 60 ns after the slowest corner has settled.
+3. The all-transistor runs, beside the settling run: every analog block on transistors and the
+   logic co-simulated, started in lock from the codes of step 1. The logic loads the codes on
+   reference edge 0 (1 ns into the run) and releases the dividers on reference edge 1, which these
+   runs bring forward by 2 ns to 3 ns; the ring has settled on the loaded codes 0.8 ns after they
+   change. A pre-run of the same deck to 0.6 ns past the release gives the ring's period and the
+   ring edge that starts the prescaler, and the reference edge after the release is placed on the
+   predicted first divider edge, so the first compare sees a few picoseconds. The divider restart
+   fit behind that prediction runs beside the block fits. Two runs of five compares then go side
+   by side from the same placed edge:
+   - the quiet run, undisturbed: spur and power over its four reference cycles from the placed
+     edge;
+   - the steps run: the reference moves 20 ps later at compare 1 and 50 ps earlier at compare 2.
+     The sign check judges every compare from the first move on whose error exceeds the static
+     phase limit (6 ps), which the moves make sure of: `tr_judged_cycles` is held to 4 or more by
+     the project's own row `tr_judged`.
+
+   Both runs give the count check. One run of ten compares at ff took over 40 minutes alone on
+   this machine (2.1 ns a minute at tt and 1.2 ns a minute at ff are typical), so it set the end
+   of CI; two shorter runs side by side end it sooner at the cost of a second pre-release span.
 
 Both co-simulated runs boot the logic with a calibration-bypass start from the fitted codes. The
 co-simulation wrapper sets the first acquire gain's reset value to KI, so that start goes straight to
 track and the runs start as the checks intend; a product start in bypass runs acquire first. The
-settling run yields its core to the all-transistor run beside it (nice 5).
+settling run yields its core to the all-transistor runs beside it (priority 10 against 0).
 
 ## Simulator speed
 
