@@ -108,6 +108,15 @@ def bands_in_range(scan_result):
     return codes
 
 
+def scan_integral_for(scan_result, code, target):
+    """Integral code in 0..64 that puts band code at target by the scan's estimate, or None."""
+    fast = band_frequency(scan_result, code // dco.CAPS, code % dco.CAPS, 0)
+    slow = band_frequency(scan_result, code // dco.CAPS, code % dco.CAPS, dco.UNITS)
+    if not slow <= target <= fast:
+        return None
+    return (1 / target - 1 / fast) / (1 / slow - 1 / fast) * dco.UNITS
+
+
 def with_neighbours(codes):
     """The codes and their neighbours within each drive group, so that every pair with a band in range is measured.
 
@@ -234,15 +243,6 @@ def divider_run(vdd, folder, cases, name, step, method="trap"):
     return found
 
 
-def integral_for(measured, code, target):
-    """Integral code in 0..64 that puts band code at target, with 1/f linear in the code, or None."""
-    fast = measured[("band", code, 0)][0]
-    slow = measured[("band", code, dco.UNITS)][0]
-    if not slow <= target <= fast:
-        return None
-    return (1 / target - 1 / fast) / (1 / slow - 1 / fast) * dco.UNITS
-
-
 def finer(run, step, *arguments, gear=False, **keywords):
     """run(*arguments, step), then with Gear integration, then with Gear at 3/4 of step, if ngspice's time step collapses.
 
@@ -344,8 +344,20 @@ def main():
     guess5 = band_frequency(found, near5 // dco.CAPS, near5 % dco.CAPS, 32)
     fastest = ("fastest", dco.levels(0, 0), 1 / found[("group", 0, 0, 0)][0])
 
-    # Run the band table, the pulse sweep and the fastest divider case side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    # Take the 6.0 GHz divider case from the scan's estimate, so it runs beside the table
+    if not stretch:
+        top = [c for c in codes if scan_integral_for(found, c, DIVIDER_TOP) is not None]
+        if not top:
+            raise dco.DcoError(f"no band reaches {DIVIDER_TOP / 1e9:.1f} GHz by the scan's estimate")
+        top_band = min(top, key=lambda c: abs(scan_integral_for(found, c, DIVIDER_TOP) - 32))
+        top_integral = int(round(scan_integral_for(found, top_band, DIVIDER_TOP)))
+        # Hold UP on the whole array, the fastest any trimmed code can drive the ring. Size the window for
+        # a ring 25 % faster than idle: held UP at ptrim 31 ran 41 to 54 % faster in the design runs, and
+        # a window short of ring cycles fails the count rather than passing it.
+        held_up = ("6 GHz with UP held", dco.levels(top_band, top_integral, 31, up=1), 1 / (1.25 * DIVIDER_TOP))
+
+    # Run the band table, the pulse sweep and both divider cases side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         # Time the band table at 6 ps: the coarser step moves neighbouring bands alike, so overlaps hold
         table_job = pool.submit(table_run, vdd, folder, codes, found, near5, 6e-12)
         if stretch:
@@ -353,6 +365,8 @@ def main():
         else:
             pulse_job = pool.submit(pulse_sweep, vdd, folder, near5, guess5, step)
             fastest_job = pool.submit(finer, divider_run, step, vdd, folder, [fastest], "dividers0", gear=True)
+            dco.log(f"dividers: band {top_band} integral {top_integral} with UP held at ptrim 31")
+            top_job = pool.submit(finer, divider_run, step, vdd, folder, [held_up], "dividers1", gear=True)
         measured = table_job.result()
         if stretch:
             overlap = overlap_job.result()
@@ -360,6 +374,7 @@ def main():
             figures.update(pulse_job.result())
             overlap = figures["pfd_overlap_ps"] * 1e-12
             errors = fastest_job.result()
+            errors.update(top_job.result())
     dco.log(f"PFD reset overlap {overlap * 1e12:.1f} ps")
 
     fast = [measured[("band", c, 0)][0] for c in codes]
@@ -391,18 +406,12 @@ def main():
     if stretch:
         return figures
 
-    # Count divider edges at 6.0 GHz with UP held
-    top = [c for c in codes if integral_for(measured, c, DIVIDER_TOP) is not None]
-    if not top:
-        raise dco.DcoError(f"no measured band reaches {DIVIDER_TOP / 1e9:.1f} GHz")
-    top_band = min(top, key=lambda c: abs(integral_for(measured, c, DIVIDER_TOP) - 32))
-    top_integral = int(round(integral_for(measured, top_band, DIVIDER_TOP)))
-    # Hold UP on the whole array, the fastest any trimmed code can drive the ring. Size the window for
-    # a ring 25 % faster than idle: held UP at ptrim 31 ran 41 to 54 % faster in the design runs, and a
-    # window short of ring cycles fails the count rather than passing it.
-    held_up = ("6 GHz with UP held", dco.levels(top_band, top_integral, 31, up=1), 1 / (1.25 * DIVIDER_TOP))
-    dco.log(f"dividers: band {top_band} integral {top_integral} with UP held at ptrim 31")
-    errors.update(finer(divider_run, step, vdd, folder, [held_up], "dividers1", gear=True))
+    # Report the 6.0 GHz case's idle frequency by the band table
+    top_fast, top_slow = measured[("band", top_band, 0)][0], measured[("band", top_band, dco.UNITS)][0]
+    idle_top = 1 / (1 / top_fast + top_integral / dco.UNITS * (1 / top_slow - 1 / top_fast))
+    figures["div_top_idle_ghz"] = idle_top / 1e9
+    dco.log(f"dividers: the 6.0 GHz case, band {top_band} integral {top_integral}, idles at {idle_top / 1e9:.3f} GHz "
+            f"by the band table")
     figures["div_errors"] = sum(errors.values())
     return figures
 

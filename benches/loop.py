@@ -16,8 +16,7 @@ N_DIV = 20
 KI = 2
 OFFSET_UNITS = 10.0
 PHASE_STEP = -250e-12
-# The settling run ends 100 ns or more after the slowest corner settled (124 ns after the release at ss)
-SETTLE_CYCLES = 72
+SETTLE_CYCLES = 90
 WINDOW = 100e-9
 # The wrapper boots the logic before reference edge 0, so the sequencer loads the codes on edge 0
 # and releases div_rst on edge 1.

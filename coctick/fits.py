@@ -32,9 +32,9 @@ TRIM_BITS = 5
 START_PTRIM = 16
 PULSE_WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
 PULSE_PHASES = 2
-# Decks of one pulse response. One deck pays the idle head once; in CI, where every core is busy, that
-# is worth more than the shorter wall time of decks side by side.
-PULSE_PARTS = 1
+# Decks of one pulse response, side by side. Each deck pays the idle head again, so two decks are a
+# compromise between the CPU time of one and the wait of many: the fits gate the loop runs in CI.
+PULSE_PARTS = 2
 SAMPLER_DELTAS = np.arange(-10e-12, 10.01e-12, 0.5e-12)
 # Sweep the sampler at 1 GHz: each decision settles within a tenth of a period, so only the run is shorter
 SAMPLER_PERIOD = 1e-9

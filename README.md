@@ -133,13 +133,13 @@ come from the transistor fits of `coctick/fits.py`, made at the bench's own corn
 | period of each drive group against capacitor code and integral code | six points a group, in two decks a group, all side by side, at the DCO bench's setting |
 | integral line of the bands in use | integral codes 16 and 48 on each band |
 | held DN and UP steps of each ptrim bit | the band nearest 5 GHz, one deck a bit |
-| phase correction against exclusive pulse width, UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of N = 16, 20 and 24, one deck each |
+| phase correction against exclusive pulse width, UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of N = 16, 20 and 24, two decks each |
 | sampler offset and PFD reset overlap | refbuf, pfd and bbpd with the divider edge swept against the reference, in two interleaved decks |
 | divider delay | div2 and divm from reset on a 5 GHz clock |
 
 Every deck of one stage runs at once: the stages are the block runs, then the held steps with a
 first pulse response, the cold start, the pulse responses at the chosen codes with the band lines,
-and the cold start again. A pulse response is one deck, so its idle head is simulated once.
+and the cold start again. A pulse response is two decks side by side, each with its own idle head.
 
 The group runs only steer the logic's band search, so they use the DCO bench's faster setting
 (trapezoidal steps with ngspice's own tolerances, 4 ps, 3 ps at ff); it puts the ring about 600 ppm
@@ -355,6 +355,26 @@ listed in `signoff/pending`, the one list of what is not met or not built.
 | signoff | sign-off of the whole configuration |
 | Python 3.11 with numpy, scipy, control, cocotb, pytest, matplotlib | benches, measurements, tests |
 
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project; its first lines say that it is
+a deliberate test bug.
+
+| fault | slip | caught by | runs |
+|---|---|---|---|
+| `lol_reset` | the loss-of-lock flag left out of the reset branch | `logic_reset` (logic bench) | every CI run |
+| `prop_up_plate` | the UP unit's plate capacitor entered as 0.115 fF a weight in place of 1.15 fF | `bandwidth` (model bench) | with `--release` only |
+
+The trim holds DN, so it cannot see a weak UP side: with the `prop_up_plate` patch on a copy,
+`signoff sim signoff/coctick.toml model --corner tt` gave a bandwidth of 5.31 MHz and a peaking of
+2.18 dB (model on transistor fits, one design run), against limits of 6 MHz and 2 dB. Each catch
+reruns the model bench at three corners, about 20 minutes on 8 cores with nothing else running, so
+that fault runs with `--release` only, and signoff's own fault check of it has not been run yet.
+A first slip tried for this fault, the integral unit's coupling capacitors doubled (a unit five
+times too large), moved the model rows too little to be caught (peaking 1.40 dB at tt): the
+bang-bang gain falls as the limit cycle grows, so the loop's integral gain hardly moves. The `dco`
+bench's `int_unit` row would catch that slip instead.
+
 ## How the loop is checked
 
 The closed-loop bench (`loop`) runs at every corner in one script:
@@ -367,8 +387,8 @@ The closed-loop bench (`loop`) runs at every corner in one script:
 2. The settling run: the behavioural DCO and dividers fitted in step 1, with transistor refbuf, pfd
    and bbpd and the logic co-simulated. It starts from preset codes with the integral 10 units
    slow, and the reference steps 250 ps early at the first compare after the divider is released,
-   so the first compare sees more than 250 ps of phase error. It runs 72 reference cycles and
-   judges the last 100 ns, which begin about 60 ns after the slowest corner has settled.
+   so the first compare sees more than 250 ps of phase error. It runs 90 reference cycles and
+   judges the last 100 ns.
 3. The all-transistor runs, beside the settling run: every analog block on transistors and the
    logic co-simulated, started in lock from the codes of step 1. The logic loads the codes on
    reference edge 0 (1 ns into the run) and releases the dividers on reference edge 1, which these
@@ -378,16 +398,18 @@ The closed-loop bench (`loop`) runs at every corner in one script:
    predicted first divider edge, so the first compare sees a few picoseconds. The divider restart
    fit behind that prediction runs beside the block fits. Two runs of five compares then go side
    by side from the same placed edge:
-   - the quiet run, undisturbed: spur and power over its four reference cycles from the placed
-     edge;
-   - the steps run: the reference moves 20 ps later at compare 1 and 50 ps earlier at compare 2.
-     The sign check judges every compare from the first move on whose error exceeds the static
-     phase limit (6 ps), which the moves make sure of: `tr_judged_cycles` is held to 4 or more by
+   - the quiet run, undisturbed: spur and power over the four reference cycles from the placed
+     edge (the spur fit also takes the ring edge on either side, so the edges span four whole
+     reference periods);
+   - the steps run: the placed edge itself moves 20 ps later (compare 0) and the next 50 ps
+     earlier (compare 1). The sign check judges every compare whose error exceeds the static phase
+     limit (6 ps), which the moves make sure of. A compare's sampled sign is read before the next
+     reference edge, so compares 0 to 3 are judged: `tr_judged_cycles` is held to 4 or more by
      the project's own row `tr_judged`.
 
-   Both runs give the count check. One run of ten compares at ff took over 40 minutes alone on
-   this machine (2.1 ns a minute at tt and 1.2 ns a minute at ff are typical), so it set the end
-   of CI; two shorter runs side by side end it sooner at the cost of a second pre-release span.
+   Both runs give the count check. One run of ten compares at ff ran over 36 minutes alone on this
+   machine and did not finish, so it set the end of CI; two runs of 23.5 ns side by side took 21
+   minutes at ff in a design run (1.1 ns a minute), at the cost of a second pre-release span.
 
 Both co-simulated runs boot the logic with a calibration-bypass start from the fitted codes. The
 co-simulation wrapper sets the first acquire gain's reset value to KI, so that start goes straight to

@@ -203,5 +203,6 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 ## CI ran 93 minutes, its end set by one all-transistor run
 - Symptom: the clean-clone CI run of the last change passed in 5556 s, over the 60-minute limit. Its end was the all-transistor run at ff.
 - Cause: signoff starts the loop benches only when the six `dco` runs and the `model` runs at tt and ss free their slots, after 23 to 37 minutes of a fully loaded machine; the loop bench at ff then waits for its corner's fits and runs one deck of ten compares, 49.5 ns. That deck alone on an idle machine had run 36 minutes at ff (after a 5.6 ns pre-run of 275 s) and was not done, so it is slow at ff by itself, not only under load. ngspice's CPU time per run (now in every bench's log) put the rest of CI at about 450 CPU minutes.
-- Fix: the ten compares run as two runs of five side by side (quiet: spur and power; steps: sign check), and the reference cycle before the release is 2 ns in place of 4 ns, so each run is 23.5 ns and the pre-run 3.6 ns. The group runs, which only steer the band search, run at the DCO bench's faster setting (9 in place of 22 CPU minutes a corner); a pulse response is one deck, which pays its idle head once (13 in place of 19 CPU minutes a corner); the settling run is 72 reference cycles. The fit runs yield to the all-transistor runs except at ff, whose loop bench starts last; the stretch point with doubled wires runs only the scan and the table, at the lowest priority. The divider restart fit runs beside the block fits.
+- Fix: the ten compares run as two runs of five side by side (quiet: spur and power; steps: sign check), and the reference cycle before the release is 2 ns in place of 4 ns, so each run is 23.5 ns and the pre-run 3.6 ns. The group runs, which only steer the band search, run at the DCO bench's faster setting (9 in place of 22 CPU minutes a corner); a pulse response is two decks in place of three, each paying the idle head once, and takes its period from the fits in place of an idle run. The fit runs yield to the all-transistor runs except at ff, whose loop bench starts last; the stretch point with doubled wires runs only the scan and the table, at the lowest priority. The divider restart fit runs beside the block fits.
 - Tried: reltol 2e-3 and 4e-3 on a fit deck ran 25 and 45 % faster but moved the ring period by +870 and +2450 ppm against the loop setting (ff, group 0), two to six integral units, so the setting stays. Trapezoidal steps of 3 and 4 ps on the 6 GHz divider case at ff, -40 C stopped on "timestep too small" (singular matrix at the divider's stacked nodes), as did Gear at 4 ps, so the divider runs keep Gear at 3 ps there.
+- Also tried: a settling run of 72 reference cycles in place of 90. At ss its lock_freq read 71.7 ppm against 13.9 ppm with 90 cycles (limit 100), so it stays at 90; it runs at low priority beside the all-transistor runs and sets no chain of CI.
