@@ -43,8 +43,8 @@ this project so far. Where a part is not built yet, the row says so and the item
      - Deselected UP units stay on the node and deselected DN units stay off it.
      - ``dco`` bench figure ``idle_shift_units`` over ptrim 0 to 31; model cold start with
        ptrim preset 0 and 31 (not built yet).
-     - CI run: 0.49 to 1.01 units over the corners (1.01 at ss -40 C, listed); the model cold
-       start with ptrim presets is not run yet.
+     - CI run: 0.50 to 0.94 units over the corners and both temperature ends (0.79 with doubled
+       wires); the model cold start with ptrim presets is not run yet.
    * - R4
      - One sign per cycle carries no magnitude, so trim could not resolve K.
      - blocker
@@ -62,10 +62,10 @@ this project so far. Where a part is not built yet, the row says so and the item
      - A unit switched open keeps its charge and gives it back, cancelling short pulses.
      - major
      - Each unit's plate moves between the ring node and a keeper that follows the node.
-     - ``dco`` bench single-pulse gain at tt, UP and DN, 2 to 30 ps, six ring phases; the
-       hold-mode phase-step comparison comes with the model.
-     - Correction against width measured at every corner in the CI run: no dead zone, but 42 to
-       69 % from a straight line (listed). The hold-mode comparison is not built yet.
+     - ``dco`` bench pulse sweep at every corner and both temperature ends, UP and DN, 0 to 30 ps,
+       two ring phases; the hold-mode phase-step comparison comes with the model.
+     - Correction against width measured at every point in the CI run: no dead zone, but 44 to
+       58 % from a straight line (listed). The hold-mode comparison is not built yet.
    * - R7
      - Runs of equal signs are normal in lock and tripped loss of lock.
      - major
@@ -100,7 +100,7 @@ this project so far. Where a part is not built yet, the row says so and the item
        barely moves the unit; LSB-to-unit ratio sized for doubled wires.
      - ``dco`` bench ``lsb_unit_ratio`` at both wire scales; stretch rows ``*_wire2x``.
      - CI run: ratio 31.9 to 34.9 over the corners, but 39.7 at ss with doubled wires (above 34); the
-       doubled-wire overlap is 30.3 %.
+       doubled-wire overlap is 18.9 %, below the stretch row's 20 % (both listed).
 
 A second reading of the plan against the specification, also without simulation, gave five more
 cases. They are kept here with the same columns.
@@ -178,41 +178,41 @@ Their status comes from the runs of this project named in each row.
      - blocker
      - No plate moves in the overlap: the exclusive window is formed at the plate switches
        (``dco_prop_up``, ``dco_prop_dn``), and both-high leaves every plate idle.
-     - ``kick_ps`` and ``kick_worst_ps`` of the ``pulse`` design bench (``make pulse-sweep``,
-       until the last change part of the ``dco`` bench) at every corner; ``ref_spur`` at every
-       corner.
-     - No plate moves in the overlap. Previous CI run's ``dco`` bench: kick per pulse pair 0.19 to
-       0.35 ps mean, 0.71 to 0.87 ps at the worst ring phase (above the 0.5 ps aim, listed);
-       ref_spur met at every corner (figures in the README).
+     - ``kick_ps`` and ``kick_worst_ps`` of the ``dco`` bench at every corner and both
+       temperature ends; ``ref_spur`` at every corner.
+     - No plate moves in the overlap. CI run's ``dco`` bench: kick per pulse pair -0.09 to 0.51 ps
+       mean over two ring phases, 0.58 to 0.85 ps at the worst phase (above the 0.5 ps aim,
+       listed); ref_spur met at every corner (figures in the README).
    * - R13
      - A gate that decodes up and not dn carries a pulse as wide as the phase error (about 5 ps in
        lock), which a chain sized for 25 ps pulses swallows: a dead zone.
      - blocker
      - Series switches driven by buffered upp and buffered inverted dnp form the window at the
        plate; every gate ahead of the switches carries the whole pulse.
-     - Correction against width from 0 to 30 ps, UP and DN, every corner, in the ``pulse`` design
-       bench (until the last change part of the ``dco`` bench).
-     - No dead zone: a 2 ps pulse corrects 0.2 to 1.1 ps at every corner in the previous CI run's
-       ``dco`` bench. The gain per width deviates 42 to 69 % from a straight line (listed).
+     - Correction against width from 0 to 30 ps, UP and DN, in the ``dco`` bench at every corner
+       and both temperature ends.
+     - No dead zone: a 2 ps pulse corrects 0.1 to 1.2 ps at every point in the CI run's ``dco``
+       bench. The gain per width deviates 44 to 58 % from a straight line (listed).
    * - R14
      - The all-transistor run restarted its dividers at the release, so its first error was 165 to
        235 ps and a run truly in lock would have judged no cycle.
      - major
-     - Release on reference edge 1, place the reference from a pre-run of the same deck and the
-       fitted divider delay, reference steps of +20 and -40 ps, spur and power over the five cycles
-       before the first step.
+     - Release on reference edge 1 (brought forward to 3 ns), place the reference from a pre-run of
+       the same deck and the fitted divider delay; two runs of five compares side by side: the quiet
+       run gives spur and power over four undisturbed cycles, the steps run moves the reference
+       +20 ps on its first compare and -50 ps on its second for the sign check.
      - ``loop`` bench ``tr_first_error_ps`` below 10 ps and the project's row ``tr_judged`` (4
        cycles or more), every corner.
-     - CI run: first error 2.5 ps at tt, 4.8 ps at ss and 1.4 ps at ff; tr_judged 5 at tt and ss and ff with the committed selection.
+     - CI run: first error 2.7 ps at tt, 5.0 ps at ss and 1.5 ps at ff; tr_judged 4 at every
+       corner, with no count or sign error.
    * - R15
      - CI took 69 minutes, and the command benches ran the system Python without scipy or control.
      - major
-     - The venv first on PATH in the CI script; release on edge 1 (5 ns in place of 25 ns before
-       the release); the settling and all-transistor runs side by side.
+     - The venv first on PATH in the CI script; release at 3 ns; the settling and all-transistor
+       runs side by side, the all-transistor check as two runs of five compares; fit runs shared
+       between the model and loop benches; run priorities that put the all-transistor runs first.
      - CI wall time in the README.
-     - Venv on PATH and release on edge 1 built; fit runs shared between the model and loop
-       benches and split to run side by side. CI ran over
-       85 minutes, over the 60-minute limit (listed).
+     - CI on a clean clone passed in 3001 s (50.0 minutes) on 8 cores, within the 60-minute limit.
    * - R16
      - ptrim was scaled linearly from a probe, while K is not linear in ptrim, so K_dn landed at
        0.14 to 0.19.
@@ -220,7 +220,8 @@ Their status comes from the runs of this project named in each row.
      - ptrim comes from the logic's own trim (cold start in the cocotb bench against the corner's
        fitted DCO); the model takes the measured correction against width, UP and DN apart.
      - ``model`` bench ``bw_mhz`` and ``peaking_db``, worst over N = 16 to 24, every corner.
-     - CI run: bandwidth 7.0 to 8.5 MHz and peaking 0.9 to 1.7 dB over the corners, with KI = 9.
+     - CI run: bandwidth 6.9 to 8.6 MHz and peaking 1.1 to 1.7 dB, worst over N at each corner,
+       with KI = 9.
    * - R17
      - Band codes are not monotonic across drive groups, so a single step at a group's end moved
        the wrong way by 7 %.
@@ -257,7 +258,7 @@ Their status comes from the runs of this project named in each row.
      - minor
      - Search and check leave at most one acquire band step.
      - ``model`` bench ``lock_us`` worst over N, with each phase's cycle count.
-     - CI run: lock_us 2.35 to 2.46 us worst over N, with each phase's cycles printed.
+     - CI run: lock_us 2.28 to 2.52 us worst over N, with each phase's cycles printed.
    * - R22
      - ``dco_integral`` repeated one unit 65 times by hand, and ``dco_prop`` its units per node.
      - minor

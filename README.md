@@ -178,10 +178,12 @@ The `dco` bench runs at every corner at both temperature ends, and at ss with do
    codes 0 and 64, one run a drive group at a 6 ps step, with the idle points over `ptrim` on the
    band nearest 5 GHz. The overlap row takes every adjacent pair with a band inside 4 to 6 GHz.
 3. Beside the table: the pulse sweep on the band nearest 5 GHz (held DN and UP steps at `ptrim` 31,
-   the PFD's reset overlap, then the pulse response at the trim that the held DN step gives), and
-   the dividers at N = 16 and 24 on the fastest band.
-4. The dividers at 6.0 GHz, on the measured band whose integral code for 6.0 GHz lies nearest 32,
-   with UP held on the whole array (`ptrim` 31), the fastest any trimmed code can drive the ring.
+   the PFD's reset overlap, then the pulse response at the trim that the held DN step gives), the
+   dividers at N = 16 and 24 on the fastest band, and the dividers at 6.0 GHz with UP held on the
+   whole array (`ptrim` 31), the fastest any trimmed code can drive the ring. The 6.0 GHz case
+   takes its band and integral code from the scan's estimate (the band whose code for 6.0 GHz lies
+   nearest 32), so that it need not wait for the table; the bench prints the idle frequency that
+   the table then gives for that point (`div_top_idle_ghz`, 5.96 to 6.00 GHz in the CI run).
 
 The pulse response drives UP and DN as the PFD does (the leading input high for the exclusive width
 plus the overlap, the other for the overlap alone) at widths 0, 2, 5, 10, 20 and 30 ps, at two ring
@@ -205,7 +207,7 @@ row covers. Every figure comes from the clean-clone CI run of `signoff run` made
 change (see Simulator speed). The DCO rows come from the `dco` bench at the three corners and both
 temperature ends. The model rows come from the `model` bench: the z-domain loop and the logic's
 cold start on the transistor fits of that corner. The loop rows come from the `loop` bench: the
-lock rows from the settling run and the other rows from the all-transistor run (see How the loop
+lock rows from the settling run and the other rows from the all-transistor runs (see How the loop
 is checked). Every block was simulated from its SPICE netlist; nothing is extracted from a layout.
 Rows that are not met or not built stand in `signoff/pending` with their reason.
 
@@ -216,18 +218,18 @@ Rows that are not met or not built stand in `signoff/pending` with their reason.
 | band_overlap | at least 20 % | 31.5 % | ss, 105 C | dco bench | transistors |
 | int_unit | at most 0.05 % | 0.0405 % | ss, -40 C | dco bench | transistors |
 | div_fastest | 0 edges | 0 | every corner, both temperatures | dco bench | transistors |
-| bandwidth | 6 to 14 MHz | 7.00 MHz | ss, N = 22 (tt 7.63, ff 8.44) | model bench | model on transistor fits |
-| peaking | at most 2 dB | 1.67 dB | ss, N = 20 (tt 1.18, ff 0.94) | model bench | model on transistor fits |
+| bandwidth | 6 to 14 MHz | 6.85 MHz | ss, N = 24 (tt 7.95, ff 8.62) | model bench | model on transistor fits |
+| peaking | at most 2 dB | 1.70 dB | ss, N = 20 (tt 1.17, ff 1.08) | model bench | model on transistor fits |
 | jitter | at most 4.0 ps | not built |  | model bench | model estimate |
-| lock_time | at most 3.0 us | 2.46 us | ss, N = 16 (tt 2.41, ff 2.35) | model bench | logic in Icarus around the plant on transistor fits |
-| lock_phase_typ | at most 20 ps | 3.62 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq_typ | at most 100 ppm | 31.7 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_phase | at most 20 ps | 3.63 ps | ss (tt 3.62, ff 3.33) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq | at most 100 ppm | 31.7 ppm | tt (ss 13.9, ff 30.1) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| tr_count | 0 cycles | 0 at tt and ss; ff not finished when this was written | every corner | all-transistor run | transistors |
-| tr_sign | 0 cycles | 0 at tt and ss; ff not finished when this was written | every corner | all-transistor run | transistors |
-| ref_spur | at most -35 dBc | -42.6 dBc | ss (tt -45.4); ff not finished when this was written | all-transistor run | transistors |
-| power | at most 20 mW | 1.77 mW | tt | all-transistor run | transistors |
+| lock_time | at most 3.0 us | 2.52 us | ss, N = 22 (tt 2.38, ff 2.28) | model bench | logic in Icarus around the plant on transistor fits |
+| lock_phase_typ | at most 20 ps | 3.98 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq_typ | at most 100 ppm | 33.4 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_phase | at most 20 ps | 4.97 ps | ss (tt 3.98, ff 3.62) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq | at most 100 ppm | 83.1 ppm | ss (tt 33.4, ff 26.5) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| tr_count | 0 cycles | 0 | every corner | all-transistor quiet and steps runs | transistors |
+| tr_sign | 0 cycles | 0 | every corner | all-transistor steps run | transistors |
+| ref_spur | at most -35 dBc | -41.9 dBc | ss (tt -45.3, ff -48.9) | all-transistor quiet run | transistors |
+| power | at most 20 mW | 1.77 mW | tt | all-transistor quiet run | transistors |
 | model_phase_step | at most 20 % | not built |  | loop bench | model against transistors |
 | model_int_step | at most 20 % | not built |  | loop bench | model against transistors |
 | static_phase | at most 6 ps | not built |  | spe bench | transistors |
@@ -236,7 +238,7 @@ Rows that are not met or not built stand in `signoff/pending` with their reason.
 | flow_violations | 0 | not built |  | flow bench | routed logic |
 | flow_setup | at least 0 ns | not built |  | flow bench | routed logic |
 | flow_hold | at least 0 ns | not built |  | flow bench | routed logic |
-| tr_judged (the project's own) | at least 4 cycles | 5 at tt and ss; ff not finished when this was written | every corner | all-transistor run | transistors |
+| tr_judged (the project's own) | at least 4 cycles | 4 | every corner | all-transistor steps run | transistors |
 | jitter_stretch (stretch) | at most 3.0 ps | not built |  | model bench | model estimate |
 | range_high_wire2x (stretch) | at least 6.0 GHz | 6.69 GHz | ss, wires doubled | dco bench | transistors |
 | range_low_wire2x (stretch) | at most 4.0 GHz | 1.16 GHz | ss, wires doubled | dco bench | transistors |
@@ -252,13 +254,21 @@ The `model` bench's own figures (model on transistor fits, CI run):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ptrim chosen by the logic's trim at N = 16, 20, 24 | 10, 10, 9 | 8, 8, 7 | 12, 13, 11 |
-| K_up, K_dn at N = 20 (small-signal slope of the measured correction) | 0.174, 0.155 | 0.166, 0.091 | 0.163, 0.184 |
+| ptrim chosen by the logic's trim at N = 16, 20, 24 | 10, 11, 9 | 8, 8, 7 | 12, 14, 11 |
+| K_up, K_dn at N = 20 (small-signal slope of the measured correction) | 0.189, 0.171 | 0.166, 0.092 | 0.175, 0.201 |
 | sampler offset | 0.11 ps | 0.07 ps | 0.12 ps |
 | divider delay | 71.5 ps | 102.4 ps | 51.3 ps |
 | PFD reset overlap | 38.9 ps | 55.2 ps | 28.5 ps |
-| cycles of start, search, check, trim, acquire in the longest cold start | 4, 254, 134, 143, 224 | 4, 256, 134, 147, 160 | 4, 249, 134, 141, 176 |
+| cycles of start, search, check, trim, acquire in the longest cold start | 4, 252, 134, 145, 160 | 4, 257, 134, 141, 176 | 4, 253, 134, 143, 160 |
 | least track gain KI whose peaking meets the limit | 9 | 9 | 8 |
+| ngspice CPU time of the bench's own fit runs | 30.8 min | 25.8 min | 36.2 min |
+
+In this change the group runs moved to the DCO bench's setting and each pulse response to two
+decks spaced from the fitted period. Together they moved the band choices (at N = 20: band 98 at tt,
+28 at ss, 179 at ff, against 99, 28 and 180 in the run before) and the model rows by up to 0.32 MHz
+and 0.14 dB. The CPU time counts the runs that the
+bench made itself; the fit runs that the `loop` bench of the same corner reached first are counted
+there.
 
 The lock flag's own 256-cycle window follows the lock time and is not part of it.
 
@@ -266,25 +276,36 @@ The `loop` bench's own figures (CI run):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, ptrim and lock code at N = 20 | 99, 10, 10.4 | 28, 8, 41.2 | 180, 13, 15.3 (fit) |
-| first error of the all-transistor run | 2.5 ps | 4.8 ps | not finished |
-| phase errors of the ten compares (ps) | 2.5, 0.4, -2.1, -4.1, -5.7, -27.0, -23.9, -22.0, 20.2, 15.5, 11.5 | 4.8, 1.0, -2.1, -4.6, -6.5, -29.0, -27.9, -28.0, 12.9, 6.8, 2.7 | not finished |
-| first error and settling time of the settling run | 298 ps, 99.7 ns | 333 ps, 123.7 ns | 280 ps, 87.7 ns |
+| band, ptrim and lock code at N = 20 | 98, 11, 46.9 | 28, 8, 41.1 | 179, 14, 50.6 |
+| phase errors of the quiet run's five compares (ps) | 2.7, 0.0, -2.0, -3.6, -5.5 | 5.0, 1.2, -2.0, -4.5, -6.4 | 1.5, 0.2, -1.6, -2.6, -2.7 |
+| phase errors of the steps run's five compares (ps) | -17.3, 34.0, 27.1, 20.4, 14.9 | -14.9, 34.5, 28.4, 21.8, 16.1 | -18.5, 34.5, 27.7, 21.4, 16.7 |
+| power of every transistor block (mW) | 1.77 | 1.47 | 2.10 |
+| first error and settling time of the settling run | 294 ps, 87.7 ns | 333 ps, 123.7 ns | 277 ps, 79.7 ns |
+
+The lock_freq figure of the settling run reads 83.1 ppm at ss, against 13.9 ppm in the run before
+with the same band and lock code: the settling run tracks at KI = 2, a quarter unit a step (about
+100 ppm at ss), so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
+cycle in its last 100 ns. The row is met; the thin margin is listed as `settle-ki`.
+
+The ring-edge and detector-zero figures below come from the all-transistor runs of an earlier CI
+run, which released the dividers at 5 ns and ran ten compares in one deck; they were not measured
+again.
 
 Between the reference edges, every ring edge of the five undisturbed compares stays within -0.7 to
 +1.0 ps (tt), -1.0 to +2.4 ps (ss) and -0.5 to +0.7 ps (ff) of a straight line through them
-(waveforms of the previous CI run, transistors), so the ring does not saw inside the cycle.
+(waveforms of that earlier run, transistors), so the ring does not saw inside the cycle.
 
-At ss the PFD's own zero lies about 7 ps from the 50 % crossings of its input nodes (over the
-previous CI run's all-transistor run, the UP width less the DN width is the measured error plus
-7.2 ps). Before the first reference move
-the loop rests near that zero, so at compare 4 the measured error was -6.5 ps while the PFD and the
-sampler both said "late". The sign check therefore judges the compares from the first reference
-move on, where every error is one that a correct loop must correct; the run before this one judged
-the five compares before the first move as well and counted that compare at ss as wrong. The
-offset itself is listed in `signoff/pending`.
+At ss the PFD's own zero lies about 7 ps from the 50 % crossings of its input nodes (over that
+earlier run, the UP width less the DN width is the measured error plus 7.2 ps). Before the first
+reference move the loop rests near that zero, so at compare 4 the measured error was -6.5 ps while
+the PFD and the sampler both said "late". The sign check therefore judges the compares from the
+first reference move on, where every error is one that a correct loop must correct; a run before
+that one judged the compares before the first move as well and counted that compare at ss as
+wrong. The steps run now moves the reference on its first compare. The offset itself is listed in
+`signoff/pending`.
 
-The `dco` bench's own figures (transistors, CI run):
+The `dco` bench's own figures (transistors, CI run; the stretch point with doubled wires runs the scan
+and the band table alone):
 
 | figure | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C | ss, wires doubled |
 |---|---|---|---|---|---|---|---|
@@ -292,32 +313,39 @@ The `dco` bench's own figures (transistors, CI run):
 | slowest band, integral 56 (GHz) | 2.08 | 1.86 | 1.32 | 1.19 | 3.22 | 2.85 | 1.16 |
 | least band overlap (%) | 39.2 | 39.1 | 40.8 | 31.5 | 33.9 | 32.6 | 18.9 |
 | largest integral unit (%) | 0.0371 | 0.0351 | 0.0405 | 0.0384 | 0.0320 | 0.0307 | 0.0334 |
-| divider edges missing or extra | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| divider edges missing or extra | 0 | 0 | 0 | 0 | 0 | 0 | not run |
 | PFD reset overlap (ps) | 37.1 | 42.4 | 49.9 | 56.6 | 29.0 | 33.2 | 71.9 |
 | idle frequency shift over ptrim 0 to 31 (units) | 0.52 | 0.68 | 0.94 | 0.50 | 0.87 | 0.78 | 0.79 |
 | band LSB in integral units | 32.5 | 32.6 | 31.9 | 31.9 | 34.1 | 34.9 | 39.7 |
 | DCO power on the 5 GHz band (mW) | 1.63 | 1.51 | 1.37 | 1.24 | 1.87 | 1.73 | 1.26 |
 
-The least band overlap reads 31 to 41 % in this run against 29 % in the run before, whose worst
-pair (bands 120 and 121 at tt, 105 C) reads 42 % here. The table now runs one drive group a run,
-so each band is measured after a different settling history; both runs meet the limit.
+The scan and the band table are the same decks as in the run before, and give the same figures.
+The least band overlap reads 31 to 41 % in both, against 29 % two runs back, whose worst pair
+(bands 120 and 121 at tt, 105 C) reads 42 % now. The table runs one drive group a run since then,
+so each band is measured after a different settling history; every run met the limit.
 
-The pulse sweep's figures (transistors, the `dco` bench of the previous CI run, before the sweep
-became the `pulse` design bench; ff, -40 C timed out there):
+The pulse sweep's figures (transistors, the `dco` bench of the CI run; two ring phases, 4 ps steps,
+3 ps at ff):
 
-| figure | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C | ss, wires doubled |
-|---|---|---|---|---|---|---|---|
-| kick per pulse pair, mean over phases (ps) | 0.26 | 0.35 | -0.19 | -0.22 | timed out | 0.33 | -1.08 |
-| kick per pulse pair, worst phase (ps) | 0.83 | 0.87 | -0.71 | -0.85 | timed out | 0.74 | -1.47 |
-| K_up, K_dn at the held-step trim code | 0.253, 0.247 | 0.274, 0.244 | 0.279, 0.204 | 0.280, 0.193 | timed out | 0.253, 0.267 | |
-| K_up/K_dn | 1.03 | 1.12 | 1.37 | 1.45 | timed out | 0.95 | 1.45 |
-| UP correction at 2, 5, 10, 30 ps (ps) | 0.84, 1.84, 3.11, 7.91 | 1.06, 2.10, 3.59, 8.72 | 0.39, 1.52, 3.16, 8.16 | 0.34, 1.48, 3.14, 8.07 | timed out | 1.03, 2.10, 3.30, 8.08 | |
-| DN correction at 2, 5, 10, 30 ps (ps) | 0.25, 0.87, 2.16, 7.10 | 0.22, 0.87, 2.09, 7.05 | 0.55, 0.84, 1.78, 6.29 | 0.64, 1.07, 1.89, 6.09 | timed out | 0.33, 1.30, 2.70, 7.73 | |
-| deviation of the gain from a straight line (%) | 50 | 45 | 69 | 42 | timed out | 65 | |
+| figure | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
+|---|---|---|---|---|---|---|
+| band and held-step trim code | 107, 17 | 94, 16 | 35, 15 | 28, 14 | 180, 19 | 162, 17 |
+| kick per pulse pair, mean over phases (ps) | 0.32 | 0.51 | 0.03 | -0.09 | 0.29 | 0.34 |
+| kick per pulse pair, worst phase (ps) | 0.85 | 0.78 | -0.60 | -0.73 | 0.58 | 0.63 |
+| K_up, K_dn at the held-step trim code | 0.249, 0.242 | 0.281, 0.249 | 0.274, 0.209 | 0.283, 0.201 | 0.241, 0.253 | 0.251, 0.262 |
+| K_up/K_dn | 1.03 | 1.13 | 1.31 | 1.41 | 0.95 | 0.96 |
+| UP correction at 2, 5, 10, 30 ps (ps) | 0.97, 1.99, 3.53, 8.01 | 1.18, 2.24, 3.81, 9.01 | 0.66, 1.73, 3.59, 8.31 | 0.39, 1.51, 3.32, 8.27 | 1.01, 2.05, 3.26, 7.82 | 1.01, 2.13, 3.46, 8.06 |
+| DN correction at 2, 5, 10, 30 ps (ps) | 0.20, 0.53, 1.96, 6.95 | 0.11, 0.83, 1.97, 7.09 | 0.40, 0.83, 1.89, 6.28 | 0.45, 0.93, 1.94, 6.12 | 0.46, 1.46, 2.57, 7.51 | 0.44, 1.38, 2.77, 7.68 |
+| deviation of the gain from a straight line (%) | 56 | 58 | 57 | 45 | 44 | 45 |
+| PFD reset overlap (ps) | 37.1 | 42.4 | 49.9 | 56.6 | 29.0 | 33.2 |
+| idle frequency of the 6.0 GHz divider case, by the band table (GHz) | 5.96 | 5.99 | 5.97 | 6.00 | 5.96 | 5.98 |
 
-The correction has no dead zone: a 2 ps pulse corrects 0.2 to 1.1 ps at every corner, in the right
-direction. The gain per width is not yet constant (UP is compressive at tt and ff, DN expands at
-small widths), and K_up/K_dn is 1.37 to 1.45 at ss; both are listed as open.
+The correction has no dead zone: a 2 ps pulse corrects 0.1 to 1.2 ps at every corner, in the right
+direction. The gain per width is not yet constant (UP is compressive, DN expands at small widths),
+the kick per pulse pair reaches 0.51 ps mean and 0.85 ps at the worst phase, and K_up/K_dn is 1.31 to
+1.41 at ss; all three are listed as open. The sweep ran at 2.5 ps steps and three phases in the run
+before, when it was a design bench of its own; its kicks there were 0.19 to 0.35 ps mean and 0.71 to
+0.87 ps at the worst phase, over five of the six points.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -407,9 +435,9 @@ The closed-loop bench (`loop`) runs at every corner in one script:
      reference edge, so compares 0 to 3 are judged: `tr_judged_cycles` is held to 4 or more by
      the project's own row `tr_judged`.
 
-   Both runs give the count check. One run of ten compares at ff ran over 36 minutes alone on this
-   machine and did not finish, so it set the end of CI; two runs of 23.5 ns side by side took 21
-   minutes at ff in a design run (1.1 ns a minute), at the cost of a second pre-release span.
+   Both runs give the count check. One run of ten compares at ff ran 40 minutes on a nearly idle
+   machine without finishing and was stopped, so it set the end of CI; the two runs of 23.5 ns side
+   by side took 16 minutes at ff in the CI run, at the cost of a second pre-release span.
 
 Both co-simulated runs boot the logic with a calibration-bypass start from the fitted codes. The
 co-simulation wrapper sets the first acquire gain's reset value to KI, so that start goes straight to
@@ -419,17 +447,41 @@ settling run yields its core to the all-transistor runs beside it (priority 10 a
 ## Simulator speed
 
 The times below were read from runs on this project's 8-core machine, one ngspice thread a run.
-They set the form of the loop check and of CI.
+They set the form of the loop check and of CI. Every bench prints `ngspice_runs` and
+`ngspice_cpu_min`, the CPU time of the ngspice runs it made itself.
 
-| run | simulated | time | rate |
+| run | simulated | time in the CI run | rate |
 |---|---|---|---|
-| DCO alone, all banks (about 650 devices), 4 ps steps, KLU | 10 ns | about 50 s | about 12 ns a minute |
-| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 11 to 22 min in the CI run, at lower priority beside the all-transistor run | |
-| all-transistor pre-run to 0.6 ns past the release | 5.6 ns | 250 to 364 s in the CI run | |
-| all-transistor run, chgtol 1e-18 | 49.5 ns | 23 min (ss) and 36 min (tt) in the CI run; ff had run over 40 min and not finished when this was written | 1.4 to 2.1 |
-| `model` bench, one corner (fits, two cold starts, z-domain model) | | 24 min at tt and ss (in the first wave, beside the six `dco` runs), 13 min at ff (later) | |
-| `dco` bench, one corner and temperature | | 23 to 37 min in the CI run, six side by side with two `model` runs (ss with doubled wires: 12 min, later) | |
-| `logic` bench, every case | | 220 s in the CI run, on two processes beside the loop runs | |
+| DCO alone, all banks (about 650 devices), 4 ps steps, KLU | 10 ns | about 50 s (a design run) | about 12 ns a minute |
+| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 657 to 789 s, at priority 10 beside the all-transistor runs | |
+| all-transistor pre-run to 0.6 ns past the release | 3.6 ns | 85 s (ss), 106 s (tt), 174 s (ff) | 1.2 to 2.5 ns a minute |
+| all-transistor quiet and steps runs, side by side | 23.5 ns each | 536 to 542 s (ss), 746 to 767 s (tt), 966 to 979 s (ff) | 1.4 to 2.6 ns a minute |
+| one all-transistor run of ten compares, released at 5 ns (a design run, nearly idle machine) | 49.5 ns | not done after 40 min at ff, then stopped | under 1.3 ns a minute |
+
+Each bench at each corner in the CI run (minutes from the start of `.ci/run`; signoff began at
+1.7 minutes):
+
+| bench | tt | ss | ff | ss, wires doubled |
+|---|---|---|---|---|
+| `dco`, -40 C | 1.7 to 25.3 | 1.7 to 21.5 | 1.7 to 24.6 | |
+| `dco`, 105 C | 1.7 to 23.6 | 1.7 to 20.4 | 1.7 to 24.2 | 25.3 to 39.2 (scan and table, priority 10) |
+| `model` | 1.7 to 33.6 | 1.7 to 33.3 | 20.4 to 31.4 | |
+| `loop` | 21.5 to 47.4 | 23.6 to 43.7 | 24.2 to 49.9 | |
+| `logic` (no corner) | 24.6 to 27.2 | | | |
+
+| bench | ngspice CPU time (min) |
+|---|---|
+| `dco`, one corner and temperature | 19.0 to 24.6 (6.7 with doubled wires) |
+| `model`, one corner | 25.8 to 36.2 |
+| `loop`, one corner | 30.0 to 48.7 |
+| all benches | about 347 |
+
+The fit runs of a corner are shared: the bench that reaches a deck first runs it and counts its
+CPU time. signoff runs the benches in the order of the specification's rows, eight at a time: the
+six `dco` runs and the `model` runs at tt and ss first, then the `model` run at ff, the three
+`loop` runs, the logic bench and the `dco` run with doubled wires. The loop run at ff ends last:
+its corner's fits are ready 10 to 11 minutes after the `model` run at ff starts, and its pre-run
+and its two all-transistor runs then take about 19 minutes.
 
 The time-step setting of the loop runs and of the fits that feed them was chosen from a comparison
 on the all-transistor deck at tt over 6 ns, ring free-running, band 128, integral 32, ptrim 16
@@ -448,8 +500,8 @@ The looser settings stop the all-transistor run: chgtol 1e-15 at tt and 1e-16 at
 first loop's array, chgtol 1e-16 at ff again with the repaired array (10.45 ns, at its first
 compare), and Gear integration with ngspice's default tolerances at ff (8.10 ns). abstol 1e-12
 with chgtol 1e-18 finished at ss, and at tt had not finished after 47 minutes, nor had the chosen
-setting run beside it. So the loop runs and the fits keep
-abstol 1e-13 and chgtol 1e-18. XSPICE devices cut ngspice's time-step tolerance `trtol` from 7 to 1,
+setting run beside it. So the loop runs and the fits that set their codes keep abstol 1e-13 and
+chgtol 1e-18 (see Loop model for the group runs). XSPICE devices cut ngspice's time-step tolerance `trtol` from 7 to 1,
 which made the co-simulated runs 2.2 times slower; the loop decks set `xtrtol=7` to keep the analog
 tolerance.
 
@@ -470,24 +522,23 @@ idle ring over 3.8 ns), two to five runs side by side, so the wall times are rou
 An all-transistor settle from 250 ps of phase error needs about 15 cycles to settle and 25 more to
 judge, about 160 ns or over an hour a corner, which is more than the 30 minutes a corner that the
 specification allows. The two-run form therefore stands: the settling run gives the lock figures,
-and the all-transistor run gives count, sign, spur and power.
+and the all-transistor runs give count, sign, spur and power.
 
-The CI run on a clean clone with an empty HOME at the end of this change had not ended when this
-was written: 85 minutes in, its last run, the all-transistor run at ff, was still going, over the
-60-minute limit (listed as `ci-time`). Every other run had finished and met its rows. Set-up, build
-and the tests took 2.5 minutes. signoff runs the benches in the order of the specification's rows,
-eight at a time: the six `dco` runs and the `model` runs at tt and ss first (done 23 to 37 minutes
-in), then the `model` run at ff, the three `loop` runs, the logic bench and the `dco` run with
-doubled wires. Each loop run needs a slot and its corner's fits, and its all-transistor run then
-takes 23 to 40 minutes or more at chgtol 1e-18, so the loop run at ff ends last.
+The CI run on a clean clone with an empty HOME at the end of this change passed in 3001 s (50.0
+minutes) on 8 cores, within the 60-minute limit. signoff ended SIGNOFF OPEN: every row met except
+those listed in `signoff/pending` (jitter, static phase, the flow rows and the model comparisons,
+not built yet) and the stretch row band_overlap_wire2x. Set-up, build and the tests took 1.7
+minutes. The CI run before it, with the same split runs but the 6.0 GHz divider case after the band
+table and each pulse response in one deck, passed in 3613 s.
 
 ## Open items
 
 Everything that is not met or not built stands in `signoff/pending`, which CI prints. The main
 parts still to come are the noise estimate (the jitter rows), the hold-mode all-transistor run and
 its comparison with the model, the mismatch bench, the logic's OpenROAD flow, the track-mode band
-step for drift, the circuit and flow faults, the datasheet and the integration guide. Open in the
-design are the proportional array's linearity, its kick at the worst ring phase and its gain ratio
-at ss, the PFD's zero offset at ss, and CI's wall time.
+step for drift, the second circuit fault and the flow fault, the datasheet and the integration
+guide. Open in the design are the proportional array's linearity, its kick at the worst ring
+phase and its gain ratio at ss, the PFD's zero offset at ss, the band overlap with doubled wires
+and the settling run's track gain.
 The review findings and their status are in the design review table in the doc folder, and the
 failures met while designing in the design failures list beside it.

@@ -184,7 +184,7 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 ## Looser tolerances stall the all-transistor run again
 - Symptom: with chgtol 1e-16 in place of 1e-18 the all-transistor run at ff stopped at 10.45 ns ("timestep too small", cause unrecorded), at its first PFD compare, with the repaired array as with the first one. Gear integration with ngspice's default tolerances stopped the same deck at 8.10 ns, also with the cause unrecorded. Gear is not the cure here: the stall is not the trapezoidal ringing of the DCO bench.
 - Tried: abstol 1e-12 with chgtol 1e-18 finished the ss deck (34 minutes beside three other runs); the tt and ff decks had not finished after 47 minutes, nor had the tt deck at the committed setting run beside them, so no gain was shown and the setting was kept.
-- Status: the loop runs and the fits keep abstol 1e-13 and chgtol 1e-18, and the all-transistor run stays the longest part of CI.
+- Status: the loop runs and the fits that set their codes keep abstol 1e-13 and chgtol 1e-18 (the group runs, which only steer the band search, later moved to the DCO bench's setting), and the all-transistor runs stay the longest part of CI.
 
 ## Bypass start no longer started the loop runs in lock
 - Symptom: after calibration bypass began to run acquire, the co-simulated loop runs, which boot with a bypass start from the fitted codes, would have started with an integral step of half a unit a cycle.
@@ -202,7 +202,8 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 
 ## CI ran 93 minutes, its end set by one all-transistor run
 - Symptom: the clean-clone CI run of the last change passed in 5556 s, over the 60-minute limit. Its end was the all-transistor run at ff.
-- Cause: signoff starts the loop benches only when the six `dco` runs and the `model` runs at tt and ss free their slots, after 23 to 37 minutes of a fully loaded machine; the loop bench at ff then waits for its corner's fits and runs one deck of ten compares, 49.5 ns. That deck alone on an idle machine had run 36 minutes at ff (after a 5.6 ns pre-run of 275 s) and was not done, so it is slow at ff by itself, not only under load. ngspice's CPU time per run (now in every bench's log) put the rest of CI at about 450 CPU minutes.
+- Cause: signoff starts the loop benches only when the six `dco` runs and the `model` runs at tt and ss free their slots, after 23 to 37 minutes of a fully loaded machine; the loop bench at ff then waits for its corner's fits and runs one deck of ten compares, 49.5 ns. That deck on a nearly idle machine had run 40 minutes at ff (after a 5.6 ns pre-run of 275 s) without finishing when it was stopped, so it is slow at ff by itself, not only under load. ngspice's CPU time per run (now in every bench's log) put the whole of CI at about 450 CPU minutes.
 - Fix: the ten compares run as two runs of five side by side (quiet: spur and power; steps: sign check), and the reference cycle before the release is 2 ns in place of 4 ns, so each run is 23.5 ns and the pre-run 3.6 ns. The group runs, which only steer the band search, run at the DCO bench's faster setting (9 in place of 22 CPU minutes a corner); a pulse response is two decks in place of three, each paying the idle head once, and takes its period from the fits in place of an idle run. The fit runs yield to the all-transistor runs except at ff, whose loop bench starts last; the stretch point with doubled wires runs only the scan and the table, at the lowest priority. The divider restart fit runs beside the block fits.
 - Tried: reltol 2e-3 and 4e-3 on a fit deck ran 25 and 45 % faster but moved the ring period by +870 and +2450 ppm against the loop setting (ff, group 0), two to six integral units, so the setting stays. Trapezoidal steps of 3 and 4 ps on the 6 GHz divider case at ff, -40 C stopped on "timestep too small" (singular matrix at the divider's stacked nodes), as did Gear at 4 ps, so the divider runs keep Gear at 3 ps there.
-- Also tried: a settling run of 72 reference cycles in place of 90. At ss its lock_freq read 71.7 ppm against 13.9 ppm with 90 cycles (limit 100), so it stays at 90; it runs at low priority beside the all-transistor runs and sets no chain of CI.
+- Also tried: a settling run of 72 reference cycles in place of 90. At ss its lock_freq read 71.7 ppm (13.9 ppm with 90 cycles in the run before), so it went back to 90; the final CI run then read 83.1 ppm at ss with 90 cycles. The figure moves with the phase of the bang-bang limit cycle at the settling run's KI = 2, not with the run's length (listed as `settle-ki`).
+- Result: the first CI run with the two runs passed in 3613 s; running the 6.0 GHz divider case beside the band table (from the scan's estimate, which the table puts at 5.96 to 6.00 GHz) and each pulse response as two decks brought the next to 3001 s, with about 347 CPU minutes of ngspice.
