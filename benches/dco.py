@@ -13,6 +13,8 @@ from coctick import dco, ngspice  # noqa: E402
 
 LOW, HIGH = 4.0e9, 6.0e9
 DIVIDER_TOP = 6.0e9
+# The 6.0 GHz divider case idles within this share of 6.0 GHz by the band table, or runs again from it
+TOP_TOLERANCE = 0.02
 K_TARGET = 0.21
 WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 30e-12)
 PULSE_PHASES = 2
@@ -115,6 +117,19 @@ def scan_integral_for(scan_result, code, target):
     if not slow <= target <= fast:
         return None
     return (1 / target - 1 / fast) / (1 / slow - 1 / fast) * dco.UNITS
+
+
+def table_point_for(measured, codes, target):
+    """(band, integral code) of the measured band whose code for target, with 1/f linear in the code, lies nearest 32."""
+    found = {}
+    for code in codes:
+        fast, slow = measured[("band", code, 0)][0], measured[("band", code, dco.UNITS)][0]
+        if slow <= target <= fast:
+            found[code] = (1 / target - 1 / fast) / (1 / slow - 1 / fast) * dco.UNITS
+    if not found:
+        raise dco.DcoError(f"no measured band reaches {target / 1e9:.1f} GHz")
+    band = min(found, key=lambda code: abs(found[code] - 32))
+    return band, int(round(found[band]))
 
 
 def with_neighbours(codes):
@@ -406,12 +421,21 @@ def main():
     if stretch:
         return figures
 
-    # Report the 6.0 GHz case's idle frequency by the band table
+    # Check the 6.0 GHz case's idle frequency by the band table
     top_fast, top_slow = measured[("band", top_band, 0)][0], measured[("band", top_band, dco.UNITS)][0]
     idle_top = 1 / (1 / top_fast + top_integral / dco.UNITS * (1 / top_slow - 1 / top_fast))
-    figures["div_top_idle_ghz"] = idle_top / 1e9
     dco.log(f"dividers: the 6.0 GHz case, band {top_band} integral {top_integral}, idles at {idle_top / 1e9:.3f} GHz "
             f"by the band table")
+    if abs(idle_top / DIVIDER_TOP - 1) > TOP_TOLERANCE:
+        # Run the case again where the table puts 6.0 GHz, since the scan's estimate missed it
+        band, code = table_point_for(measured, codes, DIVIDER_TOP)
+        dco.log(f"dividers: the scan's estimate missed 6.0 GHz by more than {TOP_TOLERANCE:.0%}; running band {band} "
+                f"integral {code} from the table")
+        held_up = ("6 GHz with UP held", dco.levels(band, code, 31, up=1), 1 / (1.25 * DIVIDER_TOP))
+        errors.update(finer(divider_run, step, vdd, folder, [held_up], "dividers2", gear=True))
+        top_fast, top_slow = measured[("band", band, 0)][0], measured[("band", band, dco.UNITS)][0]
+        idle_top = 1 / (1 / top_fast + code / dco.UNITS * (1 / top_slow - 1 / top_fast))
+    figures["div_top_idle_ghz"] = idle_top / 1e9
     figures["div_errors"] = sum(errors.values())
     return figures
 

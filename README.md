@@ -183,7 +183,9 @@ The `dco` bench runs at every corner at both temperature ends, and at ss with do
    whole array (`ptrim` 31), the fastest any trimmed code can drive the ring. The 6.0 GHz case
    takes its band and integral code from the scan's estimate (the band whose code for 6.0 GHz lies
    nearest 32), so that it need not wait for the table; the bench prints the idle frequency that
-   the table then gives for that point (`div_top_idle_ghz`, 5.96 to 6.00 GHz in the CI run).
+   the table then gives for that point (`div_top_idle_ghz`, 5.96 to 6.00 GHz in the CI run). Should
+   the table put it more than 2 % from 6.0 GHz, the case runs again at the table's own point; that
+   path has its unit test but has not fired in a bench run.
 
 The pulse response drives UP and DN as the PFD does (the leading input high for the exclusive width
 plus the overlap, the other for the overlap alone) at widths 0, 2, 5, 10, 20 and 30 ps, at two ring
@@ -287,13 +289,13 @@ with the same band and lock code: the settling run tracks at KI = 2, a quarter u
 100 ppm at ss), so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
 cycle in its last 100 ns. The row is met; the thin margin is listed as `settle-ki`.
 
-The ring-edge and detector-zero figures below come from the all-transistor runs of an earlier CI
-run, which released the dividers at 5 ns and ran ten compares in one deck; they were not measured
-again.
+The detector-zero figure below comes from the all-transistor run of an earlier CI run, which
+released the dividers at 5 ns and ran ten compares in one deck; it was not measured again.
 
-Between the reference edges, every ring edge of the five undisturbed compares stays within -0.7 to
-+1.0 ps (tt), -1.0 to +2.4 ps (ss) and -0.5 to +0.7 ps (ff) of a straight line through them
-(waveforms of that earlier run, transistors), so the ring does not saw inside the cycle.
+Between the reference edges, every ring edge of the quiet run's four undisturbed cycles (80 edges)
+stays within -0.7 to +0.8 ps (tt), -1.0 to +2.3 ps (ss) and -0.5 to +0.8 ps (ff) of a straight line
+through them (waveforms of the confirmation CI run, transistors, read after the run), so the ring
+does not saw inside the cycle.
 
 At ss the PFD's own zero lies about 7 ps from the 50 % crossings of its input nodes (over that
 earlier run, the UP width less the DN width is the measured error plus 7.2 ps). Before the first
