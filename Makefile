@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 RTL := $(shell cat rtl/sources.f)
 TOOLS := ngspice iverilog vvp yosys signoff
 
-.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench loop dco signoff clean plots
+.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench loop dco signoff clean plots wire2x
 
 all: tools rtl
 
@@ -65,6 +65,13 @@ dco:
 
 signoff:
 	signoff run signoff/coctick.toml
+
+# Run the row benches with doubled wire loads and table each row's margin
+# (WIRE2X_BENCHES, WIRE2X_CORNERS, WIRE2X_TEMPS restrict it; WIRE2X_JOBS sets the runs at once;
+# WIRE2X_DRAWN names the sign-off values.csv that gives the values as drawn, WIRE2X_DOUBLED_ONLY=1
+# runs no point as drawn, WIRE2X_REUSE=1 reads points already run)
+wire2x:
+	python3 -m coctick.wire2x
 
 clean:
 	rm -rf build

@@ -259,7 +259,8 @@ def divider_run(vdd, folder, cases, name, step, method="trap"):
 
 
 def finer(run, step, *arguments, gear=False, **keywords):
-    """run(*arguments, step), then with Gear integration, then with Gear at 3/4 of step, if ngspice's time step collapses.
+    """run(*arguments, step), then with Gear integration, then with Gear at 3/4 and at 1/2 of step, if ngspice's time
+    step collapses.
 
     gear=True starts with Gear, for runs that count edges and take no period from the ring.
 
@@ -268,7 +269,7 @@ def finer(run, step, *arguments, gear=False, **keywords):
     with node band7"); a finer trapezoidal step only crawls there. Gear damps it, at the cost of a
     ring period about 0.5 % long at a 4 ps step (against 0.1 % with trapezoidal steps).
     """
-    attempts = [(step, "trap"), (step, "gear"), (0.75 * step, "gear")][1 if gear else 0:]
+    attempts = [(step, "trap"), (step, "gear"), (0.75 * step, "gear"), (0.5 * step, "gear")][1 if gear else 0:]
     for index, (attempt, method) in enumerate(attempts):
         try:
             return run(*arguments, attempt, method=method, **keywords)
@@ -323,14 +324,16 @@ def pulse_sweep(vdd, folder, band, guess, step):
 def main():
     """Figures of the DCO rows and of the proportional array's pulse sweep.
 
-    With wire loads scaled (the stretch rows), only the scan and the band table run.
+    With wire loads scaled (the stretch rows), only the scan and the band table run, unless COCTICK_DCO_FULL is 1.
     """
     settings = dco.environment()
     vdd = settings["vdd"]
     corner = settings["corner"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/dco")) / "dco"
     step = 3e-12 if corner == "ff" else 4e-12
-    stretch = float(os.environ.get("SIGNOFF_WSCALE", "1")) != 1.0
+    # Run the whole bench with scaled wires only where asked, as the doubled-wire table does
+    stretch = (float(os.environ.get("SIGNOFF_WSCALE", "1")) != 1.0
+               and os.environ.get("COCTICK_DCO_FULL", "0") != "1")
     if stretch:
         os.nice(STRETCH_NICENESS)
         dco.log(f"wire loads scaled: scan and band table only, at priority {STRETCH_NICENESS}")

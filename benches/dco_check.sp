@@ -252,7 +252,8 @@ cw_ring_b ring_b 0 {1f*cscale*wscale}
 * Start the ring from an asymmetric state
 .ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(ring)=0
 .options method=trap klu
-.tran 2p 2.6n 0 2p uic
+* Run 4.6 ns, so that ten rises fit at ss, -40 C, where the ring runs near 3.4 GHz
+.tran 2p 4.6n 0 2p uic
 .meas tran t_first when v(ring)={vdd/2} rise=2 td=0.4n
 .meas tran t_last when v(ring)={vdd/2} rise=10 td=0.4n
 .meas tran f_ghz param='8/(t_last-t_first)/1e9'

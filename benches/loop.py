@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from coctick import cosim, dco, fits, loop, measure, model, ngspice  # noqa: E402
+from coctick import cosim, dco, fits, hold, loop, measure, model, ngspice  # noqa: E402
 
 N_DIV = 20
 KI = 2
@@ -44,6 +44,19 @@ FIRST_JUDGED = REFERENCE_STEPS[0][0]
 FIRST_CYCLE_CUT = 2e-9
 # Ring period over this span before the release, which begins 1 ns after the codes load
 PERIOD_SPAN = 1.0e-9
+# The hold run: the reference moves 10 ps later on compare 0, whose reference edge also writes the integral
+# one unit down; the ring runs at it from compare 1 on, so compare 2 is the first error it moves. The phase
+# step is judged over compares 0 and 1 and the integral step over compares 2 to 4. Both errors stay on the DN
+# side. Five compares keep the run as long as the quiet and steps runs, which set the end of CI at ff.
+HOLD_COMPARES = 5
+HOLD_PHASE_STEP = 10e-12
+HOLD_WRITE = 0
+HOLD_UNITS = -1
+HOLD_PHASE_JUDGED = range(0, HOLD_WRITE + 2)
+HOLD_STEP_JUDGED = range(HOLD_WRITE + 2, HOLD_COMPARES)
+# Thermometer bits saved below and above the hold run's codes
+HOLD_BITS_BELOW = 2
+HOLD_BITS_ABOVE = 2
 
 
 def edge_time(index, cut=0.0):
@@ -132,18 +145,19 @@ def place_reference(fit_result, vdd, folder, compiled, restart):
     return move, {"tr_prerun_wall_s": wall, "tr_prerun_ns": stop * 1e9, "tr_reference_move_ps": move * 1e12}
 
 
-def transistor_run(compiled, vdd, folder, name, move, steps, compares):
-    """One all-transistor run from the placed edge: its waves after the release, phase errors and count errors."""
+def transistor_run(compiled, vdd, folder, name, move, steps, compares, extra=()):
+    """One all-transistor run from the placed edge: its waves after the release, phase errors and count errors.
+    extra names top-level nets saved beside the probed vectors."""
     first = RELEASE_EDGE + 1
     shifts = [(1, -FIRST_CYCLE_CUT), (first, move)] + [(first + index, step) for index, step in steps]
     stop = edge_time(first + compares - 1, FIRST_CYCLE_CUT) + move + sum(step for _, step in steps) + 0.3e-9
     loop.log(f"{name} run: {compares} compares to {stop * 1e9:.2f} ns"
              + "".join(f", reference step {step * 1e12:+.0f} ps at compare {index}" for index, step in steps))
     began = time.monotonic()
-    ngspice.simulate(loop.transistor_body(compiled, vdd, stop, shifts=shifts, data=f"{name}.txt"), folder, name,
-                     minutes=60)
+    ngspice.simulate(loop.transistor_body(compiled, vdd, stop, shifts=shifts, data=f"{name}.txt", extra=extra),
+                     folder, name, minutes=60)
     wall = time.monotonic() - began
-    waves = loop.read_waves(Path(folder) / f"{name}.txt", loop.TRANSISTOR_WAVES + ["supply"])
+    waves = loop.read_waves(Path(folder) / f"{name}.txt", loop.TRANSISTOR_WAVES + ["supply"] + list(extra))
     half = vdd / 2
     ref = measure.crossings(*waves["ref_clk"], half)
     div = measure.crossings(*waves["div_clk"], half)
@@ -166,23 +180,103 @@ def transistor_run(compiled, vdd, folder, name, move, steps, compares):
     simulated = float(waves["supply"][0][-1])
     loop.log(f"{name} run: phase errors {', '.join(f'{error * 1e12:.1f}' for error in errors)} ps; {counted} count "
              f"errors, {wall:.0f} s for {simulated * 1e9:.1f} ns")
-    return dict(waves=waves, ref=ref, div=div, ring=ring, errors=errors, counted=counted, wall=wall,
-                simulated=simulated)
+    return dict(waves=waves, ref=ref, div=div, ring=ring, times=times, errors=errors, counted=counted, wall=wall,
+                simulated=simulated, release=release[0])
 
 
-def transistor(fit_result, vdd, folder, restart):
-    """The all-transistor runs, started in lock: the quiet run's spur and power, the steps run's sign check and
-    both runs' count check. restart is the divider restart fit."""
+def hold_bits(lock_code):
+    """(lowest saved thermometer bit, names of the saved bits) around the hold run's codes."""
+    low = min(lock_code, lock_code + HOLD_UNITS)
+    high = max(lock_code, lock_code + HOLD_UNITS) + 1
+    base = max(int(np.floor(low)) - HOLD_BITS_BELOW, 0)
+    top = min(int(np.floor(high)) + HOLD_BITS_ABOVE, 63)
+    return base, [f"therm{bit}" for bit in range(base, top + 1)]
+
+
+def hold_comparison(run, tables, fit_result, vdd, zero):
+    """Figures of the hold run against the model's per-cycle prediction at this corner's fits. zero is the PFD's
+    zero in the loop, from the run-mode runs beside it."""
+    waves, ref, errors = run["waves"], run["ref"], run["errors"]
+    base, bits = hold_bits(fit_result.lock_code)
+    time_axis = waves["dith"][0]
+    therm = [waves[name][1] for name in bits]
+
+    # Take the ring period between the release and the first compare, at the code it ran at
+    # The running divider loads the ring differently from the divider held in reset, which moved the
+    # period by about 130 ppm at tt, so the span before the release does not serve.
+    span = (run["release"] + 0.3e-9, ref[0] - 0.3e-9)
+    period = hold.ring_period(run["ring"], *span)
+    before = hold.codes_at([sum(span) / 2], time_axis, therm, waves["dith"][1], base, vdd)[0]
+
+    # Read the code of each compare's cycle just after its reference edge
+    moments = ref[:HOLD_COMPARES - 1] + 0.3e-9
+    codes = hold.codes_at(moments, time_axis, therm, waves["dith"][1], base, vdd)
+    units = hold.codes_at(moments, time_axis, therm, np.zeros_like(time_axis), base, vdd)
+    expected = np.where(np.arange(units.size) > HOLD_WRITE, units[0] + HOLD_UNITS, units[0])
+    if not np.array_equal(units, expected):
+        raise ngspice.SimulationError(f"hold run: the integral's whole units read {units.tolist()}, not "
+                                      f"{expected.tolist()}")
+    loop_model = model.build(tables, N_DIV, fit_result.band, fit_result.ptrim)
+    unit = loop_model.unit_s
+
+    def period_at(code):
+        return period + unit * (code - before)
+
+    # Predict the phase step from the first compare, with and without the step
+    measured = errors[:HOLD_COMPARES]
+    unstepped = codes.copy()
+    unstepped[HOLD_WRITE + 1:] -= HOLD_UNITS
+    phase_model = hold.predict(loop_model, measured[0], codes, period_at, zero)
+    without_phase = hold.predict(loop_model, measured[0] + HOLD_PHASE_STEP, codes, period_at, zero)
+    phase_pct = hold.step_error_pct(measured, phase_model, without_phase, HOLD_PHASE_JUDGED)
+
+    # Predict the integral step from the last compare before it acts, with and without the step
+    start = HOLD_STEP_JUDGED[0] - 1
+    step_model = hold.predict(loop_model, measured[start], codes[start:], period_at, zero)
+    without_step = hold.predict(loop_model, measured[start], unstepped[start:], period_at, zero)
+    judged = [index - start for index in HOLD_STEP_JUDGED]
+    step_pct = hold.step_error_pct(measured[start:], step_model, without_step, judged)
+
+    # Carry the whole-run prediction through both steps as well, for the record
+    whole_without = hold.predict(loop_model, measured[0], unstepped, period_at, zero)
+    whole_pct = hold.step_error_pct(measured, phase_model, whole_without, HOLD_STEP_JUDGED)
+    loop.log(f"hold run: ring period {period * 1e12:.3f} ps at code {before} before the first compare, unit "
+             f"{unit * 1e15:.1f} fs, PFD zero in the loop {zero * 1e12:+.2f} ps (fit {tables['pfd_zero_s'] * 1e12:+.2f} "
+             f"ps); codes {', '.join(str(int(c)) for c in codes)}")
+    loop.log("hold run: measured " + ", ".join(f"{e * 1e12:.2f}" for e in measured) + " ps; model from compare 0 "
+             + ", ".join(f"{e * 1e12:.2f}" for e in phase_model) + f" ps; model from compare {start} "
+             + ", ".join(f"{e * 1e12:.2f}" for e in step_model) + f" ps; phase step {phase_pct:.1f} %, integral "
+             f"step {step_pct:.1f} % ({whole_pct:.1f} % carried from compare 0)")
+    return {"phase_step_err_pct": phase_pct, "int_step_err_pct": step_pct, "int_step_carried_err_pct": whole_pct,
+            "hold_first_error_ps": measured[0] * 1e12, "hold_period_ps": period * 1e12,
+            "hold_zero_ps": zero * 1e12}
+
+
+def transistor(fit_result, vdd, folder, restart, tables):
+    """The all-transistor runs, started in lock: the quiet run's spur and power, the steps run's sign check,
+    both runs' count check and the hold run against the model. restart is the divider restart fit."""
     folder = Path(folder)
     compiled = cosim.compile_logic(folder, "logic_transistor", fit_result.band, fit_result.ptrim,
                                    fit_result.lock_code, KI, N_DIV // 2)
+    held = cosim.compile_logic(folder, "logic_hold", fit_result.band, fit_result.ptrim, fit_result.lock_code, KI,
+                               N_DIV // 2, run=False, step_edge=RELEASE_EDGE + 1 + HOLD_WRITE,
+                               step_integral=fit_result.lock_code + HOLD_UNITS)
     move, figures = place_reference(fit_result, vdd, folder, compiled, restart)
     loop.log(f"all-transistor runs: band {fit_result.band}, integral {fit_result.lock_code:.2f}, ptrim "
-             f"{fit_result.ptrim}, quiet and steps runs side by side")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+             f"{fit_result.ptrim}, quiet, steps and hold runs side by side")
+    _, bits = hold_bits(fit_result.lock_code)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         quiet_job = pool.submit(transistor_run, compiled, vdd, folder, "quiet", move, [], QUIET_COMPARES)
         steps_job = pool.submit(transistor_run, compiled, vdd, folder, "steps", move, REFERENCE_STEPS, STEP_COMPARES)
-        quiet, steps = quiet_job.result(), steps_job.result()
+        hold_job = pool.submit(transistor_run, held, vdd, folder, "hold", move, [(0, HOLD_PHASE_STEP)],
+                               HOLD_COMPARES, bits)
+        quiet, steps, held_run = quiet_job.result(), steps_job.result(), hold_job.result()
+    # Take the PFD's zero in the loop from the run-mode compares, whose errors span both signs
+    half = vdd / 2
+    compares = [hold.window_delays(run["times"], run["errors"], measure.pulses(*run["waves"]["upp"], half),
+                                   measure.pulses(*run["waves"]["dnp"], half)) for run in (quiet, steps)]
+    zero = hold.loop_zero(*(np.concatenate(parts) for parts in zip(*compares)))
+    figures.update(hold_comparison(held_run, tables, fit_result, vdd, zero))
 
     # Take spur and power over the quiet run's undisturbed compares
     ref, ring, waves = quiet["ref"], quiet["ring"], quiet["waves"]
@@ -202,14 +296,15 @@ def transistor(fit_result, vdd, folder, restart):
     dn = measure.pulses(*waves["dnp"], half)
     wrong, judged = measure.sign_errors(steps["ref"][FIRST_JUDGED:], steps["div"], up, dn, *waves["early"], half,
                                         SIGN_RESOLUTION)
-    loop.log(f"all-transistor runs: {quiet['counted'] + steps['counted']} count errors, {wrong} sign errors in "
+    counted = quiet["counted"] + steps["counted"] + held_run["counted"]
+    loop.log(f"all-transistor runs: {counted} count errors, {wrong} sign errors in "
              f"{judged} judged cycles, spur {spur:.1f} dBc, power {power * 1e3:.2f} mW")
     errors = np.concatenate([quiet["errors"], steps["errors"]])
-    figures.update({"tr_count_errors": quiet["counted"] + steps["counted"], "tr_sign_errors": wrong,
+    figures.update({"tr_count_errors": counted, "tr_sign_errors": wrong,
                     "tr_judged_cycles": judged, "ref_spur_dbc": spur, "power_mw": power * 1e3,
                     "tr_first_error_ps": quiet["errors"][0] * 1e12,
                     "tr_phase_max_ps": float(np.max(np.abs(errors))) * 1e12})
-    for name, run in (("quiet", quiet), ("steps", steps)):
+    for name, run in (("quiet", quiet), ("steps", steps), ("hold", held_run)):
         figures.update({f"tr_{name}_wall_s": run["wall"], f"tr_{name}_ns": run["simulated"] * 1e9,
                         f"tr_{name}_ns_per_minute": run["simulated"] * 1e9 / (run["wall"] / 60)})
     return figures
@@ -239,7 +334,7 @@ def main():
     # Run the two loop runs side by side; they share only the fit
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling, fitted, vdd, folder / "settle")
-        transistor_job = pool.submit(transistor, fitted, vdd, folder / "transistor", restart)
+        transistor_job = pool.submit(transistor, fitted, vdd, folder / "transistor", restart, tables)
         figures.update(settle_job.result())
         figures.update(transistor_job.result())
     figures.update(ngspice.usage_figures("ngspice"))

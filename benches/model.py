@@ -1,5 +1,6 @@
 """Loop model bench: transistor fits, cold start and the z-domain loop"""
 
+import concurrent.futures
 import os
 import sys
 import time
@@ -7,9 +8,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from coctick import dco, fits, model, ngspice  # noqa: E402
+from coctick import dco, fits, jitter, model, ngspice, noise  # noqa: E402
 
 PHASES = ("start", "search", "check", "trim", "acquire", "lock_flag")
+# 5.0 GHz from the 250 MHz reference
+JITTER_N = 20
 
 
 def log(message):
@@ -63,17 +66,68 @@ def loop_figures(tables, coldstart):
     return figures
 
 
+def timed(function, *arguments):
+    """(result, wall seconds) of one call."""
+    began = time.monotonic()
+    return function(*arguments), time.monotonic() - began
+
+
+def jitter_figures(tables, coldstart, folder, settings, blocks):
+    """Jitter at N = 20 from the ring's noise at the model's codes and the blocks' noise, a model estimate."""
+    chosen = coldstart[JITTER_N]
+    loop = model.build(tables, JITTER_N, int(chosen["band"]), int(chosen["ptrim"]))
+    log(f"ring noise at N = {JITTER_N}: band {loop.band}, integral {loop.lock_code:.2f}, ptrim {loop.ptrim} "
+        f"(for the jitter, a model estimate)")
+    ring, wall = timed(noise.ring_noise, settings["vdd"], folder / "noise_ring", settings["corner"], loop.band,
+                       loop.lock_code, loop.ptrim)
+    log(f"ring noise took {wall / 60:.1f} min: white {ring['white_s2_hz']:.3g} s^2 Hz, flicker "
+        f"{ring['flicker_s2']:.3g} s^2 Hz^2 at {ring['frequency_hz'] / 1e9:.3f} GHz (model estimate)")
+
+    # Run the per-cycle loop with the noise and integrate each source
+    found = jitter.estimate(loop, ring, blocks)
+    path = jitter.write_spectra(found, folder / "jitter_spectra.json")
+    bandwidth, peaking = model.response(found["closed"], loop.f_ref)
+    figures = {"jitter_ps": found["jitter_ps"]}
+    figures.update({f"jitter_{name}_ps": value for name, value in found["sources"].items()})
+    figures.update({f"jitter_{name}_ps": value for name, value in found["parts"].items()})
+    figures.update({f"spread_noisy_ps_n{JITTER_N}": found["sigma_s"] * 1e12,
+                    f"k_noisy_n{JITTER_N}": found["linear"]["k_loop"], f"bw_mhz_noisy_n{JITTER_N}": bandwidth / 1e6,
+                    f"peaking_db_noisy_n{JITTER_N}": peaking})
+    shares = ", ".join(f"{name} {value:.3f}" for name, value in found["sources"].items())
+    log(f"jitter 1-100 MHz at 5.0 GHz, N = {JITTER_N}: {found['jitter_ps']:.3f} ps rms, the rss of {shares} ps "
+        f"(model estimate)")
+    parts = ", ".join(f"{name} {value:.3f}" for name, value in found["parts"].items())
+    log(f"quantisation split by runs on the same noise: {parts} ps (model estimate)")
+    log(f"phase spread with noise {found['sigma_s'] * 1e12:.2f} ps against {found['noiseless_sigma_s'] * 1e12:.2f} ps "
+        f"without; the pulse curves over that spread give K = {found['linear']['k_loop']:.3f} against the "
+        f"small-signal {found['small_signal_k']:.3f}, so the loop in noisy lock has {bandwidth / 1e6:.2f} MHz and "
+        f"{peaking:.2f} dB (model estimate)")
+    log(f"the per-cycle run's own jitter at its edges, where the ring's noise folds, is {found['run_ps']:.3f} ps "
+        f"against {found['run_sum_ps']:.3f} ps from its linear part and quantisation (model estimate)")
+    log(f"spectra in {path} (model estimate)")
+    return figures
+
+
 def main():
     begun = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     settings = dco.environment()
     log(f"corner {settings['corner']}, {settings['vdd']} V, {settings['temp']} C")
-    tables, coldstart, _ = model.corner_fits(settings["vdd"], folder, settings["corner"])
-    log(f"tables in {folder / 'tables.json'}; fits and cold start took {(time.monotonic() - begun) / 60:.1f} min")
-    figures = loop_figures(tables, coldstart)
+    # Run the blocks' noise beside the fits, which it does not need
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        blocks_run = pool.submit(timed, noise.block_noise, settings["vdd"], folder / "noise_blocks", settings["corner"])
+        tables, coldstart, _ = model.corner_fits(settings["vdd"], folder, settings["corner"])
+        log(f"tables in {folder / 'tables.json'}; fits and cold start took {(time.monotonic() - begun) / 60:.1f} min")
+        figures = loop_figures(tables, coldstart)
+        blocks, wall = blocks_run.result()
+    log(f"block noise took {wall / 60:.1f} min beside the fits; div2 and divm add into div "
+        f"(for the jitter, a model estimate)")
+    figures.update(jitter_figures(tables, coldstart, folder, settings, blocks))
     figures.update(ngspice.usage_figures("ngspice"))
     log("bw_mhz and peaking_db come from the z-domain model on transistor fits at this corner, lock_us from the "
         "logic's cold start against the plant on the same tables")
+    log(f"jitter_ps and every jitter_*_ps figure are a {jitter.ESTIMATE_NOTE}; the loop, its quantisation and the "
+        f"noise transfer are the z-domain and per-cycle model's")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     log(f"done in {(time.monotonic() - begun) / 60:.1f} min")
@@ -82,6 +136,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, fits.FitError, model.ModelError, dco.DcoError, ImportError, KeyError) as error:
+    except (ngspice.SimulationError, fits.FitError, model.ModelError, jitter.JitterError, noise.NoiseError,
+            dco.DcoError, ImportError, KeyError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         sys.exit(1)

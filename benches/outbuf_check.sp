@@ -32,7 +32,8 @@ v7 vdd7 0 {vdd}
 vcin ringc 0 pulse(0 {vdd} 1.0n 20p 20p 80p 200p)
 x7 vdd7 0 ringc outc outbuf
 cs7 outc 0 {50f*cscale}
-.tran 0.5p 2.2n
+* Start from zero volts: the operating point does not converge at ss, -40 C
+.tran 0.5p 2.2n uic
 * Measure input duty for reference
 .meas tran rin5 when v(ring5)={vdd/2} rise=6
 .meas tran fin5 when v(ring5)={vdd/2} fall=6

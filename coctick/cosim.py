@@ -18,8 +18,12 @@ def sources():
     return listed + [REPO / "rtl" / "coctick_cosim.sv"]
 
 
-def compile_logic(folder, name, band, ptrim, integral, ki, ndiv, run=True):
-    """Compile the wrapper with its presets into folder/name for d_cosim. integral is in units (0 to 64)."""
+def compile_logic(folder, name, band, ptrim, integral, ki, ndiv, run=True, step_edge=None, step_integral=None):
+    """Compile the wrapper with its presets into folder/name for d_cosim. integral is in units (0 to 64).
+
+    With step_edge, reference edge step_edge (0 is the first after the boot) writes step_integral (units) into
+    the integral preset with its override, which in track or hold loads it on the edges that follow.
+    """
     # Keep the name lower case: ngspice lowers the case of sim_args.
     if name != name.lower():
         raise ValueError(f"{name}: d_cosim needs a lower-case file name")
@@ -28,10 +32,15 @@ def compile_logic(folder, name, band, ptrim, integral, ki, ndiv, run=True):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     integ_word = round(integral * 1024)
+    step = []
+    if step_edge is not None:
+        if step_integral is None or not 0 <= step_integral <= 64 or step_edge < 0:
+            raise ValueError(f"integral step to {step_integral} on edge {step_edge} is outside 0 to 64 or before edge 0")
+        step = [f"-Pcoctick_cosim.STEP_EDGE={step_edge}", f"-Pcoctick_cosim.STEP_INTEG={round(step_integral * 1024)}"]
     command = ["iverilog", "-g2012", "-s", "coctick_cosim", "-o", str(folder / name),
                f"-Pcoctick_cosim.PRESET_BAND={band}", f"-Pcoctick_cosim.PRESET_PTRIM={ptrim}",
                f"-Pcoctick_cosim.PRESET_INTEG={integ_word}", f"-Pcoctick_cosim.KI={ki}",
-               f"-Pcoctick_cosim.NDIV={ndiv}", f"-Pcoctick_cosim.RUN={int(run)}", *map(str, sources())]
+               f"-Pcoctick_cosim.NDIV={ndiv}", f"-Pcoctick_cosim.RUN={int(run)}", *step, *map(str, sources())]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise ngspice.SimulationError(f"iverilog failed: {done.stderr.strip()[:400]}")

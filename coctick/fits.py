@@ -183,6 +183,23 @@ def reset_overlap(up_widths, dn_widths):
     return float(np.median(trailing))
 
 
+def pfd_zero(errors, up_widths, dn_widths, reach=10e-12):
+    """Phase error at which the PFD's UP and DN windows balance, from a line through UP width less DN width
+    against errors within reach of zero."""
+    errors, up_widths, dn_widths = (np.asarray(values, dtype=float) for values in (errors, up_widths, dn_widths))
+    if errors.ndim != 1 or not (errors.shape == up_widths.shape == dn_widths.shape):
+        raise FitError("the PFD zero needs matching errors and UP and DN widths")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(up_widths)) and np.all(np.isfinite(dn_widths))):
+        raise FitError("errors and widths must be finite")
+    keep = np.abs(errors) <= reach
+    if np.count_nonzero(keep) < 4:
+        raise FitError(f"the PFD zero needs four errors within {reach * 1e12:.0f} ps of zero")
+    slope, intercept = np.polyfit(errors[keep], up_widths[keep] - dn_widths[keep], 1)
+    if not 0.5 < slope < 2:
+        raise FitError(f"UP width less DN width grows {slope:.2f} times as fast as the error")
+    return float(-intercept / slope)
+
+
 def pair_cycles(ref_edges, other_edges, window):
     """For each reference edge, the first of other_edges within half a window on either side of it, or NaN."""
     found = []
@@ -358,22 +375,25 @@ def sampler_deck(vdd, folder, name, deltas, max_step):
     keep = ~(np.isnan(up_rise) | np.isnan(dn_rise))
     up_fall = np.interp(up_rise[keep], up[:, 0], up[:, 1])
     dn_fall = np.interp(dn_rise[keep], dn[:, 0], dn[:, 1])
-    return paired - ref, early.astype(int), up_fall - up_rise[keep], dn_fall - dn_rise[keep]
+    errors = paired - ref
+    return errors, early.astype(int), up_fall - up_rise[keep], dn_fall - dn_rise[keep], errors[keep]
 
 
 def sampler_run(vdd, folder, setting):
-    """(sampler offset, PFD overlap) from the divider edge swept across the reference edge.
+    """(sampler offset, PFD overlap, PFD zero) from the divider edge swept across the reference edge.
 
     The sweep runs as two interleaved decks side by side, each over the whole range of errors.
     """
     names = ("fit_sampler_0", "fit_sampler_1")
     decks = parallel([(sampler_deck, (vdd, folder, name, SAMPLER_DELTAS[half::2], setting[1]))
                       for half, name in enumerate(names)])
-    errors, early, up_widths, dn_widths = (np.concatenate(parts) for parts in zip(*decks))
+    errors, early, up_widths, dn_widths, paired = (np.concatenate(parts) for parts in zip(*decks))
     offset = sampler_offset(errors, early)
     overlap = reset_overlap(up_widths, dn_widths)
-    log(f"sampler offset {offset * 1e12:+.2f} ps, PFD reset overlap {overlap * 1e12:.1f} ps")
-    return offset, overlap
+    zero = pfd_zero(paired, up_widths, dn_widths)
+    log(f"sampler offset {offset * 1e12:+.2f} ps, PFD reset overlap {overlap * 1e12:.1f} ps, PFD zero "
+        f"{zero * 1e12:+.2f} ps")
+    return offset, overlap, zero
 
 
 def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
@@ -414,9 +434,20 @@ def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap, period_gue
     period_guess spaces the pulses; the response takes the idle period from the deck's own head.
     """
     integral = min(max(int(round(integral)), 0), dco.UNITS)
-    found = dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS, phases=PULSE_PHASES,
-                               shared=True, parts=PULSE_PARTS, period=period_guess,
-                               niceness=niceness())
+
+    def response(method):
+        return dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS,
+                                  phases=PULSE_PHASES, shared=True, parts=PULSE_PARTS, period=period_guess,
+                                  niceness=niceness(), method=method)
+
+    # Run again with Gear if the trapezoidal step collapses, as it did at ff with doubled wires
+    try:
+        found = response("trap")
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error):
+            raise
+        log(f"{name}: time step collapsed with trapezoidal steps; running again with Gear")
+        found = response("gear")
     entry = {key: found[key] for key in ("width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")}
     entry = {"n": int(n), "band": int(band), "ptrim": int(ptrim), **entry}
     check_pulse(entry)
@@ -508,7 +539,7 @@ def block_fits(vdd, folder, corner):
     found = parallel([(group_run, (vdd, folder, group, group_setting)) for group in reversed(range(dco.GROUPS))]
                      + [(finer, (sampler_run, vdd, folder, setting)), (finer, (divider_run, vdd, folder, setting))])
     group_points = found[:dco.GROUPS][::-1]
-    (offset, overlap), delay = found[dco.GROUPS], found[dco.GROUPS + 1]
+    (offset, overlap, zero), delay = found[dco.GROUPS], found[dco.GROUPS + 1]
     groups = [dict(drive=group, **group_fit(points)) for group, points in enumerate(group_points)]
     band = nearest_band(groups, 1 / TARGET_HZ)
     guess = period({"groups": groups}, band, 32)
@@ -536,7 +567,8 @@ def block_fits(vdd, folder, corner):
     return {"source": f"transistors: model-bench fits at {corner}", "corner": corner, "f_ref_hz": F_REF,
             "groups": groups, "group_points": group_table, "points": points, "trim_band": band,
             "dn_step_s": dn.tolist(), "up_step_s": up.tolist(),
-            "pulse": [first_pulse], "sampler_offset_s": offset, "div_delay_s": delay, "pfd_overlap_s": overlap}
+            "pulse": [first_pulse], "sampler_offset_s": offset, "div_delay_s": delay, "pfd_overlap_s": overlap,
+            "pfd_zero_s": zero}
 
 
 def cold_start(tables_path, n_values, folder):

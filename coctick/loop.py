@@ -145,15 +145,17 @@ TRANSISTOR_PROBES = {"ref_source": "v(ref_source)", "ref_clk": "v(ref_clk)", "di
                      "dith": "v(dith)", "supply": "i(vdd)"}
 
 
-def transistor_body(compiled, vdd, stop, shifts=(), data="transistor.txt"):
+def transistor_body(compiled, vdd, stop, shifts=(), data="transistor.txt", extra=()):
     """The all-transistor run: every analog block on transistors, logic co-simulated, started from the lock codes.
 
-    The lock codes are compiled into the logic. shifts moves reference edges as in reference_pwl.
+    The lock codes are compiled into the logic. shifts moves reference edges as in reference_pwl. extra names
+    top-level nets written after the probed vectors, in order.
     """
     top_ports = ("ref_in clk_out ref_clk div_clk early " + " ".join(f"band{k}" for k in range(7, -1, -1)) + " "
                  + " ".join(THERM) + " dith " + " ".join(f"ptrim{k}" for k in range(4, -1, -1))
                  + " pen fdn div_rst ref_en div_en m3 m2 m1 m0")
-    written = " ".join(TRANSISTOR_PROBES[name] for name in TRANSISTOR_WAVES + ["supply"])
+    written = " ".join([TRANSISTOR_PROBES[name] for name in TRANSISTOR_WAVES + ["supply"]]
+                       + [f"v({name})" for name in extra])
     lines = [f".include {DCO_LEVEL}", f".include {TOP}", "vdd vdd 0 {vdd}",
              "* Reference", *reference_lines(stop, vdd, shifts=shifts),
              "* Whole loop on transistors",

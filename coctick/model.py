@@ -102,26 +102,37 @@ def extend(widths, values):
     return np.append(widths, far), np.append(values, values[-1] + slope * (far - widths[-1]))
 
 
-def per_cycle(loop, cycles, error0=0.0, code0=None, step_cycle=None, step_s=0.0):
+def per_cycle(loop, cycles, error0=0.0, code0=None, step_cycle=None, step_s=0.0, noise=None, exact_code=False,
+              linear_k=None):
     """Phase error at each reference edge and the integral code of each cycle, from the per-cycle equations.
 
-    A reference step of step_s moves the reference edges from edge step_cycle on.
+    A reference step of step_s moves the reference edges from edge step_cycle on. noise, when given, holds
+    per-cycle arrays in seconds: "dco_s", the ring's own timing error accumulated over each cycle, "measure_s",
+    timing noise of the edges that the PFD compares, and "sampler_s", the sampler's own; the error returned is the
+    divider edge against the noiseless reference. exact_code runs the ring at the accumulator's exact value with no
+    dither, and linear_k replaces the pulse curves by their value at zero width less linear_k times the error.
     """
+    dco_noise, measure, sampler = noise_arrays(noise, cycles)
+    zero_width = proportional(loop, 0.0)
     integ = int(round((loop.lock_code if code0 is None else code0) * (1 << FRACTION_BITS)))
     integ = min(max(integ, 0), TOP)
     residue = 0
-    code = integ >> FRACTION_BITS
+    code = integ / (1 << FRACTION_BITS) if exact_code else integ >> FRACTION_BITS
     step = (1 << FRACTION_BITS) >> loop.ki
     errors, codes = np.empty(cycles), np.empty(cycles)
     error = error0
     pending = []
     for k in range(cycles):
         errors[k], codes[k] = error, code
-        early = error > loop.sampler_offset_s
+        seen = error + measure[k]
+        early = seen + sampler[k] > loop.sampler_offset_s
 
         # Correct the phase in this cycle and run the ring to the next divider edge
-        error = error + proportional(loop, error)
-        error += loop.n * (loop.period0_s + loop.unit_s * code) - 1 / loop.f_ref
+        if linear_k is None:
+            error = error + proportional(loop, seen)
+        else:
+            error = error + zero_width - linear_k * seen
+        error += loop.n * (loop.period0_s + loop.unit_s * code) - 1 / loop.f_ref + dco_noise[k]
         if step_cycle is not None and k + 1 == step_cycle:
             error -= step_s
 
@@ -133,7 +144,22 @@ def per_cycle(loop, cycles, error0=0.0, code0=None, step_cycle=None, step_s=0.0)
             total = residue + (integ & ((1 << FRACTION_BITS) - 1))
             residue = total & ((1 << FRACTION_BITS) - 1)
             code = (integ >> FRACTION_BITS) + (total >> FRACTION_BITS)
+            if exact_code:
+                code = integ / (1 << FRACTION_BITS)
     return errors, codes
+
+
+def noise_arrays(noise, cycles):
+    """(dco, measure, sampler) per-cycle noise arrays of per_cycle, zeros when noise is None."""
+    if noise is None:
+        return np.zeros(cycles), np.zeros(cycles), np.zeros(cycles)
+    found = []
+    for key in ("dco_s", "measure_s", "sampler_s"):
+        values = np.asarray(noise.get(key), dtype=float)
+        if values.shape != (cycles,) or not np.all(np.isfinite(values)):
+            raise ModelError(f"noise {key} must hold {cycles} finite values")
+        found.append(values)
+    return tuple(found)
 
 
 def spread(loop):

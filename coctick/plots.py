@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from coctick import measure, ngspice  # noqa: E402
+from coctick import jitter, measure, ngspice  # noqa: E402
 
 
 def tuning_curves(tables, output):
@@ -53,6 +53,37 @@ def lock_transient(settle, vdd, output):
     print(f"plots: wrote {output}")
 
 
+def phase_noise(spectra_path, output):
+    """Phase noise at the output frequency by source, from the spectra of a jitter estimate."""
+    spectra, data = jitter.read_spectra(spectra_path)
+    figure, axis = plt.subplots(figsize=(7, 4.5), dpi=90)
+    for index, name in enumerate(jitter.SOURCES):
+        if name not in spectra:
+            raise ValueError(f"{spectra_path} holds no spectrum of {name}")
+        frequency, psd = spectra[name]
+
+        # Leave out offsets outside the plot and sources that are silent there
+        keep = (frequency >= jitter.PLOT_HZ[0]) & (frequency <= jitter.PLOT_HZ[1]) & (psd > 0)
+        if np.any(keep):
+            figure_ps = data["sources"][name]
+            axis.semilogx(frequency[keep], jitter.phase_noise_dbc(psd[keep], data["f_out_hz"]), color=f"C{index}",
+                          label=f"{name} {figure_ps:.2f} ps")
+    frequency, psd = spectra["total"]
+    keep = np.isfinite(psd) & (psd > 0)
+    axis.semilogx(frequency[keep], jitter.phase_noise_dbc(psd[keep], data["f_out_hz"]), color="k", linewidth=2,
+                  label=f"total {data['jitter_ps']:.2f} ps")
+    axis.axvspan(*jitter.BAND_HZ, color="0.93", zorder=0)
+    axis.set_xlim(*jitter.PLOT_HZ)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel(f"phase noise at {data['f_out_hz'] / 1e9:.1f} GHz (dBc/Hz)")
+    axis.set_title("estimate: model with BSIM-CMG default noise, rms over 1-100 MHz", fontsize=10)
+    axis.legend(loc="lower left", fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/coctick/spec", help="a signoff run's spec folder")
@@ -69,6 +100,10 @@ def main():
     if not settle.is_file():
         raise SystemExit(f"plots: {settle} is missing; run the loop bench first")
     lock_transient(settle, 0.7, out / "lock_tt.png")
+    spectra = run / "model" / "tt" / "jitter_spectra.json"
+    if not spectra.is_file():
+        raise SystemExit(f"plots: {spectra} is missing; run the model bench first")
+    phase_noise(spectra, out / "phase_noise_tt.png")
 
 
 if __name__ == "__main__":

@@ -65,7 +65,10 @@ this project so far. Where a part is not built yet, the row says so and the item
      - ``dco`` bench pulse sweep at every corner and both temperature ends, UP and DN, 0 to 30 ps,
        two ring phases; the hold-mode phase-step comparison comes with the model.
      - Correction against width measured at every point in the CI run: no dead zone, but 44 to
-       58 % from a straight line (listed). The hold-mode comparison is not built yet.
+       58 % from a straight line (listed). Hold-mode comparison built in the ``loop`` bench at every
+       corner (see the README's Model against transistors): the phase step is met; the integral step
+       misses (listed as ``model_int_step`` with three attempts), because the loop's pulses land at
+       one ring phase while the fits average two.
    * - R7
      - Runs of equal signs are normal in lock and tripped loss of lock.
      - major
@@ -100,7 +103,10 @@ this project so far. Where a part is not built yet, the row says so and the item
        barely moves the unit; LSB-to-unit ratio sized for doubled wires.
      - ``dco`` bench ``lsb_unit_ratio`` at both wire scales; stretch rows ``*_wire2x``.
      - CI run: ratio 31.9 to 34.9 over the corners, but 39.7 at ss with doubled wires (above 34); the
-       doubled-wire overlap is 18.9 %, below the stretch row's 20 % (both listed).
+       doubled-wire overlap is 18.9 %, below the stretch row's 20 % (both listed). ``make wire2x``
+       tables every row's margin with doubled wires (README). A dummy stub on each band bit, meant to
+       keep one plate wire on the node in either state, read 16.5 % at ss, 105 C, so the bank was
+       kept; the resize stays open.
 
 A second reading of the plan against the specification, also without simulation, gave five more
 cases. They are kept here with the same columns.
@@ -192,7 +198,10 @@ Their status comes from the runs of this project named in each row.
      - Correction against width from 0 to 30 ps, UP and DN, in the ``dco`` bench at every corner
        and both temperature ends.
      - No dead zone: a 2 ps pulse corrects 0.1 to 1.2 ps at every point in the CI run's ``dco``
-       bench. The gain per width deviates 44 to 58 % from a straight line (listed).
+       bench. The gain per width deviates 44 to 58 % from a straight line (listed). The jitter
+       estimate runs the per-cycle loop on the measured pulse curves, so their shape below 2 ps is in
+       it; over the noisy phase spread they give the loop a gain of 0.10 against the small-signal
+       0.18 at tt (model estimate, listed as ``noisy-gain``).
    * - R14
      - The all-transistor run restarted its dividers at the release, so its first error was 165 to
        235 ps and a run truly in lock would have judged no cycle.

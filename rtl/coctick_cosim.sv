@@ -7,7 +7,11 @@ module coctick_cosim #(
   parameter int KI           = 4,
   parameter int NDIV         = 10,
   parameter int RUN          = 1,
-  parameter int BOOT_HALF    = 20
+  parameter int BOOT_HALF    = 20,
+  // Reference edge (0 is the first after the boot) that takes a write of
+  // STEP_INTEG with the override into INTEG_PRESET; -1 writes nothing
+  parameter int STEP_EDGE    = -1,
+  parameter int STEP_INTEG   = 32768
 ) (
   // Inputs, MSB first in the ngspice list: ref_clk div_clk rst_n early
   input  logic [3:0]  sim_in,
@@ -19,7 +23,8 @@ module coctick_cosim #(
   output logic [30:0] sim_out_low
 );
 
-  localparam logic [7:0] ADDR_CTRL = 8'h00;
+  localparam logic [7:0] ADDR_CTRL         = 8'h00;
+  localparam logic [7:0] ADDR_INTEG_PRESET = 8'h18;
 
   logic        ref_clk;
   logic        div_clk;
@@ -105,6 +110,26 @@ module coctick_cosim #(
         penable = 1'b0;
         pwrite  = 1'b0;
         $display("coctick_cosim: start written at %0t ps", $time);
+
+        // Step the integral on reference edge STEP_EDGE
+        // Set the access up while the reference is low, so that the
+        // reference edge itself takes the write and no extra clock edge
+        // reaches the logic.
+        if (STEP_EDGE >= 0) begin
+          repeat (STEP_EDGE) @(posedge ref_clk);
+          @(negedge ref_clk);
+          psel    = 1'b1;
+          penable = 1'b1;
+          pwrite  = 1'b1;
+          paddr   = ADDR_INTEG_PRESET;
+          pwdata  = 32'h8000_0000 | 32'(STEP_INTEG);
+          @(negedge ref_clk);
+          psel    = 1'b0;
+          penable = 1'b0;
+          pwrite  = 1'b0;
+          $display("coctick_cosim: integral preset %0d written with its override on reference edge %0d",
+                   STEP_INTEG, STEP_EDGE);
+        end
       end
       wait (rst_n === 1'b0);
     end

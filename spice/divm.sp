@@ -237,10 +237,12 @@ Nmp_fsdb zd ck fsd_p vdd pmos_rvt l=20n nfin=1 $ clocked keeper, minimum size
 Nmn_fsdb zd ckb fsd_n vss nmos_rvt l=20n nfin=1 $ clocked keeper, minimum size
 Nmn_fsda fsd_n sd vss vss nmos_rvt l=20n nfin=1 $ clocked keeper, minimum size
 * Drive div_clk
-Nmp_ob ob sd vdd vdd pmos_rvt l=20n nfin=1 $ first buffer stage
-Nmn_ob ob sd vss vss nmos_rvt l=20n nfin=1 $ first buffer stage
-Nmp_o div_clk ob vdd vdd pmos_rvt l=20n nfin=3 $ drives 3 fF and 1 fF wire in 10 ps
-Nmn_o div_clk ob vss vss nmos_rvt l=20n nfin=3 $ drives 3 fF and 1 fF wire in 10 ps
+* The PFD's zero follows the edge rate of each input, so div_clk gets an edge as sharp as
+* ref_clk's: with 1 and 3 fins the divider's slower edge put the zero 2.5 ps early at tt.
+Nmp_ob ob sd vdd vdd pmos_rvt l=20n nfin=2 $ drives the output stage; one fin pair more on sd, which the count loop drives
+Nmn_ob ob sd vss vss nmos_rvt l=20n nfin=2 $ drives the output stage; one fin pair more on sd, which the count loop drives
+Nmp_o div_clk ob vdd vdd pmos_rvt l=20n nfin=12 $ matches ref_clk's edge at the PFD; zero within 0.7 ps at tt
+Nmn_o div_clk ob vss vss nmos_rvt l=20n nfin=12 $ matches ref_clk's edge at the PFD; zero within 0.7 ps at tt
 * Add wire loads
 Cw_rstb rstb vss {0.15f*cscale*wscale}
 Cw_rsti rsti vss {0.15f*cscale*wscale}

@@ -106,6 +106,31 @@ def test_reset_overlap_takes_the_trailing_pulse():
         fits.reset_overlap([], [])
 
 
+def test_pfd_zero_where_windows_balance():
+    errors = np.arange(-10e-12, 10.5e-12, 1e-12)
+    overlap = 30e-12
+    # UP grows with the error less 3 ps, DN with 3 ps less the error, each above the overlap
+    up = overlap + np.maximum(errors - 3e-12, 0)
+    dn = overlap + np.maximum(3e-12 - errors, 0)
+    assert fits.pfd_zero(errors, up, dn) == pytest.approx(3e-12)
+    assert fits.pfd_zero(errors[::-1], up[::-1], dn[::-1]) == pytest.approx(3e-12)
+    # Swapped windows fall as the error grows
+    with pytest.raises(fits.FitError):
+        fits.pfd_zero(errors, dn, up)
+
+
+def test_pfd_zero_refuses_garbled_input():
+    errors = np.arange(-10e-12, 10.5e-12, 1e-12)
+    with pytest.raises(fits.FitError):
+        fits.pfd_zero(errors, errors, errors)
+    with pytest.raises(fits.FitError):
+        fits.pfd_zero(errors, 2.5 * errors, np.zeros_like(errors))
+    with pytest.raises(fits.FitError):
+        fits.pfd_zero(errors[:3], errors[:3], -errors[:3])
+    with pytest.raises(fits.FitError):
+        fits.pfd_zero(errors, np.append(errors[:-1], np.nan), -errors)
+
+
 def test_divider_delay_known_answer():
     ring = 0.2e-9 + 200e-12 * np.arange(30)
     delay, count = fits.divider_delay_from_edges(ring, 0.2e-9 + 22 * 200e-12 + 71.5e-12, 200e-12)

@@ -158,9 +158,31 @@ trim and acquire, at every N. Its lock time is taken from the start to the first
 after which every phase error stays within 20 ps and every 16-cycle mean frequency error within
 100 ppm. The z-domain loop then takes the small-signal slope of the measured correction (UP and DN
 apart) as the proportional gain and the bang-bang sign, linearised at the phase spread of the
-noiseless per-cycle loop, as the integral gain. That spread is a lower bound, since no device noise
-enters it yet, so the integral gain and the peaking are upper bounds. The bandwidth and peaking are
+noiseless per-cycle loop, as the integral gain. That spread leaves the device noise out, so the
+integral gain and the peaking are upper bounds; the loop with the estimated noise is given beside it
+(see Jitter estimate). The bandwidth and peaking are
 taken worst over N = 16 to 24.
+
+### Jitter estimate
+
+ngspice's devices are silent in a transient, so the jitter is an estimate, and every figure of it
+says so. ASAP7's model cards carry no noise parameters, so BSIM-CMG's defaults set the thermal and
+flicker noise. The `model` bench makes it at each corner for N = 20 (5.0 GHz):
+
+| source | how it is taken | through |
+|---|---|---|
+| DCO | impulse sensitivity from 24 small charge kicks (0.5 fC, three nodes, eight phases each) in one transient of the DCO at the model's band and lock code, checked by doubled and empty kicks; device noise from `.noise` at 12 frozen bias points through the cycle, flicker device by device (`coctick/noise.py`) | 1 - H, with its images folded by the once-a-cycle compare |
+| refbuf, pfd, dividers | `.noise` of each net on the edge path frozen at its own crossing, over the slew there, as input-referred timing noise | H |
+| bbpd | as above | the integral path's share of H |
+| delta-sigma dither, bang-bang sign, pulse-curve shape | the per-cycle loop run 2^15 cycles with the noise above (fixed seed), less the linear loop on the same noise | taken as run |
+
+H is the model's own closed loop, with the sign linearised at the phase spread that the sampler
+sees with noise and the proportional gain the best fit of the measured pulse curves over the errors
+seen (`coctick/jitter.py`). Each source is integrated from 1 to 100 MHz at 5.0 GHz; `jitter_ps` is
+their root sum of squares. The bench also prints the loop's gain, bandwidth and peaking in noisy
+lock (`k_noisy_n20`, `bw_mhz_noisy_n20`, `peaking_db_noisy_n20`): the pulse curves are flatter near
+zero than their small-signal slope, so the loop in noisy lock is slower than the bandwidth row's
+small-signal loop (listed as `noisy-gain`).
 
 The `model` and `loop` benches of one corner make the same fit runs. Each fit deck is keyed by its
 text and the contents of every file it includes (the corner's header, the cells, the models). The
@@ -394,6 +416,7 @@ a deliberate test bug.
 |---|---|---|---|
 | `lol_reset` | the loss-of-lock flag left out of the reset branch | `logic_reset` (logic bench) | every CI run |
 | `prop_up_plate` | the UP unit's plate capacitor entered as 0.115 fF a weight in place of 1.15 fF | `bandwidth` (model bench) | with `--release` only |
+| `pfd_div_buffer` | the pull-down of the PFD's divider clock inverter entered with one fin in place of two | `static_phase` (spe bench) | with `--release` only |
 
 The trim holds DN, so it cannot see a weak UP side: with the `prop_up_plate` patch on a copy,
 `signoff sim signoff/coctick.toml model --corner tt` gave a bandwidth of 5.31 MHz and a peaking of
@@ -404,6 +427,35 @@ A first slip tried for this fault, the integral unit's coupling capacitors doubl
 times too large), moved the model rows too little to be caught (peaking 1.40 dB at tt): the
 bang-bang gain falls as the limit cycle grows, so the loop's integral gain hardly moves. The `dco`
 bench's `int_unit` row would catch that slip instead.
+
+With the `pfd_div_buffer` patch on a copy, the spe bench at tt read `offset_3sigma_ps` 8.05 ps
+(mean -4.68 ps, sigma 1.12 ps over 32 seeds; transistors, one design run with the divider's present
+output stage), against 3.89 ps without it and the specification's 6 ps. Each catch reruns the spe
+bench, about 15 CPU minutes, so it also runs with `--release` only.
+
+## Crossings
+
+Each block's design bench ran once, outside CI, at four crossings of process, temperature, supply
+and passives (`signoff sim` with `--corner` and `--at`, transistors): A is ss at -40 C; B is ff at
+105 C and 0.665 V; C is ss with cscale = rscale = 0.8; D is ff with cscale = rscale = 1.2. Every
+block kept working. tt figures are given for comparison where they were run.
+
+| bench, figures | A | B | C | D |
+|---|---|---|---|---|
+| refbuf_check: delay, edge (ps), power (uW); tt 17.7, 9.6 | 21.6, 12.8, 1.25 | 16.4, 8.1, 1.10 | 21.3, 12.2, 0.99 | 14.9, 7.5, 1.67 |
+| pfd_check: reset overlap (ps), every flag 1 | 52.6 | 39.7 | 53.6 | 33.7 |
+| pfd_check: width error range (ps) | -0.09 to 0.32 | -0.29 to 0.36 | -0.16 to 0.43 | -0.21 to 0.19 |
+| bbpd_check: clock to early (ps), offset -0.01 ps and every flag 1 | 59.6 | 38.3 | 54.1 | 36.3 |
+| outbuf_check: duty at 4, 5, 6 GHz (%), edge (ps) | 50.5, 50.6, 50.8, 32.4 (deck mended, see below) | 50.3, 50.4, 50.5, 17.2 | 50.2, 50.2, 50.2, 28.0 | 50.8, 51.0, 51.2, 17.7 |
+| div_check: errors, delay (ps) | 0, 93.6 | 0, 67.8 | 0, 92.7 | 0, 58.6 |
+| dco_check: frequency at band 96 (GHz), power (mW); tt 5.10 | 3.41, 1.07 (deck mended) | 6.30, 1.62 | 4.12, 0.98 (deck mended) | 6.51, 2.56 |
+
+Two decks, not blocks, failed at the crossings and were mended: `outbuf_check` found no operating
+point at ss, -40 C and now starts from zero volts, and `dco_check` counted ten ring rises in a
+2.6 ns window, too few for the slow ring at ss, and now runs 4.6 ns. The figures marked mended come
+from scratch copies of the old decks with those two changes. `div_check` ran with the divider's
+earlier output stage (1 and 3 fins); the present stage adds one fin pair of load to the count loop's
+`sd` node, which the `dco` bench's divider cases cover at every corner in CI.
 
 ## How the loop is checked
 
@@ -426,7 +478,7 @@ The closed-loop bench (`loop`) runs at every corner in one script:
    change. A pre-run of the same deck to 0.6 ns past the release gives the ring's period and the
    ring edge that starts the prescaler, and the reference edge after the release is placed on the
    predicted first divider edge, so the first compare sees a few picoseconds. The divider restart
-   fit behind that prediction runs beside the block fits. Two runs of five compares then go side
+   fit behind that prediction runs beside the block fits. Three runs of five compares then go side
    by side from the same placed edge:
    - the quiet run, undisturbed: spur and power over the four reference cycles from the placed
      edge (the spur fit also takes the ring edge on either side, so the edges span four whole
@@ -437,13 +489,54 @@ The closed-loop bench (`loop`) runs at every corner in one script:
      reference edge, so compares 0 to 3 are judged: `tr_judged_cycles` is held to 4 or more by
      the project's own row `tr_judged`.
 
-   Both runs give the count check. One run of ten compares at ff ran 40 minutes on a nearly idle
-   machine without finishing and was stopped, so it set the end of CI; the two runs of 23.5 ns side
-   by side took 16 minutes at ff in the CI run, at the cost of a second pre-release span.
+   - the hold run: the logic in hold (integral frozen, proportional path on), from the same placed
+     edge. The reference moves 10 ps later on compare 0, whose reference edge also writes the
+     integral preset one unit down with its override; the logic loads it on the next edge, so the
+     ring runs one unit faster from compare 1 on and compare 2 is the first error it moves. Five
+     compares, as long as the other two runs.
 
-Both co-simulated runs boot the logic with a calibration-bypass start from the fitted codes. The
-co-simulation wrapper sets the first acquire gain's reset value to KI, so that start goes straight to
-track and the runs start as the checks intend; a product start in bypass runs acquire first. The
+   All three runs give the count check. One run of ten compares at ff ran 40 minutes on a nearly
+   idle machine without finishing and was stopped, so it set the end of CI; the runs side by side
+   cost a pre-release span each.
+
+### Model against transistors
+
+The loop bench predicts the hold run with the model's per-cycle equation, cycle by cycle:
+
+    e[k+1] = e[k] + p(e[k] - z) + N T(c[k]) - T_ref
+
+Here `e[k]` is the error at compare `k` (divider edge less reference edge at the PFD's inputs), `p`
+the phase change of one pulse pair against the PFD's exclusive window, `z` the error at which the
+PFD's UP and DN windows balance, `c[k]` the integral code of the ring cycles after compare `k` and
+`T(c)` the ring period at that code.
+
+| input | where it comes from |
+|---|---|
+| `p`, N, band, ptrim, integral unit | the bench's own fits at the corner, as for the model rows (pulse response UP and DN apart, mean over two ring phases) |
+| `c[k]` | the codes the logic drove in the hold run: the thermometer bits around the code and the dither bit, read 0.3 ns after each reference edge; the bench fails unless the whole units step by one where the write puts it |
+| `T(c)` | the ring's period in the hold run between the divider's release and compare 0, before any stimulus or pulse, at the code it ran at, moved by the fitted unit for other codes |
+| `z` | the quiet and steps runs beside it: at each compare, the delay from the rise of `upp` to the rise of `dnp` against the error (slope held within 0.8 to 1.25) |
+
+The period comes from after the release because the running divider loads the ring differently
+from the divider held in reset (about 130 ppm at tt in a design run), and the zero comes from the
+loop because the divider's output stage and the reference buffer give the PFD different edges: the
+sampler fit, which drives both inputs through copies of the reference buffer, puts the zero within
+0.1 ps, while the loop puts it 2.3 to 7.2 ps early (design runs at ff and ss).
+
+**Definition.** `phase_step_err_pct` and `int_step_err_pct` are the largest difference between
+the measured and the predicted per-cycle phase errors over the step's judged compares, as a share
+of the step's response peak: the largest difference over the same compares between the model's
+predictions with and without that step. The phase step is predicted from compare 0 and judged over
+compares 0 and 1; the integral step is predicted from compare 1, the last compare before it acts,
+and judged over compares 2 to 4. `int_step_carried_err_pct` carries the prediction from compare 0
+through both steps and is printed for the record.
+
+Every co-simulated run boots the logic with a calibration-bypass start from the fitted codes, in
+run mode or, for the hold run, in hold. The co-simulation wrapper sets the first acquire gain's
+reset value to KI, so that start goes straight to track and the runs start as the checks intend; a
+product start in bypass runs acquire first. The hold run's wrapper also writes the integral preset
+with its override on a given reference edge, set up while the reference is low so that the
+reference edge itself takes the write and no extra clock edge reaches the logic. The
 settling run yields its core to the all-transistor runs beside it (priority 10 against 0).
 
 ## Simulator speed
@@ -536,11 +629,11 @@ table and each pulse response in one deck, passed in 3613 s.
 ## Open items
 
 Everything that is not met or not built stands in `signoff/pending`, which CI prints. The main
-parts still to come are the noise estimate (the jitter rows), the hold-mode all-transistor run and
-its comparison with the model, the mismatch bench, the logic's OpenROAD flow, the track-mode band
-step for drift, the second circuit fault and the flow fault, the datasheet and the integration
-guide. Open in the design are the proportional array's linearity, its kick at the worst ring
-phase and its gain ratio at ss, the PFD's zero offset at ss, the band overlap with doubled wires
-and the settling run's track gain.
+parts still to come are the logic's OpenROAD flow with its fault, the track-mode band step for
+drift, the transistor run of the gating case, the datasheet and the integration guide. Open in the
+design are the hold-mode integral step against the model, the proportional array's linearity, its
+kick at the worst ring phase and its gain ratio at ss, the loop's gain in noisy lock, the band
+overlap with doubled wires and the settling run's track gain.
+
 The review findings and their status are in the design review table in the doc folder, and the
 failures met while designing in the design failures list beside it.

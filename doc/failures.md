@@ -207,3 +207,23 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Tried: reltol 2e-3 and 4e-3 on a fit deck ran 25 and 45 % faster but moved the ring period by +870 and +2450 ppm against the loop setting (ff, group 0), two to six integral units, so the setting stays. Trapezoidal steps of 3 and 4 ps on the 6 GHz divider case at ff, -40 C stopped on "timestep too small" (singular matrix at the divider's stacked nodes), as did Gear at 4 ps, so the divider runs keep Gear at 3 ps there.
 - Also tried: a settling run of 72 reference cycles in place of 90. At ss its lock_freq read 71.7 ppm (13.9 ppm with 90 cycles in the run before), so it went back to 90; the final CI run then read 83.1 ppm at ss with 90 cycles. The figure moves with the phase of the bang-bang limit cycle at the settling run's KI = 2, not with the run's length (listed as `settle-ki`).
 - Result: the first CI run with the two runs passed in 3613 s; running the 6.0 GHz divider case beside the band table (from the scan's estimate, which the table puts at 5.96 to 6.00 GHz) and each pulse response as two decks brought the next to 3001 s, with about 347 CPU minutes of ngspice.
+
+## Hold-mode prediction drifted away from the transistors
+- Symptom: the first hold run at tt (design run) read -7.3, -8.0, -8.5 ps over its first three compares, while the model predicted -7.3, -7.5, -7.7 ps; the integral step missed by 176 % of its response.
+- Cause: the model took the ring's period from the span before the divider's release, 199.903 ps at code 46, while the ring with the divider running ran at about 199.93 ps at that code (about 130 ppm slower); the sampler fit also put the PFD's zero at +0.07 ps, while the loop's compares put it at -4.2 ps, so every predicted correction was too large.
+- Fix: the prediction takes the ring period between the release and compare 0 of the hold run itself, before any stimulus, and the PFD's zero from the run-mode compares beside it. The integral step is predicted from the last compare before it acts. The misses that remain are listed (model_int_step).
+
+## The divider's weak output stage moved the lock point
+- Symptom: the first run of the spe bench at tt read offset_3sigma 6.01 ps against the specification's 6 ps: mean -2.52 ps, sigma 1.16 ps over 32 seeds. The mismatch-free copy flipped at -2.51 ps, so the mean was the circuit's own; the loop runs put the PFD's zero 2.3 to 7.2 ps early.
+- Cause: div_clk came from a 1-fin and a 3-fin inverter, ref_clk from the reference buffer's 24-fin stage; the PFD's input stages switch later on the slower edge.
+- Fix: the divider's output stage is 2 and 12 fins. The mismatch-free flip moved from -2.51 ps to -0.62 ps (4 and 16 fins gave -0.08 ps but load the count loop's node with three fin pairs more), and the spe bench read 3.89 ps at tt.
+
+## Divider case at ff, -40 C collapsed its time step after the output stage grew
+- Symptom: with the larger divider output stage the dco bench at ff, -40 C stopped in its divider case ("timestep too small", trouble with node band7) at Gear 3 ps and 2.25 ps.
+- Cause: the stiff static control inputs ring in the integration, as before; the changed matrix tipped the last setting over.
+- Fix: the fall-back list takes Gear at half the bench's step last; the deck ran through at 1.5 ps with Gear and with trapezoidal steps.
+
+## Dummy plate stubs did not hold the band step with doubled wires
+- Symptom: a band bank with a dummy stub on each bit (a 1-fin gate that closes onto a replica of the plate's route while the bit is off) read a least overlap of 16.5 % at ss, 105 C with doubled wires, against 18.9 % without the stubs; the steps that turn bit 4 or 5 on grew to 48 to 49 units.
+- Cause: not found. The stubs did take the wire out of the bit-0 steps (39.2 to 34.3 units at ss, 105 C), but the step from code 15 to 16 grew from 37.8 units as drawn to 52.6 with doubled wires.
+- Status: the bank is as before; band_overlap_wire2x stays listed.
