@@ -273,10 +273,11 @@ def drawn_from_report(path, rows, corner_temps):
     return found
 
 
-def run_point(point, wscale, config, folder, reuse=False):
+def run_point(point, wscale, config, folder, reuse=False, run=True):
     """Run one bench at one point through signoff sim, each in its own folders. Returns an Outcome.
 
-    With reuse, a point whose run folder is already there is read, not run again.
+    With reuse, a point whose run ended earlier is read, not run again; without run, a point with no earlier
+    end is reported as not run.
     """
     label = f"{point.bench}_{point.corner}_{point.temp:g}_w{wscale:g}"
     out = folder / "runs" / label
@@ -284,6 +285,9 @@ def run_point(point, wscale, config, folder, reuse=False):
         outcome = read_outcome(out, point.bench, (folder / "runs" / f"{label}.out").read_text())
         log(f"{label}: read from the earlier run, {outcome.error or f'{len(outcome.figures)} figures'}")
         return outcome
+    if not run:
+        log(f"{label}: no earlier run ended, and runs are off")
+        return Outcome(error="not run: no earlier run of this point ended")
     # Ask the dco bench for every figure with scaled wires too; by itself it runs only the stretch rows' part
     environment = dict(os.environ, COCTICK_SHARED_RUNS=str(folder / "shared" / label), COCTICK_DCO_FULL="1")
     # Set wscale both ways: a row whose own conditions double the wires would otherwise add a run
@@ -300,10 +304,10 @@ def run_point(point, wscale, config, folder, reuse=False):
     return outcome
 
 
-def run_points(jobs, config, folder, jobs_at_once, reuse=False):
+def run_points(jobs, config, folder, jobs_at_once, reuse=False, run=True):
     """{(point, wscale): Outcome} of every (point, wscale) job, side by side."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_at_once) as pool:
-        futures = {job: pool.submit(run_point, job[0], job[1], config, folder, reuse) for job in jobs}
+        futures = {job: pool.submit(run_point, job[0], job[1], config, folder, reuse, run) for job in jobs}
         return {job: future.result() for job, future in futures.items()}
 
 
@@ -325,6 +329,8 @@ def main(argv=None):
                         help="run no point as drawn; a value missing from --drawn stays missing")
     parser.add_argument("--reuse", action="store_true", default=os.environ.get("WIRE2X_REUSE") == "1",
                         help="read the points already run in build/wire2x in place of running them again")
+    parser.add_argument("--table-only", action="store_true", default=os.environ.get("WIRE2X_TABLE_ONLY") == "1",
+                        help="with --reuse, run nothing: a point with no earlier end is reported as not run")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         raise Wire2xError("--jobs must be 1 or more")
@@ -372,7 +378,9 @@ def main(argv=None):
         to_draw = []
     jobs = [(point, DOUBLED) for point in points] + [(point, 1.0) for point in to_draw]
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    done = run_points(jobs, arguments.config, OUTPUT, arguments.jobs, arguments.reuse)
+    if arguments.table_only and not arguments.reuse:
+        raise Wire2xError("--table-only needs --reuse")
+    done = run_points(jobs, arguments.config, OUTPUT, arguments.jobs, arguments.reuse, not arguments.table_only)
     doubled = {point: done[(point, DOUBLED)] for point in points}
     drawn = {point: done.get((point, 1.0)) or drawn.get(point) for point in points}
 

@@ -221,7 +221,9 @@ Their status comes from the runs of this project named in each row.
        runs side by side, the all-transistor check as two runs of five compares; fit runs shared
        between the model and loop benches; run priorities that put the all-transistor runs first.
      - CI wall time in the README.
-     - CI on a clean clone passed in 3001 s (50.0 minutes) on 8 cores, within the 60-minute limit.
+     - CI on a clean clone passed in 3001 s (50.0 minutes) on 8 cores in the change before. With the
+       hold runs, the jitter estimate and the spe bench it ran 3855 s (64.3 minutes), over the limit,
+       and the ``model`` bench timed out at tt and ss (time-out raised since; listed as ``ci-time``).
    * - R16
      - ptrim was scaled linearly from a probe, while K is not linear in ptrim, so K_dn landed at
        0.14 to 0.19.

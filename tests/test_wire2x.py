@@ -155,3 +155,17 @@ def test_drawn_from_report(tmp_path):
     path.write_text("row,where,value,unit,netlist\nband_overlap,ss temp=105.0,n/a,%,schematic\n")
     with pytest.raises(wire2x.Wire2xError):
         wire2x.drawn_from_report(path, [OVERLAP], TEMPS)
+
+
+def test_run_point_reads_earlier_end_or_reports_not_run(tmp_path):
+    point = wire2x.Point("dco", "tt", 27.0)
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    outcome = wire2x.run_point(point, 2.0, "unused.toml", tmp_path, reuse=True, run=False)
+    assert outcome.error.startswith("not run") and not outcome.figures
+    log = runs / "dco_tt_27_w2" / "spec" / "dco" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("fmax_ghz = 6.5\n")
+    (runs / "dco_tt_27_w2.out").write_text("done\n")
+    outcome = wire2x.run_point(point, 2.0, "unused.toml", tmp_path, reuse=True, run=False)
+    assert not outcome.error and outcome.figures == {"fmax_ghz": 6.5}

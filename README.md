@@ -184,6 +184,28 @@ lock (`k_noisy_n20`, `bw_mhz_noisy_n20`, `peaking_db_noisy_n20`): the pulse curv
 zero than their small-signal slope, so the loop in noisy lock is slower than the bandwidth row's
 small-signal loop (listed as `noisy-gain`).
 
+Contributions to `jitter_ps`, ps rms from 1 to 100 MHz at 5.0 GHz (model estimate):
+
+| source | tt (design run) | ff (CI run) |
+|---|---|---|
+| DCO | 0.838 | 0.358 |
+| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.322: 0.297, 0.046, 0.220 | 0.174: 0.171, 0.008, 0.085 |
+| pfd | 0.095 | 0.118 |
+| dividers | 0.061 | 0.067 |
+| refbuf | 0.013 | 0.018 |
+| bbpd | 0.003 | 0.001 |
+| total | 0.905 | 0.421 |
+| loop gain, bandwidth in noisy lock | 0.102, 4.74 MHz | 0.331, 16.4 MHz |
+
+The tt column comes from a `model` bench design run with the divider's earlier output stage (1 and 3
+fins); the CI run's `model` bench timed out at tt and ss, so no figure at ss, the slowest corner and
+likely the worst, was made in this change. Its ring alone gives L(1 MHz) of -86.3 dBc/Hz against
+-88.7 at tt (design run of the noise sources).
+
+![Phase noise by source at tt](doc/phase_noise_tt.png)
+
+Phase noise by source at tt, from the same design run (model estimate on transistor noise sources).
+
 The `model` and `loop` benches of one corner make the same fit runs. Each fit deck is keyed by its
 text and the contents of every file it includes (the corner's header, the cells, the models). The
 first bench to reach a deck runs it; the other waits for it and copies its written data and log, and
@@ -227,8 +249,11 @@ which is all its rows read, at the lowest priority of CI.
 ## Results
 
 The table gives each row of the specification with its worst value over the corners that the
-row covers. Every figure comes from the clean-clone CI run of `signoff run` made at the end of this
-change (see Simulator speed). The DCO rows come from the `dco` bench at the three corners and both
+row covers. The DCO, model, lock, count, sign, spur and power figures below come from the
+clean-clone CI run of an earlier change (see Simulator speed); the jitter, static phase and model
+comparison figures, and the notes beside them, come from the CI run at the end of this change, in
+which the `model` bench at tt and ss ran into its 40-minute time-out (now 70 minutes), so that run
+gave no model rows at those corners. The DCO rows come from the `dco` bench at the three corners and both
 temperature ends. The model rows come from the `model` bench: the z-domain loop and the logic's
 cold start on the transistor fits of that corner. The loop rows come from the `loop` bench: the
 lock rows from the settling run and the other rows from the all-transistor runs (see How the loop
@@ -244,7 +269,7 @@ Rows that are not met or not built stand in `signoff/pending` with their reason.
 | div_fastest | 0 edges | 0 | every corner, both temperatures | dco bench | transistors |
 | bandwidth | 6 to 14 MHz | 6.85 MHz | ss, N = 24 (tt 7.95, ff 8.62) | model bench | model on transistor fits |
 | peaking | at most 2 dB | 1.70 dB | ss, N = 20 (tt 1.17, ff 1.08) | model bench | model on transistor fits |
-| jitter | at most 4.0 ps | not built |  | model bench | model estimate |
+| jitter | at most 4.0 ps | 0.42 ps at ff; tt and ss timed out in the CI run (0.91 ps at tt, design run) | ff | model bench | model estimate (BSIM-CMG default noise) |
 | lock_time | at most 3.0 us | 2.52 us | ss, N = 22 (tt 2.38, ff 2.28) | model bench | logic in Icarus around the plant on transistor fits |
 | lock_phase_typ | at most 20 ps | 3.98 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
 | lock_freq_typ | at most 100 ppm | 33.4 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
@@ -254,16 +279,16 @@ Rows that are not met or not built stand in `signoff/pending` with their reason.
 | tr_sign | 0 cycles | 0 | every corner | all-transistor steps run | transistors |
 | ref_spur | at most -35 dBc | -41.9 dBc | ss (tt -45.3, ff -48.9) | all-transistor quiet run | transistors |
 | power | at most 20 mW | 1.77 mW | tt | all-transistor quiet run | transistors |
-| model_phase_step | at most 20 % | not built |  | loop bench | model against transistors |
-| model_int_step | at most 20 % | not built |  | loop bench | model against transistors |
-| static_phase | at most 6 ps | not built |  | spe bench | transistors |
+| model_phase_step | at most 20 % | 3.9 % | ss (tt 3.6, ff 0.0) | all-transistor hold run | model against transistors |
+| model_int_step | at most 20 % | 41.5 %, not met (listed) | tt (ss 28.1, ff 5.9 %) | all-transistor hold run | model against transistors |
+| static_phase | at most 6 ps | 3.87 ps (mean -0.65, sigma 1.07, 32 seeds) | tt | spe bench | transistors |
 | logic_bench | 0 cases | 0 of 34 | none (Icarus) | logic bench | RTL around the plant (nominal tables) |
 | logic_reset | 0 bits | 0 | none (Icarus) | logic bench | RTL |
 | flow_violations | 0 | not built |  | flow bench | routed logic |
 | flow_setup | at least 0 ns | not built |  | flow bench | routed logic |
 | flow_hold | at least 0 ns | not built |  | flow bench | routed logic |
 | tr_judged (the project's own) | at least 4 cycles | 4 | every corner | all-transistor steps run | transistors |
-| jitter_stretch (stretch) | at most 3.0 ps | not built |  | model bench | model estimate |
+| jitter_stretch (stretch) | at most 3.0 ps | 0.42 ps at ff (tt and ss timed out) | ff | model bench | model estimate |
 | range_high_wire2x (stretch) | at least 6.0 GHz | 6.69 GHz | ss, wires doubled | dco bench | transistors |
 | range_low_wire2x (stretch) | at most 4.0 GHz | 1.16 GHz | ss, wires doubled | dco bench | transistors |
 | band_overlap_wire2x (stretch) | at least 20 % | 18.9 %, not met (listed) | ss, wires doubled | dco bench | transistors |
@@ -432,6 +457,33 @@ With the `pfd_div_buffer` patch on a copy, the spe bench at tt read `offset_3sig
 (mean -4.68 ps, sigma 1.12 ps over 32 seeds; transistors, one design run with the divider's present
 output stage), against 3.89 ps without it and the specification's 6 ps. Each catch reruns the spe
 bench, about 15 CPU minutes, so it also runs with `--release` only.
+
+## Doubled wire loads
+
+`make wire2x` runs every row bench with `wscale = 2` at every corner of its rows (`coctick/wire2x.py`)
+and tables each row's margin as drawn and with wires doubled; `WIRE2X_DRAWN` names the sign-off
+run whose `values.csv` gives the values as drawn. It ran once in this change (transistors, doubled
+runs of the committed circuits before the CI run, values as drawn from the CI run at its end). Margin
+is the distance inside the limit, positive when met, at the worst point:
+
+| row | limit | as drawn | wires doubled | margin moved |
+|---|---|---|---|---|
+| range_low | at most 4.0 GHz | 3.219 GHz (ff, -40 C) | 3.166 GHz (ff, -40 C) | +0.053 |
+| range_high | at least 6.0 GHz | 6.827 GHz (ss, 105 C) | 6.687 GHz (ss, 105 C) | -0.141 |
+| band_overlap | at least 20 % | 31.49 % (ss, 105 C) | 16.32 % (ff, 105 C), missed | -15.17 |
+| int_unit | at most 0.05 % | 0.0405 % (ss, -40 C) | 0.0370 % (ss, -40 C) | +0.0036 |
+| div_fastest | 0 edges | 0 | 0 | 0 |
+| static_phase | at most 6 ps | 3.87 ps (tt) | 5.22 ps (tt) | -1.35 |
+
+Not in the table:
+- The `model` bench with doubled wires failed at ff: the band that the logic chose there needs
+  integral code 74.3, beyond the bank's 64 (a first try had stopped on a collapsed time step in a
+  pulse response, which now falls back to Gear). At tt and ss it ran, but the CI run gave no
+  values as drawn for the model rows, since its `model` bench timed out there.
+- The `loop` bench with doubled wires failed at ff on the same collapsed time step (before the
+  Gear fall-back), and at tt and ss it was stopped before its end to free the machine for the CI run.
+  The ss run had printed its all-transistor figures: no count or sign error, spur -49.1 dBc, power
+  1.48 mW, phase step 3.0 % and integral step 13.7 % (design run, transistors).
 
 ## Crossings
 
@@ -619,7 +671,16 @@ judge, about 160 ns or over an hour a corner, which is more than the 30 minutes 
 specification allows. The two-run form therefore stands: the settling run gives the lock figures,
 and the all-transistor runs give count, sign, spur and power.
 
-The CI run on a clean clone with an empty HOME at the end of this change passed in 3001 s (50.0
+The CI run on a clean clone with an empty HOME at the end of this change ran 3855 s (64.3 minutes)
+on 8 cores, over the 60-minute limit, and ended SIGNOFF FAIL: the `model` bench at tt and ss ran into
+its 40-minute time-out, now raised to 70 minutes, so that run gave no bandwidth, peaking, lock time
+or jitter at those corners. Every other row was met except those in `signoff/pending`. The hold
+runs, the jitter estimate and the spe bench added about 90 CPU minutes to a machine that was
+already full, and the divider case at ff, -40 C now runs three decks since the divider's output
+stage grew (listed as `ci-time`). The loop bench at ff began 34 minutes in and its three
+all-transistor runs took 23 minutes side by side.
+
+The CI run of the change before passed in 3001 s (50.0
 minutes) on 8 cores, within the 60-minute limit. signoff ended SIGNOFF OPEN: every row met except
 those listed in `signoff/pending` (jitter, static phase, the flow rows and the model comparisons,
 not built yet) and the stretch row band_overlap_wire2x. Set-up, build and the tests took 1.7
