@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from coctick import model
+from coctick import measure, model
 
 
 def codes_at(moments, time, therm_levels, dith, base, vdd):
@@ -76,7 +76,7 @@ def ring_period(ring_edges, start, stop):
     inside = inside[(inside >= start) & (inside <= stop)]
     if inside.size < 4:
         raise ValueError(f"{inside.size} ring edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns; 4 are needed")
-    return float(np.polyfit(np.arange(inside.size, dtype=float), inside, 1)[0])
+    return 1 / measure.mean_frequency(inside)
 
 
 def window_delays(ref_edges, errors, up_pulses, dn_pulses, window=0.5e-9):

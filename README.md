@@ -575,6 +575,8 @@ loop because the divider's output stage and the reference buffer give the PFD di
 sampler fit, which drives both inputs through copies of the reference buffer, puts the zero within
 0.1 ps, while the loop puts it 2.3 to 7.2 ps early (design runs at ff and ss).
 
+Between the reference edges of the first tt hold design run (six compares), every ring period from 10.8 to 24 ns was read: the periods alternate by about 50 fs with the divider's load and step once, by about 45 fs, where the integral code steps, so the ring does not saw inside the cycle (transistors). The CI run's hold waveforms were not read that way.
+
 **Definition.** `phase_step_err_pct` and `int_step_err_pct` are the largest difference between
 the measured and the predicted per-cycle phase errors over the step's judged compares, as a share
 of the step's response peak: the largest difference over the same compares between the model's

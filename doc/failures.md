@@ -227,3 +227,12 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: a band bank with a dummy stub on each bit (a 1-fin gate that closes onto a replica of the plate's route while the bit is off) read a least overlap of 16.5 % at ss, 105 C with doubled wires, against 18.9 % without the stubs; the steps that turn bit 4 or 5 on grew to 48 to 49 units.
 - Cause: not found. The stubs did take the wire out of the bit-0 steps (39.2 to 34.3 units at ss, 105 C), but the step from code 15 to 16 grew from 37.8 units as drawn to 52.6 with doubled wires.
 - Status: the bank is as before; band_overlap_wire2x stays listed.
+
+## Model bench timed out in the CI run
+- Symptom: in the clean-clone CI run of this change the `model` bench at tt and ss was stopped at its 40-minute time-out while it took the ring's noise, so the run gave no bandwidth, peaking, lock time or jitter there; CI took 3855 s in all.
+- Cause: the fits yield to the all-transistor runs (priority 5) on a machine the hold runs, the jitter estimate and the spe bench had filled further, and the ring noise follows the fits; fits and cold start alone took 34.5 minutes.
+- Fix: the bench's time-out is 70 minutes. CI's length itself is still over the limit (listed as `ci-time`).
+
+## Pulse response collapsed its time step with doubled wires
+- Symptom: with doubled wires at ff, -40 C the `model` and `loop` benches stopped in a fit's pulse response ("timestep too small").
+- Fix: the pulse response runs again with Gear when the trapezoidal step collapses. With it the `model` bench passed the fits there and then stopped because the chosen band needs integral code 74.3 (listed); the `loop` bench was not rerun.
