@@ -1,6 +1,7 @@
 """DCO bench: band table, integral unit, dividers and pulse sweep"""
 
 import concurrent.futures
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,15 +10,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from coctick import dco, ngspice  # noqa: E402
+from coctick import dco, fits, ngspice  # noqa: E402
 
 LOW, HIGH = 4.0e9, 6.0e9
 DIVIDER_TOP = 6.0e9
 # The 6.0 GHz divider case idles within this share of 6.0 GHz by the band table, or runs again from it
 TOP_TOLERANCE = 0.02
 K_TARGET = 0.21
-WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 30e-12)
-PULSE_PHASES = 2
+WIDTHS = (1e-12, 2e-12, 5e-12, 10e-12, 30e-12)
+F_REF = 250e6
+LOCK_N = (16, 18, 20, 22, 24)
+# Sweep the divider-side edge in steps of 1/20 of a period, off the 1/6 period over which the three nodes repeat
+PHASE_STEP = 0.05
+PHASE_MARGIN = 0.05
+# Phases a deck of the sweep: a deck's later pulses land further from their plan
+PHASES_PER_DECK = 3
 # Run the stretch point with doubled wire loads behind every other run of CI: its rows gate nothing
 STRETCH_NICENESS = 10
 PROBES = ("v(xdco.n1)", "v(xdco.n2)")
@@ -282,42 +289,93 @@ def finer(run, step, *arguments, gear=False, **keywords):
     raise dco.DcoError("no setting left to try")
 
 
+def divider_delay(vdd, folder):
+    """(divider delay, lock delay) from the ring edge that clocks div2, by the model's divider deck run in this bench."""
+    setting = fits.loop_setting()
+    try:
+        return fits.divider_run(vdd, folder, setting, shared=False)
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error):
+            raise
+    dco.log("divider delay: time step collapsed; running again at half the step")
+    return fits.divider_run(vdd, folder, (setting[0], 0.5 * setting[1]), shared=False)
+
+
+def lock_figures(pulses, lock, held_gain):
+    """Figures of the pulse curves at each N's lock phase, from the phase sweep's pulses, and the worst over N.
+
+    lock maps N to its unwrapped lock phase; held_gain is the held-DN gain at the trim code, the phase
+    average that the trim measures.
+    """
+    figures, worst = {}, {"kick": 0.0, "ratio": 1.0, "spread": 0.0, "held": 1.0}
+    for n, phase in lock.items():
+        found = dco.at_phase(pulses, phase)
+        widths = np.array(found["width_s"])
+        up, dn = np.array(found["up_correction_s"]), np.array(found["dn_correction_s"])
+        k_up, _ = dco.width_fit(widths, up)
+        k_dn, _ = dco.width_fit(widths, dn)
+        mean, spread = dco.gain_spread(widths, up, dn)
+        kick = found["pair_advance_s"] * 1e12
+        ratio = dco.gain_ratio(k_up, k_dn)
+        held = 0.5 * (k_up + k_dn) / held_gain
+        figures.update({f"lock_phase_n{n}": phase % 1.0, f"kick_ps_n{n}": kick, f"k_up_n{n}": k_up,
+                        f"k_dn_n{n}": k_dn, f"k_ratio_n{n}": ratio, f"gain_mean_n{n}": mean,
+                        f"gain_spread_pct_n{n}": spread, f"k_over_held_n{n}": held})
+        for width, value_up, value_dn in zip(widths, up, dn):
+            if width > 0:
+                figures[f"corr_up_te{round(width * 1e12)}_ps_n{n}"] = value_up * 1e12
+                figures[f"corr_dn_te{round(width * 1e12)}_ps_n{n}"] = value_dn * 1e12
+        worst["kick"] = max(worst["kick"], kick, key=abs)
+        worst["ratio"] = max(worst["ratio"], ratio, key=lambda value: abs(value - 1))
+        worst["spread"] = max(worst["spread"], spread)
+        worst["held"] = max(worst["held"], held, key=lambda value: abs(value - 1))
+        dco.log(f"N = {n}, lock phase {phase % 1.0:.3f}: kick {kick:+.2f} ps, K_up {k_up:.3f}, K_dn {k_dn:.3f}, "
+                f"ratio {ratio:.3f}, gain {mean:.3f} within {spread:.0f} % over 0.5 to 10 ps, {held:.2f} of the held "
+                f"step; UP " + ", ".join(f"{v * 1e12:.2f}" for v in up[1:]) + ", DN "
+                + ", ".join(f"{v * 1e12:.2f}" for v in dn[1:]) + " ps at " + ", ".join(
+                    f"{w * 1e12:.0f}" for w in widths[1:]) + " ps")
+    figures.update(kick_lock_worst_ps=worst["kick"], k_ratio_lock_worst=worst["ratio"],
+                   gain_spread_lock_pct=worst["spread"], k_over_held_worst=worst["held"])
+    return figures
+
+
 def pulse_sweep(vdd, folder, band, guess, step):
-    """Held steps, PFD overlap and the pulse response at the held-step trim on one band, side by side."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    """Held steps, PFD timing, divider delay and the pulse response over the lock phases of N = 16 to 24.
+
+    The pulses run at the held-step trim on one band, with the divider-side edge swept in fine steps over the
+    span of phases that the lock gives N = 16 to 24, and the curves are read at each N's own lock phase.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         held_job = pool.submit(finer, held_step_run, step, vdd, folder, band, 1 / guess)
         overlap_job = pool.submit(dco.pfd_overlap, vdd, folder)
-        steps, overlap = held_job.result(), overlap_job.result()
+        delay_job = pool.submit(divider_delay, vdd, folder)
+        steps, overlap, (delay, lock_delay) = held_job.result(), overlap_job.result(), delay_job.result()
     s_dn = 1 - steps["dn"] / steps["idle"]
     s_up = steps["up"] / steps["idle"] - 1
     # Estimate trim from the held DN step, with the step proportional to the code
     held_trim = dco.trim_code(31, s_dn, K_TARGET)
+    lock = {n: lock_delay * n * F_REF for n in LOCK_N}
     dco.log(f"band {band}: held DN {s_dn * 100:.1f} % and UP {s_up * 100:.1f} % at ptrim 31, held-step trim "
-            f"{held_trim}, PFD reset overlap {overlap * 1e12:.1f} ps")
-    pulses = finer(dco.pulse_response, step, vdd, folder, "pulse", band, 32, held_trim, overlap, WIDTHS,
-                   PULSE_PHASES, period=1 / guess)
+            f"{held_trim}, PFD reset overlap {overlap * 1e12:.1f} ps; ring edge to dnp {lock_delay * 1e12:.1f} ps "
+            f"(divider {delay * 1e12:.1f}), lock phases "
+            + ", ".join(f"{phase % 1.0:.3f}" for phase in lock.values()) + f" at N = {list(lock)}")
+    phases = dco.sweep_phases(list(lock.values()), PHASE_STEP, PHASE_MARGIN)
+    found = finer(dco.pulse_response, step, vdd, folder, "pulse", band, 32, held_trim, overlap, WIDTHS,
+                  [phase % 1.0 for phase in phases], 1 / guess,
+                  parts=math.ceil(len(phases) / PHASES_PER_DECK))
+    sweep = found["phases"]
+    for pulse in found["pulses"]:
+        pulse["unwrapped"] = float(phases[np.argmin(np.abs(phases % 1.0 - pulse["target"]))])
     figures = {"band_5ghz": band, "s_dn31_pct": s_dn * 100, "s_up31_pct": s_up * 100, "ptrim_held": held_trim,
-               "pfd_overlap_ps": overlap * 1e12, "kick_ps": pulses["pair_advance_s"] * 1e12,
-               "kick_worst_ps": pulses["pair_advance_worst_s"] * 1e12}
-    widths = np.array(pulses["width_s"])
-    for direction, sign in (("up", 1.0), ("dn", -1.0)):
-        corrections = np.array(pulses[f"{direction}_correction_s"])
-        slope, offset = dco.width_fit(widths, corrections)
-        figures[f"k_{direction}"] = slope
-        # Report the offset as an advance of the ring edges in either direction
-        figures[f"k_offset_{direction}_ps"] = sign * offset * 1e12
-        for width, value in zip(widths, corrections):
-            if width > 0:
-                figures[f"k_{direction}_te{round(width * 1e12)}"] = value / width
-                figures[f"corr_{direction}_te{round(width * 1e12)}_ps"] = value * 1e12
-        dco.log(f"{direction}: slope {slope:.3f}, corrections "
-                + ", ".join(f"{v * 1e12:.2f}" for v in corrections) + " ps at widths "
-                + ", ".join(f"{w * 1e12:.0f}" for w in widths) + " ps")
-    figures["k_ratio"] = dco.gain_ratio(figures["k_up"], figures["k_dn"])
-    figures["k_spread_pct"] = pulses["spread_pct"]
-    figures["ptrim_trim"] = dco.trim_code(held_trim, figures["k_dn"], K_TARGET)
-    dco.log(f"K_up/K_dn {figures['k_ratio']:.3f} at ptrim {held_trim}, kick {figures['kick_ps']:.2f} ps a pulse pair; "
-            f"pulse trim {figures['ptrim_trim']} for K = {K_TARGET} from the DN slope")
+               "pfd_overlap_ps": overlap * 1e12, "div_delay_ps": delay * 1e12,
+               "lock_delay_ps": lock_delay * 1e12, "sweep_phases": len(phases),
+               "landing_error_worst": max(entry["landing_error"] for entry in sweep),
+               "kick_sweep_worst_ps": max((entry["pair_advance_worst_s"] for entry in sweep), key=abs) * 1e12}
+    figures.update(lock_figures(found["pulses"], lock, s_dn * held_trim / 31))
+    dco.log(f"phase sweep: {len(phases)} phases from {phases[0] % 1.0:.3f} in steps of {PHASE_STEP}, landed within "
+            f"{figures['landing_error_worst']:.3f} of a period; worst over the lock phases: kick "
+            f"{figures['kick_lock_worst_ps']:+.2f} ps, K_up/K_dn {figures['k_ratio_lock_worst']:.3f}, gain spread "
+            f"{figures['gain_spread_lock_pct']:.0f} %, K {figures['k_over_held_worst']:.2f} of the held step")
     return figures
 
 

@@ -278,8 +278,22 @@ def transistor(fit_result, vdd, folder, restart, tables):
     zero = hold.loop_zero(*(np.concatenate(parts) for parts in zip(*compares)))
     figures.update(hold_comparison(held_run, tables, fit_result, vdd, zero))
 
-    # Take spur and power over the quiet run's undisturbed compares
+    # Read the lock phase: upp and dnp rise against the ring node's rises over the quiet run's compares
     ref, ring, waves = quiet["ref"], quiet["ring"], quiet["waves"]
+    rises = {}
+    for name in ("upp", "dnp"):
+        starts = measure.pulses(*waves[name], half)[:, 0]
+        starts = starts[(starts > ref[0] - 0.5e-9) & (starts < ring[-1])]
+        rises[name] = measure.circular_mean(measure.edge_phases(ring, starts))
+    predicted = dco.lock_phase(tables["lock_delay_s"], N_DIV, loop.F_REF)
+    gap = measure.phase_gap(rises["dnp"], predicted)
+    loop.log(f"lock phase at N = {N_DIV}: dnp rises {rises['dnp']:.3f} and upp {rises['upp']:.3f} of a period after "
+             f"the ring's rise in the quiet run, {predicted:.3f} predicted from the fitted delays "
+             f"({tables['lock_delay_s'] * 1e12:.1f} ps), gap {gap:+.3f}" + (" (over 0.03)" if abs(gap) > 0.03 else ""))
+    figures.update({"tr_lock_phase_dnp": rises["dnp"], "tr_lock_phase_upp": rises["upp"],
+                    "fit_lock_phase": predicted, "lock_phase_gap": gap})
+
+    # Take spur and power over the quiet run's undisturbed compares
     # Take the ring edges on both sides of the undisturbed span too, so they span the whole
     # reference periods that the spur fit trims them to
     before, past = ring[ring <= ref[0]], ring[ring > ref[UNDISTURBED]]

@@ -441,25 +441,65 @@ PULSE_RAMP = 10e-12
 PULSE_IDLE_START = 0.9e-9
 # Keep edges clear of each pulse: the controls lag the inputs by about 30 ps
 PULSE_CLEAR = 0.1e-9
+# Clean ring edges wanted between one pulse's end and the next pulse, in periods
+PULSE_QUIET = 1.0
+PROBE_WIDTH = 20e-12
 
 
-def pulse_plan(widths, phases, period, head):
-    """([(direction, width, phase, start)], spacing) of a pulse train that begins at head.
+def lock_phase(delay, n, f_ref=250e6):
+    """Fraction of a ring period after a ring rise at which the divider-side edge reaches the array in lock.
 
-    UP and DN pulses alternate, so the ring's phase stays near its idle train. A three-stage ring repeats
-    its transitions every third of a period (one rising and one falling edge), so the phases spread over
-    that third: successive pulses lie 2 + 1/(6*phases) periods apart, the UP pulses taking the even and
-    the DN pulses the odd steps.
+    delay runs from the ring edge that clocks div2 to the array's input; in lock N ring periods fill one
+    reference period, so the edge lands frac(delay * N * f_ref) of a period after the ring rise.
     """
-    if phases < 1 or not period > 0 or not len(widths):
-        raise DcoError("pulse plan needs widths, a phase count of 1 or more and a positive period")
-    spacing = (2.0 + 1.0 / (6 * phases)) * period
-    plan = []
-    for width in widths:
-        for phase in range(phases):
-            for direction in ("up", "dn"):
-                plan.append((direction, float(width), phase, head + len(plan) * spacing))
-    return plan, spacing
+    if not (math.isfinite(delay) and delay > 0) or not n > 0 or not f_ref > 0:
+        raise DcoError(f"lock phase needs a positive delay, N and reference frequency: {delay}, {n}, {f_ref}")
+    return float((delay * n * f_ref) % 1.0)
+
+
+def pulse_slots(widths, overlap, period):
+    """Ring periods between pulses: room for the widest pulse, its overlap, the clearance and PULSE_QUIET periods."""
+    if not (period > 0 and overlap >= 0) or not len(widths):
+        raise DcoError("pulse slots need widths, a positive period and an overlap")
+    room = max(widths) + overlap + PULSE_CLEAR + PULSE_QUIET * period
+    return max(2, math.ceil(room / period))
+
+
+def pulse_points(widths, phases):
+    """[(phase index, phase, width)] of every width at every phase, phase by phase."""
+    return [(index, float(phase), float(width)) for index, phase in enumerate(phases) for width in widths]
+
+
+def pulse_plan(points, period, first_rise, slots, drift=(0.0, 0.0, 0.0), lag=0.0):
+    """[(direction, width, phase index, start)] of a pulse train whose divider-side edges land at set phases.
+
+    points holds (phase index, phase, width). Pulse i belongs to the idle ring rise first_rise + i * slots *
+    period, and its divider-side edge (dnp's rise at half swing) lands `phase` of a period after that rise: an
+    UP pulse ends its exclusive window there and a DN pulse begins it there, as in lock. start is the start of
+    the leading input's ramp. The UP and DN pulse of one point follow each other, so the ring's phase stays
+    near its idle train. Every pulse moves the ring, so each rise is taken earlier by the advance that the
+    pulses before it are expected to give, drift = (kick, K_up, K_dn): kick + K_up * width for UP and
+    kick - K_dn * width for DN. lag is the expected delay from the source's half swing to dnp's.
+    """
+    if not len(points) or not period > 0 or slots < 1:
+        raise DcoError("pulse plan needs points, a positive period and one slot or more")
+    kick, k_up, k_dn = drift
+    plan, moved = [], 0.0
+    for index, phase, width in points:
+        if not 0 <= phase < 1 or not width >= 0:
+            raise DcoError(f"pulse phase must lie in [0, 1) and width be 0 or more: {phase}, {width}")
+        for direction in ("up", "dn"):
+            edge = first_rise + (len(plan) * slots + phase) * period - moved - lag - PULSE_RAMP / 2
+            start = edge - width if direction == "up" else edge
+            plan.append((direction, float(width), int(index), start))
+            moved += kick + (k_up * width if direction == "up" else -k_dn * width)
+    return plan
+
+
+def divider_side_edge(pulse):
+    """Planned half-swing time of the divider-side edge of one pulse of a plan."""
+    direction, width, _, start = pulse
+    return start + PULSE_RAMP / 2 + (width if direction == "up" else 0.0)
 
 
 def pulse_waves(plan, vdd, overlap, ramp=PULSE_RAMP):
@@ -473,11 +513,12 @@ def pulse_waves(plan, vdd, overlap, ramp=PULSE_RAMP):
     return {key: " ".join(f"{t:.7g} {v:.4f}" for t, v in points) for key, points in waves.items()}
 
 
-def pulse_advances(time, ring, vdd, plan, overlap, head, stop):
-    """(advance of the ring's edges in s at each pulse of plan, idle period) from one run's v(ring).
+def pulse_track(time, ring, vdd, plan, overlap, head, stop):
+    """{advances, period, before, origin} of one run's v(ring) against its idle train.
 
-    The idle period comes from the rising edges between PULSE_IDLE_START and head; each pulse's advance
-    is the phase change from the interval before it to the interval after it.
+    The idle period comes from the rising edges between PULSE_IDLE_START and head. Each pulse's advance is
+    the phase change from the interval before it to the interval after it; before holds the ring's phase
+    shift ahead of each pulse, and origin the idle rising edge that the shifts refer to.
     """
     half = vdd / 2
     rising = rising_edges(time, ring, half)
@@ -495,7 +536,34 @@ def pulse_advances(time, ring, vdd, plan, overlap, head, stop):
         if later.size == 0:
             raise DcoError("no ring edge after the idle start")
         trains.append((edges, later[0]))
-    return -np.diff(phase_track(trains, period, intervals)), period
+    phases = phase_track(trains, period, intervals)
+    return dict(advances=-np.diff(phases), period=period, before=phases[:-1], origin=float(trains[0][1]))
+
+
+def pulse_advances(time, ring, vdd, plan, overlap, head, stop):
+    """(advance of the ring's edges in s at each pulse of plan, idle period) from one run's v(ring)."""
+    found = pulse_track(time, ring, vdd, plan, overlap, head, stop)
+    return found["advances"], found["period"]
+
+
+def landing_phases(track, plan, dnp_rises):
+    """Phase of each pulse's divider-side edge after the ring's rise, as the unpulsed ring would have had it.
+
+    track is pulse_track's result and dnp_rises the measured rising crossings of dnp; each pulse takes the
+    crossing nearest its planned edge, which must lie within a quarter period of it.
+    """
+    dnp_rises = np.asarray(dnp_rises, dtype=float)
+    period = track["period"]
+    if dnp_rises.size == 0 or len(track["before"]) != len(plan):
+        raise DcoError("landing phases need dnp edges and one phase shift a pulse")
+    phases = []
+    for pulse, shift in zip(plan, track["before"]):
+        planned = divider_side_edge(pulse)
+        edge = dnp_rises[np.argmin(np.abs(dnp_rises - planned))]
+        if abs(edge - planned) > period / 4:
+            raise DcoError(f"no dnp edge near the pulse planned at {planned:.4g} s")
+        phases.append(((edge - track["origin"] - shift) / period) % 1.0)
+    return np.array(phases)
 
 
 def pulse_figures(plan, advances):
@@ -534,57 +602,185 @@ def pulse_figures(plan, advances):
     return found
 
 
-def idle_period(vdd, folder, name, band, integral, ptrim, step=2.5e-12, shared=False, method="trap", niceness=0):
-    """Idle ring period in s on one operating point, from a short run."""
-    body, windows = stepped_body(vdd, [(levels(band, integral, ptrim), PULSE_IDLE_START, 1.0e-9)], step=step,
-                                 data=f"{name}.txt", method=method)
-    ngspice.simulate(body, folder, name, shared=shared, niceness=niceness)
-    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4)
-    edges = rising_edges(data[:, 0], data[:, 1], vdd / 2)
-    edges = edges[(edges >= windows[0][0]) & (edges <= windows[0][1])]
-    if edges.size < 3:
-        raise DcoError(f"{name}: only {edges.size} idle edges")
-    return float(np.polyfit(np.arange(edges.size), edges, 1)[0])
+def sweep_phases(lock_phases, step, margin):
+    """Unwrapped phases in steps of `step` from margin below the least lock phase to margin above the largest or more.
 
-
-def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases=3, step=2.5e-12, shared=False,
-                   method="trap", parts=1, period=None, niceness=0):
-    """Phase correction of PFD-like pulse pairs against exclusive width, on transistors, UP and DN apart.
-
-    Drives upp and dnp as the PFD does: the leading input high for width + overlap, the other for overlap.
-    Width 0 (both inputs high for overlap alone) is always measured and listed first. Returns width_s,
-    up_correction_s and dn_correction_s (means over `phases` ring phases), pair_advance_s (mean) and
-    pair_advance_worst_s (largest in size over phases), k_up and k_dn (least-squares slopes of correction
-    against width) and spread_pct (see pulse_figures). shared as in ngspice.simulate. parts > 1 runs the
-    widths as that many decks side by side; each deck holds whole widths, so every pulse keeps its ring
-    phase. period, where given, spaces the pulses in place of a short idle run; the response itself takes the
-    idle period from the deck's head either way. niceness as in ngspice.simulate.
+    lock_phases are unwrapped (delay * N * f_ref), so a span that crosses a whole period stays in order.
     """
-    if period is None:
-        period = idle_period(vdd, folder, f"{name}_idle", band, int(round(integral)), ptrim, step, shared, method,
-                             niceness)
+    lock_phases = np.asarray(lock_phases, dtype=float)
+    if lock_phases.size == 0 or not np.all(np.isfinite(lock_phases)) or not step > 0 or margin < 0:
+        raise DcoError("a phase sweep needs finite lock phases, a positive step and a margin")
+    low, high = lock_phases.min() - margin, lock_phases.max() + margin
+    return low + step * np.arange(int(math.ceil((high - low) / step - 1e-9)) + 1)
+
+
+def at_phase(pulses, phase):
+    """Pulse curves of one sweep interpolated to an unwrapped phase, each pulse placed at its own landing phase.
+
+    pulses are pulse_response's pulse records, each with its unwrapped target under "unwrapped". Its landing
+    phase is unwrapped next to that target, and for each direction and width the corrections of the two
+    pulses that bracket phase are mixed linearly. The pair advance is the mean of both directions at width 0.
+    A phase outside any curve's span fails.
+    """
+    curves = {}
+    for pulse in pulses:
+        place = pulse["unwrapped"] + ((pulse["landing"] - pulse["unwrapped"] + 0.5) % 1.0 - 0.5)
+        curves.setdefault((pulse["direction"], float(pulse["width"])), []).append((place, pulse["correction"]))
+    widths = sorted({width for _, width in curves})
+    if not widths or widths[0] != 0.0 or any((direction, width) not in curves for direction in ("up", "dn")
+                                             for width in widths):
+        raise DcoError("interpolation over phase needs both directions at every width, width 0 among them")
+    found = {"width_s": widths}
+    for direction in ("up", "dn"):
+        values = []
+        for width in widths:
+            points = np.array(sorted(curves[(direction, width)]))
+            if points.shape[0] < 2 or not points[0, 0] <= phase <= points[-1, 0]:
+                raise DcoError(f"phase {phase:.3f} lies outside the {direction} pulses of {width * 1e12:g} ps")
+            values.append(float(np.interp(phase, points[:, 0], points[:, 1])))
+        found[f"{direction}_correction_s"] = values
+    found["pair_advance_s"] = 0.5 * (found["up_correction_s"][0] - found["dn_correction_s"][0])
+    return found
+
+
+def gain_spread(widths, up, dn, low=0.5e-12, high=10e-12):
+    """(mean incremental gain, largest deviation from it in %) over widths low to high, UP and DN together.
+
+    The gain of a width is its correction less that of width 0 (the pair's own kick), over the width; a
+    gain that differs between UP and DN counts as a deviation as much as one that bends with width.
+    """
+    widths, up, dn = (np.asarray(values, dtype=float) for values in (widths, up, dn))
+    if widths.ndim != 1 or up.shape != widths.shape or dn.shape != widths.shape or widths[0] != 0.0:
+        raise DcoError("the gain spread needs matching corrections and widths that start at 0")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise DcoError("corrections must be finite")
+    keep = (widths >= low) & (widths <= high)
+    if np.count_nonzero(keep) < 2:
+        raise DcoError(f"the gain spread needs two widths from {low * 1e12:g} to {high * 1e12:g} ps")
+    gains = np.concatenate([(curve[keep] - curve[0]) / widths[keep] for curve in (up, dn)])
+    mean = float(gains.mean())
+    if not mean > 0:
+        raise DcoError("the pulses give no positive gain")
+    return mean, float(np.max(np.abs(gains / mean - 1.0)) * 100.0)
+
+
+def deck_groups(points, parts):
+    """Indices of points for each of `parts` decks, whole phases a deck, each deck led by an outermost phase.
+
+    A deck's later pulses land further from their plan, so the phases are dealt from both ends of the sweep
+    inwards: the first and last phases, which bound every lock phase, lead their decks.
+    """
+    phases = sorted({index for index, _, _ in points})
+    if not phases or parts < 1:
+        raise DcoError("deck groups need points and one deck or more")
+    outward = []
+    low, high = 0, len(phases) - 1
+    while low <= high:
+        outward.append(phases[low])
+        if high != low:
+            outward.append(phases[high])
+        low, high = low + 1, high - 1
+    count = min(parts, len(phases))
+    decks = [outward[start::count] for start in range(count)]
+    return [[position for phase in deck for position, point in enumerate(points) if point[0] == phase]
+            for deck in decks]
+
+
+def probe_run(vdd, folder, name, band, integral, ptrim, overlap, head, period, step=2.5e-12, shared=False,
+              method="trap", niceness=0):
+    """{first_rise, period, drift, lag} of the pulse deck's idle head and four probe pulses, on transistors.
+
+    The deck is a pulse deck whose pulses are a pair of width 0 and a pair of PROBE_WIDTH, so the ring runs
+    the same course as in the pulse decks up to their first pulse. first_rise is the first fitted idle rise
+    50 ps or more past head; drift is pulse_plan's (kick, K_up, K_dn) from the probes' advances, with the kick
+    taken as 0, and lag the mean delay from the source's half swing to dnp's.
+    """
+    slots = pulse_slots([0.0, PROBE_WIDTH], overlap, period)
+    plan = pulse_plan([(0, 0.5, 0.0), (0, 0.5, PROBE_WIDTH)], period, head + 0.05e-9, slots)
+    stop = plan[-1][3] + slots * period
+    body, _ = stepped_body(vdd, [(levels(band, integral, ptrim), 0.0, stop)], step=step,
+                           pulses=pulse_waves(plan, vdd, overlap), data=f"{name}.txt", probes=("v(dnp)",),
+                           method=method)
+    ngspice.simulate(body, folder, name, shared=shared, niceness=niceness)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=6)
+    track = pulse_track(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)
+    rises = rising_edges(data[:, 0], data[:, 1], vdd / 2)
+    rises = rises[(rises > PULSE_IDLE_START) & (rises < head - 0.05e-9)]
+    measured, first = np.polyfit(np.arange(rises.size), rises, 1)
+    first += math.ceil((head + 0.05e-9 - first) / measured) * measured
+    advances = track["advances"]
+    kick = 0.5 * (advances[0] + advances[1])
+    # Leave the kick out of the drift: it changes sign over the phases (+0.4 to -0.6 ps in one sweep at ss)
+    drift = (0.0, float((advances[2] - kick) / PROBE_WIDTH), float((kick - advances[3]) / PROBE_WIDTH))
+    dnp = rising_edges(data[:, 0], data[:, 5], vdd / 2)
+    lags = [dnp[np.argmin(np.abs(dnp - divider_side_edge(pulse)))] - divider_side_edge(pulse) for pulse in plan]
+    lag = float(np.mean(lags))
+    if not (abs(lag) < period / 4 and all(map(math.isfinite, drift))):
+        raise DcoError(f"{name}: probe pulses gave lag {lag:.3g} s and drift {drift}")
+    log(f"{name}: idle period {measured * 1e12:.2f} ps, probes kick {kick * 1e12:+.2f} ps, K_up {drift[1]:.3f}, "
+        f"K_dn {drift[2]:.3f}, dnp {lag * 1e12:.1f} ps after the source")
+    return dict(first_rise=float(first), period=float(measured), drift=drift, lag=lag)
+
+
+def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases, period, step=2.5e-12,
+                   shared=False, method="trap", parts=1, niceness=0):
+    """Phase correction of PFD-like pulse pairs against exclusive width at set ring phases, on transistors.
+
+    Drives upp and dnp as the PFD does: the leading input high for width + overlap, the other for overlap,
+    with the divider-side edge (dnp's rise) `phase` of a period after a rise of v(ring), where the lock puts
+    it. Width 0 (both inputs high for overlap alone) is always measured. A probe run of the same deck finds
+    the ring's rises and how far each pulse moves it (probe_run); period (a guess) sizes its head. parts > 1 runs the points as that many decks
+    side by side, each from the same head. Returns period_s, slots, "phases": for each phase its target, the
+    mean landing phase measured from dnp against the unpulsed ring, the largest landing error and
+    pulse_figures, and "pulses": each pulse's direction, width, target, landing phase and correction. The plan
+    allows for the probes' advances, and the landing error says how well.
+    shared and niceness as in ngspice.simulate.
+    """
+    integral = int(round(integral))
     head = PULSE_IDLE_START + 8 * period
     every = sorted({0.0, *map(float, widths)})
-    groups = [list(group) for group in np.array_split(every, min(max(1, parts), len(every)))]
+    probe = probe_run(vdd, folder, f"{name}_probe", band, integral, ptrim, overlap, head, period, step, shared,
+                      method, niceness)
+    measured = probe["period"]
+    slots = pulse_slots(every, overlap, measured)
+    points = pulse_points(every, phases)
+    groups = deck_groups(points, parts)
     names = [name] if len(groups) == 1 else [f"{name}_{index}" for index in range(len(groups))]
 
     def one_deck(deck, group):
-        plan, spacing = pulse_plan(group, phases, period, head)
-        stop = plan[-1][3] + spacing
-        log(f"{deck}: band {band}, integral {integral}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns")
-        body, _ = stepped_body(vdd, [(levels(band, int(round(integral)), ptrim), 0.0, stop)], step=step,
-                               pulses=pulse_waves(plan, vdd, overlap), data=f"{deck}.txt", method=method)
+        plan = pulse_plan([points[index] for index in group], measured, probe["first_rise"], slots, probe["drift"],
+                          probe["lag"])
+        stop = plan[-1][3] + slots * measured
+        log(f"{deck}: band {band}, integral {integral}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns, "
+            f"{slots} periods apart")
+        body, _ = stepped_body(vdd, [(levels(band, integral, ptrim), 0.0, stop)], step=step,
+                               pulses=pulse_waves(plan, vdd, overlap), data=f"{deck}.txt", probes=("v(dnp)",),
+                               method=method)
         ngspice.simulate(body, folder, deck, shared=shared, niceness=niceness)
-        data = ngspice.read_wrdata(Path(folder) / f"{deck}.txt", columns=4)
-        return plan, pulse_advances(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)[0]
+        data = ngspice.read_wrdata(Path(folder) / f"{deck}.txt", columns=6)
+        track = pulse_track(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)
+        landed = landing_phases(track, plan, rising_edges(data[:, 0], data[:, 5], vdd / 2))
+        return plan, track["advances"], landed
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
         results = list(pool.map(one_deck, names, groups))
-    plan = [pulse for deck_plan, _ in results for pulse in deck_plan]
-    advances = np.concatenate([deck_advances for _, deck_advances in results])
-    found = pulse_figures(plan, advances)
-    log(f"{name}: K_up {found['k_up']:.3f}, K_dn {found['k_dn']:.3f}, pair advance "
-        f"{found['pair_advance_s'] * 1e12:.2f} ps, spread {found['spread_pct']:.0f} %")
+    plan = [pulse for deck_plan, _, _ in results for pulse in deck_plan]
+    advances = np.concatenate([deck_advances for _, deck_advances, _ in results])
+    landed = np.concatenate([deck_landed for _, _, deck_landed in results])
+    found = {"period_s": measured, "slots": slots, "phases": [],
+             "pulses": [dict(direction=direction, width=width, target=float(phases[index]), landing=float(landing),
+                             correction=float(advance if direction == "up" else -advance))
+                        for (direction, width, index, _), advance, landing in zip(plan, advances, landed)]}
+    for index, phase in enumerate(phases):
+        keep = [position for position, pulse in enumerate(plan) if pulse[2] == index]
+        figures = pulse_figures([plan[position] for position in keep], advances[keep])
+        error = (landed[keep] - phase + 0.5) % 1.0 - 0.5
+        figures.update(target=float(phase), landing=float((phase + error.mean()) % 1.0),
+                       landing_error=float(np.max(np.abs(error))))
+        found["phases"].append(figures)
+        log(f"{name}: phase {phase:.3f} (landed {figures['landing']:.3f}, worst {figures['landing_error']:.3f} off), "
+            f"K_up {figures['k_up']:.3f}, K_dn {figures['k_dn']:.3f}, pair advance "
+            f"{figures['pair_advance_s'] * 1e12:.2f} ps")
     return found
 
 

@@ -14,7 +14,7 @@ from coctick import dco, measure, ngspice
 F_REF = 250e6
 TARGET_HZ = 5.0e9
 N_VALUES = (16, 18, 20, 22, 24)
-PULSE_N = (16, 20, 24)
+PULSE_N = N_VALUES
 # Runs of one stage at once, so no run waits for another
 PARALLEL = 10
 # Priority of the fit runs: below the all-transistor runs, which are the longest chain of CI
@@ -30,10 +30,10 @@ PROBES = ("v(xdco.n1)", "v(xdco.n2)")
 TRIM_BITS = 5
 # ptrim of the first pulse response, before the logic has trimmed: the middle of the code range
 START_PTRIM = 16
-PULSE_WIDTHS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
-PULSE_PHASES = 2
-# Decks of one pulse response, side by side. Each deck pays the idle head again, so two decks are a
-# compromise between the CPU time of one and the wait of many: the fits gate the loop runs in CI.
+# Widths of the pulse curves: the loop's errors in lock are a few picoseconds, and wider pulses extend the curve
+PULSE_WIDTHS = (1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
+# Decks of one pulse response, side by side. Each deck pays the idle head again, and its later pulses land
+# further from the lock phase as the kicks add up, so two decks are a compromise between CPU time and aim.
 PULSE_PARTS = 2
 SAMPLER_DELTAS = np.arange(-10e-12, 10.01e-12, 0.5e-12)
 # Sweep the sampler at 1 GHz: each decision settles within a tenth of a period, so only the run is shorter
@@ -43,6 +43,9 @@ SAMPLER_START = 0.5e-9
 # stalls the time step at ff, so it keeps the tight tolerances of the first loop
 SAMPLER_OPTIONS = ".options method=trap abstol=1e-13 chgtol=1e-18 klu"
 DIVIDER_M = 10
+# Ramp of the ring node's edges as a share of its period: div2's delay follows the clock's edge rate, and the
+# ring's own 20-80 % rise took 40.5 ps of 200 ps in the quiet all-transistor run at tt
+RING_EDGE = 0.33
 EDGE = 20e-12
 
 
@@ -198,6 +201,23 @@ def pfd_zero(errors, up_widths, dn_widths, reach=10e-12):
     if not 0.5 < slope < 2:
         raise FitError(f"UP width less DN width grows {slope:.2f} times as fast as the error")
     return float(-intercept / slope)
+
+
+def pfd_delay(div_edges, dn_rises, window):
+    """Median delay from a divider edge to the rise of dnp that follows it within the window."""
+    div_edges, dn_rises = (np.asarray(values, dtype=float) for values in (div_edges, dn_rises))
+    if div_edges.ndim != 1 or div_edges.size == 0 or dn_rises.ndim != 1 or dn_rises.size == 0:
+        raise FitError("the PFD delay needs divider edges and dnp rises")
+    if not (np.all(np.isfinite(div_edges)) and np.all(np.isfinite(dn_rises))):
+        raise FitError("divider edges and dnp rises must be finite")
+    delays = []
+    for edge in div_edges:
+        after = dn_rises[(dn_rises > edge) & (dn_rises < edge + window)]
+        if after.size:
+            delays.append(after[0] - edge)
+    if len(delays) < div_edges.size / 2:
+        raise FitError(f"only {len(delays)} of {div_edges.size} divider edges raise dnp within {window * 1e12:.0f} ps")
+    return float(np.median(delays))
 
 
 def pair_cycles(ref_edges, other_edges, window):
@@ -396,26 +416,39 @@ def sampler_run(vdd, folder, setting):
     return offset, overlap, zero
 
 
-def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
-    """Delay from a ring edge to the div_clk edge it makes, at N = 2*DIVIDER_M."""
+def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ, shared=True):
+    """(divider delay, lock delay): from the ring edge that clocks div2 to div_clk, and on to dnp's rise.
+
+    The divider drives the PFD as in the loop, with the reference held low and the PFD cleared by the
+    divider reset, so the first divider edge after the release raises dn and dnp. N = 2*DIVIDER_M. shared as
+    in ngspice.simulate.
+    """
     options, max_step = setting
     name = "fit_divider"
     bits = [(DIVIDER_M >> k) & 1 for k in (3, 2, 1, 0)]
     stop = 0.6e-9 + (2 * DIVIDER_M + 4) * period_s
+    edge = RING_EDGE * period_s
     body = "\n".join([
         "vdd vdd 0 {vdd}",
-        f"v_ring s_ring 0 pulse(0 {vdd} 0.2n 15p 15p {period_s / 2 - 15e-12:.6e} {period_s:.6e})",
+        f"v_ring s_ring 0 pulse(0 {vdd} 0.2n {edge:.4e} {edge:.4e} {period_s / 2 - edge:.6e} {period_s:.6e})",
         "r_ring s_ring ring {200*rscale}",
         f"v_rst s_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)", "r_rst s_rst rst {200*rscale}",
         *[f"v_m{k} m{k} 0 {vdd * bit}" for k, bit in zip((3, 2, 1, 0), bits)],
         "x1 vdd 0 ring rst q2 div2", "x2 vdd 0 q2 m3 m2 m1 m0 rst div_clk divm",
-        *wire_lines(["ring", "q2", "div_clk", "rst"]),
-        "* Logic and PFD load on div_clk",
+        "* Detector with the reference held low, enabled as in normal use",
+        f"v_hi s_hi 0 {vdd}", "r_hi s_hi hi {200*rscale}", "v_lo s_lo 0 0", "r_lo s_lo lo {200*rscale}",
+        "xpfd vdd 0 lo div_clk rst hi hi hi lo up dn upp dnp pfd",
+        *wire_lines(["ring", "q2", "div_clk", "rst", "up", "dn", "upp", "dnp", "hi", "lo"]),
+        "* Logic load on div_clk, sampler pairs on up and dn, array input inverters on upp and dnp",
         "Nmp_l dl div_clk vdd vdd pmos_rvt l=20n nfin=8", "Nmn_l dl div_clk 0 0 nmos_rvt l=20n nfin=8",
+        "Nmp_su su up vdd vdd pmos_rvt l=20n nfin=8", "Nmn_su su up 0 0 nmos_rvt l=20n nfin=8",
+        "Nmp_sd sd dn vdd vdd pmos_rvt l=20n nfin=8", "Nmn_sd sd dn 0 0 nmos_rvt l=20n nfin=8",
+        "Nmp_u ub upp vdd vdd pmos_slvt l=20n nfin=4", "Nmn_u ub upp 0 0 nmos_slvt l=20n nfin=4",
+        "Nmp_d db dnp vdd vdd pmos_slvt l=20n nfin=4", "Nmn_d db dnp 0 0 nmos_slvt l=20n nfin=4",
         options, ".control", f"tran 0.5p {stop:.6e} 0 {max_step:.3e} uic",
-        f"wrdata {name}.txt v(ring) v(div_clk) v(rst)", "quit", ".endc"])
-    ngspice.simulate(body, folder, name, shared=True, niceness=niceness())
-    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=6)
+        f"wrdata {name}.txt v(ring) v(div_clk) v(rst) v(dnp)", "quit", ".endc"])
+    ngspice.simulate(body, folder, name, shared=shared, niceness=niceness())
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=8)
     time = data[:, 0]
     release = measure.crossings(time, data[:, 5], vdd / 2, rising=False)
     ring = measure.crossings(time, data[:, 1], vdd / 2)
@@ -424,21 +457,24 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
     if div.size == 0:
         raise FitError(f"{name}: no divider edge after one reset release")
     delay, count = divider_delay_from_edges(ring[ring < div[0]], float(div[0]), period_s)
-    log(f"divider delay {delay * 1e12:.1f} ps, first edge {count} ring cycles after the first ring edge")
-    return delay
+    path = pfd_delay(div[:1], measure.crossings(time, data[:, 7], vdd / 2), 0.5 * period_s)
+    log(f"divider delay {delay * 1e12:.1f} ps, first edge {count} ring cycles after the first ring edge; "
+        f"div_clk to dnp {path * 1e12:.1f} ps")
+    return delay, delay + path
 
 
-def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap, period_guess):
-    """Measured phase correction against width at one band and ptrim, as a tables "pulse" entry.
+def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap, period_guess, lock_delay):
+    """Measured phase correction against width at one band and ptrim, at N's lock phase, as a tables "pulse" entry.
 
-    period_guess spaces the pulses; the response takes the idle period from the deck's own head.
+    lock_delay runs from the ring edge that clocks div2 to dnp's rise, so every pulse's divider-side edge
+    lands where the lock puts it at this N. period_guess sizes the deck's idle head.
     """
     integral = min(max(int(round(integral)), 0), dco.UNITS)
+    phase = dco.lock_phase(lock_delay, n, F_REF)
 
     def response(method):
-        return dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS,
-                                  phases=PULSE_PHASES, shared=True, parts=PULSE_PARTS, period=period_guess,
-                                  niceness=niceness(), method=method)
+        return dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS, [phase],
+                                  period_guess, shared=True, parts=PULSE_PARTS, niceness=niceness(), method=method)
 
     # Run again with Gear if the trapezoidal step collapses, as it did at ff with doubled wires
     try:
@@ -448,8 +484,10 @@ def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap, period_gue
             raise
         log(f"{name}: time step collapsed with trapezoidal steps; running again with Gear")
         found = response("gear")
-    entry = {key: found[key] for key in ("width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")}
-    entry = {"n": int(n), "band": int(band), "ptrim": int(ptrim), **entry}
+    at_phase = found["phases"][0]
+    entry = {key: at_phase[key] for key in ("width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")}
+    entry = {"n": int(n), "band": int(band), "ptrim": int(ptrim), **entry, "lock_phase": phase,
+             "landing_phase": at_phase["landing"], "landing_error": at_phase["landing_error"]}
     check_pulse(entry)
     return entry
 
@@ -539,7 +577,9 @@ def block_fits(vdd, folder, corner):
     found = parallel([(group_run, (vdd, folder, group, group_setting)) for group in reversed(range(dco.GROUPS))]
                      + [(finer, (sampler_run, vdd, folder, setting)), (finer, (divider_run, vdd, folder, setting))])
     group_points = found[:dco.GROUPS][::-1]
-    (offset, overlap, zero), delay = found[dco.GROUPS], found[dco.GROUPS + 1]
+    (offset, overlap, zero), (delay, lock_delay) = found[dco.GROUPS], found[dco.GROUPS + 1]
+    log(f"ring edge to dnp {lock_delay * 1e12:.1f} ps (divider {delay * 1e12:.1f} ps): "
+        "lock phase " + ", ".join(f"{dco.lock_phase(lock_delay, n, F_REF):.3f} at N = {n}" for n in N_VALUES))
     groups = [dict(drive=group, **group_fit(points)) for group, points in enumerate(group_points)]
     band = nearest_band(groups, 1 / TARGET_HZ)
     guess = period({"groups": groups}, band, 32)
@@ -550,7 +590,7 @@ def block_fits(vdd, folder, corner):
     held, first_pulse = parallel([
         (trim_run, (vdd, folder, band, guess, setting)),
         (pulse_entry, (vdd, folder, "fit_pulse_start", round(1 / (guess * F_REF)), band, 32, START_PTRIM, overlap,
-                       guess))])
+                       guess, lock_delay))])
     unit = (held[("unit", 48)] - held[("unit", 16)]) / 32
     if not unit > 0:
         raise FitError(f"band {band}: integral code 48 is not slower than 16")
@@ -568,7 +608,7 @@ def block_fits(vdd, folder, corner):
             "groups": groups, "group_points": group_table, "points": points, "trim_band": band,
             "dn_step_s": dn.tolist(), "up_step_s": up.tolist(),
             "pulse": [first_pulse], "sampler_offset_s": offset, "div_delay_s": delay, "pfd_overlap_s": overlap,
-            "pfd_zero_s": zero}
+            "pfd_zero_s": zero, "lock_delay_s": lock_delay}
 
 
 def cold_start(tables_path, n_values, folder):
@@ -609,7 +649,8 @@ def characterise(vdd, folder, corner, n_values=N_VALUES, pulse_n=PULSE_N):
     for n in pulse_n:
         entry = started[n]
         jobs.append((pulse_entry, (vdd, folder, f"fit_pulse_n{n}", n, int(entry["band"]), float(entry["integral"]),
-                                   int(entry["ptrim"]), tables["pfd_overlap_s"], 1 / (n * F_REF))))
+                                   int(entry["ptrim"]), tables["pfd_overlap_s"], 1 / (n * F_REF),
+                                   tables["lock_delay_s"])))
     bands = sorted({int(started[n]["band"]) for n in pulse_n} - {tables["trim_band"]})
     jobs += [(band_run, (vdd, folder, band, period(tables, band, 32), setting)) for band in bands]
     log(f"pulse responses at N = {list(pulse_n)}, integral lines on bands {bands}")

@@ -15,8 +15,9 @@ PLOT_HZ = (1e4, 125e6)
 GRID_POINTS = 4000
 # Images of the ring's noise folded by the loop's once-a-cycle sampling, each side of zero
 IMAGES = 1000
-CYCLES = 2 ** 15
-SKIP = 2000
+# The rows' runs and the estimate's run share their length, so both read one run at N = 20
+CYCLES = model.RUN_CYCLES
+SKIP = model.RUN_SKIP
 SEED = 20
 SEGMENT = 2 ** 12
 REFERENCE_BLOCKS = ("refbuf", "pfd", "div")
@@ -206,22 +207,23 @@ def seeded_noise(ring, blocks, cycles, f_ref, seed=SEED):
     return dict(dco_s=increments, measure_s=measure, sampler_s=edges[SAMPLER_BLOCK])
 
 
+def row_noise(ring, blocks, f_ref, cycles=SKIP + CYCLES, seed=SEED):
+    """Seeded per-cycle noise of the bandwidth and peaking rows' runs: the estimate's own, at its seed.
+
+    The spectra come from one N (the ring's noise at its own band and code); the rows run them at every N.
+    """
+    checked_psd("dco", ring)
+    blocks = merged_divider(blocks)
+    for name in BLOCKS:
+        checked_psd(name, blocks.get(name, {}))
+    return seeded_noise(ring, blocks, cycles, f_ref, seed)
+
+
 def welch(sequence, f_ref):
     """(frequency, one-sided PSD) of a per-cycle sequence, Hann segments of SEGMENT cycles."""
     frequency, psd = signal.welch(sequence, fs=f_ref, window="hann", nperseg=SEGMENT, noverlap=SEGMENT // 2,
                                   detrend="constant", scaling="density")
     return frequency[1:], psd[1:]
-
-
-def describing_gain(loop, seen):
-    """Proportional loop gain that best fits the pulse curves over the errors seen, -cov(e, P(e)) / var(e)."""
-    seen = np.asarray(seen, dtype=float)
-    corrections = np.array([model.proportional(loop, value) for value in seen])
-    centred = seen - seen.mean()
-    gain = -float(np.dot(centred, corrections - corrections.mean()) / np.dot(centred, centred))
-    if not gain > 0:
-        raise model.ModelError(f"N = {loop.n}: the pulse curves give no positive gain over the errors seen")
-    return gain
 
 
 def locked(loop, errors, name):
@@ -261,7 +263,7 @@ def estimate(loop, ring, blocks, band=BAND_HZ, cycles=CYCLES, seed=SEED, f_out=F
     runs = {"full": model.per_cycle(loop, total_cycles, noise=noise)[0]}
     seen = locked(loop, runs["full"], "full") + noise["measure_s"][SKIP:]
     sigma = float((seen + noise["sampler_s"][SKIP:]).std())
-    k_loop = describing_gain(loop, seen)
+    k_loop = model.describing_gain(loop, seen)
 
     # Run it again with an exact code, then with linear pulses as well
     runs["exact_code"] = model.per_cycle(loop, total_cycles, noise=noise, exact_code=True)[0]
@@ -311,7 +313,7 @@ def estimate(loop, ring, blocks, band=BAND_HZ, cycles=CYCLES, seed=SEED, f_out=F
                 parts={name: jitter[name] for name in PARTS}, spectra=spectra, sigma_s=sigma,
                 noiseless_sigma_s=model.spread(loop)[1], run_ps=run_ps,
                 run_sum_ps=rss((linear_ps, jitter["quantisation"])),
-                small_signal_k=0.5 * (found["loop_k_up"] + found["loop_k_dn"]), linear=linear, closed=closed,
+                small_signal_k=0.5 * (found["k_up"] + found["k_dn"]), linear=linear, closed=closed,
                 band_hz=band, f_out_hz=f_out, cycles=cycles, seed=seed)
 
 

@@ -355,3 +355,31 @@ def buffer_delay(source_edges, buffered_edges):
     if np.any(delays >= half):
         raise ValueError(f"a buffered edge comes {np.max(delays):.4e} s after its source edge, half a period or more")
     return float(np.median(delays))
+
+
+def edge_phases(ring_rises, edges):
+    """Phase of each edge after the ring rise before it, as a share of the ring period about it.
+
+    The period is the span from that ring rise to the next; every edge needs a ring rise on either side.
+    """
+    ring_rises = _series("ring_rises", ring_rises, 2, increasing=True)
+    edges = _series("edges", edges, 1)
+    before = np.searchsorted(ring_rises, edges, side="right") - 1
+    if np.any(before < 0) or np.any(before + 1 >= ring_rises.size):
+        raise ValueError("an edge has no ring rise on one side of it")
+    return (edges - ring_rises[before]) / (ring_rises[before + 1] - ring_rises[before])
+
+
+def circular_mean(phases):
+    """Mean of phases in periods, taken on the circle, in [0, 1)."""
+    phases = _series("phases", phases, 1)
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases)))
+    return float((angle / (2 * np.pi)) % 1.0)
+
+
+def phase_gap(measured, predicted):
+    """Signed gap from predicted to measured phase in periods, the shorter way round."""
+    for value in (measured, predicted):
+        if not math.isfinite(value):
+            raise ValueError(f"phase {value!r} is not finite")
+    return float((measured - predicted + 0.5) % 1.0 - 0.5)

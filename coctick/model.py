@@ -10,8 +10,8 @@ from scipy import optimize
 from coctick import dco, fits
 
 F_REF = 250e6
-# Track gain of the integral path: the logic's reset value of KI, a step of 2**-9 units a cycle
-KI_TRACK = 9
+# Track gain of the integral path: the logic's reset value of KI, a step of 2**-10 units a cycle
+KI_TRACK = 10
 # early is retimed on the falling reference edge and the logic registers it on the next rising edge, so
 # the code moves one cycle after the error it saw; that cycle is already the integrator's own delay.
 LOGIC_LATENCY = 0
@@ -19,10 +19,17 @@ LOGIC_LATENCY = 0
 SMALL_WIDTH = 10e-12
 SPREAD_CYCLES = 4000
 SPREAD_SKIP = 1000
+# Length of the runs that the bandwidth and peaking rows linearise, after the skipped settling
+RUN_CYCLES = 2 ** 15
+RUN_SKIP = 2000
+# Noise levels of those runs: the estimated noise arrays times each factor
+NOISE_LEVELS = (("none", 0.0), ("estimated", 1.0), ("double", 2.0))
+# Bisection steps of an UP window that outlasts the divider delay
+WINDOW_STEPS = 60
 FRACTION_BITS = 10
 TOP = 64 << FRACTION_BITS
-# The specification's bandwidth range and peaking limit, used only to say which N is worst and to name
-# the least track gain that would meet the peaking limit
+# The specification's bandwidth range and peaking limit, used only to say which N and noise level is worst and
+# to name the least track gain that would meet the peaking limit
 BANDWIDTH_RANGE = (6e6, 14e6)
 PEAKING_LIMIT_DB = 2.0
 TRACK_GAINS = range(4, 11)
@@ -46,6 +53,8 @@ class Loop:
     dn_correction_s: np.ndarray  # phase correction of a DN pulse pair against exclusive width
     pair_advance_s: float  # advance of a pulse pair with no exclusive width
     sampler_offset_s: float
+    # Ring edge to divider edge; zero lets the ring's speed-up pull in every UP pulse's end
+    div_delay_s: float = 0.0
     ki: int = KI_TRACK
     latency: int = LOGIC_LATENCY
     f_ref: float = F_REF
@@ -73,26 +82,73 @@ def small_signal(width, correction, advance, sign):
 
 
 def gains(loop):
-    """{k_up, k_dn, dead_up_s, dead_dn_s} of fixed-width pulses and the loop's own K_up and K_dn.
+    """{k_up, k_dn, dead_up_s, dead_dn_s}: small-signal slopes and dead zones of the measured pulse curves.
 
-    An UP pulse ends at the divider edge that its own correction pulls in, so it closes at k/(1+k).
-    A DN pulse ends at the reference edge, which does not move.
+    These slopes are the loop's own K_up and K_dn. An UP pulse shorter than the divider delay ends at a divider
+    edge that left the ring before the pulse began, and a DN pulse ends at the reference edge.
     """
     k_up, dead_up = small_signal(loop.width_s, loop.up_correction_s, loop.pair_advance_s, 1.0)
     k_dn, dead_dn = small_signal(loop.width_s, loop.dn_correction_s, loop.pair_advance_s, -1.0)
-    return dict(k_up=k_up, k_dn=k_dn, dead_up_s=dead_up, dead_dn_s=dead_dn,
-                loop_k_up=k_up / (1 + k_up), loop_k_dn=k_dn)
+    return dict(k_up=k_up, k_dn=k_dn, dead_up_s=dead_up, dead_dn_s=dead_dn)
+
+
+def up_window(loop, error):
+    """Exclusive width of the UP pulse that a phase error error >= 0 opens.
+
+    Below the divider delay the window is the error itself. Above it the ring edge that launches the divider
+    edge falls inside the window, lead seconds after the reference edge, and the ring's speed-up over that lead
+    pulls it in: lead + speed-up(lead) = error - delay. The speed-up is the correction less the pair's own
+    advance, which acts only in the reset overlap after the window.
+    """
+    if error <= loop.div_delay_s:
+        return error
+    target = error - loop.div_delay_s
+    pair = np.interp(0.0, loop.width_s, loop.up_correction_s)
+    low, high = 0.0, target
+    for _ in range(WINDOW_STEPS):
+        middle = 0.5 * (low + high)
+        if middle + np.interp(middle, loop.width_s, loop.up_correction_s) - pair > target:
+            high = middle
+        else:
+            low = middle
+    return loop.div_delay_s + 0.5 * (low + high)
 
 
 def proportional(loop, error):
-    """Phase-error change of one pulse pair for a phase error (divider edge minus reference edge)."""
+    """Phase-error change of one pulse pair for a phase error (divider edge minus reference edge).
+
+    Each tabulated correction holds the pair's own advance, so no kick is added here.
+    """
     if error >= 0:
-        # Solve width + correction(width) = error: the divider edge arrives early by the correction
-        width = error
-        for _ in range(20):
-            width = max(0.0, error - np.interp(width, loop.width_s, loop.up_correction_s))
-        return -float(np.interp(width, loop.width_s, loop.up_correction_s))
+        return -float(np.interp(up_window(loop, error), loop.width_s, loop.up_correction_s))
     return float(np.interp(-error, loop.width_s, loop.dn_correction_s))
+
+
+def corrections(loop, errors):
+    """proportional() of each error of a sequence, as an array."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("the errors must be a non-empty, finite sequence")
+    found = np.where(errors < 0, np.interp(-errors, loop.width_s, loop.dn_correction_s),
+                     -np.interp(errors, loop.width_s, loop.up_correction_s))
+    # Close the few UP windows that outlast the divider delay one by one
+    for index in np.flatnonzero(errors > loop.div_delay_s):
+        found[index] = proportional(loop, float(errors[index]))
+    return found
+
+
+def describing_gain(loop, seen):
+    """Proportional loop gain that best fits the pulse curves over the errors seen, -cov(e, P(e)) / var(e)."""
+    seen = np.asarray(seen, dtype=float)
+    found = corrections(loop, seen)
+    centred = seen - seen.mean()
+    variance = float(np.dot(centred, centred))
+    if not variance > 0:
+        raise ModelError(f"N = {loop.n}: the errors seen do not vary, so they give no gain")
+    gain = -float(np.dot(centred, found - found.mean())) / variance
+    if not gain > 0:
+        raise ModelError(f"N = {loop.n}: the pulse curves give no positive gain over the errors seen")
+    return gain
 
 
 def extend(widths, values):
@@ -174,13 +230,13 @@ def spread(loop):
 def closed_loop(loop, k_loop=None, sigma=None):
     """Closed-loop transfer from reference phase to divider phase, H = L/(1+L).
 
-    L = (K + N*unit*Ki*z**-latency/(z-1)) / (z-1), with K the mean of the loop's UP and DN gains (the
-    describing function of a two-sided gain for a zero-mean error) and Ki the bang-bang sign
-    linearised at the phase-error spread, sqrt(2/pi)/sigma, times the step of 2**-ki units.
+    L = (K + N*unit*Ki*z**-latency/(z-1)) / (z-1), with K the proportional gain (by default the mean of the
+    small-signal K_up and K_dn) and Ki the bang-bang sign linearised at the phase-error spread, sqrt(2/pi)/sigma,
+    times the step of 2**-ki units.
     """
     found = gains(loop)
     if k_loop is None:
-        k_loop = 0.5 * (found["loop_k_up"] + found["loop_k_dn"])
+        k_loop = 0.5 * (found["k_up"] + found["k_dn"])
     if sigma is None:
         sigma = spread(loop)[1]
     if not sigma > 0:
@@ -204,7 +260,9 @@ def response(transfer, f_ref, points=4000):
     if abs(magnitude(1e-6 * f_ref) - 1) > 1e-3:
         raise ModelError("the closed loop does not have unity gain at low frequency")
     grid = np.logspace(math.log10(1e-5 * f_ref), math.log10(0.5 * f_ref), points)
-    values = np.array([magnitude(f) for f in grid])
+    values = np.abs(np.asarray(transfer(np.exp(2j * math.pi * grid * dt)), dtype=complex).reshape(-1))
+    if values.shape != grid.shape or not np.all(np.isfinite(values)):
+        raise ModelError("the closed loop's response is not finite on the frequency grid")
     below = np.flatnonzero(values < 1 / math.sqrt(2))
     if below.size == 0:
         raise ModelError("the closed loop never falls 3 dB below Nyquist")
@@ -231,54 +289,133 @@ def build(tables, n, band, ptrim, ki=KI_TRACK):
     entry, scale = pulse_for(tables, n, band, ptrim)
     advance = float(entry["pair_advance_s"])
     widths = np.asarray(entry["width_s"], dtype=float)
-    up = np.asarray(entry["up_correction_s"], dtype=float) * scale
-    dn = np.asarray(entry["dn_correction_s"], dtype=float) * scale
+    up = np.asarray(entry["up_correction_s"], dtype=float)
+    dn = np.asarray(entry["dn_correction_s"], dtype=float)
     # Start the curves at zero width, where a pulse pair leaves its advance alone
     if widths.size and widths[0] > 0:
         widths, up, dn = np.append(0.0, widths), np.append(advance, up), np.append(-advance, dn)
     if np.any(np.diff(widths) <= 0):
         raise ModelError(f"pulse widths of N = {entry['n']} do not ascend from zero")
-    wide, up = extend(widths, up)
-    _, dn = extend(widths, dn)
+    wide, up = extend(widths, up * scale)
+    _, dn = extend(widths, dn * scale)
+    delay = float(tables["div_delay_s"])
+    if not (math.isfinite(delay) and delay >= 0):
+        raise ModelError(f"the divider delay {delay} is not a finite, non-negative time")
     period0, unit = fits.band_line(tables, band)
     loop = Loop(n=n, band=band, ptrim=ptrim, period0_s=period0, unit_s=unit,
                 width_s=wide, up_correction_s=up, dn_correction_s=dn, pair_advance_s=advance,
-                sampler_offset_s=float(tables["sampler_offset_s"]), ki=ki, f_ref=float(tables["f_ref_hz"]))
+                sampler_offset_s=float(tables["sampler_offset_s"]), div_delay_s=delay, ki=ki,
+                f_ref=float(tables["f_ref_hz"]))
     if not 0 <= loop.lock_code <= dco.UNITS:
         raise ModelError(f"N = {n}: band {band} needs integral code {loop.lock_code:.1f}, outside 0 to {dco.UNITS}")
     return loop
 
 
-def figures(tables, coldstart_result, n_values):
-    """{n: figures} of the loop at each N after trim."""
+def level_noise(noise):
+    """{level: noise arrays of per_cycle, None for none} of each noise level, from the estimated arrays."""
+    levels = {}
+    for level, factor in NOISE_LEVELS:
+        if factor == 0:
+            levels[level] = None
+            continue
+        levels[level] = {}
+        for key in ("dco_s", "measure_s", "sampler_s"):
+            values = np.asarray(noise.get(key), dtype=float)
+            if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+                raise ModelError(f"noise {key} must be a non-empty, finite sequence")
+            levels[level][key] = factor * values
+    return levels
+
+
+def running(loop, noise=None, cycles=RUN_CYCLES, skip=RUN_SKIP):
+    """The loop as it runs with noise: both paths linearised over one per-cycle run's own errors.
+
+    The proportional gain is the describing gain of the pulse curves over the errors the PFD saw, and the sign is
+    linearised at the spread that the sampler saw (those errors plus its own noise). Returns k_loop, sigma_s,
+    integral_gain, static_s (mean error), bw_hz and peaking_db.
+    """
+    if not (cycles > 1 and skip >= 0):
+        raise ModelError(f"a run needs two cycles or more after {skip} skipped, not {cycles}")
+    total = skip + cycles
+    errors, _ = per_cycle(loop, total, noise=noise)
+    _, measure, sampler = noise_arrays(noise, total)
+    steady = errors[skip:]
+    if not np.all(np.isfinite(steady)) or np.max(np.abs(steady)) > 0.5 / (loop.n * loop.f_ref):
+        raise ModelError(f"N = {loop.n}: the per-cycle loop does not hold lock")
+    seen = steady + measure[skip:]
+    sigma = float((seen + sampler[skip:]).std())
+    transfer, linear = closed_loop(loop, k_loop=describing_gain(loop, seen), sigma=sigma)
+    bandwidth, peaking = response(transfer, loop.f_ref)
+    return dict(k_loop=linear["k_loop"], sigma_s=sigma, integral_gain=linear["integral_gain"],
+                static_s=float(steady.mean()), bw_hz=bandwidth, peaking_db=peaking)
+
+
+def figures(tables, coldstart_result, n_values, noise, ki=KI_TRACK, cycles=RUN_CYCLES, skip=RUN_SKIP):
+    """{n: figures} of the loop at each N after trim, with {level: running figures} under "levels".
+
+    noise holds the estimated per-cycle noise arrays, skip + cycles long; every N runs on the same arrays.
+    """
+    if not n_values:
+        raise ModelError("no N to run")
+    levels = level_noise(noise)
     found = {}
     for n in n_values:
         chosen = coldstart_result[n]
-        loop = build(tables, n, int(chosen["band"]), int(chosen["ptrim"]))
+        loop = build(tables, n, int(chosen["band"]), int(chosen["ptrim"]), ki=ki)
         mean, sigma = spread(loop)
-        transfer, linear = closed_loop(loop, sigma=sigma)
-        bandwidth, peaking = response(transfer, loop.f_ref)
-        found[n] = dict(bw_mhz=bandwidth / 1e6, peaking_db=peaking, lock_code=loop.lock_code, static_ps=mean * 1e12,
-                        spread_ps=sigma * 1e12, **gains(loop), **linear)
+        found[n] = dict(lock_code=loop.lock_code, static_ps=mean * 1e12, spread_ps=sigma * 1e12, **gains(loop),
+                        levels={level: running(loop, arrays, cycles, skip) for level, arrays in levels.items()})
     return found
 
 
-def least_track_gain(tables, coldstart_result, n_values):
-    """Smallest track gain g (step 2**-g units) whose worst peaking over N meets the peaking limit, or None."""
-    for ki in TRACK_GAINS:
-        worst = 0.0
+def worst_rows(found):
+    """((n, level), bandwidth in Hz) of least margin and ((n, level), peaking in dB) highest, of figures()."""
+    keyed = {(n, level): entry for n, figures_n in found.items() for level, entry in figures_n["levels"].items()}
+    bandwidth = worst_bandwidth({key: entry["bw_hz"] for key, entry in keyed.items()})
+    peaking = worst_highest({key: entry["peaking_db"] for key, entry in keyed.items()})
+    return bandwidth, peaking
+
+
+def least_meeting(gains, meets):
+    """Least of gains from which every larger gain meets (meets(gain) is True), or None when the largest misses.
+
+    Trying from the largest down stops at the first miss, so a small gain that meets above a larger one that
+    misses is never named.
+    """
+    least = None
+    for gain in sorted(gains, reverse=True):
+        if not meets(gain):
+            break
+        least = gain
+    return least
+
+
+def least_track_gain(tables, coldstart_result, n_values, noise, limit_db=PEAKING_LIMIT_DB, cycles=RUN_CYCLES,
+                     skip=RUN_SKIP):
+    """Least track gain g (step 2**-g units) from which every larger g meets limit_db at every N and noise level.
+
+    None when g = 10 misses. A register that refuses the smaller gains then keeps only gains that meet. Each g runs
+    the per-cycle loop again, since its own spread sets the sign's gain, and stops at its first miss; the noiseless
+    limit cycle can make the peaking rise again at a smaller g, which this search does not credit.
+    """
+    if not n_values:
+        raise ModelError("no N to run")
+    levels = level_noise(noise)
+
+    def meets(ki):
         for n in n_values:
             chosen = coldstart_result[n]
             loop = build(tables, n, int(chosen["band"]), int(chosen["ptrim"]), ki=ki)
-            transfer, _ = closed_loop(loop)
-            worst = max(worst, response(transfer, loop.f_ref)[1])
-        if worst <= PEAKING_LIMIT_DB:
-            return ki
-    return None
+            for arrays in levels.values():
+                if running(loop, arrays, cycles, skip)["peaking_db"] > limit_db:
+                    return False
+        return True
+
+    return least_meeting(TRACK_GAINS, meets)
 
 
 def worst_bandwidth(bandwidths):
-    """(N, bandwidth) with the least margin to either end of the bandwidth range."""
+    """(key, bandwidth) with the least margin to either end of the bandwidth range."""
     if not bandwidths:
         raise ModelError("no bandwidth to judge")
     low, high = BANDWIDTH_RANGE
@@ -286,7 +423,7 @@ def worst_bandwidth(bandwidths):
     def margin(item):
         value = item[1]
         if not math.isfinite(value):
-            raise ModelError(f"bandwidth of N = {item[0]} is not finite")
+            raise ModelError(f"bandwidth of {item[0]} is not finite")
         return min(value - low, high - value)
 
     return min(bandwidths.items(), key=margin)

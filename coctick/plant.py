@@ -1,4 +1,5 @@
-# Per-cycle loop plant
+"""Per-cycle loop plant"""
+
 import json
 import math
 
@@ -118,9 +119,10 @@ class CornerTable:
             raise ValueError("pulse entry at a ptrim with no DN step")
         scale = sum(self.dn_step_s[bit] for bit in range(5) if (ptrim >> bit) & 1) / measured
 
-        # Interpolate inside the table, from zero below its first width
+        # Interpolate inside the table, from the pair's own advance at zero width below its first width
+        own = entry["pair_advance_s"] if direction == "up" else -entry["pair_advance_s"]
         table_widths = ([0.0] if widths[0] > 0 else []) + widths
-        table_values = ([0.0] if widths[0] > 0 else []) + values
+        table_values = ([own] if widths[0] > 0 else []) + values
         if width <= table_widths[-1]:
             return scale * float(np.interp(width, table_widths, table_values))
 
@@ -460,13 +462,10 @@ class Plant:
                 self.shift_phase(time, rest)
 
     def finish_pair(self, time, error):
+        # Add no pair advance here: every tabulated correction already holds it
         self.pfd_state = "idle"
         self.pair_errors.append((time, error))
         self.decision = 1 if error > self.table.sampler_offset_s else 0
-        if self.corrections_on():
-            advance = self.table.pulse_entry(self.divide_ratio())["pair_advance_s"]
-            if advance:
-                self.shift_phase(time, advance)
 
     # Measurement
     def true_phase_errors(self):

@@ -277,3 +277,80 @@ Their status comes from the runs of this project named in each row.
      - Read; the integral rewrite was compared device by device (975 devices, same connectivity)
        and gave identical ``dco`` bench figures at tt.
      - Fixed.
+
+A review of the margins work read the loop model and the proportional array against a clean-clone
+CI run at every corner. The six cases below concern the proportional path at the lock phase; their
+status comes from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R23
+     - At tt, -40 C a DN window of 2 ps corrected 0.20 ps and one of 10 ps 1.96 ps, while UP
+       corrected 0.97 and 3.53 ps: DN soft near zero, UP steep, so the loop's gain in lock left
+       6 to 14 MHz at tt and ff.
+     - blocker
+     - Units that switch in a time short against the window, by the same mechanism on both sides.
+     - ``dco`` bench sweep at each N's lock phase, every corner and both temperature ends: gain
+       spread from 0.5 to 10 ps and K_up/K_dn.
+     - Not met. Three redesigns at tt (balanced plate paths, make-before-break handover at two
+       offsets) missed the spread and the ratio (design failures list), so the array is as before;
+       listed as ``array-budget``. ``dco`` bench design runs at the six points: gain spread 22 to 124 %, K_up/K_dn up to 1.61.
+   * - R24
+     - The model solved width + correction(width) = error for UP windows and took the kick out of
+       the window, though the divider edge that ends a window below the divider delay left the ring
+       before it began; the plant counted the kick twice.
+     - major
+     - UP window equal to the error below the divider delay, closed on the ring's speed-up only
+       beyond it; no kick added; the plant counts it once.
+     - ``tests/test_model.py`` (straight curve with a kick, below and above the delay, factor-2,
+       sign and old-closure slips fail) and ``tests/test_plant.py`` (fails with the kick counted
+       twice).
+     - Fixed; the tests pass.
+   * - R25
+     - The bandwidth and peaking rows took the small-signal slope and the sign linearised at the
+       noiseless spread, a loop that does not run.
+     - blocker
+     - Both paths linearised over the per-cycle loop's own errors at no noise, the estimated noise
+       and twice it; each row the worst over N = 16 to 24 and the levels; KI refused where the
+       peaking misses.
+     - ``model`` bench, every corner: every N and level printed; ``ki_register`` row;
+       ``tests/rtl/coctick_regs_tb.sv``.
+     - Built. ``model`` bench design runs: bandwidth 13.30 MHz at tt (met), 5.83 at ss and 22.57 at ff
+       (listed); peaking 0.48, 1.18 and 0.34 dB at KI = 10 (met); ``ki_register`` margin 2, 0, 2.
+   * - R27
+     - The fits' pulses landed at 0, 1/12, 1/6 and 1/4 of a period from wherever the ring started,
+       while in lock every window lands at one phase.
+     - major
+     - The fits place every pulse's divider-side edge at the N's lock phase, measure where it
+       landed, and allow for the ring's movement by earlier pulses.
+     - ``model`` and ``loop`` bench fits (``fit_pulse_n*`` print the landing), ``dco`` bench sweep.
+     - Built. Fit pulses landed within 0.005 to 0.053 of a period of their phase in the ``model``
+       bench design runs.
+   * - R35
+     - The lock phase moves with N by more than the sixth of a period over which the nodes
+       repeat, so one N's curve says nothing of the worst N.
+     - blocker
+     - Each bench predicts every N's phase from t_d that it measures itself (ring edge to dnp,
+       clocked at the ring's edge rate); the quiet run reads N = 20; the ``dco`` bench sweeps the
+       phase in steps of 0.05 of a period over N = 16 to 24.
+     - ``loop`` bench ``lock_phase_gap``, every corner; ``dco`` bench lock-phase figures.
+     - Built. ``loop`` bench design runs: gap +0.013 at ss and -0.006 at ff; at tt 0.043 before the
+       divider fit took the ring's edge rate, 0.001 predicted after it (not rerun in the loop).
+   * - R37
+     - The array's tolerances compounded to K from 0.11 to 0.34, and g = 4 peaked by 11 dB with the
+       estimated noise.
+     - major
+     - A budget whose product keeps 0.67 to 1.43 of K: trim steps 7 %, lock phase within 10 %,
+       ratio 0.9 to 1.1, incremental gain within 15 %, skew 0.5 ps; KI refused below the least gain
+       that meets the peaking.
+     - ``dco`` bench budget figures; ``model`` bench ``ki_least_for_peaking`` and ``ki_register``.
+     - Budget measured, not met (``array-budget``); KI resets to 10 and the register refuses
+       every other gain, the least whose peaking meets the limit at ss.

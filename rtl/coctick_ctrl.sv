@@ -3,11 +3,14 @@
 module coctick_ctrl #(
   // Reset values of the divider, gain and preset registers
   parameter logic [3:0]  NDIV_RESET         = 4'd10,
-  parameter logic [3:0]  KI_RESET           = 4'd9,
+  parameter logic [3:0]  KI_RESET           = 4'd10,
   parameter logic [7:0]  BAND_PRESET_RESET  = 8'h80,
   parameter logic [4:0]  PTRIM_PRESET_RESET = 5'd16,
   parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000,
-  parameter logic [3:0]  ACQUIRE_GAIN_RESET = 4'd1
+  parameter logic [3:0]  ACQUIRE_GAIN_RESET = 4'd1,
+  // Track gains that the KI register accepts
+  parameter logic [3:0]  KI_LEAST           = 4'd10,
+  parameter logic [3:0]  KI_MOST            = 4'd10
 ) (
   input  logic        ref_clk,
   input  logic        div_clk,
@@ -95,7 +98,9 @@ module coctick_ctrl #(
     .BAND_PRESET_RESET  (BAND_PRESET_RESET),
     .PTRIM_PRESET_RESET (PTRIM_PRESET_RESET),
     .INTEG_PRESET_RESET (INTEG_PRESET_RESET),
-    .ACQUIRE_GAIN_RESET (ACQUIRE_GAIN_RESET)
+    .ACQUIRE_GAIN_RESET (ACQUIRE_GAIN_RESET),
+    .KI_LEAST           (KI_LEAST),
+    .KI_MOST            (KI_MOST)
   ) regs (
     .clk            (ref_clk),
     .rst_n          (ref_rst_n),

@@ -2,11 +2,13 @@
 `timescale 1ps/1ps
 module coctick_regs #(
   parameter logic [3:0]  NDIV_RESET         = 4'd10,
-  parameter logic [3:0]  KI_RESET           = 4'd9,
+  parameter logic [3:0]  KI_RESET           = 4'd10,
   parameter logic [7:0]  BAND_PRESET_RESET  = 8'h80,
   parameter logic [4:0]  PTRIM_PRESET_RESET = 5'd16,
   parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000,
-  parameter logic [3:0]  ACQUIRE_GAIN_RESET = 4'd1
+  parameter logic [3:0]  ACQUIRE_GAIN_RESET = 4'd1,
+  parameter logic [3:0]  KI_LEAST           = 4'd10,
+  parameter logic [3:0]  KI_MOST            = 4'd10
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -76,6 +78,7 @@ module coctick_regs #(
   logic        aligned;
   logic        known;
   logic        write;
+  logic        refused;
   logic [31:0] read_data;
   logic [31:0] entry_slow_word;
   logic [31:0] entry_fast_word;
@@ -96,10 +99,14 @@ module coctick_regs #(
     endcase
   end
 
+  // Refuse a track gain whose closed loop peaks past the limit
+  // KI_LEAST is the least gain whose model peaking meets the limit at every corner and noise level.
+  assign refused = (index == ADDR_KI) & pwrite & ((pwdata[3:0] < KI_LEAST) | (pwdata[3:0] > KI_MOST));
+
   // Answer in the access phase without wait states
   assign pready  = 1'b1;
-  assign pslverr = psel & penable & ~known;
-  assign write   = psel & penable & pwrite & known;
+  assign pslverr = psel & penable & (~known | refused);
+  assign write   = psel & penable & pwrite & known & ~refused;
 
   // Store writes
   // Start is a one-cycle pulse, so it reads back as zero.

@@ -1,5 +1,7 @@
 """Tests of the DCO measurement helpers"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -318,19 +320,53 @@ def linear_advances(plan, k_up, k_dn, pair):
     return np.array([pair + (k_up * w if d == "up" else -k_dn * w) for d, w, _, _ in plan])
 
 
-def test_pulse_plan_alternates_and_spaces():
-    plan, spacing = dco.pulse_plan([0.0, 5e-12], 3, 200e-12, 1e-9)
-    assert spacing == pytest.approx((2 + 1 / 18) * 200e-12)
+def plan_of(widths, phases, period=200e-12, first_rise=1e-9, slots=2):
+    return dco.pulse_plan(dco.pulse_points(widths, phases), period, first_rise, slots)
+
+
+def test_pulse_plan_lands_divider_edge_on_phase():
+    period = 200e-12
+    plan = plan_of([0.0, 5e-12], [0.25, 0.7], period)
     assert [d for d, _, _, _ in plan[:4]] == ["up", "dn", "up", "dn"]
-    assert len(plan) == 12
-    assert plan[5][3] - plan[0][3] == pytest.approx(5 * spacing)
+    assert len(plan) == 8
+    for position, pulse in enumerate(plan):
+        phase = [0.25, 0.7][pulse[2]]
+        rise = 1e-9 + position * 2 * period
+        # Check the divider-side edge, not the pulse start, sits on the phase
+        assert dco.divider_side_edge(pulse) == pytest.approx(rise + phase * period)
+    # An UP pulse starts a width before its divider-side edge, a DN pulse on it
+    up, dn = plan[2], plan[3]
+    assert dco.divider_side_edge(up) - up[3] == pytest.approx(5e-12 + dco.PULSE_RAMP / 2)
+    assert dco.divider_side_edge(dn) - dn[3] == pytest.approx(dco.PULSE_RAMP / 2)
 
 
 def test_pulse_plan_garbled_raises():
     with pytest.raises(dco.DcoError):
-        dco.pulse_plan([5e-12], 0, 200e-12, 1e-9)
+        plan_of([5e-12], [1.2])
     with pytest.raises(dco.DcoError):
-        dco.pulse_plan([], 3, 200e-12, 1e-9)
+        plan_of([], [0.5])
+    with pytest.raises(dco.DcoError):
+        plan_of([5e-12], [0.5], period=0.0)
+
+
+def test_lock_phase_known_answer():
+    # 133 ps at N = 20 and 250 MHz is 0.665 of a period, and N = 16 gives 0.532
+    assert dco.lock_phase(133e-12, 20) == pytest.approx(0.665)
+    assert dco.lock_phase(133e-12, 16) == pytest.approx(0.532)
+    # Check a delay over one period wraps
+    assert dco.lock_phase(188e-12, 24) == pytest.approx(0.128)
+    with pytest.raises(dco.DcoError):
+        dco.lock_phase(-1e-12, 20)
+    with pytest.raises(dco.DcoError):
+        dco.lock_phase(float("nan"), 20)
+
+
+def test_pulse_slots_room_for_widest_pulse():
+    assert dco.pulse_slots([0.0, 10e-12], 40e-12, 200e-12) == 2
+    # 30 + 60 + 100 ps and a quiet period do not fit in two periods of 150 ps
+    assert dco.pulse_slots([0.0, 30e-12], 60e-12, 150e-12) == 3
+    with pytest.raises(dco.DcoError):
+        dco.pulse_slots([], 40e-12, 200e-12)
 
 
 def high_time(text, level):
@@ -354,7 +390,7 @@ def test_pulse_waves_lead_and_lag():
 
 
 def test_pulse_figures_known_answer():
-    plan, _ = dco.pulse_plan([0.0, 5e-12, 10e-12, 20e-12], 2, 200e-12, 1e-9)
+    plan = plan_of([0.0, 5e-12, 10e-12, 20e-12], [0.0, 0.5])
     found = dco.pulse_figures(plan, linear_advances(plan, 0.3, 0.2, 0.4e-12))
     assert found["width_s"] == pytest.approx([0.0, 5e-12, 10e-12, 20e-12])
     assert found["k_up"] == pytest.approx(0.3)
@@ -368,7 +404,7 @@ def test_pulse_figures_known_answer():
 
 
 def test_pulse_figures_pair_kick_per_phase():
-    plan, _ = dco.pulse_plan([0.0, 5e-12, 10e-12, 20e-12], 3, 200e-12, 1e-9)
+    plan = plan_of([0.0, 5e-12, 10e-12, 20e-12], [0.0, 0.3, 0.6])
     # Give each phase its own constant kick, largest in size at phase 2
     kicks = {0: 0.3e-12, 1: -0.1e-12, 2: -0.6e-12}
     advances = linear_advances(plan, 0.3, 0.2, 0.0) + np.array([kicks[p] for _, _, p, _ in plan])
@@ -383,7 +419,7 @@ def test_pulse_figures_pair_kick_per_phase():
 
 @pytest.mark.parametrize("direction", ["up", "dn"])
 def test_pulse_figures_spread_worst_in_either_direction_and_order(direction):
-    plan, _ = dco.pulse_plan([0.0, 5e-12, 10e-12, 20e-12], 2, 200e-12, 1e-9)
+    plan = plan_of([0.0, 5e-12, 10e-12, 20e-12], [0.0, 0.5])
     advances = linear_advances(plan, 0.25, 0.25, 0.0)
     # Swallow the 5 ps pulses of one phase in one direction: a dead zone
     for index, (d, w, p, _) in enumerate(plan):
@@ -397,13 +433,13 @@ def test_pulse_figures_spread_worst_in_either_direction_and_order(direction):
 
 
 def test_pulse_figures_garbled_raises():
-    plan, _ = dco.pulse_plan([0.0, 5e-12, 10e-12], 2, 200e-12, 1e-9)
+    plan = plan_of([0.0, 5e-12, 10e-12], [0.0, 0.5])
     advances = linear_advances(plan, 0.3, 0.2, 0.0)
     with pytest.raises(dco.DcoError):
         dco.pulse_figures(plan, advances[:-1])
     with pytest.raises(dco.DcoError):
         dco.pulse_figures(plan, np.where(np.arange(advances.size) == 3, np.nan, advances))
-    no_pair, _ = dco.pulse_plan([5e-12, 10e-12, 20e-12], 2, 200e-12, 1e-9)
+    no_pair = plan_of([5e-12, 10e-12, 20e-12], [0.0, 0.5])
     with pytest.raises(dco.DcoError):
         dco.pulse_figures(no_pair, linear_advances(no_pair, 0.3, 0.2, 0.0))
 
@@ -418,22 +454,53 @@ def ring_with_steps(plan, steps, period, overlap, stop, vdd=0.7):
     return time, ring
 
 
-def test_pulse_advances_known_steps():
-    period, overlap, head = 200e-12, 25e-12, dco.PULSE_IDLE_START + 8 * 200e-12
-    plan, spacing = dco.pulse_plan([0.0, 10e-12], 2, period, head)
-    steps = np.array([0.5e-12, -1.5e-12, 3.0e-12, -2.0e-12, 0.2e-12, 0.0, 1.0e-12, -0.7e-12])
-    stop = plan[-1][3] + spacing
+def stepped_train(phases, steps, period=200e-12, overlap=25e-12):
+    head = dco.PULSE_IDLE_START + 8 * period
+    first_rise = math.ceil((head + 0.05e-9) / period) * period
+    plan = plan_of([0.0, 10e-12], phases, period, first_rise, slots=2)
+    stop = plan[-1][3] + 2 * period
     time, ring = ring_with_steps(plan, steps, period, overlap, stop)
+    return plan, head, stop, time, ring
+
+
+def test_pulse_advances_known_steps():
+    period, overlap = 200e-12, 25e-12
+    steps = np.array([0.5e-12, -1.5e-12, 3.0e-12, -2.0e-12, 0.2e-12, 0.0, 1.0e-12, -0.7e-12])
+    plan, head, stop, time, ring = stepped_train([0.2, 0.6], steps, period, overlap)
     advances, idle = dco.pulse_advances(time, ring, 0.7, plan, overlap, head, stop)
     assert idle == pytest.approx(period, rel=1e-4)
     assert advances == pytest.approx(steps, abs=0.05e-12)
 
 
+@pytest.mark.parametrize("late", [0.0, 0.1, -0.1])
+def test_landing_phases_follow_the_shifted_ring(late):
+    period, overlap = 200e-12, 25e-12
+    steps = np.array([4e-12, -1e-12, 6e-12, 2e-12, -3e-12, 1e-12, 5e-12, -2e-12])
+    plan, head, stop, time, ring = stepped_train([0.2, 0.6], steps, period, overlap)
+    track = dco.pulse_track(time, ring, 0.7, plan, overlap, head, stop)
+    # Put each dnp rise where the shifted ring puts the divider edge, moved by late periods
+    shifted = np.concatenate(([0.0], np.cumsum(steps)[:-1]))
+    rises = np.array([dco.divider_side_edge(pulse) - shift + late * period for pulse, shift in zip(plan, shifted)])
+    landed = dco.landing_phases(track, plan, rises)
+    targets = np.array([[0.2, 0.6][pulse[2]] for pulse in plan])
+    assert landed == pytest.approx((targets + late) % 1.0, abs=2e-3)
+
+
+def test_landing_phases_missing_edge_raises():
+    period, overlap = 200e-12, 25e-12
+    plan, head, stop, time, ring = stepped_train([0.3], np.zeros(4), period, overlap)
+    track = dco.pulse_track(time, ring, 0.7, plan, overlap, head, stop)
+    with pytest.raises(dco.DcoError):
+        dco.landing_phases(track, plan, np.array([]))
+    with pytest.raises(dco.DcoError):
+        dco.landing_phases(track, plan, np.array([dco.divider_side_edge(plan[0]) + period / 2]))
+
+
 def test_pulse_advances_too_few_idle_edges_raises():
     period, overlap = 200e-12, 25e-12
     head = dco.PULSE_IDLE_START + 0.3e-9
-    plan, spacing = dco.pulse_plan([0.0, 10e-12], 1, period, head)
-    stop = plan[-1][3] + spacing
+    plan = plan_of([0.0, 10e-12], [0.5], period, head, slots=2)
+    stop = plan[-1][3] + 2 * period
     time, ring = ring_with_steps(plan, np.zeros(len(plan)), period, overlap, stop)
     with pytest.raises(dco.DcoError):
         dco.pulse_advances(time, ring, 0.7, plan, overlap, head, stop)
@@ -459,3 +526,104 @@ def test_overlap_from_garbled_raises():
         dco.overlap_from({"wup": 30e-12, "wdn": 4e-9})
     with pytest.raises(dco.DcoError):
         dco.overlap_from({"wup": -30e-12, "wdn": 30e-12})
+
+
+def test_sweep_phases_cover_the_span_across_a_period():
+    # ss-like lock phases run past one period: the sweep stays in order
+    phases = dco.sweep_phases([0.75, 1.13], 0.05, 0.05)
+    assert phases[0] == pytest.approx(0.70)
+    assert phases[-1] == pytest.approx(1.20)
+    assert np.all(np.diff(phases) == pytest.approx(0.05))
+    with pytest.raises(dco.DcoError):
+        dco.sweep_phases([], 0.05, 0.05)
+    with pytest.raises(dco.DcoError):
+        dco.sweep_phases([0.5], 0.0, 0.05)
+
+
+def swept(unwrapped, landings, scale):
+    """Pulse records of one swept phase: corrections scaled, each pulse at its own landing phase."""
+    curve = {"up": (0.1e-12, 0.4e-12, 2.5e-12), "dn": (-0.1e-12, 0.2e-12, 2.2e-12)}
+    records = []
+    for index, (width, landing) in enumerate(zip((0.0, 1e-12, 10e-12), landings)):
+        for direction in ("up", "dn"):
+            records.append(dict(direction=direction, width=width, target=unwrapped % 1.0, unwrapped=unwrapped,
+                                landing=landing, correction=scale * curve[direction][index]))
+    return records
+
+
+def test_at_phase_mixes_bracketing_pulses_by_their_landing():
+    # Landing phases wrap: 0.98 lands next to its target 0.95, 0.03 as 1.03 next to 1.05
+    pulses = swept(0.95, (0.98, 0.98, 0.98), 1.0) + swept(1.05, (0.03, 0.03, 0.03), 2.0)
+    middle = dco.at_phase(pulses, 1.005)
+    assert middle["pair_advance_s"] == pytest.approx(0.15e-12)
+    assert middle["up_correction_s"][2] == pytest.approx(3.75e-12)
+    # Check the order of pulses does not matter
+    assert dco.at_phase(pulses[::-1], 1.005)["dn_correction_s"] == pytest.approx(middle["dn_correction_s"])
+    # A wide pulse that drifted late is read at its own landing
+    drifted = swept(0.5, (0.5, 0.5, 0.6), 1.0) + swept(0.7, (0.7, 0.7, 0.7), 3.0)
+    found = dco.at_phase(drifted, 0.6)
+    assert found["up_correction_s"][2] == pytest.approx(2.5e-12)
+    assert found["up_correction_s"][1] == pytest.approx(0.8e-12)
+
+
+def test_at_phase_outside_span_or_garbled_fails():
+    pulses = swept(0.5, (0.5, 0.5, 0.5), 1.0) + swept(0.55, (0.55, 0.55, 0.55), 1.0)
+    with pytest.raises(dco.DcoError):
+        dco.at_phase(pulses, 0.6)
+    with pytest.raises(dco.DcoError):
+        dco.at_phase(swept(0.5, (0.5, 0.5, 0.5), 1.0), 0.5)
+    with pytest.raises(dco.DcoError):
+        dco.at_phase([pulse for pulse in pulses if pulse["direction"] == "up"], 0.52)
+
+
+def test_gain_spread_known_answer_both_directions():
+    widths = [0.0, 1e-12, 2e-12, 5e-12, 10e-12, 30e-12]
+    kick = 0.4e-12
+    straight = [kick + 0.2 * w for w in widths]
+    mean, spread = dco.gain_spread(widths, straight, [-kick + 0.2 * w for w in widths])
+    assert mean == pytest.approx(0.2)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+    # Halve DN: the mean falls to 0.15 and either side sits a third off it, whichever side is soft
+    for up_gain, dn_gain in ((0.2, 0.1), (0.1, 0.2)):
+        mean, spread = dco.gain_spread(widths, [kick + up_gain * w for w in widths],
+                                       [-kick + dn_gain * w for w in widths])
+        assert mean == pytest.approx(0.15)
+        assert spread == pytest.approx(100 / 3)
+
+
+def test_gain_spread_garbled_fails():
+    widths = [0.0, 1e-12, 10e-12]
+    with pytest.raises(dco.DcoError):
+        dco.gain_spread(widths[1:], [1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(dco.DcoError):
+        dco.gain_spread(widths, [0.0, np.nan, 2e-12], [0.0, 1e-12, 2e-12])
+    with pytest.raises(dco.DcoError):
+        dco.gain_spread(widths, [0.0, -1e-12, -2e-12], [0.0, -1e-12, -2e-12])
+
+
+def test_pulse_plan_allows_for_drift_and_lag():
+    period = 200e-12
+    points = dco.pulse_points([0.0, 10e-12], [0.5])
+    # Kick 0.5 ps a pulse, UP 0.3 and DN 0.2 a second of width, dnp 2 ps after the source
+    plan = dco.pulse_plan(points, period, 1e-9, 2, drift=(0.5e-12, 0.3, 0.2), lag=2e-12)
+    moved = [0.0, 0.5e-12, 0.5e-12 + 0.5e-12, 1.0e-12 + 0.5e-12 + 3e-12]
+    for position, (pulse, shift) in enumerate(zip(plan, moved)):
+        planned = 1e-9 + (position * 2 + 0.5) * period - shift - 2e-12
+        assert dco.divider_side_edge(pulse) == pytest.approx(planned)
+    # Check the signs: a DN that retards more than the kick moves the next rise later
+    plan = dco.pulse_plan(points, period, 1e-9, 2, drift=(0.0, 0.0, 0.5))
+    assert dco.divider_side_edge(plan[3]) - dco.divider_side_edge(plan[2]) == pytest.approx(2 * period)
+    late = dco.pulse_plan(dco.pulse_points([10e-12, 10e-12], [0.5]), period, 1e-9, 2, drift=(0.0, 0.0, 0.5))
+    assert dco.divider_side_edge(late[2]) - dco.divider_side_edge(late[0]) == pytest.approx(4 * period + 5e-12)
+
+
+def test_deck_groups_lead_with_the_outermost_phases():
+    points = dco.pulse_points([0.0, 5e-12], [0.1, 0.2, 0.3, 0.4, 0.5])
+    groups = dco.deck_groups(points, 2)
+    phases = [[points[position][0] for position in group] for group in groups]
+    # Phases 0 and 4 lead the two decks, the rest follow from both ends inwards
+    assert phases == [[0, 0, 1, 1, 2, 2], [4, 4, 3, 3]]
+    assert sorted(position for group in groups for position in group) == list(range(len(points)))
+    assert len(dco.deck_groups(points, 9)) == 5
+    with pytest.raises(dco.DcoError):
+        dco.deck_groups(points, 0)

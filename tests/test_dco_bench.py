@@ -30,3 +30,38 @@ def test_table_point_picks_code_nearest_middle():
 def test_table_point_out_of_reach_fails():
     with pytest.raises(dco.DcoError):
         bench.table_point_for(made_up_table(), [100, 101], 1e9)
+
+
+def straight_pulses(phases, gains, kick=0.2e-12):
+    """Pulse records at each unwrapped phase: UP and DN straight with the given (up, dn) gains, one kick."""
+    records = []
+    for phase, (up, dn) in zip(phases, gains):
+        for width in (0.0, 1e-12, 2e-12, 5e-12, 10e-12, 30e-12):
+            for direction, gain, sign in (("up", up, 1.0), ("dn", dn, -1.0)):
+                records.append(dict(direction=direction, width=width, target=phase % 1.0, unwrapped=phase,
+                                    landing=phase % 1.0, correction=gain * width + sign * kick))
+    return records
+
+
+def test_lock_figures_at_each_phase_and_worst_in_both_orders():
+    # Straight curves, K_up 0.22 and K_dn 0.20 at the first phase, 0.20 and 0.25 at the second
+    pulses = straight_pulses([0.6, 0.7], [(0.22, 0.20), (0.20, 0.25)])
+    found = bench.lock_figures(pulses, {16: 0.6, 24: 0.7}, 0.2)
+    assert found["k_ratio_n16"] == pytest.approx(1.1)
+    assert found["k_ratio_n24"] == pytest.approx(0.8)
+    assert found["kick_ps_n16"] == pytest.approx(0.2)
+    assert found["corr_up_te10_ps_n16"] == pytest.approx(2.4)
+    assert found["corr_dn_te10_ps_n24"] == pytest.approx(2.3)
+    # Check the worst ratio is the one furthest from 1, whichever N comes first
+    assert found["k_ratio_lock_worst"] == pytest.approx(0.8)
+    swapped = bench.lock_figures(straight_pulses([0.6, 0.7], [(0.20, 0.25), (0.22, 0.20)]), {24: 0.7, 16: 0.6}, 0.2)
+    assert swapped["k_ratio_lock_worst"] == pytest.approx(0.8)
+    # UP 0.22 and DN 0.20 about a mean of 0.21 are 4.8 % off it
+    assert found["gain_spread_pct_n16"] == pytest.approx(100 / 21, rel=1e-6)
+    assert found["k_over_held_n16"] == pytest.approx(1.05)
+
+
+def test_lock_figures_outside_the_sweep_fails():
+    pulses = straight_pulses([0.6, 0.7], [(0.2, 0.2), (0.2, 0.2)])
+    with pytest.raises(dco.DcoError):
+        bench.lock_figures(pulses, {16: 0.8}, 0.2)

@@ -131,6 +131,27 @@ def test_pfd_zero_refuses_garbled_input():
         fits.pfd_zero(errors, np.append(errors[:-1], np.nan), -errors)
 
 
+def test_pfd_delay_known_answer():
+    div = np.arange(6) * 1e-9
+    # dnp rises 62 ps after each divider edge, with one stray rise before each edge
+    rises = np.sort(np.concatenate((div + 62e-12, div - 30e-12)))
+    assert fits.pfd_delay(div, rises, 250e-12) == pytest.approx(62e-12)
+    # Check the median shrugs off one late pair and the delay is not read backwards
+    late = rises.copy()
+    late[late == div[2] + 62e-12] = div[2] + 120e-12
+    assert fits.pfd_delay(div, late, 250e-12) == pytest.approx(62e-12)
+
+
+def test_pfd_delay_missing_or_garbled_fails():
+    div = np.arange(6) * 1e-9
+    with pytest.raises(fits.FitError):
+        fits.pfd_delay(div, np.array([]), 250e-12)
+    with pytest.raises(fits.FitError):
+        fits.pfd_delay(div, div + 400e-12, 250e-12)
+    with pytest.raises(fits.FitError):
+        fits.pfd_delay(div, np.array([np.nan] * 6), 250e-12)
+
+
 def test_divider_delay_known_answer():
     ring = 0.2e-9 + 200e-12 * np.arange(30)
     delay, count = fits.divider_delay_from_edges(ring, 0.2e-9 + 22 * 200e-12 + 71.5e-12, 200e-12)

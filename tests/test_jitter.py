@@ -163,15 +163,15 @@ def test_describing_gain_of_a_dead_zone():
     # P(e) = -K sign(e) max(|e| - d, 0) over Gaussian errors has the gain K erfc(d / (sigma sqrt 2))
     dead, sigma = 1e-12, 2e-12
     width = np.array([0.0, dead, 100e-12])
-    up = K / (1 - K) * np.maximum(width - dead, 0.0)
+    curve = K * np.maximum(width - dead, 0.0)
     loop = model.Loop(n=20, band=93, ptrim=16, period0_s=200e-12, unit_s=0.05e-12, width_s=width,
-                      up_correction_s=up, dn_correction_s=K * np.maximum(width - dead, 0.0), pair_advance_s=0.0,
-                      sampler_offset_s=0.0)
+                      up_correction_s=curve, dn_correction_s=curve, pair_advance_s=0.0, sampler_offset_s=0.0,
+                      div_delay_s=70e-12)
     seen = np.random.default_rng(3).standard_normal(20000) * sigma
     expected = K * math.erfc(dead / (sigma * math.sqrt(2)))
-    assert jitter.describing_gain(loop, seen) == pytest.approx(expected, rel=0.03, abs=0)
+    assert model.describing_gain(loop, seen) == pytest.approx(expected, rel=0.03, abs=0)
     wide = K * math.erfc(dead / (10 * sigma * math.sqrt(2)))
-    assert jitter.describing_gain(loop, seen * 10) == pytest.approx(wide, rel=0.03, abs=0)
+    assert model.describing_gain(loop, seen * 10) == pytest.approx(wide, rel=0.03, abs=0)
 
 
 def test_sampler_and_ring_transfers_match_h():
@@ -196,6 +196,48 @@ def test_total_is_rss_of_sources():
     assert set(found["sources"]) == set(jitter.SOURCES)
     assert found["jitter_ps"] == pytest.approx(jitter.rss(found["sources"].values()), rel=1e-12, abs=0)
     assert found["jitter_ps"] > found["sources"]["dco"] > 0
+
+
+def test_rows_share_the_estimate_run():
+    # The rows' estimated level at N = 20 is the estimate's own run: same seed, length and noise
+    loop = model.build(made_up_tables(k=K, advance=0.0), 20, 93, 16)
+    ring = dict(white_s2_hz=RING_WHITE, flicker_s2=1e-12)
+    blocks = blocks_with(refbuf=BLOCK_WHITE, pfd=BLOCK_WHITE, bbpd=BLOCK_WHITE, div=BLOCK_WHITE)
+    found = jitter.estimate(loop, ring, blocks, cycles=SHORT)
+    noise = jitter.row_noise(ring, blocks, F_REF, cycles=jitter.SKIP + SHORT)
+    row = model.running(loop, noise, cycles=SHORT, skip=jitter.SKIP)
+    assert row["k_loop"] == found["linear"]["k_loop"]
+    assert row["sigma_s"] == found["sigma_s"]
+
+
+def test_row_noise_repeats_and_merges_the_dividers():
+    ring = dict(white_s2_hz=RING_WHITE, flicker_s2=0.0)
+    blocks = blocks_with(refbuf=BLOCK_WHITE)
+    first = jitter.row_noise(ring, blocks, F_REF, cycles=4096)
+    again = jitter.row_noise(ring, blocks, F_REF, cycles=4096)
+    for key in ("dco_s", "measure_s", "sampler_s"):
+        assert first[key].shape == (4096,) and np.array_equal(first[key], again[key])
+    assert first["dco_s"].var() == pytest.approx(2 * math.pi ** 2 * RING_WHITE / F_REF, rel=0.1, abs=0)
+    assert first["measure_s"].var() == pytest.approx(BLOCK_WHITE * F_REF / 2, rel=0.1, abs=0)
+    # div2 and divm add into div, as in the estimate
+    split = blocks_with()
+    del split["div"]
+    split["div2"] = split["divm"] = dict(white_s2_hz=BLOCK_WHITE, flicker_s2=0.0)
+    merged = jitter.row_noise(QUIET, split, F_REF, cycles=4096)
+    assert merged["measure_s"].var() == pytest.approx(BLOCK_WHITE * F_REF, rel=0.1, abs=0)
+
+
+@pytest.mark.parametrize("garble", ["negative", "missing block", "nan ring"])
+def test_row_noise_refuses_garbled_spectra(garble):
+    ring, blocks = dict(white_s2_hz=RING_WHITE, flicker_s2=0.0), blocks_with()
+    if garble == "negative":
+        blocks["bbpd"] = dict(white_s2_hz=-BLOCK_WHITE, flicker_s2=0.0)
+    elif garble == "missing block":
+        del blocks["pfd"]
+    else:
+        ring["white_s2_hz"] = math.nan
+    with pytest.raises(jitter.JitterError):
+        jitter.row_noise(ring, blocks, F_REF, cycles=1024)
 
 
 def test_spectra_round_trip(tmp_path):

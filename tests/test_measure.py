@@ -488,3 +488,40 @@ def test_buffer_delay_garbled():
         measure.buffer_delay(source, source + 2.5e-9)
     with pytest.raises(ValueError):
         measure.buffer_delay(source[::-1], source + 37e-12)
+
+
+def test_edge_phases_known_answer():
+    rises = np.arange(10) * 200e-12
+    # Edges 134 ps and 20 ps after a rise sit at 0.67 and 0.10 of a period
+    edges = np.array([2 * 200e-12 + 134e-12, 5 * 200e-12 + 20e-12])
+    assert measure.edge_phases(rises, edges) == pytest.approx([0.67, 0.10])
+    # Check a stretched period scales the phase
+    assert measure.edge_phases(np.array([0.0, 200e-12, 600e-12]), [300e-12]) == pytest.approx([0.25])
+
+
+def test_edge_phases_garbled_or_outside_fails():
+    rises = np.arange(5) * 200e-12
+    with pytest.raises(ValueError):
+        measure.edge_phases(rises, [-10e-12])
+    with pytest.raises(ValueError):
+        measure.edge_phases(rises, [rises[-1] + 10e-12])
+    with pytest.raises(ValueError):
+        measure.edge_phases(rises, [np.nan])
+    with pytest.raises(ValueError):
+        measure.edge_phases(rises[::-1], [100e-12])
+
+
+def test_circular_mean_across_zero():
+    assert measure.circular_mean([0.98, 0.04]) == pytest.approx(0.01)
+    assert measure.circular_mean([0.6, 0.7]) == pytest.approx(0.65)
+    with pytest.raises(ValueError):
+        measure.circular_mean([])
+
+
+def test_phase_gap_both_ways_round():
+    assert measure.phase_gap(0.68, 0.66) == pytest.approx(0.02)
+    assert measure.phase_gap(0.66, 0.68) == pytest.approx(-0.02)
+    assert measure.phase_gap(0.02, 0.97) == pytest.approx(0.05)
+    assert measure.phase_gap(0.97, 0.02) == pytest.approx(-0.05)
+    with pytest.raises(ValueError):
+        measure.phase_gap(float("nan"), 0.5)

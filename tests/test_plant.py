@@ -1,4 +1,5 @@
-# Plant and its measurements
+"""Plant and its measurements"""
+
 import json
 import math
 from pathlib import Path
@@ -22,11 +23,11 @@ def test_period_from_codes_known_answer():
     group = table.groups[1]
     therm = (1 << 32) - 1
     idle = group["t0_s"] + 29 * group["cap_step_s"] + 33 * group["unit_step_s"]
-    assert period_from_codes(table, 93, therm, 1, 14, 0) == pytest.approx(idle, rel=1e-12)
+    assert period_from_codes(table, 93, therm, 1, 14, 0) == pytest.approx(idle, rel=1e-12, abs=0)
 
     # DN held adds the bits of ptrim 14 (2, 4 and 8)
     held = sum(table.dn_step_s[bit] for bit in (1, 2, 3))
-    assert period_from_codes(table, 93, therm, 1, 14, 1) == pytest.approx(idle + held, rel=1e-12)
+    assert period_from_codes(table, 93, therm, 1, 14, 1) == pytest.approx(idle + held, rel=1e-12, abs=0)
 
     # Higher codes run slower in every group
     assert table.period(93, 33) > table.period(93, 32)
@@ -36,7 +37,7 @@ def test_period_from_codes_known_answer():
 def test_held_step_scales_with_group_unit():
     table = CornerTable(nominal_data())
     ratio = table.groups[2]["unit_step_s"] / table.groups[1]["unit_step_s"]
-    assert table.held_dn_step(150, 14) == pytest.approx(ratio * table.held_dn_step(93, 14), rel=1e-12)
+    assert table.held_dn_step(150, 14) == pytest.approx(ratio * table.held_dn_step(93, 14), rel=1e-12, abs=0)
 
 
 def test_garbled_tables_fail():
@@ -188,8 +189,8 @@ def test_ptrim_scales_the_pulse_correction():
     table = exact_table()
     half = table.correction(10e-12, "dn", 20, 93, 7, 200e-12)
     full = table.correction(10e-12, "dn", 20, 93, 14, 200e-12)
-    assert half == pytest.approx(full / 2, rel=1e-9)
-    assert full == pytest.approx(0.21 * 10e-12, rel=0.01)
+    assert half == pytest.approx(full / 2, rel=1e-9, abs=0)
+    assert full == pytest.approx(0.21 * 10e-12, rel=0.01, abs=0)
 
 
 def test_restart_skew_is_one_sided():
@@ -200,6 +201,59 @@ def test_restart_skew_is_one_sided():
         errors, _, plant = run_plant(table, 0.0, cycles=4, seed=seed)
         assert 0.0 <= plant.skews[0] < 200e-12
         assert errors[0] == pytest.approx(plant.skews[0] / (1.0 + gain_up), abs=1e-16)
+
+
+def kicked_table(kick, slope=0.21, first_width=0.0):
+    """Nominal table on exact frequency, every pulse curve straight at slope with the pair's kick in it."""
+    data = nominal_data()
+    widths = np.array([first_width, 2.5e-12, 5e-12, 10e-12, 20e-12, 30e-12])
+    for entry in data["pulse"]:
+        entry.update(width_s=widths.tolist(), up_correction_s=(slope * widths + kick).tolist(),
+                     dn_correction_s=(slope * widths - kick).tolist(), pair_advance_s=kick)
+    table = CornerTable(data)
+    return table.scaled(period_scale=200e-12 / table.period(93, 32))
+
+
+@pytest.mark.parametrize("kick, step", [(2e-12, 0.0), (-2e-12, 250e-12)])
+def test_pair_advance_counted_once(kick, step):
+    # Every pair below the divider delay corrects slope e and its kick once, UP and DN alike
+    slope = 0.21
+    table = kicked_table(kick, slope)
+    assert table.div_delay_s == 100e-12
+    errors, _, _ = run_plant(table, step, cycles=40)
+    checked = {"up": 0, "dn": 0}
+    for before, after in zip(errors[1:], errors[2:]):
+        if 0 < before < table.div_delay_s:
+            assert after == pytest.approx(before - (slope * before + kick), rel=0, abs=1e-16)
+            checked["up"] += 1
+        elif before < 0:
+            assert after == pytest.approx(before + (slope * -before - kick), rel=0, abs=1e-16)
+            checked["dn"] += 1
+    assert checked["up"] >= 3 and checked["dn"] >= 3
+    # The loop rests where the kick balances the correction
+    assert errors[-1] == pytest.approx(-kick / slope, rel=0.01, abs=0)
+
+
+def test_correction_below_the_first_width_starts_at_the_pair_advance():
+    kick = 0.5e-12
+    table = kicked_table(kick, first_width=1e-12)
+    assert table.correction(0.0, "up", 20, 93, 14, 200e-12) == pytest.approx(kick, rel=1e-12, abs=0)
+    assert table.correction(0.0, "dn", 20, 93, 14, 200e-12) == pytest.approx(-kick, rel=1e-12, abs=0)
+    assert table.correction(0.5e-12, "up", 20, 93, 14, 200e-12) == pytest.approx(kick + 0.21 * 0.5e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_entry_of_each_n_with_lock_phase(order):
+    data = nominal_data()
+    for entry in data["pulse"]:
+        entry["lock_phase"] = 0.1 * (entry["n"] - 14)
+        entry["width_s"] = [1e-12] + entry["width_s"][1:]
+    data["pulse"] = data["pulse"][::order]
+    table = CornerTable(data)
+    assert [table.pulse_entry(n)["band"] for n in (16, 18, 20, 22, 24)] == [143, 104, 93, 84, 50]
+    # The old form of three entries ties at 18 and takes the lower N
+    data["pulse"] = [entry for entry in data["pulse"] if entry["n"] in (16, 20, 24)]
+    assert CornerTable(data).pulse_entry(18)["band"] == 143
 
 
 def test_lock_time_takes_the_later_violation_in_both_orders():

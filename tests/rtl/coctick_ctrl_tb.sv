@@ -65,7 +65,8 @@ module coctick_ctrl_tb;
   logic [7:0] forced_band = 8'h0;
   logic       div_running = 1'b0;
 
-  coctick_ctrl dut (.*);
+  // Accept every gain, so the integral path runs at coarse and out-of-range gains
+  coctick_ctrl #(.KI_LEAST(4'd0), .KI_MOST(4'd15)) dut (.*);
 
   always #(REF_HALF) ref_clk = ~ref_clk;
 
@@ -235,7 +236,7 @@ module coctick_ctrl_tb;
 
     $display("step: reset values");
     check_read("reset_ndiv", ADDR_NDIV, 32'd10);
-    check_read("reset_ki", ADDR_KI, 32'd9);
+    check_read("reset_ki", ADDR_KI, 32'd10);
     check_read("reset_trim_ratio", ADDR_TRIM_RATIO, {16'd0, 8'd20, 8'd25});
     check_read("reset_integ_preset", ADDR_INTEG_PRESET, 32'h8000);
     check_read("reset_integ", ADDR_INTEG, 32'h8000);

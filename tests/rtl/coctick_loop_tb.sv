@@ -81,7 +81,8 @@ module coctick_loop_tb;
   logic   reacquire_seen    = 1'b0;
   logic [3:0] lowest_gain   = 4'd15;
 
-  coctick_ctrl dut (.*);
+  // Accept every gain, so the integral path runs at coarse and out-of-range gains
+  coctick_ctrl #(.KI_LEAST(4'd0), .KI_MOST(4'd15)) dut (.*);
 
   coctick_ring_model ring (
     .ref_clk           (ref_clk),
@@ -427,7 +428,7 @@ module coctick_loop_tb;
       cycles++;
     end
     check("slew_recovery_ramps_back", reacquire_seen && lowest_gain == 4'd1 && status[3:0] == TRACK
-                                      && dut.sequencer.gain == 4'd9 && cycles <= 1000,
+                                      && dut.sequencer.gain == dut.ki && cycles <= 1000,
           $sformatf("back in track after %0d cycles, lowest gain %0d, integral %.2f from %.2f", cycles, lowest_gain,
                     dut.integ / 1024.0, code));
     repeat (1000) next_cycle();

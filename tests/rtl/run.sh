@@ -20,6 +20,13 @@ echo "rtl: run the closed-loop test"
 vvp -n build/rtl/coctick_loop_tb.vvp | tee build/rtl/coctick_loop_tb.log
 grep -q "^[0-9]* passed, 0 failed" build/rtl/coctick_loop_tb.log
 
+echo "rtl: compile the track gain register test"
+iverilog -g2012 -Wall -o build/rtl/coctick_regs_tb.vvp "${sources[@]}" tests/rtl/coctick_regs_tb.sv
+
+echo "rtl: run the track gain register test"
+vvp -n build/rtl/coctick_regs_tb.vvp | tee build/rtl/coctick_regs_tb.log
+grep -q "^[0-9]* passed, 0 failed" build/rtl/coctick_regs_tb.log
+
 echo "rtl: reset test"
 bash tests/rtl/reset_test.sh | tee build/rtl/reset_figure.log
 grep -qx "reset_unknowns = 0" build/rtl/reset_figure.log

@@ -61,6 +61,53 @@ carries a pulse narrower than the overlap, so short phase errors are corrected w
 Deselected UP units stay on the node and deselected DN units stay off, so the idle load does not
 depend on `ptrim`.
 
+A node load acts only while an edge is in transit on that node, so a window of a few picoseconds
+corrects by an amount that depends on the ring phase at which it lands. In lock every window of one
+corner and one N lands at one phase. The divider edge that ends an UP window and starts a DN window
+was made by a ring edge t_d earlier (the ring node's rise through `div2`, `divm` and the PFD to the
+rise of dnp), and N ring periods fill a reference period, so the window lands frac(t_d·N·f_ref) of a
+ring period after the `ring` node's rise: the lock phase. t_d is about 133 ps at tt, 185 ps at ss
+and 98 ps at ff, so the lock phase moves by 0.07 to 0.09 of a period for each step of N, and N = 16
+to 24 spans 0.27 to 0.37 of a period, more than the sixth of a period over which the three nodes'
+sensitivity repeats. The `dco`, `model` and `loop` benches each measure t_d in their own runs and
+take the pulse curves at each N's lock phase, and the quiet all-transistor run reads the lock phase
+at N = 20 against the prediction.
+
+The array's budget keeps the bandwidth inside 6 to 14 MHz (K from 0.14 to 0.30 about the trim's aim
+of 0.21). The table holds it against the `dco` bench's sweep at the lock phases of N = 16 to 24,
+worst over N (transistors, `dco` bench design runs of this change):
+
+| item | budget | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
+|---|---|---|---|---|---|---|---|
+| lock phases of N = 16 to 24 |  | 0.50 to 0.76 | 0.55 to 0.83 | 0.68 to 0.02 | 0.74 to 0.11 | 0.39 to 0.59 | 0.43 to 0.64 |
+| gain spread over 0.5 to 10 ps, worst N (%) | 15 | 124 | 46 | 67 | 51 | 36 | 22 |
+| K_up/K_dn, worst N | 0.9 to 1.1 | 1.13 | 1.14 | 1.50 | 1.61 | 0.92 | 0.93 |
+| kick per pulse pair, worst N (ps) | 0.5 | +0.71 | +1.18 | +0.61 | -0.58 | +0.56 | +0.62 |
+| K against the held DN step, worst N | 0.9 to 1.1 | 1.25 | 1.26 | 1.23 | 1.20 | 1.19 | 1.28 |
+| trim step at the held-step trim (%) | 7 | 5.9 (code 17) | 6.2 (code 16) | 6.7 (code 15) | 7.1 (code 14) | 5.3 (code 19) | 5.9 (code 17) |
+| K_up, K_dn at N = 20 |  | 0.265, 0.242 | 0.273, 0.263 | 0.283, 0.188 | 0.281, 0.209 | 0.238, 0.253 | 0.258, 0.272 |
+| kick over the whole sweep, worst (ps) |  | +0.93 | +1.26 | +0.62 | -0.77 | +0.57 | +0.75 |
+| landing error, worst (period) |  | 0.069 | 0.083 | 0.072 | 0.046 | 0.044 | 0.103 |
+
+The correction at the lock phase of each N at tt, 105 C, in ps (transistors, same runs):
+
+| N | lock phase | kick | UP at 1, 2, 5, 10, 30 ps | DN at 1, 2, 5, 10, 30 ps | K_up/K_dn | gain spread |
+|---|---|---|---|---|---|---|
+| 16 | 0.550 | +0.26 | 0.47, 0.74, 1.69, 3.45, 8.49 | -0.09, 0.19, 0.66, 2.27, 6.94 | 1.14 | 34 % |
+| 18 | 0.619 | +0.61 | 0.95, 1.32, 2.46, 4.13, 9.08 | -0.46, -0.19, 0.41, 1.85, 6.88 | 1.11 | 46 % |
+| 20 | 0.688 | +1.18 | 1.51, 1.73, 2.72, 4.38, 9.36 | -0.88, -0.35, 0.33, 1.69, 6.79 | 1.04 | 31 % |
+| 22 | 0.757 | +0.63 | 0.98, 1.29, 2.40, 3.98, 8.96 | -0.30, 0.11, 0.89, 1.92, 6.89 | 1.12 | 22 % |
+| 24 | 0.825 | +0.24 | 0.54, 0.79, 1.91, 3.44, 8.57 | -0.00, 0.22, 0.83, 2.41, 7.18 | 1.11 | 22 % |
+
+At the lock phases the array misses its budget at every point: the gain spread is 22 to 124 %,
+K_up/K_dn reaches 1.61 at ss, the worst kick is 0.56 to 1.18 ps, and K sits 19 to 28 % above the
+held DN step that the trim measures. Only the trim step keeps to 7 %, except at ss, 105 C (7.1 %).
+The skew between buffered upp and inverted dnp is not measured by a bench; the bit driver holds its
+true and inverted controls within 0.7 ps (earlier design run). In lock the errors are a few
+picoseconds, so the gain near zero sets the loop. Three redesigns of the units were tried at tt and
+none met the budget (see the design failures list), so the array is as before and the shortfall is
+listed in `signoff/pending`.
+
 ## Control logic
 
 `coctick_ctrl` runs on ref_clk, except the divider-edge counter and `div_en`, which run on div_clk.
@@ -87,7 +134,7 @@ saturated integral or a divider count off by 2 or more over a window. Runs of eq
 trip it. Hold freezes the integral and never relocks by itself; auto-relock restarts the sequence
 after a loss of lock in run mode.
 
-At KI = 9 the track integral moves 1/512 unit a cycle, so a frequency error that the track gain
+At KI = 10 the track integral moves 1/1024 unit a cycle, so a frequency error that the track gain
 would take thousands of cycles to remove is handed back to acquire's gain. When a whole 256-cycle
 window in TRACK (run mode, integral not overridden) ends with a net count of 160 or more signs one
 way, at least 208 of 256 alike, the loop is slewing rather than locked: the sequencer enters
@@ -95,16 +142,16 @@ REACQUIRE, and the gain grows back to KI by acquire's rule. The largest net coun
 cycles in lock was 52 without noise and 90 with the budgeted noise (116 with twice that), in design
 runs of the logic around the per-cycle plant in the logic bench's set-up, so lock never enters it. Lock and loss of lock keep their state
 during the recovery: a frequency step beyond the integral's reach drives the integral to its rail in
-a few hundred cycles and sets lol (314 cycles in the logic bench case `frequency_step`, CI run), and
-a step within reach is taken up with lock held (251 cycles to leave REACQUIRE for a step of half the
-reach). During a recovery the lock flag can stay high for a few hundred cycles while the phase error
+a few hundred cycles and sets lol (315 cycles in the logic bench case `frequency_step`, design run of
+this change), and a step within reach is taken up with lock held (251 cycles to leave REACQUIRE for a
+step of half the reach). During a recovery the lock flag can stay high for a few hundred cycles while the phase error
 is above 20 ps.
 
 | address | register | fields |
 |---|---|---|
 | 0x00 | CTRL | [0] run (0 is hold), [1] start (write 1, reads 0), [2] auto_relock, [3] cal_bypass |
 | 0x04 | NDIV | [3:0] M, N = 2M from 16 to 24 (reset 10) |
-| 0x08 | KI | [3:0] track gain g, a step of 2^-g units a cycle (reset 9, at most 10) |
+| 0x08 | KI | [3:0] track gain g, a step of 2^-g units a cycle (reset 10); a write of any other value answers with pslverr and keeps the old value |
 | 0x0C | TRIM_RATIO | [7:0] W_r (25), [15:8] W_d (20) |
 | 0x10 | BAND_PRESET | [7:0] band preset, [31] override: skips search and check |
 | 0x14 | PTRIM_PRESET | [4:0] ptrim preset, [31] override: skips trim |
@@ -123,6 +170,16 @@ is above 20 ps.
 An unused address answers with pslverr. The reset values of GROUP_ENTRY and GROUP_ENTRY_FAST come
 from the architecture's nominal band figures; write the fitted ones of your corner before a start.
 
+KI accepts only the track gains whose closed loop peaks by 2 dB or less at every corner, N and noise
+level of the `model` bench. At KI = 9 the loop at ss peaked by 2.04 dB (N = 18, no noise), and
+`ki_least_for_peaking` read 10 at ss and 8 at tt and ff (design runs of this change, model on
+transistor fits), so KI resets to 10 and the register refuses 0 to 9, and 11 to 15, which the
+accumulator does not step finer than 10. The bound follows the array: with a straighter array the
+least gain falls, and `KI_LEAST` with it. The bounds are the parameters `KI_LEAST` and `KI_MOST` of `coctick_ctrl`; the
+logic tests that run the integral path at coarse gains instantiate it with every gain accepted, and
+`tests/rtl/coctick_regs_tb.sv` checks the product's bounds (it fails with the refusal taken out, one
+run on a patched copy).
+
 ## Loop model
 
 The model (`coctick/model.py`) is a sampled loop with one update per reference cycle. Its inputs
@@ -133,13 +190,14 @@ come from the transistor fits of `coctick/fits.py`, made at the bench's own corn
 | period of each drive group against capacitor code and integral code | six points a group, in two decks a group, all side by side, at the DCO bench's setting |
 | integral line of the bands in use | integral codes 16 and 48 on each band |
 | held DN and UP steps of each ptrim bit | the band nearest 5 GHz, one deck a bit |
-| phase correction against exclusive pulse width, UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of N = 16, 20 and 24, two decks each |
+| phase correction against exclusive pulse width (1 to 40 ps), UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of each N from 16 to 24, with every pulse at that N's lock phase, a probe run and two decks each |
 | sampler offset and PFD reset overlap | refbuf, pfd and bbpd with the divider edge swept against the reference, in two interleaved decks |
-| divider delay | div2 and divm from reset on a 5 GHz clock |
+| divider delay and the delay on to dnp (t_d) | div2, divm and the PFD from reset on a 5 GHz clock whose ramps take a third of its period, as the ring node's own edges do |
 
 Every deck of one stage runs at once: the stages are the block runs, then the held steps with a
 first pulse response, the cold start, the pulse responses at the chosen codes with the band lines,
-and the cold start again. A pulse response is two decks side by side, each with its own idle head.
+and the cold start again. A pulse response is a probe run and then two decks side by side, each with
+its own idle head (see How the DCO is checked). The fits print the lock phase of each N.
 
 The group runs only steer the logic's band search, so they use the DCO bench's faster setting
 (trapezoidal steps with ngspice's own tolerances, 4 ps, 3 ps at ff); it puts the ring about 600 ppm
@@ -156,12 +214,26 @@ The logic itself chooses the band and `ptrim`: the cocotb bench runs `coctick_ct
 the per-cycle plant (`coctick/plant.py`) built on the same tables, from reset through search, check,
 trim and acquire, at every N. Its lock time is taken from the start to the first reference edge
 after which every phase error stays within 20 ps and every 16-cycle mean frequency error within
-100 ppm. The z-domain loop then takes the small-signal slope of the measured correction (UP and DN
-apart) as the proportional gain and the bang-bang sign, linearised at the phase spread of the
-noiseless per-cycle loop, as the integral gain. That spread leaves the device noise out, so the
-integral gain and the peaking are upper bounds; the loop with the estimated noise is given beside it
-(see Jitter estimate). The bandwidth and peaking are
-taken worst over N = 16 to 24.
+100 ppm.
+
+The per-cycle loop takes each pulse's correction from the measured curves. A DN window ends on the
+reference edge, so it is exactly the error. An UP window ends on a divider edge that left the ring
+t_div earlier (the divider delay), so while the error is below t_div the window is exactly the error
+too: the ring's speed-up during the window cannot shorten it. Only an error beyond t_div lets the
+speed-up before the launching ring edge pull the divider edge in. Each tabulated correction already
+holds the pulse pair's own kick, so the loop adds none, and the plant counts it once.
+
+The bandwidth and peaking rows describe the loop as it runs. For each N from 16 to 24 and for three
+noise levels (none, the jitter estimate's seeded noise at N = 20, and twice that), the per-cycle
+loop runs 2^15 cycles after 2000 (fixed seed), and both paths are linearised over that run's own
+errors: the proportional gain is the describing gain of the pulse curves over the errors the PFD
+saw, -cov(e, P(e))/var(e), and the sign's gain is sqrt(2/π)/σ with σ the spread that the sampler
+saw. The z-domain loop then gives bandwidth and peaking. `bw_mhz` is the one with least margin to
+either end of 6 to 14 MHz and `peaking_db` the highest, over N and levels; every N and level is
+printed (`bw_mhz_n16_none`, `k_n20_estimated`, and so on). The N = 20 noise spectra serve at every N,
+an estimate. `ki_least_for_peaking` is the least track gain from which every finer gain up to 10
+peaks 2 dB or less at every N and level, and `ki_register_margin` the least gain the KI register
+accepts less that one; the project's own row `ki_register` holds it to 0 or more.
 
 ### Jitter estimate
 
@@ -178,33 +250,29 @@ flicker noise. The `model` bench makes it at each corner for N = 20 (5.0 GHz):
 
 H is the model's own closed loop, with the sign linearised at the phase spread that the sampler
 sees with noise and the proportional gain the best fit of the measured pulse curves over the errors
-seen (`coctick/jitter.py`). Each source is integrated from 1 to 100 MHz at 5.0 GHz; `jitter_ps` is
-their root sum of squares. The bench also prints the loop's gain, bandwidth and peaking in noisy
-lock (`k_noisy_n20`, `bw_mhz_noisy_n20`, `peaking_db_noisy_n20`): the pulse curves are flatter near
-zero than their small-signal slope, so the loop in noisy lock is slower than the bandwidth row's
-small-signal loop (listed as `noisy-gain`).
+seen (`coctick/jitter.py`), the same run as the rows' estimated level at N = 20. Each source is
+integrated from 1 to 100 MHz at 5.0 GHz; `jitter_ps` is their root sum of squares.
 
-Contributions to `jitter_ps`, ps rms from 1 to 100 MHz at 5.0 GHz (model estimate):
+Contributions to `jitter_ps`, ps rms from 1 to 100 MHz at 5.0 GHz (model estimate, `model` bench
+design runs of this change at KI = 10):
 
-| source | tt (design run) | ff (CI run) |
-|---|---|---|
-| DCO | 0.838 | 0.358 |
-| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.322: 0.297, 0.046, 0.220 | 0.174: 0.171, 0.008, 0.085 |
-| pfd | 0.095 | 0.118 |
-| dividers | 0.061 | 0.067 |
-| refbuf | 0.013 | 0.018 |
-| bbpd | 0.003 | 0.001 |
-| total | 0.905 | 0.421 |
-| loop gain, bandwidth in noisy lock | 0.102, 4.74 MHz | 0.331, 16.4 MHz |
+| source | tt | ss | ff |
+|---|---|---|---|
+| DCO | 0.619 | 1.039 | 0.322 |
+| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.183: 0.154, 0.010, 0.106 | 0.351: 0.331, 0.020, 0.116 | 0.183: 0.182, 0.003, 0.019 |
+| pfd | 0.129 | 0.173 | 0.134 |
+| dividers | 0.076 | 0.103 | 0.077 |
+| refbuf | 0.017 | 0.020 | 0.020 |
+| bbpd | 0.001 | 0.002 | 0.000 |
+| total | 0.663 | 1.116 | 0.402 |
 
-The tt column comes from a `model` bench design run with the divider's earlier output stage (1 and 3
-fins); the CI run's `model` bench timed out at tt and ss, so no figure at ss, the slowest corner and
-likely the worst, was made in this change. Its ring alone gives L(1 MHz) of -86.3 dBc/Hz against
--88.7 at tt (design run of the noise sources).
+The ring alone at ss gave L(1 MHz) of -86.3 dBc/Hz against -88.7 at tt in an earlier design run of
+the noise sources. The phase-noise plot below comes from an earlier `model` bench design run at tt
+(divider's earlier output stage, KI = 9) and was not redrawn in this change.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-Phase noise by source at tt, from the same design run (model estimate on transistor noise sources).
+Phase noise by source at tt, from that earlier design run (model estimate on transistor noise sources).
 
 The `model` and `loop` benches of one corner make the same fit runs. Each fit deck is keyed by its
 text and the contents of every file it includes (the corner's header, the cells, the models). The
@@ -222,8 +290,9 @@ The `dco` bench runs at every corner at both temperature ends, and at ss with do
    codes 0 and 64, one run a drive group at a 6 ps step, with the idle points over `ptrim` on the
    band nearest 5 GHz. The overlap row takes every adjacent pair with a band inside 4 to 6 GHz.
 3. Beside the table: the pulse sweep on the band nearest 5 GHz (held DN and UP steps at `ptrim` 31,
-   the PFD's reset overlap, then the pulse response at the trim that the held DN step gives), the
-   dividers at N = 16 and 24 on the fastest band, and the dividers at 6.0 GHz with UP held on the
+   the PFD's reset overlap, the delay from the ring edge that clocks `div2` to the rise of dnp, then
+   the pulse response at the trim that the held DN step gives, over the lock phases of N = 16 to 24),
+   the dividers at N = 16 and 24 on the fastest band, and the dividers at 6.0 GHz with UP held on the
    whole array (`ptrim` 31), the fastest any trimmed code can drive the ring. The 6.0 GHz case
    takes its band and integral code from the scan's estimate (the band whose code for 6.0 GHz lies
    nearest 32), so that it need not wait for the table; the bench prints the idle frequency that
@@ -232,10 +301,23 @@ The `dco` bench runs at every corner at both temperature ends, and at ss with do
    path has its unit test but has not fired in a bench run.
 
 The pulse response drives UP and DN as the PFD does (the leading input high for the exclusive width
-plus the overlap, the other for the overlap alone) at widths 0, 2, 5, 10, 20 and 30 ps, at two ring
-phases, in one deck at the bench's step (4 ps, 3 ps at ff). The bench prints the kick per pulse pair
-(mean and worst phase), the correction at each width for UP and DN, the slopes K_up and K_dn and
-their ratio, and the PFD's reset overlap.
+plus the overlap, the other for the overlap alone) at widths 0, 1, 2, 5, 10 and 30 ps. Each pulse
+lands with its divider-side edge (dnp's rise) at a set phase after the ring node's rise, where the
+lock would put it (see Proportional array). The delay from the ring edge to dnp comes from the
+model's divider deck run in this bench (div2, divm and the PFD, clocked with the ring's own edge
+rate), and with it the lock phase of each N. The sweep runs the pulses at phases 0.05 of a period
+apart, from 0.05 below the least lock phase to 0.05 above the largest, at the bench's step (4 ps,
+3 ps at ff), in decks of up to three phases side by side. Every pulse moves the ring, so a probe run
+of the same deck (the idle head, then a width-0 and a 20 ps pulse pair) gives the ring's rises and
+how far a pulse of each direction moves it, and each later pulse is placed on the ring as moved. The
+kick changes sign over the phases, so the placement leaves it out, and a deck's later pulses land
+further from their plan; the phases are therefore dealt to the decks from both ends of the sweep
+inwards, so that the two outermost phases lead their decks. The bench measures where each pulse
+landed and reads each width's correction at each N's lock phase between the two pulses that land
+on either side of it. It prints, at each N, the correction at 1, 2, 5, 10 and 30 ps for UP and DN,
+the kick per pulse pair, K_up and K_dn (the fitted slopes) and their ratio, the spread of the
+incremental gain from 0.5 to 10 ps about its mean, UP and DN together, and K against the held DN
+step at the trim code; then the worst of each over N.
 
 The divider runs use Gear integration, and any other run falls back to it when the time step
 collapses: a static control input, 200 ohm into about 1 fF, is far stiffer than the step, and
@@ -249,16 +331,17 @@ which is all its rows read, at the lowest priority of CI.
 ## Results
 
 The table gives each row of the specification with its worst value over the corners that the
-row covers. The DCO, model, lock, count, sign, spur and power figures below come from the
-clean-clone CI run of an earlier change (see Simulator speed); the jitter, static phase and model
-comparison figures, and the notes beside them, come from the CI run at the end of this change, in
-which the `model` bench at tt and ss ran into its 40-minute time-out (now 70 minutes), so that run
-gave no model rows at those corners. The DCO rows come from the `dco` bench at the three corners and both
-temperature ends. The model rows come from the `model` bench: the z-domain loop and the logic's
-cold start on the transistor fits of that corner. The loop rows come from the `loop` bench: the
-lock rows from the settling run and the other rows from the all-transistor runs (see How the loop
-is checked). Every block was simulated from its SPICE netlist; nothing is extracted from a layout.
-Rows that are not met or not built stand in `signoff/pending` with their reason.
+row covers. The DCO and model rows come from design runs of this change (`signoff sim` of the `dco`
+and `model` benches at each corner, the code as committed). The lock, count, sign, spur, power and
+model comparison figures come from the clean-clone CI runs of earlier changes, as before; the
+`loop` bench ran again in this change at ss and ff (design runs, table below). The static phase
+figure comes from the CI run of the change before. The DCO rows come from the `dco` bench at the
+three corners and both temperature ends. The model rows come from the `model` bench: the z-domain
+loop and the logic's cold start on the transistor fits of that corner. The loop rows come from the
+`loop` bench: the lock rows from the settling run and the other rows from the all-transistor runs
+(see How the loop is checked). Every block was simulated from its SPICE netlist; nothing is
+extracted from a layout. Rows that are not met or not built stand in `signoff/pending` with their
+reason.
 
 | row | limit | value | corner | run | source |
 |---|---|---|---|---|---|
@@ -267,10 +350,10 @@ Rows that are not met or not built stand in `signoff/pending` with their reason.
 | band_overlap | at least 20 % | 31.5 % | ss, 105 C | dco bench | transistors |
 | int_unit | at most 0.05 % | 0.0405 % | ss, -40 C | dco bench | transistors |
 | div_fastest | 0 edges | 0 | every corner, both temperatures | dco bench | transistors |
-| bandwidth | 6 to 14 MHz | 6.85 MHz | ss, N = 24 (tt 7.95, ff 8.62) | model bench | model on transistor fits |
-| peaking | at most 2 dB | 1.70 dB | ss, N = 20 (tt 1.17, ff 1.08) | model bench | model on transistor fits |
-| jitter | at most 4.0 ps | 0.42 ps at ff; tt and ss timed out in the CI run (0.91 ps at tt, design run) | ff | model bench | model estimate (BSIM-CMG default noise) |
-| lock_time | at most 3.0 us | 2.52 us | ss, N = 22 (tt 2.38, ff 2.28) | model bench | logic in Icarus around the plant on transistor fits |
+| bandwidth | 6 to 14 MHz | 22.57 MHz and 5.83 MHz, not met (listed) | ff, N = 20, no noise; ss, N = 20, twice the noise (tt 13.30, N = 24, no noise) | model bench | model on transistor fits, loop as it runs |
+| peaking | at most 2 dB | 1.18 dB | ss, N = 18, no noise (tt 0.48, ff 0.34) | model bench | model on transistor fits, loop as it runs, KI = 10 |
+| jitter | at most 4.0 ps | 1.12 ps | ss (tt 0.66, ff 0.40) | model bench | model estimate (BSIM-CMG default noise) |
+| lock_time | at most 3.0 us | 2.50 us | ss, N = 20 and 22 (tt 2.33, ff 2.28) | model bench | logic in Icarus around the plant on transistor fits |
 | lock_phase_typ | at most 20 ps | 3.98 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
 | lock_freq_typ | at most 100 ppm | 33.4 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
 | lock_phase | at most 20 ps | 4.97 ps | ss (tt 3.98, ff 3.62) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
@@ -288,7 +371,8 @@ Rows that are not met or not built stand in `signoff/pending` with their reason.
 | flow_setup | at least 0 ns | not built |  | flow bench | routed logic |
 | flow_hold | at least 0 ns | not built |  | flow bench | routed logic |
 | tr_judged (the project's own) | at least 4 cycles | 4 | every corner | all-transistor steps run | transistors |
-| jitter_stretch (stretch) | at most 3.0 ps | 0.42 ps at ff (tt and ss timed out) | ff | model bench | model estimate |
+| jitter_stretch (stretch) | at most 3.0 ps | 1.12 ps | ss | model bench | model estimate |
+| ki_register (the project's own) | at least 0 gains | 0 | ss (tt 2, ff 2) | model bench | RTL parameter against the model |
 | range_high_wire2x (stretch) | at least 6.0 GHz | 6.69 GHz | ss, wires doubled | dco bench | transistors |
 | range_low_wire2x (stretch) | at most 4.0 GHz | 1.16 GHz | ss, wires doubled | dco bench | transistors |
 | band_overlap_wire2x (stretch) | at least 20 % | 18.9 %, not met (listed) | ss, wires doubled | dco bench | transistors |
@@ -296,28 +380,31 @@ Rows that are not met or not built stand in `signoff/pending` with their reason.
 The logic bench runs 34 cases of the logic in Icarus around the per-cycle plant on the nominal
 tables, and every case passes. Calibration bypass now runs acquire's growing gain before track, and
 slew recovery (see Control logic) takes a track loop that is slewing back to acquire's gain, so the
-cases `bypass_track` (a 5-unit preset error, locked in 0.19 us in the CI run) and `frequency_step`
-(lol after 314 cycles) pass at the track gain KI = 9 with their limits and run lengths unchanged.
+cases `bypass_track` (a 5-unit preset error, locked in 0.19 us) and `frequency_step` (lol after 315
+cycles) pass at the track gain KI = 10 with their limits and run lengths unchanged (design run of
+this change).
 
-The `model` bench's own figures (model on transistor fits, CI run):
+The `model` bench's own figures (model on transistor fits, design runs of this change):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ptrim chosen by the logic's trim at N = 16, 20, 24 | 10, 11, 9 | 8, 8, 7 | 12, 14, 11 |
-| K_up, K_dn at N = 20 (small-signal slope of the measured correction) | 0.189, 0.171 | 0.166, 0.092 | 0.175, 0.201 |
+| ptrim chosen by the logic's trim at N = 16, 18, 20, 22, 24 | 10, 12, 11, 10, 9 | 8, 9, 8, 7, 7 | 12, 10, 14, 12, 11 |
+| ring edge to dnp (t_d), divider delay | 132.8 ps, 78.8 ps | 184.8 ps, 108.1 ps | 98.1 ps, 58.7 ps |
+| lock phase at N = 16 to 24 | 0.531 to 0.797 | 0.739 to 0.109 | 0.392 to 0.588 |
+| K over the loop's own errors at N = 16 to 24, no noise | 0.226, 0.183, 0.231, 0.266, 0.277 | 0.195, 0.116, 0.118, 0.179, 0.175 | 0.250, 0.376, 0.422, 0.222, 0.240 |
+| the same with the estimated noise | 0.214, 0.179, 0.184, 0.251, 0.234 | 0.195, 0.136, 0.132, 0.168, 0.164 | 0.256, 0.344, 0.411, 0.213, 0.238 |
+| the same with twice the noise | 0.205, 0.168, 0.178, 0.227, 0.216 | 0.191, 0.144, 0.134, 0.164, 0.166 | 0.254, 0.314, 0.353, 0.216, 0.224 |
+| bandwidth at N = 16 to 24, least and most over the levels (MHz) | 7.41 to 13.31 | 5.83 to 9.19 | 9.73 to 22.57 |
+| peaking, highest over N and levels | 0.48 dB | 1.18 dB | 0.34 dB |
 | sampler offset | 0.11 ps | 0.07 ps | 0.12 ps |
-| divider delay | 71.5 ps | 102.4 ps | 51.3 ps |
 | PFD reset overlap | 38.9 ps | 55.2 ps | 28.5 ps |
-| cycles of start, search, check, trim, acquire in the longest cold start | 4, 252, 134, 145, 160 | 4, 257, 134, 141, 176 | 4, 253, 134, 143, 160 |
-| least track gain KI whose peaking meets the limit | 9 | 9 | 8 |
-| ngspice CPU time of the bench's own fit runs | 30.8 min | 25.8 min | 36.2 min |
+| cycles of start, search, check, trim, acquire in the longest cold start | 4, 252, 134, 145, 176 | 4, 252, 134, 146, 192 | 4, 253, 134, 143, 176 |
+| least track gain KI whose peaking meets the limit | 8 | 10 | 8 |
 
-In this change the group runs moved to the DCO bench's setting and each pulse response to two
-decks spaced from the fitted period. Together they moved the band choices (at N = 20: band 98 at tt,
-28 at ss, 179 at ff, against 99, 28 and 180 in the run before) and the model rows by up to 0.32 MHz
-and 0.14 dB. The CPU time counts the runs that the
-bench made itself; the fit runs that the `loop` bench of the same corner reached first are counted
-there.
+The K over the errors the loop sees runs from 0.12 to 0.42 over N and corners, while the trim, which
+holds DN, aims every N at one figure: the gain at the lock phase differs from the phase average.
+The model bench reused fit runs that the `loop` bench of the same corner had made (shared runs, see
+Loop model), so its own CPU time in these runs is not the CI figure.
 
 The lock flag's own 256-cycle window follows the lock time and is not part of it.
 
@@ -330,6 +417,15 @@ The `loop` bench's own figures (CI run):
 | phase errors of the steps run's five compares (ps) | -17.3, 34.0, 27.1, 20.4, 14.9 | -14.9, 34.5, 28.4, 21.8, 16.1 | -18.5, 34.5, 27.7, 21.4, 16.7 |
 | power of every transistor block (mW) | 1.77 | 1.47 | 2.10 |
 | first error and settling time of the settling run | 294 ps, 87.7 ns | 333 ps, 123.7 ns | 277 ps, 79.7 ns |
+
+The `loop` bench ran again in this change at ss and ff (design runs, transistors and model as
+committed): at N = 20 dnp rose 0.937 (ss) and 0.485 (ff) of a period after the ring's rise in the
+quiet run, against 0.924 and 0.490 predicted from the fitted t_d, gaps of +0.013 and -0.006. No count
+or sign error, 4 judged cycles, spur -55.2 and -49.6 dBc, power 1.47 and 2.10 mW, lock_phase 4.84
+and 3.07 ps, lock_freq 35.8 and 20.6 ppm, phase step 2.3 and 2.1 % and integral step 16.3 and
+29.2 %. At tt the `loop` bench ran before the divider fit took the ring's edge rate and read 0.665
+against 0.622 predicted; the fit as committed predicts 0.664 there (see the design failures list),
+and the tt `loop` bench was not run again.
 
 The lock_freq figure of the settling run reads 83.1 ppm at ss, against 13.9 ppm in the run before
 with the same band and lock code: the settling run tracks at KI = 2, a quarter unit a step (about
@@ -373,28 +469,12 @@ The least band overlap reads 31 to 41 % in both, against 29 % two runs back, who
 (bands 120 and 121 at tt, 105 C) reads 42 % now. The table runs one drive group a run since then,
 so each band is measured after a different settling history; every run met the limit.
 
-The pulse sweep's figures (transistors, the `dco` bench of the CI run; two ring phases, 4 ps steps,
-3 ps at ff):
-
-| figure | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
-|---|---|---|---|---|---|---|
-| band and held-step trim code | 107, 17 | 94, 16 | 35, 15 | 28, 14 | 180, 19 | 162, 17 |
-| kick per pulse pair, mean over phases (ps) | 0.32 | 0.51 | 0.03 | -0.09 | 0.29 | 0.34 |
-| kick per pulse pair, worst phase (ps) | 0.85 | 0.78 | -0.60 | -0.73 | 0.58 | 0.63 |
-| K_up, K_dn at the held-step trim code | 0.249, 0.242 | 0.281, 0.249 | 0.274, 0.209 | 0.283, 0.201 | 0.241, 0.253 | 0.251, 0.262 |
-| K_up/K_dn | 1.03 | 1.13 | 1.31 | 1.41 | 0.95 | 0.96 |
-| UP correction at 2, 5, 10, 30 ps (ps) | 0.97, 1.99, 3.53, 8.01 | 1.18, 2.24, 3.81, 9.01 | 0.66, 1.73, 3.59, 8.31 | 0.39, 1.51, 3.32, 8.27 | 1.01, 2.05, 3.26, 7.82 | 1.01, 2.13, 3.46, 8.06 |
-| DN correction at 2, 5, 10, 30 ps (ps) | 0.20, 0.53, 1.96, 6.95 | 0.11, 0.83, 1.97, 7.09 | 0.40, 0.83, 1.89, 6.28 | 0.45, 0.93, 1.94, 6.12 | 0.46, 1.46, 2.57, 7.51 | 0.44, 1.38, 2.77, 7.68 |
-| deviation of the gain from a straight line (%) | 56 | 58 | 57 | 45 | 44 | 45 |
-| PFD reset overlap (ps) | 37.1 | 42.4 | 49.9 | 56.6 | 29.0 | 33.2 |
-| idle frequency of the 6.0 GHz divider case, by the band table (GHz) | 5.96 | 5.99 | 5.97 | 6.00 | 5.96 | 5.98 |
-
-The correction has no dead zone: a 2 ps pulse corrects 0.1 to 1.2 ps at every corner, in the right
-direction. The gain per width is not yet constant (UP is compressive, DN expands at small widths),
-the kick per pulse pair reaches 0.51 ps mean and 0.85 ps at the worst phase, and K_up/K_dn is 1.31 to
-1.41 at ss; all three are listed as open. The sweep ran at 2.5 ps steps and three phases in the run
-before, when it was a design bench of its own; its kicks there were 0.19 to 0.35 ps mean and 0.71 to
-0.87 ps at the worst phase, over five of the six points.
+The `dco` bench design runs of this change gave the same scan and table figures at every point. Their
+pulse sweep at the lock phases is tabled against the array's budget under Proportional array; the
+PFD reset overlap read 37.1, 42.4, 49.9, 56.6, 29.0 and 33.2 ps and the idle frequency of the 6.0
+GHz divider case 5.96 to 6.00 GHz, as before. The sweep's ngspice CPU time was part of the bench's
+21.5 to 49.7 minutes a point (39.3, 25.7, 49.7, 21.5, 33.1 and 35.6 in the order of the table above,
+design runs with the machine shared), against 19.0 to 24.6 minutes a point before.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -448,6 +528,9 @@ The trim holds DN, so it cannot see a weak UP side: with the `prop_up_plate` pat
 2.18 dB (model on transistor fits, one design run), against limits of 6 MHz and 2 dB. Each catch
 reruns the model bench at three corners, about 20 minutes on 8 cores with nothing else running, so
 that fault runs with `--release` only, and signoff's own fault check of it has not been run yet.
+Those figures come from the bandwidth row's earlier, small-signal definition; the row now takes the
+loop as it runs and misses at ss and ff without the patch, so a catch by that row says nothing until
+the row is met, and the fault was not run again in this change.
 A first slip tried for this fault, the integral unit's coupling capacitors doubled (a unit five
 times too large), moved the model rows too little to be caught (peaking 1.40 dB at tt): the
 bang-bang gain falls as the limit cycle grows, so the loop's integral gain hardly moves. The `dco`
@@ -534,7 +617,10 @@ The closed-loop bench (`loop`) runs at every corner in one script:
    by side from the same placed edge:
    - the quiet run, undisturbed: spur and power over the four reference cycles from the placed
      edge (the spur fit also takes the ring edge on either side, so the edges span four whole
-     reference periods);
+     reference periods), and the lock phase: where upp and dnp rise within the ring period, after
+     the `ring` node's rise, over its compares. The bench prints dnp's phase (`tr_lock_phase_dnp`)
+     beside the one predicted from its own fitted t_d (`fit_lock_phase`) and the gap between them
+     (`lock_phase_gap`); a gap above 0.03 of a period is listed in `signoff/pending`;
    - the steps run: the placed edge itself moves 20 ps later (compare 0) and the next 50 ps
      earlier (compare 1). The sign check judges every compare whose error exceeds the static phase
      limit (6 ps), which the moves make sure of. A compare's sampled sign is read before the next
@@ -694,8 +780,8 @@ table and each pulse response in one deck, passed in 3613 s.
 Everything that is not met or not built stands in `signoff/pending`, which CI prints. The main
 parts still to come are the logic's OpenROAD flow with its fault, the track-mode band step for
 drift, the transistor run of the gating case, the datasheet and the integration guide. Open in the
-design are the hold-mode integral step against the model, the proportional array's linearity, its
-kick at the worst ring phase and its gain ratio at ss, the loop's gain in noisy lock, the band
+design are the bandwidth row, which the loop as it runs misses at every corner, the proportional
+array's budget at the lock phase behind it, the hold-mode integral step against the model, the band
 overlap with doubled wires and the settling run's track gain.
 
 The review findings and their status are in the design review table in the doc folder, and the

@@ -236,3 +236,28 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 ## Pulse response collapsed its time step with doubled wires
 - Symptom: with doubled wires at ff, -40 C the `model` and `loop` benches stopped in a fit's pulse response ("timestep too small").
 - Fix: the pulse response runs again with Gear when the trapezoidal step collapses. With it the `model` bench passed the fits there and then stopped because the chosen band needs integral code 74.3 (listed); the `loop` bench was not rerun.
+
+## Balanced proportional units stayed soft near zero
+- Symptom: units whose plate sees one gate's resistance in every state (UP: series pair to the keeper through a mid node, one 2-fin gate to the node and a 4-fin gate from mid to the node while both are high; DN the mirror; plates 0.85 and 1.1 fF a weight, 8-fin drivers, 42/40-fin keepers, 9.2 fF pads) gave, at ptrim 22, phases 0.53, 0.67 and 0.80 (scratch design runs at tt, transistors), an incremental gain from 0.5 to 10 ps of 0.04 to 0.21 for UP and 0.05 to 0.22 for DN (0.28 and 0.26 at 30 ps), K_up/K_dn 1.27, 1.08 and 1.29, and a kick of -0.10, +0.42 and -0.24 ps. Drive skew was 0.42 ps at worst, the keepers followed their nodes within 1.2 ps, and the idle period at band 98, integral 47 read 199.64 ps against 199.91 ps for the present array.
+- Cause: not found. A smoothed dead zone of about 3.5 ps sits on both sides at all three phases, and it stays with twice the switches and drivers, with drive edges twice as fast, and with the complement edges leading by about 1 ps, so it is neither the plate's time constant nor the drive edges nor a gap at the handovers. The UP plate is also too large against DN.
+- Fix: none yet; the array is as before.
+
+## Make-before-break plate handover left the array soft at phase 0.50
+- Symptom: the balanced units with the plate handed over make-before-break (the keeper path's switches take u early and d late, the node path's u late and d early, from tied-on pass gates in the bit driver: late copies 2.5 to 3.1 ps behind the early ones, complements within 0.46 ps on rising and 0.98 ps on falling edges, UP and DN edges within 0.03 ps, scratch skew run a2 with the array alone; plates 0.85 and 1.1 fF a weight, 42/40-fin keepers, 9.2 fF pads) gave, at ptrim 22 and landed phases 0.50, 0.62 and 0.75 (scratch design run a2 at tt, transistors), an incremental gain from 0.5 to 10 ps of 0.085 to 0.188 (mean 0.133, ±41 %), 0.163 to 0.223 (±17 %) and 0.173 to 0.224 (±18 %) for UP, and 0.105 to 0.202 (±36 %), 0.119 to 0.166 (±19 %) and 0.179 to 0.209 (±10 %) for DN; 0.27 to 0.29 for UP and 0.22 to 0.23 for DN at 30 ps. The fitted K_up/K_dn read 1.27, 1.25 and 1.23 (ratio of the 0.5 to 10 ps means 0.90, 1.41, 0.96), the kick -0.10, +0.02 and -0.03 ps, and the idle period 199.72 ps against 199.99 ps for the present array.
+- Cause: in the present array (scratch run h1_base: ptrim 11, phase 0.68, 27 ps from dnp to the switch edge) a unit's plate stood 93 to 114 mV above the falling node n2 when the DN plate joined and 170 to 212 mV when the UP plate rejoined, 6 to 13 ps of the node's slew; the UP plate's excess over its width-0 lag was -0.5 to +1.1 ps at 2 to 10 ps, so the charge handed back at the window's ends explains at most about 1 ps of the softness there. In the balanced units of the entry before (ptrim 22, same phase, scratch run h1_w1) the UP plate rejoined 1.4, 3.5 and 6.5 ps later than its width-0 lag after windows of 2, 5 and 10 ps, and its traces show every plate standing still for about 4 to 6 ps at each switch edge, even at width 0, while the node moves on: a 2 ps UP window never brought the plate onto the keeper. The keeper itself fell behind the node by up to 90 mV in a 10 ps UP window. Correction against phase at 2 ps (scratch run h2_base, present array, ptrim 11, landed phases 0.50 to 0.85 in steps near 0.02) never fell to zero: UP 0.39 to 0.57 ps and DN 0.20 to 0.44 ps less the kick, and at every phase from 0.40 to 1.00 one node stood between 0.1 and 0.6 V, so no phase of the window lacks a node in transit. With the make-before-break handover the softness went at 0.75 and mostly at 0.62, but not at 0.50. A probe of this array there (scratch run h1_a2, switch edge 29 ps after dnp, n1 rising through 0.32 V) showed the plates no longer standing still at the edges, the UP plate rejoining 0.3, 1.5 and 3.4 ps later than its width-0 lag after 2, 5 and 10 ps, and the keeper rising up to 93 mV above the node within 4 ps of a switch edge (55 mV at width 0); what keeps 0.50 soft was not found. DN stays soft at 0.62 and the UP plate is too large at 30 ps.
+- Fix: none; the array is as before (next entry).
+
+## Wider handover offsets weakened short UP windows
+- Symptom: the handover of the entry above with late copies 4.1 to 4.6 ps behind the early ones (1-fin delay gates; complements within 1.06 ps, scratch skew run a3), UP plates of 0.78 fF a weight and 11.4 fF pads gave, at ptrim 22 and landed phases 0.50, 0.62 and 0.76 (scratch design run a3 at tt, transistors), an incremental gain from 0.5 to 10 ps of 0.099 to 0.159 (±24 %), 0.145 to 0.192 (±20 %) and 0.120 to 0.169 (±24 %) for UP, and 0.182 to 0.249 (±20 %), 0.142 to 0.177 (±12 %) and 0.135 to 0.167 (±12 %) for DN; 0.24 to 0.26 for UP and 0.21 to 0.22 for DN at 30 ps. The fitted K_up/K_dn read 1.15, 1.27 and 1.15 (ratio of the 0.5 to 10 ps means 0.63, 1.01, 0.89), the kick +0.07, +0.01 and +0.06 ps, and the idle period 200.16 ps.
+- Cause: not measured directly; by the skew run's edge times the node path's own edges are offset too (u late, d early), so the node is freed for about the offset less than the UP window and loaded for about the offset more than the DN window. At 0.76 the switch edge lands as n3 leaves 0.1 V (scratch run h1_a3). The wider offset made DN steep at 0.5 ps at phase 0.50 (0.249) and UP soft at 0.5 ps at 0.76 (0.120, against 0.191 with the narrower offset).
+- Fix: none; the array is as before.
+
+## Swept pulses drifted off their lock phase
+- Symptom: the first fine phase sweep of the `dco` bench (tt, 105 C, 32 pulses a deck two periods apart, design run) landed its divider-side edges up to 0.17 of a period after the phase each was planned for, late by 0.02 to 0.12 on average.
+- Cause: every pulse moves the ring, by its kick (up to 0.8 ps) and by the difference of its UP and DN corrections, and the plan took each pulse's ring rise from the idle train alone.
+- Fix: a probe run of the same deck (idle head, then a width-0 and a 20 ps pulse pair) gives the first rise, the kick and K_up and K_dn, and each planned rise moves by the advance expected from the pulses before it. Each pulse's landing phase is measured from dnp against the unpulsed ring, and the sweep reads each curve at each pulse's own landing phase. The same tt sweep then landed within 0.05 of its plan (0.03 or less at six of eight phases, scratch design run).
+
+## Lock phase predicted 0.04 of a period early
+- Symptom: the `loop` bench at tt (design run) read dnp rising 0.665 of a period after the ring's rise in the quiet all-transistor run, against 0.622 predicted from the fitted delays (124.4 ps from ring edge to dnp).
+- Cause: the divider fit clocked div2 with 15 ps edges, while the ring node's own edges take 40.5 ps from 20 to 80 % at 5 GHz (same run); div2 answered 9.2 ps later in the loop (79.6 ps against 70.4 ps). The PFD's share agreed (53.6 ps in the loop, 54.0 ps in the fit).
+- Fix: the divider fit drives its clock with ramps of a third of the period. It then gave 132.8 ps from ring edge to dnp at tt (scratch design run), 0.664 of a period at N = 20.
