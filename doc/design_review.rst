@@ -323,8 +323,9 @@ status comes from the runs named in each row.
        peaking misses.
      - ``model`` bench, every corner: every N and level printed; ``ki_register`` row;
        ``tests/rtl/coctick_regs_tb.sv``.
-     - Built. ``model`` bench design runs: bandwidth 13.30 MHz at tt (met), 5.83 at ss and 22.57 at ff
-       (listed); peaking 0.48, 1.18 and 0.34 dB at KI = 10 (met); ``ki_register`` margin 2, 0, 2.
+     - Built. ``model`` bench, CI run of this change: bandwidth 13.30 MHz at tt (met), 5.83 at ss and
+       22.57 at ff (listed); peaking 0.48, 1.18 and 0.34 dB at KI = 10 (met); ``ki_register`` margin
+       2, 0, 2.
    * - R27
      - The fits' pulses landed at 0, 1/12, 1/6 and 1/4 of a period from wherever the ring started,
        while in lock every window lands at one phase.
@@ -342,8 +343,8 @@ status comes from the runs named in each row.
        clocked at the ring's edge rate); the quiet run reads N = 20; the ``dco`` bench sweeps the
        phase in steps of 0.05 of a period over N = 16 to 24.
      - ``loop`` bench ``lock_phase_gap``, every corner; ``dco`` bench lock-phase figures.
-     - Built. ``loop`` bench design runs: gap +0.013 at ss and -0.006 at ff; at tt 0.043 before the
-       divider fit took the ring's edge rate, 0.001 predicted after it (not rerun in the loop).
+     - Built. CI run of this change: gap -0.002 at tt, +0.013 at ss and -0.006 at ff; a tt design run
+       read 0.043 before the divider fit took the ring's edge rate.
    * - R37
      - The array's tolerances compounded to K from 0.11 to 0.34, and g = 4 peaked by 11 dB with the
        estimated noise.

@@ -75,7 +75,7 @@ at N = 20 against the prediction.
 
 The array's budget keeps the bandwidth inside 6 to 14 MHz (K from 0.14 to 0.30 about the trim's aim
 of 0.21). The table holds it against the `dco` bench's sweep at the lock phases of N = 16 to 24,
-worst over N (transistors, `dco` bench design runs of this change):
+worst over N (transistors, `dco` bench design runs of this change; the CI run at its end gave the same figures):
 
 | item | budget | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
 |---|---|---|---|---|---|---|---|
@@ -331,17 +331,14 @@ which is all its rows read, at the lowest priority of CI.
 ## Results
 
 The table gives each row of the specification with its worst value over the corners that the
-row covers. The DCO and model rows come from design runs of this change (`signoff sim` of the `dco`
-and `model` benches at each corner, the code as committed). The lock, count, sign, spur, power and
-model comparison figures come from the clean-clone CI runs of earlier changes, as before; the
-`loop` bench ran again in this change at ss and ff (design runs, table below). The static phase
-figure comes from the CI run of the change before. The DCO rows come from the `dco` bench at the
-three corners and both temperature ends. The model rows come from the `model` bench: the z-domain
-loop and the logic's cold start on the transistor fits of that corner. The loop rows come from the
-`loop` bench: the lock rows from the settling run and the other rows from the all-transistor runs
-(see How the loop is checked). Every block was simulated from its SPICE netlist; nothing is
-extracted from a layout. Rows that are not met or not built stand in `signoff/pending` with their
-reason.
+row covers, from the clean-clone CI run at the end of this change (commit 9ce504e), whose DCO and
+model figures equal those of the design runs before it. The DCO rows come from the `dco` bench at
+the three corners and both temperature ends. The model rows come from the `model` bench: the
+z-domain loop and the logic's cold start on the transistor fits of that corner. The loop rows come
+from the `loop` bench: the lock rows from the settling run and the other rows from the
+all-transistor runs (see How the loop is checked). Every block was simulated from its SPICE netlist;
+nothing is extracted from a layout. Rows that are not met or not built stand in `signoff/pending`
+with their reason.
 
 | row | limit | value | corner | run | source |
 |---|---|---|---|---|---|
@@ -354,16 +351,16 @@ reason.
 | peaking | at most 2 dB | 1.18 dB | ss, N = 18, no noise (tt 0.48, ff 0.34) | model bench | model on transistor fits, loop as it runs, KI = 10 |
 | jitter | at most 4.0 ps | 1.12 ps | ss (tt 0.66, ff 0.40) | model bench | model estimate (BSIM-CMG default noise) |
 | lock_time | at most 3.0 us | 2.50 us | ss, N = 20 and 22 (tt 2.33, ff 2.28) | model bench | logic in Icarus around the plant on transistor fits |
-| lock_phase_typ | at most 20 ps | 3.98 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq_typ | at most 100 ppm | 33.4 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_phase | at most 20 ps | 4.97 ps | ss (tt 3.98, ff 3.62) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq | at most 100 ppm | 83.1 ppm | ss (tt 33.4, ff 26.5) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_phase_typ | at most 20 ps | 3.51 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq_typ | at most 100 ppm | 22.7 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_phase | at most 20 ps | 4.84 ps | ss (tt 3.51, ff 3.07) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq | at most 100 ppm | 35.8 ppm | ss (tt 22.7, ff 20.6) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
 | tr_count | 0 cycles | 0 | every corner | all-transistor quiet and steps runs | transistors |
 | tr_sign | 0 cycles | 0 | every corner | all-transistor steps run | transistors |
-| ref_spur | at most -35 dBc | -41.9 dBc | ss (tt -45.3, ff -48.9) | all-transistor quiet run | transistors |
+| ref_spur | at most -35 dBc | -49.6 dBc | ff (tt -53.3, ss -55.2) | all-transistor quiet run | transistors |
 | power | at most 20 mW | 1.77 mW | tt | all-transistor quiet run | transistors |
-| model_phase_step | at most 20 % | 3.9 % | ss (tt 3.6, ff 0.0) | all-transistor hold run | model against transistors |
-| model_int_step | at most 20 % | 41.5 %, not met (listed) | tt (ss 28.1, ff 5.9 %) | all-transistor hold run | model against transistors |
+| model_phase_step | at most 20 % | 2.3 % | ss (tt 0.6, ff 2.1) | all-transistor hold run | model against transistors |
+| model_int_step | at most 20 % | 29.2 %, not met (listed) | ff (tt 3.1, ss 16.3 %) | all-transistor hold run | model against transistors |
 | static_phase | at most 6 ps | 3.87 ps (mean -0.65, sigma 1.07, 32 seeds) | tt | spe bench | transistors |
 | logic_bench | 0 cases | 0 of 34 | none (Icarus) | logic bench | RTL around the plant (nominal tables) |
 | logic_reset | 0 bits | 0 | none (Icarus) | logic bench | RTL |
@@ -418,17 +415,15 @@ The `loop` bench's own figures (CI run):
 | power of every transistor block (mW) | 1.77 | 1.47 | 2.10 |
 | first error and settling time of the settling run | 294 ps, 87.7 ns | 333 ps, 123.7 ns | 277 ps, 79.7 ns |
 
-The `loop` bench ran again in this change at ss and ff (design runs, transistors and model as
-committed): at N = 20 dnp rose 0.937 (ss) and 0.485 (ff) of a period after the ring's rise in the
-quiet run, against 0.924 and 0.490 predicted from the fitted t_d, gaps of +0.013 and -0.006. No count
-or sign error, 4 judged cycles, spur -55.2 and -49.6 dBc, power 1.47 and 2.10 mW, lock_phase 4.84
-and 3.07 ps, lock_freq 35.8 and 20.6 ppm, phase step 2.3 and 2.1 % and integral step 16.3 and
-29.2 %. At tt the `loop` bench ran before the divider fit took the ring's edge rate and read 0.665
-against 0.622 predicted; the fit as committed predicts 0.664 there (see the design failures list),
-and the tt `loop` bench was not run again.
+In the CI run of this change the quiet run read dnp rising 0.661 (tt), 0.937 (ss) and 0.485 (ff) of a
+period after the ring's rise at N = 20, against 0.664, 0.924 and 0.490 predicted from each bench's
+fitted t_d: gaps of -0.002, +0.013 and -0.006. It also gave no count or sign error, spur -53.3, -55.2
+and -49.6 dBc, power 1.77, 1.47 and 2.10 mW, phase step 0.6, 2.3 and 2.1 % and integral step 3.1,
+16.3 and 29.2 % (transistors against the model). Before the divider fit took the ring's edge rate, a
+tt design run read 0.665 against 0.622 predicted (see the design failures list).
 
-The lock_freq figure of the settling run reads 83.1 ppm at ss, against 13.9 ppm in the run before
-with the same band and lock code: the settling run tracks at KI = 2, a quarter unit a step (about
+The lock_freq figure of the settling run read 83.1 ppm at ss in an earlier CI run (35.8 ppm in this
+change's), against 13.9 ppm in the run before it with the same band and lock code: the settling run tracks at KI = 2, a quarter unit a step (about
 100 ppm at ss), so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
 cycle in its last 100 ns. The row is met; the thin margin is listed as `settle-ki`.
 
@@ -759,16 +754,32 @@ judge, about 160 ns or over an hour a corner, which is more than the 30 minutes 
 specification allows. The two-run form therefore stands: the settling run gives the lock figures,
 and the all-transistor runs give count, sign, spur and power.
 
-The CI run on a clean clone with an empty HOME at the end of this change ran 3855 s (64.3 minutes)
+The CI run on a clean clone with an empty HOME at the end of this change (commit 9ce504e) ran 3478 s
+(58.0 minutes) on 8 cores and ended SIGNOFF OPEN: every row met except bandwidth (ss and ff),
+model_int_step (ff) and the flow rows, all listed in `signoff/pending`. Its ngspice CPU time was
+about 432 minutes, over the 300 the CI budget allows (listed as `ci-time`):
+
+| bench | ngspice CPU time in the CI run (min) |
+|---|---|
+| `dco`, tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 34.0, 23.6, 43.4, 19.7, 29.5, 32.6 |
+| `dco`, ss with doubled wires | 5.4 |
+| `model`, tt, ss, ff | 32.4, 28.7, 38.8 |
+| `loop`, tt, ss, ff | 44.2, 33.9, 55.1 |
+| `spe` | 10.2 |
+
+The `model` and `loop` benches of one corner still share their fit runs, so the CPU time of a shared
+deck is counted by the bench that ran it.
+
+The CI run of the change before ran 3855 s (64.3 minutes)
 on 8 cores, over the 60-minute limit, and ended SIGNOFF FAIL: the `model` bench at tt and ss ran into
 its 40-minute time-out, now raised to 70 minutes, so that run gave no bandwidth, peaking, lock time
 or jitter at those corners. Every other row was met except those in `signoff/pending`. The hold
 runs, the jitter estimate and the spe bench added about 90 CPU minutes to a machine that was
 already full, and the divider case at ff, -40 C now runs three decks since the divider's output
-stage grew (listed as `ci-time`). The loop bench at ff began 34 minutes in and its three
-all-transistor runs took 23 minutes side by side.
+stage grew. The loop bench at ff began 34 minutes in and its three all-transistor runs took 23
+minutes side by side.
 
-The CI run of the change before passed in 3001 s (50.0
+An earlier CI run passed in 3001 s (50.0
 minutes) on 8 cores, within the 60-minute limit. signoff ended SIGNOFF OPEN: every row met except
 those listed in `signoff/pending` (jitter, static phase, the flow rows and the model comparisons,
 not built yet) and the stretch row band_overlap_wire2x. Set-up, build and the tests took 1.7
