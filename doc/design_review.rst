@@ -198,10 +198,8 @@ Their status comes from the runs of this project named in each row.
      - Correction against width from 0 to 30 ps, UP and DN, in the ``dco`` bench at every corner
        and both temperature ends.
      - No dead zone: a 2 ps pulse corrects 0.1 to 1.2 ps at every point in the CI run's ``dco``
-       bench. The gain per width deviates 44 to 58 % from a straight line (listed). The jitter
-       estimate runs the per-cycle loop on the measured pulse curves, so their shape below 2 ps is in
-       it; over the noisy phase spread they give the loop a gain of 0.10 against the small-signal
-       0.18 at tt (model estimate, listed as ``noisy-gain``).
+       bench. The gain per width deviates 44 to 58 % from a straight line there; the shortfall is
+       now measured at each N's lock phase and listed as ``array-budget`` (see R23).
    * - R14
      - The all-transistor run restarted its dividers at the release, so its first error was 165 to
        235 ps and a run truly in lock would have judged no cycle.
@@ -302,7 +300,8 @@ status comes from the runs named in each row.
        spread from 0.5 to 10 ps and K_up/K_dn.
      - Not met. Three redesigns at tt (balanced plate paths, make-before-break handover at two
        offsets) missed the spread and the ratio (design failures list), so the array is as before;
-       listed as ``array-budget``. ``dco`` bench design runs at the six points: gain spread 22 to 124 %, K_up/K_dn up to 1.61.
+       listed as ``array-budget``. ``dco`` bench in the CI run at the six points: gain spread 22 to
+       124 %, K_up/K_dn up to 1.61.
    * - R24
      - The model solved width + correction(width) = error for UP windows and took the kick out of
        the window, though the divider edge that ends a window below the divider delay left the ring

@@ -67,15 +67,16 @@ corner and one N lands at one phase. The divider edge that ends an UP window and
 was made by a ring edge t_d earlier (the ring node's rise through `div2`, `divm` and the PFD to the
 rise of dnp), and N ring periods fill a reference period, so the window lands frac(t_d·N·f_ref) of a
 ring period after the `ring` node's rise: the lock phase. t_d is about 133 ps at tt, 185 ps at ss
-and 98 ps at ff, so the lock phase moves by 0.07 to 0.09 of a period for each step of N, and N = 16
-to 24 spans 0.27 to 0.37 of a period, more than the sixth of a period over which the three nodes'
-sensitivity repeats. The `dco`, `model` and `loop` benches each measure t_d in their own runs and
+and 98 ps at ff, so the lock phase moves by 0.05 to 0.09 of a period from one N to the next, and
+N = 16 to 24 spans 0.20 (ff) to 0.37 (ss) of a period, more than the sixth of a period over which the
+three nodes' sensitivity repeats. The `dco`, `model` and `loop` benches each measure t_d in their own runs and
 take the pulse curves at each N's lock phase, and the quiet all-transistor run reads the lock phase
 at N = 20 against the prediction.
 
 The array's budget keeps the bandwidth inside 6 to 14 MHz (K from 0.14 to 0.30 about the trim's aim
 of 0.21). The table holds it against the `dco` bench's sweep at the lock phases of N = 16 to 24,
-worst over N (transistors, `dco` bench design runs of this change; the CI run at its end gave the same figures):
+worst over N (transistors, `dco` bench design runs of this change; the CI run at its end gave the
+same figures):
 
 | item | budget | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
 |---|---|---|---|---|---|---|---|
