@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coctick import ngspice
+from coctick import measure, ngspice
 
 REPO = Path(__file__).resolve().parents[1]
 DCO_LEVEL = REPO / "spice" / "dco.sp"
@@ -624,7 +624,7 @@ def at_phase(pulses, phase):
     """
     curves = {}
     for pulse in pulses:
-        place = pulse["unwrapped"] + ((pulse["landing"] - pulse["unwrapped"] + 0.5) % 1.0 - 0.5)
+        place = pulse["unwrapped"] + float(measure.wrapped(pulse["landing"] - pulse["unwrapped"]))
         curves.setdefault((pulse["direction"], float(pulse["width"])), []).append((place, pulse["correction"]))
     widths = sorted({width for _, width in curves})
     if not widths or widths[0] != 0.0 or any((direction, width) not in curves for direction in ("up", "dn")
@@ -774,7 +774,7 @@ def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, ph
     for index, phase in enumerate(phases):
         keep = [position for position, pulse in enumerate(plan) if pulse[2] == index]
         figures = pulse_figures([plan[position] for position in keep], advances[keep])
-        error = (landed[keep] - phase + 0.5) % 1.0 - 0.5
+        error = measure.wrapped(landed[keep] - phase)
         figures.update(target=float(phase), landing=float((phase + error.mean()) % 1.0),
                        landing_error=float(np.max(np.abs(error))))
         found["phases"].append(figures)

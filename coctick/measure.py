@@ -377,9 +377,14 @@ def circular_mean(phases):
     return float((angle / (2 * np.pi)) % 1.0)
 
 
+def wrapped(difference):
+    """A phase difference in periods, or an array of them, taken the shorter way round: in [-0.5, 0.5)."""
+    return (np.asarray(difference, dtype=float) + 0.5) % 1.0 - 0.5
+
+
 def phase_gap(measured, predicted):
     """Signed gap from predicted to measured phase in periods, the shorter way round."""
     for value in (measured, predicted):
         if not math.isfinite(value):
             raise ValueError(f"phase {value!r} is not finite")
-    return float((measured - predicted + 0.5) % 1.0 - 0.5)
+    return float(wrapped(measured - predicted))

@@ -525,3 +525,9 @@ def test_phase_gap_both_ways_round():
     assert measure.phase_gap(0.97, 0.02) == pytest.approx(-0.05)
     with pytest.raises(ValueError):
         measure.phase_gap(float("nan"), 0.5)
+
+
+def test_wrapped_takes_the_shorter_way_round():
+    assert measure.wrapped(0.97 - 0.02) == pytest.approx(-0.05)
+    assert measure.wrapped(0.02 - 0.97) == pytest.approx(0.05)
+    assert measure.wrapped(np.array([0.3, -0.3, 1.25])) == pytest.approx([0.3, -0.3, 0.25])

@@ -175,7 +175,9 @@ KI accepts only the track gains whose closed loop peaks by 2 dB or less at every
 level of the `model` bench. At KI = 9 the loop at ss peaked by 2.04 dB (N = 18, no noise), and
 `ki_least_for_peaking` read 10 at ss and 8 at tt and ff (design runs of this change, model on
 transistor fits), so KI resets to 10 and the register refuses 0 to 9, and 11 to 15, which the
-accumulator does not step finer than 10. The bound follows the array: with a straighter array the
+accumulator does not step finer than 10. With the register still refusing only 0 to 8, the same ss
+run read `ki_register_margin` -1, so the row fails when the register accepts a gain that peaks
+past the limit. The bound follows the array: with a straighter array the
 least gain falls, and `KI_LEAST` with it. The bounds are the parameters `KI_LEAST` and `KI_MOST` of `coctick_ctrl`; the
 logic tests that run the integral path at coarse gains instantiate it with every gain accepted, and
 `tests/rtl/coctick_regs_tb.sv` checks the product's bounds (it fails with the refusal taken out, one
@@ -422,6 +424,12 @@ fitted t_d: gaps of -0.002, +0.013 and -0.006. It also gave no count or sign err
 and -49.6 dBc, power 1.77, 1.47 and 2.10 mW, phase step 0.6, 2.3 and 2.1 % and integral step 3.1,
 16.3 and 29.2 % (transistors against the model). Before the divider fit took the ring's edge rate, a
 tt design run read 0.665 against 0.622 predicted (see the design failures list).
+
+Between the reference edges, every ring edge of the quiet run's four reference periods from the first
+compare (80 edges) stays within -0.44 to +1.10 ps (tt), -0.50 to +0.66 ps (ss) and -0.44 to +0.38 ps
+(ff) of a straight line through them, and single ring periods run from 199.15 to 201.20 ps (tt), so
+the ring does not saw inside the cycle (waveforms of the second clean-clone CI run of this change,
+commit 41347a3, whose circuits and benches equal 9ce504e's; transistors, read after the run).
 
 The lock_freq figure of the settling run read 83.1 ppm at ss in an earlier CI run (35.8 ppm in this
 change's), against 13.9 ppm in the run before it with the same band and lock code: the settling run tracks at KI = 2, a quarter unit a step (about

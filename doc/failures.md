@@ -261,3 +261,13 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: the `loop` bench at tt (design run) read dnp rising 0.665 of a period after the ring's rise in the quiet all-transistor run, against 0.622 predicted from the fitted delays (124.4 ps from ring edge to dnp).
 - Cause: the divider fit clocked div2 with 15 ps edges, while the ring node's own edges take 40.5 ps from 20 to 80 % at 5 GHz (same run); div2 answered 9.2 ps later in the loop (79.6 ps against 70.4 ps). The PFD's share agreed (53.6 ps in the loop, 54.0 ps in the fit).
 - Fix: the divider fit drives its clock with ramps of a third of the period. It then gave 132.8 ps from ring edge to dnp at tt (scratch design run), 0.664 of a period at N = 20.
+
+## Track gain 9 peaked past the limit at ss
+- Symptom: with the peaking row taken over the loop's own errors, the `model` bench at ss gave 2.04 dB at N = 18 with no noise at KI = 9, and `ki_least_for_peaking` 10 (design run, model on transistor fits).
+- Cause: the noiseless limit cycle is small, so the sign's linearised gain is large and the integral path peaks; the pulse curves at ss's lock phases give a low proportional gain (0.12 to 0.18) to damp it.
+- Fix: KI resets to 10 and the register refuses every other gain; the model tracks at 10. The ss peaking then read 1.18 dB (CI run).
+
+## Bandwidth left 6 to 14 MHz with the loop as it runs
+- Symptom: with both paths linearised over the per-cycle loop's own errors at three noise levels, the `model` bench read 5.83 MHz at ss (N = 20, twice the noise) and 22.57 MHz at ff (N = 20, no noise); tt read 13.30 MHz (CI run, model on transistor fits).
+- Cause: the gain over the loop's errors at each N's lock phase runs from 0.12 to 0.20 at ss and 0.21 to 0.42 at ff, while the trim aims every N at one held DN step, a phase average; the array's correction is neither straight nor symmetric at those phases.
+- Fix: none yet; three redesigns of the units (entries above) missed the array's budget, and the row is listed.
