@@ -25,8 +25,6 @@ PHASE_STEP = 0.05
 PHASE_MARGIN = 0.05
 # Phases a deck of the sweep: a deck's later pulses land further from their plan
 PHASES_PER_DECK = 3
-# Run the stretch point with doubled wire loads behind every other run of CI: its rows gate nothing
-STRETCH_NICENESS = 10
 PROBES = ("v(xdco.n1)", "v(xdco.n2)")
 SETTLE = 0.06e-9
 GROUP_SETTLE = 0.8e-9
@@ -293,12 +291,12 @@ def divider_delay(vdd, folder):
     """(divider delay, lock delay) from the ring edge that clocks div2, by the model's divider deck run in this bench."""
     setting = fits.loop_setting()
     try:
-        return fits.divider_run(vdd, folder, setting, shared=False)
+        return fits.divider_run(vdd, folder, setting)
     except ngspice.SimulationError as error:
         if "too small" not in str(error):
             raise
     dco.log("divider delay: time step collapsed; running again at half the step")
-    return fits.divider_run(vdd, folder, (setting[0], 0.5 * setting[1]), shared=False)
+    return fits.divider_run(vdd, folder, (setting[0], 0.5 * setting[1]))
 
 
 def lock_figures(pulses, lock, held_gain):
@@ -393,8 +391,7 @@ def main():
     stretch = (float(os.environ.get("SIGNOFF_WSCALE", "1")) != 1.0
                and os.environ.get("COCTICK_DCO_FULL", "0") != "1")
     if stretch:
-        os.nice(STRETCH_NICENESS)
-        dco.log(f"wire loads scaled: scan and band table only, at priority {STRETCH_NICENESS}")
+        dco.log("wire loads scaled: scan and band table only")
     figures = {}
 
     # Find each group's ends and the range points

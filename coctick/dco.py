@@ -686,8 +686,7 @@ def deck_groups(points, parts):
             for deck in decks]
 
 
-def probe_run(vdd, folder, name, band, integral, ptrim, overlap, head, period, step=2.5e-12, shared=False,
-              method="trap", niceness=0):
+def probe_run(vdd, folder, name, band, integral, ptrim, overlap, head, period, step=2.5e-12, method="trap"):
     """{first_rise, period, drift, lag} of the pulse deck's idle head and four probe pulses, on transistors.
 
     The deck is a pulse deck whose pulses are a pair of width 0 and a pair of PROBE_WIDTH, so the ring runs
@@ -701,7 +700,7 @@ def probe_run(vdd, folder, name, band, integral, ptrim, overlap, head, period, s
     body, _ = stepped_body(vdd, [(levels(band, integral, ptrim), 0.0, stop)], step=step,
                            pulses=pulse_waves(plan, vdd, overlap), data=f"{name}.txt", probes=("v(dnp)",),
                            method=method)
-    ngspice.simulate(body, folder, name, shared=shared, niceness=niceness)
+    ngspice.simulate(body, folder, name)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=6)
     track = pulse_track(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)
     rises = rising_edges(data[:, 0], data[:, 1], vdd / 2)
@@ -723,7 +722,7 @@ def probe_run(vdd, folder, name, band, integral, ptrim, overlap, head, period, s
 
 
 def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases, period, step=2.5e-12,
-                   shared=False, method="trap", parts=1, niceness=0):
+                   method="trap", parts=1):
     """Phase correction of PFD-like pulse pairs against exclusive width at set ring phases, on transistors.
 
     Drives upp and dnp as the PFD does: the leading input high for width + overlap, the other for overlap,
@@ -734,13 +733,11 @@ def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, ph
     mean landing phase measured from dnp against the unpulsed ring, the largest landing error and
     pulse_figures, and "pulses": each pulse's direction, width, target, landing phase and correction. The plan
     allows for the probes' advances, and the landing error says how well.
-    shared and niceness as in ngspice.simulate.
     """
     integral = int(round(integral))
     head = PULSE_IDLE_START + 8 * period
     every = sorted({0.0, *map(float, widths)})
-    probe = probe_run(vdd, folder, f"{name}_probe", band, integral, ptrim, overlap, head, period, step, shared,
-                      method, niceness)
+    probe = probe_run(vdd, folder, f"{name}_probe", band, integral, ptrim, overlap, head, period, step, method)
     measured = probe["period"]
     slots = pulse_slots(every, overlap, measured)
     points = pulse_points(every, phases)
@@ -756,7 +753,7 @@ def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, ph
         body, _ = stepped_body(vdd, [(levels(band, integral, ptrim), 0.0, stop)], step=step,
                                pulses=pulse_waves(plan, vdd, overlap), data=f"{deck}.txt", probes=("v(dnp)",),
                                method=method)
-        ngspice.simulate(body, folder, deck, shared=shared, niceness=niceness)
+        ngspice.simulate(body, folder, deck)
         data = ngspice.read_wrdata(Path(folder) / f"{deck}.txt", columns=6)
         track = pulse_track(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)
         landed = landing_phases(track, plan, rising_edges(data[:, 0], data[:, 5], vdd / 2))

@@ -3,7 +3,6 @@
 import concurrent.futures
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -17,8 +16,6 @@ N_VALUES = (16, 18, 20, 22, 24)
 PULSE_N = N_VALUES
 # Runs of one stage at once, so no run waits for another
 PARALLEL = 10
-# Priority of the fit runs: below the all-transistor runs, which are the longest chain of CI
-NICENESS = 5
 CAP_POINTS = ((0, 32), (21, 32), (42, 32), (63, 32), (32, 16), (32, 48))
 # Measuring window of a group point: about two and a half periods of the group's slowest band at ss
 GROUP_WINDOW = (0.6e-9, 0.9e-9, 1.3e-9, 2.1e-9)
@@ -56,16 +53,6 @@ class FitError(ValueError):
 def log(message):
     """Report a step on stderr."""
     print(f"fits: {message}", file=sys.stderr, flush=True)
-
-
-def niceness():
-    """Priority of this corner's fit runs.
-
-    The ff fits run at full priority: signoff starts the ff loop bench last, and its all-transistor
-    runs are the slowest, so its fits gate the end of CI. The other corners' fits yield to the
-    all-transistor runs.
-    """
-    return 0 if os.environ.get("SIGNOFF_CORNER") == "ff" else NICENESS
 
 
 def loop_setting():
@@ -249,7 +236,7 @@ def run_points(vdd, folder, name, segments, max_step, options):
 
     def attempt(step):
         body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", probes=PROBES, extra=[options])
-        ngspice.simulate(body, folder, name, shared=True, niceness=niceness())
+        ngspice.simulate(body, folder, name)
         data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(PROBES))
         return dco.window_figures(data, windows, vdd)
 
@@ -373,7 +360,7 @@ def sampler_body(vdd, deltas, max_step, data):
 
 def sampler_deck(vdd, folder, name, deltas, max_step):
     """(phase errors, early decisions, UP widths, DN widths) of one sweep deck."""
-    ngspice.simulate(sampler_body(vdd, deltas, max_step, f"{name}.txt"), folder, name, shared=True, niceness=niceness())
+    ngspice.simulate(sampler_body(vdd, deltas, max_step, f"{name}.txt"), folder, name)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=10)
     time = data[:, 0]
     half = vdd / 2
@@ -416,12 +403,11 @@ def sampler_run(vdd, folder, setting):
     return offset, overlap, zero
 
 
-def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ, shared=True):
+def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
     """(divider delay, lock delay): from the ring edge that clocks div2 to div_clk, and on to dnp's rise.
 
     The divider drives the PFD as in the loop, with the reference held low and the PFD cleared by the
-    divider reset, so the first divider edge after the release raises dn and dnp. N = 2*DIVIDER_M. shared as
-    in ngspice.simulate.
+    divider reset, so the first divider edge after the release raises dn and dnp. N = 2*DIVIDER_M.
     """
     options, max_step = setting
     name = "fit_divider"
@@ -447,7 +433,7 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ, shared=True):
         "Nmp_d db dnp vdd vdd pmos_slvt l=20n nfin=4", "Nmn_d db dnp 0 0 nmos_slvt l=20n nfin=4",
         options, ".control", f"tran 0.5p {stop:.6e} 0 {max_step:.3e} uic",
         f"wrdata {name}.txt v(ring) v(div_clk) v(rst) v(dnp)", "quit", ".endc"])
-    ngspice.simulate(body, folder, name, shared=shared, niceness=niceness())
+    ngspice.simulate(body, folder, name)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=8)
     time = data[:, 0]
     release = measure.crossings(time, data[:, 5], vdd / 2, rising=False)
@@ -474,7 +460,7 @@ def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap, period_gue
 
     def response(method):
         return dco.pulse_response(vdd, folder, name, band, integral, ptrim, overlap, PULSE_WIDTHS, [phase],
-                                  period_guess, shared=True, parts=PULSE_PARTS, niceness=niceness(), method=method)
+                                  period_guess, parts=PULSE_PARTS, method=method)
 
     # Run again with Gear if the trapezoidal step collapses, as it did at ff with doubled wires
     try:
@@ -571,7 +557,7 @@ def block_fits(vdd, folder, corner):
     setting = loop_setting()
     log(f"corner {corner}: group runs (two decks a group, trapezoidal with ngspice's tolerances, max step "
         f"{group_step(corner) * 1e12:.1f} ps), sampler and divider runs ({setting[0]}, max step "
-        f"{setting[1] * 1e12:.1f} ps) side by side, priority {niceness()}")
+        f"{setting[1] * 1e12:.1f} ps) side by side")
     # Start the longest runs first
     group_setting = (GROUP_OPTIONS, group_step(corner))
     found = parallel([(group_run, (vdd, folder, group, group_setting)) for group in reversed(range(dco.GROUPS))]

@@ -122,9 +122,7 @@ def settle(fit, folder, vdd, cycles=100, step=-250e-12, ki=2, offset=10.0, relea
     stop = (cycles + release_edge + 2) / F_REF
     log(f"settling run: {cycles} reference cycles, preset integral {fit.lock_code + offset:.2f} units "
         f"({offset:+.0f} from lock), reference step {step * 1e12:+.0f} ps at edge {release_edge + 1}")
-    # Yield to the all-transistor runs beside it, the longest chain of CI
-    ngspice.simulate(settling_body(fit, compiled, vdd, stop, release_edge + 1, step), folder, "settle", minutes=40,
-                     niceness=10)
+    ngspice.simulate(settling_body(fit, compiled, vdd, stop, release_edge + 1, step), folder, "settle", minutes=40)
     waves = read_waves(folder / "settle.txt", WAVES + ["code", "phase"])
     half = vdd / 2
     ref = measure.crossings(*waves["ref_clk"], half)

@@ -1,11 +1,8 @@
 """ngspice runs for the command benches"""
 
-import fcntl
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -28,12 +25,6 @@ LOOP_OPTIONS = ".options method=trap abstol=1e-13 chgtol=1e-18 klu"
 LOOP_MAX_STEP = 4e-12
 
 
-# Runs that the model and loop benches share, keyed by what the deck simulates
-SHARED_FOLDER = Path(os.environ.get("COCTICK_SHARED_RUNS", Path(__file__).resolve().parents[1] / "build" / "shared_runs"))
-INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.I | re.M)
-WRITTEN = re.compile(r"^\s*wrdata\s+(\S+)", re.M)
-
-
 class SimulationError(RuntimeError):
     """ngspice did not finish, or printed an error."""
 
@@ -49,75 +40,12 @@ def header_lines():
     return lines
 
 
-def content_digest(text, digest, seen):
-    """Feed the text to digest without its comment lines, and every file it includes, once each.
-
-    An include line stands for its file's contents, not its path: each bench includes the corner's
-    header and cells from its own run folder.
-    """
-    for line in text.splitlines():
-        if not line.lstrip().startswith("*") and not INCLUDE.match(line):
-            digest.update(line.encode() + b"\n")
-    for path in INCLUDE.findall(text):
-        path = Path(path)
-        if path in seen:
-            continue
-        seen.add(path)
-        if not path.is_file():
-            raise SimulationError(f"{path} is included but is not a file")
-        content_digest(path.read_text(errors="replace"), digest, seen)
+def simulate(body, folder, name, minutes=30):
+    """Run one deck body (no title, models or .end) in folder. Returns the log text."""
+    return run_deck(body, folder, name, minutes)
 
 
-def deck_key(body):
-    """Digest of what one deck simulates: its body, the corner's header, the cells and every file included."""
-    digest = hashlib.sha256()
-    content_digest("\n".join([*header_lines(), body]), digest, set())
-    return digest.hexdigest()
-
-
-def simulate(body, folder, name, minutes=30, shared=False, niceness=0):
-    """Run one deck body (no title, models or .end) in folder. Returns the log text.
-
-    shared=True takes the written files and log of an equal deck that another bench has run, and
-    waits for it when that bench is running it now. Only decks whose every input is in their text or
-    in an included file may be shared. niceness lowers the run's priority against the other runs.
-    """
-    if shared:
-        return simulate_shared(body, folder, name, minutes, niceness)
-    return run_deck(body, folder, name, minutes, niceness)
-
-
-def simulate_shared(body, folder, name, minutes, niceness=0):
-    """simulate() through the shared folder, one bench at a time for each deck."""
-    if re.search(r"d_cosim|^\s*osdi\b|^\s*\.lib\b", body, re.I | re.M):
-        raise SimulationError(f"{name}: a deck that loads code or libraries by name cannot be shared")
-    written = WRITTEN.findall(body)
-    key = deck_key(body)
-    store = SHARED_FOLDER / key
-    SHARED_FOLDER.mkdir(parents=True, exist_ok=True)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(SHARED_FOLDER / f"{key}.lock", "w") as lock:
-        # Wait here while another bench runs the same deck
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (store / "done").is_file():
-            for file in written:
-                shutil.copyfile(store / file, folder / file)
-            text = (store / "log").read_text()
-            (folder / f"{name}.log").write_text(text)
-            (folder / f"{name}.shared").write_text(f"taken from {store}\n")
-            return text
-        text = run_deck(body, folder, name, minutes, niceness)
-        # Store the outputs, then mark them complete
-        store.mkdir(exist_ok=True)
-        for file in written:
-            shutil.copyfile(folder / file, store / file)
-        (store / "log").write_text(text)
-        (store / "done").write_text(f"{name}\n")
-        return text
-
-
-def run_deck(body, folder, name, minutes, niceness=0):
+def run_deck(body, folder, name, minutes):
     """Write and run one deck in folder, and fail on any error that ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -126,7 +54,7 @@ def run_deck(body, folder, name, minutes, niceness=0):
     deck.write_text("\n".join([f"* {name}", *header_lines(), body, ".end", ""]))
     began = time.monotonic()
     with open(log, "w") as output:
-        process = subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", deck.name], cwd=folder,
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                    stdout=output, stderr=subprocess.STDOUT)
         returncode, cpu = wait_with_usage(process, began + minutes * 60)
     if returncode is None:

@@ -289,7 +289,7 @@ def run_point(point, wscale, config, folder, reuse=False, run=True):
         log(f"{label}: no earlier run ended, and runs are off")
         return Outcome(error="not run: no earlier run of this point ended")
     # Ask the dco bench for every figure with scaled wires too; by itself it runs only the stretch rows' part
-    environment = dict(os.environ, COCTICK_SHARED_RUNS=str(folder / "shared" / label), COCTICK_DCO_FULL="1")
+    environment = dict(os.environ, COCTICK_DCO_FULL="1")
     # Set wscale both ways: a row whose own conditions double the wires would otherwise add a run
     command = ["signoff", "sim", config, point.bench, "--corner", point.corner, "--at", f"temp={point.temp:g}",
                "--at", f"wscale={wscale:g}", "--out", str(out)]

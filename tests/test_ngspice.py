@@ -1,4 +1,4 @@
-"""Tests of the shared ngspice runs"""
+"""Tests of the ngspice runs"""
 
 import pytest
 
@@ -14,56 +14,38 @@ quit
 .endc"""
 
 
-def hand_over(folder, bench, rvalue, monkeypatch):
-    """Write a header and a netlist into a bench's run folder and point the environment at them."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f"* tt\n.param rvalue={rvalue}\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text(f"* The cells of bench {bench}\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    return header, netlist
-
-
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
-    """The first bench's header and netlist as signoff hands them over, and an empty shared folder."""
-    monkeypatch.setattr(ngspice, "SHARED_FOLDER", tmp_path / "shared")
-    return hand_over(tmp_path / "model", "model", "1k", monkeypatch)
+    """A header and a netlist in the bench's run folder, as signoff hands them over."""
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param rvalue=1k\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of the bench\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return tmp_path
 
 
-def final_value(folder):
-    return float(ngspice.read_wrdata(folder / "rc.txt")[-1, 1])
-
-
-def test_shared_run_is_taken_by_the_second_bench(corner, tmp_path, monkeypatch):
-    ngspice.simulate(BODY, tmp_path / "model", "rc", shared=True)
-    assert not (tmp_path / "model" / "rc.shared").exists()
-    # Hand the second bench equal files in its own folder, titled with its own name
-    hand_over(tmp_path / "loop", "loop", "1k", monkeypatch)
-    ngspice.simulate(BODY, tmp_path / "loop", "rc", shared=True)
-    assert (tmp_path / "loop" / "rc.shared").is_file()
+def test_run_writes_its_own_data(corner):
+    ngspice.simulate(BODY, corner / "run", "rc")
     # 1 ns at RC = 1 ns charges the output to 1 - 1/e
-    assert final_value(tmp_path / "loop") == pytest.approx(1 - 0.3679, abs=0.02)
-    assert final_value(tmp_path / "loop") == final_value(tmp_path / "model")
+    assert float(ngspice.read_wrdata(corner / "run" / "rc.txt")[-1, 1]) == pytest.approx(1 - 0.3679, abs=0.02)
+    assert (corner / "run" / "rc.log").is_file()
 
 
-def test_changed_header_runs_again(corner, tmp_path, monkeypatch):
-    ngspice.simulate(BODY, tmp_path / "first", "rc", shared=True)
-    hand_over(tmp_path / "loop", "loop", "2k", monkeypatch)
-    ngspice.simulate(BODY, tmp_path / "second", "rc", shared=True)
-    assert not (tmp_path / "second" / "rc.shared").exists()
-    # RC = 2 ns charges the output to 1 - exp(-1/2)
-    assert final_value(tmp_path / "second") == pytest.approx(1 - 0.6065, abs=0.02)
+def test_same_deck_in_two_folders_runs_twice(corner, capsys):
+    ngspice.simulate(BODY, corner / "first", "rc")
+    ngspice.simulate(BODY, corner / "second", "rc")
+    # Report one run for each folder: no bench takes another's results
+    assert capsys.readouterr().err.count("ngspice: rc:") == 2
 
 
-def test_failed_run_is_not_stored(corner, tmp_path):
+def test_error_in_deck_fails(corner):
     with pytest.raises(ngspice.SimulationError):
-        ngspice.simulate(BODY.replace("c1 out 0 1p", "c1 out 0 1p\nbadline"), tmp_path / "bad", "rc", shared=True)
-    assert not any(path.name == "done" for path in (tmp_path / "shared").rglob("*"))
+        ngspice.simulate(BODY.replace("c1 out 0 1p", "c1 out 0 1p\nbadline"), corner / "bad", "rc")
 
 
-def test_cosimulated_deck_is_not_shared(corner, tmp_path):
+def test_missing_header_fails(corner, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(ngspice.SimulationError):
-        ngspice.simulate(BODY + "\n.model logic d_cosim simulation=\"x\"", tmp_path / "cosim", "rc", shared=True)
+        ngspice.simulate(BODY, corner / "none", "rc")
