@@ -20,18 +20,32 @@ K_TARGET = 0.21
 WIDTHS = (1e-12, 2e-12, 5e-12, 10e-12, 30e-12)
 F_REF = 250e6
 LOCK_N = (16, 18, 20, 22, 24)
-# Sweep the divider-side edge in steps of 1/20 of a period, off the 1/6 period over which the three nodes repeat
-PHASE_STEP = 0.05
-PHASE_MARGIN = 0.05
-# Phases a deck of the sweep: a deck's later pulses land further from their plan
-PHASES_PER_DECK = 3
+# Aim the divider-side edge at each lock phase and 0.1 of a period beyond the outer ones, so that the curves bracket
+# every lock phase: the outer phases lead their decks and landed within 0.040 of their aim at all six points, but
+# 0.069 short at ss 105 C with doubled wires, where a margin of 0.05 left the largest lock phase outside the curves
+PHASE_MARGIN = 0.1
+# Phases a deck of the sweep: each deck repeats the 2.5 ns idle head, and a deck's later pulses land further from
+# their plan, up to 0.105 of a period at four phases a deck (0.069 at three)
+PHASES_PER_DECK = 4
 PROBES = ("v(xdco.n1)", "v(xdco.n2)")
 SETTLE = 0.06e-9
 GROUP_SETTLE = 0.8e-9
 # Release the dividers once the ring runs; the count needs no settled frequency
 DIVIDER_SETTLE = 0.3e-9
-DIVIDER_PERIODS = 4
+# Count two divided periods at N = 24 after the first edge: the divider reloads one state every period, so a
+# miscount shows in each period, and the second checks that the first did not start from the reset state
+DIVIDER_PERIODS = 2
 RATIOS = (16, 24)
+# Count divider edges with Gear, which takes no period from the ring: at ff -40 C trapezoidal steps of 3 ps
+# collapsed in the fastest case where Gear ran at 3 ps
+DIVIDER_METHOD = "gear"
+# Time the band table at 6 ps: the coarser step moves neighbouring bands alike, so overlaps hold. At 8 ps two
+# neighbours moved apart by up to 0.19 % of their frequency, 8 % of a band's span (ss 105 C, scratch run)
+TABLE_STEP = 6e-12
+# Time the pulse decks at 2 ps: against 1.5 ps one deck's 36 advances moved 0.04 ps rms (0.06 ps at most) at 2 ps,
+# 0.13 ps rms at 3 ps and 0.26 ps rms at 4 ps (ss 105 C), while a 1 ps pulse corrects 0.2 to 0.4 ps. At tt -40 C
+# steps of 4 ps also collapsed in the probe and in a deck
+PULSE_STEP = 2e-12
 
 
 def group_window(group):
@@ -240,10 +254,12 @@ def divider_run(vdd, folder, cases, name, step, method="trap"):
              "Nmp_outbuf ring_b ring vdd vdd pmos_rvt l=20n nfin=2",
              "Nmn_outbuf ring_b ring 0 0 nmos_rvt l=20n nfin=2",
              "cw_ring_b ring_b 0 {1f*cscale*wscale}"]
+    # Load the logic's clock inverter too: with nothing on its output, the time step collapsed at its first edge
     for ratio in RATIOS:
         lines += [f"cw_div{ratio} div{ratio} 0 {{1f*cscale*wscale}}",
                   f"Nmp_logic{ratio} logic{ratio} div{ratio} vdd vdd pmos_rvt l=20n nfin=14",
-                  f"Nmn_logic{ratio} logic{ratio} div{ratio} 0 0 nmos_rvt l=20n nfin=14"]
+                  f"Nmn_logic{ratio} logic{ratio} div{ratio} 0 0 nmos_rvt l=20n nfin=14",
+                  f"cw_logic{ratio} logic{ratio} 0 {{1f*cscale*wscale}}"]
     body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", load=False, extra=lines,
                                      probes=[f"v(div{ratio})" for ratio in RATIOS], method=method)
     ngspice.simulate(body, folder, name)
@@ -263,28 +279,18 @@ def divider_run(vdd, folder, cases, name, step, method="trap"):
     return found
 
 
-def finer(run, step, *arguments, gear=False, **keywords):
-    """run(*arguments, step), then with Gear integration, then with Gear at 3/4 and at 1/2 of step, if ngspice's time
-    step collapses.
+def finer(run, step, *arguments, **keywords):
+    """run(*arguments, step), then once with Gear at half the step if ngspice's time step collapses.
 
-    gear=True starts with Gear, for runs that count edges and take no period from the ring.
-
-    A static control input, 200 ohm into about 1 fF, is far stiffer than the step. Trapezoidal
-    integration rings on such a node, and at -40 C the ringing can collapse the time step ("trouble
-    with node band7"); a finer trapezoidal step only crawls there. Gear damps it, at the cost of a
-    ring period about 0.5 % long at a 4 ps step (against 0.1 % with trapezoidal steps).
+    Every deck is set to run the first time at each corner; the second run is a last resort and says so.
     """
-    attempts = [(step, "trap"), (step, "gear"), (0.75 * step, "gear"), (0.5 * step, "gear")][1 if gear else 0:]
-    for index, (attempt, method) in enumerate(attempts):
-        try:
-            return run(*arguments, attempt, method=method, **keywords)
-        except ngspice.SimulationError as error:
-            if "too small" not in str(error) or index + 1 == len(attempts):
-                raise
-            following = attempts[index + 1]
-            dco.log(f"time step collapsed at {attempt * 1e12:.2f} ps with {method}; running again at "
-                    f"{following[0] * 1e12:.2f} ps with {following[1]}")
-    raise dco.DcoError("no setting left to try")
+    try:
+        return run(*arguments, step, **keywords)
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error):
+            raise
+    dco.log(f"time step collapsed at {step * 1e12:.2f} ps; running again at {step * 0.5e12:.2f} ps with gear")
+    return run(*arguments, 0.5 * step, **{**keywords, "method": "gear"})
 
 
 def divider_delay(vdd, folder):
@@ -357,10 +363,9 @@ def pulse_sweep(vdd, folder, band, guess, step):
             f"{held_trim}, PFD reset overlap {overlap * 1e12:.1f} ps; ring edge to dnp {lock_delay * 1e12:.1f} ps "
             f"(divider {delay * 1e12:.1f}), lock phases "
             + ", ".join(f"{phase % 1.0:.3f}" for phase in lock.values()) + f" at N = {list(lock)}")
-    phases = dco.sweep_phases(list(lock.values()), PHASE_STEP, PHASE_MARGIN)
-    found = finer(dco.pulse_response, step, vdd, folder, "pulse", band, 32, held_trim, overlap, WIDTHS,
-                  [phase % 1.0 for phase in phases], 1 / guess,
-                  parts=math.ceil(len(phases) / PHASES_PER_DECK))
+    phases = dco.bracketed_phases(list(lock.values()), PHASE_MARGIN)
+    found = finer(dco.pulse_response, PULSE_STEP, vdd, folder, "pulse", band, 32, held_trim, overlap, WIDTHS,
+                  [phase % 1.0 for phase in phases], 1 / guess, parts=math.ceil(len(phases) / PHASES_PER_DECK))
     sweep = found["phases"]
     for pulse in found["pulses"]:
         pulse["unwrapped"] = float(phases[np.argmin(np.abs(phases % 1.0 - pulse["target"]))])
@@ -370,8 +375,8 @@ def pulse_sweep(vdd, folder, band, guess, step):
                "landing_error_worst": max(entry["landing_error"] for entry in sweep),
                "kick_sweep_worst_ps": max((entry["pair_advance_worst_s"] for entry in sweep), key=abs) * 1e12}
     figures.update(lock_figures(found["pulses"], lock, s_dn * held_trim / 31))
-    dco.log(f"phase sweep: {len(phases)} phases from {phases[0] % 1.0:.3f} in steps of {PHASE_STEP}, landed within "
-            f"{figures['landing_error_worst']:.3f} of a period; worst over the lock phases: kick "
+    dco.log(f"phase sweep: {len(phases)} phases from {phases[0] % 1.0:.3f}, the lock phases and {PHASE_MARGIN} beyond, "
+            f"landed within {figures['landing_error_worst']:.3f} of a period; worst over the lock phases: kick "
             f"{figures['kick_lock_worst_ps']:+.2f} ps, K_up/K_dn {figures['k_ratio_lock_worst']:.3f}, gain spread "
             f"{figures['gain_spread_lock_pct']:.0f} %, K {figures['k_over_held_worst']:.2f} of the held step")
     return figures
@@ -431,15 +436,15 @@ def main():
 
     # Run the band table, the pulse sweep and both divider cases side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        # Time the band table at 6 ps: the coarser step moves neighbouring bands alike, so overlaps hold
-        table_job = pool.submit(table_run, vdd, folder, codes, found, near5, 6e-12)
+        table_job = pool.submit(table_run, vdd, folder, codes, found, near5, TABLE_STEP)
         if stretch:
             overlap_job = pool.submit(dco.pfd_overlap, vdd, folder)
         else:
             pulse_job = pool.submit(pulse_sweep, vdd, folder, near5, guess5, step)
-            fastest_job = pool.submit(finer, divider_run, step, vdd, folder, [fastest], "dividers0", gear=True)
+            fastest_job = pool.submit(finer, divider_run, step, vdd, folder, [fastest], "dividers0",
+                                      method=DIVIDER_METHOD)
             dco.log(f"dividers: band {top_band} integral {top_integral} with UP held at ptrim 31")
-            top_job = pool.submit(finer, divider_run, step, vdd, folder, [held_up], "dividers1", gear=True)
+            top_job = pool.submit(finer, divider_run, step, vdd, folder, [held_up], "dividers1", method=DIVIDER_METHOD)
         measured = table_job.result()
         if stretch:
             overlap = overlap_job.result()
@@ -490,7 +495,7 @@ def main():
         dco.log(f"dividers: the scan's estimate missed 6.0 GHz by more than {TOP_TOLERANCE:.0%}; running band {band} "
                 f"integral {code} from the table")
         held_up = ("6 GHz with UP held", dco.levels(band, code, 31, up=1), 1 / (1.25 * DIVIDER_TOP))
-        errors.update(finer(divider_run, step, vdd, folder, [held_up], "dividers2", gear=True))
+        errors.update(finer(divider_run, step, vdd, folder, [held_up], "dividers2", method=DIVIDER_METHOD))
         top_fast, top_slow = measured[("band", band, 0)][0], measured[("band", band, dco.UNITS)][0]
         idle_top = 1 / (1 / top_fast + code / dco.UNITS * (1 / top_slow - 1 / top_fast))
     figures["div_top_idle_ghz"] = idle_top / 1e9

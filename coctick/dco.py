@@ -437,8 +437,9 @@ def linearity_spread(widths, gains):
 
 
 PULSE_RAMP = 10e-12
-# Start the idle fit of a pulse run once the drive enables have settled
-PULSE_IDLE_START = 0.9e-9
+# Start the idle fit of a pulse run once the drive enables have settled: from 0.5 ns the fitted idle period
+# matched the fit from 0.9 ns within 0.001 ps at every corner tried (design runs)
+PULSE_IDLE_START = 0.5e-9
 # Keep edges clear of each pulse: the controls lag the inputs by about 30 ps
 PULSE_CLEAR = 0.1e-9
 # Clean ring edges wanted between one pulse's end and the next pulse, in periods
@@ -479,17 +480,23 @@ def pulse_plan(points, period, first_rise, slots, drift=(0.0, 0.0, 0.0), lag=0.0
     the leading input's ramp. The UP and DN pulse of one point follow each other, so the ring's phase stays
     near its idle train. Every pulse moves the ring, so each rise is taken earlier by the advance that the
     pulses before it are expected to give, drift = (kick, K_up, K_dn): kick + K_up * width for UP and
-    kick - K_dn * width for DN. lag is the expected delay from the source's half swing to dnp's.
+    kick - K_dn * width for DN. lag is the expected delay from the source's half swing to dnp's. A phase that
+    drops by more than half a period from the point before is taken a period later.
     """
     if not len(points) or not period > 0 or slots < 1:
         raise DcoError("pulse plan needs points, a positive period and one slot or more")
     kick, k_up, k_dn = drift
-    plan, moved = [], 0.0
+    plan, moved, wraps, previous = [], 0.0, 0, None
     for index, phase, width in points:
         if not 0 <= phase < 1 or not width >= 0:
             raise DcoError(f"pulse phase must lie in [0, 1) and width be 0 or more: {phase}, {width}")
+        # Take a phase that drops by more than half a period as wrapped past 1, a period later, so that the
+        # pulses keep their slots apart when the phases span a period's end (longer delays with doubled wires)
+        if previous is not None and phase < previous - 0.5:
+            wraps += 1
+        previous = phase
         for direction in ("up", "dn"):
-            edge = first_rise + (len(plan) * slots + phase) * period - moved - lag - PULSE_RAMP / 2
+            edge = first_rise + (len(plan) * slots + wraps + phase) * period - moved - lag - PULSE_RAMP / 2
             start = edge - width if direction == "up" else edge
             plan.append((direction, float(width), int(index), start))
             moved += kick + (k_up * width if direction == "up" else -k_dn * width)
@@ -602,16 +609,15 @@ def pulse_figures(plan, advances):
     return found
 
 
-def sweep_phases(lock_phases, step, margin):
-    """Unwrapped phases in steps of `step` from margin below the least lock phase to margin above the largest or more.
+def bracketed_phases(lock_phases, margin):
+    """Unwrapped phases to aim pulses at: every lock phase, and margin below the least and above the largest.
 
-    lock_phases are unwrapped (delay * N * f_ref), so a span that crosses a whole period stays in order.
+    Curves read at a lock phase mix the pulses aimed at it with a neighbour's, on whichever side they land.
     """
     lock_phases = np.asarray(lock_phases, dtype=float)
-    if lock_phases.size == 0 or not np.all(np.isfinite(lock_phases)) or not step > 0 or margin < 0:
-        raise DcoError("a phase sweep needs finite lock phases, a positive step and a margin")
-    low, high = lock_phases.min() - margin, lock_phases.max() + margin
-    return low + step * np.arange(int(math.ceil((high - low) / step - 1e-9)) + 1)
+    if lock_phases.ndim != 1 or lock_phases.size == 0 or not np.all(np.isfinite(lock_phases)) or not margin > 0:
+        raise DcoError("bracketed phases need finite lock phases and a positive margin")
+    return np.unique(np.concatenate([[lock_phases.min() - margin], lock_phases, [lock_phases.max() + margin]]))
 
 
 def at_phase(pulses, phase):

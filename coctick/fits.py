@@ -3,6 +3,7 @@
 import concurrent.futures
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -14,25 +15,57 @@ F_REF = 250e6
 TARGET_HZ = 5.0e9
 N_VALUES = (16, 18, 20, 22, 24)
 PULSE_N = N_VALUES
-# Runs of one stage at once, so no run waits for another
-PARALLEL = 10
-CAP_POINTS = ((0, 32), (21, 32), (42, 32), (63, 32), (32, 16), (32, 48))
-# Measuring window of a group point: about two and a half periods of the group's slowest band at ss
-GROUP_WINDOW = (0.6e-9, 0.9e-9, 1.3e-9, 2.1e-9)
-GROUP_SETTLE = 0.8e-9
+# Runs of one stage at once, so no run waits for another; COCTICK_FIT_PARALLEL lowers it on a shared machine
+PARALLEL = int(os.environ.get("COCTICK_FIT_PARALLEL", "10"))
+# Group points, fastest first: three capacitor codes and three integral codes fix the four terms of the group fit
+CAP_POINTS = ((0, 32), (32, 16), (32, 48), (63, 32))
+# Ring settling in ring periods, from the model bench's decks at tt in the CI run of 41347a3: from the start state
+# the second period lies within 0.02 ps of the settled one; after a code change the period that holds the change
+# is followed by one within 1 ps and then by settled ones within 0.01 ps, so a window that opens two periods
+# after the change counts settled periods alone
+HEAD_PERIODS = 2.5
+SWITCH_PERIODS = 2.0
+# The group runs only steer the logic's band search, and 0.1 ps is a tenth of a capacitor step, so a group point
+# settles 1.5 periods after a code change and is timed over 1.5 periods on six edge trains: at tt, ss and ff the
+# points lay within 0.09 ps of the longer decks of the CI run of 41347a3
+GROUP_SWITCH = 1.5
+GROUP_PERIODS = 1.5
+# Ring periods in s at capacitor codes 0 and 63, integral 32, of each group at tt (the group fits of the CI run of
+# 41347a3), and each corner's period against tt, the slower end of its four groups; an unknown corner takes the
+# slowest, so its windows hold more periods rather than fewer
+GROUP_ENDS_TT = ((92.9e-12, 162.6e-12), (148.0e-12, 242.5e-12), (223.8e-12, 352.0e-12), (333.0e-12, 511.9e-12))
+CORNER_SLOWING = {"ff": 0.63, "tt": 1.0, "ss": 1.64}
 # The group runs only steer the logic's band search, whose chosen band is measured again at the loop
 # setting, so they run at the DCO bench's faster setting: trapezoidal steps with ngspice's own tolerances.
 GROUP_OPTIONS = ""
 PROBES = ("v(xdco.n1)", "v(xdco.n2)")
 TRIM_BITS = 5
-# ptrim of the first pulse response, before the logic has trimmed: the middle of the code range
+# The trim band's integral codes 16 and 48 set the loop's lock code: the period at each code is timed over 4
+# periods on six edge trains, within 0.005 ps, about 0.1 integral unit
+UNIT_PERIODS = 4.0
+# The smallest held step is 2.4 ps, and 2 periods on six edge trains time each point within 0.01 ps, 0.4 % of it
+HELD_PERIODS = 2.0
+# Held steps are differences within one deck, so the held deck takes a charge tolerance 100 times looser than the
+# loop's, which halves it: the ring's period moves 700 ppm and each step 0.2 % or less against the loop setting at
+# tt, ss and ff. ngspice's own tolerances collapsed its time step at tt, and chgtol 1e-15 at ss and ff.
+HELD_OPTIONS = ".options method=trap abstol=1e-13 chgtol=1e-16 klu"
+# A held DN code slows the ring by up to 1.35 times, so its window is that much longer
+DN_STRETCH = 1.35
+# Another band's integral line sets that N's integral gain: codes 16 and 48, each timed over 3 periods, give the
+# unit step within 1 %
+BAND_PERIODS = 3.0
+# ptrim of the first cold start's pulse entry, before the logic has trimmed: the middle of the code range
 START_PTRIM = 16
-# Widths of the pulse curves: the loop's errors in lock are a few picoseconds, and wider pulses extend the curve
-PULSE_WIDTHS = (1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
+# Widths of the pulse curves: the loop's errors in lock are a few picoseconds, the curves bend most below 10 ps,
+# and past 20 ps the model and the plant carry the curve on at its slope
+PULSE_WIDTHS = (1e-12, 2e-12, 5e-12, 10e-12, 20e-12)
 # Decks of one pulse response, side by side. Each deck pays the idle head again, and its later pulses land
 # further from the lock phase as the kicks add up, so two decks are a compromise between CPU time and aim.
 PULSE_PARTS = 2
-SAMPLER_DELTAS = np.arange(-10e-12, 10.01e-12, 0.5e-12)
+# Phase errors of the sampler sweep: 0.5 ps apart within 2 ps of zero, where the flip lies, so the offset is found
+# within 0.25 ps; coarser out to 10 ps, where the PFD's windows give the line of its zero
+SAMPLER_DELTAS = np.array([-10e-12, -7.5e-12, -5e-12, -3e-12, *np.arange(-2e-12, 2.01e-12, 0.5e-12), 3e-12, 5e-12,
+                           7.5e-12, 10e-12])
 # Sweep the sampler at 1 GHz: each decision settles within a tenth of a period, so only the run is shorter
 SAMPLER_PERIOD = 1e-9
 SAMPLER_START = 0.5e-9
@@ -232,10 +265,14 @@ def divider_delay_from_edges(ring_edges, div_edge, period_s):
 # Decks
 
 def run_points(vdd, folder, name, segments, max_step, options):
-    """[(frequency, power)] of each (levels, settle, window) segment from one transient, timed on three ring nodes."""
+    """[(frequency, power)] of each (levels, settle, window) segment from one transient, timed on three ring nodes.
+
+    The first segment's settle runs from the start state at time 0.
+    """
 
     def attempt(step):
-        body, windows = dco.stepped_body(vdd, segments, step=step, data=f"{name}.txt", probes=PROBES, extra=[options])
+        body, windows = dco.stepped_body(vdd, segments, step=step, start=0.0, data=f"{name}.txt", probes=PROBES,
+                                         extra=[options])
         ngspice.simulate(body, folder, name)
         data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(PROBES))
         return dco.window_figures(data, windows, vdd)
@@ -267,42 +304,55 @@ def group_step(corner):
     return 3e-12 if corner == "ff" else 4e-12
 
 
-def group_run(vdd, folder, group, setting):
-    """Measured (c, i, period) points of one drive group, as two decks side by side."""
+def group_guess(corner, group, cap):
+    """Expected ring period in s of a group at a capacitor code and integral 32, from GROUP_ENDS_TT."""
+    if not 0 <= group < dco.GROUPS or not 0 <= cap < dco.CAPS:
+        raise FitError(f"group {group}, capacitor code {cap} is out of range")
+    fast, slow = GROUP_ENDS_TT[group]
+    slowing = CORNER_SLOWING.get(corner, max(CORNER_SLOWING.values()))
+    return slowing * (fast + (slow - fast) * cap / (dco.CAPS - 1))
+
+
+def settled_segments(plan, guesses, windows, switch):
+    """(levels, settle, window) segments: the first settles HEAD_PERIODS from the start state, the others `switch`
+    periods after their code change; guesses and windows give each segment's period and its window in periods."""
+    return [(levels, (HEAD_PERIODS if index == 0 else switch) * guess, window * guess)
+            for index, (levels, guess, window) in enumerate(zip(plan, guesses, windows))]
+
+
+def group_run(vdd, folder, group, setting, corner):
+    """Measured (c, i, period) points of one drive group, from one deck."""
     options, max_step = setting
-    window = GROUP_WINDOW[group]
-    halves = (CAP_POINTS[:3], CAP_POINTS[3:])
-    jobs = []
-    for half, points in enumerate(halves):
-        segments = [(dco.levels(group * dco.CAPS + cap, integral), GROUP_SETTLE if index == 0 else 0.5 * window, window)
-                    for index, (cap, integral) in enumerate(points)]
-        jobs.append((run_points, (vdd, folder, f"fit_group{group}_{half}", segments, max_step, options)))
-    found = [result for results in parallel(jobs) for result in results]
+    plan = [dco.levels(group * dco.CAPS + cap, integral) for cap, integral in CAP_POINTS]
+    guesses = [group_guess(corner, group, cap) for cap, _ in CAP_POINTS]
+    segments = settled_segments(plan, guesses, [GROUP_PERIODS] * len(plan), GROUP_SWITCH)
+    found = run_points(vdd, folder, f"fit_group{group}", segments, max_step, options)
     points = [(cap, integral, 1 / frequency) for (cap, integral), (frequency, _) in zip(CAP_POINTS, found)]
     log(f"group {group}: periods " + ", ".join(f"{p * 1e12:.2f}" for _, _, p in points) + " ps")
     return points
 
 
 def trim_run(vdd, folder, band, guess_period, setting):
-    """Integral codes 16 and 48, then idle, DN held and UP held for each ptrim bit alone, on one band.
+    """{(kind, key): period} of one band: ("unit", 16) and ("unit", 48) from one deck at `setting`, and ("idle", 0),
+    ("dn", bit) and ("up", bit) for each ptrim bit alone from another at HELD_OPTIONS, side by side.
 
-    The integral codes and each bit run as decks of their own, side by side.
+    The ring's idle period does not follow ptrim (the CI run of 41347a3 found ptrim 4 and 16 within 0.01 ps at tt),
+    so one idle point at integral 32 serves every bit.
     """
-    window = 4 * guess_period
-    long_window = 10 * guess_period
-    parts = [[("unit", 16, dco.levels(band, 16), long_window), ("unit", 48, dco.levels(band, 48), long_window)]]
+    units = [("unit", 16, dco.levels(band, 16), UNIT_PERIODS), ("unit", 48, dco.levels(band, 48), UNIT_PERIODS)]
+    held = [("idle", 0, dco.levels(band, 32), HELD_PERIODS)]
     for bit in range(TRIM_BITS):
         ptrim = 1 << bit
-        parts.append([("idle", bit, dco.levels(band, 32, ptrim), window),
-                      ("dn", bit, dco.levels(band, 32, ptrim, dn=1), 1.5 * window),
-                      ("up", bit, dco.levels(band, 32, ptrim, up=1), window)])
+        held += [("dn", bit, dco.levels(band, 32, ptrim, dn=1), HELD_PERIODS * DN_STRETCH),
+                 ("up", bit, dco.levels(band, 32, ptrim, up=1), HELD_PERIODS)]
+    options, max_step = setting
     jobs = []
-    for name, plan in zip(["fit_trim_unit"] + [f"fit_trim_bit{bit}" for bit in range(TRIM_BITS)], parts):
-        segments = [(levels, GROUP_SETTLE if index == 0 else 0.3e-9, span)
-                    for index, (*_, levels, span) in enumerate(plan)]
-        jobs.append((run_points, (vdd, folder, name, segments, setting[1], setting[0])))
+    for name, plan, deck_options in (("fit_trim_unit", units, options), ("fit_trim_held", held, HELD_OPTIONS)):
+        segments = settled_segments([levels for *_, levels, _ in plan], [guess_period] * len(plan),
+                                    [window for *_, window in plan], SWITCH_PERIODS)
+        jobs.append((run_points, (vdd, folder, name, segments, max_step, deck_options)))
     found = {}
-    for plan, result in zip(parts, parallel(jobs)):
+    for plan, result in zip((units, held), parallel(jobs)):
         found.update({(kind, key): 1 / frequency for (kind, key, *_), (frequency, _) in zip(plan, result)})
     return found
 
@@ -311,8 +361,8 @@ def band_run(vdd, folder, band, guess_period, setting):
     """Measured [band, integral, period] points at integral codes 16 and 48 on one band."""
     options, max_step = setting
     codes = (16, 48)
-    segments = [(dco.levels(band, code), GROUP_SETTLE if index == 0 else 0.3e-9, 10 * guess_period)
-                for index, code in enumerate(codes)]
+    segments = settled_segments([dco.levels(band, code) for code in codes], [guess_period] * len(codes),
+                                [BAND_PERIODS] * len(codes), SWITCH_PERIODS)
     found = run_points(vdd, folder, f"fit_band{band}", segments, max_step, options)
     return [[band, code, 1 / frequency] for code, (frequency, _) in zip(codes, found)]
 
@@ -443,7 +493,7 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
     if div.size == 0:
         raise FitError(f"{name}: no divider edge after one reset release")
     delay, count = divider_delay_from_edges(ring[ring < div[0]], float(div[0]), period_s)
-    path = pfd_delay(div[:1], measure.crossings(time, data[:, 7], vdd / 2), 0.5 * period_s)
+    path = pfd_delay(div[:1], measure.crossings(time, data[:, 7], vdd / 2), period_s)
     log(f"divider delay {delay * 1e12:.1f} ps, first edge {count} ring cycles after the first ring edge; "
         f"div_clk to dnp {path * 1e12:.1f} ps")
     return delay, delay + path
@@ -552,15 +602,41 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
+def held_pulse(tables, n, band, ptrim=START_PTRIM, width=PULSE_WIDTHS[-1]):
+    """A pulse entry made from the held steps alone, for the first cold start, which only chooses band and ptrim.
+
+    A pulse of width w holds its step for w, so DN retards the ring by w * step / (period + step) and UP advances it by
+    w * (period / (period + step) - 1), with the steps of the bits set in ptrim, the period at integral 32 and no kick
+    of the pair. The plant carries the curve on at the same slope, as it does past any measured curve.
+    """
+    if not 0 < ptrim < 32 or not width > 0:
+        raise FitError(f"a held-step pulse entry needs a ptrim of 1 to 31 and a positive width: {ptrim}, {width}")
+    ring = period(tables, band, 32)
+    steps = {}
+    for key in ("dn_step_s", "up_step_s"):
+        values = [float(tables[key][bit]) for bit in range(TRIM_BITS) if (ptrim >> bit) & 1]
+        if not all(map(math.isfinite, values)):
+            raise FitError(f"{key} is not finite")
+        steps[key] = sum(values)
+    dn, up = steps["dn_step_s"], steps["up_step_s"]
+    if not (dn > 0 > up and ring + up > 0):
+        raise FitError(f"held steps DN {dn:.3e} s and UP {up:.3e} s do not slow and speed a {ring:.3e} s ring")
+    entry = {"n": int(n), "band": int(band), "ptrim": int(ptrim), "width_s": [0.0, float(width)],
+             "up_correction_s": [0.0, width * (ring / (ring + up) - 1.0)],
+             "dn_correction_s": [0.0, width * dn / (ring + dn)], "pair_advance_s": 0.0, "source": "held steps"}
+    check_pulse(entry)
+    return entry
+
+
 def block_fits(vdd, folder, corner):
-    """Tables from the group, sampler, divider and trim-band runs, with a first pulse entry at the trim band."""
+    """Tables from the group, sampler, divider and trim-band runs, with a first pulse entry from the held steps."""
     setting = loop_setting()
-    log(f"corner {corner}: group runs (two decks a group, trapezoidal with ngspice's tolerances, max step "
+    group_setting = (GROUP_OPTIONS, group_step(corner))
+    log(f"corner {corner}: group runs (one deck a group, trapezoidal with ngspice's tolerances, max step "
         f"{group_step(corner) * 1e12:.1f} ps), sampler and divider runs ({setting[0]}, max step "
         f"{setting[1] * 1e12:.1f} ps) side by side")
     # Start the longest runs first
-    group_setting = (GROUP_OPTIONS, group_step(corner))
-    found = parallel([(group_run, (vdd, folder, group, group_setting)) for group in reversed(range(dco.GROUPS))]
+    found = parallel([(group_run, (vdd, folder, group, group_setting, corner)) for group in reversed(range(dco.GROUPS))]
                      + [(finer, (sampler_run, vdd, folder, setting)), (finer, (divider_run, vdd, folder, setting))])
     group_points = found[:dco.GROUPS][::-1]
     (offset, overlap, zero), (delay, lock_delay) = found[dco.GROUPS], found[dco.GROUPS + 1]
@@ -569,19 +645,15 @@ def block_fits(vdd, folder, corner):
     groups = [dict(drive=group, **group_fit(points)) for group, points in enumerate(group_points)]
     band = nearest_band(groups, 1 / TARGET_HZ)
     guess = period({"groups": groups}, band, 32)
-    log(f"trim band {band} near {1 / guess / 1e9:.3f} GHz; held steps and a first pulse response at ptrim "
-        f"{START_PTRIM}")
+    log(f"trim band {band} near {1 / guess / 1e9:.3f} GHz: integral line and held steps")
 
-    # Hold each ptrim bit and take a first pulse response on the trim band
-    held, first_pulse = parallel([
-        (trim_run, (vdd, folder, band, guess, setting)),
-        (pulse_entry, (vdd, folder, "fit_pulse_start", round(1 / (guess * F_REF)), band, 32, START_PTRIM, overlap,
-                       guess, lock_delay))])
+    # Hold each ptrim bit on the trim band
+    held = trim_run(vdd, folder, band, guess, setting)
     unit = (held[("unit", 48)] - held[("unit", 16)]) / 32
     if not unit > 0:
         raise FitError(f"band {band}: integral code 48 is not slower than 16")
     groups[band // dco.CAPS]["unit_step_s"] = unit
-    idle = [held[("idle", bit)] for bit in range(TRIM_BITS)]
+    idle = [held[("idle", 0)]] * TRIM_BITS
     dn = held_steps(idle, [held[("dn", bit)] for bit in range(TRIM_BITS)])
     up = held_steps(idle, [held[("up", bit)] for bit in range(TRIM_BITS)])
     log(f"band {band}: unit {unit * 1e15:.1f} fs, held DN steps " + ", ".join(f"{v * 1e12:.2f}" for v in dn)
@@ -590,11 +662,12 @@ def block_fits(vdd, folder, corner):
     group_table = [[group * dco.CAPS + cap, integral, value] for group, found_points in enumerate(group_points)
                    for cap, integral, value in found_points]
     points = [[band, 16, held[("unit", 16)]], [band, 48, held[("unit", 48)]]]
-    return {"source": f"transistors: model-bench fits at {corner}", "corner": corner, "f_ref_hz": F_REF,
-            "groups": groups, "group_points": group_table, "points": points, "trim_band": band,
-            "dn_step_s": dn.tolist(), "up_step_s": up.tolist(),
-            "pulse": [first_pulse], "sampler_offset_s": offset, "div_delay_s": delay, "pfd_overlap_s": overlap,
-            "pfd_zero_s": zero, "lock_delay_s": lock_delay}
+    tables = {"source": f"transistors: model-bench fits at {corner}", "corner": corner, "f_ref_hz": F_REF,
+              "groups": groups, "group_points": group_table, "points": points, "trim_band": band,
+              "dn_step_s": dn.tolist(), "up_step_s": up.tolist(), "sampler_offset_s": offset,
+              "div_delay_s": delay, "pfd_overlap_s": overlap, "pfd_zero_s": zero, "lock_delay_s": lock_delay}
+    tables["pulse"] = [held_pulse(tables, round(1 / (guess * F_REF)), band)]
+    return tables
 
 
 def cold_start(tables_path, n_values, folder):
@@ -621,13 +694,18 @@ def cold_start(tables_path, n_values, folder):
 
 
 def characterise(vdd, folder, corner, n_values=N_VALUES, pulse_n=PULSE_N):
-    """(tables, cold-start result) at one corner: block fits, cold start, then the pulse responses at the trimmed codes."""
+    """(tables, cold-start result) at one corner: block fits, cold start, then the pulse responses at the trimmed codes.
+
+    The first cold start runs on a pulse entry made from the held steps, since it only chooses each N's band and
+    ptrim (on the CI run of 41347a3's tables it chose the same band and ptrim at every N and corner as a measured
+    entry did), and every pulse entry of the final tables is measured at the codes it chose.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     setting = loop_setting()
     tables = block_fits(vdd, folder, corner)
     start_path = write_tables(tables, folder / "tables_start.json")
-    log(f"cold start at N = {list(n_values)} on {start_path.name}")
+    log(f"cold start at N = {list(n_values)} on {start_path.name}, with pulses from the held steps")
     started = cold_start(start_path, n_values, folder / "coldstart_start")
 
     # Measure the pulse response and the band's own line at each chosen N

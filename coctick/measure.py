@@ -319,27 +319,6 @@ def divider_windows(div_edges, dco_edges):
     return div_edges - delay - 0.5 * period
 
 
-def restart_edge(release, ring_edges, q2_edges):
-    """Index of the ring edge that makes the prescaler's first edge after the divider reset falls at `release`.
-
-    That is the last ring edge before the first q2 edge after release. It must itself come after the
-    release, because the prescaler cannot toggle in reset.
-    """
-    ring_edges = _series("ring_edges", ring_edges, 2, increasing=True)
-    q2_edges = _series("q2_edges", q2_edges, 1, increasing=True)
-    release = float(release)
-    if not math.isfinite(release):
-        raise ValueError(f"release must be finite, not {release!r}")
-    later = q2_edges[q2_edges > release]
-    if not later.size:
-        raise ValueError("the prescaler made no edge after the release")
-    index = int(np.searchsorted(ring_edges, later[0])) - 1
-    if index < 0 or ring_edges[index] <= release:
-        raise ValueError(f"no ring edge lies between the release at {release:.4e} s and the first prescaler edge "
-                         f"at {later[0]:.4e} s")
-    return index
-
-
 def buffer_delay(source_edges, buffered_edges):
     """Median delay from each source edge to the first buffered edge after it.
 

@@ -14,8 +14,10 @@ from coctick import dco, fits, ngspice
 BOLTZMANN = 1.380649e-23
 RING_NODES = ("n1", "n2", "ring")
 
-# Transient setting of the ring runs: the kick-free drift stays near 1 fs at this step
-RING_STEP = 1e-12
+# Max step of the ring runs, the head and the kicks alike: against 1 ps it moved the ISF's rms by 0.1 %, its dc
+# by 0.008 and the white and flicker coefficients by 0.2 % and 0.4 % (tt, band 98), far inside the jitter row's
+# margin, and the kick-free drift stays near 1 fs against kicks of up to 300 fs
+RING_STEP = 2e-12
 RING_SETTLE = 0.4e-9
 # Stored head of the kick-free run: every node over this many periods after the settling time
 HEAD_PERIODS = 3.0
@@ -45,7 +47,8 @@ NOISE_OPTIONS = ".options rshunt=1e10 noklu"
 # Block benches
 F_REF = 250e6
 SAMPLER_DELTAS = (8e-12, 8e-12, -8e-12)
-BLOCK_STEP = 1e-12
+# Max step of the block runs: against 1 ps it moved each block's edge noise by 2.6 % or less (divm; tt)
+BLOCK_STEP = 2e-12
 DIVIDER_PERIOD = 200e-12
 DIVIDER_M = 10
 LOOK_BACK = 150e-12

@@ -325,6 +325,20 @@ status comes from the runs named in each row.
      - Built. ``model`` bench, CI run of this change: bandwidth 13.30 MHz at tt (met), 5.83 at ss and
        22.57 at ff (listed); peaking 0.48, 1.18 and 0.34 dB at KI = 10 (met); ``ki_register`` margin
        2, 0, 2.
+   * - R26
+     - The model comparisons were judged on the compare that carries the stimulus (a model with no
+       proportional path scored 4.9 % against 3.6 %) and charged every per-cycle model error to
+       the integral step; the quiet runs drifted 1.1 to 1.5 ps a cycle.
+     - blocker
+     - Three hold runs a corner from one placed edge, started at the loop's own lock code; each
+       response is a stimulated run less the unstimulated one, judged over compares 1 to 5 on the
+       proportional path's correction; the same model with its proportional gain at 0, 0.5 and 2
+       times is scored beside it.
+     - ``loop`` bench hold runs, every corner: ``phase_step_err_pct``, ``int_step_err_pct``, the
+       ``*_gain0``, ``*_gain_half`` and ``*_gain2`` scores, the project's rows ``hold_drift``,
+       ``phase_step_can_fail`` and ``int_step_can_fail``, and each compare's error change split into
+       jump, period and divider delay against the model.
+     - RESULT_R26
    * - R27
      - The fits' pulses landed at 0, 1/12, 1/6 and 1/4 of a period from wherever the ring started,
        while in lock every window lands at one phase.
@@ -334,6 +348,15 @@ status comes from the runs named in each row.
      - ``model`` and ``loop`` bench fits (``fit_pulse_n*`` print the landing), ``dco`` bench sweep.
      - Built. Fit pulses landed within 0.005 to 0.053 of a period of their phase in the ``model``
        bench design runs.
+   * - R28
+     - The ``loop`` bench copied the ``model`` bench's fit decks through a run cache, so one
+       bench's figures came from another's runs.
+     - major
+     - No shared runs and no run priorities; the ``loop`` bench runs only the fits its N = 20
+       point needs; each fit and table deck shortened to what its figure needs.
+     - Read: ``coctick/ngspice.py`` runs every deck in its own bench folder
+       (``tests/test_ngspice.py`` runs one deck in two folders and counts two runs); CI time.
+     - RESULT_R28
    * - R35
      - The lock phase moves with N by more than the sixth of a period over which the nodes
        repeat, so one N's curve says nothing of the worst N.
@@ -344,6 +367,15 @@ status comes from the runs named in each row.
      - ``loop`` bench ``lock_phase_gap``, every corner; ``dco`` bench lock-phase figures.
      - Built. CI run of this change: gap -0.002 at tt, +0.013 at ss and -0.006 at ff; a tt design run
        read 0.043 before the divider fit took the ring's edge rate.
+   * - R36
+     - Scored on r(k), the integral step's first compares are mostly the open-loop ramp: a
+       half-gain model scored 9 % and a model with no proportional path 19 % at K = 0.14.
+     - blocker
+     - Score the correction k r(1) - r(k); the unstimulated hold run doubles as the quiet run, so a
+       corner keeps three runs.
+     - ``loop`` bench, every corner, with the 0, 0.5 and 2 times scores printed;
+       ``tests/test_hold.py`` (known answers at gains 0, 1 and 2, both orders, garbled input).
+     - RESULT_R36
    * - R37
      - The array's tolerances compounded to K from 0.11 to 0.34, and g = 4 peaked by 11 dB with the
        estimated noise.

@@ -340,6 +340,18 @@ def test_pulse_plan_lands_divider_edge_on_phase():
     assert dco.divider_side_edge(dn) - dn[3] == pytest.approx(dco.PULSE_RAMP / 2)
 
 
+def test_pulse_plan_takes_a_wrapped_phase_a_period_later():
+    period = 200e-12
+    # 0.9 then 0.1: the second point's pulses come a period later than their slots alone would put them
+    plan = plan_of([0.0], [0.9, 0.1], period)
+    rises = [dco.divider_side_edge(pulse) for pulse in plan]
+    assert rises[2] - rises[1] == pytest.approx((2 + 0.2) * period)
+    assert rises[2] == pytest.approx(1e-9 + (2 * 2 + 1 + 0.1) * period)
+    # A drop of less than half a period keeps its slot
+    plan = plan_of([0.0], [0.6, 0.2], period)
+    assert dco.divider_side_edge(plan[2]) == pytest.approx(1e-9 + (2 * 2 + 0.2) * period)
+
+
 def test_pulse_plan_garbled_raises():
     with pytest.raises(dco.DcoError):
         plan_of([5e-12], [1.2])
@@ -528,16 +540,19 @@ def test_overlap_from_garbled_raises():
         dco.overlap_from({"wup": -30e-12, "wdn": 30e-12})
 
 
-def test_sweep_phases_cover_the_span_across_a_period():
-    # ss-like lock phases run past one period: the sweep stays in order
-    phases = dco.sweep_phases([0.75, 1.13], 0.05, 0.05)
-    assert phases[0] == pytest.approx(0.70)
-    assert phases[-1] == pytest.approx(1.20)
-    assert np.all(np.diff(phases) == pytest.approx(0.05))
+def test_bracketed_phases_cover_the_lock_phases_across_a_period():
+    # ss-like lock phases run past one period: the phases stay in order, with one margin beyond each end
+    phases = dco.bracketed_phases([0.85, 0.75, 1.13], 0.05)
+    assert phases == pytest.approx([0.70, 0.75, 0.85, 1.13, 1.18])
+    # Check that a wider margin moves only the outer phases, the low one down
+    wide = dco.bracketed_phases([0.75, 0.85, 1.13], 0.1)
+    assert wide == pytest.approx([0.65, 0.75, 0.85, 1.13, 1.23])
+
+
+@pytest.mark.parametrize("lock, margin", [([], 0.05), ([0.5], 0.0), ([0.5, math.nan], 0.05), ([[0.5]], 0.05)])
+def test_bracketed_phases_garbled_fails(lock, margin):
     with pytest.raises(dco.DcoError):
-        dco.sweep_phases([], 0.05, 0.05)
-    with pytest.raises(dco.DcoError):
-        dco.sweep_phases([0.5], 0.0, 0.05)
+        dco.bracketed_phases(lock, margin)
 
 
 def swept(unwrapped, landings, scale):

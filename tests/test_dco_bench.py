@@ -65,3 +65,46 @@ def test_lock_figures_outside_the_sweep_fails():
     pulses = straight_pulses([0.6, 0.7], [(0.2, 0.2), (0.2, 0.2)])
     with pytest.raises(dco.DcoError):
         bench.lock_figures(pulses, {16: 0.8}, 0.2)
+
+
+def test_finer_runs_once_more_with_gear_at_half_the_step_on_a_collapse():
+    calls = []
+
+    def collapsing(value, step, method="trap"):
+        calls.append((step, method))
+        if method == "trap":
+            raise bench.ngspice.SimulationError("deck: 'Timestep too small'")
+        return value * step
+
+    assert bench.finer(collapsing, 4e-12, 2.0) == pytest.approx(4e-12)
+    assert calls == [(4e-12, "trap"), (2e-12, "gear")]
+
+
+def test_finer_keeps_a_deck_set_to_gear_and_halves_its_step():
+    calls = []
+
+    def first_collapses(step, method="trap"):
+        calls.append((step, method))
+        if len(calls) == 1:
+            raise bench.ngspice.SimulationError("deck: 'Timestep too small'")
+        return step
+
+    assert bench.finer(first_collapses, 3e-12, method="gear") == pytest.approx(1.5e-12)
+    assert calls == [(3e-12, "gear"), (1.5e-12, "gear")]
+
+
+def test_finer_passes_other_failures_and_a_second_collapse():
+    def broken(step, method="trap"):
+        raise bench.ngspice.SimulationError("deck: 'no such command'")
+
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.finer(broken, 4e-12)
+    calls = []
+
+    def always(step, method="trap"):
+        calls.append(method)
+        raise bench.ngspice.SimulationError("deck: 'Timestep too small'")
+
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.finer(always, 4e-12)
+    assert calls == ["trap", "gear"]

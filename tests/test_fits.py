@@ -236,3 +236,95 @@ def test_band_line_prefers_measured_points():
     tables["points"] = [[114, 16, 203e-12], [114, 48, 201e-12]]
     with pytest.raises(fits.FitError):
         fits.band_line(tables, 114)
+
+
+def test_held_pulse_known_answer():
+    tables = made_up_tables()
+    ring = fits.period(tables, 114, 32)
+    entry = fits.held_pulse(tables, 20, 114, ptrim=16, width=20e-12)
+    # Bit 4 alone: DN slows the ring by 16 ps, UP speeds it by 15 ps
+    assert entry["width_s"] == [0.0, 20e-12]
+    assert entry["dn_correction_s"][1] == pytest.approx(20e-12 * 16e-12 / (ring + 16e-12))
+    assert entry["up_correction_s"][1] == pytest.approx(20e-12 * (ring / (ring - 15e-12) - 1))
+    assert entry["up_correction_s"][1] > entry["dn_correction_s"][1] / 2 > 0
+    assert fits.held_pulse(tables, 20, 114, ptrim=3)["dn_correction_s"][1] == pytest.approx(
+        fits.PULSE_WIDTHS[-1] * 3e-12 / (ring + 3e-12))
+
+
+def test_held_pulse_garbled_fails():
+    tables = made_up_tables()
+    with pytest.raises(fits.FitError):
+        fits.held_pulse(tables, 20, 114, ptrim=0)
+    swapped = made_up_tables()
+    swapped["dn_step_s"], swapped["up_step_s"] = swapped["up_step_s"], swapped["dn_step_s"]
+    with pytest.raises(fits.FitError):
+        fits.held_pulse(swapped, 20, 114)
+    broken = made_up_tables()
+    broken["dn_step_s"][4] = float("nan")
+    with pytest.raises(fits.FitError):
+        fits.held_pulse(broken, 20, 114)
+
+
+def test_group_guess_scales_by_corner():
+    slow = fits.GROUP_ENDS_TT[3][1]
+    assert fits.group_guess("tt", 3, 63) == pytest.approx(slow)
+    assert fits.group_guess("ff", 3, 63) == pytest.approx(0.63 * slow)
+    middle = 0.5 * sum(fits.GROUP_ENDS_TT[1])
+    assert fits.group_guess("ss", 1, 31.5) == pytest.approx(1.64 * middle)
+    assert fits.group_guess("tt", 0, 0) < fits.group_guess("tt", 0, 63) < fits.group_guess("tt", 3, 0)
+    with pytest.raises(fits.FitError):
+        fits.group_guess("tt", 4, 0)
+    with pytest.raises(fits.FitError):
+        fits.group_guess("tt", 0, 64)
+
+
+def test_group_guess_takes_the_slowest_for_an_unknown_corner_in_either_order(monkeypatch):
+    expected = 1.64 * fits.GROUP_ENDS_TT[2][0]
+    assert fits.group_guess("hot", 2, 0) == pytest.approx(expected)
+    monkeypatch.setattr(fits, "CORNER_SLOWING", dict(reversed(list(fits.CORNER_SLOWING.items()))))
+    assert fits.group_guess("hot", 2, 0) == pytest.approx(expected)
+
+
+def test_settled_segments_known_answer():
+    plan = [{"a": 0}, {"a": 1}, {"a": 2}]
+    segments = fits.settled_segments(plan, [100e-12, 200e-12, 300e-12], [2.0, 3.0, 4.0], 1.5)
+    assert [levels for levels, _, _ in segments] == plan
+    assert [settle for _, settle, _ in segments] == pytest.approx([fits.HEAD_PERIODS * 100e-12, 300e-12, 450e-12])
+    assert [window for _, _, window in segments] == pytest.approx([200e-12, 600e-12, 1200e-12])
+
+
+def fake_ring(segments):
+    """(frequency, power) of each segment: 200 ps, 0.05 ps a unit from 32, DN bit k +1 ps * 2**k, UP -0.5 ps * 2**k."""
+    found = []
+    for levels, _, _ in segments:
+        integral = sum(levels[f"therm{k}"] for k in range(64))
+        ptrim = sum(levels[f"ptrim{k}"] << k for k in range(5))
+        ring = 200e-12 + 0.05e-12 * (integral - 32) + (1e-12 * levels["dnp"] - 0.5e-12 * levels["upp"]) * ptrim
+        found.append((1 / ring, 1e-3))
+    return found
+
+
+def test_trim_run_reads_units_and_held_steps(monkeypatch):
+    decks = []
+
+    def run_points(vdd, folder, name, segments, max_step, options):
+        decks.append((name, max_step, options))
+        return fake_ring(segments)
+
+    monkeypatch.setattr(fits, "run_points", run_points)
+    held = fits.trim_run(0.7, "unused", 98, 200e-12, ("loop", 4e-12))
+    assert sorted(decks) == [("fit_trim_held", 4e-12, fits.HELD_OPTIONS), ("fit_trim_unit", 4e-12, "loop")]
+    assert (held[("unit", 48)] - held[("unit", 16)]) / 32 == pytest.approx(0.05e-12)
+    idle = [held[("idle", 0)]] * fits.TRIM_BITS
+    dn = fits.held_steps(idle, [held[("dn", bit)] for bit in range(fits.TRIM_BITS)])
+    up = fits.held_steps(idle, [held[("up", bit)] for bit in range(fits.TRIM_BITS)])
+    assert dn == pytest.approx([1e-12 * 2 ** bit for bit in range(fits.TRIM_BITS)])
+    assert up == pytest.approx([-0.5e-12 * 2 ** bit for bit in range(fits.TRIM_BITS)])
+
+
+def test_sampler_sweep_finds_a_flip_near_zero_within_a_quarter_picosecond():
+    deltas = fits.SAMPLER_DELTAS
+    assert np.all(np.diff(deltas) > 0) and deltas[0] == pytest.approx(-10e-12) and deltas[-1] == pytest.approx(10e-12)
+    for flip in (-1.3e-12, 0.3e-12, 1.9e-12):
+        early = (deltas > flip).astype(int)
+        assert abs(fits.sampler_offset(deltas, early) - flip) <= 0.25e-12 + 1e-18

@@ -439,33 +439,6 @@ def test_divider_windows_garbled():
 
 # Divider restart and buffer delay
 
-def test_restart_edge_known_answer():
-    print("restart edge of a prescaler started by the third ring edge after the release")
-    ring = 1e-9 + 200e-12 * np.arange(40)
-    release = ring[7] + 20e-12
-    q2 = ring[10::2] + 30e-12
-    assert measure.restart_edge(release, ring, q2) == 10
-    assert measure.restart_edge(release, ring, ring[8::2] + 30e-12) == 8
-
-
-def test_restart_edge_ignores_edges_before_the_release():
-    ring = 1e-9 + 200e-12 * np.arange(40)
-    q2 = np.concatenate([ring[2:6:2], ring[9::2]]) + 30e-12
-    assert measure.restart_edge(ring[7] + 20e-12, ring, q2) == 9
-
-
-def test_restart_edge_garbled():
-    ring = 1e-9 + 200e-12 * np.arange(40)
-    with pytest.raises(ValueError):
-        measure.restart_edge(ring[30], ring, ring[:20:2] + 30e-12)
-    with pytest.raises(ValueError):
-        measure.restart_edge(ring[7] + 20e-12, ring, np.array([ring[7] + 25e-12]))
-    with pytest.raises(ValueError):
-        measure.restart_edge(float("nan"), ring, ring[10::2])
-    with pytest.raises(ValueError):
-        measure.restart_edge(ring[7], ring[::-1], ring[10::2])
-
-
 def test_buffer_delay_known_answer():
     print("buffer delay of 37 ps against a 4 ns source")
     source = 1e-9 + 4e-9 * np.arange(5)

@@ -33,6 +33,9 @@ def main():
     test_dir, module, cases = Path(sys.argv[3]).resolve(), sys.argv[4], sys.argv[5:]
     (test_dir / "results.xml").unlink(missing_ok=True)
     python_path = os.pathsep.join([str(ROOT), str(BENCH), os.environ.get("PYTHONPATH", "")])
+    # Put the project on this process's path too: the runner hands the simulator this process's sys.path as
+    # PYTHONPATH over extra_env's, so a run outside signoff run would not find coctick
+    sys.path[:0] = [str(ROOT), str(BENCH)]
     # Select cases by function name, parametrized variants included
     test_filter = None
     if cases:

@@ -188,30 +188,33 @@ run on a patched copy).
 The model (`coctick/model.py`) is a sampled loop with one update per reference cycle. Its inputs
 come from the transistor fits of `coctick/fits.py`, made at the bench's own corner:
 
-| table entry | how it is measured |
-|---|---|
-| period of each drive group against capacitor code and integral code | six points a group, in two decks a group, all side by side, at the DCO bench's setting |
-| integral line of the bands in use | integral codes 16 and 48 on each band |
-| held DN and UP steps of each ptrim bit | the band nearest 5 GHz, one deck a bit |
-| phase correction against exclusive pulse width (1 to 40 ps), UP and DN apart, and the advance of a pulse pair | `coctick.dco.pulse_response` at the band and ptrim of each N from 16 to 24, with every pulse at that N's lock phase, a probe run and two decks each |
-| sampler offset and PFD reset overlap | refbuf, pfd and bbpd with the divider edge swept against the reference, in two interleaved decks |
-| divider delay and the delay on to dnp (t_d) | div2, divm and the PFD from reset on a 5 GHz clock whose ramps take a third of its period, as the ring node's own edges do |
+| table entry | deck and length | accuracy it needs |
+|---|---|---|
+| period of each drive group against capacitor code and integral code | `fit_group0` to `fit_group3`, one deck a group at the DCO bench's setting: 2.5 periods from the start state, then four points (capacitor 0, 32, 63 at integral 32, and integral 16 and 48 at capacitor 32), each 1.5 periods after its code change and timed over 1.5 periods | 0.1 ps, a tenth of a capacitor step: the group runs only steer the logic's band search |
+| integral line of the trim band | `fit_trim_unit`: 2.5 periods, then integral 16 and 48 over 4 periods each, 2 periods after the change, loop setting | 0.005 ps a point, about 0.1 unit of the lock code |
+| held DN and UP steps of each ptrim bit | `fit_trim_held`: one idle point, then DN and UP held for each bit, 2 periods each (DN 1.35 times as long), chgtol 1e-16 | 0.01 ps, 0.4 % of the smallest step; the steps are differences within one deck, and moved 0.2 % or less against the loop setting |
+| integral line of another N's band | `fit_band<b>`: integral 16 and 48 over 3 periods each, loop setting | unit step within 1 % |
+| phase correction against exclusive pulse width (1 to 20 ps), UP and DN apart, and the advance of a pulse pair | `fit_pulse_n<N>` and its probe: `coctick.dco.pulse_response` at the band and ptrim of each N, every pulse at that N's lock phase, 12 pulses in two decks, 2.5 ps step | about 0.05 ps a pulse; past 20 ps the model and the plant carry the curve on at its slope |
+| sampler offset, PFD reset overlap and zero | `fit_sampler_0`, `fit_sampler_1`: refbuf, pfd and bbpd with the divider edge at 17 errors (0.5 ps apart within 2 ps of zero, then 3, 5, 7.5 and 10 ps either side), interleaved, 1 ns a compare | offset within 0.25 ps; the zero's line over 10 ps |
+| divider delay and the delay on to dnp (t_d) | `fit_divider`: div2, divm and the PFD from reset on a 5 GHz clock whose ramps take a third of its period, as the ring node's own edges do | within a picosecond: t_d sets each N's lock phase |
 
-Every deck of one stage runs at once: the stages are the block runs, then the held steps with a
-first pulse response, the cold start, the pulse responses at the chosen codes with the band lines,
-and the cold start again. A pulse response is a probe run and then two decks side by side, each with
-its own idle head (see How the DCO is checked). The fits print the lock phase of each N.
+The ring settles within 0.02 ps by its second period from the start state, and after a code change
+the period that holds the change is followed by one within 1 ps and then by settled ones (model bench
+decks at tt in an earlier CI run), so every window opens two periods after its change. Every deck of
+one stage runs at once: the block runs, then the trim band's decks, the cold start, the pulse
+responses at the chosen codes with the band lines, and the cold start again. The first cold start
+only chooses each N's band and `ptrim`, so it runs on a pulse entry made from the held steps; on the
+tables of an earlier CI run it chose the same band and `ptrim` at every N and corner as a measured
+entry did. A pulse response is a probe run and then two decks side by side, each with its own idle
+head (see How the DCO is checked). The fits print the lock phase of each N.
 
-The group runs only steer the logic's band search, so they use the DCO bench's faster setting
-(trapezoidal steps with ngspice's own tolerances, 4 ps, 3 ps at ff); it puts the ring about 600 ppm
-slower than the loop setting near 5 GHz (ff, one design run). Every fit that sets the all-transistor
-runs' codes keeps the loop setting: the chosen band's own line, the trim band's unit and held steps
-and the divider delay. A band's line takes only points measured at the loop setting, and the loop
-bench refuses a chosen band that has none. The pulse responses, which measure phase shifts, not
-periods, use trapezoidal steps of 2.5 ps with ngspice's own tolerances.
-
-The fit runs yield to the all-transistor runs (priority 5 against 0), except at ff: signoff starts
-the ff loop bench last and its all-transistor runs are the slowest, so its fits gate the end of CI.
+The group runs use the DCO bench's faster setting (trapezoidal steps with ngspice's own tolerances,
+4 ps, 3 ps at ff); it puts the ring about 600 ppm slower than the loop setting near 5 GHz (ff, one
+design run). Every fit that sets the all-transistor runs' codes keeps the loop setting: the chosen
+band's own line, the trim band's unit and the divider delay. A band's line takes only points
+measured at the loop setting, and the loop bench refuses a chosen band that has none. The pulse
+responses, which measure phase shifts, not periods, use trapezoidal steps of 2.5 ps with ngspice's
+own tolerances.
 
 The logic itself chooses the band and `ptrim`: the cocotb bench runs `coctick_ctrl` in Icarus around
 the per-cycle plant (`coctick/plant.py`) built on the same tables, from reset through search, check,
@@ -277,11 +280,8 @@ the noise sources. The phase-noise plot below comes from an earlier `model` benc
 
 Phase noise by source at tt, from that earlier design run (model estimate on transistor noise sources).
 
-The `model` and `loop` benches of one corner make the same fit runs. Each fit deck is keyed by its
-text and the contents of every file it includes (the corner's header, the cells, the models). The
-first bench to reach a deck runs it; the other waits for it and copies its written data and log, and
-its run folder holds a `.shared` note beside the log. A changed netlist, corner or deck runs again.
-The runs live in `build/shared_runs` (`coctick/ngspice.py`); co-simulated decks are never shared.
+Each bench runs every deck it reads itself: the `model` and `loop` benches of one corner make some of
+the same fit runs, and each counts its own. No run is cached or taken from another bench.
 
 ## How the DCO is checked
 
@@ -308,9 +308,9 @@ plus the overlap, the other for the overlap alone) at widths 0, 1, 2, 5, 10 and 
 lands with its divider-side edge (dnp's rise) at a set phase after the ring node's rise, where the
 lock would put it (see Proportional array). The delay from the ring edge to dnp comes from the
 model's divider deck run in this bench (div2, divm and the PFD, clocked with the ring's own edge
-rate), and with it the lock phase of each N. The sweep runs the pulses at phases 0.05 of a period
-apart, from 0.05 below the least lock phase to 0.05 above the largest, at the bench's step (4 ps,
-3 ps at ff), in decks of up to three phases side by side. Every pulse moves the ring, so a probe run
+rate), and with it the lock phase of each N. The sweep aims pulses at each N's lock phase and at
+0.1 of a period below the least and above the largest, seven phases, at a 2 ps step, in decks of up
+to four phases side by side. Every pulse moves the ring, so a probe run
 of the same deck (the idle head, then a width-0 and a 20 ps pulse pair) gives the ring's rises and
 how far a pulse of each direction moves it, and each later pulse is placed on the ring as moved. The
 kick changes sign over the phases, so the placement leaves it out, and a deck's later pulses land
@@ -322,14 +322,26 @@ the kick per pulse pair, K_up and K_dn (the fitted slopes) and their ratio, the 
 incremental gain from 0.5 to 10 ps about its mean, UP and DN together, and K against the held DN
 step at the trim code; then the worst of each over N.
 
-The divider runs use Gear integration, and any other run falls back to it when the time step
-collapses: a static control input, 200 ohm into about 1 fF, is far stiffer than the step, and
-trapezoidal integration rings on it. Gear lengthens the ring period by about 0.5 % at a 4 ps step
-against 0.1 % for trapezoidal steps (idle ring at tt against a 1 ps step, one design run), which
-only the divider counts see.
+The divider runs use Gear integration, which takes no period from the ring, and count two divided
+periods at N = 24 after the first edge. Any other run falls back to Gear at half the step once, and
+says so, when the time step collapses; no deck fell back in the design runs of this change. Gear
+lengthens the ring period by about 0.5 % at a 4 ps step against 0.1 % for trapezoidal steps (idle
+ring at tt against a 1 ps step, one design run), which only the divider counts see.
 
 With wire loads scaled (the stretch point at ss), the bench runs the scan and the band table alone,
-which is all its rows read, at the lowest priority of CI.
+which is all its rows read.
+
+Each deck is as short as its figure allows (design runs of this change):
+
+| deck | length | what it measures | accuracy it needs |
+|---|---|---|---|
+| `scan0` to `scan3` | one run a drive group, 5 or 6 segments of 0.35 to 1.2 ns (1.3 periods of the group's slowest band at ss), 0.8 ns settle where the group or capacitor bit 4 or 5 changes, 4 ps (3 ps at ff) | fmax, fmin, group ends, LSB, band placement | about 0.3 %, enough to place a band within one code (the table adds neighbours) |
+| `table0` to `table3` | one run a drive group, 1.45 periods a band end after 0.06 ns, 2.2 periods on the idle points, 6 ps | band ends: overlap, integral unit, idle shift, power | neighbouring bands alike to about 0.05 %; at 8 ps neighbours moved apart by up to 0.19 % |
+| `dividers0`, `dividers1` | one case a run: 0.3 ns ring start, 0.3 ns reset, then 3.3 times 24 ring periods; Gear at 4 ps (3 ps at ff) | missing or extra divider edges at N = 16 and 24 | every ring edge resolved, 14 steps or more a period at the fastest ring |
+| `held` | idle, held DN (window twice as long), held UP, 2.2 periods each | held steps at `ptrim` 31, the trim code of the sweep | frequency to about 0.1 % |
+| `pulse_probe` | 0.5 ns and 8 periods of idle head, then four probe pulses, 2 ps | idle period, first rise, drift and dnp lag that plan the pulses | landing within a few hundredths of a period |
+| `pulse_0`, `pulse_1` | 7 phases, 12 pulses each, 2 periods apart, 4 phases a deck, 2 ps | UP and DN corrections against width at each lock phase | 0.05 ps a pulse: against 1.5 ps, 2 ps moved 0.04 ps rms, 3 ps 0.13 and 4 ps 0.26 (ss 105 C) |
+| `pfd_overlap` | 4.7 ns, 0.5 ps points, 2 ps maximum step | PFD reset overlap | about 1 ps |
 
 ## Results
 
@@ -601,87 +613,99 @@ earlier output stage (1 and 3 fins); the present stage adds one fin pair of load
 The closed-loop bench (`loop`) runs at every corner in one script:
 
 1. The fits of the `model` bench (see Loop model) with the logic's cold start and the pulse
-   response at N = 20 alone. They give the band, the lock code and the `ptrim` that the logic's
-   own trim chose, the integral unit, the pulse gains and the divider delay. The result at N = 20
-   is the same as in the `model` bench, which runs every N, and the fit runs themselves are shared
-   with it (see Loop model).
+   response at N = 20 alone: the band, the lock code and the `ptrim` that the logic's own trim
+   chose, the integral unit, the pulse curve at N = 20's lock phase and the divider delay. The
+   bench runs these decks itself; no bench reads another bench's runs.
 2. The settling run: the behavioural DCO and dividers fitted in step 1, with transistor refbuf, pfd
    and bbpd and the logic co-simulated. It starts from preset codes with the integral 10 units
    slow, and the reference steps 250 ps early at the first compare after the divider is released,
    so the first compare sees more than 250 ps of phase error. It runs 90 reference cycles and
    judges the last 100 ns.
-3. The all-transistor runs, beside the settling run: every analog block on transistors and the
-   logic co-simulated, started in lock from the codes of step 1. The logic loads the codes on
-   reference edge 0 (1 ns into the run) and releases the dividers on reference edge 1, which these
-   runs bring forward by 2 ns to 3 ns; the ring has settled on the loaded codes 0.8 ns after they
-   change. A pre-run of the same deck to 0.6 ns past the release gives the ring's period and the
-   ring edge that starts the prescaler, and the reference edge after the release is placed on the
-   predicted first divider edge, so the first compare sees a few picoseconds. The divider restart
-   fit behind that prediction runs beside the block fits. Three runs of five compares then go side
-   by side from the same placed edge:
-   - the quiet run, undisturbed: spur and power over the four reference cycles from the placed
-     edge (the spur fit also takes the ring edge on either side, so the edges span four whole
-     reference periods), and the lock phase: where upp and dnp rise within the ring period, after
-     the `ring` node's rise, over its compares. The bench prints dnp's phase (`tr_lock_phase_dnp`)
-     beside the one predicted from its own fitted t_d (`fit_lock_phase`) and the gap between them
-     (`lock_phase_gap`); a gap above 0.03 of a period is listed in `signoff/pending`;
-   - the steps run: the placed edge itself moves 20 ps later (compare 0) and the next 50 ps
-     earlier (compare 1). The sign check judges every compare whose error exceeds the static phase
-     limit (6 ps), which the moves make sure of. A compare's sampled sign is read before the next
-     reference edge, so compares 0 to 3 are judged: `tr_judged_cycles` is held to 4 or more by
-     the project's own row `tr_judged`.
-
-   - the hold run: the logic in hold (integral frozen, proportional path on), from the same placed
-     edge. The reference moves 10 ps later on compare 0, whose reference edge also writes the
-     integral preset one unit down with its override; the logic loads it on the next edge, so the
-     ring runs one unit faster from compare 1 on and compare 2 is the first error it moves. Five
-     compares, as long as the other two runs.
-
-   All three runs give the count check. One run of ten compares at ff ran 40 minutes on a nearly
-   idle machine without finishing and was stopped, so it set the end of CI; the runs side by side
-   cost a pre-release span each.
+3. The all-transistor hold runs, beside the settling run: every analog block on transistors and
+   the logic co-simulated in hold (integral frozen, proportional path on). The logic loads the
+   fitted codes on reference edge 0 (1 ns into the run) and releases the dividers on reference
+   edge 1, which these runs bring forward by 3 ns to 2 ns; the ring has settled on the loaded
+   codes 0.8 ns after they change.
+   - The pre-run runs the same deck at the fitted code with the next reference edge held back
+     0.6 ns, up to the first divider edge. Its ring period between the release and that edge gives
+     the loop's own lock code: the code at which N ring periods and the model's pair change at
+     the PFD's zero make one reference period, with only the ring's period taken from the run
+     (the fits' code was 1 to 1.7 units from it). The reference edge is then placed on the
+     pre-run's first divider edge, through the buffer's delay.
+   - Three runs of six compares go side by side from that placed edge. The release edge writes
+     the integral with its override, so each ring runs at its written code from compare 0 on:
+     the **unstimulated run** at the loop's own lock code, the **phase run** at the same code
+     with the reference 20 ps later on compare 0 and 50 ps earlier on compare 1, and the
+     **integral run** one unit below it. Up to compare 0 the three runs are the same deck; the
+     bench fails unless their compare 0 errors agree (0.05 ps, and 0.5 ps beyond the move).
+   - The unstimulated run gives the count check, spur and power over its five reference cycles
+     (the spur fit also takes the ring edge on either side, so the edges span whole reference
+     periods), the drift (its mean error change a compare, held within 0.3 ps by the project's
+     row `hold_drift`) and the lock phase: where upp and dnp rise within the ring period after the
+     `ring` node's rise. The bench prints dnp's phase (`tr_lock_phase_dnp`) beside the one
+     predicted from its own fitted t_d (`fit_lock_phase`) and the gap between them
+     (`lock_phase_gap`); a gap above 0.03 of a period is listed in `signoff/pending`.
+   - The phase run gives the sign check: every compare whose error exceeds the static phase limit
+     (6 ps), which the moves make sure of. A compare's sampled sign is read before the next
+     reference edge, so compares 0 to 4 are judged: `tr_judged_cycles` is held to 4 or more by the
+     project's own row `tr_judged`.
+   - Every run gives the count check, and the phase and integral runs give the model comparisons.
 
 ### Model against transistors
 
-The loop bench predicts the hold run with the model's per-cycle equation, cycle by cycle:
+The loop bench predicts each hold run with the model's per-cycle equation, compare by compare:
 
-    e[k+1] = e[k] + p(e[k] - z) + N T(c[k]) - T_ref
+    e[k+1] = e[k] + g p(e[k] - z) + N T(c[k]) - T_ref - m[k+1] + h[k] (T(c[k-1]) - T(c[k])) / T(c[k-1])
 
 Here `e[k]` is the error at compare `k` (divider edge less reference edge at the PFD's inputs), `p`
-the phase change of one pulse pair against the PFD's exclusive window, `z` the error at which the
-PFD's UP and DN windows balance, `c[k]` the integral code of the ring cycles after compare `k` and
-`T(c)` the ring period at that code.
+the phase change of one pulse pair against the PFD's exclusive window, `g` its gain (1 for the
+model, 0, 0.5 and 2 for the variants below), `z` the error at which the PFD's UP and DN windows
+balance, `c[k]` the integral code of the ring cycles after compare `k`, `T(c)` the ring period at
+that code and `m[k]` the reference's own move at compare `k`. The last term is the code handover:
+the code changes `h[k] = t_div + t_switch - e[k]` after the ring edge that makes divider edge `k`,
+so the ring runs that long at the code before (for compare 0, the fitted code that every run ran
+before its write).
 
 | input | where it comes from |
 |---|---|
-| `p`, N, band, ptrim, integral unit | the bench's own fits at the corner, as for the model rows (pulse response UP and DN apart, mean over two ring phases) |
-| `c[k]` | the codes the logic drove in the hold run: the thermometer bits around the code and the dither bit, read 0.3 ns after each reference edge; the bench fails unless the whole units step by one where the write puts it |
-| `T(c)` | the ring's period in the hold run between the divider's release and compare 0, before any stimulus or pulse, at the code it ran at, moved by the fitted unit for other codes |
-| `z` | the quiet and steps runs beside it: at each compare, the delay from the rise of `upp` to the rise of `dnp` against the error (slope held within 0.8 to 1.25) |
+| `p`, N, band, ptrim, integral unit | the bench's own fits at the corner, as for the model rows (pulse curve at N = 20's lock phase) |
+| `c[k]` | the codes the logic drove in each run: the thermometer bits around the code and the dither bit, read 0.3 ns after each reference edge; the bench fails unless each run's whole units are those written |
+| `T(c)` | the ring's period between the divider's release and compare 0, before any stimulus or pulse, at the code it ran at, moved by the fitted unit for other codes |
+| `z` | every hold run's compares: the delay from the rise of `upp` to the rise of `dnp` against the error (slope held within 0.8 to 1.25); the phase run gives both signs |
+| `t_div`, `t_switch` | the fitted divider delay; the median delay from a reference edge to a change of the code's bits in the runs |
 
-The period comes from after the release because the running divider loads the ring differently
-from the divider held in reset (about 130 ppm at tt in a design run), and the zero comes from the
-loop because the divider's output stage and the reference buffer give the PFD different edges: the
-sampler fit, which drives both inputs through copies of the reference buffer, puts the zero within
-0.1 ps, while the loop puts it 2.3 to 7.2 ps early (design runs at ff and ss).
+**Definitions.** A response `r[k]` is a stimulated run's error at compare `k` less the
+unstimulated run's, so an error common to both runs (period, zero, kick) cancels; the model's
+response is the difference of its two predictions, both started from the unstimulated run's
+compare 0 error with each run's own codes and moves. Each response is scored on the correction
+the proportional path makes, over compares 1 to 5 (four or more after the stimulus acts):
 
-Between the reference edges of the first tt hold design run (six compares), every ring period from 10.8 to 24 ns was read: the periods alternate by about 50 fs with the divider's load and step once, by about 45 fs, where the integral code steps, so the ring does not saw inside the cycle (transistors). The CI run's hold waveforms were not read that way.
+| figure | correction `C[k]` | score |
+|---|---|---|
+| `phase_step_err_pct` | `-(m[0] + ... + m[k]) - r[k]`: the response with no proportional path, less the response | largest `abs(C_measured[k] - C_model[k])` in % of the largest `abs(C_measured[k])` |
+| `int_step_err_pct` | `k r[1] - r[k]`: the open-loop ramp, less the response | the same |
 
-**Definition.** `phase_step_err_pct` and `int_step_err_pct` are the largest difference between
-the measured and the predicted per-cycle phase errors over the step's judged compares, as a share
-of the step's response peak: the largest difference over the same compares between the model's
-predictions with and without that step. The phase step is predicted from compare 0 and judged over
-compares 0 and 1; the integral step is predicted from compare 1, the last compare before it acts,
-and judged over compares 2 to 4. `int_step_carried_err_pct` carries the prediction from compare 0
-through both steps and is printed for the record.
+Beside each, the bench prints the score of the same model with `g` at 0, 0.5 and 2
+(`*_err_pct_gain0`, `*_gain_half`, `*_gain2`) and the least of them (`*_least_other_pct`), which
+the project's rows `phase_step_can_fail` and `int_step_can_fail` hold above 20 %, so that each
+comparison can fail. A score on the response itself could not: in four compares the open-loop
+ramp dominates an integral step's response, and the stimulus a phase step's first compare.
+
+**Where the model misses.** From each run's own waveforms the bench splits every compare's error
+change into the ring's jump across the pulse (the span between the ring edges that make two
+divider edges, less N periods at the period read between the pulses), the period term (N of those
+periods less the reference period), the divider delay's change, and the reference interval's own
+change, which add up to the error change exactly (the printed residual). It prints the model's
+value of each term from the measured error (jump `p(e - z)` with the handover, which falls within
+the periods the jump spans; period term `N T(c) - T_ref`; delay change 0) and the largest gap of each (`split_jump_gap_ps`, `split_period_gap_ps`,
+`split_delay_gap_ps`).
 
 Every co-simulated run boots the logic with a calibration-bypass start from the fitted codes, in
-run mode or, for the hold run, in hold. The co-simulation wrapper sets the first acquire gain's
-reset value to KI, so that start goes straight to track and the runs start as the checks intend; a
-product start in bypass runs acquire first. The hold run's wrapper also writes the integral preset
-with its override on a given reference edge, set up while the reference is low so that the
-reference edge itself takes the write and no extra clock edge reaches the logic. The
-settling run yields its core to the all-transistor runs beside it (priority 10 against 0).
+run mode for the settling run and in hold for the hold runs. The co-simulation wrapper sets the
+first acquire gain's reset value to KI, so that start goes straight to track and the runs start as
+the checks intend; a product start in bypass runs acquire first. The hold runs' wrapper also writes
+the integral preset with its override on the release edge, set up while the reference is low so
+that the reference edge itself takes the write and no extra clock edge reaches the logic.
 
 ## Simulator speed
 

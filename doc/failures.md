@@ -271,3 +271,13 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: with both paths linearised over the per-cycle loop's own errors at three noise levels, the `model` bench read 5.83 MHz at ss (N = 20, twice the noise) and 22.57 MHz at ff (N = 20, no noise); tt read 13.30 MHz (CI run, model on transistor fits).
 - Cause: the gain over the loop's errors at each N's lock phase runs from 0.12 to 0.20 at ss and 0.21 to 0.42 at ff, while the trim aims every N at one held DN step, a phase average; the array's correction is neither straight nor symmetric at those phases.
 - Fix: none yet; three redesigns of the units (entries above) missed the array's budget, and the row is listed.
+
+## Integral step missed on the code's handover
+- Symptom: with each response taken as a stimulated hold run less the unstimulated one and scored on the correction k r(1) - r(k), the integral step read 26.3 % at tt, 41.2 % at ss and 18.2 % at ff (scratch runs of the three hold runs on the tables of the last CI run, model on transistor fits).
+- Cause: the integral code changes about 20 ps after the reference edge, which comes the divider's delay after the ring edge that makes the divider edge, so the ring still runs about 0.7 of a period at the code before; the model ran all N periods at the new code. The first response r(1) came out 0.03 ps large, and the score multiplies it by k.
+- Fix: the hold prediction carries the handover, the fitted divider delay plus the logic's switching delay read from the runs' code bits, less the error. The same runs then read 18.1 % at tt, 21.7 % at ss and 14.3 % at ff.
+
+## Pulse sweep failed with doubled wires at ss
+- Symptom: `make wire2x` stopped the `dco` bench at ss with doubled wires: at -40 C a pulse's interval held no ring edge ("no edge between 16.70 and 16.75 ns"), and at 105 C the largest lock phase, 1.430 of a period, lay outside the curves ("outside the up pulses of 10 ps").
+- Cause: with doubled wires t_d grows to 218 to 238 ps, so the lock phases of N = 16 to 24 run past a period's end; a pulse aimed just past 0 after one aimed near 1 came almost a period early and crowded the pulse before it. The outer pulses also landed up to 0.069 of a period short of their aim, more than the sweep's margin of 0.05.
+- Fix: the pulse plan takes a phase that drops by more than half a period as a period later, and the sweep's margin is 0.1 of a period. The divider fit also waits a whole period for dnp's rise, which came 101 ps after the divider edge at ss 105 C with doubled wires, past the half period it had allowed.
