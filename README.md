@@ -70,44 +70,46 @@ ring period after the `ring` node's rise: the lock phase. t_d is about 133 ps at
 and 98 ps at ff, so the lock phase moves by 0.05 to 0.09 of a period from one N to the next, and
 N = 16 to 24 spans 0.20 (ff) to 0.37 (ss) of a period, more than the sixth of a period over which the
 three nodes' sensitivity repeats. The `dco`, `model` and `loop` benches each measure t_d in their own runs and
-take the pulse curves at each N's lock phase, and the quiet all-transistor run reads the lock phase
+take the pulse curves at each N's lock phase, and the unstimulated all-transistor hold run reads the lock phase
 at N = 20 against the prediction.
 
 The array's budget keeps the bandwidth inside 6 to 14 MHz (K from 0.14 to 0.30 about the trim's aim
 of 0.21). The table holds it against the `dco` bench's sweep at the lock phases of N = 16 to 24,
-worst over N (transistors, `dco` bench design runs of this change; the CI run at its end gave the
-same figures):
+worst over N (transistors, `dco` bench of the CI run of this change, pulse decks at a 2 ps step):
 
 | item | budget | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
 |---|---|---|---|---|---|---|---|
 | lock phases of N = 16 to 24 |  | 0.50 to 0.76 | 0.55 to 0.83 | 0.68 to 0.02 | 0.74 to 0.11 | 0.39 to 0.59 | 0.43 to 0.64 |
-| gain spread over 0.5 to 10 ps, worst N (%) | 15 | 124 | 46 | 67 | 51 | 36 | 22 |
-| K_up/K_dn, worst N | 0.9 to 1.1 | 1.13 | 1.14 | 1.50 | 1.61 | 0.92 | 0.93 |
-| kick per pulse pair, worst N (ps) | 0.5 | +0.71 | +1.18 | +0.61 | -0.58 | +0.56 | +0.62 |
-| K against the held DN step, worst N | 0.9 to 1.1 | 1.25 | 1.26 | 1.23 | 1.20 | 1.19 | 1.28 |
+| gain spread over 0.5 to 10 ps, worst N (%) | 15 | 37 | 28 | 63 | 48 | 30 | 29 |
+| K_up/K_dn, worst N | 0.9 to 1.1 | 1.06 | 1.17 | 1.58 | 1.64 | 0.94 | 0.93 |
+| kick per pulse pair, worst N (ps) | 0.5 | +0.56 | +0.52 | -0.74 | -0.74 | +0.43 | +0.40 |
+| K against the held DN step, worst N | 0.9 to 1.1 | 1.23 | 1.27 | 1.23 | 1.19 | 1.18 | 1.27 |
 | trim step at the held-step trim (%) | 7 | 5.9 (code 17) | 6.2 (code 16) | 6.7 (code 15) | 7.1 (code 14) | 5.3 (code 19) | 5.9 (code 17) |
-| K_up, K_dn at N = 20 |  | 0.265, 0.242 | 0.273, 0.263 | 0.283, 0.188 | 0.281, 0.209 | 0.238, 0.253 | 0.258, 0.272 |
-| kick over the whole sweep, worst (ps) |  | +0.93 | +1.26 | +0.62 | -0.77 | +0.57 | +0.75 |
-| landing error, worst (period) |  | 0.069 | 0.083 | 0.072 | 0.046 | 0.044 | 0.103 |
+| K_up, K_dn at N = 20 |  | 0.262, 0.247 | 0.287, 0.250 | 0.291, 0.185 | 0.279, 0.207 | 0.240, 0.253 | 0.252, 0.272 |
+| kick over the whole sweep, worst (ps) |  | +0.74 | +0.57 | -0.76 | -0.81 | +0.47 | +0.72 |
+| landing error, worst (period) |  | 0.048 | 0.075 | 0.038 | 0.048 | 0.063 | 0.091 |
 
-The correction at the lock phase of each N at tt, 105 C, in ps (transistors, same runs):
+The correction at the lock phase of each N at tt, 105 C, in ps (transistors, same run):
 
 | N | lock phase | kick | UP at 1, 2, 5, 10, 30 ps | DN at 1, 2, 5, 10, 30 ps | K_up/K_dn | gain spread |
 |---|---|---|---|---|---|---|
-| 16 | 0.550 | +0.26 | 0.47, 0.74, 1.69, 3.45, 8.49 | -0.09, 0.19, 0.66, 2.27, 6.94 | 1.14 | 34 % |
-| 18 | 0.619 | +0.61 | 0.95, 1.32, 2.46, 4.13, 9.08 | -0.46, -0.19, 0.41, 1.85, 6.88 | 1.11 | 46 % |
-| 20 | 0.688 | +1.18 | 1.51, 1.73, 2.72, 4.38, 9.36 | -0.88, -0.35, 0.33, 1.69, 6.79 | 1.04 | 31 % |
-| 22 | 0.757 | +0.63 | 0.98, 1.29, 2.40, 3.98, 8.96 | -0.30, 0.11, 0.89, 1.92, 6.89 | 1.12 | 22 % |
-| 24 | 0.825 | +0.24 | 0.54, 0.79, 1.91, 3.44, 8.57 | -0.00, 0.22, 0.83, 2.41, 7.18 | 1.11 | 22 % |
+| 16 | 0.550 | +0.03 | 0.28, 0.58, 1.63, 3.11, 8.32 | 0.21, 0.41, 0.94, 2.17, 7.04 | 1.17 | 26 % |
+| 18 | 0.619 | +0.46 | 0.77, 1.12, 2.22, 3.71, 8.86 | -0.25, -0.04, 0.56, 1.84, 7.02 | 1.11 | 28 % |
+| 20 | 0.688 | +0.52 | 0.86, 1.26, 2.41, 3.99, 9.19 | -0.27, -0.03, 0.58, 1.75, 6.98 | 1.15 | 26 % |
+| 22 | 0.757 | +0.37 | 0.72, 1.13, 2.22, 3.71, 8.75 | -0.04, 0.30, 1.01, 2.12, 6.90 | 1.16 | 24 % |
+| 24 | 0.825 | +0.01 | 0.27, 0.61, 1.70, 3.11, 8.29 | 0.27, 0.53, 1.22, 2.41, 7.14 | 1.16 | 21 % |
 
-At the lock phases the array misses its budget at every point: the gain spread is 22 to 124 %,
-K_up/K_dn reaches 1.61 at ss, the worst kick is 0.56 to 1.18 ps, and K sits 19 to 28 % above the
+At the lock phases the array misses its budget at every point: the gain spread is 28 to 63 %,
+K_up/K_dn reaches 1.64 at ss, the worst kick is 0.40 to 0.74 ps, and K sits 18 to 27 % above the
 held DN step that the trim measures. Only the trim step keeps to 7 %, except at ss, 105 C (7.1 %).
-The skew between buffered upp and inverted dnp is not measured by a bench; the bit driver holds its
-true and inverted controls within 0.7 ps (earlier design run). In lock the errors are a few
-picoseconds, so the gain near zero sets the loop. Three redesigns of the units were tried at tt and
-none met the budget (see the design failures list), so the array is as before and the shortfall is
-listed in `signoff/pending`.
+The sweep's pulse decks now run at a 2 ps step: against a 1.5 ps step a deck's advances moved
+0.04 ps rms at 2 ps and 0.26 ps rms at the 4 ps of the run before (ss 105 C, design run), so the
+earlier sweep's spread of 22 to 124 % and kick of up to 1.18 ps were partly step noise. The skew
+between buffered upp and inverted dnp is not measured by a bench; the bit driver holds its true and
+inverted controls within 0.7 ps (earlier design run). In lock the errors are a few picoseconds, so
+the gain near zero sets the loop. Three redesigns of the units were tried at tt and none met the
+budget (see the design failures list), so the array is as before and the shortfall is listed in
+`signoff/pending`.
 
 ## Control logic
 
@@ -346,12 +348,11 @@ Each deck is as short as its figure allows (design runs of this change):
 ## Results
 
 The table gives each row of the specification with its worst value over the corners that the
-row covers, from the clean-clone CI run at the end of this change (commit 9ce504e), whose DCO and
-model figures equal those of the design runs before it. The DCO rows come from the `dco` bench at
-the three corners and both temperature ends. The model rows come from the `model` bench: the
-z-domain loop and the logic's cold start on the transistor fits of that corner. The loop rows come
-from the `loop` bench: the lock rows from the settling run and the other rows from the
-all-transistor runs (see How the loop is checked). Every block was simulated from its SPICE netlist;
+row covers, from the clean-clone CI run at the end of this change (commit 1fab08a). The DCO rows
+come from the `dco` bench at the three corners and both temperature ends. The model rows come from
+the `model` bench: the z-domain loop and the logic's cold start on the transistor fits of that
+corner. The loop rows come from the `loop` bench: the lock rows from the settling run and the other
+rows from the all-transistor hold runs (see How the loop is checked). Every block was simulated from its SPICE netlist;
 nothing is extracted from a layout. Rows that are not met or not built stand in `signoff/pending`
 with their reason.
 
@@ -362,30 +363,33 @@ with their reason.
 | band_overlap | at least 20 % | 31.5 % | ss, 105 C | dco bench | transistors |
 | int_unit | at most 0.05 % | 0.0405 % | ss, -40 C | dco bench | transistors |
 | div_fastest | 0 edges | 0 | every corner, both temperatures | dco bench | transistors |
-| bandwidth | 6 to 14 MHz | 22.57 MHz and 5.83 MHz, not met (listed) | ff, N = 20, no noise; ss, N = 20, twice the noise (tt 13.30, N = 24, no noise) | model bench | model on transistor fits, loop as it runs |
-| peaking | at most 2 dB | 1.18 dB | ss, N = 18, no noise (tt 0.48, ff 0.34) | model bench | model on transistor fits, loop as it runs, KI = 10 |
-| jitter | at most 4.0 ps | 1.12 ps | ss (tt 0.66, ff 0.40) | model bench | model estimate (BSIM-CMG default noise) |
-| lock_time | at most 3.0 us | 2.50 us | ss, N = 20 and 22 (tt 2.33, ff 2.28) | model bench | logic in Icarus around the plant on transistor fits |
-| lock_phase_typ | at most 20 ps | 3.51 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq_typ | at most 100 ppm | 22.7 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_phase | at most 20 ps | 4.84 ps | ss (tt 3.51, ff 3.07) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq | at most 100 ppm | 35.8 ppm | ss (tt 22.7, ff 20.6) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| tr_count | 0 cycles | 0 | every corner | all-transistor quiet and steps runs | transistors |
-| tr_sign | 0 cycles | 0 | every corner | all-transistor steps run | transistors |
-| ref_spur | at most -35 dBc | -49.6 dBc | ff (tt -53.3, ss -55.2) | all-transistor quiet run | transistors |
-| power | at most 20 mW | 1.77 mW | tt | all-transistor quiet run | transistors |
-| model_phase_step | at most 20 % | 2.3 % | ss (tt 0.6, ff 2.1) | all-transistor hold run | model against transistors |
-| model_int_step | at most 20 % | 29.2 %, not met (listed) | ff (tt 3.1, ss 16.3 %) | all-transistor hold run | model against transistors |
+| bandwidth | 6 to 14 MHz | 20.30 MHz and 5.83 MHz, not met (listed) | ff, N = 20, no noise; ss, N = 20, twice the noise (tt 7.40, N = 18, twice the noise) | model bench | model on transistor fits, loop as it runs |
+| peaking | at most 2 dB | 1.18 dB | ss, N = 18, no noise (tt 0.68, ff 0.36) | model bench | model on transistor fits, loop as it runs, KI = 10 |
+| jitter | at most 4.0 ps | 1.12 ps | ss (tt 0.67, ff 0.41) | model bench | model estimate (BSIM-CMG default noise) |
+| lock_time | at most 3.0 us | 2.44 us | ss, N = 22 (tt 2.26, ff 2.38) | model bench | logic in Icarus around the plant on transistor fits |
+| lock_phase_typ | at most 20 ps | 4.14 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq_typ | at most 100 ppm | 33.9 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_phase | at most 20 ps | 4.62 ps | ss (tt 4.14, ff 2.92) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| lock_freq | at most 100 ppm | 33.9 ppm | tt (ss 32.8, ff 32.4) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
+| tr_count | 0 cycles | 0 | every corner | all-transistor hold runs | transistors |
+| tr_sign | 0 cycles | 0 | every corner | all-transistor phase run | transistors |
+| ref_spur | at most -35 dBc | -48.9 dBc | tt (ss -55.0, ff -59.5) | all-transistor unstimulated run | transistors |
+| power | at most 20 mW | 1.77 mW | tt | all-transistor unstimulated run | transistors |
+| model_phase_step | at most 20 % | 4.7 % | ff (tt 0.5, ss 2.7) | all-transistor phase and unstimulated runs | model against transistors |
+| model_int_step | at most 20 % | 33.9 %, not met (listed) | ss (tt 33.8, ff 11.7) | all-transistor integral and unstimulated runs | model against transistors |
 | static_phase | at most 6 ps | 3.87 ps (mean -0.65, sigma 1.07, 32 seeds) | tt | spe bench | transistors |
 | logic_bench | 0 cases | 0 of 34 | none (Icarus) | logic bench | RTL around the plant (nominal tables) |
 | logic_reset | 0 bits | 0 | none (Icarus) | logic bench | RTL |
 | flow_violations | 0 | not built |  | flow bench | routed logic |
 | flow_setup | at least 0 ns | not built |  | flow bench | routed logic |
 | flow_hold | at least 0 ns | not built |  | flow bench | routed logic |
-| tr_judged (the project's own) | at least 4 cycles | 4 | every corner | all-transistor steps run | transistors |
+| tr_judged (the project's own) | at least 4 cycles | 5 | every corner | all-transistor phase run | transistors |
+| hold_drift (the project's own) | -0.3 to 0.3 ps | -0.283 ps | ss (tt -0.137, ff -0.176) | all-transistor unstimulated run | transistors |
+| phase_step_can_fail (the project's own) | at least 20 % | 44.3 % | ss (tt 45.8, ff 49.7) | all-transistor hold runs | scaled models against transistors |
+| int_step_can_fail (the project's own) | at least 20 % | 7.4 %, not met (listed) | tt (ss 32.0, ff 32.9) | all-transistor hold runs | scaled models against transistors |
 | jitter_stretch (stretch) | at most 3.0 ps | 1.12 ps | ss | model bench | model estimate |
-| ki_register (the project's own) | at least 0 gains | 0 | ss (tt 2, ff 2) | model bench | RTL parameter against the model |
-| range_high_wire2x (stretch) | at least 6.0 GHz | 6.69 GHz | ss, wires doubled | dco bench | transistors |
+| ki_register (the project's own) | at least 0 gains | 0 | ss (tt 1, ff 2) | model bench | RTL parameter against the model |
+| range_high_wire2x (stretch) | at least 6.0 GHz | 6.69 GHz | ss, 105 C, wires doubled | dco bench | transistors |
 | range_low_wire2x (stretch) | at most 4.0 GHz | 1.16 GHz | ss, wires doubled | dco bench | transistors |
 | band_overlap_wire2x (stretch) | at least 20 % | 18.9 %, not met (listed) | ss, wires doubled | dco bench | transistors |
 
@@ -396,74 +400,65 @@ cases `bypass_track` (a 5-unit preset error, locked in 0.19 us) and `frequency_s
 cycles) pass at the track gain KI = 10 with their limits and run lengths unchanged (design run of
 this change).
 
-The `model` bench's own figures (model on transistor fits, design runs of this change):
+The `model` bench's own figures (model on transistor fits, CI run of this change):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ptrim chosen by the logic's trim at N = 16, 18, 20, 22, 24 | 10, 12, 11, 10, 9 | 8, 9, 8, 7, 7 | 12, 10, 14, 12, 11 |
+| ptrim chosen by the logic's trim at N = 16, 18, 20, 22, 24 | 10, 12, 11, 10, 9 | 8, 9, 8, 7, 7 | 12, 10, 13, 12, 11 |
 | ring edge to dnp (t_d), divider delay | 132.8 ps, 78.8 ps | 184.8 ps, 108.1 ps | 98.1 ps, 58.7 ps |
 | lock phase at N = 16 to 24 | 0.531 to 0.797 | 0.739 to 0.109 | 0.392 to 0.588 |
-| K over the loop's own errors at N = 16 to 24, no noise | 0.226, 0.183, 0.231, 0.266, 0.277 | 0.195, 0.116, 0.118, 0.179, 0.175 | 0.250, 0.376, 0.422, 0.222, 0.240 |
-| the same with the estimated noise | 0.214, 0.179, 0.184, 0.251, 0.234 | 0.195, 0.136, 0.132, 0.168, 0.164 | 0.256, 0.344, 0.411, 0.213, 0.238 |
-| the same with twice the noise | 0.205, 0.168, 0.178, 0.227, 0.216 | 0.191, 0.144, 0.134, 0.164, 0.166 | 0.254, 0.314, 0.353, 0.216, 0.224 |
-| bandwidth at N = 16 to 24, least and most over the levels (MHz) | 7.41 to 13.31 | 5.83 to 9.19 | 9.73 to 22.57 |
-| peaking, highest over N and levels | 0.48 dB | 1.18 dB | 0.34 dB |
+| K over the loop's own errors at N = 16 to 24, no noise | 0.251, 0.163, 0.161, 0.236, 0.249 | 0.190, 0.116, 0.125, 0.170, 0.174 | 0.237, 0.348, 0.390, 0.216, 0.255 |
+| the same with the estimated noise | 0.216, 0.179, 0.186, 0.250, 0.233 | 0.194, 0.135, 0.133, 0.167, 0.165 | 0.257, 0.342, 0.374, 0.214, 0.238 |
+| the same with twice the noise | 0.205, 0.168, 0.179, 0.226, 0.215 | 0.190, 0.144, 0.134, 0.162, 0.167 | 0.254, 0.312, 0.323, 0.216, 0.224 |
+| bandwidth at N = 16 to 24, least and most over the levels (MHz) | 7.40 to 11.94 | 5.83 to 8.92 | 9.76 to 20.30 |
+| peaking, highest over N and levels | 0.68 dB | 1.18 dB | 0.36 dB |
 | sampler offset | 0.11 ps | 0.07 ps | 0.12 ps |
-| PFD reset overlap | 38.9 ps | 55.2 ps | 28.5 ps |
-| cycles of start, search, check, trim, acquire in the longest cold start | 4, 252, 134, 145, 176 | 4, 252, 134, 146, 192 | 4, 253, 134, 143, 176 |
-| least track gain KI whose peaking meets the limit | 8 | 10 | 8 |
+| PFD reset overlap | 39.2 ps | 55.8 ps | 28.6 ps |
+| cycles of start, search, check, trim, acquire in the longest cold start | 4, 254, 134, 143, 160 | 4, 257, 134, 141, 192 | 4, 249, 134, 141, 192 |
+| least track gain KI whose peaking meets the limit | 9 | 10 | 8 |
 
-The K over the errors the loop sees runs from 0.12 to 0.42 over N and corners, while the trim, which
+The K over the errors the loop sees runs from 0.12 to 0.39 over N and corners, while the trim, which
 holds DN, aims every N at one figure: the gain at the lock phase differs from the phase average.
-The model bench reused fit runs that the `loop` bench of the same corner had made (shared runs, see
-Loop model), so its own CPU time in these runs is not the CI figure.
+At ff the logic now chooses band 180 at N = 20 (integral 15.6) where the earlier fits chose 179: the
+shorter group deck moved band 179's fitted period 0.03 ps, and the logic's slow-side check at code
+43 then refused it; band 179's own measured line supports the move (design runs of this change).
 
 The lock flag's own 256-cycle window follows the lock time and is not part of it.
 
-The `loop` bench's own figures (CI run):
+The `loop` bench's own figures (CI run of this change; the design runs before it gave the same
+figures deck for deck):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, ptrim and lock code at N = 20 | 98, 11, 46.9 | 28, 8, 41.1 | 179, 14, 50.6 |
-| phase errors of the quiet run's five compares (ps) | 2.7, 0.0, -2.0, -3.6, -5.5 | 5.0, 1.2, -2.0, -4.5, -6.4 | 1.5, 0.2, -1.6, -2.6, -2.7 |
-| phase errors of the steps run's five compares (ps) | -17.3, 34.0, 27.1, 20.4, 14.9 | -14.9, 34.5, 28.4, 21.8, 16.1 | -18.5, 34.5, 27.7, 21.4, 16.7 |
-| power of every transistor block (mW) | 1.77 | 1.47 | 2.10 |
-| first error and settling time of the settling run | 294 ps, 87.7 ns | 333 ps, 123.7 ns | 277 ps, 79.7 ns |
+| band, ptrim and fitted lock code at N = 20 | 98, 11, 46.96 | 28, 8, 41.15 | 180, 13, 15.58 |
+| the loop's own lock code from the pre-run, and its gap to the fitted one | 48.12, +1.15 | 41.99, +0.84 | 16.31, +0.73 |
+| errors of the unstimulated run's six compares (ps) | -0.01, 0.46, 0.05, -0.26, -0.49, -0.70 | -0.04, -0.51, -0.84, -1.08, -1.29, -1.46 | -0.02, -0.51, -0.75, -0.35, -0.68, -0.90 |
+| errors of the phase run (ps) | -20.02, 34.11, 27.70, 22.32, 17.75, 13.95 | -20.04, 31.65, 26.47, 21.92, 17.94, 14.44 | -20.02, 33.38, 27.43, 22.95, 18.50, 14.77 |
+| errors of the integral run (ps) | -0.01, -0.34, -1.44, -2.39, -3.19, -3.91 | -0.04, -1.63, -2.91, -4.14, -5.20, -6.26 | -0.02, -1.09, -1.78, -1.65, -2.11, -2.47 |
+| drift of the unstimulated run (`hold_drift`, ps a compare) | -0.137 | -0.283 | -0.176 |
+| phase step; with the proportional gain at 0, 0.5, 2 times (%) | 0.5; 99.9, 45.8, 63.5 | 2.7; 100.0, 44.3, 67.5 | 4.7; 100.0, 49.7, 64.7 |
+| integral step; with the proportional gain at 0, 0.5, 2 times (%) | 33.8; 110.7, 7.4, 85.9 | 33.9; 118.9, 32.0, 130.0 | 11.7; 103.6, 32.9, 59.4 |
+| PFD zero in the loop, code switching after the reference edge | -0.97 ps, 19.8 ps | -1.65 ps, 20.1 ps | -0.53 ps, 19.1 ps |
+| jump, measured less model: mean and largest (ps) | +0.024, 0.100 | -0.102, 0.207 | -0.085, 0.210 |
+| period term, measured less model: mean and largest (ps) | +0.013, 0.057 | -0.033, 0.070 | -0.027, 0.060 |
+| divider delay change, measured less model (0): mean and largest (ps) | -0.002, 0.046 | -0.004, 0.042 | -0.002, 0.035 |
+| dnp's phase in the unstimulated run, predicted, gap | 0.665, 0.664, +0.001 | 0.937, 0.924, +0.013 | 0.487, 0.490, -0.003 |
+| spur, power of every transistor block | -48.9 dBc, 1.77 mW | -55.0 dBc, 1.47 mW | -59.5 dBc, 2.10 mW |
+| first error and settling time of the settling run | 300 ps, 87.7 ns | 339 ps, 123.7 ns | 287 ps, 91.7 ns |
 
-In the CI run of this change the quiet run read dnp rising 0.661 (tt), 0.937 (ss) and 0.485 (ff) of a
-period after the ring's rise at N = 20, against 0.664, 0.924 and 0.490 predicted from each bench's
-fitted t_d: gaps of -0.002, +0.013 and -0.006. It also gave no count or sign error, spur -53.3, -55.2
-and -49.6 dBc, power 1.77, 1.47 and 2.10 mW, phase step 0.6, 2.3 and 2.1 % and integral step 3.1,
-16.3 and 29.2 % (transistors against the model). Before the divider fit took the ring's edge rate, a
-tt design run read 0.665 against 0.622 predicted (see the design failures list).
+The split shows where the model misses (transistors against the model): the period term, which
+the model takes from the ring before the first compare, is within 0.07 ps a compare at every
+corner, and the divider's delay moves by 0.05 ps or less. The jump carries the rest: at ss and ff
+the ring jumps 0.09 to 0.10 ps further a compare than the pulse curves give, which is the drift of
+the unstimulated run, and at tt the first compare's code change moved the jump about three times as
+much as the handover predicts. Those misses, a few hundredths of a picosecond against an integral
+step's correction of about 0.8 ps over five compares, set the integral-step figure; the phase step,
+whose correction is 20 to 30 ps, meets its row at every corner.
 
-Between the reference edges, every ring edge of the quiet run's four reference periods from the first
-compare (80 edges) stays within -0.44 to +1.10 ps (tt), -0.50 to +0.66 ps (ss) and -0.44 to +0.38 ps
-(ff) of a straight line through them, and single ring periods run from 199.15 to 201.20 ps (tt), so
-the ring does not saw inside the cycle (waveforms of the second clean-clone CI run of this change,
-commit 41347a3, whose circuits and benches equal 9ce504e's; transistors, read after the run).
-
-The lock_freq figure of the settling run read 83.1 ppm at ss in an earlier CI run (35.8 ppm in this
+The lock_freq figure of the settling run read 83.1 ppm at ss in an earlier CI run (32.8 ppm in this
 change's), against 13.9 ppm in the run before it with the same band and lock code: the settling run tracks at KI = 2, a quarter unit a step (about
 100 ppm at ss), so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
 cycle in its last 100 ns. The row is met; the thin margin is listed as `settle-ki`.
-
-The detector-zero figure below comes from the all-transistor run of an earlier CI run, which
-released the dividers at 5 ns and ran ten compares in one deck; it was not measured again.
-
-Between the reference edges, every ring edge of the quiet run's four undisturbed cycles (80 edges)
-stays within -0.7 to +0.8 ps (tt), -1.0 to +2.3 ps (ss) and -0.5 to +0.8 ps (ff) of a straight line
-through them (waveforms of the confirmation CI run, transistors, read after the run), so the ring
-does not saw inside the cycle.
-
-At ss the PFD's own zero lies about 7 ps from the 50 % crossings of its input nodes (over that
-earlier run, the UP width less the DN width is the measured error plus 7.2 ps). Before the first
-reference move the loop rests near that zero, so at compare 4 the measured error was -6.5 ps while
-the PFD and the sampler both said "late". The sign check therefore judges the compares from the
-first reference move on, where every error is one that a correct loop must correct; a run before
-that one judged the compares before the first move as well and counted that compare at ss as
-wrong. The steps run now moves the reference on its first compare. The offset itself is listed in
-`signoff/pending`.
 
 The `dco` bench's own figures (transistors, CI run; the stretch point with doubled wires runs the scan
 and the band table alone):
@@ -481,16 +476,10 @@ and the band table alone):
 | DCO power on the 5 GHz band (mW) | 1.63 | 1.51 | 1.37 | 1.24 | 1.87 | 1.73 | 1.26 |
 
 The scan and the band table are the same decks as in the run before, and give the same figures.
-The least band overlap reads 31 to 41 % in both, against 29 % two runs back, whose worst pair
-(bands 120 and 121 at tt, 105 C) reads 42 % now. The table runs one drive group a run since then,
-so each band is measured after a different settling history; every run met the limit.
-
-The `dco` bench design runs of this change gave the same scan and table figures at every point. Their
-pulse sweep at the lock phases is tabled against the array's budget under Proportional array; the
-PFD reset overlap read 37.1, 42.4, 49.9, 56.6, 29.0 and 33.2 ps and the idle frequency of the 6.0
-GHz divider case 5.96 to 6.00 GHz, as before. The sweep's ngspice CPU time was part of the bench's
-21.5 to 49.7 minutes a point (39.3, 25.7, 49.7, 21.5, 33.1 and 35.6 in the order of the table above,
-design runs with the machine shared), against 19.0 to 24.6 minutes a point before.
+The least band overlap reads 31 to 41 %, against 29 % three runs back, whose worst pair (bands 120
+and 121 at tt, 105 C) reads 42 % now. The table runs one drive group a run since then, so each band
+is measured after a different settling history; every run met the limit. The idle frequency of the
+6.0 GHz divider case read 5.96 to 6.00 GHz.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -561,28 +550,55 @@ bench, about 15 CPU minutes, so it also runs with `--release` only.
 
 `make wire2x` runs every row bench with `wscale = 2` at every corner of its rows (`coctick/wire2x.py`)
 and tables each row's margin as drawn and with wires doubled; `WIRE2X_DRAWN` names the sign-off
-run whose `values.csv` gives the values as drawn. It ran once in this change (transistors, doubled
-runs of the committed circuits before the CI run, values as drawn from the CI run at its end). Margin
-is the distance inside the limit, positive when met, at the worst point:
+run whose `values.csv` gives the values as drawn. It ran once in this change, outside CI, with the
+values as drawn from the clean-clone CI run: the `model` and `loop` points after the CI run, on its
+commit 1fab08a; the `dco` and `spe` points before it, on the same circuits, except that the `dco`
+points at tt and ff ran with the pulse sweep's earlier margin of 0.05 of a period and without the
+wrapped-phase plan (neither is read by a row), and the ss points ran again after those fixes. Margin is the distance inside the limit, positive when met, at the worst point
+(transistors; the model rows are the model on transistor fits):
 
-| row | limit | as drawn | wires doubled | margin moved |
-|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.219 GHz (ff, -40 C) | 3.166 GHz (ff, -40 C) | +0.053 |
-| range_high | at least 6.0 GHz | 6.827 GHz (ss, 105 C) | 6.687 GHz (ss, 105 C) | -0.141 |
-| band_overlap | at least 20 % | 31.49 % (ss, 105 C) | 16.32 % (ff, 105 C), missed | -15.17 |
-| int_unit | at most 0.05 % | 0.0405 % (ss, -40 C) | 0.0370 % (ss, -40 C) | +0.0036 |
-| div_fastest | 0 edges | 0 | 0 | 0 |
-| static_phase | at most 6 ps | 3.87 ps (tt) | 5.22 ps (tt) | -1.35 |
+| row | limit | value, wires as drawn | value, wires doubled | margin as drawn | margin doubled | margin moved | status |
+|---|---|---|---|---|---|---|---|
+| tr_judged | >= 4 cycles | 5 (tt 25 C) | 5 (tt 25 C) | +1 | +1 | +0 | met with wires doubled |
+| hold_drift | -0.3 to 0.3 ps | -0.2835 (ss 105 C) | -0.386 (ss 105 C) | +0.01653 | -0.08595 | -0.1025 | missed with wires doubled |
+| phase_step_can_fail | >= 20 % | 44.33 (ss 105 C) | 43.85 (tt 25 C) | +24.33 | +23.85 | -0.4807 | met with wires doubled |
+| int_step_can_fail | >= 20 % | 7.441 (tt 25 C) | 27.88 (tt 25 C) | -12.56 | +7.877 | +20.44 | met with wires doubled |
+| ki_register | >= 0 gains | 0 (ss 105 C) | missing | +0 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| range_low | <= 4 GHz | 3.219 (ff -40 C) | 3.166 (ff -40 C) | +0.7812 | +0.834 | +0.05278 | met with wires doubled |
+| range_high | >= 6 GHz | 6.827 (ss 105 C) | 6.687 (ss 105 C) | +0.8275 | +0.6865 | -0.1409 | met with wires doubled |
+| band_overlap | >= 20 % | 31.49 (ss 105 C) | 16.32 (ff 105 C) | +11.49 | -3.677 | -15.17 | missed with wires doubled |
+| int_unit | <= 0.05 % | 0.04053 (ss -40 C) | 0.03696 (ss -40 C) | +0.009468 | +0.01304 | +0.003571 | met with wires doubled |
+| div_fastest | <= 0 edges | 0 (tt -40 C) | 0 (tt -40 C) | +0 | +0 | +0 | met with wires doubled |
+| bandwidth | 6 to 14 MHz | 20.3 (ff -40 C) | missing | -6.3 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| peaking | <= 2 dB | 1.177 (ss 105 C) | missing | +0.8227 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| jitter | <= 4 ps | 1.117 (ss 105 C) | missing | +2.883 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| jitter_stretch (stretch) | <= 3 ps | 1.117 (ss 105 C) | missing | +1.883 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| lock_time | <= 3 us | 2.44 (ss 105 C) | missing | +0.56 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| lock_phase_typ | <= 20 ps | 4.142 (tt 25 C) | 3.196 (tt 25 C) | +15.86 | +16.8 | +0.9462 | met with wires doubled |
+| lock_freq_typ | <= 100 ppm | 33.87 (tt 25 C) | 3.167 (tt 25 C) | +66.13 | +96.83 | +30.7 | met with wires doubled |
+| lock_phase | <= 20 ps | 4.619 (ss 105 C) | 4.752 (ss 105 C) | +15.38 | +15.25 | -0.133 | met with wires doubled |
+| lock_freq | <= 100 ppm | 33.87 (tt 25 C) | 89.72 (ss 105 C) | +66.13 | +10.28 | -55.85 | met with wires doubled |
+| tr_count | <= 0 cycles | 0 (tt 25 C) | 0 (tt 25 C) | +0 | +0 | +0 | met with wires doubled |
+| tr_sign | <= 0 cycles | 0 (tt 25 C) | 0 (tt 25 C) | +0 | +0 | +0 | met with wires doubled |
+| ref_spur | <= -35 dBc | -48.87 (tt 25 C) | -57.78 (tt 25 C) | +13.87 | +22.78 | +8.908 | met with wires doubled |
+| power | <= 20 mW | 1.771 (tt 25 C) | 1.783 (tt 25 C) | +18.23 | +18.22 | -0.01139 | met with wires doubled |
+| model_phase_step | <= 20 % | 4.652 (ff -40 C) | 4.435 (ff -40 C) | +15.35 | +15.57 | +0.2172 | met with wires doubled |
+| model_int_step | <= 20 % | 33.91 (ss 105 C) | 43.28 (tt 25 C) | -13.91 | -23.28 | -9.373 | missed with wires doubled |
+| static_phase | <= 6 ps | 3.867 (tt 25 C) | 5.218 (tt 25 C) | +2.133 | +0.7816 | -1.351 | met with wires doubled |
+| range_high_wire2x (stretch) | >= 6 GHz | 6.827 (ss 105 C) | 6.687 (ss 105 C) | +0.8275 | +0.6865 | -0.1409 | met with wires doubled |
+| range_low_wire2x (stretch) | <= 4 GHz | 1.188 (ss 105 C) | 1.164 (ss 105 C) | +2.812 | +2.836 | +0.02412 | met with wires doubled |
+| band_overlap_wire2x (stretch) | >= 20 % | 31.49 (ss 105 C) | 18.92 (ss 105 C) | +11.49 | -1.082 | -12.58 | missed with wires doubled |
 
-Not in the table:
-- The `model` bench with doubled wires failed at ff: the band that the logic chose there needs
-  integral code 74.3, beyond the bank's 64 (a first try had stopped on a collapsed time step in a
-  pulse response, which now falls back to Gear). At tt and ss it ran, but the CI run gave no
-  values as drawn for the model rows, since its `model` bench timed out there.
-- The `loop` bench with doubled wires failed at ff on the same collapsed time step (before the
-  Gear fall-back), and at tt and ss it was stopped before its end to free the machine for the CI run.
-  The ss run had printed its all-transistor figures: no count or sign error, spur -49.1 dBc, power
-  1.48 mW, phase step 3.0 % and integral step 13.7 % (design run, transistors).
+Not met or not run with doubled wires:
+- The `model` bench failed at tt and ff, so the model rows hold only ss (bandwidth 5.71 MHz,
+  peaking 0.91 dB, jitter 1.13 ps, lock time 2.50 us, `ki_register` margin 1). At tt the logic's
+  cold start chose band 139 for N = 16, whose own measured line needs integral code -7.9; at ff
+  the block-noise divider deck's time step collapsed at its 2 ps step.
+- band_overlap reads 16.3 % at ff, 105 C and 18.9 % at ss, 105 C (listed as `overlap-wire2x`).
+- hold_drift reads -0.386 ps a compare at ss, over its 0.3 ps, and model_int_step 43.3 % at tt
+  (5.7 % at ss and ff); lock_freq reads 89.7 ppm at ss, inside 100 ppm (listed as `settle-ki`).
+- Before this run the `dco` bench failed at ss with doubled wires in its pulse sweep and divider
+  fit; the fixes are in the design failures list.
 
 ## Crossings
 
@@ -630,13 +646,13 @@ The closed-loop bench (`loop`) runs at every corner in one script:
      0.6 ns, up to the first divider edge. Its ring period between the release and that edge gives
      the loop's own lock code: the code at which N ring periods and the model's pair change at
      the PFD's zero make one reference period, with only the ring's period taken from the run
-     (the fits' code was 1 to 1.7 units from it). The reference edge is then placed on the
+     (the fitted code was 0.73 to 1.15 units below it in the CI run). The reference edge is then placed on the
      pre-run's first divider edge, through the buffer's delay.
    - Three runs of six compares go side by side from that placed edge. The release edge writes
      the integral with its override, so each ring runs at its written code from compare 0 on:
      the **unstimulated run** at the loop's own lock code, the **phase run** at the same code
      with the reference 20 ps later on compare 0 and 50 ps earlier on compare 1, and the
-     **integral run** one unit below it. Up to compare 0 the three runs are the same deck; the
+     **integral run** one unit below it. Up to compare 0 the three runs drive the ring alike; the
      bench fails unless their compare 0 errors agree (0.05 ps, and 0.5 ps beyond the move).
    - The unstimulated run gives the count check, spur and power over its five reference cycles
      (the spur fit also takes the ring edge on either side, so the edges span whole reference
@@ -711,40 +727,42 @@ that the reference edge itself takes the write and no extra clock edge reaches t
 
 The times below were read from runs on this project's 8-core machine, one ngspice thread a run.
 They set the form of the loop check and of CI. Every bench prints `ngspice_runs` and
-`ngspice_cpu_min`, the CPU time of the ngspice runs it made itself.
+`ngspice_cpu_min`, the CPU time of the ngspice runs it made itself; no bench reads another bench's
+runs.
 
-| run | simulated | time in the CI run | rate |
+The clean-clone CI run at the end of this change (commit 1fab08a, empty HOME, 8 cores) ran 2261 s
+(37.7 minutes) and ended SIGNOFF OPEN; set-up, build and the tests took about a minute and the
+sign-off 2197 s. Its ngspice CPU time was 267 minutes, within the 300 the CI budget allows:
+
+| bench | points | ngspice CPU time in the CI run (min) | minutes from the start of `.ci/run` |
 |---|---|---|---|
-| DCO alone, all banks (about 650 devices), 4 ps steps, KLU | 10 ns | about 50 s (a design run) | about 12 ns a minute |
-| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 657 to 789 s, at priority 10 beside the all-transistor runs | |
-| all-transistor pre-run to 0.6 ns past the release | 3.6 ns | 85 s (ss), 106 s (tt), 174 s (ff) | 1.2 to 2.5 ns a minute |
-| all-transistor quiet and steps runs, side by side | 23.5 ns each | 536 to 542 s (ss), 746 to 767 s (tt), 966 to 979 s (ff) | 1.4 to 2.6 ns a minute |
-| one all-transistor run of ten compares, released at 5 ns (a design run, nearly idle machine) | 49.5 ns | not done after 40 min at ff, then stopped | under 1.3 ns a minute |
+| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 14.7, 14.3, 14.3, 13.5, 16.1, 15.6 | 1 to 16 |
+| `dco` | ss 105 C, wires doubled (scan and table) | 4.0 | 16 to 20 |
+| `model` | tt, ss, ff | 13.3, 12.7, 15.4 | 1 to 15 (tt, ss), 15 to 22 (ff) |
+| `loop` | tt, ss, ff | 41.3, 34.5, 48.8 | 15 to 34, 15 to 31, 16 to 37 |
+| `spe` | tt | 8.5 | 16 to 22 |
+| all | | 267.2 | |
 
-Each bench at each corner in the CI run (minutes from the start of `.ci/run`; signoff began at
-1.7 minutes):
+signoff runs eight benches at a time in the order of the specification's rows, so the `loop` benches
+start once the `dco` points end; the `loop` bench at ff ends last. CI is CPU-bound, so a machine
+with fewer cores takes about 267 CPU minutes over its cores. The CI run before this change used
+about 432 CPU minutes: the `dco` bench's divider decks ran four divided periods and retried at
+falling Gear steps, its pulse sweep ran up to eleven phases, the fits ran six points a group in two
+decks, a deck a trim bit and ten periods a band code, and the `model` and `loop` benches shared fit
+runs.
 
-| bench | tt | ss | ff | ss, wires doubled |
-|---|---|---|---|---|
-| `dco`, -40 C | 1.7 to 25.3 | 1.7 to 21.5 | 1.7 to 24.6 | |
-| `dco`, 105 C | 1.7 to 23.6 | 1.7 to 20.4 | 1.7 to 24.2 | 25.3 to 39.2 (scan and table, priority 10) |
-| `model` | 1.7 to 33.6 | 1.7 to 33.3 | 20.4 to 31.4 | |
-| `loop` | 21.5 to 47.4 | 23.6 to 43.7 | 24.2 to 49.9 | |
-| `logic` (no corner) | 24.6 to 27.2 | | | |
+| run | simulated | CPU time in the CI run | rate |
+|---|---|---|---|
+| `loop` fits at N = 20: groups, sampler, divider, trim band, pulse curve | 11 decks | 4.5 min at tt | |
+| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 312 s at tt | |
+| all-transistor pre-run, to the first divider edge | 6.55 ns | 155 s at tt | 2.5 ns a minute |
+| all-transistor hold runs, three side by side | 26.5 ns each | 575 to 587 s at tt | 2.7 ns a minute |
 
-| bench | ngspice CPU time (min) |
-|---|---|
-| `dco`, one corner and temperature | 19.0 to 24.6 (6.7 with doubled wires) |
-| `model`, one corner | 25.8 to 36.2 |
-| `loop`, one corner | 30.0 to 48.7 |
-| all benches | about 347 |
-
-The fit runs of a corner are shared: the bench that reaches a deck first runs it and counts its
-CPU time. signoff runs the benches in the order of the specification's rows, eight at a time: the
-six `dco` runs and the `model` runs at tt and ss first, then the `model` run at ff, the three
-`loop` runs, the logic bench and the `dco` run with doubled wires. The loop run at ff ends last:
-its corner's fits are ready 10 to 11 minutes after the `model` run at ff starts, and its pre-run
-and its two all-transistor runs then take about 19 minutes.
+Each hold run's length is set by its figures: the release on reference edge 1 (brought forward to
+2 ns), the first divider edge about 4.3 ns later, and six compares, the least that judges five
+compares after the integral step acts; the phase and integral scores need four or more. An earlier
+design run of one all-transistor run of ten compares at ff ran 40 minutes on a nearly idle machine
+without finishing and was stopped, which set the split into side-by-side runs.
 
 The time-step setting of the loop runs and of the fits that feed them was chosen from a comparison
 on the all-transistor deck at tt over 6 ns, ring free-running, band 128, integral 32, ptrim 16
@@ -785,48 +803,16 @@ idle ring over 3.8 ns), two to five runs side by side, so the wall times are rou
 An all-transistor settle from 250 ps of phase error needs about 15 cycles to settle and 25 more to
 judge, about 160 ns or over an hour a corner, which is more than the 30 minutes a corner that the
 specification allows. The two-run form therefore stands: the settling run gives the lock figures,
-and the all-transistor runs give count, sign, spur and power.
-
-The CI run on a clean clone with an empty HOME at the end of this change (commit 9ce504e) ran 3478 s
-(58.0 minutes) on 8 cores and ended SIGNOFF OPEN: every row met except bandwidth (ss and ff),
-model_int_step (ff) and the flow rows, all listed in `signoff/pending`. Its ngspice CPU time was
-about 432 minutes, over the 300 the CI budget allows (listed as `ci-time`):
-
-| bench | ngspice CPU time in the CI run (min) |
-|---|---|
-| `dco`, tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 34.0, 23.6, 43.4, 19.7, 29.5, 32.6 |
-| `dco`, ss with doubled wires | 5.4 |
-| `model`, tt, ss, ff | 32.4, 28.7, 38.8 |
-| `loop`, tt, ss, ff | 44.2, 33.9, 55.1 |
-| `spe` | 10.2 |
-
-The `model` and `loop` benches of one corner still share their fit runs, so the CPU time of a shared
-deck is counted by the bench that ran it.
-
-The CI run of the change before ran 3855 s (64.3 minutes)
-on 8 cores, over the 60-minute limit, and ended SIGNOFF FAIL: the `model` bench at tt and ss ran into
-its 40-minute time-out, now raised to 70 minutes, so that run gave no bandwidth, peaking, lock time
-or jitter at those corners. Every other row was met except those in `signoff/pending`. The hold
-runs, the jitter estimate and the spe bench added about 90 CPU minutes to a machine that was
-already full, and the divider case at ff, -40 C now runs three decks since the divider's output
-stage grew. The loop bench at ff began 34 minutes in and its three all-transistor runs took 23
-minutes side by side.
-
-An earlier CI run passed in 3001 s (50.0
-minutes) on 8 cores, within the 60-minute limit. signoff ended SIGNOFF OPEN: every row met except
-those listed in `signoff/pending` (jitter, static phase, the flow rows and the model comparisons,
-not built yet) and the stretch row band_overlap_wire2x. Set-up, build and the tests took 1.7
-minutes. The CI run before it, with the same split runs but the 6.0 GHz divider case after the band
-table and each pulse response in one deck, passed in 3613 s.
+and the all-transistor hold runs give count, sign, spur, power and the model comparisons.
 
 ## Open items
 
 Everything that is not met or not built stands in `signoff/pending`, which CI prints. The main
 parts still to come are the logic's OpenROAD flow with its fault, the track-mode band step for
 drift, the transistor run of the gating case, the datasheet and the integration guide. Open in the
-design are the bandwidth row, which the loop as it runs misses at every corner, the proportional
-array's budget at the lock phase behind it, the hold-mode integral step against the model, the band
-overlap with doubled wires and the settling run's track gain.
+design are the bandwidth row, which the loop as it runs misses at ss and ff, the proportional
+array's budget at the lock phase behind it, the hold-mode integral step against the model and its
+half-gain score at tt, the band overlap with doubled wires and the settling run's track gain.
 
 The review findings and their status are in the design review table in the doc folder, and the
 failures met while designing in the design failures list beside it.

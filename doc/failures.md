@@ -281,3 +281,8 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: `make wire2x` stopped the `dco` bench at ss with doubled wires: at -40 C a pulse's interval held no ring edge ("no edge between 16.70 and 16.75 ns"), and at 105 C the largest lock phase, 1.430 of a period, lay outside the curves ("outside the up pulses of 10 ps").
 - Cause: with doubled wires t_d grows to 218 to 238 ps, so the lock phases of N = 16 to 24 run past a period's end; a pulse aimed just past 0 after one aimed near 1 came almost a period early and crowded the pulse before it. The outer pulses also landed up to 0.069 of a period short of their aim, more than the sweep's margin of 0.05.
 - Fix: the pulse plan takes a phase that drops by more than half a period as a period later, and the sweep's margin is 0.1 of a period. The divider fit also waits a whole period for dnp's rise, which came 101 ps after the divider edge at ss 105 C with doubled wires, past the half period it had allowed.
+
+## Integral step still missed, and could not fail at tt
+- Symptom: with the shortened fits of the same change the integral step read 33.8 % at tt and 33.9 % at ss (11.7 % at ff), and at tt the model with half its proportional gain scored 7.4 %, so the comparison could not fail there (CI run, transistors against the model). Hold runs at a 2 ps step instead of 4 ps gave 6.7 % at tt but 29.6 % at ss (scratch runs on the earlier tables).
+- Cause: the score multiplies an error in the first response r(1) by k. At tt the unstimulated run's code jumped two units at the first compare and the integral run's one, and the ring's jump moved about three times as much as the handover gives; the period term's scatter of 0.06 to 0.10 ps a compare at 4 ps adds to it; and around zero error the loop corrects with about 0.7 of the model's gain. The integral step's correction is only about 0.8 ps over five compares.
+- Fix: none yet; the row and the half-gain score are listed. Next: measure the handover and the small-width gain from the PFD's own pulses.
