@@ -732,7 +732,9 @@ runs.
 
 The clean-clone CI run at the end of this change (commit 1fab08a, empty HOME, 8 cores) ran 2261 s
 (37.7 minutes) and ended SIGNOFF OPEN; set-up, build and the tests took about a minute and the
-sign-off 2197 s. Its ngspice CPU time was 267 minutes, within the 300 the CI budget allows:
+sign-off 2197 s. Its ngspice CPU time was 267 minutes, within the 300 the CI budget allows. A second
+clean-clone CI run on the commit that records its figures (cfe6f4f) ran 2214 s (36.9 minutes) with
+255 ngspice CPU minutes, gave the same values for every row and ended SIGNOFF OPEN likewise:
 
 | bench | points | ngspice CPU time in the CI run (min) | minutes from the start of `.ci/run` |
 |---|---|---|---|
