@@ -225,7 +225,7 @@ def split_table(name, run, loop_model, period_at, codes, zero, delay, handover, 
         # Count the handover into the jump: the code changes within the ring periods the jump spans
         before = code_before if k == 0 else codes[k - 1]
         jump_model = (model.proportional(loop_model, errors[k] - zero)
-                      + (handover - errors[k]) * (period_at(before) - period_at(codes[k])) / period_at(before))
+                      + hold.handover_change(handover, errors[k], period_at(before), period_at(codes[k])))
         period_model = N_DIV * period_at(codes[k]) - 1 / loop.F_REF
         measured = (found["jump"][k], found["period"][k], found["delay"][k])
         predicted = (jump_model, period_model, 0.0)

@@ -58,10 +58,15 @@ def predict(loop, error0, codes, period_at, zero=0.0, moves=None, gain=1.0, hand
         # Run the ring at the code before until the new code reaches the array
         if handover is not None:
             before = code_before if k == 0 else codes[k - 1]
-            lead = handover - errors[-1]
-            error += lead * (period_at(before) - period_at(code)) / period_at(before)
+            error += handover_change(handover, errors[-1], period_at(before), period_at(code))
         errors.append(error)
     return np.array(errors)
+
+
+def handover_change(handover, error, period_before, period):
+    """Error change of a compare whose ring runs at period_before until the new code reaches the array, handover
+    less the error after the ring edge that makes the divider edge, and at period after it."""
+    return (handover - error) * (period_before - period) / period_before
 
 
 def switch_delay(runs, vdd, window=0.2e-9):
