@@ -341,7 +341,8 @@ status comes from the runs named in each row.
      - Built. CI run of this change: phase step 0.5, 2.7 and 4.7 % at tt, ss and ff (met), with the
        scaled models at 44 % or more; integral step 33.8 and 33.9 % at tt and ss (listed) and 11.7 %
        at ff; at tt the half-gain model scores 7.4 %, so that comparison cannot fail there (listed as
-       ``int_step_can_fail``); drift 0.14 to 0.28 ps a compare (met). Three attempts at the integral
+       ``int_step_can_fail``); drift 0.14 to 0.28 ps a compare (met), and -0.894 ps at tt with the
+       runs started at the fitted code by a deliberate slip in a scratch copy (the row fails). Three attempts at the integral
        step are in the design failures list and ``signoff/pending``.
    * - R27
      - The fits' pulses landed at 0, 1/12, 1/6 and 1/4 of a period from wherever the ring started,

@@ -455,6 +455,12 @@ much as the handover predicts. Those misses, a few hundredths of a picosecond ag
 step's correction of about 0.8 ps over five compares, set the integral-step figure; the phase step,
 whose correction is 20 to 30 ps, meets its row at every corner.
 
+Between the reference edges, every ring edge of the unstimulated run's five reference periods (95
+periods) stays within 0.66 ps (tt), 0.38 ps (ss) and 0.05 ps (ff) of a straight line through that
+period's edges, the pulse's own jump included, and single ring periods run from 199.24 to 200.10 ps
+(tt), so the ring does not saw inside the cycle (waveforms of the second clean-clone CI run,
+commit cfe6f4f, transistors, read after the run).
+
 The lock_freq figure of the settling run read 83.1 ppm at ss in an earlier CI run (32.8 ppm in this
 change's), against 13.9 ppm in the run before it with the same band and lock code: the settling run tracks at KI = 2, a quarter unit a step (about
 100 ppm at ss), so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
@@ -657,7 +663,9 @@ The closed-loop bench (`loop`) runs at every corner in one script:
    - The unstimulated run gives the count check, spur and power over its five reference cycles
      (the spur fit also takes the ring edge on either side, so the edges span whole reference
      periods), the drift (its mean error change a compare, held within 0.3 ps by the project's
-     row `hold_drift`) and the lock phase: where upp and dnp rise within the ring period after the
+     row `hold_drift`; started at the fitted code instead, by a deliberate slip in a scratch copy of
+     the bench on the CI run's tt tables, it drifted -0.894 ps a compare and failed the row) and the
+     lock phase: where upp and dnp rise within the ring period after the
      `ring` node's rise. The bench prints dnp's phase (`tr_lock_phase_dnp`) beside the one
      predicted from its own fitted t_d (`fit_lock_phase`) and the gap between them
      (`lock_phase_gap`); a gap above 0.03 of a period is listed in `signoff/pending`.
@@ -680,7 +688,8 @@ balance, `c[k]` the integral code of the ring cycles after compare `k`, `T(c)` t
 that code and `m[k]` the reference's own move at compare `k`. The last term is the code handover:
 the code changes `h[k] = t_div + t_switch - e[k]` after the ring edge that makes divider edge `k`,
 so the ring runs that long at the code before (for compare 0, the fitted code that every run ran
-before its write).
+before its write). The per-cycle loop of the model rows leaves the handover out: it delays the
+integral path by under one ring period of the N in a reference period.
 
 | input | where it comes from |
 |---|---|

@@ -286,3 +286,8 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: with the shortened fits of the same change the integral step read 33.8 % at tt and 33.9 % at ss (11.7 % at ff), and at tt the model with half its proportional gain scored 7.4 %, so the comparison could not fail there (CI run, transistors against the model). Hold runs at a 2 ps step instead of 4 ps gave 6.7 % at tt but 29.6 % at ss (scratch runs on the earlier tables).
 - Cause: the score multiplies an error in the first response r(1) by k. At tt the unstimulated run's code jumped two units at the first compare and the integral run's one, and the ring's jump moved about three times as much as the handover gives; the period term's scatter of 0.06 to 0.10 ps a compare at 4 ps adds to it; and around zero error the loop corrects with about 0.7 of the model's gain. The integral step's correction is only about 0.8 ps over five compares.
 - Fix: none yet; the row and the half-gain score are listed. Next: measure the handover and the small-width gain from the PFD's own pulses.
+
+## Divider decks collapsed at the first divided edge
+- Symptom: in the CI run before this change the `dco` bench reran its divider decks at falling Gear steps after collapsed time steps, three to five times a point; design runs of this change placed the collapse exactly at the first div16 edge at tt, ss and ff at -40 C, with trapezoidal and with Gear steps.
+- Cause: the logic-load inverters on div16 and div24 drove outputs with no capacitance at all; ngspice named band7 in its message, which was a wrong lead.
+- Fix: a 1 fF wire load on each of those outputs, Gear from the start for the counting decks, and one fall-back at half the step that says when it fires; none fired in the design runs or the CI run of this change.
