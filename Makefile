@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 RTL := $(shell cat rtl/sources.f)
 TOOLS := ngspice iverilog vvp yosys signoff
 
-.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench loop dco signoff clean plots wire2x
+.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench slips loop dco signoff clean plots wire2x
 
 all: tools rtl
 
@@ -56,6 +56,10 @@ test-cosim:
 
 logic-bench:
 	@python3 tests/cocotb/logic_bench.py
+
+# Show each logic bench case failing on its own planted slip, applied to a copy (not part of CI)
+slips:
+	@python3 tests/slips/run.py
 
 loop:
 	signoff sim signoff/coctick.toml loop --corner tt

@@ -18,8 +18,8 @@ OFFSET_UNITS = 10.0
 PHASE_STEP = -250e-12
 SETTLE_CYCLES = 90
 WINDOW = 100e-9
-# The wrapper boots the logic before reference edge 0, so the sequencer loads the codes on edge 0
-# and releases div_rst on edge 1.
+# The wrapper boots and starts the logic before reference edge 0, so the codes load before edge 0, m loads
+# on edge 0 and div_rst falls on edge 1.
 RELEASE_EDGE = 1
 # Three hold runs a corner, side by side from the same placed edge: the unstimulated run (count, spur, power,
 # lock phase), the phase run (reference moves of both signs for the sign check and the phase-step response)
@@ -43,7 +43,7 @@ DRIFT_LIMIT = 0.3e-12
 # errors measured at the detector's input nodes are not judged for sign.
 SIGN_RESOLUTION = 6e-12
 # The all-transistor runs shorten the reference cycle before the release from 4 ns to 1 ns: the
-# codes load on edge 0, and the ring settles on them within 0.8 ns. The settling run keeps 4 ns.
+# codes load before edge 0, and the ring settles on them within 0.8 ns. The settling run keeps 4 ns.
 FIRST_CYCLE_CUT = 3e-9
 # The pre-run holds the first compare's reference edge back this long, so that the first divider edge and
 # the ring before it run undisturbed, and it stops before that reference edge arrives

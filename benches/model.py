@@ -5,14 +5,17 @@ import os
 import re
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from coctick import coldstart as startup  # noqa: E402
 from coctick import dco, fits, jitter, model, ngspice, noise  # noqa: E402
 
 PHASES = ("start", "search", "check", "trim", "acquire", "lock_flag")
 REGISTERS = Path(__file__).resolve().parents[1] / "rtl" / "coctick_ctrl.sv"
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "coctick.limits.toml"
 # 5.0 GHz from the 250 MHz reference
 JITTER_N = 20
 
@@ -41,7 +44,50 @@ def ring_noise(tables, coldstart, folder, settings):
     return loop, ring
 
 
-def loop_figures(tables, coldstart, level_noise):
+def lock_limit_us(path=LIMITS):
+    """The specification's cold-start limit in microseconds: the max of the lock_time row."""
+    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == "lock_time"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)) or rows[0].get("unit") != "us":
+        raise ValueError(f"{path}: no single lock_time row with a max in us")
+    return float(rows[0]["max"])
+
+
+def forced_start(folder):
+    """Cold start that must take acquire's band step, on the tables of the fits; raise unless it took one.
+
+    At N = 20 the plant's ring steps as trim ends so that the chosen band locks 4 units past the integral bank's
+    end, the path that the cold-start budget allows for once (a model run).
+    """
+    try:
+        result, wall = timed(startup.forced, folder / "tables.json", folder / "coldstart_forced")
+    except RuntimeError as error:
+        raise model.ModelError(f"forced acquire band step: {error}") from None
+    force, step = result["force"], result["band_step_list"][0]
+    lock = "no lock" if result["lock_us"] is None else f"lock {result['lock_us']:.3f} us"
+    log(f"forced acquire band step at N = {startup.FORCED_N} ({wall:.1f} s): ring period scaled by "
+        f"{force['scale']:.5f} at cycle {force['cycle']} on band {force['band']} (lock code {force['lock_code']:g}); "
+        f"band {step['from']} to {step['to']} at cycle {step['cycle']}, integral {step['units_before']} to "
+        f"{step['units_after']} units; {lock} against the specification's {lock_limit_us():g} us (model)")
+    to_track = sum(result["cycles"][phase] for phase in PHASES if phase != "lock_flag")
+    log("forced path cycles: " + ", ".join(f"{phase} {result['cycles'][phase]}" for phase in PHASES)
+        + f"; {to_track} cycles ({to_track / fits.F_REF * 1e6:.3f} us) from the start to the end of acquire")
+    return result
+
+
+def worst_start(starts):
+    """(key, lock_us) of the longest of the cold starts {key: result}.
+
+    When any start did not lock, lock_us is None and key names the first such start.
+    """
+    if not starts:
+        raise model.ModelError("no cold start to judge")
+    unlocked = [key for key, start in starts.items() if not start["locked"] or start["lock_us"] is None]
+    if unlocked:
+        return unlocked[0], None
+    return model.worst_highest({key: float(start["lock_us"]) for key, start in starts.items()})
+
+
+def loop_figures(tables, coldstart, level_noise, forced):
     """Figures of the loop as it runs at each N and noise level, worst over both, and of the cold start.
 
     level_noise holds the seeded per-cycle noise made from the N = 20 spectra (ring at N = 20's band and code,
@@ -59,13 +105,21 @@ def loop_figures(tables, coldstart, level_noise):
     log(f"worst bandwidth {bandwidth / 1e6:.2f} MHz at N = {worst_key[0]}, noise {worst_key[1]}; highest peaking "
         f"{peaking:.2f} dB at N = {peak_key[0]}, noise {peak_key[1]} (model, N = {JITTER_N} noise at every N)")
 
-    # Leave lock_us out when any N failed to lock, so its row cannot pass
-    if unlocked:
-        log(f"cold start did not lock at N = {unlocked}; lock_us is not printed")
-        lock_n = unlocked[0]
+    # Leave lock_us out when any start failed to lock, so its row cannot pass
+    starts = {**{n: coldstart[n] for n in n_values}, "forced": forced}
+    lock_key, lock_us = worst_start(starts)
+    setter = "the forced acquire band step" if lock_key == "forced" else f"the cold start at N = {lock_key}"
+    if lock_us is None:
+        log(f"{setter} did not lock; lock_us is not printed")
     else:
-        lock_n, figures["lock_us"] = model.worst_highest({n: float(coldstart[n]["lock_us"]) for n in n_values})
-    log(f"longest cold start at N = {lock_n}")
+        figures["lock_us"] = lock_us
+        log(f"lock_us {lock_us:.3f} us is set by {setter}, the worst of N = {n_values[0]} to {n_values[-1]} and "
+            f"the forced path (model)")
+    figures["forced_band_steps"] = forced["band_steps"]
+    if forced["locked"] and forced["lock_us"] is not None:
+        figures["forced_lock_us"] = forced["lock_us"]
+    for phase in PHASES:
+        figures[f"forced_cycles_{phase}"] = forced["cycles"][phase]
     for n in n_values:
         found = per_n[n]
         figures.update({f"ptrim_n{n}": coldstart[n]["ptrim"], f"band_n{n}": coldstart[n]["band"],
@@ -86,7 +140,7 @@ def loop_figures(tables, coldstart, level_noise):
         if n not in unlocked:
             figures[f"lock_us_n{n}"] = coldstart[n]["lock_us"]
     for phase in PHASES:
-        figures[f"lock_cycles_{phase}"] = coldstart[lock_n]["cycles"][phase]
+        figures[f"lock_cycles_{phase}"] = starts[lock_key]["cycles"][phase]
     figures["sampler_offset_ps"] = tables["sampler_offset_s"] * 1e12
     figures["div_delay_ps"] = tables["div_delay_s"] * 1e12
     figures["pfd_overlap_ps"] = tables["pfd_overlap_s"] * 1e12
@@ -157,16 +211,19 @@ def main():
     log(f"block noise took {wall / 60:.1f} min beside the fits; div2 and divm add into div "
         f"(for the jitter and the rows' noise levels, a model estimate)")
 
-    # Make the noise first, then the rows that run on it
-    loop, ring = ring_noise(tables, coldstart, folder, settings)
+    # Run the forced band step beside the ring's noise, then the rows that run on that noise
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        forced_run = pool.submit(forced_start, folder)
+        loop, ring = ring_noise(tables, coldstart, folder, settings)
+        forced = forced_run.result()
     level_noise = jitter.row_noise(ring, blocks, loop.f_ref)
-    figures = loop_figures(tables, coldstart, level_noise)
+    figures = loop_figures(tables, coldstart, level_noise, forced)
     figures.update(jitter_figures(loop, ring, blocks, folder))
     figures.update(ngspice.usage_figures("ngspice"))
     log("bw_mhz and peaking_db come from the z-domain model on transistor fits at this corner, linearised over the "
         "per-cycle loop's own errors with no noise, the estimated noise and twice it, worst over N and level; "
         f"the noise is the N = {JITTER_N} estimate at every N. lock_us comes from the logic's cold start against "
-        "the plant on the same tables")
+        "the plant on the same tables, worst of each N and the forced acquire band step")
     log(f"jitter_ps and every jitter_*_ps figure are a {jitter.ESTIMATE_NOTE}; the loop, its quantisation and the "
         f"noise transfer are the z-domain and per-cycle model's")
     for name, value in figures.items():

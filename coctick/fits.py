@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coctick import dco, measure, ngspice
+from coctick import clock_load, dco, measure, ngspice, spe
 
 F_REF = 250e6
 TARGET_HZ = 5.0e9
@@ -68,6 +68,8 @@ SAMPLER_DELTAS = np.array([-10e-12, -7.5e-12, -5e-12, -3e-12, *np.arange(-2e-12,
                            7.5e-12, 10e-12])
 # Sweep the sampler at 1 GHz: each decision settles within a tenth of a period, so only the run is shorter
 SAMPLER_PERIOD = 1e-9
+# Cycles of the deck that centres the sweep, the first clear of the start
+CENTRE_CYCLES = 3
 SAMPLER_START = 0.5e-9
 # The sampler run feeds no period, and under the loop's looser charge tolerance its reference input
 # stalls the time step at ff, so it keeps the tight tolerances of the first loop
@@ -376,41 +378,67 @@ def wire_lines(nets):
     return [f"cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in nets]
 
 
-def sampler_body(vdd, deltas, max_step, data):
+def netlist_cells():
+    """{name: lines} of the cells that signoff handed to this bench."""
+    lines = ngspice.header_lines()
+    return spe.subcircuits(Path(lines[1].split('"')[1]).read_text(errors="replace"))
+
+
+def divider_stage(cells):
+    """Deck lines of the divider's output stage at the top level, lifted from divm: its input sd becomes div_in,
+    its output div_clk."""
+    if "divm" not in cells:
+        raise FitError("the netlist holds no divm, whose output stage drives div_clk")
+    nodes = {"sd": "div_in", "ob": "div_ob", "div_clk": "div_clk", "vdd": "vdd", "vss": "0"}
+    lines = ["* Divider's output stage, lifted from divm"]
+    for line in spe.stage_of(cells["divm"], "divm", "divout", "sd", "div_clk", ["ob"])[1:-1]:
+        words = line.split()
+        count = 4 if words[0].lower().startswith("n") else 2
+        unknown = [word for word in words[1:1 + count] if word not in nodes]
+        if unknown:
+            raise FitError(f"divm's output stage reaches {unknown}")
+        lines.append(" ".join([f"{words[0]}_divout", *[nodes[word] for word in words[1:1 + count]],
+                               *words[1 + count:]]))
+    return lines
+
+
+def sampler_body(vdd, deltas, max_step, data, stage, ramp=EDGE):
     """refbuf, pfd and bbpd with the divider edge placed deltas[k] after the reference edge k.
 
-    The divider edge comes through a copy of the reference buffer, so both inputs carry CMOS edges and the
-    sweep stays centred on the reference edge at every corner.
+    The divider edge comes through the divider's own output stage (stage, from divider_stage), its input
+    ramped over ramp as the divider's sd, so div_clk carries the divider's edge and the PFD's zero follows it.
     """
     ref, div = ["0 0"], ["0 0"]
     for index, delta in enumerate(deltas):
         rise = SAMPLER_START + index * SAMPLER_PERIOD
-        for points, edge in ((ref, rise), (div, rise + delta)):
-            points += [f"{edge:.7e} 0", f"{edge + EDGE:.7e} {vdd}", f"{edge + SAMPLER_PERIOD / 2:.7e} {vdd}",
-                       f"{edge + SAMPLER_PERIOD / 2 + EDGE:.7e} 0"]
+        for points, edge, length in ((ref, rise, EDGE), (div, rise + delta, ramp)):
+            points += [f"{edge:.7e} 0", f"{edge + length:.7e} {vdd}", f"{edge + SAMPLER_PERIOD / 2:.7e} {vdd}",
+                       f"{edge + SAMPLER_PERIOD / 2 + length:.7e} 0"]
     stop = SAMPLER_START + len(deltas) * SAMPLER_PERIOD
-    lines = ["vdd vdd 0 {vdd}", "* Reference and divider edges through buffers",
+    lines = ["vdd vdd 0 {vdd}", "* Reference edge through its buffer, divider edge through the divider's stage",
              *source_lines("ref", "ref_in", ref, 50), "xrefbuf vdd 0 ref_in ref_clk refbuf",
-             *source_lines("div", "div_in", div, 50), "xdivbuf vdd 0 div_in div_clk refbuf",
+             *source_lines("div", "div_in", div, 50), *stage,
              "* Controls held for normal use",
              f"v_hi s_hi 0 {vdd}", "r_hi s_hi hi {200*rscale}", "v_lo s_lo 0 0", "r_lo s_lo lo {200*rscale}",
              "xpfd vdd 0 ref_clk div_clk lo hi hi hi lo up dn upp dnp pfd",
              "xbbpd vdd 0 up dn ref_clk early bbpd",
+             *clock_load.lines("ref_clk", present=("pfd", "sampler")),
+             *clock_load.lines("div_clk", present=("pfd",)),
              "* Array input inverters on upp and dnp, logic input on early",
              "Nmp_upp upp_b upp vdd vdd pmos_rvt l=20n nfin=4", "Nmn_upp upp_b upp 0 0 nmos_rvt l=20n nfin=4",
              "Nmp_dnp dnp_b dnp vdd vdd pmos_rvt l=20n nfin=4", "Nmn_dnp dnp_b dnp 0 0 nmos_rvt l=20n nfin=4",
              "Nmp_early early_b early vdd vdd pmos_rvt l=20n nfin=2",
              "Nmn_early early_b early 0 0 nmos_rvt l=20n nfin=2",
-             *wire_lines(["ref_in", "div_in", "ref_clk", "div_clk", "up", "dn", "upp", "dnp", "early", "hi", "lo"]),
+             *wire_lines(["ref_in", "div_in", "up", "dn", "upp", "dnp", "early", "hi", "lo"]),
              SAMPLER_OPTIONS,
              ".control", f"tran 0.5p {stop:.6e} 0 {max_step:.3e} uic",
              f"wrdata {data} v(ref_clk) v(div_clk) v(early) v(upp) v(dnp)", "quit", ".endc"]
     return "\n".join(lines)
 
 
-def sampler_deck(vdd, folder, name, deltas, max_step):
+def sampler_deck(vdd, folder, name, deltas, max_step, stage, ramp):
     """(phase errors, early decisions, UP widths, DN widths) of one sweep deck."""
-    ngspice.simulate(sampler_body(vdd, deltas, max_step, f"{name}.txt"), folder, name)
+    ngspice.simulate(sampler_body(vdd, deltas, max_step, f"{name}.txt", stage, ramp), folder, name)
     data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=10)
     time = data[:, 0]
     half = vdd / 2
@@ -436,13 +464,22 @@ def sampler_deck(vdd, folder, name, deltas, max_step):
     return errors, early.astype(int), up_fall - up_rise[keep], dn_fall - dn_rise[keep], errors[keep]
 
 
-def sampler_run(vdd, folder, setting):
+def sampler_run(vdd, folder, setting, ramp=EDGE):
     """(sampler offset, PFD overlap, PFD zero) from the divider edge swept across the reference edge.
 
-    The sweep runs as two interleaved decks side by side, each over the whole range of errors.
+    The sweep runs as two interleaved decks side by side, each over the whole range of errors; ramp is the
+    rise time of the divider's sd (divider_run measures it).
     """
     names = ("fit_sampler_0", "fit_sampler_1")
-    decks = parallel([(sampler_deck, (vdd, folder, name, SAMPLER_DELTAS[half::2], setting[1]))
+    stage = divider_stage(netlist_cells())
+    # Centre the sweep on the detector's inputs: the divider's stage and the reference buffer differ in delay by
+    # 1 to 13 ps over ff, tt and ss, more than the fine part of the sweep spans
+    centring = sampler_deck(vdd, folder, "fit_sampler_centre", np.zeros(CENTRE_CYCLES), setting[1], stage, ramp)[0]
+    skew = float(np.median(centring[1:]))
+    if not abs(skew) < SAMPLER_PERIOD / 4:
+        raise FitError(f"the divider edge lies {skew * 1e12:.1f} ps from the reference edge at the detector")
+    log(f"divider edge {skew * 1e12:+.2f} ps after the reference edge at the detector with the sources aligned")
+    decks = parallel([(sampler_deck, (vdd, folder, name, SAMPLER_DELTAS[half::2] - skew, setting[1], stage, ramp))
                       for half, name in enumerate(names)])
     errors, early, up_widths, dn_widths, paired = (np.concatenate(parts) for parts in zip(*decks))
     offset = sampler_offset(errors, early)
@@ -453,11 +490,12 @@ def sampler_run(vdd, folder, setting):
     return offset, overlap, zero
 
 
-def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
+def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ, with_ramp=False):
     """(divider delay, lock delay): from the ring edge that clocks div2 to div_clk, and on to dnp's rise.
 
     The divider drives the PFD as in the loop, with the reference held low and the PFD cleared by the
-    divider reset, so the first divider edge after the release raises dn and dnp. N = 2*DIVIDER_M.
+    divider reset, so the first divider edge after the release raises dn and dnp. N = 2*DIVIDER_M. With
+    with_ramp the result ends with the ramp of the divider's sd at that edge: its 20 to 80 % rise over 0.6.
     """
     options, max_step = setting
     name = "fit_divider"
@@ -474,17 +512,17 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
         "* Detector with the reference held low, enabled as in normal use",
         f"v_hi s_hi 0 {vdd}", "r_hi s_hi hi {200*rscale}", "v_lo s_lo 0 0", "r_lo s_lo lo {200*rscale}",
         "xpfd vdd 0 lo div_clk rst hi hi hi lo up dn upp dnp pfd",
-        *wire_lines(["ring", "q2", "div_clk", "rst", "up", "dn", "upp", "dnp", "hi", "lo"]),
-        "* Logic load on div_clk, sampler pairs on up and dn, array input inverters on upp and dnp",
-        "Nmp_l dl div_clk vdd vdd pmos_rvt l=20n nfin=8", "Nmn_l dl div_clk 0 0 nmos_rvt l=20n nfin=8",
+        *wire_lines(["ring", "q2", "rst", "up", "dn", "upp", "dnp", "hi", "lo"]),
+        *clock_load.lines("div_clk", present=("pfd",)),
+        "* Sampler pairs on up and dn, array input inverters on upp and dnp",
         "Nmp_su su up vdd vdd pmos_rvt l=20n nfin=8", "Nmn_su su up 0 0 nmos_rvt l=20n nfin=8",
         "Nmp_sd sd dn vdd vdd pmos_rvt l=20n nfin=8", "Nmn_sd sd dn 0 0 nmos_rvt l=20n nfin=8",
         "Nmp_u ub upp vdd vdd pmos_slvt l=20n nfin=4", "Nmn_u ub upp 0 0 nmos_slvt l=20n nfin=4",
         "Nmp_d db dnp vdd vdd pmos_slvt l=20n nfin=4", "Nmn_d db dnp 0 0 nmos_slvt l=20n nfin=4",
         options, ".control", f"tran 0.5p {stop:.6e} 0 {max_step:.3e} uic",
-        f"wrdata {name}.txt v(ring) v(div_clk) v(rst) v(dnp)", "quit", ".endc"])
+        f"wrdata {name}.txt v(ring) v(div_clk) v(rst) v(dnp) v(x2.sd)", "quit", ".endc"])
     ngspice.simulate(body, folder, name)
-    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=8)
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=10)
     time = data[:, 0]
     release = measure.crossings(time, data[:, 5], vdd / 2, rising=False)
     ring = measure.crossings(time, data[:, 1], vdd / 2)
@@ -496,7 +534,27 @@ def divider_run(vdd, folder, setting, period_s=1 / TARGET_HZ):
     path = pfd_delay(div[:1], measure.crossings(time, data[:, 7], vdd / 2), period_s)
     log(f"divider delay {delay * 1e12:.1f} ps, first edge {count} ring cycles after the first ring edge; "
         f"div_clk to dnp {path * 1e12:.1f} ps")
-    return delay, delay + path
+    if not with_ramp:
+        return delay, delay + path
+    rise = spe.rise_time(time, data[:, 9], 0.2 * vdd, 0.8 * vdd, float(div[0]) - period_s)
+    log(f"divider's sd rises 20 to 80 % in {rise * 1e12:.2f} ps, so the sampler sweep ramps sd in "
+        f"{rise / 0.6 * 1e12:.2f} ps")
+    return delay, delay + path, rise / 0.6
+
+
+def divider_and_sampler(vdd, folder, setting):
+    """(sampler_run's figures, divider_run's two delays): the sampler sweep after the divider deck, its divider
+    source ramped as the divider's own sd."""
+
+    def divider_ramp_run(vdd, folder, setting):
+        return divider_run(vdd, folder, setting, with_ramp=True)
+
+    delay, lock_delay, ramp = finer(divider_ramp_run, vdd, folder, setting)
+
+    def sampler_ramp_run(vdd, folder, setting):
+        return sampler_run(vdd, folder, setting, ramp)
+
+    return finer(sampler_ramp_run, vdd, folder, setting), (delay, lock_delay)
 
 
 def pulse_entry(vdd, folder, name, n, band, integral, ptrim, overlap, period_guess, lock_delay):
@@ -633,13 +691,13 @@ def block_fits(vdd, folder, corner):
     setting = loop_setting()
     group_setting = (GROUP_OPTIONS, group_step(corner))
     log(f"corner {corner}: group runs (one deck a group, trapezoidal with ngspice's tolerances, max step "
-        f"{group_step(corner) * 1e12:.1f} ps), sampler and divider runs ({setting[0]}, max step "
-        f"{setting[1] * 1e12:.1f} ps) side by side")
+        f"{group_step(corner) * 1e12:.1f} ps) beside the divider run and then the sampler sweep ({setting[0]}, "
+        f"max step {setting[1] * 1e12:.1f} ps)")
     # Start the longest runs first
     found = parallel([(group_run, (vdd, folder, group, group_setting, corner)) for group in reversed(range(dco.GROUPS))]
-                     + [(finer, (sampler_run, vdd, folder, setting)), (finer, (divider_run, vdd, folder, setting))])
+                     + [(divider_and_sampler, (vdd, folder, setting))])
     group_points = found[:dco.GROUPS][::-1]
-    (offset, overlap, zero), (delay, lock_delay) = found[dco.GROUPS], found[dco.GROUPS + 1]
+    (offset, overlap, zero), (delay, lock_delay) = found[dco.GROUPS]
     log(f"ring edge to dnp {lock_delay * 1e12:.1f} ps (divider {delay * 1e12:.1f} ps): "
         "lock phase " + ", ".join(f"{dco.lock_phase(lock_delay, n, F_REF):.3f} at N = {n}" for n in N_VALUES))
     groups = [dict(drive=group, **group_fit(points)) for group, points in enumerate(group_points)]

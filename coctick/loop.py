@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coctick import cosim, measure, ngspice
+from coctick import clock_load, cosim, measure, ngspice
 
 REPO = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = REPO / "benches" / "models" / "dco_behavioural.sp"
@@ -96,7 +96,9 @@ def settling_body(fit, compiled, vdd, stop, step_edge, step, data="settle.txt", 
              "* Load upp and dnp with the array's input inverters",
              "Nmp_upp upp_b upp vdd vdd pmos_rvt l=20n nfin=4", "Nmn_upp upp_b upp 0 0 nmos_rvt l=20n nfin=4",
              "Nmp_dnp dnp_b dnp vdd vdd pmos_rvt l=20n nfin=4", "Nmn_dnp dnp_b dnp 0 0 nmos_rvt l=20n nfin=4",
-             *wire_lines(["ref_clk", "div_clk", "up", "dn", "upp", "dnp", "early"]),
+             *clock_load.lines("ref_clk", present=("pfd", "sampler")),
+             *clock_load.lines("div_clk", present=("pfd",)),
+             *wire_lines(["up", "dn", "upp", "dnp", "early"]),
              *reset_lines(vdd), *cosim.bridge_lines(compiled),
              ".options method=trap abstol=1e-13 chgtol=1e-18 klu",
              # Start from zero volts: the latches have no unique operating point at -40 C.
@@ -160,7 +162,9 @@ def transistor_body(compiled, vdd, stop, shifts=(), data="transistor.txt", extra
              f"xtop vdd 0 {top_ports} coctick",
              "* Clock spine load",
              "cspine clk_out 0 {50f*cscale}",
-             *wire_lines(["ref_clk", "div_clk", "early"]),
+             *clock_load.lines("ref_clk", present=("pfd", "sampler", "wire")),
+             *clock_load.lines("div_clk", present=("pfd", "wire")),
+             *wire_lines(["early"]),
              *reset_lines(vdd), *cosim.bridge_lines(compiled),
              "* Start the ring from an uneven state",
              ".ic v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.ring)=0",

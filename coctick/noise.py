@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coctick import dco, fits, ngspice
+from coctick import clock_load, dco, fits, ngspice
 
 BOLTZMANN = 1.380649e-23
 RING_NODES = ("n1", "n2", "ring")
@@ -46,22 +46,27 @@ NOISE_OPTIONS = ".options rshunt=1e10 noklu"
 
 # Block benches
 F_REF = 250e6
-SAMPLER_DELTAS = (8e-12, 8e-12, -8e-12)
+# Two cycles clear of the flip for the buffer and detector paths, then a ladder across the sampler's flip: the
+# arbiter paths are traced in the two ladder cycles next to the flip, where the sampler decides the loop's lock
+# point (with both inputs through reference buffers the flip lay at +0.11, +0.08 and +0.13 ps at tt, ss and ff in
+# the spe bench's scratch runs of the fits' sweep with these loads)
+FLIP_LADDER = tuple(np.arange(-1e-12, 1.01e-12, 0.25e-12))
+SAMPLER_DELTAS = (8e-12, 8e-12, *FLIP_LADDER)
 # Max step of the block runs: against 1 ps it moved each block's edge noise by 2.6 % or less (divm; tt)
 BLOCK_STEP = 2e-12
 DIVIDER_PERIOD = 200e-12
 DIVIDER_M = 10
 LOOK_BACK = 150e-12
 
-# Edge paths: (block instance, subckt, input net, path nodes inside the block, last net), each at one
-# event of its bench
+# Edge paths: the nets of each, input first, at one event of its bench. The sampler's paths start at the PFD's
+# drivers of up and dn, so the noise of the drivers that feed the arbiter counts in the sampler's.
 PATHS = {
-    "refbuf": [("xrefbuf", "refbuf", "ref_in", ["a"], "ref_clk")],
-    "pfd": [("xpfd", "pfd", "ref_clk", ["rb", "rg", "uqb", "upi", "nu"], "upp"),
-            ("xpfd", "pfd", "div_clk", ["db", "dg", "dqb", "dni", "nd"], "dnp")],
-    "bbpd": [("xbbpd", "bbpd", "up", [], "o1"), ("xbbpd", "bbpd", "dn", [], "o2")],
-    "div2": [("x1", "div2", "ring", ["q"], "q2")],
-    "divm": [("x2", "divm", "q2", ["ckb", "ck", "zd", "sd", "ob"], "div_clk")],
+    "refbuf": [["ref_in", "xrefbuf.a", "ref_clk"]],
+    "pfd": [["ref_clk", "xpfd.rb", "xpfd.rg", "xpfd.uqb", "xpfd.upi", "xpfd.nu", "upp"],
+            ["div_clk", "xpfd.db", "xpfd.dg", "xpfd.dqb", "xpfd.dni", "xpfd.nd", "dnp"]],
+    "bbpd": [["xpfd.uqb", "up", "xbbpd.o1"], ["xpfd.dqb", "dn", "xbbpd.o2"]],
+    "div2": [["ring", "x1.q", "q2"]],
+    "divm": [["q2", "x2.ckb", "x2.ck", "x2.zd", "x2.sd", "x2.ob", "div_clk"]],
 }
 
 
@@ -833,8 +838,14 @@ def temperature(corner):
 # Blocks
 
 def sampler_bench(vdd):
-    """refbuf, pfd and bbpd as the model's sampler fit drives them, writing every node."""
-    body = fits.sampler_body(vdd, np.array(SAMPLER_DELTAS), BLOCK_STEP, "unused.txt")
+    """refbuf, pfd and bbpd in the model's sampler fit deck, writing every node.
+
+    The divider edge comes through a copy of the reference buffer in place of the divider's output stage, so
+    both inputs carry like delays and the flip lies inside the ladder at every corner (through the divider's
+    stage it lay 1 to 13 ps of source skew off zero at ff, tt and ss in the spe bench's scratch runs).
+    """
+    body = fits.sampler_body(vdd, np.array(SAMPLER_DELTAS), BLOCK_STEP, "unused.txt",
+                             ["xdivbuf vdd 0 div_in div_clk refbuf"])
     if "wrdata unused.txt" not in body:
         raise NoiseError("the sampler deck no longer writes its data as expected")
     return re.sub(r"^wrdata unused\.txt.*$", "set filetype=binary\nwrite blocks.raw", body, flags=re.M)
@@ -851,9 +862,8 @@ def divider_bench(vdd):
         f"v_rst s_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)", "r_rst s_rst rst {200*rscale}",
         *[f"v_m{k} m{k} 0 {vdd * bit}" for k, bit in zip((3, 2, 1, 0), bits)],
         "x1 vdd 0 ring rst q2 div2", "x2 vdd 0 q2 m3 m2 m1 m0 rst div_clk divm",
-        *fits.wire_lines(["ring", "q2", "div_clk", "rst"]),
-        "* Logic and PFD load on div_clk",
-        "Nmp_l dl div_clk vdd vdd pmos_rvt l=20n nfin=8", "Nmn_l dl div_clk 0 0 nmos_rvt l=20n nfin=8",
+        *fits.wire_lines(["ring", "q2", "rst"]),
+        *clock_load.lines("div_clk"),
         ".options method=trap klu", ".control", f"tran 0.5p {stop:.6e} 0 {BLOCK_STEP:.3e} uic",
         "set filetype=binary", "write blocks.raw", "quit", ".endc"])
 
@@ -876,20 +886,81 @@ def block_events(raw, bench, vdd):
         ref = dco.rising_edges(time, raw["ref_clk"], half)
         if ref.size != len(SAMPLER_DELTAS):
             raise NoiseError(f"the sampler run holds {ref.size} reference edges, not {len(SAMPLER_DELTAS)}")
-        # Use the second cycle, clear of the flops' first state, and the third for the sampler's dn race
-        second, third = ref[1], ref[2]
+        # Use the second cycle, clear of the flops' first state, for the buffer and the detector
+        second = ref[1]
         upp = dco.rising_edges(time, raw["upp"], half)
         dnp = dco.rising_edges(time, raw["dnp"], half)
-        o1 = dco.falling_edges(time, raw["xbbpd.o1"], half)
-        o2 = dco.falling_edges(time, raw["xbbpd.o2"], half)
+        races = arbiter_races(raw, vdd)
         return {"refbuf": [(0, second)], "pfd": [(0, first_after(upp, second)), (1, first_after(dnp, second))],
-                "bbpd": [(0, first_after(o1, second - 50e-12)), (1, first_after(o2, third - 50e-12))]}
+                "bbpd": [(index, races[index][0][2]) for index in (0, 1)]}
     out = dco.rising_edges(time, raw["div_clk"], half)
     release = 0.52e-9
     out = out[out > release]
     if out.size == 0:
         raise NoiseError("the divider run holds no div_clk edge after the release")
     return {"div2": [(0, None)], "divm": [(0, float(out[0]))]}
+
+
+def arbiter_races(raw, vdd):
+    """For the sampler's up race (0) and dn race (1): [(skew, delay, output crossing)] of the ladder cycle beside the
+    flip that the race's own input wins, then of the next cycle out from the flip.
+
+    skew is the winner's lead at the arbiter's inputs and delay runs from the winner's rise to its arbiter
+    node's fall (up to o1, dn to o2).
+    """
+    time = raw["time"]
+    half = vdd / 2
+    ref = dco.rising_edges(time, raw["ref_clk"], half)
+    if ref.size != len(SAMPLER_DELTAS):
+        raise NoiseError(f"the sampler run holds {ref.size} reference edges, not {len(SAMPLER_DELTAS)}")
+    # Read early late in each ladder cycle, after the falling-edge retiming, and take the cycles beside the flip
+    ladder = ref[len(SAMPLER_DELTAS) - len(FLIP_LADDER):]
+    early = np.interp(ladder + 0.9 * fits.SAMPLER_PERIOD, time, raw["early"]) > half
+    below, above = flip_cycles(FLIP_LADDER, early.astype(int))
+    if below == 0 or above == len(FLIP_LADDER) - 1:
+        raise NoiseError("the flip lies in the ladder's end cycles, so one race has no second cycle")
+    up, dn = (dco.rising_edges(time, raw[net], half) for net in ("up", "dn"))
+    arbiter = {net: dco.falling_edges(time, raw[f"xbbpd.{net}"], half) for net in ("o1", "o2")}
+    races = []
+    for cycles, winner, loser, node in (((above, above + 1), up, dn, "o1"), ((below, below - 1), dn, up, "o2")):
+        found = []
+        for cycle in cycles:
+            start = ladder[cycle] - 50e-12
+            rise = first_after(winner, start)
+            fall = first_after(arbiter[node], rise)
+            found.append((first_after(loser, start) - rise, fall - rise, fall))
+        races.append(found)
+    return races
+
+
+def timing_gain(race):
+    """How far the arbiter node's fall moves for each second that the winner's lead moves, between two cycles of
+    one race: the factor by which the node's timing noise exceeds the input noise that would move it alike."""
+    (skew, delay, _), (other_skew, other_delay, _) = race
+    values = (skew, delay, other_skew, other_delay)
+    if not all(math.isfinite(value) for value in values):
+        raise NoiseError(f"the race's skews and delays must be finite: {values}")
+    if not (skew > 0 and other_skew > skew):
+        raise NoiseError(f"the winner's lead must be positive and grow away from the flip: {skew}, {other_skew}")
+    if not delay > other_delay:
+        raise NoiseError(f"the arbiter does not decide sooner with a larger lead: {delay}, {other_delay}")
+    return (delay - other_delay) / (other_skew - skew)
+
+
+def flip_cycles(deltas, early):
+    """(index of the last delta with early low, index of the first with early high) of a ladder that crosses the
+    sampler's flip once, early low below it and high above it (divider edge later)."""
+    deltas = np.asarray(deltas, dtype=float)
+    early = np.asarray(early)
+    if deltas.ndim != 1 or deltas.size < 2 or early.shape != deltas.shape or not np.all(np.isfinite(deltas)):
+        raise NoiseError("the flip needs matching deltas and decisions, two or more")
+    if not np.all(np.isin(early, (0, 1))) or np.any(np.diff(deltas) <= 0):
+        raise NoiseError("decisions must be 0 or 1 and the deltas must ascend")
+    if early[0] != 0 or early[-1] != 1 or np.count_nonzero(np.diff(early)) != 1:
+        raise NoiseError(f"early does not flip once from low to high inside the ladder: {early.tolist()} at "
+                         f"{np.round(deltas * 1e12, 3).tolist()} ps")
+    above = int(np.flatnonzero(early)[0])
+    return above - 1, above
 
 
 def first_after(edges, start):
@@ -910,8 +981,10 @@ def block_noise(vdd, folder, corner, workers=2):
     capacitance, is the output noise voltage; that over the slew is the net's timing error
     (edge_jitter). S_t(f) = white_s2_hz + flicker_s2/f in s**2/Hz, one-sided, for the edge at the PFD
     input once a reference cycle: the white part is independent from edge to edge, so one edge's rms
-    jitter is sqrt(white_s2_hz * 250 MHz / 2) (sigma_edge_s). The pfd entry adds its UP and DN paths,
-    and the bbpd entry its two arbiter nodes, each in the race that its own input wins.
+    jitter is sqrt(white_s2_hz * 250 MHz / 2) (sigma_edge_s). The pfd entry adds its UP and DN paths.
+    The bbpd entry adds the PFD's up and dn drivers and the two arbiter nodes, each in the cycle beside
+    the sampler's flip that its own input wins; an arbiter node's timing there is referred to the
+    arbiter's inputs by the race's timing gain (timing_gain), as the loop sees the sampler's noise.
     """
     began = clock.monotonic()
     folder = Path(folder)
@@ -934,22 +1007,26 @@ def block_noise(vdd, folder, corner, workers=2):
     for block, paths in PATHS.items():
         raw = raws[owner[block]]
         events = dict(block_events(raw, owner[block], vdd))[block]
-        for (index, end), (instance, subckt, start_net, inner, last) in zip(events, paths):
+        for (index, end), nets in zip(events, paths):
             if block == "div2":
                 # End at the q2 edge that starts the divm path
                 end = divm_start(raws["divider"], vdd)
-            waves = {start_net: raw[start_net]}
-            nets = [start_net] + [f"{instance}.{node}" for node in inner]
-            waves.update({f"{instance}.{node}": raw[f"{instance}.{node}"] for node in inner})
-            last_name = last if last in raw else f"{instance}.{last}"
-            waves[last_name] = raw[last_name]
-            nets.append(last_name)
-            stages = trace_path(raw["time"], waves, nets, end, half)
+            missing = [net for net in nets if net not in raw]
+            if missing:
+                raise NoiseError(f"{block}: the {owner[block]} run holds no {missing}")
+            stages = trace_path(raw["time"], {net: raw[net] for net in nets}, nets, end, half)
+            # Refer the arbiter node's timing noise to the arbiter's inputs through the race's timing gain
+            gain = 1.0
+            if block == "bbpd":
+                race = arbiter_races(raw, vdd)[index]
+                gain = timing_gain(race)
+                log(f"{corner}: sampler race {index}: lead {race[0][0] * 1e12:.3f} ps beside the flip, arbiter "
+                    f"delay {race[0][1] * 1e12:.2f} ps, timing gain {gain:.2f}")
             for position in range(1, len(stages)):
-                jobs.append((block, index, instance, subckt, stages, position))
+                jobs.append((block, index, stages, position, gain if position == len(stages) - 1 else 1.0))
 
     def frozen(job):
-        block, index, instance, subckt, stages, position = job
+        block, index, stages, position, gain = job
         raw = raws[owner[block]]
         net, crossing, slew = stages[position]
         window = crossing - stages[position - 1][1]
@@ -969,8 +1046,8 @@ def block_noise(vdd, folder, corner, workers=2):
         capacitance = capacitances(text, [target], deck_name)[target]
         variance, flicker_part = edge_jitter(white, flicker, capacitance, slew, window)
         return block, {"net": net, "window_s": window, "slew_v_s": slew, "capacitance_f": capacitance,
-                       "white_a2_hz": white, "flicker_a2": flicker, "variance_s2": variance,
-                       "flicker_s2": flicker_part}
+                       "white_a2_hz": white, "flicker_a2": flicker, "timing_gain": gain,
+                       "variance_s2": variance / gain ** 2, "flicker_s2": flicker_part / gain ** 2}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         results = list(pool.map(frozen, jobs))
@@ -990,9 +1067,6 @@ def block_noise(vdd, folder, corner, workers=2):
 def divm_start(raw, vdd):
     """The q2 crossing that starts the divm path to the first div_clk edge after the release."""
     events = block_events(raw, "divider", vdd)["divm"][0][1]
-    instance, _, start_net, inner, last = PATHS["divm"][0]
-    waves = {start_net: raw[start_net], **{f"{instance}.{node}": raw[f"{instance}.{node}"] for node in inner},
-             last: raw[last]}
-    stages = trace_path(raw["time"], waves, [start_net] + [f"{instance}.{node}" for node in inner] + [last],
-                        events, vdd / 2)
+    nets = PATHS["divm"][0]
+    stages = trace_path(raw["time"], {net: raw[net] for net in nets}, nets, events, vdd / 2)
     return stages[0][1]

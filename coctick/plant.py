@@ -1,7 +1,9 @@
 """Per-cycle loop plant"""
 
+import argparse
 import json
 import math
+import sys
 
 import numpy as np
 
@@ -473,3 +475,138 @@ class Plant:
         last = self.div_times[-1] if self.div_times else -math.inf
         times = [time for time in self.ref_times if time <= last + self.ref_period / 2]
         return np.array(times), phase_errors(times, self.div_times, self.ref_period)
+
+
+class TrimEndStepPlant(Plant):
+    """Plant whose ring period steps once, on the first reference edge after trim releases DN.
+
+    The step stands for a supply or temperature move that lands as trim ends. It scales every period so that the
+    band the logic chose would lock `beyond` units past an end of the integral bank (past code 64, or below code 0
+    on the slowest band, which has no slower band to step to), so acquire must reach a rail and take its band step.
+    """
+
+    def __init__(self, table, beyond=4.0, **options):
+        super().__init__(table, **options)
+        if not (math.isfinite(beyond) and beyond > 0):
+            raise ValueError(f"units beyond the bank must be positive, not {beyond!r}")
+        self.beyond = float(beyond)
+        self.trimming = False
+        self.step = None
+
+    def apply_codes(self, time, codes):
+        if self.step is None and codes["fdn"]:
+            self.trimming = True
+        elif self.step is None and self.trimming:
+            # Scale the ring so that the chosen band locks past the bank's end
+            band = codes["band"]
+            lock_code = -self.beyond if band == 255 else 64.0 + self.beyond
+            target = self.ref_period / (2 * codes["m"])
+            self.period_scale = target / self.table.period(band, lock_code)
+            self.step = {"time": time, "band": band, "ptrim": codes["ptrim"], "lock_code": lock_code,
+                         "scale": self.period_scale}
+        super().apply_codes(time, codes)
+
+
+# Fitted group entries
+ENTRY_INTEGRAL = 32
+CAPACITOR_CODES = 64
+ENTRY_FIELD_MAX = 63
+BAND_LSB_MAX = 127
+
+
+def group_periods(table, drive, integral=ENTRY_INTEGRAL):
+    """Periods of a drive group's capacitor codes at one integral code, checked to rise with the code."""
+    periods = [table.period(drive * CAPACITOR_CODES + code, integral) for code in range(CAPACITOR_CODES)]
+    if any(later <= earlier for earlier, later in zip(periods, periods[1:])):
+        raise ValueError(f"corner table: drive group {drive} does not slow with every capacitor code")
+    return periods
+
+
+def nearest_code(periods, target):
+    """Index of the period nearest to target; the lower code on a tie."""
+    return min(range(len(periods)), key=lambda code: (abs(periods[code] - target), code))
+
+
+def group_entries(table, integral=ENTRY_INTEGRAL):
+    """Group-entry codes and band LSB of a corner as {"slower": [3], "faster": [3], "band_lsb": units}.
+
+    Field d is the crossing between drive groups d and d + 1 in the table's own period model at one integral
+    code. A step across a group end lands on the code of the neighbouring group nearest in frequency to one more
+    capacitor step past the end code, so it is worth about one band LSB like a step inside a group: a step to
+    the slower group from code 63 of group d aims at code 63's period plus its last step, a step to the faster
+    group from code 0 of group d + 1 at code 0's period less its first step. The band LSB is the mean over the
+    groups of cap_step / unit_step, rounded: the linear part of a capacitor step in integral units, since the
+    logic holds one worth for every step.
+    """
+    periods = [group_periods(table, drive, integral) for drive in range(4)]
+    slower, faster = [], []
+    for drive in range(3):
+        fast_group, slow_group = periods[drive], periods[drive + 1]
+
+        # Step to the slower group from its fastest neighbour
+        target = 2 * fast_group[-1] - fast_group[-2]
+        if not slow_group[0] <= target <= slow_group[-1]:
+            raise ValueError(f"corner table: group {drive + 1} does not reach one step past code 63 of group {drive}")
+        slower.append(nearest_code(slow_group, target))
+
+        # Step to the faster group from its slowest neighbour
+        target = 2 * slow_group[0] - slow_group[1]
+        if not fast_group[0] <= target <= fast_group[-1]:
+            raise ValueError(f"corner table: group {drive} does not reach one step past code 0 of group {drive + 1}")
+        faster.append(nearest_code(fast_group, target))
+
+    # Average the capacitor step in units
+    ratios = [table.groups[drive]["cap_step_s"] / table.groups[drive]["unit_step_s"] for drive in range(4)]
+    if not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise ValueError(f"corner table: capacitor steps in units {ratios} are not all positive")
+    band_lsb = int(round(sum(ratios) / len(ratios)))
+    if not 1 <= band_lsb <= BAND_LSB_MAX:
+        raise ValueError(f"corner table: band LSB {band_lsb} does not fit the 7-bit register")
+    return {"slower": slower, "faster": faster, "band_lsb": band_lsb}
+
+
+def entry_word(codes):
+    """Register word of three 6-bit entry fields, field d in byte d."""
+    if len(codes) != 3 or not all(isinstance(code, int) and 0 <= code <= ENTRY_FIELD_MAX for code in codes):
+        raise ValueError(f"entry codes {codes} are not three codes from 0 to {ENTRY_FIELD_MAX}")
+    return sum(code << (8 * field) for field, code in enumerate(codes))
+
+
+def entry_registers(table, integral=ENTRY_INTEGRAL):
+    """{register name: value} of a corner's fitted group entries and band LSB, as the logic reads them."""
+    entries = group_entries(table, integral)
+    return {"GROUP_ENTRY": entry_word(entries["slower"]), "GROUP_ENTRY_FAST": entry_word(entries["faster"]),
+            "BAND_LSB": entries["band_lsb"]}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m coctick.plant", description="Plant figures of a corner table")
+    commands = parser.add_subparsers(dest="command", required=True)
+    entries_command = commands.add_parser("entries", help="fitted group entries and band LSB as register values")
+    entries_command.add_argument("tables", help="corner tables (JSON)")
+    entries_command.add_argument("--integral", type=float, default=ENTRY_INTEGRAL)
+    arguments = parser.parse_args(arguments)
+
+    # Read the table and find the crossings
+    print(f"entries: reading {arguments.tables}", file=sys.stderr, flush=True)
+    try:
+        table = CornerTable.load(arguments.tables)
+        entries = group_entries(table, arguments.integral)
+        registers = entry_registers(table, arguments.integral)
+    except (OSError, ValueError) as error:
+        print(f"entries: failed: {error}", file=sys.stderr)
+        return 1
+    print(f"entries: corner {table.corner or 'unnamed'}, period model at integral {arguments.integral:g}",
+          file=sys.stderr, flush=True)
+
+    # Print the register values
+    print("slower entries (groups 0-1, 1-2, 2-3): " + " ".join(str(code) for code in entries["slower"]))
+    print("faster entries (groups 0-1, 1-2, 2-3): " + " ".join(str(code) for code in entries["faster"]))
+    print(f"band LSB: {entries['band_lsb']} units")
+    for name, value in registers.items():
+        print(f"{name} = {value:#08x}" if name != "BAND_LSB" else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -6,6 +6,8 @@ import zlib
 
 import numpy as np
 
+from coctick import measure
+
 # Threshold offset of a minimum device (one fin, minimum length)
 SIGMA_MINIMUM = 15e-3
 MINIMUM_LENGTH = 20e-9
@@ -240,3 +242,69 @@ def spread(values):
     mean = float(np.mean(values))
     sigma = float(np.std(values, ddof=1))
     return abs(mean) + 3 * sigma, mean, sigma
+
+
+# Edge paths and the lock point
+
+def rise_time(time, wave, low, high, after):
+    """Time from low to high of the first rising edge of wave that crosses low after `after`."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.size < 2 or wave.shape != time.shape or not np.all(np.isfinite(wave)):
+        raise SpeError("a rise time needs matching finite samples")
+    if not low < high:
+        raise SpeError(f"the rise time's low level {low} is not below its high level {high}")
+    starts = [edge for edge in measure.crossings(time, wave, low) if edge > after]
+    if not starts:
+        raise SpeError(f"no rising edge crosses {low:.3f} V after {after * 1e9:.4f} ns")
+    ends = [edge for edge in measure.crossings(time, wave, high) if edge > starts[0]]
+    if not ends:
+        raise SpeError(f"the edge after {starts[0] * 1e9:.4f} ns never reaches {high:.3f} V")
+    return float(ends[0] - starts[0])
+
+
+def path_shifts(edges, nominal, limit):
+    """{label: edge time less the mismatch-free copy's} of copies that one shared source clocks.
+
+    Each copy must hold a finite edge within limit of the mismatch-free one, so every copy's edge
+    comes from the same source edge.
+    """
+    if nominal not in edges:
+        raise SpeError(f"no mismatch-free copy {nominal!r} among {sorted(edges)}")
+    if not (math.isfinite(limit) and limit > 0):
+        raise SpeError("the shift limit must be positive")
+    reference = float(edges[nominal])
+    if not math.isfinite(reference):
+        raise SpeError(f"the mismatch-free copy's edge is {reference}")
+    shifts = {}
+    for label, edge in edges.items():
+        shift = float(edge) - reference
+        if not math.isfinite(shift) or abs(shift) > limit:
+            raise SpeError(f"{label}: its edge lies {shift * 1e12:.2f} ps from the mismatch-free copy's, "
+                           f"beyond {limit * 1e12:.1f} ps")
+        shifts[label] = shift
+    return shifts
+
+
+def lock_shift(flip, reference_shift, divider_shift):
+    """(shift of the ring edge against the reference input in lock, parts) of one copy.
+
+    flip is the skew at the copy's own detector inputs (divider minus reference) at which early flips;
+    reference_shift and divider_shift are its reference and divider path delays less the mismatch-free
+    copy's. The loop holds the divider edge at flip after the reference edge, so a slower reference path
+    moves the ring edge late by its shift and a slower divider path moves it early by its shift. The
+    result is referred to the mismatch-free copy's detector inputs.
+    """
+    values = (flip, reference_shift, divider_shift)
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) for value in values):
+        raise SpeError(f"lock shift parts must be finite: {values}")
+    parts = {"flip": float(flip), "reference": float(reference_shift), "divider": -float(divider_shift)}
+    return sum(parts.values()), parts
+
+
+def lock_point_gap(lock_point, pfd_zero, limit):
+    """(lock point less the PFD's zero, whether the gap exceeds limit)."""
+    if not (math.isfinite(lock_point) and math.isfinite(pfd_zero) and math.isfinite(limit) and limit > 0):
+        raise SpeError(f"the lock point gap needs finite values: {lock_point}, {pfd_zero}, {limit}")
+    gap = float(lock_point - pfd_zero)
+    return gap, abs(gap) > limit

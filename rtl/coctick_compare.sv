@@ -8,6 +8,7 @@ module coctick_compare (
   input  logic       launch,
   input  logic       release_run,
   input  logic       stop,
+  input  logic       settle,
   input  logic [7:0] width_ref,
   input  logic [7:0] width_div,
   output logic       done,
@@ -30,6 +31,7 @@ module coctick_compare (
   localparam logic [1:0] WAIT_LIMIT = 2'd3;
 
   logic [2:0] phase;
+  logic       settling;
   logic       compare;
   logic [7:0] ref_width;
   logic [7:0] div_width;
@@ -51,6 +53,7 @@ module coctick_compare (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase      <= HOLD;
+      settling   <= 1'b0;
       div_rst    <= 1'b1;
       ref_en     <= 1'b1;
       compare    <= 1'b0;
@@ -60,19 +63,23 @@ module coctick_compare (
       wait_count <= 2'd0;
     end else if (stop) begin
       // Hold the divider and PFD cleared with the gates open
-      phase   <= HOLD;
-      div_rst <= 1'b1;
+      phase    <= HOLD;
+      settling <= 1'b0;
+      div_rst  <= 1'b1;
       ref_en  <= 1'b1;
       compare <= 1'b0;
     end else if (release_run) begin
       // Restart the divider for the closed loop
-      phase   <= RUN_WAIT;
-      div_rst <= 1'b1;
+      phase    <= RUN_WAIT;
+      settling <= settle;
+      div_rst  <= 1'b1;
       ref_en  <= 1'b1;
       compare <= 1'b0;
     end else if (launch) begin
       // Clear divider and PFD and close both gates
+      // On a start the divider stays held one cycle more, while m changes.
       phase     <= RELEASE;
+      settling  <= settle;
       div_rst   <= 1'b1;
       ref_en    <= 1'b0;
       compare   <= 1'b1;
@@ -81,11 +88,14 @@ module coctick_compare (
     end else begin
       case (phase)
         RELEASE: begin
-          // Release on this edge, the next reference edge is the first
-          phase     <= COUNT;
-          div_rst   <= 1'b0;
-          ref_en    <= (ref_width == 8'd1);
-          ref_edges <= 8'd1;
+          if (settling) settling <= 1'b0;
+          else begin
+            // Release on this edge, the next reference edge is the first
+            phase     <= COUNT;
+            div_rst   <= 1'b0;
+            ref_en    <= (ref_width == 8'd1);
+            ref_edges <= 8'd1;
+          end
         end
         COUNT: begin
           // Open the gate for the W-th edge alone
@@ -101,8 +111,11 @@ module coctick_compare (
           if (seen_sync | timeout) phase <= FINISHED;
         end
         RUN_WAIT: begin
-          phase   <= RUN;
-          div_rst <= 1'b0;
+          if (settling) settling <= 1'b0;
+          else begin
+            phase   <= RUN;
+            div_rst <= 1'b0;
+          end
         end
         default: ;
       endcase

@@ -57,9 +57,9 @@ module coctick_cosim #(
     {band, therm, dith, ptrim, pen, fdn, div_rst, ref_en, div_en, m, status};
 
   // Boot pulses join the reference while it is low.
-  // They clock the reset synchroniser and the start write in a few tens of
-  // picoseconds, so the run spends no reference cycles on set-up and the
-  // sequencer sees start on the first reference edge.
+  // They clock the reset synchroniser, the start write and the start itself
+  // in a few tens of picoseconds, so the run spends no reference cycles on
+  // set-up: m loads on reference edge 0 and div_rst falls on edge 1.
   assign ctrl_clk = ref_clk | boot_clk;
 
   // Start from the presets as reset values, so one write starts the loop.
@@ -110,6 +110,11 @@ module coctick_cosim #(
         penable = 1'b0;
         pwrite  = 1'b0;
         $display("coctick_cosim: start written at %0t ps", $time);
+
+        // Take the start itself on a boot pulse
+        // A start holds div_rst one cycle more while m loads, so the
+        // release stays on reference edge 1.
+        boot_pulse();
 
         // Step the integral on reference edge STEP_EDGE
         // Set the access up while the reference is low, so that the

@@ -42,6 +42,11 @@ module coctick_ctrl #(
   logic        start;
   logic        auto_relock;
   logic        cal_bypass;
+  logic        clear_lol;
+  logic [3:0]  ndiv;
+  logic        ratio_load;
+  logic        ratio_match;
+  logic        ratio_restart;
   logic [3:0]  ki;
   logic [7:0]  trim_wd;
   logic [7:0]  trim_wr;
@@ -75,14 +80,18 @@ module coctick_ctrl #(
   logic [23:0] lock_cycles;
   logic        was_track;
   logic        track_entry;
+  logic        was_tracking;
+  logic        resume;
   logic        qualified;
   logic        tracking;
+  logic        recovering;
   logic        slewing;
   logic        lock;
   logic        lol;
   logic        lol_event;
   logic        band_fail;
   logic        trim_fail;
+  logic        gave_up;
 
   // Synchronise the reset release to ref_clk
   coctick_reset_sync ref_reset (
@@ -122,7 +131,7 @@ module coctick_ctrl #(
     .start          (start),
     .auto_relock    (auto_relock),
     .cal_bypass     (cal_bypass),
-    .ndiv           (m),
+    .ndiv           (ndiv),
     .ki             (ki),
     .trim_wd        (trim_wd),
     .trim_wr        (trim_wr),
@@ -136,18 +145,36 @@ module coctick_ctrl #(
     .band_lsb       (band_lsb),
     .entry_fast     (entry_fast),
     .acquire_gain   (acquire_gain),
-    .acquire_dwell  (acquire_dwell)
+    .acquire_dwell  (acquire_dwell),
+    .clear_lol      (clear_lol)
   );
 
-  // Restart on a start write, or after loss of lock when asked to
+  // Restart on a start write, or when asked to after loss of lock, a give-up or a new ratio
   // Hold never restarts the loop by itself.
-  assign restart = start | (lol_event & auto_relock & run);
+  assign ratio_match   = (m == ndiv);
+  assign ratio_restart = ~ratio_match & ~ratio_load & (state != 4'd0);
+  assign restart       = start | (auto_relock & run & (lol_event | gave_up | ratio_restart));
+
+  // Load the divider ratio while div_rst holds the divider
+  // divm takes m as a static input. A start raises div_rst on its own edge
+  // and the compare holds it one cycle more, so m changes one edge after
+  // the start, inside the held cycles.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      ratio_load <= 1'b0;
+      m          <= NDIV_RESET;
+    end else begin
+      ratio_load <= restart;
+      if (ratio_load) m <= ndiv;
+    end
+  end
 
   // Sequencer
   coctick_sequencer sequencer (
     .clk              (ref_clk),
     .rst_n            (ref_rst_n),
     .start            (restart),
+    .clear_flags      (start),
     .cal_bypass       (cal_bypass),
     .run              (run),
     .early            (early),
@@ -162,6 +189,7 @@ module coctick_ctrl #(
     .trim_wd          (trim_wd),
     .entry_slow       (entry_slow),
     .entry_fast       (entry_fast),
+    .band_lsb         (band_lsb),
     .acquire_gain     (acquire_gain),
     .acquire_dwell    (acquire_dwell),
     .integ            (integ),
@@ -183,7 +211,8 @@ module coctick_ctrl #(
     .pen              (pen),
     .fdn              (fdn),
     .band_fail        (band_fail),
-    .trim_fail        (trim_fail)
+    .trim_fail        (trim_fail),
+    .gave_up          (gave_up)
   );
 
   // Compare engine and PFD gates
@@ -195,6 +224,7 @@ module coctick_ctrl #(
     .launch      (launch),
     .release_run (release_run),
     .stop        (stop),
+    .settle      (restart),
     .width_ref   (width_ref),
     .width_div   (width_div),
     .done        (compare_done),
@@ -229,30 +259,41 @@ module coctick_ctrl #(
     .count     (div_total)
   );
 
-  // Mark the first cycle in track
+  // Mark the first cycle in track and the first tracking cycle after hold
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) was_track <= 1'b0;
-    else            was_track <= (state == 4'd2);
+    if (!ref_rst_n) begin
+      was_track    <= 1'b0;
+      was_tracking <= 1'b0;
+    end else begin
+      was_track    <= (state == 4'd2);
+      was_tracking <= tracking;
+    end
   end
 
   assign track_entry = (state == 4'd2) & ~was_track;
+  assign resume      = tracking & ~was_tracking;
 
-  // Judge lock only in run mode at a gain of 4 or more
-  assign qualified = (state == 4'd2) & run & (ki >= 4'd4);
+  // Judge lock only in run mode at a gain of 4 or more, on the ratio asked for
+  assign qualified = (state == 4'd2) & run & (ki >= 4'd4) & ratio_match;
 
   // Watch for a slew only while the integral runs in track
-  assign tracking = (state == 4'd2) & run & ~integ_override;
+  assign tracking   = (state == 4'd2) & run & ~integ_override;
+  assign recovering = (state == 4'd8);
 
   // Lock detector
   coctick_lock lock_detector (
     .clk          (ref_clk),
     .rst_n        (ref_rst_n),
     .restart      (restart),
-    .clear_lol    (start),
+    .clear_lol    (start | clear_lol),
     .track_entry  (track_entry),
+    .resume       (resume),
     .qualified    (qualified),
     .tracking     (tracking),
+    .recovering   (recovering),
+    .ratio_match  (ratio_match),
     .early        (early),
+    .gain         (ki),
     .integ        (integ),
     .div_total    (div_total),
     .lock         (lock),

@@ -44,7 +44,8 @@ module coctick_regs #(
   output logic [6:0]  band_lsb,
   output logic [17:0] entry_fast,
   output logic [3:0]  acquire_gain,
-  output logic [7:0]  acquire_dwell
+  output logic [7:0]  acquire_dwell,
+  output logic        clear_lol
 );
 
   // Word addresses
@@ -66,13 +67,24 @@ module coctick_regs #(
   localparam logic [5:0] ADDR_GROUP_FAST   = 6'h0F;
   localparam logic [5:0] ADDR_ACQUIRE      = 6'h10;
 
-  // Group crossings of the nominal DCO, whose four groups are scaled
-  // copies 1.45x apart in drive: code 63 of one group runs as fast as code
-  // 21.4 of the next slower group, and code 0 of a group as code 31.98 of
-  // the next faster one. Each entry is the first code at or past that
-  // frequency in the direction of the step.
-  localparam logic [5:0] ENTRY_SLOW_RESET = 6'd22;
-  localparam logic [5:0] ENTRY_FAST_RESET = 6'd31;
+  // Divider ratios M that the NDIV register accepts
+  localparam logic [31:0] NDIV_LEAST = 32'd8;
+  localparam logic [31:0] NDIV_MOST  = 32'd12;
+
+  // Group entries and band LSB of the typical corner
+  // Taken from the transistor fits at tt that the model bench wrote in the
+  // clean-clone CI run of commit cfe6f4f. Field d is the crossing between
+  // drive groups d and d + 1; each entry is the code nearest in frequency
+  // to one more capacitor step past the group end. The band LSB
+  // is the mean capacitor step over the four groups (32.8, 35.6, 35.7 and
+  // 35.5 units), rounded.
+  localparam logic [5:0] ENTRY_SLOW_RESET_0 = 6'd10;
+  localparam logic [5:0] ENTRY_SLOW_RESET_1 = 6'd10;
+  localparam logic [5:0] ENTRY_SLOW_RESET_2 = 6'd7;
+  localparam logic [5:0] ENTRY_FAST_RESET_0 = 6'd48;
+  localparam logic [5:0] ENTRY_FAST_RESET_1 = 6'd49;
+  localparam logic [5:0] ENTRY_FAST_RESET_2 = 6'd52;
+  localparam logic [6:0] BAND_LSB_RESET     = 7'd35;
 
   logic [5:0]  index;
   logic        aligned;
@@ -99,9 +111,19 @@ module coctick_regs #(
     endcase
   end
 
-  // Refuse a track gain whose closed loop peaks past the limit
+  // Refuse a ratio or a track gain outside its range
   // KI_LEAST is the least gain whose model peaking meets the limit at every corner and noise level.
-  assign refused = (index == ADDR_KI) & pwrite & ((pwdata[3:0] < KI_LEAST) | (pwdata[3:0] > KI_MOST));
+  // The whole word is judged, so a value whose low bits fall in range is refused too.
+  always_comb begin
+    refused = 1'b0;
+    if (pwrite) begin
+      case (index)
+        ADDR_NDIV: refused = (pwdata < NDIV_LEAST) | (pwdata > NDIV_MOST);
+        ADDR_KI:   refused = (pwdata < {28'd0, KI_LEAST}) | (pwdata > {28'd0, KI_MOST});
+        default:   refused = 1'b0;
+      endcase
+    end
+  end
 
   // Answer in the access phase without wait states
   assign pready  = 1'b1;
@@ -109,11 +131,12 @@ module coctick_regs #(
   assign write   = psel & penable & pwrite & known & ~refused;
 
   // Store writes
-  // Start is a one-cycle pulse, so it reads back as zero.
+  // Start and the lol clear are one-cycle pulses; start reads back as zero.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       run          <= 1'b1;
       start        <= 1'b0;
+      clear_lol    <= 1'b0;
       auto_relock  <= 1'b0;
       cal_bypass   <= 1'b0;
       ndiv         <= NDIV_RESET;
@@ -126,13 +149,14 @@ module coctick_regs #(
       ptrim_override <= 1'b0;
       integ_preset   <= INTEG_PRESET_RESET;
       integ_override <= 1'b0;
-      entry_slow     <= {3{ENTRY_SLOW_RESET}};
-      band_lsb       <= 7'd34;
-      entry_fast     <= {3{ENTRY_FAST_RESET}};
+      entry_slow     <= {ENTRY_SLOW_RESET_2, ENTRY_SLOW_RESET_1, ENTRY_SLOW_RESET_0};
+      band_lsb       <= BAND_LSB_RESET;
+      entry_fast     <= {ENTRY_FAST_RESET_2, ENTRY_FAST_RESET_1, ENTRY_FAST_RESET_0};
       acquire_gain   <= ACQUIRE_GAIN_RESET;
       acquire_dwell  <= 8'd16;
     end else begin
-      start <= write & (index == ADDR_CTRL) & pwdata[1];
+      start     <= write & (index == ADDR_CTRL) & pwdata[1];
+      clear_lol <= write & (index == ADDR_STATUS) & pwdata[5];
       if (write) begin
         case (index)
           ADDR_CTRL: begin

@@ -4,6 +4,7 @@ module coctick_sequencer (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        clear_flags,
   input  logic        cal_bypass,
   input  logic        run,
   input  logic        early,
@@ -18,6 +19,7 @@ module coctick_sequencer (
   input  logic [7:0]  trim_wd,
   input  logic [17:0] entry_slow,
   input  logic [17:0] entry_fast,
+  input  logic [6:0]  band_lsb,
   input  logic [3:0]  acquire_gain,
   input  logic [7:0]  acquire_dwell,
   input  logic [16:0] integ,
@@ -39,7 +41,8 @@ module coctick_sequencer (
   output logic        pen,
   output logic        fdn,
   output logic        band_fail,
-  output logic        trim_fail
+  output logic        trim_fail,
+  output logic        gave_up
 );
 
   // State codes as read in STATUS
@@ -63,6 +66,7 @@ module coctick_sequencer (
 
   // Integral codes in 7.10
   localparam logic [16:0] CODE_MIDDLE = 17'd32 << 10;
+  localparam logic [17:0] CODE_TOP    = 18'd64 << 10;
   // The compare reads a slow ring by up to 13 units near 4 GHz, so the
   // slow side is tested 13 units inside code 56.
   localparam logic [16:0] CODE_SLOW   = 17'd43 << 10;
@@ -84,6 +88,7 @@ module coctick_sequencer (
   logic        reversal;
   logic        last_early;
   logic        band_step_used;
+  logic [7:0]  rail_count;
 
   logic [3:0]  state_next;
   logic [3:0]  step_next;
@@ -97,6 +102,8 @@ module coctick_sequencer (
   logic [7:0]  dwell_count_next;
   logic        reversal_next;
   logic        band_step_used_next;
+  logic [7:0]  rail_count_next;
+  logic        gave_up_next;
   logic [7:0]  search_result;
   logic [4:0]  trim_result;
   logic [8:0]  slower_band;
@@ -108,6 +115,12 @@ module coctick_sequencer (
   logic [7:0]  slower_code;
   logic        acquire_exists;
   logic [7:0]  acquire_code;
+  logic        acquire_slower;
+  logic [16:0] acquire_worth;
+  logic [17:0] acquire_raised;
+  logic [16:0] acquire_lowered;
+  logic [16:0] acquire_moved;
+  logic        step_left;
   logic [6:0]  units;
   logic        rail;
   logic        running;
@@ -146,11 +159,22 @@ module coctick_sequencer (
   assign trim_result   = compare_slow ? (ptrim & ~(5'h10 >> step_low)) : ptrim;
 
   // Acquire watches the integral for its rails
-  assign units        = integ[16:10];
-  assign rail         = (units <= RAIL_LOW) | (units >= RAIL_HIGH);
-  assign acquire_band = (units >= RAIL_HIGH) ? slower_band : faster_band;
+  assign units          = integ[16:10];
+  assign rail           = (units <= RAIL_LOW) | (units >= RAIL_HIGH);
+  assign acquire_slower = (units >= RAIL_HIGH);
+  assign acquire_band   = acquire_slower ? slower_band : faster_band;
   assign {acquire_exists, acquire_code} = acquire_band;
-  assign running      = run & ~integ_override;
+  assign step_left      = ~band_step_used & ~band_override & acquire_exists;
+  assign running        = run & ~integ_override;
+
+  // Move the integral by the band step's worth
+  // A step across a group end lands on the entry code nearest one more
+  // capacitor step past the end, so every step is worth about one band LSB.
+  assign acquire_worth    = {band_lsb, 10'd0};
+  assign acquire_raised   = {1'b0, integ} + {1'b0, acquire_worth};
+  assign acquire_lowered  = (integ > acquire_worth) ? integ - acquire_worth : 17'd0;
+  assign acquire_moved    = acquire_slower ? acquire_lowered
+                          : (acquire_raised > CODE_TOP) ? CODE_TOP[16:0] : acquire_raised[16:0];
 
   // Recovery from a slew runs acquire's gain ramp inside track
   assign acquiring = (state == ACQUIRE) | (state == REACQUIRE);
@@ -170,6 +194,8 @@ module coctick_sequencer (
     dwell_count_next    = dwell_count;
     reversal_next       = reversal;
     band_step_used_next = band_step_used;
+    rail_count_next     = rail_count;
+    gave_up_next        = 1'b0;
     launch              = 1'b0;
     release_run         = 1'b0;
     stop                = 1'b0;
@@ -178,15 +204,21 @@ module coctick_sequencer (
 
     if (start) begin
       // Restart from a cleared divider and PFD
+      // The failure flags stay set over an automatic restart, so software
+      // sees a failure that the restart has since repaired.
       pen_next            = 1'b0;
       fdn_next            = 1'b0;
-      band_fail_next      = 1'b0;
-      trim_fail_next      = 1'b0;
       band_step_used_next = 1'b0;
+      rail_count_next     = 8'd0;
       integ_load          = 1'b1;
+      if (clear_flags) begin
+        band_fail_next = 1'b0;
+        trim_fail_next = 1'b0;
+      end
       if (cal_bypass) begin
         // Load the presets and acquire from them
         state_next       = LOAD;
+        step_next        = 4'd1;
         band_next        = band_preset;
         ptrim_next       = ptrim_preset;
         integ_load_value = integ_preset;
@@ -206,6 +238,7 @@ module coctick_sequencer (
         launch     = 1'b1;
       end else begin
         state_next  = LOAD;
+        step_next   = 4'd1;
         band_next   = band_preset;
         ptrim_next  = ptrim_preset;
         release_run = 1'b1;
@@ -221,12 +254,12 @@ module coctick_sequencer (
               band_next = search_result | (8'h40 >> step_low);
               launch    = 1'b1;
             end else begin
-              // Check toward the target, which lies slower unless no bit stayed
-              state_next = CHECK;
-              step_next  = (search_result == 8'd0) ? {1'b0, CHECK_FAST} : {1'b0, CHECK_SLOW};
+              // Check the slow side, and for band 0 the fast side after it
+              state_next       = CHECK;
+              step_next        = {1'b0, CHECK_SLOW};
               integ_load       = 1'b1;
-              integ_load_value = (search_result == 8'd0) ? CODE_FAST : CODE_SLOW;
-              launch     = 1'b1;
+              integ_load_value = CODE_SLOW;
+              launch           = 1'b1;
             end
           end
         end
@@ -238,14 +271,20 @@ module coctick_sequencer (
             case (step_low)
               CHECK_SLOW: begin
                 // Repeat a result that would move the band
-                if (compare_slow) state_next = TRIM;
+                if (compare_slow && band == 8'd0) begin
+                  step_next        = {1'b0, CHECK_FAST};
+                  integ_load_value = CODE_FAST;
+                end else if (compare_slow) state_next = TRIM;
                 else begin
                   step_next        = {1'b0, CHECK_SLOW_AGAIN};
                   integ_load_value = CODE_SLOW;
                 end
               end
               CHECK_SLOW_AGAIN: begin
-                if (compare_slow) state_next = TRIM;
+                if (compare_slow && band == 8'd0) begin
+                  step_next        = {1'b0, CHECK_FAST};
+                  integ_load_value = CODE_FAST;
+                end else if (compare_slow) state_next = TRIM;
                 else if (slower_exists) begin
                   state_next = TRIM;
                   band_next  = slower_code;
@@ -318,9 +357,10 @@ module coctick_sequencer (
               launch     = 1'b1;
             end else begin
               // Flag an end code that still misses and go on with it
-              if (step == 4'd5) trim_fail_next = (ptrim == 5'd31) ? ~compare_slow : compare_slow;
+              if (step == 4'd5) trim_fail_next = trim_fail | ((ptrim == 5'd31) ? ~compare_slow : compare_slow);
               else              ptrim_next     = trim_result;
               state_next  = LOAD;
+              step_next   = 4'd0;
               fdn_next    = 1'b0;
               integ_load  = 1'b1;
               release_run = 1'b1;
@@ -329,15 +369,21 @@ module coctick_sequencer (
         end
 
         LOAD: begin
-          // Close the loop on the release
-          pen_next = 1'b1;
-          if (acquire_gain < ki && !integ_override) begin
-            state_next        = ACQUIRE;
-            acquire_step_next = acquire_gain;
-            dwell_count_next  = 8'd0;
-            reversal_next     = 1'b0;
+          if (step != 4'd0) begin
+            // Wait while the divider ratio changes under div_rst
+            step_next = step - 4'd1;
           end else begin
-            state_next = TRACK;
+            // Close the loop on the release
+            pen_next = 1'b1;
+            if (acquire_gain < ki && !integ_override) begin
+              state_next        = ACQUIRE;
+              acquire_step_next = acquire_gain;
+              dwell_count_next  = 8'd0;
+              reversal_next     = 1'b0;
+              rail_count_next   = 8'd0;
+            end else begin
+              state_next = TRACK;
+            end
           end
         end
 
@@ -348,6 +394,7 @@ module coctick_sequencer (
             acquire_step_next = acquire_gain;
             dwell_count_next  = 8'd0;
             reversal_next     = 1'b0;
+            rail_count_next   = 8'd0;
           end
         end
 
@@ -356,14 +403,25 @@ module coctick_sequencer (
             // Skip acquisition of a forced integral
             state_next = TRACK;
           end else if (running) begin
-            if (state == ACQUIRE && rail && !band_step_used && !band_override && acquire_exists) begin
-              // Step the band once toward the target and restart from the middle
+            // Count the cycles on a rail that no band step can leave
+            // Slew recovery never steps the band, so it always counts.
+            if (rail && (state == REACQUIRE || !step_left)) rail_count_next = rail_count + 8'd1;
+            else                                           rail_count_next = 8'd0;
+
+            if (state == ACQUIRE && rail && step_left) begin
+              // Step the band once toward the target, moving the integral by its worth
+              // The gain ramp goes on, so the step costs no second ramp.
               band_next           = acquire_code;
               band_step_used_next = 1'b1;
               integ_load          = 1'b1;
-              acquire_step_next   = acquire_gain;
-              dwell_count_next    = 8'd0;
-              reversal_next       = 1'b0;
+              integ_load_value    = acquire_moved;
+            end else if (rail_count_next != 8'd0 && rail_count_next >= acquire_dwell) begin
+              // Give up after a dwell on the rail, with the divider held
+              state_next     = STOP;
+              pen_next       = 1'b0;
+              band_fail_next = 1'b1;
+              stop           = 1'b1;
+              gave_up_next   = 1'b1;
             end else begin
               // Raise the gain after a dwell that saw the sign turn
               dwell_count_next = dwell_count + 8'd1;
@@ -428,6 +486,8 @@ module coctick_sequencer (
       reversal       <= 1'b0;
       last_early     <= 1'b0;
       band_step_used <= 1'b0;
+      rail_count     <= 8'd0;
+      gave_up        <= 1'b0;
     end else begin
       state          <= state_next;
       step           <= step_next;
@@ -442,6 +502,8 @@ module coctick_sequencer (
       reversal       <= reversal_next;
       last_early     <= early;
       band_step_used <= band_step_used_next;
+      rail_count     <= rail_count_next;
+      gave_up        <= gave_up_next;
     end
   end
 

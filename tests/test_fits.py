@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from coctick import fits
+from coctick import fits, spe
 
 
 def test_group_fit_known_answer():
@@ -328,3 +328,76 @@ def test_sampler_sweep_finds_a_flip_near_zero_within_a_quarter_picosecond():
     for flip in (-1.3e-12, 0.3e-12, 1.9e-12):
         early = (deltas > flip).astype(int)
         assert abs(fits.sampler_offset(deltas, early) - flip) <= 0.25e-12 + 1e-18
+
+
+# Divider edge of the sampler sweep
+
+DIVM = """.subckt divm vdd vss clk rst div_clk
+Nmp_x sd clk vdd vdd pmos_rvt l=20n nfin=2
+Nmp_ob ob sd vdd vdd pmos_rvt l=20n nfin=2
+Nmn_ob ob sd vss vss nmos_rvt l=20n nfin=2
+Nmp_o div_clk ob vdd vdd pmos_rvt l=20n nfin=12
+Nmn_o div_clk ob vss vss nmos_rvt l=20n nfin=12
+Cw_sd sd vss {0.15f*cscale*wscale}
+Cw_ob ob vss {0.15f*cscale*wscale}
+.ends
+"""
+
+
+def test_divider_stage_drives_div_clk_from_div_in():
+    lines = fits.divider_stage(spe.subcircuits(DIVM))
+    devices = [line for line in lines if not line.startswith("*")]
+    assert devices == ["Nmp_ob_divout div_ob div_in vdd vdd pmos_rvt l=20n nfin=2",
+                       "Nmn_ob_divout div_ob div_in 0 0 nmos_rvt l=20n nfin=2",
+                       "Nmp_o_divout div_clk div_ob vdd vdd pmos_rvt l=20n nfin=12",
+                       "Nmn_o_divout div_clk div_ob 0 0 nmos_rvt l=20n nfin=12",
+                       "Cw_sd_divout div_in 0 {0.15f*cscale*wscale}", "Cw_ob_divout div_ob 0 {0.15f*cscale*wscale}"]
+    body = fits.sampler_body(0.7, np.array([0.0, 2e-12]), 4e-12, "data.txt", lines, ramp=30e-12)
+    assert "xdivbuf" not in body and "Nmp_o_divout div_clk div_ob" in body
+    # The divider source ramps over the ramp given, the reference over the fixed edge
+    source = [line for line in body.splitlines() if line.startswith("v_div ")][0].split("pwl(")[1].split()
+    assert float(source[4]) - float(source[2]) == pytest.approx(30e-12)
+    reference = [line for line in body.splitlines() if line.startswith("v_ref ")][0].split("pwl(")[1].split()
+    assert float(reference[4]) - float(reference[2]) == pytest.approx(fits.EDGE)
+
+
+def test_divider_stage_garbled_fails():
+    with pytest.raises(fits.FitError):
+        fits.divider_stage({})
+    with pytest.raises(spe.SpeError):
+        fits.divider_stage(spe.subcircuits(DIVM.replace("Nmn_o div_clk ob", "Nmn_o div_clk clk")))
+
+
+def fake_sweep(skew, flip, zero, calls):
+    """A sampler deck whose detector sees each source skew plus skew, flipping at flip with windows balanced at zero."""
+
+    def sampler_deck(vdd, folder, name, deltas, max_step, stage, ramp):
+        calls.append((name, np.asarray(deltas).copy(), ramp))
+        errors = np.asarray(deltas, dtype=float) + skew
+        up = 40e-12 + np.maximum(errors - zero, 0.0)
+        dn = 40e-12 + np.maximum(zero - errors, 0.0)
+        return errors, (errors > flip).astype(int), up, dn, errors
+
+    return sampler_deck
+
+
+def test_sampler_run_centres_the_sweep_on_the_detector(monkeypatch):
+    monkeypatch.setattr(fits, "netlist_cells", lambda: spe.subcircuits(DIVM))
+    for skew in (13e-12, -1.2e-12):
+        calls = []
+        monkeypatch.setattr(fits, "sampler_deck", fake_sweep(skew, 0.3e-12, -0.6e-12, calls))
+        offset, overlap, zero = fits.sampler_run(0.7, "unused", ("", 4e-12), ramp=25e-12)
+        assert offset == pytest.approx(0.3e-12, abs=0.25e-12)
+        assert zero == pytest.approx(-0.6e-12, abs=1e-15)
+        assert overlap == pytest.approx(40e-12)
+        # The sweep's source skews are offset by the centring deck's skew, each deck with the sd ramp given
+        swept = np.sort(np.concatenate([deltas for name, deltas, _ in calls if name != "fit_sampler_centre"]))
+        assert swept == pytest.approx(fits.SAMPLER_DELTAS - skew, abs=1e-18)
+        assert {ramp for _, _, ramp in calls} == {25e-12}
+
+
+def test_sampler_run_fails_far_from_the_reference(monkeypatch):
+    monkeypatch.setattr(fits, "netlist_cells", lambda: spe.subcircuits(DIVM))
+    monkeypatch.setattr(fits, "sampler_deck", fake_sweep(300e-12, 0.0, 0.0, []))
+    with pytest.raises(fits.FitError):
+        fits.sampler_run(0.7, "unused", ("", 4e-12))

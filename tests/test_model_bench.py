@@ -37,3 +37,54 @@ def test_register_least_gain_missing_or_garbled_fails(tmp_path, text):
     source.write_text(text)
     with pytest.raises(ValueError):
         bench.register_least_gain(source)
+
+
+def start(lock_us, locked=True):
+    return {"locked": locked, "lock_us": lock_us}
+
+
+@pytest.mark.parametrize("forced_us, expected", [(2.6, ("forced", 2.6)), (2.1, (22, 2.44))])
+def test_worst_start_takes_the_forced_path_in_both_orders(forced_us, expected):
+    starts = {16: start(2.26), 20: start(2.12), 22: start(2.44), "forced": start(forced_us)}
+    assert bench.worst_start(starts) == expected
+    assert bench.worst_start(dict(reversed(list(starts.items())))) == expected
+
+
+@pytest.mark.parametrize("broken", [start(None), start(2.0, locked=False)])
+def test_worst_start_names_a_start_that_did_not_lock(broken):
+    assert bench.worst_start({16: start(2.2), "forced": broken}) == ("forced", None)
+    assert bench.worst_start({16: broken, "forced": start(3.5)}) == (16, None)
+
+
+def test_worst_start_garbled_fails():
+    from coctick import model
+
+    with pytest.raises(model.ModelError):
+        bench.worst_start({16: start(float("nan")), "forced": start(2.0)})
+    with pytest.raises(model.ModelError):
+        bench.worst_start({})
+
+
+def test_lock_limit_of_the_specification():
+    assert bench.lock_limit_us() == 3.0
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]]\nname = \"lock_time\"\nmax = \"3\"\nunit = \"us\"\n",
+                                  "[[spec]]\nname = \"lock_time\"\nmax = 3.0\nunit = \"ms\"\n",
+                                  "[[spec]]\nname = \"lock_time\"\nmax = 3.0\nunit = \"us\"\n" * 2])
+def test_lock_limit_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        bench.lock_limit_us(path)
+
+
+def test_forced_start_without_its_band_step_stops_the_bench(monkeypatch, tmp_path):
+    from coctick import model
+
+    def no_step(tables_path, folder):
+        raise RuntimeError("forced cold start took 0 band steps after trim, one expected")
+
+    monkeypatch.setattr(bench.startup, "forced", no_step)
+    with pytest.raises(model.ModelError, match="0 band steps"):
+        bench.forced_start(tmp_path)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from coctick import noise
+from coctick import fits, noise
 
 PERIOD = 200e-12
 
@@ -260,3 +260,110 @@ def test_internal_nodes():
         noise.internal_nodes(text.replace("Nm3", "Xm3"), "nand")
     with pytest.raises(noise.NoiseError):
         noise.internal_nodes(text, "nor")
+
+
+# Sampler at its flip
+
+def test_flip_cycles_known_answer():
+    ladder = np.arange(-1e-12, 1.01e-12, 0.25e-12)
+    assert noise.flip_cycles(ladder, (ladder > 0.1e-12).astype(int)) == (4, 5)
+    assert noise.flip_cycles(ladder, (ladder > -0.6e-12).astype(int)) == (1, 2)
+    assert noise.flip_cycles(noise.FLIP_LADDER, (np.array(noise.FLIP_LADDER) > 0.9e-12).astype(int)) == (7, 8)
+
+
+def test_flip_cycles_garbled_fails():
+    ladder = np.arange(-1e-12, 1.01e-12, 0.25e-12)
+    # Swapped sign, no flip inside the ladder, two flips, a level that is no decision, a short series
+    for early in ((ladder < 0).astype(int), np.zeros(ladder.size, dtype=int), np.ones(ladder.size, dtype=int),
+                  np.array([0, 0, 1, 0, 1, 1, 1, 1, 1]), np.array([0, 0, 0, 0.5, 1, 1, 1, 1, 1]), np.array([0, 1])):
+        with pytest.raises(noise.NoiseError):
+            noise.flip_cycles(ladder, early)
+    with pytest.raises(noise.NoiseError):
+        noise.flip_cycles(ladder[::-1], (ladder[::-1] > 0).astype(int))
+
+
+def test_sampler_paths_start_at_the_detector_drivers():
+    assert noise.PATHS["bbpd"] == [["xpfd.uqb", "up", "xbbpd.o1"], ["xpfd.dqb", "dn", "xbbpd.o2"]]
+    # The detector's own paths leave the up and dn drivers to the sampler
+    for nets in noise.PATHS["pfd"]:
+        assert "up" not in nets and "dn" not in nets
+    ladder = np.array(noise.SAMPLER_DELTAS[-len(noise.FLIP_LADDER):])
+    assert np.all(np.diff(ladder) > 0) and ladder[0] < -0.5e-12 and ladder[-1] > 0.5e-12
+    assert np.max(np.diff(ladder)) <= 0.25e-12 + 1e-18
+
+
+def test_timing_gain_known_answer():
+    # The node falls 3 ps sooner for a lead 0.25 ps larger: twelve times the input's timing
+    assert noise.timing_gain([(0.1e-12, 12e-12, 1e-9), (0.35e-12, 9e-12, 2e-9)]) == pytest.approx(12.0)
+    assert noise.timing_gain([(0.2e-12, 10e-12, 1e-9), (0.45e-12, 9.5e-12, 2e-9)]) == pytest.approx(2.0)
+
+
+def test_timing_gain_garbled_fails():
+    # Cycles in the wrong order, a later decision with a larger lead, a lead of the wrong sign, a missing value
+    for race in ([(0.35e-12, 9e-12, 2e-9), (0.1e-12, 12e-12, 1e-9)], [(0.1e-12, 9e-12, 1e-9), (0.35e-12, 12e-12, 2e-9)],
+                 [(-0.1e-12, 12e-12, 1e-9), (0.35e-12, 9e-12, 2e-9)], [(0.1e-12, float("nan"), 1e-9),
+                                                                        (0.35e-12, 9e-12, 2e-9)]):
+        with pytest.raises(noise.NoiseError):
+            noise.timing_gain(race)
+
+
+def pulse_wave(time, pulses, vdd=0.7, ramp=2e-12):
+    """A wave low but for each (rise, fall) pulse, with linear ramps centred on its crossings."""
+    wave = np.zeros_like(time)
+    for rise, fall in pulses:
+        wave = np.maximum(wave, np.clip(np.minimum((time - rise) / ramp + 0.5, (fall - time) / ramp + 0.5), 0, 1))
+    return wave * vdd
+
+
+def sampler_raw(flip, swap=False):
+    """A sampler run's waves: the arbiter node of the input that leads falls the later, the closer the lead to flip."""
+    deltas = np.array(noise.SAMPLER_DELTAS)
+    starts = fits.SAMPLER_START + np.arange(deltas.size) * fits.SAMPLER_PERIOD
+    time = np.arange(0.0, starts[-1] + fits.SAMPLER_PERIOD, 0.25e-12)
+    up, dn, o1, o2, early = [], [], [], [], []
+    for start, delta in zip(starts, deltas):
+        up_rise, dn_rise = start + 30e-12, start + 30e-12 + delta - flip
+        lead = abs(delta - flip)
+        decision = 10e-12 + 2e-12 * np.log(1e-12 / lead)
+        up.append((up_rise, start + 100e-12))
+        dn.append((dn_rise, start + 100e-12))
+        high = (delta > flip) != swap
+        if delta > flip:
+            o2.append((0.0, 0.0))
+            o1.append((start - 100e-12, up_rise + decision))
+        else:
+            o1.append((0.0, 0.0))
+            o2.append((start - 100e-12, dn_rise + decision))
+        if high:
+            early.append((start + 0.6 * fits.SAMPLER_PERIOD, start + 1.2 * fits.SAMPLER_PERIOD))
+    # The arbiter nodes sit high and fall at the decision
+    o1_wave = 0.7 - pulse_wave(time, [(fall, fall + 200e-12) for _, fall in o1 if fall > 0])
+    o2_wave = 0.7 - pulse_wave(time, [(fall, fall + 200e-12) for _, fall in o2 if fall > 0])
+    return {"time": time, "ref_clk": pulse_wave(time, [(start, start + 0.5e-9) for start in starts]),
+            "up": pulse_wave(time, up), "dn": pulse_wave(time, dn), "xbbpd.o1": o1_wave, "xbbpd.o2": o2_wave,
+            "early": pulse_wave(time, early)}
+
+
+def test_arbiter_races_take_the_cycles_beside_the_flip():
+    for flip in (0.1e-12, -0.6e-12):
+        races = noise.arbiter_races(sampler_raw(flip), 0.7)
+        ladder = np.array(noise.FLIP_LADDER)
+        above = ladder[ladder > flip][:2]
+        below = ladder[ladder < flip][::-1][:2]
+        # The up race leads by the skew beyond the flip, the dn race by the skew short of it
+        assert [race[0] for race in races[0]] == pytest.approx(above - flip, abs=0.02e-12)
+        assert [race[0] for race in races[1]] == pytest.approx(flip - below, abs=0.02e-12)
+        for race in races:
+            assert race[0][1] > race[1][1] > 0
+            assert noise.timing_gain(race) > 1
+
+
+def test_arbiter_races_garbled_fails():
+    # Early of the wrong sense, and a flip outside the ladder
+    with pytest.raises(noise.NoiseError):
+        noise.arbiter_races(sampler_raw(0.1e-12, swap=True), 0.7)
+    with pytest.raises(noise.NoiseError):
+        noise.arbiter_races(sampler_raw(2e-12), 0.7)
+    # A flip in the ladder's end cycles leaves one race a single cycle
+    with pytest.raises(noise.NoiseError):
+        noise.arbiter_races(sampler_raw(0.9e-12), 0.7)

@@ -2,15 +2,19 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from coctick.plant import (CornerTable, Plant, lock_time, period_from_codes, phase_errors, share_in_range,
-                           worst_code)
+from coctick.plant import (CornerTable, Plant, TrimEndStepPlant, entry_registers, entry_word, group_entries,
+                           lock_time, main, period_from_codes, phase_errors, share_in_range, worst_code)
 
+ROOT = Path(__file__).resolve().parents[1]
 TABLES = Path(__file__).resolve().parent / "cases" / "nominal_tables.json"
+FITTED_TT = Path(__file__).resolve().parent / "cases" / "fitted_tt_tables.json"
+REGISTERS = ROOT / "rtl" / "coctick_regs.sv"
 T_REF = 4e-9
 
 
@@ -271,3 +275,167 @@ def test_lock_time_takes_the_later_violation_in_both_orders():
     frequency_last[20] = 30e-12
     frequency_last[90:] += 8e-12
     assert lock_time(ref, frequency_last, 0.0, T_REF) == pytest.approx(ref[90])
+
+
+# Fitted group entries
+def entry_data():
+    """Nominal table with groups whose periods at integral 32 are whole numbers, for crossings found by hand.
+
+    Group 0 runs at 101 + c, group 1 at 142 + 1.5c, group 2 at 202.5 + 2c and group 3 at 304 + 3c. One step past
+    code 63 of group 0 (165) lies nearest code 15 of group 1 (164.5); past code 63 of group 1 (238), code 18 of
+    group 2 (238.5); past code 63 of group 2 (330.5), code 9 of group 3 (331). One step past code 0 of group 1
+    (140.5) ties between codes 39 (140) and 40 (141) of group 0; past code 0 of group 2 (200.5) equals code 39
+    of group 1; past code 0 of group 3 (301), code 49 of group 2 (301).
+    """
+    data = nominal_data()
+    data["groups"] = [
+        {"drive": 0, "t0_s": 100.0, "cap_step_s": 1.0, "cap_curve_s": 0.0, "unit_step_s": 1 / 32},
+        {"drive": 1, "t0_s": 140.0, "cap_step_s": 1.5, "cap_curve_s": 0.0, "unit_step_s": 1 / 16},
+        {"drive": 2, "t0_s": 200.5, "cap_step_s": 2.0, "cap_curve_s": 0.0, "unit_step_s": 1 / 16},
+        {"drive": 3, "t0_s": 300.0, "cap_step_s": 3.0, "cap_curve_s": 0.0, "unit_step_s": 1 / 8}]
+    return data
+
+
+def test_group_entries_known_answer():
+    # The tie at codes 39 and 40 of group 0 takes the lower code
+    table = CornerTable(entry_data())
+    assert group_entries(table) == {"slower": [15, 18, 9], "faster": [39, 39, 49], "band_lsb": 28}
+    registers = entry_registers(table)
+    assert registers == {"GROUP_ENTRY": 0x09120F, "GROUP_ENTRY_FAST": 0x312727, "BAND_LSB": 28}
+
+
+def test_group_entries_in_drive_order_of_the_file():
+    data = entry_data()
+    data["groups"] = data["groups"][::-1]
+    assert group_entries(CornerTable(data)) == {"slower": [15, 18, 9], "faster": [39, 39, 49], "band_lsb": 28}
+
+
+def test_group_entries_of_the_fitted_tt_table():
+    entries = group_entries(CornerTable.load(FITTED_TT))
+    assert entries == {"slower": [10, 10, 7], "faster": [48, 49, 52], "band_lsb": 35}
+
+
+def garbled_entry_tables():
+    # Group 1 never as slow as group 0's slowest code
+    overlapping = entry_data()
+    overlapping["groups"][1]["cap_step_s"] = 0.2
+    # Group 2 slows and then speeds up again
+    bent = entry_data()
+    bent["groups"][2]["cap_curve_s"] = -0.05
+    # A negative unit makes a negative band LSB
+    negative = entry_data()
+    negative["groups"][0]["unit_step_s"] = -1 / 32
+    # A band LSB beyond the 7-bit field
+    wide = entry_data()
+    for group in wide["groups"]:
+        group["unit_step_s"] /= 8
+    return [overlapping, bent, negative, wide]
+
+
+@pytest.mark.parametrize("data", garbled_entry_tables())
+def test_garbled_entry_tables_fail(data):
+    table = CornerTable(data)
+    with pytest.raises(ValueError):
+        group_entries(table)
+
+
+def test_entry_word_refuses_a_code_outside_its_field():
+    assert entry_word([1, 2, 63]) == 0x3F0201
+    for codes in ([1, 2, 64], [1, -1, 3], [1, 2], [1.0, 2, 3]):
+        with pytest.raises(ValueError):
+            entry_word(codes)
+
+
+def test_entries_main_prints_the_registers(tmp_path, capsys):
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps(entry_data()))
+    assert main(["entries", str(path)]) == 0
+    out = capsys.readouterr()
+    assert "slower entries (groups 0-1, 1-2, 2-3): 15 18 9" in out.out
+    assert "faster entries (groups 0-1, 1-2, 2-3): 39 39 49" in out.out
+    assert "GROUP_ENTRY = 0x09120f" in out.out and "BAND_LSB = 28" in out.out
+    assert "entries: reading" in out.err
+
+
+def test_entries_main_fails_on_a_missing_or_garbled_table(tmp_path, capsys):
+    assert main(["entries", str(tmp_path / "none.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps(garbled_entry_tables()[0]))
+    assert main(["entries", str(garbled)]) == 1
+    assert "entries: failed" in capsys.readouterr().err
+
+
+RESET_NAMES = {"ENTRY_SLOW_RESET_0": 6, "ENTRY_SLOW_RESET_1": 6, "ENTRY_SLOW_RESET_2": 6,
+               "ENTRY_FAST_RESET_0": 6, "ENTRY_FAST_RESET_1": 6, "ENTRY_FAST_RESET_2": 6, "BAND_LSB_RESET": 7}
+
+
+def reset_values(text):
+    """Decimal localparams of the entry registers' reset values, one each at its field's width."""
+    values = {}
+    for name, width in RESET_NAMES.items():
+        found = re.findall(rf"localparam\s+logic\s*\[(\d+):0\]\s*{name}\s*=\s*(\d+)'d(\d+)\s*;", text)
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} decimal localparams {name} found, one expected")
+        high, size, value = (int(part) for part in found[0])
+        if high + 1 != width or size != width:
+            raise ValueError(f"{name} is {high + 1} bits wide, {width} expected")
+        values[name] = value
+    return values
+
+
+def test_reset_entries_are_the_fitted_tt_entries():
+    entries = group_entries(CornerTable.load(FITTED_TT))
+    values = reset_values(REGISTERS.read_text())
+    assert [values[f"ENTRY_SLOW_RESET_{field}"] for field in range(3)] == entries["slower"]
+    assert [values[f"ENTRY_FAST_RESET_{field}"] for field in range(3)] == entries["faster"]
+    assert values["BAND_LSB_RESET"] == entries["band_lsb"]
+
+
+def test_reset_value_parser_known_answer_and_garbled():
+    text = "".join(f"  localparam logic [{width - 1}:0] {name} = {width}'d{index + 3};\n"
+                   for index, (name, width) in enumerate(RESET_NAMES.items()))
+    assert reset_values(text)["ENTRY_FAST_RESET_0"] == 6
+    assert reset_values(text)["BAND_LSB_RESET"] == 9
+    for garbled in (text.replace("6'd4", "6'h4"), text + "  localparam logic [5:0] ENTRY_SLOW_RESET_0 = 6'd1;\n",
+                    text.replace("[6:0] BAND_LSB_RESET = 7'd9", "[5:0] BAND_LSB_RESET = 6'd9"),
+                    text.replace("ENTRY_SLOW_RESET_2", "ENTRY_SLOW_RESET")):
+        with pytest.raises(ValueError):
+            reset_values(garbled)
+
+
+# Forced acquire band step
+def codes_at(band, fdn, m=10):
+    return {"band": band, "therm": (1 << 32) - 1, "dith": 0, "ptrim": 14, "pen": 0, "fdn": fdn, "div_rst": 1, "m": m}
+
+
+@pytest.mark.parametrize("band, lock_code", [(93, 68.0), (255, -4.0)])
+def test_trim_end_step_known_answer(band, lock_code):
+    table = CornerTable(nominal_data())
+    plant = TrimEndStepPlant(table, beyond=4.0)
+    plant.apply_codes(1e-9, codes_at(band, 0))
+    assert plant.step is None and plant.period_scale == 1.0
+    plant.apply_codes(2e-9, codes_at(band, 1))
+    assert plant.step is None
+
+    # Step on the first edge with DN released, so that the band locks at the code past the bank's end
+    plant.apply_codes(3e-9, codes_at(band, 0, m=12))
+    target = T_REF / 24
+    assert plant.step["time"] == 3e-9 and plant.step["lock_code"] == lock_code
+    assert plant.period_scale * table.period(band, lock_code) == pytest.approx(target, rel=1e-12, abs=0)
+    assert plant.period == pytest.approx(plant.period_scale * table.period(band, 32), rel=1e-12, abs=0)
+
+    # Keep that scale through a later trim
+    scale = plant.period_scale
+    plant.apply_codes(4e-9, codes_at(band + (1 if band < 255 else -1), 1))
+    plant.apply_codes(5e-9, codes_at(band, 0))
+    assert plant.period_scale == scale
+
+
+def test_trim_end_step_needs_a_trim_and_a_positive_distance():
+    plant = TrimEndStepPlant(CornerTable(nominal_data()))
+    for time in range(1, 5):
+        plant.apply_codes(time * 1e-9, codes_at(93, 0))
+    assert plant.step is None and plant.period_scale == 1.0
+    for beyond in (0.0, -4.0, float("nan")):
+        with pytest.raises(ValueError):
+            TrimEndStepPlant(CornerTable(nominal_data()), beyond=beyond)

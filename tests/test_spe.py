@@ -1,11 +1,16 @@
 """Tests of the static phase error measures"""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from coctick import spe
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spe as spe_bench  # noqa: E402
 
 CELL = """* cell
 .subckt inv vdd vss a y
@@ -210,3 +215,103 @@ def test_spread_garbled_fails():
     for values in ([1e-12, 2e-12], [1e-12, float("nan"), 2e-12], [[1e-12, 2e-12, 3e-12]]):
         with pytest.raises(spe.SpeError):
             spe.spread(values)
+
+
+# Edge paths and the lock point
+
+def ramp(start, length, vdd=0.7, step=0.1e-12, stop=100e-12):
+    """Samples of a wave at zero that rises linearly to vdd from start over length."""
+    time = np.arange(0.0, stop, step)
+    return time, np.clip((time - start) / length, 0.0, 1.0) * vdd
+
+
+def test_rise_time_known_answer():
+    time, wave = ramp(30e-12, 20e-12)
+    assert spe.rise_time(time, wave, 0.14, 0.56, 0.0) == pytest.approx(12e-12, abs=1e-15)
+    time, wave = ramp(30e-12, 40e-12)
+    assert spe.rise_time(time, wave, 0.14, 0.56, 0.0) == pytest.approx(24e-12, abs=1e-15)
+
+
+def test_rise_time_takes_the_edge_after_the_start():
+    time = np.arange(0.0, 200e-12, 0.1e-12)
+    # A fast pulse at 20 ps, then a slower edge at 100 ps
+    wave = np.where(time < 60e-12, np.clip((time - 20e-12) / 10e-12, 0, 1) * np.clip((50e-12 - time) / 10e-12, 0, 1),
+                    np.clip((time - 100e-12) / 30e-12, 0, 1)) * 0.7
+    assert spe.rise_time(time, wave, 0.14, 0.56, 0.0) == pytest.approx(6e-12, abs=1e-15)
+    assert spe.rise_time(time, wave, 0.14, 0.56, 60e-12) == pytest.approx(18e-12, abs=1e-15)
+
+
+def test_rise_time_garbled_fails():
+    time, wave = ramp(30e-12, 20e-12)
+    with pytest.raises(spe.SpeError):
+        spe.rise_time(time, wave, 0.14, 0.56, 80e-12)
+    with pytest.raises(spe.SpeError):
+        spe.rise_time(time, wave, 0.56, 0.14, 0.0)
+    with pytest.raises(spe.SpeError):
+        spe.rise_time(time, np.minimum(wave, 0.3), 0.14, 0.56, 0.0)
+    with pytest.raises(spe.SpeError):
+        spe.rise_time(time, np.where(time > 50e-12, np.nan, wave), 0.14, 0.56, 0.0)
+    with pytest.raises(spe.SpeError):
+        spe.rise_time(time, wave[:-1], 0.14, 0.56, 0.0)
+
+
+def test_path_shifts_known_answer():
+    edges = {"nominal0": 1.0e-9, "spe01": 1.0e-9 + 0.3e-12, "spe03": 1.0e-9 - 0.7e-12}
+    shifts = spe.path_shifts(edges, "nominal0", 50e-12)
+    assert shifts["nominal0"] == 0.0
+    assert shifts["spe01"] == pytest.approx(0.3e-12, abs=1e-18)
+    assert shifts["spe03"] == pytest.approx(-0.7e-12, abs=1e-18)
+
+
+def test_path_shifts_garbled_fails():
+    # An edge from another ring period, a missing edge, no mismatch-free copy
+    with pytest.raises(spe.SpeError):
+        spe.path_shifts({"nominal0": 1.0e-9, "spe01": 1.2e-9}, "nominal0", 50e-12)
+    with pytest.raises(spe.SpeError):
+        spe.path_shifts({"nominal0": 1.0e-9, "spe01": float("nan")}, "nominal0", 50e-12)
+    with pytest.raises(spe.SpeError):
+        spe.path_shifts({"spe01": 1.0e-9}, "nominal0", 50e-12)
+
+
+def test_lock_shift_signs():
+    # A slower divider path makes the ring edge come earlier, a slower reference path later
+    total, parts = spe.lock_shift(-0.4e-12, 0.0, 1.0e-12)
+    assert total == pytest.approx(-1.4e-12) and parts["divider"] == pytest.approx(-1.0e-12)
+    total, parts = spe.lock_shift(-0.4e-12, 0.5e-12, 0.0)
+    assert total == pytest.approx(0.1e-12) and parts["reference"] == pytest.approx(0.5e-12)
+    total, parts = spe.lock_shift(0.2e-12, -0.3e-12, -0.6e-12)
+    assert total == pytest.approx(0.5e-12)
+    assert sum(parts.values()) == pytest.approx(total)
+    assert parts["flip"] == pytest.approx(0.2e-12)
+
+
+def test_lock_shift_garbled_fails():
+    for values in ((float("nan"), 0.0, 0.0), (0.0, float("inf"), 0.0), (0.0, 0.0, None), ("1e-12", 0.0, 0.0)):
+        with pytest.raises(spe.SpeError):
+            spe.lock_shift(*values)
+
+
+def test_lock_point_gap_both_signs():
+    assert spe.lock_point_gap(-0.4e-12, 0.1e-12, 1e-12) == (pytest.approx(-0.5e-12), False)
+    assert spe.lock_point_gap(0.6e-12, -0.6e-12, 1e-12) == (pytest.approx(1.2e-12), True)
+    assert spe.lock_point_gap(-0.6e-12, 0.6e-12, 1e-12) == (pytest.approx(-1.2e-12), True)
+    with pytest.raises(spe.SpeError):
+        spe.lock_point_gap(float("nan"), 0.0, 1e-12)
+    with pytest.raises(spe.SpeError):
+        spe.lock_point_gap(0.0, 0.0, 0.0)
+
+
+# Divider copies started near their terminal count
+
+def test_count_conditions_start_at_the_count():
+    conditions = dict(item.split("=") for item in spe_bench.count_conditions("spe01", 0.7))
+    count = sum(1 << bit for bit in range(4) if float(conditions[f"v(x2_spe01.s{bit})"]) > 0.35)
+    assert count == spe_bench.START_COUNT
+    for bit in range(4):
+        # Each slave's complement and the master's output are the count bit inverted
+        high = float(conditions[f"v(x2_spe01.s{bit})"])
+        assert float(conditions[f"v(x2_spe01.z{bit})"]) == pytest.approx(0.7 - high)
+        assert float(conditions[f"v(x2_spe01.my{bit})"]) == pytest.approx(0.7 - high)
+    # The terminal-count flop starts clear, so div_clk starts low
+    assert float(conditions["v(x2_spe01.zd)"]) == pytest.approx(0.7)
+    assert "v(x2_spe01.sd)" not in conditions

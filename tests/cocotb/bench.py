@@ -13,8 +13,11 @@ ROOT = Path(__file__).resolve().parents[2]
 
 ADDRESS = {"CTRL": 0x00, "NDIV": 0x04, "KI": 0x08, "TRIM_RATIO": 0x0C, "BAND_PRESET": 0x10,
            "PTRIM_PRESET": 0x14, "INTEG_PRESET": 0x18, "STATUS": 0x1C, "BAND": 0x20, "PTRIM": 0x24,
-           "INTEG": 0x28, "LOCK_CYCLES": 0x2C, "DIV_COUNT": 0x30}
+           "INTEG": 0x28, "LOCK_CYCLES": 0x2C, "DIV_COUNT": 0x30, "GROUP_ENTRY": 0x34, "BAND_LSB": 0x38,
+           "GROUP_ENTRY_FAST": 0x3C, "ACQUIRE": 0x40}
 RUN, START, AUTO_RELOCK, CAL_BYPASS = 1, 2, 4, 8
+LOL_BIT = 0x20
+RATIOS = range(8, 13)
 PHASES = ("start", "search", "check", "trim", "acquire", "lock_flag")
 CODE_SIGNALS = ("band", "therm", "dith", "ptrim", "pen", "fdn", "div_rst", "m")
 
@@ -100,9 +103,14 @@ class Bench:
                 await ReadOnly()
                 codes = self.read_codes()
                 status = resolved(dut.status, "status")
+                # Stop on an unsupported ratio reaching the running divider, which the plant cannot divide by
+                if not codes["div_rst"] and codes["m"] not in RATIOS:
+                    raise AssertionError(f"m = {codes['m']} reached the running divider")
                 plant.ref_rise(time, enabled, codes)
+                # Record the divider ratio and the integral code last, after the fields other benches read
                 self.records.append((time, status, codes["band"], bin(codes["therm"]).count("1") + codes["dith"],
-                                     codes["ptrim"], codes["pen"], codes["fdn"], codes["div_rst"]))
+                                     codes["ptrim"], codes["pen"], codes["fdn"], codes["div_rst"], codes["m"],
+                                     resolved(dut.integ, "integ")))
                 self.new_record.set()
             elif kind == "ref_fall":
                 dut.ref_clk.value = 0
@@ -141,7 +149,8 @@ class Bench:
         return None
 
     # APB-lite on ref_clk
-    async def access(self, address, data=None):
+    async def access(self, address, data=None, refused=False):
+        """One access; raise unless pslverr answers as `refused` says."""
         dut = self.dut
         await FallingEdge(dut.ref_clk)
         dut.psel.value = 1
@@ -160,12 +169,19 @@ class Bench:
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
-        if error:
+        if error and not refused:
             raise AssertionError(f"APB error at address {address:#x}")
+        if refused and not error:
+            raise AssertionError(f"no APB error at address {address:#x} for {data!r}")
         return read, edge_time
 
     async def write(self, name, data):
         _, edge_time = await self.access(ADDRESS[name], data)
+        return edge_time
+
+    async def write_refused(self, name, data):
+        """Write a value the register must refuse with pslverr."""
+        _, edge_time = await self.access(ADDRESS[name], data, refused=True)
         return edge_time
 
     async def read(self, name):

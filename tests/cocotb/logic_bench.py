@@ -8,22 +8,55 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from coctick.coldstart import build, simulate  # noqa: E402
+from coctick.coldstart import simulate  # noqa: E402
 
 FOLDER = ROOT / "build" / "logic_bench"
+SIMULATE = ROOT / "tests" / "cocotb" / "simulate.py"
 
-# Two groups of about equal run time, one simulator process each
+# Builds of coctick_ctrl: the product's parameters, and a KI register that accepts every gain for the
+# cases that compare track gains the product refuses
+BUILDS = {"product": [], "gains": ["KI_LEAST=1", "KI_MOST=15"]}
+
+# Groups of cases and the build each runs in
 GROUPS = {
-    "starts": ["bypass_track", "cold_start", "band_fail", "trim_fail", "group_crossing", "trim_gain",
-               "reset_mid_search", "lock_flag_truth", "band_step_sweep", "hold"],
-    "runs": ["long_lock", "phase_steps", "frequency_step", "frequency_step_within_reach"],
+    "starts": ("product", ["bypass_track", "cold_start", "band_fail", "trim_fail", "group_crossing", "trim_gain",
+                           "reset_mid_search", "lock_flag_truth", "band_step_sweep", "hold", "entry_resets",
+                           "ratio_write", "group_end_step", "acquire_step_worth", "acquire_rail_gives_up",
+                           "band0_slow_side"]),
+    "runs": ("product", ["long_lock", "phase_steps", "frequency_step", "frequency_step_within_reach", "lol_sticky",
+                         "frequency_step_flag", "hold_step", "move_bound"]),
+    "gains": ("gains", ["track_gain_lock"]),
 }
+
+# Two lanes of about equal run time side by side, one simulator process each at a time
+LANES = [["starts"], ["runs", "gains"]]
+
+
+def build(name):
+    """Compile one build of the logic for cocotb; raise if Icarus fails."""
+    folder = FOLDER / f"sim_build_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "build.log", "w") as log:
+        process = subprocess.run([sys.executable, str(SIMULATE), "build", str(folder)] + BUILDS[name],
+                                 stdout=log, stderr=subprocess.STDOUT)
+    if process.returncode:
+        raise RuntimeError(f"Icarus build {name} failed, see {folder / 'build.log'}")
 
 
 def run_group(name):
     began = time.monotonic()
-    passed, failed = simulate(FOLDER / "sim_build", FOLDER / name, "logic_cases", GROUPS[name])
+    build_name, cases = GROUPS[name]
+    passed, failed = simulate(FOLDER / f"sim_build_{build_name}", FOLDER / name, "logic_cases", cases)
     print(f"logic: group {name} took {time.monotonic() - began:.0f} s", file=sys.stderr, flush=True)
+    return passed, failed
+
+
+def run_lane(groups):
+    passed, failed = [], []
+    for name in groups:
+        outcome = run_group(name)
+        passed += outcome[0]
+        failed += outcome[1]
     return passed, failed
 
 
@@ -38,18 +71,19 @@ def reset_unknowns():
 
 def main():
     began = time.monotonic()
-    print("logic: build coctick_ctrl for cocotb", file=sys.stderr, flush=True)
-    build(FOLDER / "sim_build")
+    for name in BUILDS:
+        print(f"logic: build coctick_ctrl for cocotb ({name})", file=sys.stderr, flush=True)
+        build(name)
 
-    # Run both groups side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        outcomes = list(pool.map(run_group, GROUPS))
+    # Run both lanes side by side
+    with ThreadPoolExecutor(max_workers=len(LANES)) as pool:
+        outcomes = list(pool.map(run_lane, LANES))
     passed = [name for outcome in outcomes for name in outcome[0]]
     failed = [name for outcome in outcomes for name in outcome[1]]
 
     # Every case function must have run
     ran = {name.split("/")[0] for name in passed + failed}
-    missing = [name for names in GROUPS.values() for name in names if name not in ran]
+    missing = [name for _, names in GROUPS.values() for name in names if name not in ran]
     if missing:
         raise RuntimeError(f"cases that never ran: {missing}")
 

@@ -7,13 +7,17 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from bench import CAL_BYPASS, RUN, START, describe, make_bench, say, state_names
-from coctick.plant import CornerTable, lock_time, share_in_range, worst_code
+from bench import AUTO_RELOCK, CAL_BYPASS, LOL_BIT, RUN, START, describe, make_bench, say, state_names
+from coctick.plant import CornerTable, entry_registers, lock_time, share_in_range, worst_code
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLES = Path(os.environ.get("COCTICK_TABLES", ROOT / "tests" / "cases" / "nominal_tables.json"))
+FITTED_TABLES = ROOT / "tests" / "cases" / "fitted_tt_tables.json"
 COLD_START_LIMIT_US = 3.0
 PHASE_LIMIT = 20e-12
+WINDOW = 256
+ACQUIRE_RESET = 0x1001
+LOCK, LOL, BAND_FAIL = 0x10, 0x20, 0x40
 
 # A ring walk of 0.6 ps a reference cycle holds about 1 ps rms of phase error at K = 0.21, the
 # DCO's share of the jitter budget.
@@ -23,6 +27,19 @@ BUDGET_REF_NOISE = 0.1e-12
 
 def nominal():
     return CornerTable.load(TABLES)
+
+
+def table_registers(table):
+    """Group entries and band LSB of the plant's table, and acquire's reset gain and dwell."""
+    return dict(entry_registers(table), ACQUIRE=ACQUIRE_RESET)
+
+
+async def plant_bench(dut, table, seed=1, registers=None, **noise):
+    """Reset the logic around the plant and write the table's registers, then any others."""
+    bench = await make_bench(dut, table, seed=seed, **noise)
+    for name, value in dict(table_registers(table), **(registers or {})).items():
+        await bench.write(name, value)
+    return bench
 
 
 def lock_code(table, band, n):
@@ -52,7 +69,7 @@ def finish(name, failures, figures):
 
 
 async def cold_start_case(dut, name, table, n, seed=1, **options):
-    bench = await make_bench(dut, table, seed=seed)
+    bench = await plant_bench(dut, table, seed=seed)
     result = await bench.cold_start(n // 2, **options)
     bench.stop()
     failures = []
@@ -70,7 +87,7 @@ async def bypass_track(dut):
     table = nominal()
     band, n = 93, 20
     code = lock_code(table, band, n)
-    bench = await make_bench(dut, table)
+    bench = await plant_bench(dut, table)
     await bench.write("NDIV", n // 2)
     await bench.write("BAND_PRESET", band)
     await bench.write("PTRIM_PRESET", 14)
@@ -92,7 +109,7 @@ async def bypass_track(dut):
 
 async def locked_bench(dut, table, n=20, seed=1, max_cycles=2000, **noise):
     """Cold start that stops at the lock flag, returning the running bench and the figures."""
-    bench = await make_bench(dut, table, seed=seed, **noise)
+    bench = await plant_bench(dut, table, seed=seed, **noise)
     result = await bench.cold_start(n // 2, max_cycles=max_cycles, tail_cycles=0)
     return bench, result
 
@@ -126,7 +143,7 @@ async def cold_start(dut, n):
 @cocotb.test()
 async def band_fail(dut):
     table = nominal().scaled(period_scale=2.5)
-    bench = await make_bench(dut, table)
+    bench = await plant_bench(dut, table)
     result = await bench.cold_start(12, max_cycles=2000, tail_cycles=50)
     ever_locked = any(flags(record)["lock"] for record in bench.records)
     bench.stop()
@@ -142,7 +159,7 @@ async def band_fail(dut):
 async def trim_fail(dut):
     table = nominal().scaled(proportional_scale=0.1)
     gain_top = table.proportional_gain(93, 32, 31)[0]
-    bench = await make_bench(dut, table)
+    bench = await plant_bench(dut, table)
     result = await bench.cold_start(10, max_cycles=2000, tail_cycles=50)
     bench.stop()
     failures = []
@@ -215,7 +232,7 @@ async def trim_gain(dut, untrimmed):
     nominal_gain = base.proportional_gain(93, 32, 14)[0]
     step_wanted = untrimmed * base.period(93, 32) / (1.0 - untrimmed)
     table = base.scaled(proportional_scale=step_wanted / base.held_dn_step(93, 14))
-    bench = await make_bench(dut, table)
+    bench = await plant_bench(dut, table)
     result = await bench.cold_start(10, max_cycles=2000, tail_cycles=50)
     bench.stop()
     gain_dn, gain_up = table.proportional_gain(result["band"], result["integral"], result["ptrim"])
@@ -231,7 +248,7 @@ async def trim_gain(dut, untrimmed):
 # Lock flag against the true phase error, with budgeted noise
 @cocotb.test()
 async def lock_flag_truth(dut):
-    bench = await make_bench(dut, nominal(), seed=7, ring_noise_s=BUDGET_RING_NOISE, ref_noise_s=BUDGET_REF_NOISE)
+    bench = await plant_bench(dut, nominal(), seed=7, ring_noise_s=BUDGET_RING_NOISE, ref_noise_s=BUDGET_REF_NOISE)
     result = await bench.cold_start(10, max_cycles=2000, tail_cycles=1000)
     times, errors = bench.plant.true_phase_errors()
     bench.stop()
@@ -354,32 +371,41 @@ async def frequency_step_within_reach(dut):
     bench, result = await locked_bench(dut, table)
     failures = []
     reach = 32 * table.groups[1]["unit_step_s"] / table.period(93, 32)
-    recovered = settle = None
-    lol = lost = 0
+    recovered = settle = relocked = None
+    lol = cleared = 0
+    worst_run = 0
     if not result["lock_flag"]:
         failures.append("no lock flag before the step")
     else:
         # Half the reach moves the lock code by 16 units, 8192 cycles at the track gain alone
         bench.plant.period_scale = 1.0 + 0.5 * reach
+        first_record = len(bench.records)
         first = len(bench.plant.ref_times)
         for cycle in range(2000):
             record = await bench.next_record()
             state = flags(record)
             lol += state["lol"]
-            lost += 1 - state["lock"]
+            cleared += 1 - state["lock"]
             if recovered is None and record[1] & 15 == recovery:
                 recovered = cycle + 1
+            if recovered is not None and relocked is None and state["lock"]:
+                relocked = cycle + 1
         times, errors = bench.plant.true_phase_errors()
         late = [index for index in range(first, len(errors)) if not abs(errors[index]) <= PHASE_LIMIT]
         settle = 0 if not late else late[-1] - first + 1
+        worst_run = flagged_error_run(bench, first_record)
+        # The slew clears the flag, which is judged afresh once the recovery is back in track
         check(recovered is not None, "no slew recovery", failures)
         check(lol == 0, f"lol set for {lol} cycles", failures)
-        check(lost == 0, f"lock flag low for {lost} cycles", failures)
+        check(cleared > 0, "lock flag never cleared over the slew", failures)
+        check(relocked is not None, "lock flag not set again after the recovery", failures)
+        check(worst_run <= WINDOW, f"flag set over {worst_run} cycles of error above 20 ps", failures)
         check(settle <= 1000, f"phase error within 20 ps only after {settle} cycles", failures)
     bench.stop()
     finish("frequency_step_within_reach", failures,
            f"step {50 * reach:.2f} % against a reach of {100 * reach:.2f} %, recovery after {recovered} cycles, "
-           f"settled within 20 ps after {settle} cycles")
+           f"settled within 20 ps after {settle} cycles, flag low for {cleared} cycles and set again after "
+           f"{relocked}, longest flagged run above 20 ps {worst_run} cycles")
 
 
 # Hold freezes the integral
@@ -412,7 +438,7 @@ async def hold(dut):
 @cocotb.test()
 async def reset_mid_search(dut):
     table = nominal()
-    bench = await make_bench(dut, table)
+    bench = await plant_bench(dut, table)
     await bench.write("NDIV", 10)
     await bench.write("CTRL", RUN | START)
     await bench.cycles(100)
@@ -433,3 +459,521 @@ async def reset_mid_search(dut):
     result, start_failures = await cold_start_case(dut, "reset_mid_search", table, 20)
     failures += [f"after reset: {text}" for text in start_failures]
     finish("reset_mid_search", failures, f"state at reset {searching}, then " + describe(result))
+
+
+# Checks shared by the cases of the register and recovery rules
+def flagged_error_run(bench, first_record=0):
+    """Longest run of cycles with the lock flag set while the plant's true error exceeds 20 ps (or is unknown)."""
+    times, errors = bench.plant.true_phase_errors()
+    error_at = dict(zip(times, errors))
+    longest = run = 0
+    for record in bench.records[first_record:]:
+        if record[0] not in error_at:
+            continue
+        if flags(record)["lock"] and not abs(error_at[record[0]]) <= PHASE_LIMIT:
+            run += 1
+            longest = max(longest, run)
+        else:
+            run = 0
+    return longest
+
+
+def ratio_changes(bench):
+    """Records where m changed, as (index, held): held says div_rst was high on both sides of the change."""
+    changes = []
+    for index in range(1, len(bench.records)):
+        before, after = bench.records[index - 1], bench.records[index]
+        if after[8] != before[8]:
+            changes.append((index, before[7] == 1 and after[7] == 1))
+    return changes
+
+
+def state_codes():
+    return {name: code for code, name in state_names().items()}
+
+
+def restart_between(before, after, codes):
+    """A start seen between two records: search begun afresh, or presets loaded other than after calibration."""
+    if state_of(after) == codes["SEARCH"]:
+        return state_of(before) != codes["SEARCH"]
+    if state_of(after) == codes["LOAD"]:
+        return state_of(before) not in (codes["TRIM"], codes["CHECK"], codes["LOAD"])
+    return False
+
+
+def state_of(record):
+    return record[1] & 15
+
+
+def reach_of(table, band=93):
+    return 32 * table.groups[band >> 6]["unit_step_s"] / table.period(band, 32)
+
+
+# Reset values of the group entries and band LSB against the fitted typical corner
+@cocotb.test()
+async def entry_resets(dut):
+    expected = dict(entry_registers(CornerTable.load(FITTED_TABLES)), ACQUIRE=ACQUIRE_RESET)
+    bench = await make_bench(dut, nominal())
+    read = {name: await bench.read(name) for name in expected}
+    bench.stop()
+    failures = []
+    for name, value in expected.items():
+        check(read[name] == value, f"{name} resets to {read[name]:#x}, fitted tt gives {value:#x}", failures)
+    finish("entry_resets", failures, " ".join(f"{name}={read[name]:#x}" for name in expected))
+
+
+REFUSED_RATIOS = list(range(8)) + [13, 14, 15]
+RATIO_STATES = ["idle", "search", "check", "trim", "acquire", "track", "track_relock", "hold", "stop"]
+
+
+async def refused_ratios(bench, kept, failures):
+    """Write every M outside 8 to 12; each must answer with pslverr and leave NDIV as it was."""
+    states = set()
+    for value in REFUSED_RATIOS:
+        try:
+            await bench.write_refused("NDIV", value)
+        except AssertionError as error:
+            # Put the ratio back at once, so an accepted value never reaches the divider
+            failures.append(f"M = {value}: {error}")
+            await bench.write("NDIV", kept)
+        states.add(state_of(bench.records[-1]))
+        read = await bench.read("NDIV")
+        check(read == kept, f"NDIV reads {read} after M = {value}, not {kept}", failures)
+    return states
+
+
+# NDIV written in every state
+@cocotb.test()
+@cocotb.parametrize(state=RATIO_STATES)
+async def ratio_write(dut, state):
+    codes = state_codes()
+    table = nominal().scaled(period_scale=2.5) if state == "stop" else nominal()
+    bench = await plant_bench(dut, table)
+    failures = []
+    control = RUN | (AUTO_RELOCK if state in ("track_relock", "hold") else 0)
+    await bench.write("NDIV", 10)
+    old_m = bench.records[-1][8]
+
+    # Bring the sequence to the state
+    if state != "idle":
+        await bench.write("CTRL", control | START)
+        wanted = {"search": "SEARCH", "check": "CHECK", "trim": "TRIM", "acquire": "ACQUIRE", "stop": "STOP"}
+        if state in wanted:
+            spent = await bench.wait_for(lambda record: state_of(record) == codes[wanted[state]], 3000)
+        else:
+            spent = await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+        check(spent is not None, f"{state} never reached", failures)
+        if state == "hold":
+            await bench.write("CTRL", AUTO_RELOCK)
+    at_write = state_names().get(state_of(bench.records[-1]))
+    was_locked = bool(bench.records[-1][1] & LOCK)
+
+    # Write a new ratio, then every refused one
+    edge_time = await bench.write("NDIV", 9)
+    write_index = min(range(len(bench.records)), key=lambda index: abs(bench.records[index][0] - edge_time))
+    refused_in = await refused_ratios(bench, 9, failures)
+    await bench.cycles(300)
+    after_write = bench.records[write_index + 1]
+    window = bench.records[write_index:]
+    restarted = any(restart_between(before, after, codes) for before, after in zip(window, window[1:]))
+    flagged = sum(1 for record in window[1:] if record[1] & LOCK)
+
+    # Check m, lock and restart before the next start
+    if state == "track_relock":
+        check(restarted, "no restart on a new ratio under auto-relock in run", failures)
+        check(any(record[8] == 9 for record in window), "m never took the new ratio", failures)
+        relock = await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+        check(relock is not None, "no lock at the new ratio", failures)
+    else:
+        check(all(record[8] == old_m for record in window), "m changed before a start", failures)
+        check(not restarted, "restart without a start", failures)
+        check(flagged == 0, f"lock flag set for {flagged} cycles with m unequal to NDIV", failures)
+    if was_locked:
+        check(not after_write[1] & LOCK, "lock flag not cleared on the edge after the write", failures)
+
+    # Start again: m takes the new ratio under div_rst
+    if state != "track_relock":
+        start_time = await bench.write("CTRL", RUN | START)
+        if state == "stop":
+            done = await bench.wait_for(lambda record: state_of(record) == codes["STOP"] and record[8] == 9, 3000)
+            check(done is not None and bench.records[-1][1] & BAND_FAIL, "no band_fail after the start", failures)
+        else:
+            done = await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+            check(done is not None, "no lock at the new ratio after the start", failures)
+            await bench.cycles(50)
+            figures = bench.lock_figures(start_time)
+            check(figures["lock_us"] is not None, "no true lock at N = 18", failures)
+    check(bench.records[-1][8] == 9, f"m is {bench.records[-1][8]} after the start", failures)
+    changes = ratio_changes(bench)
+    check(changes and all(held for _, held in changes), f"m changed with div_rst low: {changes}", failures)
+    bench.stop()
+    states = ", ".join(sorted(state_names().get(code, str(code)) for code in refused_in))
+    finish(f"ratio_write_{state}", failures,
+           f"new ratio written in {at_write} (locked {int(was_locked)}), refused M written in {states}, "
+           f"restart {int(restarted)}, m changes {len(changes)} all under div_rst "
+           f"{int(all(held for _, held in changes))}, lock flag after the write {flagged} cycles")
+
+
+# Lock at the least qualified track gain and one below it
+@cocotb.test()
+@cocotb.parametrize(ki=[3, 4])
+async def track_gain_lock(dut, ki):
+    table = nominal()
+    bench = await plant_bench(dut, table, registers={"KI": ki})
+    start_time = await bench.write("CTRL", RUN | START)
+    first_record = len(bench.records)
+    await bench.cycles(3000)
+    figures = bench.lock_figures(start_time)
+    flagged = [index for index, record in enumerate(bench.records[first_record:]) if record[1] & LOCK]
+    worst_run = flagged_error_run(bench, first_record)
+    bench.stop()
+    failures = []
+    if ki < 4:
+        check(not flagged, f"lock flag set at KI = {ki}", failures)
+    else:
+        check(bool(flagged), f"no lock flag at KI = {ki}", failures)
+        check(worst_run <= WINDOW, f"flag set over {worst_run} cycles of error above 20 ps", failures)
+    check(figures["lock_us"] is not None, "no true lock", failures)
+    finish(f"track_gain_lock_ki{ki}", failures,
+           f"true lock {microseconds(figures['lock_us'])} us, lock flag {len(flagged)} of 3000 cycles"
+           + (f" from cycle {flagged[0]}" if flagged else "") + f", longest flagged run above 20 ps {worst_run}")
+
+
+def departure_target(table, band, code, n=20):
+    """Period scale that puts the target at a code of a band, a code that may lie past either rail."""
+    group = table.groups[band >> 6]
+    capacitor = band & 63
+    period = group["t0_s"] + group["cap_step_s"] * capacitor + group["cap_curve_s"] * capacitor ** 2
+    return 1.0 / (table.f_ref_hz * n) / (period + group["unit_step_s"] * code)
+
+
+async def bypass_step(dut, table, band, code_beyond, registers, control=RUN, cycles=1500):
+    """Bypass start on a band whose target lies past a rail; return the bench, the step and the records."""
+    scale = departure_target(table, band, code_beyond)
+    plant_table = table.scaled(period_scale=scale)
+    bench = await plant_bench(dut, plant_table, registers=dict(registers, BAND_PRESET=band, PTRIM_PRESET=14,
+                                                                 INTEG_PRESET=32 << 10))
+    await bench.write("NDIV", 10)
+    first_record = len(bench.records)
+    await bench.write("CTRL", control | START | CAL_BYPASS)
+    await bench.cycles(cycles)
+    acquire = state_codes()["ACQUIRE"]
+    steps = [(index, bench.records[index - 1], bench.records[index])
+             for index in range(first_record + 1, len(bench.records))
+             if bench.records[index][2] != bench.records[index - 1][2] and state_of(bench.records[index - 1]) == acquire]
+    return bench, plant_table, steps, first_record
+
+
+def moved(integral, worth, slower):
+    """Integral after a band step's move, in 7.10, saturating at 0 and 64."""
+    return max(0, integral - worth) if slower else min(64 << 10, integral + worth)
+
+
+GROUP_ENDS = [f"{direction}_{pair}" for direction in ("slower", "faster") for pair in ("01", "12", "23")]
+
+
+# A single acquire band step across each group end, both ways
+@cocotb.test()
+@cocotb.parametrize(end=GROUP_ENDS)
+async def group_end_step(dut, end):
+    table = nominal()
+    direction, pair = end.split("_")
+    drive = int(pair[0])
+    slower = direction == "slower"
+    entries = entry_registers(table)
+    register = "GROUP_ENTRY" if slower else "GROUP_ENTRY_FAST"
+    true_entry = (entries[register] >> (8 * drive)) & 63
+
+    # Write the entry in this pair's field and other codes in the others, so a wrong field shows
+    fields = [(true_entry + 9 * (field - drive)) % 64 for field in range(3)]
+    word = sum(code << (8 * field) for field, code in enumerate(fields))
+    departure = 64 * drive + 63 if slower else 64 * (drive + 1)
+    landing = 64 * (drive + 1) + fields[drive] if slower else 64 * drive + fields[drive]
+    code_beyond = 67.0 if slower else -3.0
+    lsb = entries["BAND_LSB"]
+    bench, plant_table, steps, _ = await bypass_step(dut, table, departure, code_beyond, {register: word})
+    status = bench.records[-1][1]
+    landing_code = lock_code(plant_table, landing, 20)
+    bench.stop()
+    failures = []
+    check(8 <= landing_code <= 56, f"set-up: target at code {landing_code:.2f} of the landing band", failures)
+    check(len(steps) == 1, f"{len(steps)} band steps", failures)
+    if steps:
+        _, before, after = steps[0]
+        expected = moved(before[9], lsb << 10, slower)
+        check(after[2] == landing, f"step to band {after[2]}, entry register gives {landing}", failures)
+        check(after[9] == expected, f"integral {after[9] / 1024:.3f} after the step, {expected / 1024:.3f} "
+                                    f"from {before[9] / 1024:.3f} by BAND_LSB {lsb}", failures)
+    check(status & LOCK and not status & BAND_FAIL, f"status {status:#x} at the end", failures)
+    figures = ", ".join(f"band {b[2]} to {a[2]}, integral {b[9] / 1024:.3f} to {a[9] / 1024:.3f}" for _, b, a in steps)
+    finish(f"group_end_step_{end}", failures,
+           f"{register} {word:#08x}, departure band {departure} target at code {code_beyond:g}, "
+           f"landing band {landing} target at code {landing_code:.2f}: {figures}, status {status:#x}")
+
+
+# Acquire band step inside a drive group moves the integral by BAND_LSB
+@cocotb.test()
+@cocotb.parametrize(direction=["slower", "faster"])
+async def acquire_step_worth(dut, direction):
+    table = nominal()
+    slower = direction == "slower"
+    # A worth of 28 moves the integral off code 32 from either rail, so a step back to the middle shows
+    lsb = 28
+    bench, plant_table, steps, _ = await bypass_step(dut, table, 93, 67.0 if slower else -3.0, {"BAND_LSB": lsb})
+    status = bench.records[-1][1]
+    bench.stop()
+    failures = []
+    check(len(steps) == 1, f"{len(steps)} band steps", failures)
+    if steps:
+        _, before, after = steps[0]
+        expected = moved(before[9], lsb << 10, slower)
+        check(after[2] == (94 if slower else 92), f"step to band {after[2]}", failures)
+        check(after[9] == expected, f"integral {after[9] / 1024:.3f} after the step, {expected / 1024:.3f} "
+                                    f"from {before[9] / 1024:.3f} by BAND_LSB {lsb}", failures)
+    check(status & LOCK, f"no lock flag, status {status:#x}", failures)
+    figures = ", ".join(f"band {b[2]} to {a[2]}, integral {b[9] / 1024:.3f} to {a[9] / 1024:.3f}" for _, b, a in steps)
+    finish(f"acquire_step_worth_{direction}", failures, f"BAND_LSB {lsb}: {figures}, status {status:#x}")
+
+
+GIVE_UP_DWELL = 24
+
+
+# Acquire on a rail with no band step left gives up after one dwell
+@cocotb.test()
+@cocotb.parametrize(variant=["entry_off", "entry_off_relock", "no_band"])
+async def acquire_rail_gives_up(dut, variant):
+    table = nominal()
+    codes = state_codes()
+    entries = entry_registers(table)
+    registers = {"ACQUIRE": (GIVE_UP_DWELL << 8) | 1}
+    if variant == "no_band":
+        band = 0
+    else:
+        # Land one code slower than the table's entry, so the target stays past the fast rail
+        band = 64
+        registers["GROUP_ENTRY_FAST"] = (entries["GROUP_ENTRY_FAST"] & ~63) | ((entries["GROUP_ENTRY_FAST"] & 63) + 1)
+    relock = variant.endswith("relock")
+    control = RUN | (AUTO_RELOCK if relock else 0)
+    bench, plant_table, steps, first_record = await bypass_step(dut, table, band, -3.0, registers, control=control,
+                                                                cycles=400)
+    failures = []
+    records = bench.records[first_record:]
+    stop_at = next((index for index, record in enumerate(records) if state_of(record) == codes["STOP"]), None)
+    rail_from = None
+    if stop_at is not None:
+        # Count the cycles on the rail that no step could leave
+        rail_from = stop_at
+        while (rail_from > 0 and records[rail_from - 1][9] >> 10 <= 2
+               and records[rail_from - 1][2] == records[stop_at][2]):
+            rail_from -= 1
+    check(stop_at is not None, "never stopped", failures)
+    if not relock:
+        expected_steps = 0 if variant == "no_band" else 1
+        check(len(steps) == expected_steps, f"{len(steps)} band steps, not {expected_steps}", failures)
+    dwell_seen = None if stop_at is None else stop_at - rail_from
+    if stop_at is not None:
+        stopped = records[stop_at]
+        check(stopped[1] & BAND_FAIL, "band_fail not set", failures)
+        check(abs(dwell_seen - GIVE_UP_DWELL) <= 2, f"gave up after {dwell_seen} cycles on the rail", failures)
+        if not relock:
+            held = records[stop_at:]
+            check(all(state_of(record) == codes["STOP"] and record[7] == 1 for record in held),
+                  "left STOP or released the divider", failures)
+    relocked = None
+    if relock:
+        # Restarted from the presets, it fails again; without bypass the next restart searches and locks
+        restarts = sum(1 for a, b in zip(records, records[1:]) if state_of(a) == codes["STOP"]
+                       and state_of(b) != codes["STOP"])
+        check(restarts >= 1, "no restart under auto-relock", failures)
+        await bench.write("CTRL", RUN | AUTO_RELOCK)
+        relocked = await bench.wait_for(lambda record: record[1] & LOCK, 4000)
+        check(relocked is not None, "no lock after a searching restart", failures)
+        check(bench.records[-1][1] & BAND_FAIL, "band_fail cleared by an automatic restart", failures)
+        await bench.write("CTRL", RUN | START)
+        await bench.cycles(4)
+        check(not bench.records[-1][1] & BAND_FAIL, "band_fail kept over a software start", failures)
+    bench.stop()
+    figures = ", ".join(f"band {b[2]} to {a[2]}" for _, b, a in steps[:3])
+    finish(f"acquire_rail_gives_up_{variant}", failures,
+           f"band preset {band}, target 3 units past the fast rail, steps: {figures or 'none'}, stop after "
+           f"{stop_at} cycles, {dwell_seen} of them on the rail (dwell {GIVE_UP_DWELL})"
+           + (f", locked {relocked} cycles after the searching restart" if relock else ""))
+
+
+# A search that ends at band 0 checks its slow side
+@cocotb.test()
+async def band0_slow_side(dut):
+    table = nominal()
+    codes = state_codes()
+    target_code = 60.0
+    scale = scale_for(table, 0, target_code, 20)
+    bench = await plant_bench(dut, table.scaled(period_scale=scale))
+    result = await bench.cold_start(10, tail_cycles=50)
+    records = bench.records
+    searched = [record[2] for record in records if state_of(record) == codes["CHECK"]]
+    trimmed = [record[2] for record in records if state_of(record) == codes["TRIM"]]
+    bench.stop()
+    failures = []
+    check(searched and searched[0] == 0, f"search ended on band {searched[:1]}, not 0", failures)
+    check(trimmed and trimmed[0] == 1, f"trim on band {trimmed[:1]}, not 1", failures)
+    check(result["lock_flag"] and 8 <= result["integral"] <= 56,
+          f"lock {int(result['lock_flag'])} at code {result['integral']:.2f}", failures)
+    check(result["band"] == 1, f"locked on band {result['band']}", failures)
+    finish("band0_slow_side", failures,
+           f"target at code {target_code:g} of band 0 ({lock_code(table.scaled(period_scale=scale), 1, 20):.2f} of "
+           f"band 1), check from band {searched[:1]}, trim on band {trimmed[:1]}, " + describe(result))
+
+
+# lol kept over an automatic restart until a start or a write of one
+@cocotb.test()
+async def lol_sticky(dut):
+    table = nominal()
+    bench = await plant_bench(dut, table)
+    result = await bench.cold_start(10, tail_cycles=0)
+    failures = []
+    check(result["lock_flag"], "no lock flag before the step", failures)
+    await bench.write("CTRL", RUN | AUTO_RELOCK)
+    bench.plant.period_scale = 1.0 + 2.0 * reach_of(table)
+    fired = await bench.wait_for(lambda record: record[1] & LOL, 3000)
+    relocked = await bench.wait_for(lambda record: record[1] & LOCK, 4000)
+    check(fired is not None, "no lol on a step past the reach", failures)
+    check(relocked is not None, "no relock after the automatic restart", failures)
+    check(bench.records[-1][1] & LOL, "lol cleared by the automatic restart", failures)
+    await bench.write("STATUS", 0xFF & ~LOL_BIT)
+    await bench.cycles(2)
+    kept = bool(bench.records[-1][1] & LOL)
+    check(kept, "lol cleared by a write of zero", failures)
+    await bench.write("STATUS", LOL_BIT)
+    await bench.cycles(2)
+    cleared = not bench.records[-1][1] & LOL
+    check(cleared, "lol kept after a write of one", failures)
+
+    # Lose lock again, then start from software
+    bench.plant.period_scale = 1.0
+    again = await bench.wait_for(lambda record: record[1] & LOL, 3000)
+    check(again is not None, "no lol on the step back", failures)
+    await bench.write("CTRL", RUN | START)
+    await bench.cycles(2)
+    check(not bench.records[-1][1] & LOL, "lol kept over a software start", failures)
+    bench.stop()
+    finish("lol_sticky", failures,
+           f"lol {fired} cycles after a step of {200 * reach_of(table):.2f} %, relock {relocked} cycles later with "
+           f"lol kept, kept on a zero {int(kept)}, cleared on a one {int(cleared)}, lol again {again} cycles "
+           f"after the step back")
+
+
+STEP_OFFSETS = [0, 96, 192]
+
+
+# Frequency step past the reach: the flag against the plant's true error
+@cocotb.test()
+@cocotb.parametrize(offset=STEP_OFFSETS)
+async def frequency_step_flag(dut, offset):
+    table = nominal()
+    bench, result = await locked_bench(dut, table)
+    failures = []
+    reach = reach_of(table)
+    cleared = fired = None
+    worst_run = 0
+    if not result["lock_flag"]:
+        failures.append("no lock flag before the step")
+    else:
+        # Step at this many cycles into a lock window, counted from the window that set the flag
+        await bench.cycles(offset)
+        bench.plant.period_scale = 1.0 + 2.0 * reach
+        first_record = len(bench.records)
+        for cycle in range(1500):
+            record = await bench.next_record()
+            if cleared is None and not record[1] & LOCK:
+                cleared = cycle + 1
+            if fired is None and record[1] & LOL:
+                fired = cycle + 1
+        worst_run = flagged_error_run(bench, first_record)
+        check(worst_run <= WINDOW, f"flag set over {worst_run} cycles of error above 20 ps", failures)
+        check(fired is not None, "lol never set", failures)
+    bench.stop()
+    finish(f"frequency_step_flag_{offset}", failures,
+           f"step {200 * reach:.2f} % at {offset} cycles into a window, flag cleared after {cleared} cycles, "
+           f"longest flagged run above 20 ps {worst_run} cycles, lol after {fired}")
+
+
+# Frequency step taken in hold, then run
+@cocotb.test()
+async def hold_step(dut):
+    table = nominal()
+    codes = state_codes()
+    bench, result = await locked_bench(dut, table)
+    failures = []
+    reach = reach_of(table)
+    cleared = recovered = relocked = None
+    hold_run = run_run = 0
+    if not result["lock_flag"]:
+        failures.append("no lock flag before hold")
+    else:
+        await bench.write("CTRL", 0)
+        bench.plant.period_scale = 1.0 + 0.5 * reach
+        first_record = len(bench.records)
+        for cycle in range(600):
+            record = await bench.next_record()
+            if cleared is None and not record[1] & LOCK:
+                cleared = cycle + 1
+        hold_run = flagged_error_run(bench, first_record)
+        run_record = len(bench.records)
+        await bench.write("CTRL", RUN)
+        for cycle in range(1500):
+            record = await bench.next_record()
+            if recovered is None and state_of(record) == codes["REACQUIRE"]:
+                recovered = cycle + 1
+            if recovered is not None and relocked is None and record[1] & LOCK:
+                relocked = cycle + 1
+        run_run = flagged_error_run(bench, run_record)
+        check(hold_run <= WINDOW, f"flag set over {hold_run} cycles of error above 20 ps in hold", failures)
+        check(recovered is not None and recovered <= WINDOW, f"acquire's gain {recovered} cycles after run",
+              failures)
+        check(relocked is not None, "no lock flag after the recovery", failures)
+        check(run_run <= WINDOW, f"flag set over {run_run} cycles of error above 20 ps after run", failures)
+    bench.stop()
+    finish("hold_step", failures,
+           f"step {50 * reach:.2f} % in hold, flag cleared after {cleared} cycles in hold (longest flagged run "
+           f"above 20 ps {hold_run}), acquire's gain {recovered} cycles after run, flag again after {relocked}, "
+           f"longest flagged run above 20 ps after run {run_run}")
+
+
+class ScriptedSigns:
+    """Sampler decisions from a pattern over the lock window's cycle count, in place of the plant's."""
+
+    def __init__(self, dut, plant, pattern):
+        self.dut, self.plant, self.pattern = dut, plant, pattern
+
+    def __call__(self, time):
+        self.plant.next_ref_fall = math.inf
+        count = int(self.dut.lock_detector.window_count.value)
+        return self.pattern(count)
+
+
+# Integral moves past the bound at the track gain with a small net sign count
+@cocotb.test()
+async def move_bound(dut):
+    table = nominal()
+    code = lock_code(table, 93, 20)
+    bench = await plant_bench(dut, table, registers={"BAND_PRESET": 93, "PTRIM_PRESET": 14,
+                                                     "INTEG_PRESET": int(round(code * 1024)), "ACQUIRE": 0x100F})
+    await bench.write("NDIV", 10)
+    await bench.write("CTRL", RUN | START | CAL_BYPASS)
+    await bench.cycles(10)
+    failures = []
+    outcomes = {}
+    # Runs of 140 and 116 equal signs move the integral by 140 steps at a net count of 24; runs of 64 by 64
+    for name, pattern in (("wide", lambda count: int(count < 140)), ("narrow", lambda count: (count >> 6) & 1)):
+        bench.plant.ref_fall = ScriptedSigns(dut, bench.plant, pattern)
+        first_record = len(bench.records)
+        await bench.cycles(6 * WINDOW)
+        integrals = [record[9] for record in bench.records[first_record + WINDOW:]]
+        outcomes[name] = (sum(1 for record in bench.records[first_record:] if record[1] & LOCK),
+                          max(integrals) - min(integrals))
+    bench.stop()
+    check(outcomes["wide"][0] == 0, f"lock flag set for {outcomes['wide'][0]} cycles over the wide swing", failures)
+    check(outcomes["narrow"][0] > 0, "no lock flag over the narrow swing", failures)
+    finish("move_bound", failures,
+           ", ".join(f"{name} swing of {steps} steps: lock flag {flagged} cycles"
+                     for name, (flagged, steps) in outcomes.items()) + " at KI = 10 (bound 128 steps)")

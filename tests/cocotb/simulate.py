@@ -19,13 +19,20 @@ def main():
     from cocotb_tools.runner import get_runner
 
     if len(sys.argv) < 3 or sys.argv[1] not in ("build", "test"):
-        raise SystemExit("usage: simulate.py build BUILD_DIR | test BUILD_DIR TEST_DIR MODULE [CASE ...]")
+        raise SystemExit("usage: simulate.py build BUILD_DIR [PARAMETER=VALUE ...] | "
+                         "test BUILD_DIR TEST_DIR MODULE [CASE ...]")
     runner = get_runner("icarus")
     build_dir = Path(sys.argv[2]).resolve()
 
-    # Compile coctick_ctrl once for every run that shares the build folder
+    # Compile coctick_ctrl once for every run that shares the build folder, with any parameter overridden
     if sys.argv[1] == "build":
-        runner.build(sources=sources(), hdl_toplevel="coctick_ctrl", build_dir=build_dir,
+        parameters = {}
+        for item in sys.argv[3:]:
+            name, separator, value = item.partition("=")
+            if not separator or not name or not value.isdigit():
+                raise SystemExit(f"parameter {item!r} is not NAME=DECIMAL")
+            parameters[name] = int(value)
+        runner.build(sources=sources(), hdl_toplevel="coctick_ctrl", build_dir=build_dir, parameters=parameters,
                      timescale=("1ps", "1ps"), build_args=["-g2012"], always=True)
         return
 

@@ -31,6 +31,10 @@ module coctick_ctrl_tb;
   localparam logic [31:0] ACQUIRE_RESET = 32'h0000_1001;
   localparam logic [31:0] ACQUIRE_NONE  = 32'h0000_100F;
 
+  // Reset group entries and band LSB, field d in byte d
+  localparam logic [31:0] ENTRY_SLOW_RESET = 32'h0007_0A0A;
+  localparam logic [31:0] ENTRY_FAST_RESET = 32'h0034_3130;
+
   // State codes
   localparam logic [3:0] TRACK     = 4'd2;
   localparam logic [3:0] ACQUIRE   = 4'd6;
@@ -183,7 +187,7 @@ module coctick_ctrl_tb;
     write(ADDR_KI, gain);
     write(ADDR_ACQUIRE, ACQUIRE_NONE);
     write(ADDR_CTRL, CTRL_START | CTRL_BYPASS | (run ? CTRL_RUN : 32'h0));
-    repeat (2) next_cycle();
+    repeat (3) next_cycle();
   endtask
 
   task automatic run_cycles(input logic sign, input int cycles);
@@ -242,17 +246,37 @@ module coctick_ctrl_tb;
     check_read("reset_integ", ADDR_INTEG, 32'h8000);
     check_read("reset_status_idle", ADDR_STATUS, 32'h0);
     check_read("reset_lock_cycles", ADDR_LOCK_CYCLES, 32'h0);
-    check_read("reset_group_entry", ADDR_GROUP_ENTRY, 32'h0016_1616);
-    check_read("reset_band_lsb", ADDR_BAND_LSB, 32'd34);
-    check_read("reset_group_entry_fast", ADDR_GROUP_FAST, 32'h001F_1F1F);
+    check_read("reset_group_entry", ADDR_GROUP_ENTRY, ENTRY_SLOW_RESET);
+    check_read("reset_band_lsb", ADDR_BAND_LSB, 32'd35);
+    check_read("reset_group_entry_fast", ADDR_GROUP_FAST, ENTRY_FAST_RESET);
     check_read("reset_acquire", ADDR_ACQUIRE, 32'h0000_1001);
     check("reset_outputs", div_rst && !pen && !fdn && ref_en && div_en && m == 4'd10
                            && is_thermometer(therm, 32) && !dith && pready);
 
     $display("step: register read and write");
-    write(ADDR_NDIV, 32'hFFFF_FFF9);
+    write(ADDR_NDIV, 32'h9);
     check_read("rw_ndiv", ADDR_NDIV, 32'h9);
-    check("rw_ndiv_drives_m", m == 4'd9);
+    check("rw_ndiv_waits_for_start", m == 4'd10, $sformatf("m %0d", m));
+    previous = 32'd9;
+    for (int ratio = 0; ratio < 16; ratio++) begin
+      apb_write(ADDR_NDIV, 32'(ratio), error);
+      read(ADDR_NDIV, data);
+      if (ratio >= 8 && ratio <= 12) begin
+        check($sformatf("rw_ndiv_%0d", ratio), error === 1'b0 && data == 32'(ratio),
+              $sformatf("pslverr %b read %0d", error, data));
+        previous = 32'(ratio);
+      end else begin
+        check($sformatf("rw_ndiv_%0d_refused", ratio), error === 1'b1 && data == previous,
+              $sformatf("pslverr %b read %0d, kept %0d", error, data, previous));
+      end
+    end
+    // A word whose low bits fall in range is refused too
+    apb_write(ADDR_NDIV, 32'h0000_001A, error);
+    check_read("rw_ndiv_wide_word_refused", ADDR_NDIV, 32'd12);
+    check("rw_ndiv_wide_word_answer", error === 1'b1);
+    apb_write(ADDR_NDIV, 32'hFFFF_FFF9, error);
+    check("rw_ndiv_high_bits_answer", error === 1'b1);
+    check("rw_ndiv_m_kept", m == 4'd10, $sformatf("m %0d", m));
     write(ADDR_NDIV, 32'd10);
     write(ADDR_KI, 32'h7);
     check_read("rw_ki", ADDR_KI, 32'h7);
@@ -281,8 +305,8 @@ module coctick_ctrl_tb;
     write(ADDR_ACQUIRE, 32'hFFFF_A5F3);
     check_read("rw_acquire", ADDR_ACQUIRE, 32'h0000_A503);
     write(ADDR_ACQUIRE, 32'h0000_1001);
-    write(ADDR_GROUP_ENTRY, 32'h0016_1616);
-    write(ADDR_GROUP_FAST, 32'h001F_1F1F);
+    write(ADDR_GROUP_ENTRY, ENTRY_SLOW_RESET);
+    write(ADDR_GROUP_FAST, ENTRY_FAST_RESET);
     write(ADDR_CTRL, 32'h5);
     check_read("rw_ctrl_start_reads_zero", ADDR_CTRL, 32'h5);
     check_read("rw_ctrl_no_start", ADDR_STATUS, 32'h0);
@@ -309,12 +333,12 @@ module coctick_ctrl_tb;
     check("known_no_error", error === 1'b0 && pready === 1'b1);
 
     $display("step: band steps in frequency order");
-    check_steps("default_entries", 8'd63, 9'h100 | 9'd86, 9'h100 | 9'd62);
-    check_steps("default_entries", 8'd64, 9'h100 | 9'd65, 9'h100 | 9'd31);
-    check_steps("default_entries", 8'd127, 9'h100 | 9'd150, 9'h100 | 9'd126);
-    check_steps("default_entries", 8'd128, 9'h100 | 9'd129, 9'h100 | 9'd95);
-    check_steps("default_entries", 8'd191, 9'h100 | 9'd214, 9'h100 | 9'd190);
-    check_steps("default_entries", 8'd192, 9'h100 | 9'd193, 9'h100 | 9'd159);
+    check_steps("default_entries", 8'd63, 9'h100 | 9'd74, 9'h100 | 9'd62);
+    check_steps("default_entries", 8'd64, 9'h100 | 9'd65, 9'h100 | 9'd48);
+    check_steps("default_entries", 8'd127, 9'h100 | 9'd138, 9'h100 | 9'd126);
+    check_steps("default_entries", 8'd128, 9'h100 | 9'd129, 9'h100 | 9'd113);
+    check_steps("default_entries", 8'd191, 9'h100 | 9'd199, 9'h100 | 9'd190);
+    check_steps("default_entries", 8'd192, 9'h100 | 9'd193, 9'h100 | 9'd180);
     check_steps("band_ends", 8'd0, 9'h100 | 9'd1, 9'd0);
     check_steps("band_ends", 8'd255, 9'd255, 9'h100 | 9'd254);
     write(ADDR_GROUP_ENTRY, {8'd0, 8'd30, 8'd20, 8'd10});
@@ -325,8 +349,8 @@ module coctick_ctrl_tb;
     check_steps("written_entries", 8'd64, 9'h100 | 9'd65, 9'h100 | 9'd50);
     check_steps("written_entries", 8'd128, 9'h100 | 9'd129, 9'h100 | 9'd109);
     check_steps("written_entries", 8'd192, 9'h100 | 9'd193, 9'h100 | 9'd168);
-    write(ADDR_GROUP_ENTRY, 32'h0016_1616);
-    write(ADDR_GROUP_FAST, 32'h001F_1F1F);
+    write(ADDR_GROUP_ENTRY, ENTRY_SLOW_RESET);
+    write(ADDR_GROUP_FAST, ENTRY_FAST_RESET);
 
     $display("step: start without calibration bypass");
     write(ADDR_CTRL, CTRL_START | CTRL_RUN);
@@ -334,10 +358,14 @@ module coctick_ctrl_tb;
     check("search_starts", status == 8'h3 && div_rst && !pen && !ref_en && band == 8'h80
                            && dut.integ == 17'h8000, $sformatf("status %02h band %02h", status, band));
     next_cycle();
+    check("search_holds_divider_for_ratio", status == 8'h3 && div_rst && !ref_en && m == 4'd10,
+          $sformatf("div_rst %b ref_en %b m %0d", div_rst, ref_en, m));
+    next_cycle();
     check("search_releases", status == 8'h3 && !div_rst && !ref_en && !div_en,
           $sformatf("div_rst %b ref_en %b div_en %b", div_rst, ref_en, div_en));
     // Without divider edges each compare times out and reads a slow ring
-    repeat (450) next_cycle();
+    // Band 0 is checked on its slow side and then on its fast side.
+    repeat (600) next_cycle();
     check("search_without_divider_fails", status == 8'h47 && div_rst && ref_en && div_en,
           $sformatf("status %02h band %02h", status, band));
 
@@ -351,6 +379,9 @@ module coctick_ctrl_tb;
     next_cycle();
     check("load_state", status == 8'h1 && div_rst && !pen && band == 8'h5A && ptrim == 5'h0B
                         && dut.integ == 17'h5400 && is_thermometer(therm, 21));
+    next_cycle();
+    check("load_holds_divider_for_ratio", status == 8'h1 && div_rst && !pen,
+          $sformatf("status %02h div_rst %b pen %b", status, div_rst, pen));
     next_cycle();
     check("acquire_state", status == 8'h6 && !div_rst && pen && dut.sequencer.gain == 4'd1,
           $sformatf("status %02h gain %0d", status, dut.sequencer.gain));
@@ -376,7 +407,7 @@ module coctick_ctrl_tb;
           $sformatf("status %02h gain %0d after %0d cycles, rising %b", status, dut.sequencer.gain, cycles, rising));
     write(ADDR_INTEG_PRESET, OVERRIDE | 32'h5400);
     write(ADDR_CTRL, CTRL_START | CTRL_BYPASS | CTRL_RUN);
-    repeat (2) next_cycle();
+    repeat (3) next_cycle();
     check("bypass_forced_integral_skips_acquire", status == 8'h2 && dut.integ == 17'h5400,
           $sformatf("status %02h integ %05h", status, dut.integ));
     write(ADDR_INTEG_PRESET, 32'h5400);
@@ -472,7 +503,7 @@ module coctick_ctrl_tb;
     write(ADDR_CTRL, CTRL_START | CTRL_BYPASS | CTRL_RUN);
     next_cycle();
     check("restart_clears_divider", div_rst && !pen && status == 8'h1);
-    next_cycle();
+    repeat (2) next_cycle();
     check("restart_releases", !div_rst && pen && status == 8'h2);
 
     $display("step: slew recovery in track");
@@ -484,21 +515,26 @@ module coctick_ctrl_tb;
     turn_signs_through(TRACK, 600, cycles, rising);
     check("turning_signs_lock_without_slew", status == 8'h12 && cycles == 600 && dut.sequencer.gain == 4'd6,
           $sformatf("status %02h after %0d cycles", status, cycles));
-    // One window of equal signs ends the track
+    // A net count of 160 equal signs ends the track and clears lock, whatever the window
     early = 1'b1;
     cycles = 0;
     while (status[3:0] == TRACK && cycles < 600) begin
       next_cycle();
       cycles++;
     end
-    check("slew_drops_gain", status == 8'h18 && dut.sequencer.gain == 4'd1 && cycles <= 512,
+    check("slew_drops_gain", status == 8'h08 && dut.sequencer.gain == 4'd1 && cycles >= 159 && cycles <= 161,
           $sformatf("status %02h gain %0d after %0d cycles, integral %.2f", status, dut.sequencer.gain, cycles,
                     dut.integ / 1024.0));
-    check_read("slew_reads_reacquire", ADDR_STATUS, 32'h18);
+    check_read("slew_reads_reacquire", ADDR_STATUS, 32'h08);
     // Five reversing dwells of 16 raise the gain from 1 to 6
     turn_signs_through(REACQUIRE, 200, cycles, rising);
-    check("slew_ramps_back", status == 8'h12 && dut.sequencer.gain == 4'd6 && rising && cycles >= 78 && cycles <= 82,
+    check("slew_ramps_back", status == 8'h02 && dut.sequencer.gain == 4'd6 && rising && cycles >= 78 && cycles <= 82,
           $sformatf("status %02h gain %0d after %0d cycles, rising %b", status, dut.sequencer.gain, cycles, rising));
+    // Lock is judged afresh over a whole window in track
+    turn_signs_through(TRACK, 200, cycles, rising);
+    check("slew_no_lock_within_a_window", status == 8'h02, $sformatf("status %02h", status));
+    turn_signs_through(TRACK, 100, cycles, rising);
+    check("slew_relocks_after_a_window", status == 8'h12, $sformatf("status %02h", status));
     // Equal signs drive the integral to its rail, and only the rail trips lol
     early = 1'b1;
     cycles = 0;
@@ -511,6 +547,16 @@ module coctick_ctrl_tb;
     check("slew_to_rail_fires_lol", status[5] && !status[4] && !lol_on_signs && status[3:0] == REACQUIRE
                                     && cycles <= 700 && band == 8'h5A,
           $sformatf("status %02h after %0d cycles, integ %05h band %02h", status, cycles, dut.integ, band));
+    // lol stays until a one is written to its STATUS bit
+    write(ADDR_STATUS, 32'hDF);
+    next_cycle();
+    check("lol_kept_on_a_zero", status[5] === 1'b1, $sformatf("status %02h", status));
+    write(ADDR_STATUS, 32'h20);
+    next_cycle();
+    check("lol_cleared_on_a_one", status[5] === 1'b0, $sformatf("status %02h", status));
+    // With no band step in slew recovery, a dwell of 16 on the rail gives up with the divider held
+    repeat (16) next_cycle();
+    check("recovery_rail_gives_up", status == 8'h47 && div_rst && !pen, $sformatf("status %02h", status));
     start_from(17'h8000, 4'd6, 1'b1);
     write(ADDR_ACQUIRE, ACQUIRE_RESET);
     write(ADDR_CTRL, CTRL_BYPASS);

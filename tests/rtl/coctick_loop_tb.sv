@@ -17,6 +17,9 @@ module coctick_loop_tb;
   localparam logic [7:0] ADDR_INTEG            = 8'h28;
   localparam logic [7:0] ADDR_LOCK_CYCLES      = 8'h2C;
   localparam logic [7:0] ADDR_DIV_COUNT        = 8'h30;
+  localparam logic [7:0] ADDR_GROUP_ENTRY      = 8'h34;
+  localparam logic [7:0] ADDR_BAND_LSB         = 8'h38;
+  localparam logic [7:0] ADDR_GROUP_ENTRY_FAST = 8'h3C;
 
   localparam logic [31:0] CTRL_RUN    = 32'h1;
   localparam logic [31:0] CTRL_START  = 32'h2;
@@ -274,6 +277,15 @@ module coctick_loop_tb;
     rst_n = 1'b1;
     repeat (4) next_cycle();
 
+    // Write the ring model's group entries and band LSB
+    // Its groups are scaled copies 1.45x apart in drive: code 63 of one group
+    // runs as fast as code 21.4 of the next slower group, code 0 of a group as
+    // code 31.98 of the next faster one, and a capacitor code is worth 33 units.
+    // One more step past each end lands nearest codes 22 and 31.
+    write(ADDR_GROUP_ENTRY, 32'h0016_1616);
+    write(ADDR_GROUP_ENTRY_FAST, 32'h001F_1F1F);
+    write(ADDR_BAND_LSB, 32'd33);
+
     $display("step: cold start at every N on the nominal ring");
     ring.scale = 1.0;
     for (int half_n = 8; half_n <= 12; half_n++) begin
@@ -367,6 +379,11 @@ module coctick_loop_tb;
     wait (status[3:0] == ACQUIRE);
     start_band = band;
     ring.shift_units = -34.0;
+    // Take the integral on the step, which moves it down by one LSB inside the group
+    while (band == start_band && status[3:0] == ACQUIRE) next_cycle();
+    code = dut.integ / 1024.0;
+    check("acquire_step_worth_in_group", band == start_band + 1 && code >= 62.0 - 33.0 && code <= 64.0 - 33.0,
+          $sformatf("band %0d from %0d, integral %.3f after the step", band, start_band, code));
     wait_lock(2000);
     report_phases("acquire_step_slower");
     check("acquire_step_slower", status[4] && band == start_band + 1 && dut.integ >= (8 << 10) && dut.integ <= (56 << 10),
@@ -377,6 +394,11 @@ module coctick_loop_tb;
     wait (status[3:0] == ACQUIRE);
     start_band = band;
     ring.shift_units = 45.0;
+    // Take the integral on the step, which moves it up by one LSB across the group end too
+    while (band == start_band && status[3:0] == ACQUIRE) next_cycle();
+    code = dut.integ / 1024.0;
+    check("acquire_step_worth_across_groups", band == 8'd31 && code >= 33.0 && code < 36.0,
+          $sformatf("band %0d, integral %.3f after the step", band, code));
     wait_lock(2000);
     report_phases("acquire_step_faster");
     check("acquire_step_across_groups", start_band == 64 && status[4] && band == 8'd31,
@@ -450,8 +472,14 @@ module coctick_loop_tb;
     check("hold_freezes_integral", dut.integ == held && status[3:0] == TRACK,
           $sformatf("integral %05h held %05h", dut.integ, held));
     write(ADDR_CTRL, CTRL_BYPASS | CTRL_RUN);
-    repeat (600) next_cycle();
-    check("run_resumes", dut.integ != held && status[4], $sformatf("integral %.3f", dut.integ / 1024.0));
+    // Wait for the flag, which the slew out of hold clears and a later quiet window sets again
+    cycles = 0;
+    while (!status[4] && cycles < 1500) begin
+      next_cycle();
+      cycles++;
+    end
+    check("run_resumes", dut.integ != held && status[4],
+          $sformatf("integral %.3f, lock after %0d cycles", dut.integ / 1024.0, cycles));
 
     $display("step: lol on a count error in hold, with no relock");
     write(ADDR_CTRL, CTRL_BYPASS | CTRL_RELOCK);
@@ -504,16 +532,19 @@ module coctick_loop_tb;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
     foreach (state_cycles[i]) state_cycles[i] = 0;
     check("bypass_start_pulse", dut.start === 1'b1 && div_rst === 1'b0, $sformatf("start %b", dut.start));
-    // The sequencer takes the start on the next edge and releases one edge later
+    // The sequencer takes the start on the next edge, loads m one edge later and releases one edge after that
     next_cycle();
     check("bypass_load", status[3:0] == LOAD && div_rst && band == 93 && ptrim == 14 && dut.integ == (30 << 10),
           $sformatf("status %02h div_rst %b", status, div_rst));
+    next_cycle();
+    check("bypass_ratio_under_reset", status[3:0] == LOAD && div_rst && !pen && m == 4'd10,
+          $sformatf("status %02h div_rst %b m %0d", status, div_rst, m));
     next_cycle();
     check("bypass_release_in_one_cycle", status[3:0] == ACQUIRE && dut.sequencer.gain == 4'd1 && !div_rst && pen
                                          && ref_en && div_en,
           $sformatf("status %02h div_rst %b pen %b gain %0d", status, div_rst, pen, dut.sequencer.gain));
     lock_seen_at = -1;
-    cycles_from_start = 2;
+    cycles_from_start = 3;
     wait_lock(1000);
     // Acquire raises the gain from 1 to 4 in three dwells of 16 or more
     check("bypass_acquires_then_tracks", state_cycles[ACQUIRE] >= 48 && status[3:0] == TRACK

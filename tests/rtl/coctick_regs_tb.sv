@@ -1,9 +1,10 @@
-// Track gain register test
+// Track gain and divider ratio register test
 `timescale 1ps/1ps
 module coctick_regs_tb;
 
   localparam int REF_HALF = 2000;
-  localparam logic [7:0] ADDR_KI = 8'h08;
+  localparam logic [7:0] ADDR_NDIV = 8'h04;
+  localparam logic [7:0] ADDR_KI   = 8'h08;
   // Least and most track gain whose model peaking meets the limit at every corner and noise level
   localparam int KI_LEAST = 10;
   localparam int KI_MOST  = 10;
@@ -50,13 +51,13 @@ module coctick_regs_tb;
   endtask
 
   task automatic access(input logic write, input logic [31:0] data, output logic [31:0] read_data,
-                        output logic error);
+                        output logic error, input logic [7:0] address = ADDR_KI);
     @(posedge ref_clk);
     #1;
     psel    = 1'b1;
     penable = 1'b0;
     pwrite  = write;
-    paddr   = ADDR_KI;
+    paddr   = address;
     pwdata  = data;
     @(posedge ref_clk);
     #1;
@@ -101,6 +102,18 @@ module coctick_regs_tb;
       access(1'b1, 32'(gain), data, error);
       check($sformatf("ki_%0d_answer", gain), error === ((gain < KI_LEAST) || (gain > KI_MOST)),
             $sformatf("pslverr %b", error));
+    end
+
+    $display("step: every divider ratio written");
+    held = 4'd10;
+    for (int ratio = 0; ratio < 16; ratio++) begin
+      access(1'b1, 32'(ratio), data, error, ADDR_NDIV);
+      check($sformatf("ndiv_%0d_answer", ratio), error === (ratio < 8 || ratio > 12), $sformatf("pslverr %b", error));
+      access(1'b0, 32'h0, data, error, ADDR_NDIV);
+      if (ratio >= 8 && ratio <= 12) held = 4'(ratio);
+      check($sformatf("ndiv_%0d", ratio), data === {28'd0, held} && error === 1'b0,
+            $sformatf("read %08h, expected %08h", data, {28'd0, held}));
+      check($sformatf("ndiv_%0d_m_waits_for_start", ratio), m === 4'd10, $sformatf("m %0d", m));
     end
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -20,10 +20,10 @@ echo "rtl: run the closed-loop test"
 vvp -n build/rtl/coctick_loop_tb.vvp | tee build/rtl/coctick_loop_tb.log
 grep -q "^[0-9]* passed, 0 failed" build/rtl/coctick_loop_tb.log
 
-echo "rtl: compile the track gain register test"
+echo "rtl: compile the register test"
 iverilog -g2012 -Wall -o build/rtl/coctick_regs_tb.vvp "${sources[@]}" tests/rtl/coctick_regs_tb.sv
 
-echo "rtl: run the track gain register test"
+echo "rtl: run the register test"
 vvp -n build/rtl/coctick_regs_tb.vvp | tee build/rtl/coctick_regs_tb.log
 grep -q "^[0-9]* passed, 0 failed" build/rtl/coctick_regs_tb.log
 

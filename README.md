@@ -1,18 +1,20 @@
 # coctick
 
 coctick is a hybrid ring PLL that makes the 4.0 to 6.0 GHz core clock of a many-core SoC from a
-250 MHz reference, on the ASAP7 predictive 7 nm FinFET kit at 0.7 V. Its proportional path acts
-on the ring itself: the tri-state PFD's UP and DN pulses switch capacitor units on the three ring
-nodes, so a pulse of width t_e moves the phase by about K·t_e in the same cycle. Each unit's plate
-moves between its ring node and a keeper, an inverter driven like the node, so a unit that comes
-back to the node brings no stale charge. The integral path is digital: a sampler takes the sign of
-the phase error, and logic at the reference rate accumulates it into a 64-unit thermometer bank
-with one delta-sigma dither unit.
+250 MHz reference (N = 16 to 24), on the ASAP7 predictive 7 nm FinFET kit at 0.7 V.
 
-The IP is delivered as hand-written SPICE blocks for ngspice 45, SystemVerilog start-up and control
-logic, a Python loop model fitted to the transistor benches at each corner, and the benches and
-scripts that characterise it. The datasheet and the integration guide are not built yet (see Open
-items).
+- **Proportional path, on the ring.** The tri-state PFD's UP and DN pulses switch capacitor units on
+  the three ring nodes, so a pulse of width t_e moves the phase by about K·t_e in the same cycle. Each
+  unit's plate moves between its ring node and a keeper, an inverter driven like the node, so a unit
+  that comes back to the node brings no stale charge. `ptrim` (5 bits, weights 1 to 16) sets K.
+- **Integral path, digital.** A sampler takes the sign of the phase error, and logic at the reference
+  rate accumulates it into a 64-unit thermometer bank on the ring with one delta-sigma dither unit.
+- **Band.** An 8-bit band code, 64·d + c, picks the drive group d = band[7:6] (0 is the strongest) and
+  the capacitor code c = band[5:0]. A higher band, integral or `ptrim` code always means a slower ring.
+
+You get hand-written SPICE blocks for ngspice 45, the SystemVerilog start-up and control logic, a
+Python loop model fitted to the transistor benches at each corner, and the benches and scripts that
+characterise it. How each figure is measured is in the verification report in the doc folder.
 
 ## Block diagram
 
@@ -47,473 +49,173 @@ items).
 | coctick | `spice/coctick.sp` | top level with the 1 fF wires between blocks (not a cell) |
 | coctick_ctrl | `rtl/coctick_ctrl.sv` and the modules it instantiates | control logic: compare engine, band search and check, trim, acquire, track, lock and loss of lock, run and hold, presets and overrides, registers |
 
-The band code is 64·d + c, with d = band[7:6] the drive select (0 is the strongest) and c =
-band[5:0] the capacitor code. A higher band, integral or ptrim code always means a slower ring.
-
-## Proportional array
-
-Each bit of `ptrim` drives one UP unit and one DN unit on each ring node, with weights 1, 2, 4, 8
-and 16. An UP unit's plate reaches its keeper through a series pair that conducts only while UP is
-high and DN is low, and the node through the parallel complement. A DN unit is the mirror. The
-exclusive window of each pulse is therefore formed at the plate switches, and while both inputs are
-high (the PFD's reset overlap) every plate stays where it is idle. No gate ahead of the switches
-carries a pulse narrower than the overlap, so short phase errors are corrected without a dead zone.
-Deselected UP units stay on the node and deselected DN units stay off, so the idle load does not
-depend on `ptrim`.
-
-A node load acts only while an edge is in transit on that node, so a window of a few picoseconds
-corrects by an amount that depends on the ring phase at which it lands. In lock every window of one
-corner and one N lands at one phase. The divider edge that ends an UP window and starts a DN window
-was made by a ring edge t_d earlier (the ring node's rise through `div2`, `divm` and the PFD to the
-rise of dnp), and N ring periods fill a reference period, so the window lands frac(t_d·N·f_ref) of a
-ring period after the `ring` node's rise: the lock phase. t_d is about 133 ps at tt, 185 ps at ss
-and 98 ps at ff, so the lock phase moves by 0.05 to 0.09 of a period from one N to the next, and
-N = 16 to 24 spans 0.20 (ff) to 0.37 (ss) of a period, more than the sixth of a period over which the
-three nodes' sensitivity repeats. The `dco`, `model` and `loop` benches each measure t_d in their own runs and
-take the pulse curves at each N's lock phase, and the unstimulated all-transistor hold run reads the lock phase
-at N = 20 against the prediction.
-
-The array's budget keeps the bandwidth inside 6 to 14 MHz (K from 0.14 to 0.30 about the trim's aim
-of 0.21). The table holds it against the `dco` bench's sweep at the lock phases of N = 16 to 24,
-worst over N (transistors, `dco` bench of the CI run of this change, pulse decks at a 2 ps step):
-
-| item | budget | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
-|---|---|---|---|---|---|---|---|
-| lock phases of N = 16 to 24 |  | 0.50 to 0.76 | 0.55 to 0.83 | 0.68 to 0.02 | 0.74 to 0.11 | 0.39 to 0.59 | 0.43 to 0.64 |
-| gain spread over 0.5 to 10 ps, worst N (%) | 15 | 37 | 28 | 63 | 48 | 30 | 29 |
-| K_up/K_dn, worst N | 0.9 to 1.1 | 1.06 | 1.17 | 1.58 | 1.64 | 0.94 | 0.93 |
-| kick per pulse pair, worst N (ps) | 0.5 | +0.56 | +0.52 | -0.74 | -0.74 | +0.43 | +0.40 |
-| K against the held DN step, worst N | 0.9 to 1.1 | 1.23 | 1.27 | 1.23 | 1.19 | 1.18 | 1.27 |
-| trim step at the held-step trim (%) | 7 | 5.9 (code 17) | 6.2 (code 16) | 6.7 (code 15) | 7.1 (code 14) | 5.3 (code 19) | 5.9 (code 17) |
-| K_up, K_dn at N = 20 |  | 0.262, 0.247 | 0.287, 0.250 | 0.291, 0.185 | 0.279, 0.207 | 0.240, 0.253 | 0.252, 0.272 |
-| kick over the whole sweep, worst (ps) |  | +0.74 | +0.57 | -0.76 | -0.81 | +0.47 | +0.72 |
-| landing error, worst (period) |  | 0.048 | 0.075 | 0.038 | 0.048 | 0.063 | 0.091 |
-
-The correction at the lock phase of each N at tt, 105 C, in ps (transistors, same run):
-
-| N | lock phase | kick | UP at 1, 2, 5, 10, 30 ps | DN at 1, 2, 5, 10, 30 ps | K_up/K_dn | gain spread |
-|---|---|---|---|---|---|---|
-| 16 | 0.550 | +0.03 | 0.28, 0.58, 1.63, 3.11, 8.32 | 0.21, 0.41, 0.94, 2.17, 7.04 | 1.17 | 26 % |
-| 18 | 0.619 | +0.46 | 0.77, 1.12, 2.22, 3.71, 8.86 | -0.25, -0.04, 0.56, 1.84, 7.02 | 1.11 | 28 % |
-| 20 | 0.688 | +0.52 | 0.86, 1.26, 2.41, 3.99, 9.19 | -0.27, -0.03, 0.58, 1.75, 6.98 | 1.15 | 26 % |
-| 22 | 0.757 | +0.37 | 0.72, 1.13, 2.22, 3.71, 8.75 | -0.04, 0.30, 1.01, 2.12, 6.90 | 1.16 | 24 % |
-| 24 | 0.825 | +0.01 | 0.27, 0.61, 1.70, 3.11, 8.29 | 0.27, 0.53, 1.22, 2.41, 7.14 | 1.16 | 21 % |
-
-At the lock phases the array misses its budget at every point: the gain spread is 28 to 63 %,
-K_up/K_dn reaches 1.64 at ss, the worst kick is 0.40 to 0.74 ps, and K sits 18 to 27 % above the
-held DN step that the trim measures. Only the trim step keeps to 7 %, except at ss, 105 C (7.1 %).
-The sweep's pulse decks now run at a 2 ps step: against a 1.5 ps step a deck's advances moved
-0.04 ps rms at 2 ps and 0.26 ps rms at the 4 ps of the run before (ss 105 C, design run), so the
-earlier sweep's spread of 22 to 124 % and kick of up to 1.18 ps were partly step noise. The skew
-between buffered upp and inverted dnp is not measured by a bench; the bit driver holds its true and
-inverted controls within 0.7 ps (earlier design run). In lock the errors are a few picoseconds, so
-the gain near zero sets the loop. Three redesigns of the units were tried at tt and none met the
-budget (see the design failures list), so the array is as before and the shortfall is listed in
-`signoff/pending`.
-
 ## Control logic
 
-`coctick_ctrl` runs on ref_clk, except the divider-edge counter and `div_en`, which run on div_clk.
-A start with calibration enabled goes through these states, which STATUS[3:0] reports:
+`coctick_ctrl` runs on ref_clk; only the divider-edge counter and the compare engine's divider side
+(`div_en`) run on div_clk. Its APB port answers in the access phase without wait states. A compare
+asserts `div_rst` (which also clears the PFD), releases it on a reference edge, and opens `ref_en`
+for the W_r-th reference edge alone and `div_en` for the W_d-th divider edge alone; `early` then says
+which came first. STATUS[3:0] reports the state:
 
 | code | state | what happens |
 |---|---|---|
 | 0 | IDLE | after reset, waiting for a start |
-| 3 | SEARCH | binary search on the 8-bit band code with pen low and the integral at 32, W = 16 for six compares, then 64 and 64 |
-| 4 | CHECK | compares at W = 64 with the integral at code 43 (13 inside 56), repeated before a band move; the move goes one band in frequency order |
-| 5 | TRIM | fdn high, five compares of W_r reference edges against W_d divider edges on ptrim, and one more at an end code |
-| 6 | ACQUIRE | pen high, integral gain growing from 2^-ACQUIRE gain (2^-1 after reset) to 2^-KI units a cycle; one band step in frequency order if the integral reaches code 2 or 62 |
+| 3 | SEARCH | binary search on the 8-bit band code with pen low and the integral at 32: compares of 16 edges for the first six bits, 64 for the last two |
+| 4 | CHECK | compares of 64 edges with the integral at code 43, 13 units inside the slow end 56; a result that would move the band is repeated, and the move goes one band slower in frequency order (with no slower band, code 56 is tried before band_fail); a search that ends at band 0 first checks its slow side at code 43, moving to band 1 if the ring is fast there, then its fast side at code 8 |
+| 5 | TRIM | fdn high (DN held on the array); five compares of W_r reference edges against W_d divider edges set `ptrim` bit by bit from 16; an end code gets one more compare at a ratio one divider edge beyond (the low end at code 1), and sets trim_fail if it still misses |
+| 1 | LOAD | divider released one reference cycle later, two after a start while `m` loads (in calibration bypass, the presets are loaded first); then ACQUIRE, or TRACK when the integral is overridden or the first acquire gain is KI or finer |
+| 6 | ACQUIRE | pen high; the integral gain starts at 2^-ACQUIRE[3:0] and grows one step after each dwell that saw the sign turn, up to 2^-KI; on a rail (code 2 or 62), one band step in frequency order (below) |
 | 2 | TRACK | integral gain 2^-KI; lock and loss of lock judged over 256-cycle windows |
-| 8 | REACQUIRE | slew recovery from TRACK: the gain drops to the first acquire gain and grows back to 2^-KI as in ACQUIRE, with no band step |
-| 1 | LOAD | calibration bypass: presets loaded, divider released one reference cycle later; then ACQUIRE, or TRACK when the integral is overridden or the first acquire gain is KI or finer |
+| 8 | REACQUIRE | slew recovery from TRACK: a net count of 160 or more signs one way over the last 225 to 256 cycles, judged every cycle, drops the gain to the first acquire gain, which grows back to KI as in ACQUIRE, with no band step |
 | 7 | STOP | after band_fail: divider held, pen low |
 
-A compare asserts `div_rst` (which also clears the PFD), releases it on a reference edge, and opens
-`ref_en` for the W_r-th reference edge alone and `div_en` for the W_d-th divider edge alone. `early`
-then says which came first. Lock is set in TRACK with KI of 4 or more, run mode and the integral
-off its limits, when over a 256-cycle window the integral moved by 2 units or less and the net count
-of early against late signs is 32 or less. Loss of lock is armed only in lock and fires on a
-saturated integral or a divider count off by 2 or more over a window. Runs of equal signs never
-trip it. Hold freezes the integral and never relocks by itself; auto-relock restarts the sequence
-after a loss of lock in run mode.
+**Acquire band step.** On a rail, acquire steps the band once toward the target and moves the
+integral back by the step's stored worth, BAND_LSB units (it does not return to 32). A step across a
+group end lands on the GROUP_ENTRY or GROUP_ENTRY_FAST code, the neighbouring group's code nearest
+in frequency to one more capacitor step past the end, so it too is worth about one LSB. A rail with no band step left, or no band in that direction,
+held for one dwell, sets band_fail and stops, or restarts the sequence under auto_relock.
 
-At KI = 10 the track integral moves 1/1024 unit a cycle, so a frequency error that the track gain
-would take thousands of cycles to remove is handed back to acquire's gain. When a whole 256-cycle
-window in TRACK (run mode, integral not overridden) ends with a net count of 160 or more signs one
-way, at least 208 of 256 alike, the loop is slewing rather than locked: the sequencer enters
-REACQUIRE, and the gain grows back to KI by acquire's rule. The largest net count over any 256
-cycles in lock was 52 without noise and 90 with the budgeted noise (116 with twice that), in design
-runs of the logic around the per-cycle plant in the logic bench's set-up, so lock never enters it. Lock and loss of lock keep their state
-during the recovery: a frequency step beyond the integral's reach drives the integral to its rail in
-a few hundred cycles and sets lol (315 cycles in the logic bench case `frequency_step`, design run of
-this change), and a step within reach is taken up with lock held (251 cycles to leave REACQUIRE for a
-step of half the reach). During a recovery the lock flag can stay high for a few hundred cycles while the phase error
-is above 20 ps.
+**Lock.** The flag is judged in TRACK, in run mode, with KI of 4 or more and the divider's `m`
+equal to NDIV. A 256-cycle window sets it when the integral stayed off its limits, moved by no more
+than half the most that 256 steps of the gain in use can move it (8 units at g = 4, 1/8 unit at
+g = 10), so the bound can fail at the gain in use, and the net count of early against late signs is 32 or less. The flag clears at
+once when the loop slews (it enters REACQUIRE, or the net sign count of the last 225 to 256 cycles
+reaches the slew bound of 160)
+and is judged afresh after; leaving hold opens a fresh lock window.
 
-| address | register | fields |
-|---|---|---|
-| 0x00 | CTRL | [0] run (0 is hold), [1] start (write 1, reads 0), [2] auto_relock, [3] cal_bypass |
-| 0x04 | NDIV | [3:0] M, N = 2M from 16 to 24 (reset 10) |
-| 0x08 | KI | [3:0] track gain g, a step of 2^-g units a cycle (reset 10); a write of any other value answers with pslverr and keeps the old value |
-| 0x0C | TRIM_RATIO | [7:0] W_r (25), [15:8] W_d (20) |
-| 0x10 | BAND_PRESET | [7:0] band preset, [31] override: skips search and check |
-| 0x14 | PTRIM_PRESET | [4:0] ptrim preset, [31] override: skips trim |
-| 0x18 | INTEG_PRESET | [16:0] integral preset in 7.10 units, [31] override: holds the integral |
-| 0x1C | STATUS | [3:0] state, [4] lock, [5] lol, [6] band_fail, [7] trim_fail |
-| 0x20 | BAND | [7:0] band code in use |
-| 0x24 | PTRIM | [4:0] ptrim in use |
-| 0x28 | INTEG | [16:0] integral in 7.10 units |
-| 0x2C | LOCK_CYCLES | [23:0] reference cycles from the start to the lock flag |
-| 0x30 | DIV_COUNT | [9:0] divider edges in the last 256-cycle window |
-| 0x34 | GROUP_ENTRY | [5:0], [13:8], [21:16]: capacitor code entered in group 1, 2, 3 when stepping slower from code 63 of group 0, 1, 2 (reset 22) |
-| 0x38 | BAND_LSB | [6:0] worth of one band step in units (reset 34; stored for the track band step, not used yet) |
-| 0x3C | GROUP_ENTRY_FAST | [5:0], [13:8], [21:16]: capacitor code entered in group 0, 1, 2 when stepping faster from code 0 of group 1, 2, 3 (reset 31) |
-| 0x40 | ACQUIRE | [3:0] first acquire gain (1), [15:8] cycles a gain is held (16) |
+**Loss of lock.** lol is armed in lock and stays armed through the slew recovery that clears the
+flag; it fires on a saturated integral or a window whose divider count is off by 2 or more, and runs
+of equal signs never trip it. lol stays set until a start
+or until you write one to STATUS bit 5; an automatic relock does not clear it, so lol with lock set
+means a loss that relock has since repaired. band_fail and trim_fail likewise stay set over an
+automatic restart until a start you write. Hold freezes the integral and never relocks by itself;
+with auto_relock in run mode, a loss of lock restarts the sequence.
 
-An unused address answers with pslverr. The reset values of GROUP_ENTRY and GROUP_ENTRY_FAST come
-from the architecture's nominal band figures; write the fitted ones of your corner before a start.
+**Ratio.** `m` is loaded from NDIV only at a start, while div_rst is asserted. Because lock needs
+`m` equal to NDIV, writing a new ratio clears the lock flag at once in any state; with auto_relock
+in run mode the loop then restarts, and in hold the flag stays clear until you start again.
 
+| address | register | access | fields (reset value) |
+|---|---|---|---|
+| 0x00 | CTRL | read, write | [0] run (1), 0 is hold; [1] start: write 1, reads 0; [2] auto_relock (0); [3] cal_bypass (0) |
+| 0x04 | NDIV | read, write | [3:0] M (10, so N = 20), N = 2M; a write outside 8 to 12 answers with pslverr and keeps the old value |
+| 0x08 | KI | read, write | [3:0] track gain g (10), a step of 2^-g units a cycle; a write of any value but 10 answers with pslverr and keeps the old value |
+| 0x0C | TRIM_RATIO | read, write | [7:0] W_r (25), [15:8] W_d (20) |
+| 0x10 | BAND_PRESET | read, write | [7:0] band preset (128); [31] override (0): skips search and check |
+| 0x14 | PTRIM_PRESET | read, write | [4:0] ptrim preset (16); [31] override (0): skips trim |
+| 0x18 | INTEG_PRESET | read, write | [16:0] integral preset in 7.10 units (32.0); [31] override (0): holds the integral |
+| 0x1C | STATUS | read; bit 5 write one to clear | [3:0] state, [4] lock, [5] lol, [6] band_fail, [7] trim_fail |
+| 0x20 | BAND | read | [7:0] band code in use |
+| 0x24 | PTRIM | read | [4:0] ptrim in use |
+| 0x28 | INTEG | read | [16:0] integral in 7.10 units |
+| 0x2C | LOCK_CYCLES | read | [23:0] reference cycles from the start to the lock flag |
+| 0x30 | DIV_COUNT | read | [9:0] divider edges in the last 256-cycle window |
+| 0x34 | GROUP_ENTRY | read, write | [5:0], [13:8], [21:16]: capacitor code entered in group 1, 2, 3 when stepping slower from code 63 of group 0, 1, 2 (10, 10, 7) |
+| 0x38 | BAND_LSB | read, write | [6:0] worth of one band step in integral units, used by the acquire band step (35) |
+| 0x3C | GROUP_ENTRY_FAST | read, write | [5:0], [13:8], [21:16]: capacitor code entered in group 0, 1, 2 when stepping faster from code 0 of group 1, 2, 3 (48, 49, 52) |
+| 0x40 | ACQUIRE | read, write | [3:0] first acquire gain (1); [15:8] dwell, cycles a gain is held (16) |
+
+An unused or unaligned address answers with pslverr, and NDIV and KI judge the whole written word.
 KI accepts only the track gains whose closed loop peaks by 2 dB or less at every corner, N and noise
-level of the `model` bench. At KI = 9 the loop at ss peaked by 2.04 dB (N = 18, no noise), and
-`ki_least_for_peaking` read 10 at ss and 8 at tt and ff (design runs of this change, model on
-transistor fits), so KI resets to 10 and the register refuses 0 to 9, and 11 to 15, which the
-accumulator does not step finer than 10. With the register still refusing only 0 to 8, the same ss
-run read `ki_register_margin` -1, so the row fails when the register accepts a gain that peaks
-past the limit. The bound follows the array: with a straighter array the
-least gain falls, and `KI_LEAST` with it. The bounds are the parameters `KI_LEAST` and `KI_MOST` of `coctick_ctrl`; the
-logic tests that run the integral path at coarse gains instantiate it with every gain accepted, and
-`tests/rtl/coctick_regs_tb.sv` checks the product's bounds (it fails with the refusal taken out, one
-run on a patched copy).
+level of the model bench (least such gain 9 at tt, 10 at ss, 8 at ff; model on transistor fits, CI
+run of commit cfe6f4f), and the accumulator steps no finer than 10, so 10 alone is accepted. The
+bounds are the parameters `KI_LEAST` and `KI_MOST` of `coctick_ctrl`.
 
-## Loop model
+The reset values of GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB are the fitted typical corner's.
+Write your corner's before a start; `python3 -m coctick.plant entries TABLES` prints them from a
+model bench's corner tables. The fits of the CI run of commit cfe6f4f (model bench, transistors):
 
-The model (`coctick/model.py`) is a sampled loop with one update per reference cycle. Its inputs
-come from the transistor fits of `coctick/fits.py`, made at the bench's own corner:
-
-| table entry | deck and length | accuracy it needs |
-|---|---|---|
-| period of each drive group against capacitor code and integral code | `fit_group0` to `fit_group3`, one deck a group at the DCO bench's setting: 2.5 periods from the start state, then four points (capacitor 0, 32, 63 at integral 32, and integral 16 and 48 at capacitor 32), each 1.5 periods after its code change and timed over 1.5 periods | 0.1 ps, a tenth of a capacitor step: the group runs only steer the logic's band search |
-| integral line of the trim band | `fit_trim_unit`: 2.5 periods, then integral 16 and 48 over 4 periods each, 2 periods after the change, loop setting | 0.005 ps a point, about 0.1 unit of the lock code |
-| held DN and UP steps of each ptrim bit | `fit_trim_held`: one idle point, then DN and UP held for each bit, 2 periods each (DN 1.35 times as long), chgtol 1e-16 | 0.01 ps, 0.4 % of the smallest step; the steps are differences within one deck, and moved 0.2 % or less against the loop setting |
-| integral line of another N's band | `fit_band<b>`: integral 16 and 48 over 3 periods each, loop setting | unit step within 1 % |
-| phase correction against exclusive pulse width (1 to 20 ps), UP and DN apart, and the advance of a pulse pair | `fit_pulse_n<N>` and its probe: `coctick.dco.pulse_response` at the band and ptrim of each N, every pulse at that N's lock phase, 12 pulses in two decks, 2.5 ps step | about 0.05 ps a pulse; past 20 ps the model and the plant carry the curve on at its slope |
-| sampler offset, PFD reset overlap and zero | `fit_sampler_0`, `fit_sampler_1`: refbuf, pfd and bbpd with the divider edge at 17 errors (0.5 ps apart within 2 ps of zero, then 3, 5, 7.5 and 10 ps either side), interleaved, 1 ns a compare | offset within 0.25 ps; the zero's line over 10 ps |
-| divider delay and the delay on to dnp (t_d) | `fit_divider`: div2, divm and the PFD from reset on a 5 GHz clock whose ramps take a third of its period, as the ring node's own edges do | within a picosecond: t_d sets each N's lock phase |
-
-The ring settles within 0.02 ps by its second period from the start state, and after a code change
-the period that holds the change is followed by one within 1 ps and then by settled ones (model bench
-decks at tt in an earlier CI run), so every window opens two periods after its change. Every deck of
-one stage runs at once: the block runs, then the trim band's decks, the cold start, the pulse
-responses at the chosen codes with the band lines, and the cold start again. The first cold start
-only chooses each N's band and `ptrim`, so it runs on a pulse entry made from the held steps; on the
-tables of an earlier CI run it chose the same band and `ptrim` at every N and corner as a measured
-entry did. A pulse response is a probe run and then two decks side by side, each with its own idle
-head (see How the DCO is checked). The fits print the lock phase of each N.
-
-The group runs use the DCO bench's faster setting (trapezoidal steps with ngspice's own tolerances,
-4 ps, 3 ps at ff); it puts the ring about 600 ppm slower than the loop setting near 5 GHz (ff, one
-design run). Every fit that sets the all-transistor runs' codes keeps the loop setting: the chosen
-band's own line, the trim band's unit and the divider delay. A band's line takes only points
-measured at the loop setting, and the loop bench refuses a chosen band that has none. The pulse
-responses, which measure phase shifts, not periods, use trapezoidal steps of 2.5 ps with ngspice's
-own tolerances.
-
-The logic itself chooses the band and `ptrim`: the cocotb bench runs `coctick_ctrl` in Icarus around
-the per-cycle plant (`coctick/plant.py`) built on the same tables, from reset through search, check,
-trim and acquire, at every N. Its lock time is taken from the start to the first reference edge
-after which every phase error stays within 20 ps and every 16-cycle mean frequency error within
-100 ppm.
-
-The per-cycle loop takes each pulse's correction from the measured curves. A DN window ends on the
-reference edge, so it is exactly the error. An UP window ends on a divider edge that left the ring
-t_div earlier (the divider delay), so while the error is below t_div the window is exactly the error
-too: the ring's speed-up during the window cannot shorten it. Only an error beyond t_div lets the
-speed-up before the launching ring edge pull the divider edge in. Each tabulated correction already
-holds the pulse pair's own kick, so the loop adds none, and the plant counts it once.
-
-The bandwidth and peaking rows describe the loop as it runs. For each N from 16 to 24 and for three
-noise levels (none, the jitter estimate's seeded noise at N = 20, and twice that), the per-cycle
-loop runs 2^15 cycles after 2000 (fixed seed), and both paths are linearised over that run's own
-errors: the proportional gain is the describing gain of the pulse curves over the errors the PFD
-saw, -cov(e, P(e))/var(e), and the sign's gain is sqrt(2/π)/σ with σ the spread that the sampler
-saw. The z-domain loop then gives bandwidth and peaking. `bw_mhz` is the one with least margin to
-either end of 6 to 14 MHz and `peaking_db` the highest, over N and levels; every N and level is
-printed (`bw_mhz_n16_none`, `k_n20_estimated`, and so on). The N = 20 noise spectra serve at every N,
-an estimate. `ki_least_for_peaking` is the least track gain from which every finer gain up to 10
-peaks 2 dB or less at every N and level, and `ki_register_margin` the least gain the KI register
-accepts less that one; the project's own row `ki_register` holds it to 0 or more.
-
-### Jitter estimate
-
-ngspice's devices are silent in a transient, so the jitter is an estimate, and every figure of it
-says so. ASAP7's model cards carry no noise parameters, so BSIM-CMG's defaults set the thermal and
-flicker noise. The `model` bench makes it at each corner for N = 20 (5.0 GHz):
-
-| source | how it is taken | through |
-|---|---|---|
-| DCO | impulse sensitivity from 24 small charge kicks (0.5 fC, three nodes, eight phases each) in one transient of the DCO at the model's band and lock code, checked by doubled and empty kicks; device noise from `.noise` at 12 frozen bias points through the cycle, flicker device by device (`coctick/noise.py`) | 1 - H, with its images folded by the once-a-cycle compare |
-| refbuf, pfd, dividers | `.noise` of each net on the edge path frozen at its own crossing, over the slew there, as input-referred timing noise | H |
-| bbpd | as above | the integral path's share of H |
-| delta-sigma dither, bang-bang sign, pulse-curve shape | the per-cycle loop run 2^15 cycles with the noise above (fixed seed), less the linear loop on the same noise | taken as run |
-
-H is the model's own closed loop, with the sign linearised at the phase spread that the sampler
-sees with noise and the proportional gain the best fit of the measured pulse curves over the errors
-seen (`coctick/jitter.py`), the same run as the rows' estimated level at N = 20. Each source is
-integrated from 1 to 100 MHz at 5.0 GHz; `jitter_ps` is their root sum of squares.
-
-Contributions to `jitter_ps`, ps rms from 1 to 100 MHz at 5.0 GHz (model estimate, `model` bench
-design runs of this change at KI = 10):
-
-| source | tt | ss | ff |
+| corner | GROUP_ENTRY | GROUP_ENTRY_FAST | BAND_LSB |
 |---|---|---|---|
-| DCO | 0.619 | 1.039 | 0.322 |
-| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.183: 0.154, 0.010, 0.106 | 0.351: 0.331, 0.020, 0.116 | 0.183: 0.182, 0.003, 0.019 |
-| pfd | 0.129 | 0.173 | 0.134 |
-| dividers | 0.076 | 0.103 | 0.077 |
-| refbuf | 0.017 | 0.020 | 0.020 |
-| bbpd | 0.001 | 0.002 | 0.000 |
-| total | 0.663 | 1.116 | 0.402 |
+| tt | 10, 10, 7 (0x00070A0A) | 48, 49, 52 (0x00343130) | 35 |
+| ss | 12, 12, 10 (0x000A0C0C) | 46, 46, 49 (0x00312E2E) | 33 |
+| ff | 8, 7, 4 (0x00040708) | 52, 53, 57 (0x00393534) | 37 |
 
-The ring alone at ss gave L(1 MHz) of -86.3 dBc/Hz against -88.7 at tt in an earlier design run of
-the noise sources. The phase-noise plot below comes from an earlier `model` bench design run at tt
-(divider's earlier output stage, KI = 9) and was not redrawn in this change.
+**Start-up.**
+1. Release `rst_n`; the logic waits in IDLE with the divider held.
+2. Write NDIV, then your corner's GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB.
+3. Write CTRL = 0x3 (run and start), or 0x7 to add auto_relock. The start clears lol, loads `m` and
+   runs SEARCH, CHECK, TRIM, LOAD, ACQUIRE and TRACK.
+4. Poll STATUS for lock (bit 4), band_fail (bit 6) or trim_fail (bit 7). The model bench's cold
+   starts lock within 2.44 us at every corner and N (lock_time row below); the flag follows after
+   its own 256-cycle window.
+TODO(lead): the flag time of the logic bench case `lock_flag_truth` under the scaled move bound, from the next CI run.
+5. To change N, write NDIV and start again.
 
-![Phase noise by source at tt](doc/phase_noise_tt.png)
-
-Phase noise by source at tt, from that earlier design run (model estimate on transistor noise sources).
-
-Each bench runs every deck it reads itself: the `model` and `loop` benches of one corner make some of
-the same fit runs, and each counts its own. No run is cached or taken from another bench.
-
-## How the DCO is checked
-
-The `dco` bench runs at every corner at both temperature ends, and at ss with doubled wires:
-
-1. A scan of each drive group's ends and of the range and LSB points, one run a drive group, side
-   by side. No run switches the drive select, whose switching stalls ngspice at -40 C.
-2. The band table: every band that the scan puts into 4 to 6 GHz and its neighbours, at integral
-   codes 0 and 64, one run a drive group at a 6 ps step, with the idle points over `ptrim` on the
-   band nearest 5 GHz. The overlap row takes every adjacent pair with a band inside 4 to 6 GHz.
-3. Beside the table: the pulse sweep on the band nearest 5 GHz (held DN and UP steps at `ptrim` 31,
-   the PFD's reset overlap, the delay from the ring edge that clocks `div2` to the rise of dnp, then
-   the pulse response at the trim that the held DN step gives, over the lock phases of N = 16 to 24),
-   the dividers at N = 16 and 24 on the fastest band, and the dividers at 6.0 GHz with UP held on the
-   whole array (`ptrim` 31), the fastest any trimmed code can drive the ring. The 6.0 GHz case
-   takes its band and integral code from the scan's estimate (the band whose code for 6.0 GHz lies
-   nearest 32), so that it need not wait for the table; the bench prints the idle frequency that
-   the table then gives for that point (`div_top_idle_ghz`, 5.96 to 6.00 GHz in the CI run). Should
-   the table put it more than 2 % from 6.0 GHz, the case runs again at the table's own point; that
-   path has its unit test but has not fired in a bench run.
-
-The pulse response drives UP and DN as the PFD does (the leading input high for the exclusive width
-plus the overlap, the other for the overlap alone) at widths 0, 1, 2, 5, 10 and 30 ps. Each pulse
-lands with its divider-side edge (dnp's rise) at a set phase after the ring node's rise, where the
-lock would put it (see Proportional array). The delay from the ring edge to dnp comes from the
-model's divider deck run in this bench (div2, divm and the PFD, clocked with the ring's own edge
-rate), and with it the lock phase of each N. The sweep aims pulses at each N's lock phase and at
-0.1 of a period below the least and above the largest, seven phases, at a 2 ps step, in decks of up
-to four phases side by side. Every pulse moves the ring, so a probe run
-of the same deck (the idle head, then a width-0 and a 20 ps pulse pair) gives the ring's rises and
-how far a pulse of each direction moves it, and each later pulse is placed on the ring as moved. The
-kick changes sign over the phases, so the placement leaves it out, and a deck's later pulses land
-further from their plan; the phases are therefore dealt to the decks from both ends of the sweep
-inwards, so that the two outermost phases lead their decks. The bench measures where each pulse
-landed and reads each width's correction at each N's lock phase between the two pulses that land
-on either side of it. It prints, at each N, the correction at 1, 2, 5, 10 and 30 ps for UP and DN,
-the kick per pulse pair, K_up and K_dn (the fitted slopes) and their ratio, the spread of the
-incremental gain from 0.5 to 10 ps about its mean, UP and DN together, and K against the held DN
-step at the trim code; then the worst of each over N.
-
-The divider runs use Gear integration, which takes no period from the ring, and count two divided
-periods at N = 24 after the first edge. Any other run falls back to Gear at half the step once, and
-says so, when the time step collapses; no deck fell back in the design runs of this change. Gear
-lengthens the ring period by about 0.5 % at a 4 ps step against 0.1 % for trapezoidal steps (idle
-ring at tt against a 1 ps step, one design run), which only the divider counts see.
-
-With wire loads scaled (the stretch point at ss), the bench runs the scan and the band table alone,
-which is all its rows read.
-
-Each deck is as short as its figure allows (design runs of this change):
-
-| deck | length | what it measures | accuracy it needs |
-|---|---|---|---|
-| `scan0` to `scan3` | one run a drive group, 5 or 6 segments of 0.35 to 1.2 ns (1.3 periods of the group's slowest band at ss), 0.8 ns settle where the group or capacitor bit 4 or 5 changes, 4 ps (3 ps at ff) | fmax, fmin, group ends, LSB, band placement | about 0.3 %, enough to place a band within one code (the table adds neighbours) |
-| `table0` to `table3` | one run a drive group, 1.45 periods a band end after 0.06 ns, 2.2 periods on the idle points, 6 ps | band ends: overlap, integral unit, idle shift, power | neighbouring bands alike to about 0.05 %; at 8 ps neighbours moved apart by up to 0.19 % |
-| `dividers0`, `dividers1` | one case a run: 0.3 ns ring start, 0.3 ns reset, then 3.3 times 24 ring periods; Gear at 4 ps (3 ps at ff) | missing or extra divider edges at N = 16 and 24 | every ring edge resolved, 14 steps or more a period at the fastest ring |
-| `held` | idle, held DN (window twice as long), held UP, 2.2 periods each | held steps at `ptrim` 31, the trim code of the sweep | frequency to about 0.1 % |
-| `pulse_probe` | 0.5 ns and 8 periods of idle head, then four probe pulses, 2 ps | idle period, first rise, drift and dnp lag that plan the pulses | landing within a few hundredths of a period |
-| `pulse_0`, `pulse_1` | 7 phases, 12 pulses each, 2 periods apart, 4 phases a deck, 2 ps | UP and DN corrections against width at each lock phase | 0.05 ps a pulse: against 1.5 ps, 2 ps moved 0.04 ps rms, 3 ps 0.13 and 4 ps 0.26 (ss 105 C) |
-| `pfd_overlap` | 4.7 ns, 0.5 ps points, 2 ps maximum step | PFD reset overlap | about 1 ps |
+For calibration bypass, write the three presets, then CTRL with cal_bypass and start; the logic
+loads them and enters ACQUIRE (TRACK when the integral is overridden).
 
 ## Results
 
-The table gives each row of the specification with its worst value over the corners that the
-row covers, from the clean-clone CI run at the end of this change (commit 1fab08a). The DCO rows
-come from the `dco` bench at the three corners and both temperature ends. The model rows come from
-the `model` bench: the z-domain loop and the logic's cold start on the transistor fits of that
-corner. The loop rows come from the `loop` bench: the lock rows from the settling run and the other
-rows from the all-transistor hold runs (see How the loop is checked). Every block was simulated from its SPICE netlist;
-nothing is extracted from a layout. Rows that are not met or not built stand in `signoff/pending`
-with their reason.
+Every row of the specification, from the clean-clone CI run of commit cfe6f4f (SIGNOFF OPEN). Each
+cell holds the corner's worst value; the DCO rows run at both temperature ends and name the worse.
+Sources: **transistors** is the schematic netlist of every block in the run, nothing extracted from
+a layout; **model** is the loop model on that corner's transistor fits; **mixed** is the settling
+run (behavioural DCO and dividers fitted at the corner, transistor refbuf, pfd and bbpd, the logic
+co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand in `signoff/pending`.
 
-| row | limit | value | corner | run | source |
-|---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.22 GHz | ff, -40 C | dco bench | transistors |
-| range_high | at least 6.0 GHz | 6.83 GHz | ss, 105 C | dco bench | transistors |
-| band_overlap | at least 20 % | 31.5 % | ss, 105 C | dco bench | transistors |
-| int_unit | at most 0.05 % | 0.0405 % | ss, -40 C | dco bench | transistors |
-| div_fastest | 0 edges | 0 | every corner, both temperatures | dco bench | transistors |
-| bandwidth | 6 to 14 MHz | 20.30 MHz and 5.83 MHz, not met (listed) | ff, N = 20, no noise; ss, N = 20, twice the noise (tt 7.40, N = 18, twice the noise) | model bench | model on transistor fits, loop as it runs |
-| peaking | at most 2 dB | 1.18 dB | ss, N = 18, no noise (tt 0.68, ff 0.36) | model bench | model on transistor fits, loop as it runs, KI = 10 |
-| jitter | at most 4.0 ps | 1.12 ps | ss (tt 0.67, ff 0.41) | model bench | model estimate (BSIM-CMG default noise) |
-| lock_time | at most 3.0 us | 2.44 us | ss, N = 22 (tt 2.26, ff 2.38) | model bench | logic in Icarus around the plant on transistor fits |
-| lock_phase_typ | at most 20 ps | 4.14 ps | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq_typ | at most 100 ppm | 33.9 ppm | tt | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_phase | at most 20 ps | 4.62 ps | ss (tt 4.14, ff 2.92) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| lock_freq | at most 100 ppm | 33.9 ppm | tt (ss 32.8, ff 32.4) | settling run | behavioural DCO and dividers, transistor refbuf, pfd, bbpd |
-| tr_count | 0 cycles | 0 | every corner | all-transistor hold runs | transistors |
-| tr_sign | 0 cycles | 0 | every corner | all-transistor phase run | transistors |
-| ref_spur | at most -35 dBc | -48.9 dBc | tt (ss -55.0, ff -59.5) | all-transistor unstimulated run | transistors |
-| power | at most 20 mW | 1.77 mW | tt | all-transistor unstimulated run | transistors |
-| model_phase_step | at most 20 % | 4.7 % | ff (tt 0.5, ss 2.7) | all-transistor phase and unstimulated runs | model against transistors |
-| model_int_step | at most 20 % | 33.9 %, not met (listed) | ss (tt 33.8, ff 11.7) | all-transistor integral and unstimulated runs | model against transistors |
-| static_phase | at most 6 ps | 3.87 ps (mean -0.65, sigma 1.07, 32 seeds) | tt | spe bench | transistors |
-| logic_bench | 0 cases | 0 of 34 | none (Icarus) | logic bench | RTL around the plant (nominal tables) |
-| logic_reset | 0 bits | 0 | none (Icarus) | logic bench | RTL |
-| flow_violations | 0 | not built |  | flow bench | routed logic |
-| flow_setup | at least 0 ns | not built |  | flow bench | routed logic |
-| flow_hold | at least 0 ns | not built |  | flow bench | routed logic |
-| tr_judged (the project's own) | at least 4 cycles | 5 | every corner | all-transistor phase run | transistors |
-| hold_drift (the project's own) | -0.3 to 0.3 ps | -0.283 ps | ss (tt -0.137, ff -0.176) | all-transistor unstimulated run | transistors |
-| phase_step_can_fail (the project's own) | at least 20 % | 44.3 % | ss (tt 45.8, ff 49.7) | all-transistor hold runs | scaled models against transistors |
-| int_step_can_fail (the project's own) | at least 20 % | 7.4 %, not met (listed) | tt (ss 32.0, ff 32.9) | all-transistor hold runs | scaled models against transistors |
-| jitter_stretch (stretch) | at most 3.0 ps | 1.12 ps | ss | model bench | model estimate |
-| ki_register (the project's own) | at least 0 gains | 0 | ss (tt 1, ff 2) | model bench | RTL parameter against the model |
-| range_high_wire2x (stretch) | at least 6.0 GHz | 6.69 GHz | ss, 105 C, wires doubled | dco bench | transistors |
-| range_low_wire2x (stretch) | at most 4.0 GHz | 1.16 GHz | ss, wires doubled | dco bench | transistors |
-| band_overlap_wire2x (stretch) | at least 20 % | 18.9 %, not met (listed) | ss, wires doubled | dco bench | transistors |
-
-The logic bench runs 34 cases of the logic in Icarus around the per-cycle plant on the nominal
-tables, and every case passes. Calibration bypass now runs acquire's growing gain before track, and
-slew recovery (see Control logic) takes a track loop that is slewing back to acquire's gain, so the
-cases `bypass_track` (a 5-unit preset error, locked in 0.19 us) and `frequency_step` (lol after 315
-cycles) pass at the track gain KI = 10 with their limits and run lengths unchanged (design run of
-this change).
-
-The `model` bench's own figures (model on transistor fits, CI run of this change):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| ptrim chosen by the logic's trim at N = 16, 18, 20, 22, 24 | 10, 12, 11, 10, 9 | 8, 9, 8, 7, 7 | 12, 10, 13, 12, 11 |
-| ring edge to dnp (t_d), divider delay | 132.8 ps, 78.8 ps | 184.8 ps, 108.1 ps | 98.1 ps, 58.7 ps |
-| lock phase at N = 16 to 24 | 0.531 to 0.797 | 0.739 to 0.109 | 0.392 to 0.588 |
-| K over the loop's own errors at N = 16 to 24, no noise | 0.251, 0.163, 0.161, 0.236, 0.249 | 0.190, 0.116, 0.125, 0.170, 0.174 | 0.237, 0.348, 0.390, 0.216, 0.255 |
-| the same with the estimated noise | 0.216, 0.179, 0.186, 0.250, 0.233 | 0.194, 0.135, 0.133, 0.167, 0.165 | 0.257, 0.342, 0.374, 0.214, 0.238 |
-| the same with twice the noise | 0.205, 0.168, 0.179, 0.226, 0.215 | 0.190, 0.144, 0.134, 0.162, 0.167 | 0.254, 0.312, 0.323, 0.216, 0.224 |
-| bandwidth at N = 16 to 24, least and most over the levels (MHz) | 7.40 to 11.94 | 5.83 to 8.92 | 9.76 to 20.30 |
-| peaking, highest over N and levels | 0.68 dB | 1.18 dB | 0.36 dB |
-| sampler offset | 0.11 ps | 0.07 ps | 0.12 ps |
-| PFD reset overlap | 39.2 ps | 55.8 ps | 28.6 ps |
-| cycles of start, search, check, trim, acquire in the longest cold start | 4, 254, 134, 143, 160 | 4, 257, 134, 141, 192 | 4, 249, 134, 141, 192 |
-| least track gain KI whose peaking meets the limit | 9 | 10 | 8 |
-
-The K over the errors the loop sees runs from 0.12 to 0.39 over N and corners, while the trim, which
-holds DN, aims every N at one figure: the gain at the lock phase differs from the phase average.
-At ff the logic now chooses band 180 at N = 20 (integral 15.6) where the earlier fits chose 179: the
-shorter group deck moved band 179's fitted period 0.03 ps, and the logic's slow-side check at code
-43 then refused it; band 179's own measured line supports the move (design runs of this change).
-
-The lock flag's own 256-cycle window follows the lock time and is not part of it.
-
-The `loop` bench's own figures (CI run of this change; the design runs before it gave the same
-figures deck for deck):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| band, ptrim and fitted lock code at N = 20 | 98, 11, 46.96 | 28, 8, 41.15 | 180, 13, 15.58 |
-| the loop's own lock code from the pre-run, and its gap to the fitted one | 48.12, +1.15 | 41.99, +0.84 | 16.31, +0.73 |
-| errors of the unstimulated run's six compares (ps) | -0.01, 0.46, 0.05, -0.26, -0.49, -0.70 | -0.04, -0.51, -0.84, -1.08, -1.29, -1.46 | -0.02, -0.51, -0.75, -0.35, -0.68, -0.90 |
-| errors of the phase run (ps) | -20.02, 34.11, 27.70, 22.32, 17.75, 13.95 | -20.04, 31.65, 26.47, 21.92, 17.94, 14.44 | -20.02, 33.38, 27.43, 22.95, 18.50, 14.77 |
-| errors of the integral run (ps) | -0.01, -0.34, -1.44, -2.39, -3.19, -3.91 | -0.04, -1.63, -2.91, -4.14, -5.20, -6.26 | -0.02, -1.09, -1.78, -1.65, -2.11, -2.47 |
-| drift of the unstimulated run (`hold_drift`, ps a compare) | -0.137 | -0.283 | -0.176 |
-| phase step; with the proportional gain at 0, 0.5, 2 times (%) | 0.5; 99.9, 45.8, 63.5 | 2.7; 100.0, 44.3, 67.5 | 4.7; 100.0, 49.7, 64.7 |
-| integral step; with the proportional gain at 0, 0.5, 2 times (%) | 33.8; 110.7, 7.4, 85.9 | 33.9; 118.9, 32.0, 130.0 | 11.7; 103.6, 32.9, 59.4 |
-| PFD zero in the loop, code switching after the reference edge | -0.97 ps, 19.8 ps | -1.65 ps, 20.1 ps | -0.53 ps, 19.1 ps |
-| jump, measured less model: mean and largest (ps) | +0.024, 0.100 | -0.102, 0.207 | -0.085, 0.210 |
-| period term, measured less model: mean and largest (ps) | +0.013, 0.057 | -0.033, 0.070 | -0.027, 0.060 |
-| divider delay change, measured less model (0): mean and largest (ps) | -0.002, 0.046 | -0.004, 0.042 | -0.002, 0.035 |
-| dnp's phase in the unstimulated run, predicted, gap | 0.665, 0.664, +0.001 | 0.937, 0.924, +0.013 | 0.487, 0.490, -0.003 |
-| spur, power of every transistor block | -48.9 dBc, 1.77 mW | -55.0 dBc, 1.47 mW | -59.5 dBc, 2.10 mW |
-| first error and settling time of the settling run | 300 ps, 87.7 ns | 339 ps, 123.7 ns | 287 ps, 91.7 ns |
-
-The split shows where the model misses (transistors against the model): the period term, which
-the model takes from the ring before the first compare, is within 0.07 ps a compare at every
-corner, and the divider's delay moves by 0.05 ps or less. The jump carries the rest: at ss and ff
-the ring jumps 0.09 to 0.10 ps further a compare than the pulse curves give, which is the drift of
-the unstimulated run, and at tt the first compare's code change moved the jump about three times as
-much as the handover predicts. Those misses, a few hundredths of a picosecond against an integral
-step's correction of about 0.8 ps over five compares, set the integral-step figure; the phase step,
-whose correction is 20 to 30 ps, meets its row at every corner.
-
-Between the reference edges, every ring edge of the unstimulated run's five reference periods (95
-periods) stays within 0.66 ps (tt), 0.38 ps (ss) and 0.05 ps (ff) of a straight line through that
-period's edges, the pulse's own jump included, and single ring periods run from 199.24 to 200.10 ps
-(tt), so the ring does not saw inside the cycle (waveforms of the second clean-clone CI run,
-commit cfe6f4f, transistors, read after the run).
-
-The lock_freq figure of the settling run read 83.1 ppm at ss in an earlier CI run (32.8 ppm in this
-change's), against 13.9 ppm in the run before it with the same band and lock code: the settling run tracks at KI = 2, a quarter unit a step (about
-100 ppm at ss), so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
-cycle in its last 100 ns. The row is met; the thin margin is listed as `settle-ki`.
-
-The `dco` bench's own figures (transistors, CI run; the stretch point with doubled wires runs the scan
-and the band table alone):
-
-| figure | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C | ss, wires doubled |
+| row | figure | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
-| fastest band, integral 8 (GHz) | 11.47 | 10.61 | 7.27 | 6.83 | 17.35 | 15.90 | 6.69 |
-| slowest band, integral 56 (GHz) | 2.08 | 1.86 | 1.32 | 1.19 | 3.22 | 2.85 | 1.16 |
-| least band overlap (%) | 39.2 | 39.1 | 40.8 | 31.5 | 33.9 | 32.6 | 18.9 |
-| largest integral unit (%) | 0.0371 | 0.0351 | 0.0405 | 0.0384 | 0.0320 | 0.0307 | 0.0334 |
-| divider edges missing or extra | 0 | 0 | 0 | 0 | 0 | 0 | not run |
-| PFD reset overlap (ps) | 37.1 | 42.4 | 49.9 | 56.6 | 29.0 | 33.2 | 71.9 |
-| idle frequency shift over ptrim 0 to 31 (units) | 0.52 | 0.68 | 0.94 | 0.50 | 0.87 | 0.78 | 0.79 |
-| band LSB in integral units | 32.5 | 32.6 | 31.9 | 31.9 | 34.1 | 34.9 | 39.7 |
-| DCO power on the 5 GHz band (mW) | 1.63 | 1.51 | 1.37 | 1.24 | 1.87 | 1.73 | 1.26 |
+| range_low | `dco.fmin_ghz` | at most 4.0 GHz | 2.08 (-40 C) | 1.32 (-40 C) | 3.22 (-40 C) | dco bench | transistors |
+| range_high | `dco.fmax_ghz` | at least 6.0 GHz | 10.61 (105 C) | 6.83 (105 C) | 15.90 (105 C) | dco bench | transistors |
+| band_overlap | `dco.overlap_min_pct` | at least 20 % | 39.1 (105 C) | 31.5 (105 C) | 32.6 (105 C) | dco bench | transistors |
+| int_unit | `dco.int_unit_max_pct` | at most 0.05 % | 0.0371 (-40 C) | 0.0405 (-40 C) | 0.0320 (-40 C) | dco bench | transistors |
+| div_fastest | `dco.div_errors` | 0 edges | 0 | 0 | 0 | dco bench | transistors |
+| bandwidth | `model.bw_mhz` | 6 to 14 MHz | 7.40 | 5.83, not met | 20.30, not met | model bench | model |
+| peaking | `model.peaking_db` | at most 2 dB | 0.68 | 1.18 | 0.36 | model bench | model |
+| jitter | `model.jitter_ps` | at most 4.0 ps | 0.67 | 1.12 | 0.41 | model bench | model estimate on transistor noise |
+| jitter_stretch (stretch) | `model.jitter_ps` | at most 3.0 ps | 0.67 | 1.12 | 0.41 | model bench | model estimate on transistor noise |
+| lock_time | `model.lock_us` | at most 3.0 us | 2.26 | 2.44 | 2.38 | model bench cold starts | model (RTL around the plant) |
+| lock_phase_typ | `loop.lock_phase_ps` | at most 20 ps | 4.14 | | | settling run | mixed |
+| lock_freq_typ | `loop.lock_freq_ppm` | at most 100 ppm | 33.9 | | | settling run | mixed |
+| lock_phase | `loop.lock_phase_ps` | at most 20 ps | 4.14 | 4.62 | 2.92 | settling run | mixed |
+| lock_freq | `loop.lock_freq_ppm` | at most 100 ppm | 33.9 | 32.8 | 32.4 | settling run | mixed |
+| tr_count | `loop.tr_count_errors` | 0 cycles | 0 | 0 | 0 | all-transistor hold runs | transistors |
+| tr_sign | `loop.tr_sign_errors` | 0 cycles | 0 | 0 | 0 | all-transistor phase run | transistors |
+| ref_spur | `loop.ref_spur_dbc` | at most -35 dBc | -48.9 | -55.0 | -59.5 | all-transistor unstimulated run | transistors |
+| power | `loop.power_mw` | at most 20 mW | 1.77 | | | all-transistor unstimulated run | transistors |
+| model_phase_step | `loop.phase_step_err_pct` | at most 20 % | 0.5 | 2.7 | 4.7 | all-transistor phase and unstimulated runs | model against transistors |
+| model_int_step | `loop.int_step_err_pct` | at most 20 % | 33.8, not met | 33.9, not met | 11.7 | all-transistor integral and unstimulated runs | model against transistors |
+| static_phase | `spe.offset_3sigma_ps` | at most 6 ps | 3.87 | | | spe bench, 32 seeds | transistors |
+| logic_bench | `logic.failures` | 0 cases | 0 of 34 | | | logic bench | RTL around the plant on nominal tables |
+| logic_reset | `logic.reset_unknowns` | 0 bits | 0 | | | logic bench | RTL |
+| flow_violations | `flow.violations` | 0 markers | not built | | | flow bench | routed logic |
+| flow_setup | `flow.setup_slack_ns` | at least 0 ns | not built | | | flow bench | routed logic |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | not built | | | flow bench | routed logic |
+| range_high_wire2x (stretch) | `dco.fmax_ghz` | at least 6.0 GHz | | 6.69 (wires doubled) | | dco bench | transistors |
+| range_low_wire2x (stretch) | `dco.fmin_ghz` | at most 4.0 GHz | | 1.16 (wires doubled) | | dco bench | transistors |
+| band_overlap_wire2x (stretch) | `dco.overlap_min_pct` | at least 20 % | | 18.9 (wires doubled), not met | | dco bench | transistors |
+| tr_judged (own) | `loop.tr_judged_cycles` | at least 4 cycles | 5 | 5 | 5 | all-transistor phase run | transistors |
+| hold_drift (own) | `loop.hold_drift_ps` | -0.3 to 0.3 ps | -0.137 | -0.283 | -0.176 | all-transistor unstimulated run | transistors |
+| phase_step_can_fail (own) | `loop.phase_step_least_other_pct` | at least 20 % | 45.8 | 44.3 | 49.7 | all-transistor hold runs | scaled models against transistors |
+| int_step_can_fail (own) | `loop.int_step_least_other_pct` | at least 20 % | 7.4, not met | 32.0 | 32.9 | all-transistor hold runs | scaled models against transistors |
+| ki_register (own) | `model.ki_register_margin` | at least 0 gains | 1 | 0 | 2 | model bench | RTL parameter against the model |
 
-The scan and the band table are the same decks as in the run before, and give the same figures.
-The least band overlap reads 31 to 41 %, against 29 % three runs back, whose worst pair (bands 120
-and 121 at tt, 105 C) reads 42 % now. The table runs one drive group a run since then, so each band
-is measured after a different settling history; every run met the limit. The idle frequency of the
-6.0 GHz divider case read 5.96 to 6.00 GHz.
+The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, passives 1.2 times) and ff (0.735 V, -40 C,
+passives 0.8 times); the DCO rows also run each process at -40 C and 105 C. Rows marked (own) are the
+project's own checks on its benches. Empty cells are corners the row does not cover.
+TODO(lead): the rows of the next CI run, once the logic, mismatch bench and model bench changes land.
 
-![Tuning curves at tt](doc/tuning_tt.png)
+## Set up, run and test
 
-Tuning curves at tt from the `dco` bench of the CI run (transistors): each bar is one band, from
-integral code 64 to 0, for the bands that reach into 4 to 6 GHz and their neighbours.
-
-![Lock transient at tt](doc/lock_tt.png)
-
-Settling run at tt of the CI run (behavioural DCO and dividers fitted at tt, transistor refbuf, pfd
-and bbpd, logic co-simulated with KI = 2): phase error at each reference edge and the integral code.
-`make plots` redraws both from the last sign-off run.
-
-## Set up and run
-
-On a fresh machine with the project's tool image, run from the project folder:
+On a fresh machine with the project's tool image, from the project folder:
 
 ```
-make setup     # Debian packages and the Python environment in build/venv
-make loop      # the closed-loop bench at the typical corner
+make setup                           # Debian packages and the Python environment in build/venv
+make -j3 --output-sync=target test   # the test command CI calls: three suites side by side
 ```
 
-The test command is `make test`. It runs the measurement and model tests (pytest), the logic
-tests in Icarus and the logic co-simulated in ngspice.
+`make test` runs the measurement and model tests (pytest), the logic tests in Icarus and the logic
+co-simulated in ngspice. `make loop` and `make dco` run the closed-loop and DCO benches at the
+typical corner, and `make logic-bench` the logic bench.
 
 `signoff` is a required tool. `make signoff` runs `signoff run signoff/coctick.toml`, which runs
-every bench at the corners of the specification and holds each figure to its limit. Only a run
-that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item
-listed in `signoff/pending`, the one list of what is not met or not built.
+every bench at the corners of the specification and holds each figure to its limit. Only a run that
+ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item listed in
+`signoff/pending`. CI runs set-up, the synthesis check, the tests and the sign-off, then prints
+`signoff/pending`.
+
+## Tools
 
 | tool | used for |
 |---|---|
@@ -523,307 +225,39 @@ listed in `signoff/pending`, the one list of what is not met or not built.
 | signoff | sign-off of the whole configuration |
 | Python 3.11 with numpy, scipy, control, cocotb, pytest, matplotlib | benches, measurements, tests |
 
-## Planted faults
+`make tools` checks that each is on the path and that the ASAP7 models are found.
 
-Each fault is a patch that signoff applies to a copy of the project; its first lines say that it is
-a deliberate test bug.
+## Logic tests and their planted slips
 
-| fault | slip | caught by | runs |
+Each rule of the control logic has a test case that guards it. A planted slip is a patch that breaks
+one rule on a copy of the project; the guarding case must fail with it and pass without it.
+
+TODO(lead): fill the patch, guarding case and result of each rule from the runs on the patched copies.
+
+| rule | patch | guarding case | result |
 |---|---|---|---|
-| `lol_reset` | the loss-of-lock flag left out of the reset branch | `logic_reset` (logic bench) | every CI run |
-| `prop_up_plate` | the UP unit's plate capacitor entered as 0.115 fF a weight in place of 1.15 fF | `bandwidth` (model bench) | with `--release` only |
-| `pfd_div_buffer` | the pull-down of the PFD's divider clock inverter entered with one fin in place of two | `static_phase` (spe bench) | with `--release` only |
-
-The trim holds DN, so it cannot see a weak UP side: with the `prop_up_plate` patch on a copy,
-`signoff sim signoff/coctick.toml model --corner tt` gave a bandwidth of 5.31 MHz and a peaking of
-2.18 dB (model on transistor fits, one design run), against limits of 6 MHz and 2 dB. Each catch
-reruns the model bench at three corners, about 20 minutes on 8 cores with nothing else running, so
-that fault runs with `--release` only, and signoff's own fault check of it has not been run yet.
-Those figures come from the bandwidth row's earlier, small-signal definition; the row now takes the
-loop as it runs and misses at ss and ff without the patch, so a catch by that row says nothing until
-the row is met, and the fault was not run again in this change.
-A first slip tried for this fault, the integral unit's coupling capacitors doubled (a unit five
-times too large), moved the model rows too little to be caught (peaking 1.40 dB at tt): the
-bang-bang gain falls as the limit cycle grows, so the loop's integral gain hardly moves. The `dco`
-bench's `int_unit` row would catch that slip instead.
-
-With the `pfd_div_buffer` patch on a copy, the spe bench at tt read `offset_3sigma_ps` 8.05 ps
-(mean -4.68 ps, sigma 1.12 ps over 32 seeds; transistors, one design run with the divider's present
-output stage), against 3.89 ps without it and the specification's 6 ps. Each catch reruns the spe
-bench, about 15 CPU minutes, so it also runs with `--release` only.
-
-## Doubled wire loads
-
-`make wire2x` runs every row bench with `wscale = 2` at every corner of its rows (`coctick/wire2x.py`)
-and tables each row's margin as drawn and with wires doubled; `WIRE2X_DRAWN` names the sign-off
-run whose `values.csv` gives the values as drawn. It ran once in this change, outside CI, with the
-values as drawn from the clean-clone CI run: the `model` and `loop` points after the CI run, on its
-commit 1fab08a; the `dco` and `spe` points before it, on the same circuits, except that the `dco`
-points at tt and ff ran with the pulse sweep's earlier margin of 0.05 of a period and without the
-wrapped-phase plan (neither is read by a row), and the ss points ran again after those fixes. Margin is the distance inside the limit, positive when met, at the worst point
-(transistors; the model rows are the model on transistor fits):
-
-| row | limit | value, wires as drawn | value, wires doubled | margin as drawn | margin doubled | margin moved | status |
-|---|---|---|---|---|---|---|---|
-| tr_judged | >= 4 cycles | 5 (tt 25 C) | 5 (tt 25 C) | +1 | +1 | +0 | met with wires doubled |
-| hold_drift | -0.3 to 0.3 ps | -0.2835 (ss 105 C) | -0.386 (ss 105 C) | +0.01653 | -0.08595 | -0.1025 | missed with wires doubled |
-| phase_step_can_fail | >= 20 % | 44.33 (ss 105 C) | 43.85 (tt 25 C) | +24.33 | +23.85 | -0.4807 | met with wires doubled |
-| int_step_can_fail | >= 20 % | 7.441 (tt 25 C) | 27.88 (tt 25 C) | -12.56 | +7.877 | +20.44 | met with wires doubled |
-| ki_register | >= 0 gains | 0 (ss 105 C) | missing | +0 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
-| range_low | <= 4 GHz | 3.219 (ff -40 C) | 3.166 (ff -40 C) | +0.7812 | +0.834 | +0.05278 | met with wires doubled |
-| range_high | >= 6 GHz | 6.827 (ss 105 C) | 6.687 (ss 105 C) | +0.8275 | +0.6865 | -0.1409 | met with wires doubled |
-| band_overlap | >= 20 % | 31.49 (ss 105 C) | 16.32 (ff 105 C) | +11.49 | -3.677 | -15.17 | missed with wires doubled |
-| int_unit | <= 0.05 % | 0.04053 (ss -40 C) | 0.03696 (ss -40 C) | +0.009468 | +0.01304 | +0.003571 | met with wires doubled |
-| div_fastest | <= 0 edges | 0 (tt -40 C) | 0 (tt -40 C) | +0 | +0 | +0 | met with wires doubled |
-| bandwidth | 6 to 14 MHz | 20.3 (ff -40 C) | missing | -6.3 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
-| peaking | <= 2 dB | 1.177 (ss 105 C) | missing | +0.8227 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
-| jitter | <= 4 ps | 1.117 (ss 105 C) | missing | +2.883 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
-| jitter_stretch (stretch) | <= 3 ps | 1.117 (ss 105 C) | missing | +1.883 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
-| lock_time | <= 3 us | 2.44 (ss 105 C) | missing | +0.56 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
-| lock_phase_typ | <= 20 ps | 4.142 (tt 25 C) | 3.196 (tt 25 C) | +15.86 | +16.8 | +0.9462 | met with wires doubled |
-| lock_freq_typ | <= 100 ppm | 33.87 (tt 25 C) | 3.167 (tt 25 C) | +66.13 | +96.83 | +30.7 | met with wires doubled |
-| lock_phase | <= 20 ps | 4.619 (ss 105 C) | 4.752 (ss 105 C) | +15.38 | +15.25 | -0.133 | met with wires doubled |
-| lock_freq | <= 100 ppm | 33.87 (tt 25 C) | 89.72 (ss 105 C) | +66.13 | +10.28 | -55.85 | met with wires doubled |
-| tr_count | <= 0 cycles | 0 (tt 25 C) | 0 (tt 25 C) | +0 | +0 | +0 | met with wires doubled |
-| tr_sign | <= 0 cycles | 0 (tt 25 C) | 0 (tt 25 C) | +0 | +0 | +0 | met with wires doubled |
-| ref_spur | <= -35 dBc | -48.87 (tt 25 C) | -57.78 (tt 25 C) | +13.87 | +22.78 | +8.908 | met with wires doubled |
-| power | <= 20 mW | 1.771 (tt 25 C) | 1.783 (tt 25 C) | +18.23 | +18.22 | -0.01139 | met with wires doubled |
-| model_phase_step | <= 20 % | 4.652 (ff -40 C) | 4.435 (ff -40 C) | +15.35 | +15.57 | +0.2172 | met with wires doubled |
-| model_int_step | <= 20 % | 33.91 (ss 105 C) | 43.28 (tt 25 C) | -13.91 | -23.28 | -9.373 | missed with wires doubled |
-| static_phase | <= 6 ps | 3.867 (tt 25 C) | 5.218 (tt 25 C) | +2.133 | +0.7816 | -1.351 | met with wires doubled |
-| range_high_wire2x (stretch) | >= 6 GHz | 6.827 (ss 105 C) | 6.687 (ss 105 C) | +0.8275 | +0.6865 | -0.1409 | met with wires doubled |
-| range_low_wire2x (stretch) | <= 4 GHz | 1.188 (ss 105 C) | 1.164 (ss 105 C) | +2.812 | +2.836 | +0.02412 | met with wires doubled |
-| band_overlap_wire2x (stretch) | >= 20 % | 31.49 (ss 105 C) | 18.92 (ss 105 C) | +11.49 | -1.082 | -12.58 | missed with wires doubled |
-
-Not met or not run with doubled wires:
-- The `model` bench failed at tt and ff, so the model rows hold only ss (bandwidth 5.71 MHz,
-  peaking 0.91 dB, jitter 1.13 ps, lock time 2.50 us, `ki_register` margin 1). At tt the logic's
-  cold start chose band 139 for N = 16, whose own measured line needs integral code -7.9; at ff
-  the block-noise divider deck's time step collapsed at its 2 ps step.
-- band_overlap reads 16.3 % at ff, 105 C and 18.9 % at ss, 105 C (listed as `overlap-wire2x`).
-- hold_drift reads -0.386 ps a compare at ss, over its 0.3 ps, and model_int_step 43.3 % at tt
-  (5.7 % at ss and ff); lock_freq reads 89.7 ppm at ss, inside 100 ppm (listed as `settle-ki`).
-- Before this run the `dco` bench failed at ss with doubled wires in its pulse sweep and divider
-  fit; the fixes are in the design failures list.
-
-## Crossings
-
-Each block's design bench ran once, outside CI, at four crossings of process, temperature, supply
-and passives (`signoff sim` with `--corner` and `--at`, transistors): A is ss at -40 C; B is ff at
-105 C and 0.665 V; C is ss with cscale = rscale = 0.8; D is ff with cscale = rscale = 1.2. Every
-block kept working. tt figures are given for comparison where they were run.
-
-| bench, figures | A | B | C | D |
-|---|---|---|---|---|
-| refbuf_check: delay, edge (ps), power (uW); tt 17.7, 9.6 | 21.6, 12.8, 1.25 | 16.4, 8.1, 1.10 | 21.3, 12.2, 0.99 | 14.9, 7.5, 1.67 |
-| pfd_check: reset overlap (ps), every flag 1 | 52.6 | 39.7 | 53.6 | 33.7 |
-| pfd_check: width error range (ps) | -0.09 to 0.32 | -0.29 to 0.36 | -0.16 to 0.43 | -0.21 to 0.19 |
-| bbpd_check: clock to early (ps), offset -0.01 ps and every flag 1 | 59.6 | 38.3 | 54.1 | 36.3 |
-| outbuf_check: duty at 4, 5, 6 GHz (%), edge (ps) | 50.5, 50.6, 50.8, 32.4 (deck mended, see below) | 50.3, 50.4, 50.5, 17.2 | 50.2, 50.2, 50.2, 28.0 | 50.8, 51.0, 51.2, 17.7 |
-| div_check: errors, delay (ps) | 0, 93.6 | 0, 67.8 | 0, 92.7 | 0, 58.6 |
-| dco_check: frequency at band 96 (GHz), power (mW); tt 5.10 | 3.41, 1.07 (deck mended) | 6.30, 1.62 | 4.12, 0.98 (deck mended) | 6.51, 2.56 |
-
-Two decks, not blocks, failed at the crossings and were mended: `outbuf_check` found no operating
-point at ss, -40 C and now starts from zero volts, and `dco_check` counted ten ring rises in a
-2.6 ns window, too few for the slow ring at ss, and now runs 4.6 ns. The figures marked mended come
-from scratch copies of the old decks with those two changes. `div_check` ran with the divider's
-earlier output stage (1 and 3 fins); the present stage adds one fin pair of load to the count loop's
-`sd` node, which the `dco` bench's divider cases cover at every corner in CI.
-
-## How the loop is checked
-
-The closed-loop bench (`loop`) runs at every corner in one script:
-
-1. The fits of the `model` bench (see Loop model) with the logic's cold start and the pulse
-   response at N = 20 alone: the band, the lock code and the `ptrim` that the logic's own trim
-   chose, the integral unit, the pulse curve at N = 20's lock phase and the divider delay. The
-   bench runs these decks itself; no bench reads another bench's runs.
-2. The settling run: the behavioural DCO and dividers fitted in step 1, with transistor refbuf, pfd
-   and bbpd and the logic co-simulated. It starts from preset codes with the integral 10 units
-   slow, and the reference steps 250 ps early at the first compare after the divider is released,
-   so the first compare sees more than 250 ps of phase error. It runs 90 reference cycles and
-   judges the last 100 ns.
-3. The all-transistor hold runs, beside the settling run: every analog block on transistors and
-   the logic co-simulated in hold (integral frozen, proportional path on). The logic loads the
-   fitted codes on reference edge 0 (1 ns into the run) and releases the dividers on reference
-   edge 1, which these runs bring forward by 3 ns to 2 ns; the ring has settled on the loaded
-   codes 0.8 ns after they change.
-   - The pre-run runs the same deck at the fitted code with the next reference edge held back
-     0.6 ns, up to the first divider edge. Its ring period between the release and that edge gives
-     the loop's own lock code: the code at which N ring periods and the model's pair change at
-     the PFD's zero make one reference period, with only the ring's period taken from the run
-     (the fitted code was 0.73 to 1.15 units below it in the CI run). The reference edge is then placed on the
-     pre-run's first divider edge, through the buffer's delay.
-   - Three runs of six compares go side by side from that placed edge. The release edge writes
-     the integral with its override, so each ring runs at its written code from compare 0 on:
-     the **unstimulated run** at the loop's own lock code, the **phase run** at the same code
-     with the reference 20 ps later on compare 0 and 50 ps earlier on compare 1, and the
-     **integral run** one unit below it. Up to compare 0 the three runs drive the ring alike; the
-     bench fails unless their compare 0 errors agree (0.05 ps, and 0.5 ps beyond the move).
-   - The unstimulated run gives the count check, spur and power over its five reference cycles
-     (the spur fit also takes the ring edge on either side, so the edges span whole reference
-     periods), the drift (its mean error change a compare, held within 0.3 ps by the project's
-     row `hold_drift`; started at the fitted code instead, by a deliberate slip in a scratch copy of
-     the bench on the CI run's tt tables, it drifted -0.894 ps a compare and failed the row) and the
-     lock phase: where upp and dnp rise within the ring period after the
-     `ring` node's rise. The bench prints dnp's phase (`tr_lock_phase_dnp`) beside the one
-     predicted from its own fitted t_d (`fit_lock_phase`) and the gap between them
-     (`lock_phase_gap`); a gap above 0.03 of a period is listed in `signoff/pending`.
-   - The phase run gives the sign check: every compare whose error exceeds the static phase limit
-     (6 ps), which the moves make sure of. A compare's sampled sign is read before the next
-     reference edge, so compares 0 to 4 are judged: `tr_judged_cycles` is held to 4 or more by the
-     project's own row `tr_judged`.
-   - Every run gives the count check, and the phase and integral runs give the model comparisons.
-
-### Model against transistors
-
-The loop bench predicts each hold run with the model's per-cycle equation, compare by compare:
-
-    e[k+1] = e[k] + g p(e[k] - z) + N T(c[k]) - T_ref - m[k+1] + h[k] (T(c[k-1]) - T(c[k])) / T(c[k-1])
-
-Here `e[k]` is the error at compare `k` (divider edge less reference edge at the PFD's inputs), `p`
-the phase change of one pulse pair against the PFD's exclusive window, `g` its gain (1 for the
-model, 0, 0.5 and 2 for the variants below), `z` the error at which the PFD's UP and DN windows
-balance, `c[k]` the integral code of the ring cycles after compare `k`, `T(c)` the ring period at
-that code and `m[k]` the reference's own move at compare `k`. The last term is the code handover:
-the code changes `h[k] = t_div + t_switch - e[k]` after the ring edge that makes divider edge `k`,
-so the ring runs that long at the code before (for compare 0, the fitted code that every run ran
-before its write). The per-cycle loop of the model rows leaves the handover out: it delays the
-integral path by under one ring period of the N in a reference period.
-
-| input | where it comes from |
-|---|---|
-| `p`, N, band, ptrim, integral unit | the bench's own fits at the corner, as for the model rows (pulse curve at N = 20's lock phase) |
-| `c[k]` | the codes the logic drove in each run: the thermometer bits around the code and the dither bit, read 0.3 ns after each reference edge; the bench fails unless each run's whole units are those written |
-| `T(c)` | the ring's period between the divider's release and compare 0, before any stimulus or pulse, at the code it ran at, moved by the fitted unit for other codes |
-| `z` | every hold run's compares: the delay from the rise of `upp` to the rise of `dnp` against the error (slope held within 0.8 to 1.25); the phase run gives both signs |
-| `t_div`, `t_switch` | the fitted divider delay; the median delay from a reference edge to a change of the code's bits in the runs |
-
-**Definitions.** A response `r[k]` is a stimulated run's error at compare `k` less the
-unstimulated run's, so an error common to both runs (period, zero, kick) cancels; the model's
-response is the difference of its two predictions, both started from the unstimulated run's
-compare 0 error with each run's own codes and moves. Each response is scored on the correction
-the proportional path makes, over compares 1 to 5 (four or more after the stimulus acts):
-
-| figure | correction `C[k]` | score |
-|---|---|---|
-| `phase_step_err_pct` | `-(m[0] + ... + m[k]) - r[k]`: the response with no proportional path, less the response | largest `abs(C_measured[k] - C_model[k])` in % of the largest `abs(C_measured[k])` |
-| `int_step_err_pct` | `k r[1] - r[k]`: the open-loop ramp, less the response | the same |
-
-Beside each, the bench prints the score of the same model with `g` at 0, 0.5 and 2
-(`*_err_pct_gain0`, `*_gain_half`, `*_gain2`) and the least of them (`*_least_other_pct`), which
-the project's rows `phase_step_can_fail` and `int_step_can_fail` hold above 20 %, so that each
-comparison can fail. A score on the response itself could not: in four compares the open-loop
-ramp dominates an integral step's response, and the stimulus a phase step's first compare.
-
-**Where the model misses.** From each run's own waveforms the bench splits every compare's error
-change into the ring's jump across the pulse (the span between the ring edges that make two
-divider edges, less N periods at the period read between the pulses), the period term (N of those
-periods less the reference period), the divider delay's change, and the reference interval's own
-change, which add up to the error change exactly (the printed residual). It prints the model's
-value of each term from the measured error (jump `p(e - z)` with the handover, which falls within
-the periods the jump spans; period term `N T(c) - T_ref`; delay change 0) and the largest gap of each (`split_jump_gap_ps`, `split_period_gap_ps`,
-`split_delay_gap_ps`).
-
-Every co-simulated run boots the logic with a calibration-bypass start from the fitted codes, in
-run mode for the settling run and in hold for the hold runs. The co-simulation wrapper sets the
-first acquire gain's reset value to KI, so that start goes straight to track and the runs start as
-the checks intend; a product start in bypass runs acquire first. The hold runs' wrapper also writes
-the integral preset with its override on the release edge, set up while the reference is low so
-that the reference edge itself takes the write and no extra clock edge reaches the logic.
-
-## Simulator speed
-
-The times below were read from runs on this project's 8-core machine, one ngspice thread a run.
-They set the form of the loop check and of CI. Every bench prints `ngspice_runs` and
-`ngspice_cpu_min`, the CPU time of the ngspice runs it made itself; no bench reads another bench's
-runs.
-
-The clean-clone CI run at the end of this change (commit 1fab08a, empty HOME, 8 cores) ran 2261 s
-(37.7 minutes) and ended SIGNOFF OPEN; set-up, build and the tests took about a minute and the
-sign-off 2197 s. Its ngspice CPU time was 267 minutes, within the 300 the CI budget allows. A second
-clean-clone CI run on the commit that records its figures (cfe6f4f) ran 2214 s (36.9 minutes) with
-255 ngspice CPU minutes, gave the same values for every row and ended SIGNOFF OPEN likewise:
-
-| bench | points | ngspice CPU time in the CI run (min) | minutes from the start of `.ci/run` |
-|---|---|---|---|
-| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 14.7, 14.3, 14.3, 13.5, 16.1, 15.6 | 1 to 16 |
-| `dco` | ss 105 C, wires doubled (scan and table) | 4.0 | 16 to 20 |
-| `model` | tt, ss, ff | 13.3, 12.7, 15.4 | 1 to 15 (tt, ss), 15 to 22 (ff) |
-| `loop` | tt, ss, ff | 41.3, 34.5, 48.8 | 15 to 34, 15 to 31, 16 to 37 |
-| `spe` | tt | 8.5 | 16 to 22 |
-| all | | 267.2 | |
-
-signoff runs eight benches at a time in the order of the specification's rows, so the `loop` benches
-start once the `dco` points end; the `loop` bench at ff ends last. CI is CPU-bound, so a machine
-with fewer cores takes about 267 CPU minutes over its cores. The CI run before this change used
-about 432 CPU minutes: the `dco` bench's divider decks ran four divided periods and retried at
-falling Gear steps, its pulse sweep ran up to eleven phases, the fits ran six points a group in two
-decks, a deck a trim bit and ten periods a band code, and the `model` and `loop` benches shared fit
-runs.
-
-| run | simulated | CPU time in the CI run | rate |
-|---|---|---|---|
-| `loop` fits at N = 20: groups, sampler, divider, trim band, pulse curve | 11 decks | 4.5 min at tt | |
-| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 312 s at tt | |
-| all-transistor pre-run, to the first divider edge | 6.55 ns | 155 s at tt | 2.5 ns a minute |
-| all-transistor hold runs, three side by side | 26.5 ns each | 575 to 587 s at tt | 2.7 ns a minute |
-
-Each hold run's length is set by its figures: the release on reference edge 1 (brought forward to
-2 ns), the first divider edge about 4.3 ns later, and six compares, the least that judges five
-compares after the integral step acts; the phase and integral scores need four or more. An earlier
-design run of one all-transistor run of ten compares at ff ran 40 minutes on a nearly idle machine
-without finishing and was stopped, which set the split into side-by-side runs.
-
-The time-step setting of the loop runs and of the fits that feed them was chosen from a comparison
-on the all-transistor deck at tt over 6 ns, ring free-running, band 128, integral 32, ptrim 16
-(wall times are noisy because the machine was loaded, the iteration counts are not):
-
-| setting | wall | steps accepted, rejected | iterations | ring period against a 1 ps step |
-|---|---|---|---|---|
-| 1 ps, abstol 1e-13, chgtol 1e-18 | 236 s | 6323, 281 | 19984 | reference |
-| 2 ps, abstol 1e-13, chgtol 1e-18 | 169 s | 3562, 548 | 12918 | +164 ppm |
-| 4 ps, abstol 1e-13, chgtol 1e-18 (chosen) | 155 s | 2770, 919 | 12121 | +405 ppm |
-| 4 ps, abstol 1e-13, chgtol 1e-16 | 96 s | 1738, 219 | 7165 | +926 ppm |
-| 4 ps, abstol 1e-12, chgtol 1e-15 | 59 s | 1555, 55 | 5777 | +916 ppm |
-| 6 ps, abstol 1e-12, chgtol 1e-15 | 102 s | 1102, 75 | 4584 | +2100 ppm |
-
-The looser settings stop the all-transistor run: chgtol 1e-15 at tt and 1e-16 at ff with the
-first loop's array, chgtol 1e-16 at ff again with the repaired array (10.45 ns, at its first
-compare), and Gear integration with ngspice's default tolerances at ff (8.10 ns). abstol 1e-12
-with chgtol 1e-18 finished at ss, and at tt had not finished after 47 minutes, nor had the chosen
-setting run beside it. So the loop runs and the fits that set their codes keep abstol 1e-13 and
-chgtol 1e-18 (see Loop model for the group runs). XSPICE devices cut ngspice's time-step tolerance `trtol` from 7 to 1,
-which made the co-simulated runs 2.2 times slower; the loop decks set `xtrtol=7` to keep the analog
-tolerance.
-
-The DCO bench's settings were compared on the DCO alone at tt (band 94, integral 32, ptrim 16,
-idle ring over 3.8 ns), two to five runs side by side, so the wall times are rough:
-
-| setting | wall | ring period against a 1 ps step |
-|---|---|---|
-| trapezoidal, abstol 1e-13, chgtol 1e-18, 1 ps | 115 s | reference (193.50 ps) |
-| trapezoidal, abstol 1e-13, chgtol 1e-18, 4 ps (the loop setting) | 66 s | +578 ppm |
-| trapezoidal, default tolerances, 4 ps | 28 s | +1270 ppm |
-| trapezoidal, default tolerances, 6 ps (band table) | 28 s | +2960 ppm |
-| Gear, default tolerances, 2 ps | 76 s | +1210 ppm |
-| Gear, default tolerances, 3 ps | 54 s | +2750 ppm |
-| Gear, default tolerances, 4 ps (divider runs) | 30 s | +4830 ppm |
-| trapezoidal with xmu = 0.4, loop tolerances, 4 ps | 70 s | -7300 ppm |
-
-An all-transistor settle from 250 ps of phase error needs about 15 cycles to settle and 25 more to
-judge, about 160 ns or over an hour a corner, which is more than the 30 minutes a corner that the
-specification allows. The two-run form therefore stands: the settling run gives the lock figures,
-and the all-transistor hold runs give count, sign, spur, power and the model comparisons.
+| NDIV refuses M outside 8 to 12 | TODO | TODO | TODO |
+| `m` loads from NDIV only at a start; a new ratio clears lock | TODO | TODO | TODO |
+| lock's integral-move bound scales with the track gain | TODO | TODO | TODO |
+| lol holds until a start or a write of one to STATUS bit 5 | TODO | TODO | TODO |
+| a rail with no band step left sets band_fail | TODO | TODO | TODO |
+| a search ending at band 0 checks its slow side at code 43 | TODO | TODO | TODO |
+| the acquire band step moves the integral by its stored worth | TODO | TODO | TODO |
+| the lock flag clears on a slew; leaving hold opens a fresh window | TODO | TODO | TODO |
+| KI refuses every gain but 10 | the refusal taken out | `coctick_regs_tb` | fails with the patch (one design run) |
+| lol is reset | `tests/faults/lol_reset.patch` | reset test (`logic_reset` row) | caught, signoff fault check of the CI run of commit cfe6f4f |
 
 ## Open items
 
-Everything that is not met or not built stands in `signoff/pending`, which CI prints. The main
-parts still to come are the logic's OpenROAD flow with its fault, the track-mode band step for
-drift, the transistor run of the gating case, the datasheet and the integration guide. Open in the
-design are the bandwidth row, which the loop as it runs misses at ss and ff, the proportional
-array's budget at the lock phase behind it, the hold-mode integral step against the model and its
-half-gain score at tt, the band overlap with doubled wires and the settling run's track gain.
+`signoff/pending` is the one list of what is not met or not built, with the reason and the attempts
+for each unmet row; CI prints it. In short:
+- Not met: bandwidth at ss and ff, the hold-mode integral step against the model (model_int_step at
+  tt and ss) and its half-gain score at tt, and the stretch band overlap with doubled wires.
+- Open in the design: the proportional array's budget at the lock phases, the band LSB with doubled
+  wires, the model bench with doubled wires, and the settling run's track gain.
+- Not built: the logic's OpenROAD flow and its fault, the track-mode band step for drift, the
+  transistor run of the gating case, the band search's group preference, the datasheet and the
+  integration guide.
 
-The review findings and their status are in the design review table in the doc folder, and the
-failures met while designing in the design failures list beside it.
+The review findings and their status are in the Design review in the doc folder, and the failures
+met while designing in the Design failures list beside it.

@@ -1,0 +1,661 @@
+# coctick verification report
+
+This report says what each bench of coctick runs, what it measures and what it finds. Unless a
+figure says otherwise it comes from the clean-clone CI run of commit cfe6f4f (empty HOME, 8 cores,
+2214 s, 255 ngspice CPU minutes, SIGNOFF OPEN), called the CI run below. A design run is a run made
+outside CI while designing; each one is named where it is quoted. Every figure names its source:
+**transistors** (the schematic netlist of every block in the run; nothing is extracted from a
+layout), **model** (the loop model on the corner's transistor fits), **model estimate** (the jitter,
+from transistor noise sources), **mixed** (the settling run: behavioural DCO and dividers fitted at
+the corner, transistor refbuf, pfd and bbpd, the logic co-simulated) or **RTL** (the logic in
+Icarus).
+
+| bench | points | what it runs | rows it feeds |
+|---|---|---|---|
+| `dco` | tt, ss and ff at -40 C and 105 C; ss with wires doubled | scan, band table, pulse sweep, dividers (transistors) | range_low, range_high, band_overlap, int_unit, div_fastest, the three wire2x rows |
+| `model` | tt, ss, ff | block fits, the per-cycle and z-domain loop, the logic's cold start, the noise sources | bandwidth, peaking, jitter, jitter_stretch, lock_time, ki_register |
+| `loop` | tt, ss, ff | the same fits, the settling run, the all-transistor pre-run and three hold runs | lock_phase, lock_freq and their typical rows, tr_count, tr_sign, ref_spur, power, model_phase_step, model_int_step, tr_judged, hold_drift, phase_step_can_fail, int_step_can_fail |
+| `spe` | tt | the PFD's edge path under threshold mismatch, 32 named seeds | static_phase |
+| `logic` | no corner | 34 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
+
+The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, every R and C 1.2 times) and ff (0.735 V,
+-40 C, 0.8 times). Each bench runs every deck it reads itself: the `model` and `loop` benches of one
+corner make some of the same fit runs, and each counts its own; no run is cached or taken from
+another bench.
+
+## The DCO
+
+The `dco` bench runs at every corner at both temperature ends, and at ss with doubled wires:
+
+1. A scan of each drive group's ends and of the range and LSB points, one run a drive group, side
+   by side. No run switches the drive select, whose switching stalls ngspice at -40 C.
+2. The band table: every band that the scan puts into 4 to 6 GHz and its neighbours, at integral
+   codes 0 and 64, one run a drive group at a 6 ps step, with the idle points over `ptrim` on the
+   band nearest 5 GHz. The overlap row takes every adjacent pair with a band inside 4 to 6 GHz.
+3. Beside the table: the pulse sweep on the band nearest 5 GHz (held DN and UP steps at `ptrim` 31,
+   the PFD's reset overlap, the delay from the ring edge that clocks `div2` to the rise of dnp, then
+   the pulse response at the trim that the held DN step gives, over the lock phases of N = 16 to 24),
+   the dividers at N = 16 and 24 on the fastest band, and the dividers at 6.0 GHz with UP held on the
+   whole array (`ptrim` 31), the fastest any trimmed code can drive the ring. The 6.0 GHz case
+   takes its band and integral code from the scan's estimate (the band whose code for 6.0 GHz lies
+   nearest 32), so that it need not wait for the table; the bench prints the idle frequency that
+   the table then gives for that point (`div_top_idle_ghz`, 5.96 to 6.00 GHz in the CI run). Should
+   the table put it more than 2 % from 6.0 GHz, the case runs again at the table's own point; that
+   path has its unit test and does not fire in the CI run.
+
+With wire loads scaled (the stretch point at ss) the bench runs the scan and the band table alone,
+which is all its rows read.
+
+The pulse response drives UP and DN as the PFD does (the leading input high for the exclusive width
+plus the overlap, the other for the overlap alone) at widths 0, 1, 2, 5, 10 and 30 ps. Each pulse
+lands with its divider-side edge (dnp's rise) at a set phase after the ring node's rise, where the
+lock puts it (see The proportional array at the lock phase). The delay from the ring edge to dnp
+comes from the model's divider deck run in this bench (div2, divm and the PFD, clocked with the
+ring's own edge rate), and with it the lock phase of each N. The sweep aims pulses at each N's lock
+phase and at 0.1 of a period below the least and above the largest, seven phases, at a 2 ps step, in
+decks of up to four phases side by side. Every pulse moves the ring, so a probe run of the same deck
+(the idle head, then a width-0 and a 20 ps pulse pair) gives the ring's rises and how far a pulse of
+each direction moves it, and each later pulse is placed on the ring as moved. The kick changes sign
+over the phases, so the placement leaves it out, and a deck's later pulses land further from their
+plan; the phases are therefore dealt to the decks from both ends of the sweep inwards, so that the
+two outermost phases lead their decks. The bench measures where each pulse landed and reads each
+width's correction at each N's lock phase between the two pulses that land on either side of it. It
+prints, at each N, the correction at 1, 2, 5, 10 and 30 ps for UP and DN, the kick per pulse pair,
+K_up and K_dn (the fitted slopes) and their ratio, the spread of the incremental gain from 0.5 to
+10 ps about its mean, UP and DN together, and K against the held DN step at the trim code; then the
+worst of each over N.
+
+The divider runs use Gear integration, which takes no period from the ring, and count two divided
+periods at N = 24 after the first edge. Any other run falls back to Gear at half the step once, and
+says so, when the time step collapses; no run falls back in the CI run. Gear lengthens the ring
+period by about 0.5 % at a 4 ps step against 0.1 % for trapezoidal steps (idle ring at tt against a
+1 ps step, one design run), which only the divider counts see.
+
+Each deck is as short as its figure allows (deck lengths and accuracies from design runs):
+
+| deck | length | what it measures | accuracy it needs |
+|---|---|---|---|
+| `scan0` to `scan3` | one run a drive group, 5 or 6 segments of 0.35 to 1.2 ns (1.3 periods of the group's slowest band at ss), 0.8 ns settle where the group or capacitor bit 4 or 5 changes, 4 ps (3 ps at ff) | fmax, fmin, group ends, LSB, band placement | about 0.3 %, enough to place a band within one code (the table adds neighbours) |
+| `table0` to `table3` | one run a drive group, 1.45 periods a band end after 0.06 ns, 2.2 periods on the idle points, 6 ps | band ends: overlap, integral unit, idle shift, power | neighbouring bands alike to about 0.05 %; at 8 ps neighbours moved apart by up to 0.19 % |
+| `dividers0`, `dividers1` | one case a run: 0.3 ns ring start, 0.3 ns reset, then 3.3 times 24 ring periods; Gear at 4 ps (3 ps at ff) | missing or extra divider edges at N = 16 and 24 | every ring edge resolved, 14 steps or more a period at the fastest ring |
+| `held` | idle, held DN (window twice as long), held UP, 2.2 periods each | held steps at `ptrim` 31, the trim code of the sweep | frequency to about 0.1 % |
+| `pulse_probe` | 0.5 ns and 8 periods of idle head, then four probe pulses, 2 ps | idle period, first rise, drift and dnp lag that plan the pulses | landing within a few hundredths of a period |
+| `pulse_0`, `pulse_1` | 7 phases, 12 pulses each, 2 periods apart, 4 phases a deck, 2 ps | UP and DN corrections against width at each lock phase | 0.05 ps a pulse: against a 1.5 ps step, a deck's advances move 0.04 ps rms at 2 ps, 0.13 at 3 ps and 0.26 at 4 ps (ss 105 C, design run) |
+| `pfd_overlap` | 4.7 ns, 0.5 ps points, 2 ps maximum step | PFD reset overlap | about 1 ps |
+
+The `dco` bench's figures (transistors, CI run):
+
+| figure | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C | ss, wires doubled |
+|---|---|---|---|---|---|---|---|
+| fastest band, integral 8 (GHz) | 11.47 | 10.61 | 7.27 | 6.83 | 17.35 | 15.90 | 6.69 |
+| slowest band, integral 56 (GHz) | 2.08 | 1.86 | 1.32 | 1.19 | 3.22 | 2.85 | 1.16 |
+| least band overlap (%) | 39.2 | 39.1 | 40.8 | 31.5 | 33.9 | 32.6 | 18.9 |
+| largest integral unit (%) | 0.0371 | 0.0351 | 0.0405 | 0.0384 | 0.0320 | 0.0307 | 0.0334 |
+| divider edges missing or extra | 0 | 0 | 0 | 0 | 0 | 0 | not run |
+| PFD reset overlap (ps) | 37.1 | 42.4 | 49.9 | 56.6 | 29.0 | 33.2 | 71.9 |
+| idle frequency shift over ptrim 0 to 31 (units) | 0.52 | 0.68 | 0.94 | 0.50 | 0.87 | 0.78 | 0.79 |
+| band LSB in integral units | 32.5 | 32.6 | 31.9 | 31.9 | 34.1 | 34.9 | 39.7 |
+| DCO power on the 5 GHz band (mW) | 1.63 | 1.51 | 1.37 | 1.24 | 1.87 | 1.73 | 1.26 |
+
+Every point meets the range, overlap, integral-unit and divider rows with wires as drawn. With wires
+doubled the least overlap is 18.9 % and the band LSB 39.7 units at ss (see Doubled wire loads).
+
+![Tuning curves at tt](tuning_tt.png)
+
+Tuning curves at tt from the `dco` bench of the CI run whose figures commit c569c6a records
+(transistors): each bar is one band, from integral code 64 to 0, for the bands that reach into 4 to
+6 GHz and their neighbours.
+TODO(lead): redraw the three plots of this report from the CI run of commit cfe6f4f or the next CI run (`make plots`, or `python3 -m coctick.plots --run` on that run's spec folder).
+
+## The proportional array at the lock phase
+
+Each bit of `ptrim` drives one UP unit and one DN unit on each ring node, with weights 1, 2, 4, 8
+and 16. An UP unit's plate reaches its keeper through a series pair that conducts only while UP is
+high and DN is low, and the node through the parallel complement. A DN unit is the mirror. The
+exclusive window of each pulse is therefore formed at the plate switches, and while both inputs are
+high (the PFD's reset overlap) every plate stays where it is idle. No gate ahead of the switches
+carries a pulse narrower than the overlap, so short phase errors are corrected without a dead zone.
+Deselected UP units stay on the node and deselected DN units stay off, so the idle load does not
+depend on `ptrim`.
+
+A node load acts only while an edge is in transit on that node, so a window of a few picoseconds
+corrects by an amount that depends on the ring phase at which it lands. In lock every window of one
+corner and one N lands at one phase. The divider edge that ends an UP window and starts a DN window
+was made by a ring edge t_d earlier (the ring node's rise through `div2`, `divm` and the PFD to the
+rise of dnp), and N ring periods fill a reference period, so the window lands frac(t_d·N·f_ref) of a
+ring period after the `ring` node's rise: the lock phase. t_d is 132.8 ps at tt, 184.8 ps at ss and
+98.1 ps at ff (`model` bench fits, CI run, transistors), so the lock phase moves by 0.05 to 0.09 of
+a period from one N to the next, and N = 16 to 24 spans 0.20 (ff) to 0.37 (ss) of a period, more
+than the sixth of a period over which the three nodes' sensitivity repeats. The `dco`, `model` and
+`loop` benches each measure t_d in their own runs and take the pulse curves at each N's lock phase,
+and the unstimulated all-transistor hold run reads the lock phase at N = 20 against the prediction.
+
+The array's budget keeps the bandwidth inside 6 to 14 MHz (K from 0.14 to 0.30 about the trim's aim
+of 0.21). The table holds it against the `dco` bench's sweep at the lock phases of N = 16 to 24,
+worst over N (transistors, CI run, pulse decks at a 2 ps step):
+
+| item | budget | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
+|---|---|---|---|---|---|---|---|
+| lock phases of N = 16 to 24 |  | 0.50 to 0.76 | 0.55 to 0.83 | 0.68 to 0.02 | 0.74 to 0.11 | 0.39 to 0.59 | 0.43 to 0.64 |
+| gain spread over 0.5 to 10 ps, worst N (%) | 15 | 37 | 28 | 63 | 48 | 30 | 29 |
+| K_up/K_dn, worst N | 0.9 to 1.1 | 1.06 | 1.17 | 1.58 | 1.64 | 0.94 | 0.93 |
+| kick per pulse pair, worst N (ps) | 0.5 | +0.56 | +0.52 | -0.74 | -0.74 | +0.43 | +0.40 |
+| K against the held DN step, worst N | 0.9 to 1.1 | 1.23 | 1.27 | 1.23 | 1.19 | 1.18 | 1.27 |
+| trim step at the held-step trim (%) | 7 | 5.9 (code 17) | 6.2 (code 16) | 6.7 (code 15) | 7.1 (code 14) | 5.3 (code 19) | 5.9 (code 17) |
+| K_up, K_dn at N = 20 |  | 0.262, 0.247 | 0.287, 0.250 | 0.291, 0.185 | 0.279, 0.207 | 0.240, 0.253 | 0.252, 0.272 |
+| kick over the whole sweep, worst (ps) |  | +0.74 | +0.57 | -0.76 | -0.81 | +0.47 | +0.72 |
+| landing error, worst (period) |  | 0.048 | 0.075 | 0.038 | 0.048 | 0.063 | 0.091 |
+
+The correction at the lock phase of each N at tt, 105 C, in ps (transistors, CI run):
+
+| N | lock phase | kick | UP at 1, 2, 5, 10, 30 ps | DN at 1, 2, 5, 10, 30 ps | K_up/K_dn | gain spread |
+|---|---|---|---|---|---|---|
+| 16 | 0.550 | +0.03 | 0.28, 0.58, 1.63, 3.11, 8.32 | 0.21, 0.41, 0.94, 2.17, 7.04 | 1.17 | 26 % |
+| 18 | 0.619 | +0.46 | 0.77, 1.12, 2.22, 3.71, 8.86 | -0.25, -0.04, 0.56, 1.84, 7.02 | 1.11 | 28 % |
+| 20 | 0.688 | +0.52 | 0.86, 1.26, 2.41, 3.99, 9.19 | -0.27, -0.03, 0.58, 1.75, 6.98 | 1.15 | 26 % |
+| 22 | 0.757 | +0.37 | 0.72, 1.13, 2.22, 3.71, 8.75 | -0.04, 0.30, 1.01, 2.12, 6.90 | 1.16 | 24 % |
+| 24 | 0.825 | +0.01 | 0.27, 0.61, 1.70, 3.11, 8.29 | 0.27, 0.53, 1.22, 2.41, 7.14 | 1.16 | 21 % |
+
+At the lock phases the array misses its budget at every corner: the gain spread is 28 to 63 %,
+K_up/K_dn reaches 1.64 at ss, the worst kick is 0.40 to 0.74 ps, and K sits 18 to 27 % above the
+held DN step that the trim measures. Only the trim step keeps to 7 %, except at ss, 105 C (7.1 %).
+In lock the errors are a few picoseconds, so the gain near zero sets the loop. The skew between
+buffered upp and inverted dnp is not measured by a bench; the bit driver holds its true and inverted
+controls within 0.7 ps (design run; Design failures, section "Short DN pulses advanced the
+ring"). The shortfall stands in `signoff/pending` as `array-budget`.
+
+## The loop model
+
+The model (`coctick/model.py`) is a sampled loop with one update per reference cycle. Its inputs
+come from the transistor fits of `coctick/fits.py`, made at the bench's own corner:
+
+| table entry | deck and length | accuracy it needs |
+|---|---|---|
+| period of each drive group against capacitor code and integral code | `fit_group0` to `fit_group3`, one deck a group at the DCO bench's setting: 2.5 periods from the start state, then four points (capacitor 0, 32, 63 at integral 32, and integral 16 and 48 at capacitor 32), each 1.5 periods after its code change and timed over 1.5 periods | 0.1 ps, a tenth of a capacitor step: the group runs only steer the logic's band search |
+| integral line of the trim band | `fit_trim_unit`: 2.5 periods, then integral 16 and 48 over 4 periods each, 2 periods after the change, loop setting | 0.005 ps a point, about 0.1 unit of the lock code |
+| held DN and UP steps of each ptrim bit | `fit_trim_held`: one idle point, then DN and UP held for each bit, 2 periods each (DN 1.35 times as long), chgtol 1e-16 | 0.01 ps, 0.4 % of the smallest step; the steps are differences within one deck, and move 0.2 % or less against the loop setting |
+| integral line of another N's band | `fit_band<b>`: integral 16 and 48 over 3 periods each, loop setting | unit step within 1 % |
+| phase correction against exclusive pulse width (1 to 20 ps), UP and DN apart, and the advance of a pulse pair | `fit_pulse_n<N>` and its probe `fit_pulse_n<N>_probe`: `coctick.dco.pulse_response` at the band and ptrim of each N, every pulse at that N's lock phase, 12 pulses, 2.5 ps step | about 0.05 ps a pulse; past 20 ps the model and the plant carry the curve on at its slope |
+| sampler offset, PFD reset overlap and zero | `fit_sampler_0`, `fit_sampler_1`: refbuf, pfd and bbpd with the divider edge at 17 errors (0.5 ps apart within 2 ps of zero, then 3, 5, 7.5 and 10 ps either side), interleaved, 1 ns a compare | offset within 0.25 ps; the zero's line over 10 ps |
+| divider delay and the delay on to dnp (t_d) | `fit_divider`: div2, divm and the PFD from reset on a 5 GHz clock whose ramps take a third of its period, as the ring node's own edges do | within a picosecond: t_d sets each N's lock phase |
+
+From the start state the ring's second period lies within 0.02 ps of the settled one, and after a
+code change the period that holds the change is followed by one within 1 ps and then by settled ones
+(`model` bench decks at tt, CI run of commit 41347a3), so the trim-band and band decks open each
+window two periods after its change. The group decks, which need 0.1 ps, open theirs 1.5 periods
+after; their points lie within 0.09 ps of the longer decks of that run at tt, ss and ff. Every
+deck of one stage runs at once: the block runs, then the trim band's decks, the cold start, the pulse
+responses at the chosen codes with the band lines, and the cold start again. The first cold start
+only chooses each N's band and `ptrim`, so it runs on a pulse entry made from the held steps; in the
+CI run the second cold start, on the measured pulse responses, kept the same band and `ptrim` at
+every N and corner. The fits print the lock phase of each N.
+
+The group runs use the DCO bench's faster setting (trapezoidal steps with ngspice's own tolerances,
+4 ps, 3 ps at ff); it puts the ring about 600 ppm slower than the loop setting near 5 GHz (ff, one
+design run). Every fit that sets the all-transistor runs' codes keeps the loop setting (abstol 1e-13,
+chgtol 1e-18, 4 ps): the chosen band's own line, the trim band's unit and the divider delay. A band's
+line takes only points measured at the loop setting, and the loop bench refuses a chosen band that
+has none. The pulse responses, which measure phase shifts, not periods, use trapezoidal steps of
+2.5 ps with ngspice's own tolerances.
+
+The logic itself chooses the band and `ptrim`: the cocotb bench runs `coctick_ctrl` in Icarus around
+the per-cycle plant (`coctick/plant.py`) built on the same tables, from reset through search, check,
+trim and acquire, at every N. The `model` bench writes the corner's fitted GROUP_ENTRY,
+GROUP_ENTRY_FAST and BAND_LSB before its cold starts, and also runs a cold start with a forced
+acquire band step at every corner, printing each phase's cycles against 3 us. Its lock time runs
+from the start to the first reference edge after which every phase error stays within 20 ps and
+every 16-cycle mean frequency error within 100 ppm; the lock flag's own 256-cycle window follows the
+lock time and is not part of it.
+TODO(lead): the forced acquire band-step cold start's phase cycles at tt, ss and ff, from the next CI run.
+
+The per-cycle loop takes each pulse's correction from the measured curves. A DN window ends on the
+reference edge, so it is exactly the error. An UP window ends on a divider edge that left the ring
+t_div earlier (the divider delay), so while the error is below t_div the window is exactly the error
+too: the ring's speed-up during the window cannot shorten it. Only an error beyond t_div lets the
+speed-up before the launching ring edge pull the divider edge in. Each tabulated correction already
+holds the pulse pair's own kick, so the loop adds none, and the plant counts it once.
+
+The bandwidth and peaking rows describe the loop as it runs. For each N from 16 to 24 and for three
+noise levels (none, the jitter estimate's seeded noise at N = 20, and twice that), the per-cycle
+loop runs 2^15 cycles after 2000 (fixed seed), and both paths are linearised over that run's own
+errors: the proportional gain is the describing gain of the pulse curves over the errors the PFD
+saw, -cov(e, P(e))/var(e), and the sign's gain is sqrt(2/π)/σ with σ the spread that the sampler
+saw. The z-domain loop then gives bandwidth and peaking. `bw_mhz` is the one with least margin to
+either end of 6 to 14 MHz and `peaking_db` the highest, over N and levels; every N and level is
+printed (`bw_mhz_n16_none`, `k_n20_estimated`, and so on). The N = 20 noise spectra serve at every N,
+an estimate. `ki_least_for_peaking` is the least track gain from which every finer gain up to 10
+peaks 2 dB or less at every N and level, and `ki_register_margin` the least gain the KI register
+accepts less that one; the project's own row `ki_register` holds it to 0 or more.
+
+The `model` bench's figures (model on transistor fits, CI run):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band chosen by the logic at N = 16, 18, 20, 22, 24 | 141, 113, 98, 86, 76 | 70, 40, 28, 19, 10 | 218, 201, 180, 164, 151 |
+| ptrim chosen by the logic's trim at N = 16, 18, 20, 22, 24 | 10, 12, 11, 10, 9 | 8, 9, 8, 7, 7 | 12, 10, 13, 12, 11 |
+| ring edge to dnp (t_d), divider delay | 132.8 ps, 78.8 ps | 184.8 ps, 108.1 ps | 98.1 ps, 58.7 ps |
+| lock phase at N = 16 to 24 | 0.531 to 0.797 | 0.739 to 0.109 | 0.392 to 0.588 |
+| K over the loop's own errors at N = 16 to 24, no noise | 0.251, 0.163, 0.161, 0.236, 0.249 | 0.190, 0.116, 0.125, 0.170, 0.174 | 0.237, 0.348, 0.390, 0.216, 0.255 |
+| the same with the estimated noise | 0.216, 0.179, 0.186, 0.250, 0.233 | 0.194, 0.135, 0.133, 0.167, 0.165 | 0.257, 0.342, 0.374, 0.214, 0.238 |
+| the same with twice the noise | 0.205, 0.168, 0.179, 0.226, 0.215 | 0.190, 0.144, 0.134, 0.162, 0.167 | 0.254, 0.312, 0.323, 0.216, 0.224 |
+| bandwidth at N = 16 to 24, least and most over the levels (MHz) | 7.40 to 11.94 | 5.83 to 8.92 | 9.76 to 20.30 |
+| peaking, highest over N and levels | 0.68 dB | 1.18 dB | 0.36 dB |
+| sampler offset | 0.11 ps | 0.07 ps | 0.12 ps |
+| PFD reset overlap | 39.2 ps | 55.8 ps | 28.6 ps |
+| lock time, worst N | 2.26 us (N = 16) | 2.44 us (N = 22) | 2.38 us (N = 20) |
+| cycles of start, search, check, trim, acquire in the longest cold start | 4, 254, 134, 143, 160 | 4, 257, 134, 141, 192 | 4, 249, 134, 141, 192 |
+| least track gain KI whose peaking meets the limit | 9 | 10 | 8 |
+
+The K over the errors the loop sees runs from 0.12 to 0.39 over N and corners, while the trim, which
+holds DN, aims every N at one figure: the gain at the lock phase differs from the phase average. The
+bandwidth therefore leaves 6 to 14 MHz at ss (5.83 MHz, N = 20, twice the noise) and ff (20.30 MHz,
+N = 20, no noise); the row stands in `signoff/pending`.
+
+## The jitter estimate
+
+ngspice's devices are silent in a transient, so the jitter is an estimate, and every figure of it
+says so. ASAP7's model cards carry no noise parameters, so BSIM-CMG's defaults set the thermal and
+flicker noise. The `model` bench makes it at each corner for N = 20 (5.0 GHz):
+
+| source | how it is taken | through |
+|---|---|---|
+| DCO | impulse sensitivity from 24 small charge kicks (0.5 fC, three nodes, eight phases each) in one transient of the DCO at the model's band and lock code, checked by doubled and empty kicks; device noise from `.noise` at 12 frozen bias points through the cycle, flicker device by device (`coctick/noise.py`) | 1 - H, with its images folded by the once-a-cycle compare |
+| refbuf, pfd, dividers | `.noise` of each net on the edge path frozen at its own crossing, over the slew there, as input-referred timing noise | H |
+| bbpd | as above | the integral path's share of H |
+| delta-sigma dither, bang-bang sign, pulse-curve shape | the per-cycle loop run 2^15 cycles with the noise above (fixed seed), less the linear loop on the same noise | taken as run |
+
+H is the model's own closed loop, with the sign linearised at the phase spread that the sampler
+sees with noise and the proportional gain the best fit of the measured pulse curves over the errors
+seen (`coctick/jitter.py`), the same run as the rows' estimated level at N = 20. Each source is
+integrated from 1 to 100 MHz at 5.0 GHz; `jitter_ps` is their root sum of squares.
+
+Contributions to `jitter_ps`, ps rms from 1 to 100 MHz at 5.0 GHz (model estimate, `model` bench of
+the CI run, KI = 10):
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| DCO | 0.616 | 1.041 | 0.339 |
+| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.209: 0.187, 0.010, 0.101 | 0.352: 0.334, 0.020, 0.113 | 0.164: 0.163, 0.003, 0.015 |
+| pfd | 0.130 | 0.174 | 0.127 |
+| dividers | 0.078 | 0.105 | 0.077 |
+| refbuf | 0.017 | 0.020 | 0.019 |
+| bbpd | 0.001 | 0.002 | 0.000 |
+| total (`jitter_ps`) | 0.668 | 1.117 | 0.406 |
+
+The per-cycle run's own jitter at its edges, where the ring's noise folds, agrees with the sum of its
+linear part and quantisation within 0.004 ps at every corner (0.670 against 0.672 ps at tt; same
+run). Every corner meets the 4.0 ps row and the 3.0 ps stretch row.
+
+![Phase noise by source at tt](phase_noise_tt.png)
+
+Phase noise by source at tt, from a `model` bench design run at tt with KI = 9 and an earlier
+divider output stage, committed with e34a200 (model estimate on transistor noise sources); the redraw
+is the TODO(lead) line under the tuning plot.
+
+## The closed loop
+
+The closed-loop bench (`loop`) runs at every corner in one script:
+
+1. The fits of the `model` bench (see The loop model) with the logic's cold start and the pulse
+   response at N = 20 alone: the band, the lock code and the `ptrim` that the logic's own trim
+   chose, the integral unit, the pulse curve at N = 20's lock phase and the divider delay.
+2. The settling run (mixed): the behavioural DCO and dividers fitted in step 1, with transistor
+   refbuf, pfd and bbpd and the logic co-simulated at KI = 2. It starts from preset codes with the
+   integral 10 units slow, and the reference steps 250 ps early at the first compare after the
+   divider is released, so the first compare sees more than 250 ps of phase error. It runs 90
+   reference cycles and judges the last 100 ns.
+3. The all-transistor hold runs, beside the settling run: every analog block on transistors and
+   the logic co-simulated in hold (integral frozen, proportional path on). The logic loads the
+   fitted codes on reference edge 0 (1 ns into the run) and releases the dividers on reference
+   edge 1, which these runs bring forward to 2 ns; the ring has settled on the loaded codes 0.8 ns
+   after they change.
+   - The pre-run runs the same deck at the fitted code with the next reference edge held back
+     0.6 ns, up to the first divider edge. Its ring period between the release and that edge gives
+     the loop's own lock code: the code at which N ring periods and the model's pair change at
+     the PFD's zero make one reference period, with only the ring's period taken from the run.
+     The reference edge is then placed on the pre-run's first divider edge, through the buffer's
+     delay.
+   - Three runs of six compares go side by side from that placed edge. The release edge writes
+     the integral with its override, so each ring runs at its written code from compare 0 on:
+     the **unstimulated run** at the loop's own lock code, the **phase run** at the same code
+     with the reference 20 ps later on compare 0 and 50 ps earlier on compare 1, and the
+     **integral run** one unit below it. Up to compare 0 the three runs drive the ring alike; the
+     bench fails unless their compare 0 errors agree (0.05 ps, and 0.5 ps beyond the move).
+   - The unstimulated run gives the count check, spur and power over its five reference cycles
+     (the spur fit also takes the ring edge on either side, so the edges span whole reference
+     periods), the drift (its mean error change a compare, held within 0.3 ps by the project's
+     row `hold_drift`) and the lock phase: where upp and dnp rise within the ring period after the
+     `ring` node's rise. The bench prints dnp's phase (`tr_lock_phase_dnp`) beside the one
+     predicted from its own fitted t_d (`fit_lock_phase`) and the gap between them
+     (`lock_phase_gap`), and marks a gap above 0.03 of a period in its log.
+   - The phase run gives the sign check: every compare whose error exceeds the static phase limit
+     (6 ps), which the moves make sure of. A compare's sampled sign is read before the next
+     reference edge, so compares 0 to 4 are judged: `tr_judged_cycles` is held to 4 or more by the
+     project's own row `tr_judged`.
+   - Every run gives the count check, and the phase and integral runs give the model comparisons.
+
+Every co-simulated run boots the logic with a calibration-bypass start from the fitted codes, in
+run mode for the settling run and in hold for the hold runs. The co-simulation wrapper sets the
+first acquire gain's reset value to KI, so that start goes straight to track and the runs start as
+the checks intend; a product start in bypass runs acquire first. The hold runs' wrapper also writes
+the integral preset with its override on the release edge, set up while the reference is low so
+that the reference edge itself takes the write and no extra clock edge reaches the logic.
+
+### Model against transistors
+
+The loop bench predicts each hold run with the model's per-cycle equation, compare by compare:
+
+    e[k+1] = e[k] + g p(e[k] - z) + N T(c[k]) - T_ref - m[k+1] + h[k] (T(c[k-1]) - T(c[k])) / T(c[k-1])
+
+Here `e[k]` is the error at compare `k` (divider edge less reference edge at the PFD's inputs), `p`
+the phase change of one pulse pair against the PFD's exclusive window, `g` its gain (1 for the
+model, 0, 0.5 and 2 for the variants below), `z` the error at which the PFD's UP and DN windows
+balance, `c[k]` the integral code of the ring cycles after compare `k`, `T(c)` the ring period at
+that code and `m[k]` the reference's own move at compare `k`. The last term is the code handover:
+the code changes `h[k] = t_div + t_switch - e[k]` after the ring edge that makes divider edge `k`,
+so the ring runs that long at the code before (for compare 0, the fitted code that every run ran
+before its write). The per-cycle loop of the model rows leaves the handover out: it delays the
+integral path by under one ring period of the N in a reference period.
+
+| input | where it comes from |
+|---|---|
+| `p`, N, band, ptrim, integral unit | the bench's own fits at the corner, as for the model rows (pulse curve at N = 20's lock phase) |
+| `c[k]` | the codes the logic drove in each run: the thermometer bits around the code and the dither bit, read 0.3 ns after each reference edge; the bench fails unless each run's whole units are those written |
+| `T(c)` | the ring's period between the divider's release and compare 0, before any stimulus or pulse, at the code it ran at, moved by the fitted unit for other codes |
+| `z` | every hold run's compares: the delay from the rise of `upp` to the rise of `dnp` against the error (slope held within 0.8 to 1.25); the phase run gives both signs |
+| `t_div`, `t_switch` | the fitted divider delay; the median delay from a reference edge to a change of the code's bits in the runs |
+
+**Definitions.** A response `r[k]` is a stimulated run's error at compare `k` less the
+unstimulated run's, so an error common to both runs (period, zero, kick) cancels; the model's
+response is the difference of its two predictions, both started from the unstimulated run's
+compare 0 error with each run's own codes and moves. Each response is scored on the correction
+the proportional path makes, over compares 1 to 5 (four or more after the stimulus acts):
+
+| figure | correction `C[k]` | score |
+|---|---|---|
+| `phase_step_err_pct` | `-(m[0] + ... + m[k]) - r[k]`: the response with no proportional path, less the response | largest `abs(C_measured[k] - C_model[k])` in % of the largest `abs(C_measured[k])` |
+| `int_step_err_pct` | `k r[1] - r[k]`: the open-loop ramp, less the response | the same |
+
+Beside each, the bench prints the score of the same model with `g` at 0, 0.5 and 2
+(`*_err_pct_gain0`, `*_gain_half`, `*_gain2`) and the least of them (`*_least_other_pct`), which
+the project's rows `phase_step_can_fail` and `int_step_can_fail` hold above 20 %, so that each
+comparison can fail. A score on the response itself could not: in four compares the open-loop
+ramp dominates an integral step's response, and the stimulus a phase step's first compare.
+
+**Where the model misses.** From each run's own waveforms the bench splits every compare's error
+change into the ring's jump across the pulse (the span between the ring edges that make two
+divider edges, less N periods at the period read between the pulses), the period term (N of those
+periods less the reference period), the divider delay's change, and the reference interval's own
+change, which add up to the error change exactly (the printed residual). It prints the model's
+value of each term from the measured error (jump `p(e - z)` with the handover, which falls within
+the periods the jump spans; period term `N T(c) - T_ref`; delay change 0) and the largest gap of
+each (`split_jump_gap_ps`, `split_period_gap_ps`, `split_delay_gap_ps`).
+
+The `loop` bench's figures (CI run; the settling run is mixed, every other figure transistors or,
+where it says model, the model on the bench's own fits):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, ptrim and fitted lock code at N = 20 | 98, 11, 46.96 | 28, 8, 41.15 | 180, 13, 15.58 |
+| the loop's own lock code from the pre-run, and its gap to the fitted one | 48.12, +1.15 | 41.99, +0.84 | 16.31, +0.73 |
+| errors of the unstimulated run's six compares (ps) | -0.01, 0.46, 0.05, -0.26, -0.49, -0.70 | -0.04, -0.51, -0.84, -1.08, -1.29, -1.46 | -0.02, -0.51, -0.75, -0.35, -0.68, -0.90 |
+| errors of the phase run (ps) | -20.02, 34.11, 27.70, 22.32, 17.75, 13.95 | -20.04, 31.65, 26.47, 21.92, 17.94, 14.44 | -20.02, 33.38, 27.43, 22.95, 18.50, 14.77 |
+| errors of the integral run (ps) | -0.01, -0.34, -1.44, -2.39, -3.19, -3.91 | -0.04, -1.63, -2.91, -4.14, -5.20, -6.26 | -0.02, -1.09, -1.78, -1.65, -2.11, -2.47 |
+| drift of the unstimulated run (`hold_drift`, ps a compare) | -0.137 | -0.283 | -0.176 |
+| phase step; with the proportional gain at 0, 0.5, 2 times (%) | 0.5; 99.9, 45.8, 63.5 | 2.7; 100.0, 44.3, 67.5 | 4.7; 100.0, 49.7, 64.7 |
+| integral step; with the proportional gain at 0, 0.5, 2 times (%) | 33.8; 110.7, 7.4, 85.9 | 33.9; 118.9, 32.0, 130.0 | 11.7; 103.6, 32.9, 59.4 |
+| PFD zero in the loop, code switching after the reference edge | -0.97 ps, 19.8 ps | -1.65 ps, 20.1 ps | -0.53 ps, 19.1 ps |
+| jump, measured less model: mean and largest (ps) | +0.024, 0.100 | -0.102, 0.207 | -0.085, 0.210 |
+| period term, measured less model: mean and largest (ps) | +0.013, 0.057 | -0.033, 0.070 | -0.027, 0.060 |
+| divider delay change, measured less model (0): mean and largest (ps) | -0.002, 0.046 | -0.004, 0.042 | -0.002, 0.035 |
+| dnp's phase in the unstimulated run, predicted, gap | 0.665, 0.664, +0.001 | 0.937, 0.924, +0.013 | 0.487, 0.490, -0.003 |
+| count errors, sign errors in 5 judged cycles | 0, 0 | 0, 0 | 0, 0 |
+| spur, power of every transistor block | -48.9 dBc, 1.77 mW | -55.0 dBc, 1.47 mW | -59.5 dBc, 2.10 mW |
+| settling run: first error, settling time, phase and frequency over the last 100 ns | 300 ps, 87.7 ns, 4.14 ps, 33.9 ppm | 339 ps, 123.7 ns, 4.62 ps, 32.8 ppm | 287 ps, 91.7 ns, 2.92 ps, 32.4 ppm |
+
+The split shows where the model misses: the period term, which the model takes from the ring before
+the first compare, is within 0.07 ps a compare at every corner, and the divider's delay moves by
+0.05 ps or less. The jump carries the rest: at ss and ff the ring jumps 0.09 to 0.10 ps further a
+compare than the pulse curves give, which is the drift of the unstimulated run, and at tt the first
+compare's code change moves the jump about three times as much as the handover predicts. Those
+misses, a few hundredths of a picosecond against an integral step's correction of about 0.8 ps over
+five compares, set the integral-step figure, which misses 20 % at tt and ss; at tt the model with
+half its proportional gain also scores within 20 % (7.4 %), so that comparison cannot fail there.
+Both stand in `signoff/pending`. The phase step, whose correction is 20 to 30 ps, meets its row at
+every corner.
+
+Between the reference edges, every ring edge of the unstimulated run's five reference periods (95
+periods) stays within 0.66 ps (tt), 0.38 ps (ss) and 0.05 ps (ff) of a straight line through that
+period's edges, the pulse's own jump included, and single ring periods run from 199.24 to 200.10 ps
+(tt), so the ring does not saw inside the cycle (waveforms of the CI run, transistors, read after
+the run).
+
+The settling run tracks at KI = 2, a quarter unit a step (about 100 ppm at ss), while the product
+tracks at KI = 10, so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
+cycle in its last 100 ns. The row is met at every corner; the margin stands in `signoff/pending` as
+`settle-ki`.
+
+![Lock transient at tt](lock_tt.png)
+
+Settling run at tt from the `loop` bench of the CI run whose figures commit cbe2545 records (mixed, logic
+co-simulated with KI = 2): phase error at each reference edge and the integral code.
+
+## The logic bench
+
+The logic bench runs 34 cases of `coctick_ctrl` in Icarus around the per-cycle plant on the nominal
+tables, and the reset test, which counts output bits unknown after reset. Every case passes in the
+CI run (RTL around the plant on the nominal tables):
+
+| cases | what they check | CI run |
+|---|---|---|
+| `cold_start_n16` to `cold_start_n24` | search, check, trim and acquire from reset at every N | locked in 2.20 to 2.38 us |
+| `group_crossing_*` (11 cases) | targets at each drive group's ends and in the overlaps of adjacent groups | locked in 2.16 to 2.52 us |
+| `band_step_sweep_slowest`, `band_step_sweep_fastest` | 32 targets at each end of the bands in use, across one acquire band step | every lock code within 8 to 56; worst lock 2.52 us |
+| `band_fail`, `trim_fail` | a target beyond the fastest band; a gain the trim cannot reach | band_fail set and stopped; trim_fail set, locked at ptrim 31 |
+| `trim_gain_0.10`, `trim_gain_0.45` | untrimmed K_dn of 0.10 and 0.45 against 0.21 | trimmed K_dn 0.197 and 0.190 |
+| `long_lock_0.0` to `long_lock_0.5`, `long_lock_noise` | lock held over 10000 cycles at lock codes off the unit grid, and 50000 cycles with the budgeted noise | worst error 4.32 ps with noise; no slew recovery |
+| `phase_steps` | reference phase steps in track | settled within 12 cycles |
+| `frequency_step`, `frequency_step_within_reach` | a step of 1.92 % against the integral's reach of 0.96 %, and one of 0.48 % | lol after 315 cycles; recovery after 251 cycles, within 20 ps after 280 |
+| `lock_flag_truth` | the flag against true lock | true lock at 2.27 us, flag at 3.78 us, worst error while flagged 4.20 ps |
+| `hold`, `reset_mid_search`, `bypass_track` | hold freezes the integral; a reset in search; a bypass start with a 5-unit preset error | passed; locked in 0.19 us |
+
+The slew bound sits between what lock and slewing give: the largest net sign count over any 256
+cycles in lock is 52 without noise and 90 with the budgeted noise (116 with twice that), in design
+runs of the logic around the per-cycle plant in the logic bench's set-up, while a frequency error
+beyond the integral's reach gives 256; REACQUIRE takes 160.
+
+TODO(lead): the logic bench's cases and figures after the changes to NDIV, the lock rule, lol, the acquire band step and band_fail, from the next CI run.
+
+## Static phase under mismatch
+
+The `spe` bench holds the static phase error under threshold mismatch (15 mV sigma on a minimum
+device, one fin at minimum length, scaled with the root of the device's area) over 32 named seeds at
+tt. It runs the whole divider edge path under mismatch, refbuf, pfd, bbpd, div2 and divm, with the
+same load model on ref_clk and div_clk as every other bench. For each seed it sweeps the divider
+edge against the reference edge around the flip, in decks side by side, each with a mismatch-free
+copy, and reads where `early` flips and where the UP and DN windows balance;
+`offset_3sigma_ps` is |mean| + 3 sigma of the flips. It prints its lock point beside the loop
+bench's PFD zero in the loop.
+
+In the CI run the bench held refbuf, pfd, bbpd and divm's output stage under mismatch:
+`offset_3sigma_ps` 3.867 ps (mean -0.652 ps, sigma 1.072 ps, 32 seeds) against 6 ps, and the window
+balance 4.69 ps (mean -0.176 ps, sigma 1.505 ps; transistors).
+TODO(lead): the spe bench's figures over the whole divider edge path, its lock point beside the loop's PFD zero at tt, and the static_phase row, from the mismatch bench's runs or the next CI run.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project; its first lines say that it is
+a deliberate test bug.
+
+| fault | slip | caught by | runs |
+|---|---|---|---|
+| `lol_reset` | the loss-of-lock flag left out of the reset branch | `logic_reset` (logic bench) | every CI run; caught in the CI run |
+| `prop_up_plate` | the UP unit's plate capacitor entered as 0.115 fF a weight in place of 1.15 fF | `bandwidth` (model bench) | with `--release` only |
+| `pfd_div_buffer` | the pull-down of the PFD's divider clock inverter entered with one fin in place of two | `static_phase` (spe bench) | with `--release` only |
+
+The trim holds DN, so it cannot see a weak UP side. Each catch of `prop_up_plate` reruns the model
+bench at three corners, about 20 minutes on 8 cores with nothing else running, so the fault runs
+with `--release` only, and signoff's own check of it has not run. One design run of the patch at tt
+gave a bandwidth of 5.31 MHz and a peaking of 2.18 dB against limits of 6 MHz and 2 dB (model on
+transistor fits), its bandwidth taken small-signal, not from the loop as it runs as the row takes
+it. The bandwidth row misses at ss and ff without the patch, so a catch by that row shows nothing
+until the row is met.
+
+With the `pfd_div_buffer` patch on a copy, the spe bench at tt reads `offset_3sigma_ps` 8.05 ps
+(mean -4.68 ps, sigma 1.12 ps over 32 seeds; transistors, one design run on the drawn divider, with
+divm's output stage under mismatch), against 3.867 ps without it (CI run) and the specification's
+6 ps. Each catch reruns the spe bench, about 15 CPU minutes, so it also runs with `--release` only.
+TODO(lead): the `pfd_div_buffer` patch's figure on the spe bench over the whole divider edge path.
+
+A slip in a scratch copy of the loop bench, starting the unstimulated hold run at the fitted code
+instead of the loop's own lock code, drifts -0.894 ps a compare on the tt tables of the CI run and
+fails `hold_drift` (transistors, one design run).
+
+## Doubled wire loads
+
+`make wire2x` runs every row bench with `wscale = 2` at every corner of its rows
+(`coctick/wire2x.py`) and tables each row's margin as drawn and with wires doubled; `WIRE2X_DRAWN`
+names the sign-off run whose `values.csv` gives the values as drawn. The table below comes from one
+such run outside CI on the circuits of commit 1fab08a, against the values of the clean-clone CI run
+of that commit (the same values as the CI run of cfe6f4f); its `dco` points at tt and ff ran with a
+pulse-sweep margin of 0.05 of a period and without the wrapped-phase plan, neither of which a row
+reads. Margin is the distance inside the limit, positive when met, at the worst point (transistors;
+the model rows are the model on transistor fits):
+
+| row | limit | value, wires as drawn | value, wires doubled | margin as drawn | margin doubled | margin moved | status |
+|---|---|---|---|---|---|---|---|
+| tr_judged | >= 4 cycles | 5 (tt 25 C) | 5 (tt 25 C) | +1 | +1 | +0 | met with wires doubled |
+| hold_drift | -0.3 to 0.3 ps | -0.2835 (ss 105 C) | -0.386 (ss 105 C) | +0.01653 | -0.08595 | -0.1025 | missed with wires doubled |
+| phase_step_can_fail | >= 20 % | 44.33 (ss 105 C) | 43.85 (tt 25 C) | +24.33 | +23.85 | -0.4807 | met with wires doubled |
+| int_step_can_fail | >= 20 % | 7.441 (tt 25 C) | 27.88 (tt 25 C) | -12.56 | +7.877 | +20.44 | met with wires doubled |
+| ki_register | >= 0 gains | 0 (ss 105 C) | missing | +0 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| range_low | <= 4 GHz | 3.219 (ff -40 C) | 3.166 (ff -40 C) | +0.7812 | +0.834 | +0.05278 | met with wires doubled |
+| range_high | >= 6 GHz | 6.827 (ss 105 C) | 6.687 (ss 105 C) | +0.8275 | +0.6865 | -0.1409 | met with wires doubled |
+| band_overlap | >= 20 % | 31.49 (ss 105 C) | 16.32 (ff 105 C) | +11.49 | -3.677 | -15.17 | missed with wires doubled |
+| int_unit | <= 0.05 % | 0.04053 (ss -40 C) | 0.03696 (ss -40 C) | +0.009468 | +0.01304 | +0.003571 | met with wires doubled |
+| div_fastest | <= 0 edges | 0 (tt -40 C) | 0 (tt -40 C) | +0 | +0 | +0 | met with wires doubled |
+| bandwidth | 6 to 14 MHz | 20.3 (ff -40 C) | missing | -6.3 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| peaking | <= 2 dB | 1.177 (ss 105 C) | missing | +0.8227 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| jitter | <= 4 ps | 1.117 (ss 105 C) | missing | +2.883 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| jitter_stretch (stretch) | <= 3 ps | 1.117 (ss 105 C) | missing | +1.883 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| lock_time | <= 3 us | 2.44 (ss 105 C) | missing | +0.56 | missing | missing | not run to a value: the model bench failed with doubled wires at tt and ff (below) |
+| lock_phase_typ | <= 20 ps | 4.142 (tt 25 C) | 3.196 (tt 25 C) | +15.86 | +16.8 | +0.9462 | met with wires doubled |
+| lock_freq_typ | <= 100 ppm | 33.87 (tt 25 C) | 3.167 (tt 25 C) | +66.13 | +96.83 | +30.7 | met with wires doubled |
+| lock_phase | <= 20 ps | 4.619 (ss 105 C) | 4.752 (ss 105 C) | +15.38 | +15.25 | -0.133 | met with wires doubled |
+| lock_freq | <= 100 ppm | 33.87 (tt 25 C) | 89.72 (ss 105 C) | +66.13 | +10.28 | -55.85 | met with wires doubled |
+| tr_count | <= 0 cycles | 0 (tt 25 C) | 0 (tt 25 C) | +0 | +0 | +0 | met with wires doubled |
+| tr_sign | <= 0 cycles | 0 (tt 25 C) | 0 (tt 25 C) | +0 | +0 | +0 | met with wires doubled |
+| ref_spur | <= -35 dBc | -48.87 (tt 25 C) | -57.78 (tt 25 C) | +13.87 | +22.78 | +8.908 | met with wires doubled |
+| power | <= 20 mW | 1.771 (tt 25 C) | 1.783 (tt 25 C) | +18.23 | +18.22 | -0.01139 | met with wires doubled |
+| model_phase_step | <= 20 % | 4.652 (ff -40 C) | 4.435 (ff -40 C) | +15.35 | +15.57 | +0.2172 | met with wires doubled |
+| model_int_step | <= 20 % | 33.91 (ss 105 C) | 43.28 (tt 25 C) | -13.91 | -23.28 | -9.373 | missed with wires doubled |
+| static_phase | <= 6 ps | 3.867 (tt 25 C) | 5.218 (tt 25 C) | +2.133 | +0.7816 | -1.351 | met with wires doubled |
+| range_high_wire2x (stretch) | >= 6 GHz | 6.827 (ss 105 C) | 6.687 (ss 105 C) | +0.8275 | +0.6865 | -0.1409 | met with wires doubled |
+| range_low_wire2x (stretch) | <= 4 GHz | 1.188 (ss 105 C) | 1.164 (ss 105 C) | +2.812 | +2.836 | +0.02412 | met with wires doubled |
+| band_overlap_wire2x (stretch) | >= 20 % | 31.49 (ss 105 C) | 18.92 (ss 105 C) | +11.49 | -1.082 | -12.58 | missed with wires doubled |
+
+Not met or not run with doubled wires:
+- The `model` bench fails at tt and ff, so the model rows hold only ss (bandwidth 5.71 MHz,
+  peaking 0.91 dB, jitter 1.13 ps, lock time 2.50 us, `ki_register` margin 1). At tt the logic's
+  cold start chooses band 139 for N = 16, whose own measured line needs integral code -7.9; at ff
+  the block-noise divider deck's time step collapses at its 2 ps step.
+- band_overlap reads 16.3 % at ff, 105 C and 18.9 % at ss, 105 C (`overlap-wire2x` in
+  `signoff/pending`).
+- hold_drift reads -0.386 ps a compare at ss, over its 0.3 ps, and model_int_step 43.3 % at tt
+  (5.7 % at ss and ff); lock_freq reads 89.7 ppm at ss, inside 100 ppm (`settle-ki`).
+
+## Crossings
+
+Each block's design bench ran once, outside CI, at four crossings of process, temperature, supply
+and passives (`signoff sim` with `--corner` and `--at`, transistors): A is ss at -40 C; B is ff at
+105 C and 0.665 V; C is ss with cscale = rscale = 0.8; D is ff with cscale = rscale = 1.2. Every
+block works at every crossing. tt figures are given for comparison where they were run.
+
+| bench, figures | A | B | C | D |
+|---|---|---|---|---|
+| refbuf_check: delay, edge (ps), power (uW); tt 17.7, 9.6 | 21.6, 12.8, 1.25 | 16.4, 8.1, 1.10 | 21.3, 12.2, 0.99 | 14.9, 7.5, 1.67 |
+| pfd_check: reset overlap (ps), every flag 1 | 52.6 | 39.7 | 53.6 | 33.7 |
+| pfd_check: width error range (ps) | -0.09 to 0.32 | -0.29 to 0.36 | -0.16 to 0.43 | -0.21 to 0.19 |
+| bbpd_check: clock to early (ps), offset -0.01 ps and every flag 1 | 59.6 | 38.3 | 54.1 | 36.3 |
+| outbuf_check: duty at 4, 5, 6 GHz (%), edge (ps) | 50.5, 50.6, 50.8, 32.4 | 50.3, 50.4, 50.5, 17.2 | 50.2, 50.2, 50.2, 28.0 | 50.8, 51.0, 51.2, 17.7 |
+| div_check: errors, delay (ps) | 0, 93.6 | 0, 67.8 | 0, 92.7 | 0, 58.6 |
+| dco_check: frequency at band 96 (GHz), power (mW); tt 5.10 | 3.41, 1.07 | 6.30, 1.62 | 4.12, 0.98 | 6.51, 2.56 |
+
+`outbuf_check` starts from zero volts, which it needs for an operating point at ss, -40 C, and
+`dco_check` counts ring rises over 4.6 ns, long enough for the slow ring at ss; the outbuf figure at
+A and the dco_check figures at A and C come from copies of the decks with those two settings. The
+`div_check` figures are of a divider output stage of 1 and 3 fins; the drawn stage adds one fin
+pair of load to the count loop's `sd` node, which the `dco` bench's divider cases cover at every
+corner in CI.
+
+## Simulator speed
+
+The times below were read on this project's 8-core machine, one ngspice thread a run. They set the
+form of the loop check and of CI. Every bench prints `ngspice_runs` and `ngspice_cpu_min`, the CPU
+time of the ngspice runs it made itself; no bench reads another bench's runs.
+
+The CI run took 2214 s (36.9 minutes), of which the sign-off took 2154 s, and 255 ngspice CPU
+minutes, within the 300 that the CI budget allows:
+
+| bench | points | ngspice CPU time in the CI run (min) |
+|---|---|---|
+| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 14.3, 13.7, 13.7, 13.2, 15.3, 15.0 |
+| `dco` | ss 105 C, wires doubled (scan and table) | 3.8 |
+| `model` | tt, ss, ff | 12.6, 12.1, 13.4 |
+| `loop` | tt, ss, ff | 39.3, 31.1, 49.8 |
+| `spe` | tt | 7.7 |
+| all | | 255.1 |
+
+signoff runs eight benches at a time in the order of the specification's rows, so the `loop` benches
+start once the `dco` points end; the `loop` bench at ff ends last. CI is CPU-bound, so a machine
+with fewer cores takes about 255 CPU minutes over its cores.
+
+| run | simulated | ngspice CPU time at tt in the CI run | rate |
+|---|---|---|---|
+| `loop` fits at N = 20: groups, sampler, divider, trim band, pulse curve | 11 decks | 233 s | |
+| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 246 s | |
+| all-transistor pre-run, to the first divider edge | 6.55 ns | 126 s | 3.1 ns a minute |
+| all-transistor hold runs, three side by side | 26.5 ns each | 580 to 587 s | 2.7 ns a minute |
+
+Each hold run's length is set by its figures: the release on reference edge 1 (brought forward to
+2 ns), the first divider edge about 4.3 ns later, and six compares, the least that judges five
+compares after the integral step acts; the phase and integral scores need four or more.
+
+The time-step setting of the loop runs and of the fits that feed them comes from a comparison on
+the all-transistor deck at tt over 6 ns, ring free-running, band 128, integral 32, ptrim 16 (design
+runs; wall times are noisy because the machine was loaded, the iteration counts are not):
+
+| setting | wall | steps accepted, rejected | iterations | ring period against a 1 ps step |
+|---|---|---|---|---|
+| 1 ps, abstol 1e-13, chgtol 1e-18 | 236 s | 6323, 281 | 19984 | reference |
+| 2 ps, abstol 1e-13, chgtol 1e-18 | 169 s | 3562, 548 | 12918 | +164 ppm |
+| 4 ps, abstol 1e-13, chgtol 1e-18 (chosen) | 155 s | 2770, 919 | 12121 | +405 ppm |
+| 4 ps, abstol 1e-13, chgtol 1e-16 | 96 s | 1738, 219 | 7165 | +926 ppm |
+| 4 ps, abstol 1e-12, chgtol 1e-15 | 59 s | 1555, 55 | 5777 | +916 ppm |
+| 6 ps, abstol 1e-12, chgtol 1e-15 | 102 s | 1102, 75 | 4584 | +2100 ppm |
+
+Looser settings stop the all-transistor run in design runs: chgtol 1e-16 at ff at its first compare
+(10.45 ns), and Gear integration with ngspice's default tolerances at ff (8.10 ns). So the loop runs
+and the fits that set their codes keep abstol 1e-13 and chgtol 1e-18 (see The loop model for the
+group runs). XSPICE devices cut ngspice's time-step tolerance `trtol` from 7 to 1, which makes the
+co-simulated runs 2.2 times slower; the loop decks set `xtrtol=7` to keep the analog tolerance.
+
+The DCO bench's settings come from a comparison on the DCO alone at tt (band 94, integral 32,
+ptrim 16, idle ring over 3.8 ns; design runs, two to five side by side, so the wall times are
+rough):
+
+| setting | wall | ring period against a 1 ps step |
+|---|---|---|
+| trapezoidal, abstol 1e-13, chgtol 1e-18, 1 ps | 115 s | reference (193.50 ps) |
+| trapezoidal, abstol 1e-13, chgtol 1e-18, 4 ps (the loop setting) | 66 s | +578 ppm |
+| trapezoidal, default tolerances, 4 ps | 28 s | +1270 ppm |
+| trapezoidal, default tolerances, 6 ps (band table) | 28 s | +2960 ppm |
+| Gear, default tolerances, 2 ps | 76 s | +1210 ppm |
+| Gear, default tolerances, 3 ps | 54 s | +2750 ppm |
+| Gear, default tolerances, 4 ps (divider runs) | 30 s | +4830 ppm |
+| trapezoidal with xmu = 0.4, loop tolerances, 4 ps | 70 s | -7300 ppm |
+
+An all-transistor settle from 250 ps of phase error needs about 15 cycles to settle and 25 more to
+judge, about 160 ns or over an hour a corner, which is more than the 30 minutes a corner that the
+specification allows. The two-run form therefore stands: the settling run gives the lock figures,
+and the all-transistor hold runs give count, sign, spur, power and the model comparisons.
