@@ -232,20 +232,44 @@ ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fa
 Each rule of the control logic has a test case that guards it. A planted slip is a patch that breaks
 one rule on a copy of the project; the guarding case must fail with it and pass without it.
 
-TODO(lead): fill the patch, guarding case and result of each rule from the runs on the patched copies.
+`make slips` applies each patch in `tests/slips/` to a copy of `rtl/` and `tests/` under `build/slips/`, runs
+its guarding cases there (logic bench, Icarus around the per-cycle plant on the nominal tables; the KI
+slip in the build that accepts every gain) and tables the result. It is not part of CI. The table
+below is its run on commit b206e3c: every slip made its guarding case fail.
 
 | rule | patch | guarding case | result |
 |---|---|---|---|
-| NDIV refuses M outside 8 to 12 | TODO | TODO | TODO |
-| `m` loads from NDIV only at a start; a new ratio clears lock | TODO | TODO | TODO |
-| lock's integral-move bound scales with the track gain | TODO | TODO | TODO |
-| lol holds until a start or a write of one to STATUS bit 5 | TODO | TODO | TODO |
-| a rail with no band step left sets band_fail | TODO | TODO | TODO |
-| a search ending at band 0 checks its slow side at code 43 | TODO | TODO | TODO |
-| the acquire band step moves the integral by its stored worth | TODO | TODO | TODO |
-| the lock flag clears on a slew; leaving hold opens a fresh window | TODO | TODO | TODO |
-| KI refuses every gain but 10 | the refusal taken out | `coctick_regs_tb` | fails with the patch (one design run) |
-| lol is reset | `tests/faults/lol_reset.patch` | reset test (`logic_reset` row) | caught, signoff fault check of the CI run of commit cfe6f4f |
+| a search that ends at band 0 checks its slow side at code 43 | `band0_fast_only` | `band0_slow_side` | failed: `band0_slow_side` |
+| band_fail stays set over an automatic restart until software starts again | `band_fail_auto_clear` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` |
+| every single band step moves in frequency order, crossing a group end at the entry code | `code_order` | `group_end_step` | failed: `group_end_step` (6 variants) |
+| GROUP_ENTRY field d serves the crossing between groups d and d + 1 | `entry_fields_swapped` | `group_end_step` | failed: `group_end_step` (2 variants) |
+| GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB reset to the fitted typical corner | `entry_resets_old` | `entry_resets` | failed: `entry_resets` |
+| acquire on a rail with no band step left sets band_fail after one dwell and stops | `give_up_never` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` (3 variants) |
+| a give-up on a rail restarts the loop under auto-relock | `give_up_no_relock` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` |
+| a step taken in hold reaches acquire's gain within one window of run | `hold_whole_window` | `hold_step` | failed: `hold_step` |
+| lock is judged only at a track gain of 4 or more | `lock_any_gain` | `track_gain_lock` | failed: `track_gain_lock` |
+| lol stays set over an automatic restart | `lol_auto_clear` | `lol_sticky` | failed: `lol_sticky` |
+| lol stays armed from lock through the slew recovery that clears the flag | `lol_lock_only` | `frequency_step`, `frequency_step_flag` | failed: `frequency_step`, `frequency_step_flag` (3 variants) |
+| lol is cleared by a write of one to its STATUS bit | `lol_no_w1c` | `lol_sticky` | failed: `lol_sticky` |
+| the lock rule's integral-move bound scales with the track gain | `move_bound_fixed` | `move_bound` | failed: `move_bound` |
+| NDIV outside M = 8 to 12 answers with pslverr and keeps the old value | `ndiv_range` | `ratio_write` | failed: `ratio_write` (9 variants) |
+| m is loaded from NDIV only at a start, while div_rst is asserted | `ratio_at_once` | `ratio_write` | failed: `ratio_write` (9 variants) |
+| in hold a new ratio leaves the flag clear until software starts again | `ratio_hold_restart` | `ratio_write` | failed: `ratio_write` |
+| lock requires m equal to NDIV, so a new ratio clears lock at once | `ratio_lock` | `ratio_write` | failed: `ratio_write` (2 variants) |
+| a new ratio restarts the loop under auto-relock in run mode | `ratio_no_relock` | `ratio_write` | failed: `ratio_write` |
+| m is loaded from NDIV only at a start, while div_rst is asserted | `ratio_start_edge` | `ratio_write` | failed: `ratio_write` (7 variants) |
+| the lock flag clears when the loop slews | `slew_keeps_lock` | `frequency_step_flag`, `frequency_step_within_reach` | failed: `frequency_step_within_reach`; `frequency_step_flag` passed |
+| the slew is judged on the running sign count every cycle, not only at a window end | `slew_window_end` | `frequency_step_flag` | failed: `frequency_step_flag` (2 variants) |
+| acquire takes its band step at most once | `step_not_once` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` (2 variants) |
+| an acquire band step moves the integral by the step's stored worth, not back to 32 | `step_to_middle` | `acquire_step_worth`, `group_end_step` | failed: `group_end_step` (6 variants), `acquire_step_worth` (2 variants) |
+| the integral moves down by the worth on a step to a slower band and up on a step to a faster one | `step_worth_sign` | `acquire_step_worth` | failed: `acquire_step_worth` (2 variants) |
+| KI refuses every gain but 10 | the refusal taken out (a copy, by hand) | `coctick_regs_tb` | failed (one run in an earlier change, not repeated on this one) |
+| lol resets | `tests/faults/lol_reset.patch` | reset test (`logic_reset` row) | caught by the sign-off's fault check in CI |
+
+With `slew_keeps_lock`, `frequency_step_flag` still passes: a slew past the integral's reach rails
+the integral and lol clears the flag within one window anyway, so `frequency_step_within_reach` is
+the case that guards the rule. One part of a rule has no slip of its own: that the lock flag is judged afresh after a slew. No case
+of the per-cycle plant shows it apart from the clearing itself.
 
 ## Open items
 

@@ -291,3 +291,28 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: in the CI run before this change the `dco` bench reran its divider decks at falling Gear steps after collapsed time steps, three to five times a point; design runs of this change placed the collapse exactly at the first div16 edge at tt, ss and ff at -40 C, with trapezoidal and with Gear steps.
 - Cause: the logic-load inverters on div16 and div24 drove outputs with no capacitance at all; ngspice named band7 in its message, which was a wrong lead.
 - Fix: a 1 fF wire load on each of those outputs, Gear from the start for the counting decks, and one fall-back at half the step that says when it fires; none fired in the design runs or the CI run of this change.
+
+## Acquire could not step faster across a group end
+- Symptom: on the nominal tables a faster acquire band step from code 0 of a drive group never reached a lock code past the fast rail, so the crossing failed every time; on the fitted tt tables the 1-2 pair reached about 1.5 units past the rail (logic bench set-up and the tables, design runs).
+- Cause: each group entry was the first code at or past the group end's frequency, so a step across the end was worth anything from 0 to a whole capacitor code of the neighbouring group; a step worth almost nothing leaves the target beyond the rail.
+- Fix: each entry is the neighbouring group's code nearest in frequency to one more capacitor step past the end, so every step is worth about one band LSB (16.5 to 47.9 units on the fitted corners against a BAND_LSB of 33 to 37), and the integral moves by BAND_LSB on every step. The faster entries moved by one code at every corner; the logic bench's six crossings lock with the table's own entries.
+
+## A start moved the transistor runs' release
+- Symptom: with `m` loaded one edge after a start, inside the cycles that hold `div_rst`, a start released the divider one reference edge later, on edge 2, where the `loop` bench's decks expect edge 1 (read from the logic, before any run).
+- Cause: the co-simulation wrapper took the start itself on reference edge 0.
+- Fix: the wrapper takes the start on one more boot pulse before the reference starts, so `m` loads on edge 0 and the release stays on edge 1; the `loop` bench at tt then ran every row (design run).
+
+## Lock bound of an eighth blocked lock in noise
+- Symptom: with the lock rule's integral-move bound at an eighth of the most the gain in use can move the integral in a window, only 2 % of locked windows passed in the logic bench's noise case, and a quarter blocked lock in the Icarus ring model, whose windows moved up to 95 steps at g = 10 (design runs).
+- Cause: in lock with the budgeted noise the integral moves by up to 85 steps of 2^-10 in a window, more than an eighth (32 steps) and close to a quarter (64).
+- Fix: the bound is half the most the gain can move (128 steps at g = 10, 8 units at g = 4); the `move_bound` case shows a 229-step swing never sets lock and a 64-step swing does.
+
+## Sampler fit failed at ss with the divider's own stage
+- Symptom: once the fits' sampler deck drove div_clk through the divider's output stage instead of a copy of the reference buffer, the ss fit found no flip in its sweep (design run).
+- Cause: the two drivers' delays differ by -1 to +13 ps over the corners, more than the sweep's span around its nominal centre.
+- Fix: a 3-cycle deck first finds the skew that centres the sweep. At tt the fitted PFD zero moved from +0.08 to -0.64 ps and the sampler offset from +0.11 to -0.76 ps, nearer the -0.97 ps zero that earlier all-transistor loop runs measured at tt.
+
+## A zero divider ratio hung the plant
+- Symptom: a planted slip that let `m` reach 0 grew one Icarus process to 20 GB before it was stopped (slip run, design run).
+- Cause: the per-cycle plant's divider loops for ever at one time when `m` is 0.
+- Fix: the cocotb bench stops on a ratio outside 8 to 12 before the plant runs it.
