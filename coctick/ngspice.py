@@ -1,7 +1,9 @@
 """ngspice runs for the command benches"""
 
+import fcntl
 import math
 import os
+import random
 import re
 import subprocess
 import sys
@@ -29,6 +31,48 @@ class SimulationError(RuntimeError):
     """ngspice did not finish, or printed an error."""
 
 
+# Machine-wide slots for ngspice runs
+# signoff runs eight benches at once and each runs its decks side by side, so without a cap about 37
+# runs shared the 8 cores and every deck's CPU time grew by up to 40 % (the same scan deck took 19, 21
+# and 26 s of CPU in three CI runs). A run waits for a free slot before its time-out starts.
+SLOT_FOLDER = Path(__file__).resolve().parents[1] / "build" / "ngspice_slots"
+SLOT_WAIT = 0.2
+
+
+def slot_count():
+    """Runs allowed at once on this machine: COCTICK_NGSPICE_SLOTS, else one a core."""
+    word = os.environ.get("COCTICK_NGSPICE_SLOTS", str(os.cpu_count() or 1))
+    try:
+        count = int(word)
+    except ValueError:
+        raise SimulationError(f"COCTICK_NGSPICE_SLOTS is {word!r}, not a whole number") from None
+    if count < 1:
+        raise SimulationError(f"COCTICK_NGSPICE_SLOTS is {count}; at least one run must be allowed")
+    return count
+
+
+def take_slot(count):
+    """An open, locked slot file: one of count, shared by every process of the machine."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    while True:
+        # Try the slots from a random one, so no waiting run is always last
+        first = random.randrange(count)
+        for offset in range(count):
+            handle = open(SLOT_FOLDER / f"slot{(first + offset) % count}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(SLOT_WAIT)
+
+
+def give_slot(handle):
+    """Release a slot taken by take_slot."""
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
 def header_lines():
     """The corner's model and parameter lines and the cells, as signoff hands them to a command bench."""
     lines = []
@@ -52,11 +96,15 @@ def run_deck(body, folder, name, minutes):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join([f"* {name}", *header_lines(), body, ".end", ""]))
-    began = time.monotonic()
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                   stdout=output, stderr=subprocess.STDOUT)
-        returncode, cpu = wait_with_usage(process, began + minutes * 60)
+    slot = take_slot(slot_count())
+    try:
+        began = time.monotonic()
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                       stdout=output, stderr=subprocess.STDOUT)
+            returncode, cpu = wait_with_usage(process, began + minutes * 60)
+    finally:
+        give_slot(slot)
     if returncode is None:
         raise SimulationError(f"{deck} ran longer than {minutes} minutes")
     record_usage(name, time.monotonic() - began, cpu)

@@ -322,9 +322,9 @@ status comes from the runs named in each row.
        peaking misses.
      - ``model`` bench, every corner: every N and level printed; ``ki_register`` row;
        ``tests/rtl/coctick_regs_tb.sv``.
-     - Built. ``model`` bench, CI run of this change: bandwidth 13.30 MHz at tt (met), 5.83 at ss and
-       22.57 at ff (listed); peaking 0.48, 1.18 and 0.34 dB at KI = 10 (met); ``ki_register`` margin
-       2, 0, 2.
+     - Built. ``model`` bench, CI run of commit f08b9f6: bandwidth 5.33, 4.45 and 21.99 MHz at tt,
+       ss and ff (listed); peaking 1.28, 1.30 and 0.54 dB at KI = 10 (met); ``ki_register`` margin
+       0, 0, 2.
    * - R26
      - The model comparisons were judged on the compare that carries the stimulus (a model with no
        proportional path scored 4.9 % against 3.6 %) and charged every per-cycle model error to
@@ -338,12 +338,12 @@ status comes from the runs named in each row.
        ``*_gain0``, ``*_gain_half`` and ``*_gain2`` scores, the project's rows ``hold_drift``,
        ``phase_step_can_fail`` and ``int_step_can_fail``, and each compare's error change split into
        jump, period and divider delay against the model.
-     - Built. CI run of this change: phase step 0.5, 2.7 and 4.7 % at tt, ss and ff (met), with the
-       scaled models at 44 % or more; integral step 33.8 and 33.9 % at tt and ss (listed) and 11.7 %
-       at ff; at tt the half-gain model scores 7.4 %, so that comparison cannot fail there (listed as
-       ``int_step_can_fail``); drift 0.14 to 0.28 ps a compare (met), and -0.894 ps at tt with the
-       runs started at the fitted code by a deliberate slip in a scratch copy (the row fails). Three attempts at the integral
-       step are in the design failures list and ``signoff/pending``.
+     - Built. CI run of commit f08b9f6: phase step 1.8, 2.4 and 4.6 % at tt, ss and ff (met), with
+       the scaled models at 44 % or more; integral step 15.1 % at tt and 1.3 % at ff (met) and
+       36.4 % at ss (listed); the scaled models score 27 % or more on it (met); drift 0.03 to 0.04 ps
+       a compare (met), and -0.894 ps at tt with the runs started at the fitted code by a deliberate
+       slip in a scratch copy on an earlier run's tables (the row fails). Three attempts at the
+       integral step are in the design failures list and ``signoff/pending``.
    * - R27
      - The fits' pulses landed at 0, 1/12, 1/6 and 1/4 of a period from wherever the ring started,
        while in lock every window lands at one phase.
@@ -363,6 +363,87 @@ status comes from the runs named in each row.
        (``tests/test_ngspice.py`` runs one deck in two folders and counts two runs); CI time.
      - Built. No bench reads another's runs; the CI run's ngspice CPU time and wall time are in the
        README's simulator-speed section.
+   * - R29
+     - NDIV took any value and applied it at once: a start locked at N = 26 or 14 with STATUS
+       healthy, and a write in lock reached the running divider while the flag stayed set.
+     - major
+     - NDIV refuses M outside 8 to 12 with pslverr and keeps the old value; ``m`` loads from
+       NDIV only on a start, inside the cycles that hold ``div_rst``; lock requires ``m`` equal to
+       NDIV, so a new ratio clears the flag at once and restarts under auto-relock in run mode.
+     - Logic bench ``ratio_write`` in nine states (IDLE, search, check, trim, acquire, track,
+       track with auto-relock, hold, stop); slips ``ndiv_range``, ``ratio_at_once``,
+       ``ratio_start_edge``, ``ratio_lock``, ``ratio_no_relock``, ``ratio_hold_restart``.
+     - Built. CI run of commit f08b9f6: every state refused 0 to 7 and 13 to 15, ``m`` changed
+       once and only under ``div_rst``, the flag cleared on the write; each slip made
+       ``ratio_write`` fail (``make slips``, commit b206e3c).
+   * - R30
+     - Acquire could wait on a rail for ever with no flag, and a search that ended at band 0
+       never checked its slow side.
+     - major
+     - A rail held for one dwell with no band step left, or none that way, sets ``band_fail``
+       and stops, or restarts under auto-relock; a band-0 result is checked at code 43 before
+       code 8. Group entries land one capacitor step past the group end, so every step is worth
+       about one band LSB.
+     - Logic bench ``acquire_rail_gives_up`` (entry one code off, the same with auto-relock, band
+       0), ``band0_slow_side``, ``group_end_step``; slips ``give_up_never``,
+       ``give_up_no_relock``, ``band_fail_auto_clear``, ``band0_fast_only``.
+     - Built. CI run of commit f08b9f6: STOP after 24 cycles on the rail at a dwell of 24; a
+       band-0 search moved to band 1 and locked; each slip made its case fail.
+   * - R31
+     - Two logic tests passed with the rule they test removed, none crossed a group end, and no
+       bench wrote the entry registers or a corner's fitted entries.
+     - major
+     - Cases at KI = 3 and 4 in one set-up; a forced single step across each group end both
+       ways, the band checked against the entry register; the bench writes GROUP_ENTRY,
+       GROUP_ENTRY_FAST, BAND_LSB and ACQUIRE; the ``model`` bench's cold starts write the
+       corner's fitted entries; every guarded rule has a slip of its own on a copy.
+     - ``make slips`` (24 slips, ``tests/slips``), ``track_gain_lock``, ``group_end_step``,
+       ``entry_resets``; ``model`` bench cold starts.
+     - Built. Every slip made its guarding case fail (commit b206e3c, listed in the README);
+       ``slew_keeps_lock`` fails ``frequency_step_within_reach`` but not
+       ``frequency_step_flag``; the rule that the flag is judged afresh after a slew has no slip
+       of its own.
+   * - R32
+     - The mismatch bench left most of the divider's edge path without mismatch, and each bench
+       loaded ``ref_clk`` and ``div_clk`` differently.
+     - major
+     - Each seed draws refbuf, pfd, bbpd, div2 and divm with ``delvtrand``; the lock point adds
+       the flip, the reference path and the divider path; one load model for both clocks in the
+       spe, fit, noise and loop decks; the bench prints its lock point beside the fits' PFD zero.
+     - ``spe`` bench at tt (the row's corner); design runs at ss and ff.
+     - Built. CI run of commit f08b9f6: ``static_phase`` 4.87 ps (met), gap 0.25 ps (not
+       flagged). Design runs read 6.99 ps at ss and 3.56 ps at ff, not judged by the row. The
+       ``dco`` bench's divider deck keeps its own logic load.
+   * - R34
+     - The lock flag stayed set over a slewing loop for 235 to 299 cycles with the error above
+       20 ps, and the entry registers reset 12 to 27 codes from every fitted corner.
+     - major
+     - The flag clears on REACQUIRE or when the net sign count of the last 225 to 256 cycles
+       reaches 160, judged every cycle; leaving hold opens a fresh window; the entry registers
+       and BAND_LSB reset to the fitted tt corner's values.
+     - Logic bench ``frequency_step_flag`` at 0, 96 and 192 cycles into a window,
+       ``frequency_step_within_reach``, ``hold_step``, ``entry_resets``; ``tests/test_plant.py``
+       compares the reset values with the generator on the fitted tt tables.
+     - Built. CI run of commit f08b9f6: flag cleared 159 to 165 cycles after a step beyond reach,
+       longest flagged run above 20 ps 163 cycles (one window is 256); in hold the flag cleared
+       after 160 cycles and acquire's gain came one cycle after run.
+   * - R38
+     - A write after trim but before lock was in neither lock nor calibration, so the loop locked
+       at the old ratio with NDIV reading the new one.
+     - major
+     - ``m`` loads only at a start and lock requires ``m`` equal to NDIV (as R29).
+     - Logic bench ``ratio_write`` in every state, acquire among them.
+     - Built; as R29.
+   * - R39
+     - Cold start had no margin for the acquire band step it allows.
+     - major
+     - The step moves the integral by BAND_LSB, at most once, and does not restart acquire's
+       gain; the ``model`` bench forces the path at every corner and prints each phase's cycles.
+     - ``model`` bench, every corner: a cold start at N = 20 whose ring steps as trim ends so the
+       chosen band locks 4 units past the bank; ``lock_us`` is the worst of it and every N.
+     - Built. CI run of commit f08b9f6: the forced path took one band step and locked in 2.49,
+       2.59 and 2.67 us at tt, ss and ff (model); start to the end of acquire ran 742, 763 and
+       802 cycles (2.97, 3.05 and 3.21 us), inside the row, which counts true lock.
    * - R35
      - The lock phase moves with N by more than the sixth of a period over which the nodes
        repeat, so one N's curve says nothing of the worst N.
@@ -371,7 +452,7 @@ status comes from the runs named in each row.
        clocked at the ring's edge rate); the quiet run reads N = 20; the ``dco`` bench sweeps the
        phase in steps of 0.05 of a period over N = 16 to 24.
      - ``loop`` bench ``lock_phase_gap``, every corner; ``dco`` bench lock-phase figures.
-     - Built. CI run of this change: gap -0.002 at tt, +0.013 at ss and -0.006 at ff; a tt design run
+     - Built. CI run of commit f08b9f6: gap +0.000 at tt, +0.008 at ss and -0.001 at ff; a tt design run
        read 0.043 before the divider fit took the ring's edge rate.
    * - R36
      - Scored on r(k), the integral step's first compares are mostly the open-loop ramp: a
@@ -381,9 +462,9 @@ status comes from the runs named in each row.
        corner keeps three runs.
      - ``loop`` bench, every corner, with the 0, 0.5 and 2 times scores printed;
        ``tests/test_hold.py`` (known answers at gains 0, 1 and 2, both orders, garbled input).
-     - Built; ``tests/test_hold.py`` passes. CI run of this change: the 0, 0.5 and 2 times scores
-       are printed at every corner; the half-gain score is 7.4 % at tt (listed), 32.0 % at ss and
-       32.9 % at ff.
+     - Built; ``tests/test_hold.py`` passes. CI run of commit f08b9f6: the 0, 0.5 and 2 times
+       scores are printed at every corner; the least of them is 27.1 % at tt, 33.4 % at ss and
+       40.0 % at ff (met).
    * - R37
      - The array's tolerances compounded to K from 0.11 to 0.34, and g = 4 peaked by 11 dB with the
        estimated noise.

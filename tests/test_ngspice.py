@@ -1,5 +1,7 @@
 """Tests of the ngspice runs"""
 
+import threading
+
 import pytest
 
 from coctick import ngspice
@@ -49,3 +51,37 @@ def test_missing_header_fails(corner, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(ngspice.SimulationError):
         ngspice.simulate(BODY, corner / "none", "rc")
+
+
+def test_runs_wait_for_a_free_slot(corner, monkeypatch):
+    monkeypatch.setattr(ngspice, "SLOT_FOLDER", corner / "slots")
+    monkeypatch.setattr(ngspice, "SLOT_WAIT", 0.01)
+    first = ngspice.take_slot(2)
+    second = ngspice.take_slot(2)
+    # Both slots held: a third taker waits until one is given back
+    taken = []
+    waiter = threading.Thread(target=lambda: taken.append(ngspice.take_slot(2)))
+    waiter.start()
+    waiter.join(0.3)
+    assert not taken
+    ngspice.give_slot(first)
+    waiter.join(5)
+    assert len(taken) == 1
+    ngspice.give_slot(second)
+    ngspice.give_slot(taken[0])
+
+
+def test_a_run_gives_its_slot_back(corner, monkeypatch):
+    monkeypatch.setattr(ngspice, "SLOT_FOLDER", corner / "slots")
+    monkeypatch.setenv("COCTICK_NGSPICE_SLOTS", "1")
+    ngspice.simulate(BODY, corner / "first", "rc")
+    # With one slot, the second run finds it free again
+    ngspice.simulate(BODY, corner / "second", "rc")
+    ngspice.give_slot(ngspice.take_slot(1))
+
+
+@pytest.mark.parametrize("word", ["0", "-2", "eight", ""])
+def test_a_garbled_slot_count_fails(monkeypatch, word):
+    monkeypatch.setenv("COCTICK_NGSPICE_SLOTS", word)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.slot_count()

@@ -117,13 +117,15 @@ in run mode the loop then restarts, and in hold the flag stays clear until you s
 
 An unused or unaligned address answers with pslverr, and NDIV and KI judge the whole written word.
 KI accepts only the track gains whose closed loop peaks by 2 dB or less at every corner, N and noise
-level of the model bench (least such gain 9 at tt, 10 at ss, 8 at ff; model on transistor fits, CI
-run of commit cfe6f4f), and the accumulator steps no finer than 10, so 10 alone is accepted. The
+level of the model bench (least such gain 10 at tt and ss, 8 at ff; model on transistor fits, CI
+run of commit f08b9f6), and the accumulator steps no finer than 10, so 10 alone is accepted. The
 bounds are the parameters `KI_LEAST` and `KI_MOST` of `coctick_ctrl`.
 
 The reset values of GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB are the fitted typical corner's.
 Write your corner's before a start; `python3 -m coctick.plant entries TABLES` prints them from a
-model bench's corner tables. The fits of the CI run of commit cfe6f4f (model bench, transistors):
+model bench's corner tables. The reset values come from the model bench's tt fits in the CI run of
+commit cfe6f4f; the fits of the CI run of commit f08b9f6 give the same entries (model bench,
+transistors):
 
 | corner | GROUP_ENTRY | GROUP_ENTRY_FAST | BAND_LSB |
 |---|---|---|---|
@@ -137,9 +139,10 @@ model bench's corner tables. The fits of the CI run of commit cfe6f4f (model ben
 3. Write CTRL = 0x3 (run and start), or 0x7 to add auto_relock. The start clears lol, loads `m` and
    runs SEARCH, CHECK, TRIM, LOAD, ACQUIRE and TRACK.
 4. Poll STATUS for lock (bit 4), band_fail (bit 6) or trim_fail (bit 7). The model bench's cold
-   starts lock within 2.44 us at every corner and N (lock_time row below); the flag follows after
-   its own 256-cycle window.
-TODO(lead): the flag time of the logic bench case `lock_flag_truth` under the scaled move bound, from the next CI run.
+   starts, a forced acquire band step among them, lock within 2.67 us at every corner and N
+   (lock_time row below); the flag follows after its own quiet 256-cycle window at the track gain.
+   In the logic bench case `lock_flag_truth` (nominal tables, budgeted noise, RTL around the plant,
+   CI run of commit f08b9f6) true lock came at 2.25 us and the flag at 4.81 us.
 5. To change N, write NDIV and start again.
 
 For calibration bypass, write the three presets, then CTRL with cal_bypass and start; the logic
@@ -147,7 +150,7 @@ loads them and enters ACQUIRE (TRACK when the integral is overridden).
 
 ## Results
 
-Every row of the specification, from the clean-clone CI run of commit cfe6f4f (SIGNOFF OPEN). Each
+Every row of the specification, from the clean-clone CI run of commit f08b9f6 (SIGNOFF OPEN). Each
 cell holds the corner's worst value; the DCO rows run at both temperature ends and name the worse.
 Sources: **transistors** is the schematic netlist of every block in the run, nothing extracted from
 a layout; **model** is the loop model on that corner's transistor fits; **mixed** is the settling
@@ -157,27 +160,27 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | row | figure | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|---|
 | range_low | `dco.fmin_ghz` | at most 4.0 GHz | 2.08 (-40 C) | 1.32 (-40 C) | 3.22 (-40 C) | dco bench | transistors |
-| range_high | `dco.fmax_ghz` | at least 6.0 GHz | 10.61 (105 C) | 6.83 (105 C) | 15.90 (105 C) | dco bench | transistors |
+| range_high | `dco.fmax_ghz` | at least 6.0 GHz | 10.6 (105 C) | 6.83 (105 C) | 15.9 (105 C) | dco bench | transistors |
 | band_overlap | `dco.overlap_min_pct` | at least 20 % | 39.1 (105 C) | 31.5 (105 C) | 32.6 (105 C) | dco bench | transistors |
 | int_unit | `dco.int_unit_max_pct` | at most 0.05 % | 0.0371 (-40 C) | 0.0405 (-40 C) | 0.0320 (-40 C) | dco bench | transistors |
 | div_fastest | `dco.div_errors` | 0 edges | 0 | 0 | 0 | dco bench | transistors |
-| bandwidth | `model.bw_mhz` | 6 to 14 MHz | 7.40 | 5.83, not met | 20.30, not met | model bench | model |
-| peaking | `model.peaking_db` | at most 2 dB | 0.68 | 1.18 | 0.36 | model bench | model |
-| jitter | `model.jitter_ps` | at most 4.0 ps | 0.67 | 1.12 | 0.41 | model bench | model estimate on transistor noise |
-| jitter_stretch (stretch) | `model.jitter_ps` | at most 3.0 ps | 0.67 | 1.12 | 0.41 | model bench | model estimate on transistor noise |
-| lock_time | `model.lock_us` | at most 3.0 us | 2.26 | 2.44 | 2.38 | model bench cold starts | model (RTL around the plant) |
-| lock_phase_typ | `loop.lock_phase_ps` | at most 20 ps | 4.14 | | | settling run | mixed |
-| lock_freq_typ | `loop.lock_freq_ppm` | at most 100 ppm | 33.9 | | | settling run | mixed |
-| lock_phase | `loop.lock_phase_ps` | at most 20 ps | 4.14 | 4.62 | 2.92 | settling run | mixed |
-| lock_freq | `loop.lock_freq_ppm` | at most 100 ppm | 33.9 | 32.8 | 32.4 | settling run | mixed |
+| bandwidth | `model.bw_mhz` | 6 to 14 MHz | 5.33, not met | 4.45, not met | 22.0, not met | model bench | model |
+| peaking | `model.peaking_db` | at most 2 dB | 1.28 | 1.30 | 0.536 | model bench | model |
+| jitter | `model.jitter_ps` | at most 4.0 ps | 0.798 | 1.25 | 0.408 | model bench | model estimate on transistor noise |
+| jitter_stretch (stretch) | `model.jitter_ps` | at most 3.0 ps | 0.798 | 1.25 | 0.408 | model bench | model estimate on transistor noise |
+| lock_time | `model.lock_us` | at most 3.0 us | 2.49 | 2.59 | 2.67 | model bench cold starts | model (RTL around the plant) |
+| lock_phase_typ | `loop.lock_phase_ps` | at most 20 ps | 4.15 | | | settling run | mixed |
+| lock_freq_typ | `loop.lock_freq_ppm` | at most 100 ppm | 34.3 | | | settling run | mixed |
+| lock_phase | `loop.lock_phase_ps` | at most 20 ps | 4.15 | 5.28 | 3.40 | settling run | mixed |
+| lock_freq | `loop.lock_freq_ppm` | at most 100 ppm | 34.3 | 72.8 | 19.2 | settling run | mixed |
 | tr_count | `loop.tr_count_errors` | 0 cycles | 0 | 0 | 0 | all-transistor hold runs | transistors |
 | tr_sign | `loop.tr_sign_errors` | 0 cycles | 0 | 0 | 0 | all-transistor phase run | transistors |
-| ref_spur | `loop.ref_spur_dbc` | at most -35 dBc | -48.9 | -55.0 | -59.5 | all-transistor unstimulated run | transistors |
+| ref_spur | `loop.ref_spur_dbc` | at most -35 dBc | -50.0 | -54.1 | -51.8 | all-transistor unstimulated run | transistors |
 | power | `loop.power_mw` | at most 20 mW | 1.77 | | | all-transistor unstimulated run | transistors |
-| model_phase_step | `loop.phase_step_err_pct` | at most 20 % | 0.5 | 2.7 | 4.7 | all-transistor phase and unstimulated runs | model against transistors |
-| model_int_step | `loop.int_step_err_pct` | at most 20 % | 33.8, not met | 33.9, not met | 11.7 | all-transistor integral and unstimulated runs | model against transistors |
-| static_phase | `spe.offset_3sigma_ps` | at most 6 ps | 3.87 | | | spe bench, 32 seeds | transistors |
-| logic_bench | `logic.failures` | 0 cases | 0 of 34 | | | logic bench | RTL around the plant on nominal tables |
+| model_phase_step | `loop.phase_step_err_pct` | at most 20 % | 1.84 | 2.41 | 4.57 | all-transistor phase and unstimulated runs | model against transistors |
+| model_int_step | `loop.int_step_err_pct` | at most 20 % | 15.1 | 36.4, not met | 1.31 | all-transistor integral and unstimulated runs | model against transistors |
+| static_phase | `spe.offset_3sigma_ps` | at most 6 ps | 4.87 | | | spe bench, 32 seeds | transistors |
+| logic_bench | `logic.failures` | 0 cases | 0 of 64 | | | logic bench | RTL around the plant on nominal tables |
 | logic_reset | `logic.reset_unknowns` | 0 bits | 0 | | | logic bench | RTL |
 | flow_violations | `flow.violations` | 0 markers | not built | | | flow bench | routed logic |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | not built | | | flow bench | routed logic |
@@ -186,15 +189,14 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | range_low_wire2x (stretch) | `dco.fmin_ghz` | at most 4.0 GHz | | 1.16 (wires doubled) | | dco bench | transistors |
 | band_overlap_wire2x (stretch) | `dco.overlap_min_pct` | at least 20 % | | 18.9 (wires doubled), not met | | dco bench | transistors |
 | tr_judged (own) | `loop.tr_judged_cycles` | at least 4 cycles | 5 | 5 | 5 | all-transistor phase run | transistors |
-| hold_drift (own) | `loop.hold_drift_ps` | -0.3 to 0.3 ps | -0.137 | -0.283 | -0.176 | all-transistor unstimulated run | transistors |
-| phase_step_can_fail (own) | `loop.phase_step_least_other_pct` | at least 20 % | 45.8 | 44.3 | 49.7 | all-transistor hold runs | scaled models against transistors |
-| int_step_can_fail (own) | `loop.int_step_least_other_pct` | at least 20 % | 7.4, not met | 32.0 | 32.9 | all-transistor hold runs | scaled models against transistors |
-| ki_register (own) | `model.ki_register_margin` | at least 0 gains | 1 | 0 | 2 | model bench | RTL parameter against the model |
+| hold_drift (own) | `loop.hold_drift_ps` | -0.3 to 0.3 ps | -0.040 | 0.030 | 0.030 | all-transistor unstimulated run | transistors |
+| phase_step_can_fail (own) | `loop.phase_step_least_other_pct` | at least 20 % | 44.6 | 44.5 | 50.2 | all-transistor hold runs | scaled models against transistors |
+| int_step_can_fail (own) | `loop.int_step_least_other_pct` | at least 20 % | 27.1 | 33.4 | 40.0 | all-transistor hold runs | scaled models against transistors |
+| ki_register (own) | `model.ki_register_margin` | at least 0 gains | 0 | 0 | 2 | model bench | RTL parameter against the model |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, passives 1.2 times) and ff (0.735 V, -40 C,
 passives 0.8 times); the DCO rows also run each process at -40 C and 105 C. Rows marked (own) are the
 project's own checks on its benches. Empty cells are corners the row does not cover.
-TODO(lead): the rows of the next CI run, once the logic, mismatch bench and model bench changes land.
 
 ## Set up, run and test
 
@@ -275,8 +277,8 @@ of the per-cycle plant shows it apart from the clearing itself.
 
 `signoff/pending` is the one list of what is not met or not built, with the reason and the attempts
 for each unmet row; CI prints it. In short:
-- Not met: bandwidth at ss and ff, the hold-mode integral step against the model (model_int_step at
-  tt and ss) and its half-gain score at tt, and the stretch band overlap with doubled wires.
+- Not met: bandwidth at every corner, the hold-mode integral step against the model at ss
+  (model_int_step), and the stretch band overlap with doubled wires.
 - Open in the design: the proportional array's budget at the lock phases, the band LSB with doubled
   wires, the model bench with doubled wires, and the settling run's track gain.
 - Not built: the logic's OpenROAD flow and its fault, the track-mode band step for drift, the

@@ -1,22 +1,24 @@
 # coctick verification report
 
 This report says what each bench of coctick runs, what it measures and what it finds. Unless a
-figure says otherwise it comes from the clean-clone CI run of commit cfe6f4f (empty HOME, 8 cores,
-2214 s, 255 ngspice CPU minutes, SIGNOFF OPEN), called the CI run below. A design run is a run made
-outside CI while designing; each one is named where it is quoted. Every figure names its source:
-**transistors** (the schematic netlist of every block in the run; nothing is extracted from a
-layout), **model** (the loop model on the corner's transistor fits), **model estimate** (the jitter,
-from transistor noise sources), **mixed** (the settling run: behavioural DCO and dividers fitted at
-the corner, transistor refbuf, pfd and bbpd, the logic co-simulated) or **RTL** (the logic in
-Icarus).
+figure says otherwise it comes from the clean-clone CI run of commit f08b9f6, called the CI run
+below.
+TODO(lead): wall and CPU time of the CI run of commit f08b9f6
+
+A design run is a run made outside CI while designing; each one is named where it is quoted. Every
+figure names its source: **transistors** (the schematic netlist of every block in the run; nothing
+is extracted from a layout), **model** (the loop model on the corner's transistor fits), **model
+estimate** (the jitter, from transistor noise sources), **mixed** (the settling run: behavioural DCO
+and dividers fitted at the corner, transistor refbuf, pfd and bbpd, the logic co-simulated) or
+**RTL** (the logic in Icarus).
 
 | bench | points | what it runs | rows it feeds |
 |---|---|---|---|
 | `dco` | tt, ss and ff at -40 C and 105 C; ss with wires doubled | scan, band table, pulse sweep, dividers (transistors) | range_low, range_high, band_overlap, int_unit, div_fastest, the three wire2x rows |
 | `model` | tt, ss, ff | block fits, the per-cycle and z-domain loop, the logic's cold start, the noise sources | bandwidth, peaking, jitter, jitter_stretch, lock_time, ki_register |
 | `loop` | tt, ss, ff | the same fits, the settling run, the all-transistor pre-run and three hold runs | lock_phase, lock_freq and their typical rows, tr_count, tr_sign, ref_spur, power, model_phase_step, model_int_step, tr_judged, hold_drift, phase_step_can_fail, int_step_can_fail |
-| `spe` | tt | the PFD's edge path under threshold mismatch, 32 named seeds | static_phase |
-| `logic` | no corner | 34 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
+| `spe` | tt | the reference path, PFD, sampler and whole divider edge path under threshold mismatch, 32 named seeds | static_phase |
+| `logic` | no corner | 64 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, every R and C 1.2 times) and ff (0.735 V,
 -40 C, 0.8 times). Each bench runs every deck it reads itself: the `model` and `loop` benches of one
@@ -69,7 +71,9 @@ The divider runs use Gear integration, which takes no period from the ring, and 
 periods at N = 24 after the first edge. Any other run falls back to Gear at half the step once, and
 says so, when the time step collapses; no run falls back in the CI run. Gear lengthens the ring
 period by about 0.5 % at a 4 ps step against 0.1 % for trapezoidal steps (idle ring at tt against a
-1 ps step, one design run), which only the divider counts see.
+1 ps step, one design run), which only the divider counts see. The divider decks load each divider
+output with a 14-fin inverter of their own for the logic's clock input; every other deck that drives
+ref_clk or div_clk takes the one clock load model (see The loop model).
 
 Each deck is as short as its figure allows (deck lengths and accuracies from design runs):
 
@@ -105,7 +109,7 @@ doubled the least overlap is 18.9 % and the band LSB 39.7 units at ss (see Doubl
 Tuning curves at tt from the `dco` bench of the CI run whose figures commit c569c6a records
 (transistors): each bar is one band, from integral code 64 to 0, for the bands that reach into 4 to
 6 GHz and their neighbours.
-TODO(lead): redraw the three plots of this report from the CI run of commit cfe6f4f or the next CI run (`make plots`, or `python3 -m coctick.plots --run` on that run's spec folder).
+TODO(lead): plots
 
 ## The proportional array at the lock phase
 
@@ -123,9 +127,9 @@ corrects by an amount that depends on the ring phase at which it lands. In lock 
 corner and one N lands at one phase. The divider edge that ends an UP window and starts a DN window
 was made by a ring edge t_d earlier (the ring node's rise through `div2`, `divm` and the PFD to the
 rise of dnp), and N ring periods fill a reference period, so the window lands frac(t_d·N·f_ref) of a
-ring period after the `ring` node's rise: the lock phase. t_d is 132.8 ps at tt, 184.8 ps at ss and
-98.1 ps at ff (`model` bench fits, CI run, transistors), so the lock phase moves by 0.05 to 0.09 of
-a period from one N to the next, and N = 16 to 24 spans 0.20 (ff) to 0.37 (ss) of a period, more
+ring period after the `ring` node's rise: the lock phase. t_d is 131.3 ps at tt, 182.6 ps at ss and
+96.9 ps at ff (`model` bench fits, CI run, transistors), so the lock phase moves by 0.05 to 0.09 of
+a period from one N to the next, and N = 16 to 24 spans 0.19 (ff) to 0.37 (ss) of a period, more
 than the sixth of a period over which the three nodes' sensitivity repeats. The `dco`, `model` and
 `loop` benches each measure t_d in their own runs and take the pulse curves at each N's lock phase,
 and the unstimulated all-transistor hold run reads the lock phase at N = 20 against the prediction.
@@ -136,28 +140,28 @@ worst over N (transistors, CI run, pulse decks at a 2 ps step):
 
 | item | budget | tt -40 C | tt 105 C | ss -40 C | ss 105 C | ff -40 C | ff 105 C |
 |---|---|---|---|---|---|---|---|
-| lock phases of N = 16 to 24 |  | 0.50 to 0.76 | 0.55 to 0.83 | 0.68 to 0.02 | 0.74 to 0.11 | 0.39 to 0.59 | 0.43 to 0.64 |
-| gain spread over 0.5 to 10 ps, worst N (%) | 15 | 37 | 28 | 63 | 48 | 30 | 29 |
-| K_up/K_dn, worst N | 0.9 to 1.1 | 1.06 | 1.17 | 1.58 | 1.64 | 0.94 | 0.93 |
-| kick per pulse pair, worst N (ps) | 0.5 | +0.56 | +0.52 | -0.74 | -0.74 | +0.43 | +0.40 |
-| K against the held DN step, worst N | 0.9 to 1.1 | 1.23 | 1.27 | 1.23 | 1.19 | 1.18 | 1.27 |
+| lock phases of N = 16 to 24 |  | 0.50 to 0.75 | 0.54 to 0.81 | 0.67 to 0.01 | 0.73 to 0.10 | 0.39 to 0.58 | 0.42 to 0.63 |
+| gain spread over 0.5 to 10 ps, worst N (%) | 15 | 36 | 30 | 65 | 48 | 29 | 33 |
+| K_up/K_dn, worst N | 0.9 to 1.1 | 1.06 | 1.17 | 1.59 | 1.64 | 0.93 | 0.93 |
+| kick per pulse pair, worst N (ps) | 0.5 | +0.57 | +0.54 | -0.74 | -0.76 | +0.42 | +0.46 |
+| K against the held DN step, worst N | 0.9 to 1.1 | 1.23 | 1.27 | 1.24 | 1.20 | 1.18 | 1.27 |
 | trim step at the held-step trim (%) | 7 | 5.9 (code 17) | 6.2 (code 16) | 6.7 (code 15) | 7.1 (code 14) | 5.3 (code 19) | 5.9 (code 17) |
-| K_up, K_dn at N = 20 |  | 0.262, 0.247 | 0.287, 0.250 | 0.291, 0.185 | 0.279, 0.207 | 0.240, 0.253 | 0.252, 0.272 |
-| kick over the whole sweep, worst (ps) |  | +0.74 | +0.57 | -0.76 | -0.81 | +0.47 | +0.72 |
-| landing error, worst (period) |  | 0.048 | 0.075 | 0.038 | 0.048 | 0.063 | 0.091 |
+| K_up, K_dn at N = 20 |  | 0.260, 0.245 | 0.287, 0.252 | 0.291, 0.183 | 0.282, 0.207 | 0.238, 0.253 | 0.252, 0.271 |
+| kick over the whole sweep, worst (ps) |  | +0.74 | +0.62 | -0.77 | -0.79 | +0.45 | +0.74 |
+| landing error, worst (period) |  | 0.052 | 0.077 | 0.036 | 0.049 | 0.064 | 0.085 |
 
 The correction at the lock phase of each N at tt, 105 C, in ps (transistors, CI run):
 
 | N | lock phase | kick | UP at 1, 2, 5, 10, 30 ps | DN at 1, 2, 5, 10, 30 ps | K_up/K_dn | gain spread |
 |---|---|---|---|---|---|---|
-| 16 | 0.550 | +0.03 | 0.28, 0.58, 1.63, 3.11, 8.32 | 0.21, 0.41, 0.94, 2.17, 7.04 | 1.17 | 26 % |
-| 18 | 0.619 | +0.46 | 0.77, 1.12, 2.22, 3.71, 8.86 | -0.25, -0.04, 0.56, 1.84, 7.02 | 1.11 | 28 % |
-| 20 | 0.688 | +0.52 | 0.86, 1.26, 2.41, 3.99, 9.19 | -0.27, -0.03, 0.58, 1.75, 6.98 | 1.15 | 26 % |
-| 22 | 0.757 | +0.37 | 0.72, 1.13, 2.22, 3.71, 8.75 | -0.04, 0.30, 1.01, 2.12, 6.90 | 1.16 | 24 % |
-| 24 | 0.825 | +0.01 | 0.27, 0.61, 1.70, 3.11, 8.29 | 0.27, 0.53, 1.22, 2.41, 7.14 | 1.16 | 21 % |
+| 16 | 0.543 | +0.02 | 0.28, 0.57, 1.63, 3.10, 8.29 | 0.21, 0.42, 0.96, 2.21, 7.04 | 1.17 | 26 % |
+| 18 | 0.611 | +0.38 | 0.68, 1.04, 2.15, 3.66, 8.85 | -0.18, 0.02, 0.60, 1.88, 7.07 | 1.12 | 30 % |
+| 20 | 0.679 | +0.54 | 0.86, 1.24, 2.38, 3.97, 9.19 | -0.26, -0.02, 0.59, 1.76, 7.04 | 1.14 | 24 % |
+| 22 | 0.747 | +0.45 | 0.80, 1.20, 2.29, 3.79, 8.77 | -0.12, 0.20, 0.92, 2.05, 6.82 | 1.15 | 24 % |
+| 24 | 0.815 | +0.02 | 0.30, 0.67, 1.75, 3.16, 8.34 | 0.27, 0.56, 1.29, 2.44, 7.16 | 1.16 | 18 % |
 
-At the lock phases the array misses its budget at every corner: the gain spread is 28 to 63 %,
-K_up/K_dn reaches 1.64 at ss, the worst kick is 0.40 to 0.74 ps, and K sits 18 to 27 % above the
+At the lock phases the array misses its budget at every corner: the gain spread is 29 to 65 %,
+K_up/K_dn reaches 1.64 at ss, the worst kick is 0.42 to 0.76 ps, and K sits 18 to 27 % above the
 held DN step that the trim measures. Only the trim step keeps to 7 %, except at ss, 105 C (7.1 %).
 In lock the errors are a few picoseconds, so the gain near zero sets the loop. The skew between
 buffered upp and inverted dnp is not measured by a bench; the bit driver holds its true and inverted
@@ -176,8 +180,16 @@ come from the transistor fits of `coctick/fits.py`, made at the bench's own corn
 | held DN and UP steps of each ptrim bit | `fit_trim_held`: one idle point, then DN and UP held for each bit, 2 periods each (DN 1.35 times as long), chgtol 1e-16 | 0.01 ps, 0.4 % of the smallest step; the steps are differences within one deck, and move 0.2 % or less against the loop setting |
 | integral line of another N's band | `fit_band<b>`: integral 16 and 48 over 3 periods each, loop setting | unit step within 1 % |
 | phase correction against exclusive pulse width (1 to 20 ps), UP and DN apart, and the advance of a pulse pair | `fit_pulse_n<N>` and its probe `fit_pulse_n<N>_probe`: `coctick.dco.pulse_response` at the band and ptrim of each N, every pulse at that N's lock phase, 12 pulses, 2.5 ps step | about 0.05 ps a pulse; past 20 ps the model and the plant carry the curve on at its slope |
-| sampler offset, PFD reset overlap and zero | `fit_sampler_0`, `fit_sampler_1`: refbuf, pfd and bbpd with the divider edge at 17 errors (0.5 ps apart within 2 ps of zero, then 3, 5, 7.5 and 10 ps either side), interleaved, 1 ns a compare | offset within 0.25 ps; the zero's line over 10 ps |
-| divider delay and the delay on to dnp (t_d) | `fit_divider`: div2, divm and the PFD from reset on a 5 GHz clock whose ramps take a third of its period, as the ring node's own edges do | within a picosecond: t_d sets each N's lock phase |
+| sampler offset, PFD reset overlap and zero | `fit_sampler_centre`, then `fit_sampler_0`, `fit_sampler_1`: ref_clk through refbuf and div_clk through the divider's own output stage (lifted from divm, its input ramped as `fit_divider` measures sd), into pfd and bbpd; the three-cycle centring deck measures the two paths' skew with the sources aligned, and the sweep puts the divider edge at 17 errors about it (0.5 ps apart within 2 ps of zero, then 3, 5, 7.5 and 10 ps either side), interleaved, 1 ns a compare | offset within 0.25 ps; the zero's line over 10 ps |
+| divider delay and the delay on to dnp (t_d) | `fit_divider`: div2, divm and the PFD from reset on a 5 GHz clock whose ramps take a third of its period, as the ring node's own edges do; it runs before the sampler decks | within a picosecond: t_d sets each N's lock phase |
+
+Every deck that drives ref_clk or div_clk loads them with one model (`coctick/clock_load.py`):
+ref_clk carries the PFD's reference input inverter, the sampler's clock inverter, the logic's clock
+input and a 1 fF wire; div_clk the PFD's divider input inverter, the logic's clock input and a 1 fF
+wire. The logic's clock input is the root buffer of its clock tree, written as the kit's BUFx4
+cell, and a deck that holds one of the blocks leaves its part out. The `spe` bench's decks, the
+fits' sampler and divider decks, the noise bench's decks and the `loop` bench's decks take it; the
+`dco` bench's divider decks keep their own load, a 14-fin inverter on each divider output.
 
 From the start state the ring's second period lies within 0.02 ps of the settled one, and after a
 code change the period that holds the change is followed by one within 1 ps and then by settled ones
@@ -189,6 +201,12 @@ responses at the chosen codes with the band lines, and the cold start again. The
 only chooses each N's band and `ptrim`, so it runs on a pulse entry made from the held steps; in the
 CI run the second cold start, on the measured pulse responses, kept the same band and `ptrim` at
 every N and corner. The fits print the lock phase of each N.
+
+The fitted sampler offset reads -0.76, -1.27 and -0.24 ps at tt, ss and ff with the divider's own
+output stage driving div_clk in the fits' sampler deck, against +0.11, +0.07 and +0.12 ps in the CI
+run of commit cfe6f4f, whose deck drove div_clk through a copy of the reference buffer (transistors).
+The two drivers differ in delay by +4.1, +13.0 and -1.2 ps at tt, ss and ff (the centring deck, CI
+run), and the PFD's zero follows each input's edge.
 
 The group runs use the DCO bench's faster setting (trapezoidal steps with ngspice's own tolerances,
 4 ps, 3 ps at ff); it puts the ring about 600 ppm slower than the loop setting near 5 GHz (ff, one
@@ -206,7 +224,22 @@ acquire band step at every corner, printing each phase's cycles against 3 us. It
 from the start to the first reference edge after which every phase error stays within 20 ps and
 every 16-cycle mean frequency error within 100 ppm; the lock flag's own 256-cycle window follows the
 lock time and is not part of it.
-TODO(lead): the forced acquire band-step cold start's phase cycles at tt, ss and ff, from the next CI run.
+
+In the forced cold start, at N = 20, the plant's ring steps as trim ends (its period scaled by
+0.9952, 0.9928 and 0.9913 at tt, ss and ff) so that the chosen band locks at code 68, 4 units past
+the bank's end; acquire rails, steps the band once and moves the integral back by the step's worth.
+The row's `lock_us` is the worst of the N cold starts and this path, and the forced path sets it at
+every corner (model on transistor fits, RTL cold start, CI run):
+
+| corner | band step | integral (units) | start | search | check | trim | acquire | lock_flag | lock time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 98 to 99 | 62 to 27 | 4 | 255 | 68 | 142 | 273 | 257 | 2.492 us |
+| ss | 28 to 29 | 62 to 29 | 4 | 256 | 68 | 146 | 289 | 257 | 2.592 us |
+| ff | 180 to 181 | 62 to 25 | 4 | 250 | 134 | 141 | 273 | 257 | 2.668 us |
+
+From the start to the end of acquire the forced path runs 742, 763 and 802 cycles (2.97, 3.05 and
+3.21 us), while the row's lock time, true lock to 20 ps and 100 ppm, is inside 3 us at every
+corner: true lock comes while acquire is still raising its gain.
 
 The per-cycle loop takes each pulse's correction from the measured curves. A DN window ends on the
 reference edge, so it is exactly the error. An UP window ends on a divider edge that left the ring
@@ -233,23 +266,25 @@ The `model` bench's figures (model on transistor fits, CI run):
 |---|---|---|---|
 | band chosen by the logic at N = 16, 18, 20, 22, 24 | 141, 113, 98, 86, 76 | 70, 40, 28, 19, 10 | 218, 201, 180, 164, 151 |
 | ptrim chosen by the logic's trim at N = 16, 18, 20, 22, 24 | 10, 12, 11, 10, 9 | 8, 9, 8, 7, 7 | 12, 10, 13, 12, 11 |
-| ring edge to dnp (t_d), divider delay | 132.8 ps, 78.8 ps | 184.8 ps, 108.1 ps | 98.1 ps, 58.7 ps |
-| lock phase at N = 16 to 24 | 0.531 to 0.797 | 0.739 to 0.109 | 0.392 to 0.588 |
-| K over the loop's own errors at N = 16 to 24, no noise | 0.251, 0.163, 0.161, 0.236, 0.249 | 0.190, 0.116, 0.125, 0.170, 0.174 | 0.237, 0.348, 0.390, 0.216, 0.255 |
-| the same with the estimated noise | 0.216, 0.179, 0.186, 0.250, 0.233 | 0.194, 0.135, 0.133, 0.167, 0.165 | 0.257, 0.342, 0.374, 0.214, 0.238 |
-| the same with twice the noise | 0.205, 0.168, 0.179, 0.226, 0.215 | 0.190, 0.144, 0.134, 0.162, 0.167 | 0.254, 0.312, 0.323, 0.216, 0.224 |
-| bandwidth at N = 16 to 24, least and most over the levels (MHz) | 7.40 to 11.94 | 5.83 to 8.92 | 9.76 to 20.30 |
-| peaking, highest over N and levels | 0.68 dB | 1.18 dB | 0.36 dB |
-| sampler offset | 0.11 ps | 0.07 ps | 0.12 ps |
-| PFD reset overlap | 39.2 ps | 55.8 ps | 28.6 ps |
-| lock time, worst N | 2.26 us (N = 16) | 2.44 us (N = 22) | 2.38 us (N = 20) |
-| cycles of start, search, check, trim, acquire in the longest cold start | 4, 254, 134, 143, 160 | 4, 257, 134, 141, 192 | 4, 249, 134, 141, 192 |
-| least track gain KI whose peaking meets the limit | 9 | 10 | 8 |
+| ring edge to dnp (t_d), divider delay | 131.3 ps, 78.0 ps | 182.6 ps, 107.0 ps | 96.9 ps, 58.0 ps |
+| lock phase at N = 16 to 24 | 0.525 to 0.788 | 0.731 to 0.096 | 0.387 to 0.581 |
+| K over the loop's own errors at N = 16 to 24, no noise | 0.183, 0.141, 0.104, 0.207, 0.192 | 0.181, 0.128, 0.103, 0.147, 0.165 | 0.257, 0.275, 0.414, 0.184, 0.213 |
+| the same with the estimated noise | 0.194, 0.146, 0.127, 0.219, 0.195 | 0.166, 0.123, 0.101, 0.136, 0.153 | 0.261, 0.293, 0.387, 0.209, 0.219 |
+| the same with twice the noise | 0.201, 0.148, 0.149, 0.210, 0.204 | 0.168, 0.133, 0.112, 0.141, 0.153 | 0.250, 0.287, 0.331, 0.215, 0.211 |
+| bandwidth at N = 16 to 24, least and most over the levels (MHz) | 5.33 to 10.03 | 4.45 to 8.52 | 8.73 to 21.99 |
+| peaking, highest over N and levels | 1.28 dB | 1.30 dB | 0.54 dB |
+| sampler offset | -0.76 ps | -1.27 ps | -0.24 ps |
+| PFD reset overlap | 39.1 ps | 55.7 ps | 28.5 ps |
+| lock time of the N cold starts, worst N | 2.26 us (N = 16) | 2.46 us (N = 16) | 2.39 us (N = 20) |
+| cycles of start, search, check, trim, acquire in the longest of them | 4, 255, 134, 143, 160 | 4, 257, 134, 147, 176 | 4, 250, 134, 141, 192 |
+| lock time of the forced acquire band step, which sets `lock_us` | 2.49 us | 2.59 us | 2.67 us |
+| least track gain KI whose peaking meets the limit | 10 | 10 | 8 |
 
-The K over the errors the loop sees runs from 0.12 to 0.39 over N and corners, while the trim, which
+The K over the errors the loop sees runs from 0.10 to 0.41 over N and corners, while the trim, which
 holds DN, aims every N at one figure: the gain at the lock phase differs from the phase average. The
-bandwidth therefore leaves 6 to 14 MHz at ss (5.83 MHz, N = 20, twice the noise) and ff (20.30 MHz,
-N = 20, no noise); the row stands in `signoff/pending`.
+bandwidth therefore leaves 6 to 14 MHz at every corner: tt 5.33 MHz (N = 20, no noise), ss
+4.45 MHz (N = 20, the estimated noise) and ff 21.99 MHz (N = 20, no noise); the row stands in
+`signoff/pending`.
 
 ## The jitter estimate
 
@@ -261,7 +296,7 @@ flicker noise. The `model` bench makes it at each corner for N = 20 (5.0 GHz):
 |---|---|---|
 | DCO | impulse sensitivity from 24 small charge kicks (0.5 fC, three nodes, eight phases each) in one transient of the DCO at the model's band and lock code, checked by doubled and empty kicks; device noise from `.noise` at 12 frozen bias points through the cycle, flicker device by device (`coctick/noise.py`) | 1 - H, with its images folded by the once-a-cycle compare |
 | refbuf, pfd, dividers | `.noise` of each net on the edge path frozen at its own crossing, over the slew there, as input-referred timing noise | H |
-| bbpd | as above | the integral path's share of H |
+| bbpd | at the arbiter's flip, with the PFD's up and dn drivers in its path (below) | the integral path's share of H |
 | delta-sigma dither, bang-bang sign, pulse-curve shape | the per-cycle loop run 2^15 cycles with the noise above (fixed seed), less the linear loop on the same noise | taken as run |
 
 H is the model's own closed loop, with the sign linearised at the phase spread that the sampler
@@ -269,21 +304,29 @@ sees with noise and the proportional gain the best fit of the measured pulse cur
 seen (`coctick/jitter.py`), the same run as the rows' estimated level at N = 20. Each source is
 integrated from 1 to 100 MHz at 5.0 GHz; `jitter_ps` is their root sum of squares.
 
+The sampler's noise is taken at the arbiter's flip: its deck sweeps a ladder of skews 0.25 ps apart
+across the flip and traces each of the sampler's two paths from the PFD's up or dn driver through
+the arbiter, in the ladder cycle beside the flip that its own input wins. Beside the flip the
+arbiter decides slowly, so each arbiter node's timing noise is divided by the race's timing gain,
+measured from the sweep as how far the node's fall moves for each second of the winner's lead. At tt
+the sampler reads 155 fs rms an edge (model estimate, `model` bench of the CI run); the gain over
+one 0.25 ps step is below the local gain nearest the flip, so the estimate errs high.
+
 Contributions to `jitter_ps`, ps rms from 1 to 100 MHz at 5.0 GHz (model estimate, `model` bench of
 the CI run, KI = 10):
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| DCO | 0.616 | 1.041 | 0.339 |
-| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.209: 0.187, 0.010, 0.101 | 0.352: 0.334, 0.020, 0.113 | 0.164: 0.163, 0.003, 0.015 |
-| pfd | 0.130 | 0.174 | 0.127 |
-| dividers | 0.078 | 0.105 | 0.077 |
-| refbuf | 0.017 | 0.020 | 0.019 |
-| bbpd | 0.001 | 0.002 | 0.000 |
-| total (`jitter_ps`) | 0.668 | 1.117 | 0.406 |
+| DCO | 0.740 | 1.180 | 0.334 |
+| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.270: 0.244, 0.017, 0.123 | 0.361: 0.333, 0.029, 0.139 | 0.178: 0.177, 0.003, 0.020 |
+| pfd | 0.105 | 0.149 | 0.130 |
+| dividers | 0.063 | 0.090 | 0.079 |
+| refbuf | 0.014 | 0.017 | 0.019 |
+| bbpd | 0.002 | 0.004 | 0.001 |
+| total (`jitter_ps`) | 0.798 | 1.246 | 0.408 |
 
 The per-cycle run's own jitter at its edges, where the ring's noise folds, agrees with the sum of its
-linear part and quantisation within 0.004 ps at every corner (0.670 against 0.672 ps at tt; same
+linear part and quantisation within 0.005 ps at every corner (0.796 against 0.801 ps at tt; same
 run). Every corner meets the 4.0 ps row and the 3.0 ps stretch row.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
@@ -397,43 +440,45 @@ where it says model, the model on the bench's own fits):
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band, ptrim and fitted lock code at N = 20 | 98, 11, 46.96 | 28, 8, 41.15 | 180, 13, 15.58 |
-| the loop's own lock code from the pre-run, and its gap to the fitted one | 48.12, +1.15 | 41.99, +0.84 | 16.31, +0.73 |
-| errors of the unstimulated run's six compares (ps) | -0.01, 0.46, 0.05, -0.26, -0.49, -0.70 | -0.04, -0.51, -0.84, -1.08, -1.29, -1.46 | -0.02, -0.51, -0.75, -0.35, -0.68, -0.90 |
-| errors of the phase run (ps) | -20.02, 34.11, 27.70, 22.32, 17.75, 13.95 | -20.04, 31.65, 26.47, 21.92, 17.94, 14.44 | -20.02, 33.38, 27.43, 22.95, 18.50, 14.77 |
-| errors of the integral run (ps) | -0.01, -0.34, -1.44, -2.39, -3.19, -3.91 | -0.04, -1.63, -2.91, -4.14, -5.20, -6.26 | -0.02, -1.09, -1.78, -1.65, -2.11, -2.47 |
-| drift of the unstimulated run (`hold_drift`, ps a compare) | -0.137 | -0.283 | -0.176 |
-| phase step; with the proportional gain at 0, 0.5, 2 times (%) | 0.5; 99.9, 45.8, 63.5 | 2.7; 100.0, 44.3, 67.5 | 4.7; 100.0, 49.7, 64.7 |
-| integral step; with the proportional gain at 0, 0.5, 2 times (%) | 33.8; 110.7, 7.4, 85.9 | 33.9; 118.9, 32.0, 130.0 | 11.7; 103.6, 32.9, 59.4 |
-| PFD zero in the loop, code switching after the reference edge | -0.97 ps, 19.8 ps | -1.65 ps, 20.1 ps | -0.53 ps, 19.1 ps |
-| jump, measured less model: mean and largest (ps) | +0.024, 0.100 | -0.102, 0.207 | -0.085, 0.210 |
-| period term, measured less model: mean and largest (ps) | +0.013, 0.057 | -0.033, 0.070 | -0.027, 0.060 |
-| divider delay change, measured less model (0): mean and largest (ps) | -0.002, 0.046 | -0.004, 0.042 | -0.002, 0.035 |
-| dnp's phase in the unstimulated run, predicted, gap | 0.665, 0.664, +0.001 | 0.937, 0.924, +0.013 | 0.487, 0.490, -0.003 |
+| the loop's own lock code from the pre-run, and its gap to the fitted one | 48.21, +1.24 | 42.12, +0.97 | 16.69, +1.12 |
+| errors of the unstimulated run's six compares (ps) | -0.04, 0.62, 0.35, 0.12, -0.06, -0.24 | -0.01, -0.34, -0.50, -0.72, -0.83, 0.14 | -0.02, 0.11, 0.20, -0.32, -0.07, 0.13 |
+| errors of the phase run (ps) | -20.04, 34.16, 27.84, 22.50, 17.94, 14.22 | -20.03, 31.77, 26.69, 22.23, 18.32, 16.00 | -20.03, 33.97, 28.54, 23.33, 19.42, 16.14 |
+| errors of the integral run (ps) | -0.04, -0.24, -1.22, -2.09, -2.83, -3.51 | -0.01, -1.42, -2.60, -3.71, -4.69, -4.52 | -0.02, -0.50, -0.77, -1.51, -1.41, -1.31 |
+| drift of the unstimulated run (`hold_drift`, ps a compare) | -0.040 | +0.030 | +0.030 |
+| phase step; with the proportional gain at 0, 0.5, 2 times (%) | 1.8; 99.9, 44.6, 64.7 | 2.4; 100.0, 44.5, 66.4 | 4.6; 100.0, 50.2, 67.1 |
+| integral step; with the proportional gain at 0, 0.5, 2 times (%) | 15.1; 108.5, 27.1, 36.9 | 36.4; 120.7, 33.4, 145.0 | 1.3; 102.9, 41.1, 40.0 |
+| PFD zero in the loop, code switching after the reference edge | -0.73 ps, 19.8 ps | -1.23 ps, 19.5 ps | -0.42 ps, 18.9 ps |
+| jump, measured less model: mean and largest (ps) | +0.044, 0.234 | -0.088, 0.201 | -0.074, 0.214 |
+| period term, measured less model: mean and largest (ps) | +0.008, 0.062 | +0.016, 0.048 | -0.002, 0.032 |
+| divider delay change, measured less model (0): mean and largest (ps) | -0.003, 0.050 | -0.001, 0.032 | -0.001, 0.038 |
+| dnp's phase in the unstimulated run, predicted, gap | 0.657, 0.656, +0.000 | 0.921, 0.913, +0.008 | 0.483, 0.484, -0.001 |
 | count errors, sign errors in 5 judged cycles | 0, 0 | 0, 0 | 0, 0 |
-| spur, power of every transistor block | -48.9 dBc, 1.77 mW | -55.0 dBc, 1.47 mW | -59.5 dBc, 2.10 mW |
-| settling run: first error, settling time, phase and frequency over the last 100 ns | 300 ps, 87.7 ns, 4.14 ps, 33.9 ppm | 339 ps, 123.7 ns, 4.62 ps, 32.8 ppm | 287 ps, 91.7 ns, 2.92 ps, 32.4 ppm |
+| spur, power of every transistor block | -50.0 dBc, 1.77 mW | -54.1 dBc, 1.47 mW | -51.8 dBc, 2.10 mW |
+| settling run: first error, settling time, phase and frequency over the last 100 ns | 299 ps, 83.7 ns, 4.15 ps, 34.3 ppm | 338 ps, 127.7 ns, 5.28 ps, 72.8 ppm | 286 ps, 91.7 ns, 3.40 ps, 19.2 ppm |
 
 The split shows where the model misses: the period term, which the model takes from the ring before
 the first compare, is within 0.07 ps a compare at every corner, and the divider's delay moves by
-0.05 ps or less. The jump carries the rest: at ss and ff the ring jumps 0.09 to 0.10 ps further a
-compare than the pulse curves give, which is the drift of the unstimulated run, and at tt the first
-compare's code change moves the jump about three times as much as the handover predicts. Those
-misses, a few hundredths of a picosecond against an integral step's correction of about 0.8 ps over
-five compares, set the integral-step figure, which misses 20 % at tt and ss; at tt the model with
-half its proportional gain also scores within 20 % (7.4 %), so that comparison cannot fail there.
-Both stand in `signoff/pending`. The phase step, whose correction is 20 to 30 ps, meets its row at
-every corner.
+0.05 ps or less. The jump carries the rest: at ss and ff the ring jumps 0.07 to 0.09 ps further a
+compare than the pulse curves give, on the mean, and at tt 0.04 ps less far; the largest gap of a
+single compare is 0.20 to 0.23 ps. The unstimulated run drifts -0.040 to +0.030 ps a compare, well
+inside the 0.3 ps of `hold_drift`. Those misses, a few hundredths of a picosecond on the mean against
+an integral step's correction of 0.7 to 1.6 ps over five compares, set the integral-step figure,
+which meets 20 % at tt (15.1 %) and ff (1.3 %) and misses it at ss (36.4 %, in `signoff/pending`).
+Every variant of the model scores above 20 % at every corner (the least is 27.1 %, at tt with half
+the proportional gain), so both comparisons can fail. The phase step, whose correction is 20 to
+30 ps, meets its row at every corner.
 
 Between the reference edges, every ring edge of the unstimulated run's five reference periods (95
 periods) stays within 0.66 ps (tt), 0.38 ps (ss) and 0.05 ps (ff) of a straight line through that
 period's edges, the pulse's own jump included, and single ring periods run from 199.24 to 200.10 ps
-(tt), so the ring does not saw inside the cycle (waveforms of the CI run, transistors, read after
-the run).
+(tt), so the ring does not saw inside the cycle (waveforms of the CI run of commit cfe6f4f,
+transistors, read after the run).
+TODO(lead): the ring edges against a straight line from the waveforms of the CI run of commit f08b9f6, which no log prints
 
 The settling run tracks at KI = 2, a quarter unit a step (about 100 ppm at ss), while the product
 tracks at KI = 10, so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
-cycle in its last 100 ns. The row is met at every corner; the margin stands in `signoff/pending` as
-`settle-ki`.
+cycle in its last 100 ns: it reads 72.8 ppm at ss in the CI run. The row is met at every corner;
+the margin stands in `signoff/pending` as `settle-ki`.
 
 ![Lock transient at tt](lock_tt.png)
 
@@ -442,45 +487,91 @@ co-simulated with KI = 2): phase error at each reference edge and the integral c
 
 ## The logic bench
 
-The logic bench runs 34 cases of `coctick_ctrl` in Icarus around the per-cycle plant on the nominal
-tables, and the reset test, which counts output bits unknown after reset. Every case passes in the
-CI run (RTL around the plant on the nominal tables):
+The logic bench runs 64 cases of `coctick_ctrl` in Icarus around the per-cycle plant on the nominal
+tables, and the reset test, which counts output bits unknown after reset. The cases of the track
+gain run in a build of the logic that accepts every gain; every other case runs the product build.
+Every case passes in the CI run (RTL around the plant on the nominal tables):
 
 | cases | what they check | CI run |
 |---|---|---|
-| `cold_start_n16` to `cold_start_n24` | search, check, trim and acquire from reset at every N | locked in 2.20 to 2.38 us |
-| `group_crossing_*` (11 cases) | targets at each drive group's ends and in the overlaps of adjacent groups | locked in 2.16 to 2.52 us |
+| `cold_start_n16` to `cold_start_n24` | search, check, trim and acquire from reset at every N | locked in 2.20 to 2.39 us |
+| `group_crossing_*` (11 cases) | targets at each drive group's ends and in the overlaps of adjacent groups | locked in 2.16 to 2.41 us |
 | `band_step_sweep_slowest`, `band_step_sweep_fastest` | 32 targets at each end of the bands in use, across one acquire band step | every lock code within 8 to 56; worst lock 2.52 us |
-| `band_fail`, `trim_fail` | a target beyond the fastest band; a gain the trim cannot reach | band_fail set and stopped; trim_fail set, locked at ptrim 31 |
+| `band_fail`, `trim_fail` | a target beyond the fastest band; a gain the trim cannot reach | band_fail set and stopped; trim_fail set, locked at ptrim 31 in 2.88 us |
+| `band0_slow_side` | a target at code 60 of band 0 (code 27.00 of band 1): a search that ends at band 0 checks its slow side first | check from band 0, trim on band 1, locked in 2.36 us at code 26.98 |
 | `trim_gain_0.10`, `trim_gain_0.45` | untrimmed K_dn of 0.10 and 0.45 against 0.21 | trimmed K_dn 0.197 and 0.190 |
-| `long_lock_0.0` to `long_lock_0.5`, `long_lock_noise` | lock held over 10000 cycles at lock codes off the unit grid, and 50000 cycles with the budgeted noise | worst error 4.32 ps with noise; no slew recovery |
+| `acquire_step_worth_slower`, `acquire_step_worth_faster` | an acquire band step inside a group moves the integral by BAND_LSB (28 here), down on a step to a slower band and up on a step to a faster one | band 93 to 94, integral 62 to 34; band 93 to 92, integral 2.75 to 30.75 |
+| `group_end_step_slower_01`, `_12`, `_23`, `group_end_step_faster_01`, `_12`, `_23` | an acquire band step across each group end, both ways, lands on the GROUP_ENTRY or GROUP_ENTRY_FAST code | slower: bands 63 to 86, 127 to 150, 191 to 214, integral 62 to 29; faster: bands 64 to 31, 128 to 95, 192 to 159, integral 2.75 to 35.75 |
+| `acquire_rail_gives_up_entry_off`, `_entry_off_relock`, `_no_band` | a target 3 units past the fast rail: acquire takes its one band step, then gives up on the rail after one dwell (24 cycles), once with auto-relock; a rail with no band step at all | band 64 to 32, band_fail and stop after 259 cycles, 24 of them on the rail; under auto-relock locked 1011 cycles after the restart; with no band step, stop after 126 cycles, 24 on the rail |
+| `entry_resets` | the reset values of GROUP_ENTRY, GROUP_ENTRY_FAST, BAND_LSB and ACQUIRE | 0x70A0A, 0x343130, 0x23 and 0x1001 |
+| `long_lock_0.0` to `long_lock_0.5`, `long_lock_noise` | lock held over 10000 cycles at lock codes off the unit grid, and 50000 cycles with the budgeted noise | worst error 4.47 ps with noise; no slew recovery |
 | `phase_steps` | reference phase steps in track | settled within 12 cycles |
-| `frequency_step`, `frequency_step_within_reach` | a step of 1.92 % against the integral's reach of 0.96 %, and one of 0.48 % | lol after 315 cycles; recovery after 251 cycles, within 20 ps after 280 |
-| `lock_flag_truth` | the flag against true lock | true lock at 2.27 us, flag at 3.78 us, worst error while flagged 4.20 ps |
-| `hold`, `reset_mid_search`, `bypass_track` | hold freezes the integral; a reset in search; a bypass start with a 5-unit preset error | passed; locked in 0.19 us |
+| `frequency_step`, `frequency_step_within_reach` | a step of 1.92 % against the integral's reach of 0.96 %, and one of 0.48 % | lol after 223 cycles; recovery after 159 cycles, within 20 ps after 189, the flag low for 433 cycles and set again after 592, the longest flagged run above 20 ps 156 cycles |
+| `frequency_step_flag_0`, `_96`, `_192` | the 1.92 % step 0, 96 and 192 cycles into a lock window: the flag clears on the running sign count, not at a window end | flag cleared after 159, 165 and 163 cycles; longest flagged run above 20 ps 157, 163 and 161 cycles; lol after 223, 229 and 227 |
+| `lol_sticky` | lol stays set over an automatic relock until a write of one to its STATUS bit | lol 224 cycles after a 1.92 % step; relock 947 cycles later with lol kept; kept on a write of zero, cleared on a write of one; lol again 222 cycles after the step back |
+| `lock_flag_truth` | the flag against true lock | true lock at 2.25 us (phase alone 2.16 us), flag at 4.81 us, worst error while flagged 3.00 ps |
+| `track_gain_lock_ki3`, `track_gain_lock_ki4` | lock is judged only at a track gain of 4 or more | true lock at 2.28 us in both; at KI 3 no flag in 3000 cycles; at KI 4 the flag is set for 2151 of 3000 cycles from cycle 849; no flagged run above 20 ps |
+| `move_bound` | the lock rule's integral-move bound scales with the track gain (128 steps at KI = 10) | a wide swing of 229 steps sets no flag; a narrow swing of 64 steps is flagged for 1287 cycles |
+| `ratio_write_*` (9 cases) | a new NDIV written in IDLE, SEARCH, CHECK, TRIM, ACQUIRE, TRACK, TRACK under auto-relock, hold and STOP, and an M outside 8 to 12 | every refused M answered with pslverr; `m` changes once, under div_rst; the lock flag clear 0 cycles after the write; a restart only under auto-relock |
+| `hold`, `hold_step` | hold freezes the integral; a 0.48 % step taken in hold, then run | `hold` passed; in `hold_step` the flag cleared after 160 cycles in hold, acquire's gain came 1 cycle after run and the flag again after 434 cycles, with no flagged run above 20 ps after run |
+| `reset_mid_search`, `bypass_track` | a reset in search; a bypass start with a 5-unit preset error | passed; locked in 0.16 us |
 
-The slew bound sits between what lock and slewing give: the largest net sign count over any 256
-cycles in lock is 52 without noise and 90 with the budgeted noise (116 with twice that), in design
-runs of the logic around the per-cycle plant in the logic bench's set-up, while a frequency error
-beyond the integral's reach gives 256; REACQUIRE takes 160.
+Each rule of the logic has a case that guards it and a planted slip, a patch that breaks that rule
+on a copy; the table of slips and the cases that catch them is in the README's section "Logic tests
+and their planted slips".
 
-TODO(lead): the logic bench's cases and figures after the changes to NDIV, the lock rule, lol, the acquire band step and band_fail, from the next CI run.
+The slew bound is judged every cycle on the running net sign count of the last 225 to 256 cycles;
+a count of 160 clears the lock flag and sends track to REACQUIRE. It sits between what lock and
+slewing give: the largest net sign count over any 256 cycles in lock is 52 without noise and 90 with
+the budgeted noise (116 with twice that), in design runs of the logic around the per-cycle plant in
+the logic bench's set-up, while a frequency error beyond the integral's reach gives 256.
 
 ## Static phase under mismatch
 
 The `spe` bench holds the static phase error under threshold mismatch (15 mV sigma on a minimum
 device, one fin at minimum length, scaled with the root of the device's area) over 32 named seeds at
-tt. It runs the whole divider edge path under mismatch, refbuf, pfd, bbpd, div2 and divm, with the
-same load model on ref_clk and div_clk as every other bench. For each seed it sweeps the divider
-edge against the reference edge around the flip, in decks side by side, each with a mismatch-free
-copy, and reads where `early` flips and where the UP and DN windows balance;
-`offset_3sigma_ps` is |mean| + 3 sigma of the flips. It prints its lock point beside the loop
-bench's PFD zero in the loop.
+tt. It draws every device of the reference path (refbuf), the PFD, the sampler (bbpd) and the whole
+divider edge path (div2 and divm) with `delvtrand` for each seed, loads ref_clk and div_clk with the
+one clock load model (see The loop model), and finds each seed's lock point in three parts:
 
-In the CI run the bench held refbuf, pfd, bbpd and divm's output stage under mismatch:
-`offset_3sigma_ps` 3.867 ps (mean -0.652 ps, sigma 1.072 ps, 32 seeds) against 6 ps, and the window
-balance 4.69 ps (mean -0.176 ps, sigma 1.505 ps; transistors).
-TODO(lead): the spe bench's figures over the whole divider edge path, its lock point beside the loop's PFD zero at tt, and the static_phase row, from the mismatch bench's runs or the next CI run.
+- **Divider path.** Two decks hold every seed's div2 and divm side by side, each with a
+  mismatch-free copy, on one ring-like 5 GHz clock at N = 20. A copy's part is its div_clk edge
+  less its deck's mismatch-free copy's.
+- **Flip.** The sweep decks, side by side and each with a mismatch-free copy, drive ref_clk through
+  refbuf and div_clk through the divider's own output stage with the seed's offsets, its input
+  ramped as the divider decks measure sd. Each copy's flip is where `early` flips, taken at its own
+  detector inputs, and the decks also read where the UP and DN windows balance.
+- **Reference path.** Each copy's delay from the reference source to ref_clk.
+
+The loop holds div_clk at the flip after ref_clk, so a seed's lock point is its flip plus its
+reference path's change less its divider path's change, referred to the mismatch-free copy's
+detector inputs. `offset_3sigma_ps` (the `static_phase` row) is |mean| + 3 sigma of the 32 lock
+points.
+
+The `spe` bench's figures at tt (transistors, CI run):
+
+| figure | value |
+|---|---|
+| `offset_3sigma_ps` (static_phase, at most 6 ps) | 4.870 ps |
+| lock points: mean, sigma, worst seed | -0.492 ps, 1.459 ps, 2.848 ps |
+| flip at the detector inputs: mean, sigma | -0.801 ps, 1.042 ps |
+| reference path part: mean, sigma | -0.002 ps, 0.197 ps |
+| divider path part: mean, sigma | +0.310 ps, 1.017 ps |
+| window balance: \|mean\| + 3 sigma (`window_3sigma_ps`); mean, sigma | 5.736 ps; +0.052 ps, 1.895 ps |
+| mismatch-free lock point, the fits' PFD zero, gap (`lock_point_gap_ps`) | -0.400 ps, -0.645 ps, +0.245 ps |
+
+The divider path's share (sigma 1.02 ps) is as large as the PFD and sampler's flip (1.04 ps). In the
+CI run of commit cfe6f4f the bench drew only the divider's output stage under mismatch and read
+3.867 ps.
+
+Beside the seeds the bench runs the fits' own sampler sweep, the deck whose PFD zero the `model` and
+`loop` benches fit, at the same corner, and prints the mismatch-free copy's lock point beside that
+zero: the gap is +0.245 ps at tt in the CI run. The bench flags a gap above 1 ps in its log and in
+`lock_point_gap_flagged`; this one is not flagged.
+
+The row holds tt only. Design runs of the same bench at ss and ff (transistors, one run each) read
+`offset_3sigma_ps` 6.99 ps at ss (mean -0.889 ps, sigma 2.034 ps) and 3.56 ps at ff. No row judges
+them, and at ss the static phase error is above the specification's 6 ps.
 
 ## Planted faults
 
@@ -498,18 +589,17 @@ bench at three corners, about 20 minutes on 8 cores with nothing else running, s
 with `--release` only, and signoff's own check of it has not run. One design run of the patch at tt
 gave a bandwidth of 5.31 MHz and a peaking of 2.18 dB against limits of 6 MHz and 2 dB (model on
 transistor fits), its bandwidth taken small-signal, not from the loop as it runs as the row takes
-it. The bandwidth row misses at ss and ff without the patch, so a catch by that row shows nothing
-until the row is met.
+it. The bandwidth row misses at every corner without the patch, so a catch by that row shows
+nothing until the row is met.
 
-With the `pfd_div_buffer` patch on a copy, the spe bench at tt reads `offset_3sigma_ps` 8.05 ps
-(mean -4.68 ps, sigma 1.12 ps over 32 seeds; transistors, one design run on the drawn divider, with
-divm's output stage under mismatch), against 3.867 ps without it (CI run) and the specification's
-6 ps. Each catch reruns the spe bench, about 15 CPU minutes, so it also runs with `--release` only.
-TODO(lead): the `pfd_div_buffer` patch's figure on the spe bench over the whole divider edge path.
+With the `pfd_div_buffer` patch on a copy, the spe bench at tt reads `offset_3sigma_ps` 9.11 ps, its
+flip part's mean -4.82 ps (transistors, one design run with the whole divider edge path under
+mismatch), against 4.87 ps without it (CI run) and the specification's 6 ps. Each catch reruns the
+spe bench, about 12 CPU minutes, so it also runs with `--release` only.
 
 A slip in a scratch copy of the loop bench, starting the unstimulated hold run at the fitted code
-instead of the loop's own lock code, drifts -0.894 ps a compare on the tt tables of the CI run and
-fails `hold_drift` (transistors, one design run).
+instead of the loop's own lock code, drifts -0.894 ps a compare on the tt tables of the CI run of
+commit cfe6f4f and fails `hold_drift` (transistors, one design run).
 
 ## Doubled wire loads
 
@@ -594,28 +684,29 @@ The times below were read on this project's 8-core machine, one ngspice thread a
 form of the loop check and of CI. Every bench prints `ngspice_runs` and `ngspice_cpu_min`, the CPU
 time of the ngspice runs it made itself; no bench reads another bench's runs.
 
-The CI run took 2214 s (36.9 minutes), of which the sign-off took 2154 s, and 255 ngspice CPU
-minutes, within the 300 that the CI budget allows:
+TODO(lead): wall and CPU time of the CI run of commit f08b9f6
+
+The CI budget allows 300 ngspice CPU minutes. Each bench point's ngspice CPU time in the CI run, on a
+machine that another design run was loading at the same time:
 
 | bench | points | ngspice CPU time in the CI run (min) |
 |---|---|---|
-| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 14.3, 13.7, 13.7, 13.2, 15.3, 15.0 |
-| `dco` | ss 105 C, wires doubled (scan and table) | 3.8 |
-| `model` | tt, ss, ff | 12.6, 12.1, 13.4 |
-| `loop` | tt, ss, ff | 39.3, 31.1, 49.8 |
-| `spe` | tt | 7.7 |
-| all | | 255.1 |
+| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 15.6, 15.0, 15.0, 14.4, 16.8, 16.4 |
+| `dco` | ss 105 C, wires doubled (scan and table) | 4.1 |
+| `model` | tt, ss, ff | 14.2, 13.5, 15.3 |
+| `loop` | tt, ss, ff | 46.3, 36.2, 56.0 |
+| `spe` | tt | 11.9 |
 
 signoff runs eight benches at a time in the order of the specification's rows, so the `loop` benches
 start once the `dco` points end; the `loop` bench at ff ends last. CI is CPU-bound, so a machine
-with fewer cores takes about 255 CPU minutes over its cores.
+with fewer cores takes about the run's ngspice CPU minutes over its cores.
 
 | run | simulated | ngspice CPU time at tt in the CI run | rate |
 |---|---|---|---|
-| `loop` fits at N = 20: groups, sampler, divider, trim band, pulse curve | 11 decks | 233 s | |
-| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 246 s | |
-| all-transistor pre-run, to the first divider edge | 6.55 ns | 126 s | 3.1 ns a minute |
-| all-transistor hold runs, three side by side | 26.5 ns each | 580 to 587 s | 2.7 ns a minute |
+| `loop` fits at N = 20: groups, divider, sampler with its centring deck, trim band, pulse curve | 12 decks | 268 s | |
+| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 313 s | |
+| all-transistor pre-run, to the first divider edge | 6.55 ns | 142 s | 2.8 ns a minute |
+| all-transistor hold runs, three side by side | 26.5 ns each | 678 to 691 s | 2.3 ns a minute |
 
 Each hold run's length is set by its figures: the release on reference edge 1 (brought forward to
 2 ns), the first divider edge about 4.3 ns later, and six compares, the least that judges five
