@@ -209,7 +209,9 @@ make -j3 --output-sync=target test   # the test command CI calls: three suites s
 
 `make test` runs the measurement and model tests (pytest), the logic tests in Icarus and the logic
 co-simulated in ngspice. `make loop` and `make dco` run the closed-loop and DCO benches at the
-typical corner, and `make logic-bench` the logic bench.
+typical corner, and `make logic-bench` the logic bench. Every ngspice run of every bench takes one
+of a machine-wide set of slots, one a core, so benches running side by side never load the cores
+past one run each; set `COCTICK_NGSPICE_SLOTS` to allow another count.
 
 `signoff` is a required tool. `make signoff` runs `signoff run signoff/coctick.toml`, which runs
 every bench at the corners of the specification and holds each figure to its limit. Only a run that

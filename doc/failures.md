@@ -178,7 +178,7 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 
 ## Sign check judged the detector's own zero
 - Symptom: the CI run counted one wrong sign at ss, at compare 4 with -6.5 ps measured, before any reference move.
-- Cause: at ss the PFD's zero lies about 7 ps from the crossings of its input nodes, and the loop rests near it; the PFD and the sampler agreed with each other.
+- Cause: at ss the PFD's zero lay about 7 ps from the crossings of its input nodes, with the divider's old 1- and 3-fin output stage driving div_clk (next entry), and the loop rested near it; the PFD and the sampler agreed with each other. With the stage of 2 and 12 fins the fits put the zero at -0.64, -1.08 and -0.38 ps at tt, ss and ff (model bench fits, CI run of commit f08b9f6).
 - Fix: the sign check judges the compares from the first reference move on (five at every corner in the CI run's waveforms, none wrong).
 
 ## Looser tolerances stall the all-transistor run again
@@ -216,7 +216,7 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 ## The divider's weak output stage moved the lock point
 - Symptom: the first run of the spe bench at tt read offset_3sigma 6.01 ps against the specification's 6 ps: mean -2.52 ps, sigma 1.16 ps over 32 seeds. The mismatch-free copy flipped at -2.51 ps, so the mean was the circuit's own; the loop runs put the PFD's zero 2.3 to 7.2 ps early.
 - Cause: div_clk came from a 1-fin and a 3-fin inverter, ref_clk from the reference buffer's 24-fin stage; the PFD's input stages switch later on the slower edge.
-- Fix: the divider's output stage is 2 and 12 fins. The mismatch-free flip moved from -2.51 ps to -0.62 ps (4 and 16 fins gave -0.08 ps but load the count loop's node with three fin pairs more), and the spe bench read 3.89 ps at tt.
+- Fix: the divider's output stage is 2 and 12 fins. The mismatch-free flip moved from -2.51 ps to -0.62 ps (4 and 16 fins gave -0.08 ps but load the count loop's node with three fin pairs more), and the spe bench, which then drew only the divider's output stage under mismatch, read 3.89 ps at tt (design run). Over the whole divider edge path it reads 4.87 ps (CI run of commit f08b9f6).
 
 ## Divider case at ff, -40 C collapsed its time step after the output stage grew
 - Symptom: with the larger divider output stage the dco bench at ff, -40 C stopped in its divider case ("timestep too small", trouble with node band7) at Gear 3 ps and 2.25 ps.
@@ -316,3 +316,8 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: a planted slip that let `m` reach 0 grew one Icarus process to 20 GB before it was stopped (slip run, design run).
 - Cause: the per-cycle plant's divider loops for ever at one time when `m` is 0.
 - Fix: the cocotb bench stops on a ratio outside 8 to 12 before the plant runs it.
+
+## CI's ngspice CPU time passed 300 minutes
+- Symptom: the clean-clone CI run of commit f08b9f6 ended SIGNOFF OPEN in 2597 s but took 302.3 ngspice CPU minutes (dco 113.1, model 48.2, loop 129.1, spe 11.9), over the 300 CI may use; the run before, on the same code, took 290.8.
+- Cause: signoff runs eight benches at once and each runs its decks side by side, so about 37 runs shared the 8 cores; the same deck's CPU time grew with the load (the `dco` bench's first scan deck at tt, -40 C took 19, 21 and 26 s of CPU in three CI runs of unchanged decks).
+- Fix: every ngspice run first takes one of a machine-wide set of slots, one a core (`COCTICK_NGSPICE_SLOTS` sets another count), and its own time-out starts once it has one.

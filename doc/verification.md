@@ -1,9 +1,10 @@
 # coctick verification report
 
 This report says what each bench of coctick runs, what it measures and what it finds. Unless a
-figure says otherwise it comes from the clean-clone CI run of commit f08b9f6, called the CI run
-below.
-TODO(lead): wall and CPU time of the CI run of commit f08b9f6
+figure says otherwise it comes from the clean-clone CI run of commit f08b9f6 (empty HOME, 8 cores,
+SIGNOFF OPEN), called the CI run below. The clean-clone CI run of commit bfa61c5, which adds only the
+machine-wide cap on ngspice runs, gave the same value for every row in 2558 s with 280.0 ngspice CPU
+minutes (see Simulator speed).
 
 A design run is a run made outside CI while designing; each one is named where it is quoted. Every
 figure names its source: **transistors** (the schematic netlist of every block in the run; nothing
@@ -106,10 +107,9 @@ doubled the least overlap is 18.9 % and the band LSB 39.7 units at ss (see Doubl
 
 ![Tuning curves at tt](tuning_tt.png)
 
-Tuning curves at tt from the `dco` bench of the CI run whose figures commit c569c6a records
-(transistors): each bar is one band, from integral code 64 to 0, for the bands that reach into 4 to
-6 GHz and their neighbours.
-TODO(lead): plots
+Tuning curves at tt from the `dco` bench of the CI run of commit f08b9f6 (transistors), drawn by
+`make plots` (`coctick/plots.py`) from that run's band tables: each bar is one band, from integral
+code 64 to 0, for the bands that reach into 4 to 6 GHz and their neighbours.
 
 ## The proportional array at the lock phase
 
@@ -331,9 +331,8 @@ run). Every corner meets the 4.0 ps row and the 3.0 ps stretch row.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
-Phase noise by source at tt, from a `model` bench design run at tt with KI = 9 and an earlier
-divider output stage, committed with e34a200 (model estimate on transistor noise sources); the redraw
-is the TODO(lead) line under the tuning plot.
+Phase noise by source at tt, from the `model` bench of the CI run of commit f08b9f6 at N = 20 and
+KI = 10 (model estimate on transistor noise sources), drawn by `make plots`.
 
 ## The closed loop
 
@@ -473,7 +472,6 @@ periods) stays within 0.66 ps (tt), 0.38 ps (ss) and 0.05 ps (ff) of a straight 
 period's edges, the pulse's own jump included, and single ring periods run from 199.24 to 200.10 ps
 (tt), so the ring does not saw inside the cycle (waveforms of the CI run of commit cfe6f4f,
 transistors, read after the run).
-TODO(lead): the ring edges against a straight line from the waveforms of the CI run of commit f08b9f6, which no log prints
 
 The settling run tracks at KI = 2, a quarter unit a step (about 100 ppm at ss), while the product
 tracks at KI = 10, so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
@@ -482,8 +480,8 @@ the margin stands in `signoff/pending` as `settle-ki`.
 
 ![Lock transient at tt](lock_tt.png)
 
-Settling run at tt from the `loop` bench of the CI run whose figures commit cbe2545 records (mixed, logic
-co-simulated with KI = 2): phase error at each reference edge and the integral code.
+Settling run at tt from the `loop` bench of the CI run of commit f08b9f6 (mixed, logic co-simulated
+with KI = 2), drawn by `make plots`: phase error at each reference edge and the integral code.
 
 ## The logic bench
 
@@ -684,19 +682,23 @@ The times below were read on this project's 8-core machine, one ngspice thread a
 form of the loop check and of CI. Every bench prints `ngspice_runs` and `ngspice_cpu_min`, the CPU
 time of the ngspice runs it made itself; no bench reads another bench's runs.
 
-TODO(lead): wall and CPU time of the CI run of commit f08b9f6
+The CI budget allows 300 ngspice CPU minutes. Every ngspice run first takes one of a machine-wide set
+of slots, one a core (`COCTICK_NGSPICE_SLOTS` sets another count), and its own time-out starts once it
+has one: without the cap about 37 runs shared the 8 cores and the same deck's CPU time grew by up to
+40 %, and the CI run of commit f08b9f6 took 2597 s and 302.3 CPU minutes. The CI run of commit bfa61c5,
+with the cap, took 2558 s:
 
-The CI budget allows 300 ngspice CPU minutes. Each bench point's ngspice CPU time in the CI run, on a
-machine that another design run was loading at the same time:
+| bench | points | ngspice CPU time (min) | wall time of the point (min) |
+|---|---|---|---|
+| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 15.6, 16.4, 16.2, 15.4, 17.8, 18.0 | 14, 9, 11, 18, 13, 16 |
+| `dco` | ss 105 C, wires doubled (scan and table) | 3.9 | 3 |
+| `model` | tt, ss, ff | 14.4, 13.9, 15.1 | 30, 28, 21 |
+| `loop` | tt, ss, ff | 41.4, 32.3, 47.4 | 22, 16, 26 |
+| `spe` | tt | 12.1 | 14 |
+| all | | 280.0 | 2558 s for the whole CI run |
 
-| bench | points | ngspice CPU time in the CI run (min) |
-|---|---|---|
-| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 15.6, 15.0, 15.0, 14.4, 16.8, 16.4 |
-| `dco` | ss 105 C, wires doubled (scan and table) | 4.1 |
-| `model` | tt, ss, ff | 14.2, 13.5, 15.3 |
-| `loop` | tt, ss, ff | 46.3, 36.2, 56.0 |
-| `spe` | tt | 11.9 |
-
+The same deck's CPU time still varies between runs on this machine by about 10 % (the `dco` bench's
+first scan deck at tt, -40 C took 19 to 26 s of CPU in four CI runs).
 signoff runs eight benches at a time in the order of the specification's rows, so the `loop` benches
 start once the `dco` points end; the `loop` bench at ff ends last. CI is CPU-bound, so a machine
 with fewer cores takes about the run's ngspice CPU minutes over its cores.
