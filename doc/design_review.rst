@@ -414,6 +414,15 @@ status comes from the runs named in each row.
      - Built. CI run of commit f08b9f6: ``static_phase`` 4.87 ps (met), gap 0.25 ps (not
        flagged). Design runs read 6.99 ps at ss and 3.56 ps at ff, not judged by the row. The
        ``dco`` bench's divider deck keeps its own logic load.
+   * - R33
+     - Synthesised to the slow Liberty with both clocks and no placement, the worst slack was
+       -209 ps, every path crossing between ``ref_clk`` and ``div_clk``.
+     - major
+     - An SDC that says why each crossing is safe: asynchronous clock groups, a bound on the
+       Gray-coded count, the ``div_rst`` recovery exception, ``early`` from the falling
+       ``ref_clk`` edge, and output delays with a minimum side on ``div_en`` and ``ref_en``.
+     - The ``flow`` bench's setup and hold slack.
+     - Not built; the flow is not built either. Listed as ``review-case-crossings``.
    * - R34
      - The lock flag stayed set over a slewing loop for 235 to 299 cycles with the error above
        20 ps, and the entry registers reset 12 to 27 codes from every fitted corner.

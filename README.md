@@ -32,7 +32,7 @@ characterise it. How each figure is measured is in the verification report in th
 | block | file | what it is |
 |---|---|---|
 | refbuf | `spice/refbuf.sp` | two-inverter reference buffer |
-| pfd | `spice/pfd.sp` | tri-state PFD with gated, latched inputs, reset overlap of 29 to 57 ps over corners, pen and fdn gating of upp and dnp |
+| pfd | `spice/pfd.sp` | tri-state PFD with gated, latched inputs, reset overlap of 29 to 57 ps over corners (`dco` bench, CI run of commit f08b9f6, transistors), pen and fdn gating of upp and dnp |
 | bbpd | `spice/bbpd.sp` | cross-coupled NAND arbiter on up and dn, retimed on the falling ref_clk edge |
 | dco_stage | `spice/dco_stage.sp` | ring inverter with a 2-bit drive select (band[7:6]) |
 | dco_band | `spice/dco_band.sp` | 6-bit binary capacitor bank (band[5:0]) on the three nodes |
@@ -40,7 +40,7 @@ characterise it. How each figure is measured is in the verification report in th
 | dco_integral | `spice/dco_integral.sp` | 64 thermometer units and one dither unit, each a `dco_int_unit` |
 | dco_prop_up | `spice/dco_prop_up.sp` | one UP unit: its plate goes to the keeper only while UP alone is high |
 | dco_prop_dn | `spice/dco_prop_dn.sp` | one DN unit: its plate goes to the node only while DN alone is high |
-| dco_prop_drive | `spice/dco_prop_drive.sp` | one bit's driver: ptrim gating of both pulses, true and inverted controls within 0.7 ps |
+| dco_prop_drive | `spice/dco_prop_drive.sp` | one bit's driver: ptrim gating of both pulses, true and inverted controls within 0.7 ps (a design run, transistors) |
 | dco_prop | `spice/dco_prop.sp` | input chains, keepers, five bit drivers and binary UP and DN units (weights 1 to 16) on each node |
 | dco | `spice/dco.sp` | the DCO level: three stages and three banks (not a cell) |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 with reset |
@@ -217,7 +217,9 @@ past one run each; set `COCTICK_NGSPICE_SLOTS` to allow another count.
 every bench at the corners of the specification and holds each figure to its limit. Only a run that
 ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item listed in
 `signoff/pending`. CI runs set-up, the synthesis check, the tests and the sign-off, then prints
-`signoff/pending`.
+`signoff/pending`. The clean-clone CI run of commit bfa61c5 (empty HOME, 8 cores) ended SIGNOFF OPEN in
+2558 s (42.6 minutes) with 280.0 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
+minutes.
 
 ## Tools
 

@@ -467,11 +467,11 @@ Every variant of the model scores above 20 % at every corner (the least is 27.1 
 the proportional gain), so both comparisons can fail. The phase step, whose correction is 20 to
 30 ps, meets its row at every corner.
 
-Between the reference edges, every ring edge of the unstimulated run's five reference periods (95
-periods) stays within 0.66 ps (tt), 0.38 ps (ss) and 0.05 ps (ff) of a straight line through that
-period's edges, the pulse's own jump included, and single ring periods run from 199.24 to 200.10 ps
-(tt), so the ring does not saw inside the cycle (waveforms of the CI run of commit cfe6f4f,
-transistors, read after the run).
+Between the reference edges, every ring edge of the unstimulated run's five reference periods after
+the release (100 ring edges) stays within 0.46 ps (tt), 0.28 ps (ss) and 0.04 ps (ff) of a straight
+line through that period's edges, the pulse's own jump included, and single ring periods run from
+199.51 to 200.11 ps (tt), so the ring does not saw inside the cycle (waveforms of the CI run of commit
+f08b9f6, transistors, read after the run with a scratch script).
 
 The settling run tracks at KI = 2, a quarter unit a step (about 100 ppm at ss), while the product
 tracks at KI = 10, so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
