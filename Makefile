@@ -36,7 +36,7 @@ build/rtl/coctick_ctrl.synth.log: $(RTL)
 	@mkdir -p build/rtl
 	@echo "rtl: synthesis check of coctick_ctrl"
 	@yosys -q -l $@.tmp -p "read_slang $(RTL); synth -top coctick_ctrl; check -assert; \
-	    select -assert-none t:$$$$_DLATCH* t:$$$$_SR_* t:$$$$dlatch t:$$$$sr; stat" >/dev/null
+	    select -assert-none t:\$$_DLATCH* t:\$$_SR_* t:\$$dlatch t:\$$sr; stat" >/dev/null
 	@mv $@.tmp $@
 	@grep -E "^ +[0-9]+ cells$$" $@ | tail -1 | sed "s/^ */rtl: coctick_ctrl has /"
 

@@ -46,6 +46,11 @@ TABLE_STEP = 6e-12
 # 0.13 ps rms at 3 ps and 0.26 ps rms at 4 ps (ss 105 C), while a 1 ps pulse corrects 0.2 to 0.4 ps. At tt -40 C
 # steps of 4 ps also collapsed in the probe and in a deck
 PULSE_STEP = 2e-12
+# Step ptrim from 15 to 16 and back after the pulse sweep's last pulse: of the one-code steps that a gain
+# trim makes, these flip all five bits, the most switching in the array's select
+PTRIM_STEPS = (15, 16, 15)
+# Resolve each step's phase move to this standard error
+PTRIM_STEP_RESOLUTION = 0.02e-12
 
 
 def group_window(group):
@@ -343,6 +348,24 @@ def lock_figures(pulses, lock, held_gain):
     return figures
 
 
+def step_figures(steps):
+    """Figures of the ptrim steps made with no pulse on: the largest phase move in size, and the worst resolution.
+
+    steps are pulse_response's one-code steps; a step resolved more coarsely than PTRIM_STEP_RESOLUTION fails.
+    """
+    if not steps:
+        raise dco.DcoError("the pulse sweep made no ptrim step")
+    worst = dco.largest_move([entry["advance_s"] for entry in steps])
+    resolution = max(entry["resolution_s"] for entry in steps)
+    if not resolution <= PTRIM_STEP_RESOLUTION:
+        raise dco.DcoError(f"the ptrim steps are resolved to {resolution * 1e12:.3f} ps, coarser than "
+                           f"{PTRIM_STEP_RESOLUTION * 1e12:.3f} ps")
+    dco.log("ptrim steps with no pulse on: " + ", ".join(
+        f"{entry['start']} to {entry['end']} {entry['advance_s'] * 1e12:+.4f} ps" for entry in steps)
+        + f"; largest {worst * 1e12:+.4f} ps, resolution {resolution * 1e12:.4f} ps")
+    return {"ptrim_step_phase_ps": abs(worst) * 1e12, "ptrim_step_resolution_ps": resolution * 1e12}
+
+
 def pulse_sweep(vdd, folder, band, guess, step):
     """Held steps, PFD timing, divider delay and the pulse response over the lock phases of N = 16 to 24.
 
@@ -365,7 +388,8 @@ def pulse_sweep(vdd, folder, band, guess, step):
             + ", ".join(f"{phase % 1.0:.3f}" for phase in lock.values()) + f" at N = {list(lock)}")
     phases = dco.bracketed_phases(list(lock.values()), PHASE_MARGIN)
     found = finer(dco.pulse_response, PULSE_STEP, vdd, folder, "pulse", band, 32, held_trim, overlap, WIDTHS,
-                  [phase % 1.0 for phase in phases], 1 / guess, parts=math.ceil(len(phases) / PHASES_PER_DECK))
+                  [phase % 1.0 for phase in phases], 1 / guess, parts=math.ceil(len(phases) / PHASES_PER_DECK),
+                  steps=PTRIM_STEPS)
     sweep = found["phases"]
     for pulse in found["pulses"]:
         pulse["unwrapped"] = float(phases[np.argmin(np.abs(phases % 1.0 - pulse["target"]))])
@@ -375,6 +399,7 @@ def pulse_sweep(vdd, folder, band, guess, step):
                "landing_error_worst": max(entry["landing_error"] for entry in sweep),
                "kick_sweep_worst_ps": max((entry["pair_advance_worst_s"] for entry in sweep), key=abs) * 1e12}
     figures.update(lock_figures(found["pulses"], lock, s_dn * held_trim / 31))
+    figures.update(step_figures(found["steps"]))
     dco.log(f"phase sweep: {len(phases)} phases from {phases[0] % 1.0:.3f}, the lock phases and {PHASE_MARGIN} beyond, "
             f"landed within {figures['landing_error_worst']:.3f} of a period; worst over the lock phases: kick "
             f"{figures['kick_lock_worst_ps']:+.2f} ps, K_up/K_dn {figures['k_ratio_lock_worst']:.3f}, gain spread "

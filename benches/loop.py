@@ -13,10 +13,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from coctick import cosim, dco, fits, hold, loop, measure, model, ngspice  # noqa: E402
 
 N_DIV = 20
+# Track gain of the hold runs' logic, whose bypass start goes straight to track at it
 KI = 2
 OFFSET_UNITS = 10.0
 PHASE_STEP = -250e-12
-SETTLE_CYCLES = 90
+# The settling run starts the product's own way, at the logic's reset values (cosim.product_gains): calibration
+# bypass loads the fitted band and ptrim and the integral preset OFFSET_UNITS from lock, and LOAD enters ACQUIRE at
+# the ACQUIRE register's first gain (1), raised after each dwell that sees the sign turn, up to KI's reset (10, the
+# one gain the KI register accepts), where TRACK begins. The run sets the dwell to SETTLE_DWELL cycles, half the
+# reset value: at 16 cycles track began on reference edges 145, 177 and 161 at tt, ss and ff and the runs took
+# 1637 s of ngspice CPU, against 1206 s at 8 cycles (edges 113, 145 and 113), which CI's budget holds (scratch
+# runs on the model bench's fits). The run ends SETTLE_TRACK_CYCLES after track begins, which leaves the cycles
+# before the measured window (the last WINDOW of the run) in track. SETTLE_CYCLES bounds a run whose track comes
+# twelve dwells or more late; its check then fails.
+SETTLE_DWELL = 8
+SETTLE_TRACK_CYCLES = 30
+SETTLE_CYCLES = 200
 WINDOW = 100e-9
 # The wrapper boots and starts the logic before reference edge 0, so the codes load before edge 0, m loads
 # on edge 0 and div_rst falls on edge 1.
@@ -42,8 +54,8 @@ DRIFT_LIMIT = 0.3e-12
 # The detector's zero may sit anywhere inside the specification's static phase error, so smaller
 # errors measured at the detector's input nodes are not judged for sign.
 SIGN_RESOLUTION = 6e-12
-# The all-transistor runs shorten the reference cycle before the release from 4 ns to 1 ns: the
-# codes load before edge 0, and the ring settles on them within 0.8 ns. The settling run keeps 4 ns.
+# Every loop run shortens the reference cycle before the release from 4 ns to 1 ns: the codes load before
+# edge 0, and the transistor ring settles on them within 0.8 ns (the behavioural ring at once).
 FIRST_CYCLE_CUT = 3e-9
 # The pre-run holds the first compare's reference edge back this long, so that the first divider edge and
 # the ring before it run undisturbed, and it stops before that reference edge arrives
@@ -69,25 +81,44 @@ def check_release(release, cut=0.0):
 
 
 def settling(fit_result, vdd, folder):
-    """The settling run and its lock figures."""
+    """The settling run, its lock figures and the logic's sequence through acquire into track."""
+    gains = cosim.product_gains()
     began = time.monotonic()
     preset = min(fit_result.lock_code + OFFSET_UNITS, 64.0)
-    result = loop.settle(fit_result, folder, vdd, cycles=SETTLE_CYCLES, step=PHASE_STEP, ki=KI,
-                         offset=preset - fit_result.lock_code, release_edge=RELEASE_EDGE)
+    result = loop.settle(fit_result, folder, vdd, cycles=SETTLE_CYCLES, step=PHASE_STEP, ki=gains["ki"],
+                         offset=preset - fit_result.lock_code, release_edge=RELEASE_EDGE,
+                         acquire_gain=gains["acquire_gain"], acquire_dwell=SETTLE_DWELL, cut=FIRST_CYCLE_CUT,
+                         track_cycles=SETTLE_TRACK_CYCLES)
     wall = time.monotonic() - began
-    check_release(result["release"])
+    check_release(result["release"], FIRST_CYCLE_CUT)
+
+    # Fail unless the logic tracked at KI's gain over the whole window that lock_figures measures
+    window_start = min(result["ref"][-1], result["div"][-1]) - WINDOW
+    found = loop.check_window(result, window_start, vdd, gains["ki"], gains["acquire_gain"])
     figures = measure.lock_figures(result["ref"], result["div"], result["dco"], N_DIV, loop.F_REF, WINDOW)
+    window_edge = int(np.searchsorted(result["ref"], window_start))
     times, errors = measure.phase_errors(result["ref"], result["div"])
     after = times > result["release"][0]
     first = errors[after][0]
     outside = times[after][np.abs(errors[after]) > 20e-12]
     settled = (outside[-1] - result["release"][0]) if outside.size else 0.0
+    loop.log(f"settling run: ACQUIRE from reference edge {found['acquire_edge']} at gain {gains['acquire_gain']} "
+             f"(dwell {SETTLE_DWELL}, reset {gains['acquire_dwell']}), gain raised on edges "
+             f"{', '.join(str(edge) for edge in found['gain_edges'][1:-1])}; acquire ended and TRACK began at gain "
+             f"{gains['ki']} on reference edge {found['track_edge']} ({found['track_time'] * 1e9:.1f} ns, "
+             f"{found['track_edge'] - found['acquire_edge']} cycles of acquire) at integral "
+             f"{found['track_integral']:.3f} units ({fit_result.lock_code:.3f} fitted); the measured window starts on "
+             f"edge {window_edge}, {window_edge - found['track_edge']} cycles into track")
     loop.log(f"settling run: first error {first * 1e12:.1f} ps, last error above 20 ps at {settled * 1e9:.1f} ns "
-             f"after release, over the last 100 ns {figures['lock_phase'] * 1e12:.2f} ps and "
-             f"{figures['lock_freq_ppm']:.1f} ppm, {wall:.0f} s")
+             f"after release" + ("" if result["release"][0] + settled < window_start else " (inside the window)")
+             + f", over the last 100 ns {figures['lock_phase'] * 1e12:.2f} ps and {figures['lock_freq_ppm']:.1f} ppm, "
+             f"{wall:.0f} s")
     return {"lock_phase_ps": figures["lock_phase"] * 1e12, "lock_freq_ppm": figures["lock_freq_ppm"],
             "settle_first_error_ps": first * 1e12, "settle_time_ns": settled * 1e9,
-            "settle_mean_phase_ps": figures["mean_phase"] * 1e12, "settle_wall_s": wall}
+            "settle_mean_phase_ps": figures["mean_phase"] * 1e12, "settle_wall_s": wall,
+            "settle_track_edge": found["track_edge"],
+            "settle_acquire_cycles": found["track_edge"] - found["acquire_edge"],
+            "settle_track_cycles": window_edge - found["track_edge"]}
 
 
 def level_at(wave, moment, vdd):

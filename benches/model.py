@@ -18,6 +18,8 @@ REGISTERS = Path(__file__).resolve().parents[1] / "rtl" / "coctick_ctrl.sv"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "coctick.limits.toml"
 # 5.0 GHz from the 250 MHz reference
 JITTER_N = 20
+# Processes of the trimmed runs: about 2 s of CPU each, 105 a corner
+TRIM_WORKERS = 3
 
 
 def log(message):
@@ -87,23 +89,92 @@ def worst_start(starts):
     return model.worst_highest({key: float(start["lock_us"]) for key, start in starts.items()})
 
 
-def loop_figures(tables, coldstart, level_noise, forced):
-    """Figures of the loop as it runs at each N and noise level, worst over both, and of the cold start.
+def trim_log(n, level, run):
+    """Report one trimmed run."""
+    if "error" in run:
+        log(f"N = {n}, noise {level}, trim from ptrim {run['start']}: {run['error']}")
+        return
+    low, high = run["codes"]
+    held = f"{low}" if low == high else f"{low} to {high}"
+    log(f"N = {n}, noise {level}, trim from ptrim {run['start']}: ptrim {held} after {run['settle_cycles']} cycles "
+        f"from the lock flag ({run['outcome']}), K {run['k_loop']:.3f} over the errors seen, sampler spread "
+        f"{run['sigma_s'] * 1e12:.2f} ps, {run['bw_hz'] / 1e6:.2f} MHz, {run['peaking_db']:.2f} dB")
+
+
+def trim_figures(tables, coldstart, trim_noise, settings):
+    """Figures of the loop after the background trim at each N and noise level, from every start, and the rows'."""
+    n_values = sorted(coldstart)
+    log(f"background trim: target {settings.target}/256, dead band {settings.dead}/256, windows of "
+        f"{settings.pairs} sign pairs, quiet at {settings.quiet} (the logic's reset values); per-cycle loop at "
+        f"N = {n_values[0]} to {n_values[-1]} and every noise level, from the start-up trim's code and "
+        f"{model.TRIM_STARTS} codes either side, the trim starting {model.RUN_SKIP} cycles into the run, then "
+        f"{model.RUN_CYCLES} cycles {model.RUN_SKIP} after it settles (seed {jitter.SEED}, model)")
+    found, wall = timed(model.trimmed_figures, tables, coldstart, n_values, trim_noise, settings, model.RUN_CYCLES,
+                        model.RUN_SKIP, model.TRIM_WINDOWS, TRIM_WORKERS)
+    log(f"the trimmed runs took {wall:.1f} s")
+    figures, codes = {}, {}
+    for n in n_values:
+        codes[n] = {}
+        for level, runs in found[n].items():
+            for run in runs:
+                trim_log(n, level, run)
+            first = runs[0]
+            if "error" in first:
+                continue
+            codes[n][level] = first["ptrim"]
+            figures.update({f"ptrim_trimmed_n{n}_{level}": first["ptrim"], f"k_n{n}_{level}": first["k_loop"],
+                            f"sigma_ps_n{n}_{level}": first["sigma_s"] * 1e12,
+                            f"integral_gain_n{n}_{level}": first["integral_gain"],
+                            f"bw_mhz_n{n}_{level}": first["bw_hz"] / 1e6,
+                            f"peaking_db_n{n}_{level}": first["peaking_db"],
+                            f"trim_settle_cycles_n{n}_{level}": first["settle_cycles"]})
+
+    # Take the rows from the start-up trim's code; leave them out when a run did not settle, so they cannot pass
+    try:
+        (worst_key, bandwidth), (peak_key, peaking) = model.trimmed_rows(found)
+    except model.ModelError as error:
+        log(f"bw_mhz and peaking_db are not printed: {error}")
+    else:
+        figures.update(bw_mhz=bandwidth / 1e6, peaking_db=peaking)
+        log(f"worst bandwidth {bandwidth / 1e6:.2f} MHz at N = {worst_key[0]}, noise {worst_key[1]}; highest "
+            f"peaking {peaking:.2f} dB at N = {peak_key[0]}, noise {peak_key[1]}, after the background trim from the "
+            f"start-up trim's code (model, N = {JITTER_N} noise at every N)")
+
+    # Judge every start under random noise, where the trim has signs to read
+    noisy = [level for level, factor in model.NOISE_LEVELS if factor > 0]
+    try:
+        (worst_key, bandwidth), (peak_key, peaking) = model.trimmed_rows(found, levels=noisy)
+    except model.ModelError as error:
+        log(f"trim_starts_bw_mhz is not printed: {error}")
+    else:
+        figures.update(trim_starts_bw_mhz=bandwidth / 1e6, trim_starts_peaking_db=peaking)
+        log(f"over every start with random noise: worst bandwidth {bandwidth / 1e6:.2f} MHz at N = {worst_key[0]}, "
+            f"noise {worst_key[1]}, start {worst_key[2]}; highest peaking {peaking:.2f} dB (model)")
+        settles = [run["settle_cycles"] for n in n_values for level in noisy for run in found[n][level]]
+        starts = [found[n][level][0]["settle_cycles"] for n in n_values for level in noisy]
+        figures.update(trim_settle_us=max(starts) / fits.F_REF * 1e6,
+                       trim_settle_starts_us=max(settles) / fits.F_REF * 1e6)
+        log(f"the trim settles within {max(starts)} cycles ({max(starts) / fits.F_REF * 1e6:.1f} us) of the lock flag "
+            f"from the start-up trim's code and within {max(settles)} cycles from every start, with random noise "
+            f"(model)")
+    return figures, codes
+
+
+def loop_figures(tables, coldstart, level_noise, forced, codes):
+    """Figures of the loop at the start-up trim's code at each N and noise level, and of the cold start.
 
     level_noise holds the seeded per-cycle noise made from the N = 20 spectra (ring at N = 20's band and code,
-    blocks at the corner); every N runs on those same arrays, an estimate.
+    blocks at the corner); every N runs on those same arrays, an estimate. codes holds the ptrim at which the
+    background trim left each N and level, for the track gain's search.
     """
     n_values = sorted(coldstart)
     unlocked = [n for n in n_values if not coldstart[n]["locked"] or coldstart[n]["lock_us"] is None]
-    log(f"bandwidth and peaking rows: per-cycle loop at N = {n_values[0]} to {n_values[-1]}, noise levels "
+    log(f"start-up trim's code: per-cycle loop at N = {n_values[0]} to {n_values[-1]}, noise levels "
         f"{', '.join(level for level, _ in model.NOISE_LEVELS)}, {model.RUN_CYCLES} cycles after "
         f"{model.RUN_SKIP} (seed {jitter.SEED}); the N = {JITTER_N} noise spectra are used at every N (an estimate)")
     per_n, wall = timed(model.figures, tables, coldstart, n_values, level_noise)
-    log(f"the rows' runs took {wall:.1f} s")
-    (worst_key, bandwidth), (peak_key, peaking) = model.worst_rows(per_n)
-    figures = {"bw_mhz": bandwidth / 1e6, "peaking_db": peaking}
-    log(f"worst bandwidth {bandwidth / 1e6:.2f} MHz at N = {worst_key[0]}, noise {worst_key[1]}; highest peaking "
-        f"{peaking:.2f} dB at N = {peak_key[0]}, noise {peak_key[1]} (model, N = {JITTER_N} noise at every N)")
+    log(f"the start-up code's runs took {wall:.1f} s")
+    figures = {}
 
     # Leave lock_us out when any start failed to lock, so its row cannot pass
     starts = {**{n: coldstart[n] for n in n_values}, "forced": forced}
@@ -130,12 +201,11 @@ def loop_figures(tables, coldstart, level_noise, forced):
         log(f"N = {n}: band {coldstart[n]['band']}, ptrim {coldstart[n]['ptrim']}, small-signal K_up "
             f"{found['k_up']:.3f}, K_dn {found['k_dn']:.3f}")
         for level, entry in found["levels"].items():
-            figures.update({f"k_n{n}_{level}": entry["k_loop"], f"sigma_ps_n{n}_{level}": entry["sigma_s"] * 1e12,
-                            f"integral_gain_n{n}_{level}": entry["integral_gain"],
-                            f"bw_mhz_n{n}_{level}": entry["bw_hz"] / 1e6,
-                            f"peaking_db_n{n}_{level}": entry["peaking_db"]})
-            log(f"N = {n}, noise {level}: K {entry['k_loop']:.3f} over the errors seen, sampler spread "
-                f"{entry['sigma_s'] * 1e12:.2f} ps, {entry['bw_hz'] / 1e6:.2f} MHz, {entry['peaking_db']:.2f} dB")
+            figures.update({f"k_start_n{n}_{level}": entry["k_loop"],
+                            f"bw_start_mhz_n{n}_{level}": entry["bw_hz"] / 1e6})
+            log(f"N = {n}, noise {level}, at the start-up trim's code: K {entry['k_loop']:.3f} over the errors seen, "
+                f"sampler spread {entry['sigma_s'] * 1e12:.2f} ps, {entry['bw_hz'] / 1e6:.2f} MHz, "
+                f"{entry['peaking_db']:.2f} dB")
     for n in n_values:
         if n not in unlocked:
             figures[f"lock_us_n{n}"] = coldstart[n]["lock_us"]
@@ -148,18 +218,37 @@ def loop_figures(tables, coldstart, level_noise, forced):
     figures["trim_band"] = tables["trim_band"]
 
     # Find the least track gain from which every larger one meets the peaking limit at every N and noise level
-    least, wall = timed(model.least_track_gain, tables, coldstart, n_values, level_noise)
     register = register_least_gain(REGISTERS)
     figures["ki_register_least"] = register
+    missing = [(n, level) for n in n_values for level, _ in model.NOISE_LEVELS if level not in codes.get(n, {})]
+    if missing:
+        log(f"no trimmed code at {missing}, so the least track gain is not searched and ki_register_margin is not "
+            f"printed")
+        return figures
+    least, wall = timed(model.least_track_gain, tables, coldstart, n_values, level_noise, model.PEAKING_LIMIT_DB,
+                        model.RUN_CYCLES, model.RUN_SKIP, codes)
     # Leave the margin out when no gain meets, so the row that holds it cannot pass
     if least is not None:
         figures["ki_least_for_peaking"] = least
         figures["ki_register_margin"] = register - least
     log(f"track gain KI = {model.KI_TRACK} in the model; the least KI from which every larger KI up to "
         f"{max(model.TRACK_GAINS)} meets {model.PEAKING_LIMIT_DB:g} dB at every N and noise level is "
-        f"{least if least is not None else 'none'} ({wall:.1f} s on the rows' noise, model); the KI register "
-        f"refuses gains below {register}")
+        f"{least if least is not None else 'none'} ({wall:.1f} s on the rows' noise at the trimmed codes, model); "
+        f"the KI register refuses gains below {register}")
     return figures
+
+
+def register_gain_trim(path):
+    """The background trim's settings as the logic resets them: the GAIN_*_RESET parameters of its top-level source."""
+    text = Path(path).read_text()
+    values = {}
+    for field in ("target", "dead", "window", "quiet"):
+        name = f"GAIN_{field.upper()}_RESET"
+        found = re.findall(rf"parameter\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*[,)]", text)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} {name} parameters found, one expected")
+        values[field] = int(found[0])
+    return model.GainTrim(**values)
 
 
 def register_least_gain(path):
@@ -217,13 +306,25 @@ def main():
         loop, ring = ring_noise(tables, coldstart, folder, settings)
         forced = forced_run.result()
     level_noise = jitter.row_noise(ring, blocks, loop.f_ref)
-    figures = loop_figures(tables, coldstart, level_noise, forced)
+    trim = register_gain_trim(REGISTERS)
+    trim_noise = jitter.row_noise(ring, blocks, loop.f_ref, cycles=model.trim_cycles(trim))
+    figures, codes = trim_figures(tables, coldstart, trim_noise, trim)
+    figures.update(loop_figures(tables, coldstart, level_noise, forced, codes))
+
+    # Take the jitter at the code the background trim settled on at N = 20 with the estimated noise
+    trimmed_ptrim = codes.get(JITTER_N, {}).get("estimated")
+    if trimmed_ptrim is None:
+        raise model.ModelError(f"N = {JITTER_N}: the background trim did not settle with the estimated noise")
+    log(f"jitter at N = {JITTER_N} at the trimmed ptrim {trimmed_ptrim}; the ring's .noise ran at the start-up "
+        f"trim's ptrim {loop.ptrim}")
+    loop = model.build(tables, JITTER_N, loop.band, trimmed_ptrim)
     figures.update(jitter_figures(loop, ring, blocks, folder))
     figures.update(ngspice.usage_figures("ngspice"))
     log("bw_mhz and peaking_db come from the z-domain model on transistor fits at this corner, linearised over the "
-        "per-cycle loop's own errors with no noise, the estimated noise and twice it, worst over N and level; "
-        f"the noise is the N = {JITTER_N} estimate at every N. lock_us comes from the logic's cold start against "
-        "the plant on the same tables, worst of each N and the forced acquire band step")
+        "per-cycle loop's own errors with no noise, the estimated noise and twice it, after the background trim "
+        "has settled from the start-up trim's code, worst over N and level; the noise is the "
+        f"N = {JITTER_N} estimate at every N. lock_us comes from the logic's cold start against the plant on the "
+        "same tables, worst of each N and the forced acquire band step")
     log(f"jitter_ps and every jitter_*_ps figure are a {jitter.ESTIMATE_NOTE}; the loop, its quantisation and the "
         f"noise transfer are the z-domain and per-cycle model's")
     for name, value in figures.items():

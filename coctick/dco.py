@@ -21,6 +21,8 @@ UNITS = 64
 GROUPS = 4
 CAPS = 64
 SETTLE = 0.4e-9
+# Start of a stepped run's first segment
+SEGMENT_START = 0.3e-9
 
 
 class DcoError(ValueError):
@@ -126,7 +128,7 @@ def sweep(vdd, points, folder, name, window=2e-9, step=2e-12):
     return results
 
 
-def stepped_body(vdd, segments, step=4e-12, edge=15e-12, start=0.3e-9, pulses=None, data="ring.txt", probes=(),
+def stepped_body(vdd, segments, step=4e-12, edge=15e-12, start=SEGMENT_START, pulses=None, data="ring.txt", probes=(),
                  load=True, extra=(), method="trap"):
     """Deck body of one transient that steps the inputs through segments and writes v(ring) and i(vdd).
 
@@ -273,6 +275,68 @@ def phase_track(trains, period, intervals):
         last = last + float(residuals.mean())
         phases.append(last)
     return np.array(phases)
+
+
+def line_step(edges, before, after, at, least=4):
+    """(advance, resolution) in s of an edge train across a step at `at`, from a line fitted on each side.
+
+    edges are ascending rising crossings; before and after are (start, stop) intervals that end by `at` and
+    start from it. Each side's edges, least or more, are fitted with a line of time against edge count, its
+    own period included, and both lines are read at the count where the line before reaches `at`. The
+    advance is positive when the edges after the step come earlier than the line before foretells; the
+    resolution is its standard error from the fits' residuals. Every edge between the two intervals counts,
+    so an edge missing or extra there, or a side whose edges stray a tenth of a period from its line, fails.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise DcoError("the step's line fit needs finite ascending edges")
+    if not all(map(math.isfinite, (*before, *after, at))) or not before[0] < before[1] <= at <= after[0] < after[1]:
+        raise DcoError(f"the intervals {before} and {after} do not lie either side of the step at {at}")
+    lines = []
+    for start, stop in (before, after):
+        count = np.nonzero((edges > start) & (edges < stop))[0]
+        if count.size < max(3, least):
+            raise DcoError(f"{count.size} edges between {start:.4g} and {stop:.4g} s; {max(3, least)} are needed")
+        period, origin = np.polyfit(count, edges[count], 1)
+        residual = edges[count] - (origin + period * count)
+        if not period > 0 or np.max(np.abs(residual)) > period / 10:
+            raise DcoError(f"the edges between {start:.4g} and {stop:.4g} s stray from a line of period {period:.4g} s")
+        lines.append((period, origin, count, float(np.sum(residual ** 2) / (count.size - 2))))
+    # Read both lines at the count where the line before reaches the step
+    place = (at - lines[0][1]) / lines[0][0]
+    advance = float(at - (lines[1][1] + lines[1][0] * place))
+    if abs(advance) > lines[0][0] / 4:
+        raise DcoError(f"the line moves {advance:.4g} s across the step: an edge is missing or extra near it")
+    variance = sum(spread * (1 / count.size + (place - count.mean()) ** 2 / np.sum((count - count.mean()) ** 2))
+                   for _, _, count, spread in lines)
+    return advance, float(math.sqrt(variance))
+
+
+def code_steps(edges, windows, codes, least=4):
+    """[(code before, code after, advance, resolution)] of each one-code step between consecutive windows.
+
+    windows are stepped_body's measuring windows of segments that follow each other, and codes the code of
+    each; a step lies where one window ends, and line_step measures it from the two windows. Changes of more
+    than one code are not measured; a list with no one-code step fails.
+    """
+    if len(windows) != len(codes) or len(codes) < 2:
+        raise DcoError("code steps need a window for each code, two or more")
+    found = []
+    for index in range(1, len(codes)):
+        if abs(codes[index] - codes[index - 1]) == 1:
+            found.append((codes[index - 1], codes[index],
+                          *line_step(edges, windows[index - 1], windows[index], windows[index - 1][1], least)))
+    if not found:
+        raise DcoError(f"the codes {list(codes)} hold no step of one code")
+    return found
+
+
+def largest_move(moves):
+    """The move of largest size among moves, with its sign."""
+    moves = np.asarray(moves, dtype=float)
+    if moves.ndim != 1 or moves.size == 0 or not np.all(np.isfinite(moves)):
+        raise DcoError("the largest move needs one finite move or more")
+    return float(moves[np.argmax(np.abs(moves))])
 
 
 def width_fit(widths, shifts):
@@ -445,6 +509,11 @@ PULSE_CLEAR = 0.1e-9
 # Clean ring edges wanted between one pulse's end and the next pulse, in periods
 PULSE_QUIET = 1.0
 PROBE_WIDTH = 20e-12
+# Step ptrim this long after a pulse deck's end, past the last edge that its track reads (0.02 ns)
+STEP_LEAD = 0.05e-9
+# Fit this many rising edges on each side of a ptrim step: at tt -40 C the ring's rises strayed 0.002 ps rms
+# from their line, and four to twenty a side read the same step within 0.004 ps (scratch run)
+STEP_EDGES = 5
 
 
 def lock_phase(delay, n, f_ref=250e6):
@@ -728,7 +797,7 @@ def probe_run(vdd, folder, name, band, integral, ptrim, overlap, head, period, s
 
 
 def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, phases, period, step=2.5e-12,
-                   method="trap", parts=1):
+                   method="trap", parts=1, steps=()):
     """Phase correction of PFD-like pulse pairs against exclusive width at set ring phases, on transistors.
 
     Drives upp and dnp as the PFD does: the leading input high for width + overlap, the other for overlap,
@@ -739,6 +808,11 @@ def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, ph
     mean landing phase measured from dnp against the unpulsed ring, the largest landing error and
     pulse_figures, and "pulses": each pulse's direction, width, target, landing phase and correction. The plan
     allows for the probes' advances, and the landing error says how well.
+
+    steps lists ptrim codes that the deck with the fewest pulses takes after its last pulse and its track's
+    last edge, each held for a PULSE_CLEAR settle and STEP_EDGES and a half idle periods, through the same
+    input drivers as every code. "steps" then holds code_steps' one-code steps between them, so no measured
+    pulse runs at a stepped code and the deck's pulses run as without them.
     """
     integral = int(round(integral))
     head = PULSE_IDLE_START + 8 * period
@@ -750,27 +824,44 @@ def pulse_response(vdd, folder, name, band, integral, ptrim, overlap, widths, ph
     groups = deck_groups(points, parts)
     names = [name] if len(groups) == 1 else [f"{name}_{index}" for index in range(len(groups))]
 
-    def one_deck(deck, group):
+    # Step ptrim in the deck with the fewest pulses, the last of the shortest
+    stepped = min(range(len(groups)), key=lambda index: (len(groups[index]), -index)) if len(steps) else None
+
+    def one_deck(deck, group, order):
         plan = pulse_plan([points[index] for index in group], measured, probe["first_rise"], slots, probe["drift"],
                           probe["lag"])
         stop = plan[-1][3] + slots * measured
         log(f"{deck}: band {band}, integral {integral}, ptrim {ptrim}, {len(plan)} pulses over {stop * 1e9:.1f} ns, "
             f"{slots} periods apart")
-        body, _ = stepped_body(vdd, [(levels(band, integral, ptrim), 0.0, stop)], step=step,
-                               pulses=pulse_waves(plan, vdd, overlap), data=f"{deck}.txt", probes=("v(dnp)",),
-                               method=method)
+        segments = [(levels(band, integral, ptrim), 0.0, stop)]
+        if order == stepped:
+            # End the pulse segment just past the track's last edge, then hold each code in turn
+            segments = [(levels(band, integral, ptrim), 0.0, stop + STEP_LEAD - SEGMENT_START)]
+            segments += [(levels(band, integral, code), PULSE_CLEAR, (STEP_EDGES + 0.5) * measured) for code in steps]
+            log(f"{deck}: then ptrim " + ", ".join(map(str, steps)) + f" from {(stop + STEP_LEAD) * 1e9:.2f} ns, "
+                f"{STEP_EDGES + 0.5} periods each")
+        body, windows = stepped_body(vdd, segments, step=step, pulses=pulse_waves(plan, vdd, overlap),
+                                     data=f"{deck}.txt", probes=("v(dnp)",), method=method)
         ngspice.simulate(body, folder, deck)
         data = ngspice.read_wrdata(Path(folder) / f"{deck}.txt", columns=6)
         track = pulse_track(data[:, 0], data[:, 1], vdd, plan, overlap, head, stop)
         landed = landing_phases(track, plan, rising_edges(data[:, 0], data[:, 5], vdd / 2))
-        return plan, track["advances"], landed
+        moves = []
+        if order == stepped:
+            moves = code_steps(rising_edges(data[:, 0], data[:, 1], vdd / 2), windows[1:], list(steps), STEP_EDGES)
+            for start, end, advance, resolution in moves:
+                log(f"{deck}: ptrim {start} to {end} with no pulse on: the ring advances {advance * 1e12:+.4f} ps "
+                    f"(resolution {resolution * 1e12:.4f} ps)")
+        return plan, track["advances"], landed, moves
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        results = list(pool.map(one_deck, names, groups))
-    plan = [pulse for deck_plan, _, _ in results for pulse in deck_plan]
-    advances = np.concatenate([deck_advances for _, deck_advances, _ in results])
-    landed = np.concatenate([deck_landed for _, _, deck_landed in results])
+        results = list(pool.map(one_deck, names, groups, range(len(groups))))
+    plan = [pulse for deck_plan, _, _, _ in results for pulse in deck_plan]
+    advances = np.concatenate([deck_advances for _, deck_advances, _, _ in results])
+    landed = np.concatenate([deck_landed for _, _, deck_landed, _ in results])
     found = {"period_s": measured, "slots": slots, "phases": [],
+             "steps": [dict(start=start, end=end, advance_s=advance, resolution_s=resolution)
+                       for _, _, _, moves in results for start, end, advance, resolution in moves],
              "pulses": [dict(direction=direction, width=width, target=float(phases[index]), landing=float(landing),
                              correction=float(advance if direction == "up" else -advance))
                         for (direction, width, index, _), advance, landing in zip(plan, advances, landed)]}

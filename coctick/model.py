@@ -1,5 +1,6 @@
 """Sampled loop model"""
 
+import concurrent.futures
 import dataclasses
 import math
 
@@ -33,6 +34,12 @@ TOP = 64 << FRACTION_BITS
 BANDWIDTH_RANGE = (6e6, 14e6)
 PEAKING_LIMIT_DB = 2.0
 TRACK_GAINS = range(4, 11)
+# ptrim codes that the background trim may step between
+PTRIM_LOW, PTRIM_HIGH = 1, 31
+# Codes either side of the start-up trim's from which the background trim is also started
+TRIM_STARTS = 3
+# Windows that a background trim may take to settle, run before the rows' own cycles
+TRIM_WINDOWS = 16
 
 
 class ModelError(ValueError):
@@ -140,14 +147,18 @@ def corrections(loop, errors):
 def describing_gain(loop, seen):
     """Proportional loop gain that best fits the pulse curves over the errors seen, -cov(e, P(e)) / var(e)."""
     seen = np.asarray(seen, dtype=float)
-    found = corrections(loop, seen)
+    return gain_over(loop.n, seen, corrections(loop, seen))
+
+
+def gain_over(n, seen, found):
+    """-cov(e, P(e)) / var(e) of the errors seen and the corrections found for them."""
     centred = seen - seen.mean()
     variance = float(np.dot(centred, centred))
     if not variance > 0:
-        raise ModelError(f"N = {loop.n}: the errors seen do not vary, so they give no gain")
+        raise ModelError(f"N = {n}: the errors seen do not vary, so they give no gain")
     gain = -float(np.dot(centred, found - found.mean())) / variance
     if not gain > 0:
-        raise ModelError(f"N = {loop.n}: the pulse curves give no positive gain over the errors seen")
+        raise ModelError(f"N = {n}: the pulse curves give no positive gain over the errors seen")
     return gain
 
 
@@ -159,7 +170,7 @@ def extend(widths, values):
 
 
 def per_cycle(loop, cycles, error0=0.0, code0=None, step_cycle=None, step_s=0.0, noise=None, exact_code=False,
-              linear_k=None):
+              linear_k=None, trim=None):
     """Phase error at each reference edge and the integral code of each cycle, from the per-cycle equations.
 
     A reference step of step_s moves the reference edges from edge step_cycle on. noise, when given, holds
@@ -167,6 +178,8 @@ def per_cycle(loop, cycles, error0=0.0, code0=None, step_cycle=None, step_s=0.0,
     timing noise of the edges that the PFD compares, and "sampler_s", the sampler's own; the error returned is the
     divider edge against the noiseless reference. exact_code runs the ring at the accumulator's exact value with no
     dither, and linear_k replaces the pulse curves by their value at zero width less linear_k times the error.
+    trim, a TrimRun, runs the background gain trim: each cycle's pulse curves are those of the ptrim in use, and
+    each cycle's sign goes to the trim.
     """
     dco_noise, measure, sampler = noise_arrays(noise, cycles)
     zero_width = proportional(loop, 0.0)
@@ -179,9 +192,13 @@ def per_cycle(loop, cycles, error0=0.0, code0=None, step_cycle=None, step_s=0.0,
     error = error0
     pending = []
     for k in range(cycles):
+        if trim is not None:
+            loop = trim.loop_at(k)
         errors[k], codes[k] = error, code
         seen = error + measure[k]
         early = seen + sampler[k] > loop.sampler_offset_s
+        if trim is not None:
+            trim.take(k, early)
 
         # Correct the phase in this cycle and run the ring to the next divider edge
         if linear_k is None:
@@ -350,6 +367,215 @@ def running(loop, noise=None, cycles=RUN_CYCLES, skip=RUN_SKIP):
                 static_s=float(steady.mean()), bw_hz=bandwidth, peaking_db=peaking)
 
 
+# Background gain trim
+
+@dataclasses.dataclass(frozen=True)
+class GainTrim:
+    """Settings of the logic's background gain trim, as the GAIN_TRIM register holds them.
+
+    target and dead are the window's mean of s_k * s_(k-1) and the dead band's half-width in 1/256, the window is
+    2**window sign pairs, and a window whose halves' sums differ by quiet or less shows no random noise.
+    """
+
+    target: int = 69
+    dead: int = 5
+    window: int = 13
+    quiet: int = 8
+
+    @property
+    def pairs(self):
+        return 1 << self.window
+
+
+def trim_step(settings, total, first, ptrim):
+    """(ptrim, outcome) of one completed window: its sum of s_k * s_(k-1), its first half's sum and the code in use.
+
+    The outcome is "quiet", "up", "down", "end" or "settled". Signs that agree more than the target say the
+    error decays slowly, so the gain is too small and ptrim steps up.
+    """
+    if abs(total - 2 * first) <= settings.quiet:
+        return ptrim, "quiet"
+    if total * 256 > (settings.target + settings.dead) * settings.pairs:
+        return (ptrim + 1, "up") if ptrim < PTRIM_HIGH else (ptrim, "end")
+    if total * 256 < (settings.target - settings.dead) * settings.pairs:
+        return (ptrim - 1, "down") if ptrim > PTRIM_LOW else (ptrim, "end")
+    return ptrim, "settled"
+
+
+class TrimRun:
+    """The background gain trim inside a per-cycle run: the loop of the ptrim in use, stepped as the logic steps it.
+
+    A sign taken at reference edge k reaches the logic on edge k + 1, which ends the window; the new code
+    changes on the falling edge after it, so the pulses from edge k + 2 on see it.
+    """
+
+    def __init__(self, loops, settings, ptrim, begin=0):
+        if ptrim not in loops:
+            raise ModelError(f"no loop for the start code ptrim {ptrim}")
+        self.loops, self.settings, self.ptrim, self.begin = loops, settings, ptrim, begin
+        self.previous = None
+        self.total = self.first = self.pairs = 0
+        self.change = None
+        self.ptrims = []
+        self.windows = []
+
+    def loop_at(self, cycle):
+        """Loop of the code in use at edge cycle."""
+        if self.change is not None and cycle >= self.change[0]:
+            self.ptrim = self.change[1]
+            self.change = None
+        self.ptrims.append(self.ptrim)
+        return self.loops[self.ptrim]
+
+    def take(self, cycle, early):
+        """Take the sign seen at edge cycle, and decide when it completes a window."""
+        if cycle < self.begin:
+            return
+        sign = 1 if early else -1
+        if self.previous is not None:
+            self.total += sign * self.previous
+            self.pairs += 1
+            if self.pairs == self.settings.pairs // 2:
+                self.first = self.total
+            if self.pairs == self.settings.pairs:
+                ptrim, outcome = trim_step(self.settings, self.total, self.first, self.ptrim)
+                self.windows.append(dict(cycle=cycle, total=self.total, first=self.first, outcome=outcome,
+                                         ptrim=ptrim))
+                if ptrim != self.ptrim:
+                    self.change = (cycle + 2, ptrim)
+                self.total = self.first = self.pairs = 0
+        self.previous = sign
+
+
+def trim_loops(tables, n, band, ki=KI_TRACK):
+    """{ptrim: loop} of one N on one band, for every code the background trim may reach."""
+    return {ptrim: build(tables, n, band, ptrim, ki=ki) for ptrim in range(PTRIM_LOW, PTRIM_HIGH + 1)}
+
+
+def trim_cycles(settings, cycles=RUN_CYCLES, skip=RUN_SKIP, windows=TRIM_WINDOWS):
+    """Length of a trimmed run: the skip before the lock flag, windows to settle in, then the rows' skip and cycles."""
+    return skip + windows * settings.pairs + skip + cycles
+
+
+def settled_window(windows):
+    """The window at which the background trim settled: its first window inside the dead band, or the first of the
+    quiet windows that end the run when it never was, or None.
+    """
+    for window in windows:
+        if window["outcome"] == "settled":
+            return window
+    quiet = None
+    for window in windows:
+        if window["outcome"] != "quiet":
+            quiet = None
+        elif quiet is None:
+            quiet = window
+    return quiet
+
+
+def trimmed(loops, settings, start, noise=None, cycles=RUN_CYCLES, skip=RUN_SKIP, windows=TRIM_WINDOWS):
+    """The loop with the background trim running from ptrim start, and its figures once the trim has settled.
+
+    The run starts in lock, so its first cycle stands for the lock flag's rise. The trim has settled at the end of
+    its first window that made no step (settled or quiet); skip cycles later the rows' cycles begin, over which
+    both paths are linearised as in running(), each cycle's correction taken at the code it ran at. Returns the
+    final ptrim, settle_cycles, outcome (of the settling window), steps, codes (least and most over the rows'
+    cycles), windows, and running()'s figures.
+    """
+    total = trim_cycles(settings, cycles, skip, windows)
+    run = TrimRun(loops, settings, start, begin=skip)
+    errors, _ = per_cycle(loops[start], total, noise=noise, trim=run)
+    _, measure, sampler = noise_arrays(noise, total)
+    still = settled_window(run.windows)
+    if still is None:
+        raise ModelError(f"N = {loops[start].n}: the background trim from ptrim {start} did not settle in "
+                         f"{windows} windows")
+    settle = still["cycle"] + 1
+    begin = settle + skip
+    if begin + cycles > total:
+        raise ModelError(f"N = {loops[start].n}: the background trim from ptrim {start} settled too late, at "
+                         f"cycle {settle}")
+    steady = errors[begin:begin + cycles]
+    limit = 0.5 / (loops[start].n * loops[start].f_ref)
+    if not np.all(np.isfinite(errors)) or np.max(np.abs(errors)) > limit:
+        raise ModelError(f"N = {loops[start].n}: the per-cycle loop with the background trim does not hold lock")
+    seen = steady + measure[begin:begin + cycles]
+    codes = np.asarray(run.ptrims[begin:begin + cycles])
+    found = np.empty(cycles)
+    for ptrim in np.unique(codes):
+        chosen = codes == ptrim
+        found[chosen] = corrections(loops[int(ptrim)], seen[chosen])
+    k_loop = gain_over(loops[start].n, seen, found)
+    sigma = float((seen + sampler[begin:begin + cycles]).std())
+    final = loops[int(codes[-1])]
+    transfer, linear = closed_loop(final, k_loop=k_loop, sigma=sigma)
+    bandwidth, peaking = response(transfer, final.f_ref)
+    return dict(ptrim=int(codes[-1]), start=start, settle_cycles=settle - skip, outcome=still["outcome"],
+                steps=sum(window["outcome"] in ("up", "down") for window in run.windows),
+                codes=(int(codes.min()), int(codes.max())), windows=run.windows, k_loop=k_loop, sigma_s=sigma,
+                integral_gain=linear["integral_gain"], static_s=float(steady.mean()), bw_hz=bandwidth,
+                peaking_db=peaking)
+
+
+def trim_starts(ptrim, spread=TRIM_STARTS):
+    """The start-up trim's code first, then the codes up to spread either side of it, within the code range."""
+    others = [code for step in range(1, spread + 1) for code in (ptrim - step, ptrim + step)
+              if PTRIM_LOW <= code <= PTRIM_HIGH]
+    return [ptrim] + others
+
+
+def trimmed_one(tables, n, band, settings, start, noise, cycles=RUN_CYCLES, skip=RUN_SKIP, windows=TRIM_WINDOWS):
+    """trimmed() of one N and one start code, or {"error": why} when the trim does not settle or lock is lost."""
+    try:
+        found = trimmed(trim_loops(tables, n, band), settings, start, noise, cycles, skip, windows)
+    except ModelError as error:
+        return {"start": start, "error": str(error)}
+    del found["windows"]
+    return found
+
+
+def trimmed_figures(tables, coldstart_result, n_values, noise, settings, cycles=RUN_CYCLES, skip=RUN_SKIP,
+                    windows=TRIM_WINDOWS, workers=1):
+    """{n: {level: [trimmed_one() of each start]}} with the start-up trim's code first, at every N and noise level.
+
+    noise holds the estimated per-cycle noise arrays, trim_cycles() long; every N runs on the same arrays.
+    """
+    if not n_values:
+        raise ModelError("no N to run")
+    levels = level_noise(noise)
+    jobs = [(n, level, start) for n in n_values for level in levels
+            for start in trim_starts(int(coldstart_result[n]["ptrim"]))]
+    arguments = [(tables, n, int(coldstart_result[n]["band"]), settings, start, levels[level], cycles, skip, windows)
+                 for n, level, start in jobs]
+    if workers > 1:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(trimmed_one, *zip(*arguments)))
+    else:
+        results = [trimmed_one(*entry) for entry in arguments]
+    found = {n: {level: [] for level in levels} for n in n_values}
+    for (n, level, _), result in zip(jobs, results):
+        found[n][level].append(result)
+    return found
+
+
+def trimmed_rows(found, levels=None):
+    """((n, level), bandwidth in Hz) of least margin and ((n, level, start), peaking in dB) highest, over the runs
+    from the start-up trim's code, or over every start of the levels named; a run that did not settle fails."""
+    bandwidths, peakings = {}, {}
+    for n, by_level in found.items():
+        for level, runs in by_level.items():
+            if levels is not None and level not in levels:
+                continue
+            for run in runs if levels is not None else runs[:1]:
+                if "error" in run:
+                    raise ModelError(f"N = {n}, noise {level}, start {run['start']}: {run['error']}")
+                key = (n, level, run["start"])
+                bandwidths[key], peakings[key] = run["bw_hz"], run["peaking_db"]
+    if not bandwidths:
+        raise ModelError("no trimmed run to judge")
+    return worst_bandwidth(bandwidths), worst_highest(peakings)
+
+
 def figures(tables, coldstart_result, n_values, noise, ki=KI_TRACK, cycles=RUN_CYCLES, skip=RUN_SKIP):
     """{n: figures} of the loop at each N after trim, with {level: running figures} under "levels".
 
@@ -391,12 +617,13 @@ def least_meeting(gains, meets):
 
 
 def least_track_gain(tables, coldstart_result, n_values, noise, limit_db=PEAKING_LIMIT_DB, cycles=RUN_CYCLES,
-                     skip=RUN_SKIP):
+                     skip=RUN_SKIP, codes=None):
     """Least track gain g (step 2**-g units) from which every larger g meets limit_db at every N and noise level.
 
     None when g = 10 misses. A register that refuses the smaller gains then keeps only gains that meet. Each g runs
     the per-cycle loop again, since its own spread sets the sign's gain, and stops at its first miss; the noiseless
-    limit cycle can make the peaking rise again at a smaller g, which this search does not credit.
+    limit cycle can make the peaking rise again at a smaller g, which this search does not credit. codes, when
+    given, holds each N's ptrim at each noise level ({n: {level: ptrim}}), where the background trim left it.
     """
     if not n_values:
         raise ModelError("no N to run")
@@ -405,8 +632,9 @@ def least_track_gain(tables, coldstart_result, n_values, noise, limit_db=PEAKING
     def meets(ki):
         for n in n_values:
             chosen = coldstart_result[n]
-            loop = build(tables, n, int(chosen["band"]), int(chosen["ptrim"]), ki=ki)
-            for arrays in levels.values():
+            for level, arrays in levels.items():
+                ptrim = int(chosen["ptrim"]) if codes is None else int(codes[n][level])
+                loop = build(tables, n, int(chosen["band"]), ptrim, ki=ki)
                 if running(loop, arrays, cycles, skip)["peaking_db"] > limit_db:
                     return False
         return True

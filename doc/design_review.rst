@@ -484,3 +484,34 @@ status comes from the runs named in each row.
      - ``dco`` bench budget figures; ``model`` bench ``ki_least_for_peaking`` and ``ki_register``.
      - Budget measured, not met (``array-budget``); KI resets to 10 and the register refuses
        every other gain, the least whose peaking meets the limit at ss.
+   * - R40
+     - The start-up trim aims every N at the phase average of a held DN step, while the loop runs at
+       each N's lock phase: at tt with the estimated noise K over the loop's own errors was 0.13 at
+       N = 20 and 0.19 to 0.22 at N = 16, 22 and 24, and 0.39 at N = 20 at ff.
+     - blocker
+     - A background gain trim in track (``coctick_gain_trim``) steps ``ptrim`` from the agreement of
+       successive sampler signs, s_k s_(k-1), over windows of 2^13 cycles, toward a target of 69/256
+       with a dead band of 5/256; a window whose halves agree within 8 counts shows no random noise
+       and steps nothing. The target, dead band and window were chosen on the model at every
+       corner's fits, N = 16 to 24 and three noise levels, from the start-up code and three codes
+       either side.
+     - ``model`` bench, every corner: the per-cycle loop with the trim as the logic runs it, rows
+       ``bandwidth`` and ``peaking`` after it settles and the project's rows
+       ``trim_starts_bandwidth`` and ``trim_starts_peaking`` over every start; logic bench
+       ``gain_trim_*`` cases at every corner's fitted tables, each rule with a slip in
+       ``tests/slips``; ``dco`` bench row ``ptrim_step`` (the step's phase kick on transistors).
+     - Built. With the estimated noise and twice it the trimmed loop meets the bandwidth and
+       peaking rows at every corner, N and start (model); with no noise the trim freezes at the
+       start-up code and N = 20 misses at every corner (``coctick:spec:bandwidth``).
+   * - R41
+     - The settling run tracked at KI = 2, a gain that the KI register refuses; ``lock_freq`` at ss
+       read 72.8 ppm from the KI = 2 limit cycle.
+     - major
+     - The settling run goes through the product's own sequence: presets in calibration bypass,
+       ACQUIRE from the first gain 1 up to KI = 10, then TRACK. It sets the ACQUIRE dwell to 8
+       cycles (reset 16) to keep CI inside its CPU budget, stops 30 cycles after TRACK begins and
+       fails unless the measured window lies wholly in TRACK at gain 10.
+     - ``loop`` bench settling run, every corner (rows ``lock_phase``, ``lock_freq`` and their
+       typical rows); ``tests/test_loop.py`` and ``tests/test_cosim.py`` (the sequence and window
+       checks, the wrapper in Icarus).
+     - Built; the settling run's figures come from TRACK at KI = 10.

@@ -5,13 +5,22 @@ module coctick_cosim #(
   parameter int PRESET_PTRIM = 16,
   parameter int PRESET_INTEG = 32768,
   parameter int KI           = 4,
+  // First acquire gain's reset value. At KI, the bypass start goes straight
+  // to track at KI; below KI (the product's reset is 1 against KI's 10), it
+  // runs ACQUIRE's gain ramp up to KI first, as the product does.
+  parameter int ACQUIRE_GAIN = KI,
+  // Cycles each acquire gain is held, the ACQUIRE register's dwell
+  parameter int ACQUIRE_DWELL = 16,
   parameter int NDIV         = 10,
   parameter int RUN          = 1,
   parameter int BOOT_HALF    = 20,
   // Reference edge (0 is the first after the boot) that takes a write of
   // STEP_INTEG with the override into INTEG_PRESET; -1 writes nothing
   parameter int STEP_EDGE    = -1,
-  parameter int STEP_INTEG   = 32768
+  parameter int STEP_INTEG   = 32768,
+  // 1 prints every change of the sequencer's state or integral gain, with
+  // the integral code and the time, for the settling run's checks
+  parameter int TRACE        = 0
 ) (
   // Inputs, MSB first in the ngspice list: ref_clk div_clk rst_n early
   input  logic [3:0]  sim_in,
@@ -64,14 +73,16 @@ module coctick_cosim #(
 
   // Start from the presets as reset values, so one write starts the loop.
   // An acquire gain no finer than KI takes the bypass start straight to
-  // track, so the loop runs started in lock at the track gain.
+  // track, so the hold runs start in lock at the track gain; a coarser one
+  // runs the product's acquire first.
   coctick_ctrl #(
     .NDIV_RESET         (4'(NDIV)),
     .KI_RESET           (4'(KI)),
     .BAND_PRESET_RESET  (8'(PRESET_BAND)),
     .PTRIM_PRESET_RESET (5'(PRESET_PTRIM)),
     .INTEG_PRESET_RESET (17'(PRESET_INTEG)),
-    .ACQUIRE_GAIN_RESET (4'(KI))
+    .ACQUIRE_GAIN_RESET (4'(ACQUIRE_GAIN)),
+    .ACQUIRE_DWELL_RESET (8'(ACQUIRE_DWELL))
   ) ctrl (
     .ref_clk (ctrl_clk),
     .*
@@ -138,6 +149,15 @@ module coctick_cosim #(
       end
       wait (rst_n === 1'b0);
     end
+  end
+
+  // Report the sequencer's state and gain as they change
+  // $strobe prints the values that the time step settles on, so a state
+  // and a gain that change on one edge print together.
+  if (TRACE != 0) begin : trace
+    always @(ctrl.state or ctrl.gain)
+      $strobe("coctick_cosim: state %0d gain %0d integral %0d at %0t ps",
+              ctrl.state, ctrl.gain, ctrl.integ, $time);
   end
 
   // Abandon the boot when reset returns

@@ -8,6 +8,17 @@ module coctick_ctrl #(
   parameter logic [4:0]  PTRIM_PRESET_RESET = 5'd16,
   parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000,
   parameter logic [3:0]  ACQUIRE_GAIN_RESET = 4'd1,
+  parameter logic [7:0]  ACQUIRE_DWELL_RESET = 8'd16,
+  // Reset values of the background gain trim
+  // Chosen on the loop model at every corner's fitted tables, N = 16 to 24
+  // and three noise levels, from the start-up trim's code and three codes
+  // either side. The target holds for the model's estimated mix of ring
+  // and edge noise; a mix with less white edge noise settles at a larger K.
+  parameter logic        GAIN_ENABLE_RESET  = 1'b1,
+  parameter logic [7:0]  GAIN_TARGET_RESET  = 8'd69,
+  parameter logic [5:0]  GAIN_DEAD_RESET    = 6'd5,
+  parameter logic [3:0]  GAIN_WINDOW_RESET  = 4'd13,
+  parameter logic [7:0]  GAIN_QUIET_RESET   = 8'd8,
   // Track gains that the KI register accepts
   parameter logic [3:0]  KI_LEAST           = 4'd10,
   parameter logic [3:0]  KI_MOST            = 4'd10
@@ -53,6 +64,7 @@ module coctick_ctrl #(
   logic [7:0]  band_preset;
   logic        band_override;
   logic [4:0]  ptrim_preset;
+  logic [4:0]  start_ptrim;
   logic        ptrim_override;
   logic [16:0] integ_preset;
   logic        integ_override;
@@ -92,6 +104,19 @@ module coctick_ctrl #(
   logic        band_fail;
   logic        trim_fail;
   logic        gave_up;
+  logic        gain_enable;
+  logic [7:0]  gain_target;
+  logic [5:0]  gain_dead;
+  logic [3:0]  gain_window;
+  logic [7:0]  gain_quiet_limit;
+  logic        gain_active;
+  logic        gain_settled;
+  logic        gain_at_end;
+  logic        gain_quiet;
+  logic [4:0]  gain_origin;
+  logic signed [17:0] gain_last_sum;
+  logic [23:0] gain_cycles;
+  logic [31:0] gain_status;
 
   // Synchronise the reset release to ref_clk
   coctick_reset_sync ref_reset (
@@ -108,6 +133,12 @@ module coctick_ctrl #(
     .PTRIM_PRESET_RESET (PTRIM_PRESET_RESET),
     .INTEG_PRESET_RESET (INTEG_PRESET_RESET),
     .ACQUIRE_GAIN_RESET (ACQUIRE_GAIN_RESET),
+    .ACQUIRE_DWELL_RESET (ACQUIRE_DWELL_RESET),
+    .GAIN_ENABLE_RESET  (GAIN_ENABLE_RESET),
+    .GAIN_TARGET_RESET  (GAIN_TARGET_RESET),
+    .GAIN_DEAD_RESET    (GAIN_DEAD_RESET),
+    .GAIN_WINDOW_RESET  (GAIN_WINDOW_RESET),
+    .GAIN_QUIET_RESET   (GAIN_QUIET_RESET),
     .KI_LEAST           (KI_LEAST),
     .KI_MOST            (KI_MOST)
   ) regs (
@@ -127,6 +158,8 @@ module coctick_ctrl #(
     .integ          (integ),
     .div_count      (window_edges),
     .lock_cycles    (lock_cycles),
+    .gain_status    (gain_status),
+    .gain_cycles    (gain_cycles),
     .run            (run),
     .start          (start),
     .auto_relock    (auto_relock),
@@ -146,6 +179,11 @@ module coctick_ctrl #(
     .entry_fast     (entry_fast),
     .acquire_gain   (acquire_gain),
     .acquire_dwell  (acquire_dwell),
+    .gain_enable    (gain_enable),
+    .gain_target    (gain_target),
+    .gain_dead      (gain_dead),
+    .gain_window    (gain_window),
+    .gain_quiet     (gain_quiet_limit),
     .clear_lol      (clear_lol)
   );
 
@@ -207,7 +245,7 @@ module coctick_ctrl #(
     .gain             (gain),
     .state            (state),
     .band             (band),
-    .ptrim            (ptrim),
+    .ptrim            (start_ptrim),
     .pen              (pen),
     .fdn              (fdn),
     .band_fail        (band_fail),
@@ -303,6 +341,37 @@ module coctick_ctrl #(
     .window_edges (window_edges),
     .lock_cycles  (lock_cycles)
   );
+
+  // Trim the proportional gain in lock
+  // It runs only while the loop tracks in run mode with the lock flag set
+  // and a free integral, and never against a calibration-bypass ptrim
+  // override.
+  assign gain_active = gain_enable & (state == 4'd2) & run & lock & ~integ_override
+                       & ~(cal_bypass & ptrim_override);
+
+  coctick_gain_trim gain_trim (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .restart       (restart),
+    .active        (gain_active),
+    .lock          (lock),
+    .early         (early),
+    .target        (gain_target),
+    .dead          (gain_dead),
+    .window        (gain_window),
+    .quiet_limit   (gain_quiet_limit),
+    .start_ptrim   (start_ptrim),
+    .ptrim         (ptrim),
+    .settled       (gain_settled),
+    .at_end        (gain_at_end),
+    .quiet         (gain_quiet),
+    .origin        (gain_origin),
+    .last_sum      (gain_last_sum),
+    .settle_cycles (gain_cycles)
+  );
+
+  // Pack the trim's status word
+  assign gain_status = {gain_last_sum, 1'b0, gain_origin, 4'd0, gain_quiet, gain_at_end, gain_settled, gain_active};
 
   assign status = {trim_fail, band_fail, lol, lock, state};
 

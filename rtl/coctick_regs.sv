@@ -7,6 +7,12 @@ module coctick_regs #(
   parameter logic [4:0]  PTRIM_PRESET_RESET = 5'd16,
   parameter logic [16:0] INTEG_PRESET_RESET = 17'h08000,
   parameter logic [3:0]  ACQUIRE_GAIN_RESET = 4'd1,
+  parameter logic [7:0]  ACQUIRE_DWELL_RESET = 8'd16,
+  parameter logic        GAIN_ENABLE_RESET  = 1'b1,
+  parameter logic [7:0]  GAIN_TARGET_RESET  = 8'd69,
+  parameter logic [5:0]  GAIN_DEAD_RESET    = 6'd5,
+  parameter logic [3:0]  GAIN_WINDOW_RESET  = 4'd13,
+  parameter logic [7:0]  GAIN_QUIET_RESET   = 8'd8,
   parameter logic [3:0]  KI_LEAST           = 4'd10,
   parameter logic [3:0]  KI_MOST            = 4'd10
 ) (
@@ -26,6 +32,8 @@ module coctick_regs #(
   input  logic [16:0] integ,
   input  logic [9:0]  div_count,
   input  logic [23:0] lock_cycles,
+  input  logic [31:0] gain_status,
+  input  logic [23:0] gain_cycles,
   output logic        run,
   output logic        start,
   output logic        auto_relock,
@@ -45,6 +53,11 @@ module coctick_regs #(
   output logic [17:0] entry_fast,
   output logic [3:0]  acquire_gain,
   output logic [7:0]  acquire_dwell,
+  output logic        gain_enable,
+  output logic [7:0]  gain_target,
+  output logic [5:0]  gain_dead,
+  output logic [3:0]  gain_window,
+  output logic [7:0]  gain_quiet,
   output logic        clear_lol
 );
 
@@ -66,10 +79,17 @@ module coctick_regs #(
   localparam logic [5:0] ADDR_BAND_LSB     = 6'h0E;
   localparam logic [5:0] ADDR_GROUP_FAST   = 6'h0F;
   localparam logic [5:0] ADDR_ACQUIRE      = 6'h10;
+  localparam logic [5:0] ADDR_GAIN_TRIM    = 6'h11;
+  localparam logic [5:0] ADDR_GAIN_STATUS  = 6'h12;
+  localparam logic [5:0] ADDR_GAIN_CYCLES  = 6'h13;
 
   // Divider ratios M that the NDIV register accepts
   localparam logic [31:0] NDIV_LEAST = 32'd8;
   localparam logic [31:0] NDIV_MOST  = 32'd12;
+
+  // Least gain trim window that GAIN_TRIM accepts, 2^10 pairs
+  // The four-bit field holds at most 15, so the longest window is 2^15 pairs.
+  localparam logic [3:0] WINDOW_LEAST = 4'd10;
 
   // Group entries and band LSB of the typical corner
   // Taken from the transistor fits at tt that the model bench wrote in the
@@ -94,6 +114,10 @@ module coctick_regs #(
   logic [31:0] read_data;
   logic [31:0] entry_slow_word;
   logic [31:0] entry_fast_word;
+  logic [7:0]  written_target;
+  logic [5:0]  written_dead;
+  logic [3:0]  written_window;
+  logic        gain_refused;
 
   assign index   = paddr[7:2];
   assign aligned = (paddr[1:0] == 2'b00);
@@ -104,23 +128,33 @@ module coctick_regs #(
       ADDR_CTRL, ADDR_NDIV, ADDR_KI, ADDR_TRIM_RATIO, ADDR_BAND_PRESET,
       ADDR_PTRIM_PRESET, ADDR_INTEG_PRESET, ADDR_STATUS, ADDR_BAND,
       ADDR_PTRIM, ADDR_INTEG, ADDR_LOCK_CYCLES, ADDR_DIV_COUNT, ADDR_GROUP_ENTRY,
-      ADDR_BAND_LSB, ADDR_GROUP_FAST, ADDR_ACQUIRE:
+      ADDR_BAND_LSB, ADDR_GROUP_FAST, ADDR_ACQUIRE, ADDR_GAIN_TRIM, ADDR_GAIN_STATUS,
+      ADDR_GAIN_CYCLES:
         known = aligned;
       default:
         known = 1'b0;
     endcase
   end
 
-  // Refuse a ratio or a track gain outside its range
+  // Refuse a gain trim window or dead band outside its range
+  // The dead band must lie inside 0 to 255 around the target.
+  assign written_target = pwdata[11:4];
+  assign written_dead   = pwdata[17:12];
+  assign written_window = pwdata[23:20];
+  assign gain_refused   = (written_window < WINDOW_LEAST) | (written_target < {2'd0, written_dead})
+                          | ({1'b0, written_target} + {3'd0, written_dead} > 9'd255);
+
+  // Refuse a ratio, a track gain or a gain trim setting outside its range
   // KI_LEAST is the least gain whose model peaking meets the limit at every corner and noise level.
   // The whole word is judged, so a value whose low bits fall in range is refused too.
   always_comb begin
     refused = 1'b0;
     if (pwrite) begin
       case (index)
-        ADDR_NDIV: refused = (pwdata < NDIV_LEAST) | (pwdata > NDIV_MOST);
-        ADDR_KI:   refused = (pwdata < {28'd0, KI_LEAST}) | (pwdata > {28'd0, KI_MOST});
-        default:   refused = 1'b0;
+        ADDR_NDIV:      refused = (pwdata < NDIV_LEAST) | (pwdata > NDIV_MOST);
+        ADDR_KI:        refused = (pwdata < {28'd0, KI_LEAST}) | (pwdata > {28'd0, KI_MOST});
+        ADDR_GAIN_TRIM: refused = gain_refused;
+        default:        refused = 1'b0;
       endcase
     end
   end
@@ -153,7 +187,12 @@ module coctick_regs #(
       band_lsb       <= BAND_LSB_RESET;
       entry_fast     <= {ENTRY_FAST_RESET_2, ENTRY_FAST_RESET_1, ENTRY_FAST_RESET_0};
       acquire_gain   <= ACQUIRE_GAIN_RESET;
-      acquire_dwell  <= 8'd16;
+      acquire_dwell  <= ACQUIRE_DWELL_RESET;
+      gain_enable    <= GAIN_ENABLE_RESET;
+      gain_target    <= GAIN_TARGET_RESET;
+      gain_dead      <= GAIN_DEAD_RESET;
+      gain_window    <= GAIN_WINDOW_RESET;
+      gain_quiet     <= GAIN_QUIET_RESET;
     end else begin
       start     <= write & (index == ADDR_CTRL) & pwdata[1];
       clear_lol <= write & (index == ADDR_STATUS) & pwdata[5];
@@ -174,6 +213,8 @@ module coctick_regs #(
           ADDR_BAND_LSB:     band_lsb   <= pwdata[6:0];
           ADDR_GROUP_FAST:   entry_fast <= {pwdata[21:16], pwdata[13:8], pwdata[5:0]};
           ADDR_ACQUIRE:      {acquire_dwell, acquire_gain} <= {pwdata[15:8], pwdata[3:0]};
+          ADDR_GAIN_TRIM:    {gain_quiet, gain_window, gain_dead, gain_target, gain_enable}
+                               <= {pwdata[31:24], written_window, written_dead, written_target, pwdata[0]};
           default: ;
         endcase
       end
@@ -204,6 +245,9 @@ module coctick_regs #(
       ADDR_BAND_LSB:     read_data = {25'd0, band_lsb};
       ADDR_GROUP_FAST:   read_data = entry_fast_word;
       ADDR_ACQUIRE:      read_data = {16'd0, acquire_dwell, 4'd0, acquire_gain};
+      ADDR_GAIN_TRIM:    read_data = {gain_quiet, gain_window, 2'd0, gain_dead, gain_target, 3'd0, gain_enable};
+      ADDR_GAIN_STATUS:  read_data = gain_status;
+      ADDR_GAIN_CYCLES:  read_data = {8'd0, gain_cycles};
       default:           read_data = 32'd0;
     endcase
   end

@@ -251,10 +251,10 @@ def test_width_fit_known_answer():
     widths = np.array([2, 5, 10, 20, 30]) * 1e-12
     slope, offset = dco.width_fit(widths, 0.21 * widths + 0.5e-12)
     assert slope == pytest.approx(0.21)
-    assert offset == pytest.approx(0.5e-12)
+    assert offset == pytest.approx(0.5e-12, rel=1e-6, abs=0)
     slope, offset = dco.width_fit(widths[::-1], -0.21 * widths[::-1] - 0.5e-12)
     assert slope == pytest.approx(-0.21)
-    assert offset == pytest.approx(-0.5e-12)
+    assert offset == pytest.approx(-0.5e-12, rel=1e-6, abs=0)
 
 
 def test_width_fit_garbled_raises():
@@ -333,11 +333,11 @@ def test_pulse_plan_lands_divider_edge_on_phase():
         phase = [0.25, 0.7][pulse[2]]
         rise = 1e-9 + position * 2 * period
         # Check the divider-side edge, not the pulse start, sits on the phase
-        assert dco.divider_side_edge(pulse) == pytest.approx(rise + phase * period)
+        assert dco.divider_side_edge(pulse) == pytest.approx(rise + phase * period, rel=1e-6, abs=0)
     # An UP pulse starts a width before its divider-side edge, a DN pulse on it
     up, dn = plan[2], plan[3]
-    assert dco.divider_side_edge(up) - up[3] == pytest.approx(5e-12 + dco.PULSE_RAMP / 2)
-    assert dco.divider_side_edge(dn) - dn[3] == pytest.approx(dco.PULSE_RAMP / 2)
+    assert dco.divider_side_edge(up) - up[3] == pytest.approx(5e-12 + dco.PULSE_RAMP / 2, rel=1e-6, abs=0)
+    assert dco.divider_side_edge(dn) - dn[3] == pytest.approx(dco.PULSE_RAMP / 2, rel=1e-6, abs=0)
 
 
 def test_pulse_plan_takes_a_wrapped_phase_a_period_later():
@@ -345,11 +345,11 @@ def test_pulse_plan_takes_a_wrapped_phase_a_period_later():
     # 0.9 then 0.1: the second point's pulses come a period later than their slots alone would put them
     plan = plan_of([0.0], [0.9, 0.1], period)
     rises = [dco.divider_side_edge(pulse) for pulse in plan]
-    assert rises[2] - rises[1] == pytest.approx((2 + 0.2) * period)
-    assert rises[2] == pytest.approx(1e-9 + (2 * 2 + 1 + 0.1) * period)
+    assert rises[2] - rises[1] == pytest.approx((2 + 0.2) * period, rel=1e-6, abs=0)
+    assert rises[2] == pytest.approx(1e-9 + (2 * 2 + 1 + 0.1) * period, rel=1e-6, abs=0)
     # A drop of less than half a period keeps its slot
     plan = plan_of([0.0], [0.6, 0.2], period)
-    assert dco.divider_side_edge(plan[2]) == pytest.approx(1e-9 + (2 * 2 + 0.2) * period)
+    assert dco.divider_side_edge(plan[2]) == pytest.approx(1e-9 + (2 * 2 + 0.2) * period, rel=1e-6, abs=0)
 
 
 def test_pulse_plan_garbled_raises():
@@ -404,14 +404,14 @@ def test_pulse_waves_lead_and_lag():
 def test_pulse_figures_known_answer():
     plan = plan_of([0.0, 5e-12, 10e-12, 20e-12], [0.0, 0.5])
     found = dco.pulse_figures(plan, linear_advances(plan, 0.3, 0.2, 0.4e-12))
-    assert found["width_s"] == pytest.approx([0.0, 5e-12, 10e-12, 20e-12])
+    assert found["width_s"] == pytest.approx([0.0, 5e-12, 10e-12, 20e-12], rel=1e-6, abs=0)
     assert found["k_up"] == pytest.approx(0.3)
     assert found["k_dn"] == pytest.approx(0.2)
-    assert found["pair_advance_s"] == pytest.approx(0.4e-12)
-    assert found["pair_advance_worst_s"] == pytest.approx(0.4e-12)
+    assert found["pair_advance_s"] == pytest.approx(0.4e-12, rel=1e-6, abs=0)
+    assert found["pair_advance_worst_s"] == pytest.approx(0.4e-12, rel=1e-6, abs=0)
     # Check the pair's advance counts against DN and for UP
-    assert found["up_correction_s"] == pytest.approx([0.4e-12, 1.9e-12, 3.4e-12, 6.4e-12])
-    assert found["dn_correction_s"] == pytest.approx([-0.4e-12, 0.6e-12, 1.6e-12, 3.6e-12])
+    assert found["up_correction_s"] == pytest.approx([0.4e-12, 1.9e-12, 3.4e-12, 6.4e-12], rel=1e-6, abs=0)
+    assert found["dn_correction_s"] == pytest.approx([-0.4e-12, 0.6e-12, 1.6e-12, 3.6e-12], rel=1e-6, abs=0)
     assert found["spread_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -421,8 +421,8 @@ def test_pulse_figures_pair_kick_per_phase():
     kicks = {0: 0.3e-12, 1: -0.1e-12, 2: -0.6e-12}
     advances = linear_advances(plan, 0.3, 0.2, 0.0) + np.array([kicks[p] for _, _, p, _ in plan])
     found = dco.pulse_figures(plan, advances)
-    assert found["pair_advance_s"] == pytest.approx(np.mean(list(kicks.values())))
-    assert found["pair_advance_worst_s"] == pytest.approx(-0.6e-12)
+    assert found["pair_advance_s"] == pytest.approx(np.mean(list(kicks.values())), rel=1e-6, abs=0)
+    assert found["pair_advance_worst_s"] == pytest.approx(-0.6e-12, rel=1e-6, abs=0)
     # Check a kick that does not grow with width leaves the line straight
     assert found["spread_pct"] == pytest.approx(0.0, abs=1e-6)
     assert found["k_up"] == pytest.approx(0.3)
@@ -480,7 +480,7 @@ def test_pulse_advances_known_steps():
     steps = np.array([0.5e-12, -1.5e-12, 3.0e-12, -2.0e-12, 0.2e-12, 0.0, 1.0e-12, -0.7e-12])
     plan, head, stop, time, ring = stepped_train([0.2, 0.6], steps, period, overlap)
     advances, idle = dco.pulse_advances(time, ring, 0.7, plan, overlap, head, stop)
-    assert idle == pytest.approx(period, rel=1e-4)
+    assert idle == pytest.approx(period, rel=1e-4, abs=0)
     assert advances == pytest.approx(steps, abs=0.05e-12)
 
 
@@ -528,7 +528,7 @@ def test_gain_ratio_known_answer_and_sign():
 
 
 def test_overlap_from_known_answer():
-    assert dco.overlap_from({"wup": 30e-12, "wdn": 32e-12}) == pytest.approx(31e-12)
+    assert dco.overlap_from({"wup": 30e-12, "wdn": 32e-12}) == pytest.approx(31e-12, rel=1e-6, abs=0)
 
 
 def test_overlap_from_garbled_raises():
@@ -570,15 +570,16 @@ def test_at_phase_mixes_bracketing_pulses_by_their_landing():
     # Landing phases wrap: 0.98 lands next to its target 0.95, 0.03 as 1.03 next to 1.05
     pulses = swept(0.95, (0.98, 0.98, 0.98), 1.0) + swept(1.05, (0.03, 0.03, 0.03), 2.0)
     middle = dco.at_phase(pulses, 1.005)
-    assert middle["pair_advance_s"] == pytest.approx(0.15e-12)
-    assert middle["up_correction_s"][2] == pytest.approx(3.75e-12)
+    assert middle["pair_advance_s"] == pytest.approx(0.15e-12, rel=1e-6, abs=0)
+    assert middle["up_correction_s"][2] == pytest.approx(3.75e-12, rel=1e-6, abs=0)
     # Check the order of pulses does not matter
-    assert dco.at_phase(pulses[::-1], 1.005)["dn_correction_s"] == pytest.approx(middle["dn_correction_s"])
+    assert dco.at_phase(pulses[::-1], 1.005)["dn_correction_s"] == pytest.approx(middle["dn_correction_s"],
+                                                                                 rel=1e-6, abs=0)
     # A wide pulse that drifted late is read at its own landing
     drifted = swept(0.5, (0.5, 0.5, 0.6), 1.0) + swept(0.7, (0.7, 0.7, 0.7), 3.0)
     found = dco.at_phase(drifted, 0.6)
-    assert found["up_correction_s"][2] == pytest.approx(2.5e-12)
-    assert found["up_correction_s"][1] == pytest.approx(0.8e-12)
+    assert found["up_correction_s"][2] == pytest.approx(2.5e-12, rel=1e-6, abs=0)
+    assert found["up_correction_s"][1] == pytest.approx(0.8e-12, rel=1e-6, abs=0)
 
 
 def test_at_phase_outside_span_or_garbled_fails():
@@ -624,12 +625,13 @@ def test_pulse_plan_allows_for_drift_and_lag():
     moved = [0.0, 0.5e-12, 0.5e-12 + 0.5e-12, 1.0e-12 + 0.5e-12 + 3e-12]
     for position, (pulse, shift) in enumerate(zip(plan, moved)):
         planned = 1e-9 + (position * 2 + 0.5) * period - shift - 2e-12
-        assert dco.divider_side_edge(pulse) == pytest.approx(planned)
+        assert dco.divider_side_edge(pulse) == pytest.approx(planned, rel=1e-6, abs=0)
     # Check the signs: a DN that retards more than the kick moves the next rise later
     plan = dco.pulse_plan(points, period, 1e-9, 2, drift=(0.0, 0.0, 0.5))
-    assert dco.divider_side_edge(plan[3]) - dco.divider_side_edge(plan[2]) == pytest.approx(2 * period)
+    assert dco.divider_side_edge(plan[3]) - dco.divider_side_edge(plan[2]) == pytest.approx(2 * period, rel=1e-6, abs=0)
     late = dco.pulse_plan(dco.pulse_points([10e-12, 10e-12], [0.5]), period, 1e-9, 2, drift=(0.0, 0.0, 0.5))
-    assert dco.divider_side_edge(late[2]) - dco.divider_side_edge(late[0]) == pytest.approx(4 * period + 5e-12)
+    assert dco.divider_side_edge(late[2]) - dco.divider_side_edge(late[0]) == pytest.approx(4 * period + 5e-12,
+                                                                                            rel=1e-6, abs=0)
 
 
 def test_deck_groups_lead_with_the_outermost_phases():
@@ -642,3 +644,103 @@ def test_deck_groups_lead_with_the_outermost_phases():
     assert len(dco.deck_groups(points, 9)) == 5
     with pytest.raises(dco.DcoError):
         dco.deck_groups(points, 0)
+
+
+def step_edges(jump, period=200e-12, after_period=None, at=2.05e-9, count=24, noise=None):
+    """Rising edges of an idle ring that comes `jump` earlier at `at` and runs at after_period from there."""
+    after_period = after_period or period
+    edges = np.arange(count) * period + 0.1e-9
+    later = edges > at
+    # Count the periods after the step from the count where the line before reaches it
+    place = (at - 0.1e-9) / period
+    edges[later] = at + (np.nonzero(later)[0] - place) * after_period - jump
+    if noise is not None:
+        edges = edges + noise
+    return edges
+
+
+def test_line_step_known_jump_and_sign():
+    for jump in (0.3e-12, -0.3e-12):
+        advance, resolution = dco.line_step(step_edges(jump), (0.0, 2.05e-9), (2.15e-9, 5e-9), 2.05e-9)
+        assert advance == pytest.approx(jump, abs=1e-16)
+        assert resolution == pytest.approx(0.0, abs=1e-16)
+
+
+def test_line_step_reads_both_lines_at_the_step():
+    # The ring runs 0.5 ps a period slower after the step; the move is read where the step lies
+    edges = step_edges(0.2e-12, after_period=200.5e-12)
+    advance, _ = dco.line_step(edges, (0.0, 2.05e-9), (2.15e-9, 5e-9), 2.05e-9)
+    assert advance == pytest.approx(0.2e-12, abs=1e-16)
+
+
+def test_line_step_resolution_matches_the_spread_of_noisy_steps():
+    # Edges with 0.01 ps of white noise: the resolution must match the spread over many draws
+    generator = np.random.default_rng(7)
+    advances, resolutions = [], []
+    for _ in range(400):
+        edges = step_edges(0.1e-12, at=1.05e-9, count=12, noise=generator.normal(0.0, 0.01e-12, 12))
+        advance, resolution = dco.line_step(edges, (0.0, 1.05e-9), (1.15e-9, 2.5e-9), 1.05e-9)
+        advances.append(advance)
+        resolutions.append(resolution)
+    assert np.mean(advances) == pytest.approx(0.1e-12, abs=0.002e-12)
+    # Compare in ps: pytest's default absolute tolerance of 1e-12 would pass any spread in s
+    assert np.std(advances) * 1e12 == pytest.approx(np.sqrt(np.mean(np.square(resolutions))) * 1e12, rel=0.15)
+
+
+def test_line_step_missing_or_extra_edge_fails():
+    edges = step_edges(0.0)
+    gap = np.nonzero((edges > 2.05e-9) & (edges < 2.15e-9))[0]
+    # Drop the edge inside the settle gap, or add one there
+    assert gap.size == 1
+    with pytest.raises(dco.DcoError):
+        dco.line_step(np.delete(edges, gap), (0.0, 2.05e-9), (2.15e-9, 5e-9), 2.05e-9)
+    with pytest.raises(dco.DcoError):
+        dco.line_step(np.sort(np.append(edges, 2.04e-9)), (0.0, 2.03e-9), (2.15e-9, 5e-9), 2.05e-9)
+
+
+@pytest.mark.parametrize("edges, before, after, at", [
+    (None, (0.0, 2.05e-9), (2.15e-9, 5e-9), 2.05e-9),
+    (step_edges(0.0)[::-1], (0.0, 2.05e-9), (2.15e-9, 5e-9), 2.05e-9),
+    (np.where(np.arange(24) == 3, np.nan, step_edges(0.0)), (0.0, 2.05e-9), (2.15e-9, 5e-9), 2.05e-9),
+    (step_edges(0.0), (0.0, 2.05e-9), (2.15e-9, 2.5e-9), 2.05e-9),
+    (step_edges(0.0), (2.15e-9, 5e-9), (0.0, 2.05e-9), 2.05e-9),
+    (step_edges(0.0), (0.0, 2.05e-9), (2.15e-9, 5e-9), math.nan),
+    (step_edges(0.0) + np.where(np.arange(24) == 20, 30e-12, 0.0), (0.0, 2.05e-9), (2.15e-9, 5e-9), 2.05e-9),
+])
+def test_line_step_garbled_fails(edges, before, after, at):
+    with pytest.raises(dco.DcoError):
+        dco.line_step(edges, before, after, at)
+
+
+def test_code_steps_measure_one_code_steps_only():
+    # A jump from 11 to 15, then 15 to 16 (0.2 ps earlier) and 16 to 15 (0.1 ps later)
+    windows = [(0.15e-9, 1.25e-9), (1.35e-9, 2.45e-9), (2.55e-9, 3.65e-9), (3.75e-9, 4.85e-9)]
+    edges = np.arange(25) * 200e-12 + 0.1e-9
+    edges[edges > 2.45e-9] -= 0.2e-12
+    edges[edges > 3.65e-9] += 0.1e-12
+    found = dco.code_steps(edges, windows, [11, 15, 16, 15])
+    assert [(start, end) for start, end, _, _ in found] == [(15, 16), (16, 15)]
+    assert [advance for _, _, advance, _ in found] == pytest.approx([0.2e-12, -0.1e-12], abs=1e-16)
+
+
+def test_code_steps_garbled_fails():
+    windows = [(0.15e-9, 1.25e-9), (1.35e-9, 2.45e-9)]
+    edges = np.arange(14) * 200e-12 + 0.1e-9
+    with pytest.raises(dco.DcoError):
+        dco.code_steps(edges, windows, [11, 15])
+    with pytest.raises(dco.DcoError):
+        dco.code_steps(edges, windows, [15])
+    with pytest.raises(dco.DcoError):
+        dco.code_steps(edges[:3], windows, [15, 16])
+
+
+@pytest.mark.parametrize("moves", [[0.03e-12, -0.05e-12, 0.01e-12], [-0.05e-12, 0.01e-12, 0.03e-12]])
+def test_largest_move_in_both_orders(moves):
+    assert dco.largest_move(moves) == pytest.approx(-0.05e-12, abs=1e-18)
+    assert dco.largest_move([-move for move in moves]) == pytest.approx(0.05e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("moves", [[], [0.01e-12, math.nan], None])
+def test_largest_move_garbled_fails(moves):
+    with pytest.raises(dco.DcoError):
+        dco.largest_move(moves)

@@ -64,7 +64,7 @@ def test_dn_pulse_delays_the_ring(figures):
     expected = figure(figures, "dn_expect")
     print(f"DN pulse: edges {shift * 1e12:+.3f} ps against {expected * 1e12:+.3f} ps")
     assert expected > 0
-    assert shift == pytest.approx(expected, rel=0.05)
+    assert shift == pytest.approx(expected, rel=0.05, abs=0)
 
 
 def test_up_pulse_advances_the_ring(figures):
@@ -72,14 +72,14 @@ def test_up_pulse_advances_the_ring(figures):
     expected = figure(figures, "up_expect")
     print(f"UP pulse: edges {shift * 1e12:+.3f} ps against {expected * 1e12:+.3f} ps")
     assert expected < 0
-    assert shift == pytest.approx(expected, rel=0.05)
+    assert shift == pytest.approx(expected, rel=0.05, abs=0)
 
 
 def test_divider_first_edge_after_release(figures):
     first = figure(figures, "div_first")
     expected = figure(figures, "div_first_expect")
     print(f"first divider edge {first * 1e9:.5f} ns after release against {expected * 1e9:.5f} ns")
-    assert first == pytest.approx(expected, rel=0.005)
+    assert first == pytest.approx(expected, rel=0.005, abs=0)
 
 
 def test_divider_period_and_duty(figures):
@@ -87,7 +87,7 @@ def test_divider_period_and_duty(figures):
     expected = figure(figures, "div_period_expect")
     duty = figure(figures, "div_duty")
     print(f"divider period {period * 1e9:.5f} ns against {expected * 1e9:.5f} ns, duty {duty:.3f}")
-    assert period == pytest.approx(expected, rel=0.005)
+    assert period == pytest.approx(expected, rel=0.005, abs=0)
     assert 0.45 < duty < 0.55
 
 
@@ -107,4 +107,4 @@ def test_divider_stops_and_restarts(figures):
     assert abs(stop) < 20e-12
 
     # A glitch while the count collapses would make this edge early
-    assert restart == pytest.approx(expected, rel=0.005)
+    assert restart == pytest.approx(expected, rel=0.005, abs=0)

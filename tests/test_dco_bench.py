@@ -76,7 +76,7 @@ def test_finer_runs_once_more_with_gear_at_half_the_step_on_a_collapse():
             raise bench.ngspice.SimulationError("deck: 'Timestep too small'")
         return value * step
 
-    assert bench.finer(collapsing, 4e-12, 2.0) == pytest.approx(4e-12)
+    assert bench.finer(collapsing, 4e-12, 2.0) == pytest.approx(4e-12, rel=1e-6, abs=0)
     assert calls == [(4e-12, "trap"), (2e-12, "gear")]
 
 
@@ -89,7 +89,7 @@ def test_finer_keeps_a_deck_set_to_gear_and_halves_its_step():
             raise bench.ngspice.SimulationError("deck: 'Timestep too small'")
         return step
 
-    assert bench.finer(first_collapses, 3e-12, method="gear") == pytest.approx(1.5e-12)
+    assert bench.finer(first_collapses, 3e-12, method="gear") == pytest.approx(1.5e-12, rel=1e-6, abs=0)
     assert calls == [(3e-12, "gear"), (1.5e-12, "gear")]
 
 
@@ -108,3 +108,25 @@ def test_finer_passes_other_failures_and_a_second_collapse():
     with pytest.raises(bench.ngspice.SimulationError):
         bench.finer(always, 4e-12)
     assert calls == ["trap", "gear"]
+
+
+def ptrim_steps(moves, resolution=0.002e-12):
+    """pulse_response's step records of 15 to 16 and back with the given advances."""
+    return [dict(start=start, end=end, advance_s=move, resolution_s=resolution)
+            for (start, end), move in zip([(15, 16), (16, 15)], moves)]
+
+
+@pytest.mark.parametrize("moves", [[0.03e-12, -0.05e-12], [-0.05e-12, 0.03e-12]])
+def test_step_figures_take_the_largest_move_in_both_orders(moves):
+    found = bench.step_figures(ptrim_steps(moves))
+    assert found["ptrim_step_phase_ps"] == pytest.approx(0.05, abs=1e-9)
+    assert found["ptrim_step_resolution_ps"] == pytest.approx(0.002, abs=1e-9)
+
+
+def test_step_figures_without_steps_or_resolution_fail():
+    with pytest.raises(dco.DcoError):
+        bench.step_figures([])
+    with pytest.raises(dco.DcoError):
+        bench.step_figures(ptrim_steps([0.03e-12, -0.05e-12], resolution=0.03e-12))
+    with pytest.raises(dco.DcoError):
+        bench.step_figures(ptrim_steps([0.03e-12, float("nan")]))

@@ -12,10 +12,10 @@ def test_group_fit_known_answer():
     t0, cap_step, cap_curve, unit = 100e-12, 1.2e-12, -3e-15, 0.04e-12
     points = [(c, i, t0 + cap_step * c + cap_curve * c * c + unit * i) for c, i in fits.CAP_POINTS]
     found = fits.group_fit(points)
-    assert found["t0_s"] == pytest.approx(t0, rel=1e-9)
-    assert found["cap_step_s"] == pytest.approx(cap_step, rel=1e-9)
-    assert found["cap_curve_s"] == pytest.approx(cap_curve, rel=1e-6)
-    assert found["unit_step_s"] == pytest.approx(unit, rel=1e-6)
+    assert found["t0_s"] == pytest.approx(t0, rel=1e-9, abs=0)
+    assert found["cap_step_s"] == pytest.approx(cap_step, rel=1e-9, abs=0)
+    assert found["cap_curve_s"] == pytest.approx(cap_curve, rel=1e-6, abs=0)
+    assert found["unit_step_s"] == pytest.approx(unit, rel=1e-6, abs=0)
 
 
 def test_group_fit_garbled_fails():
@@ -66,7 +66,7 @@ def test_nearest_band_out_of_reach_fails():
 def test_held_steps_known_answer_and_garbled():
     idle = [200e-12] * 5
     held = [200e-12 + 1e-12 * 2 ** k for k in range(5)]
-    assert fits.held_steps(idle, held) == pytest.approx([1e-12, 2e-12, 4e-12, 8e-12, 16e-12])
+    assert fits.held_steps(idle, held) == pytest.approx([1e-12, 2e-12, 4e-12, 8e-12, 16e-12], rel=1e-6, abs=0)
     with pytest.raises(fits.FitError):
         fits.held_steps(idle[:4], held[:4])
     with pytest.raises(fits.FitError):
@@ -76,8 +76,8 @@ def test_held_steps_known_answer_and_garbled():
 def test_sampler_offset_known_answer_in_both_orders():
     deltas = np.arange(-5e-12, 5.1e-12, 1e-12)
     early = (deltas > 1.5e-12).astype(int)
-    assert fits.sampler_offset(deltas, early) == pytest.approx(1.5e-12)
-    assert fits.sampler_offset(deltas[::-1], early[::-1]) == pytest.approx(1.5e-12)
+    assert fits.sampler_offset(deltas, early) == pytest.approx(1.5e-12, rel=1e-6, abs=0)
+    assert fits.sampler_offset(deltas[::-1], early[::-1]) == pytest.approx(1.5e-12, rel=1e-6, abs=0)
 
 
 def test_sampler_offset_swapped_or_garbled_fails():
@@ -98,8 +98,8 @@ def test_sampler_offset_swapped_or_garbled_fails():
 def test_reset_overlap_takes_the_trailing_pulse():
     up = [70e-12, 60e-12, 62e-12]
     dn = [60e-12, 75e-12, 61e-12]
-    assert fits.reset_overlap(up, dn) == pytest.approx(60e-12)
-    assert fits.reset_overlap(dn, up) == pytest.approx(60e-12)
+    assert fits.reset_overlap(up, dn) == pytest.approx(60e-12, rel=1e-6, abs=0)
+    assert fits.reset_overlap(dn, up) == pytest.approx(60e-12, rel=1e-6, abs=0)
     with pytest.raises(fits.FitError):
         fits.reset_overlap(up, dn[:2])
     with pytest.raises(fits.FitError):
@@ -112,8 +112,8 @@ def test_pfd_zero_where_windows_balance():
     # UP grows with the error less 3 ps, DN with 3 ps less the error, each above the overlap
     up = overlap + np.maximum(errors - 3e-12, 0)
     dn = overlap + np.maximum(3e-12 - errors, 0)
-    assert fits.pfd_zero(errors, up, dn) == pytest.approx(3e-12)
-    assert fits.pfd_zero(errors[::-1], up[::-1], dn[::-1]) == pytest.approx(3e-12)
+    assert fits.pfd_zero(errors, up, dn) == pytest.approx(3e-12, rel=1e-6, abs=0)
+    assert fits.pfd_zero(errors[::-1], up[::-1], dn[::-1]) == pytest.approx(3e-12, rel=1e-6, abs=0)
     # Swapped windows fall as the error grows
     with pytest.raises(fits.FitError):
         fits.pfd_zero(errors, dn, up)
@@ -135,11 +135,11 @@ def test_pfd_delay_known_answer():
     div = np.arange(6) * 1e-9
     # dnp rises 62 ps after each divider edge, with one stray rise before each edge
     rises = np.sort(np.concatenate((div + 62e-12, div - 30e-12)))
-    assert fits.pfd_delay(div, rises, 250e-12) == pytest.approx(62e-12)
+    assert fits.pfd_delay(div, rises, 250e-12) == pytest.approx(62e-12, rel=1e-6, abs=0)
     # Check the median shrugs off one late pair and the delay is not read backwards
     late = rises.copy()
     late[late == div[2] + 62e-12] = div[2] + 120e-12
-    assert fits.pfd_delay(div, late, 250e-12) == pytest.approx(62e-12)
+    assert fits.pfd_delay(div, late, 250e-12) == pytest.approx(62e-12, rel=1e-6, abs=0)
 
 
 def test_pfd_delay_missing_or_garbled_fails():
@@ -155,7 +155,7 @@ def test_pfd_delay_missing_or_garbled_fails():
 def test_divider_delay_known_answer():
     ring = 0.2e-9 + 200e-12 * np.arange(30)
     delay, count = fits.divider_delay_from_edges(ring, 0.2e-9 + 22 * 200e-12 + 71.5e-12, 200e-12)
-    assert delay == pytest.approx(71.5e-12)
+    assert delay == pytest.approx(71.5e-12, rel=1e-6, abs=0)
     assert count == 22
     with pytest.raises(fits.FitError):
         fits.divider_delay_from_edges(ring, 0.1e-9, 200e-12)
@@ -165,9 +165,9 @@ def test_pair_cycles_pairs_near_edges():
     ref = np.array([1e-9, 5e-9, 9e-9])
     other = np.array([1.01e-9, 8.99e-9])
     found = fits.pair_cycles(ref, other, 2e-9)
-    assert found[0] == pytest.approx(1.01e-9)
+    assert found[0] == pytest.approx(1.01e-9, rel=1e-6, abs=0)
     assert np.isnan(found[1])
-    assert found[2] == pytest.approx(8.99e-9)
+    assert found[2] == pytest.approx(8.99e-9, rel=1e-6, abs=0)
 
 
 def made_up_tables():
@@ -228,11 +228,11 @@ def test_cold_start_result_checked(monkeypatch, tmp_path):
 
 def test_band_line_prefers_measured_points():
     tables = made_up_tables()
-    assert fits.band_line(tables, 114) == pytest.approx((fits.period(tables, 114, 0.0), 0.05e-12))
+    assert fits.band_line(tables, 114) == pytest.approx((fits.period(tables, 114, 0.0), 0.05e-12), rel=1e-6, abs=0)
     tables["points"] = [[114, 16, 201e-12], [114, 48, 203e-12], [115, 16, 1e-9]]
     period0, unit = fits.band_line(tables, 114)
-    assert unit == pytest.approx(2e-12 / 32)
-    assert period0 == pytest.approx(201e-12 - 16 * 2e-12 / 32)
+    assert unit == pytest.approx(2e-12 / 32, rel=1e-6, abs=0)
+    assert period0 == pytest.approx(201e-12 - 16 * 2e-12 / 32, rel=1e-6, abs=0)
     tables["points"] = [[114, 16, 203e-12], [114, 48, 201e-12]]
     with pytest.raises(fits.FitError):
         fits.band_line(tables, 114)
@@ -244,11 +244,11 @@ def test_held_pulse_known_answer():
     entry = fits.held_pulse(tables, 20, 114, ptrim=16, width=20e-12)
     # Bit 4 alone: DN slows the ring by 16 ps, UP speeds it by 15 ps
     assert entry["width_s"] == [0.0, 20e-12]
-    assert entry["dn_correction_s"][1] == pytest.approx(20e-12 * 16e-12 / (ring + 16e-12))
-    assert entry["up_correction_s"][1] == pytest.approx(20e-12 * (ring / (ring - 15e-12) - 1))
+    assert entry["dn_correction_s"][1] == pytest.approx(20e-12 * 16e-12 / (ring + 16e-12), rel=1e-6, abs=0)
+    assert entry["up_correction_s"][1] == pytest.approx(20e-12 * (ring / (ring - 15e-12) - 1), rel=1e-6, abs=0)
     assert entry["up_correction_s"][1] > entry["dn_correction_s"][1] / 2 > 0
     assert fits.held_pulse(tables, 20, 114, ptrim=3)["dn_correction_s"][1] == pytest.approx(
-        fits.PULSE_WIDTHS[-1] * 3e-12 / (ring + 3e-12))
+        fits.PULSE_WIDTHS[-1] * 3e-12 / (ring + 3e-12), rel=1e-6, abs=0)
 
 
 def test_held_pulse_garbled_fails():
@@ -267,10 +267,10 @@ def test_held_pulse_garbled_fails():
 
 def test_group_guess_scales_by_corner():
     slow = fits.GROUP_ENDS_TT[3][1]
-    assert fits.group_guess("tt", 3, 63) == pytest.approx(slow)
-    assert fits.group_guess("ff", 3, 63) == pytest.approx(0.63 * slow)
+    assert fits.group_guess("tt", 3, 63) == pytest.approx(slow, rel=1e-6, abs=0)
+    assert fits.group_guess("ff", 3, 63) == pytest.approx(0.63 * slow, rel=1e-6, abs=0)
     middle = 0.5 * sum(fits.GROUP_ENDS_TT[1])
-    assert fits.group_guess("ss", 1, 31.5) == pytest.approx(1.64 * middle)
+    assert fits.group_guess("ss", 1, 31.5) == pytest.approx(1.64 * middle, rel=1e-6, abs=0)
     assert fits.group_guess("tt", 0, 0) < fits.group_guess("tt", 0, 63) < fits.group_guess("tt", 3, 0)
     with pytest.raises(fits.FitError):
         fits.group_guess("tt", 4, 0)
@@ -280,17 +280,18 @@ def test_group_guess_scales_by_corner():
 
 def test_group_guess_takes_the_slowest_for_an_unknown_corner_in_either_order(monkeypatch):
     expected = 1.64 * fits.GROUP_ENDS_TT[2][0]
-    assert fits.group_guess("hot", 2, 0) == pytest.approx(expected)
+    assert fits.group_guess("hot", 2, 0) == pytest.approx(expected, rel=1e-6, abs=0)
     monkeypatch.setattr(fits, "CORNER_SLOWING", dict(reversed(list(fits.CORNER_SLOWING.items()))))
-    assert fits.group_guess("hot", 2, 0) == pytest.approx(expected)
+    assert fits.group_guess("hot", 2, 0) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_settled_segments_known_answer():
     plan = [{"a": 0}, {"a": 1}, {"a": 2}]
     segments = fits.settled_segments(plan, [100e-12, 200e-12, 300e-12], [2.0, 3.0, 4.0], 1.5)
     assert [levels for levels, _, _ in segments] == plan
-    assert [settle for _, settle, _ in segments] == pytest.approx([fits.HEAD_PERIODS * 100e-12, 300e-12, 450e-12])
-    assert [window for _, _, window in segments] == pytest.approx([200e-12, 600e-12, 1200e-12])
+    assert [settle for _, settle, _ in segments] == pytest.approx([fits.HEAD_PERIODS * 100e-12, 300e-12, 450e-12],
+                                                                  rel=1e-6, abs=0)
+    assert [window for _, _, window in segments] == pytest.approx([200e-12, 600e-12, 1200e-12], rel=1e-6, abs=0)
 
 
 def fake_ring(segments):
@@ -314,17 +315,18 @@ def test_trim_run_reads_units_and_held_steps(monkeypatch):
     monkeypatch.setattr(fits, "run_points", run_points)
     held = fits.trim_run(0.7, "unused", 98, 200e-12, ("loop", 4e-12))
     assert sorted(decks) == [("fit_trim_held", 4e-12, fits.HELD_OPTIONS), ("fit_trim_unit", 4e-12, "loop")]
-    assert (held[("unit", 48)] - held[("unit", 16)]) / 32 == pytest.approx(0.05e-12)
+    assert (held[("unit", 48)] - held[("unit", 16)]) / 32 == pytest.approx(0.05e-12, rel=1e-6, abs=0)
     idle = [held[("idle", 0)]] * fits.TRIM_BITS
     dn = fits.held_steps(idle, [held[("dn", bit)] for bit in range(fits.TRIM_BITS)])
     up = fits.held_steps(idle, [held[("up", bit)] for bit in range(fits.TRIM_BITS)])
-    assert dn == pytest.approx([1e-12 * 2 ** bit for bit in range(fits.TRIM_BITS)])
-    assert up == pytest.approx([-0.5e-12 * 2 ** bit for bit in range(fits.TRIM_BITS)])
+    assert dn == pytest.approx([1e-12 * 2 ** bit for bit in range(fits.TRIM_BITS)], rel=1e-6, abs=0)
+    assert up == pytest.approx([-0.5e-12 * 2 ** bit for bit in range(fits.TRIM_BITS)], rel=1e-6, abs=0)
 
 
 def test_sampler_sweep_finds_a_flip_near_zero_within_a_quarter_picosecond():
     deltas = fits.SAMPLER_DELTAS
-    assert np.all(np.diff(deltas) > 0) and deltas[0] == pytest.approx(-10e-12) and deltas[-1] == pytest.approx(10e-12)
+    assert np.all(np.diff(deltas) > 0)
+    assert deltas[0] == pytest.approx(-10e-12, rel=1e-6, abs=0) and deltas[-1] == pytest.approx(10e-12, rel=1e-6, abs=0)
     for flip in (-1.3e-12, 0.3e-12, 1.9e-12):
         early = (deltas > flip).astype(int)
         assert abs(fits.sampler_offset(deltas, early) - flip) <= 0.25e-12 + 1e-18
@@ -356,9 +358,9 @@ def test_divider_stage_drives_div_clk_from_div_in():
     assert "xdivbuf" not in body and "Nmp_o_divout div_clk div_ob" in body
     # The divider source ramps over the ramp given, the reference over the fixed edge
     source = [line for line in body.splitlines() if line.startswith("v_div ")][0].split("pwl(")[1].split()
-    assert float(source[4]) - float(source[2]) == pytest.approx(30e-12)
+    assert float(source[4]) - float(source[2]) == pytest.approx(30e-12, rel=1e-6, abs=0)
     reference = [line for line in body.splitlines() if line.startswith("v_ref ")][0].split("pwl(")[1].split()
-    assert float(reference[4]) - float(reference[2]) == pytest.approx(fits.EDGE)
+    assert float(reference[4]) - float(reference[2]) == pytest.approx(fits.EDGE, rel=1e-6, abs=0)
 
 
 def test_divider_stage_garbled_fails():
@@ -389,7 +391,7 @@ def test_sampler_run_centres_the_sweep_on_the_detector(monkeypatch):
         offset, overlap, zero = fits.sampler_run(0.7, "unused", ("", 4e-12), ramp=25e-12)
         assert offset == pytest.approx(0.3e-12, abs=0.25e-12)
         assert zero == pytest.approx(-0.6e-12, abs=1e-15)
-        assert overlap == pytest.approx(40e-12)
+        assert overlap == pytest.approx(40e-12, rel=1e-6, abs=0)
         # The sweep's source skews are offset by the centring deck's skew, each deck with the sd ramp given
         swept = np.sort(np.concatenate([deltas for name, deltas, _ in calls if name != "fit_sampler_centre"]))
         assert swept == pytest.approx(fits.SAMPLER_DELTAS - skew, abs=1e-18)

@@ -39,7 +39,7 @@ def test_integral_step_ramps_by_n_units():
 def test_zero_shifts_the_rest_point():
     # The loop settles where the PFD's windows balance, not at a zero error
     errors = hold.predict(linear_loop(), 5e-12, np.full(60, 30), period_at, zero=5e-12)
-    assert errors[-1] == pytest.approx(5e-12)
+    assert errors[-1] == pytest.approx(5e-12, rel=1e-6, abs=0)
     errors = hold.predict(linear_loop(), 0.0, np.full(60, 30), period_at, zero=5e-12)
     assert errors[-1] == pytest.approx(5e-12, abs=1e-15)
 
@@ -228,10 +228,10 @@ def test_codes_refuse_unbracketed_or_broken_bits():
 
 def test_ring_period_from_edges():
     edges = 1e-9 + 200e-12 * np.arange(20)
-    assert hold.ring_period(edges, 1e-9, 3e-9) == pytest.approx(200e-12)
+    assert hold.ring_period(edges, 1e-9, 3e-9) == pytest.approx(200e-12, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         hold.ring_period(edges, 1e-9, 1.5e-9)
-    assert hold.ring_period(edges, 1e-9, 1.7e-9) == pytest.approx(200e-12)
+    assert hold.ring_period(edges, 1e-9, 1.7e-9) == pytest.approx(200e-12, rel=1e-6, abs=0)
 
 
 def pulse_rows(rises, width=40e-12):
@@ -244,8 +244,9 @@ def test_loop_zero_from_compares():
     # UP rises 50 ps after the reference edge, DN 50 ps after the divider edge less a 4 ps zero
     up = pulse_rows(edges + 50e-12)
     dn = pulse_rows(edges + errors + 4e-12 + 50e-12)
-    assert hold.loop_zero(*hold.window_delays(edges, errors, up, dn)) == pytest.approx(-4e-12)
-    assert hold.loop_zero(*hold.window_delays(edges[::-1], errors[::-1], up[::-1], dn[::-1])) == pytest.approx(-4e-12)
+    assert hold.loop_zero(*hold.window_delays(edges, errors, up, dn)) == pytest.approx(-4e-12, rel=1e-6, abs=0)
+    reversed_order = hold.window_delays(edges[::-1], errors[::-1], up[::-1], dn[::-1])
+    assert hold.loop_zero(*reversed_order) == pytest.approx(-4e-12, rel=1e-6, abs=0)
     # Swapped UP and DN fall as the error grows
     with pytest.raises(ValueError):
         hold.loop_zero(*hold.window_delays(edges, errors, dn, up))

@@ -128,8 +128,8 @@ def test_lock_figures_of_a_100_ppm_offset():
     assert figures["lock_freq_ppm"] == pytest.approx(100, abs=1)
     assert figures["dco_freq_ppm"] == pytest.approx(100, abs=1)
 
-    # Last divider edge is 59 periods in, 100 ppm early
-    assert figures["lock_phase"] == pytest.approx(59 * 4e-9 * 100e-6 / (1 + 100e-6), rel=1e-6)
+    # The window ends on divider edge 59, before reference edge 59: the last pair is edge 58, 100 ppm early
+    assert figures["lock_phase"] == pytest.approx(58 * 4e-9 * 100e-6 / (1 + 100e-6), rel=1e-6, abs=0)
     assert figures["mean_phase"] < 0
 
 

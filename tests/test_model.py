@@ -412,3 +412,117 @@ def test_every_level_runs_and_a_lost_lock_fails():
         model.figures(tables, chosen, [20], noise, cycles=cycles, skip=500)
     with pytest.raises(model.ModelError):
         model.least_track_gain(tables, chosen, [20], noise, limit_db=100.0, cycles=cycles, skip=500)
+
+
+# Background gain trim
+
+TRIM = model.GainTrim(target=69, dead=5, window=10, quiet=8)
+
+
+@pytest.mark.parametrize("mean, expected", [(69, (12, "settled")), (74, (12, "settled")), (64, (12, "settled")),
+                                            (75, (13, "up")), (63, (11, "down")), (138, (13, "up")),
+                                            (34, (11, "down")), (-69, (11, "down"))])
+def test_trim_step_known_answers(mean, expected):
+    # A window of 1024 pairs whose mean of s_k * s_(k-1) is mean/256, its halves unequal enough to show noise
+    total = mean * 4
+    assert model.trim_step(TRIM, total, total // 2 + 40, 12) == expected
+
+
+def test_trim_step_holds_at_each_end_and_when_quiet():
+    assert model.trim_step(TRIM, 400, 150, 31) == (31, "end")
+    assert model.trim_step(TRIM, 100, 10, 1) == (1, "end")
+    assert model.trim_step(TRIM, 400, 150, 30) == (31, "up")
+    # Halves within the quiet margin of each other show no random noise, whatever the mean
+    assert model.trim_step(TRIM, 400, 196, 12) == (12, "quiet")
+    assert model.trim_step(TRIM, 400, 204, 12) == (12, "quiet")
+    assert model.trim_step(TRIM, 400, 205, 12) == (13, "up")
+
+
+def test_trim_run_steps_on_the_second_edge_after_the_window():
+    # A window of 1024 pairs needs 1025 signs; the code decided at edge 1024 reaches the pulses of edge 1026
+    loops = {code: f"loop {code}" for code in range(1, 32)}
+    run = model.TrimRun(loops, TRIM, 12, begin=3)
+    rng = np.random.default_rng(1)
+    signs = np.ones(4000, dtype=bool)
+    signs[::7] = rng.random(signs[::7].size) > 0.5
+    for cycle in range(1100):
+        assert run.loop_at(cycle) == loops[run.ptrim]
+        run.take(cycle, bool(signs[cycle]))
+    assert [window["cycle"] for window in run.windows] == [3 + 1024]
+    assert run.windows[0]["outcome"] == "up"
+    assert run.ptrims[1028] == 12 and run.ptrims[1029] == 13
+    with pytest.raises(model.ModelError):
+        model.TrimRun(loops, TRIM, 0)
+
+
+def trim_tables(k_per_code=0.02):
+    """Made-up tables whose straight pulse curves give K = k_per_code * ptrim (held DN step scales with ptrim)."""
+    tables = made_up_tables(k=16 * k_per_code, advance=0.0)
+    tables["dn_step_s"] = [1e-12, 2e-12, 4e-12, 8e-12, 16e-12]
+    return tables
+
+
+def test_trim_converges_to_the_target_from_either_side():
+    # Under ring and measure noise the signs agree less as K grows; this loop meets the target near code 15
+    tables = trim_tables()
+    loops = model.trim_loops(tables, 20, 93)
+    settings = model.GainTrim(target=69, dead=5, window=11, quiet=8)
+    cycles, skip, windows = 4000, 500, 16
+    noise = white_noise(model.trim_cycles(settings, cycles, skip, windows), measure_s=0.5e-12, sampler_s=0.2e-12,
+                        dco_s=0.7e-12)
+    low = model.trimmed(loops, settings, 11, noise, cycles, skip, windows)
+    high = model.trimmed(loops, settings, 19, noise, cycles, skip, windows)
+    assert 14 <= low["ptrim"] <= 16 and 14 <= high["ptrim"] <= 16
+    assert low["k_loop"] == pytest.approx(0.02 * low["ptrim"], rel=0.1)
+    assert 0 < low["settle_cycles"] <= windows * settings.pairs
+    # A target that asks for less agreement than any code gives runs the trim to its high end
+    far = model.trimmed(loops, model.GainTrim(target=5, dead=2, window=11, quiet=8), 26, noise, cycles, skip,
+                        windows)
+    assert far["ptrim"] == model.PTRIM_HIGH
+
+
+def test_trim_freezes_without_random_noise():
+    tables = trim_tables()
+    loops = model.trim_loops(tables, 20, 93)
+    settings = model.GainTrim(target=69, dead=5, window=10, quiet=8)
+    found = model.trimmed(loops, settings, 9, None, 2000, 500, 6)
+    assert found["outcome"] == "quiet" and found["ptrim"] == 9 and found["steps"] == 0
+
+
+def test_trimmed_refuses_a_trim_that_never_settles():
+    tables = trim_tables()
+    loops = model.trim_loops(tables, 20, 93)
+    settings = model.GainTrim(target=69, dead=0, window=10, quiet=-1)
+    noise = white_noise(model.trim_cycles(settings, 2000, 500, 1), measure_s=0.5e-12, dco_s=0.7e-12)
+    with pytest.raises(model.ModelError):
+        model.trimmed(loops, settings, 2, noise, 2000, 500, 1)
+
+
+@pytest.mark.parametrize("ptrim, expected", [(12, [12, 11, 13, 10, 14, 9, 15]), (2, [2, 1, 3, 4, 5]),
+                                             (31, [31, 30, 29, 28])])
+def test_trim_starts_within_the_code_range(ptrim, expected):
+    assert model.trim_starts(ptrim) == expected
+
+
+def trim_run(start, bw_mhz, peaking_db=0.5):
+    return {"start": start, "bw_hz": bw_mhz * 1e6, "peaking_db": peaking_db}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trimmed_rows_take_the_worst_in_both_orders(order):
+    found = {16: {"none": [trim_run(9, 9.0), trim_run(8, 15.0)], "estimated": [trim_run(9, 7.0), trim_run(8, 13.5)]},
+             20: {"none": [trim_run(11, 8.0, 1.5)], "estimated": [trim_run(11, 6.5), trim_run(10, 5.5, 2.5)]}}
+    found = dict(list(found.items())[::order])
+    (key, bandwidth), (peak_key, peaking) = model.trimmed_rows(found)
+    assert key == (20, "estimated", 11) and bandwidth == pytest.approx(6.5e6)
+    assert peak_key == (20, "none", 11) and peaking == 1.5
+    (key, bandwidth), (peak_key, peaking) = model.trimmed_rows(found, levels=["estimated"])
+    assert key == (20, "estimated", 10) and peak_key == (20, "estimated", 10)
+
+
+def test_trimmed_rows_refuse_a_run_that_did_not_settle():
+    found = {20: {"none": [{"start": 11, "error": "did not settle"}], "estimated": [trim_run(11, 9.0)]}}
+    with pytest.raises(model.ModelError):
+        model.trimmed_rows(found)
+    with pytest.raises(model.ModelError):
+        model.trimmed_rows({})

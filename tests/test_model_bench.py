@@ -88,3 +88,33 @@ def test_forced_start_without_its_band_step_stops_the_bench(monkeypatch, tmp_pat
     monkeypatch.setattr(bench.startup, "forced", no_step)
     with pytest.raises(model.ModelError, match="0 band steps"):
         bench.forced_start(tmp_path)
+
+
+GAIN_TRIM_TEXT = ("module top #(\n  parameter logic [7:0]  GAIN_TARGET_RESET = 8'd70,\n"
+                  "  parameter logic [5:0]  GAIN_DEAD_RESET   = 6'd6,\n"
+                  "  parameter logic [3:0]  GAIN_WINDOW_RESET = 4'd12,\n"
+                  "  parameter logic [7:0]  GAIN_QUIET_RESET  = 8'd3\n) ();\n")
+
+
+def test_register_gain_trim_reads_the_parameters(tmp_path):
+    from coctick import model
+
+    source = tmp_path / "top.sv"
+    source.write_text(GAIN_TRIM_TEXT)
+    assert bench.register_gain_trim(source) == model.GainTrim(target=70, dead=6, window=12, quiet=3)
+
+
+def test_model_trims_at_the_logic_reset_values():
+    # The model's rows describe the product as it resets, so its trim settings are the logic's reset values
+    from coctick import model
+
+    assert bench.register_gain_trim(bench.REGISTERS) == model.GainTrim()
+
+
+@pytest.mark.parametrize("change", [("8'd70", "8'h46"), ("GAIN_DEAD_RESET", "GAIN_DEADBAND_RESET"),
+                                    ("4'd12,", "4'd12,\n  parameter logic [3:0] GAIN_WINDOW_RESET = 4'd13,")])
+def test_register_gain_trim_missing_or_garbled_fails(tmp_path, change):
+    source = tmp_path / "top.sv"
+    source.write_text(GAIN_TRIM_TEXT.replace(*change))
+    with pytest.raises(ValueError):
+        bench.register_gain_trim(source)

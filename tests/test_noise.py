@@ -53,8 +53,8 @@ FREQUENCY = 10.0 ** np.arange(4, 10.01, 0.5)
 
 def test_spectrum_split_known_answer():
     white, flicker = noise.split_spectrum(FREQUENCY, 2e-22 + 4e-16 / FREQUENCY)
-    assert white == pytest.approx(2e-22, rel=1e-9)
-    assert flicker == pytest.approx(4e-16, rel=1e-9)
+    assert white == pytest.approx(2e-22, rel=1e-9, abs=0)
+    assert flicker == pytest.approx(4e-16, rel=1e-9, abs=0)
     # White alone leaves no flicker
     assert noise.split_spectrum(FREQUENCY, np.full(FREQUENCY.size, 3e-22)) == pytest.approx((3e-22, 0.0), abs=1e-30)
 
@@ -94,9 +94,10 @@ def test_phase_noise_garbled_fails():
 def test_period_jitter_known_answer():
     # A random walk of 2*pi**2*w a second over one period
     white = 1e-30
-    assert noise.period_jitter(white, PERIOD) == pytest.approx(math.sqrt(2 * math.pi ** 2 * white * PERIOD))
+    assert noise.period_jitter(white, PERIOD) == pytest.approx(math.sqrt(2 * math.pi ** 2 * white * PERIOD),
+                                                               rel=1e-6, abs=0)
     assert noise.thermal_period_jitter(100e-15, 1e10, 6, 26.85) == pytest.approx(
-        math.sqrt(6 * noise.BOLTZMANN * 300.0 / 100e-15) / 1e10)
+        math.sqrt(6 * noise.BOLTZMANN * 300.0 / 100e-15) / 1e10, rel=1e-6, abs=0)
     with pytest.raises(noise.NoiseError):
         noise.thermal_period_jitter(0.0, 1e10, 6, 25)
 
@@ -167,11 +168,11 @@ def test_timing_coefficients_known_answer():
     white = {"a": ("n1", np.array([4e-22, 0.0, 4e-22, 0.0]))}
     flicker = {"a": ("n1", np.array([1e-15, 0.0, 1e-15, 0.0])), "b": ("n1", np.full(4, 1e-15))}
     w, f, parts = noise.timing_coefficients(frequency, q_max, gamma, white, flicker)
-    assert w == pytest.approx(2e-22 / scale)
-    assert f == pytest.approx(0.25e-15 / scale)
+    assert w == pytest.approx(2e-22 / scale, rel=1e-6, abs=0)
+    assert f == pytest.approx(0.25e-15 / scale, rel=1e-6, abs=0)
     # A source alike over the cycle sees only the ISF's mean, which is zero here
     assert parts["b"][1] == pytest.approx(0.0, abs=1e-60)
-    assert parts["a"] == pytest.approx((2e-22 / scale, 0.25e-15 / scale))
+    assert parts["a"] == pytest.approx((2e-22 / scale, 0.25e-15 / scale), rel=1e-6, abs=0)
 
 
 def test_timing_coefficients_garbled_fails():
@@ -214,11 +215,11 @@ def test_kick_plan_spacing_and_phases():
 def test_edge_jitter_known_answer():
     variance, flicker = noise.edge_jitter(4e-24, 1e-18, 2e-15, 1e10, 10e-12)
     # Current 20 uA at the crossing
-    assert variance == pytest.approx(4e-24 * 10e-12 / 2 / (2e-5) ** 2)
-    assert flicker == pytest.approx(1e-18 * (10e-12) ** 2 / (2e-5) ** 2)
+    assert variance == pytest.approx(4e-24 * 10e-12 / 2 / (2e-5) ** 2, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(1e-18 * (10e-12) ** 2 / (2e-5) ** 2, rel=1e-6, abs=0)
     entry = noise.block_coefficients([variance, variance], [flicker, 0.0])
-    assert entry["white_s2_hz"] == pytest.approx(4 * variance / 250e6)
-    assert entry["sigma_edge_s"] == pytest.approx(math.sqrt(2 * variance))
+    assert entry["white_s2_hz"] == pytest.approx(4 * variance / 250e6, rel=1e-6, abs=0)
+    assert entry["sigma_edge_s"] == pytest.approx(math.sqrt(2 * variance), rel=1e-6, abs=0)
     with pytest.raises(noise.NoiseError):
         noise.edge_jitter(4e-24, 1e-18, 0.0, 1e10, 10e-12)
     with pytest.raises(noise.NoiseError):

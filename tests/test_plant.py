@@ -102,7 +102,7 @@ def test_lock_time_frequency_limit():
     assert lock_time(ref, ramp, 0.0, T_REF) is None
 
     # 0.3 ps a cycle is 75 ppm and passes
-    assert lock_time(ref, (np.arange(40) - 20) * 0.3e-12, 0.0, T_REF) == pytest.approx(0.0)
+    assert lock_time(ref, (np.arange(40) - 20) * 0.3e-12, 0.0, T_REF) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_lock_time_never_and_garbled():
@@ -268,13 +268,13 @@ def test_lock_time_takes_the_later_violation_in_both_orders():
     phase_last = base.copy()
     phase_last[20:30] += np.arange(10) * 1e-12
     phase_last[60] = 30e-12
-    assert lock_time(ref, phase_last, 0.0, T_REF) == pytest.approx(ref[61])
+    assert lock_time(ref, phase_last, 0.0, T_REF) == pytest.approx(ref[61], rel=1e-6, abs=0)
 
     # A frequency violation after a phase violation: the window ending at edge 90 holds 8 ps of drift
     frequency_last = base.copy()
     frequency_last[20] = 30e-12
     frequency_last[90:] += 8e-12
-    assert lock_time(ref, frequency_last, 0.0, T_REF) == pytest.approx(ref[90])
+    assert lock_time(ref, frequency_last, 0.0, T_REF) == pytest.approx(ref[90], rel=1e-6, abs=0)
 
 
 # Fitted group entries

@@ -127,7 +127,7 @@ def test_flip_bracket_known_answer_in_both_orders():
     assert spe.flip_bracket(skews, early) == (-1e-12, 0.0)
     order = np.array([3, 0, 4, 2, 1])
     assert spe.flip_bracket(skews[order], early[order]) == (-1e-12, 0.0)
-    assert spe.flip_point(skews[order], early[order], 1e-12) == pytest.approx(-0.5e-12)
+    assert spe.flip_point(skews[order], early[order], 1e-12) == pytest.approx(-0.5e-12, rel=1e-6, abs=0)
 
 
 def test_flip_bracket_one_side():
@@ -151,9 +151,9 @@ def test_flip_garbled_fails():
 
 
 def test_next_skews():
-    assert spe.next_skews((0.0, 1e-12), 3, 3e-12) == pytest.approx([0.25e-12, 0.5e-12, 0.75e-12])
-    assert spe.next_skews((5e-12, math.inf), 3, 2e-12) == pytest.approx([7e-12, 9e-12, 11e-12])
-    assert spe.next_skews((-math.inf, 5e-12), 3, 2e-12) == pytest.approx([-1e-12, 1e-12, 3e-12])
+    assert spe.next_skews((0.0, 1e-12), 3, 3e-12) == pytest.approx([0.25e-12, 0.5e-12, 0.75e-12], rel=1e-6, abs=0)
+    assert spe.next_skews((5e-12, math.inf), 3, 2e-12) == pytest.approx([7e-12, 9e-12, 11e-12], rel=1e-6, abs=0)
+    assert spe.next_skews((-math.inf, 5e-12), 3, 2e-12) == pytest.approx([-1e-12, 1e-12, 3e-12], rel=1e-6, abs=0)
     with pytest.raises(spe.SpeError):
         spe.next_skews((-math.inf, math.inf), 3, 2e-12)
     with pytest.raises(spe.SpeError):
@@ -203,12 +203,12 @@ def test_window_balance_garbled_fails():
 # Spread over seeds
 
 def test_spread_known_answer_both_signs():
-    assert spe.spread([1e-12, 2e-12, 3e-12]) == pytest.approx((5e-12, 2e-12, 1e-12))
-    assert spe.spread([-1e-12, -2e-12, -3e-12]) == pytest.approx((5e-12, -2e-12, 1e-12))
+    assert spe.spread([1e-12, 2e-12, 3e-12]) == pytest.approx((5e-12, 2e-12, 1e-12), rel=1e-6, abs=0)
+    assert spe.spread([-1e-12, -2e-12, -3e-12]) == pytest.approx((5e-12, -2e-12, 1e-12), rel=1e-6, abs=0)
     values = np.array([-1.0, 0.5, 2.0, -0.5, 1.0]) * 1e-12
     three_sigma, mean, sigma = spe.spread(values)
-    assert sigma == pytest.approx(np.std(values, ddof=1))
-    assert three_sigma == pytest.approx(abs(mean) + 3 * sigma)
+    assert sigma == pytest.approx(np.std(values, ddof=1), rel=1e-6, abs=0)
+    assert three_sigma == pytest.approx(abs(mean) + 3 * sigma, rel=1e-6, abs=0)
 
 
 def test_spread_garbled_fails():
@@ -276,13 +276,15 @@ def test_path_shifts_garbled_fails():
 def test_lock_shift_signs():
     # A slower divider path makes the ring edge come earlier, a slower reference path later
     total, parts = spe.lock_shift(-0.4e-12, 0.0, 1.0e-12)
-    assert total == pytest.approx(-1.4e-12) and parts["divider"] == pytest.approx(-1.0e-12)
+    assert total == pytest.approx(-1.4e-12, rel=1e-6, abs=0)
+    assert parts["divider"] == pytest.approx(-1.0e-12, rel=1e-6, abs=0)
     total, parts = spe.lock_shift(-0.4e-12, 0.5e-12, 0.0)
-    assert total == pytest.approx(0.1e-12) and parts["reference"] == pytest.approx(0.5e-12)
+    assert total == pytest.approx(0.1e-12, rel=1e-6, abs=0)
+    assert parts["reference"] == pytest.approx(0.5e-12, rel=1e-6, abs=0)
     total, parts = spe.lock_shift(0.2e-12, -0.3e-12, -0.6e-12)
-    assert total == pytest.approx(0.5e-12)
-    assert sum(parts.values()) == pytest.approx(total)
-    assert parts["flip"] == pytest.approx(0.2e-12)
+    assert total == pytest.approx(0.5e-12, rel=1e-6, abs=0)
+    assert sum(parts.values()) == pytest.approx(total, rel=1e-6, abs=0)
+    assert parts["flip"] == pytest.approx(0.2e-12, rel=1e-6, abs=0)
 
 
 def test_lock_shift_garbled_fails():
@@ -292,9 +294,9 @@ def test_lock_shift_garbled_fails():
 
 
 def test_lock_point_gap_both_signs():
-    assert spe.lock_point_gap(-0.4e-12, 0.1e-12, 1e-12) == (pytest.approx(-0.5e-12), False)
-    assert spe.lock_point_gap(0.6e-12, -0.6e-12, 1e-12) == (pytest.approx(1.2e-12), True)
-    assert spe.lock_point_gap(-0.6e-12, 0.6e-12, 1e-12) == (pytest.approx(-1.2e-12), True)
+    assert spe.lock_point_gap(-0.4e-12, 0.1e-12, 1e-12) == (pytest.approx(-0.5e-12, rel=1e-6, abs=0), False)
+    assert spe.lock_point_gap(0.6e-12, -0.6e-12, 1e-12) == (pytest.approx(1.2e-12, rel=1e-6, abs=0), True)
+    assert spe.lock_point_gap(-0.6e-12, 0.6e-12, 1e-12) == (pytest.approx(-1.2e-12, rel=1e-6, abs=0), True)
     with pytest.raises(spe.SpeError):
         spe.lock_point_gap(float("nan"), 0.0, 1e-12)
     with pytest.raises(spe.SpeError):

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 ADDRESS = {"CTRL": 0x00, "NDIV": 0x04, "KI": 0x08, "TRIM_RATIO": 0x0C, "BAND_PRESET": 0x10,
            "PTRIM_PRESET": 0x14, "INTEG_PRESET": 0x18, "STATUS": 0x1C, "BAND": 0x20, "PTRIM": 0x24,
            "INTEG": 0x28, "LOCK_CYCLES": 0x2C, "DIV_COUNT": 0x30, "GROUP_ENTRY": 0x34, "BAND_LSB": 0x38,
-           "GROUP_ENTRY_FAST": 0x3C, "ACQUIRE": 0x40}
+           "GROUP_ENTRY_FAST": 0x3C, "ACQUIRE": 0x40, "GAIN_TRIM": 0x44, "GAIN_TRIM_STATUS": 0x48,
+           "GAIN_TRIM_CYCLES": 0x4C}
 RUN, START, AUTO_RELOCK, CAL_BYPASS = 1, 2, 4, 8
 LOL_BIT = 0x20
 RATIOS = range(8, 13)

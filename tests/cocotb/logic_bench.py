@@ -26,10 +26,13 @@ GROUPS = {
     "runs": ("product", ["long_lock", "phase_steps", "frequency_step", "frequency_step_within_reach", "lol_sticky",
                          "frequency_step_flag", "hold_step", "move_bound"]),
     "gains": ("gains", ["track_gain_lock"]),
+    "trim_rules": ("product", ["gain_trim_hold", "gain_trim_restart", "gain_trim_end", "gain_trim_keeps_lock",
+                               "gain_trim_quiet", "gain_trim_bypass_override"]),
+    "trim_settles": ("product", ["gain_trim_converges"]),
 }
 
 # Two lanes of about equal run time side by side, one simulator process each at a time
-LANES = [["starts"], ["runs", "gains"]]
+LANES = [["starts", "trim_rules"], ["runs", "gains", "trim_settles"]]
 
 
 def build(name):

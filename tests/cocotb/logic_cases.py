@@ -1,11 +1,13 @@
 # Logic bench cases around the plant
 import math
 import os
+import time
 from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly
 
 from bench import AUTO_RELOCK, CAL_BYPASS, LOL_BIT, RUN, START, describe, make_bench, say, state_names
 from coctick.plant import CornerTable, entry_registers, lock_time, share_in_range, worst_code
@@ -977,3 +979,441 @@ async def move_bound(dut):
     finish("move_bound", failures,
            ", ".join(f"{name} swing of {steps} steps: lock flag {flagged} cycles"
                      for name, (flagged, steps) in outcomes.items()) + " at KI = 10 (bound 128 steps)")
+
+
+# Background gain trim
+# The cases write the logic's reset target, dead band and quiet margin. The signs' agreement depends on the mix
+# of ring noise and white edge noise, so the plant runs each corner's estimated mix: the model bench's seeded
+# noise at N = 20 as rms a cycle (ring 0.37, 0.54, 0.28 ps; PFD edges and sampler 0.52, 0.84, 0.34 ps at tt, ss
+# and ff, signoff sim runs of the model bench on commit c6913be), the sampler's share carried by the reference.
+TRIM_CORNERS = ["tt", "ss", "ff"]
+TRIM_N = 20
+RESET_TARGET = 69
+TRIM_DEAD = 5
+TRIM_QUIET = 8
+TRIM_NOISE = {"tt": dict(ring_noise_s=0.37e-12, ref_noise_s=0.52e-12),
+              "ss": dict(ring_noise_s=0.54e-12, ref_noise_s=0.84e-12),
+              "ff": dict(ring_noise_s=0.28e-12, ref_noise_s=0.34e-12)}
+# Settle at the reset window of 2^13 pairs; windows of 2^10 where the target is far
+SETTLE_WINDOW = 13
+SHORT_WINDOW = 10
+SETTLE_WINDOWS_MOST = 16
+OVERRIDE = 1 << 31
+POLL_CYCLES = 128
+
+
+def gain_word(target, dead=TRIM_DEAD, window=SETTLE_WINDOW, quiet=TRIM_QUIET, enable=1):
+    """GAIN_TRIM register word from its fields."""
+    return enable | target << 4 | dead << 12 | window << 20 | quiet << 24
+
+
+def trim_status(word):
+    """GAIN_TRIM_STATUS fields, the window sum signed."""
+    total = word >> 14
+    if total >= 1 << 17:
+        total -= 1 << 18
+    return {"running": word & 1, "settled": word >> 1 & 1, "at_end": word >> 2 & 1, "quiet": word >> 3 & 1,
+            "origin": word >> 8 & 31, "sum": total}
+
+
+def fitted(corner):
+    return CornerTable.load(ROOT / "tests" / "cases" / f"fitted_{corner}_tables.json")
+
+
+def startup_code(corner):
+    """The start-up trim's code at N = 20 in the corner's fitted tables."""
+    return fitted(corner).pulse_entry(TRIM_N)["ptrim"]
+
+
+class PtrimWatch:
+    """Every change of the ptrim output, with the reference clock's level and the state once it settles."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.changes = []
+        self.task = cocotb.start_soon(self.run())
+
+    async def run(self):
+        while True:
+            await self.dut.ptrim.value_change
+            clock = int(self.dut.ref_clk.value)
+            await ReadOnly()
+            self.changes.append((get_sim_time("ps"), clock, int(self.dut.ptrim.value), int(self.dut.status.value) & 15))
+
+    def rising_in_track(self):
+        """Changes on a rising reference edge that leave the loop in track."""
+        track = state_codes()["TRACK"]
+        return [change for change in self.changes if change[1] == 1 and change[3] == track]
+
+    def stop(self):
+        self.task.cancel()
+
+
+class TrimRun:
+    """A bypass start locked on the corner's band for N = 20, with the gain trim written before it."""
+
+    def __init__(self, bench, watch, window, first_record):
+        self.bench, self.watch, self.window = bench, watch, 1 << window
+        self.first_record = first_record
+
+    def lock_rise(self):
+        """Record of the first lock flag after the start, or None."""
+        return next((index for index in range(self.first_record, len(self.bench.records))
+                     if self.bench.records[index][1] & LOCK), None)
+
+    def steps(self):
+        """ptrim changes after the lock flag as (record, from, to)."""
+        rise = self.lock_rise()
+        if rise is None:
+            return []
+        records = self.bench.records
+        return [(index, records[index - 1][4], records[index][4]) for index in range(rise + 1, len(records))
+                if records[index][4] != records[index - 1][4]]
+
+    def ptrim(self):
+        return self.bench.records[-1][4]
+
+    async def status(self):
+        return trim_status(await self.bench.read("GAIN_TRIM_STATUS"))
+
+    async def until(self, predicate, max_cycles):
+        """Poll the trim status until the predicate holds; return the status, or None after max_cycles."""
+        spent = 0
+        while spent < max_cycles:
+            await self.bench.cycles(POLL_CYCLES)
+            spent += POLL_CYCLES + 3
+            status = await self.status()
+            if predicate(status):
+                return status
+        return None
+
+    def check_steps(self, failures, label="", timed=True):
+        """Lock held and lol clear from the lock flag on; each step one code, timed as the window rule says.
+
+        Untimed, as after a hold, the steps are not checked against whole windows from the lock flag.
+        """
+        rise = self.lock_rise()
+        if rise is None:
+            failures.append(f"{label}no lock flag")
+            return
+        records = self.bench.records[rise:]
+        unlocked = sum(1 for record in records if not record[1] & LOCK)
+        lol = sum(1 for record in records if record[1] & LOL)
+        check(unlocked == 0, f"{label}lock flag clear for {unlocked} cycles after it rose", failures)
+        check(lol == 0, f"{label}lol set for {lol} cycles", failures)
+        for index, before, after in self.steps():
+            # The first sign after the flag loads the previous sign; each window of W_g pairs then decides on
+            # its last pair, and the falling-edge code reaches the next reference edge
+            offset = index - rise - 2
+            check(abs(after - before) == 1, f"{label}step from {before} to {after}", failures)
+            check(not timed or (offset >= self.window and offset % self.window == 0),
+                  f"{label}step at {index - rise} cycles after the lock flag, not a whole number of "
+                  f"{self.window}-pair windows plus 2", failures)
+        rising = self.watch.rising_in_track()
+        check(not rising, f"{label}{len(rising)} ptrim changes on a rising reference edge in track", failures)
+
+    def stop(self):
+        self.watch.stop()
+        self.bench.stop()
+
+
+async def trim_start(dut, corner, ptrim, gain, noise=True, seed=31, override=False, proportional_scale=1.0):
+    """Reset, write the gain trim and the presets, and start in calibration bypass locked on the band."""
+    table = fitted(corner).scaled(proportional_scale=proportional_scale)
+    band = table.pulse_entry(TRIM_N)["band"]
+    options = TRIM_NOISE[corner] if noise else {}
+    registers = {"GAIN_TRIM": gain, "BAND_PRESET": band, "PTRIM_PRESET": ptrim | (OVERRIDE if override else 0),
+                 "INTEG_PRESET": int(round(lock_code(table, band, TRIM_N) * 1024))}
+    bench = await plant_bench(dut, table, seed=seed, registers=registers, **options)
+    await bench.write("NDIV", TRIM_N // 2)
+    watch = PtrimWatch(dut)
+    first_record = len(bench.records)
+    await bench.write("CTRL", RUN | START | CAL_BYPASS)
+    return TrimRun(bench, watch, gain >> 20 & 15, first_record)
+
+
+def seconds_since(began):
+    return f"{time.monotonic() - began:.1f} s"
+
+
+async def settle_run(dut, corner, ptrim, failures, label):
+    """Run the trim from a ptrim preset to its first settled window; return the code it settled at."""
+    run = await trim_start(dut, corner, ptrim, gain_word(RESET_TARGET))
+    status = await run.until(lambda status: status["settled"], SETTLE_WINDOWS_MOST * run.window + 1000)
+    cycles = await run.bench.read("GAIN_TRIM_CYCLES")
+    code = run.ptrim() if status else None
+    check(status is not None, f"{label}: no settled window in {SETTLE_WINDOWS_MOST} windows "
+                              f"(ptrim {run.ptrim()})", failures)
+    if status:
+        # With the flag never cleared, the first settled window ends k windows and one cycle after it
+        check(cycles > run.window and cycles % run.window == 1,
+              f"{label}: GAIN_TRIM_CYCLES {cycles}, not k windows of {run.window} and 1", failures)
+        check(status["origin"] == ptrim, f"{label}: started from {status['origin']}, preset {ptrim}", failures)
+    run.check_steps(failures, f"{label}: ")
+    path = [ptrim] + [after for _, _, after in run.steps()]
+    run.stop()
+    say(f"gain trim {corner} {label}: from {ptrim} through {path} to {code}, GAIN_TRIM_CYCLES {cycles}, "
+        f"last sum {status and status['sum']}")
+    return code, path, cycles
+
+
+# The trim settles at one code from three codes either side
+@cocotb.test()
+@cocotb.parametrize(corner=TRIM_CORNERS)
+async def gain_trim_converges(dut, corner):
+    began = time.monotonic()
+    failures = []
+    start = startup_code(corner)
+    centre, path, _ = await settle_run(dut, corner, start, failures, "from the start-up code")
+    ends = {}
+    if centre is not None:
+        for offset in (-3, 3):
+            code = centre + offset
+            if not 1 <= code <= 31:
+                failures.append(f"start code {code} outside 1 to 31")
+                continue
+            ends[offset] = await settle_run(dut, corner, code, failures, f"from {offset:+d} codes")
+        # Where the agreement changes slowly with the code, the dead band spans several codes, so the two
+        # settled codes may lie one step apart, or further when their gains lie within 15 % of each other
+        low, high = (ends.get(offset, (None,))[0] for offset in (-3, 3))
+        table = fitted(corner)
+        band = table.pulse_entry(TRIM_N)["band"]
+        ratio = (table.held_dn_step(band, high) / table.held_dn_step(band, low)
+                 if low is not None and high is not None else math.nan)
+        close = math.isfinite(ratio) and (abs(high - low) <= 1 or abs(math.log(ratio)) <= math.log(1.15))
+        check(close, f"settled at {low} from below and {high} from above, gains {ratio:.3f} apart", failures)
+    figures = ", ".join(f"{offset:+d}: {codes} cycles {cycles}" for offset, (_, codes, cycles) in ends.items())
+    finish(f"gain_trim_converges_{corner}", failures,
+           f"target {RESET_TARGET}/256 dead band {TRIM_DEAD} window 2^{SETTLE_WINDOW}, start-up code {start} "
+           f"through {path} to {centre}; {figures}; wall {seconds_since(began)}")
+
+
+# Hold freezes the trim's window and code; run resumes the window where it stopped
+@cocotb.test()
+async def gain_trim_hold(dut):
+    began = time.monotonic()
+    corner = "tt"
+    start = startup_code(corner) + 3
+    # Ask for a low agreement, so that every window steps up
+    run = await trim_start(dut, corner, start, gain_word(RESET_TARGET - 60, window=SHORT_WINDOW))
+    bench = run.bench
+    failures = []
+    await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+    await bench.cycles(run.window // 3)
+    await bench.write("CTRL", CAL_BYPASS)
+    hold_record = len(bench.records)
+    # Read the window's pair count inside the logic, which no register shows
+    pairs = int(dut.gain_trim.pairs.value)
+    held = await run.status()
+    await bench.cycles(2 * run.window)
+    after = await run.status()
+    pairs_after = int(dut.gain_trim.pairs.value)
+    codes = {record[4] for record in bench.records[hold_record:]}
+    check(len(codes) == 1, f"ptrim took {sorted(codes)} in hold", failures)
+    check(pairs_after == pairs, f"window moved from {pairs} to {pairs_after} pairs in hold", failures)
+    check(not held["running"] and not after["running"], "status running in hold", failures)
+    check(after == held, f"status changed in hold: {held} to {after}", failures)
+
+    # Run again: the window goes on from its frozen count, its first sign only the previous sign
+    # Under noise a window of 2^10 pairs comes out quiet about one time in six, so the case times the
+    # window's decision, read inside the logic, and then the step that an unquiet decision makes.
+    edge_time = await bench.write("CTRL", RUN | CAL_BYPASS)
+    run_record = min(range(len(bench.records)), key=lambda index: abs(bench.records[index][0] - edge_time))
+    decided = await bench.wait_for(lambda record: int(dut.gain_trim.pairs.value) == 0, run.window + 100)
+    decided_at = len(bench.records) - 1 - run_record if decided else None
+    expected = run.window - pairs + 1
+    check(decided_at == expected, f"window decided {decided_at} cycles after run, {expected} from the frozen window",
+          failures)
+    code = bench.records[-1][4]
+    await bench.cycles(2)
+    status = await run.status()
+    stepped = bench.records[-1][4] != code
+    check(stepped or status["quiet"], f"the decision neither stepped nor was quiet: status {status}", failures)
+    step_at = next((index - run_record for index in range(run_record + 1, len(bench.records))
+                    if bench.records[index][4] != bench.records[index - 1][4]), None)
+    check(not stepped or step_at == expected + 1, f"first step {step_at} cycles after run, {expected + 1} from the "
+                                                  f"frozen window", failures)
+    check(status["running"], "status not running after run", failures)
+    run.check_steps(failures, timed=False)
+    steps = run.steps()
+    run.stop()
+    finish("gain_trim_hold", failures,
+           f"held at {pairs} pairs and ptrim {sorted(codes)} for {2 * run.window} cycles, window decided "
+           f"{decided_at} cycles after run (expected {expected}), {'a step' if stepped else 'quiet'}, steps "
+           f"{[(before, after) for _, before, after in steps]}; "
+           f"wall {seconds_since(began)}")
+
+
+# A start reloads the start-up trim's code and clears the trim
+@cocotb.test()
+async def gain_trim_restart(dut):
+    began = time.monotonic()
+    corner = "tt"
+    table = fitted(corner)
+    failures = []
+    bench = await plant_bench(dut, table, seed=41, registers={"GAIN_TRIM": gain_word(RESET_TARGET)},
+                              **TRIM_NOISE[corner])
+    watch = PtrimWatch(dut)
+    result = await bench.cold_start(TRIM_N // 2, tail_cycles=0)
+    start_code = result["ptrim"]
+    run = TrimRun(bench, watch, SETTLE_WINDOW, result["flag_index"] or len(bench.records) - 1)
+
+    # Settle, then move the target so that the trim steps away from the start-up code
+    settled = await run.until(lambda status: status["settled"], SETTLE_WINDOWS_MOST * run.window)
+    check(settled is not None, "no settled window before the start", failures)
+    await bench.write("GAIN_TRIM", gain_word(RESET_TARGET - 60, window=SHORT_WINDOW))
+    run.window = 1 << SHORT_WINDOW
+    moved = await bench.wait_for(lambda record: abs(record[4] - start_code) >= 2, 8 * run.window)
+    check(moved is not None, f"ptrim stayed near {start_code} with a lower target", failures)
+    before = await run.status()
+    cycles_before = await bench.read("GAIN_TRIM_CYCLES")
+    trimmed = bench.records[-1][4]
+
+    # Start again: the start-up trim runs again from its own codes
+    edge_time = await bench.write("CTRL", RUN | START)
+    write_record = min(range(len(bench.records)), key=lambda index: abs(bench.records[index][0] - edge_time))
+    await bench.cycles(2)
+    # The start pulse follows the write by one edge, and leaves track on its own edge
+    track = state_codes()["TRACK"]
+    start_record = next((index for index in range(write_record, len(bench.records))
+                         if state_of(bench.records[index]) != track), len(bench.records) - 1)
+    at_start = bench.records[start_record][4]
+    cleared = await run.status()
+    cycles_after = await bench.read("GAIN_TRIM_CYCLES")
+    check(at_start == start_code, f"ptrim {at_start} on the start edge, the start-up code is {start_code}", failures)
+    check(cleared == {"running": 0, "settled": 0, "at_end": 0, "quiet": 0, "origin": start_code, "sum": 0},
+          f"status after the start {cleared}", failures)
+    check(cycles_before > 0 and cycles_after == 0,
+          f"GAIN_TRIM_CYCLES {cycles_before} before the start and {cycles_after} after", failures)
+    relocked = await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+    check(relocked is not None, "no lock flag after the start", failures)
+    trim_codes = [record[4] for record in bench.records[start_record:]]
+    say(f"gain trim restart: ptrim {at_start} on the start edge, lock again after {relocked} cycles")
+    second = TrimRun(bench, watch, SHORT_WINDOW, len(bench.records) - 1)
+    again = bench.records[-1][4]
+    await bench.wait_for(lambda record: record[4] != again, 2 * second.window)
+    status = await second.status()
+    check(status["origin"] == again, f"trim started from {status['origin']}, start-up code {again}", failures)
+    second.check_steps(failures, "after the start: ")
+    steps = second.steps()
+    check(steps and steps[0][1] == again, f"first step after the start {steps[:1]}, not from {again}", failures)
+    run.stop()
+    finish("gain_trim_restart", failures,
+           f"start-up code {start_code}, settled with GAIN_TRIM_CYCLES {cycles_before}, trimmed to {trimmed} "
+           f"(status {before}), ptrim {at_start} on the start edge, codes to the lock flag "
+           f"{sorted(set(trim_codes))}, status after the start {cleared}, start-up trim gave {again}, first step "
+           f"after it {steps[:1]}; wall {seconds_since(began)}")
+
+
+# A target past an end of the ptrim range sets at_end and holds the end code
+# Variant: (corner, start code, target, proportional scale). A target of 10/256 lies past code 31 at ss; at tt
+# and ff code 31 comes near that agreement, so their proportional paths are scaled down. Code 1 loses lock with
+# the fitted tables alone, so the bottom end runs on a proportional path four times as strong.
+END_VARIANTS = {"tt_top": ("tt", 28, 10, 0.5), "ss_top": ("ss", 28, 10, 1.0), "ff_top": ("ff", 28, 10, 0.35),
+                "ff_bottom": ("ff", 4, 220, 4.0)}
+
+
+@cocotb.test()
+@cocotb.parametrize(variant=list(END_VARIANTS))
+async def gain_trim_end(dut, variant):
+    began = time.monotonic()
+    corner, start, target, scale = END_VARIANTS[variant]
+    end = variant.split("_")[1]
+    end_code = 31 if end == "top" else 1
+    run = await trim_start(dut, corner, start, gain_word(target, window=SHORT_WINDOW), proportional_scale=scale)
+    bench = run.bench
+    failures = []
+    reached = await bench.wait_for(lambda record: record[4] == end_code, 8 * run.window)
+    check(reached is not None, f"ptrim {run.ptrim()} never reached code {end_code}", failures)
+    status = await run.until(lambda status: status["at_end"], 3 * run.window)
+    check(status is not None, "at_end never set", failures)
+    end_record = len(bench.records)
+    await bench.cycles(3 * run.window)
+    later = await run.status()
+    codes = {record[4] for record in bench.records[end_record:]}
+    check(codes == {end_code}, f"ptrim took {sorted(codes)} after at_end", failures)
+    # A window that happens to look quiet under noise clears at_end, and the next asks past the end again
+    check((later["at_end"] or later["quiet"]) and not later["settled"], f"status {later} at the end", failures)
+    run.check_steps(failures)
+    path = [start] + [after for _, _, after in run.steps()]
+    run.stop()
+    finish(f"gain_trim_end_{variant}", failures,
+           f"target {target}/256 past the {end} end, proportional path x{scale:g}, from {start} through {path}, "
+           f"status {later}; wall {seconds_since(began)}")
+
+
+# The lock flag stays set through every step of a trim from code 31
+KEEPS_LOCK_WINDOWS = 30
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=TRIM_CORNERS)
+async def gain_trim_keeps_lock(dut, corner):
+    began = time.monotonic()
+    run = await trim_start(dut, corner, 31, gain_word(RESET_TARGET, window=SHORT_WINDOW), seed=51)
+    bench = run.bench
+    failures = []
+    flagged = await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+    check(flagged is not None, "no lock flag", failures)
+    say(f"gain trim {corner}: lock flag after {flagged} cycles, trimming down from code 31")
+    # Walk down from code 31 until a settled window, then two windows more
+    status = await run.until(lambda status: status["settled"] and run.ptrim() < 31, KEEPS_LOCK_WINDOWS * run.window)
+    await bench.cycles(2 * run.window)
+    run.check_steps(failures)
+    steps = run.steps()
+    check(len(steps) >= 5, f"{len(steps)} steps from code 31", failures)
+    changes = len(run.watch.changes)
+    run.stop()
+    finish(f"gain_trim_keeps_lock_{corner}", failures,
+           f"{len(steps)} steps from 31 to {steps[-1][2] if steps else 31} (settled window seen "
+           f"{int(status is not None)}), {changes} ptrim changes checked against the reference clock; "
+           f"wall {seconds_since(began)}")
+
+
+# With no random noise the sign pattern repeats, so quiet windows freeze the trim
+@cocotb.test()
+@cocotb.parametrize(corner=TRIM_CORNERS)
+async def gain_trim_quiet(dut, corner):
+    began = time.monotonic()
+    start = startup_code(corner)
+    run = await trim_start(dut, corner, start, gain_word(RESET_TARGET, window=SHORT_WINDOW), noise=False)
+    bench = run.bench
+    failures = []
+    await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+    await bench.cycles(4 * run.window + 10)
+    status = await run.status()
+    steps = run.steps()
+    check(status["quiet"] and not status["settled"] and not status["at_end"], f"status {status}", failures)
+    check(not steps, f"ptrim stepped {[(before, after) for _, before, after in steps]}", failures)
+    mean = 256 * status["sum"] / run.window
+    away = not RESET_TARGET - TRIM_DEAD <= mean <= RESET_TARGET + TRIM_DEAD
+    check(away, f"mean agreement {mean:.0f}/256 inside the dead band, so the freeze shows nothing", failures)
+    run.check_steps(failures)
+    run.stop()
+    finish(f"gain_trim_quiet_{corner}", failures,
+           f"no noise, ptrim {start} kept over 4 windows with mean agreement {mean:.0f}/256 against "
+           f"{RESET_TARGET} +- {TRIM_DEAD}, status {status}; wall {seconds_since(began)}")
+
+
+# Calibration bypass with the ptrim override keeps the trim off
+@cocotb.test()
+async def gain_trim_bypass_override(dut):
+    began = time.monotonic()
+    corner = "tt"
+    start = startup_code(corner) + 3
+    run = await trim_start(dut, corner, start, gain_word(RESET_TARGET, window=SHORT_WINDOW), override=True)
+    bench = run.bench
+    failures = []
+    flagged = await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+    check(flagged is not None, "no lock flag", failures)
+    await bench.cycles(4 * run.window)
+    status = await run.status()
+    cycles = await bench.read("GAIN_TRIM_CYCLES")
+    codes = {record[4] for record in bench.records[run.lock_rise() or len(bench.records) - 1:]}
+    check(codes == {start}, f"ptrim took {sorted(codes)} with the override", failures)
+    check(status == {"running": 0, "settled": 0, "at_end": 0, "quiet": 0, "origin": start, "sum": 0},
+          f"status {status}", failures)
+    check(cycles == 0, f"GAIN_TRIM_CYCLES {cycles}", failures)
+    run.stop()
+    finish("gain_trim_bypass_override", failures,
+           f"ptrim {sorted(codes)} over {4 * run.window} cycles in lock, status {status}; wall {seconds_since(began)}")

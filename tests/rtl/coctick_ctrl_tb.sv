@@ -318,14 +318,14 @@ module coctick_ctrl_tb;
     check_read("rw_read_only_integ", ADDR_INTEG, 32'h8000);
 
     $display("step: unknown address");
-    apb_read(8'h44, data, error);
-    check("unknown_read_44", error === 1'b1 && data == 32'h0);
+    apb_read(8'h50, data, error);
+    check("unknown_read_50", error === 1'b1 && data == 32'h0);
     apb_read(8'hFC, data, error);
     check("unknown_read_fc", error === 1'b1);
     apb_read(8'h05, data, error);
     check("unknown_read_misaligned", error === 1'b1);
-    apb_write(8'h48, 32'hFFFF_FFFF, error);
-    check("unknown_write_48", error === 1'b1);
+    apb_write(8'h54, 32'hFFFF_FFFF, error);
+    check("unknown_write_54", error === 1'b1);
     apb_write(8'h06, 32'h3, error);
     check("unknown_write_misaligned", error === 1'b1);
     check_read("unknown_write_ignored", ADDR_NDIV, 32'd10);

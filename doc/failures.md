@@ -321,3 +321,28 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: the clean-clone CI run of commit f08b9f6 ended SIGNOFF OPEN in 2597 s but took 302.3 ngspice CPU minutes (dco 113.1, model 48.2, loop 129.1, spe 11.9), over the 300 CI may use; the run before, on the same code, took 290.8.
 - Cause: signoff runs eight benches at once and each runs its decks side by side, so about 37 runs shared the 8 cores; the same deck's CPU time grew with the load (the `dco` bench's first scan deck at tt, -40 C took 19, 21 and 26 s of CPU in three CI runs of unchanged decks).
 - Fix: every ngspice run first takes one of a machine-wide set of slots, one a core (`COCTICK_NGSPICE_SLOTS` sets another count), and its own time-out starts once it has one.
+
+## The gain trim's target sent the logic bench to the top code
+- Symptom: with the model's target of 69/256, the logic bench's plant with the budgeted noise (ring walk 0.6 ps, reference 0.1 ps a cycle) trimmed to ptrim 29 to 31 at tt and to the top end at ss (logic bench, design runs).
+- Cause: the agreement of successive signs falls as white edge noise grows against the ring's own walk, so one target gives a larger K where edge noise is small; the budgeted plant has almost none, while the model's estimated noise at N = 20 carries 0.52, 0.84 and 0.34 ps of PFD and sampler noise against 0.37, 0.54 and 0.28 ps of ring walk at tt, ss and ff.
+- Fix: the trim cases run each corner's estimated mix; the target stands for that estimate and is a register field, and the integration notes say so.
+
+## Noise-free windows stepped the gain trim
+- Symptom: with no random noise the trim ran to ptrim 21 at tt N = 16 (18.95 MHz) and down to 4.20 MHz with 2.40 dB of peaking at tt N = 20, and 75 of 105 noise-free runs never settled (model, design runs).
+- Cause: without noise the signs follow the delta-sigma and bang-bang limit cycle, whose agreement has nothing to do with K and can even be negative.
+- Fix: a window whose two halves agree within QUIET counts steps nothing. With the trim starting at the run's first cycle, one or two steps still came before the limit cycle formed (ff N = 20 stepped to 24.34 MHz), so the trim starts at the lock flag, as the logic does.
+
+## The latch check could not fail
+- Symptom: a latch planted in a copy of the gain trim passed `make rtl` (review of the Makefile).
+- Cause: make turned `$$$$_DLATCH` into the shell's process ID, so `select -assert-none` looked for cell types that never exist.
+- Fix: the recipe passes `\$$_DLATCH*` and the like, so Yosys sees `$_DLATCH*`; the planted latch then fails the check.
+
+## Tests in seconds could not fail
+- Symptom: `found == pytest.approx(0.4e-12)` passed anything from -0.6 to 1.4 ps (review of the tests).
+- Cause: pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, larger than the picosecond values it compared.
+- Fix: 115 comparisons carry `abs=0` or an explicit small tolerance; a factor of 2 planted in the pulse figures and the period jitter and a swapped sign in the lock shift now fail them. One expected value was rough: the 100 ppm lock figures' window ends at edge 58, not 59, because the fast divider's edge 59 comes before reference edge 59.
+
+## The product's acquire made the settling run too long for CI
+- Symptom: through ACQUIRE at its reset dwell of 16 cycles, track began on edges 145, 177 and 161 at tt, ss and ff, and the settling run took about 17 more ngspice CPU minutes over the corners than at KI = 2, which left CI's 300 minutes no margin (scratch runs on the model bench's fits).
+- Cause: the gain rises one step a dwell, nine steps from the first gain to KI.
+- Fix: the settling run writes a dwell of 8; track began on edge 113 at tt and ff. Its track gain, first gain and sequence are the product's.
