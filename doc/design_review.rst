@@ -324,7 +324,7 @@ status comes from the runs named in each row.
        ``tests/rtl/coctick_regs_tb.sv``.
      - Built. ``model`` bench, CI run of commit f08b9f6: bandwidth 5.33, 4.45 and 21.99 MHz at tt,
        ss and ff (listed); peaking 1.28, 1.30 and 0.54 dB at KI = 10 (met); ``ki_register`` margin
-       0, 0, 2.
+       0, 0, 2. Since commit 26f8b11 the rows are taken after the background gain trim (R40).
    * - R26
      - The model comparisons were judged on the compare that carries the stimulus (a model with no
        proportional path scored 4.9 % against 3.6 %) and charged every per-cycle model error to
@@ -500,9 +500,12 @@ status comes from the runs named in each row.
        ``trim_starts_bandwidth`` and ``trim_starts_peaking`` over every start; logic bench
        ``gain_trim_*`` cases at every corner's fitted tables, each rule with a slip in
        ``tests/slips``; ``dco`` bench row ``ptrim_step`` (the step's phase kick on transistors).
-     - Built. With the estimated noise and twice it the trimmed loop meets the bandwidth and
-       peaking rows at every corner, N and start (model); with no noise the trim freezes at the
-       start-up code and N = 20 misses at every corner (``coctick:spec:bandwidth``).
+     - Built. CI run of commit 26f8b11: with the estimated noise and twice it the trimmed loop
+       keeps 6.44 to 13.55 MHz and 0.26 dB or less at every corner, N and start (model) and
+       settles within 295 us of the lock flag; with no noise the trim freezes at the start-up code
+       and N = 20 misses at every corner (5.33, 5.30 and 21.99 MHz, ``coctick:spec:bandwidth``);
+       ``ptrim_step`` reads 0.0061 ps at most; the 16 trim cases pass and each of the eight slips
+       fails its case.
    * - R41
      - The settling run tracked at KI = 2, a gain that the KI register refuses; ``lock_freq`` at ss
        read 72.8 ppm from the KI = 2 limit cycle.
@@ -514,4 +517,6 @@ status comes from the runs named in each row.
      - ``loop`` bench settling run, every corner (rows ``lock_phase``, ``lock_freq`` and their
        typical rows); ``tests/test_loop.py`` and ``tests/test_cosim.py`` (the sequence and window
        checks, the wrapper in Icarus).
-     - Built; the settling run's figures come from TRACK at KI = 10.
+     - Built. CI run of commit 26f8b11: TRACK began on edges 113, 145 and 113 at tt, ss and ff;
+       ``lock_phase`` 2.19, 2.11 and 2.25 ps and ``lock_freq`` 12.4, 9.7 and 9.4 ppm (mixed), against
+       72.8 ppm at ss at KI = 2.

@@ -47,7 +47,7 @@ characterise it. How each figure is measured is in the verification report in th
 | divm | `spice/divm.sp` | synchronous divide-by-8 to 12, first edge M q2 cycles after reset |
 | outbuf | `spice/outbuf.sp` | four-stage buffer into the 50 fF clock spine |
 | coctick | `spice/coctick.sp` | top level with the 1 fF wires between blocks (not a cell) |
-| coctick_ctrl | `rtl/coctick_ctrl.sv` and the modules it instantiates | control logic: compare engine, band search and check, trim, acquire, track, lock and loss of lock, run and hold, presets and overrides, registers |
+| coctick_ctrl | `rtl/coctick_ctrl.sv` and the modules it instantiates | control logic: compare engine, band search and check, trim, acquire, track, background gain trim, lock and loss of lock, run and hold, presets and overrides, registers |
 
 ## Control logic
 
@@ -95,6 +95,28 @@ with auto_relock in run mode, a loss of lock restarts the sequence.
 `m` equal to NDIV, writing a new ratio clears the lock flag at once in any state; with auto_relock
 in run mode the loop then restarts, and in hold the flag stays clear until you start again.
 
+**Gain trim.** The start-up trim sets `ptrim` against a held DN step, the average over the ring's
+phase, while in lock every PFD window of one N lands at one ring phase, where the gain differs. The
+background gain trim (`coctick_gain_trim`) therefore trims `ptrim` in TRACK from the sampler's own
+signs. It runs in run mode with the lock flag set and the integral free, and not in calibration
+bypass with the ptrim override set. Each reference edge takes the sign s_k of `early`; the first
+sign after the trim starts or resumes only becomes the previous sign. Over a window of
+2^WINDOW pairs the trim sums s_k·s_(k-1) into S and keeps the sum of the first half. At the end of
+the window, in this order:
+
+- If the two halves' sums differ by QUIET or less, the signs show no random noise and nothing steps
+  (status quiet). Without noise they follow the delta-sigma and bang-bang limit cycle, which says
+  nothing of the gain.
+- If S·256 > (TARGET + DEAD)·2^WINDOW, the error decays too slowly and `ptrim` steps up one code; at
+  31 it stays and sets at_end.
+- If S·256 < (TARGET − DEAD)·2^WINDOW, `ptrim` steps down one code; at 1 it stays and sets at_end.
+- Otherwise the window is settled.
+
+The next window starts at once. A step changes `ptrim` on the falling reference edge, away from
+every PFD window, so the second rising edge after the decision is the first to see it. Hold, a
+clear lock flag or a cleared enable freezes the window and the code; every start reloads the
+start-up trim's code and clears the trim.
+
 | address | register | access | fields (reset value) |
 |---|---|---|---|
 | 0x00 | CTRL | read, write | [0] run (1), 0 is hold; [1] start: write 1, reads 0; [2] auto_relock (0); [3] cal_bypass (0) |
@@ -106,7 +128,7 @@ in run mode the loop then restarts, and in hold the flag stays clear until you s
 | 0x18 | INTEG_PRESET | read, write | [16:0] integral preset in 7.10 units (32.0); [31] override (0): holds the integral |
 | 0x1C | STATUS | read; bit 5 write one to clear | [3:0] state, [4] lock, [5] lol, [6] band_fail, [7] trim_fail |
 | 0x20 | BAND | read | [7:0] band code in use |
-| 0x24 | PTRIM | read | [4:0] ptrim in use |
+| 0x24 | PTRIM | read | [4:0] ptrim in use: the start-up trim's code, or the gain trim's once it has stepped |
 | 0x28 | INTEG | read | [16:0] integral in 7.10 units |
 | 0x2C | LOCK_CYCLES | read | [23:0] reference cycles from the start to the lock flag |
 | 0x30 | DIV_COUNT | read | [9:0] divider edges in the last 256-cycle window |
@@ -114,12 +136,25 @@ in run mode the loop then restarts, and in hold the flag stays clear until you s
 | 0x38 | BAND_LSB | read, write | [6:0] worth of one band step in integral units, used by the acquire band step (35) |
 | 0x3C | GROUP_ENTRY_FAST | read, write | [5:0], [13:8], [21:16]: capacitor code entered in group 0, 1, 2 when stepping faster from code 0 of group 1, 2, 3 (48, 49, 52) |
 | 0x40 | ACQUIRE | read, write | [3:0] first acquire gain (1); [15:8] dwell, cycles a gain is held (16) |
+| 0x44 | GAIN_TRIM | read, write | [0] enable (1); [11:4] TARGET, the window's mean of s_k·s_(k-1) in 1/256 (69); [17:12] DEAD, half-width of the dead band in 1/256 (5); [23:20] WINDOW, 2^WINDOW pairs a window (13); [31:24] QUIET, counts (8); a write with WINDOW below 10, TARGET below DEAD or TARGET + DEAD above 255 answers with pslverr and keeps the old value |
+| 0x48 | GAIN_TRIM_STATUS | read | [0] running, [1] settled, [2] at_end, [3] quiet, each of the last window; [12:8] the start-up trim's code that the gain trim started from; [31:14] the last window's S, signed |
+| 0x4C | GAIN_TRIM_CYCLES | read | [23:0] reference cycles from the lock flag to the first settled window (0 until then) |
 
 An unused or unaligned address answers with pslverr, and NDIV and KI judge the whole written word.
 KI accepts only the track gains whose closed loop peaks by 2 dB or less at every corner, N and noise
 level of the model bench (least such gain 10 at tt and ss, 8 at ff; model on transistor fits, CI
 run of commit f08b9f6), and the accumulator steps no finer than 10, so 10 alone is accepted. The
 bounds are the parameters `KI_LEAST` and `KI_MOST` of `coctick_ctrl`.
+
+GAIN_TRIM's reset values (the `GAIN_*_RESET` parameters of `coctick_ctrl`) were chosen on the loop
+model at every corner's fits, N = 16 to 24 and three noise levels, with the trim started from the
+start-up trim's code and from three codes either side. The signs agree less as the white noise of
+the edges that the PFD and sampler compare grows against the ring's own noise, so TARGET holds for
+the model's estimated noise: at N = 20 that is 0.52, 0.84 and 0.34 ps rms a cycle of edge noise
+against 0.37, 0.54 and 0.28 ps of ring walk at tt, ss and ff. With far less edge noise the trim
+settles at a larger gain: the logic bench's plant with the budgeted 0.6 ps of ring walk and 0.1 ps of
+reference jitter trimmed to code 29 to 31 at tt (RTL around the plant, a design run). If your
+reference or supply adds noise of another mix, set TARGET for it.
 
 The reset values of GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB are the fitted typical corner's.
 Write your corner's before a start; `python3 -m coctick.plant entries TABLES` prints them from a
@@ -143,14 +178,17 @@ transistors):
    (lock_time row below); the flag follows after its own quiet 256-cycle window at the track gain.
    In the logic bench case `lock_flag_truth` (nominal tables, budgeted noise, RTL around the plant,
    CI run of commit f08b9f6) true lock came at 2.25 us and the flag at 4.81 us.
-5. To change N, write NDIV and start again.
+5. The gain trim starts with the lock flag and settles within 295 us of it at every corner
+   and N with the estimated noise (model, CI run of commit 26f8b11); GAIN_TRIM_STATUS bit 1 reports a
+   settled window and GAIN_TRIM_CYCLES the cycles it took. The bandwidth rows below hold after it.
+6. To change N, write NDIV and start again.
 
 For calibration bypass, write the three presets, then CTRL with cal_bypass and start; the logic
 loads them and enters ACQUIRE (TRACK when the integral is overridden).
 
 ## Results
 
-Every row of the specification, from the clean-clone CI run of commit f08b9f6 (SIGNOFF OPEN). Each
+Every row of the specification, from the clean-clone CI run of commit 26f8b11 (SIGNOFF OPEN). Each
 cell holds the corner's worst value; the DCO rows run at both temperature ends and name the worse.
 Sources: **transistors** is the schematic netlist of every block in the run, nothing extracted from
 a layout; **model** is the loop model on that corner's transistor fits; **mixed** is the settling
@@ -164,15 +202,15 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | band_overlap | `dco.overlap_min_pct` | at least 20 % | 39.1 (105 C) | 31.5 (105 C) | 32.6 (105 C) | dco bench | transistors |
 | int_unit | `dco.int_unit_max_pct` | at most 0.05 % | 0.0371 (-40 C) | 0.0405 (-40 C) | 0.0320 (-40 C) | dco bench | transistors |
 | div_fastest | `dco.div_errors` | 0 edges | 0 | 0 | 0 | dco bench | transistors |
-| bandwidth | `model.bw_mhz` | 6 to 14 MHz | 5.33, not met | 4.45, not met | 22.0, not met | model bench | model |
-| peaking | `model.peaking_db` | at most 2 dB | 1.28 | 1.30 | 0.536 | model bench | model |
-| jitter | `model.jitter_ps` | at most 4.0 ps | 0.798 | 1.25 | 0.408 | model bench | model estimate on transistor noise |
-| jitter_stretch (stretch) | `model.jitter_ps` | at most 3.0 ps | 0.798 | 1.25 | 0.408 | model bench | model estimate on transistor noise |
+| bandwidth | `model.bw_mhz` | 6 to 14 MHz | 5.33, not met | 5.30, not met | 22.0, not met | model bench | model, after the gain trim |
+| peaking | `model.peaking_db` | at most 2 dB | 1.28 | 1.30 | 0.536 | model bench | model, after the gain trim |
+| jitter | `model.jitter_ps` | at most 4.0 ps | 0.678 | 0.980 | 0.481 | model bench | model estimate on transistor noise |
+| jitter_stretch (stretch) | `model.jitter_ps` | at most 3.0 ps | 0.678 | 0.980 | 0.481 | model bench | model estimate on transistor noise |
 | lock_time | `model.lock_us` | at most 3.0 us | 2.49 | 2.59 | 2.67 | model bench cold starts | model (RTL around the plant) |
-| lock_phase_typ | `loop.lock_phase_ps` | at most 20 ps | 4.15 | | | settling run | mixed |
-| lock_freq_typ | `loop.lock_freq_ppm` | at most 100 ppm | 34.3 | | | settling run | mixed |
-| lock_phase | `loop.lock_phase_ps` | at most 20 ps | 4.15 | 5.28 | 3.40 | settling run | mixed |
-| lock_freq | `loop.lock_freq_ppm` | at most 100 ppm | 34.3 | 72.8 | 19.2 | settling run | mixed |
+| lock_phase_typ | `loop.lock_phase_ps` | at most 20 ps | 2.19 | | | settling run | mixed |
+| lock_freq_typ | `loop.lock_freq_ppm` | at most 100 ppm | 12.4 | | | settling run | mixed |
+| lock_phase | `loop.lock_phase_ps` | at most 20 ps | 2.19 | 2.11 | 2.25 | settling run | mixed |
+| lock_freq | `loop.lock_freq_ppm` | at most 100 ppm | 12.4 | 9.69 | 9.38 | settling run | mixed |
 | tr_count | `loop.tr_count_errors` | 0 cycles | 0 | 0 | 0 | all-transistor hold runs | transistors |
 | tr_sign | `loop.tr_sign_errors` | 0 cycles | 0 | 0 | 0 | all-transistor phase run | transistors |
 | ref_spur | `loop.ref_spur_dbc` | at most -35 dBc | -50.0 | -54.1 | -51.8 | all-transistor unstimulated run | transistors |
@@ -180,7 +218,7 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | model_phase_step | `loop.phase_step_err_pct` | at most 20 % | 1.84 | 2.41 | 4.57 | all-transistor phase and unstimulated runs | model against transistors |
 | model_int_step | `loop.int_step_err_pct` | at most 20 % | 15.1 | 36.4, not met | 1.31 | all-transistor integral and unstimulated runs | model against transistors |
 | static_phase | `spe.offset_3sigma_ps` | at most 6 ps | 4.87 | | | spe bench, 32 seeds | transistors |
-| logic_bench | `logic.failures` | 0 cases | 0 of 64 | | | logic bench | RTL around the plant on nominal tables |
+| logic_bench | `logic.failures` | 0 cases | 0 of 80 | | | logic bench | RTL around the plant on nominal and fitted tables |
 | logic_reset | `logic.reset_unknowns` | 0 bits | 0 | | | logic bench | RTL |
 | flow_violations | `flow.violations` | 0 markers | not built | | | flow bench | routed logic |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | not built | | | flow bench | routed logic |
@@ -193,6 +231,9 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | phase_step_can_fail (own) | `loop.phase_step_least_other_pct` | at least 20 % | 44.6 | 44.5 | 50.2 | all-transistor hold runs | scaled models against transistors |
 | int_step_can_fail (own) | `loop.int_step_least_other_pct` | at least 20 % | 27.1 | 33.4 | 40.0 | all-transistor hold runs | scaled models against transistors |
 | ki_register (own) | `model.ki_register_margin` | at least 0 gains | 0 | 0 | 2 | model bench | RTL parameter against the model |
+| trim_starts_bandwidth (own) | `model.trim_starts_bw_mhz` | 6 to 14 MHz | 6.68 | 6.44 | 13.6 | model bench | model, after the gain trim from every start |
+| trim_starts_peaking (own) | `model.trim_starts_peaking_db` | at most 2 dB | 0.262 | 0.248 | 0.153 | model bench | model, after the gain trim from every start |
+| ptrim_step (own) | `dco.ptrim_step_phase_ps` | at most 0.1 ps | 0.0045 (105 C) | 0.0061 (105 C) | 0.0052 (105 C) | dco bench | transistors |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, passives 1.2 times) and ff (0.735 V, -40 C,
 passives 0.8 times); the DCO rows also run each process at -40 C and 105 C. Rows marked (own) are the
@@ -217,8 +258,8 @@ past one run each; set `COCTICK_NGSPICE_SLOTS` to allow another count.
 every bench at the corners of the specification and holds each figure to its limit. Only a run that
 ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item listed in
 `signoff/pending`. CI runs set-up, the synthesis check, the tests and the sign-off, then prints
-`signoff/pending`. The clean-clone CI run of commit bfa61c5 (empty HOME, 8 cores) ended SIGNOFF OPEN in
-2558 s (42.6 minutes) with 280.0 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
+`signoff/pending`. The clean-clone CI run of commit 26f8b11 (empty HOME, 8 cores) ended SIGNOFF OPEN in
+2425 s (40.4 minutes) with 252.3 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
 minutes.
 
 ## Tools
@@ -239,9 +280,12 @@ Each rule of the control logic has a test case that guards it. A planted slip is
 one rule on a copy of the project; the guarding case must fail with it and pass without it.
 
 `make slips` applies each patch in `tests/slips/` to a copy of `rtl/` and `tests/` under `build/slips/`, runs
-its guarding cases there (logic bench, Icarus around the per-cycle plant on the nominal tables; the KI
-slip in the build that accepts every gain) and tables the result. It is not part of CI. The table
-below is its run on commit b206e3c: every slip made its guarding case fail.
+its guarding cases there (logic bench, Icarus around the per-cycle plant on the nominal tables, the
+gain trim's on every corner's fitted tables; the KI slip in the build that accepts every gain) and
+tables the result. It is not part of CI. The first 24 rows below are its run on commit b206e3c; all
+32 slips ran on the work tree of this change before its cases took the product's trim target, and
+the eight gain trim slips ran again on the cases as committed in commit 26f8b11. Every slip made
+its guarding case fail.
 
 | rule | patch | guarding case | result |
 |---|---|---|---|
@@ -269,6 +313,14 @@ below is its run on commit b206e3c: every slip made its guarding case fail.
 | acquire takes its band step at most once | `step_not_once` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` (2 variants) |
 | an acquire band step moves the integral by the step's stored worth, not back to 32 | `step_to_middle` | `acquire_step_worth`, `group_end_step` | failed: `group_end_step` (6 variants), `acquire_step_worth` (2 variants) |
 | the integral moves down by the worth on a step to a slower band and up on a step to a faster one | `step_worth_sign` | `acquire_step_worth` | failed: `acquire_step_worth` (2 variants) |
+| a mean agreement above the target steps ptrim up, one below it steps ptrim down | `gain_trim_direction` | `gain_trim_converges` | failed: `gain_trim_converges` (3 variants) |
+| hold freezes the gain trim's window and code with the integral | `gain_trim_in_hold` | `gain_trim_hold` | failed: `gain_trim_hold` |
+| a window asking to step past an end of the ptrim range sets at_end | `gain_trim_no_end` | `gain_trim_end` | failed: `gain_trim_end` (4 variants) |
+| a window whose halves agree within QUIET steps nothing and reports quiet | `gain_trim_no_quiet` | `gain_trim_quiet` | failed: `gain_trim_quiet` (3 variants) |
+| every start reloads the gain trim from the start-up trim's code with its state cleared | `gain_trim_no_reload` | `gain_trim_restart` | failed: `gain_trim_restart` |
+| a gain trim step changes ptrim on the falling reference edge | `gain_trim_rising_edge` | `gain_trim_keeps_lock` | failed: `gain_trim_keeps_lock` (3 variants) |
+| calibration bypass with the ptrim override keeps the gain trim off | `gain_trim_with_override` | `gain_trim_bypass_override` | failed: `gain_trim_bypass_override` |
+| the gain trim runs only with the lock flag set, starting at its rise | `gain_trim_without_lock` | `gain_trim_keeps_lock`, `gain_trim_converges` | failed: both (6 variants) |
 | KI refuses every gain but 10 | the refusal taken out (a copy, by hand) | `coctick_regs_tb` | failed (one run in an earlier change, not repeated on this one) |
 | lol resets | `tests/faults/lol_reset.patch` | reset test (`logic_reset` row) | caught by the sign-off's fault check in CI |
 
@@ -281,10 +333,11 @@ of the per-cycle plant shows it apart from the clearing itself.
 
 `signoff/pending` is the one list of what is not met or not built, with the reason and the attempts
 for each unmet row; CI prints it. In short:
-- Not met: bandwidth at every corner, the hold-mode integral step against the model at ss
+- Not met: bandwidth with no random noise at N = 20 (the background gain trim meets it with the
+  estimated noise and twice it), the hold-mode integral step against the model at ss
   (model_int_step), and the stretch band overlap with doubled wires.
-- Open in the design: the proportional array's budget at the lock phases, the band LSB with doubled
-  wires, the model bench with doubled wires, and the settling run's track gain.
+- Open in the design: the proportional array's budget, the band LSB with doubled wires and the
+  model bench with doubled wires.
 - Not built: the logic's OpenROAD flow and its fault, the track-mode band step for drift, the
   transistor run of the gating case, the band search's group preference, the datasheet and the
   integration guide.

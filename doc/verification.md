@@ -4,7 +4,10 @@ This report says what each bench of coctick runs, what it measures and what it f
 figure says otherwise it comes from the clean-clone CI run of commit f08b9f6 (empty HOME, 8 cores,
 SIGNOFF OPEN), called the CI run below. The clean-clone CI run of commit bfa61c5, which adds only the
 machine-wide cap on ngspice runs, gave the same value for every row in 2558 s with 280.0 ngspice CPU
-minutes (see Simulator speed).
+minutes (see Simulator speed). The clean-clone CI run of commit 26f8b11, which adds the background
+gain trim, takes the settling run through the product's acquire and measures the `ptrim` step on
+transistors, ended SIGNOFF OPEN in 2425 s with 252.3 ngspice CPU minutes; it gave the same value for
+every row that change leaves alone, and the figures it changed name it.
 
 A design run is a run made outside CI while designing; each one is named where it is quoted. Every
 figure names its source: **transistors** (the schematic netlist of every block in the run; nothing
@@ -15,11 +18,11 @@ and dividers fitted at the corner, transistor refbuf, pfd and bbpd, the logic co
 
 | bench | points | what it runs | rows it feeds |
 |---|---|---|---|
-| `dco` | tt, ss and ff at -40 C and 105 C; ss with wires doubled | scan, band table, pulse sweep, dividers (transistors) | range_low, range_high, band_overlap, int_unit, div_fastest, the three wire2x rows |
-| `model` | tt, ss, ff | block fits, the per-cycle and z-domain loop, the logic's cold start, the noise sources | bandwidth, peaking, jitter, jitter_stretch, lock_time, ki_register |
+| `dco` | tt, ss and ff at -40 C and 105 C; ss with wires doubled | scan, band table, pulse sweep with the ptrim step, dividers (transistors) | range_low, range_high, band_overlap, int_unit, div_fastest, ptrim_step, the three wire2x rows |
+| `model` | tt, ss, ff | block fits, the per-cycle and z-domain loop with the background gain trim, the logic's cold start, the noise sources | bandwidth, peaking, jitter, jitter_stretch, lock_time, ki_register, trim_starts_bandwidth, trim_starts_peaking |
 | `loop` | tt, ss, ff | the same fits, the settling run, the all-transistor pre-run and three hold runs | lock_phase, lock_freq and their typical rows, tr_count, tr_sign, ref_spur, power, model_phase_step, model_int_step, tr_judged, hold_drift, phase_step_can_fail, int_step_can_fail |
 | `spe` | tt | the reference path, PFD, sampler and whole divider edge path under threshold mismatch, 32 named seeds | static_phase |
-| `logic` | no corner | 64 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
+| `logic` | no corner | 80 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, every R and C 1.2 times) and ff (0.735 V,
 -40 C, 0.8 times). Each bench runs every deck it reads itself: the `model` and `loop` benches of one
@@ -107,7 +110,7 @@ doubled the least overlap is 18.9 % and the band LSB 39.7 units at ss (see Doubl
 
 ![Tuning curves at tt](tuning_tt.png)
 
-Tuning curves at tt from the `dco` bench of the CI run of commit f08b9f6 (transistors), drawn by
+Tuning curves at tt from the `dco` bench of the CI run of commit 26f8b11 (transistors), drawn by
 `make plots` (`coctick/plots.py`) from that run's band tables: each bar is one band, from integral
 code 64 to 0, for the bands that reach into 4 to 6 GHz and their neighbours.
 
@@ -121,6 +124,17 @@ high (the PFD's reset overlap) every plate stays where it is idle. No gate ahead
 carries a pulse narrower than the overlap, so short phase errors are corrected without a dead zone.
 Deselected UP units stay on the node and deselected DN units stay off, so the idle load does not
 depend on `ptrim`.
+
+A step of `ptrim` therefore moves no plate of a ring node while no pulse is on, which the background
+gain trim relies on when it steps the code in lock. The `dco` bench shows it on transistors in its
+shorter pulse deck: after the deck's last pulse, `ptrim` goes to 15, then 16, then back to 15, each
+code driven through its own input inverter with a 15 ps edge and held 0.1 ns plus 5.5 ring periods,
+and a line fitted through five or more ring rises on each side of a step gives the ring's phase
+move. The 15 to 16 steps flip all five bits, more switched weight than any other one-code step. The
+largest move, `ptrim_step_phase_ps` (the project's row `ptrim_step`, at most 0.1 ps), was 0.0022 and
+0.0045 ps at tt, 0.0031 and 0.0061 ps at ss and 0.0022 and 0.0052 ps at ff, at -40 C and 105 C, with
+fit resolutions of 0.0001 to 0.0047 ps (transistors, CI run of commit 26f8b11). The deck's pulses
+run before the steps, so every pulse figure is as without them.
 
 A node load acts only while an edge is in transit on that node, so a window of a few picoseconds
 corrects by an amount that depends on the ring phase at which it lands. In lock every window of one
@@ -268,11 +282,11 @@ The `model` bench's figures (model on transistor fits, CI run):
 | ptrim chosen by the logic's trim at N = 16, 18, 20, 22, 24 | 10, 12, 11, 10, 9 | 8, 9, 8, 7, 7 | 12, 10, 13, 12, 11 |
 | ring edge to dnp (t_d), divider delay | 131.3 ps, 78.0 ps | 182.6 ps, 107.0 ps | 96.9 ps, 58.0 ps |
 | lock phase at N = 16 to 24 | 0.525 to 0.788 | 0.731 to 0.096 | 0.387 to 0.581 |
-| K over the loop's own errors at N = 16 to 24, no noise | 0.183, 0.141, 0.104, 0.207, 0.192 | 0.181, 0.128, 0.103, 0.147, 0.165 | 0.257, 0.275, 0.414, 0.184, 0.213 |
+| K over the loop's own errors at the start-up trim's code, N = 16 to 24, no noise | 0.183, 0.141, 0.104, 0.207, 0.192 | 0.181, 0.128, 0.103, 0.147, 0.165 | 0.257, 0.275, 0.414, 0.184, 0.213 |
 | the same with the estimated noise | 0.194, 0.146, 0.127, 0.219, 0.195 | 0.166, 0.123, 0.101, 0.136, 0.153 | 0.261, 0.293, 0.387, 0.209, 0.219 |
 | the same with twice the noise | 0.201, 0.148, 0.149, 0.210, 0.204 | 0.168, 0.133, 0.112, 0.141, 0.153 | 0.250, 0.287, 0.331, 0.215, 0.211 |
-| bandwidth at N = 16 to 24, least and most over the levels (MHz) | 5.33 to 10.03 | 4.45 to 8.52 | 8.73 to 21.99 |
-| peaking, highest over N and levels | 1.28 dB | 1.30 dB | 0.54 dB |
+| bandwidth at the start-up trim's code, N = 16 to 24, least and most over the levels (MHz) | 5.33 to 10.03 | 4.45 to 8.52 | 8.73 to 21.99 |
+| peaking at the start-up trim's code, highest over N and levels | 1.28 dB | 1.30 dB | 0.54 dB |
 | sampler offset | -0.76 ps | -1.27 ps | -0.24 ps |
 | PFD reset overlap | 39.1 ps | 55.7 ps | 28.5 ps |
 | lock time of the N cold starts, worst N | 2.26 us (N = 16) | 2.46 us (N = 16) | 2.39 us (N = 20) |
@@ -280,11 +294,64 @@ The `model` bench's figures (model on transistor fits, CI run):
 | lock time of the forced acquire band step, which sets `lock_us` | 2.49 us | 2.59 us | 2.67 us |
 | least track gain KI whose peaking meets the limit | 10 | 10 | 8 |
 
-The K over the errors the loop sees runs from 0.10 to 0.41 over N and corners, while the trim, which
-holds DN, aims every N at one figure: the gain at the lock phase differs from the phase average. The
-bandwidth therefore leaves 6 to 14 MHz at every corner: tt 5.33 MHz (N = 20, no noise), ss
-4.45 MHz (N = 20, the estimated noise) and ff 21.99 MHz (N = 20, no noise); the row stands in
-`signoff/pending`.
+At the start-up trim's code the K over the errors the loop sees runs from 0.10 to 0.41 over N and
+corners, while the start-up trim, which holds DN, aims every N at one figure: the gain at the lock
+phase differs from the phase average. The bandwidth there leaves 6 to 14 MHz at every corner (tt
+5.33 MHz at N = 20 with no noise, ss 4.45 MHz at N = 20 with the estimated noise, ff 21.99 MHz at
+N = 20 with no noise), which the background gain trim below corrects wherever the signs carry random
+noise. The clean-clone CI run of commit 26f8b11 gave the same start-up figures as this table.
+
+### The background gain trim
+
+The rows above are taken after the background gain trim has settled, as the logic runs it (README,
+Control logic). The per-cycle loop carries the trim cycle by cycle (`model.TrimRun`): each cycle's
+pulse curves are those of the `ptrim` in use, built like every other code's from the N's curve and
+the held DN step; the sign seen at reference edge k completes a window on edge k + 1, and a step
+reaches the pulses of edge k + 2. A run starts in lock at the lock code, and the trim starts 2000
+cycles in, standing for the lock flag's rise once the loop has settled. It has 16 windows to settle:
+its first window inside the dead band, or, when no window is, the first of the quiet windows that
+end the run. 2000 cycles later the rows' 2^15 cycles begin, linearised as above, each cycle's
+correction taken at the code it ran at. Every N and level runs from the start-up trim's code and
+from three codes either side; `bw_mhz` and `peaking_db` take the runs from the start-up code, and
+the project's rows `trim_starts_bandwidth` and `trim_starts_peaking` every start with the estimated
+noise and twice it. The noise arrays are the same seeded estimate, drawn long enough for the trim.
+
+The settings come from a sweep of the model on the fits of `signoff sim` runs of the model bench on
+commit c6913be (design runs, model): the mean of s_k·s_(k-1) against the code crossed 69/256 where
+every corner and N kept 6 to 14 MHz with both noise levels. With windows of 2^14 pairs one start
+still missed (ff, N = 16, 14.08 MHz) and settling from three codes away took up to 180 000 cycles;
+with 2^13 pairs every start of both noise levels met the rows and settled within 98 000 cycles. With
+no noise the halves of a window agree within 0 to 8 counts, while under the estimated noise a window
+of 2^13 pairs meets that by chance in about one window in sixteen (scaled from the logic bench's
+windows of 2^10 pairs), which only delays the trim.
+
+With no noise the signs follow the delta-sigma and bang-bang limit cycle, the trim goes quiet on
+its first window and the loop keeps the start-up trim's code; its gain over those sub-picosecond
+errors comes from the pulse curves between zero and 1 ps, which the fits do not measure, and at
+N = 20 it misses the bandwidth row at every corner (in `signoff/pending`).
+
+The trimmed loop at each N (model on transistor fits, clean-clone CI run of commit 26f8b11): the
+start-up trim's code and the code the background trim left, K over the loop's own errors, and the
+bandwidth in MHz.
+
+| corner, noise | N = 16 | N = 18 | N = 20 | N = 22 | N = 24 |
+|---|---|---|---|---|---|
+| tt, no noise | 10 to 10, 0.183, 8.58 | 12 to 12, 0.141, 6.77 | 11 to 11, 0.104, 5.33 | 10 to 10, 0.207, 9.75 | 9 to 9, 0.192, 9.07 |
+| tt, the estimated noise | 10 to 11, 0.204, 9.30 | 12 to 18, 0.198, 8.93 | 11 to 16, 0.167, 7.48 | 10 to 9, 0.207, 9.43 | 9 to 7, 0.163, 7.33 |
+| tt, twice the estimated noise | 10 to 11, 0.218, 9.90 | 12 to 19, 0.220, 9.98 | 11 to 17, 0.220, 9.99 | 10 to 10, 0.216, 9.82 | 9 to 9, 0.202, 9.11 |
+| ss, no noise | 8 to 8, 0.181, 8.52 | 9 to 9, 0.128, 6.23 | 8 to 8, 0.103, 5.30 | 7 to 7, 0.147, 7.22 | 7 to 7, 0.165, 7.76 |
+| ss, the estimated noise | 8 to 7, 0.146, 6.46 | 9 to 13, 0.190, 8.53 | 8 to 15, 0.192, 8.63 | 7 to 10, 0.188, 8.49 | 7 to 7, 0.153, 6.83 |
+| ss, twice the estimated noise | 8 to 9, 0.186, 8.29 | 9 to 13, 0.190, 8.50 | 8 to 14, 0.194, 8.69 | 7 to 10, 0.187, 8.35 | 7 to 9, 0.181, 8.07 |
+| ff, no noise | 12 to 12, 0.257, 12.31 | 10 to 10, 0.275, 13.21 | 13 to 13, 0.414, 21.99 | 12 to 12, 0.184, 8.73 | 11 to 11, 0.213, 10.01 |
+| ff, the estimated noise | 12 to 13, 0.268, 12.62 | 10 to 7, 0.226, 10.39 | 13 to 8, 0.246, 11.41 | 12 to 12, 0.213, 9.73 | 11 to 11, 0.214, 9.77 |
+| ff, twice the estimated noise | 12 to 13, 0.257, 11.95 | 10 to 9, 0.258, 12.04 | 13 to 11, 0.264, 12.38 | 12 to 15, 0.267, 12.53 | 11 to 14, 0.261, 12.18 |
+
+With the estimated noise and twice it the trimmed K runs from 0.163 to 0.220 at tt, 0.146 to 0.194
+at ss and 0.213 to 0.268 at ff, and every N meets 6 to 14 MHz; from three codes either side the
+worst is 6.68, 6.44 and 13.55 MHz at tt, ss and ff (`trim_starts_bw_mhz`), with peaking of
+0.26 dB or less. From the start-up trim's code the trim settled within 295, 262 and
+197 us of the lock flag (`trim_settle_us`), and within 360, 328 and 295 us from every start.
+With no noise every N went quiet on its first window and kept the start-up code.
 
 ## The jitter estimate
 
@@ -313,25 +380,28 @@ the sampler reads 155 fs rms an edge (model estimate, `model` bench of the CI ru
 one 0.25 ps step is below the local gain nearest the flip, so the estimate errs high.
 
 Contributions to `jitter_ps`, ps rms from 1 to 100 MHz at 5.0 GHz (model estimate, `model` bench of
-the CI run, KI = 10):
+the CI run of commit 26f8b11, KI = 10). The loop runs at the `ptrim` that the background gain trim
+left at N = 20 with the estimated noise (16, 15 and 8 at tt, ss and ff), while the ring's `.noise`
+and ISF come from its deck at the start-up trim's code; in the CI run of commit f08b9f6, at the
+start-up code, the totals were 0.798, 1.246 and 0.408 ps.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| DCO | 0.740 | 1.180 | 0.334 |
-| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.270: 0.244, 0.017, 0.123 | 0.361: 0.333, 0.029, 0.139 | 0.178: 0.177, 0.003, 0.020 |
-| pfd | 0.105 | 0.149 | 0.130 |
-| dividers | 0.063 | 0.090 | 0.079 |
-| refbuf | 0.014 | 0.017 | 0.019 |
-| bbpd | 0.002 | 0.004 | 0.001 |
-| total (`jitter_ps`) | 0.798 | 1.246 | 0.408 |
+| DCO | 0.634 | 0.879 | 0.430 |
+| quantisation: delta-sigma, bang-bang, pulse-curve shape | 0.188: 0.160, 0.011, 0.106 | 0.352: 0.338, 0.012, 0.097 | 0.184: 0.182, 0.006, 0.026 |
+| pfd | 0.126 | 0.214 | 0.096 |
+| dividers | 0.075 | 0.129 | 0.058 |
+| refbuf | 0.017 | 0.024 | 0.014 |
+| bbpd | 0.002 | 0.002 | 0.001 |
+| total (`jitter_ps`) | 0.678 | 0.980 | 0.481 |
 
 The per-cycle run's own jitter at its edges, where the ring's noise folds, agrees with the sum of its
-linear part and quantisation within 0.005 ps at every corner (0.796 against 0.801 ps at tt; same
+linear part and quantisation within 0.005 ps at every corner (0.680 against 0.682 ps at tt; same
 run). Every corner meets the 4.0 ps row and the 3.0 ps stretch row.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
-Phase noise by source at tt, from the `model` bench of the CI run of commit f08b9f6 at N = 20 and
+Phase noise by source at tt, from the `model` bench of the CI run of commit 26f8b11 at N = 20 and
 KI = 10 (model estimate on transistor noise sources), drawn by `make plots`.
 
 ## The closed loop
@@ -342,10 +412,17 @@ The closed-loop bench (`loop`) runs at every corner in one script:
    response at N = 20 alone: the band, the lock code and the `ptrim` that the logic's own trim
    chose, the integral unit, the pulse curve at N = 20's lock phase and the divider delay.
 2. The settling run (mixed): the behavioural DCO and dividers fitted in step 1, with transistor
-   refbuf, pfd and bbpd and the logic co-simulated at KI = 2. It starts from preset codes with the
-   integral 10 units slow, and the reference steps 250 ps early at the first compare after the
-   divider is released, so the first compare sees more than 250 ps of phase error. It runs 90
-   reference cycles and judges the last 100 ns.
+   refbuf, pfd and bbpd and the logic co-simulated. It goes through the product's own sequence: a
+   calibration-bypass start loads the fitted band and `ptrim` and the integral 10 units slow, LOAD
+   enters ACQUIRE at the first gain 1 and the gain rises after each dwell that saw the sign turn up
+   to KI = 10, where TRACK begins. The reference steps 250 ps early at the first compare after the
+   divider is released, so the first compare sees more than 250 ps of phase error. The run sets
+   the ACQUIRE dwell to 8 cycles (the reset is 16) to keep CI within its CPU budget; KI, the first
+   gain and the sequence are the product's reset values, read from the logic's sources. The run
+   stops 30 reference cycles after the status outputs first show TRACK and judges the last 100 ns;
+   it fails unless the logic went from LOAD through ACQUIRE one gain step at a time into TRACK at
+   gain 10, and the status outputs show TRACK through the whole measured window. The background
+   gain trim needs the lock flag, which takes a 256-cycle window in track, so it does not run here.
 3. The all-transistor hold runs, beside the settling run: every analog block on transistors and
    the logic co-simulated in hold (integral frozen, proportional path on). The logic loads the
    fitted codes on reference edge 0 (1 ns into the run) and releases the dividers on reference
@@ -377,9 +454,10 @@ The closed-loop bench (`loop`) runs at every corner in one script:
    - Every run gives the count check, and the phase and integral runs give the model comparisons.
 
 Every co-simulated run boots the logic with a calibration-bypass start from the fitted codes, in
-run mode for the settling run and in hold for the hold runs. The co-simulation wrapper sets the
-first acquire gain's reset value to KI, so that start goes straight to track and the runs start as
-the checks intend; a product start in bypass runs acquire first. The hold runs' wrapper also writes
+run mode for the settling run and in hold for the hold runs. For the hold runs the co-simulation
+wrapper sets the first acquire gain's reset value to KI, so that start goes straight to track and
+the runs start as the checks intend; the settling run keeps the product's first gain, so its start
+runs acquire first. The hold runs' wrapper also writes
 the integral preset with its override on the release edge, set up while the reference is low so
 that the reference edge itself takes the write and no extra clock edge reaches the logic.
 
@@ -453,7 +531,6 @@ where it says model, the model on the bench's own fits):
 | dnp's phase in the unstimulated run, predicted, gap | 0.657, 0.656, +0.000 | 0.921, 0.913, +0.008 | 0.483, 0.484, -0.001 |
 | count errors, sign errors in 5 judged cycles | 0, 0 | 0, 0 | 0, 0 |
 | spur, power of every transistor block | -50.0 dBc, 1.77 mW | -54.1 dBc, 1.47 mW | -51.8 dBc, 2.10 mW |
-| settling run: first error, settling time, phase and frequency over the last 100 ns | 299 ps, 83.7 ns, 4.15 ps, 34.3 ppm | 338 ps, 127.7 ns, 5.28 ps, 72.8 ppm | 286 ps, 91.7 ns, 3.40 ps, 19.2 ppm |
 
 The split shows where the model misses: the period term, which the model takes from the ring before
 the first compare, is within 0.07 ps a compare at every corner, and the divider's delay moves by
@@ -473,22 +550,33 @@ line through that period's edges, the pulse's own jump included, and single ring
 199.51 to 200.11 ps (tt), so the ring does not saw inside the cycle (waveforms of the CI run of commit
 f08b9f6, transistors, read after the run with a scratch script).
 
-The settling run tracks at KI = 2, a quarter unit a step (about 100 ppm at ss), while the product
-tracks at KI = 10, so its 16-cycle mean frequency error moves with the phase of the bang-bang limit
-cycle in its last 100 ns: it reads 72.8 ppm at ss in the CI run. The row is met at every corner;
-the margin stands in `signoff/pending` as `settle-ki`.
+The settling run goes through the product's acquire into TRACK at KI = 10 (clean-clone CI run of
+commit 26f8b11, mixed; the hold runs' figures above were the same in that run):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| reference edge on which TRACK began, cycles of acquire | 113, 112 | 145, 144 | 113, 112 |
+| first error, last error above 20 ps after the release | 299 ps, 71.7 ns | 339 ps, 107.7 ns | 286 ps, 79.7 ns |
+| phase and frequency over the last 100 ns, all in TRACK at gain 10 (`lock_phase`, `lock_freq`) | 2.19 ps, 12.4 ppm | 2.11 ps, 9.7 ppm | 2.25 ps, 9.4 ppm |
+
+At KI = 2, in the CI run of commit f08b9f6, the frequency over the last 100 ns had moved with the
+bang-bang limit cycle of a quarter unit a step, up to 72.8 ppm at ss.
 
 ![Lock transient at tt](lock_tt.png)
 
-Settling run at tt from the `loop` bench of the CI run of commit f08b9f6 (mixed, logic co-simulated
-with KI = 2), drawn by `make plots`: phase error at each reference edge and the integral code.
+Settling run at tt from the `loop` bench of the CI run of commit 26f8b11 (mixed, logic co-simulated
+through acquire into TRACK at KI = 10), drawn by `make plots`: phase error at each reference edge and
+the integral code.
 
 ## The logic bench
 
-The logic bench runs 64 cases of `coctick_ctrl` in Icarus around the per-cycle plant on the nominal
-tables, and the reset test, which counts output bits unknown after reset. The cases of the track
-gain run in a build of the logic that accepts every gain; every other case runs the product build.
-Every case passes in the CI run (RTL around the plant on the nominal tables):
+The logic bench runs 80 cases of `coctick_ctrl` in Icarus around the per-cycle plant, and the reset
+test, which counts output bits unknown after reset. The cases of the gain trim run on every corner's
+fitted tables (the model bench's tt tables of the CI run of commit cfe6f4f and its ss and ff tables
+of `signoff sim` runs on commit c6913be, in `tests/cases`) with that corner's estimated noise mix;
+every other case runs on the nominal tables. The cases of the track gain run in a build of the logic
+that accepts every gain; every other case runs the product build. Every case passes in the CI run
+(RTL around the plant; the gain trim's rows from the CI run of commit 26f8b11):
 
 | cases | what they check | CI run |
 |---|---|---|
@@ -513,6 +601,11 @@ Every case passes in the CI run (RTL around the plant on the nominal tables):
 | `ratio_write_*` (9 cases) | a new NDIV written in IDLE, SEARCH, CHECK, TRIM, ACQUIRE, TRACK, TRACK under auto-relock, hold and STOP, and an M outside 8 to 12 | every refused M answered with pslverr; `m` changes once, under div_rst; the lock flag clear 0 cycles after the write; a restart only under auto-relock |
 | `hold`, `hold_step` | hold freezes the integral; a 0.48 % step taken in hold, then run | `hold` passed; in `hold_step` the flag cleared after 160 cycles in hold, acquire's gain came 1 cycle after run and the flag again after 434 cycles, with no flagged run above 20 ps after run |
 | `reset_mid_search`, `bypass_track` | a reset in search; a bypass start with a 5-unit preset error | passed; locked in 0.16 us |
+| `gain_trim_converges_tt`, `_ss`, `_ff` | the gain trim at the reset target, from the start-up code and from three codes either side of where it settles: both ends within one step, or within 15 % of gain | tt 11 to 11, from 8 to 11 and from 14 to 11; ss 8 to 14, from 11 to 14 and from 17 to 16; ff 13 to 6, from 3 to 7 and from 9 to 6; every step a whole number of windows after the lock flag |
+| `gain_trim_keeps_lock_tt`, `_ss`, `_ff` | a trim from code 31 keeps lock and lol clear through every step, and no step changes `ptrim` on a rising reference edge in track | 20, 12 and 22 steps, the flag set throughout |
+| `gain_trim_end_tt_top`, `_ss_top`, `_ff_top`, `_ff_bottom` | a target past an end of the code range sets at_end and holds the end code | each reached its end code; at_end seen |
+| `gain_trim_quiet_tt`, `_ss`, `_ff` | with no noise the windows' halves agree and the trim steps nothing | quiet over four windows at mean agreements of 128, 213 and -51 in 1/256 |
+| `gain_trim_hold`, `gain_trim_restart`, `gain_trim_bypass_override` | hold freezes the window and the code; a start reloads the start-up code and clears the trim; calibration bypass with the ptrim override keeps it off | window frozen at 342 pairs and decided 683 cycles after run as the frozen count says; `ptrim` back to the start-up code on the start edge; `ptrim` kept over 4096 cycles with the override |
 
 Each rule of the logic has a case that guards it and a planted slip, a patch that breaks that rule
 on a copy; the table of slips and the cases that catch them is in the README's section "Logic tests
@@ -650,7 +743,8 @@ Not met or not run with doubled wires:
 - band_overlap reads 16.3 % at ff, 105 C and 18.9 % at ss, 105 C (`overlap-wire2x` in
   `signoff/pending`).
 - hold_drift reads -0.386 ps a compare at ss, over its 0.3 ps, and model_int_step 43.3 % at tt
-  (5.7 % at ss and ff); lock_freq reads 89.7 ppm at ss, inside 100 ppm (`settle-ki`).
+  (5.7 % at ss and ff); lock_freq reads 89.7 ppm at ss, inside 100 ppm (with the settling run then
+  tracking at KI = 2; the doubled-wire table has not been run since).
 
 ## Crossings
 
@@ -685,17 +779,21 @@ time of the ngspice runs it made itself; no bench reads another bench's runs.
 The CI budget allows 300 ngspice CPU minutes. Every ngspice run first takes one of a machine-wide set
 of slots, one a core (`COCTICK_NGSPICE_SLOTS` sets another count), and its own time-out starts once it
 has one: without the cap about 37 runs shared the 8 cores and the same deck's CPU time grew by up to
-40 %, and the CI run of commit f08b9f6 took 2597 s and 302.3 CPU minutes. The CI run of commit bfa61c5,
-with the cap, took 2558 s:
+40 %, and the CI run of commit f08b9f6 took 2597 s and 302.3 CPU minutes. With the cap, the CI run of
+commit bfa61c5 took 2558 s and the CI run of commit 26f8b11 2425 s:
 
-| bench | points | ngspice CPU time (min) | wall time of the point (min) |
+| bench | points | ngspice CPU time, run of 26f8b11 (min) | run of bfa61c5 (min) |
 |---|---|---|---|
-| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 15.6, 16.4, 16.2, 15.4, 17.8, 18.0 | 14, 9, 11, 18, 13, 16 |
-| `dco` | ss 105 C, wires doubled (scan and table) | 3.9 | 3 |
-| `model` | tt, ss, ff | 14.4, 13.9, 15.1 | 30, 28, 21 |
-| `loop` | tt, ss, ff | 41.4, 32.3, 47.4 | 22, 16, 26 |
-| `spe` | tt | 12.1 | 14 |
-| all | | 280.0 | 2558 s for the whole CI run |
+| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 12.2, 13.8, 12.5, 13.3, 15.8, 15.0 | 15.6, 16.4, 16.2, 15.4, 17.8, 18.0 |
+| `dco` | ss 105 C, wires doubled (scan and table) | 3.7 | 3.9 |
+| `model` | tt, ss, ff | 12.1, 11.5, 13.1 | 14.4, 13.9, 15.1 |
+| `loop` | tt, ss, ff | 38.8, 33.3, 46.8 | 41.4, 32.3, 47.4 |
+| `spe` | tt | 10.4 | 12.1 |
+| all | | 252.3 | 280.0 |
+
+The run of 26f8b11 added the `ptrim` step to one pulse deck of each `dco` point (18 to 28 s of CPU a
+point at tt in a design run) and a settling run about 1.5 times as long as before, yet used less CPU
+in all: the same decks ran faster than in the run of bfa61c5, about the 10 % by which runs vary.
 
 The same deck's CPU time still varies between runs on this machine by about 10 % (the `dco` bench's
 first scan deck at tt, -40 C took 19 to 26 s of CPU in four CI runs).
@@ -706,7 +804,7 @@ with fewer cores takes about the run's ngspice CPU minutes over its cores.
 | run | simulated | ngspice CPU time at tt in the CI run | rate |
 |---|---|---|---|
 | `loop` fits at N = 20: groups, divider, sampler with its centring deck, trim band, pulse curve | 12 decks | 268 s | |
-| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | 90 reference cycles, about 370 ns | 313 s | |
+| settling run: behavioural DCO and dividers, transistor refbuf, pfd and bbpd, logic co-simulated | to 30 cycles after TRACK begins: 143 cycles at tt, about 570 ns (90 cycles, 370 ns at KI = 2) | 407 s in the run of 26f8b11 (313 s at KI = 2) | |
 | all-transistor pre-run, to the first divider edge | 6.55 ns | 142 s | 2.8 ns a minute |
 | all-transistor hold runs, three side by side | 26.5 ns each | 678 to 691 s | 2.3 ns a minute |
 
