@@ -360,11 +360,19 @@ def running(loop, noise=None, cycles=RUN_CYCLES, skip=RUN_SKIP):
     if not np.all(np.isfinite(steady)) or np.max(np.abs(steady)) > 0.5 / (loop.n * loop.f_ref):
         raise ModelError(f"N = {loop.n}: the per-cycle loop does not hold lock")
     seen = steady + measure[skip:]
-    sigma = float((seen + sampler[skip:]).std())
-    transfer, linear = closed_loop(loop, k_loop=describing_gain(loop, seen), sigma=sigma)
+    return dict(linearised(loop, seen, corrections(loop, seen), sampler[skip:]), static_s=float(steady.mean()))
+
+
+def linearised(loop, seen, found, sampler):
+    """Both paths linearised over a run's own errors: the describing gain of the corrections found for the errors
+    seen, and the sign at the spread the sampler saw (seen plus its own noise). Returns k_loop, sigma_s,
+    integral_gain, bw_hz and peaking_db.
+    """
+    sigma = float((seen + sampler).std())
+    transfer, linear = closed_loop(loop, k_loop=gain_over(loop.n, seen, found), sigma=sigma)
     bandwidth, peaking = response(transfer, loop.f_ref)
-    return dict(k_loop=linear["k_loop"], sigma_s=sigma, integral_gain=linear["integral_gain"],
-                static_s=float(steady.mean()), bw_hz=bandwidth, peaking_db=peaking)
+    return dict(k_loop=linear["k_loop"], sigma_s=sigma, integral_gain=linear["integral_gain"], bw_hz=bandwidth,
+                peaking_db=peaking)
 
 
 # Background gain trim
@@ -476,11 +484,11 @@ def settled_window(windows):
 def trimmed(loops, settings, start, noise=None, cycles=RUN_CYCLES, skip=RUN_SKIP, windows=TRIM_WINDOWS):
     """The loop with the background trim running from ptrim start, and its figures once the trim has settled.
 
-    The run starts in lock, so its first cycle stands for the lock flag's rise. The trim has settled at the end of
-    its first window that made no step (settled or quiet); skip cycles later the rows' cycles begin, over which
-    both paths are linearised as in running(), each cycle's correction taken at the code it ran at. Returns the
-    final ptrim, settle_cycles, outcome (of the settling window), steps, codes (least and most over the rows'
-    cycles), windows, and running()'s figures.
+    The run starts in lock at the lock code, and the trim starts skip cycles in, standing for the lock flag's rise
+    once the loop has settled. The trim has settled at settled_window(); skip cycles later the rows' cycles
+    begin, over which both paths are linearised as in running(), each cycle's correction taken at the code it ran
+    at. Returns the final ptrim, settle_cycles (from the trim's start), outcome (of the settling window), steps,
+    codes (least and most over the rows' cycles), windows, and running()'s figures.
     """
     total = trim_cycles(settings, cycles, skip, windows)
     run = TrimRun(loops, settings, start, begin=skip)
@@ -505,16 +513,10 @@ def trimmed(loops, settings, start, noise=None, cycles=RUN_CYCLES, skip=RUN_SKIP
     for ptrim in np.unique(codes):
         chosen = codes == ptrim
         found[chosen] = corrections(loops[int(ptrim)], seen[chosen])
-    k_loop = gain_over(loops[start].n, seen, found)
-    sigma = float((seen + sampler[begin:begin + cycles]).std())
-    final = loops[int(codes[-1])]
-    transfer, linear = closed_loop(final, k_loop=k_loop, sigma=sigma)
-    bandwidth, peaking = response(transfer, final.f_ref)
-    return dict(ptrim=int(codes[-1]), start=start, settle_cycles=settle - skip, outcome=still["outcome"],
+    return dict(linearised(loops[int(codes[-1])], seen, found, sampler[begin:begin + cycles]), ptrim=int(codes[-1]),
+                start=start, settle_cycles=settle - skip, outcome=still["outcome"],
                 steps=sum(window["outcome"] in ("up", "down") for window in run.windows),
-                codes=(int(codes.min()), int(codes.max())), windows=run.windows, k_loop=k_loop, sigma_s=sigma,
-                integral_gain=linear["integral_gain"], static_s=float(steady.mean()), bw_hz=bandwidth,
-                peaking_db=peaking)
+                codes=(int(codes.min()), int(codes.max())), windows=run.windows, static_s=float(steady.mean()))
 
 
 def trim_starts(ptrim, spread=TRIM_STARTS):
@@ -559,8 +561,9 @@ def trimmed_figures(tables, coldstart_result, n_values, noise, settings, cycles=
 
 
 def trimmed_rows(found, levels=None):
-    """((n, level), bandwidth in Hz) of least margin and ((n, level, start), peaking in dB) highest, over the runs
-    from the start-up trim's code, or over every start of the levels named; a run that did not settle fails."""
+    """((n, level, start), bandwidth in Hz) of least margin and ((n, level, start), peaking in dB) highest, over
+    the runs from the start-up trim's code, or over every start of the levels named; a run that did not settle
+    fails."""
     bandwidths, peakings = {}, {}
     for n, by_level in found.items():
         for level, runs in by_level.items():
