@@ -151,7 +151,8 @@ model at every corner's fits, N = 16 to 24 and three noise levels, with the trim
 start-up trim's code and from three codes either side. The signs agree less as the white noise of
 the edges that the PFD and sampler compare grows against the ring's own noise, so TARGET holds for
 the model's estimated noise: at N = 20 that is 0.52, 0.84 and 0.34 ps rms a cycle of edge noise
-against 0.37, 0.54 and 0.28 ps of ring walk at tt, ss and ff. With far less edge noise the trim
+against 0.37, 0.54 and 0.28 ps of ring walk at tt, ss and ff (model estimate, `signoff sim` runs of
+the model bench on commit c6913be). With far less edge noise the trim
 settles at a larger gain: the logic bench's plant with the budgeted 0.6 ps of ring walk and 0.1 ps of
 reference jitter trimmed to code 29 to 31 at tt (RTL around the plant, a design run). If your
 reference or supply adds noise of another mix, set TARGET for it.

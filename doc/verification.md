@@ -134,7 +134,11 @@ move. The 15 to 16 steps flip all five bits, more switched weight than any other
 largest move, `ptrim_step_phase_ps` (the project's row `ptrim_step`, at most 0.1 ps), was 0.0022 and
 0.0045 ps at tt, 0.0031 and 0.0061 ps at ss and 0.0022 and 0.0052 ps at ff, at -40 C and 105 C, with
 fit resolutions of 0.0001 to 0.0047 ps (transistors, CI run of commit 26f8b11). The deck's pulses
-run before the steps, so every pulse figure is as without them.
+run before the steps, so every pulse figure is as without them. With a deliberate slip in a copy of
+the netlist, the DN select ignoring the DN pulse so that every selected DN unit stays on its node when
+idle, the same deck at tt, -40 C slowed the ring until each side of a step held only four rises,
+which the bench refuses; read from three rises a side, the steps moved the ring by +8.2 and -8.8 ps
+(transistors, a design run on the CI run's netlist).
 
 A node load acts only while an edge is in transit on that node, so a window of a few picoseconds
 corrects by an amount that depends on the ring phase at which it lands. In lock every window of one
@@ -353,6 +357,10 @@ worst is 6.68, 6.44 and 13.55 MHz at tt, ss and ff (`trim_starts_bw_mhz`), with 
 197 us of the lock flag (`trim_settle_us`), and within 360, 328 and 295 us from every start.
 With no noise every N went quiet on its first window and kept the start-up code.
 
+The rows can fail: with the trim's step direction swapped in a copy of the model, 58 of the 105 runs
+at tt never settled, so `trim_starts_bw_mhz` would not be printed, and the settled ones gave 5.03 MHz
+(model on the tt fits of a `signoff sim` run on commit c6913be, a design run).
+
 ## The jitter estimate
 
 ngspice's devices are silent in a transient, so the jitter is an estimate, and every figure of it
@@ -558,6 +566,12 @@ commit 26f8b11, mixed; the hold runs' figures above were the same in that run):
 | reference edge on which TRACK began, cycles of acquire | 113, 112 | 145, 144 | 113, 112 |
 | first error, last error above 20 ps after the release | 299 ps, 71.7 ns | 339 ps, 107.7 ns | 286 ps, 79.7 ns |
 | phase and frequency over the last 100 ns, all in TRACK at gain 10 (`lock_phase`, `lock_freq`) | 2.19 ps, 12.4 ppm | 2.11 ps, 9.7 ppm | 2.25 ps, 9.4 ppm |
+
+Between the reference edges of those last 100 ns, every ring edge of the behavioural DCO stays within
+0.69 ps (tt), 0.00 ps (ss) and 0.09 ps (ff) of a straight line through its reference period's edges,
+and single ring periods run from 199.16 to 200.05 ps, so the ring does not saw inside the cycle; the
+largest departure is the pulse's own correction (waveforms of the same run, read after it with a
+scratch script).
 
 At KI = 2, in the CI run of commit f08b9f6, the frequency over the last 100 ns had moved with the
 bang-bang limit cycle of a quarter unit a step, up to 72.8 ppm at ss.
