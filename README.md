@@ -261,7 +261,8 @@ ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every fa
 `signoff/pending`. CI runs set-up, the synthesis check, the tests and the sign-off, then prints
 `signoff/pending`. The clean-clone CI run of commit 26f8b11 (empty HOME, 8 cores) ended SIGNOFF OPEN in
 2425 s (40.4 minutes) with 252.3 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
-minutes.
+minutes. A second clean-clone run, on commit be984fe (the trimmed and untrimmed runs linearised in one
+place), gave the same value for every row in 2507 s (41.8 minutes) with 252.0 CPU minutes.
 
 ## Tools
 
