@@ -7,9 +7,9 @@ export PIP_NO_CACHE_DIR := 1
 export PYTHONDONTWRITEBYTECODE := 1
 
 RTL := $(shell cat rtl/sources.f)
-TOOLS := ngspice iverilog vvp yosys signoff
+TOOLS := ngspice iverilog vvp yosys openroad signoff
 
-.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench slips loop dco signoff clean plots wire2x
+.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench slips loop dco flow signoff clean plots wire2x datasheet
 
 all: tools rtl
 
@@ -27,7 +27,8 @@ setup:
 tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi || { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
-	@echo "tools: $(TOOLS) and the ASAP7 models found"
+	@test -f $$FLOW_HOME/Makefile -a -d $$FLOW_HOME/platforms/asap7 || { echo "missing the OpenROAD flow's asap7 platform under FLOW_HOME"; exit 1; }
+	@echo "tools: $(TOOLS), the ASAP7 models and the OpenROAD flow found"
 
 # Build the logic
 rtl: build/rtl/coctick_ctrl.synth.log
@@ -61,11 +62,16 @@ logic-bench:
 slips:
 	@python3 tests/slips/run.py
 
+# Run the loop bench's fits and settling run at tt and report whether the loop locked
 loop:
-	signoff sim signoff/coctick.toml loop --corner tt
+	@python3 -m coctick.first_run
 
 dco:
 	signoff sim signoff/coctick.toml dco --corner tt
+
+# Take the logic through the kit's stock OpenROAD flow into build/flow and time it at both corners
+flow:
+	python3 benches/flow.py
 
 signoff:
 	signoff run signoff/coctick.toml
@@ -83,3 +89,7 @@ clean:
 # Redraw the documentation plots from the last sign-off run
 plots:
 	python3 -m coctick.plots
+
+# Regenerate the datasheet's tables from a sign-off run (DATASHEET_RUN names the run, DATASHEET_FOLDER its folder)
+datasheet:
+	python3 -m coctick.datasheet $(or $(DATASHEET_FOLDER),build/signoff/coctick) --run "$(DATASHEET_RUN)"

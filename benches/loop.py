@@ -1,5 +1,6 @@
 """Closed-loop bench: fits, settling run and all-transistor run"""
 
+import argparse
 import concurrent.futures
 import os
 import sys
@@ -67,6 +68,9 @@ HOLD_BITS_BELOW = 2
 HOLD_BITS_ABOVE = 2
 # Ring periods after the ring edge that makes a divider edge before the period between pulses is read
 SPLIT_SETTLE = 3
+# Lock bounds of the specification's cold start, held by every error of the settling run's last 100 ns
+LOCK_PHASE_PS = 20.0
+LOCK_FREQ_PPM = 100.0
 
 
 def edge_time(index, cut=0.0):
@@ -447,7 +451,25 @@ def transistor(fit_result, vdd, folder, tables):
     return figures
 
 
+def settling_only(fitted, vdd, folder, figures):
+    """The settling run alone, its figures, ngspice usage and whether the loop locked."""
+    figures.update(settling(fitted, vdd, folder / "settle"))
+    figures.update(ngspice.usage_figures("ngspice"))
+    locked = figures["lock_phase_ps"] <= LOCK_PHASE_PS and figures["lock_freq_ppm"] <= LOCK_FREQ_PPM
+    figures["locked"] = int(locked)
+    loop.log(f"settling run: {'locked' if locked else 'not locked'}, {figures['lock_phase_ps']:.2f} ps and "
+             f"{figures['lock_freq_ppm']:.1f} ppm over the last 100 ns against {LOCK_PHASE_PS:g} ps and "
+             f"{LOCK_FREQ_PPM:g} ppm (behavioural DCO and dividers fitted at this corner, transistor refbuf, pfd and "
+             f"bbpd, logic co-simulated); the all-transistor hold runs were not run")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--settling-only", action="store_true",
+                        help="after the fits, run the settling run alone and print whether the loop locked")
+    arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
     settings = dco.environment()
     vdd = settings["vdd"]
@@ -463,6 +485,9 @@ def main():
                "fit_unit_ps": fitted.period_unit * 1e12, "fit_k_up": fitted.s_up, "fit_k_dn": fitted.s_dn,
                "fit_overlap_ps": tables["pfd_overlap_s"] * 1e12, "fit_div_delay_ps": fitted.div_delay * 1e12,
                "fit_wall_s": time.monotonic() - began}
+    if arguments.settling_only:
+        settling_only(fitted, vdd, folder, figures)
+        return
 
     # Run the two loop runs side by side; they share only the fit
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

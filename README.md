@@ -180,12 +180,22 @@ transistors):
    In the logic bench case `lock_flag_truth` (nominal tables, budgeted noise, RTL around the plant,
    CI run of commit f08b9f6) true lock came at 2.25 us and the flag at 4.81 us.
 5. The gain trim starts with the lock flag and settles within 295 us of it at every corner
-   and N with the estimated noise (model, CI run of commit 26f8b11); GAIN_TRIM_STATUS bit 1 reports a
+   and N with the estimated noise and twice it, 262 us with the estimated noise alone (model, CI run
+   of commit 26f8b11); GAIN_TRIM_STATUS bit 1 reports a
    settled window and GAIN_TRIM_CYCLES the cycles it took. The bandwidth rows below hold after it.
 6. To change N, write NDIV and start again.
 
 For calibration bypass, write the three presets, then CTRL with cal_bypass and start; the logic
 loads them and enters ACQUIRE (TRACK when the integral is overridden).
+
+## Logic flow
+
+`make flow` takes `coctick_ctrl` through the kit's stock OpenROAD flow on asap7 into `build/flow`,
+with the settings of `flow/config.mk` and the constraints of `flow/coctick_ctrl.sdc`, then times the
+routed block at the slow and the fast library, each in a session of its own, with a 5 % derate. The
+same script is the sign-off's `flow` bench. The constraints state every clock crossing between
+ref_clk and div_clk, and the integration guide lists each with its reason in its section Timing
+closure of the logic. The flow's `make lvs` fails as installed, so no LVS of the routed logic is run.
 
 ## Results
 
@@ -245,15 +255,38 @@ project's own checks on its benches. Empty cells are corners the row does not co
 On a fresh machine with the project's tool image, from the project folder:
 
 ```
-make setup                           # Debian packages and the Python environment in build/venv
-make -j3 --output-sync=target test   # the test command CI calls: three suites side by side
+make setup   # Debian packages and the Python environment in build/venv
+make loop    # the first run: the loop locking at the typical corner, about 10 minutes on 8 cores
 ```
 
-`make test` runs the measurement and model tests (pytest), the logic tests in Icarus and the logic
-co-simulated in ngspice. `make loop` and `make dco` run the closed-loop and DCO benches at the
-typical corner, and `make logic-bench` the logic bench. Every ngspice run of every bench takes one
-of a machine-wide set of slots, one a core, so benches running side by side never load the cores
-past one run each; set `COCTICK_NGSPICE_SLOTS` to allow another count.
+`make loop` runs the loop bench's fits and its settling run at tt and tells you whether the loop
+locks. While it runs it prints each line of the bench's log as it is written, and the elapsed time
+after every 30 s without news (the settling run is one ngspice deck of about 7 minutes that prints
+nothing until it ends). At the end it prints the settling run's largest phase and frequency errors
+over the last 100 ns against the 20 ps and 100 ppm that define lock, lists the items still open in
+`signoff/pending`, says where the figures and logs are (`build/first_run`), and names the full
+sign-off runs with their times. Its exit status follows the lock: 0 when the loop locked, 1 when it
+did not, and 2 when the run failed or a figure could not be read. The figures come from the
+settling run (behavioural DCO and dividers fitted at tt, transistor refbuf, pfd and bbpd, the logic
+co-simulated). On 8 cores it took 9 min 20 s at a load of 0 to 1 and 10 min 33 s at a load of 2 to 4
+(design runs), and both locked with 2.19 ps and 12.4 ppm.
+
+The full runs take longer. `signoff sim signoff/coctick.toml loop --corner tt` runs the whole loop
+bench at tt, the all-transistor hold runs included (937 s and 45.4 ngspice CPU minutes on 8 cores at
+a load of 3 to 4, a design run); `make dco` runs the DCO bench at tt, `make logic-bench` the logic
+bench and `make flow` the logic's flow (about 10 minutes on 4 threads). `make datasheet` regenerates
+the datasheet's tables from the last sign-off run.
+
+The test command, which CI calls, runs the measurement and model tests (pytest), the logic tests in
+Icarus and the logic co-simulated in ngspice, three suites side by side:
+
+```
+make -j3 --output-sync=target test
+```
+
+Every ngspice run of every bench takes one of a machine-wide set of slots, one a core, so benches
+running side by side never load the cores past one run each; set `COCTICK_NGSPICE_SLOTS` to allow
+another count.
 
 `signoff` is a required tool. `make signoff` runs `signoff run signoff/coctick.toml`, which runs
 every bench at the corners of the specification and holds each figure to its limit. Only a run that
@@ -271,6 +304,7 @@ place), gave the same value for every row in 2507 s (41.8 minutes) with 252.0 CP
 | ngspice 45 with the ASAP7 BSIM-CMG OSDI models under `$PDK_ROOT` | every circuit simulation |
 | Icarus Verilog 13 with ngspice's `ivlng` shim | logic tests and the co-simulated logic (d_cosim) |
 | Yosys with `read_slang` | synthesis check of the logic |
+| OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (asap7 platform) | the logic's flow |
 | signoff | sign-off of the whole configuration |
 | Python 3.11 with numpy, scipy, control, cocotb, pytest, matplotlib | benches, measurements, tests |
 
@@ -340,9 +374,8 @@ for each unmet row; CI prints it. In short:
   (model_int_step), and the stretch band overlap with doubled wires.
 - Open in the design: the proportional array's budget, the band LSB with doubled wires and the
   model bench with doubled wires.
-- Not built: the logic's OpenROAD flow and its fault, the track-mode band step for drift, the
-  transistor run of the gating case, the band search's group preference, the datasheet and the
-  integration guide.
+- Not built: the track-mode band step for drift, the transistor run of the gating case and the band
+  search's group preference.
 
 The review findings and their status are in the Design review in the doc folder, and the failures
 met while designing in the Design failures list beside it.

@@ -346,3 +346,13 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: through ACQUIRE at its reset dwell of 16 cycles, track began on edges 145, 177 and 161 at tt, ss and ff, and the settling run took about 17 more ngspice CPU minutes over the corners than at KI = 2, which left CI's 300 minutes no margin (scratch runs on the model bench's fits).
 - Cause: the gain rises one step a dwell, nine steps from the first gain to KI.
 - Fix: the settling run writes a dwell of 8; track began on edge 113 at tt and ff. Its track gain, first gain and sequence are the product's.
+
+## Asynchronous clock groups hid the Gray count's bound
+- Symptom: with `set_clock_groups -asynchronous` between ref_clk and div_clk, a `set_max_delay` on the Gray-coded count into its synchroniser never appeared in OpenSTA's reports (synthesised netlist at the slow library, a design run).
+- Cause: OpenSTA cuts every path between asynchronous groups, and the cut takes precedence over a max delay on the same paths.
+- Fix: the groups are declared with `-allow_paths`, so every crossing stays timed until an exception names it: the Gray count's max delay, the flag's synchroniser, the `div_rst` recovery exception and the compare settings. A crossing added later fails timing instead of passing unseen.
+
+## The flow bench timed a corner from the wrong library list
+- Symptom: the first `signoff sim` run of the flow bench stopped after routing: the slow corner's Liberty files were not the five it expected (a design run).
+- Cause: the bench found each corner's files by a pattern over the platform's library folder, which also holds single-corner flip-flop libraries marked FAKE.
+- Fix: the bench asks the flow's own Makefile for the platform's WC, BC and TC lists. It takes them from the platform and not from the design's corner settings, so a slip in those settings cannot drop a corner from the timing.

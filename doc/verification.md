@@ -23,6 +23,7 @@ and dividers fitted at the corner, transistor refbuf, pfd and bbpd, the logic co
 | `loop` | tt, ss, ff | the same fits, the settling run, the all-transistor pre-run and three hold runs | lock_phase, lock_freq and their typical rows, tr_count, tr_sign, ref_spur, power, model_phase_step, model_int_step, tr_judged, hold_drift, phase_step_can_fail, int_step_can_fail |
 | `spe` | tt | the reference path, PFD, sampler and whole divider edge path under threshold mismatch, 32 named seeds | static_phase |
 | `logic` | no corner | 80 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
+| `flow` | no corner | the logic through the kit's stock OpenROAD flow on asap7, then each library corner timed on its own | flow_violations, flow_setup, flow_hold |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, every R and C 1.2 times) and ff (0.735 V,
 -40 C, 0.8 times). Each bench runs every deck it reads itself: the `model` and `loop` benches of one
@@ -354,7 +355,8 @@ With the estimated noise and twice it the trimmed K runs from 0.163 to 0.220 at 
 at ss and 0.213 to 0.268 at ff, and every N meets 6 to 14 MHz; from three codes either side the
 worst is 6.68, 6.44 and 13.55 MHz at tt, ss and ff (`trim_starts_bw_mhz`), with peaking of
 0.26 dB or less. From the start-up trim's code the trim settled within 295, 262 and
-197 us of the lock flag (`trim_settle_us`), and within 360, 328 and 295 us from every start.
+197 us of the lock flag over both noise levels (`trim_settle_us`; 131, 262 and 197 us with the
+estimated noise alone), and within 360, 328 and 295 us from every start.
 With no noise every N went quiet on its first window and kept the start-up code.
 
 The rows can fail: with the trim's step direction swapped in a copy of the model, 58 of the 105 runs
@@ -631,6 +633,43 @@ slewing give: the largest net sign count over any 256 cycles in lock is 52 witho
 the budgeted noise (116 with twice that), in design runs of the logic around the per-cycle plant in
 the logic bench's set-up, while a frequency error beyond the integral's reach gives 256.
 
+## The logic flow
+
+The `flow` bench takes `coctick_ctrl` through the kit's stock OpenROAD flow on asap7
+(`flow/config.mk`): synthesis at the slow library (`CORNER = WC`), placement, clock trees and
+routing repaired at the slow and fast libraries (`CORNERS = slow fast`, a hold margin of 20 ps),
+with the constraints of `flow/coctick_ctrl.sdc`. That file holds the 5 % derate, ref_clk at
+4000 ps and div_clk at 920 ps, the fastest divider output over every corner (16 periods of the
+dco bench's highest fmax, 17.35 GHz at ff and -40 C, CI run of commit 26f8b11). The bench then
+loads the routed block with its extracted parasitics in a fresh openroad session for each
+library, so that no corner's clock latency leaks into another's, and reads the worst setup and
+hold slack of each. It counts the detailed router's DRC markers, cross-checked with the router's
+last count, and the nets that `check_antennas` flags on the final block. Power is an estimate at
+the typical library with both clocks at 250 MHz, as in lock, and the tool's default switching
+activity. The flow's `make lvs` fails as installed, so no LVS of the routed logic is run, and no
+other layout check is run on it.
+
+| figure | slow library | fast library |
+|---|---|---|
+| worst setup slack | 47.5 ps (`div_en` decode, div_clk) | 386.0 ps |
+| worst hold slack | 63.5 ps | 18.4 ps |
+| DRC markers, antenna violations | 0, 0 | |
+| standard-cell area, utilisation | 803 um^2, 45 % | |
+| power, typical library (estimate) | 0.884 mW | |
+
+These come from a `signoff sim` run of the flow bench on the work tree of the change that adds it
+(routed logic): 600 s for the flow on 4 threads, 25 CPU minutes. The worst setup path is the
+combinational `div_en` decode, the divider-edge count plus one compared with the compare width,
+which must settle within one div_clk period less the PFD latch's 60 ps.
+
+Every clock crossing is stated in the constraints. The two clocks are declared asynchronous
+with `-allow_paths`, so that each path between them stays timed until an exception names it: the
+Gray-coded divider count is held to a 460 ps data-path bound, half a div_clk period; the
+divider flag's synchroniser, `div_rst`'s recovery and removal at the div_clk flops, and the
+compare settings (which change only while `div_rst` holds the divider) are false paths.
+`early` is timed from the falling ref_clk edge, and `ref_en` and `div_en` carry output delays of
+60 ps before and -30 ps after their own clock's rising edge, where the PFD's latches close.
+
 ## Static phase under mismatch
 
 The `spe` bench holds the static phase error under threshold mismatch (15 mV sigma on a minimum
@@ -688,6 +727,7 @@ a deliberate test bug.
 | `lol_reset` | the loss-of-lock flag left out of the reset branch | `logic_reset` (logic bench) | every CI run; caught in the CI run |
 | `prop_up_plate` | the UP unit's plate capacitor entered as 0.115 fF a weight in place of 1.15 fF | `bandwidth` (model bench) | with `--release` only |
 | `pfd_div_buffer` | the pull-down of the PFD's divider clock inverter entered with one fin in place of two | `static_phase` (spe bench) | with `--release` only |
+| `flow_one_corner` | the flow given the slow library corner alone, so that it repairs hold there only | `flow_hold` (flow bench) | with `--release` only |
 
 The trim holds DN, so it cannot see a weak UP side. Each catch of `prop_up_plate` reruns the model
 bench at three corners, about 20 minutes on 8 cores with nothing else running, so the fault runs
@@ -701,6 +741,12 @@ With the `pfd_div_buffer` patch on a copy, the spe bench at tt reads `offset_3si
 flip part's mean -4.82 ps (transistors, one design run with the whole divider edge path under
 mismatch), against 4.87 ps without it (CI run) and the specification's 6 ps. Each catch reruns the
 spe bench, about 12 CPU minutes, so it also runs with `--release` only.
+
+With the `flow_one_corner` change in a scratch copy of the flow settings, the routed block's worst
+hold slack at the fast library read -9.4 ps and its worst setup slack at the slow library 52.0 ps
+(routed logic, one design run on 2 threads), against 18.4 ps and 47.5 ps with both corners. Each
+catch reruns the whole flow, about 10 minutes after every other bench has ended, so it also runs
+with `--release` only.
 
 A slip in a scratch copy of the loop bench, starting the unstimulated hold run at the fitted code
 instead of the loop's own lock code, drifts -0.894 ps a compare on the tt tables of the CI run of
