@@ -424,10 +424,10 @@ status comes from the runs named in each row.
      - The ``flow`` bench's setup and hold slack, each corner timed in its own session with the
        5 % derate; the planted fault ``flow_one_corner`` (release runs).
      - Built. The clock groups carry ``-allow_paths``, because OpenSTA's asynchronous groups
-       cut the Gray count's max delay too, so each crossing is excepted by name. ``signoff sim``
-       run of the flow bench on the work tree of this change: worst setup slack 47.5 ps at the
-       slow library (the ``div_en`` decode at the 920 ps div_clk), worst hold slack 18.4 ps at
-       the fast library, no DRC marker or antenna violation (routed logic).
+       cut the Gray count's max delay too, so each crossing is excepted by name. CI run of
+       commit 58806d5: worst setup slack 47.5 ps at the slow library (the ``div_en`` decode at
+       the 920 ps div_clk), worst hold slack 18.4 ps at the fast library, no DRC marker or
+       antenna violation (routed logic).
    * - R34
      - The lock flag stayed set over a slewing loop for 235 to 299 cycles with the error above
        20 ps, and the entry registers reset 12 to 27 codes from every fitted corner.

@@ -199,7 +199,7 @@ closure of the logic. The flow's `make lvs` fails as installed, so no LVS of the
 
 ## Results
 
-Every row of the specification, from the clean-clone CI run of commit 26f8b11 (SIGNOFF OPEN). Each
+Every row of the specification, from the clean-clone CI run of commit 58806d5 (SIGNOFF OPEN). Each
 cell holds the corner's worst value; the DCO rows run at both temperature ends and name the worse.
 Sources: **transistors** is the schematic netlist of every block in the run, nothing extracted from
 a layout; **model** is the loop model on that corner's transistor fits; **mixed** is the settling
@@ -231,9 +231,9 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | static_phase | `spe.offset_3sigma_ps` | at most 6 ps | 4.87 | | | spe bench, 32 seeds | transistors |
 | logic_bench | `logic.failures` | 0 cases | 0 of 80 | | | logic bench | RTL around the plant on nominal and fitted tables |
 | logic_reset | `logic.reset_unknowns` | 0 bits | 0 | | | logic bench | RTL |
-| flow_violations | `flow.violations` | 0 markers | not built | | | flow bench | routed logic |
-| flow_setup | `flow.setup_slack_ns` | at least 0 ns | not built | | | flow bench | routed logic |
-| flow_hold | `flow.hold_slack_ns` | at least 0 ns | not built | | | flow bench | routed logic |
+| flow_violations | `flow.violations` | 0 markers | 0 | | | flow bench | routed logic |
+| flow_setup | `flow.setup_slack_ns` | at least 0 ns | 0.0475 (slow library) | | | flow bench | routed logic |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0184 (fast library) | | | flow bench | routed logic |
 | range_high_wire2x (stretch) | `dco.fmax_ghz` | at least 6.0 GHz | | 6.69 (wires doubled) | | dco bench | transistors |
 | range_low_wire2x (stretch) | `dco.fmin_ghz` | at most 4.0 GHz | | 1.16 (wires doubled) | | dco bench | transistors |
 | band_overlap_wire2x (stretch) | `dco.overlap_min_pct` | at least 20 % | | 18.9 (wires doubled), not met | | dco bench | transistors |
@@ -292,10 +292,23 @@ another count.
 every bench at the corners of the specification and holds each figure to its limit. Only a run that
 ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item listed in
 `signoff/pending`. CI runs set-up, the synthesis check, the tests and the sign-off, then prints
-`signoff/pending`. The clean-clone CI run of commit 26f8b11 (empty HOME, 8 cores) ended SIGNOFF OPEN in
-2425 s (40.4 minutes) with 252.3 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
-minutes. A second clean-clone run, on commit be984fe (the trimmed and untrimmed runs linearised in one
-place), gave the same value for every row in 2507 s (41.8 minutes) with 252.0 CPU minutes.
+`signoff/pending`. The clean-clone CI run of commit 58806d5 (empty HOME, 8 cores) ended SIGNOFF OPEN in
+2708 s (45.1 minutes) with 266.1 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
+minutes; the flow bench ran its 4 threads for 15 minutes beside the other benches. Every row it
+shares with the CI run of commit 26f8b11 (2425 s, 252.3 CPU minutes) has the same value.
+
+`signoff run signoff/coctick.toml --release` ran once, on the same clean clone after its CI run, in
+3410 s. It ended SIGNOFF FAIL, as it must while `signoff/pending` holds anything: the bandwidth and
+model_int_step rows miss as listed, every other binding row was met, and each of its 105 values
+equals the CI run's. Of the
+four planted faults, `lol_reset`, `pfd_div_buffer` and `flow_one_corner` were caught. signoff
+counted no catch for `prop_up_plate`, because its row, bandwidth, misses without the patch too, so
+that fault now stands in `signoff/pending` until the row is met.
+
+The datasheet in the doc folder lists every row with its run and source, the power with the logic's
+share and the area, in tables generated from that CI run by `make datasheet`. The integration guide
+beside it gives the ports, the register map, the start-up timing, the modes, loss of lock, what the
+reference and supply must provide and the logic's timing constraints.
 
 ## Tools
 
@@ -372,6 +385,9 @@ for each unmet row; CI prints it. In short:
 - Not met: bandwidth with no random noise at N = 20 (the background gain trim meets it with the
   estimated noise and twice it), the hold-mode integral step against the model at ss
   (model_int_step), and the stretch band overlap with doubled wires.
+- The planted fault `prop_up_plate` can show no catch while its row, bandwidth, misses without it;
+  its row starts with `tool:` because signoff asks for it at a release but would flag it in every
+  other run.
 - Open in the design: the proportional array's budget, the band LSB with doubled wires and the
   model bench with doubled wires.
 - Not built: the track-mode band step for drift, the transistor run of the gating case and the band

@@ -7,7 +7,10 @@ machine-wide cap on ngspice runs, gave the same value for every row in 2558 s wi
 minutes (see Simulator speed). The clean-clone CI run of commit 26f8b11, which adds the background
 gain trim, takes the settling run through the product's acquire and measures the `ptrim` step on
 transistors, ended SIGNOFF OPEN in 2425 s with 252.3 ngspice CPU minutes; it gave the same value for
-every row that change leaves alone, and the figures it changed name it.
+every row that change leaves alone, and the figures it changed name it. The clean-clone CI run of
+commit 58806d5, which adds the logic's flow bench, ended SIGNOFF OPEN in 2708 s with 266.1 ngspice
+CPU minutes and gave the same value as the run of 26f8b11 for every row but the three new flow
+rows.
 
 A design run is a run made outside CI while designing; each one is named where it is quoted. Every
 figure names its source: **transistors** (the schematic netlist of every block in the run; nothing
@@ -657,8 +660,9 @@ other layout check is run on it.
 | standard-cell area, utilisation | 803 um^2, 45 % | |
 | power, typical library (estimate) | 0.884 mW | |
 
-These come from a `signoff sim` run of the flow bench on the work tree of the change that adds it
-(routed logic): 600 s for the flow on 4 threads, 25 CPU minutes. The worst setup path is the
+These come from the clean-clone CI run of commit 58806d5 (routed logic), where the flow took 899 s
+on 4 threads beside the other benches; a `signoff sim` run of the flow bench alone on the work
+tree gave the same figures in 600 s and 25 CPU minutes. The worst setup path is the
 combinational `div_en` decode, the divider-edge count plus one compared with the compare width,
 which must settle within one div_clk period less the PFD latch's 60 ps.
 
@@ -724,10 +728,18 @@ a deliberate test bug.
 
 | fault | slip | caught by | runs |
 |---|---|---|---|
-| `lol_reset` | the loss-of-lock flag left out of the reset branch | `logic_reset` (logic bench) | every CI run; caught in the CI run |
-| `prop_up_plate` | the UP unit's plate capacitor entered as 0.115 fF a weight in place of 1.15 fF | `bandwidth` (model bench) | with `--release` only |
-| `pfd_div_buffer` | the pull-down of the PFD's divider clock inverter entered with one fin in place of two | `static_phase` (spe bench) | with `--release` only |
-| `flow_one_corner` | the flow given the slow library corner alone, so that it repairs hold there only | `flow_hold` (flow bench) | with `--release` only |
+| `lol_reset` | the loss-of-lock flag left out of the reset branch | `logic_reset` (logic bench) | every CI run; caught in the CI run and the release run |
+| `prop_up_plate` | the UP unit's plate capacitor entered as 0.115 fF a weight in place of 1.15 fF | `bandwidth` (model bench) | with `--release` only; in the release run the catch could not count, as the row misses without it (listed) |
+| `pfd_div_buffer` | the pull-down of the PFD's divider clock inverter entered with one fin in place of two | `static_phase` (spe bench) | with `--release` only; caught in the release run |
+| `flow_one_corner` | the flow given the slow library corner alone, so that it repairs hold there only | `flow_hold` (flow bench) | with `--release` only; caught in the release run |
+
+The release run (`signoff run signoff/coctick.toml --release` on the clean clone of commit 58806d5,
+after its CI run) planted all four. `lol_reset`, `pfd_div_buffer` and `flow_one_corner` were caught.
+For `prop_up_plate` signoff counted no catch, because the bandwidth row misses without the patch
+too, and it asks for the fault to stand in the list of open items until the row is met. With the
+patch the model bench stopped at tt, where the background gain trim did not settle with the
+estimated noise at N = 20, and at ss, where the pulse correction no longer grew with width; at ff
+the bandwidth read 20.25 MHz, and 15.80 MHz over every trim start.
 
 The trim holds DN, so it cannot see a weak UP side. Each catch of `prop_up_plate` reruns the model
 bench at three corners, about 20 minutes on 8 cores with nothing else running, so the fault runs
@@ -744,7 +756,8 @@ spe bench, about 12 CPU minutes, so it also runs with `--release` only.
 
 With the `flow_one_corner` change in a scratch copy of the flow settings, the routed block's worst
 hold slack at the fast library read -9.4 ps and its worst setup slack at the slow library 52.0 ps
-(routed logic, one design run on 2 threads), against 18.4 ps and 47.5 ps with both corners. Each
+(routed logic, one design run on 2 threads), against 18.4 ps and 47.5 ps with both corners; the
+release run's catch read the same -9.4 ps on 4 threads. Each
 catch reruns the whole flow, about 10 minutes after every other bench has ended, so it also runs
 with `--release` only.
 
@@ -840,16 +853,21 @@ The CI budget allows 300 ngspice CPU minutes. Every ngspice run first takes one 
 of slots, one a core (`COCTICK_NGSPICE_SLOTS` sets another count), and its own time-out starts once it
 has one: without the cap about 37 runs shared the 8 cores and the same deck's CPU time grew by up to
 40 %, and the CI run of commit f08b9f6 took 2597 s and 302.3 CPU minutes. With the cap, the CI run of
-commit bfa61c5 took 2558 s and the CI run of commit 26f8b11 2425 s:
+commit bfa61c5 took 2558 s, the CI run of commit 26f8b11 2425 s and the CI run of commit 58806d5,
+which adds the flow bench, 2708 s:
 
-| bench | points | ngspice CPU time, run of 26f8b11 (min) | run of bfa61c5 (min) |
-|---|---|---|---|
-| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 12.2, 13.8, 12.5, 13.3, 15.8, 15.0 | 15.6, 16.4, 16.2, 15.4, 17.8, 18.0 |
-| `dco` | ss 105 C, wires doubled (scan and table) | 3.7 | 3.9 |
-| `model` | tt, ss, ff | 12.1, 11.5, 13.1 | 14.4, 13.9, 15.1 |
-| `loop` | tt, ss, ff | 38.8, 33.3, 46.8 | 41.4, 32.3, 47.4 |
-| `spe` | tt | 10.4 | 12.1 |
-| all | | 252.3 | 280.0 |
+| bench | points | ngspice CPU time, run of 58806d5 (min) | run of 26f8b11 (min) | run of bfa61c5 (min) |
+|---|---|---|---|---|
+| `dco` | tt -40 C, tt 105 C, ss -40 C, ss 105 C, ff -40 C, ff 105 C | 12.7, 12.9, 12.6, 13.0, 14.5, 14.0 | 12.2, 13.8, 12.5, 13.3, 15.8, 15.0 | 15.6, 16.4, 16.2, 15.4, 17.8, 18.0 |
+| `dco` | ss 105 C, wires doubled (scan and table) | 3.8 | 3.7 | 3.9 |
+| `model` | tt, ss, ff | 11.9, 11.1, 13.9 | 12.1, 11.5, 13.1 | 14.4, 13.9, 15.1 |
+| `loop` | tt, ss, ff | 44.6, 36.1, 53.1 | 38.8, 33.3, 46.8 | 41.4, 32.3, 47.4 |
+| `spe` | tt | 11.6 | 10.4 | 12.1 |
+| all | | 266.1 | 252.3 | 280.0 |
+
+In the run of 58806d5 the flow bench ran its 4 threads for 899 s beside the `loop` benches, whose
+unchanged decks took 15 CPU minutes more than in the run of 26f8b11; the flow's own CPU time is not
+ngspice time and is not counted in the table.
 
 The run of 26f8b11 added the `ptrim` step to one pulse deck of each `dco` point (18 to 28 s of CPU a
 point at tt in a design run) and a settling run about 1.5 times as long as before, yet used less CPU
