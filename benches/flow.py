@@ -45,11 +45,8 @@ def platform_libraries(flow_home, work):
     return libraries
 
 
-def run_flow(work, cores):
+def run_flow(flow_home, work, cores):
     """Run the kit's stock flow on coctick_ctrl into work, printing each stage as it starts."""
-    flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    if not (flow_home / "Makefile").is_file():
-        raise flow.FlowError(f"no OpenROAD flow Makefile under FLOW_HOME={flow_home}")
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}", f"PROJECT_ROOT={ROOT}"]
     # Keep Yosys's abc on a short TMPDIR, where it does not hang
@@ -64,7 +61,6 @@ def run_flow(work, cores):
         status = process.wait()
     if status != 0:
         raise flow.FlowError(f"the flow ended with status {status}; see {work / 'flow.log'}")
-    return platform_libraries(flow_home, work)
 
 
 def report_corner(work, libraries, corner):
@@ -92,12 +88,16 @@ def main():
     for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
             raise flow.FlowError(f"{tool} is not on PATH")
+    flow_home = Path(os.environ.get("FLOW_HOME", ""))
+    if not (flow_home / "Makefile").is_file():
+        raise flow.FlowError(f"no OpenROAD flow Makefile under FLOW_HOME={flow_home}")
 
     # Place and route at the slow and fast corners
     log(f"{DESIGN} through the stock flow on asap7, {cores} threads, in {work}")
-    libraries = run_flow(work, cores)
+    run_flow(flow_home, work, cores)
     flow_wall = time.monotonic() - began
     log(f"flow done in {flow_wall / 60:.1f} min")
+    libraries = platform_libraries(flow_home, work)
 
     # Read the router's DRC markers
     reports = work / "reports" / "asap7" / DESIGN / "base"

@@ -1,4 +1,4 @@
-"""Bench log figures"""
+"""Bench log figures and the open items list"""
 
 import math
 import re
@@ -7,7 +7,7 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) *=(.*)$")
 
 
 class BenchLogError(ValueError):
-    """A figure line that does not give one finite number, or a figure printed twice."""
+    """A figure line that does not give one finite number, a figure printed twice, or an open item without a reason."""
 
 
 def read_figures(text, what):
@@ -28,3 +28,16 @@ def read_figures(text, what):
             raise BenchLogError(f"{what} line {number} prints {name} a second time")
         figures[name] = value
     return figures
+
+
+def read_pending(text, what):
+    """[(key, reason)] of every row of the open items list, in order; a row without a reason raises."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise BenchLogError(f"{what} line {number}: the key {parts[0]} has no reason")
+        rows.append((parts[0], parts[1].strip()))
+    return rows

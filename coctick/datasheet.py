@@ -600,16 +600,12 @@ def first_sentence(text):
 
 
 def read_pending(path):
-    """[(key, reason)] of every row of a pending file, in order. A missing file, or a row without a reason,
-    raises."""
-    rows = []
-    for number, line in enumerate(read_text(path, "pending list").splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2:
-            raise DatasheetError(f"{path} line {number}: the key {parts[0]} has no reason")
-        rows.append((parts[0], parts[1].strip()))
+    """[(key, reason)] of every row of a pending file, in order. A missing file, a row without a reason or an
+    empty list raises."""
+    try:
+        rows = benchlog.read_pending(read_text(path, "pending list"), str(path))
+    except benchlog.BenchLogError as error:
+        raise DatasheetError(str(error)) from None
     if not rows:
         raise DatasheetError(f"{path} holds no open item")
     return rows

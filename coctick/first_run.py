@@ -56,18 +56,11 @@ def read_pending(path):
     raises."""
     path = Path(path)
     try:
-        text = path.read_text()
+        return benchlog.read_pending(path.read_text(), str(path))
     except OSError as error:
         raise FirstRunError(f"{path} cannot be read: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2:
-            raise FirstRunError(f"{path} line {number}: the key {parts[0]} has no reason")
-        rows.append((parts[0], parts[1].strip()))
-    return rows
+    except benchlog.BenchLogError as error:
+        raise FirstRunError(str(error)) from None
 
 
 def first_words(text, count=REASON_WORDS):
