@@ -666,6 +666,12 @@ tree gave the same figures in 600 s and 25 CPU minutes. The worst setup path is 
 combinational `div_en` decode, the divider-edge count plus one compared with the compare width,
 which must settle within one div_clk period less the PFD latch's 60 ps.
 
+The setup figure can fail: timed against a copy of the constraints with div_clk at 700 ps in place
+of 920 ps, the same routed block read -172.5 ps of setup slack at the slow library (one design run
+of the bench's report step on the routed block of the `signoff sim` run). The hold figure fails
+with the `flow_one_corner` fault below. No run has shown the violations figure above zero; its
+parsing is tested on known reports only.
+
 Every clock crossing is stated in the constraints. The two clocks are declared asynchronous
 with `-allow_paths`, so that each path between them stays timed until an exception names it: the
 Gray-coded divider count is held to a 460 ps data-path bound, half a div_clk period; the
