@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 RTL := $(shell cat rtl/sources.f)
 TOOLS := ngspice iverilog vvp yosys openroad signoff
 
-.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench slips loop dco flow signoff clean plots wire2x datasheet
+.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench slips drift loop dco flow signoff clean plots wire2x datasheet
 
 all: tools rtl
 
@@ -57,6 +57,11 @@ test-cosim:
 
 logic-bench:
 	@python3 tests/cocotb/logic_bench.py
+
+# Run the whole supply and temperature ramp in the logic bench at every corner's tables (not part of CI: 2 to 6
+# million reference cycles a corner, about 12 to 30 minutes, one process a corner)
+drift:
+	@python3 tests/cocotb/logic_bench.py --whole-drift
 
 # Show each logic bench case failing on its own planted slip, applied to a copy (not part of CI)
 slips:

@@ -1,4 +1,4 @@
-"""DCO bench: band table, integral unit, dividers and pulse sweep"""
+"""DCO bench: band table, integral unit, dividers, pulse sweep and drift"""
 
 import concurrent.futures
 import math
@@ -51,6 +51,8 @@ PULSE_STEP = 2e-12
 PTRIM_STEPS = (15, 16, 15)
 # Resolve each step's phase move to this standard error
 PTRIM_STEP_RESOLUTION = 0.02e-12
+# Time the drift decks' integral unit between codes 16 and 48, as the model bench's trim run does
+UNIT_CODES = (16, 48)
 
 
 def group_window(group):
@@ -407,14 +409,46 @@ def pulse_sweep(vdd, folder, band, guess, step):
     return figures
 
 
+def drift_run(vdd, folder, band, period, step, temp):
+    """Figures of the ring's drift with supply and temperature on one band at integral 32, from dco.drift_figures.
+
+    Each of dco.drift_conditions runs as one free-running deck, side by side; the deck at the point's own supply
+    and temperature goes on to integral codes 16 and 48, which give the band's integral unit at the point.
+    period is a guess that sizes the windows.
+    """
+    conditions = dco.drift_conditions(vdd, temp)
+
+    def one_deck(supply, degrees, codes):
+        # Lengthen the windows as the supply falls, so each holds as many periods
+        guess = period * max(1.0, vdd / supply)
+        segments = [(dco.levels(band, dco.DRIFT_INTEGRAL), GROUP_SETTLE, fits.UNIT_PERIODS * guess)]
+        segments += [(dco.levels(band, code), fits.SWITCH_PERIODS * guess, fits.UNIT_PERIODS * guess) for code in codes]
+        name = f"drift_{supply * 1e3:.0f}mv_{degrees:g}c"
+        return finer(dco.ring_run, step, supply, folder, name, segments, temp=degrees, own_supply=supply != vdd)
+
+    dco.log(f"drift: band {band} at integral {dco.DRIFT_INTEGRAL}, " + ", ".join(
+        f"{supply:g} V {degrees:g} C" for supply, degrees in conditions) + f"; integral unit from codes {UNIT_CODES}")
+    found = side_by_side([(one_deck, (supply, degrees, UNIT_CODES if index == 0 else ()))
+                          for index, (supply, degrees) in enumerate(conditions)])
+    periods = [1 / result[0][0] for result in found]
+    unit = dco.integral_unit(UNIT_CODES, [1 / frequency for frequency, _ in found[0][1:]])
+    figures = dco.drift_figures(vdd, temp, periods, unit)
+    dco.log("drift: periods " + ", ".join(f"{value * 1e12:.3f}" for value in periods) + f" ps, unit "
+            f"{unit * 1e15:.2f} fs: {figures['drift_supply_low_units']:+.1f} units at -5 % supply, "
+            f"{figures['drift_supply_high_units']:+.1f} at +5 %, {figures['drift_temp_range_units']:+.1f} from "
+            f"{dco.TEMPERATURE_ENDS[0]:g} to {dco.TEMPERATURE_ENDS[1]:g} C")
+    return figures
+
+
 def main():
-    """Figures of the DCO rows and of the proportional array's pulse sweep.
+    """Figures of the DCO rows, of the proportional array's pulse sweep and of the ring's drift (no rows).
 
     With wire loads scaled (the stretch rows), only the scan and the band table run, unless COCTICK_DCO_FULL is 1.
     """
     settings = dco.environment()
     vdd = settings["vdd"]
     corner = settings["corner"]
+    temp = settings["temp"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/dco")) / "dco"
     step = 3e-12 if corner == "ff" else 4e-12
     # Run the whole bench with scaled wires only where asked, as the doubled-wire table does
@@ -459,8 +493,8 @@ def main():
         # a window short of ring cycles fails the count rather than passing it.
         held_up = ("6 GHz with UP held", dco.levels(top_band, top_integral, 31, up=1), 1 / (1.25 * DIVIDER_TOP))
 
-    # Run the band table, the pulse sweep and both divider cases side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    # Run the band table, the pulse sweep, both divider cases and the drift decks side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
         table_job = pool.submit(table_run, vdd, folder, codes, found, near5, TABLE_STEP)
         if stretch:
             overlap_job = pool.submit(dco.pfd_overlap, vdd, folder)
@@ -470,6 +504,7 @@ def main():
                                       method=DIVIDER_METHOD)
             dco.log(f"dividers: band {top_band} integral {top_integral} with UP held at ptrim 31")
             top_job = pool.submit(finer, divider_run, step, vdd, folder, [held_up], "dividers1", method=DIVIDER_METHOD)
+            drift_job = pool.submit(drift_run, vdd, folder, near5, 1 / guess5, step, temp)
         measured = table_job.result()
         if stretch:
             overlap = overlap_job.result()
@@ -478,6 +513,7 @@ def main():
             overlap = figures["pfd_overlap_ps"] * 1e-12
             errors = fastest_job.result()
             errors.update(top_job.result())
+            figures.update(drift_job.result())
     dco.log(f"PFD reset overlap {overlap * 1e12:.1f} ps")
 
     fast = [measured[("band", c, 0)][0] for c in codes]

@@ -1,6 +1,7 @@
 """Loop model bench: transistor fits, cold start, noise and the z-domain loop"""
 
 import concurrent.futures
+import multiprocessing
 import os
 import re
 import sys
@@ -11,7 +12,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from coctick import coldstart as startup  # noqa: E402
-from coctick import dco, fits, jitter, model, ngspice, noise  # noqa: E402
+from coctick import dco, drift_model, fits, jitter, model, ngspice, noise  # noqa: E402
+from coctick import drift as drifting  # noqa: E402
 
 PHASES = ("start", "search", "check", "trim", "acquire", "lock_flag")
 REGISTERS = Path(__file__).resolve().parents[1] / "rtl" / "coctick_ctrl.sv"
@@ -20,6 +22,8 @@ LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "coctick.limits.toml"
 JITTER_N = 20
 # Processes of the trimmed runs: about 2 s of CPU each, 105 a corner
 TRIM_WORKERS = 3
+# N of the drift case
+DRIFT_N = 20
 
 
 def log(message):
@@ -281,6 +285,49 @@ def jitter_figures(loop, ring, blocks, folder):
     return figures
 
 
+def drift_case(settings, folder, tables, coldstart):
+    """(drift object, figures) of the supply and temperature ramp at N = 20: the ring's drift lines from
+    transistors on the trim band, then the per-cycle loop with the logic's track rules over the ramp (a model run).
+
+    The loop starts in lock at the ramp's start on the cold start's band and ptrim. When the ramp starts away from
+    the corner's own supply and temperature, the logic's cold start runs again on the tables scaled by the start's
+    period factor, since the first one chose its band for the corner's own point.
+    """
+    drift_object, wall = timed(fits.drift_fit, settings["vdd"], folder / "drift", settings["corner"],
+                               tables["trim_band"])
+    log(f"drift lines on band {drift_object['band']} took {wall / 60:.1f} min (transistors)")
+    tables = dict(tables, drift=drift_object)
+    drift = drifting.Drift(drift_object)
+    plan = drifting.ramp_plan(drift)
+    factor = plan["factor_start"]
+    if factor == 1.0:
+        band, ptrim = int(coldstart[DRIFT_N]["band"]), int(coldstart[DRIFT_N]["ptrim"])
+        log(f"drift ramp from the corner's own point: the cold start's band {band} and ptrim {ptrim} at "
+            f"N = {DRIFT_N}")
+    else:
+        (band, ptrim, integral), wall = timed(drift_model.coldstart_start, tables, factor, folder / "coldstart_drift",
+                                              DRIFT_N)
+        log(f"drift ramp from {plan['start'][0]:g} V {plan['start'][1]:g} C, period factor {factor:.5f}: the cold "
+            f"start there chose band {band}, ptrim {ptrim}, integral {integral:.2f} at N = {DRIFT_N} ({wall:.1f} s, "
+            f"model)")
+
+    # Run the loop in a process of its own, so that it does not wait on the bench's threads
+    # The process is spawned, not forked, because a fork taken while another thread holds stderr's lock would
+    # leave the child's progress lines waiting for it.
+    began = time.monotonic()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        found = pool.submit(drift_model.ramp, tables, band, ptrim, DRIFT_N, plan, drifting.HOLD_CYCLES,
+                            drift_model.log).result()
+    log(f"drift ramp ({time.monotonic() - began:.1f} s, model): {drift_model.describe(found)}")
+    for step in found["band_steps"]:
+        settled = (f", settled change {step['change']:.3f} after {step['settle_cycles']} cycles" if "change" in step
+                   else f", {step.get('outcome', 'not settled')}")
+        log(f"drift band step at cycle {step['cycle']} in {step['state']}: band {step['band_from']} to "
+            f"{step['band_to']}, integral {step['integral_before']:.3f} to {step['integral_after']:.3f}, travel "
+            f"{step.get('travel', float('nan')):.3f}{settled} (model)")
+    return drift_object, drift_model.figures(found)
+
+
 def main():
     """Fits and cold start, then the noise (the ring's at N = 20, the blocks'), then the rows and the jitter.
 
@@ -300,16 +347,21 @@ def main():
     log(f"block noise took {wall / 60:.1f} min beside the fits; div2 and divm add into div "
         f"(for the jitter and the rows' noise levels, a model estimate)")
 
-    # Run the forced band step beside the ring's noise, then the rows that run on that noise
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        forced_run = pool.submit(forced_start, folder)
-        loop, ring = ring_noise(tables, coldstart, folder, settings)
-        forced = forced_run.result()
-    level_noise = jitter.row_noise(ring, blocks, loop.f_ref)
-    trim = register_gain_trim(REGISTERS)
-    trim_noise = jitter.row_noise(ring, blocks, loop.f_ref, cycles=model.trim_cycles(trim))
-    figures, codes = trim_figures(tables, coldstart, trim_noise, trim)
-    figures.update(loop_figures(tables, coldstart, level_noise, forced, codes))
+    # Run the drift case beside the rest: its transistor lines, then the loop over the ramp
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as drift_pool:
+        drift_run = drift_pool.submit(drift_case, settings, folder, tables, coldstart)
+
+        # Run the forced band step beside the ring's noise, then the rows that run on that noise
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            forced_run = pool.submit(forced_start, folder)
+            loop, ring = ring_noise(tables, coldstart, folder, settings)
+            forced = forced_run.result()
+        level_noise = jitter.row_noise(ring, blocks, loop.f_ref)
+        trim = register_gain_trim(REGISTERS)
+        trim_noise = jitter.row_noise(ring, blocks, loop.f_ref, cycles=model.trim_cycles(trim))
+        figures, codes = trim_figures(tables, coldstart, trim_noise, trim)
+        figures.update(loop_figures(tables, coldstart, level_noise, forced, codes))
+        tables["drift"], drift_figures = drift_run.result()
 
     # Take the jitter at the code the background trim settled on at N = 20 with the estimated noise
     trimmed_ptrim = codes.get(JITTER_N, {}).get("estimated")
@@ -319,6 +371,7 @@ def main():
         f"trim's ptrim {loop.ptrim}")
     loop = model.build(tables, JITTER_N, loop.band, trimmed_ptrim)
     figures.update(jitter_figures(loop, ring, blocks, folder))
+    figures.update(drift_figures)
     figures.update(ngspice.usage_figures("ngspice"))
     log("bw_mhz and peaking_db come from the z-domain model on transistor fits at this corner, linearised over the "
         "per-cycle loop's own errors with no noise, the estimated noise and twice it, after the background trim "

@@ -64,6 +64,11 @@ SOURCES = {
     "trim_starts_bandwidth": ("", "model, after the gain trim from every start"),
     "trim_starts_peaking": ("", "model, after the gain trim from every start"),
     "ptrim_step": ("", "transistors"),
+    "gating_false_edges": ("four compares", "transistors"),
+    "gating_wrong_signs": ("four compares", "transistors"),
+    "drift_model_steps": ("supply and temperature ramp", "model on transistor drift lines"),
+    "drift_model_lol": ("supply and temperature ramp", "model on transistor drift lines"),
+    "drift_model_error": ("supply and temperature ramp", "model on transistor drift lines"),
 }
 
 # Figures of the flow bench's log for the routed logic table

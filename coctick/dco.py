@@ -3,6 +3,7 @@
 import concurrent.futures
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -45,14 +46,17 @@ def levels(band, integral, ptrim=0, up=0, dn=0, dith=0):
     return bits
 
 
-def circuit(vdd, start, pulses=None, load=True, method="trap"):
+def circuit(vdd, start, pulses=None, load=True, method="trap", own_supply=False, temp=None):
     """Deck lines of the supply, the input drivers, the DCO and its load.
 
     start gives the static level of every input; pulses maps an input to PWL text that
-    replaces its static source.
+    replaces its static source. own_supply feeds the DCO from vdd itself rather than from the
+    corner's vdd parameter, for a run off the corner's supply; temp, in C, replaces the
+    corner's temperature.
     """
     pulses = pulses or {}
-    lines = [f".include {DCO_LEVEL}", "vdd vdd 0 {vdd}", "* Input drivers with real edges"]
+    supply = f"{vdd:.6g}" if own_supply else "{vdd}"
+    lines = [f".include {DCO_LEVEL}", f"vdd vdd 0 {supply}", "* Input drivers with real edges"]
     for name in INPUTS:
         if name in pulses:
             lines.append(f"v_{name} s_{name} 0 pwl({pulses[name]})")
@@ -67,7 +71,10 @@ def circuit(vdd, start, pulses=None, load=True, method="trap"):
                   "Nmn_load ring_b ring 0 0 nmos_rvt l=20n nfin=6",
                   "cw_ring_b ring_b 0 {1f*cscale*wscale}"]
     # Start the ring from an asymmetric state, so no operating point is needed
-    lines += [".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(ring)=0", f".options method={method} klu"]
+    lines += [f".ic v(xdco.n1)=0 v(xdco.n2)={supply} v(ring)=0", f".options method={method} klu"]
+    if temp is not None:
+        # Set the temperature with a second .temp line, which replaces the header's: ngspice ignores .options temp
+        lines.append(f".temp {temp:g}")
     return lines
 
 
@@ -129,13 +136,13 @@ def sweep(vdd, points, folder, name, window=2e-9, step=2e-12):
 
 
 def stepped_body(vdd, segments, step=4e-12, edge=15e-12, start=SEGMENT_START, pulses=None, data="ring.txt", probes=(),
-                 load=True, extra=(), method="trap"):
+                 load=True, extra=(), method="trap", own_supply=False, temp=None):
     """Deck body of one transient that steps the inputs through segments and writes v(ring) and i(vdd).
 
     segments is a list of (levels, settle, window) in seconds. Returns (body, [(from, to)]), the
     measuring windows. Inputs change with `edge` ramps at each segment start; pulses maps an input
     to PWL text that replaces its stepped source; probes names more vectors to write after i(vdd);
-    method is ngspice's integration method.
+    method is ngspice's integration method; own_supply and temp are circuit's.
     load=False leaves the ring node to the blocks in extra, deck lines added after the oscillator.
     """
     if not segments:
@@ -156,7 +163,8 @@ def stepped_body(vdd, segments, step=4e-12, edge=15e-12, start=SEGMENT_START, pu
     for name in INPUTS:
         if name not in text and len(waves[name]) > 1:
             text[name] = " ".join(f"{t:.7g} {vdd * v:.4f}" for t, v in waves[name])
-    lines = circuit(vdd, segments[0][0], pulses=text, load=load, method=method) + list(extra)
+    lines = circuit(vdd, segments[0][0], pulses=text, load=load, method=method, own_supply=own_supply,
+                    temp=temp) + list(extra)
     written = " ".join(["v(ring)", "i(vdd)", *probes])
     lines += [".control", f"tran {step:.3g} {stop:.5g} 0 {step:.3g} uic", f"wrdata {data} {written}", "quit", ".endc"]
     return "\n".join(lines), times
@@ -914,6 +922,110 @@ def pfd_overlap(vdd, folder, name="pfd_overlap"):
     overlap = overlap_from(ngspice.measures(ngspice.simulate(pfd_overlap_body(vdd), folder, name)))
     log(f"PFD reset overlap {overlap * 1e12:.1f} ps")
     return overlap
+
+
+# Drift with supply and temperature
+
+TEMPERATURE_ENDS = (-40.0, 105.0)
+# Move the supply by the specification's 5 % either way
+SUPPLY_STEP = 0.05
+DRIFT_INTEGRAL = 32
+RING_PROBES = ("v(xdco.n1)", "v(xdco.n2)")
+ANALYSIS_TEMPERATURE = re.compile(r"^\s*Doing analysis at TEMP\s*=\s*(\S+)", re.M)
+
+
+def drift_conditions(vdd, temp):
+    """[(supply in V, temperature in C)] of one point's drift runs: the point itself first, then its supply 5 % lower
+    and 5 % higher, then the point's supply at each end of the temperature range that the point is not at.
+
+    The moved supplies are rounded to the six digits that a deck prints, so each is the supply that its run had.
+    """
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise DcoError(f"drift runs need a positive supply, not {vdd}")
+    if not (math.isfinite(temp) and TEMPERATURE_ENDS[0] <= temp <= TEMPERATURE_ENDS[1]):
+        raise DcoError(f"{temp} C lies outside the temperature range {TEMPERATURE_ENDS[0]:g} to "
+                       f"{TEMPERATURE_ENDS[1]:g} C")
+    low, high = (float(f"{vdd * (1 + sign * SUPPLY_STEP):.6g}") for sign in (-1, 1))
+    return [(vdd, temp), (low, temp), (high, temp)] + [(vdd, end) for end in TEMPERATURE_ENDS if end != temp]
+
+
+def drift_lines(vdd, temp, periods):
+    """(supplies, their periods, temperatures, their periods) of one point's drift runs, each line ascending.
+
+    periods are the ring periods in s in the order of drift_conditions(vdd, temp); the point's own period
+    lies on both lines.
+    """
+    conditions = drift_conditions(vdd, temp)
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (len(conditions),):
+        raise DcoError(f"{len(conditions)} drift periods are needed at {vdd:g} V and {temp:g} C, not {periods.size}")
+    if not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise DcoError("drift periods must be finite and positive")
+    supplies = [conditions[1][0], vdd, conditions[2][0]]
+    supply_periods = [float(periods[1]), float(periods[0]), float(periods[2])]
+    line = sorted([(temp, float(periods[0]))] + [(end, float(value)) for (_, end), value in
+                                                 zip(conditions[3:], periods[3:])])
+    return supplies, supply_periods, [end for end, _ in line], [value for _, value in line]
+
+
+def drift_figures(vdd, temp, periods, unit):
+    """Figures of one point's drift, in integral units of `unit` (s), each positive when the ring slows.
+
+    drift_supply_low_units and drift_supply_high_units are the period change at the supply 5 % lower and
+    higher; drift_temp_range_units is the period at the hot end less that at the cold end; drift_unit_fs
+    is the unit. periods are in the order of drift_conditions(vdd, temp).
+    """
+    if not (math.isfinite(unit) and unit > 0):
+        raise DcoError(f"the integral unit must be positive, not {unit}")
+    _, supply_periods, _, temp_periods = drift_lines(vdd, temp, periods)
+    return {"drift_supply_low_units": (supply_periods[0] - supply_periods[1]) / unit,
+            "drift_supply_high_units": (supply_periods[2] - supply_periods[1]) / unit,
+            "drift_temp_range_units": (temp_periods[-1] - temp_periods[0]) / unit,
+            "drift_unit_fs": unit * 1e15}
+
+
+def integral_unit(codes, periods):
+    """Ring period per integral code in s: the slope of a line through the periods at two integral codes or more.
+
+    A ring that does not slow as the code rises fails.
+    """
+    codes = np.asarray(codes, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if codes.ndim != 1 or periods.shape != codes.shape or np.unique(codes).size < 2:
+        raise DcoError("the integral unit needs periods at two distinct integral codes or more")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise DcoError("the integral unit needs finite codes and finite, positive periods")
+    unit = float(np.polyfit(codes, periods, 1)[0])
+    if not unit > 0:
+        raise DcoError(f"a higher integral code does not slow the ring: {unit:.3e} s a code")
+    return unit
+
+
+def analysis_temperatures(text):
+    """Temperatures in C at which an ngspice log says that its analyses ran; a log that names none fails."""
+    words = ANALYSIS_TEMPERATURE.findall(text)
+    if not words:
+        raise DcoError("the ngspice log names no analysis temperature")
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise DcoError(f"the ngspice log gives an analysis temperature that is no number: {words}") from None
+
+
+def ring_run(vdd, folder, name, segments, step, temp, own_supply=False, method="trap", start=SEGMENT_START, extra=()):
+    """[(frequency, power)] of each (levels, settle, window) segment of one free-running deck at temp in C.
+
+    The ring is timed on v(ring) and two more ring nodes; own_supply feeds it from vdd itself. The deck sets
+    its own temperature, and its log must show every analysis at that temperature.
+    """
+    body, windows = stepped_body(vdd, segments, step=step, start=start, data=f"{name}.txt", probes=RING_PROBES,
+                                 extra=extra, method=method, own_supply=own_supply, temp=temp)
+    text = ngspice.simulate(body, folder, name)
+    ran = analysis_temperatures(text)
+    if any(abs(value - temp) > 1e-6 for value in ran):
+        raise DcoError(f"{name}: the log shows analyses at {ran} C, not {temp:g} C")
+    data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(RING_PROBES))
+    return window_figures(data, windows, vdd)
 
 
 def environment():

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -279,12 +280,17 @@ def run_points(vdd, folder, name, segments, max_step, options):
         data = ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns=4 + 2 * len(PROBES))
         return dco.window_figures(data, windows, vdd)
 
+    # Halve the step once where the array switching stalls Newton
+    return halved_on_collapse(attempt, max_step, name)
+
+
+def halved_on_collapse(attempt, max_step, name):
+    """attempt(max_step), run again once at half the step if ngspice's time step collapses."""
     try:
         return attempt(max_step)
     except ngspice.SimulationError as error:
         if "too small" not in str(error):
             raise
-    # Halve the step once where the array switching stalls Newton
     log(f"{name}: time step collapsed at {max_step * 1e12:.1f} ps; running again at half")
     return attempt(0.5 * max_step)
 
@@ -788,3 +794,112 @@ def characterise(vdd, folder, corner, n_values=N_VALUES, pulse_n=PULSE_N):
             log(f"N = {n}: band and ptrim moved from {started[n]['band']}, {started[n]['ptrim']} to "
                 f"{result[n]['band']}, {result[n]['ptrim']} with the measured pulses")
     return tables, result
+
+
+# Drift
+
+# Run the drift decks three at a time, the longest first
+DRIFT_PARALLEL = 3
+DRIFT_KEYS = ("band", "integral", "unit_step_s", "supply_v", "supply_period_s", "temp_c", "temp_period_s")
+
+
+def drift_deck(vdd, folder, name, band, supply, temp, codes, guess_period, setting):
+    """Ring periods in s on a band at integral 32 and then at each of codes, from one free-running deck at a supply
+    in V and a temperature in C, run again once at half the max step if ngspice's time step collapses.
+
+    vdd is the corner's supply; a deck at another supply feeds the ring from its own source.
+    """
+    options, max_step = setting
+    plan = [dco.levels(band, dco.DRIFT_INTEGRAL)] + [dco.levels(band, code) for code in codes]
+    segments = settled_segments(plan, [guess_period] * len(plan), [UNIT_PERIODS] * len(plan), SWITCH_PERIODS)
+
+    def attempt(step):
+        found = dco.ring_run(supply, folder, name, segments, step, temp, own_supply=supply != vdd, start=0.0,
+                             extra=[options])
+        return [1 / frequency for frequency, _ in found]
+
+    return halved_on_collapse(attempt, max_step, name)
+
+
+def drift_object(band, unit, vdd, temp, periods):
+    """A tables "drift" object from the periods at integral 32 in the order of dco.drift_conditions(vdd, temp)."""
+    supplies, supply_periods, temps, temp_periods = dco.drift_lines(vdd, temp, periods)
+    drift = {"band": int(band), "integral": dco.DRIFT_INTEGRAL, "unit_step_s": float(unit), "supply_v": supplies,
+             "supply_period_s": supply_periods, "temp_c": temps, "temp_period_s": temp_periods}
+    return check_drift(drift)
+
+
+def check_drift(drift):
+    """Fail unless a drift object holds exactly its keys: a band, integral 32, a positive unit, three ascending
+    supplies and two or three ascending temperatures from the range's cold end to its hot end, each with a finite,
+    positive period, and the middle supply's period among the temperatures' periods."""
+    if not isinstance(drift, dict) or set(drift) != set(DRIFT_KEYS):
+        keys = sorted(drift) if isinstance(drift, dict) else type(drift).__name__
+        raise FitError(f"a drift object needs the keys {list(DRIFT_KEYS)}, not {keys}")
+    try:
+        band, integral = drift["band"], drift["integral"]
+        if not (isinstance(band, int) and 0 <= band < dco.GROUPS * dco.CAPS) or integral != dco.DRIFT_INTEGRAL:
+            raise FitError(f"drift: band {band} must lie in 0 to 255 and integral {integral} be {dco.DRIFT_INTEGRAL}")
+        unit = float(drift["unit_step_s"])
+        lines = [np.asarray(drift[key], dtype=float) for key in DRIFT_KEYS[3:]]
+    except (TypeError, ValueError) as error:
+        raise FitError(f"drift: {error}") from None
+    supplies, supply_periods, temps, temp_periods = lines
+    if not (math.isfinite(unit) and unit > 0):
+        raise FitError(f"drift: the unit step must be positive, not {unit}")
+    if supplies.shape != (3,) or supply_periods.shape != (3,) or not np.all(np.diff(supplies) > 0):
+        raise FitError("drift: three ascending supplies with a period each are needed")
+    if temps.ndim != 1 or temps.size not in (2, 3) or temp_periods.shape != temps.shape or \
+            not np.all(np.diff(temps) > 0) or (temps[0], temps[-1]) != dco.TEMPERATURE_ENDS:
+        raise FitError(f"drift: ascending temperatures from {dco.TEMPERATURE_ENDS[0]:g} to "
+                       f"{dco.TEMPERATURE_ENDS[1]:g} C with a period each are needed")
+    for values in (supplies, supply_periods, temp_periods):
+        if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+            raise FitError("drift: supplies and periods must be finite and positive")
+    if supply_periods[1] not in temp_periods:
+        raise FitError("drift: the corner's own period is missing from the temperature line")
+    return drift
+
+
+def drift_fit(vdd, folder, corner, band):
+    """A tables "drift" object: ring periods on a band at integral 32 at 5 % below, at and 5 % above the corner's
+    supply vdd, and at the corner's supply over the temperature range, with the band's integral unit.
+
+    Runs at the loop setting, at most three at once: the corner's own point, which also times integral codes 16
+    and 48 for the unit and lies on both lines, the two other supplies at the corner's temperature, and each end
+    of the temperature range that the corner is not at. The temperature comes from SIGNOFF_TEMP, which signoff
+    sets with the corner.
+    """
+    settings = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
+    if settings[1] is None:
+        raise FitError("SIGNOFF_TEMP is not set; run the drift fit through signoff")
+    if settings[0] not in (None, corner):
+        raise FitError(f"the drift fit at {corner} runs under signoff's corner {settings[0]}")
+    try:
+        temp = float(settings[1])
+    except ValueError:
+        raise FitError(f"SIGNOFF_TEMP is {settings[1]!r}, not a number") from None
+    conditions = dco.drift_conditions(vdd, temp)
+    guess = group_guess(corner, band // dco.CAPS, band % dco.CAPS)
+    log(f"corner {corner}: drift decks on band {band} at integral {dco.DRIFT_INTEGRAL}, " + ", ".join(
+        f"{supply:g} V {degrees:g} C" for supply, degrees in conditions) + f", {DRIFT_PARALLEL} at once")
+    began = time.monotonic()
+    setting = loop_setting()
+    jobs = []
+    for index, (supply, degrees) in enumerate(conditions):
+        codes = (16, 48) if index == 0 else ()
+        name = f"fit_drift_{supply * 1e3:.0f}mv_{degrees:g}c"
+        # Lengthen the windows as the supply falls, so each holds as many periods
+        jobs.append((drift_deck, (vdd, folder, name, band, supply, degrees, codes, guess * max(1.0, vdd / supply),
+                                  setting)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=DRIFT_PARALLEL) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        found = [future.result() for future in futures]
+    unit = dco.integral_unit((16, 48), found[0][1:])
+    drift = drift_object(band, unit, vdd, temp, [periods[0] for periods in found])
+    log(f"drift on band {band}: unit {unit * 1e15:.2f} fs; periods " + ", ".join(
+        f"{period * 1e12:.3f}" for period in drift["supply_period_s"]) + " ps at " + ", ".join(
+        f"{supply:g}" for supply in drift["supply_v"]) + " V; " + ", ".join(
+        f"{period * 1e12:.3f}" for period in drift["temp_period_s"]) + " ps at " + ", ".join(
+        f"{degrees:g}" for degrees in drift["temp_c"]) + f" C; {len(jobs)} decks in {time.monotonic() - began:.0f} s")
+    return drift

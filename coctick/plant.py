@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from coctick.drift import Drift
+
 GROUP_FIELDS = ("t0_s", "cap_step_s", "cap_curve_s", "unit_step_s")
 PULSE_FIELDS = ("n", "band", "ptrim", "width_s", "up_correction_s", "dn_correction_s", "pair_advance_s")
 
@@ -72,6 +74,9 @@ class CornerTable:
         self.sampler_offset_s = _number(data["sampler_offset_s"], "sampler_offset_s")
         self.div_delay_s = _number(data["div_delay_s"], "div_delay_s")
         self.pfd_overlap_s = _number(data["pfd_overlap_s"], "pfd_overlap_s")
+
+        # Supply and temperature drift, where the tables hold it
+        self.drift = Drift(data["drift"]) if "drift" in data else None
 
     @classmethod
     def load(cls, path):
@@ -528,32 +533,39 @@ def nearest_code(periods, target):
 
 
 def group_entries(table, integral=ENTRY_INTEGRAL):
-    """Group-entry codes and band LSB of a corner as {"slower": [3], "faster": [3], "band_lsb": units}.
+    """Group-entry codes, crossing worths and band LSB of a corner.
 
-    Field d is the crossing between drive groups d and d + 1 in the table's own period model at one integral
-    code. A step across a group end lands on the code of the neighbouring group nearest in frequency to one more
-    capacitor step past the end code, so it is worth about one band LSB like a step inside a group: a step to
-    the slower group from code 63 of group d aims at code 63's period plus its last step, a step to the faster
-    group from code 0 of group d + 1 at code 0's period less its first step. The band LSB is the mean over the
-    groups of cap_step / unit_step, rounded: the linear part of a capacitor step in integral units, since the
-    logic holds one worth for every step.
+    Returns {"slower": [3], "faster": [3], "slower_worth": [3], "faster_worth": [3], "band_lsb": units}. Field d is
+    the crossing between drive groups d and d + 1 in the table's own period model at one integral code. A step
+    across a group end lands on the code of the neighbouring group nearest in frequency to one of that group's own
+    mean capacitor steps past the end code, so that it is worth about one band LSB in the units of the group it
+    lands in, whose unit differs from the group it leaves (at tt, 33.6 fs in group 0 against 42.8 fs in group 1).
+    A crossing's worth is the integral change, in the landing group's units, that keeps the ring's period across
+    the step. The band LSB is the mean over the groups of cap_step / unit_step, rounded: the linear part of a
+    capacitor step in integral units, the worth of a step inside a group.
     """
     periods = [group_periods(table, drive, integral) for drive in range(4)]
-    slower, faster = [], []
+    slower, faster, slower_worth, faster_worth = [], [], [], []
     for drive in range(3):
         fast_group, slow_group = periods[drive], periods[drive + 1]
+        fast_unit = table.groups[drive]["unit_step_s"]
+        slow_unit = table.groups[drive + 1]["unit_step_s"]
 
         # Step to the slower group from its fastest neighbour
-        target = 2 * fast_group[-1] - fast_group[-2]
+        target = fast_group[-1] + (slow_group[-1] - slow_group[0]) / (CAPACITOR_CODES - 1)
         if not slow_group[0] <= target <= slow_group[-1]:
             raise ValueError(f"corner table: group {drive + 1} does not reach one step past code 63 of group {drive}")
-        slower.append(nearest_code(slow_group, target))
+        code = nearest_code(slow_group, target)
+        slower.append(code)
+        slower_worth.append(crossing_worth(slow_group[code] - fast_group[-1], slow_unit, drive, "slower"))
 
         # Step to the faster group from its slowest neighbour
-        target = 2 * slow_group[0] - slow_group[1]
+        target = slow_group[0] - (fast_group[-1] - fast_group[0]) / (CAPACITOR_CODES - 1)
         if not fast_group[0] <= target <= fast_group[-1]:
             raise ValueError(f"corner table: group {drive} does not reach one step past code 0 of group {drive + 1}")
-        faster.append(nearest_code(fast_group, target))
+        code = nearest_code(fast_group, target)
+        faster.append(code)
+        faster_worth.append(crossing_worth(slow_group[0] - fast_group[code], fast_unit, drive, "faster"))
 
     # Average the capacitor step in units
     ratios = [table.groups[drive]["cap_step_s"] / table.groups[drive]["unit_step_s"] for drive in range(4)]
@@ -562,7 +574,65 @@ def group_entries(table, integral=ENTRY_INTEGRAL):
     band_lsb = int(round(sum(ratios) / len(ratios)))
     if not 1 <= band_lsb <= BAND_LSB_MAX:
         raise ValueError(f"corner table: band LSB {band_lsb} does not fit the 7-bit register")
-    return {"slower": slower, "faster": faster, "band_lsb": band_lsb}
+    return {"slower": slower, "faster": faster, "slower_worth": slower_worth, "faster_worth": faster_worth,
+            "band_lsb": band_lsb}
+
+
+# Group preference: the integral codes between which band search leaves the target on its band, and the most a
+# match may move it. The check then moves a band one code slower where the target lies past code 56, so it takes
+# a target anywhere from 8 to about 91 (one band LSB past 56); 22 units either way keep 32 to 67 inside that.
+MATCH_CODES = (32.0, 67.0)
+MATCH_ERROR_MOST = 22.0
+MATCH_DEPTH = 3
+
+
+def lock_code_on(table, band, period):
+    """Integral code (fractional, unbounded) that gives a band a period."""
+    group = table.groups[band >> 6]
+    capacitor = band & 63
+    idle = group["t0_s"] + group["cap_step_s"] * capacitor + group["cap_curve_s"] * capacitor ** 2
+    return (period - idle) / group["unit_step_s"]
+
+
+def group_matches(table):
+    """Codes of the neighbouring group that match the codes near each group end, for the search's preference.
+
+    Returns {"slower": [[d0, d1, d2] for depth 0 to 2], "faster": [...]}: "slower" depth k is the code of group
+    d + 1 that matches code 63 - k of group d, "faster" depth k the code of group d that matches code k of group
+    d + 1. A match is the code whose lock code stays nearest the departure's over integral codes 32 and 67, where
+    search leaves the target; its lock code moves by up to half a capacitor step, and by more where the groups'
+    units differ. A match that moves it by more than 22 units, or lies within three codes of its own group's ends,
+    is written as 0, which the logic takes for no preference.
+    """
+    found = {"slower": [], "faster": []}
+    for direction in found:
+        for depth in range(MATCH_DEPTH):
+            codes = []
+            for drive in range(3):
+                if direction == "slower":
+                    departure, landing = drive * CAPACITOR_CODES + 63 - depth, (drive + 1) * CAPACITOR_CODES
+                else:
+                    departure, landing = (drive + 1) * CAPACITOR_CODES + depth, drive * CAPACITOR_CODES
+                periods = [table.period(departure, code) for code in MATCH_CODES]
+
+                def error(code):
+                    return max(abs(lock_code_on(table, landing + code, period) - integral)
+                               for period, integral in zip(periods, MATCH_CODES))
+
+                best = min(range(CAPACITOR_CODES), key=lambda code: (error(code), code))
+                keep = error(best) <= MATCH_ERROR_MOST and MATCH_DEPTH <= best <= ENTRY_FIELD_MAX - MATCH_DEPTH - 1
+                codes.append(best if keep else 0)
+            found[direction].append(codes)
+    return found
+
+
+def crossing_worth(period_step, unit, drive, direction):
+    """Whole integral units of one crossing's period step, checked to fit the 7-bit field."""
+    worth = int(round(period_step / unit))
+    if not 1 <= worth <= BAND_LSB_MAX:
+        raise ValueError(f"corner table: {direction} crossing {drive} is worth {period_step / unit:.1f} units, "
+                         f"outside 1 to {BAND_LSB_MAX}")
+    return worth
 
 
 def entry_word(codes):
@@ -572,11 +642,25 @@ def entry_word(codes):
     return sum(code << (8 * field) for field, code in enumerate(codes))
 
 
+def worth_word(worths):
+    """Register word of three 7-bit worth fields, field d in byte d."""
+    if len(worths) != 3 or not all(isinstance(worth, int) and 1 <= worth <= BAND_LSB_MAX for worth in worths):
+        raise ValueError(f"crossing worths {worths} are not three worths from 1 to {BAND_LSB_MAX}")
+    return sum(worth << (8 * field) for field, worth in enumerate(worths))
+
+
 def entry_registers(table, integral=ENTRY_INTEGRAL):
-    """{register name: value} of a corner's fitted group entries and band LSB, as the logic reads them."""
+    """{register name: value} of a corner's fitted group entries, crossing worths and band LSB, as the logic reads
+    them."""
     entries = group_entries(table, integral)
-    return {"GROUP_ENTRY": entry_word(entries["slower"]), "GROUP_ENTRY_FAST": entry_word(entries["faster"]),
-            "BAND_LSB": entries["band_lsb"]}
+    registers = {"GROUP_ENTRY": entry_word(entries["slower"]), "GROUP_ENTRY_FAST": entry_word(entries["faster"]),
+                 "GROUP_WORTH": worth_word(entries["slower_worth"]),
+                 "GROUP_WORTH_FAST": worth_word(entries["faster_worth"]), "BAND_LSB": entries["band_lsb"]}
+    matches = group_matches(table)
+    for depth in range(MATCH_DEPTH):
+        registers[f"MATCH_SLOW_{depth}"] = entry_word(matches["slower"][depth])
+        registers[f"MATCH_FAST_{depth}"] = entry_word(matches["faster"][depth])
+    return registers
 
 
 def main(arguments=None):
@@ -602,7 +686,14 @@ def main(arguments=None):
     # Print the register values
     print("slower entries (groups 0-1, 1-2, 2-3): " + " ".join(str(code) for code in entries["slower"]))
     print("faster entries (groups 0-1, 1-2, 2-3): " + " ".join(str(code) for code in entries["faster"]))
+    print("slower crossing worths in units: " + " ".join(str(worth) for worth in entries["slower_worth"]))
+    print("faster crossing worths in units: " + " ".join(str(worth) for worth in entries["faster_worth"]))
     print(f"band LSB: {entries['band_lsb']} units")
+    matches = group_matches(table)
+    for depth in range(MATCH_DEPTH):
+        print(f"matches {depth} codes from the end, slower and faster: "
+              + " ".join(str(code) for code in matches["slower"][depth]) + ", "
+              + " ".join(str(code) for code in matches["faster"][depth]))
     for name, value in registers.items():
         print(f"{name} = {value:#08x}" if name != "BAND_LSB" else f"{name} = {value}")
     return 0

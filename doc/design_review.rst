@@ -26,8 +26,11 @@ this project so far. Where a part is not built yet, the row says so and the item
      - One compare window on transistors at every corner, DCO 0.5, 2 and 4 % off, PFD left in
        UP and in DN beforehand.
      - Clear path and compare logic built; the compare window is exercised in the logic bench
-       and Icarus tests. The transistor compare run is not built yet (listed as
-       ``review-case-gating``).
+       and Icarus tests. The ``gating`` bench runs one transistor compare of width 2 at every
+       corner with the ring 4 % fast and 4 % slow and the PFD left in UP and in DN: every
+       compare read the right way with no false edge (design runs of the work tree of the drift
+       tracking change, rows ``gating_false_edges`` and ``gating_wrong_signs``). The 0.5 % and
+       2 % offsets are not run (listed as ``review-case-compare-offsets``).
    * - R2
      - A sign-only binary search ends up to one band step from the target, beyond the
        integral's reach, on about one target in three.
@@ -138,7 +141,9 @@ cases. They are kept here with the same columns.
      - In track, step the band before the integral nears an end and move the integral back by
        that step on the same edge; add a model case with a supply and temperature ramp.
      - Model run with a ramp.
-     - Not built yet (listed).
+     - Built (see R18). The transistors move the ring 1.8 to 2.5 % for each 1 % of supply, twice
+       the plan's figure, so a 5 % supply ramp and the temperature range move it by 540 to 1389
+       integral units, 20 to 31 band steps.
    * - S3
      - An enable launched on its clock's rising edge reaches the gated PFD input while the clock is
        high and makes a false edge, which reverses a band-search decision.
@@ -147,8 +152,11 @@ cases. They are kept here with the same columns.
        clock is high never makes an edge.
      - ``pfd_check`` case with both enables rising while their clocks are high; a transistor
        compare with a fast and a slow DCO.
-     - Latch built and its bench case passes at tt, ss and ff; the compare run is not built yet
-       (listed).
+     - Latch built and its bench case passes at tt, ss and ff. The ``gating`` bench (transistor
+       reference buffer, PFD, sampler and dividers, the logic's controls from flops timed 30 ps,
+       60 ps and 3 ns after their own clocks) shows no false edge and no wrong sign at tt, ss and
+       ff; with the latch defeated in a copy (``tests/faults/pfd_enable_unlatched.patch``, a
+       release fault) it read 6 false edges and 2 wrong signs at tt.
    * - S4
      - At W = 4 the restart skew is up to 1.56 % at ff near the slow end, five bands, more than the
        check and acquire can recover.
@@ -240,14 +248,29 @@ Their status comes from the runs of this project named in each row.
      - Logic bench ``group_crossing`` cases at each group end and in the overlaps; Icarus loop
        test of every group crossing.
      - Built in the logic; the logic bench's group-crossing cases pass on the nominal tables.
-       Not yet run on each corner's fitted tables.
+       A crossing now lands on the neighbouring group's code nearest one of that group's own
+       capacitor steps past the end, and its worth comes from GROUP_WORTH and GROUP_WORTH_FAST
+       (12 to 52 units where BAND_LSB is 33 to 37). The case ``group_preference`` runs searches
+       at each group end on every corner's fitted tables; band search moves a result within
+       three codes of a group end to the neighbouring group's MATCH code where one holds the
+       target within 22 units (design runs of the work tree of the drift tracking change).
    * - R18
      - A track-mode band step cannot be compensated from the check, which learns no step size.
      - major
      - Step's worth from a register, stored per band pair, acquire's gain until settled.
      - Model case with a supply and temperature ramp across a band step.
-     - Not built yet: BAND_LSB is stored, the track band step is not (listed as
-       ``review-case-drift``).
+     - Built: TRACK_STEP at code 4 or 60, worth from the learnt table, then GROUP_WORTH at a group
+       end, then BAND_LSB; acquire's gain until settled; a step whose integral travels more than
+       6 units clears the lock flag. Model (``model`` bench rows ``drift_model_*``, and
+       ``python3 -m coctick.drift_model`` on the committed tables): 24, 20 and 31 band steps at
+       tt, ss and ff with no loss of lock, worst phase error 9.2, 11.5 and 18.3 ps; at ff two
+       first steps through band 151, whose measured line lies 7.6 units off its group's fit,
+       missed by 8.5 units and cleared the lock flag for 772 cycles in all. Logic bench: the
+       first 100 units of each corner's ramp in CI (``drift_ramp``); the whole ramp by
+       ``make drift`` (a design run of the work tree: 24, 20 and 31 band steps, no loss of lock,
+       the flag never clear, worst 6.4, 8.8 and 6.0 ps); a 1 % supply step (``supply_step``), a
+       drift past every band (``drift_beyond_bands``) and a learnt worth
+       (``track_step_learnt``).
    * - R19
      - Every compare leans toward "ring slow" by up to one DCO period of restart skew, so a check
        at code 56 passed bands that lock at 57 to 62.

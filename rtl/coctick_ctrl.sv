@@ -71,6 +71,14 @@ module coctick_ctrl #(
   logic [17:0] entry_slow;
   logic [6:0]  band_lsb;
   logic [17:0] entry_fast;
+  logic [20:0] worth_slow;
+  logic [20:0] worth_fast;
+  logic [53:0] match_slow;
+  logic [53:0] match_fast;
+  logic        step_miss;
+  logic [7:0]  track_steps;
+  logic [10:0] step_learnt;
+  logic        step_settling;
   logic [3:0]  acquire_gain;
   logic [7:0]  acquire_dwell;
   logic [16:0] integ;
@@ -160,6 +168,8 @@ module coctick_ctrl #(
     .lock_cycles    (lock_cycles),
     .gain_status    (gain_status),
     .gain_cycles    (gain_cycles),
+    .track_steps    (track_steps),
+    .step_learnt    (step_learnt),
     .run            (run),
     .start          (start),
     .auto_relock    (auto_relock),
@@ -177,6 +187,10 @@ module coctick_ctrl #(
     .entry_slow     (entry_slow),
     .band_lsb       (band_lsb),
     .entry_fast     (entry_fast),
+    .worth_slow     (worth_slow),
+    .worth_fast     (worth_fast),
+    .match_slow     (match_slow),
+    .match_fast     (match_fast),
     .acquire_gain   (acquire_gain),
     .acquire_dwell  (acquire_dwell),
     .gain_enable    (gain_enable),
@@ -228,6 +242,10 @@ module coctick_ctrl #(
     .entry_slow       (entry_slow),
     .entry_fast       (entry_fast),
     .band_lsb         (band_lsb),
+    .worth_slow       (worth_slow),
+    .worth_fast       (worth_fast),
+    .match_slow       (match_slow),
+    .match_fast       (match_fast),
     .acquire_gain     (acquire_gain),
     .acquire_dwell    (acquire_dwell),
     .integ            (integ),
@@ -250,7 +268,10 @@ module coctick_ctrl #(
     .fdn              (fdn),
     .band_fail        (band_fail),
     .trim_fail        (trim_fail),
-    .gave_up          (gave_up)
+    .gave_up          (gave_up),
+    .step_miss        (step_miss),
+    .track_steps      (track_steps),
+    .step_learnt      (step_learnt)
   );
 
   // Compare engine and PFD gates
@@ -314,9 +335,12 @@ module coctick_ctrl #(
   // Judge lock only in run mode at a gain of 4 or more, on the ratio asked for
   assign qualified = (state == 4'd2) & run & (ki >= 4'd4) & ratio_match;
 
-  // Watch for a slew only while the integral runs in track
-  assign tracking   = (state == 4'd2) & run & ~integ_override;
-  assign recovering = (state == 4'd8);
+  // Watch for a slew only while the integral runs in track or settles a track band step
+  // The lock flag stays set through a track band step that the integral
+  // settles within STEP_MISS_LIMIT of its worth.
+  assign step_settling = (state == 4'd9);
+  assign tracking      = ((state == 4'd2) | step_settling) & run & ~integ_override;
+  assign recovering    = (state == 4'd8) | step_miss;
 
   // Lock detector
   coctick_lock lock_detector (

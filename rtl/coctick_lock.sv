@@ -37,13 +37,16 @@ module coctick_lock (
   localparam logic [9:0]  EDGES_EXACT   = 10'd256;
   localparam logic [16:0] CODE_TOP      = 17'h10000;
 
-  // A net count of 160 or more over the last 225 to 256 cycles (208 or
+  // A net count of 208 or more over the last 225 to 256 cycles (232 or
   // more of 256 signs on one side) means the loop is slewing, not locked.
   // Lock allows 32; in the per-cycle plant, lock at code n + 0, 0.02, 0.05
   // and 0.5 reached 52, and any 256 cycles with twice the budgeted noise
   // reached 116, while a frequency error past the integral's reach gives
-  // 256.
-  localparam logic [9:0]  SLEW_LIMIT    = 10'd160;
+  // 256. A drift carrying the integral across a whole unit makes a run of
+  // equal signs from the first-order dither of its fraction: on the fitted
+  // tables that reached 163 and 171 with the estimated noise and 188
+  // without it, so 160 cleared the lock flag in a drift the loop tracked.
+  localparam logic [9:0]  SLEW_LIMIT    = 10'd208;
   localparam int          BLOCKS        = 7;
 
   logic [7:0]  window_count;

@@ -34,6 +34,8 @@ module coctick_regs #(
   input  logic [23:0] lock_cycles,
   input  logic [31:0] gain_status,
   input  logic [23:0] gain_cycles,
+  input  logic [7:0]  track_steps,
+  input  logic [10:0] step_learnt,
   output logic        run,
   output logic        start,
   output logic        auto_relock,
@@ -51,6 +53,10 @@ module coctick_regs #(
   output logic [17:0] entry_slow,
   output logic [6:0]  band_lsb,
   output logic [17:0] entry_fast,
+  output logic [20:0] worth_slow,
+  output logic [20:0] worth_fast,
+  output logic [53:0] match_slow,
+  output logic [53:0] match_fast,
   output logic [3:0]  acquire_gain,
   output logic [7:0]  acquire_dwell,
   output logic        gain_enable,
@@ -82,6 +88,13 @@ module coctick_regs #(
   localparam logic [5:0] ADDR_GAIN_TRIM    = 6'h11;
   localparam logic [5:0] ADDR_GAIN_STATUS  = 6'h12;
   localparam logic [5:0] ADDR_GAIN_CYCLES  = 6'h13;
+  localparam logic [5:0] ADDR_GROUP_WORTH  = 6'h14;
+  localparam logic [5:0] ADDR_WORTH_FAST   = 6'h15;
+  localparam logic [5:0] ADDR_TRACK_STEPS  = 6'h16;
+  localparam logic [5:0] ADDR_MATCH_SLOW_0 = 6'h17;
+  localparam logic [5:0] ADDR_MATCH_SLOW_2 = 6'h19;
+  localparam logic [5:0] ADDR_MATCH_FAST_0 = 6'h1A;
+  localparam logic [5:0] ADDR_MATCH_FAST_2 = 6'h1C;
 
   // Divider ratios M that the NDIV register accepts
   localparam logic [31:0] NDIV_LEAST = 32'd8;
@@ -91,20 +104,32 @@ module coctick_regs #(
   // The four-bit field holds at most 15, so the longest window is 2^15 pairs.
   localparam logic [3:0] WINDOW_LEAST = 4'd10;
 
-  // Group entries and band LSB of the typical corner
+  // Group entries, crossing worths and band LSB of the typical corner
   // Taken from the transistor fits at tt that the model bench wrote in the
-  // clean-clone CI run of commit cfe6f4f. Field d is the crossing between
-  // drive groups d and d + 1; each entry is the code nearest in frequency
-  // to one more capacitor step past the group end. The band LSB
-  // is the mean capacitor step over the four groups (32.8, 35.6, 35.7 and
-  // 35.5 units), rounded.
-  localparam logic [5:0] ENTRY_SLOW_RESET_0 = 6'd10;
+  // clean-clone CI run of commit cfe6f4f (python3 -m coctick.plant entries).
+  // Field d is the crossing between drive groups d and d + 1; each entry is
+  // the code nearest in frequency to one of the landing group's capacitor
+  // steps past the group end, and each worth is that crossing's integral
+  // change in the landing group's units. The band LSB is the mean
+  // capacitor step over the four groups (32.8, 35.6, 35.7 and 35.5 units),
+  // rounded.
+  localparam logic [5:0] ENTRY_SLOW_RESET_0 = 6'd11;
   localparam logic [5:0] ENTRY_SLOW_RESET_1 = 6'd10;
-  localparam logic [5:0] ENTRY_SLOW_RESET_2 = 6'd7;
-  localparam logic [5:0] ENTRY_FAST_RESET_0 = 6'd48;
+  localparam logic [5:0] ENTRY_SLOW_RESET_2 = 6'd8;
+  localparam logic [5:0] ENTRY_FAST_RESET_0 = 6'd49;
   localparam logic [5:0] ENTRY_FAST_RESET_1 = 6'd49;
-  localparam logic [5:0] ENTRY_FAST_RESET_2 = 6'd52;
+  localparam logic [5:0] ENTRY_FAST_RESET_2 = 6'd53;
+  localparam logic [6:0] WORTH_SLOW_RESET_0 = 7'd52;
+  localparam logic [6:0] WORTH_SLOW_RESET_1 = 7'd32;
+  localparam logic [6:0] WORTH_SLOW_RESET_2 = 7'd47;
+  localparam logic [6:0] WORTH_FAST_RESET_0 = 7'd28;
+  localparam logic [6:0] WORTH_FAST_RESET_1 = 7'd47;
+  localparam logic [6:0] WORTH_FAST_RESET_2 = 7'd23;
   localparam logic [6:0] BAND_LSB_RESET     = 7'd35;
+  // Matches for the search's group preference, depth k in bits 18k up
+  // (codes 63 - k and k from the end), field d in the six bits at 6d
+  localparam logic [53:0] MATCH_SLOW_RESET = {6'd5, 6'd8, 6'd8, 6'd6, 6'd8, 6'd9, 6'd7, 6'd9, 6'd9};
+  localparam logic [53:0] MATCH_FAST_RESET = {6'd57, 6'd53, 6'd53, 6'd55, 6'd52, 6'd51, 6'd54, 6'd0, 6'd50};
 
   logic [5:0]  index;
   logic        aligned;
@@ -114,6 +139,12 @@ module coctick_regs #(
   logic [31:0] read_data;
   logic [31:0] entry_slow_word;
   logic [31:0] entry_fast_word;
+  logic [31:0] worth_slow_word;
+  logic [31:0] worth_fast_word;
+  logic        match_index;
+  logic [1:0]  match_depth;
+  logic [17:0] match_slow_field;
+  logic [17:0] match_fast_field;
   logic [7:0]  written_target;
   logic [5:0]  written_dead;
   logic [3:0]  written_window;
@@ -122,6 +153,13 @@ module coctick_regs #(
   assign index   = paddr[7:2];
   assign aligned = (paddr[1:0] == 2'b00);
 
+  // Decode the match registers
+  // MATCH_SLOW_0 to _2 and MATCH_FAST_0 to _2 each hold one depth.
+  assign match_index = (index >= ADDR_MATCH_SLOW_0) & (index <= ADDR_MATCH_FAST_2);
+  assign match_depth = (index >= ADDR_MATCH_FAST_0) ? 2'(index - ADDR_MATCH_FAST_0) : 2'(index - ADDR_MATCH_SLOW_0);
+  assign match_slow_field = match_slow[18 * match_depth +: 18];
+  assign match_fast_field = match_fast[18 * match_depth +: 18];
+
   // Decode the address
   always_comb begin
     case (index)
@@ -129,7 +167,8 @@ module coctick_regs #(
       ADDR_PTRIM_PRESET, ADDR_INTEG_PRESET, ADDR_STATUS, ADDR_BAND,
       ADDR_PTRIM, ADDR_INTEG, ADDR_LOCK_CYCLES, ADDR_DIV_COUNT, ADDR_GROUP_ENTRY,
       ADDR_BAND_LSB, ADDR_GROUP_FAST, ADDR_ACQUIRE, ADDR_GAIN_TRIM, ADDR_GAIN_STATUS,
-      ADDR_GAIN_CYCLES:
+      ADDR_GAIN_CYCLES, ADDR_GROUP_WORTH, ADDR_WORTH_FAST, ADDR_TRACK_STEPS, ADDR_MATCH_SLOW_0,
+      ADDR_MATCH_SLOW_0 + 6'd1, ADDR_MATCH_SLOW_2, ADDR_MATCH_FAST_0, ADDR_MATCH_FAST_0 + 6'd1, ADDR_MATCH_FAST_2:
         known = aligned;
       default:
         known = 1'b0;
@@ -186,6 +225,10 @@ module coctick_regs #(
       entry_slow     <= {ENTRY_SLOW_RESET_2, ENTRY_SLOW_RESET_1, ENTRY_SLOW_RESET_0};
       band_lsb       <= BAND_LSB_RESET;
       entry_fast     <= {ENTRY_FAST_RESET_2, ENTRY_FAST_RESET_1, ENTRY_FAST_RESET_0};
+      worth_slow     <= {WORTH_SLOW_RESET_2, WORTH_SLOW_RESET_1, WORTH_SLOW_RESET_0};
+      worth_fast     <= {WORTH_FAST_RESET_2, WORTH_FAST_RESET_1, WORTH_FAST_RESET_0};
+      match_slow     <= MATCH_SLOW_RESET;
+      match_fast     <= MATCH_FAST_RESET;
       acquire_gain   <= ACQUIRE_GAIN_RESET;
       acquire_dwell  <= ACQUIRE_DWELL_RESET;
       gain_enable    <= GAIN_ENABLE_RESET;
@@ -212,10 +255,17 @@ module coctick_regs #(
           ADDR_GROUP_ENTRY:  entry_slow <= {pwdata[21:16], pwdata[13:8], pwdata[5:0]};
           ADDR_BAND_LSB:     band_lsb   <= pwdata[6:0];
           ADDR_GROUP_FAST:   entry_fast <= {pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+          ADDR_GROUP_WORTH:  worth_slow <= {pwdata[22:16], pwdata[14:8], pwdata[6:0]};
+          ADDR_WORTH_FAST:   worth_fast <= {pwdata[22:16], pwdata[14:8], pwdata[6:0]};
           ADDR_ACQUIRE:      {acquire_dwell, acquire_gain} <= {pwdata[15:8], pwdata[3:0]};
           ADDR_GAIN_TRIM:    {gain_quiet, gain_window, gain_dead, gain_target, gain_enable}
                                <= {pwdata[31:24], written_window, written_dead, written_target, pwdata[0]};
-          default: ;
+          default: begin
+            if (match_index && index < ADDR_MATCH_FAST_0)
+              match_slow[18 * match_depth +: 18] <= {pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+            else if (match_index)
+              match_fast[18 * match_depth +: 18] <= {pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+          end
         endcase
       end
     end
@@ -224,6 +274,8 @@ module coctick_regs #(
   // Spread the entry codes over bytes
   assign entry_slow_word = {10'd0, entry_slow[17:12], 2'd0, entry_slow[11:6], 2'd0, entry_slow[5:0]};
   assign entry_fast_word = {10'd0, entry_fast[17:12], 2'd0, entry_fast[11:6], 2'd0, entry_fast[5:0]};
+  assign worth_slow_word = {9'd0, worth_slow[20:14], 1'd0, worth_slow[13:7], 1'd0, worth_slow[6:0]};
+  assign worth_fast_word = {9'd0, worth_fast[20:14], 1'd0, worth_fast[13:7], 1'd0, worth_fast[6:0]};
 
   // Select the read word
   always_comb begin
@@ -248,7 +300,17 @@ module coctick_regs #(
       ADDR_GAIN_TRIM:    read_data = {gain_quiet, gain_window, 2'd0, gain_dead, gain_target, 3'd0, gain_enable};
       ADDR_GAIN_STATUS:  read_data = gain_status;
       ADDR_GAIN_CYCLES:  read_data = {8'd0, gain_cycles};
-      default:           read_data = 32'd0;
+      ADDR_GROUP_WORTH:  read_data = worth_slow_word;
+      ADDR_WORTH_FAST:   read_data = worth_fast_word;
+      ADDR_TRACK_STEPS:  read_data = {5'd0, step_learnt, 8'd0, track_steps};
+      default: begin
+        if (match_index && index < ADDR_MATCH_FAST_0)
+          read_data = {10'd0, match_slow_field[17:12], 2'd0, match_slow_field[11:6], 2'd0, match_slow_field[5:0]};
+        else if (match_index)
+          read_data = {10'd0, match_fast_field[17:12], 2'd0, match_fast_field[11:6], 2'd0, match_fast_field[5:0]};
+        else
+          read_data = 32'd0;
+      end
     endcase
   end
 

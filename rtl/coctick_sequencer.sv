@@ -20,6 +20,10 @@ module coctick_sequencer (
   input  logic [17:0] entry_slow,
   input  logic [17:0] entry_fast,
   input  logic [6:0]  band_lsb,
+  input  logic [20:0] worth_slow,
+  input  logic [20:0] worth_fast,
+  input  logic [53:0] match_slow,
+  input  logic [53:0] match_fast,
   input  logic [3:0]  acquire_gain,
   input  logic [7:0]  acquire_dwell,
   input  logic [16:0] integ,
@@ -42,7 +46,10 @@ module coctick_sequencer (
   output logic        fdn,
   output logic        band_fail,
   output logic        trim_fail,
-  output logic        gave_up
+  output logic        gave_up,
+  output logic        step_miss,
+  output logic [7:0]  track_steps,
+  output logic [10:0] step_learnt
 );
 
   // State codes as read in STATUS
@@ -55,6 +62,7 @@ module coctick_sequencer (
   localparam logic [3:0] ACQUIRE   = 4'd6;
   localparam logic [3:0] STOP      = 4'd7;
   localparam logic [3:0] REACQUIRE = 4'd8;
+  localparam logic [3:0] TRACK_STEP = 4'd9;
 
   // Check steps
   localparam logic [2:0] CHECK_SLOW       = 3'd0;
@@ -76,6 +84,25 @@ module coctick_sequencer (
   // Acquire band step thresholds
   localparam logic [6:0] RAIL_LOW  = 7'd2;
   localparam logic [6:0] RAIL_HIGH = 7'd62;
+
+  // Track band step thresholds
+  // A drift moves the lock code by up to 1/1024 unit a cycle at the track
+  // gain, so 4 units leave about 4000 cycles before the rail.
+  localparam logic [16:0] TRACK_LOW  = 17'd4 << 10;
+  localparam logic [16:0] TRACK_HIGH = 17'd60 << 10;
+
+  // Integral travel after a track step that clears the lock flag
+  // A worth 6 units off moves the ring by 7 ps a reference cycle at ss and
+  // N = 20 (58 fs a unit), about what acquire's first gain takes up before
+  // the phase error passes 20 ps; a larger miss clears the flag.
+  localparam logic [16:0] STEP_MISS_LIMIT = 17'd6 << 10;
+
+  // Learnt step worths, one for each band and direction
+  localparam int LEARNT = 4;
+
+  // Group preference: capacitor codes kept from a group end
+  localparam logic [5:0] GROUP_MARGIN_LOW  = 6'd3;
+  localparam logic [5:0] GROUP_MARGIN_HIGH = 6'd59;
 
   // Compare widths
   localparam logic [7:0] WIDTH_COARSE = 8'd16;
@@ -116,15 +143,37 @@ module coctick_sequencer (
   logic        acquire_exists;
   logic [7:0]  acquire_code;
   logic        acquire_slower;
-  logic [16:0] acquire_worth;
-  logic [17:0] acquire_raised;
-  logic [16:0] acquire_lowered;
-  logic [16:0] acquire_moved;
   logic        step_left;
   logic [6:0]  units;
   logic        rail;
   logic        running;
   logic        acquiring;
+  logic        recovering;
+  logic        step_slower;
+  logic [8:0]  step_target;
+  logic        step_exists;
+  logic [7:0]  step_code;
+  logic [16:0] step_worth;
+  logic [17:0] step_raised;
+  logic [16:0] step_lowered;
+  logic [16:0] step_moved;
+  logic        track_edge;
+  logic        track_step_now;
+  logic        recover_step_now;
+  logic [16:0] step_origin;
+  logic [16:0] step_loaded;
+  logic [8:0]  step_key;
+  logic [16:0] step_travel;
+  logic [16:0] step_change;
+  logic        step_store;
+  logic [LEARNT-1:0]       learnt_valid;
+  logic [LEARNT-1:0][8:0]  learnt_key;
+  logic [LEARNT-1:0][10:0] learnt_worth;
+  logic [1:0]  learnt_next;
+  logic [7:0]  track_steps_next;
+  logic        step_taken;
+  logic [1:0]  store_index;
+  logic        store_match;
 
   // Step one band in frequency order
   // Result bit 8 is set when such a band exists. Crossing a group end
@@ -144,6 +193,31 @@ module coctick_sequencer (
       if (cap != 6'd0)         step_band = {1'b1, drive, cap - 6'd1};
       else if (drive != 2'd0)  step_band = {1'b1, drive - 2'd1, fast_codes[6 * (drive - 2'd1) +: 6]};
       else                     step_band = {1'b0, from};
+    end
+  endfunction
+
+  // Prefer the overlapping group that keeps a code from its ends
+  // The MATCH fields name, for each code within three of a group end, the
+  // neighbouring group's code that holds the target nearest the same
+  // integral code; a field outside 3 to 59 means no preference. The check
+  // may then move one code slower, so a preferred code stays at 59 or below.
+  function automatic logic [7:0] prefer_group(input logic [7:0] from,
+                                              input logic [53:0] slow_matches,
+                                              input logic [53:0] fast_matches);
+    logic [1:0] drive;
+    logic [5:0] cap;
+    logic [5:0] other;
+    drive = from[7:6];
+    cap   = from[5:0];
+    prefer_group = from;
+    if (cap > GROUP_MARGIN_HIGH + 6'd1 && drive != 2'd3) begin
+      // Slow end: enter the slower group
+      other = slow_matches[18 * (6'd63 - cap) + 6 * drive +: 6];
+      if (other >= GROUP_MARGIN_LOW && other <= GROUP_MARGIN_HIGH) prefer_group = {drive + 2'd1, other};
+    end else if (cap < GROUP_MARGIN_LOW && drive != 2'd0) begin
+      // Fast end: enter the faster group
+      other = fast_matches[18 * cap + 6 * (drive - 2'd1) +: 6];
+      if (other >= GROUP_MARGIN_LOW && other <= GROUP_MARGIN_HIGH) prefer_group = {drive - 2'd1, other};
     end
   endfunction
 
@@ -167,19 +241,51 @@ module coctick_sequencer (
   assign step_left      = ~band_step_used & ~band_override & acquire_exists;
   assign running        = run & ~integ_override;
 
-  // Move the integral by the band step's worth
-  // A step across a group end lands on the entry code nearest one more
-  // capacitor step past the end, so every step is worth about one band LSB.
-  assign acquire_worth    = {band_lsb, 10'd0};
-  assign acquire_raised   = {1'b0, integ} + {1'b0, acquire_worth};
-  assign acquire_lowered  = (integ > acquire_worth) ? integ - acquire_worth : 17'd0;
-  assign acquire_moved    = acquire_slower ? acquire_lowered
-                          : (acquire_raised > CODE_TOP) ? CODE_TOP[16:0] : acquire_raised[16:0];
+  // Track and slew recovery watch it for their step thresholds
+  // Every band step goes toward the middle: a high integral asks for a
+  // slower band.
+  assign step_slower = (integ >= CODE_MIDDLE);
+  assign step_target = step_slower ? slower_band : faster_band;
+  assign {step_exists, step_code} = step_target;
+  assign track_edge  = (integ <= TRACK_LOW) | (integ >= TRACK_HIGH);
+
+  // Worth of the step about to be taken
+  // The settled change learnt for this band and direction comes first, then
+  // the fitted worth of a group crossing, then the band LSB.
+  always_comb begin
+    step_worth = {band_lsb, 10'd0};
+    if (step_slower && band[5:0] == 6'd63 && band[7:6] != 2'd3)
+      step_worth = {worth_slow[7 * band[7:6] +: 7], 10'd0};
+    else if (!step_slower && band[5:0] == 6'd0 && band[7:6] != 2'd0)
+      step_worth = {worth_fast[7 * (band[7:6] - 2'd1) +: 7], 10'd0};
+    for (int entry = 0; entry < LEARNT; entry++) begin
+      if (learnt_valid[entry] && learnt_key[entry] == {step_slower, band})
+        step_worth = {learnt_worth[entry], 6'd0};
+    end
+  end
+
+  // Move the integral back by the step's worth
+  assign step_raised  = {1'b0, integ} + {1'b0, step_worth};
+  assign step_lowered = (integ > step_worth) ? integ - step_worth : 17'd0;
+  assign step_moved   = step_slower ? step_lowered
+                      : (step_raised > CODE_TOP) ? CODE_TOP[16:0] : step_raised[16:0];
 
   // Recovery from a slew runs acquire's gain ramp inside track
-  assign acquiring = (state == ACQUIRE) | (state == REACQUIRE);
-  assign integ_run = pen & running & (acquiring | (state == TRACK));
-  assign gain      = (state == TRACK) ? ki : acquire_step;
+  assign acquiring  = (state == ACQUIRE) | (state == REACQUIRE) | (state == TRACK_STEP);
+  assign recovering = (state == REACQUIRE) | (state == TRACK_STEP);
+  assign integ_run  = pen & running & (acquiring | (state == TRACK));
+  assign gain       = (state == TRACK) ? ki : acquire_step;
+
+  // Step in track or slew recovery when a band lies that way
+  assign track_step_now   = (state == TRACK) & running & ~slewing & track_edge & step_exists & ~band_override;
+  assign recover_step_now = recovering & running & track_edge & step_exists & ~band_override;
+
+  // Learn the settled change of a track step
+  // The integral's travel from the loaded code judges the step; its
+  // distance from the code before the step is the step's true worth.
+  assign step_travel = (integ > step_loaded) ? integ - step_loaded : step_loaded - integ;
+  assign step_change = (integ > step_origin) ? integ - step_origin : step_origin - integ;
+  assign step_miss   = (state == TRACK_STEP) & (step_travel > STEP_MISS_LIMIT);
 
   always_comb begin
     state_next          = state;
@@ -196,6 +302,9 @@ module coctick_sequencer (
     band_step_used_next = band_step_used;
     rail_count_next     = rail_count;
     gave_up_next        = 1'b0;
+    track_steps_next    = track_steps;
+    step_store          = 1'b0;
+    step_taken          = 1'b0;
     launch              = 1'b0;
     release_run         = 1'b0;
     stop                = 1'b0;
@@ -210,6 +319,7 @@ module coctick_sequencer (
       fdn_next            = 1'b0;
       band_step_used_next = 1'b0;
       rail_count_next     = 8'd0;
+      track_steps_next    = 8'd0;
       integ_load          = 1'b1;
       if (clear_flags) begin
         band_fail_next = 1'b0;
@@ -255,6 +365,8 @@ module coctick_sequencer (
               launch    = 1'b1;
             end else begin
               // Check the slow side, and for band 0 the fast side after it
+              // The check judges the preferred group's code.
+              band_next        = prefer_group(search_result, match_slow, match_fast);
               state_next       = CHECK;
               step_next        = {1'b0, CHECK_SLOW};
               integ_load       = 1'b1;
@@ -389,32 +501,63 @@ module coctick_sequencer (
 
         TRACK: begin
           if (slewing && running && acquire_gain < ki) begin
-            // Drop to acquire's gain and ramp back without a band step
+            // Drop to acquire's gain and ramp back
             state_next        = REACQUIRE;
             acquire_step_next = acquire_gain;
             dwell_count_next  = 8'd0;
             reversal_next     = 1'b0;
             rail_count_next   = 8'd0;
+          end else if (track_step_now) begin
+            // Step the band toward the middle, moving the integral back by its worth
+            // Acquire's gain then runs until the integral settles again.
+            band_next         = step_code;
+            integ_load        = 1'b1;
+            integ_load_value  = step_moved;
+            step_taken        = 1'b1;
+            state_next        = (acquire_gain < ki) ? TRACK_STEP : TRACK;
+            acquire_step_next = acquire_gain;
+            dwell_count_next  = 8'd0;
+            reversal_next     = 1'b0;
+            rail_count_next   = 8'd0;
+            track_steps_next  = (track_steps == 8'hFF) ? track_steps : track_steps + 8'd1;
           end
         end
 
-        ACQUIRE, REACQUIRE: begin
+        ACQUIRE, REACQUIRE, TRACK_STEP: begin
           if (integ_override) begin
             // Skip acquisition of a forced integral
             state_next = TRACK;
           end else if (running) begin
             // Count the cycles on a rail that no band step can leave
-            // Slew recovery never steps the band, so it always counts.
-            if (rail && (state == REACQUIRE || !step_left)) rail_count_next = rail_count + 8'd1;
-            else                                           rail_count_next = 8'd0;
+            if (rail && (recovering ? ~(step_exists & ~band_override) : ~step_left))
+              rail_count_next = rail_count + 8'd1;
+            else
+              rail_count_next = 8'd0;
 
-            if (state == ACQUIRE && rail && step_left) begin
+            if (state == TRACK_STEP && slewing && acquire_gain < ki) begin
+              // Recover from a step that left a slew as from any slew
+              state_next        = REACQUIRE;
+              acquire_step_next = acquire_gain;
+              dwell_count_next  = 8'd0;
+              reversal_next     = 1'b0;
+              rail_count_next   = 8'd0;
+            end else if (state == ACQUIRE && rail && step_left) begin
               // Step the band once toward the target, moving the integral by its worth
               // The gain ramp goes on, so the step costs no second ramp.
               band_next           = acquire_code;
               band_step_used_next = 1'b1;
               integ_load          = 1'b1;
-              integ_load_value    = acquire_moved;
+              integ_load_value    = step_moved;
+            end else if (recover_step_now) begin
+              // Step the band toward the middle and ramp the gain again
+              band_next         = step_code;
+              integ_load        = 1'b1;
+              integ_load_value  = step_moved;
+              step_taken        = 1'b1;
+              acquire_step_next = acquire_gain;
+              dwell_count_next  = 8'd0;
+              reversal_next     = 1'b0;
+              track_steps_next  = (track_steps == 8'hFF) ? track_steps : track_steps + 8'd1;
             end else if (rail_count_next != 8'd0 && rail_count_next >= acquire_dwell) begin
               // Give up after a dwell on the rail, with the divider held
               state_next     = STOP;
@@ -431,7 +574,11 @@ module coctick_sequencer (
                 reversal_next    = 1'b0;
                 if (reversal | (early != last_early)) begin
                   acquire_step_next = acquire_step + 4'd1;
-                  if (acquire_step + 4'd1 >= ki) state_next = TRACK;
+                  if (acquire_step + 4'd1 >= ki) begin
+                    state_next = TRACK;
+                    // Keep the settled change of a track step for its band and direction
+                    step_store = (state == TRACK_STEP);
+                  end
                 end
               end
             end
@@ -488,6 +635,7 @@ module coctick_sequencer (
       band_step_used <= 1'b0;
       rail_count     <= 8'd0;
       gave_up        <= 1'b0;
+      track_steps    <= 8'd0;
     end else begin
       state          <= state_next;
       step           <= step_next;
@@ -504,6 +652,51 @@ module coctick_sequencer (
       band_step_used <= band_step_used_next;
       rail_count     <= rail_count_next;
       gave_up        <= gave_up_next;
+      track_steps    <= track_steps_next;
+    end
+  end
+
+  // Entry that a learnt worth goes to
+  // The entry already holding this key is overwritten in place.
+  always_comb begin
+    store_index = learnt_next;
+    store_match = 1'b0;
+    for (int entry = 0; entry < LEARNT; entry++) begin
+      if (learnt_valid[entry] && learnt_key[entry] == step_key) begin
+        store_index = entry[1:0];
+        store_match = 1'b1;
+      end
+    end
+  end
+
+  // Step being settled and the learnt worths
+  // A start keeps them: a worth is in integral units, which no ratio
+  // changes, and a drift changes it by a few percent.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step_origin  <= CODE_MIDDLE;
+      step_loaded  <= CODE_MIDDLE;
+      step_key     <= 9'd0;
+      learnt_valid <= '0;
+      learnt_key   <= '0;
+      learnt_worth <= '0;
+      learnt_next  <= 2'd0;
+      step_learnt  <= 11'd0;
+    end else begin
+      if (step_taken) begin
+        // Note the code before the step and the code loaded
+        step_origin <= integ;
+        step_loaded <= step_moved;
+        step_key    <= {step_slower, band};
+      end
+      if (step_store) begin
+        // Keep the change in 7.4, at least one sixteenth of a unit
+        learnt_valid[store_index] <= 1'b1;
+        learnt_key[store_index]   <= step_key;
+        learnt_worth[store_index] <= (step_change[16:6] == 11'd0) ? 11'd1 : step_change[16:6];
+        step_learnt               <= (step_change[16:6] == 11'd0) ? 11'd1 : step_change[16:6];
+        if (!store_match) learnt_next <= learnt_next + 2'd1;
+      end
     end
   end
 

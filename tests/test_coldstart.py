@@ -37,7 +37,10 @@ def test_every_start_writes_the_fitted_entries_of_its_tables(monkeypatch, tmp_pa
     results = coldstart.run(FITTED_TT, [16, 24], tmp_path, cases=cases)
     assert sorted(results, key=str) == [16, 24, "forced", "slip"]
     runs = {run["key"]: run for run in seen["config"]["runs"]}
-    fitted = {"GROUP_ENTRY": 0x070A0A, "GROUP_ENTRY_FAST": 0x343130, "BAND_LSB": 35}
+    fitted = {"GROUP_ENTRY": 0x080A0B, "GROUP_ENTRY_FAST": 0x353131, "GROUP_WORTH": 0x2F2034,
+              "GROUP_WORTH_FAST": 0x172F1C, "BAND_LSB": 35, "MATCH_SLOW_0": 0x070909, "MATCH_SLOW_1": 0x060809,
+              "MATCH_SLOW_2": 0x050808, "MATCH_FAST_0": 0x360032, "MATCH_FAST_1": 0x373433,
+              "MATCH_FAST_2": 0x393535}
     assert runs["16"]["registers"] == fitted and runs["24"]["registers"] == fitted
     assert runs["forced"]["registers"] == fitted and runs["forced"]["force_beyond"] == 4.0
     assert "force_beyond" not in runs["16"]

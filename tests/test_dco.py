@@ -1,6 +1,7 @@
 """Tests of the DCO measurement helpers"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -744,3 +745,120 @@ def test_largest_move_in_both_orders(moves):
 def test_largest_move_garbled_fails(moves):
     with pytest.raises(dco.DcoError):
         dco.largest_move(moves)
+
+
+# Drift with supply and temperature
+
+def test_drift_conditions_start_at_the_point_and_reach_each_other_end():
+    assert dco.drift_conditions(0.7, -40.0) == [(0.7, -40.0), (0.665, -40.0), (0.735, -40.0), (0.7, 105.0)]
+    assert dco.drift_conditions(0.665, 105.0) == [(0.665, 105.0), (0.63175, 105.0), (0.69825, 105.0), (0.665, -40.0)]
+    # Check a point inside the range runs at both ends
+    assert [temp for _, temp in dco.drift_conditions(0.7, 25.0)] == [25.0, 25.0, 25.0, -40.0, 105.0]
+
+
+@pytest.mark.parametrize("vdd, temp", [(0.0, 25.0), (float("nan"), 25.0), (0.7, 125.0), (0.7, -41.0),
+                                       (0.7, float("nan"))])
+def test_drift_conditions_garbled_fail(vdd, temp):
+    with pytest.raises(dco.DcoError):
+        dco.drift_conditions(vdd, temp)
+
+
+@pytest.mark.parametrize("temp, periods", [(-40.0, [200e-12, 210e-12, 191e-12, 204e-12]),
+                                           (105.0, [204e-12, 214e-12, 195e-12, 200e-12])])
+def test_drift_figures_known_answer_from_either_end(temp, periods):
+    # 50 fs a unit: the low supply slows the ring by 10 ps, the high one speeds it by 9 ps, hot is 4 ps slower
+    found = dco.drift_figures(0.7, temp, periods, 50e-15)
+    assert found["drift_supply_low_units"] == pytest.approx(200.0)
+    assert found["drift_supply_high_units"] == pytest.approx(-180.0)
+    assert found["drift_temp_range_units"] == pytest.approx(80.0)
+    assert found["drift_unit_fs"] == pytest.approx(50.0)
+
+
+def test_drift_figures_hot_faster_is_negative():
+    found = dco.drift_figures(0.7, 25.0, [200e-12, 210e-12, 191e-12, 203e-12, 198e-12], 50e-15)
+    assert found["drift_temp_range_units"] == pytest.approx(-100.0)
+
+
+def test_drift_lines_ascend_whichever_end_the_point_is_at():
+    cold = dco.drift_lines(0.7, -40.0, [1.0, 2.0, 3.0, 4.0])
+    hot = dco.drift_lines(0.7, 105.0, [4.0, 2.0, 3.0, 1.0])
+    assert cold[0] == hot[0] == [0.665, 0.7, 0.735]
+    assert cold[2] == hot[2] == [-40.0, 105.0]
+    assert cold[3] == hot[3] == [1.0, 4.0]
+    assert dco.drift_lines(0.7, 25.0, [1.0, 2.0, 3.0, 4.0, 5.0])[2:] == ([-40.0, 25.0, 105.0], [4.0, 1.0, 5.0])
+
+
+@pytest.mark.parametrize("periods, unit", [([200e-12, 210e-12, 191e-12], 50e-15),
+                                           ([200e-12, 210e-12, 191e-12, float("nan")], 50e-15),
+                                           ([200e-12, 210e-12, 191e-12, -204e-12], 50e-15),
+                                           ([200e-12, 210e-12, 191e-12, 204e-12], 0.0),
+                                           ([200e-12, 210e-12, 191e-12, 204e-12], float("inf"))])
+def test_drift_figures_garbled_fail(periods, unit):
+    with pytest.raises(dco.DcoError):
+        dco.drift_figures(0.7, -40.0, periods, unit)
+
+
+@pytest.mark.parametrize("codes, periods", [((16, 48), (200e-12, 201.6e-12)), ((48, 16), (201.6e-12, 200e-12))])
+def test_integral_unit_known_answer_in_both_orders(codes, periods):
+    assert dco.integral_unit(codes, periods) == pytest.approx(50e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes, periods", [((16, 48), (201.6e-12, 200e-12)), ((16, 16), (200e-12, 201e-12)),
+                                            ((16,), (200e-12,)), ((16, 48), (200e-12, float("nan"))),
+                                            ((16, 48, 32), (200e-12, 201e-12))])
+def test_integral_unit_garbled_or_faster_fails(codes, periods):
+    with pytest.raises(dco.DcoError):
+        dco.integral_unit(codes, periods)
+
+
+def test_analysis_temperatures_read_every_analysis():
+    text = ("Circuit: * drift\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+            "  Doing analysis at TEMP = 105.000000 and TNOM = 27.000000\n")
+    assert dco.analysis_temperatures(text) == [-40.0, 105.0]
+
+
+@pytest.mark.parametrize("text", ["", "Circuit: * drift\nngspice-45 done\n",
+                                  "Doing analysis at TEMP = hot and TNOM = 27.000000\n"])
+def test_analysis_temperatures_missing_or_garbled_fail(text):
+    with pytest.raises(dco.DcoError):
+        dco.analysis_temperatures(text)
+
+
+def test_circuit_takes_its_own_supply_and_temperature_only_when_asked():
+    start = dco.levels(98, 32)
+    plain = dco.circuit(0.7, start)
+    assert "vdd vdd 0 {vdd}" in plain and ".ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(ring)=0" in plain
+    assert not any(line.startswith(".temp") for line in plain)
+    moved = dco.circuit(0.665, start, own_supply=True, temp=-40.0)
+    assert "vdd vdd 0 0.665" in moved and ".ic v(xdco.n1)=0 v(xdco.n2)=0.665 v(ring)=0" in moved
+    assert moved[-1] == ".temp -40"
+    # Check the inputs follow the moved supply
+    assert "v_therm0 s_therm0 0 dc 0.6650" in moved and "v_therm63 s_therm63 0 dc 0.0000" in moved
+
+
+def fake_ring_run(monkeypatch, logged_temp, frequency=5e9):
+    """Make ngspice.simulate write three ring nodes at frequency and a log that names logged_temp; returns the
+    deck bodies it was given."""
+    bodies = []
+
+    def simulate(body, folder, name, minutes=30):
+        bodies.append(body)
+        np.savetxt(Path(folder) / f"{name}.txt", three_nodes(frequency, 0.665, 2e-3))
+        return f"Doing analysis at TEMP = {logged_temp:.6f} and TNOM = 27.000000\n"
+
+    monkeypatch.setattr(dco.ngspice, "simulate", simulate)
+    return bodies
+
+
+def test_ring_run_times_the_ring_at_its_own_temperature(monkeypatch, tmp_path):
+    bodies = fake_ring_run(monkeypatch, 105.0)
+    segments = [(dco.levels(98, 32), 0.5e-9, 1e-9)]
+    (frequency, _), = dco.ring_run(0.665, tmp_path, "drift", segments, 4e-12, 105.0, own_supply=True)
+    assert frequency == pytest.approx(5e9, rel=2e-3)
+    assert ".temp 105" in bodies[0] and "vdd vdd 0 0.665" in bodies[0]
+
+
+def test_ring_run_at_another_temperature_than_asked_fails(monkeypatch, tmp_path):
+    fake_ring_run(monkeypatch, 25.0)
+    with pytest.raises(dco.DcoError):
+        dco.ring_run(0.665, tmp_path, "drift", [(dco.levels(98, 32), 0.5e-9, 1e-9)], 4e-12, 105.0)

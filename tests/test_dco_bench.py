@@ -130,3 +130,45 @@ def test_step_figures_without_steps_or_resolution_fail():
         bench.step_figures(ptrim_steps([0.03e-12, -0.05e-12], resolution=0.03e-12))
     with pytest.raises(dco.DcoError):
         bench.step_figures(ptrim_steps([0.03e-12, float("nan")]))
+
+
+def drift_ring(calls):
+    """A stand-in for dco.ring_run: 200 ps at 0.7 V and -40 C, 2 ps slower for each 10 mV lower, 0.02 ps slower
+    for each degree hotter, 50 fs a unit from integral 32; records each call."""
+
+    def ring_run(vdd, folder, name, segments, step, temp, own_supply=False, method="trap"):
+        calls.append(dict(vdd=vdd, temp=temp, own_supply=own_supply, codes=[
+            sum(point[f"therm{k}"] for k in range(dco.UNITS)) for point, _, _ in segments]))
+        found = []
+        for code in calls[-1]["codes"]:
+            period = 200e-12 + (0.7 - vdd) * 200e-12 + (temp + 40) * 0.02e-12 + (code - 32) * 50e-15
+            found.append((1 / period, 1e-3))
+        return found
+
+    return ring_run
+
+
+@pytest.mark.parametrize("temp, other", [(-40.0, 105.0), (105.0, -40.0)])
+def test_drift_run_known_answer_at_either_end(monkeypatch, tmp_path, temp, other):
+    calls = []
+    monkeypatch.setattr(dco, "ring_run", drift_ring(calls))
+    found = bench.drift_run(0.7, tmp_path, 98, 200e-12, 4e-12, temp)
+    # 35 mV lower is 7 ps slower, 140 units; 145 degrees hotter is 2.9 ps slower, 58 units
+    assert found["drift_supply_low_units"] == pytest.approx(140.0, rel=1e-6)
+    assert found["drift_supply_high_units"] == pytest.approx(-140.0, rel=1e-6)
+    assert found["drift_temp_range_units"] == pytest.approx(58.0, rel=1e-6)
+    assert found["drift_unit_fs"] == pytest.approx(50.0, rel=1e-6)
+    # Check the point's own deck alone times the unit, and only the moved supplies take their own source
+    assert {(call["vdd"], call["temp"], call["own_supply"], tuple(call["codes"])) for call in calls} == {
+        (0.7, temp, False, (32, 16, 48)), (0.665, temp, True, (32,)), (0.735, temp, True, (32,)),
+        (0.7, other, False, (32,))}
+    assert len(calls) == 4
+
+
+def test_drift_run_of_a_ring_that_does_not_slow_with_the_code_fails(monkeypatch, tmp_path):
+    def backwards(vdd, folder, name, segments, step, temp, own_supply=False, method="trap"):
+        return [(5e9 + 1e7 * index, 1e-3) for index in range(len(segments))]
+
+    monkeypatch.setattr(dco, "ring_run", backwards)
+    with pytest.raises(dco.DcoError):
+        bench.drift_run(0.7, tmp_path, 98, 200e-12, 4e-12, -40.0)

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from coctick.plant import (CornerTable, Plant, TrimEndStepPlant, entry_registers, entry_word, group_entries,
-                           lock_time, main, period_from_codes, phase_errors, share_in_range, worst_code)
+                           group_matches, lock_time, main, nearest_code, period_from_codes, phase_errors, share_in_range, worst_code,
+                           worth_word)
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = Path(__file__).resolve().parent / "cases" / "nominal_tables.json"
@@ -281,11 +282,13 @@ def test_lock_time_takes_the_later_violation_in_both_orders():
 def entry_data():
     """Nominal table with groups whose periods at integral 32 are whole numbers, for crossings found by hand.
 
-    Group 0 runs at 101 + c, group 1 at 142 + 1.5c, group 2 at 202.5 + 2c and group 3 at 304 + 3c. One step past
-    code 63 of group 0 (165) lies nearest code 15 of group 1 (164.5); past code 63 of group 1 (238), code 18 of
-    group 2 (238.5); past code 63 of group 2 (330.5), code 9 of group 3 (331). One step past code 0 of group 1
-    (140.5) ties between codes 39 (140) and 40 (141) of group 0; past code 0 of group 2 (200.5) equals code 39
-    of group 1; past code 0 of group 3 (301), code 49 of group 2 (301).
+    Group 0 runs at 101 + c, group 1 at 142 + 1.5c, group 2 at 202.5 + 2c and group 3 at 304 + 3c, with units of
+    1/32, 1/16, 1/16 and 1/8. One of group 1's steps past code 63 of group 0 (164 + 1.5 = 165.5) lies nearest code
+    16 of group 1 (166), worth 2 / (1/16) = 32 units; one of group 2's past code 63 of group 1 (238.5) is code 18,
+    worth 32; one of group 3's past code 63 of group 2 (331.5) lies nearest code 9 (331), worth 2.5 / (1/8) = 20.
+    One of group 0's steps past code 0 of group 1 (141) is code 40 of group 0, worth 1 / (1/32) = 32; one of group
+    1's past code 0 of group 2 (201) lies nearest code 39 (200.5), worth 32; one of group 2's past code 0 of group 3
+    (302) lies nearest code 50 (302.5), worth 24.
     """
     data = nominal_data()
     data["groups"] = [
@@ -296,23 +299,45 @@ def entry_data():
     return data
 
 
+ENTRY_ANSWER = {"slower": [16, 18, 9], "faster": [40, 39, 50], "slower_worth": [32, 32, 20],
+                "faster_worth": [32, 32, 24], "band_lsb": 28}
+
+
 def test_group_entries_known_answer():
-    # The tie at codes 39 and 40 of group 0 takes the lower code
     table = CornerTable(entry_data())
-    assert group_entries(table) == {"slower": [15, 18, 9], "faster": [39, 39, 49], "band_lsb": 28}
+    assert group_entries(table) == ENTRY_ANSWER
     registers = entry_registers(table)
-    assert registers == {"GROUP_ENTRY": 0x09120F, "GROUP_ENTRY_FAST": 0x312727, "BAND_LSB": 28}
+    assert registers == {"GROUP_ENTRY": 0x091210, "GROUP_ENTRY_FAST": 0x322728, "GROUP_WORTH": 0x142020,
+                         "GROUP_WORTH_FAST": 0x182020, "BAND_LSB": 28,
+                         "MATCH_SLOW_0": 0x08110E, "MATCH_SLOW_1": 0x07100E, "MATCH_SLOW_2": 0x060F0D,
+                         "MATCH_FAST_0": 0x002800, "MATCH_FAST_1": 0x002A2B, "MATCH_FAST_2": 0x002B00}
+
+
+def test_group_matches_known_answer():
+    # Code 63 of group 0 runs at 163 + I/32: on code 14 of group 1 (163 + I/16 at 32 units) the target moves from
+    # 32 to 48 and from 67 to 65.5 units, 16 at most; on code 15 from 67 to 41.5, 25.5
+    matches = group_matches(CornerTable(entry_data()))
+    assert matches["slower"][0] == [14, 17, 8]
+    assert matches["slower"][2] == [13, 15, 6]
+    # A match that moves the target by more than 22 units is written as 0
+    assert matches["faster"][0] == [0, 40, 0]
+
+
+def test_nearest_code_takes_the_lower_code_on_a_tie():
+    assert nearest_code([140.0, 141.0, 142.0], 140.5) == 0
+    assert nearest_code([140.0, 141.0, 142.0], 141.4) == 1
 
 
 def test_group_entries_in_drive_order_of_the_file():
     data = entry_data()
     data["groups"] = data["groups"][::-1]
-    assert group_entries(CornerTable(data)) == {"slower": [15, 18, 9], "faster": [39, 39, 49], "band_lsb": 28}
+    assert group_entries(CornerTable(data)) == ENTRY_ANSWER
 
 
 def test_group_entries_of_the_fitted_tt_table():
     entries = group_entries(CornerTable.load(FITTED_TT))
-    assert entries == {"slower": [10, 10, 7], "faster": [48, 49, 52], "band_lsb": 35}
+    assert entries == {"slower": [11, 10, 8], "faster": [49, 49, 53], "slower_worth": [52, 32, 47],
+                       "faster_worth": [28, 47, 23], "band_lsb": 35}
 
 
 def garbled_entry_tables():
@@ -346,14 +371,23 @@ def test_entry_word_refuses_a_code_outside_its_field():
             entry_word(codes)
 
 
+def test_worth_word_refuses_a_worth_outside_its_field():
+    assert worth_word([1, 32, 127]) == 0x7F2001
+    for worths in ([0, 2, 3], [1, 2, 128], [1, 2], [1.0, 2, 3]):
+        with pytest.raises(ValueError):
+            worth_word(worths)
+
+
 def test_entries_main_prints_the_registers(tmp_path, capsys):
     path = tmp_path / "tables.json"
     path.write_text(json.dumps(entry_data()))
     assert main(["entries", str(path)]) == 0
     out = capsys.readouterr()
-    assert "slower entries (groups 0-1, 1-2, 2-3): 15 18 9" in out.out
-    assert "faster entries (groups 0-1, 1-2, 2-3): 39 39 49" in out.out
-    assert "GROUP_ENTRY = 0x09120f" in out.out and "BAND_LSB = 28" in out.out
+    assert "slower entries (groups 0-1, 1-2, 2-3): 16 18 9" in out.out
+    assert "faster entries (groups 0-1, 1-2, 2-3): 40 39 50" in out.out
+    assert "slower crossing worths in units: 32 32 20" in out.out
+    assert "GROUP_ENTRY = 0x091210" in out.out and "GROUP_WORTH_FAST = 0x182020" in out.out
+    assert "BAND_LSB = 28" in out.out
     assert "entries: reading" in out.err
 
 

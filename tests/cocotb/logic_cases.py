@@ -10,16 +10,20 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly
 
 from bench import AUTO_RELOCK, CAL_BYPASS, LOL_BIT, RUN, START, describe, make_bench, say, state_names
+from coctick.drift import RAMP_RATE, part, ramp_plan, supply_end
 from coctick.plant import CornerTable, entry_registers, lock_time, share_in_range, worst_code
+from drift_run import describe_ramp, ramp_failures, ramp_locked, ramp_to_step, step_travel
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLES = Path(os.environ.get("COCTICK_TABLES", ROOT / "tests" / "cases" / "nominal_tables.json"))
-FITTED_TABLES = ROOT / "tests" / "cases" / "fitted_tt_tables.json"
+CASES = Path(os.environ.get("COCTICK_CASES", ROOT / "tests" / "cases"))
+FITTED_TABLES = CASES / "fitted_tt_tables.json"
 COLD_START_LIMIT_US = 3.0
 PHASE_LIMIT = 20e-12
 WINDOW = 256
 ACQUIRE_RESET = 0x1001
 LOCK, LOL, BAND_FAIL = 0x10, 0x20, 0x40
+OVERRIDE = 1 << 31
 
 # A ring walk of 0.6 ps a reference cycle holds about 1 ps rms of phase error at K = 0.21, the
 # DCO's share of the jitter budget.
@@ -343,7 +347,9 @@ async def phase_steps(dut):
     finish("phase_steps", failures, f"settling cycles {settle}")
 
 
-# Frequency step beyond the integral's reach
+# Frequency step beyond the integral's reach, with the band held
+# The loop takes up a step within the band range by band steps, so the override holds the band to leave the
+# integral's reach alone.
 @cocotb.test()
 async def frequency_step(dut):
     table = nominal()
@@ -354,6 +360,7 @@ async def frequency_step(dut):
     if not result["lock_flag"]:
         failures.append("no lock flag before the step")
     else:
+        await bench.write("BAND_PRESET", OVERRIDE | result["band"])
         bench.plant.period_scale = 1.0 + 2.0 * reach
         for cycle in range(2000):
             if flags(await bench.next_record())["lol"]:
@@ -692,8 +699,13 @@ async def group_end_step(dut, end):
     departure = 64 * drive + 63 if slower else 64 * (drive + 1)
     landing = 64 * (drive + 1) + fields[drive] if slower else 64 * drive + fields[drive]
     code_beyond = 67.0 if slower else -3.0
-    lsb = entries["BAND_LSB"]
-    bench, plant_table, steps, _ = await bypass_step(dut, table, departure, code_beyond, {register: word})
+    # Write the crossing's worth in its field and other worths in the others
+    worth_register = "GROUP_WORTH" if slower else "GROUP_WORTH_FAST"
+    worth = (entries[worth_register] >> (8 * drive)) & 127
+    worths = [min(127, max(1, worth + 7 * (field - drive))) for field in range(3)]
+    worth_word = sum(value << (8 * field) for field, value in enumerate(worths))
+    bench, plant_table, steps, _ = await bypass_step(dut, table, departure, code_beyond,
+                                                     {register: word, worth_register: worth_word})
     status = bench.records[-1][1]
     landing_code = lock_code(plant_table, landing, 20)
     bench.stop()
@@ -702,14 +714,14 @@ async def group_end_step(dut, end):
     check(len(steps) == 1, f"{len(steps)} band steps", failures)
     if steps:
         _, before, after = steps[0]
-        expected = moved(before[9], lsb << 10, slower)
+        expected = moved(before[9], worth << 10, slower)
         check(after[2] == landing, f"step to band {after[2]}, entry register gives {landing}", failures)
         check(after[9] == expected, f"integral {after[9] / 1024:.3f} after the step, {expected / 1024:.3f} "
-                                    f"from {before[9] / 1024:.3f} by BAND_LSB {lsb}", failures)
+                                    f"from {before[9] / 1024:.3f} by {worth_register} {worth}", failures)
     check(status & LOCK and not status & BAND_FAIL, f"status {status:#x} at the end", failures)
     figures = ", ".join(f"band {b[2]} to {a[2]}, integral {b[9] / 1024:.3f} to {a[9] / 1024:.3f}" for _, b, a in steps)
     finish(f"group_end_step_{end}", failures,
-           f"{register} {word:#08x}, departure band {departure} target at code {code_beyond:g}, "
+           f"{register} {word:#08x}, {worth_register} {worth_word:#08x}, departure band {departure} target at code {code_beyond:g}, "
            f"landing band {landing} target at code {landing_code:.2f}: {figures}, status {status:#x}")
 
 
@@ -835,8 +847,13 @@ async def lol_sticky(dut):
     failures = []
     check(result["lock_flag"], "no lock flag before the step", failures)
     await bench.write("CTRL", RUN | AUTO_RELOCK)
+    # Hold the band past the integral's reach, then free it once the automatic restart trims on it
+    await bench.write("BAND_PRESET", OVERRIDE | result["band"])
     bench.plant.period_scale = 1.0 + 2.0 * reach_of(table)
     fired = await bench.wait_for(lambda record: record[1] & LOL, 3000)
+    trim = state_codes()["TRIM"]
+    await bench.wait_for(lambda record: state_of(record) == trim, 2000)
+    await bench.write("BAND_PRESET", result["band"])
     relocked = await bench.wait_for(lambda record: record[1] & LOCK, 4000)
     check(fired is not None, "no lol on a step past the reach", failures)
     check(relocked is not None, "no relock after the automatic restart", failures)
@@ -850,10 +867,13 @@ async def lol_sticky(dut):
     cleared = not bench.records[-1][1] & LOL
     check(cleared, "lol kept after a write of one", failures)
 
-    # Lose lock again, then start from software
+    # Lose lock again with the band held, then start from software
+    await bench.write("CTRL", RUN)
+    await bench.write("BAND_PRESET", OVERRIDE | bench.records[-1][2])
     bench.plant.period_scale = 1.0
     again = await bench.wait_for(lambda record: record[1] & LOL, 3000)
     check(again is not None, "no lol on the step back", failures)
+    await bench.write("BAND_PRESET", bench.records[-1][2])
     await bench.write("CTRL", RUN | START)
     await bench.cycles(2)
     check(not bench.records[-1][1] & LOL, "lol kept over a software start", failures)
@@ -881,7 +901,9 @@ async def frequency_step_flag(dut, offset):
         failures.append("no lock flag before the step")
     else:
         # Step at this many cycles into a lock window, counted from the window that set the flag
-        await bench.cycles(offset)
+        # The band is held, so that the step stays past the integral's reach.
+        await bench.write("BAND_PRESET", OVERRIDE | result["band"])
+        await bench.cycles(max(0, offset - 2))
         bench.plant.period_scale = 1.0 + 2.0 * reach
         first_record = len(bench.records)
         for cycle in range(1500):
@@ -998,7 +1020,6 @@ TRIM_NOISE = {"tt": dict(ring_noise_s=0.37e-12, ref_noise_s=0.52e-12),
 SETTLE_WINDOW = 13
 SHORT_WINDOW = 10
 SETTLE_WINDOWS_MOST = 16
-OVERRIDE = 1 << 31
 POLL_CYCLES = 128
 
 
@@ -1017,7 +1038,7 @@ def trim_status(word):
 
 
 def fitted(corner):
-    return CornerTable.load(ROOT / "tests" / "cases" / f"fitted_{corner}_tables.json")
+    return CornerTable.load(CASES / f"fitted_{corner}_tables.json")
 
 
 def startup_code(corner):
@@ -1417,3 +1438,262 @@ async def gain_trim_bypass_override(dut):
     run.stop()
     finish("gain_trim_bypass_override", failures,
            f"ptrim {sorted(codes)} over {4 * run.window} cycles in lock, status {status}; wall {seconds_since(began)}")
+
+
+# Drift tracking
+# Every case runs on a corner's fitted tables with the ring's drift lines from the transistors (the tables' drift
+# object); the plant scales every band's period by the drift factor at each cycle's supply and temperature. The
+# ramps run with the corner's estimated noise (TRIM_NOISE): without noise the first-order dither of the integral's
+# fraction makes runs of equal signs as a ramp carries the code across a whole unit, which reached the slew limit
+# (design failures list).
+DRIFT_CORNERS = ["tt", "ss", "ff"]
+DRIFT_N = 20
+DRIFT_SEED = 5
+
+
+def drifting(corner):
+    """The corner's fitted tables and their drift lines; fail where the tables hold none."""
+    table = fitted(corner)
+    if table.drift is None:
+        raise AssertionError(f"fitted_{corner}_tables.json holds no drift object")
+    return table, table.drift
+
+
+# Supply and temperature ramp during lock
+# CI runs the ramp's first 100 units; make drift runs the whole of it, 2 to 6 million cycles a corner.
+async def ramp_case(dut, corner, whole):
+    began = time.monotonic()
+    table, drift = drifting(corner)
+    plan = ramp_plan(drift)
+    name = f"drift_ramp{'_whole' if whole else ''}_{corner}"
+    if not whole:
+        say(f"case {name}: the first {abs(part(plan, drift)['units']):.0f} of {abs(plan['units']):.0f} units of the "
+            f"ramp")
+        plan = part(plan, drift)
+    bench = await plant_bench(dut, table, seed=DRIFT_SEED, **TRIM_NOISE[corner])
+    figures = await ramp_locked(bench, drift, plan, name, n=DRIFT_N)
+    bench.stop()
+    finish(name, ramp_failures(figures), describe_ramp(figures) + f"; wall {seconds_since(began)}")
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=DRIFT_CORNERS)
+async def drift_ramp(dut, corner):
+    await ramp_case(dut, corner, whole=False)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=os.environ.get("COCTICK_DRIFT_CORNERS", " ".join(DRIFT_CORNERS)).split())
+async def drift_ramp_whole(dut, corner):
+    await ramp_case(dut, corner, whole=True)
+
+
+# A 1 % supply step during lock
+@cocotb.test()
+@cocotb.parametrize(corner=DRIFT_CORNERS)
+async def supply_step(dut, corner):
+    table, drift = drifting(corner)
+    bench, result = await locked_bench(dut, table, n=DRIFT_N, max_cycles=3000)
+    failures = []
+    # Step inside the specification's range, the way the 5 % ramp goes
+    supply = drift.supply + (supply_end(drift)[0] - drift.supply) / 5
+    factor = drift.factor(supply, drift.temperature)
+    lol = cleared = 0
+    relocked = None
+    if not result["lock_flag"]:
+        failures.append("no lock flag before the step")
+    else:
+        bench.plant.period_scale = factor
+        first_edge = len(bench.plant.ref_times)
+        for cycle in range(STEP_CYCLES):
+            record = await bench.next_record()
+            lol += bool(record[1] & LOL)
+            cleared += not record[1] & LOCK
+            if relocked is None and cleared and record[1] & LOCK:
+                relocked = cycle + 1
+        times, errors = bench.plant.true_phase_errors()
+        late = [index for index in range(first_edge, len(errors)) if not abs(errors[index]) <= PHASE_LIMIT]
+        settle = 0 if not late else late[-1] - first_edge + 1
+        worst = float(np.nanmax(np.abs(errors[first_edge:]))) * 1e12
+        steps = await bench.read("TRACK_STEPS") & 0xFF
+        check(lol == 0, f"lol set for {lol} cycles", failures)
+        check(bench.records[-1][1] & LOCK, "no lock flag at the end", failures)
+        check(settle < STEP_CYCLES - WINDOW, f"phase error within 20 ps only after {settle} cycles", failures)
+    bench.stop()
+    finish(f"supply_step_{corner}", failures,
+           f"supply {drift.supply:.4f} to {supply:.4f} V, period factor {factor:.5f} "
+           f"({drift.units(factor - 1):+.1f} units of band {drift.band}) from lock on band {result['band']} at "
+           f"{result['integral']:.2f}" + ("" if not result["lock_flag"] else
+           f"; lol {lol} cycles, flag clear {cleared} cycles and set again after {relocked}, {steps} band steps, "
+           f"worst error {worst:.1f} ps, within 20 ps after {settle} cycles"))
+
+
+STEP_CYCLES = 3000
+
+
+# A drift past every band: lol, then a clean start once the drift returns
+@cocotb.test()
+async def drift_beyond_bands(dut):
+    corner = "tt"
+    table, drift = drifting(corner)
+    n = 16
+    # Lock on the slowest band, then speed the ring up until no band is slow enough
+    base = scale_for(table, 255, 40.0, n)
+    bench, result = await locked_bench(dut, table.scaled(period_scale=base), n=n, max_cycles=3000)
+    failures = []
+    fired = restarted = None
+    beyond = 1.0 - 60 * table.groups[3]["unit_step_s"] / table.period(255, 40)
+    if not result["lock_flag"]:
+        failures.append("no lock flag before the drift")
+    else:
+        for cycle in range(RAMP_BEYOND_CYCLES):
+            bench.plant.period_scale = 1.0 + (beyond - 1.0) * min(1.0, cycle / (RAMP_BEYOND_CYCLES / 2))
+            record = await bench.next_record()
+            if fired is None and record[1] & LOL:
+                fired = cycle + 1
+        check(fired is not None, "no lol on a drift past every band", failures)
+
+        # Return the drift and start from software
+        bench.plant.period_scale = 1.0
+        await bench.cycles(100)
+        start_time = await bench.write("CTRL", RUN | START)
+        restarted = await bench.wait_for(lambda record: record[1] & LOCK, 3000)
+        status = bench.records[-1][1]
+        figures = bench.lock_figures(start_time)
+        check(restarted is not None, "no lock flag after the start", failures)
+        check(not status & (LOL | BAND_FAIL), f"status {status:#x} after the start", failures)
+        check(figures["lock_us"] is not None and figures["lock_us"] <= COLD_START_LIMIT_US,
+              f"true lock {figures['lock_us']} us after the start", failures)
+    bench.stop()
+    finish("drift_beyond_bands", failures,
+           f"lock on band {result['band']} at {result['integral']:.2f} for N = {n}, drift to a period factor of "
+           f"{beyond:.4f}: lol after {fired} cycles; start after the drift returned: lock flag after {restarted} "
+           f"cycles")
+
+
+RAMP_BEYOND_CYCLES = 20000
+
+
+# Track band steps with a wrong BAND_LSB: the lock flag clears on the miss, and the learnt worth serves the same
+# step again
+@cocotb.test()
+async def track_step_learnt(dut):
+    table, _ = drifting("tt")
+    bench, result = await locked_bench(dut, table, n=DRIFT_N, seed=DRIFT_SEED, max_cycles=3000, **TRIM_NOISE["tt"])
+    failures = []
+    steps = []
+    wrong = 20
+    if not result["lock_flag"]:
+        failures.append("no lock flag before the ramps")
+    else:
+        await bench.write("BAND_LSB", wrong)
+        # Ramp to the nearer end, back across the same pair, then to that end again
+        toward_high = result["integral"] >= 32
+        for leg, direction in enumerate((toward_high, not toward_high, toward_high)):
+            # Hold until the lock flag is set, then ramp
+            held = await bench.wait_for(lambda record: record[1] & LOCK, 4000)
+            check(held is not None, f"no lock flag before leg {leg + 1}", failures)
+            flagged_before = bool(bench.records[-1][1] & LOCK)
+            found = await ramp_to_step(bench, table, RAMP_RATE, direction, 400000)
+            if found is None:
+                failures.append(f"no band step on leg {leg + 1}")
+                break
+            spent, before, after = found
+            first = len(bench.records) - 1
+            first_edge = len(bench.plant.ref_times) - 1
+            await bench.cycles(STEP_HOLD)
+            travel, _ = step_travel(bench, first)
+            flagged_run = flagged_error_run(bench, first)
+            cleared = sum(1 for record in bench.records[first:] if not record[1] & LOCK)
+            clear_at = next((index - first for index in range(first, len(bench.records))
+                             if not bench.records[index][1] & LOCK), None)
+            # Name the states the step passed through
+            names = state_names()
+            states = []
+            for record in bench.records[first:first + 400]:
+                name = names.get(record[1] & 15, "?")
+                if not states or states[-1] != name:
+                    states.append(name)
+            learnt = ((await bench.read("TRACK_STEPS")) >> 16) / 16.0
+            # Compare with the true worth: the integral change that keeps the period across the step
+            scale = bench.plant.period_scale
+            true_worth = abs(lock_code(table.scaled(period_scale=scale), before[2], DRIFT_N)
+                             - lock_code(table.scaled(period_scale=scale), after[2], DRIFT_N))
+            errors = bench.plant.true_phase_errors()[1][first_edge:]
+            worst = float(np.nanmax(np.abs(errors))) * 1e12
+            steps.append(dict(leg=leg + 1, cycles=spent, band=(before[2], after[2]), integral=(before[9] / 1024,
+                              after[9] / 1024), travel=travel, true_worth=true_worth, learnt=learnt,
+                              cleared=cleared, flagged_run=flagged_run, worst=worst, flagged_before=flagged_before))
+            say(f"case track_step_learnt: leg {leg + 1}: band {before[2]} to {after[2]} after {spent} cycles, integral "
+                f"{before[9] / 1024:.2f} to {after[9] / 1024:.2f}, travel {travel:.2f} units against a true worth of "
+                f"{true_worth:.2f}, learnt {learnt:.2f}, lock flag clear {cleared} cycles from cycle {clear_at}, longest "
+                f"flagged run above 20 ps {flagged_run}, worst error {worst:.1f} ps, states " + " ".join(states))
+        if len(steps) == 3:
+            first_step, back, again = steps
+            check(first_step["travel"] > 6, f"first step travel {first_step['travel']:.2f} units with BAND_LSB "
+                                            f"{wrong}, so the case shows no miss", failures)
+            check(first_step["cleared"] > 0, "lock flag kept through the first step's miss", failures)
+            check(first_step["flagged_run"] <= MISS_FLAGGED_MOST,
+                  f"flag set over {first_step['flagged_run']} cycles of error above 20 ps on the miss", failures)
+            check(abs(first_step["learnt"] - first_step["true_worth"]) <= 2.0,
+                  f"learnt {first_step['learnt']:.2f} against {first_step['true_worth']:.2f}", failures)
+            check(again["band"] == first_step["band"], f"third step {again['band']} not the first's pair", failures)
+            check(again["travel"] <= 2.0, f"repeat step travel {again['travel']:.2f} units", failures)
+            check(again["cleared"] == 0 and again["flagged_before"], "lock flag cleared on the repeat step",
+                  failures)
+            check(again["worst"] <= PHASE_LIMIT * 1e12, f"repeat step error {again['worst']:.1f} ps", failures)
+    bench.stop()
+    finish("track_step_learnt", failures,
+           "; ".join(f"leg {step['leg']}: band {step['band'][0]} to {step['band'][1]}, travel {step['travel']:.2f} "
+                     f"of {step['true_worth']:.2f}, learnt {step['learnt']:.2f}, flag clear {step['cleared']}, "
+                     f"flagged run {step['flagged_run']}, worst {step['worst']:.1f} ps" for step in steps))
+
+
+STEP_HOLD = 3000
+# A miss may hold the flag over errors above 20 ps only while the integral travels its 6 units
+MISS_FLAGGED_MOST = 16
+
+
+# Band search prefers the overlapping group that keeps the lock band three codes from its ends
+# A search result within three codes of a group end moves to the neighbouring group's matching code, where the
+# corner's MATCH fields hold one; where they hold none, the band stays and the case says so.
+@cocotb.test()
+@cocotb.parametrize(corner=DRIFT_CORNERS)
+async def group_preference(dut, corner):
+    table = fitted(corner)
+    registers = entry_registers(table)
+    check_state = state_codes()["CHECK"]
+    failures = []
+    outcomes = []
+    # Targets at codes 0 and 1 of groups 1 and 2, and at codes 62 and 63 of groups 1 and 2
+    for band in (64, 65, 128, 129, 126, 127, 190, 191):
+        scale = scale_for(table, band, 32.0, DRIFT_N)
+        bench = await plant_bench(dut, table.scaled(period_scale=scale))
+        result = await bench.cold_start(DRIFT_N // 2)
+        checked = next((record[2] for record in bench.records if state_of(record) == check_state), None)
+        bench.stop()
+        code = result["band"] & 63
+        near = checked is not None and not 3 <= (checked & 63) <= 60
+        # A field outside 3 to 59 means no match, as the logic reads it
+        matched = checked is not None and match_of(registers, checked) in range(3, 60)
+        outcomes.append((band, checked, result["band"], result["integral"], near))
+        check(result["lock_flag"], f"target on band {band}: no lock flag", failures)
+        check(8 <= result["integral"] <= 56, f"target on band {band}: integral {result['integral']:.2f}", failures)
+        check(not (near and matched), f"target on band {band}: checked band {checked} near a group end though its "
+                                      f"match is {match_of(registers, checked)}", failures)
+        check(near or 3 <= code <= 60 or code == 61, f"target on band {band}: lock band {result['band']}", failures)
+    kept = [band for band, _, _, _, near in outcomes if near]
+    finish(f"group_preference_{corner}", failures,
+           ", ".join(f"target on {band} checked on {checked} locked on {locked} at {integral:.2f}"
+                     for band, checked, locked, integral, _ in outcomes)
+           + f"; kept near a group end for want of a match: {kept or 'none'}")
+
+
+def match_of(registers, band):
+    """The MATCH field for a band within three codes of a group end, or None elsewhere."""
+    drive, code = band >> 6, band & 63
+    if code >= 61 and drive < 3:
+        return (registers[f"MATCH_SLOW_{63 - code}"] >> (8 * drive)) & 63
+    if code <= 2 and drive > 0:
+        return (registers[f"MATCH_FAST_{code}"] >> (8 * (drive - 1))) & 63
+    return None

@@ -21,6 +21,11 @@ module coctick_ctrl_tb;
   localparam logic [7:0] ADDR_BAND_LSB     = 8'h38;
   localparam logic [7:0] ADDR_GROUP_FAST   = 8'h3C;
   localparam logic [7:0] ADDR_ACQUIRE      = 8'h40;
+  localparam logic [7:0] ADDR_GROUP_WORTH  = 8'h50;
+  localparam logic [7:0] ADDR_WORTH_FAST   = 8'h54;
+  localparam logic [7:0] ADDR_TRACK_STEPS  = 8'h58;
+  localparam logic [7:0] ADDR_MATCH_SLOW_0 = 8'h5C;
+  localparam logic [7:0] ADDR_MATCH_FAST_2 = 8'h70;
 
   localparam logic [31:0] CTRL_RUN    = 32'h1;
   localparam logic [31:0] CTRL_START  = 32'h2;
@@ -31,9 +36,11 @@ module coctick_ctrl_tb;
   localparam logic [31:0] ACQUIRE_RESET = 32'h0000_1001;
   localparam logic [31:0] ACQUIRE_NONE  = 32'h0000_100F;
 
-  // Reset group entries and band LSB, field d in byte d
-  localparam logic [31:0] ENTRY_SLOW_RESET = 32'h0007_0A0A;
-  localparam logic [31:0] ENTRY_FAST_RESET = 32'h0034_3130;
+  // Reset group entries, crossing worths and band LSB, field d in byte d
+  localparam logic [31:0] ENTRY_SLOW_RESET = 32'h0008_0A0B;
+  localparam logic [31:0] ENTRY_FAST_RESET = 32'h0035_3131;
+  localparam logic [31:0] WORTH_SLOW_RESET = 32'h002F_2034;
+  localparam logic [31:0] WORTH_FAST_RESET = 32'h0017_2F1C;
 
   // State codes
   localparam logic [3:0] TRACK     = 4'd2;
@@ -249,6 +256,12 @@ module coctick_ctrl_tb;
     check_read("reset_group_entry", ADDR_GROUP_ENTRY, ENTRY_SLOW_RESET);
     check_read("reset_band_lsb", ADDR_BAND_LSB, 32'd35);
     check_read("reset_group_entry_fast", ADDR_GROUP_FAST, ENTRY_FAST_RESET);
+    check_read("reset_group_worth", ADDR_GROUP_WORTH, WORTH_SLOW_RESET);
+    check_read("reset_group_worth_fast", ADDR_WORTH_FAST, WORTH_FAST_RESET);
+    check_read("reset_track_steps", ADDR_TRACK_STEPS, 32'h0);
+    check_read("reset_match_slow_0", ADDR_MATCH_SLOW_0, 32'h0007_0909);
+    check_read("reset_match_fast_0", ADDR_MATCH_FAST_2 - 8'h8, 32'h0036_0032);
+    check_read("reset_match_fast_2", ADDR_MATCH_FAST_2, 32'h0039_3535);
     check_read("reset_acquire", ADDR_ACQUIRE, 32'h0000_1001);
     check("reset_outputs", div_rst && !pen && !fdn && ref_en && div_en && m == 4'd10
                            && is_thermometer(therm, 32) && !dith && pready);
@@ -302,6 +315,22 @@ module coctick_ctrl_tb;
     check_read("rw_band_lsb", ADDR_BAND_LSB, 32'h21);
     write(ADDR_GROUP_FAST, 32'h1234_5678);
     check_read("rw_group_entry_fast", ADDR_GROUP_FAST, 32'h0034_1638);
+    write(ADDR_GROUP_WORTH, 32'hFFFF_FFFF);
+    check_read("rw_group_worth", ADDR_GROUP_WORTH, 32'h007F_7F7F);
+    write(ADDR_WORTH_FAST, 32'h1234_5678);
+    check_read("rw_group_worth_fast", ADDR_WORTH_FAST, 32'h0034_5678);
+    write(ADDR_MATCH_SLOW_0 + 8'h4, 32'h1234_5678);
+    check_read("rw_match_slow_1", ADDR_MATCH_SLOW_0 + 8'h4, 32'h0034_1638);
+    check_read("rw_match_slow_0_kept", ADDR_MATCH_SLOW_0, 32'h0007_0909);
+    write(ADDR_MATCH_SLOW_0 + 8'h4, 32'h0006_0809);
+    write(ADDR_MATCH_FAST_2, 32'hFFFF_FFFF);
+    check_read("rw_match_fast_2", ADDR_MATCH_FAST_2, 32'h003F_3F3F);
+    check_read("rw_match_fast_1_kept", ADDR_MATCH_FAST_2 - 8'h4, 32'h0037_3433);
+    write(ADDR_MATCH_FAST_2, 32'h0039_3535);
+    write(ADDR_TRACK_STEPS, 32'hFFFF_FFFF);
+    check_read("rw_read_only_track_steps", ADDR_TRACK_STEPS, 32'h0);
+    write(ADDR_GROUP_WORTH, WORTH_SLOW_RESET);
+    write(ADDR_WORTH_FAST, WORTH_FAST_RESET);
     write(ADDR_ACQUIRE, 32'hFFFF_A5F3);
     check_read("rw_acquire", ADDR_ACQUIRE, 32'h0000_A503);
     write(ADDR_ACQUIRE, 32'h0000_1001);
@@ -318,14 +347,14 @@ module coctick_ctrl_tb;
     check_read("rw_read_only_integ", ADDR_INTEG, 32'h8000);
 
     $display("step: unknown address");
-    apb_read(8'h50, data, error);
-    check("unknown_read_50", error === 1'b1 && data == 32'h0);
+    apb_read(8'h74, data, error);
+    check("unknown_read_74", error === 1'b1 && data == 32'h0);
     apb_read(8'hFC, data, error);
     check("unknown_read_fc", error === 1'b1);
     apb_read(8'h05, data, error);
     check("unknown_read_misaligned", error === 1'b1);
-    apb_write(8'h54, 32'hFFFF_FFFF, error);
-    check("unknown_write_54", error === 1'b1);
+    apb_write(8'h78, 32'hFFFF_FFFF, error);
+    check("unknown_write_78", error === 1'b1);
     apb_write(8'h06, 32'h3, error);
     check("unknown_write_misaligned", error === 1'b1);
     check_read("unknown_write_ignored", ADDR_NDIV, 32'd10);
@@ -333,12 +362,12 @@ module coctick_ctrl_tb;
     check("known_no_error", error === 1'b0 && pready === 1'b1);
 
     $display("step: band steps in frequency order");
-    check_steps("default_entries", 8'd63, 9'h100 | 9'd74, 9'h100 | 9'd62);
-    check_steps("default_entries", 8'd64, 9'h100 | 9'd65, 9'h100 | 9'd48);
+    check_steps("default_entries", 8'd63, 9'h100 | 9'd75, 9'h100 | 9'd62);
+    check_steps("default_entries", 8'd64, 9'h100 | 9'd65, 9'h100 | 9'd49);
     check_steps("default_entries", 8'd127, 9'h100 | 9'd138, 9'h100 | 9'd126);
     check_steps("default_entries", 8'd128, 9'h100 | 9'd129, 9'h100 | 9'd113);
-    check_steps("default_entries", 8'd191, 9'h100 | 9'd199, 9'h100 | 9'd190);
-    check_steps("default_entries", 8'd192, 9'h100 | 9'd193, 9'h100 | 9'd180);
+    check_steps("default_entries", 8'd191, 9'h100 | 9'd200, 9'h100 | 9'd190);
+    check_steps("default_entries", 8'd192, 9'h100 | 9'd193, 9'h100 | 9'd181);
     check_steps("band_ends", 8'd0, 9'h100 | 9'd1, 9'd0);
     check_steps("band_ends", 8'd255, 9'd255, 9'h100 | 9'd254);
     write(ADDR_GROUP_ENTRY, {8'd0, 8'd30, 8'd20, 8'd10});
@@ -437,6 +466,8 @@ module coctick_ctrl_tb;
     check("gain_0_step", dut.integ == 17'h8000 - 3 * 1024, $sformatf("integ %05h", dut.integ));
 
     $display("step: saturation at 0");
+    // Hold the band, so that no track band step leaves the rail
+    write(ADDR_BAND_PRESET, OVERRIDE | 32'h80);
     start_from(17'h0133, 4'd0, 1'b1);
     run_cycles(1'b1, 1);
     check("saturate_low_partial_step", dut.integ == 17'h0, $sformatf("integ %05h", dut.integ));
@@ -463,6 +494,7 @@ module coctick_ctrl_tb;
     check("preset_clamped_to_64", dut.integ == 17'h10000 && therm == {64{1'b1}});
     run_cycles(1'b1, 20);
     check("dith_low_at_64", !dith);
+    write(ADDR_BAND_PRESET, 32'h80);
 
     $display("step: hold");
     start_from(17'h6155, 4'd2, 1'b1);
@@ -515,14 +547,14 @@ module coctick_ctrl_tb;
     turn_signs_through(TRACK, 600, cycles, rising);
     check("turning_signs_lock_without_slew", status == 8'h12 && cycles == 600 && dut.sequencer.gain == 4'd6,
           $sformatf("status %02h after %0d cycles", status, cycles));
-    // A net count of 160 equal signs ends the track and clears lock, whatever the window
+    // A net count of 208 equal signs ends the track and clears lock, whatever the window
     early = 1'b1;
     cycles = 0;
     while (status[3:0] == TRACK && cycles < 600) begin
       next_cycle();
       cycles++;
     end
-    check("slew_drops_gain", status == 8'h08 && dut.sequencer.gain == 4'd1 && cycles >= 159 && cycles <= 161,
+    check("slew_drops_gain", status == 8'h08 && dut.sequencer.gain == 4'd1 && cycles >= 207 && cycles <= 209,
           $sformatf("status %02h gain %0d after %0d cycles, integral %.2f", status, dut.sequencer.gain, cycles,
                     dut.integ / 1024.0));
     check_read("slew_reads_reacquire", ADDR_STATUS, 32'h08);
@@ -535,7 +567,8 @@ module coctick_ctrl_tb;
     check("slew_no_lock_within_a_window", status == 8'h02, $sformatf("status %02h", status));
     turn_signs_through(TRACK, 100, cycles, rising);
     check("slew_relocks_after_a_window", status == 8'h12, $sformatf("status %02h", status));
-    // Equal signs drive the integral to its rail, and only the rail trips lol
+    // With the band held, equal signs drive the integral to its rail, and only the rail trips lol
+    write(ADDR_BAND_PRESET, OVERRIDE | 32'h5A);
     early = 1'b1;
     cycles = 0;
     while (!status[5] && cycles < 2000) begin
@@ -543,7 +576,7 @@ module coctick_ctrl_tb;
       cycles++;
     end
     lol_on_signs = status[5] && dut.integ != 17'h0;
-    // Recovery takes no band step, even on the rail
+    // Recovery with the band held takes no band step, even on the rail
     check("slew_to_rail_fires_lol", status[5] && !status[4] && !lol_on_signs && status[3:0] == REACQUIRE
                                     && cycles <= 700 && band == 8'h5A,
           $sformatf("status %02h after %0d cycles, integ %05h band %02h", status, cycles, dut.integ, band));
@@ -554,7 +587,7 @@ module coctick_ctrl_tb;
     write(ADDR_STATUS, 32'h20);
     next_cycle();
     check("lol_cleared_on_a_one", status[5] === 1'b0, $sformatf("status %02h", status));
-    // With no band step in slew recovery, a dwell of 16 on the rail gives up with the divider held
+    // With no band step left, a dwell of 16 on the rail gives up with the divider held
     repeat (16) next_cycle();
     check("recovery_rail_gives_up", status == 8'h47 && div_rst && !pen, $sformatf("status %02h", status));
     start_from(17'h8000, 4'd6, 1'b1);
@@ -570,6 +603,7 @@ module coctick_ctrl_tb;
     run_cycles(1'b0, 560);
     check("no_slew_recovery_at_acquire_gain", status[3:0] == TRACK, $sformatf("status %02h", status));
     write(ADDR_ACQUIRE, ACQUIRE_RESET);
+    write(ADDR_BAND_PRESET, 32'h5A);
     div_running = 1'b0;
     #(4 * REF_HALF);
 

@@ -20,6 +20,10 @@ module coctick_loop_tb;
   localparam logic [7:0] ADDR_GROUP_ENTRY      = 8'h34;
   localparam logic [7:0] ADDR_BAND_LSB         = 8'h38;
   localparam logic [7:0] ADDR_GROUP_ENTRY_FAST = 8'h3C;
+  localparam logic [7:0] ADDR_GROUP_WORTH      = 8'h50;
+  localparam logic [7:0] ADDR_GROUP_WORTH_FAST = 8'h54;
+  localparam logic [7:0] ADDR_MATCH_SLOW_0     = 8'h5C;
+  localparam logic [7:0] ADDR_MATCH_FAST_0     = 8'h68;
 
   localparam logic [31:0] CTRL_RUN    = 32'h1;
   localparam logic [31:0] CTRL_START  = 32'h2;
@@ -281,10 +285,21 @@ module coctick_loop_tb;
     // Its groups are scaled copies 1.45x apart in drive: code 63 of one group
     // runs as fast as code 21.4 of the next slower group, code 0 of a group as
     // code 31.98 of the next faster one, and a capacitor code is worth 33 units.
-    // One more step past each end lands nearest codes 22 and 31.
+    // One more step past each end lands nearest codes 22 and 31, worth 0.6
+    // and 0.98 of a capacitor code, 20 and 32 units.
     write(ADDR_GROUP_ENTRY, 32'h0016_1616);
     write(ADDR_GROUP_ENTRY_FAST, 32'h001F_1F1F);
+    write(ADDR_GROUP_WORTH, 32'h0014_1414);
+    write(ADDR_GROUP_WORTH_FAST, 32'h0020_2020);
     write(ADDR_BAND_LSB, 32'd33);
+    // Code 63 - k of a group matches code 21.4 - k / 1.45 of the next slower one, and code k of a group code
+    // 31.98 + 1.45 k of the next faster one
+    write(ADDR_MATCH_SLOW_0, 32'h0015_1515);
+    write(ADDR_MATCH_SLOW_0 + 8'h4, 32'h0015_1515);
+    write(ADDR_MATCH_SLOW_0 + 8'h8, 32'h0014_1414);
+    write(ADDR_MATCH_FAST_0, 32'h0020_2020);
+    write(ADDR_MATCH_FAST_0 + 8'h4, 32'h0021_2121);
+    write(ADDR_MATCH_FAST_0 + 8'h8, 32'h0023_2323);
 
     $display("step: cold start at every N on the nominal ring");
     ring.scale = 1.0;
@@ -389,8 +404,19 @@ module coctick_loop_tb;
     check("acquire_step_slower", status[4] && band == start_band + 1 && dut.integ >= (8 << 10) && dut.integ <= (56 << 10),
           $sformatf("band %0d from %0d, integral %.2f", band, start_band, dut.integ / 1024.0));
 
+    // Search prefers the faster group's code for a target at code 0 of group 1
     place_target(64, 40.0, 10);
     start_loop(CTRL_RUN);
+    wait (status[3:0] == ACQUIRE);
+    check("search_prefers_group", band[7:6] == 2'd0 && band[5:0] >= 6'd3 && band[5:0] <= 6'd60,
+          $sformatf("band %0d for a target on band 64", band));
+    wait_lock(2000);
+
+    // Acquire from band 64 itself through the bypass, so that its step crosses the group end
+    write(ADDR_BAND_PRESET, 64);
+    write(ADDR_PTRIM_PRESET, ptrim);
+    write(ADDR_INTEG_PRESET, 40 << 10);
+    start_loop(CTRL_RUN | CTRL_BYPASS);
     wait (status[3:0] == ACQUIRE);
     start_band = band;
     ring.shift_units = 45.0;
@@ -404,6 +430,7 @@ module coctick_loop_tb;
     check("acquire_step_across_groups", start_band == 64 && status[4] && band == 8'd31,
           $sformatf("band %0d from %0d, integral %.2f", band, start_band, dut.integ / 1024.0));
     check("acquire_step_faster_locks", status[4] === 1'b1, $sformatf("status %02h band %0d", status, band));
+    write(ADDR_CTRL, CTRL_RUN);
 
     $display("step: lock held at codes near and between units");
     foreach (fractions[k]) begin
@@ -503,7 +530,8 @@ module coctick_loop_tb;
     check("relock_case_locks", status[4] === 1'b1, $sformatf("status %02h band %0d", status, band));
     start_band = band;
     count = lol_count;
-    search_seen = 1'b0;
+    // Hold the band, so that no band step can take up the shift
+    write(ADDR_BAND_PRESET, OVERRIDE | start_band);
     ring.shift_units = -60.0;
     reacquire_seen = 1'b0;
     cycles = 0;
@@ -512,9 +540,16 @@ module coctick_loop_tb;
       cycles++;
     end
     check("lol_fast_beyond_reach", reacquire_seen && cycles <= 2000, $sformatf("lol after %0d cycles", cycles));
+    // Free the band once the automatic restart trims on the held band
+    cycles = 0;
+    while (status[3:0] != TRIM && cycles < 2000) begin
+      next_cycle();
+      cycles++;
+    end
+    write(ADDR_BAND_PRESET, start_band);
     repeat (20000 - cycles) next_cycle();
     check("lol_on_rail", lol_count == count + 1, $sformatf("lol events %0d", lol_count - count));
-    check("auto_relock_restarts", search_seen && status[4] && status[5] && band != start_band,
+    check("auto_relock_restarts", cycles < 2000 && status[4] && status[5] && band != start_band,
           $sformatf("status %02h band %0d from %0d", status, band, start_band));
     ring.shift_units = 0.0;
 

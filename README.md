@@ -65,15 +65,36 @@ which came first. STATUS[3:0] reports the state:
 | 5 | TRIM | fdn high (DN held on the array); five compares of W_r reference edges against W_d divider edges set `ptrim` bit by bit from 16; an end code gets one more compare at a ratio one divider edge beyond (the low end at code 1), and sets trim_fail if it still misses |
 | 1 | LOAD | divider released one reference cycle later, two after a start while `m` loads (in calibration bypass, the presets are loaded first); then ACQUIRE, or TRACK when the integral is overridden or the first acquire gain is KI or finer |
 | 6 | ACQUIRE | pen high; the integral gain starts at 2^-ACQUIRE[3:0] and grows one step after each dwell that saw the sign turn, up to 2^-KI; on a rail (code 2 or 62), one band step in frequency order (below) |
-| 2 | TRACK | integral gain 2^-KI; lock and loss of lock judged over 256-cycle windows |
-| 8 | REACQUIRE | slew recovery from TRACK: a net count of 160 or more signs one way over the last 225 to 256 cycles, judged every cycle, drops the gain to the first acquire gain, which grows back to KI as in ACQUIRE, with no band step |
+| 2 | TRACK | integral gain 2^-KI; lock and loss of lock judged over 256-cycle windows; at code 4 or 60, a track band step (below) |
+| 9 | TRACK_STEP | after a track band step: acquire's gain ramp from the first acquire gain back to KI; the lock flag stays set unless the integral travels more than 6 units from the code it was moved to; on the return to TRACK the integral's settled change is learnt for that band and direction |
+| 8 | REACQUIRE | slew recovery from TRACK or TRACK_STEP: a net count of 208 or more signs one way over the last 225 to 256 cycles, judged every cycle, drops the gain to the first acquire gain, which grows back to KI as in ACQUIRE; at code 4 or 60 it steps the band as track does |
 | 7 | STOP | after band_fail: divider held, pen low |
 
 **Acquire band step.** On a rail, acquire steps the band once toward the target and moves the
-integral back by the step's stored worth, BAND_LSB units (it does not return to 32). A step across a
-group end lands on the GROUP_ENTRY or GROUP_ENTRY_FAST code, the neighbouring group's code nearest
-in frequency to one more capacitor step past the end, so it too is worth about one LSB. A rail with no band step left, or no band in that direction,
+integral back by the step's worth (it does not return to 32). A step across a group end lands on the
+GROUP_ENTRY or GROUP_ENTRY_FAST code, the neighbouring group's code nearest in frequency to one of
+its own capacitor steps past the end. A rail with no band step left, or no band in that direction,
 held for one dwell, sets band_fail and stops, or restarts the sequence under auto_relock.
+
+**Step worth.** Every band step (acquire, track and slew recovery) moves the integral, on the same
+edge, by the step's worth: the settled change learnt for that band and direction when one of the
+four learnt entries holds it, else the crossing's GROUP_WORTH or GROUP_WORTH_FAST field at a group
+end, else BAND_LSB. A step to a slower band moves the integral down. Learnt worths last until reset.
+
+**Track band step.** A supply or temperature drift carries the lock code: the transistors move the
+ring 1.8 to 2.5 % for each 1 % of supply, so a 5 % supply ramp and the temperature range move it by
+540 to 1389 integral units (dco bench and the committed case tables, transistors). In TRACK, when the
+integral reaches code 4 or 60 and a band lies that way, the band steps once toward the middle in
+frequency order, the integral moves by the step's worth and TRACK_STEP runs acquire's gain until the
+integral settles. The track gain follows a drift of at most 1/1024 unit a cycle; a faster drift
+slews, and slew recovery steps the band too, so a 1 % supply step costs the lock flag for 550 to 640
+cycles and never sets lol (logic bench `supply_step`). A drift past every band still rails the
+integral and sets lol. TRACK_STEPS counts the steps and shows the last learnt worth.
+
+**Group preference.** A search result within three codes of a group end moves to the neighbouring
+group's MATCH code before the check, where the corner's MATCH field holds one: the code that keeps
+the target within 22 units of the same integral code. Where no code does, the field is 0 and the
+band stays.
 
 **Lock.** The flag is judged in TRACK, in run mode, with KI of 4 or more and the divider's `m`
 equal to NDIV. A 256-cycle window sets it when the integral stayed off its limits, moved by no more
@@ -132,13 +153,18 @@ start-up trim's code and clears the trim.
 | 0x28 | INTEG | read | [16:0] integral in 7.10 units |
 | 0x2C | LOCK_CYCLES | read | [23:0] reference cycles from the start to the lock flag |
 | 0x30 | DIV_COUNT | read | [9:0] divider edges in the last 256-cycle window |
-| 0x34 | GROUP_ENTRY | read, write | [5:0], [13:8], [21:16]: capacitor code entered in group 1, 2, 3 when stepping slower from code 63 of group 0, 1, 2 (10, 10, 7) |
-| 0x38 | BAND_LSB | read, write | [6:0] worth of one band step in integral units, used by the acquire band step (35) |
-| 0x3C | GROUP_ENTRY_FAST | read, write | [5:0], [13:8], [21:16]: capacitor code entered in group 0, 1, 2 when stepping faster from code 0 of group 1, 2, 3 (48, 49, 52) |
+| 0x34 | GROUP_ENTRY | read, write | [5:0], [13:8], [21:16]: capacitor code entered in group 1, 2, 3 when stepping slower from code 63 of group 0, 1, 2 (11, 10, 8) |
+| 0x38 | BAND_LSB | read, write | [6:0] worth of one band step inside a group in integral units (35) |
+| 0x3C | GROUP_ENTRY_FAST | read, write | [5:0], [13:8], [21:16]: capacitor code entered in group 0, 1, 2 when stepping faster from code 0 of group 1, 2, 3 (49, 49, 53) |
 | 0x40 | ACQUIRE | read, write | [3:0] first acquire gain (1); [15:8] dwell, cycles a gain is held (16) |
 | 0x44 | GAIN_TRIM | read, write | [0] enable (1); [11:4] TARGET, the window's mean of s_k·s_(k-1) in 1/256 (69); [17:12] DEAD, half-width of the dead band in 1/256 (5); [23:20] WINDOW, 2^WINDOW pairs a window (13); [31:24] QUIET, counts (8); a write with WINDOW below 10, TARGET below DEAD or TARGET + DEAD above 255 answers with pslverr and keeps the old value |
 | 0x48 | GAIN_TRIM_STATUS | read | [0] running, [1] settled, [2] at_end, [3] quiet, each of the last window; [12:8] the start-up trim's code that the gain trim started from; [31:14] the last window's S, signed |
 | 0x4C | GAIN_TRIM_CYCLES | read | [23:0] reference cycles from the lock flag to the first settled window (0 until then) |
+| 0x50 | GROUP_WORTH | read, write | [6:0], [14:8], [22:16]: worth in integral units of the slower crossing from group 0, 1, 2 (52, 32, 47) |
+| 0x54 | GROUP_WORTH_FAST | read, write | [6:0], [14:8], [22:16]: worth of the faster crossing into group 0, 1, 2 (28, 47, 23) |
+| 0x58 | TRACK_STEPS | read | [7:0] band steps in track and slew recovery since the start, saturating; [26:16] the last learnt worth in 1/16 units |
+| 0x5C, 0x60, 0x64 | MATCH_SLOW_0, _1, _2 | read, write | [5:0], [13:8], [21:16]: for code 63, 62, 61 of group 0, 1, 2, the matching code of the next slower group, or 0 for none (tt: 9 9 7, 9 8 6, 8 8 5) |
+| 0x68, 0x6C, 0x70 | MATCH_FAST_0, _1, _2 | read, write | [5:0], [13:8], [21:16]: for code 0, 1, 2 of group 1, 2, 3, the matching code of the next faster group, or 0 for none (tt: 50 0 54, 51 52 55, 53 53 57) |
 
 An unused or unaligned address answers with pslverr, and NDIV and KI judge the whole written word.
 KI accepts only the track gains whose closed loop peaks by 2 dB or less at every corner, N and noise
@@ -157,21 +183,28 @@ settles at a larger gain: the logic bench's plant with the budgeted 0.6 ps of ri
 reference jitter trimmed to code 29 to 31 at tt (RTL around the plant, a design run). If your
 reference or supply adds noise of another mix, set TARGET for it.
 
-The reset values of GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB are the fitted typical corner's.
-Write your corner's before a start; `python3 -m coctick.plant entries TABLES` prints them from a
-model bench's corner tables. The reset values come from the model bench's tt fits in the CI run of
-commit cfe6f4f; the fits of the CI run of commit f08b9f6 give the same entries (model bench,
-transistors):
+The reset values of GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST, BAND_LSB and the six
+MATCH registers are the fitted typical corner's. Write your corner's before a start;
+`python3 -m coctick.plant entries TABLES` prints them from a model bench's corner tables. The values
+below come from the committed case tables, the model bench's fits in the CI run of commit cfe6f4f
+(transistors), through this change's entry rule:
 
-| corner | GROUP_ENTRY | GROUP_ENTRY_FAST | BAND_LSB |
-|---|---|---|---|
-| tt | 10, 10, 7 (0x00070A0A) | 48, 49, 52 (0x00343130) | 35 |
-| ss | 12, 12, 10 (0x000A0C0C) | 46, 46, 49 (0x00312E2E) | 33 |
-| ff | 8, 7, 4 (0x00040708) | 52, 53, 57 (0x00393534) | 37 |
+| corner | GROUP_ENTRY | GROUP_ENTRY_FAST | GROUP_WORTH | GROUP_WORTH_FAST | BAND_LSB |
+|---|---|---|---|---|---|
+| tt | 11, 10, 8 (0x00080A0B) | 49, 49, 53 (0x00353131) | 52, 32, 47 (0x002F2034) | 28, 47, 23 (0x00172F1C) | 35 |
+| ss | 12, 12, 10 (0x000A0C0C) | 47, 47, 49 (0x00312F2F) | 27, 28, 33 (0x00211C1B) | 23, 19, 45 (0x002D1317) | 33 |
+| ff | 8, 7, 4 (0x00040708) | 52, 53, 58 (0x003A3534) | 33, 35, 32 (0x00202321) | 37, 53, 21 (0x00153525) | 37 |
+
+| corner | MATCH_SLOW_0 | MATCH_SLOW_1 | MATCH_SLOW_2 | MATCH_FAST_0 | MATCH_FAST_1 | MATCH_FAST_2 |
+|---|---|---|---|---|---|---|
+| tt | 0x00070909 | 0x00060809 | 0x00050808 | 0x00360032 | 0x00373433 | 0x00393535 |
+| ss | 0x00090B0B | 0x00080A0A | 0x00070A0A | 0x00003030 | 0x00343131 | 0x00350033 |
+| ff | 0x00030607 | 0x00000506 | 0x00000506 | 0x003B3735 | 0x00003837 | 0x00003938 |
 
 **Start-up.**
 1. Release `rst_n`; the logic waits in IDLE with the divider held.
-2. Write NDIV, then your corner's GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB.
+2. Write NDIV, then your corner's GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST,
+   BAND_LSB and MATCH registers.
 3. Write CTRL = 0x3 (run and start), or 0x7 to add auto_relock. The start clears lol, loads `m` and
    runs SEARCH, CHECK, TRIM, LOAD, ACQUIRE and TRACK.
 4. Poll STATUS for lock (bit 4), band_fail (bit 6) or trim_fail (bit 7). The model bench's cold
@@ -275,7 +308,9 @@ The full runs take longer. `signoff sim signoff/coctick.toml loop --corner tt` r
 bench at tt, the all-transistor hold runs included (937 s and 45.4 ngspice CPU minutes on 8 cores at
 a load of 3 to 4, a design run); `make dco` runs the DCO bench at tt, `make logic-bench` the logic
 bench and `make flow` the logic's flow (about 10 minutes on 4 threads). `make datasheet` regenerates
-the datasheet's tables from the last sign-off run.
+the datasheet's tables from the last sign-off run. `make drift` runs the logic bench's whole supply
+and temperature ramp at every corner's fitted tables, 2.2 to 5.7 million reference cycles a corner in
+one process each; CI runs the first 100 integral units of each ramp.
 
 The test command, which CI calls, runs the measurement and model tests (pytest), the logic tests in
 Icarus and the logic co-simulated in ngspice, three suites side by side:
@@ -330,11 +365,12 @@ one rule on a copy of the project; the guarding case must fail with it and pass 
 
 `make slips` applies each patch in `tests/slips/` to a copy of `rtl/` and `tests/` under `build/slips/`, runs
 its guarding cases there (logic bench, Icarus around the per-cycle plant on the nominal tables, the
-gain trim's on every corner's fitted tables; the KI slip in the build that accepts every gain) and
-tables the result. It is not part of CI. The first 24 rows below are its run on commit b206e3c; all
-32 slips ran on the work tree of this change before its cases took the product's trim target, and
-the eight gain trim slips ran again on the cases as committed in commit 26f8b11. Every slip made
-its guarding case fail.
+gain trim's and the drift tracking's cases on the corners' fitted tables; the KI slip in the build
+that accepts every gain) and tables the result. It is not part of CI. Every row below with a patch
+in `tests/slips/` is its run on the work tree of the drift tracking change: all 41 slips, four of
+them (`entry_resets_old`, `give_up_never`, `step_to_middle` and `step_worth_sign`) made again against
+that change's logic, and the nine after the gain trim rows new for its rules. Every slip made its
+guarding case fail.
 
 | rule | patch | guarding case | result |
 |---|---|---|---|
@@ -342,7 +378,7 @@ its guarding case fail.
 | band_fail stays set over an automatic restart until software starts again | `band_fail_auto_clear` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` |
 | every single band step moves in frequency order, crossing a group end at the entry code | `code_order` | `group_end_step` | failed: `group_end_step` (6 variants) |
 | GROUP_ENTRY field d serves the crossing between groups d and d + 1 | `entry_fields_swapped` | `group_end_step` | failed: `group_end_step` (2 variants) |
-| GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB reset to the fitted typical corner | `entry_resets_old` | `entry_resets` | failed: `entry_resets` |
+| GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST, MATCH_SLOW_k, MATCH_FAST_k and BAND_LSB reset to the fitted typical corner | `entry_resets_old` | `entry_resets` | failed: `entry_resets` |
 | acquire on a rail with no band step left sets band_fail after one dwell and stops | `give_up_never` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` (3 variants) |
 | a give-up on a rail restarts the loop under auto-relock | `give_up_no_relock` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` |
 | a step taken in hold reaches acquire's gain within one window of run | `hold_whole_window` | `hold_step` | failed: `hold_step` |
@@ -357,11 +393,11 @@ its guarding case fail.
 | lock requires m equal to NDIV, so a new ratio clears lock at once | `ratio_lock` | `ratio_write` | failed: `ratio_write` (2 variants) |
 | a new ratio restarts the loop under auto-relock in run mode | `ratio_no_relock` | `ratio_write` | failed: `ratio_write` |
 | m is loaded from NDIV only at a start, while div_rst is asserted | `ratio_start_edge` | `ratio_write` | failed: `ratio_write` (7 variants) |
-| the lock flag clears when the loop slews | `slew_keeps_lock` | `frequency_step_flag`, `frequency_step_within_reach` | failed: `frequency_step_within_reach`; `frequency_step_flag` passed |
+| the lock flag clears when the loop slews | `slew_keeps_lock` | `frequency_step_flag`, `frequency_step_within_reach` | failed: `frequency_step_within_reach`, `frequency_step_flag` (3 variants) |
 | the slew is judged on the running sign count every cycle, not only at a window end | `slew_window_end` | `frequency_step_flag` | failed: `frequency_step_flag` (2 variants) |
 | acquire takes its band step at most once | `step_not_once` | `acquire_rail_gives_up` | failed: `acquire_rail_gives_up` (2 variants) |
-| an acquire band step moves the integral by the step's stored worth, not back to 32 | `step_to_middle` | `acquire_step_worth`, `group_end_step` | failed: `group_end_step` (6 variants), `acquire_step_worth` (2 variants) |
-| the integral moves down by the worth on a step to a slower band and up on a step to a faster one | `step_worth_sign` | `acquire_step_worth` | failed: `acquire_step_worth` (2 variants) |
+| an acquire band step moves the integral by the step's stored worth, not back to 32 | `step_to_middle` | `acquire_step_worth`, `group_end_step` | failed: `acquire_step_worth` (2 variants), `group_end_step` (3 faster variants) |
+| the integral moves down by the worth on a step to a slower band and up on a step to a faster one | `step_worth_sign` | `acquire_step_worth`, `supply_step` | failed: `acquire_step_worth` (2 variants), `supply_step` (3 variants) |
 | a mean agreement above the target steps ptrim up, one below it steps ptrim down | `gain_trim_direction` | `gain_trim_converges` | failed: `gain_trim_converges` (3 variants) |
 | hold freezes the gain trim's window and code with the integral | `gain_trim_in_hold` | `gain_trim_hold` | failed: `gain_trim_hold` |
 | a window asking to step past an end of the ptrim range sets at_end | `gain_trim_no_end` | `gain_trim_end` | failed: `gain_trim_end` (4 variants) |
@@ -370,12 +406,26 @@ its guarding case fail.
 | a gain trim step changes ptrim on the falling reference edge | `gain_trim_rising_edge` | `gain_trim_keeps_lock` | failed: `gain_trim_keeps_lock` (3 variants) |
 | calibration bypass with the ptrim override keeps the gain trim off | `gain_trim_with_override` | `gain_trim_bypass_override` | failed: `gain_trim_bypass_override` |
 | the gain trim runs only with the lock flag set, starting at its rise | `gain_trim_without_lock` | `gain_trim_keeps_lock`, `gain_trim_converges` | failed: both (6 variants) |
+| in track the band steps toward the middle when the integral reaches code 4 or 60 | `track_step_never` | `drift_ramp` | failed: `drift_ramp` (3 variants) |
+| slew recovery steps the band toward the middle when the integral reaches code 4 or 60 | `recovery_step_never` | `supply_step` | failed: `supply_step` (3 variants) |
+| a track band step moves the integral back by the step's worth on the same edge | `track_step_integral_kept` | `track_step_learnt` | failed: `track_step_learnt` |
+| a band step moves the integral by the settled change learnt for its band and direction when one is stored | `learnt_worth_unused` | `track_step_learnt` | failed: `track_step_learnt` |
+| integral travel above 6 units from the loaded code while a track band step settles clears the lock flag | `step_miss_keeps_lock` | `track_step_learnt` | failed: `track_step_learnt` |
+| TRACK_STEP runs acquire's gain ramp from ACQUIRE's gain up to KI | `track_step_track_gain` | `track_step_learnt` | failed: `track_step_learnt` |
+| a band step across a group end with no learnt worth moves the integral by its GROUP_WORTH or GROUP_WORTH_FAST field | `crossing_worth_band_lsb` | `group_end_step` | failed: `group_end_step` (6 variants) |
+| a search result within three codes of a group end moves to the neighbouring group's MATCH code when the field holds one from 3 to 59 | `group_preference_off` | `group_preference` | failed: `group_preference` (3 variants) |
+| MATCH_SLOW_k and MATCH_FAST_k serve the search results k codes from a group end (codes 63 - k and k) | `match_depth_reversed` | `group_preference` | failed: `group_preference` (3 variants) |
 | KI refuses every gain but 10 | the refusal taken out (a copy, by hand) | `coctick_regs_tb` | failed (one run in an earlier change, not repeated on this one) |
 | lol resets | `tests/faults/lol_reset.patch` | reset test (`logic_reset` row) | caught by the sign-off's fault check in CI |
 
-With `slew_keeps_lock`, `frequency_step_flag` still passes: a slew past the integral's reach rails
-the integral and lol clears the flag within one window anyway, so `frequency_step_within_reach` is
-the case that guards the rule. One part of a rule has no slip of its own: that the lock flag is judged afresh after a slew. No case
+With `slew_keeps_lock`, `frequency_step_flag` passed in earlier runs: a slew past the integral's
+reach rails the integral and lol cleared the flag within one window anyway, so
+`frequency_step_within_reach` is the case that guards the rule. In this run lol cleared it 270 to
+276 cycles after the step, over flagged runs of 268 to 274 cycles above 20 ps, past the case's
+bound of one window (256 cycles), so `frequency_step_flag` failed too. With `step_to_middle`, the three
+slower `group_end_step` variants pass: on the nominal tables the slower crossing worth of 30 takes
+the integral from 62 to code 32 itself, so only the faster variants and `acquire_step_worth` tell
+the step from a load of 32. One part of a rule has no slip of its own: that the lock flag is judged afresh after a slew. No case
 of the per-cycle plant shows it apart from the clearing itself.
 
 ## Open items
@@ -390,8 +440,9 @@ for each unmet row; CI prints it. In short:
   other run.
 - Open in the design: the proportional array's budget, the band LSB with doubled wires and the
   model bench with doubled wires.
-- Not built: the track-mode band step for drift, the transistor run of the gating case and the band
-  search's group preference.
+- Not run: R1's transistor compare at 0.5 % and 2 % ring offsets (the gating bench runs 4 %).
+- A listed miss: the logic bench case `gain_trim_end` at ss, whose target lies on the dead band's
+  edge rather than past it.
 
 The review findings and their status are in the Design review in the doc folder, and the failures
 met while designing in the Design failures list beside it.

@@ -356,3 +356,23 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: the first `signoff sim` run of the flow bench stopped after routing: the slow corner's Liberty files were not the five it expected (a design run).
 - Cause: the bench found each corner's files by a pattern over the platform's library folder, which also holds single-corner flip-flop libraries marked FAKE.
 - Fix: the bench asks the flow's own Makefile for the platform's WC, BC and TC lists. It takes them from the platform and not from the design's corner settings, so a slip in those settings cannot drop a corner from the timing.
+
+## Group crossings were worth far from one band LSB
+- Symptom: on the fitted tables a step across a group end was worth 12 to 61 integral units where BAND_LSB is 33 to 37, and a faster crossing from code 4 worth 61 units would have left the integral past its top (`python3 -m coctick.plant entries` on the committed tables, before this change).
+- Cause: the entry code aimed at one of the departing group's capacitor steps past the end, but the integral after the step counts in the landing group's units, which differ by about 1.3 times between neighbouring groups.
+- Fix: the entry aims at one of the landing group's own steps past the end, which keeps every crossing's worth at 12 to 53 units, and the fitted worth of each crossing goes in GROUP_WORTH and GROUP_WORTH_FAST for the first step across it.
+
+## The group preference moved a target out of the check's reach
+- Symptom: with a preference that shifted a search result at a group end by the same number of codes in the neighbouring group, a target at code 32 of band 129 locked on band 115 at code 58.3, outside 8 to 56 (logic bench case `group_preference`, fitted tt tables, a design run).
+- Cause: the search left the target at code 67 of band 128; a capacitor code of group 2 is worth 1.34 codes of group 1 and the entry is rounded, so the translated band put the target near code 93, past what the check's single slower move can bring back.
+- Fix: the fits name, for each code within three of a group end, the neighbouring group's code that holds the target nearest the same integral code over the codes 32 to 67 where search leaves it (MATCH registers); a match that moves the target by more than 22 units is written as 0 and leaves the band where search put it.
+
+## Drift ramps tripped the slew detector at whole codes
+- Symptom: a ramp at 0.25/1024 unit a cycle, which the track gain follows with a quarter of its signs to spare, sent the loop to slew recovery each time the integral crossed a whole code at ff without noise, and once or twice at tt and ss with the corner's estimated noise; once cleared, the lock flag could not set again while the ramp went on (logic bench cases `drift_ramp`, fitted tables, design runs).
+- Cause: near a whole code the first-order dither of the integral's fraction switches a unit in only once every many cycles, so the phase error rests on one side and the signs run one way; the recent net count reached 163 and 171 with the estimated noise and 188 without it, against a slew limit of 160.
+- Fix: the slew limit is 208, 232 or more of 256 signs one way; a frequency step past the integral's reach still gives 256, and the cases that watch the flag over such a step still see it clear within a window.
+
+## A track step's settling at a fixed gain of 4 hid a miss
+- Symptom: with the settling ramp of TRACK_STEP starting at g = 4, a step whose worth was 15 units off held the phase error above 20 ps with the lock flag set for 176 cycles and went into slew recovery, which stores no worth (logic bench case `track_step_learnt`, a design run).
+- Cause: at 1/16 unit a cycle the integral needs 96 cycles to travel the 6 units that mark a miss.
+- Fix: TRACK_STEP starts from acquire's first gain, as the review asked; the same miss now clears the flag within 16 cycles and the settled change is learnt (34.88 units against a true 34.92).

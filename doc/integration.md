@@ -63,7 +63,7 @@ and control wires to these.
 | rst_n | input | 1 | asynchronous | active-low reset, asserted at once and released through a two-flop synchroniser in each domain |
 | early | input | 1 | ref_clk, falling edge | sampler sign from coctick |
 | psel, penable, pwrite | input | 1 each | ref_clk | APB-lite control |
-| paddr | input | 8 | ref_clk | byte address, word-aligned, 0x00 to 0x4C in use |
+| paddr | input | 8 | ref_clk | byte address, word-aligned, 0x00 to 0x70 in use |
 | pwdata | input | 32 | ref_clk | write data, always taken as a whole word |
 | prdata | output | 32 | ref_clk | read data while psel is high in a read of a known address, zero otherwise |
 | pready | output | 1 | constant | tied high, no wait states |
@@ -108,13 +108,18 @@ this guide).
 | 0x28 | INTEG | read | [16:0] integral in 7.10 units | 0x00008000 |
 | 0x2C | LOCK_CYCLES | read | [23:0] reference cycles from the last start or automatic restart to the lock flag | 0x00000000 |
 | 0x30 | DIV_COUNT | read | [9:0] divider edges in the last 256-cycle window (256 in lock) | 0x00000000 |
-| 0x34 | GROUP_ENTRY | read, write | [5:0], [13:8], [21:16] capacitor code entered in group 1, 2, 3 when stepping slower from code 63 of group 0, 1, 2 (10, 10, 7) | 0x00070A0A |
-| 0x38 | BAND_LSB | read, write | [6:0] worth of one band step in integral units, used by the acquire band step (35) | 0x00000023 |
-| 0x3C | GROUP_ENTRY_FAST | read, write | [5:0], [13:8], [21:16] capacitor code entered in group 0, 1, 2 when stepping faster from code 0 of group 1, 2, 3 (48, 49, 52) | 0x00343130 |
+| 0x34 | GROUP_ENTRY | read, write | [5:0], [13:8], [21:16] capacitor code entered in group 1, 2, 3 when stepping slower from code 63 of group 0, 1, 2 (11, 10, 8) | 0x00080A0B |
+| 0x38 | BAND_LSB | read, write | [6:0] worth of one band step inside a group in integral units (35) | 0x00000023 |
+| 0x3C | GROUP_ENTRY_FAST | read, write | [5:0], [13:8], [21:16] capacitor code entered in group 0, 1, 2 when stepping faster from code 0 of group 1, 2, 3 (49, 49, 53) | 0x00353131 |
 | 0x40 | ACQUIRE | read, write | [3:0] first acquire gain (1). [15:8] dwell, cycles a gain is held (16) | 0x00001001 |
 | 0x44 | GAIN_TRIM | read, write | [0] enable (1). [11:4] TARGET in 1/256 (69). [17:12] DEAD in 1/256 (5). [23:20] WINDOW, 2^WINDOW pairs (13). [31:24] QUIET in counts (8). Refused if WINDOW is below 10, TARGET below DEAD or TARGET + DEAD above 255 | 0x08D05451 |
 | 0x48 | GAIN_TRIM_STATUS | read | [0] running, [1] settled, [2] at_end, [3] quiet, each of the last window. [12:8] start-up code the trim started from. [31:14] the last window's sum S, signed | 0x00001000 |
 | 0x4C | GAIN_TRIM_CYCLES | read | [23:0] reference cycles from the lock flag to the first settled window, 0 until then | 0x00000000 |
+| 0x50 | GROUP_WORTH | read, write | [6:0], [14:8], [22:16] worth in integral units of the slower crossing from group 0, 1, 2 (52, 32, 47) | 0x002F2034 |
+| 0x54 | GROUP_WORTH_FAST | read, write | [6:0], [14:8], [22:16] worth of the faster crossing into group 0, 1, 2 (28, 47, 23) | 0x00172F1C |
+| 0x58 | TRACK_STEPS | read | [7:0] band steps in track and slew recovery since the start, saturating. [26:16] last learnt worth in 1/16 units | 0x00000000 |
+| 0x5C, 0x60, 0x64 | MATCH_SLOW_0, _1, _2 | read, write | [5:0], [13:8], [21:16] for code 63, 62, 61 of group 0, 1, 2, the next slower group's matching code, 0 for none | 0x00070909, 0x00060809, 0x00050808 |
+| 0x68, 0x6C, 0x70 | MATCH_FAST_0, _1, _2 | read, write | [5:0], [13:8], [21:16] for code 0, 1, 2 of group 1, 2, 3, the next faster group's matching code, 0 for none | 0x00360032, 0x00373433, 0x00393535 |
 
 NDIV and KI judge the whole written word, so a word whose low bits fall in range is still refused.
 The KI bounds are the parameters `KI_LEAST` and `KI_MOST` of `coctick_ctrl`, both 10. Each field and
@@ -124,7 +129,8 @@ reset value agrees with the register table in the coctick overview, section Cont
 
 1. Power the supply with the reference running, hold rst_n low, then release it. The logic waits in
    IDLE with the divider held.
-2. Write NDIV, then your corner's GROUP_ENTRY, GROUP_ENTRY_FAST and BAND_LSB (table below).
+2. Write NDIV, then your corner's GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST,
+   BAND_LSB and MATCH registers (tables below).
 3. Write CTRL = 0x3 (run and start), or 0x7 to add auto-relock. The start clears lol, band_fail and
    trim_fail, loads m and runs SEARCH, CHECK, TRIM, LOAD, ACQUIRE and TRACK.
 4. Wait for STATUS lock (bit 4), and only then switch your core onto `clk_out`. band_fail (bit 6)
@@ -135,19 +141,28 @@ reset value agrees with the register table in the coctick overview, section Cont
    the plant on each corner's fitted tables, CI run) lock held and lol stayed clear through every
    step of a trim from code 31.
 
-The reset values of the three entry registers are the typical corner's. The model bench wrote each
-corner's fitted values before every cold start below (model bench fits, transistors, CI run). No
-cold start has been run with the typical values at ss or ff.
+The reset values of these registers are the typical corner's. The model bench writes each corner's
+fitted values, from its own fits, before every cold start. The values below come from the committed
+case tables (model bench fits of the CI run of commit cfe6f4f, transistors) through
+`python3 -m coctick.plant entries`:
 
-| corner | GROUP_ENTRY | GROUP_ENTRY_FAST | BAND_LSB |
-|---|---|---|---|
-| tt | 10, 10, 7 (0x00070A0A) | 48, 49, 52 (0x00343130) | 35 |
-| ss | 12, 12, 10 (0x000A0C0C) | 46, 46, 49 (0x00312E2E) | 33 |
-| ff | 8, 7, 4 (0x00040708) | 52, 53, 57 (0x00393534) | 37 |
+| corner | GROUP_ENTRY | GROUP_ENTRY_FAST | GROUP_WORTH | GROUP_WORTH_FAST | BAND_LSB |
+|---|---|---|---|---|---|
+| tt | 11, 10, 8 (0x00080A0B) | 49, 49, 53 (0x00353131) | 52, 32, 47 (0x002F2034) | 28, 47, 23 (0x00172F1C) | 35 |
+| ss | 12, 12, 10 (0x000A0C0C) | 47, 47, 49 (0x00312F2F) | 27, 28, 33 (0x00211C1B) | 23, 19, 45 (0x002D1317) | 33 |
+| ff | 8, 7, 4 (0x00040708) | 52, 53, 58 (0x003A3534) | 33, 35, 32 (0x00202321) | 37, 53, 21 (0x00153525) | 37 |
+
+| corner | MATCH_SLOW_0 | MATCH_SLOW_1 | MATCH_SLOW_2 | MATCH_FAST_0 | MATCH_FAST_1 | MATCH_FAST_2 |
+|---|---|---|---|---|---|---|
+| tt | 0x00070909 | 0x00060809 | 0x00050808 | 0x00360032 | 0x00373433 | 0x00393535 |
+| ss | 0x00090B0B | 0x00080A0A | 0x00070A0A | 0x00003030 | 0x00343131 | 0x00350033 |
+| ff | 0x00030607 | 0x00000506 | 0x00000506 | 0x003B3735 | 0x00003837 | 0x00003938 |
 
 The table gives each phase's reference cycles (4 ns each) from the start write to the lock flag.
 They come from the model bench's cold starts, the RTL around the loop model on each corner's
-transistor fits (clean-clone CI run of commit 26f8b11, no noise). Each corner's second cold start is
+transistor fits (clean-clone CI run of commit 26f8b11, no noise), before this change's crossing rule,
+crossing worths and group preference; the cold starts of the CI run of this change are in the
+verification report. Each corner's second cold start is
 shown, the one on the measured pulse responses that sets the specification's lock_time row. The
 first, on pulses made from the held steps, only chooses each N's band and `ptrim`. Start counts the
 IDLE and LOAD cycles, the start write included, and lock flag counts the cycles in TRACK before the
@@ -255,8 +270,9 @@ the coctick overview, section Control logic.
 | 5 | TRIM | holds DN and sets `ptrim` bit by bit from five compares |
 | 1 | LOAD | releases the divider, one cycle (two after a start while m loads) |
 | 6 | ACQUIRE | pen high, integral gain ramps from 2^-ACQUIRE[3:0] to 2^-KI, one band step allowed on a rail |
-| 2 | TRACK | integral gain 2^-KI, lock and loss of lock judged, gain trim runs once locked |
-| 8 | REACQUIRE | slew recovery from TRACK at the acquire gain ramp, with no band step |
+| 2 | TRACK | integral gain 2^-KI, lock and loss of lock judged, gain trim runs once locked; a band step at code 4 or 60 |
+| 9 | TRACK_STEP | after a track band step, acquire's gain ramp until the integral settles; the lock flag stays set unless the step misses its worth by more than 6 units |
+| 8 | REACQUIRE | slew recovery from TRACK or TRACK_STEP at the acquire gain ramp, with band steps at code 4 or 60 |
 | 7 | STOP | after band_fail, divider held and pen low |
 
 Beside STATUS, read BAND, PTRIM and INTEG for the codes in use, LOCK_CYCLES for the time to the flag
@@ -271,14 +287,15 @@ signs was 32 or less. The events below then apply.
 
 | event | lock | lol | what follows |
 |---|---|---|---|
-| slew within the integral's reach (net sign count of the last 225 to 256 cycles reaches 160) | cleared | unchanged | REACQUIRE recovers and the flag returns after a fresh window |
+| slew (net sign count of the last 225 to 256 cycles reaches 208) | cleared | unchanged | REACQUIRE recovers, stepping the band if the integral reaches code 4 or 60, and the flag returns after a fresh window |
+| a track band step whose integral travels more than 6 units from the code it was moved to | cleared | unchanged | TRACK_STEP settles, learns the step's worth and the flag returns after a fresh window |
 | integral saturated (code 0 or 64) after lock | cleared | set | under auto-relock, a restart. Without it, see below |
 | a window's divider count off 256 by 2 or more after lock | cleared | set | as for a saturated integral |
 | new NDIV | cleared | unchanged | a restart under auto-relock in run mode, otherwise wait for your start |
-| ACQUIRE with no band step left, or REACQUIRE, on a rail for one dwell | already clear | unchanged | band_fail and STOP, or a restart under auto-relock |
+| ACQUIRE with no band step left, or REACQUIRE with no band that way, on a rail for one dwell | already clear | unchanged | band_fail and STOP, or a restart under auto-relock |
 
-lol stays armed from the flag through a slew recovery, so a slew past the integral's reach still
-ends in lol. It stays set until a start or a write of one to STATUS bit 5. band_fail and trim_fail
+lol stays armed from the flag through a slew recovery, so a slew past every band still ends in
+lol. It stays set until a start or a write of one to STATUS bit 5. band_fail and trim_fail
 stay set until a start you write.
 
 Treat a clear lock flag as a clock you cannot use and switch your core off `clk_out`. With
@@ -323,18 +340,26 @@ process, temperature, supply and passives (verification report, section Crossing
 blocks together draw 1.77, 1.47 and 2.10 mW at 5.0 GHz in lock at tt, ss and ff (loop bench,
 all-transistor unstimulated run, transistors). The logic adds an estimated 0.884 mW at the typical
 library with both clocks at 250 MHz and the tool's default switching activity (flow bench, routed
-logic, given in the coctick datasheet). No bench applies
-supply noise, a supply step or a ramp, and the jitter estimate holds device noise only.
+logic, given in the coctick datasheet). The drift cases below ramp the supply and temperature in the
+loop model and the logic bench; no transistor bench applies supply noise, and the jitter estimate
+holds device noise only.
 
-**The loop does not yet track a slow supply or temperature drift across the integral's reach.** A
-drift of about 1 % of the ring frequency is 34 to 65 integral units from ss to ff (1 % of the 200 ps
-period over the integral unit of the model bench's trim band near 5 GHz, 58.1 fs at ss, 42.8 fs at
-tt and 30.6 fs at ff, transistor fits, CI run), against a bank of 64 units. The cold starts above
-left the integral at codes 10.70 to 45.90 (model), so at ff and N = 20 a drift of 10.7 units one way
-reaches a rail. Today such a drift rails the integral, sets lol and, under auto-relock, reruns the
-calibration, and `clk_out` is not usable until the flag returns 3.6 to 4.2 us later. The track-mode
-band step that would absorb the drift is not built (the design review, finding S2). Plan your supply
-and temperature ramps, or your response to lol, with this in mind.
+**Drift tracking.** The transistors move the ring 1.8 to 2.5 % for each 1 % of supply (drift lines
+of the committed case tables, transistors), so a 5 % supply ramp and the whole temperature range
+move the lock code by 540 to 1389 integral units, 20 to 31 band steps. In track the loop steps its
+band at code 4 or 60 and moves the integral by the step's worth on the same edge (README, Control
+logic). What you can rely on:
+
+| drift | what the loop does | run |
+|---|---|---|
+| well under the track gain's 1/1024 unit a cycle (5 % of frequency a millisecond at tt); the cases ramp at a quarter of it | tracks; the lock flag stays set through each band step whose integral settles within 6 units of its worth | model ramp at every corner, logic bench ramps |
+| faster, or a step | slew recovery at acquire's gain with band steps; the lock flag clears for a few hundred cycles, lol stays clear | logic bench `supply_step`: a 1 % supply step cleared the flag for 551 to 641 cycles at tt, ss and ff, with 449 to 635 ps of phase error |
+| past every band | the integral rails and lol sets; restart once the drift is back | logic bench `drift_beyond_bands` |
+
+The first step across a band pair uses BAND_LSB or the crossing's GROUP_WORTH; a band whose own line
+lies far from its group's fit makes that first step miss. In the model at ff two first steps through
+band 151 missed by 8.5 units and cleared the lock flag for 772 cycles in all, with 18.3 ps of phase
+error (model on the committed ff tables, design run). A repeat of a step uses its learnt worth.
 
 ## Timing closure of the logic
 

@@ -631,10 +631,61 @@ on a copy; the table of slips and the cases that catch them is in the README's s
 and their planted slips".
 
 The slew bound is judged every cycle on the running net sign count of the last 225 to 256 cycles;
-a count of 160 clears the lock flag and sends track to REACQUIRE. It sits between what lock and
-slewing give: the largest net sign count over any 256 cycles in lock is 52 without noise and 90 with
-the budgeted noise (116 with twice that), in design runs of the logic around the per-cycle plant in
-the logic bench's set-up, while a frequency error beyond the integral's reach gives 256.
+a count of 208 clears the lock flag and sends track or TRACK_STEP to REACQUIRE. It sits between what
+lock, drift and slewing give: the largest net sign count over any 256 cycles in lock is 52 without
+noise and 90 with the budgeted noise (116 with twice that), a drift ramp across whole integral codes
+reached 163 and 171 with the corner's estimated noise and 188 without it, in design runs of the
+logic around the per-cycle plant in the logic bench's set-up, while a frequency error beyond the
+integral's reach gives 256. The bound was 160 until the drift ramps showed runs of equal signs at
+whole codes (design failures list).
+
+## Drift tracking
+
+The ring's drift lines are transistor runs on the band nearest 5 GHz at integral code 32: the `dco`
+bench prints them at each of its points (`drift_supply_low_units`, `drift_supply_high_units`,
+`drift_temp_range_units`, `drift_unit_fs`), the `model` bench measures its own for its ramp, and
+the committed case tables hold those of `signoff sim` design runs of the design bench
+`drift_tables` at each corner (`coctick.drift_tables`, on each table's trim band):
+
+| corner | band | unit | 5 % supply down, up | -40 C to 105 C |
+|---|---|---|---|---|
+| tt | 98 | 43.30 fs | +523.5, -418.3 units | +410.2 units (188.25 to 206.01 ps, through 199.35 ps at 25 C) |
+| ss | 28 | 58.50 fs | +426.3, -345.1 units | +195.4 units |
+| ff | 179 | 30.91 fs | +631.5, -502.2 units | +757.8 units |
+
+At the dco bench's tt points (design run) the same lines read +602.8, -474.3 and +474.9 units on
+band 107 at -40 C and +450.1, -367.1 and +379.2 units on band 94 at 105 C. A ramp takes the supply
+5 % into the specification's range from the corner's own and the temperature from one end to the
+other, in the direction that adds to the supply's move: 933.7, 540.4 and 1389.3 units at tt, ss and
+ff, at a quarter of the track gain's 1/1024 unit a cycle (3.8, 2.2 and 5.7 million cycles).
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| model, whole ramp, committed tables (`python3 -m coctick.drift_model`, design run) | 24 band steps, no lol, flag never clear, worst 9.22 ps, 191.7 ppm, net 161 | 20 steps, no lol, flag never clear, 11.47 ps, 234.6 ppm, net 132 | 31 steps, no lol, flag clear 772 cycles on two step misses through band 151, 18.28 ps, 297.4 ppm, net 180 |
+| logic bench `drift_ramp`, first 100 units, estimated noise (design run) | 3 steps, no lol, flag never clear, 5.29 ps, 108.6 ppm | 3 steps, 7.90 ps, 121.0 ppm | 3 steps, 3.88 ps, 79.7 ppm |
+| logic bench `drift_ramp_whole` by `make drift`, whole ramp, estimated noise (design run of the work tree, 1467, 849 and 2169 s) | 24 steps, no lol, flag never clear, 6.37 ps, 167.7 ppm, last learnt 35.19 units | 20 steps, no lol, flag never clear, 8.81 ps, 150.0 ppm | 31 steps, no lol, flag never clear, 6.00 ps, 156.5 ppm |
+
+The model runs the logic's track rules as equations (coctick/drift_model.py, its constants read from
+the RTL) over the corner's measured pulse curves and the bands' own measured lines where the tables
+hold them, with no noise; the logic bench runs the RTL around the per-cycle plant, whose bands follow
+their groups' fits. The 16-cycle frequency error passes 100 ppm for a few windows at each band step,
+while acquire's first gain swings the integral by a unit a cycle; the phase error stays within
+20 ps. Band 151 of the ff tables has a measured line 7.6 units off its group's fit, so the first
+steps into and out of it missed by 8.5 units; the learnt worth serves any repeat.
+
+Other drift cases of the logic bench (design run of the work tree):
+
+| case | what it checks | result |
+|---|---|---|
+| `supply_step_tt`, `_ss`, `_ff` | a 1 % supply step during lock | no lol; the flag clear for 605, 551 and 640 cycles, 2, 2 and 4 band steps, within 20 ps after 416, 367 and 452 cycles |
+| `drift_beyond_bands` | a drift that leaves the slowest band | lol after 10491 cycles; a start once the drift returned locked with lol and band_fail clear |
+| `track_step_learnt` | BAND_LSB written 20 against a true worth of 34.92 | the first step missed by 15.75 units and cleared the flag with 12 cycles above 20 ps flagged; learnt 34.88; the repeat step travelled 2.0 units with the flag kept and 4.8 ps |
+| `group_preference_tt`, `_ss`, `_ff` | targets at codes 0, 1, 62 and 63 of groups 1 and 2 | every lock code within 8 to 56; at tt a result at band 128 stayed, for want of a match |
+
+The gating bench (transistors, design runs, `signoff sim` at each corner) ran four compares a corner:
+no false edge and no wrong sign at tt, ss and ff, 1.9, 1.9 and 2.5 ngspice CPU minutes. With the
+PFD's enable latch defeated in a copy (`tests/faults/pfd_enable_unlatched.patch`) it read 6 false
+edges and 2 wrong signs at tt.
 
 ## The logic flow
 
