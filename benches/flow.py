@@ -84,7 +84,9 @@ def main():
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    cores = int(os.environ.get("COCTICK_FLOW_CORES", "4"))
+    # Take two threads: at four, beside the loop benches, CI's ngspice decks took about 15 CPU minutes more
+    # (CI runs of commits 26f8b11 and 58806d5), and with the drift cases the total passed 300 minutes
+    cores = int(os.environ.get("COCTICK_FLOW_CORES", "2"))
     for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
             raise flow.FlowError(f"{tool} is not on PATH")

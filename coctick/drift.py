@@ -17,9 +17,9 @@ SUPPLY_STEP = 0.05
 # 100, yet runs of signs at tt reached the slew limit of 160 (logic bench, fitted tt tables); at 0.25 of it they
 # did not, with or without the budgeted noise.
 RAMP_RATE = 0.25 / 1024
-# Drift of the ramp that the logic bench runs in CI, in integral units: at least two track band steps from any
-# lock code in 8 to 56
-PART_UNITS = 100.0
+# Drift of the ramp that the logic bench runs in CI, in integral units: at least one track band step from any
+# lock code in 8 to 56 (52 units at most to code 4 or 60), and a second from most
+PART_UNITS = 60.0
 # Cycles held at each end of the ramp
 HOLD_CYCLES = 1000
 

@@ -266,7 +266,7 @@ Their status comes from the runs of this project named in each row.
        tt, ss and ff with no loss of lock, worst phase error 9.2, 11.5 and 18.3 ps; at ff two
        first steps through band 151, whose measured line lies 7.6 units off its group's fit,
        missed by 8.5 units and cleared the lock flag for 772 cycles in all. Logic bench: the
-       first 100 units of each corner's ramp in CI (``drift_ramp``); the whole ramp by
+       first 60 units of each corner's ramp in CI (``drift_ramp``); the whole ramp by
        ``make drift`` (a design run of the work tree: 24, 20 and 31 band steps, no loss of lock,
        the flag never clear, worst 6.4, 8.8 and 6.0 ps); a 1 % supply step (``supply_step``), a
        drift past every band (``drift_beyond_bands``) and a learnt worth

@@ -38,8 +38,9 @@ GROUPS = {
     "drift": ("product", ["drift_ramp"]),
 }
 
-# Three lanes side by side, one simulator process each at a time; the drift ramps take the longest
-LANES = [["starts", "trim_rules", "drift_rules"], ["runs", "gains", "trim_settles"], ["drift"]]
+# Two lanes of about equal run time side by side, one simulator process each at a time; a third lane for the
+# drift ramps loaded CI's cores beside the ngspice benches
+LANES = [["starts", "trim_rules", "drift_rules", "trim_settles"], ["runs", "gains", "drift"]]
 
 # Whole drift ramps, outside CI (make drift): one process a corner
 WHOLE_DRIFT_CORNERS = ["tt", "ss", "ff"]

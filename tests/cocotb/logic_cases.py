@@ -1460,7 +1460,7 @@ def drifting(corner):
 
 
 # Supply and temperature ramp during lock
-# CI runs the ramp's first 100 units; make drift runs the whole of it, 2 to 6 million cycles a corner.
+# CI runs the ramp's first 60 units; make drift runs the whole of it, 2 to 6 million cycles a corner.
 async def ramp_case(dut, corner, whole):
     began = time.monotonic()
     table, drift = drifting(corner)

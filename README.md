@@ -310,7 +310,7 @@ a load of 3 to 4, a design run); `make dco` runs the DCO bench at tt, `make logi
 bench and `make flow` the logic's flow (about 10 minutes on 4 threads). `make datasheet` regenerates
 the datasheet's tables from the last sign-off run. `make drift` runs the logic bench's whole supply
 and temperature ramp at every corner's fitted tables, 2.2 to 5.7 million reference cycles a corner in
-one process each; CI runs the first 100 integral units of each ramp.
+one process each; CI runs the first 60 integral units of each ramp.
 
 The test command, which CI calls, runs the measurement and model tests (pytest), the logic tests in
 Icarus and the logic co-simulated in ngspice, three suites side by side:

@@ -662,7 +662,7 @@ ff, at a quarter of the track gain's 1/1024 unit a cycle (3.8, 2.2 and 5.7 milli
 | run | tt | ss | ff |
 |---|---|---|---|
 | model, whole ramp, committed tables (`python3 -m coctick.drift_model`, design run) | 24 band steps, no lol, flag never clear, worst 9.22 ps, 191.7 ppm, net 161 | 20 steps, no lol, flag never clear, 11.47 ps, 234.6 ppm, net 132 | 31 steps, no lol, flag clear 772 cycles on two step misses through band 151, 18.28 ps, 297.4 ppm, net 180 |
-| logic bench `drift_ramp`, first 100 units, estimated noise (design run) | 3 steps, no lol, flag never clear, 5.29 ps, 108.6 ppm | 3 steps, 7.90 ps, 121.0 ppm | 3 steps, 3.88 ps, 79.7 ppm |
+| logic bench `drift_ramp`, first 60 units, estimated noise (design run) | 2 steps, no lol, flag never clear, 5.24 ps, 108.6 ppm | 2 steps, 7.90 ps, 121.0 ppm | 2 steps, 3.88 ps, 79.7 ppm |
 | logic bench `drift_ramp_whole` by `make drift`, whole ramp, estimated noise (design run of the work tree, 1467, 849 and 2169 s) | 24 steps, no lol, flag never clear, 6.37 ps, 167.7 ppm, last learnt 35.19 units | 20 steps, no lol, flag never clear, 8.81 ps, 150.0 ppm | 31 steps, no lol, flag never clear, 6.00 ps, 156.5 ppm |
 
 The model runs the logic's track rules as equations (coctick/drift_model.py, its constants read from
