@@ -265,7 +265,10 @@ Their status comes from the runs of this project named in each row.
        ``python3 -m coctick.drift_model`` on the committed tables): 24, 20 and 31 band steps at
        tt, ss and ff with no loss of lock, worst phase error 9.2, 11.5 and 18.3 ps; at ff two
        first steps through band 151, whose measured line lies 7.6 units off its group's fit,
-       missed by 8.5 units and cleared the lock flag for 772 cycles in all. Logic bench: the
+       missed by 8.5 units and cleared the lock flag for 772 cycles in all; the model bench of the
+       clean-clone CI run of commit 2d82d1b, on its own fits and drift lines, gave the same steps
+       and 10.1, 11.5 and 18.3 ps (rows ``drift_model_steps``, ``drift_model_lol`` and
+       ``drift_model_error`` met). Logic bench: the
        first 60 units of each corner's ramp in CI (``drift_ramp``); the whole ramp by
        ``make drift`` (a design run of the work tree: 24, 20 and 31 band steps, no loss of lock,
        the flag never clear, worst 6.4, 8.8 and 6.0 ps); a 1 % supply step (``supply_step``), a
@@ -450,7 +453,9 @@ status comes from the runs named in each row.
        cut the Gray count's max delay too, so each crossing is excepted by name. CI run of
        commit 58806d5: worst setup slack 47.5 ps at the slow library (the ``div_en`` decode at
        the 920 ps div_clk), worst hold slack 18.4 ps at the fast library, no DRC marker or
-       antenna violation (routed logic).
+       antenna violation (routed logic). CI run of commit 2d82d1b, with the drift tracking
+       logic: 24.9 ps (``early`` to the gain trim's code in half a ref_clk cycle) and 19.9 ps,
+       no DRC marker or antenna violation.
    * - R34
      - The lock flag stayed set over a slewing loop for 235 to 299 cycles with the error above
        20 ps, and the entry registers reset 12 to 27 codes from every fitted corner.

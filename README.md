@@ -232,7 +232,8 @@ closure of the logic. The flow's `make lvs` fails as installed, so no LVS of the
 
 ## Results
 
-Every row of the specification, from the clean-clone CI run of commit 58806d5 (SIGNOFF OPEN). Each
+Every row of the specification, from the clean-clone CI run of commit 2d82d1b (SIGNOFF OPEN); every row
+it shares with the run of commit 58806d5 has the same value but the two flow slacks. Each
 cell holds the corner's worst value; the DCO rows run at both temperature ends and name the worse.
 Sources: **transistors** is the schematic netlist of every block in the run, nothing extracted from
 a layout; **model** is the loop model on that corner's transistor fits; **mixed** is the settling
@@ -262,11 +263,11 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | model_phase_step | `loop.phase_step_err_pct` | at most 20 % | 1.84 | 2.41 | 4.57 | all-transistor phase and unstimulated runs | model against transistors |
 | model_int_step | `loop.int_step_err_pct` | at most 20 % | 15.1 | 36.4, not met | 1.31 | all-transistor integral and unstimulated runs | model against transistors |
 | static_phase | `spe.offset_3sigma_ps` | at most 6 ps | 4.87 | | | spe bench, 32 seeds | transistors |
-| logic_bench | `logic.failures` | 0 cases | 0 of 80 | | | logic bench | RTL around the plant on nominal and fitted tables |
+| logic_bench | `logic.failures` | 0 cases | 0 of 91 (one listed miss not counted) | | | logic bench | RTL around the plant on nominal and fitted tables |
 | logic_reset | `logic.reset_unknowns` | 0 bits | 0 | | | logic bench | RTL |
 | flow_violations | `flow.violations` | 0 markers | 0 | | | flow bench | routed logic |
-| flow_setup | `flow.setup_slack_ns` | at least 0 ns | 0.0475 (slow library) | | | flow bench | routed logic |
-| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0184 (fast library) | | | flow bench | routed logic |
+| flow_setup | `flow.setup_slack_ns` | at least 0 ns | 0.0249 (slow library) | | | flow bench | routed logic |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0199 (fast library) | | | flow bench | routed logic |
 | range_high_wire2x (stretch) | `dco.fmax_ghz` | at least 6.0 GHz | | 6.69 (wires doubled) | | dco bench | transistors |
 | range_low_wire2x (stretch) | `dco.fmin_ghz` | at most 4.0 GHz | | 1.16 (wires doubled) | | dco bench | transistors |
 | band_overlap_wire2x (stretch) | `dco.overlap_min_pct` | at least 20 % | | 18.9 (wires doubled), not met | | dco bench | transistors |
@@ -278,6 +279,11 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | trim_starts_bandwidth (own) | `model.trim_starts_bw_mhz` | 6 to 14 MHz | 6.68 | 6.44 | 13.6 | model bench | model, after the gain trim from every start |
 | trim_starts_peaking (own) | `model.trim_starts_peaking_db` | at most 2 dB | 0.262 | 0.248 | 0.153 | model bench | model, after the gain trim from every start |
 | ptrim_step (own) | `dco.ptrim_step_phase_ps` | at most 0.1 ps | 0.0045 (105 C) | 0.0061 (105 C) | 0.0052 (105 C) | dco bench | transistors |
+| gating_false_edges (own) | `gating.gating_false_edges` | at most 0 edges | 0 | 0 | 0 | gating bench, four compares | transistors |
+| gating_wrong_signs (own) | `gating.gating_wrong_signs` | at most 0 compares | 0 | 0 | 0 | gating bench, four compares | transistors |
+| drift_model_steps (own) | `model.drift_band_steps` | at least 1 step | 24 | 20 | 31 | model bench, supply and temperature ramp | model on transistor drift lines |
+| drift_model_lol (own) | `model.drift_lol_cycles` | at most 0 cycles | 0 | 0 | 0 | model bench, supply and temperature ramp | model on transistor drift lines |
+| drift_model_error (own) | `model.drift_worst_error_ps` | at most 20 ps | 10.1 | 11.5 | 18.3 | model bench, supply and temperature ramp | model on transistor drift lines |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, passives 1.2 times) and ff (0.735 V, -40 C,
 passives 0.8 times); the DCO rows also run each process at -40 C and 105 C. Rows marked (own) are the
@@ -327,13 +333,14 @@ another count.
 every bench at the corners of the specification and holds each figure to its limit. Only a run that
 ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item listed in
 `signoff/pending`. CI runs set-up, the synthesis check, the tests and the sign-off, then prints
-`signoff/pending`. The clean-clone CI run of commit 58806d5 (empty HOME, 8 cores) ended SIGNOFF OPEN in
-2708 s (45.1 minutes) with 266.1 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
-minutes; the flow bench ran its 4 threads for 15 minutes beside the other benches. Every row it
-shares with the CI run of commit 26f8b11 (2425 s, 252.3 CPU minutes) has the same value.
+`signoff/pending`. The clean-clone CI run of commit 2d82d1b (empty HOME, 8 cores) ended SIGNOFF OPEN in
+2689 s (44.8 minutes) with 262.2 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
+minutes; the flow bench ran its 2 threads for 21 minutes beside the other benches. The run of commit
+0edfac9 before it, with the flow on 4 threads and a third logic bench lane for the drift ramps, took
+302.7 CPU minutes (design failures list).
 
-`signoff run signoff/coctick.toml --release` ran once, on the same clean clone after its CI run, in
-3410 s. It ended SIGNOFF FAIL, as it must while `signoff/pending` holds anything: the bandwidth and
+`signoff run signoff/coctick.toml --release` ran once, on the clean clone of commit 58806d5 after its
+CI run, in 3410 s; it has not run on the drift tracking change. It ended SIGNOFF FAIL, as it must while `signoff/pending` holds anything: the bandwidth and
 model_int_step rows miss as listed, every other binding row was met, and each of its 105 values
 equals the CI run's. Of the
 four planted faults, `lol_reset`, `pfd_div_buffer` and `flow_one_corner` were caught. signoff

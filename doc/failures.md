@@ -376,3 +376,8 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: with the settling ramp of TRACK_STEP starting at g = 4, a step whose worth was 15 units off held the phase error above 20 ps with the lock flag set for 176 cycles and went into slew recovery, which stores no worth (logic bench case `track_step_learnt`, a design run).
 - Cause: at 1/16 unit a cycle the integral needs 96 cycles to travel the 6 units that mark a miss.
 - Fix: TRACK_STEP starts from acquire's first gain, as the review asked; the same miss now clears the flag within 16 cycles and the settled change is learnt (34.88 units against a true 34.92).
+
+## CI's ngspice CPU time passed 300 minutes again with the drift cases
+- Symptom: the clean-clone CI run of commit 0edfac9 ended SIGNOFF OPEN in 3075 s but took 302.7 ngspice CPU minutes (dco 86.8, model 43.9, loop 150.7, spe 12.0, gating 9.3), over the 300 CI may use.
+- Cause: the drift lines added about 6.4 minutes of decks (dco and model benches) and the gating bench 9.3, and the loop bench's unchanged decks took 16.8 minutes more than in the run of commit 58806d5 beside the flow's four threads and the logic bench's third lane of drift ramps.
+- Fix: the flow runs on two threads and the logic bench's drift ramps run their first 60 units in one of two lanes; `make drift` runs the whole ramps outside CI.

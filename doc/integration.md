@@ -161,8 +161,8 @@ case tables (model bench fits of the CI run of commit cfe6f4f, transistors) thro
 The table gives each phase's reference cycles (4 ns each) from the start write to the lock flag.
 They come from the model bench's cold starts, the RTL around the loop model on each corner's
 transistor fits (clean-clone CI run of commit 26f8b11, no noise), before this change's crossing rule,
-crossing worths and group preference; the cold starts of the CI run of this change are in the
-verification report. Each corner's second cold start is
+crossing worths and group preference; the clean-clone CI run of commit 2d82d1b, with them, gave the
+same cycles and lock times at every corner and N. Each corner's second cold start is
 shown, the one on the measured pulse responses that sets the specification's lock_time row. The
 first, on pulses made from the held steps, only chooses each N's band and `ptrim`. Start counts the
 IDLE and LOAD cycles, the start write included, and lock flag counts the cycles in TRACK before the
@@ -338,7 +338,7 @@ plant, a design run).
 process at both temperature ends. Each block's own bench ran once at four further crossings of
 process, temperature, supply and passives (verification report, section Crossings). The transistor
 blocks together draw 1.77, 1.47 and 2.10 mW at 5.0 GHz in lock at tt, ss and ff (loop bench,
-all-transistor unstimulated run, transistors). The logic adds an estimated 0.884 mW at the typical
+all-transistor unstimulated run, transistors). The logic adds an estimated 1.78 mW at the typical
 library with both clocks at 250 MHz and the tool's default switching activity (flow bench, routed
 logic, given in the coctick datasheet). The drift cases below ramp the supply and temperature in the
 loop model and the logic bench; no transistor bench applies supply noise, and the jitter estimate

@@ -10,7 +10,10 @@ transistors, ended SIGNOFF OPEN in 2425 s with 252.3 ngspice CPU minutes; it gav
 every row that change leaves alone, and the figures it changed name it. The clean-clone CI run of
 commit 58806d5, which adds the logic's flow bench, ended SIGNOFF OPEN in 2708 s with 266.1 ngspice
 CPU minutes and gave the same value as the run of 26f8b11 for every row but the three new flow
-rows.
+rows. The clean-clone CI run of commit 2d82d1b, which adds drift tracking and the gating bench,
+ended SIGNOFF OPEN in 2689 s with 262.2 ngspice CPU minutes; it gave the same value as the run of
+58806d5 for every row but the two flow slacks, and met the five new rows (gating and the model's
+drift case).
 
 A design run is a run made outside CI while designing; each one is named where it is quoted. Every
 figure names its source: **transistors** (the schematic netlist of every block in the run; nothing
@@ -21,11 +24,12 @@ and dividers fitted at the corner, transistor refbuf, pfd and bbpd, the logic co
 
 | bench | points | what it runs | rows it feeds |
 |---|---|---|---|
-| `dco` | tt, ss and ff at -40 C and 105 C; ss with wires doubled | scan, band table, pulse sweep with the ptrim step, dividers (transistors) | range_low, range_high, band_overlap, int_unit, div_fastest, ptrim_step, the three wire2x rows |
-| `model` | tt, ss, ff | block fits, the per-cycle and z-domain loop with the background gain trim, the logic's cold start, the noise sources | bandwidth, peaking, jitter, jitter_stretch, lock_time, ki_register, trim_starts_bandwidth, trim_starts_peaking |
+| `dco` | tt, ss and ff at -40 C and 105 C; ss with wires doubled | scan, band table, pulse sweep with the ptrim step, dividers, drift lines (transistors) | range_low, range_high, band_overlap, int_unit, div_fastest, ptrim_step, the three wire2x rows |
+| `model` | tt, ss, ff | block fits, the per-cycle and z-domain loop with the background gain trim, the logic's cold start, the noise sources, the ring's drift lines and the drift ramp | bandwidth, peaking, jitter, jitter_stretch, lock_time, ki_register, trim_starts_bandwidth, trim_starts_peaking, drift_model_steps, drift_model_lol, drift_model_error |
 | `loop` | tt, ss, ff | the same fits, the settling run, the all-transistor pre-run and three hold runs | lock_phase, lock_freq and their typical rows, tr_count, tr_sign, ref_spur, power, model_phase_step, model_int_step, tr_judged, hold_drift, phase_step_can_fail, int_step_can_fail |
 | `spe` | tt | the reference path, PFD, sampler and whole divider edge path under threshold mismatch, 32 named seeds | static_phase |
-| `logic` | no corner | 80 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
+| `logic` | no corner | 91 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
+| `gating` | tt, ss, ff | four transistor compares of width 2, the ring 4 % fast and slow | gating_false_edges, gating_wrong_signs |
 | `flow` | no corner | the logic through the kit's stock OpenROAD flow on asap7, then each library corner timed on its own | flow_violations, flow_setup, flow_hold |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, every R and C 1.2 times) and ff (0.735 V,
@@ -589,13 +593,15 @@ the integral code.
 
 ## The logic bench
 
-The logic bench runs 80 cases of `coctick_ctrl` in Icarus around the per-cycle plant, and the reset
+The logic bench runs 91 cases of `coctick_ctrl` in Icarus around the per-cycle plant, and the reset
 test, which counts output bits unknown after reset. The cases of the gain trim run on every corner's
 fitted tables (the model bench's tt tables of the CI run of commit cfe6f4f and its ss and ff tables
-of `signoff sim` runs on commit c6913be, in `tests/cases`) with that corner's estimated noise mix;
-every other case runs on the nominal tables. The cases of the track gain run in a build of the logic
-that accepts every gain; every other case runs the product build. Every case passes in the CI run
-(RTL around the plant; the gain trim's rows from the CI run of commit 26f8b11):
+of `signoff sim` runs on commit c6913be, in `tests/cases`) with that corner's estimated noise mix,
+and so do the drift cases (section Drift tracking); every other case runs on the nominal tables. The
+cases of the track gain run in a build of the logic that accepts every gain; every other case runs
+the product build. Every case passes in the CI run of commit 2d82d1b but `gain_trim_end_ss_top`, a
+listed miss that the bench does not count (`signoff/pending`), and the rows below that this change
+moved quote that run (RTL around the plant; the gain trim's rows from the CI run of commit 26f8b11):
 
 | cases | what they check | CI run |
 |---|---|---|
@@ -606,23 +612,23 @@ that accepts every gain; every other case runs the product build. Every case pas
 | `band0_slow_side` | a target at code 60 of band 0 (code 27.00 of band 1): a search that ends at band 0 checks its slow side first | check from band 0, trim on band 1, locked in 2.36 us at code 26.98 |
 | `trim_gain_0.10`, `trim_gain_0.45` | untrimmed K_dn of 0.10 and 0.45 against 0.21 | trimmed K_dn 0.197 and 0.190 |
 | `acquire_step_worth_slower`, `acquire_step_worth_faster` | an acquire band step inside a group moves the integral by BAND_LSB (28 here), down on a step to a slower band and up on a step to a faster one | band 93 to 94, integral 62 to 34; band 93 to 92, integral 2.75 to 30.75 |
-| `group_end_step_slower_01`, `_12`, `_23`, `group_end_step_faster_01`, `_12`, `_23` | an acquire band step across each group end, both ways, lands on the GROUP_ENTRY or GROUP_ENTRY_FAST code | slower: bands 63 to 86, 127 to 150, 191 to 214, integral 62 to 29; faster: bands 64 to 31, 128 to 95, 192 to 159, integral 2.75 to 35.75 |
+| `group_end_step_slower_01`, `_12`, `_23`, `group_end_step_faster_01`, `_12`, `_23` | an acquire band step across each group end, both ways, lands on the GROUP_ENTRY or GROUP_ENTRY_FAST code and moves the integral by that crossing's GROUP_WORTH or GROUP_WORTH_FAST field | slower: bands 63 to 86, 127 to 150, 191 to 214, integral 62 to 32 (worth 30); faster: bands 64 to 31, 128 to 95, 192 to 159, integral 2.75 to 49.75 (worth 47) |
 | `acquire_rail_gives_up_entry_off`, `_entry_off_relock`, `_no_band` | a target 3 units past the fast rail: acquire takes its one band step, then gives up on the rail after one dwell (24 cycles), once with auto-relock; a rail with no band step at all | band 64 to 32, band_fail and stop after 259 cycles, 24 of them on the rail; under auto-relock locked 1011 cycles after the restart; with no band step, stop after 126 cycles, 24 on the rail |
-| `entry_resets` | the reset values of GROUP_ENTRY, GROUP_ENTRY_FAST, BAND_LSB and ACQUIRE | 0x70A0A, 0x343130, 0x23 and 0x1001 |
+| `entry_resets` | the reset values of the entry, worth, BAND_LSB, MATCH and ACQUIRE registers | GROUP_ENTRY 0x80A0B, GROUP_ENTRY_FAST 0x353131, GROUP_WORTH 0x2F2034, GROUP_WORTH_FAST 0x172F1C, BAND_LSB 0x23, MATCH_SLOW_0 to _2 0x70909, 0x60809, 0x50808, MATCH_FAST_0 to _2 0x360032, 0x373433, 0x393535, ACQUIRE 0x1001 |
 | `long_lock_0.0` to `long_lock_0.5`, `long_lock_noise` | lock held over 10000 cycles at lock codes off the unit grid, and 50000 cycles with the budgeted noise | worst error 4.47 ps with noise; no slew recovery |
 | `phase_steps` | reference phase steps in track | settled within 12 cycles |
-| `frequency_step`, `frequency_step_within_reach` | a step of 1.92 % against the integral's reach of 0.96 %, and one of 0.48 % | lol after 223 cycles; recovery after 159 cycles, within 20 ps after 189, the flag low for 433 cycles and set again after 592, the longest flagged run above 20 ps 156 cycles |
-| `frequency_step_flag_0`, `_96`, `_192` | the 1.92 % step 0, 96 and 192 cycles into a lock window: the flag clears on the running sign count, not at a window end | flag cleared after 159, 165 and 163 cycles; longest flagged run above 20 ps 157, 163 and 161 cycles; lol after 223, 229 and 227 |
-| `lol_sticky` | lol stays set over an automatic relock until a write of one to its STATUS bit | lol 224 cycles after a 1.92 % step; relock 947 cycles later with lol kept; kept on a write of zero, cleared on a write of one; lol again 222 cycles after the step back |
+| `frequency_step`, `frequency_step_within_reach` | a step of 1.92 % against the integral's reach of 0.96 %, with the band held by its override so that no band step takes it up, and one of 0.48 % | lol after 270 cycles; recovery after 205 cycles, within 20 ps after 235, the flag low for 433 cycles and set again after 638, the longest flagged run above 20 ps 202 cycles |
+| `frequency_step_flag_0`, `_96`, `_192` | the 1.92 % step 0, 96 and 192 cycles into a lock window, the band held: the flag clears on the running sign count, not at a window end | flag cleared after 206, 212 and 212 cycles; longest flagged run above 20 ps 204, 210 and 210 cycles; lol after 270, 276 and 276 |
+| `lol_sticky` | lol stays set over an automatic relock until a write of one to its STATUS bit | lol 271 cycles after a 1.92 % step with the band held; the band freed once the restart trims, relock 1343 cycles later with lol kept; kept on a write of zero, cleared on a write of one; lol again 269 cycles after the step back |
 | `lock_flag_truth` | the flag against true lock | true lock at 2.25 us (phase alone 2.16 us), flag at 4.81 us, worst error while flagged 3.00 ps |
 | `track_gain_lock_ki3`, `track_gain_lock_ki4` | lock is judged only at a track gain of 4 or more | true lock at 2.28 us in both; at KI 3 no flag in 3000 cycles; at KI 4 the flag is set for 2151 of 3000 cycles from cycle 849; no flagged run above 20 ps |
 | `move_bound` | the lock rule's integral-move bound scales with the track gain (128 steps at KI = 10) | a wide swing of 229 steps sets no flag; a narrow swing of 64 steps is flagged for 1287 cycles |
 | `ratio_write_*` (9 cases) | a new NDIV written in IDLE, SEARCH, CHECK, TRIM, ACQUIRE, TRACK, TRACK under auto-relock, hold and STOP, and an M outside 8 to 12 | every refused M answered with pslverr; `m` changes once, under div_rst; the lock flag clear 0 cycles after the write; a restart only under auto-relock |
-| `hold`, `hold_step` | hold freezes the integral; a 0.48 % step taken in hold, then run | `hold` passed; in `hold_step` the flag cleared after 160 cycles in hold, acquire's gain came 1 cycle after run and the flag again after 434 cycles, with no flagged run above 20 ps after run |
+| `hold`, `hold_step` | hold freezes the integral; a 0.48 % step taken in hold, then run | `hold` passed; in `hold_step` the flag cleared after 206 cycles in hold, acquire's gain came 1 cycle after run and the flag again after 434 cycles, with no flagged run above 20 ps after run |
 | `reset_mid_search`, `bypass_track` | a reset in search; a bypass start with a 5-unit preset error | passed; locked in 0.16 us |
 | `gain_trim_converges_tt`, `_ss`, `_ff` | the gain trim at the reset target, from the start-up code and from three codes either side of where it settles: both ends within one step, or within 15 % of gain | tt 11 to 11, from 8 to 11 and from 14 to 11; ss 8 to 14, from 11 to 14 and from 17 to 16; ff 13 to 6, from 3 to 7 and from 9 to 6; every step a whole number of windows after the lock flag |
 | `gain_trim_keeps_lock_tt`, `_ss`, `_ff` | a trim from code 31 keeps lock and lol clear through every step, and no step changes `ptrim` on a rising reference edge in track | 20, 12 and 22 steps, the flag set throughout |
-| `gain_trim_end_tt_top`, `_ss_top`, `_ff_top`, `_ff_bottom` | a target past an end of the code range sets at_end and holds the end code | each reached its end code; at_end seen |
+| `gain_trim_end_tt_top`, `_ss_top`, `_ff_top`, `_ff_bottom` | a target past an end of the code range sets at_end and holds the end code | each reached its end code; at_end seen; in the run of commit 2d82d1b the last window at ss read settled at a mean agreement of 15/256, the edge of the dead band (listed miss) |
 | `gain_trim_quiet_tt`, `_ss`, `_ff` | with no noise the windows' halves agree and the trim steps nothing | quiet over four windows at mean agreements of 128, 213 and -51 in 1/256 |
 | `gain_trim_hold`, `gain_trim_restart`, `gain_trim_bypass_override` | hold freezes the window and the code; a start reloads the start-up code and clears the trim; calibration bypass with the ptrim override keeps it off | window frozen at 342 pairs and decided 683 cycles after run as the frozen count says; `ptrim` back to the start-up code on the start edge; `ptrim` kept over 4096 cycles with the override |
 
@@ -662,7 +668,8 @@ ff, at a quarter of the track gain's 1/1024 unit a cycle (3.8, 2.2 and 5.7 milli
 | run | tt | ss | ff |
 |---|---|---|---|
 | model, whole ramp, committed tables (`python3 -m coctick.drift_model`, design run) | 24 band steps, no lol, flag never clear, worst 9.22 ps, 191.7 ppm, net 161 | 20 steps, no lol, flag never clear, 11.47 ps, 234.6 ppm, net 132 | 31 steps, no lol, flag clear 772 cycles on two step misses through band 151, 18.28 ps, 297.4 ppm, net 180 |
-| logic bench `drift_ramp`, first 60 units, estimated noise (design run) | 2 steps, no lol, flag never clear, 5.24 ps, 108.6 ppm | 2 steps, 7.90 ps, 121.0 ppm | 2 steps, 3.88 ps, 79.7 ppm |
+| model bench, whole ramp, its own fits and drift lines (CI run of commit 2d82d1b) | 24 steps, no lol, flag never clear, 10.07 ps, 196.0 ppm, net 131 | 20 steps, no lol, flag never clear, 11.47 ps, 234.6 ppm, net 132 | 31 steps, no lol, flag clear 772 cycles, 18.28 ps, 297.4 ppm, net 180 |
+| logic bench `drift_ramp`, first 60 units, estimated noise (CI run of commit 2d82d1b) | 2 steps, no lol, flag never clear, 5.24 ps, 108.6 ppm | 2 steps, 7.90 ps, 121.0 ppm | 2 steps, 3.88 ps, 79.7 ppm |
 | logic bench `drift_ramp_whole` by `make drift`, whole ramp, estimated noise (design run of the work tree, 1467, 849 and 2169 s) | 24 steps, no lol, flag never clear, 6.37 ps, 167.7 ppm, last learnt 35.19 units | 20 steps, no lol, flag never clear, 8.81 ps, 150.0 ppm | 31 steps, no lol, flag never clear, 6.00 ps, 156.5 ppm |
 
 The model runs the logic's track rules as equations (coctick/drift_model.py, its constants read from
@@ -705,17 +712,19 @@ other layout check is run on it.
 
 | figure | slow library | fast library |
 |---|---|---|
-| worst setup slack | 47.5 ps (`div_en` decode, div_clk) | 386.0 ps |
-| worst hold slack | 63.5 ps | 18.4 ps |
+| worst setup slack | 24.9 ps (`early` to the gain trim's code, half a ref_clk cycle) | 387.0 ps |
+| worst hold slack | 63.8 ps | 19.9 ps |
 | DRC markers, antenna violations | 0, 0 | |
-| standard-cell area, utilisation | 803 um^2, 45 % | |
-| power, typical library (estimate) | 0.884 mW | |
+| standard-cell area, utilisation | 1190 um^2, 45 % | |
+| power, typical library (estimate) | 1.78 mW | |
 
-These come from the clean-clone CI run of commit 58806d5 (routed logic), where the flow took 899 s
-on 4 threads beside the other benches; a `signoff sim` run of the flow bench alone on the work
-tree gave the same figures in 600 s and 25 CPU minutes. The worst setup path is the
-combinational `div_en` decode, the divider-edge count plus one compared with the compare width,
-which must settle within one div_clk period less the PFD latch's 60 ps.
+These come from the clean-clone CI run of commit 2d82d1b (routed logic), where the flow took 1271 s
+on 2 threads beside the other benches. The drift tracking logic (the learnt worths, the crossing
+worths, the MATCH registers and the track band step) took the cells from 803 to 1190 um^2 and the
+power estimate from 0.884 to 1.78 mW (CI run of commit 58806d5 before it). Its worst setup path is
+now `early`, timed from the falling ref_clk edge, through the slew detector and the sequencer's
+step decision to the gain trim's code register, within half a ref_clk cycle; the `div_en` decode,
+the worst path before this change at 47.5 ps, now has 87.2 ps, the div_clk path to `div_en`.
 
 The setup figure can fail: timed against a copy of the constraints with div_clk at 700 ps in place
 of 920 ps, the same routed block read -172.5 ps of setup slack at the slow library (one design run
@@ -921,6 +930,13 @@ which adds the flow bench, 2708 s:
 | `loop` | tt, ss, ff | 44.6, 36.1, 53.1 | 38.8, 33.3, 46.8 | 41.4, 32.3, 47.4 |
 | `spe` | tt | 11.6 | 10.4 | 12.1 |
 | all | | 266.1 | 252.3 | 280.0 |
+
+The clean-clone CI run of commit 2d82d1b, which adds the drift lines to the `dco` and `model`
+benches and the `gating` bench, took 2689 s and 262.2 ngspice CPU minutes: `dco` 14.0, 14.2, 13.5,
+13.7, 15.1, 15.2 and 3.3 (wires doubled), `model` 13.2, 11.8, 13.4, `loop` 38.7, 32.3, 47.2, `spe`
+10.0 and `gating` 2.1, 2.0, 2.6 at tt, ss and ff. The flow ran on 2 threads for 1271 s. The run
+before it, of commit 0edfac9, took 302.7 minutes with the flow on 4 threads and a third logic bench
+lane beside the benches (`loop` 49.8, 40.6, 60.3 on the same decks).
 
 In the run of 58806d5 the flow bench ran its 4 threads for 899 s beside the `loop` benches, whose
 unchanged decks took 15 CPU minutes more than in the run of 26f8b11; the flow's own CPU time is not
