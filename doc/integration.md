@@ -237,9 +237,9 @@ bench case `bypass_track` a bypass start with a 5-unit integral preset error was
 100 ppm 0.156 us after the start (RTL around the plant, nominal tables, CI run). Without cal_bypass,
 each override (bit 31) skips its own part of the calibration.
 
-| override | at a start | in ACQUIRE, REACQUIRE and TRACK |
+| override | at a start | in ACQUIRE, REACQUIRE, TRACK and TRACK_STEP |
 |---|---|---|
-| band | skips search and check, trims on the preset band | holds the preset band and removes the acquire band step |
+| band | skips search and check, trims on the preset band | holds the preset band and removes every band step: acquire's, track's and slew recovery's |
 | ptrim | skips the start-up trim | holds the preset code, though the background gain trim still steps it unless cal_bypass is also set |
 | integral | search, check and trim run, then LOAD goes straight to TRACK | holds the integral at the preset, with no slew watch and no gain trim |
 
