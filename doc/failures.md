@@ -381,3 +381,8 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 - Symptom: the clean-clone CI run of commit 0edfac9 ended SIGNOFF OPEN in 3075 s but took 302.7 ngspice CPU minutes (dco 86.8, model 43.9, loop 150.7, spe 12.0, gating 9.3), over the 300 CI may use.
 - Cause: the drift lines added about 6.4 minutes of decks (dco and model benches) and the gating bench 9.3, and the loop bench's unchanged decks took 16.8 minutes more than in the run of commit 58806d5 beside the flow's four threads and the logic bench's third lane of drift ramps.
 - Fix: the flow runs on two threads and the logic bench's drift ramps run their first 60 units in one of two lanes; `make drift` runs the whole ramps outside CI.
+
+## The gating bench timed out in CI waiting for ngspice slots
+- Symptom: the clean-clone CI run of commit 2bf45ed, a change to documents only over the green run of commit 2d82d1b, ended SIGNOFF FAIL in 2926 s: the gating bench at tt had not finished after its 10 minutes, and the two gating rows gave no value there.
+- Cause: its first deck ran in 53 s, then its other three waited for machine-wide ngspice slots held by the loop bench's all-transistor hold runs, about 14 minutes each; in the two runs before, the bench had found slots free.
+- Fix: the bench may take 40 minutes. No CI run has yet followed this change.
