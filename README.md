@@ -83,12 +83,13 @@ end, else BAND_LSB. A step to a slower band moves the integral down. Learnt wort
 
 **Track band step.** A supply or temperature drift carries the lock code: the transistors move the
 ring 1.8 to 2.5 % for each 1 % of supply, so a 5 % supply ramp and the temperature range move it by
-540 to 1389 integral units (dco bench and the committed case tables, transistors). In TRACK, when the
+540 to 1389 integral units (drift lines of the committed case tables, design runs of the design bench
+`drift_tables`, transistors). In TRACK, when the
 integral reaches code 4 or 60 and a band lies that way, the band steps once toward the middle in
 frequency order, the integral moves by the step's worth and TRACK_STEP runs acquire's gain until the
 integral settles. The track gain follows a drift of at most 1/1024 unit a cycle; a faster drift
-slews, and slew recovery steps the band too, so a 1 % supply step costs the lock flag for 550 to 640
-cycles and never sets lol (logic bench `supply_step`). A drift past every band still rails the
+slews, and slew recovery steps the band too, so a 1 % supply step cleared the lock flag for 551 to 640
+cycles and never set lol (logic bench `supply_step`, RTL around the plant, CI run of commit 2d82d1b). A drift past every band still rails the
 integral and sets lol. TRACK_STEPS counts the steps and shows the last learnt worth.
 
 **Group preference.** A search result within three codes of a group end moves to the neighbouring

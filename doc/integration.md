@@ -353,7 +353,7 @@ logic). What you can rely on:
 | drift | what the loop does | run |
 |---|---|---|
 | well under the track gain's 1/1024 unit a cycle (5 % of frequency a millisecond at tt); the cases ramp at a quarter of it | tracks; the lock flag stays set through each band step whose integral settles within 6 units of its worth | model ramp at every corner, logic bench ramps |
-| faster, or a step | slew recovery at acquire's gain with band steps; the lock flag clears for a few hundred cycles, lol stays clear | logic bench `supply_step`: a 1 % supply step cleared the flag for 551 to 641 cycles at tt, ss and ff, with 449 to 635 ps of phase error |
+| faster, or a step | slew recovery at acquire's gain with band steps; the lock flag clears for a few hundred cycles, lol stays clear | logic bench `supply_step` (RTL around the plant, CI run of commit 2d82d1b): a 1 % supply step cleared the flag for 551 to 640 cycles at tt, ss and ff, with 449 to 635 ps of phase error |
 | past every band | the integral rails and lol sets; restart once the drift is back | logic bench `drift_beyond_bands` |
 
 The first step across a band pair uses BAND_LSB or the crossing's GROUP_WORTH; a band whose own line
