@@ -10,7 +10,10 @@ coctick is a hybrid ring PLL that makes the 4.0 to 6.0 GHz core clock of a many-
 - **Integral path, digital.** A sampler takes the sign of the phase error, and logic at the reference
   rate accumulates it into a 64-unit thermometer bank on the ring with one delta-sigma dither unit.
 - **Band.** An 8-bit band code, 64·d + c, picks the drive group d = band[7:6] (0 is the strongest) and
-  the capacitor code c = band[5:0]. A higher band, integral or `ptrim` code always means a slower ring.
+  the capacitor code c = band[5:0]. A higher integral code, or a higher capacitor code within one
+  drive group, means a slower ring. The band code is not monotonic across groups, because code 0 of
+  group d + 1 runs faster than code 63 of group d. A higher `ptrim` code gives a larger step while
+  UP or DN is on.
 
 You get hand-written SPICE blocks for ngspice 45, the SystemVerilog start-up and control logic, a
 Python loop model fitted to the transistor benches at each corner, and the benches and scripts that

@@ -42,11 +42,14 @@ Control inputs are scalar ports (`band7` to `band0`, `therm63` to `therm0`, `ptr
 | div_en | input | 1 | div_clk | gates the PFD's divider input, latched while div_clk is low |
 | m3 to m0 | input | 4 | ref_clk, static under div_rst | divider ratio M (8 to 12) |
 
-A higher band, integral or `ptrim` code always means a slower ring. `clk_out` has no gate of its
-own. The ring runs whenever the supply is up, and the band search drives it across bands far outside
-4.0 to 6.0 GHz (slowest band 1.19 to 3.22 GHz, fastest band 6.83 to 17.35 GHz over the corners and
-temperature ends, `dco` bench, transistors). Keep your core off `clk_out` with your own clock gate
-or glitch-free switch until STATUS shows lock.
+A higher integral code, or a higher capacitor code within one drive group, means a slower ring.
+The band code is not monotonic across groups, because code 0 of group d + 1 runs faster than code
+63 of group d. A higher `ptrim` code gives a larger step while UP or DN is on.
+
+`clk_out` has no gate of its own. The ring runs whenever the supply is up, and the band search
+drives it across bands far outside 4.0 to 6.0 GHz (slowest band 1.19 to 3.22 GHz, fastest band
+6.83 to 17.35 GHz over the corners and temperature ends, `dco` bench, transistors). Keep your core
+off `clk_out` with your own clock gate or glitch-free switch until STATUS shows lock.
 
 The benches load `clk_out` with a 50 fF spine, and `ref_clk` and `div_clk` with the PFD, the sampler
 (ref_clk only), a 1 fF wire and the logic's clock-tree root written as the kit's BUFx4 cell
