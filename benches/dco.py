@@ -1,4 +1,4 @@
-"""DCO bench: band table, integral unit, dividers, pulse sweep and drift"""
+"""DCO bench: band table, integral unit, dividers, pulse sweep, drift and reset-value starts"""
 
 import concurrent.futures
 import math
@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from coctick import dco, fits, ngspice  # noqa: E402
+from coctick import dco, fits, ngspice, reset_start  # noqa: E402
 
 LOW, HIGH = 4.0e9, 6.0e9
 DIVIDER_TOP = 6.0e9
@@ -369,10 +369,12 @@ def step_figures(steps):
 
 
 def pulse_sweep(vdd, folder, band, guess, step):
-    """Held steps, PFD timing, divider delay and the pulse response over the lock phases of N = 16 to 24.
+    """(figures, start parts) of the held steps, PFD timing, divider delay and the pulse response over the lock
+    phases of N = 16 to 24.
 
     The pulses run at the held-step trim on one band, with the divider-side edge swept in fine steps over the
-    span of phases that the lock gives N = 16 to 24, and the curves are read at each N's own lock phase.
+    span of phases that the lock gives N = 16 to 24, and the curves are read at each N's own lock phase. The start
+    parts are what reset_start.bench_tables takes from the sweep.
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         held_job = pool.submit(finer, held_step_run, step, vdd, folder, band, 1 / guess)
@@ -402,11 +404,13 @@ def pulse_sweep(vdd, folder, band, guess, step):
                "kick_sweep_worst_ps": max((entry["pair_advance_worst_s"] for entry in sweep), key=abs) * 1e12}
     figures.update(lock_figures(found["pulses"], lock, s_dn * held_trim / 31))
     figures.update(step_figures(found["steps"]))
+    start = {"band": band, "held": steps, "ptrim": held_trim, "div_delay_s": delay, "lock_delay_s": lock_delay,
+             "pfd_overlap_s": overlap, "pulses": {n: dco.at_phase(found["pulses"], phase) for n, phase in lock.items()}}
     dco.log(f"phase sweep: {len(phases)} phases from {phases[0] % 1.0:.3f}, the lock phases and {PHASE_MARGIN} beyond, "
             f"landed within {figures['landing_error_worst']:.3f} of a period; worst over the lock phases: kick "
             f"{figures['kick_lock_worst_ps']:+.2f} ps, K_up/K_dn {figures['k_ratio_lock_worst']:.3f}, gain spread "
             f"{figures['gain_spread_lock_pct']:.0f} %, K {figures['k_over_held_worst']:.2f} of the held step")
-    return figures
+    return figures, start
 
 
 def drift_run(vdd, folder, band, period, step, temp):
@@ -441,7 +445,8 @@ def drift_run(vdd, folder, band, period, step, temp):
 
 
 def main():
-    """Figures of the DCO rows, of the proportional array's pulse sweep and of the ring's drift (no rows).
+    """Figures of the DCO rows, of the proportional array's pulse sweep, of the ring's drift (no rows) and of the
+    logic's cold starts with its reset values on this point's own ring.
 
     With wire loads scaled (the stretch rows), only the scan and the band table run, unless COCTICK_DCO_FULL is 1.
     """
@@ -509,7 +514,8 @@ def main():
         if stretch:
             overlap = overlap_job.result()
         else:
-            figures.update(pulse_job.result())
+            sweep_figures, start = pulse_job.result()
+            figures.update(sweep_figures)
             overlap = figures["pfd_overlap_ps"] * 1e-12
             errors = fastest_job.result()
             errors.update(top_job.result())
@@ -561,6 +567,10 @@ def main():
         idle_top = 1 / (1 / top_fast + code / dco.UNITS * (1 / top_slow - 1 / top_fast))
     figures["div_top_idle_ghz"] = idle_top / 1e9
     figures["div_errors"] = sum(errors.values())
+
+    # Start the logic from its reset values on this point's own ring
+    tables = reset_start.bench_tables(f"{corner} {vdd:g} V {temp:g} C", found, measured, start)
+    figures.update(reset_start.run(tables, folder / "reset_start"))
     return figures
 
 
@@ -570,6 +580,6 @@ if __name__ == "__main__":
         figures.update(ngspice.usage_figures("ngspice"))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-    except (ngspice.SimulationError, dco.DcoError) as error:
+    except (ngspice.SimulationError, dco.DcoError, reset_start.StartError) as error:
         print(f"dco: failed: {error}", file=sys.stderr)
         sys.exit(1)

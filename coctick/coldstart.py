@@ -77,23 +77,28 @@ def describe_registers(registers):
             f"BAND_LSB {registers['BAND_LSB']}")
 
 
-def run(tables_path, n_values, folder, seed=1, cases=None):
+def run(tables_path, n_values, folder, seed=1, cases=None, fitted=True):
     """Cold start of the RTL around the plant at each N (or each named case) on one corner's tables.
 
-    Every start first writes the corner's fitted group entries and band LSB, computed from these tables. A case
+    With fitted set, every start first writes the corner's fitted group entries, worths, matches and band LSB,
+    computed from these tables; without it every register keeps its reset value. A case
     is a dict with "name", "n" and optionally "seed", "registers" ({name: value} written after the fitted
     entries, e.g. {"PTRIM_PRESET": 0x8000001f}) and "force_beyond" (units past the integral bank's end at which
     the chosen band locks once trim ends, see TrimEndStepPlant); results of cases are keyed by name.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    fitted = fitted_registers(tables_path)
-    print(f"coldstart: fitted entries written before every start: {describe_registers(fitted)}",
-          file=sys.stderr, flush=True)
-    runs = [{"key": str(n), "n": int(n), "seed": seed, "registers": dict(fitted)} for n in n_values]
+    if fitted:
+        written = fitted_registers(tables_path)
+        print(f"coldstart: fitted entries written before every start: {describe_registers(written)}",
+              file=sys.stderr, flush=True)
+    else:
+        written = {}
+        print("coldstart: every register at its reset value", file=sys.stderr, flush=True)
+    runs = [{"key": str(n), "n": int(n), "seed": seed, "registers": dict(written)} for n in n_values]
     for case in cases or []:
         runs.append({"key": case["name"], "n": int(case["n"]), "seed": case.get("seed", seed),
-                     "registers": {**fitted, **case.get("registers", {})}})
+                     "registers": {**written, **case.get("registers", {})}})
         if "force_beyond" in case:
             runs[-1]["force_beyond"] = float(case["force_beyond"])
     for entry in runs:
@@ -146,11 +151,14 @@ def main():
     parser.add_argument("--n", type=int, nargs="+", default=[16, 18, 20, 22, 24])
     parser.add_argument("--folder", required=True)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--reset-values", action="store_true",
+                        help="keep every register at its reset value instead of writing the tables' fitted ones")
     parser.add_argument("--forced", action="store_true",
                         help=f"add the forced acquire band step at N = {FORCED_N}")
     arguments = parser.parse_args()
     cases = [forced_case()] if arguments.forced else None
-    results = run(arguments.tables, arguments.n, arguments.folder, seed=arguments.seed, cases=cases)
+    results = run(arguments.tables, arguments.n, arguments.folder, seed=arguments.seed, cases=cases,
+                  fitted=not arguments.reset_values)
 
     # Print the figures
     for n, result in results.items():

@@ -27,7 +27,7 @@ GROUPS = {
     "starts": ("product", ["bypass_track", "cold_start", "band_fail", "trim_fail", "group_crossing", "trim_gain",
                            "reset_mid_search", "lock_flag_truth", "band_step_sweep", "hold", "entry_resets",
                            "ratio_write", "group_end_step", "acquire_step_worth", "acquire_rail_gives_up",
-                           "band0_slow_side"]),
+                           "band0_slow_side", "reset_start_ss_cold"]),
     "runs": ("product", ["long_lock", "phase_steps", "frequency_step", "frequency_step_within_reach", "lol_sticky",
                          "frequency_step_flag", "hold_step", "move_bound"]),
     "gains": ("gains", ["track_gain_lock"]),

@@ -838,6 +838,33 @@ async def band0_slow_side(dut):
            f"band 1), check from band {searched[:1]}, trim on band {trimmed[:1]}, " + describe(result))
 
 
+# Cold start with every register at its reset value on the slow corner's ring at -40 C
+# The tables are the DCO bench's own at ss, 0.665 V, -40 C, where the offset between drive groups lies far from
+# the typical corner's that the reset MATCH fields hold: at N = 18 the search ends on code 1 of group 1, whose
+# preferred band in group 0 cannot reach the target, so the check must return to the searched band.
+RESET_START_TABLES = "dco_ss_cold_tables.json"
+
+
+@cocotb.test()
+@cocotb.parametrize(n=[16, 18, 20, 22, 24])
+async def reset_start_ss_cold(dut, n):
+    table = CornerTable.load(CASES / RESET_START_TABLES)
+    codes = state_codes()
+    bench = await make_bench(dut, table)
+    result = await bench.cold_start(n // 2)
+    checked = [record[2] for record in bench.records if state_of(record) == codes["CHECK"]]
+    trimmed = [record[2] for record in bench.records if state_of(record) == codes["TRIM"]]
+    bench.stop()
+    failures = []
+    check(result["lock_flag"], "no lock flag", failures)
+    check(result["lock_us"] is not None and result["lock_us"] <= COLD_START_LIMIT_US,
+          f"true lock {result['lock_us']} us against {COLD_START_LIMIT_US} us", failures)
+    check(8 <= result["integral"] <= 56, f"integral {result['integral']:.2f} outside 8..56", failures)
+    check(not result["band_fail"] and not result["trim_fail"], "failure flag set", failures)
+    finish(f"reset_start_ss_cold_n{n}", failures,
+           f"checked from band {checked[:1]}, trim on band {trimmed[:1]}, " + describe(result))
+
+
 # lol kept over an automatic restart until a start or a write of one
 @cocotb.test()
 async def lol_sticky(dut):
