@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 RTL := $(shell cat rtl/sources.f)
 TOOLS := ngspice iverilog vvp yosys openroad signoff
 
-.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench slips drift loop dco flow signoff clean plots wire2x datasheet
+.PHONY: all setup tools rtl test test-python test-rtl test-cosim logic-bench slips drift loop dco crossings crossing-ff-low-supply-hot crossing-ss-passives-low crossing-ff-passives-high flow signoff clean plots wire2x datasheet
 
 all: tools rtl
 
@@ -73,6 +73,21 @@ loop:
 
 dco:
 	signoff sim signoff/coctick.toml dco --corner tt
+
+# Run the dco bench, its reset-value cold starts among it, at the specification's crossings (not part of CI):
+# fast and hot at low supply, and each extreme corner's passives against its transistors. A point took 12 to 13
+# ngspice CPU minutes and the three targets side by side about 13 minutes on 8 cores (make -j3 crossings)
+CROSSINGS = build/crossings
+crossings: crossing-ff-low-supply-hot crossing-ss-passives-low crossing-ff-passives-high
+
+crossing-ff-low-supply-hot:
+	signoff sim signoff/coctick.toml dco --corner ff --at vdd=0.665 --at temp=105 --out $(CROSSINGS)/ff_low_supply_hot
+
+crossing-ss-passives-low:
+	signoff sim signoff/coctick.toml dco --corner ss --at cscale=0.8 --at rscale=0.8 --out $(CROSSINGS)/ss_passives_low
+
+crossing-ff-passives-high:
+	signoff sim signoff/coctick.toml dco --corner ff --at cscale=1.2 --at rscale=1.2 --out $(CROSSINGS)/ff_passives_high
 
 # Take the logic through the kit's stock OpenROAD flow into build/flow and time it at both corners
 flow:

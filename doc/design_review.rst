@@ -553,3 +553,10 @@ status comes from the runs named in each row.
      - Built. CI run of commit 26f8b11: TRACK began on edges 113, 145 and 113 at tt, ss and ff;
        ``lock_phase`` 2.19, 2.11 and 2.25 ps and ``lock_freq`` 12.4, 9.7 and 9.4 ppm (mixed), against
        72.8 ppm at ss at KI = 2.
+   * - R42
+     - Reset values at ss, -40 C, N = 18: MATCH moves band 65 to unreachable band 51;
+       band_fail.
+     - major
+     - The check compares a preferred band at code 8 first.
+     - ``dco`` rows ``reset_start_*``; case ``reset_start_ss_cold``.
+     - Built; design runs lock.

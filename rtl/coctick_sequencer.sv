@@ -71,6 +71,7 @@ module coctick_sequencer (
   localparam logic [2:0] CHECK_END_AGAIN  = 3'd3;
   localparam logic [2:0] CHECK_FAST       = 3'd4;
   localparam logic [2:0] CHECK_FAST_AGAIN = 3'd5;
+  localparam logic [2:0] CHECK_PREFERRED  = 3'd6;
 
   // Integral codes in 7.10
   localparam logic [16:0] CODE_MIDDLE = 17'd32 << 10;
@@ -132,6 +133,8 @@ module coctick_sequencer (
   logic [7:0]  rail_count_next;
   logic        gave_up_next;
   logic [7:0]  search_result;
+  logic [7:0]  preferred;
+  logic [7:0]  searched;
   logic [4:0]  trim_result;
   logic [8:0]  slower_band;
   logic [8:0]  faster_band;
@@ -201,6 +204,9 @@ module coctick_sequencer (
   // neighbouring group's code that holds the target nearest the same
   // integral code; a field outside 3 to 59 means no preference. The check
   // may then move one code slower, so a preferred code stays at 59 or below.
+  // The fields come from one corner's fits, and the offset between groups
+  // moves with process and temperature by more than they allow for, so the
+  // check confirms a preferred code by its own compare.
   function automatic logic [7:0] prefer_group(input logic [7:0] from,
                                               input logic [53:0] slow_matches,
                                               input logic [53:0] fast_matches);
@@ -230,6 +236,7 @@ module coctick_sequencer (
   // Keep or clear the trial bit on a compare result
   // A fast ring keeps the bit, because a higher code is slower.
   assign search_result = compare_slow ? (band & ~(8'h80 >> step_low)) : band;
+  assign preferred     = prefer_group(search_result, match_slow, match_fast);
   assign trim_result   = compare_slow ? (ptrim & ~(5'h10 >> step_low)) : ptrim;
 
   // Acquire watches the integral for its rails
@@ -365,12 +372,12 @@ module coctick_sequencer (
               launch    = 1'b1;
             end else begin
               // Check the slow side, and for band 0 the fast side after it
-              // The check judges the preferred group's code.
-              band_next        = prefer_group(search_result, match_slow, match_fast);
+              // A preferred code first has its fast side checked.
+              band_next        = preferred;
               state_next       = CHECK;
-              step_next        = {1'b0, CHECK_SLOW};
+              step_next        = (preferred != search_result) ? {1'b0, CHECK_PREFERRED} : {1'b0, CHECK_SLOW};
               integ_load       = 1'b1;
-              integ_load_value = CODE_SLOW;
+              integ_load_value = (preferred != search_result) ? CODE_FAST : CODE_SLOW;
               launch           = 1'b1;
             end
           end
@@ -381,6 +388,14 @@ module coctick_sequencer (
             integ_load = 1'b1;
             launch     = 1'b1;
             case (step_low)
+              CHECK_PREFERRED: begin
+                // Return to the searched band when the preferred one cannot reach the target
+                // A slow ring at code 8 puts the target beyond the bank's fast side. One
+                // compare suffices, since the searched band holds the target either way.
+                if (compare_slow) band_next = searched;
+                step_next        = {1'b0, CHECK_SLOW};
+                integ_load_value = CODE_SLOW;
+              end
               CHECK_SLOW: begin
                 // Repeat a result that would move the band
                 if (compare_slow && band == 8'd0) begin
@@ -654,6 +669,12 @@ module coctick_sequencer (
       gave_up        <= gave_up_next;
       track_steps    <= track_steps_next;
     end
+  end
+
+  // Band the search found, for the check of a preferred code
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) searched <= 8'h80;
+    else if (!start && state == SEARCH && compare_done && step == 4'd7) searched <= search_result;
   end
 
   // Entry that a learnt worth goes to

@@ -64,7 +64,7 @@ which came first. STATUS[3:0] reports the state:
 |---|---|---|
 | 0 | IDLE | after reset, waiting for a start |
 | 3 | SEARCH | binary search on the 8-bit band code with pen low and the integral at 32: compares of 16 edges for the first six bits, 64 for the last two |
-| 4 | CHECK | compares of 64 edges with the integral at code 43, 13 units inside the slow end 56; a result that would move the band is repeated, and the move goes one band slower in frequency order (with no slower band, code 56 is tried before band_fail); a search that ends at band 0 first checks its slow side at code 43, moving to band 1 if the ring is fast there, then its fast side at code 8 |
+| 4 | CHECK | compares of 64 edges with the integral at code 43, 13 units inside the slow end 56; a result that would move the band is repeated, and the move goes one band slower in frequency order (with no slower band, code 56 is tried before band_fail); a search that ends at band 0 first checks its slow side at code 43, moving to band 1 if the ring is fast there, then its fast side at code 8; a preferred band (group preference, below) first gets one compare at code 8, and returns to the searched band if the ring is slow there |
 | 5 | TRIM | fdn high (DN held on the array); five compares of W_r reference edges against W_d divider edges set `ptrim` bit by bit from 16; an end code gets one more compare at a ratio one divider edge beyond (the low end at code 1), and sets trim_fail if it still misses |
 | 1 | LOAD | divider released one reference cycle later, two after a start while `m` loads (in calibration bypass, the presets are loaded first); then ACQUIRE, or TRACK when the integral is overridden or the first acquire gain is KI or finer |
 | 6 | ACQUIRE | pen high; the integral gain starts at 2^-ACQUIRE[3:0] and grows one step after each dwell that saw the sign turn, up to 2^-KI; on a rail (code 2 or 62), one band step in frequency order (below) |
@@ -96,9 +96,13 @@ cycles and never set lol (logic bench `supply_step`, RTL around the plant, CI ru
 integral and sets lol. TRACK_STEPS counts the steps and shows the last learnt worth.
 
 **Group preference.** A search result within three codes of a group end moves to the neighbouring
-group's MATCH code before the check, where the corner's MATCH field holds one: the code that keeps
-the target within 22 units of the same integral code. Where no code does, the field is 0 and the
-band stays.
+group's MATCH code before the check, where the MATCH field holds one: the code that keeps the target
+within 22 units of the same integral code at the corner the field was fitted for. Where no code
+does, the field is 0 and the band stays. The offset between drive groups moves with process and
+temperature by more than a field allows for, so the check first compares the preferred band at
+integral code 8. If the ring is slow there, the target lies past the bank's fast end, and the band
+returns to the one the search found, which holds the target by its own compares. This costs one
+compare (67 cycles, 0.27 us) on every start that takes a preference.
 
 **Lock.** The flag is judged in TRACK, in run mode, with KI of 4 or more and the divider's `m`
 equal to NDIV. A 256-cycle window sets it when the integral stayed off its limits, moved by no more
@@ -188,10 +192,15 @@ reference jitter trimmed to code 29 to 31 at tt (RTL around the plant, a design 
 reference or supply adds noise of another mix, set TARGET for it.
 
 The reset values of GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST, BAND_LSB and the six
-MATCH registers are the fitted typical corner's. Write your corner's before a start;
-`python3 -m coctick.plant entries TABLES` prints them from a model bench's corner tables. The values
-below come from the committed case tables, the model bench's fits in the CI run of commit cfe6f4f
-(transistors), through this change's entry rule:
+MATCH registers are the fitted typical corner's, and a start needs no other: a chip knows neither its
+process corner nor its temperature, and with every register at its reset value the logic locks at
+N = 16 to 24 at both temperature ends of every corner (rows reset_start_misses and reset_start_lock
+below). Band search, check and trim decide by frequency count; the MATCH fields only propose a band
+that the check confirms, the other fields set how far the integral moves on a band step and where a
+step across a group end lands, and each track step learns its own worth. The model bench writes each corner's own fitted values before its starts, to
+model that corner; `python3 -m coctick.plant entries TABLES` prints them from a model bench's corner
+tables. The values below come from the committed case tables, the model bench's fits in the CI run
+of commit cfe6f4f (transistors):
 
 | corner | GROUP_ENTRY | GROUP_ENTRY_FAST | GROUP_WORTH | GROUP_WORTH_FAST | BAND_LSB |
 |---|---|---|---|---|---|
@@ -207,8 +216,8 @@ below come from the committed case tables, the model bench's fits in the CI run 
 
 **Start-up.**
 1. Release `rst_n`; the logic waits in IDLE with the divider held.
-2. Write NDIV, then your corner's GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST,
-   BAND_LSB and MATCH registers.
+2. Write NDIV. Leave GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST, BAND_LSB and the
+   MATCH registers at their reset values when you do not know the corner.
 3. Write CTRL = 0x3 (run and start), or 0x7 to add auto_relock. The start clears lol, loads `m` and
    runs SEARCH, CHECK, TRIM, LOAD, ACQUIRE and TRACK.
 4. Poll STATUS for lock (bit 4), band_fail (bit 6) or trim_fail (bit 7). The model bench's cold
@@ -378,10 +387,9 @@ one rule on a copy of the project; the guarding case must fail with it and pass 
 its guarding cases there (logic bench, Icarus around the per-cycle plant on the nominal tables, the
 gain trim's and the drift tracking's cases on the corners' fitted tables; the KI slip in the build
 that accepts every gain) and tables the result. It is not part of CI. Every row below with a patch
-in `tests/slips/` is its run on the work tree of the drift tracking change: all 41 slips, four of
-them (`entry_resets_old`, `give_up_never`, `step_to_middle` and `step_worth_sign`) made again against
-that change's logic, and the nine after the gain trim rows new for its rules. Every slip made its
-guarding case fail.
+in `tests/slips/` is its run on the work tree of the reset-value start change (a design run): all 42
+slips, `group_preference_off` made again against that change's check and `preferred_unconfirmed`
+new for its rule. Every slip made its guarding case fail.
 
 | rule | patch | guarding case | result |
 |---|---|---|---|
@@ -426,6 +434,7 @@ guarding case fail.
 | a band step across a group end with no learnt worth moves the integral by its GROUP_WORTH or GROUP_WORTH_FAST field | `crossing_worth_band_lsb` | `group_end_step` | failed: `group_end_step` (6 variants) |
 | a search result within three codes of a group end moves to the neighbouring group's MATCH code when the field holds one from 3 to 59 | `group_preference_off` | `group_preference` | failed: `group_preference` (3 variants) |
 | MATCH_SLOW_k and MATCH_FAST_k serve the search results k codes from a group end (codes 63 - k and k) | `match_depth_reversed` | `group_preference` | failed: `group_preference` (3 variants) |
+| a preferred band that reads slow at integral code 8 gives way to the searched band | `preferred_unconfirmed` | `reset_start_ss_cold` | failed: `reset_start_ss_cold` (N = 18) |
 | KI refuses every gain but 10 | the refusal taken out (a copy, by hand) | `coctick_regs_tb` | failed (one run in an earlier change, not repeated on this one) |
 | lol resets | `tests/faults/lol_reset.patch` | reset test (`logic_reset` row) | caught by the sign-off's fault check in CI |
 

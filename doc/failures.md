@@ -385,4 +385,9 @@ Each entry is a failure met while designing coctick: what was seen, why, and wha
 ## The gating bench timed out in CI waiting for ngspice slots
 - Symptom: the clean-clone CI run of commit 2bf45ed, a change to documents only over the green run of commit 2d82d1b, ended SIGNOFF FAIL in 2926 s: the gating bench at tt had not finished after its 10 minutes, and the two gating rows gave no value there.
 - Cause: its first deck ran in 53 s, then its other three waited for machine-wide ngspice slots held by the loop bench's all-transistor hold runs, about 14 minutes each; in the two runs before, the bench had found slots free.
-- Fix: the bench may take 40 minutes. No CI run has yet followed this change.
+- Fix: the bench may take 40 minutes; CI passed on the landing of commit 3d5f5c6 in 3171 s.
+
+## A start with the reset values ended in band_fail at the slow corner when cold
+- Symptom: at ss, 0.665 V, -40 C and N = 18, with every register at its reset value, the search ended on band 65, group preference moved it to band 51, acquire railed, stepped once to band 50 and set band_fail; every other N there locked (dco bench at ss -40 C and logic bench case `reset_start_ss_cold` on its tables, design runs).
+- Cause: the MATCH fields come from the typical corner's fits, where band 51 gives band 65's frequency at codes 32 and 67 within 8 to 18 integral units of the same code; on the ss -40 C tables it needs a code 111 to 124 units lower, below the bank's end, so band 51's fastest setting lay below 4.5 GHz; the check compared only the slow side at code 43, which a band too slow passes. No bench had started the logic at a corner other than the one its registers were fitted for, nor at the crossings of process and temperature.
+- Fix: the check first compares a preferred band at integral code 8 and returns to the searched band when the ring is slow there; the same start locks on band 65 in 2.76 us. The dco bench now starts the logic from its reset values on each point's own ring at both temperature ends of every corner.

@@ -132,8 +132,8 @@ reset value agrees with the register table in the coctick overview, section Cont
 
 1. Power the supply with the reference running, hold rst_n low, then release it. The logic waits in
    IDLE with the divider held.
-2. Write NDIV, then your corner's GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST,
-   BAND_LSB and MATCH registers (tables below).
+2. Write NDIV. Leave GROUP_ENTRY, GROUP_ENTRY_FAST, GROUP_WORTH, GROUP_WORTH_FAST, BAND_LSB and the
+   MATCH registers at their reset values when you do not know the corner (below).
 3. Write CTRL = 0x3 (run and start), or 0x7 to add auto-relock. The start clears lol, band_fail and
    trim_fail, loads m and runs SEARCH, CHECK, TRIM, LOAD, ACQUIRE and TRACK.
 4. Wait for STATUS lock (bit 4), and only then switch your core onto `clk_out`. band_fail (bit 6)
@@ -144,10 +144,19 @@ reset value agrees with the register table in the coctick overview, section Cont
    the plant on each corner's fitted tables, CI run) lock held and lol stayed clear through every
    step of a trim from code 31.
 
-The reset values of these registers are the typical corner's. The model bench writes each corner's
-fitted values, from its own fits, before every cold start. The values below come from the committed
-case tables (model bench fits of the CI run of commit cfe6f4f, transistors) through
-`python3 -m coctick.plant entries`:
+The reset values of these registers are the typical corner's, and a start needs no other. Your chip
+knows neither its process corner nor its temperature, and the offset between drive groups moves with
+both by more than one table allows for. Band search, check and trim therefore decide by frequency
+count: a MATCH field only proposes a band near a group end, and the check compares that band at
+integral code 8 and returns to the band the search found if the ring is slow there. The other fields
+set how far the integral moves on a band step and where a step across a group end lands; a track
+step learns its own worth. With every register at its reset value the logic locks at N = 16 to 24
+at both temperature ends of every corner (rows reset_start_misses and reset_start_lock, dco bench:
+the RTL around a plant on that point's own band table, held steps and pulse curves, transistors).
+
+The model bench writes each corner's own fitted values before its cold starts, to model that corner.
+The values below come from the committed case tables (model bench fits of the CI run of commit
+cfe6f4f, transistors) through `python3 -m coctick.plant entries`:
 
 | corner | GROUP_ENTRY | GROUP_ENTRY_FAST | GROUP_WORTH | GROUP_WORTH_FAST | BAND_LSB |
 |---|---|---|---|---|---|

@@ -24,11 +24,11 @@ and dividers fitted at the corner, transistor refbuf, pfd and bbpd, the logic co
 
 | bench | points | what it runs | rows it feeds |
 |---|---|---|---|
-| `dco` | tt, ss and ff at -40 C and 105 C; ss with wires doubled | scan, band table, pulse sweep with the ptrim step, dividers, drift lines (transistors) | range_low, range_high, band_overlap, int_unit, div_fastest, ptrim_step, the three wire2x rows |
+| `dco` | tt, ss and ff at -40 C and 105 C; ss with wires doubled | scan, band table, pulse sweep with the ptrim step, dividers, drift lines (transistors); the logic's cold starts with its reset values on plant tables from those runs (RTL) | range_low, range_high, band_overlap, int_unit, div_fastest, ptrim_step, reset_start_misses, reset_start_lock, the three wire2x rows |
 | `model` | tt, ss, ff | block fits, the per-cycle and z-domain loop with the background gain trim, the logic's cold start, the noise sources, the ring's drift lines and the drift ramp | bandwidth, peaking, jitter, jitter_stretch, lock_time, ki_register, trim_starts_bandwidth, trim_starts_peaking, drift_model_steps, drift_model_lol, drift_model_error |
 | `loop` | tt, ss, ff | the same fits, the settling run, the all-transistor pre-run and three hold runs | lock_phase, lock_freq and their typical rows, tr_count, tr_sign, ref_spur, power, model_phase_step, model_int_step, tr_judged, hold_drift, phase_step_can_fail, int_step_can_fail |
 | `spe` | tt | the reference path, PFD, sampler and whole divider edge path under threshold mismatch, 32 named seeds | static_phase |
-| `logic` | no corner | 91 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
+| `logic` | no corner | 96 cases of the logic around the per-cycle plant, and the reset test | logic_bench, logic_reset |
 | `gating` | tt, ss, ff | four transistor compares of width 2, the ring 4 % fast and slow | gating_false_edges, gating_wrong_signs |
 | `flow` | no corner | the logic through the kit's stock OpenROAD flow on asap7, then each library corner timed on its own | flow_violations, flow_setup, flow_hold |
 
@@ -115,6 +115,33 @@ The `dco` bench's figures (transistors, CI run):
 
 Every point meets the range, overlap, integral-unit and divider rows with wires as drawn. With wires
 doubled the least overlap is 18.9 % and the band LSB 39.7 units at ss (see Doubled wire loads).
+
+### Cold starts with the reset values
+
+At each point with wires as drawn the bench then starts the logic from its reset values on a plant
+built from its own runs (`coctick/reset_start.py`), so that one register set is judged at both
+temperature ends of every corner:
+
+- Each drive group's period is fitted, T = t0 + a c + b c^2 + u i, by least squares over the scan's
+  points and the band table's band ends in that group; a group that only the scan reaches (two
+  capacitor codes) takes no curve term. The bench prints each group's largest residual, 0.2 to 15.3
+  integral units in the design runs below; it is largest in the groups with many bands in range,
+  where the unit's share of the period changes along the group.
+- The held DN and UP steps at `ptrim` 31 are shared among the five bits by weight, the proportion
+  that the held-step trim assumes. The pulse curves are the sweep's, read at each N's lock phase,
+  at the held-step trim's `ptrim`. The divider delay and the PFD's reset overlap are the bench's
+  own; the sampler is taken without offset, since the bench has no sampler run and a compare
+  judges edges hundreds of picoseconds apart.
+- The RTL runs in Icarus around that plant, as in the model bench's cold start, at N = 16 to 24 with
+  no register written and no noise. `reset_start_misses` counts the starts that end without lock or
+  with band_fail or trim_fail; `reset_start_lock` is the latest lock to 20 ps and 100 ppm.
+
+The fault that this case was added for: at ss, 0.665 V, -40 C and N = 18, with the logic before the
+check confirmed a preferred band, the search ended on band 65, the reset MATCH_FAST_1 field moved it
+to band 51, which cannot reach 4.5 GHz there, and acquire's band step to band 50 ended in
+band_fail. With the confirmation the same start returns to band 65 and locks in 2.760 us (design
+runs of the `dco` bench at ss -40 C; logic bench case `reset_start_ss_cold` on that point's tables,
+committed as `tests/cases/dco_ss_cold_tables.json`).
 
 ![Tuning curves at tt](tuning_tt.png)
 
@@ -908,6 +935,25 @@ A and the dco_check figures at A and C come from copies of the decks with those 
 `div_check` figures are of a divider output stage of 1 and 3 fins; the drawn stage adds one fin
 pair of load to the count loop's `sd` node, which the `dco` bench's divider cases cover at every
 corner in CI.
+
+The `dco` bench's cold starts with the reset values (see The DCO) ran at the same crossings, A by
+`signoff sim signoff/coctick.toml dco --corner ss --at temp=-40` and B to D by the three
+`signoff sim` commands of `make crossings`, side by side, each at the points that the bench's temperature rows give (design runs on the work tree
+of the reset-value start change, RTL around a plant on each point's own transistor runs). Every
+start locked with no band_fail or trim_fail; A is also a CI point of rows `reset_start_misses` and
+`reset_start_lock`.
+
+| crossing | lock time at N = 16, 18, 20, 22, 24 (us) | band at N = 16 to 24 | check cycles |
+|---|---|---|---|
+| A: ss, 0.665 V, -40 C | 2.444, 2.760, 2.296, 2.180, 2.468 | 77, 65, 35, 24, 16 | 134, 204, 134, 68, 134 |
+| B: ff, 0.665 V, 105 C | 2.068, 2.224, 2.076, 2.328, 2.264 | 170, 152, 137, 116, 103 | 68, 134, 68, 134, 134 |
+| C: ss, passives 0.8, -40 C | 2.468, 2.280, 2.304, 2.332, 2.288 | 112, 95, 81, 70, 46 | 134 at every N |
+| C: ss, passives 0.8, 105 C | 2.300, 2.332, 2.232, 2.308, 2.332 | 100, 84, 71, 49, 37 | 134, 134, 68, 134, 134 |
+| D: ff, passives 1.2, -40 C | 2.112, 2.344, 2.036, 2.172, 2.268 | 173, 157, 143, 132, 106 | 68, 134, 68, 68, 134 |
+| D: ff, passives 1.2, 105 C | 2.328, 2.308, 2.180, 2.292, 2.288 | 158, 143, 131, 105, 94 | 134, 134, 68, 134, 134 |
+
+At A, N = 18 is the start whose preferred band 51 read slow at code 8 and returned to band 65 (204
+check cycles: the confirmation and two slow-side compares).
 
 ## Simulator speed
 
