@@ -69,6 +69,8 @@ SOURCES = {
     "drift_model_steps": ("supply and temperature ramp", "model on transistor drift lines"),
     "drift_model_lol": ("supply and temperature ramp", "model on transistor drift lines"),
     "drift_model_error": ("supply and temperature ramp", "model on transistor drift lines"),
+    "reset_start_misses": ("cold starts with the reset values", "RTL around a plant from the bench's transistor runs"),
+    "reset_start_lock": ("cold starts with the reset values", "RTL around a plant from the bench's transistor runs"),
 }
 
 # Figures of the flow bench's log for the routed logic table

@@ -32,8 +32,7 @@ def group_points(scan, measured):
 
     scan and measured map the DCO bench's keys to (frequency, power): the scan's group ends ("group", g, c, i),
     its range points ("fmax",) at band 0, integral 8, ("lsb", k) at band k, integral 32 and ("fmin",) at band 255,
-    integral 56; the band table's ("band", code, i) and its trim band's ("idle", "unit0") and ("idle", "unit64")
-    are kept by band_points.
+    integral 56; and the band table's band ends ("band", code, i). The table's idle points over ptrim are left out.
     """
     places = {("fmax",): (0, 8), ("lsb", 0): (0, 32), ("lsb", 1): (1, 32), ("fmin",): (255, dco.UNITS - 8)}
     points = {group: [] for group in range(dco.GROUPS)}

@@ -559,4 +559,4 @@ status comes from the runs named in each row.
      - major
      - The check compares a preferred band at code 8 first.
      - ``dco`` rows ``reset_start_*``; case ``reset_start_ss_cold``.
-     - Built; design runs lock.
+     - Built; CI run of c9a1e60: all lock, 2.76 us worst.

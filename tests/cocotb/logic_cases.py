@@ -78,13 +78,18 @@ async def cold_start_case(dut, name, table, n, seed=1, **options):
     bench = await plant_bench(dut, table, seed=seed)
     result = await bench.cold_start(n // 2, **options)
     bench.stop()
+    return result, start_failures(result)
+
+
+def start_failures(result):
+    """What a cold start's result misses: the lock flag, lock in time, an integral off its limits, no flag."""
     failures = []
     check(result["lock_flag"], "no lock flag", failures)
     check(result["lock_us"] is not None and result["lock_us"] <= COLD_START_LIMIT_US,
           f"true lock {result['lock_us']} us against {COLD_START_LIMIT_US} us", failures)
     check(8 <= result["integral"] <= 56, f"integral {result['integral']:.2f} outside 8..56", failures)
     check(not result["band_fail"] and not result["trim_fail"], "failure flag set", failures)
-    return result, failures
+    return failures
 
 
 # Plant closing its loop through the bypass path
@@ -855,13 +860,7 @@ async def reset_start_ss_cold(dut, n):
     checked = [record[2] for record in bench.records if state_of(record) == codes["CHECK"]]
     trimmed = [record[2] for record in bench.records if state_of(record) == codes["TRIM"]]
     bench.stop()
-    failures = []
-    check(result["lock_flag"], "no lock flag", failures)
-    check(result["lock_us"] is not None and result["lock_us"] <= COLD_START_LIMIT_US,
-          f"true lock {result['lock_us']} us against {COLD_START_LIMIT_US} us", failures)
-    check(8 <= result["integral"] <= 56, f"integral {result['integral']:.2f} outside 8..56", failures)
-    check(not result["band_fail"] and not result["trim_fail"], "failure flag set", failures)
-    finish(f"reset_start_ss_cold_n{n}", failures,
+    finish(f"reset_start_ss_cold_n{n}", start_failures(result),
            f"checked from band {checked[:1]}, trim on band {trimmed[:1]}, " + describe(result))
 
 

@@ -197,10 +197,10 @@ process corner nor its temperature, and with every register at its reset value t
 N = 16 to 24 at both temperature ends of every corner (rows reset_start_misses and reset_start_lock
 below). Band search, check and trim decide by frequency count; the MATCH fields only propose a band
 that the check confirms, the other fields set how far the integral moves on a band step and where a
-step across a group end lands, and each track step learns its own worth. The model bench writes each corner's own fitted values before its starts, to
-model that corner; `python3 -m coctick.plant entries TABLES` prints them from a model bench's corner
-tables. The values below come from the committed case tables, the model bench's fits in the CI run
-of commit cfe6f4f (transistors):
+step across a group end lands, and each track step learns its own worth. The model bench writes
+each corner's own fitted values before its starts, to model that corner; `python3 -m coctick.plant
+entries TABLES` prints them from a model bench's corner tables. The values below come from the
+committed case tables, the model bench's fits in the CI run of commit cfe6f4f (transistors):
 
 | corner | GROUP_ENTRY | GROUP_ENTRY_FAST | GROUP_WORTH | GROUP_WORTH_FAST | BAND_LSB |
 |---|---|---|---|---|---|
@@ -222,7 +222,9 @@ of commit cfe6f4f (transistors):
    runs SEARCH, CHECK, TRIM, LOAD, ACQUIRE and TRACK.
 4. Poll STATUS for lock (bit 4), band_fail (bit 6) or trim_fail (bit 7). The model bench's cold
    starts, a forced acquire band step among them, lock within 2.67 us at every corner and N
-   (lock_time row below); the flag follows after its own quiet 256-cycle window at the track gain.
+   (lock_time row below), and with every register at its reset value the `dco` bench's lock within
+   2.76 us at both temperature ends of every corner (reset_start_lock row, CI run of commit
+   c9a1e60); the flag follows after its own quiet 256-cycle window at the track gain.
    In the logic bench case `lock_flag_truth` (nominal tables, budgeted noise, RTL around the plant,
    CI run of commit f08b9f6) true lock came at 2.25 us and the flag at 4.81 us.
 5. The gain trim starts with the lock flag and settles within 295 us of it at every corner
@@ -245,8 +247,8 @@ closure of the logic. The flow's `make lvs` fails as installed, so no LVS of the
 
 ## Results
 
-Every row of the specification, from the clean-clone CI run of commit 2d82d1b (SIGNOFF OPEN); every row
-it shares with the run of commit 58806d5 has the same value but the two flow slacks. Each
+Every row of the specification, from the clean-clone CI run of commit c9a1e60 (SIGNOFF OPEN); every row
+it shares with the run of commit 2d82d1b has the same value but the two flow slacks. Each
 cell holds the corner's worst value; the DCO rows run at both temperature ends and name the worse.
 Sources: **transistors** is the schematic netlist of every block in the run, nothing extracted from
 a layout; **model** is the loop model on that corner's transistor fits; **mixed** is the settling
@@ -276,11 +278,11 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | model_phase_step | `loop.phase_step_err_pct` | at most 20 % | 1.84 | 2.41 | 4.57 | all-transistor phase and unstimulated runs | model against transistors |
 | model_int_step | `loop.int_step_err_pct` | at most 20 % | 15.1 | 36.4, not met | 1.31 | all-transistor integral and unstimulated runs | model against transistors |
 | static_phase | `spe.offset_3sigma_ps` | at most 6 ps | 4.87 | | | spe bench, 32 seeds | transistors |
-| logic_bench | `logic.failures` | 0 cases | 0 of 91 (one listed miss not counted) | | | logic bench | RTL around the plant on nominal and fitted tables |
+| logic_bench | `logic.failures` | 0 cases | 0 of 96 (one listed miss not counted) | | | logic bench | RTL around the plant on nominal and fitted tables |
 | logic_reset | `logic.reset_unknowns` | 0 bits | 0 | | | logic bench | RTL |
 | flow_violations | `flow.violations` | 0 markers | 0 | | | flow bench | routed logic |
-| flow_setup | `flow.setup_slack_ns` | at least 0 ns | 0.0249 (slow library) | | | flow bench | routed logic |
-| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0199 (fast library) | | | flow bench | routed logic |
+| flow_setup | `flow.setup_slack_ns` | at least 0 ns | 0.0798 (slow library) | | | flow bench | routed logic |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0186 (fast library) | | | flow bench | routed logic |
 | range_high_wire2x (stretch) | `dco.fmax_ghz` | at least 6.0 GHz | | 6.69 (wires doubled) | | dco bench | transistors |
 | range_low_wire2x (stretch) | `dco.fmin_ghz` | at most 4.0 GHz | | 1.16 (wires doubled) | | dco bench | transistors |
 | band_overlap_wire2x (stretch) | `dco.overlap_min_pct` | at least 20 % | | 18.9 (wires doubled), not met | | dco bench | transistors |
@@ -297,6 +299,8 @@ co-simulated); **RTL** is the logic in Icarus. Rows not met or not built stand i
 | drift_model_steps (own) | `model.drift_band_steps` | at least 1 step | 24 | 20 | 31 | model bench, supply and temperature ramp | model on transistor drift lines |
 | drift_model_lol (own) | `model.drift_lol_cycles` | at most 0 cycles | 0 | 0 | 0 | model bench, supply and temperature ramp | model on transistor drift lines |
 | drift_model_error (own) | `model.drift_worst_error_ps` | at most 20 ps | 10.1 | 11.5 | 18.3 | model bench, supply and temperature ramp | model on transistor drift lines |
+| reset_start_misses (own) | `dco.reset_start_misses` | at most 0 starts | 0 (-40 C and 105 C) | 0 (-40 C and 105 C) | 0 (-40 C and 105 C) | dco bench, cold starts with the reset values | RTL around a plant from the bench's transistor runs |
+| reset_start_lock (own) | `dco.reset_start_lock_us` | at most 3.0 us | 2.43 (105 C) | 2.76 (-40 C) | 2.37 (105 C) | dco bench, cold starts with the reset values | RTL around a plant from the bench's transistor runs |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C, passives 1.2 times) and ff (0.735 V, -40 C,
 passives 0.8 times); the DCO rows also run each process at -40 C and 105 C. Rows marked (own) are the
@@ -346,11 +350,12 @@ another count.
 every bench at the corners of the specification and holds each figure to its limit. Only a run that
 ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item listed in
 `signoff/pending`. CI runs set-up, the synthesis check, the tests and the sign-off, then prints
-`signoff/pending`. The clean-clone CI run of commit 2d82d1b (empty HOME, 8 cores) ended SIGNOFF OPEN in
-2689 s (44.8 minutes) with 262.2 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
-minutes; the flow bench ran its 2 threads for 21 minutes beside the other benches. The run of commit
-0edfac9 before it, with the flow on 4 threads and a third logic bench lane for the drift ramps, took
-302.7 CPU minutes (design failures list).
+`signoff/pending`. The clean-clone CI run of commit c9a1e60 (empty HOME, 8 cores) ended SIGNOFF OPEN in
+2589 s (43.2 minutes) with 224.2 ngspice CPU minutes, against CI's limits of 60 minutes and 300 CPU
+minutes; the flow bench ran its 2 threads for 26 minutes beside the other benches. The run of commit
+2d82d1b ran the same decks in 2689 s and 262.2 CPU minutes, since a deck's CPU time grows with the
+machine's load; the run of commit 0edfac9 before that, with the flow on 4 threads and a third logic
+bench lane for the drift ramps, took 302.7 CPU minutes (design failures list).
 
 `signoff run signoff/coctick.toml --release` ran once, on the clean clone of commit 58806d5 after its
 CI run, in 3410 s; it has not run on the drift tracking change. It ended SIGNOFF FAIL, as it must while `signoff/pending` holds anything: the bandwidth and

@@ -152,7 +152,23 @@ integral code 8 and returns to the band the search found if the ring is slow the
 set how far the integral moves on a band step and where a step across a group end lands; a track
 step learns its own worth. With every register at its reset value the logic locks at N = 16 to 24
 at both temperature ends of every corner (rows reset_start_misses and reset_start_lock, dco bench:
-the RTL around a plant on that point's own band table, held steps and pulse curves, transistors).
+the RTL around a plant on that point's own band table, held steps and pulse curves from transistor
+runs; clean-clone CI run of commit c9a1e60, no noise). Every start locked with no band_fail or
+trim_fail. At ss, -40 C, N = 18 the preferred band read slow at code 8 and the check returned to the
+searched band, which costs 204 check cycles; elsewhere check takes 68 or 134 cycles as below.
+
+| point | lock time at N = 16, 18, 20, 22, 24 (us) | band at N = 16 to 24 | check cycles |
+|---|---|---|---|
+| tt, 0.70 V, -40 C | 2.424, 2.368, 2.292, 2.292, 2.424 | 148, 134, 106, 93, 83 | 134, 134, 134, 134, 134 |
+| tt, 0.70 V, 105 C | 2.332, 2.352, 2.288, 2.084, 2.428 | 136, 108, 94, 82, 73 | 134, 134, 134, 68, 134 |
+| ss, 0.665 V, -40 C | 2.444, 2.760, 2.296, 2.180, 2.468 | 77, 65, 35, 24, 16 | 134, 204, 134, 68, 134 |
+| ss, 0.665 V, 105 C | 2.216, 2.396, 2.396, 2.208, 2.140 | 69, 40, 28, 18, 10 | 68, 134, 134, 68, 68 |
+| ff, 0.735 V, -40 C | 2.332, 2.352, 2.268, 2.036, 2.056 | 218, 200, 179, 163, 150 | 134, 134, 134, 68, 68 |
+| ff, 0.735 V, 105 C | 2.216, 2.040, 2.252, 2.284, 2.368 | 200, 178, 161, 147, 136 | 134, 68, 134, 134, 134 |
+
+The crossings that no corner holds (ff at 0.665 V and 105 C, and ss with passives 0.8 and ff with
+passives 1.2 times, each at both temperature ends) locked within 2.47 us at every N (the commands of
+`make crossings`, design runs; see the verification report, section Crossings).
 
 The model bench writes each corner's own fitted values before its cold starts, to model that corner.
 The values below come from the committed case tables (model bench fits of the CI run of commit
@@ -173,8 +189,9 @@ cfe6f4f, transistors) through `python3 -m coctick.plant entries`:
 The table gives each phase's reference cycles (4 ns each) from the start write to the lock flag.
 They come from the model bench's cold starts, the RTL around the loop model on each corner's
 transistor fits (clean-clone CI run of commit 26f8b11, no noise), before this change's crossing rule,
-crossing worths and group preference; the clean-clone CI run of commit 2d82d1b, with them, gave the
-same cycles and lock times at every corner and N. Each corner's second cold start is
+crossing worths and group preference; the clean-clone CI runs of commit 2d82d1b, with them, and of
+commit c9a1e60, with the preferred band's confirming compare, gave the same cycles and lock times at
+every corner and N. Each corner's second cold start is
 shown, the one on the measured pulse responses that sets the specification's lock_time row. The
 first, on pulses made from the held steps, only chooses each N's band and `ptrim`. Start counts the
 IDLE and LOAD cycles, the start write included, and lock flag counts the cycles in TRACK before the

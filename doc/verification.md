@@ -13,7 +13,10 @@ CPU minutes and gave the same value as the run of 26f8b11 for every row but the 
 rows. The clean-clone CI run of commit 2d82d1b, which adds drift tracking and the gating bench,
 ended SIGNOFF OPEN in 2689 s with 262.2 ngspice CPU minutes; it gave the same value as the run of
 58806d5 for every row but the two flow slacks, and met the five new rows (gating and the model's
-drift case).
+drift case). The clean-clone CI run of commit c9a1e60, which confirms a preferred band in the check
+and adds the `dco` bench's cold starts with the reset values, ended SIGNOFF OPEN in 2589 s with 224.2
+ngspice CPU minutes; it gave the same value as the run of 2d82d1b for every row but the two flow
+slacks, and met the two new rows `reset_start_misses` and `reset_start_lock`.
 
 A design run is a run made outside CI while designing; each one is named where it is quoted. Every
 figure names its source: **transistors** (the schematic netlist of every block in the run; nothing
@@ -124,8 +127,8 @@ temperature ends of every corner:
 
 - Each drive group's period is fitted, T = t0 + a c + b c^2 + u i, by least squares over the scan's
   points and the band table's band ends in that group; a group that only the scan reaches (two
-  capacitor codes) takes no curve term. The bench prints each group's largest residual, 0.2 to 15.3
-  integral units in the design runs below; it is largest in the groups with many bands in range,
+  capacitor codes) takes no curve term. The bench prints each group's largest residual, 0.2 to 18.2
+  integral units in the CI run (0.2 to 15.3 at the crossings' design runs); it is largest in the groups with many bands in range,
   where the unit's share of the period changes along the group.
 - The held DN and UP steps at `ptrim` 31 are shared among the five bits by weight, the proportion
   that the held-step trim assumes. The pulse curves are the sweep's, read at each N's lock phase,
@@ -136,12 +139,21 @@ temperature ends of every corner:
   no register written and no noise. `reset_start_misses` counts the starts that end without lock or
   with band_fail or trim_fail; `reset_start_lock` is the latest lock to 20 ps and 100 ppm.
 
-The fault that this case was added for: at ss, 0.665 V, -40 C and N = 18, with the logic before the
-check confirmed a preferred band, the search ended on band 65, the reset MATCH_FAST_1 field moved it
-to band 51, which cannot reach 4.5 GHz there, and acquire's band step to band 50 ended in
-band_fail. With the confirmation the same start returns to band 65 and locks in 2.760 us (design
-runs of the `dco` bench at ss -40 C; logic bench case `reset_start_ss_cold` on that point's tables,
-committed as `tests/cases/dco_ss_cold_tables.json`).
+In the CI run every start locked with no band_fail or trim_fail:
+
+| point | lock time at N = 16, 18, 20, 22, 24 (us) | band at N = 16 to 24 | check cycles |
+|---|---|---|---|
+| tt, 0.70 V, -40 C | 2.424, 2.368, 2.292, 2.292, 2.424 | 148, 134, 106, 93, 83 | 134, 134, 134, 134, 134 |
+| tt, 0.70 V, 105 C | 2.332, 2.352, 2.288, 2.084, 2.428 | 136, 108, 94, 82, 73 | 134, 134, 134, 68, 134 |
+| ss, 0.665 V, -40 C | 2.444, 2.760, 2.296, 2.180, 2.468 | 77, 65, 35, 24, 16 | 134, 204, 134, 68, 134 |
+| ss, 0.665 V, 105 C | 2.216, 2.396, 2.396, 2.208, 2.140 | 69, 40, 28, 18, 10 | 68, 134, 134, 68, 68 |
+| ff, 0.735 V, -40 C | 2.332, 2.352, 2.268, 2.036, 2.056 | 218, 200, 179, 163, 150 | 134, 134, 134, 68, 68 |
+| ff, 0.735 V, 105 C | 2.216, 2.040, 2.252, 2.284, 2.368 | 200, 178, 161, 147, 136 | 134, 68, 134, 134, 134 |
+
+At ss, 0.665 V, -40 C and N = 18 the search ends on band 65, and the reset MATCH_FAST_1 field
+proposes band 51, which cannot reach 4.5 GHz there: the check reads it slow at code 8 and returns to
+band 65, which locks in 2.760 us. The logic bench case `reset_start_ss_cold` runs the same start on
+that point's tables, committed as `tests/cases/dco_ss_cold_tables.json`.
 
 ![Tuning curves at tt](tuning_tt.png)
 
@@ -620,23 +632,27 @@ the integral code.
 
 ## The logic bench
 
-The logic bench runs 91 cases of `coctick_ctrl` in Icarus around the per-cycle plant, and the reset
+The logic bench runs 96 cases of `coctick_ctrl` in Icarus around the per-cycle plant, and the reset
 test, which counts output bits unknown after reset. The cases of the gain trim run on every corner's
 fitted tables (the model bench's tt tables of the CI run of commit cfe6f4f and its ss and ff tables
 of `signoff sim` runs on commit c6913be, in `tests/cases`) with that corner's estimated noise mix,
-and so do the drift cases (section Drift tracking); every other case runs on the nominal tables. The
+and so do the drift cases (section Drift tracking); `reset_start_ss_cold` runs on the `dco` bench's
+own tables at ss, 0.665 V, -40 C (`tests/cases/dco_ss_cold_tables.json`); every other case runs on the
+nominal tables. The
 cases of the track gain run in a build of the logic that accepts every gain; every other case runs
-the product build. Every case passes in the CI run of commit 2d82d1b but `gain_trim_end_ss_top`, a
-listed miss that the bench does not count (`signoff/pending`), and the rows below that this change
-moved quote that run (RTL around the plant; the gain trim's rows from the CI run of commit 26f8b11):
+the product build. Every case passes in the CI run of commit c9a1e60 but `gain_trim_end_ss_top`, a
+listed miss that the bench does not count (`signoff/pending`). The rows below that this change
+moved quote that run (RTL around the plant; the gain trim's rows from the CI run of commit
+26f8b11):
 
 | cases | what they check | CI run |
 |---|---|---|
 | `cold_start_n16` to `cold_start_n24` | search, check, trim and acquire from reset at every N | locked in 2.20 to 2.39 us |
-| `group_crossing_*` (11 cases) | targets at each drive group's ends and in the overlaps of adjacent groups | locked in 2.16 to 2.41 us |
+| `group_crossing_*` (11 cases) | targets at each drive group's ends and in the overlaps of adjacent groups | locked in 2.16 to 2.54 us |
 | `band_step_sweep_slowest`, `band_step_sweep_fastest` | 32 targets at each end of the bands in use, across one acquire band step | every lock code within 8 to 56; worst lock 2.52 us |
 | `band_fail`, `trim_fail` | a target beyond the fastest band; a gain the trim cannot reach | band_fail set and stopped; trim_fail set, locked at ptrim 31 in 2.88 us |
 | `band0_slow_side` | a target at code 60 of band 0 (code 27.00 of band 1): a search that ends at band 0 checks its slow side first | check from band 0, trim on band 1, locked in 2.36 us at code 26.98 |
+| `reset_start_ss_cold_n16` to `_n24` | cold starts with every register at its reset value on the `dco` bench's tables at ss, 0.665 V, -40 C; at N = 18 the reset MATCH field prefers band 51, which cannot reach the target | every N locked in 2.18 to 2.76 us; at N = 18 checked from band 51 and trimmed on band 65 |
 | `trim_gain_0.10`, `trim_gain_0.45` | untrimmed K_dn of 0.10 and 0.45 against 0.21 | trimmed K_dn 0.197 and 0.190 |
 | `acquire_step_worth_slower`, `acquire_step_worth_faster` | an acquire band step inside a group moves the integral by BAND_LSB (28 here), down on a step to a slower band and up on a step to a faster one | band 93 to 94, integral 62 to 34; band 93 to 92, integral 2.75 to 30.75 |
 | `group_end_step_slower_01`, `_12`, `_23`, `group_end_step_faster_01`, `_12`, `_23` | an acquire band step across each group end, both ways, lands on the GROUP_ENTRY or GROUP_ENTRY_FAST code and moves the integral by that crossing's GROUP_WORTH or GROUP_WORTH_FAST field | slower: bands 63 to 86, 127 to 150, 191 to 214, integral 62 to 32 (worth 30); faster: bands 64 to 31, 128 to 95, 192 to 159, integral 2.75 to 49.75 (worth 47) |
@@ -976,6 +992,12 @@ which adds the flow bench, 2708 s:
 | `loop` | tt, ss, ff | 44.6, 36.1, 53.1 | 38.8, 33.3, 46.8 | 41.4, 32.3, 47.4 |
 | `spe` | tt | 11.6 | 10.4 | 12.1 |
 | all | | 266.1 | 252.3 | 280.0 |
+
+The clean-clone CI run of commit c9a1e60 took 2589 s and 224.2 ngspice CPU minutes: `dco` 11.8,
+11.0, 11.5, 10.8, 12.5, 12.2 and 3.2 (wires doubled) at tt, ss and ff at -40 C and 105 C, `model`
+10.6, 9.9, 11.8, `loop` 32.8, 28.4, 42.9, `spe` 8.7 and `gating` 1.9, 1.8, 2.4 at tt, ss and ff. Its
+decks are those of the run of commit 2d82d1b; the `dco` bench's cold starts run in Icarus and add no
+ngspice time. The flow ran on 2 threads for 1539 s.
 
 The clean-clone CI run of commit 2d82d1b, which adds the drift lines to the `dco` and `model`
 benches and the `gating` bench, took 2689 s and 262.2 ngspice CPU minutes: `dco` 14.0, 14.2, 13.5,
