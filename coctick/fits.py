@@ -98,22 +98,24 @@ def loop_setting():
 
 # Period model
 
-def group_fit(points):
+def group_fit(points, curve=True):
     """{t0_s, cap_step_s, cap_curve_s, unit_step_s} of T = t0 + cap_step*c + cap_curve*c**2 + unit_step*i.
 
     points is [(c, i, period)] of one drive group: three capacitor codes or more and two integral codes or more.
+    Without curve the fit takes no c**2 term (cap_curve_s is 0) and needs two capacitor codes.
     """
     table = np.asarray(points, dtype=float)
-    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 4:
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < (4 if curve else 3):
         raise FitError("a group fit needs four (capacitor, integral, period) points or more")
     if not np.all(np.isfinite(table)) or np.any(table[:, 2] <= 0):
         raise FitError("group points must be finite with positive periods")
     caps, integrals, periods = table.T
-    if np.unique(caps).size < 3 or np.unique(integrals).size < 2:
-        raise FitError("a group fit needs three capacitor codes and two integral codes")
-    design = np.column_stack([np.ones_like(caps), caps, caps ** 2, integrals])
-    solution, *_ = np.linalg.lstsq(design, periods, rcond=None)
-    t0, cap_step, cap_curve, unit_step = map(float, solution)
+    if np.unique(caps).size < (3 if curve else 2) or np.unique(integrals).size < 2:
+        raise FitError(f"a group fit needs {3 if curve else 2} capacitor codes and two integral codes")
+    columns = [np.ones_like(caps), caps] + ([caps ** 2] if curve else []) + [integrals]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), periods, rcond=None)
+    solution = [float(value) for value in solution]
+    t0, cap_step, cap_curve, unit_step = solution if curve else (solution[0], solution[1], 0.0, solution[2])
     if not unit_step > 0:
         raise FitError(f"a higher integral code does not slow the ring: unit step {unit_step:.3e} s")
     return dict(t0_s=t0, cap_step_s=cap_step, cap_curve_s=cap_curve, unit_step_s=unit_step)

@@ -4,12 +4,9 @@ import json
 import sys
 from pathlib import Path
 
-import numpy as np
+from coctick import coldstart, dco, fits
 
-from coctick import coldstart, dco
-
-N_VALUES = (16, 18, 20, 22, 24)
-F_REF = 250e6
+N_VALUES = fits.N_VALUES
 # The DCO bench holds DN and UP with every ptrim bit on, so each bit takes its weight's share of those steps,
 # the proportion that the bench's held-step trim also assumes
 FULL_CODE = 31
@@ -51,22 +48,12 @@ def group_points(scan, measured):
 
 
 def group_fit(points):
-    """{t0_s, cap_step_s, cap_curve_s, unit_step_s} by least squares; a group measured at two capacitor codes alone
-    takes no curve term."""
-    table = np.asarray(points, dtype=float)
-    if table.ndim != 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)) or np.any(table[:, 2] <= 0):
-        raise StartError("group points must be finite (capacitor, integral, period) rows with positive periods")
-    caps, integrals, periods = table.T
-    if np.unique(caps).size < 2 or np.unique(integrals).size < 2:
-        raise StartError("a group fit needs two capacitor codes and two integral codes")
-    curve = np.unique(caps).size >= 3
-    columns = [np.ones_like(caps), caps] + ([caps ** 2] if curve else []) + [integrals]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), periods, rcond=None)
-    t0, cap_step, *rest = map(float, solution)
-    cap_curve, unit_step = (rest[0], rest[1]) if curve else (0.0, rest[0])
-    if not unit_step > 0:
-        raise StartError(f"a higher integral code does not slow the ring: unit step {unit_step:.3e} s")
-    return {"t0_s": t0, "cap_step_s": cap_step, "cap_curve_s": cap_curve, "unit_step_s": unit_step}
+    """fits.group_fit of one group's points; a group measured at two capacitor codes alone takes no curve term."""
+    caps = {cap for cap, _, _ in points}
+    try:
+        return fits.group_fit(points, curve=len(caps) >= 3)
+    except fits.FitError as error:
+        raise StartError(str(error)) from None
 
 
 def bench_tables(corner, scan, measured, start):
@@ -80,8 +67,8 @@ def bench_tables(corner, scan, measured, start):
     groups = []
     for drive in range(dco.GROUPS):
         fit = group_fit(points[drive])
-        residual = max(abs(period - (fit["t0_s"] + fit["cap_step_s"] * cap + fit["cap_curve_s"] * cap ** 2
-                                     + fit["unit_step_s"] * integral)) for cap, integral, period in points[drive])
+        residual = max(abs(period - fits.period({"groups": [fit] * dco.GROUPS}, cap, integral))
+                       for cap, integral, period in points[drive])
         log(f"group {drive}: {len(points[drive])} points, unit {fit['unit_step_s'] * 1e15:.1f} fs, largest "
             f"residual {residual / fit['unit_step_s']:.1f} units")
         groups.append({"drive": drive, **fit})
@@ -97,7 +84,7 @@ def bench_tables(corner, scan, measured, start):
     pulses = [{"n": int(n), "band": int(start["band"]), "ptrim": int(start["ptrim"]),
                **{key: [float(v) for v in entry[key]] for key in ("width_s", "up_correction_s", "dn_correction_s")},
                "pair_advance_s": float(entry["pair_advance_s"])} for n, entry in sorted(start["pulses"].items())]
-    return {"source": f"transistors: DCO bench point at {corner}", "corner": corner, "f_ref_hz": F_REF,
+    return {"source": f"transistors: DCO bench point at {corner}", "corner": corner, "f_ref_hz": fits.F_REF,
             "groups": groups, "trim_band": int(start["band"]), "dn_step_s": [dn_step * w for w in weights],
             "up_step_s": [up_step * w for w in weights], "sampler_offset_s": SAMPLER_OFFSET,
             "div_delay_s": float(start["div_delay_s"]), "pfd_overlap_s": float(start["pfd_overlap_s"]),
